@@ -1,0 +1,33 @@
+# Timing spec of the setro_dly_chain test block: the one place for its
+# constraints.  constraint.sdc, config.mk and the block checks read it;
+# checks/block_spec.py compares it with what the flow used.
+# Units: ns and pF (the kit Liberty units).
+return {
+    design setro_dly_chain
+    clock {
+        name   clk
+        port   clk
+        period 5.0
+    }
+    input_delay  1.0
+    output_delay 1.0
+    derate {
+        early 0.95
+        late  1.05
+    }
+    max_transition  1.0
+    max_capacitance 0.2
+    corners {
+        typ {
+            liberty {kit sg13g2_stdcell_typ_1p20V_25C.lib cell setro_typ_1p20V_27C.lib}
+            rc      setRC.tcl
+            rcx     {rules rcx_patterns.rules model 0}
+        }
+        slow {
+            liberty {kit sg13g2_stdcell_slow_1p08V_125C.lib cell setro_slow_1p08V_125C.lib}
+            rc      setRC.tcl
+            rcx     {rules rcx_patterns.rules model 0}
+        }
+    }
+    tolerance 0.001
+}

@@ -1,0 +1,57 @@
+# Standalone OpenSTA on the routed block: one scene per spec corner, each
+# with the Liberty and the extracted SPEF the spec pairs with it.  Reports
+# the worst setup and hold paths through the delay chain into SETRO_STA_OUT.
+# Called by checks/block_sta.py, which sets the environment:
+#   SETRO_BLOCK_SPEC  block/spec.tcl        SETRO_RESULTS  flow results folder
+#   SETRO_DLY_CELL    chain cell            SETRO_STA_OUT  report folder
+#   SETRO_KIT_LIB     kit Liberty folder    SETRO_CELL_LIB our Liberty folder
+set spec [source $env(SETRO_BLOCK_SPEC)]
+set top  [dict get $spec design]
+set res  $env(SETRO_RESULTS)
+set out  $env(SETRO_STA_OUT)
+set cell $env(SETRO_DLY_CELL)
+set standin [expr {$cell ne "setro_dly2_1"}]
+
+# Each Liberty file is read once; markers let the checker see what was
+# said while our own Liberty was read.
+set read {}
+set scenes {}
+foreach corner [dict keys [dict get $spec corners]] {
+    set libs [list [file join $env(SETRO_KIT_LIB) [dict get $spec corners $corner liberty kit]]]
+    if {!$standin} {
+        lappend libs [file join $env(SETRO_CELL_LIB) [dict get $spec corners $corner liberty cell]]
+    }
+    foreach lib $libs {
+        if {[dict exists $read $lib]} continue
+        puts "setro-sta: read_liberty begin $lib"
+        read_liberty $lib
+        puts "setro-sta: read_liberty end $lib"
+        dict set read $lib 1
+    }
+    dict set scenes $corner $libs
+}
+
+read_verilog [file join $res 6_final.v]
+link_design $top
+read_sdc [file join $res 6_final.sdc]
+# The flow extracts one SPEF (OpenRCX model index 0, as the spec pairs it
+# with each corner).
+read_spef -name rc [file join $res 6_final.spef]
+dict for {corner libs} $scenes {
+    define_scene $corner -mode default -liberty $libs -spef rc
+    puts "setro-sta: scene $corner liberty {[lmap l $libs {file tail $l}]} spef 6_final.spef"
+}
+
+set chain [get_cells -hierarchical -filter "ref_name == $cell"]
+puts "setro-sta: [llength $chain] $cell cells"
+set through [get_pins -of_objects $chain -filter "direction == output"]
+foreach corner [dict keys $scenes] {
+    set rpt [file join $out sta_$corner.rpt]
+    report_checks -path_delay max -scenes $corner -through $through \
+        -format full_clock_expanded -fields {input_pin slew capacitance} -digits 3 > $rpt
+    report_checks -path_delay min -scenes $corner -through $through \
+        -format full_clock_expanded -fields {input_pin slew capacitance} -digits 3 >> $rpt
+    puts "setro-sta: wrote $rpt"
+}
+report_check_types -max_slew -max_capacitance -violators > [file join $out sta_limits.rpt]
+puts "setro-sta: done"

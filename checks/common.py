@@ -1,0 +1,100 @@
+"""Shared bits of the sign-off gates: the kit, fresh run folders, messages.
+
+Only the standard library here, so every gate can start (and say "nokit" or
+what is wrong with its input) before it needs the klayout module.
+"""
+import os
+import shutil
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class GateError(Exception):
+    """Bad input or missing kit: one clear line, exit 2, nothing overwritten."""
+
+
+def die(tool, msg, code=2):
+    print(f"{tool}: error: {msg}", file=sys.stderr)
+    sys.exit(code)
+
+
+def kit_root():
+    """$PDK_ROOT/ihp-sg13g2, or GateError with "nokit"."""
+    pdk = os.environ.get("PDK_ROOT", "")
+    if not pdk:
+        raise GateError("nokit: PDK_ROOT is not set (expected $PDK_ROOT/ihp-sg13g2)")
+    k = Path(pdk) / "ihp-sg13g2"
+    if not (k / "libs.tech" / "klayout").is_dir():
+        raise GateError(f"nokit: no IHP SG13G2 kit at PDK_ROOT={pdk}")
+    return k
+
+
+def kit_file(rel):
+    f = kit_root() / rel
+    if not f.is_file():
+        raise GateError(f"nokit: kit file missing: $PDK_ROOT/ihp-sg13g2/{rel}")
+    return f
+
+
+def python_exe():
+    """The interpreter that has the klayout module for the kit's scripts."""
+    return os.environ.get("PYTHON_EXE") or shutil.which("python3") or sys.executable
+
+
+def fresh_run_dir(given, step, tag):
+    """A run folder that holds nothing from an earlier run.
+
+    Default run/<step>/<tag> (ours, cleared); a folder given by the user must
+    be new or empty, so we never delete or overwrite anything of theirs.
+    """
+    if given:
+        d = Path(given).resolve()
+        if d.exists() and (not d.is_dir() or any(d.iterdir())):
+            raise GateError(f"run folder {d} exists and is not empty; give a fresh one")
+    else:
+        d = ROOT / "run" / step / tag
+        shutil.rmtree(d, ignore_errors=True)
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def check_gds(path):
+    p = Path(path)
+    if not p.is_file():
+        raise GateError(f"layout {path} not found")
+    if not p.name.lower().endswith((".gds", ".gds2", ".gds.gz", ".oas")):
+        raise GateError(f"layout {path} is not a .gds/.oas file")
+    return p.resolve()
+
+
+def top_cells(gds):
+    """Top cell names of a layout (needs klayout.db)."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds))
+    except Exception as e:  # a broken file is bad input, not a crash
+        raise GateError(f"cannot read layout {gds}: {e}")
+    return [c.name for c in ly.top_cells()], [c.name for c in ly.each_cell()]
+
+
+def pick_topcell(gds, topcell):
+    tops, cells = top_cells(gds)
+    if topcell:
+        if topcell not in cells:
+            raise GateError(f"cell {topcell} not in {gds} (top cells: {', '.join(tops)})")
+        return topcell
+    if len(tops) != 1:
+        raise GateError(f"{gds} has {len(tops)} top cells ({', '.join(tops)}); give --topcell")
+    return tops[0]
+
+
+class Timer:
+    def __init__(self):
+        self.t0 = time.monotonic()
+
+    def __str__(self):
+        return f"{time.monotonic() - self.t0:.1f} s"

@@ -1,0 +1,207 @@
+#!/usr/bin/env python3
+"""LVS sign-off gate: the kit's KLayout LVS (run_lvs.py), judged from its reports.
+
+    $PYTHON_EXE checks/lvs.py LAYOUT.gds SCHEMATIC.cdl [--topcell CELL] [--run-dir DIR]
+
+SCHEMATIC is CDL (M devices): a cell's own .cdl, or for a routed block the
+block CDL with the kit's and our subckts appended. Runs run_lvs.py
+--run_mode=deep into a fresh run folder every time. Its exit code is 0 on a
+mismatch, so the verdict comes from the reports. Pass (exit 0) only if
+  - the KLayout log says "Congratulations! Netlists match." and never
+    "Netlists don't match", and the deck reached its end,
+  - in the .lvsdb cross-reference, over every circuit in the hierarchy of the
+    top cell on either side: every circuit, device, pin and net is paired and
+    an exact Match (no "match with warning", e.g. a wrong W or L),
+  - every pin is paired with the pin of its own name,
+  - layout and schematic have the same device count per circuit and the same
+    non-zero device count for the whole top cell (flattened).
+Exit 1 on any miss (each reason printed), 2 on bad input or no kit ("nokit").
+"""
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from common import GateError, Timer, check_gds, die, fresh_run_dir, kit_file, pick_topcell, python_exe  # noqa: E402
+
+TOOL = "lvs"
+MATCH = "Congratulations! Netlists match."
+NO_MATCH = "Netlists don't match"
+DONE = "LVS Total Run time"
+MAX_REASONS = 30
+
+
+def check_cdl(path, topcell):
+    p = Path(path)
+    if not p.is_file():
+        raise GateError(f"schematic {path} not found")
+    text = p.read_text(errors="replace")
+    if not re.search(rf"^\s*\.subckt\s+{re.escape(topcell)}\s", text, re.I | re.M):
+        raise GateError(f"schematic {path} has no .SUBCKT {topcell}")
+    return p.resolve()
+
+
+def by_name(netlist, name):
+    """Circuit by name; the SPICE reader upper-cases schematic names."""
+    for c in netlist.each_circuit():
+        if c.name.upper() == name.upper():
+            return c
+    return None
+
+
+def reachable(top):
+    """Circuits of the hierarchy below (and including) top."""
+    seen, todo = {}, [top]
+    while todo:
+        c = todo.pop()
+        if c is None or c.cell_index in seen:
+            continue
+        seen[c.cell_index] = c
+        todo.extend(sc.circuit_ref() for sc in c.each_subcircuit())
+    return seen
+
+
+def flat_devices(circ, memo):
+    """Devices of a circuit counting those of every subcircuit instance."""
+    key = circ.cell_index
+    if key not in memo:
+        n = sum(1 for _ in circ.each_device())
+        for sc in circ.each_subcircuit():
+            if sc.circuit_ref() is not None:
+                n += flat_devices(sc.circuit_ref(), memo)
+        memo[key] = n
+    return memo[key]
+
+
+def judge_lvsdb(lvsdb, topcell):
+    """(reasons, layout devices, schematic devices); no reasons: a clean match."""
+    import klayout.db as kdb
+
+    S = kdb.NetlistCrossReference
+    status_name = {S.Match: "match", S.MatchWithWarning: "match with warning", S.Mismatch: "mismatch",
+                   S.NoMatch: "no match", S.Skipped: "skipped", S.None_: "no status"}
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    # reference is a property in the Python binding, netlist/xref are methods
+    lay, sch, xref = lvs.netlist(), lvs.reference, lvs.xref()
+    reasons = []
+    if lay is None or sch is None or xref is None:
+        return ["the .lvsdb has no layout netlist, schematic or cross-reference"], None, None
+    ltop, stop = by_name(lay, topcell), by_name(sch, topcell)
+    if ltop is None:
+        return [f"layout netlist has no circuit {topcell}"], None, None
+    if stop is None:
+        return [f"schematic has no circuit {topcell}"], None, None
+    lset, sset = reachable(ltop), reachable(stop)
+
+    def nm(x, f):
+        return "-" if x is None else f(x)
+
+    for cp in xref.each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        if not ((a is not None and a.cell_index in lset) or (b is not None and b.cell_index in sset)):
+            continue  # a library subckt the block does not use
+        cname = a.name if a is not None else b.name
+        if a is None or b is None:
+            reasons.append(f"circuit {cname} only in the {'schematic' if a is None else 'layout'}")
+            continue
+        if cp.status() != S.Match:
+            reasons.append(f"circuit {cname}: {status_name.get(cp.status(), cp.status())}")
+        for dp in xref.each_device_pair(cp):
+            if dp.status() != S.Match or dp.first() is None or dp.second() is None:
+                d = dp.first() or dp.second()
+                par = ""
+                if d is not None:
+                    par = " " + " ".join(f"{p.name}={d.parameter(p.id()):.4g}"
+                                         for p in d.device_class().parameter_definitions()
+                                         if p.name in ("W", "L", "w", "l"))
+                reasons.append(f"circuit {cname}: device layout {nm(dp.first(), lambda d: d.expanded_name())}"
+                               f" / schematic {nm(dp.second(), lambda d: d.expanded_name())}:"
+                               f" {status_name.get(dp.status(), dp.status())}{par}")
+        for pp in xref.each_pin_pair(cp):
+            la, sb = nm(pp.first(), lambda p: p.name()), nm(pp.second(), lambda p: p.name())
+            if pp.status() != S.Match or pp.first() is None or pp.second() is None:
+                reasons.append(f"circuit {cname}: pin layout {la} / schematic {sb}: "
+                               f"{status_name.get(pp.status(), pp.status())}")
+            elif la.upper() != sb.upper():  # the SPICE reader upper-cases names
+                reasons.append(f"circuit {cname}: layout pin {la} paired with schematic pin {sb}")
+        for np_ in xref.each_net_pair(cp):
+            if np_.status() != S.Match or np_.first() is None or np_.second() is None:
+                reasons.append(f"circuit {cname}: net layout {nm(np_.first(), lambda n: n.expanded_name())}"
+                               f" / schematic {nm(np_.second(), lambda n: n.expanded_name())}: "
+                               f"{status_name.get(np_.status(), np_.status())}")
+        la_n, sc_n = sum(1 for _ in a.each_device()), sum(1 for _ in b.each_device())
+        if la_n != sc_n:
+            reasons.append(f"circuit {cname}: {la_n} layout devices vs {sc_n} schematic devices")
+    nl, ns = flat_devices(ltop, {}), flat_devices(stop, {})
+    if nl != ns:
+        reasons.append(f"{topcell}: {nl} layout devices vs {ns} schematic devices (flattened)")
+    if nl == 0 or ns == 0:
+        reasons.append(f"{topcell}: no devices (layout {nl}, schematic {ns})")
+    return reasons, nl, ns
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("layout", help="GDS layout")
+    ap.add_argument("netlist", help="CDL schematic (M devices), top subckt = top cell")
+    ap.add_argument("--topcell", help="cell to compare (default: the only top cell)")
+    ap.add_argument("--run-dir", help="fresh folder for the run (default run/lvs/<topcell>)")
+    a = ap.parse_args(argv)
+    try:
+        run_lvs = kit_file("libs.tech/klayout/tech/lvs/run_lvs.py")
+        layout = check_gds(a.layout)
+        topcell = pick_topcell(layout, a.topcell)
+        cdl = check_cdl(a.netlist, topcell)
+        run_dir = fresh_run_dir(a.run_dir, "lvs", topcell)
+    except GateError as e:
+        die(TOOL, str(e))
+
+    cmd = [python_exe(), str(run_lvs), f"--layout={layout}", f"--netlist={cdl}", f"--topcell={topcell}",
+           "--run_mode=deep", f"--run_dir={run_dir}"]
+    t = Timer()
+    print(f"lvs: {topcell}: {layout.name} vs {cdl.name}: run_lvs.py --run_mode=deep", flush=True)
+    with open(run_dir / "run_lvs.out", "w") as out:
+        rc = subprocess.run(cmd, cwd=run_dir, stdout=out, stderr=subprocess.STDOUT).returncode
+    print(f"lvs: {topcell}: run_lvs.py done in {t} (exit {rc}, not used); reports in {run_dir}")
+
+    # run_lvs.py names its files after the layout file up to its first dot.
+    base = layout.name.split(".")[0]
+    log, lvsdb = run_dir / f"{base}.log", run_dir / f"{base}.lvsdb"
+    reasons = []
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    if not text:
+        reasons.append(f"no KLayout LVS log {log.name}")
+    else:
+        if NO_MATCH in text:
+            reasons.append(f"log: \"{NO_MATCH}\"")
+        elif MATCH not in text:
+            reasons.append(f"log has no \"{MATCH}\"")
+        if DONE not in text:
+            reasons.append("the LVS deck did not reach its end (no run time line in the log)")
+    nl = ns = None
+    if not lvsdb.is_file():
+        reasons.append(f"no cross-reference {lvsdb.name}")
+    else:
+        try:
+            r, nl, ns = judge_lvsdb(lvsdb, topcell)
+            reasons += r
+        except Exception as e:
+            reasons.append(f"cannot read {lvsdb.name}: {e}")
+    if nl is not None:
+        print(f"lvs: {topcell}: devices layout {nl}, schematic {ns}")
+    if reasons:
+        for r in reasons[:MAX_REASONS]:
+            print(f"lvs: FAIL: {r}")
+        if len(reasons) > MAX_REASONS:
+            print(f"lvs: FAIL: ... {len(reasons) - MAX_REASONS} more")
+        print(f"lvs: FAIL {topcell}: {len(reasons)} reason(s)")
+        return 1
+    print(f"lvs: PASS {topcell}: netlists match, every device, pin and net an exact match")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,28 @@
+#!/usr/bin/env tclsh
+# SETRO toolkit entry: tclsh setro.tcl STEP ARGS...
+# Each step is one Tcl file in tcl/ that defines proc setro::step_<name>.
+set here [file dirname [file normalize [info script]]]
+source [file join $here tcl common.tcl]
+
+set steps {
+    views    "views CELL                       GDS, LEF, LVS and parasitic SPICE, Verilog stub"
+    char     "char CELL -corner C -temp T      ngspice characterization, Liberty"
+    template "template [-check]                measure the kit's row rules into template.tcl"
+    kit      "kit                              check the kit at PDK_ROOT"
+}
+
+proc usage {} {
+    global steps
+    puts stderr "usage: tclsh setro.tcl STEP ARGS..."
+    foreach {n text} $steps { puts stderr "  $text" }
+    exit 2
+}
+
+if {[llength $argv] < 1} usage
+set step [lindex $argv 0]
+if {![dict exists $steps $step]} {
+    puts stderr "setro: error: unknown step '$step'"
+    usage
+}
+source [file join $here tcl $step.tcl]
+setro::step_$step {*}[lrange $argv 1 end]

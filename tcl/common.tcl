@@ -1,0 +1,123 @@
+# Shared helpers for every setro.tcl step: paths, the kit check, cells,
+# corners, temperatures and atomic writes. Sourced by setro.tcl only.
+namespace eval setro {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # Corners of the kit Liberty files: model section, supply.
+    variable corners {
+        typ  {models mos_tt vdd 1.20}
+        slow {models mos_ss vdd 1.08}
+        fast {models mos_ff vdd 1.32}
+    }
+    # Temperatures the library is built for (make corners).
+    variable temps {-40 27 125 150}
+}
+
+# Every failure the user can cause ends here: one clear line, exit 1.
+proc setro::die {msg} {
+    puts stderr "setro: error: $msg"
+    exit 1
+}
+
+proc setro::progress {msg} {
+    puts "setro: $msg"
+    flush stdout
+}
+
+# The kit must be at $PDK_ROOT/ihp-sg13g2; otherwise it is "nokit".
+proc setro::kit {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        setro::die "nokit: PDK_ROOT is not set (expected \$PDK_ROOT/ihp-sg13g2)"
+    }
+    set k [file join $::env(PDK_ROOT) ihp-sg13g2]
+    foreach f {
+        libs.tech/magic/ihp-sg13g2.magicrc
+        libs.tech/ngspice/models/cornerMOSlv.lib
+        libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+        libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+    } {
+        if {![file readable [file join $k $f]]} {
+            setro::die "nokit: no IHP SG13G2 kit at PDK_ROOT=$::env(PDK_ROOT) (missing $f)"
+        }
+    }
+    return $k
+}
+
+proc setro::cells {} {
+    set out {}
+    foreach d [lsort [glob -nocomplain -type d [file join $setro::root cells *]]] {
+        lappend out [file tail $d]
+    }
+    return $out
+}
+
+# Checks the name and returns the cell folder.
+proc setro::cell {name} {
+    set d [file join $setro::root cells $name]
+    if {$name eq "" || ![file isdirectory $d] || ![file exists [file join $d $name.mag]]} {
+        setro::die "unknown cell '$name' (known: [join [setro::cells] {, }])"
+    }
+    return $d
+}
+
+# The cell's spec: a Tcl dict in cells/<cell>/spec.tcl ("return {...}").
+proc setro::spec {name} {
+    return [source [file join [setro::cell $name] spec.tcl]]
+}
+
+proc setro::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        setro::die "unknown corner '$name' (known: [join [dict keys $corners] {, }])"
+    }
+    return [dict get $corners $name]
+}
+
+proc setro::temp {t} {
+    variable temps
+    if {![string is double -strict $t] || [lsearch -exact $temps $t] < 0} {
+        setro::die "unknown temperature '$t' (known: [join $temps {, }])"
+    }
+    return $t
+}
+
+# Kit-style names: setro_typ_1p20V_27C, setro_slow_1p08V_m40C.
+proc setro::libname {corner temp} {
+    set vdd [dict get [setro::corner $corner] vdd]
+    set v [string map {. p} [format %.2f $vdd]]
+    set t [string map {- m} $temp]
+    return "setro_${corner}_${v}V_${t}C"
+}
+
+# A fresh run folder per step and worker: run/<step>/<tag>.
+proc setro::rundir {step tag} {
+    set d [file join $setro::root run $step $tag]
+    file delete -force $d
+    file mkdir $d
+    return $d
+}
+
+# Write to a temporary file beside the target, then rename: a failed step
+# never leaves a half-written view in place.
+proc setro::write_atomic {path text} {
+    file mkdir [file dirname $path]
+    set tmp $path.tmp[pid]
+    set f [open $tmp w]
+    puts -nonewline $f $text
+    close $f
+    file rename -force $tmp $path
+}
+
+proc setro::install_atomic {src dst} {
+    file mkdir [file dirname $dst]
+    set tmp $dst.tmp[pid]
+    file copy -force $src $tmp
+    file rename -force $tmp $dst
+}
+
+proc setro::readfile {path} {
+    set f [open $path]
+    set t [read $f]
+    close $f
+    return $t
+}

@@ -1,0 +1,54 @@
+"""Shared pytest fixtures: repo paths, the kit, one fresh run folder per test."""
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "setro_dly2_1"
+
+
+def kit_root():
+    return Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
+
+
+@pytest.fixture(scope="session")
+def root():
+    return ROOT
+
+
+@pytest.fixture(scope="session")
+def kit():
+    k = kit_root()
+    if not (k / "libs.tech").is_dir():
+        pytest.fail("nokit: no IHP SG13G2 kit under $PDK_ROOT")
+    return k
+
+
+@pytest.fixture
+def rundir(request):
+    """A fresh folder under run/tests/ named after the test (one per worker)."""
+    d = ROOT / "run" / "tests" / request.node.name.replace("/", "_").replace("[", "_").replace("]", "")
+    shutil.rmtree(d, ignore_errors=True)
+    d.mkdir(parents=True)
+    return d
+
+
+def setro(*args, check=True, **kw):
+    """Run `tclsh setro.tcl ARGS` from the repo root; returns CompletedProcess."""
+    p = subprocess.run(["tclsh", str(ROOT / "setro.tcl"), *map(str, args)],
+                       cwd=ROOT, capture_output=True, text=True, **kw)
+    if check and p.returncode != 0:
+        raise AssertionError(f"setro {' '.join(map(str, args))} failed:\n{p.stdout}\n{p.stderr}")
+    return p
+
+
+@pytest.fixture(scope="session")
+def views():
+    """Views of the committed cell, regenerated once per session into run/tests/views."""
+    out = ROOT / "run" / "tests" / "views" / CELL
+    shutil.rmtree(out, ignore_errors=True)
+    setro("views", CELL, "-outdir", out)
+    return out

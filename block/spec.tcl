@@ -1,6 +1,7 @@
 # Timing spec of the setro_dly_chain test block: the one place for its
 # constraints.  constraint.sdc, config.mk and the block checks read it;
-# checks/block_spec.py compares it with what the flow used.
+# checks/block_spec.py compares it with what the flow used (relative
+# tolerance 0.1 %, fixed in the check).
 # Units: ns and pF (the kit Liberty units).
 return {
     design setro_dly_chain
@@ -29,5 +30,4 @@ return {
             rcx     {rules rcx_patterns.rules model 0}
         }
     }
-    tolerance 0.001
 }

@@ -75,6 +75,15 @@ def flat_devices(circ, memo):
     return memo[key]
 
 
+def dev_text(d):
+    """Device name with its class, W and L (um), for a failure line."""
+    if d is None:
+        return "-"
+    pars = [f"{p.name}={d.parameter(p.id()):.4g}" for p in d.device_class().parameter_definitions()
+            if p.name.upper() in ("W", "L")]
+    return f"{d.expanded_name()} ({d.device_class().name} {' '.join(pars)})"
+
+
 def judge_lvsdb(lvsdb, topcell):
     """(reasons, layout devices, schematic devices); no reasons: a clean match."""
     import klayout.db as kdb
@@ -111,15 +120,8 @@ def judge_lvsdb(lvsdb, topcell):
             reasons.append(f"circuit {cname}: {status_name.get(cp.status(), cp.status())}")
         for dp in xref.each_device_pair(cp):
             if dp.status() != S.Match or dp.first() is None or dp.second() is None:
-                d = dp.first() or dp.second()
-                par = ""
-                if d is not None:
-                    par = " " + " ".join(f"{p.name}={d.parameter(p.id()):.4g}"
-                                         for p in d.device_class().parameter_definitions()
-                                         if p.name in ("W", "L", "w", "l"))
-                reasons.append(f"circuit {cname}: device layout {nm(dp.first(), lambda d: d.expanded_name())}"
-                               f" / schematic {nm(dp.second(), lambda d: d.expanded_name())}:"
-                               f" {status_name.get(dp.status(), dp.status())}{par}")
+                reasons.append(f"circuit {cname}: device layout {dev_text(dp.first())}"
+                               f" / schematic {dev_text(dp.second())}: {status_name.get(dp.status(), dp.status())}")
         for pp in xref.each_pin_pair(cp):
             la, sb = nm(pp.first(), lambda p: p.name()), nm(pp.second(), lambda p: p.name())
             if pp.status() != S.Match or pp.first() is None or pp.second() is None:

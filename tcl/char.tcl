@@ -11,6 +11,7 @@ namespace eval setro::char {
     variable tmax  5e-12   ;# transient step bound, s
     variable t0    0.2e-9  ;# first input edge, s
     variable phase 8e-9    ;# time from each input edge to the next, s
+    variable options {abstol=1e-15}
     variable settle 0.01   ;# output must be within 1 % of its rail before the next edge
     variable usage "tclsh setro.tcl char CELL -corner typ|slow|fast -temp -40|27|125|150 \[-netlist F\] \[-out LIB\]"
 }
@@ -204,7 +205,7 @@ proc setro::char::inst {k ports pins} {
 }
 
 proc setro::char::deck {rd kit cc temp netlist cell ports pins} {
-    variable slews; variable loads; variable tmax; variable t0; variable phase
+    variable slews; variable loads; variable tmax; variable t0; variable phase; variable options
     set vdd [dict get $cc vdd]
     set osdi [file join $kit libs.tech ngspice osdi psp103.osdi]
     set models [file join $kit libs.tech ngspice models cornerMOSlv.lib]
@@ -225,7 +226,7 @@ proc setro::char::deck {rd kit cc temp netlist cell ports pins} {
     lappend d ".lib '$models' [dict get $cc models]"
     lappend d ".include 'cell.spice'"
     lappend d ".temp $temp"
-    lappend d ".option abstol=1e-15"
+    lappend d ".option $options"
     set k 0
     set tf [expr {$t0 + $phase}]
     foreach s $slews {

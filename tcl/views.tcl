@@ -33,6 +33,9 @@ proc setro::step_views {args} {
     catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null > $log 2>@1}
     cd $old
     set text [setro::readfile $log]
+    if {[regexp {setro-views: magic drc errors: (\d+)} $text -> ndrc] && $ndrc > 0} {
+        setro::progress "views $cell: warning: Magic DRC reports $ndrc errors (sign-off is checks/drc.py)"
+    }
     if {![string match "*setro-views: done*" $text]} {
         set tail [join [lrange [split $text \n] end-25 end] \n]
         setro::die "views $cell: magic did not finish (log $log):\n$tail"

@@ -5,13 +5,13 @@ timestamp 0
 rect -24 175 408 417
 << nmos >>
 rect 60 50 73 80
-rect 111 50 133 80
-rect 241 50 263 80
+rect 111 50 136 80
+rect 238 50 263 80
 rect 301 50 314 105
 << pmos >>
 rect 60 278 73 320
-rect 111 270 133 320
-rect 241 270 263 320
+rect 111 270 136 320
+rect 238 270 263 320
 rect 301 236 314 320
 << ndiff >>
 rect 276 80 301 105
@@ -23,14 +23,14 @@ rect 73 73 111 80
 rect 73 57 84 73
 rect 100 57 111 73
 rect 73 50 111 57
-rect 133 73 175 80
-rect 133 57 152 73
+rect 136 73 175 80
+rect 136 57 152 73
 rect 168 57 175 73
-rect 133 50 175 57
-rect 199 73 241 80
+rect 136 50 175 57
+rect 199 73 238 80
 rect 199 57 206 73
-rect 222 57 241 73
-rect 199 50 241 57
+rect 222 57 238 73
+rect 199 50 238 57
 rect 263 73 301 80
 rect 263 57 274 73
 rect 290 57 301 73
@@ -49,14 +49,14 @@ rect 73 291 84 307
 rect 100 291 111 307
 rect 73 278 111 291
 rect 85 270 111 278
-rect 133 307 175 320
-rect 133 291 152 307
+rect 136 307 175 320
+rect 136 291 152 307
 rect 168 291 175 307
-rect 133 270 175 291
-rect 199 307 241 320
+rect 136 270 175 291
+rect 199 307 238 320
 rect 199 291 206 307
-rect 222 291 241 307
-rect 199 270 241 291
+rect 222 291 238 307
+rect 199 270 238 291
 rect 263 307 301 320
 rect 263 291 274 307
 rect 290 291 301 307
@@ -128,22 +128,22 @@ rect 304 370 320 386
 rect 352 370 368 386
 << poly >>
 rect 60 320 73 338
-rect 111 320 133 338
-rect 241 320 263 338
+rect 111 320 136 338
+rect 238 320 263 338
 rect 301 320 314 338
 rect 60 170 73 278
-rect 111 233 133 270
-rect 104 226 134 233
+rect 111 233 136 270
+rect 104 226 136 233
 rect 104 210 111 226
-rect 127 210 134 226
-rect 104 203 134 210
+rect 127 210 136 226
+rect 104 203 136 210
 rect 53 163 83 170
 rect 53 147 60 163
 rect 76 147 83 163
 rect 53 140 83 147
 rect 60 80 73 140
-rect 111 80 133 203
-rect 241 183 263 270
+rect 111 80 136 203
+rect 238 183 263 270
 rect 301 183 314 236
 rect 233 176 263 183
 rect 233 160 240 176
@@ -153,11 +153,11 @@ rect 284 176 314 183
 rect 284 160 291 176
 rect 307 160 314 176
 rect 284 153 314 160
-rect 241 80 263 153
+rect 238 80 263 153
 rect 301 105 314 153
 rect 60 32 73 50
-rect 111 32 133 50
-rect 241 32 263 50
+rect 111 32 136 50
+rect 238 32 263 50
 rect 301 32 314 50
 << polycont >>
 rect 111 210 127 226

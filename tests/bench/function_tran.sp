@@ -2,6 +2,7 @@
 .lib {models} {section}
 .include {netlist}
 .temp {temp}
+.options method=gear
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vin a 0 PWL({pwl})

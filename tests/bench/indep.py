@@ -357,7 +357,7 @@ def sim_point(ctx, s, c, tag):
         lo, hi = d[f"slew_lower_threshold_pct_{ok}"] * vdd, d[f"slew_upper_threshold_pct_{ok}"] * vdd
         ya = cross(t, vy, lo if out_up else hi, w0, out_up)
         yb = cross(t, vy, hi if out_up else lo, w0, out_up)
-        p_static = value_at(t, pw, w1 - STEP)
+        p_static = integrate(t, pw, w1 - 100 * STEP, w1) / (100 * STEP)   # settled tail
         e = integrate(t, pw, w0, w1) - p_static * (w1 - w0)
         if out_up:
             e -= c * vdd * vdd

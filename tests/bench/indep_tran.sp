@@ -4,6 +4,9 @@
 .lib {models} {section}
 .include {netlist}
 .temp {temp}
+* gear: the extracted caps between A, VDD and VSS tie ideal sources together,
+* and trapezoidal integration leaves an undamped +-step ringing in their currents
+.options method=gear
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Bin a 0 V = {vdd}*(min(max((time-{t1})/{tr_rise},0),1) - min(max((time-{t2})/{tr_fall},0),1))

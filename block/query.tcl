@@ -1,0 +1,45 @@
+# Read back, from the routed block, the constraints the flow applied.
+# Run by checks/block_spec.py in openroad; prints "fact: KEY VALUE..." lines.
+#   SETRO_RESULTS  flow results folder (6_final.odb/.sdc/.spef)
+#   SETRO_LIBS     Tcl dict corner -> Liberty files, as the flow's log read them
+#   SETRO_DLY_CELL chain cell
+set res $env(SETRO_RESULTS)
+define_corners {*}[dict keys $env(SETRO_LIBS)]
+dict for {corner libs} $env(SETRO_LIBS) {
+    foreach lib $libs { read_liberty -corner $corner $lib }
+}
+read_db [file join $res 6_final.odb]
+read_sdc [file join $res 6_final.sdc]
+read_spef [file join $res 6_final.spef]
+
+proc fact {args} { puts "fact: [join [concat {*}$args]]" }
+
+foreach clk [all_clocks] {
+    fact clock [get_name $clk] [get_property $clk period] \
+        [lmap s [get_property $clk sources] {get_full_name $s}]
+}
+fact inputs  [lmap p [get_ports -filter "direction == input"]  {get_full_name $p}]
+fact outputs [lmap p [get_ports -filter "direction == output"] {get_full_name $p}]
+
+# Limits in force: the limit the checker holds the worst pin to.
+report_check_types -max_slew -max_capacitance -verbose -digits 6 \
+    > [file join $env(SETRO_QUERY_OUT) limits.rpt]
+
+# Derate in force, measured: the first chain cell's delay on the worst
+# late (max) and early (min) path through it, with the SDC's derates and
+# after unset_timing_derate.  The ratio is the derate the timer applied.
+set cells [lsort [lmap c [get_cells -hierarchical -filter "ref_name == $env(SETRO_DLY_CELL)"] {get_full_name $c}]]
+set inst [lindex $cells 0]
+set pin [get_full_name [lindex [get_pins -of_objects [get_cells $inst] -filter "direction == output"] 0]]
+fact probe $pin
+foreach state {derated raw} {
+    if {$state eq "raw"} { unset_timing_derate }
+    foreach corner [dict keys $env(SETRO_LIBS)] {
+        foreach delay {max min} {
+            set rpt [file join $env(SETRO_QUERY_OUT) path_${state}_${corner}_$delay.rpt]
+            report_checks -path_delay $delay -corner $corner -through [get_pins $pin] \
+                -format full -digits 6 > $rpt
+        }
+    }
+}
+fact done

@@ -1,0 +1,302 @@
+#!/usr/bin/env python3
+"""Block spec gate: does the routed block carry the constraints of block/spec.tcl?
+
+    python3 checks/block_spec.py [--spec block/spec.tcl] [--cell setro_dly2_1]
+                                 [--work run/block] [--out DIR]
+
+What the flow used is read from three places, each compared with the spec:
+  - the SDC the flow wrote (results/6_final.sdc): clock name, port, period,
+    input and output delays, derates, max transition and capacitance;
+  - openroad on 6_final.odb with 6_final.sdc and 6_final.spef (block/query.tcl):
+    the clock as defined, the transition and capacitance limits the checker
+    holds pins to, and the derates as applied, measured as the ratio of a
+    chain cell's delay on the worst late/early path with the SDC's derates to
+    that after unset_timing_derate, at each corner;
+  - the flow's logs: Liberty read per corner and RC file per corner in every
+    stage, and the OpenRCX rules and model index of the final extraction.
+Numbers must agree within 0.1 % (relative), names exactly.
+Exit 0 on a match, 1 on any mismatch, 2 on bad input or no kit ("nokit").
+"""
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from common import ROOT, GateError, die, kit_root  # noqa: E402
+
+TOOL = "block_spec"
+REL_TOL = 1e-3
+PLATFORM = "ihp-sg13g2"
+OUR_CELL = "setro_dly2_1"
+STANDIN = "sg13g2_dlygate4sd2_1"
+KIT_LIB = "libs.ref/sg13g2_stdcell/lib"
+
+# Tcl: print every leaf of the spec dict as "key/key/... value".
+DUMP_TCL = r"""
+proc leaves {prefix d} {
+    if {[llength $d] <= 1} { puts "$prefix\t$d"; return }
+    if {[llength $d] % 2} { error "spec value at '$prefix' is neither a word nor a dict: $d" }
+    dict for {k v} $d { leaves [string trimleft "$prefix/$k" /] $v }
+}
+if {[catch {leaves "" [source [lindex $argv 0]]} msg]} { puts stderr $msg; exit 1 }
+"""
+
+
+def load_spec(path):
+    """The spec as a nested dict of strings."""
+    p = Path(path)
+    if not p.is_file():
+        raise GateError(f"spec {path} not found")
+    with tempfile.NamedTemporaryFile("w", suffix=".tcl", delete=False) as f:
+        f.write(DUMP_TCL)
+        dumper = f.name
+    try:
+        r = subprocess.run(["tclsh", dumper, str(p)], capture_output=True, text=True)
+    finally:
+        os.unlink(dumper)
+    if r.returncode != 0:
+        raise GateError(f"spec {path} does not read as a Tcl dict: {r.stderr.strip()}")
+    spec = {}
+    for line in r.stdout.splitlines():
+        key, _, val = line.partition("\t")
+        node = spec
+        *head, last = key.split("/")
+        for k in head:
+            node = node.setdefault(k, {})
+        node[last] = val
+    for key in ("design", "clock", "input_delay", "output_delay", "derate",
+                "max_transition", "max_capacitance", "corners"):
+        if key not in spec:
+            raise GateError(f"spec {path} has no '{key}'")
+    return spec
+
+
+def num(x, what):
+    try:
+        return float(x)
+    except (TypeError, ValueError):
+        raise GateError(f"{what}: '{x}' is not a number")
+
+
+# ---------------------------------------------------------------- the flow
+
+
+def parse_sdc(path):
+    """What the flow's write_sdc put in 6_final.sdc."""
+    text = Path(path).read_text()
+    f = {"clocks": [], "input_delay": {}, "output_delay": {}, "derate": {}}
+    for m in re.finditer(r"^create_clock -name (\S+) -period (\S+) \[get_ports \{(.+?)\}\]", text, re.M):
+        f["clocks"].append({"name": m[1], "period": float(m[2]), "sources": m[3].split()})
+    for kind in ("input", "output"):
+        for m in re.finditer(rf"^set_{kind}_delay (\S+) .*\[get_ports \{{(.+?)\}}\]", text, re.M):
+            f[f"{kind}_delay"][m[2]] = float(m[1])
+    for m in re.finditer(r"^set_timing_derate -(early|late) (\S+)\s*$", text, re.M):
+        f["derate"][m[1]] = float(m[2])
+    for m in re.finditer(r"^set_timing_derate (.+)$", text, re.M):
+        if not re.fullmatch(r"-(early|late) \S+\s*", m[1]):
+            f.setdefault("derate_other", []).append(m[0])
+    for key in ("max_transition", "max_capacitance"):
+        m = re.search(rf"^set_{key} (\S+) \[current_design\]", text, re.M)
+        f[key] = float(m[1]) if m else None
+    return f
+
+
+def parse_logs(log_dir):
+    """Liberty and RC per corner in each stage log that loads the design."""
+    stages = {}
+    for log in sorted(Path(log_dir).glob("*.log")):
+        text = log.read_text(errors="replace")
+        libs = {}
+        for m in re.finditer(r"^read_liberty -corner (\S+) (\S+)$", text, re.M):
+            libs.setdefault(m[1], []).append(m[2])
+        if not libs:
+            continue
+        rc = {}
+        for m in re.finditer(r"^setro: rc corner (\S+) file (\S+)$", text, re.M):
+            rc.setdefault(m[1], []).append(m[2])
+        stages[log.stem] = {"liberty": libs, "rc": rc}
+    rcx = {}
+    rep = Path(log_dir) / "6_report.log"
+    if rep.is_file():
+        text = rep.read_text(errors="replace")
+        m = re.search(r"Defined process_corner \S+ with ext_model_index (\d+)", text)
+        rcx["model"] = m[1] if m else None
+        m = re.search(r"Reading extraction model file (\S+)", text)
+        rcx["rules"] = m[1] if m else None
+    return stages, rcx
+
+
+def first_number(line):
+    m = re.match(r"\s*(-?\d+\.\d+)", line)
+    return float(m[1]) if m else None
+
+
+def probe_delay(rpt, pin):
+    """(incr, edge) of the probe pin in a 'report_checks -format full' file."""
+    text = Path(rpt).read_text()
+    corner = re.search(r"^Corner: (\S+)", text, re.M)
+    for line in text.splitlines():
+        m = re.match(r"\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+([\^v])\s+(\S+)\s+\(", line)
+        if m and m[4] == pin:
+            return float(m[1]), m[3], corner[1] if corner else None
+    return None, None, corner[1] if corner else None
+
+
+def query(results, libs, cell, out):
+    """Run block/query.tcl in openroad; returns its facts."""
+    qdir = Path(out) / "query"
+    shutil.rmtree(qdir, ignore_errors=True)
+    qdir.mkdir(parents=True)
+    env = dict(os.environ, SETRO_RESULTS=str(results), SETRO_DLY_CELL=cell, SETRO_QUERY_OUT=str(qdir),
+               SETRO_LIBS=" ".join(f"{c} {{{' '.join(ls)}}}" for c, ls in libs.items()))
+    r = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "block" / "query.tcl")],
+                       env=env, cwd=qdir, capture_output=True, text=True)
+    (qdir / "query.log").write_text(r.stdout + r.stderr)
+    facts = {"clocks": [], "derate": {}, "limits": {}}
+    lines = [ln[6:] for ln in r.stdout.splitlines() if ln.startswith("fact: ")]
+    if r.returncode != 0 or "done" not in lines:
+        raise GateError(f"openroad query on the final odb failed (see {qdir / 'query.log'})")
+    for ln in lines:
+        key, _, rest = ln.partition(" ")
+        if key == "clock":
+            name, period, *src = rest.split()
+            facts["clocks"].append({"name": name, "period": float(period), "sources": src})
+        elif key in ("inputs", "outputs"):
+            facts[key] = rest.split()
+        elif key == "probe":
+            facts["probe"] = rest
+    lim = (qdir / "limits.rpt").read_text()
+    for key, label in (("max_transition", "max slew"), ("max_capacitance", "max capacitance")):
+        m = re.search(rf"^{label}\s+(\d+\.\d+)", lim, re.M)
+        facts["limits"][key] = float(m[1]) if m else None
+    for corner in libs:
+        for delay, side in (("max", "late"), ("min", "early")):
+            d, e, c = probe_delay(qdir / f"path_derated_{corner}_{delay}.rpt", facts["probe"])
+            r0, e0, c0 = probe_delay(qdir / f"path_raw_{corner}_{delay}.rpt", facts["probe"])
+            ok = d is not None and r0 and e == e0 and c == c0 == corner
+            facts["derate"].setdefault(corner, {})[side] = d / r0 if ok else None
+    return facts
+
+
+def collect(results, logs, cell, out):
+    for f in ("6_final.sdc", "6_final.odb", "6_final.spef"):
+        if not (results / f).is_file():
+            raise GateError(f"flow result {results / f} missing: run the block flow first")
+    stages, rcx = parse_logs(logs)
+    if "6_report" not in stages:
+        raise GateError(f"no final report log with read_liberty in {logs}")
+    facts = {"cell": cell, "sdc": parse_sdc(results / "6_final.sdc"), "stages": stages, "rcx": rcx}
+    facts["query"] = query(results, stages["6_report"]["liberty"], cell, out)
+    return facts
+
+
+# ---------------------------------------------------------------- compare
+
+
+class Compare:
+    def __init__(self):
+        self.rows = []
+
+    def num(self, what, spec, flow):
+        ok = flow is not None and abs(flow - spec) <= REL_TOL * abs(spec)
+        self.rows.append((ok, what, f"{spec:g}", "missing" if flow is None else f"{flow:.6g}"))
+
+    def same(self, what, spec, flow):
+        self.rows.append((spec == flow, what, str(spec), str(flow)))
+
+
+def compare(spec, facts):
+    c = Compare()
+    sdc, q = facts["sdc"], facts["query"]
+    clk = spec["clock"]
+    period = num(clk.get("period"), "spec clock period")
+    for src, clocks in (("sdc", sdc["clocks"]), ("odb", q["clocks"])):
+        c.same(f"{src} clocks", [clk.get("name")], [k["name"] for k in clocks])
+        for k in clocks[:1]:
+            c.same(f"{src} clock port", [clk.get("port")], k["sources"])
+            c.num(f"{src} clock period", period, k["period"])
+
+    # Every input but the clock carries the input delay, every output the output delay.
+    inputs = [p for p in q.get("inputs", []) if p != clk.get("port")]
+    for kind, ports in (("input", inputs), ("output", q.get("outputs", []))):
+        want = num(spec[f"{kind}_delay"], f"spec {kind}_delay")
+        got = sdc[f"{kind}_delay"]
+        c.same(f"sdc {kind}_delay ports", sorted(ports), sorted(got))
+        for p in sorted(got):
+            c.num(f"sdc {kind}_delay {p}", want, got[p])
+
+    for side in ("early", "late"):
+        want = num(spec["derate"].get(side), f"spec derate {side}")
+        c.num(f"sdc derate {side}", want, sdc["derate"].get(side))
+        for corner in sorted(q["derate"]):
+            c.num(f"odb derate {side} measured at {corner}", want, q["derate"][corner].get(side))
+    c.same("sdc other set_timing_derate lines", [], sdc.get("derate_other", []))
+
+    for key in ("max_transition", "max_capacitance"):
+        want = num(spec[key], f"spec {key}")
+        c.num(f"sdc {key}", want, sdc[key])
+        c.num(f"odb {key} limit in force", want, q["limits"][key])
+
+    # Corners: Liberty and RC per corner, in every stage that loads the design.
+    corners = spec["corners"]
+    kit_lib = kit_root() / KIT_LIB
+    standin = facts["cell"] != OUR_CELL
+    for stage, s in sorted(facts["stages"].items()):
+        c.same(f"{stage} corners", sorted(corners), sorted(s["liberty"]))
+        for corner, cs in sorted(corners.items()):
+            lib = cs.get("liberty", {})
+            want = [str(kit_lib / lib.get("kit", "?"))]
+            if not standin:
+                want.append(str(ROOT / "lib" / lib.get("cell", "?")))
+            got = [str(Path(p).resolve()) for p in s["liberty"].get(corner, [])]
+            c.same(f"{stage} {corner} liberty", [str(Path(w).resolve()) for w in want], got)
+            c.same(f"{stage} {corner} rc", [cs.get("rc")], s["rc"].get(corner, []))
+    for corner, cs in sorted(corners.items()):
+        rcx = cs.get("rcx", {})
+        c.same(f"6_report {corner} rcx model", rcx.get("model"), facts["rcx"].get("model"))
+        rules = facts["rcx"].get("rules")
+        c.same(f"6_report {corner} rcx rules", rcx.get("rules"), Path(rules).name if rules else None)
+    return c.rows
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--spec", default=str(ROOT / "block" / "spec.tcl"))
+    ap.add_argument("--cell", default=OUR_CELL, choices=[OUR_CELL, STANDIN],
+                    help="chain cell of the run (the flow variant)")
+    ap.add_argument("--work", default=str(ROOT / "run" / "block"), help="the flow's WORK_HOME")
+    ap.add_argument("--out", help="folder for the query (default <work>/checks/<cell>/spec)")
+    a = ap.parse_args(argv)
+    try:
+        kit_root()
+        spec = load_spec(a.spec)
+        work = Path(a.work).resolve()
+        results = work / "results" / PLATFORM / spec["design"] / a.cell
+        logs = work / "logs" / PLATFORM / spec["design"] / a.cell
+        out = Path(a.out) if a.out else work / "checks" / a.cell / "spec"
+        facts = collect(results, logs, a.cell, out)
+        (out / "facts.json").write_text(json.dumps(facts, indent=1))
+        rows = compare(spec, facts)
+    except GateError as e:
+        die(TOOL, str(e))
+    bad = [r for r in rows if not r[0]]
+    for ok, what, want, got in rows:
+        if not ok:
+            print(f"{TOOL}: MISMATCH {what}: spec {want}, flow {got}")
+    print(f"{TOOL}: {len(rows) - len(bad)} of {len(rows)} items match {Path(a.spec).name} "
+          f"(cell {facts['cell']}, tolerance {REL_TOL:.1%})")
+    if bad:
+        print(f"{TOOL}: FAIL: {len(bad)} mismatch(es)")
+        return 1
+    print(f"{TOOL}: PASS")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -12,7 +12,7 @@ namespace eval setro::char {
     variable t0    0.2e-9  ;# first input edge, s
     variable phase 8e-9    ;# time from each input edge to the next, s
     variable options {abstol=1e-15}
-    variable settle 0.01   ;# output must be within 1 % of its rail before the next edge
+    variable settle 0.001  ;# output must be within 0.1 % of its rail before the next edge
     variable usage "tclsh setro.tcl char CELL -corner typ|slow|fast -temp -40|27|125|150 \[-netlist F\] \[-out LIB\]"
 }
 
@@ -258,9 +258,8 @@ proc setro::char::deck {rd kit cc temp netlist cell ports pins} {
     set sv {}
     for {set k 0} {$k < $n} {incr k} { lappend sv v(a$k) v(y$k) i(vdd$k) i(va$k) }
     lappend d "save $sv"
-    lappend d "tran [num $tmax] [num $tend] 0 [num $tmax]"
-    set e1 [expr {$tf - 2e-12}]
-    set e2 [expr {$tend - 2e-12}]
+    # A little past the last measure point: "find at=" fails on the end point.
+    lappend d "tran [num $tmax] [num [expr {$tend + 4 * $tmax}]] 0 [num $tmax]"
     for {set k 0} {$k < $n} {incr k} {
         # Edges in the output's own direction, whatever the sense: delays are
         # from the input edge of the same phase, found after it.
@@ -274,8 +273,9 @@ proc setro::char::deck {rd kit cc temp netlist cell ports pins} {
             lappend d "meas tran qv${ph}_$k integ i(vdd$k) from=$f to=$t"
             lappend d "meas tran qa${ph}_$k integ i(va$k) from=$f to=$t"
         }
-        lappend d "meas tran ye1_$k find v(y$k) at=[num $e1]"
-        lappend d "meas tran ye2_$k find v(y$k) at=[num $e2]"
+        foreach j {0 1 2} at [list $t0 $tf $tend] {
+            lappend d "meas tran y${j}_$k find v(y$k) at=[num $at]"
+        }
     }
     lappend d "rusage time totiter traniter tranpoints"
     lappend d "quit"
@@ -366,22 +366,25 @@ proc setro::char::measure {res vdd pins spec rd} {
             set sr [expr {abs([get $res s${orise}_$k $log])}]
             set sf [expr {abs([get $res s${ofall}_$k $log])}]
             # Settled before the next edge, else the phase is too short.
-            set ye1 [get $res ye1_$k $log]; set ye2 [get $res ye2_$k $log]
+            set y(0) [get $res y0_$k $log]
+            set y(1) [get $res y1_$k $log]
+            set y(2) [get $res y2_$k $log]
             set want1 [expr {$orise == 1 ? $vdd : 0.0}]
             set want2 [expr {$orise == 1 ? 0.0 : $vdd}]
-            if {abs($ye1 - $want1) > $settle * $vdd || abs($ye2 - $want2) > $settle * $vdd} {
-                setro::die "char: output of point [expr {$k + 1}] not settled within [format %g [expr {$phase * 1e9}]] ns ([format %.3g $ye1] V, [format %.3g $ye2] V); see $log"
+            if {abs($y(1) - $want1) > $settle * $vdd || abs($y(2) - $want2) > $settle * $vdd} {
+                setro::die "char: output of point [expr {$k + 1}] not settled to [expr {$settle * 100}] % within [format %g [expr {$phase * 1e9}]] ns ([format %.4g $y(1)] V, [format %.4g $y(2)] V); see $log"
             }
             # Supply energy less leakage (old state until the input's 50 %
-            # point, new state after) and, on the output rise, less the
-            # C*V^2 drawn for the external load (Liberty adds switching power).
+            # point, new state after) and, on the output rise, less what the
+            # supply gave the external load, C*VDD*dV (C*V^2 when settled;
+            # Liberty adds that as switching power).
             set ev1 [expr {-[get $res qv1_$k $log] * $vdd}]
             set ev2 [expr {-[get $res qv2_$k $log] * $vdd}]
             set el1 [expr {$vdd * ($i0 * $r / 2 + $i1 * ($phase - $r / 2))}]
             set el2 [expr {$vdd * ($i1 * $r / 2 + $i0 * ($phase - $r / 2))}]
             set e(1) [expr {$ev1 - $el1}]
             set e(2) [expr {$ev2 - $el2}]
-            set cv2 [expr {$l * 1e-12 * $vdd * $vdd}]
+            set cv2 [expr {$l * 1e-12 * $vdd * ($y($orise) - $y([expr {$orise - 1}]))}]
             lappend row(rise_power) [expr {($e($orise) - $cv2) * 1e12}]
             lappend row(fall_power) [expr {$e($ofall) * 1e12}]
             lappend row(cell_rise) [expr {$dr * 1e9}]

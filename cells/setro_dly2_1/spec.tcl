@@ -10,5 +10,6 @@ return {
         cell_fall_typ_ps  {min 150 max 250}
         rise_fall_skew_pct {max 10}
         area_um2          {max 14.52}
+        delay_per_area_vs_kit {min 1.2}
     }
 }

@@ -1,0 +1,41 @@
+# SETRO: make lib builds the library, make test runs every gate.
+# NUM_CORES: cores a step may use (the flow, the DRC deck); CI has 2.
+NUM_CORES ?= 2
+export NUM_CORES
+CELLS := $(notdir $(wildcard cells/*))
+SETRO := tclsh setro.tcl
+
+.PHONY: all setup lib views char test ci block unmet clean
+
+all: lib
+
+setup:
+	bash scripts/setup.sh
+
+views: setup
+	@n=0; for c in $(CELLS); do n=$$((n+1)); echo "make: views $$c ($$n of $(words $(CELLS)))"; \
+	  $(SETRO) views $$c || exit 1; done
+
+# The committed Liberty: typical (27 C) and slow (125 C), from the parasitic netlists.
+char: views
+	@for c in $(CELLS); do \
+	  $(SETRO) char $$c -corner typ -temp 27 || exit 1; \
+	  $(SETRO) char $$c -corner slow -temp 125 || exit 1; done
+
+lib: char
+
+# The routed test block, with its DRC, LVS and STA.
+block: views
+	$(MAKE) -C block
+
+# Every gate; pytest prints the unmet list at the end.
+test: views
+	python3 -m pytest -ra tests
+
+ci: test
+
+unmet:
+	@cat unmet.tsv
+
+clean:
+	rm -rf run build

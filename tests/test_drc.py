@@ -1,0 +1,215 @@
+"""checks/drc.py and checks/abut.py: clean kit layouts pass, damaged copies
+made here (in the run folder) fail on the rule they break, each marker kind
+is counted, a crashed deck or a missing report is a failure.
+
+Rule values come from the kit's DRC deck (JSON and deck text), not from here.
+Run with -s to see one line per damaged case.
+"""
+import math
+
+import klayout.db as kdb
+import pytest
+
+from gatelib import (CELL, deck_rule, fake_klayout, kinds, kit_cell_gds, markers, maximal_rule,
+                     offgrid_grid_nm, our_cell_ready, run_check, um)
+
+KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+
+
+def drc(gds, rundir, *extra, env=None):
+    p = run_check("drc", gds, "--run-dir", rundir / "drc", "--density-thr", 2, *extra, env=env)
+    print(p.out)
+    return p
+
+
+def abut(gds, cell, out, top):
+    p = run_check("abut", gds, cell, "--out", out, "--top", top)
+    assert p.returncode == 0, p.out
+    return out
+
+
+def assert_clean(p, what):
+    rules, total = markers(p.out)
+    assert p.returncode == 0 and total == 0 and not rules, f"{what}: expected 0 markers\n{p.out}"
+    assert "drc: PASS" in p.out
+
+
+def test_kit_cell_clean(kit, rundir):
+    gds = kit_cell_gds(kit, "sg13g2_inv_1", rundir / "sg13g2_inv_1.gds")
+    assert_clean(drc(gds, rundir), "lone sg13g2_inv_1")
+
+
+def test_kit_abutment_clean(kit, rundir):
+    """Kit cells around a kit cell (a21oi_1, not symmetric) in place of ours."""
+    gds = abut(kit / KIT_GDS, "sg13g2_a21oi_1", rundir / "abut_kit.gds", "abut_kit")
+    assert_clean(drc(gds, rundir), "kit abutment array")
+
+
+def limit_layout(kit, out, bad):
+    """sg13g2_inv_1 with Metal1 test shapes above its VDD rail, each at a rule's
+    limit (bad=False) or one grid step past it (bad=True). Returns the cases."""
+    m1b, m1a = deck_rule(kit, "M1_b"), deck_rule(kit, "M1_a")
+    m1d = maximal_rule(kit, "M1.d")
+    grid = offgrid_grid_nm(kit) / 1000.0
+    ly = kdb.Layout()
+    ly.read(str(kit_cell_gds(kit, "sg13g2_inv_1", out.with_suffix(".src.gds"))))
+    top = ly.top_cell()
+    m1 = top.shapes(ly.layer(8, 0))
+    rail_top = top.bbox_per_layer(ly.layer(8, 0)).top
+    x0 = um(ly, 0.1)
+    cases = []
+
+    def box(x, y, w, h):
+        m1.insert(kdb.Box(x, y, x + w, y + h))
+
+    # M1.b: a 0.32 um box above the VDD rail, 0.17 (one 0.01 cut) and one
+    # grid step below the min space; at exactly the min space when bad=False.
+    for i, cut in enumerate((0.01, grid)):
+        gap = m1b - cut if bad else m1b
+        box(x0 + um(ly, 0.8) * i, rail_top + um(ly, gap), um(ly, 0.32), um(ly, 0.32))
+        cases.append(("M1.b", "edge-pair", f"Metal1 box {gap:.3f} um from the VDD rail (min space {m1b:g})"))
+    # M1.d: a square one grid step smaller than the smallest on-grid square
+    # that has the min area.
+    side = math.ceil(round(math.sqrt(m1d) / grid, 6)) * grid
+    side = side - grid if bad else side
+    box(x0, rail_top + um(ly, 1.5), um(ly, side), um(ly, side))
+    cases.append(("M1.d", "polygon", f"Metal1 square {side:.3f} um, area {side * side:.4f} um2 (min {m1d:g})"))
+    # M1.a: a line one grid step narrower than the min width.
+    w = m1a - grid if bad else m1a
+    box(x0, rail_top + um(ly, 2.8), um(ly, w), um(ly, 1.0))
+    cases.append(("M1.a", "edge-pair", f"Metal1 line {w:.3f} um wide (min width {m1a:g})"))
+    # Metal1 angle: two edges at 33.7 degrees (bad) or 45 degrees (good);
+    # every corner obtuse, so only the angle rule can fire.
+    pts = ([(0, 0), (600, 0), (900, 200), (900, 600), (600, 800), (0, 800)] if bad
+           else [(0, 0), (600, 0), (800, 200), (800, 600), (600, 800), (0, 800)])
+    y = rail_top + um(ly, 4.8)
+    m1.insert(kdb.Polygon([kdb.Point(x0 + um(ly, p / 1000), y + um(ly, q / 1000)) for p, q in pts]))
+    cases.append(("metal1_drw_Angle45", "edge", "Metal1 polygon with two 33.7 degree edges" if bad
+                  else "Metal1 polygon with 45 degree edges"))
+    # Off grid: a box corner 1 dbu off the drawing grid.
+    box(x0, rail_top + um(ly, 6.6), um(ly, 0.32) + (1 if bad else 0), um(ly, 0.32))
+    cases.append(("metal1_drw_Offgrid", "edge-pair",
+                  f"Metal1 box with two vertices {ly.dbu * 1000:g} nm off the {grid * 1000:g} nm grid"))
+    ly.write(str(out))
+    return cases
+
+
+def test_limits_just_past_fail(kit, rundir):
+    gds = rundir / "inv_1_past.gds"
+    cases = limit_layout(kit, gds, bad=True)
+    p = drc(gds, rundir)
+    rules, total = markers(p.out)
+    assert p.returncode == 1 and "drc: FAIL" in p.out, p.out
+    assert set(rules) == {r for r, _, _ in cases}, f"unexpected rules {rules}"
+    assert rules["M1.b"] >= 2, "each of the two spacing boxes must give an M1.b marker"
+    found = kinds(p.out)
+    for rule, kind, what in cases:
+        assert rules.get(rule, 0) >= 1 and found.get(kind, 0) >= 1, f"{what}: not caught\n{p.out}"
+        print(f"damaged: {what} -> DRC caught it: {rule} {rules[rule]} marker(s), kind {kind}")
+    assert total == sum(rules.values()) == sum(found.values())
+    assert {"edge-pair", "edge", "polygon"} <= set(found), f"not every marker kind counted: {found}"
+
+
+def test_limits_at_limit_pass(kit, rundir):
+    gds = rundir / "inv_1_at_limit.gds"
+    cases = limit_layout(kit, gds, bad=False)
+    p = drc(gds, rundir)
+    assert_clean(p, "shapes exactly at the limits")
+    for rule, _, what in cases:
+        print(f"at limit: {what} -> 0 markers ({rule})")
+
+
+def test_abutment_catches_overlap(kit, rundir):
+    """A cell whose prBoundary is one site narrower than its drawing is clean
+    alone (no neighbour), but its abutment array must fail."""
+    src = kit_cell_gds(kit, "sg13g2_inv_1", rundir / "src.gds", rename="dmg_inv_1_narrow")
+    ly = kdb.Layout()
+    ly.read(str(src))
+    c = ly.top_cell()
+    li = ly.layer(189, 4)
+    b = c.bbox_per_layer(li)
+    c.shapes(li).clear()
+    c.shapes(li).insert(kdb.Box(b.left, b.bottom, b.right - um(ly, 0.48), b.top))
+    ly.write(str(rundir / "narrow.gds"))
+    gds = abut(rundir / "narrow.gds", "dmg_inv_1_narrow", rundir / "abut_narrow.gds", "abut_narrow")
+    p = drc(gds, rundir)
+    rules, total = markers(p.out)
+    assert p.returncode == 1 and total > 0, p.out
+    print(f"damaged: inv_1 with prBoundary one site (0.48 um) too narrow, abutted -> DRC caught it: "
+          f"{total} markers in {', '.join(sorted(rules))}")
+
+
+def test_crashed_deck_is_fail(kit, rundir):
+    """The maximal deck's KLayout dies (exit 139) after the main deck wrote a
+    clean report: a partial report must not pass."""
+    gds = kit_cell_gds(kit, "sg13g2_inv_1", rundir / "sg13g2_inv_1.gds")
+    env = fake_klayout(rundir / "bin", 'case "$*" in *sg13g2_maximal.drc*) exit 139;; esac\nexec "$REAL" "$@"')
+    p = drc(gds, rundir, env=env)
+    assert p.returncode == 1 and "deck part 'sg13g2_maximal'" in p.out, p.out
+    print("damaged: KLayout of the sg13g2_maximal deck crashed -> drc.py caught it (FAIL)")
+
+
+def test_no_report_is_fail(kit, rundir):
+    """KLayout returns 0 and writes nothing: no .lyrdb must be a failure."""
+    gds = kit_cell_gds(kit, "sg13g2_inv_1", rundir / "sg13g2_inv_1.gds")
+    p = drc(gds, rundir, env=fake_klayout(rundir / "bin", "exit 0"))
+    assert p.returncode == 1 and "no .lyrdb report" in p.out, p.out
+    print("damaged: KLayout wrote no report (exit 0) -> drc.py caught it (FAIL)")
+
+
+def test_bad_input(kit, rundir):
+    import os
+    gds = kit_cell_gds(kit, "sg13g2_inv_1", rundir / "sg13g2_inv_1.gds")
+    env = dict(os.environ, PDK_ROOT=str(rundir / "nokit"))
+    p = run_check("drc", gds, "--run-dir", rundir / "a", env=env)
+    assert p.returncode != 0 and "nokit" in p.out, p.out
+    p = run_check("drc", rundir / "missing.gds", "--run-dir", rundir / "b")
+    assert p.returncode == 2 and "not found" in p.out, p.out
+    p = run_check("drc", gds, "--topcell", "nosuchcell", "--run-dir", rundir / "c")
+    assert p.returncode == 2 and "nosuchcell" in p.out, p.out
+    keep = rundir / "d" / "keep.txt"
+    keep.parent.mkdir()
+    keep.write_text("x")
+    p = run_check("drc", gds, "--run-dir", keep.parent)
+    assert p.returncode == 2 and "not empty" in p.out and keep.read_text() == "x", p.out
+    p = run_check("abut", rundir / "missing.gds", "x", "--out", rundir / "o.gds", "--top", "t")
+    assert p.returncode == 2 and not (rundir / "o.gds").exists(), p.out
+    p = run_check("abut", kit / KIT_GDS, "sg13g2_inv_1", "--out", rundir / "o.gds", "--top", "sg13g2_inv_1")
+    assert p.returncode == 2 and "taken" in p.out and not (rundir / "o.gds").exists(), p.out
+
+
+def test_abutment_array_geometry(kit, rundir):
+    """abut.py places every cell on the site grid, edge to edge, rows sharing VDD."""
+    gds = abut(kit / KIT_GDS, "sg13g2_a21oi_1", rundir / "abut_kit.gds", "abut_kit")
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell("abut_kit")
+    li = ly.layer(189, 4)
+    site, row_h = um(ly, 0.48), um(ly, 3.78)
+    rows = {}
+    for inst in top.each_inst():
+        b = inst.cell.bbox_per_layer(li).transformed(inst.trans)
+        assert b.left % site == 0 and b.height() == row_h, (inst.cell.name, b)
+        rows.setdefault(b.bottom, []).append((b.left, b.right, inst.cell.name, str(inst.trans)))
+    assert sorted(rows) == [0, row_h]
+    for y, cells in rows.items():
+        cells.sort()
+        assert all(a[1] == b[0] for a, b in zip(cells, cells[1:])), f"gap or overlap in row {y}: {cells}"
+        ours = [t for _, _, n, t in cells if n == "sg13g2_a21oi_1"]
+        assert len(ours) == 4 and len(set(ours)) >= 2, ours  # placed also mirrored in X
+
+
+@pytest.fixture
+def our_views(root, request):
+    if not our_cell_ready(root):
+        pytest.skip(f"{CELL} not drawn yet (cells/{CELL}/{CELL}.mag or tcl/views.tcl missing)")
+    return request.getfixturevalue("views")
+
+
+def test_our_cell_clean(our_views, rundir):
+    assert_clean(drc(our_views / f"{CELL}.gds", rundir), f"lone {CELL}")
+
+
+def test_our_cell_abutment_clean(our_views, rundir):
+    gds = abut(our_views / f"{CELL}.gds", CELL, rundir / f"abut_{CELL}.gds", f"abut_{CELL}")
+    assert_clean(drc(gds, rundir), f"{CELL} abutment array")

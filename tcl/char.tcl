@@ -10,7 +10,7 @@ namespace eval setro::char {
     variable loads {0.001 0.0234 0.0648 0.18}     ;# output load, pF
     variable tmax  5e-12   ;# transient step bound, s
     variable t0    0.2e-9  ;# first input edge, s
-    variable phase 8e-9    ;# time from each input edge to the next, s
+    variable phase 10e-9   ;# time from each input edge to the next, s (slow 150 C settles)
     variable options {abstol=1e-15}
     variable settle 0.001  ;# output must be within 0.1 % of its rail before the next edge
     variable usage "tclsh setro.tcl char CELL -corner typ|slow|fast -temp -40|27|125|150 \[-netlist F\] \[-out LIB\]"
@@ -91,7 +91,7 @@ proc setro::step_char {args} {
     set t [::tcl::clock::milliseconds]
     set res [setro::char::ngspice $rd]
     setro::progress "char $cell $corner ${temp}C: ngspice [format %.1f [expr {([::tcl::clock::milliseconds] - $t) / 1000.0}]] s"
-    set m [setro::char::measure $res $vdd $pins $spec $rd]
+    set m [setro::char::measure $res $vdd $pins $spec $rd "$cell $corner ${temp}C"]
 
     # --- Liberty and Verilog ---
     set group [setro::char::cellgroup $cell $m $pins $spec $bbox $netlist $cc $temp]
@@ -212,10 +212,11 @@ proc setro::char::deck {rd kit cc temp netlist cell ports pins} {
     setro::write_atomic [file join $rd .spiceinit] \
         "* setro char: one thread, PSP103 by absolute path (PDK may name another kit)\nset num_threads=1\nosdi '$osdi'\n"
     # Magic marks nodes it sees no path to ground for with a trailing
-    # "**FLOATING"; keep the netlist as it is apart from such comments.
+    # "**FLOATING" (after "$" or not); keep the netlist as it is apart from
+    # such end-of-line comments.
     set nl {}
     foreach line [split [setro::readfile $netlist] \n] {
-        regsub {\s\*\*.*$} $line "" line
+        regsub {\s+(\$|\*\*).*$} $line "" line
         lappend nl $line
     }
     setro::write_atomic [file join $rd cell.spice] [join $nl \n]
@@ -261,8 +262,6 @@ proc setro::char::deck {rd kit cc temp netlist cell ports pins} {
     # A little past the last measure point: "find at=" fails on the end point.
     lappend d "tran [num $tmax] [num [expr {$tend + 4 * $tmax}]] 0 [num $tmax]"
     for {set k 0} {$k < $n} {incr k} {
-        # Edges in the output's own direction, whatever the sense: delays are
-        # from the input edge of the same phase, found after it.
         # Phase 1 holds the input rise, phase 2 the fall; in each, the
         # output's first 50 % crossing gives the delay and its 20 % and 80 %
         # crossings the slew, whichever way it goes.
@@ -272,6 +271,7 @@ proc setro::char::deck {rd kit cc temp netlist cell ports pins} {
             lappend d "meas tran s${ph}_$k trig v(y$k) val=$lo td=$f cross=1 targ v(y$k) val=$hi td=$f cross=1"
             lappend d "meas tran qv${ph}_$k integ i(vdd$k) from=$f to=$t"
             lappend d "meas tran qa${ph}_$k integ i(va$k) from=$f to=$t"
+            lappend d "meas tran ym${ph}_$k max v(y$k) from=$f to=$t"
         }
         foreach j {0 1 2} at [list $t0 $tf $tend] {
             lappend d "meas tran y${j}_$k find v(y$k) at=[num $at]"
@@ -293,18 +293,12 @@ proc setro::char::ngspice {rd} {
     cd $here
     set log [file join $rd ngspice.log]
     set text [expr {[file exists $log] ? [setro::readfile $log] : ""}]
-    if {$rc && ![string match *quit* $text] && [string first "SETRO lk1" $text] < 0} {
-        setro::die "char: ngspice failed ($err); see [relpath $log]"
+    if {$rc} {
+        setro::die "char: ngspice failed ([string trim $err]); see [relpath $log]"
     }
     foreach pat {{*rror on line*} {*could not find*} {*simulation(s) aborted*} {*Timestep too small*} {*doAnalyses:*} {*failed!*}} {
         if {[string match $pat $text]} {
             setro::die "char: ngspice reported an error ([string trim $pat *]); see [relpath $log]"
-        }
-    }
-    if {![string match "*using 1 thread*" $text] && [string match "*threads*" $text]} {
-        # ngspice names its thread count only when OpenMP is built in.
-        if {[regexp {using (\d+) threads} $text -> nt] && $nt != 1} {
-            setro::die "char: ngspice used $nt threads; .spiceinit must set num_threads=1"
         }
     }
     set res {}
@@ -327,7 +321,7 @@ proc setro::char::get {res k log} {
 }
 
 # Table values from the raw measurements, in Liberty units (ns, pF, pJ, pW).
-proc setro::char::measure {res vdd pins spec rd} {
+proc setro::char::measure {res vdd pins spec rd tag} {
     variable slews; variable loads; variable phase; variable settle
     set log [relpath [file join $rd ngspice.log]]
     set in [dict get $pins in]
@@ -375,18 +369,19 @@ proc setro::char::measure {res vdd pins spec rd} {
                 setro::die "char: output of point [expr {$k + 1}] not settled to [expr {$settle * 100}] % within [format %g [expr {$phase * 1e9}]] ns ([format %.4g $y(1)] V, [format %.4g $y(2)] V); see $log"
             }
             # Supply energy less leakage (old state until the input's 50 %
-            # point, new state after) and, on the output rise, less what the
-            # supply gave the external load, C*VDD*dV (C*V^2 when settled;
-            # Liberty adds that as switching power).
-            set ev1 [expr {-[get $res qv1_$k $log] * $vdd}]
-            set ev2 [expr {-[get $res qv2_$k $log] * $vdd}]
-            set el1 [expr {$vdd * ($i0 * $r / 2 + $i1 * ($phase - $r / 2))}]
-            set el2 [expr {$vdd * ($i1 * $r / 2 + $i0 * ($phase - $r / 2))}]
-            set e(1) [expr {$ev1 - $el1}]
-            set e(2) [expr {$ev2 - $el2}]
-            set cv2 [expr {$l * 1e-12 * $vdd * ($y($orise) - $y([expr {$orise - 1}]))}]
-            lappend row(rise_power) [expr {($e($orise) - $cv2) * 1e12}]
-            lappend row(fall_power) [expr {$e($ofall) * 1e12}]
+            # point, new state after) and less what the supply gave the
+            # external load, C*VDD*(highest - starting output voltage): C*V^2
+            # on a settled output rise (Liberty adds that as switching power),
+            # and on the fall what an output not quite settled still drew.
+            set el(1) [expr {$vdd * ($i0 * $r / 2 + $i1 * ($phase - $r / 2))}]
+            set el(2) [expr {$vdd * ($i1 * $r / 2 + $i0 * ($phase - $r / 2))}]
+            foreach j {1 2} {
+                set ev [expr {-[get $res qv${j}_$k $log] * $vdd}]
+                set ec [expr {$l * 1e-12 * $vdd * ([get $res ym${j}_$k $log] - $y([expr {$j - 1}]))}]
+                set e($j) [expr {($ev - $el($j) - $ec) * 1e12}]
+            }
+            lappend row(rise_power) $e($orise)
+            lappend row(fall_power) $e($ofall)
             lappend row(cell_rise) [expr {$dr * 1e9}]
             lappend row(cell_fall) [expr {$df * 1e9}]
             lappend row(rise_transition) [expr {$sr * 1e9}]
@@ -395,8 +390,8 @@ proc setro::char::measure {res vdd pins spec rd} {
             lappend crise [expr {-[get $res qa1_$k $log] / $vdd * 1e12}]
             lappend cfall [expr {[get $res qa2_$k $log] / $vdd * 1e12}]
             incr k
-            setro::progress [format "char point %d of %d: slew %s ns load %s pF: rise %.4f fall %.4f ns" \
-                $k $n $s $l [lindex $row(cell_rise) end] [lindex $row(cell_fall) end]]
+            setro::progress [format "char %s: point %d of %d: slew %s ns, load %s pF: cell_rise %.4f ns, cell_fall %.4f ns" \
+                $tag $k $n $s $l [lindex $row(cell_rise) end] [lindex $row(cell_fall) end]]
         }
         foreach t {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
             dict lappend m $t $row($t)
@@ -491,8 +486,8 @@ proc setro::char::library {libname vdd temp cells} {
     lappend h "/* SETRO standard cells for IHP SG13G2, $libname."
     lappend h "   Written by `tclsh setro.tcl char`: ngspice, PSP103 cornerMOSlv.lib, one run per corner."
     lappend h "   Units as the kit's Liberty: time ns, capacitance pF, leakage pW; internal power"
-    lappend h "   tables are energy per transition in pF*V^2 (pJ), supply energy less leakage and,"
-    lappend h "   on the output rise, less the load's C*V^2. */"
+    lappend h "   tables are energy per transition in pF*V^2 (pJ): supply energy less leakage and"
+    lappend h "   less what the supply gave the external load (C*V^2 on the output rise). */"
     lappend h "library ($libname) \{"
     lappend h "  technology (cmos);"
     lappend h "  delay_model : table_lookup;"

@@ -22,10 +22,13 @@ if ((${#missing[@]})); then
   apt-get install -y -qq "${missing[@]}"
 fi
 
-if ! python3 -c 'import pytest' 2>/dev/null; then
-  say "pip install pytest"
-  python3 -m pip install --quiet --disable-pip-version-check pytest
-fi
+# pytest runs the gates; some tests edit layouts in-process with klayout.db.
+for m in pytest klayout; do
+  if ! python3 -c "import $m" 2>/dev/null; then
+    say "pip install $m"
+    python3 -m pip install --quiet --disable-pip-version-check "$m"
+  fi
+done
 py="${PYTHON_EXE:-python3}"
 if ! "$py" -c 'import klayout.db' 2>/dev/null; then
   say "pip install klayout for $py"

@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+"""Row frame of a cell against template.tcl (the kit's measured row rules).
+
+    $PYTHON_EXE checks/framecheck.py CELL.gds CELL
+
+Passes (exit 0) when the prBoundary is (0,0)-(W,row height) with W on the
+site, both Metal1 rails and their Metal1.pin shapes span the width at the
+template's y, the tap Activ strips span the width, NWell and pSD cover the
+template's bands with the template's overhang, and nothing of Activ, GatPoly
+or Metal1 (rails aside) comes closer to the side edges than half its spacing
+rule would allow a kit neighbour. Exit 1 on a miss, 2 on bad input.
+"""
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from common import GateError, die  # noqa: E402
+
+TOOL = "framecheck"
+ROOT = Path(__file__).resolve().parent.parent
+# Half the kit's spacing rules (Act.b 0.21, Gat.b 0.18, M1.b 0.18), in um:
+# a shape closer to the side than this could violate against a kit neighbour.
+HALF_SPACE = {"layer_Activ": 0.105, "layer_GatPoly": 0.09, "layer_Metal1": 0.09}
+
+
+def template():
+    t = {}
+    for m in re.finditer(r"^set template\((\w+)\)\s+(\{[^}]*\}|\S+)", (ROOT / "template.tcl").read_text(), re.M):
+        v = m.group(2).strip("{}").split()
+        t[m.group(1)] = v if len(v) > 1 else v[0]
+    return t
+
+
+def check(gds, cell):
+    import klayout.db as db
+
+    t = template()
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    if top is None:
+        raise GateError(f"no cell {cell} in {gds}")
+    um = lambda v: round(float(v) / ly.dbu)  # noqa: E731
+
+    def region(key):
+        a, b = (int(v) for v in t[key].split("/"))
+        return db.Region(top.begin_shapes_rec(ly.layer(a, b))).merged()
+
+    errors = []
+    bnd = region("layer_prBoundary").bbox()
+    w, h = bnd.width(), bnd.height()
+    if bnd.left != 0 or bnd.bottom != 0 or h != um(t["row_height"]) or w % um(t["site_width"]):
+        errors.append(f"prBoundary {bnd} is not (0,0)-(n*{t['site_width']},{t['row_height']})")
+
+    def covers(key, y, what, x0=0, x1=None):
+        band = db.Region(db.Box(x0, um(y[0]), w if x1 is None else x1, um(y[1])))
+        if not (band - region(key)).is_empty():
+            errors.append(f"{what}: {t[key]} does not cover x {x0 * ly.dbu:g}..{(w if x1 is None else x1) * ly.dbu:g}, y {y[0]}..{y[1]}")
+
+    for rail in ("vss_rail_y", "vdd_rail_y"):
+        covers("layer_Metal1", t[rail], f"{rail[:3].upper()} rail")
+        covers("layer_Metal1_pin", t[rail], f"{rail[:3].upper()} rail pin")
+        # A rail wider than the template covers the inner edge band too.
+        y0, y1 = um(t[rail][0]), um(t[rail][1])
+        edge = db.Box(0, y1, w, y1 + 1) if rail == "vss_rail_y" else db.Box(0, y0 - 1, w, y0)
+        if (db.Region(edge) - region("layer_Metal1")).is_empty():
+            errors.append(f"{rail[:3].upper()} rail wider than {t['rail_width']}")
+    covers("layer_Activ", t["ptap_activ_y"], "ptap strip")
+    covers("layer_Activ", t["ntap_activ_y"], "ntap strip")
+    ov = um(t["nwell_overhang"])
+    covers("layer_NWell", t["nwell_y"], "NWell", -ov, w + ov)
+    ps = um(t["psd_overhang"])
+    covers("layer_pSD", t["psd_ptap_y"], "pSD (ptap)", -ps, w + ps)
+    covers("layer_pSD", t["psd_pmos_y"], "pSD (PMOS)", -ps, w + ps)
+
+    # Inside the row, away from the rails and taps, shapes keep off the sides.
+    inner = db.Region(db.Box(0, um(t["vss_rail_y"][1]), w, um(t["vdd_rail_y"][0])))
+    for key, half in HALF_SPACE.items():
+        sides = db.Region(db.Box(-ov, -ov, um(half), h + ov)) + db.Region(db.Box(w - um(half), -ov, w + ov, h + ov))
+        hit = region(key) & inner & sides
+        if key == "layer_Activ":
+            # tap strips run edge to edge by design
+            hit -= db.Region(db.Box(0, um(t["ptap_activ_y"][0]), w, um(t["ptap_activ_y"][1])))
+            hit -= db.Region(db.Box(0, um(t["ntap_activ_y"][0]), w, um(t["ntap_activ_y"][1])))
+        if not hit.is_empty():
+            errors.append(f"{key[6:]} within {half} um of a side edge at {hit.bbox()}")
+    return errors
+
+
+def main():
+    if len(sys.argv) != 3:
+        die(TOOL, "usage: framecheck.py CELL.gds CELL")
+    gds, cell = sys.argv[1:]
+    try:
+        if not Path(gds).is_file():
+            raise GateError(f"no file {gds}")
+        errors = check(gds, cell)
+    except GateError as e:
+        die(TOOL, str(e))
+    for e in errors:
+        print(f"{TOOL}: FAIL: {e}")
+    if errors:
+        sys.exit(1)
+    print(f"{TOOL}: PASS: {cell} frame matches template.tcl")
+
+
+if __name__ == "__main__":
+    main()

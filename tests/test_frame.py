@@ -1,0 +1,53 @@
+"""The cell's row frame against template.tcl; damaged frames must fail."""
+import os
+import subprocess
+
+import pytest
+
+from conftest import CELL, ROOT
+
+PY = os.environ.get("PYTHON_EXE", "python3")
+
+
+def framecheck(gds):
+    return subprocess.run([PY, str(ROOT / "checks" / "framecheck.py"), str(gds), CELL],
+                          capture_output=True, text=True)
+
+
+def test_frame_matches_template(views):
+    p = framecheck(views / f"{CELL}.gds")
+    print(p.stdout, p.stderr)
+    assert p.returncode == 0
+
+
+# (layer, datatype, box in um to add (+) or cut (-)), what it breaks
+DAMAGE = {
+    "vdd_rail_shifted": ([(8, 0, (0, 3.55, 3.84, 3.56), "+"), (8, 0, (0, 3.99, 3.84, 4.00), "-")],
+                         "VDD rail 0.01 um low"),
+    "vss_rail_wide": ([(8, 0, (0, 0.22, 3.84, 0.23), "+")], "VSS rail 0.01 um wider"),
+    "nwell_short": ([(31, 0, (-0.24, 1.75, 4.08, 1.76), "-")], "NWell starting 0.01 um high"),
+    "psd_short": ([(14, 0, (3.90, -0.18, 3.91, 0.18), "-")], "ptap pSD 0.01 um short of its overhang"),
+    "ptap_gap": ([(1, 0, (1.00, -0.15, 1.01, 0.15), "-")], "ptap strip cut"),
+    "m1_near_side": ([(8, 0, (3.74, 1.30, 3.90, 1.80), "+")], "Metal1 0.08 um from the side"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(DAMAGE))
+def test_damaged_frame_fails(views, rundir, case):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(views / f"{CELL}.gds"))
+    top = ly.cell(CELL)
+    edits, why = DAMAGE[case]
+    for layer, dt, box, op in edits:
+        li = ly.layer(layer, dt)
+        r = db.Region(top.shapes(li))
+        b = db.Region(db.Box(*(round(v / ly.dbu) for v in box)))
+        r = r + b if op == "+" else r - b
+        top.shapes(li).clear()
+        top.shapes(li).insert(r.merged())
+    out = rundir / f"{case}.gds"
+    ly.write(str(out))
+    p = framecheck(out)
+    assert p.returncode == 1, p.stdout + p.stderr
+    print(f"damaged frame ({why}): caught: {p.stdout.strip()}")

@@ -11,7 +11,8 @@ C is CELL, C' CELL mirrored in X (FN; in row 1 the mirrored cell is S), so
 our cell meets itself right-to-left, right-to-right and left-to-left, and
 meets kit cells on both of its sides. Every cell sits on the site grid with
 no gap: widths and placement come from each cell's prBoundary (189/4), site
-width and row height from the kit LEF's SITE CoreSite. Kit cells are read from
+width and row height from template.tcl (checked against the kit LEF's SITE
+CoreSite). Kit cells are read from
 the kit GDS ($PDK_ROOT) at run time into the output layout; nothing of the
 kit is written anywhere but OUT.gds.
 
@@ -26,7 +27,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import GateError, die, kit_file  # noqa: E402
+from common import ROOT, GateError, die, kit_file  # noqa: E402
 
 TOOL = "abut"
 KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
@@ -36,13 +37,26 @@ PR_BOUNDARY = (189, 4)
 
 
 def kit_site():
-    """(width, height) in um of SITE CoreSite in the kit LEF."""
+    """(site width, row height) in um: template.tcl's values, which must agree
+    with SITE CoreSite in the kit LEF (the LEF alone if there is no template)."""
     text = kit_file(KIT_LEF).read_text(errors="replace")
     m = re.search(r"^\s*SITE\s+CoreSite\b(.*?)^\s*END\s+CoreSite", text, re.S | re.M)
     s = m and re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", m.group(1))
     if not s:
         raise GateError("nokit: no SITE CoreSite SIZE in the kit LEF")
-    return float(s.group(1)), float(s.group(2))
+    lef = float(s.group(1)), float(s.group(2))
+    tpl = ROOT / "template.tcl"
+    if not tpl.is_file():
+        return lef
+    t = tpl.read_text(errors="replace")
+    val = [re.search(rf"^\s*set\s+template\({k}\)\s+([\d.]+)", t, re.M) for k in ("site_width", "row_height")]
+    if not all(val):
+        raise GateError("template.tcl has no template(site_width) / template(row_height)")
+    got = float(val[0].group(1)), float(val[1].group(1))
+    if any(abs(a - b) > 1e-9 for a, b in zip(got, lef)):
+        raise GateError(f"template.tcl site {got[0]:g} x {got[1]:g} differs from the kit LEF "
+                        f"CoreSite {lef[0]:g} x {lef[1]:g}: remake it (tclsh setro.tcl template)")
+    return got
 
 
 def read_layout(path):

@@ -72,7 +72,10 @@ def check_gds(path):
 
 def top_cells(gds):
     """Top cell names of a layout (needs klayout.db)."""
-    import klayout.db as kdb
+    try:
+        import klayout.db as kdb
+    except ImportError:
+        raise GateError("no klayout Python module here: run with $PYTHON_EXE")
     ly = kdb.Layout()
     try:
         ly.read(str(gds))

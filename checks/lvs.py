@@ -15,6 +15,8 @@ mismatch, so the verdict comes from the reports. Pass (exit 0) only if
   - every pin is paired with the pin of its own name,
   - layout and schematic have the same device count per circuit and the same
     non-zero device count for the whole top cell (flattened).
+A non-zero exit of run_lvs.py (KLayout crashed or refused the input) is a
+failure too, even with reports that look clean.
 Exit 1 on any miss (each reason printed), 2 on bad input or no kit ("nokit").
 """
 import argparse
@@ -51,21 +53,22 @@ def by_name(netlist, name):
     return None
 
 
+# Circuits are keyed by name: schematic circuits have no layout cell index.
 def reachable(top):
-    """Circuits of the hierarchy below (and including) top."""
+    """Names of the circuits of the hierarchy below (and including) top."""
     seen, todo = {}, [top]
     while todo:
         c = todo.pop()
-        if c is None or c.cell_index in seen:
+        if c is None or c.name in seen:
             continue
-        seen[c.cell_index] = c
+        seen[c.name] = c
         todo.extend(sc.circuit_ref() for sc in c.each_subcircuit())
     return seen
 
 
 def flat_devices(circ, memo):
     """Devices of a circuit counting those of every subcircuit instance."""
-    key = circ.cell_index
+    key = circ.name
     if key not in memo:
         n = sum(1 for _ in circ.each_device())
         for sc in circ.each_subcircuit():
@@ -110,7 +113,7 @@ def judge_lvsdb(lvsdb, topcell):
 
     for cp in xref.each_circuit_pair():
         a, b = cp.first(), cp.second()
-        if not ((a is not None and a.cell_index in lset) or (b is not None and b.cell_index in sset)):
+        if not ((a is not None and a.name in lset) or (b is not None and b.name in sset)):
             continue  # a library subckt the block does not use
         cname = a.name if a is not None else b.name
         if a is None or b is None:
@@ -167,12 +170,14 @@ def main(argv=None):
     print(f"lvs: {topcell}: {layout.name} vs {cdl.name}: run_lvs.py --run_mode=deep", flush=True)
     with open(run_dir / "run_lvs.out", "w") as out:
         rc = subprocess.run(cmd, cwd=run_dir, stdout=out, stderr=subprocess.STDOUT).returncode
-    print(f"lvs: {topcell}: run_lvs.py done in {t} (exit {rc}, not used); reports in {run_dir}")
+    print(f"lvs: {topcell}: run_lvs.py done in {t} (exit {rc}); reports in {run_dir}")
 
     # run_lvs.py names its files after the layout file up to its first dot.
     base = layout.name.split(".")[0]
     log, lvsdb = run_dir / f"{base}.log", run_dir / f"{base}.lvsdb"
     reasons = []
+    if rc != 0:  # exit 0 proves nothing (it is 0 on a mismatch), but non-zero is a crash or refusal
+        reasons.append(f"run_lvs.py exit {rc}: KLayout failed or refused the input (see {run_dir / 'run_lvs.out'})")
     text = log.read_text(errors="replace") if log.is_file() else ""
     if not text:
         reasons.append(f"no KLayout LVS log {log.name}")

@@ -117,3 +117,78 @@ def fake_klayout(folder, body):
     env = dict(os.environ)
     env["PATH"] = f"{folder}{os.pathsep}{env.get('PATH', '')}"
     return env
+
+
+def subckt_ports(cdl_text, cell):
+    """Port names of .SUBCKT cell (continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", cdl_text)
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    return m.group(1).split()
+
+
+def label_points(ly, cell):
+    """{name: Point} of the Metal1 pin labels (8/25) of a cell."""
+    li = ly.find_layer(8, 25)
+    if li is None:
+        return {}
+    # text_pos is a Vector: make it a Point so a Trans moves it
+    return {s.text_string: kdb.Point(s.text_pos.x, s.text_pos.y) for s in cell.shapes(li).each() if s.is_text()}
+
+
+def mini_block(kit, rundir, name, mid_gds, mid_cell, mid_out, extra_cdl=()):
+    """A small hand-routed block: inv_1 -> MID -> inv_1 on one row, joined by
+    Metal2 wires through Via1 on the pin labels, top labels in, out, VDD, VSS;
+    and its CDL: the block subckt with the kit CDL (and extra_cdl) appended,
+    as ORFS's write_cdl block CDL is used. Returns (gds, cdl, block CDL text)."""
+    kit_ly = kit_layout(kit)
+    mid_ly = kit_ly if mid_gds is None else kdb.Layout()
+    if mid_gds is not None:
+        mid_ly.read(str(mid_gds))
+    ly = kdb.Layout()
+    ly.dbu = kit_ly.dbu
+    inv = ly.create_cell("sg13g2_inv_1")
+    inv.copy_tree(kit_ly.cell("sg13g2_inv_1"))
+    mid = inv if mid_cell == "sg13g2_inv_1" else ly.create_cell(mid_cell)
+    if mid is not inv:
+        mid.copy_tree(mid_ly.cell(mid_cell))
+    top = ly.create_cell(name)
+    bnd = ly.layer(189, 4)
+    x, where = 0, []
+    for c in (inv, mid, inv):
+        b = c.bbox_per_layer(bnd)
+        t = kdb.Trans(x - b.left, -b.bottom)
+        top.insert(kdb.CellInstArray(c.cell_index(), t))
+        where.append((c, t))
+        x += b.width()
+
+    def pin(i, p):
+        c, t = where[i]
+        return t * label_points(ly, c)[p]
+
+    m2, v1, txt = ly.layer(10, 0), ly.layer(19, 0), ly.layer(8, 25)
+    h, w = um(ly, 0.095), um(ly, 0.1)
+    for a, b in ((pin(0, "Y"), pin(1, "A")), (pin(1, mid_out), pin(2, "A"))):
+        for p in (a, b):
+            top.shapes(v1).insert(kdb.Box(p.x - h, p.y - h, p.x + h, p.y + h))
+        top.shapes(m2).insert(kdb.Box(min(a.x, b.x) - w, a.y - w, max(a.x, b.x) + w, a.y + w))
+        top.shapes(m2).insert(kdb.Box(b.x - w, min(a.y, b.y) - w, b.x + w, max(a.y, b.y) + w))
+    for lab, p in (("in", pin(0, "A")), ("out", pin(2, "Y")), ("VDD", pin(0, "VDD")), ("VSS", pin(0, "VSS"))):
+        top.shapes(txt).insert(kdb.Text(lab, kdb.Trans(p)))
+    gds = rundir / f"{name}.gds"
+    ly.write(str(gds))
+
+    kit_cdl = (kit / KIT_CDL).read_text()
+    mid_src = kit_cdl if mid_gds is None else "\n".join(Path(f).read_text() for f in extra_cdl)
+    conn = {"A": "n1", mid_out: "n2", "VDD": "VDD", "VSS": "VSS"}
+    block = (f".SUBCKT {name} in out VDD VSS\n"
+             f"X0 n1 in VDD VSS sg13g2_inv_1\n"
+             f"X1 {' '.join(conn[p.upper()] if p.upper() in conn else p for p in subckt_ports(mid_src, mid_cell))}"
+             f" {mid_cell}\n"
+             f"X2 out n2 VDD VSS sg13g2_inv_1\n.ENDS\n")
+    cdl = rundir / f"{name}.cdl"
+    write_block_cdl(cdl, block, kit_cdl, extra_cdl)
+    return gds, cdl, block
+
+
+def write_block_cdl(cdl, block, kit_cdl, extra_cdl=()):
+    cdl.write_text(block + "\n" + kit_cdl + "\n" + "".join(Path(f).read_text() + "\n" for f in extra_cdl))

@@ -89,7 +89,8 @@ def limit_layout(kit, out, bad):
     # Off grid: a box corner 1 dbu off the drawing grid.
     box(x0, rail_top + um(ly, 6.6), um(ly, 0.32) + (1 if bad else 0), um(ly, 0.32))
     cases.append(("metal1_drw_Offgrid", "edge-pair",
-                  f"Metal1 box with two vertices {ly.dbu * 1000:g} nm off the {grid * 1000:g} nm grid"))
+                  f"Metal1 box with two vertices {ly.dbu * 1000:g} nm off the {grid * 1000:g} nm grid" if bad
+                  else f"Metal1 box on the {grid * 1000:g} nm grid"))
     ly.write(str(out))
     return cases
 

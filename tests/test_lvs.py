@@ -1,0 +1,190 @@
+"""checks/lvs.py: kit cells against their kit CDL match; damaged copies made
+here (in the run folder) fail; a routed block with the kit CDL appended
+matches and fails when miswired; a crashed KLayout is a failure.
+
+Run with -s to see one line per damaged case.
+"""
+import os
+import re
+
+import klayout.db as kdb
+import pytest
+
+from gatelib import (CELL, fake_klayout, kit_cell_gds, kit_subckt, label_points, mini_block,
+                     our_cell_ready, run_check, write_block_cdl)
+
+GRID_UM = 0.005  # the drawing grid: the smallest change a layout can make to W
+
+
+def lvs(gds, cdl, rundir, *extra, env=None, tag="lvs"):
+    p = run_check("lvs", gds, cdl, "--run-dir", rundir / tag, *extra, env=env)
+    print(p.out)
+    return p
+
+
+def reasons(out):
+    return re.findall(r"^lvs: FAIL: (.*)$", out, re.M)
+
+
+def caught(p, what, xref=True):
+    """Failed; with xref, the .lvsdb cross-reference alone also caught it
+    (not only the log's "Netlists don't match")."""
+    assert p.returncode == 1 and "lvs: FAIL" in p.out and "lvs: PASS" not in p.out, f"{what}: not caught\n{p.out}"
+    r = reasons(p.out)
+    own = [x for x in r if not x.startswith("log")]
+    if xref:
+        assert any(x.startswith(("circuit", "sg13g2", "mini_block")) for x in own), f"{what}: xref saw nothing\n{p.out}"
+    print(f"damaged: {what} -> LVS caught it: {'; '.join((own or r)[:2])}")
+
+
+def passes(p, what):
+    assert p.returncode == 0 and "lvs: PASS" in p.out, f"{what}: expected a match\n{p.out}"
+
+
+def kit_pair(kit, rundir, cell):
+    gds = kit_cell_gds(kit, cell, rundir / f"{cell}.gds")
+    cdl = rundir / f"{cell}.cdl"
+    cdl.write_text(kit_subckt(kit, cell))
+    return gds, cdl
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_inv_1", "sg13g2_a21oi_1"])
+def test_kit_cell_matches(kit, rundir, cell):
+    gds, cdl = kit_pair(kit, rundir, cell)
+    p = lvs(gds, cdl, rundir)
+    passes(p, cell)
+    assert re.search(r"devices layout (\d+), schematic \1", p.out)
+
+
+def test_swapped_inputs_fail(kit, rundir):
+    """a21oi_1: Y = !(A1&A2 | B1); A1 and B1 swapped on every device line."""
+    gds, cdl = kit_pair(kit, rundir, "sg13g2_a21oi_1")
+    swap = {"A1": "B1", "B1": "A1"}
+    lines = [re.sub(r"\b(A1|B1)\b", lambda m: swap[m.group(1)], ln) if ln.startswith("M") else ln
+             for ln in cdl.read_text().splitlines()]
+    assert lines != cdl.read_text().splitlines()
+    bad = rundir / "a21oi_1_swapped.cdl"
+    bad.write_text("\n".join(lines) + "\n")
+    caught(lvs(gds, bad, rundir), "sg13g2_a21oi_1 CDL with inputs A1 and B1 swapped")
+
+
+def scale_w(line, delta_um):
+    """An M line with w changed by delta_um (written in um)."""
+    def repl(m):
+        v = float(m.group(1)) * {"n": 1e-3, "u": 1.0}[m.group(2)]
+        return f"w={v + delta_um:.3f}u"
+    return re.sub(r"\bw=([\d.]+)([nu])", repl, line, flags=re.I)
+
+
+@pytest.mark.parametrize("delta", [GRID_UM, -GRID_UM], ids=["wider", "narrower"])
+def test_width_changed_fails(kit, rundir, delta):
+    """One grid step on one transistor's W: KLayout calls it "match with warning"."""
+    gds, cdl = kit_pair(kit, rundir, "sg13g2_inv_1")
+    lines = cdl.read_text().splitlines()
+    i = next(k for k, ln in enumerate(lines) if ln.startswith("MN0"))
+    lines[i] = scale_w(lines[i], delta)
+    bad = rundir / "inv_1_w.cdl"
+    bad.write_text("\n".join(lines) + "\n")
+    p = lvs(gds, bad, rundir)
+    w = re.search(r"\bw=\S+", lines[i]).group(0)
+    caught(p, f"sg13g2_inv_1 CDL with MN0 W {delta * 1000:+.0f} nm ({w})")
+
+
+def test_missing_device_fails(kit, rundir):
+    gds, cdl = kit_pair(kit, rundir, "sg13g2_inv_1")
+    bad = rundir / "inv_1_no_mp0.cdl"
+    bad.write_text("\n".join(ln for ln in cdl.read_text().splitlines() if not ln.startswith("MP0")) + "\n")
+    caught(lvs(gds, bad, rundir), "sg13g2_inv_1 CDL without device MP0")
+
+
+def test_extra_device_fails(kit, rundir):
+    gds, cdl = kit_pair(kit, rundir, "sg13g2_inv_1")
+    lines = cdl.read_text().splitlines()
+    mp0 = next(ln for ln in lines if ln.startswith("MP0"))
+    lines.insert(lines.index(mp0) + 1, mp0.replace("MP0", "MP9", 1))
+    bad = rundir / "inv_1_extra.cdl"
+    bad.write_text("\n".join(lines) + "\n")
+    caught(lvs(gds, bad, rundir), "sg13g2_inv_1 CDL with a second PMOS in parallel (MP9)")
+
+
+def test_pin_contact_deleted_fails(kit, rundir):
+    """inv_1 with the Cont under its A pin (Metal1 to GatPoly) deleted: the pin
+    is left on a Metal1 island, the gate floats."""
+    gds, cdl = kit_pair(kit, rundir, "sg13g2_inv_1")
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.top_cell()
+    at = label_points(ly, c)["A"]
+    pin = next(s.polygon for s in c.shapes(ly.layer(8, 0)).each() if s.polygon.inside(at))
+    cont = c.shapes(ly.layer(6, 0))
+    hits = [s for s in cont.each() if s.polygon.bbox().overlaps(pin.bbox())]
+    boxes = {str(s.polygon.bbox()) for s in hits}  # the kit GDS may hold a shape twice
+    poly = kdb.Region(c.begin_shapes_rec(ly.layer(5, 0)))
+    assert hits and all(not (kdb.Region(s.polygon) & poly).is_empty() for s in hits), "A pin contact not on poly"
+    assert len(boxes) == 1, f"expected the A pin's only contact, found {boxes}"
+    for s in hits:
+        cont.erase(s)
+    bad = rundir / "inv_1_no_pin_cont.gds"
+    ly.write(str(bad))
+    p = lvs(bad, cdl, rundir)
+    caught(p, f"sg13g2_inv_1 GDS with the A pin's only Cont {boxes.pop()} (on GatPoly) deleted")
+
+
+def test_block_with_kit_cdl_matches(kit, rundir):
+    """A routed block (hierarchy, Metal2 wiring, the kit CDL appended) matches."""
+    gds, cdl, _ = mini_block(kit, rundir, "mini_block", None, "sg13g2_dlygate4sd2_1", "X")
+    passes(lvs(gds, cdl, rundir, "--topcell", "mini_block"), "kit mini block")
+
+
+def test_block_miswired_fails(kit, rundir):
+    gds, cdl, block = mini_block(kit, rundir, "mini_block", None, "sg13g2_dlygate4sd2_1", "X")
+    bad_block = block.replace("X2 out n2 ", "X2 out n1 ")
+    assert bad_block != block
+    bad = rundir / "mini_block_bad.cdl"
+    write_block_cdl(bad, bad_block, (kit / "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl").read_text())
+    caught(lvs(gds, bad, rundir, "--topcell", "mini_block"),
+           "block CDL with the last inverter on n1 instead of the delay cell's output")
+
+
+def test_klayout_crash_fails(kit, rundir):
+    """KLayout finishes the compare (reports say match) and then dies."""
+    gds, cdl = kit_pair(kit, rundir, "sg13g2_inv_1")
+    env = fake_klayout(rundir / "bin", '"$REAL" "$@"\nexit 139')
+    caught(lvs(gds, cdl, rundir, env=env), "KLayout exits 139 after writing matching reports", xref=False)
+
+
+def test_no_reports_fails(kit, rundir):
+    gds, cdl = kit_pair(kit, rundir, "sg13g2_inv_1")
+    caught(lvs(gds, cdl, rundir, env=fake_klayout(rundir / "bin", "exit 0")),
+           "KLayout exits 0 and writes no report", xref=False)
+
+
+def test_bad_input(kit, rundir):
+    gds, cdl = kit_pair(kit, rundir, "sg13g2_inv_1")
+    p = run_check("lvs", gds, cdl, "--run-dir", rundir / "a", env=dict(os.environ, PDK_ROOT=str(rundir / "x")))
+    assert p.returncode != 0 and "nokit" in p.out, p.out
+    p = run_check("lvs", gds, rundir / "missing.cdl", "--run-dir", rundir / "b")
+    assert p.returncode == 2 and "not found" in p.out, p.out
+    other = rundir / "other.cdl"
+    other.write_text(kit_subckt(kit, "sg13g2_a21oi_1"))
+    p = run_check("lvs", gds, other, "--run-dir", rundir / "c")
+    assert p.returncode == 2 and "no .SUBCKT sg13g2_inv_1" in p.out, p.out
+
+
+@pytest.fixture
+def our_views(root, request):
+    if not our_cell_ready(root):
+        pytest.skip(f"{CELL} not drawn yet (cells/{CELL}/{CELL}.mag or tcl/views.tcl missing)")
+    return request.getfixturevalue("views")
+
+
+def test_our_cell_matches(root, our_views, rundir):
+    p = lvs(our_views / f"{CELL}.gds", root / "cells" / CELL / f"{CELL}.cdl", rundir)
+    passes(p, CELL)
+
+
+def test_our_cell_in_block_matches(root, kit, our_views, rundir):
+    """Our cell inside the routed mini block, our CDL appended after the kit's."""
+    our_cdl = root / "cells" / CELL / f"{CELL}.cdl"
+    gds, cdl, _ = mini_block(kit, rundir, "mini_block", our_views / f"{CELL}.gds", CELL, "Y", [our_cdl])
+    passes(lvs(gds, cdl, rundir, "--topcell", "mini_block"), f"mini block with {CELL}")

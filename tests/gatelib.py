@@ -102,10 +102,6 @@ def um(ly, v):
     return int(round(v / ly.dbu))
 
 
-def our_cell_ready(root):
-    """The lead's cell and its views step exist (else our-cell tests skip)."""
-    return (root / "cells" / CELL / f"{CELL}.mag").is_file() and (root / "tcl" / "views.tcl").is_file()
-
 
 def fake_klayout(folder, body):
     """A `klayout` first on PATH that does BODY (sh); $REAL is the real one."""

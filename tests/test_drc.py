@@ -11,7 +11,7 @@ import klayout.db as kdb
 import pytest
 
 from gatelib import (CELL, deck_rule, fake_klayout, kinds, kit_cell_gds, markers, maximal_rule,
-                     offgrid_grid_nm, our_cell_ready, run_check, um)
+                     offgrid_grid_nm, run_check, um)
 
 KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 
@@ -201,10 +201,8 @@ def test_abutment_array_geometry(kit, rundir):
 
 
 @pytest.fixture
-def our_views(root, request):
-    if not our_cell_ready(root):
-        pytest.skip(f"{CELL} not drawn yet (cells/{CELL}/{CELL}.mag or tcl/views.tcl missing)")
-    return request.getfixturevalue("views")
+def our_views(views):
+    return views
 
 
 def test_our_cell_clean(our_views, rundir):

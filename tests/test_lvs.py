@@ -11,7 +11,7 @@ import klayout.db as kdb
 import pytest
 
 from gatelib import (CELL, fake_klayout, kit_cell_gds, kit_subckt, label_points, mini_block,
-                     our_cell_ready, run_check, write_block_cdl)
+                     run_check, write_block_cdl)
 
 GRID_UM = 0.005  # the drawing grid: the smallest change a layout can make to W
 
@@ -172,10 +172,8 @@ def test_bad_input(kit, rundir):
 
 
 @pytest.fixture
-def our_views(root, request):
-    if not our_cell_ready(root):
-        pytest.skip(f"{CELL} not drawn yet (cells/{CELL}/{CELL}.mag or tcl/views.tcl missing)")
-    return request.getfixturevalue("views")
+def our_views(views):
+    return views
 
 
 def test_our_cell_matches(root, our_views, rundir):

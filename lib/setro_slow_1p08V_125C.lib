@@ -137,10 +137,10 @@ library (setro_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0114655, 0.0114121, 0.0113947, 0.011386", \
-            "0.0112933, 0.0112392, 0.0112232, 0.0112141", \
-            "0.0111243, 0.0110702, 0.0110527, 0.0110446", \
-            "0.0112854, 0.0112306, 0.0112141, 0.0112064" \
+            "0.0115208, 0.0119096, 0.0119816, 0.0119999", \
+            "0.0113484, 0.011737, 0.0118091, 0.0118274", \
+            "0.0111797, 0.0115655, 0.0116382, 0.0116576", \
+            "0.0113391, 0.0117107, 0.01179, 0.011815" \
           );
         }
       }

@@ -137,10 +137,10 @@ library (setro_typ_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.014399, 0.0143459, 0.0143275, 0.0143192", \
-            "0.0141405, 0.0140848, 0.014072, 0.0140663", \
-            "0.0140715, 0.014017, 0.0139997, 0.0139908", \
-            "0.0150261, 0.0149681, 0.0149525, 0.0149454" \
+            "0.0144635, 0.0149522, 0.0150494, 0.0150778", \
+            "0.0142049, 0.0146938, 0.0147911, 0.0148197", \
+            "0.0141357, 0.0146162, 0.0147161, 0.014747", \
+            "0.0150867, 0.015544, 0.0156546, 0.015693" \
           );
         }
       }

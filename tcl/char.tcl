@@ -369,15 +369,16 @@ proc setro::char::measure {res vdd pins spec rd tag} {
                 setro::die "char: output of point [expr {$k + 1}] not settled to [expr {$settle * 100}] % within [format %g [expr {$phase * 1e9}]] ns ([format %.4g $y(1)] V, [format %.4g $y(2)] V); see $log"
             }
             # Supply energy less leakage (old state until the input's 50 %
-            # point, new state after) and less what the supply gave the
-            # external load, C*VDD*(highest - starting output voltage): C*V^2
-            # on a settled output rise (Liberty adds that as switching power),
-            # and on the fall what an output not quite settled still drew.
+            # point, new state after), and on the output rise less what the
+            # supply gave the external load, C*VDD*(highest - starting output
+            # voltage), i.e. C*V^2 that Liberty adds as switching power. On the
+            # fall nothing is taken off: a coupling bump on the load there is
+            # charge the cell drew from VDD.
             set el(1) [expr {$vdd * ($i0 * $r / 2 + $i1 * ($phase - $r / 2))}]
             set el(2) [expr {$vdd * ($i1 * $r / 2 + $i0 * ($phase - $r / 2))}]
             foreach j {1 2} {
                 set ev [expr {-[get $res qv${j}_$k $log] * $vdd}]
-                set ec [expr {$l * 1e-12 * $vdd * ([get $res ym${j}_$k $log] - $y([expr {$j - 1}]))}]
+                set ec [expr {$j == $orise ? $l * 1e-12 * $vdd * ([get $res ym${j}_$k $log] - $y([expr {$j - 1}])) : 0.0}]
                 set e($j) [expr {($ev - $el($j) - $ec) * 1e12}]
             }
             lappend row(rise_power) $e($orise)

@@ -2,6 +2,7 @@
 caught by the gate that must catch it; the good cell passes the same gates."""
 import os
 import subprocess
+import sys
 
 import pytest
 
@@ -52,3 +53,14 @@ def test_damaged_copy_fails_lvs(rundir, case, why):
     print(p.stdout)
     assert p.returncode == 1 and "FAIL" in p.stdout
     print(f"damaged copy ({why}): caught by LVS")
+
+
+def test_cut_inner_node_fails_function(rundir):
+    """The same cut n3, extracted: the parasitic netlist no longer follows the model."""
+    setro("views", CELL, "-mag", CASES / "cut_n3.mag", "-outdir", rundir / "views")
+    p = subprocess.run([sys.executable, str(ROOT / "tests" / "bench" / "function.py"),
+                        "--netlist", str(rundir / "views" / f"{CELL}.pex.spice"),
+                        "--model", str(ROOT / "cells" / CELL / f"{CELL}.v")], capture_output=True, text=True)
+    print(p.stdout[-2000:])
+    assert p.returncode == 1, p.stdout + p.stderr
+    print("damaged copy (inner node n3 cut): caught by the function gate")

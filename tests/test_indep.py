@@ -4,6 +4,7 @@ The bench simulates the parasitic netlist from `views` once per corner; every
 Liberty copy below (committed, damaged, edge) is compared with that one
 measurement. Damaged copies are made here, in the test's run folder.
 """
+import copy
 import os
 import re
 import subprocess
@@ -131,8 +132,8 @@ def dmg_leakage_x2(tree, _):
 DAMAGES = [
     ("delay halved", dmg_delay_halved, "typ", r"^cell_(rise|fall) "),
     ("delay halved", dmg_delay_halved, "slow", r"^cell_(rise|fall) "),
-    ("rise/fall swapped", dmg_rise_fall_swapped, "typ", r"^(swap|(rise|fall)_transition|cell_|(rise|fall)_power)"),
-    ("rise/fall swapped", dmg_rise_fall_swapped, "slow", r"^(swap|(rise|fall)_transition|cell_|(rise|fall)_power)"),
+    ("rise/fall swapped", dmg_rise_fall_swapped, "typ", r"^swap:"),
+    ("rise/fall swapped", dmg_rise_fall_swapped, "slow", r"^swap:"),
     ("timing_sense negative_unate", dmg_negative_unate, "typ", r"^timing_sense "),
     ("timing_sense non_unate", dmg_non_unate, "slow", r"^timing_sense "),
     ("slow lib with typ values (min for max)", dmg_slow_with_typ_values, "slow", r"^cell_(rise|fall) "),
@@ -170,7 +171,7 @@ def test_damaged_liberty_fails(root, rundir, measured, name, damage, corner, wan
 
 
 # --- limits: one entry moved just past / just inside its limit ---------------
-def point_entry(meas, view, which):
+def point_entry(meas, which):
     """(s, c, point) of the 'inner' (last) or 'small' (first) checked point."""
     p = meas["points"][-1] if which == "inner" else meas["points"][0]
     return p["s"], p["c"], p
@@ -211,7 +212,7 @@ def test_limit_edges(root, rundir, measured, kind, entry, where, side, factor, p
     view = indep.lib_view(root / LIBS[corner], CELL)
     tree = liberty.read(root / LIBS[corner])
     if kind in ("delay", "transition", "power"):
-        s, c, p = point_entry(meas, view, where)
+        s, c, p = point_entry(meas, where)
         arc = "rise" if entry.startswith(("cell_rise", "rise_")) else "fall"
         key = {"delay": "delay", "transition": "transition", "power": "energy"}[kind]
         sim = p[arc][key]
@@ -250,6 +251,33 @@ def test_limit_edges(root, rundir, measured, kind, entry, where, side, factor, p
     else:
         assert bad, f"{what}: NOT caught"
         print(f"caught just past the limit: {what}: FAIL {bad[0]}")
+
+
+@pytest.mark.parametrize("sep,passes", [(1.9, False), (2.1, True)], ids=["past", "inside"])
+def test_swap_margin(root, rundir, measured, sep, passes):
+    """If rise and fall were closer than SWAP_MARGIN limits everywhere, a swapped
+    library could pass: the swap check must then fail. A measurement is made up
+    from the real one: every fall value equal to its rise value except the
+    transitions at the inner point, set `sep` limits apart (and written into the
+    library there)."""
+    meas = copy.deepcopy(measured("typ"))
+    view = indep.lib_view(root / LIBS["typ"], CELL)
+    for p in meas["points"]:
+        p["fall"] = dict(p["rise"])
+        p["cin_fall"] = p["cin_rise"]
+    p = meas["points"][-1]
+    sr = p["rise"]["transition"]
+    sf = sr / (1 - indep.TOL["transition"][0] * sep)     # (sf - sr) = sep * 5 % of sf
+    assert indep.TOL["transition"][0] * sf > indep.TOL["transition"][1]
+    p["fall"]["transition"] = sf
+    tree = liberty.read(root / LIBS["typ"])
+    set_table(tree, "rise_transition", p["s"], p["c"], sr / view["time_unit"], view)
+    set_table(tree, "fall_transition", p["s"], p["c"], sf / view["time_unit"], view)
+    path = rundir / "swap.lib"
+    liberty.write(tree, path)
+    (line,) = [(ok, t) for ok, t in check(path, meas) if t.startswith("swap:")]
+    assert line[0] == passes, line[1]
+    print(f"rise/fall {sep} limits apart: swap check {'passes' if passes else 'fails (caught)'}: {line[1]}")
 
 
 def test_roundtrip_passes(root, rundir, measured):

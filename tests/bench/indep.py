@@ -67,7 +67,9 @@ TOL = {"delay": (0.05, 2e-12), "transition": (0.05, 2e-12), "power": (0.10, 0.0)
        "capacitance": (0.10, 0.0), "leakage": (0.20, 0.0)}
 SWAP_MARGIN = 2.0          # rise and fall must differ by this many limits somewhere
 STEP = 1e-12               # fixed max time step
-SETTLE_FRAC = 0.005        # output within 0.5 % of the rail at the end of a window
+SETTLE_FRAC = 5e-4         # output within 0.05 % of the rail at the end of a window:
+                           # what is left to charge is booked in the wrong window
+                           # (c*VDD^2*5e-4, under 1 % of the internal energy)
 RETRIES = 2                # window doublings when an edge has not settled
 
 
@@ -308,7 +310,7 @@ def sim_point(ctx, s, c, tag):
     d, vdd = ctx["defs"], ctx["vdd"]
     tr_rise = grid(s / d["slew_derate"] / (d["slew_upper_threshold_pct_rise"] - d["slew_lower_threshold_pct_rise"]))
     tr_fall = grid(s / d["slew_derate"] / (d["slew_upper_threshold_pct_fall"] - d["slew_lower_threshold_pct_fall"]))
-    settle = 2e-9 + 30e-9 * (c / 1e-12)
+    settle = 2e-9 + 50e-9 * (c / 1e-12)
     for attempt in range(RETRIES + 1):
         t1 = 100e-12
         t2 = grid(t1 + tr_rise + settle)

@@ -5,7 +5,7 @@ export NUM_CORES
 CELLS := $(notdir $(wildcard cells/*))
 SETRO := tclsh setro.tcl
 
-.PHONY: all setup lib views char test ci block unmet clean
+.PHONY: all setup lib views char test ci block unmet reports clean
 
 all: lib
 
@@ -33,6 +33,12 @@ test: views
 	python3 -m pytest -ra tests
 
 ci: test
+
+# The committed reports: figures beside the kit peer, and a picture of the layout.
+reports: views
+	@for c in $(CELLS); do python3 scripts/report.py $$c || exit 1; \
+	  KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=build/views/$$c/$$c.gds \
+	    -rd cell=$$c -rd png=reports/$$c.png -r scripts/layout_png.py || exit 1; done
 
 unmet:
 	@cat unmet.tsv

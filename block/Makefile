@@ -21,6 +21,9 @@ ORFS      = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=
 # Everything the flow result depends on; a change re-runs the flow from scratch.
 FLOW_INPUTS := $(addprefix $(BLOCK)/,setro_dly_chain.v constraint.sdc spec.tcl config.mk \
                chain.tcl dont_touch.tcl pdn_connect.tcl setrc.tcl)
+ifeq ($(filter $(DLY_CELL),setro_dly2_1 sg13g2_dlygate4sd2_1),)
+  $(error block: DLY_CELL must be setro_dly2_1 or sg13g2_dlygate4sd2_1, not '$(DLY_CELL)')
+endif
 CELL_CDL :=
 ifeq ($(DLY_CELL),setro_dly2_1)
   CELL_VIEWS := $(ROOT)/cells/setro_dly2_1/setro_dly2_1.lef \
@@ -31,7 +34,7 @@ ifeq ($(DLY_CELL),setro_dly2_1)
 endif
 MISSING := $(filter-out $(wildcard $(CELL_VIEWS) $(CELL_CDL)),$(CELL_VIEWS) $(CELL_CDL))
 ifneq ($(MISSING),)
-  ifneq ($(MAKECMDGOALS),clean)
+  ifeq ($(filter clean print-%,$(MAKECMDGOALS)),)
     $(error block: $(MISSING) missing: make the views of setro_dly2_1, or use DLY_CELL=sg13g2_dlygate4sd2_1)
   endif
 endif
@@ -87,3 +90,6 @@ lvs: flow
 clean: check-env
 	$(ORFS) clean_all > /dev/null
 	rm -rf $(CHECKS) $(WORK)/flow_$(DLY_CELL).log
+
+print-%:
+	@echo $($*)

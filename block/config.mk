@@ -53,9 +53,10 @@ export POST_PDN_TCL   = $(BLOCK_DIR)/pdn_connect.tcl
 # Per-corner RC as named in the spec.
 export LAYER_PARASITICS_FILE = $(BLOCK_DIR)/setrc.tcl
 
-# Smallest core the platform's TopMetal power ring fits around.
-export DIE_AREA  = 0 0 110 110
-export CORE_AREA = 20 20 90 90
+# A small core that still takes the platform PDN: its TopMetal straps (offset
+# 13.6 um) need about 60 um; a 50 um core stops with PDN-0185.
+export DIE_AREA  = 0 0 100 100
+export CORE_AREA = 20 20 80 80
 export PLACE_DENSITY = 0.5
 
 # Fill cells only: the decap cells break M1.b.

@@ -2,13 +2,15 @@
 """Block STA gate: OpenSTA reads our Liberty cleanly and times through the chain.
 
     python3 checks/block_sta.py [--cell setro_dly2_1] [--work run/block] [--out DIR]
+                                [--lib-dir lib]
 
 Runs standalone sta on the routed block (block/sta.tcl): the kit's and our
 Liberty per spec corner, 6_final.v, the flow's 6_final.sdc and 6_final.spef,
 one scene per corner. Pass (exit 0) only if
   - sta ran to its end and said no "Error" anywhere,
   - nothing was said while our Liberty was read, and no warning anywhere
-    names our Liberty files or our cell,
+    names our Liberty files or our cell, here or in the flow's logs
+    (yosys and openroad read the same Liberty),
   - at each corner the worst setup (max) and hold (min) paths through the
     chain cells were reported at that corner, pass through the chain cell
     (instance and cell name on the path) and are met.
@@ -45,9 +47,23 @@ def liberty_quiet(log, our_libs, cell):
         problems += [f"reading {Path(lib).name}: {ln}" for ln in said]
     names = [Path(lib).name for lib in our_libs] + [cell]
     for ln in lines:
-        if re.search(r"\b(warning|error)\b", ln, re.I) and any(n in ln for n in names):
+        if re.search(r"\b(warning|error)\b", ln, re.I) and any(n in ln for n in names) \
+                and not any(ln in p for p in problems):
             problems.append(f"sta: {ln}")
     return problems
+
+
+def flow_quiet(log_dir, our_libs, cell):
+    """Warnings and errors of the flow's logs that name our Liberty or cell."""
+    # the cell name as a word, not as a folder of the flow (the flow variant)
+    names = re.compile("|".join([re.escape(Path(lib).name) for lib in our_libs]
+                                + [rf"(?<![/\w]){re.escape(cell)}(?![/\w])"]))
+    seen = []
+    for log in sorted(Path(log_dir).glob("*.log")):
+        for ln in log.read_text(errors="replace").splitlines():
+            if re.search(r"\b(warning|error)\b", ln, re.I) and names.search(ln) and ln not in seen:
+                seen.append(ln)
+                yield f"flow {log.stem}: {ln.strip()}"
 
 
 def path_blocks(report):
@@ -88,6 +104,7 @@ def main(argv=None):
     ap.add_argument("--cell", default=OUR_CELL, choices=[OUR_CELL, STANDIN])
     ap.add_argument("--work", default=str(ROOT / "run" / "block"), help="the flow's WORK_HOME")
     ap.add_argument("--out", help="report folder (default <work>/checks/<cell>/sta), cleared")
+    ap.add_argument("--lib-dir", default=str(ROOT / "lib"), help="folder of our Liberty (default lib/)")
     a = ap.parse_args(argv)
     try:
         kit = kit_root()
@@ -100,7 +117,7 @@ def main(argv=None):
         our_libs = []
         if a.cell == OUR_CELL:
             for corner, cs in sorted(spec["corners"].items()):
-                lib = ROOT / "lib" / cs.get("liberty", {}).get("cell", "?")
+                lib = Path(a.lib_dir).resolve() / cs.get("liberty", {}).get("cell", "?")
                 if not lib.is_file():
                     raise GateError(f"our Liberty {lib} for corner {corner} missing")
                 our_libs.append(str(lib))
@@ -109,12 +126,12 @@ def main(argv=None):
     except GateError as e:
         die(TOOL, str(e))
 
-    out = Path(a.out) if a.out else work / "checks" / a.cell / "sta"
+    out = (Path(a.out) if a.out else work / "checks" / a.cell / "sta").resolve()
     shutil.rmtree(out, ignore_errors=True)
     out.mkdir(parents=True)
     env = dict(os.environ, SETRO_BLOCK_SPEC=str(Path(a.spec).resolve()), SETRO_RESULTS=str(results),
                SETRO_DLY_CELL=a.cell, SETRO_STA_OUT=str(out), SETRO_KIT_LIB=str(kit / KIT_LIB),
-               SETRO_CELL_LIB=str(ROOT / "lib"))
+               SETRO_CELL_LIB=str(Path(a.lib_dir).resolve()))
     t = Timer()
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "block" / "sta.tcl")],
                        env=env, cwd=out, capture_output=True, text=True)
@@ -128,6 +145,8 @@ def main(argv=None):
         problems.append(f"sta did not finish (exit {r.returncode}, see sta.log)")
     problems += [f"sta: {ln}" for ln in log.splitlines() if re.search(r"\berror\b", ln, re.I)]
     problems += liberty_quiet(log, our_libs, a.cell)
+    if our_libs:
+        problems += list(flow_quiet(work / "logs" / PLATFORM / spec["design"] / a.cell, our_libs, a.cell))
     for corner in sorted(spec["corners"]):
         problems += judge_corner(out / f"sta_{corner}.rpt", corner, a.cell)
     for p in problems:

@@ -80,6 +80,8 @@ proc setro::lef_fix {text cell} {
     set skip 0
     foreach l [split $text \n] {
         if {[string match "#*" $l]} continue
+        # LEF 5.6 syntax that readers of 5.7 warn about (LEFPARS-2008).
+        if {[string match "*NOWIREEXTENSIONATPIN*" $l]} continue
         if {[regexp {^\s*LAYER\s+(\S+)\s*;} $l -> layer]} { set skip [expr {$layer eq "GatPoly"}] }
         if {[regexp {^\s*END\M} $l]} { set skip 0 }
         if {!$skip} { lappend lines $l }

@@ -52,3 +52,26 @@ def views():
     shutil.rmtree(out, ignore_errors=True)
     setro("views", CELL, "-outdir", out)
     return out
+
+
+@pytest.fixture(scope="session")
+def block_run():
+    """The block (block/) run once per session: `make -C block clean`, then the
+    steps flow, spec, sta, drc and lvs, each as its own make call so every gate
+    can be judged. DLY_CELL from the environment picks the chain cell
+    (default: the Makefile's). Returns dict step -> CompletedProcess, plus
+    "cell", "work" (the flow's WORK_HOME) and "seconds" per step."""
+    import time
+    env = dict(os.environ)
+    env.setdefault("NUM_CORES", "2")
+    cell = subprocess.run(["make", "-s", "-C", str(ROOT / "block"), "print-DLY_CELL"], env=env,
+                          capture_output=True, text=True).stdout.strip() or "setro_dly2_1"
+    out = {"cell": cell, "work": ROOT / "run" / "block", "seconds": {}}
+    subprocess.run(["make", "-C", str(ROOT / "block"), "clean"], env=env, capture_output=True, text=True)
+    for step in ("flow", "spec", "sta", "drc", "lvs"):
+        t0 = time.monotonic()
+        out[step] = subprocess.run(["make", "-C", str(ROOT / "block"), step], env=env,
+                                   capture_output=True, text=True)
+        out["seconds"][step] = time.monotonic() - t0
+        print(f"block: {step} with {cell}: exit {out[step].returncode} in {out['seconds'][step]:.0f} s")
+    return out

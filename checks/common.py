@@ -101,3 +101,14 @@ class Timer:
 
     def __str__(self):
         return f"{time.monotonic() - self.t0:.1f} s"
+
+
+def template():
+    """Row rules from template.tcl (measured from the kit): name -> value,
+    a list where the value has several words."""
+    import re
+    t = {}
+    for m in re.finditer(r"^set template\((\w+)\)\s+(\{[^}]*\}|\S+)", (ROOT / "template.tcl").read_text(), re.M):
+        v = m.group(2).strip("{}").split()
+        t[m.group(1)] = v if len(v) > 1 else v[0]
+    return t

@@ -10,12 +10,11 @@ template's bands with the template's overhang, and nothing of Activ, GatPoly
 or Metal1 (rails aside) comes closer to the side edges than half its spacing
 rule would allow a kit neighbour. Exit 1 on a miss, 2 on bad input.
 """
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import GateError, die  # noqa: E402
+from common import GateError, die, template  # noqa: E402
 
 TOOL = "framecheck"
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,13 +22,6 @@ ROOT = Path(__file__).resolve().parent.parent
 # a shape closer to the side than this could violate against a kit neighbour.
 HALF_SPACE = {"layer_Activ": 0.105, "layer_GatPoly": 0.09, "layer_Metal1": 0.09}
 
-
-def template():
-    t = {}
-    for m in re.finditer(r"^set template\((\w+)\)\s+(\{[^}]*\}|\S+)", (ROOT / "template.tcl").read_text(), re.M):
-        v = m.group(2).strip("{}").split()
-        t[m.group(1)] = v if len(v) > 1 else v[0]
-    return t
 
 
 def check(gds, cell):

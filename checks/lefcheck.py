@@ -15,19 +15,12 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import GateError, die  # noqa: E402
+from common import GateError, die, template  # noqa: E402
 
 TOOL = "lefcheck"
 ROOT = Path(__file__).resolve().parent.parent
 DBU = 1000  # LEF microns -> GDS nm
 
-
-def template():
-    """Row rules from template.tcl (measured from the kit)."""
-    t = {}
-    for m in re.finditer(r"^set template\((\w+)\)\s+(\{[^}]*\}|\S+)", (ROOT / "template.tcl").read_text(), re.M):
-        t[m.group(1)] = m.group(2).strip("{}")
-    return t
 
 
 def parse_lef(text, cell):
@@ -88,8 +81,8 @@ def check(lef, gds, cell, spec):
         errors.append(f"CLASS is {' '.join(mac['CLASS']) or 'missing'}, not CORE")
     if mac["SITE"] != [t["site"]]:
         errors.append(f"SITE is {' '.join(mac['SITE']) or 'missing'}, not {t['site']}")
-    if mac["SYMMETRY"] != t["cell_symmetry"].split():
-        errors.append(f"SYMMETRY is {' '.join(mac['SYMMETRY']) or 'missing'}, not {t['cell_symmetry']}")
+    if mac["SYMMETRY"] != t["cell_symmetry"]:
+        errors.append(f"SYMMETRY is {' '.join(mac['SYMMETRY']) or 'missing'}, not {' '.join(t['cell_symmetry'])}")
     bnd = db.Region(top.begin_shapes_rec(layer("layer_prBoundary"))).bbox()
     want = (bnd.width() / DBU, bnd.height() / DBU)
     if mac["SIZE"] is None or any(abs(a - b) > 1e-6 for a, b in zip(mac["SIZE"], want)):

@@ -96,3 +96,18 @@ def test_views_nokit(rundir):
     p = setro("views", CELL, "-outdir", rundir / "out", check=False, env=env)
     assert p.returncode != 0 and "nokit" in p.stderr
     assert not (rundir / "out").exists() and digest(LEF) == before
+
+
+def test_liberty_delay_halved_fails_view_check(rundir):
+    """A Liberty with one cell_rise value halved is caught by the compare with
+    the regenerated Liberty (the independent bench catches it too: test_indep)."""
+    lib = ROOT / "lib" / "setro_typ_1p20V_27C.lib"
+    text = lib.read_text()
+    i = text.index("values", text.index("cell_rise"))
+    m = re.compile(r'[-0-9.eE+]+').search(text, text.index('"', i))
+    bad = rundir / lib.name
+    bad.write_text(text[:m.start()] + "%.6g" % (float(m.group(0)) / 2) + text[m.end():])
+    p = subprocess.run(["python3", str(ROOT / "checks" / "libcompare.py"), str(lib), str(bad)],
+                       capture_output=True, text=True)
+    assert p.returncode == 1 and "cell_rise" in p.stdout, p.stdout + p.stderr
+    print("damaged Liberty (one cell_rise halved): caught by the view check")

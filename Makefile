@@ -28,9 +28,9 @@ lib: char
 block: views
 	$(MAKE) -C block
 
-# Every gate; pytest prints the unmet list at the end.
+# Every gate, each damaged copy shown failing (-s prints what each test caught).
 test: views
-	python3 -m pytest -ra tests
+	python3 -m pytest -v -s -ra tests
 
 ci: test
 

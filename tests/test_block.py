@@ -125,8 +125,7 @@ def test_block_sta_period_edges(block_run, rundir):
 
 def test_block_sta_damaged_liberty(block_run, rundir):
     """A copy of our Liberty whose cell has an arc from a pin it does not have."""
-    if block_run["cell"] != OUR_CELL:
-        pytest.skip("stand-in run: our Liberty is not read")
+    assert block_run["cell"] == OUR_CELL, "the block gates run with our cell, not the stand-in"
     libs = rundir / "lib"
     libs.mkdir()
     for f in (ROOT / "lib").glob("setro_*.lib"):

@@ -87,8 +87,7 @@ def test_spec_matches_flow(block_run):
 @pytest.mark.parametrize("case", DAMAGED, ids=[c[0] for c in DAMAGED])
 def test_spec_damaged_fails(block_run, rundir, case):
     name, what, damage, item = case
-    if name == "typ_cell_liberty" and block_run["cell"] != "setro_dly2_1":
-        pytest.skip("stand-in run: our Liberty is not read")
+    assert block_run["cell"] == "setro_dly2_1", "the block gates run with our cell, not the stand-in"
     text = SPEC.read_text()
     bad = damage(text)
     assert bad != text, f"damage '{what}' changed nothing"

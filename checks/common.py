@@ -112,3 +112,12 @@ def template():
         v = m.group(2).strip("{}").split()
         t[m.group(1)] = v if len(v) > 1 else v[0]
     return t
+
+
+def verdict(tool, errors, passed):
+    """Print each miss and exit 1, or print the pass line."""
+    for e in errors:
+        print(f"{tool}: FAIL: {e}")
+    if errors:
+        sys.exit(1)
+    print(f"{tool}: PASS: {passed}")

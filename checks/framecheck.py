@@ -14,7 +14,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import GateError, die, template  # noqa: E402
+from common import GateError, die, template, verdict  # noqa: E402
 
 TOOL = "framecheck"
 ROOT = Path(__file__).resolve().parent.parent
@@ -90,11 +90,7 @@ def main():
         errors = check(gds, cell)
     except GateError as e:
         die(TOOL, str(e))
-    for e in errors:
-        print(f"{TOOL}: FAIL: {e}")
-    if errors:
-        sys.exit(1)
-    print(f"{TOOL}: PASS: {cell} frame matches template.tcl")
+    verdict(TOOL, errors, f"{cell} frame matches template.tcl")
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import GateError, die, template  # noqa: E402
+from common import GateError, die, template, verdict  # noqa: E402
 
 TOOL = "lefcheck"
 ROOT = Path(__file__).resolve().parent.parent
@@ -145,11 +145,7 @@ def main():
         errors = check(a.lef, a.gds, a.cell, spec)
     except GateError as e:
         die(TOOL, str(e))
-    for e in errors:
-        print(f"{TOOL}: FAIL: {e}")
-    if errors:
-        sys.exit(1)
-    print(f"{TOOL}: PASS: {a.cell}: {len(spec)} pins on their shapes, CORE on {template()['site']}")
+    verdict(TOOL, errors, f"{a.cell}: {len(spec)} pins on their shapes, CORE on {template()['site']}")
 
 
 if __name__ == "__main__":

@@ -55,6 +55,14 @@ def views():
 
 
 @pytest.fixture(scope="session")
+def pex(views):
+    """The parasitic netlist of the regenerated views."""
+    p = views / f"{CELL}.pex.spice"
+    assert p.is_file(), f"views made no {p.name}"
+    return p
+
+
+@pytest.fixture(scope="session")
 def block_run():
     """The block (block/) run once per session: `make -C block clean`, then the
     steps flow, spec, sta, drc and lvs, each as its own make call so every gate

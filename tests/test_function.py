@@ -19,13 +19,6 @@ SUPPLIES = ("VDD", "VSS")
 
 
 @pytest.fixture(scope="session")
-def pex(views):
-    p = Path(views) / f"{CELL}.pex.spice"
-    assert p.is_file(), f"views made no {p.name}"
-    return p
-
-
-@pytest.fixture(scope="session")
 def model(root):
     m = root / "cells" / CELL / f"{CELL}.v"
     assert m.is_file(), f"no committed Verilog model {m.relative_to(root)}"

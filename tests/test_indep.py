@@ -23,13 +23,6 @@ LIBS = {"typ": "lib/setro_typ_1p20V_27C.lib", "slow": "lib/setro_slow_1p08V_125C
 
 
 @pytest.fixture(scope="session")
-def pex(views):
-    p = Path(views) / f"{CELL}.pex.spice"
-    assert p.is_file(), f"views made no {p.name}"
-    return p
-
-
-@pytest.fixture(scope="session")
 def measured(root, pex, kit):
     """measured(corner): the bench's measurement, made once per session."""
     cache = {}

@@ -3,6 +3,8 @@
 NUM_CORES ?= 2
 export NUM_CORES
 CELLS := $(notdir $(wildcard cells/*))
+# The kit cells our cells are compared with (spec.tcl kit_peer), each once.
+KIT_PEERS := $(sort $(foreach c,$(CELLS),$(shell sed -nE 's/^[[:space:]]*kit_peer[[:space:]]+([^[:space:]]+).*/\1/p' cells/$(c)/spec.tcl)))
 SETRO := tclsh setro.tcl
 
 .PHONY: all setup lib views char test ci block unmet reports clean
@@ -12,9 +14,12 @@ all: lib
 setup:
 	bash scripts/setup.sh
 
+# Our cells, then their kit peers extracted by the same Magic script (reports).
 views: setup
 	@n=0; for c in $(CELLS); do n=$$((n+1)); echo "make: views $$c ($$n of $(words $(CELLS)))"; \
 	  $(SETRO) views $$c || exit 1; done
+	@n=0; for p in $(KIT_PEERS); do n=$$((n+1)); echo "make: views -kit $$p ($$n of $(words $(KIT_PEERS)))"; \
+	  $(SETRO) views -kit $$p || exit 1; done
 
 # The committed Liberty: typical (27 C) and slow (125 C), from the parasitic netlists.
 char: views
@@ -34,9 +39,10 @@ test: views
 
 ci: test
 
-# The committed reports: figures beside the kit peer, and a picture of the layout.
+# The committed reports: figures beside the extracted kit peer, and a picture of the layout.
 reports: views
-	@for c in $(CELLS); do python3 scripts/report.py $$c || exit 1; \
+	@n=0; for c in $(CELLS); do n=$$((n+1)); echo "make: report $$c ($$n of $(words $(CELLS)))"; \
+	  python3 scripts/report.py $$c || exit 1; \
 	  KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=build/views/$$c/$$c.gds \
 	    -rd cell=$$c -rd png=reports/$$c.png -r scripts/layout_png.py || exit 1; done
 

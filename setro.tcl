@@ -5,10 +5,11 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here tcl common.tcl]
 
 set steps {
-    views    "views CELL                       GDS, LEF, LVS and parasitic SPICE, Verilog stub"
-    char     "char CELL -corner C -temp T      ngspice characterization, Liberty"
-    template "template [-check]                measure the kit's row rules into template.tcl"
-    kit      "kit                              check the kit at PDK_ROOT"
+    views    "views CELL \[-mag F\] \[-outdir D\]  GDS, LEF, LVS and parasitic SPICE, Verilog stub
+  views -kit KITCELL \[-outdir D\]   a kit cell from the kit GDS, extracted the same way"
+    char     "char CELL -corner C -temp T       ngspice characterization, Liberty"
+    template "template \[-check\]                 measure the kit's row rules into template.tcl"
+    kit      "kit                               check the kit at PDK_ROOT"
 }
 
 proc usage {} {

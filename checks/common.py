@@ -72,15 +72,7 @@ def check_gds(path):
 
 def top_cells(gds):
     """Top cell names of a layout (needs klayout.db)."""
-    try:
-        import klayout.db as kdb
-    except ImportError:
-        raise GateError("no klayout Python module here: run with $PYTHON_EXE")
-    ly = kdb.Layout()
-    try:
-        ly.read(str(gds))
-    except Exception as e:  # a broken file is bad input, not a crash
-        raise GateError(f"cannot read layout {gds}: {e}")
+    ly = read_layout(gds)
     return [c.name for c in ly.top_cells()], [c.name for c in ly.each_cell()]
 
 
@@ -121,3 +113,47 @@ def verdict(tool, errors, passed):
     if errors:
         sys.exit(1)
     print(f"{tool}: PASS: {passed}")
+
+
+def read_layout(path):
+    """A klayout.db Layout of path; GateError (bad input) when it cannot be read."""
+    try:
+        import klayout.db as kdb
+    except ImportError:
+        raise GateError("no klayout Python module here: run with $PYTHON_EXE")
+    ly = kdb.Layout()
+    try:
+        ly.read(str(path))
+    except Exception as e:  # not a layout, truncated, unknown format
+        raise GateError(f"cannot read layout {path}: {str(e).splitlines()[0] if str(e) else e}")
+    return ly
+
+
+def template_layers(*names):
+    """(layer, datatype) of template.tcl's layer_<name> entries, by name."""
+    t = template()
+    missing = [n for n in names if f"layer_{n}" not in t]
+    if missing:
+        raise GateError(f"template.tcl has no layer_{', layer_'.join(missing)} (tclsh setro.tcl template)")
+    return {n: tuple(int(v) for v in t[f"layer_{n}"].split("/")) for n in names}
+
+
+def drawn_layers(ly, cell):
+    """(layer, datatype) of every layer on which cell, with its hierarchy, has a
+    polygon, box or path; texts do not count (a label draws nothing)."""
+    import klayout.db as kdb
+    found = set()
+    for li in ly.layer_indexes():
+        it = cell.begin_shapes_rec(li)
+        it.shape_flags = kdb.Shapes.SPolygons | kdb.Shapes.SBoxes | kdb.Shapes.SPaths
+        if not it.at_end():
+            info = ly.get_info(li)
+            found.add((info.layer, info.datatype))
+    return found
+
+
+def missing_layers(ly, cell, need):
+    """Names of need ({name: (layer, datatype)}) on which cell draws nothing,
+    and the layers it does draw on (sorted), to tell a foreign process apart."""
+    have = drawn_layers(ly, cell)
+    return [n for n, ld in need.items() if ld not in have], sorted(have)

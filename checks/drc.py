@@ -10,6 +10,9 @@ every marker (edge pairs, edges, polygons, boxes, texts ... every item) per
 rule. run_drc.py's exit code is not used: it can pass with a deck that died.
 
 Pass (exit 0) only if
+  - the top cell, with its hierarchy, draws on Activ, GatPoly and Metal1
+    (checked before the deck: an empty cell, or a layout of another process
+    whose layers the deck does not know, would give 0 markers),
   - every deck part that run_drc.py starts wrote its "completed" line,
   - at least one .lyrdb was written and parses, and
   - the total marker count is 0.
@@ -24,10 +27,13 @@ from collections import Counter, defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import GateError, Timer, check_gds, die, fresh_run_dir, kit_file, pick_topcell, python_exe  # noqa: E402
+from common import (GateError, Timer, check_gds, die, fresh_run_dir, kit_file, missing_layers,  # noqa: E402
+                    pick_topcell, python_exe, read_layout, template_layers)
 
 TOOL = "drc"
 DECK_DIR = "libs.tech/klayout/tech/drc"
+# Layers every standard cell or block draws on (numbers from template.tcl).
+MUST_DRAW = ("Activ", "GatPoly", "Metal1")
 # Each KLayout deck logs this as its last line; a deck that died midway lacks it.
 DONE = re.compile(r"KLayout DRC run .* completed in")
 
@@ -132,9 +138,20 @@ def main(argv=None):
         run_drc = kit_file(f"{DECK_DIR}/run_drc.py")
         layout = check_gds(a.layout)
         topcell = pick_topcell(layout, a.topcell)
+        need = template_layers(*MUST_DRAW)
+        ly = read_layout(layout)
+        miss, have = missing_layers(ly, ly.cell(topcell), need)
         run_dir = fresh_run_dir(a.run_dir, "drc", topcell)
     except GateError as e:
         die(TOOL, str(e))
+    if miss:
+        drawn = " ".join(f"{l}/{d}" for l, d in have[:12]) + (" ..." if len(have) > 12 else "")
+        print(f"drc: {topcell}: draws on {drawn or 'no layer at all'}")
+        for n in miss:
+            print(f"drc: FAIL: {topcell} has no shape on {n} {'%d/%d' % need[n]} (hierarchy included)")
+        print(f"drc: FAIL {topcell}: nothing on {', '.join(miss)}: empty, or not an IHP SG13G2 layout; "
+              f"the deck was not run")
+        return 1
 
     parts = deck_parts(run_drc.parent, a.mp)
     cmd = [python_exe(), str(run_drc), f"--path={layout}", f"--topcell={topcell}",

@@ -8,31 +8,47 @@ site, both Metal1 rails and their Metal1.pin shapes span the width at the
 template's y, the tap Activ strips span the width, NWell and pSD cover the
 template's bands with the template's overhang, and nothing of Activ, GatPoly
 or Metal1 (rails aside) comes closer to the side edges than half its spacing
-rule would allow a kit neighbour. Exit 1 on a miss, 2 on bad input.
+rule would allow a kit neighbour. Exit 1 on a miss (a cell without a
+prBoundary, e.g. one of another process, is a miss), 2 on bad input
+(no such file or cell, not a layout, no template.tcl).
 """
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import GateError, die, template, verdict  # noqa: E402
+from common import GateError, die, read_layout, template, verdict  # noqa: E402
 
 TOOL = "framecheck"
 ROOT = Path(__file__).resolve().parent.parent
 # Half the kit's spacing rules (Act.b 0.21, Gat.b 0.18, M1.b 0.18), in um:
 # a shape closer to the side than this could violate against a kit neighbour.
 HALF_SPACE = {"layer_Activ": 0.105, "layer_GatPoly": 0.09, "layer_Metal1": 0.09}
+TEMPLATE_KEYS = ("site_width", "row_height", "rail_width", "vss_rail_y", "vdd_rail_y",
+                 "ptap_activ_y", "ntap_activ_y", "nwell_y", "nwell_overhang", "psd_ptap_y",
+                 "psd_pmos_y", "psd_overhang", "layer_prBoundary", "layer_Metal1_pin",
+                 "layer_NWell", "layer_pSD", *HALF_SPACE)
 
+
+def read_template():
+    try:
+        t = template()
+    except OSError as e:
+        raise GateError(f"cannot read template.tcl: {e} (tclsh setro.tcl template)")
+    missing = [k for k in TEMPLATE_KEYS if k not in t]
+    if missing:
+        raise GateError(f"template.tcl lacks {', '.join(missing)} (tclsh setro.tcl template)")
+    return t
 
 
 def check(gds, cell):
+    t = read_template()
+    ly = read_layout(gds)  # says so when there is no klayout module
     import klayout.db as db
 
-    t = template()
-    ly = db.Layout()
-    ly.read(str(gds))
     top = ly.cell(cell)
     if top is None:
-        raise GateError(f"no cell {cell} in {gds}")
+        tops = ", ".join(c.name for c in ly.top_cells()) or "none"
+        raise GateError(f"no cell {cell} in {gds} (top cells: {tops})")
     um = lambda v: round(float(v) / ly.dbu)  # noqa: E731
 
     def region(key):
@@ -40,6 +56,9 @@ def check(gds, cell):
         return db.Region(top.begin_shapes_rec(ly.layer(a, b))).merged()
 
     errors = []
+    if region("layer_prBoundary").is_empty():
+        # Nothing to measure the frame against (an empty cell, another process's layers).
+        return [f"{cell} has no prBoundary {t['layer_prBoundary']}: no row frame to check"]
     bnd = region("layer_prBoundary").bbox()
     w, h = bnd.width(), bnd.height()
     if bnd.left != 0 or bnd.bottom != 0 or h != um(t["row_height"]) or w % um(t["site_width"]):

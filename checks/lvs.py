@@ -12,7 +12,10 @@ mismatch, so the verdict comes from the reports. Pass (exit 0) only if
   - in the .lvsdb cross-reference, over every circuit in the hierarchy of the
     top cell on either side: every circuit, device, pin and net is paired and
     an exact Match (no "match with warning", e.g. a wrong W or L),
-  - every pin is paired with the pin of its own name,
+  - every pin is paired with the pin of its own name, spelled exactly as on
+    the .SUBCKT line of the CDL (KLayout's reader upper-cases schematic names,
+    so the spelling comes from the CDL text; the layout side keeps the label's
+    case, so a label "a" for the port A is a miss),
   - layout and schematic have the same device count per circuit and the same
     non-zero device count for the whole top cell (flattened).
 A non-zero exit of run_lvs.py (KLayout crashed or refused the input) is a
@@ -43,6 +46,60 @@ def check_cdl(path, topcell):
     if not re.search(rf"^\s*\.subckt\s+{re.escape(topcell)}\s", text, re.I | re.M):
         raise GateError(f"schematic {path} has no .SUBCKT {topcell}")
     return p.resolve()
+
+
+def unescape(name):
+    """A SPICE name as KLayout reads it: a backslash keeps the next character."""
+    return re.sub(r"\\(.)", r"\1", name)
+
+
+def cdl_ports(path, seen=None):
+    """{SUBCKT name upper-cased: [port lists as spelled]} of a CDL and the
+    files it .INCLUDEs (relative to its folder). A list per name, so a circuit
+    defined twice with another spelling can be told."""
+    path = Path(path).resolve()
+    seen = set() if seen is None else seen
+    out = {}
+    if path in seen:
+        return out
+    seen.add(path)
+    text = re.sub(r"\r?\n[ \t]*\+", " ", path.read_text(errors="replace"))
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if key in (".include", ".inc") and len(words) > 1:
+            inc = Path(words[1].strip("'\""))
+            inc = inc if inc.is_absolute() else path.parent / inc
+            if inc.is_file():
+                for k, v in cdl_ports(inc, seen).items():
+                    out.setdefault(k, []).extend(v)
+        elif key == ".subckt" and len(words) > 1:
+            # ports end where the parameters (name=value, PARAMS:) begin; "/" is CDL's separator
+            ports = []
+            for w in words[2:]:
+                if "=" in w or w.lower() == "params:":
+                    break
+                if w != "/":
+                    ports.append(unescape(w))
+            out.setdefault(unescape(words[1]).upper(), []).append(ports)
+    return out
+
+
+def spelled(ports, circuit, pin):
+    """The CDL spelling of schematic pin `pin` (upper-cased by the reader) of
+    `circuit`, or (None, why)."""
+    lists = ports.get(circuit.upper())
+    if not lists:
+        return None, f"no .SUBCKT {circuit} line in the CDL text to take the pin spelling from"
+    if any(x != lists[0] for x in lists[1:]):
+        return None, f".SUBCKT {circuit} is defined {len(lists)} times with different ports"
+    names = {n for n in lists[0] if n.upper() == pin.upper()}
+    if len(names) != 1:
+        return None, (f"pin {pin} not on the .SUBCKT {circuit} line" if not names
+                      else f"ports {' '.join(sorted(names))} of .SUBCKT {circuit} differ only in case")
+    return names.pop(), None
 
 
 def by_name(netlist, name):
@@ -87,8 +144,9 @@ def dev_text(d):
     return f"{d.expanded_name()} ({d.device_class().name} {' '.join(pars)})"
 
 
-def judge_lvsdb(lvsdb, topcell):
-    """(reasons, layout devices, schematic devices); no reasons: a clean match."""
+def judge_lvsdb(lvsdb, topcell, cdl):
+    """(reasons, layout devices, schematic devices); no reasons: a clean match.
+    cdl: the schematic file, for the pin names as spelled there."""
     import klayout.db as kdb
 
     S = kdb.NetlistCrossReference
@@ -107,6 +165,7 @@ def judge_lvsdb(lvsdb, topcell):
     if stop is None:
         return [f"schematic has no circuit {topcell}"], None, None
     lset, sset = reachable(ltop), reachable(stop)
+    ports = cdl_ports(cdl)
 
     def nm(x, f):
         return "-" if x is None else f(x)
@@ -130,8 +189,15 @@ def judge_lvsdb(lvsdb, topcell):
             if pp.status() != S.Match or pp.first() is None or pp.second() is None:
                 reasons.append(f"circuit {cname}: pin layout {la} / schematic {sb}: "
                                f"{status_name.get(pp.status(), pp.status())}")
-            elif la.upper() != sb.upper():  # the SPICE reader upper-cases names
-                reasons.append(f"circuit {cname}: layout pin {la} paired with schematic pin {sb}")
+            else:
+                # sb is upper-cased by the reader; the CDL text has the spelling
+                want, why = spelled(ports, b.name, sb)
+                if want is None:
+                    reasons.append(f"circuit {cname}: pin layout {la} / schematic {sb}: {why}")
+                elif la != want:
+                    how = "differ in case only" if la.upper() == want.upper() else "differ"
+                    reasons.append(f"circuit {cname}: layout pin {la} paired with schematic pin {want}: "
+                                   f"names {how} (must be equal, case included)")
         for np_ in xref.each_net_pair(cp):
             if np_.status() != S.Match or np_.first() is None or np_.second() is None:
                 reasons.append(f"circuit {cname}: net layout {nm(np_.first(), lambda n: n.expanded_name())}"
@@ -193,7 +259,7 @@ def main(argv=None):
         reasons.append(f"no cross-reference {lvsdb.name}")
     else:
         try:
-            r, nl, ns = judge_lvsdb(lvsdb, topcell)
+            r, nl, ns = judge_lvsdb(lvsdb, topcell, cdl)
             reasons += r
         except Exception as e:
             reasons.append(f"cannot read {lvsdb.name}: {e}")

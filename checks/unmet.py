@@ -4,22 +4,28 @@ against unmet.tsv (figure, goal, measured, where).
 
     python3 checks/unmet.py            print the list; exit 1 if unmet.tsv is wrong
     python3 checks/unmet.py --write    rewrite unmet.tsv from the measurements
+    [--list F] another list; [--reports DIR] another folder of reports
+
+Goals against the kit (delay_per_area_vs_kit) are read from the committed
+report (reports/CELL.md), which measures our cell and the kit peer like for
+like: both Magic-extracted, one bench. The others come from the typical Liberty.
 
 A row for a figure that is met, a missing row for one that is not, or a
 measured value off by more than 1 % are each a failure.
 """
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import libcompare  # noqa: E402
+import report  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TYP_LIB = ROOT / "lib" / "setro_typ_1p20V_27C.lib"
-KIT_TYP = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+REPORTS = ROOT / "reports"
 HEADER = "figure\tgoal\tmeasured\twhere"
 
 
@@ -42,19 +48,17 @@ def cell_group(lib, cell):
     raise ValueError(f"no cell {cell}")
 
 
-def kit_cell(cell):
-    """The kit peer's group, cut out of the kit's typical Liberty."""
-    path = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / KIT_TYP
-    if not path.is_file():
-        raise SystemExit("unmet: nokit: no kit Liberty at $PDK_ROOT/ihp-sg13g2/" + KIT_TYP)
-    text = path.read_text()
-    i = text.index(f"cell ({cell})") if f"cell ({cell})" in text else text.index(f'cell ("{cell}")')
-    depth, j = 0, text.index("{", i)
-    for k in range(j, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[k], 0)
-        if depth == 0:
-            break
-    return libcompare.parse("library (kit) {\n" + text[i:k + 1] + "\n}")
+def kit_ratio(cell, reports):
+    """Delay per area against the kit peer, like for like: from the committed
+    report, where both cells are Magic-extracted and measured on one bench
+    (tests/test_report.py proves the report current against a fresh run)."""
+    md = Path(reports) / f"{cell}.md"
+    if not md.is_file():
+        raise SystemExit(f"unmet: {cell}: no {report.show(md)} for delay_per_area_vs_kit: run `make reports`")
+    dpa = report.parse_dpa(md.read_text())
+    if "typ" not in dpa:
+        raise SystemExit(f"unmet: {cell}: {report.show(md)} has no typ row '{report.DPA}': run `make reports`")
+    return dpa["typ"]
 
 
 def measure(cell, lib):
@@ -66,30 +70,31 @@ def measure(cell, lib):
     out["cell_fall_typ_ps"] = f * 1000
     out["rise_fall_skew_pct"] = (max(r, f) / min(r, f) - 1) * 100
     out["area_um2"] = area
-    return out, (r, f, area)
+    return out
 
 
-def figures():
+def figures(reports=REPORTS):
     """Rows (cell, figure, goal text, measured, met, where) over all cells."""
     lib = libcompare.read(TYP_LIB)
     rows = []
     for spec in sorted((ROOT / "cells").glob("*/spec.tcl")):
         cell = spec.parent.name
-        goals, peer, peer_pins = tcl_dict(spec.read_text())
-        got, (r, f, area) = measure(cell, lib)
-        if peer and "delay_per_area_vs_kit" in goals:
-            kit = kit_cell(peer)
-            kr, kf = libcompare.first_point(kit, peer, peer_pins.get("A", "A"), peer_pins.get("Y", "Y"))
-            karea = float(cell_group(kit, peer).attr("area")[0])
-            got["delay_per_area_vs_kit"] = ((r + f) / 2 / area) / ((kr + kf) / 2 / karea)
-        where = f"{TYP_LIB.relative_to(ROOT)} (typ 1.20 V 27 C, slew 18.6 ps, load 1 fF)"
+        goals, peer, _ = tcl_dict(spec.read_text())
+        got = measure(cell, lib)
+        where = {name: f"{TYP_LIB.relative_to(ROOT)} (typ 1.20 V 27 C, slew 18.6 ps, load 1 fF)" for name in got}
+        if "delay_per_area_vs_kit" in goals:
+            if not peer:
+                raise SystemExit(f"unmet: {cell}: goal delay_per_area_vs_kit but no kit_peer in its spec")
+            got["delay_per_area_vs_kit"] = kit_ratio(cell, reports)
+            where["delay_per_area_vs_kit"] = (f"reports/{cell}.md (typ 1.20 V 27 C, slew 18.6 ps, load 1 fF; "
+                                              f"ours and {peer} both Magic-extracted, one bench)")
         for name, lim in goals.items():
             if name not in got:
                 raise SystemExit(f"unmet: {cell}: no measurement for goal {name}")
             v = got[name]
             ok = v >= lim.get("min", float("-inf")) and v <= lim.get("max", float("inf"))
             goal = " ".join(f"{'>=' if k == 'min' else '<='} {x:g}" for k, x in lim.items())
-            rows.append((cell, name, goal, v, ok, where))
+            rows.append((cell, name, goal, v, ok, where[name]))
     return rows
 
 
@@ -142,8 +147,9 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--write", action="store_true")
     ap.add_argument("--list", default=str(ROOT / "unmet.tsv"))
+    ap.add_argument("--reports", default=str(REPORTS))
     a = ap.parse_args()
-    rows = figures()
+    rows = figures(a.reports)
     if a.write:
         Path(a.list).write_text(render(rows))
     listed = read_list(a.list)

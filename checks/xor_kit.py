@@ -39,6 +39,16 @@ def template_layers():
     return {n: tuple(map(int, found[n].split("/"))) for n in names}
 
 
+def read(path, what):
+    """A Layout; a file that is not a layout (or a broken one) is bad input, not a crash."""
+    ly = db.Layout()
+    try:
+        ly.read(str(path))
+    except Exception as e:
+        die(f"{what}cannot read layout {path}: {e}", 1 if what else 2)
+    return ly
+
+
 def to_origin(box):
     return db.Trans(db.Vector(-box.left, -box.bottom))
 
@@ -67,8 +77,7 @@ def main():
         die(f"no such GDS file '{gds}'")
     lay = template_layers()
 
-    ours = db.Layout()
-    ours.read(gds)
+    ours = read(gds, "")
     cell = ours.cell(top)
     if cell is None:
         die(f"no cell '{top}' in {gds} (top cells: {[c.name for c in ours.top_cells()]})")
@@ -85,8 +94,7 @@ def main():
         move = to_origin(box.transformed(t)) * t
         variants[name] = {n: r.transformed(move) for n, r in regs.items()}
 
-    kit = db.Layout()
-    kit.read(str(KIT_GDS))
+    kit = read(KIT_GDS, "nokit: ")
     if kit.dbu != ours.dbu:
         die(f"database unit {ours.dbu} differs from the kit's {kit.dbu}")
     kits = sorted(kit.top_cells(), key=lambda c: c.name)

@@ -52,6 +52,7 @@ library (setro_typ_1p20V_27C) {
   }
   cell ("setro_dly2_1") {
     /* ngspice mos_tt 1.20 V 27 C on setro_dly2_1.pex.spice (Magic ext2spice parasitic netlist, cthresh 0 rthresh 0) */
+    /* layout cells/setro_dly2_1/setro_dly2_1.mag sha256 9d430e8796cc3bd283b82c07de81b9ba39573a3bd4a6badd0653d85e09cf1ff4 */
     area : 14.5152;
     cell_leakage_power : 163.555;
     leakage_power () {

@@ -5,9 +5,11 @@
 # points come out of a single transient; two more instances held at A=0 / A=1
 # give the leakage. Results depend on the step bound, never on machine speed.
 namespace eval setro::char {
-    # Subset of the kit's TIMING_DELAY_7x7ds1 indices.
-    variable slews {0.0186 0.0966 0.3294 1.263}   ;# input slew, ns, 20-80 %
-    variable loads {0.001 0.0234 0.0648 0.18}     ;# output load, pF
+    # The grid (input slew ns, output load pF) is data in lib/grid.tcl, which
+    # the independent bench reads too.
+    source [file join $setro::root lib grid.tcl]
+    variable slews $grid(slews)
+    variable loads $grid(loads)
     variable tmax  5e-12   ;# transient step bound, s
     variable t0    0.2e-9  ;# first input edge, s
     variable phase 10e-9   ;# time from each input edge to the next, s (slow 150 C settles)
@@ -63,12 +65,13 @@ proc setro::step_char {args} {
     set deflib [file join $setro::root lib $libname.lib]
     set out [dict get $opt -out]
     set out [expr {$out eq "" ? $deflib : [file normalize $out]}]
-    if {[file exists $out] && (![file isfile $out] || ![file writable $out])} {
-        setro::die "char: -out '[setro::char::relpath $out]' is not a writable file"
-    }
+    setro::char::writable $out -out
 
     set pins [setro::char::pins $cell $spec]
     set ports [setro::char::subckt $netlist $cell [dict get $pins all]]
+    # The committed Liberty and specify delays come only from the committed layout.
+    set mag [file join $celldir $cell.mag]
+    set prov [setro::char::provenance $netlist $cell $mag [expr {$out eq $deflib}]]
     set bbox [setro::char::bbox $kit [file join $celldir $cell.mag]]
     # Other cells already in -out are kept; the file must be this library.
     set others {}
@@ -80,11 +83,12 @@ proc setro::step_char {args} {
     if {$corner eq "typ" && $temp == 27 && $out eq $deflib} {
         set vfile [file join $celldir $cell.v]
         setro::char::specify_check $vfile $pins
+        setro::char::writable $vfile "the Verilog model"
     }
+    set rd [setro::rundir char ${cell}_$libname]
 
     # --- simulate ---
     set vdd [dict get $cc vdd]
-    set rd [setro::rundir char ${cell}_$libname]
     set n [expr {[llength $char::slews] * [llength $char::loads]}]
     setro::progress "char $cell $corner ${temp}C ([dict get $cc models], $vdd V): $n points + 2 leakage states in one ngspice run, netlist [file tail $netlist]"
     setro::char::deck $rd $kit $cc $temp $netlist $cell $ports $pins
@@ -94,7 +98,7 @@ proc setro::step_char {args} {
     set m [setro::char::measure $res $vdd $pins $spec $rd "$cell $corner ${temp}C"]
 
     # --- Liberty and Verilog ---
-    set group [setro::char::cellgroup $cell $m $pins $spec $bbox $netlist $cc $temp]
+    set group [setro::char::cellgroup $cell $m $pins $spec $bbox $netlist $cc $temp $prov]
     dict set others $cell $group
     set text [setro::char::library $libname $vdd $temp $others]
     setro::write_atomic $out $text
@@ -105,12 +109,48 @@ proc setro::step_char {args} {
     }
 }
 
-# A path as shown in messages and files: relative to the repo when inside it.
-proc setro::char::relpath {p} {
-    set p [file normalize $p]
-    set r $setro::root/
-    if {[string first $r $p] == 0} { return [string range $p [string length $r] end] }
-    return $p
+proc setro::char::relpath {p} { return [setro::relpath $p] }
+
+# An output path must be writable before any simulation starts: an existing
+# regular file we may write, or a new file whose nearest existing ancestor is
+# a writable folder (no regular file on the way).
+proc setro::char::writable {path what} {
+    set p [relpath $path]
+    if {[file exists $path]} {
+        if {![file isfile $path] || ![file writable $path]} {
+            setro::die "char: $what '$p' is not a writable file"
+        }
+        return
+    }
+    set d [file dirname $path]
+    while {![file exists $d]} { set d [file dirname $d] }
+    if {![file isdirectory $d]} {
+        setro::die "char: $what '$p' cannot be written: [relpath $d] is not a folder"
+    }
+    if {![file writable $d]} {
+        setro::die "char: $what '$p' cannot be written: [relpath $d] is not writable"
+    }
+}
+
+# The layout a netlist was extracted from, as views recorded it. For the
+# default output (the committed Liberty and the Verilog model) the netlist
+# must come from the committed .mag as it is now, drawn for ihp-sg13g2.
+proc setro::char::provenance {netlist cell mag committed} {
+    set pv [setro::provenance $netlist]
+    if {!$committed} { return $pv }
+    set want [setro::sha256 $mag]
+    set fix "run `tclsh setro.tcl views $cell` first, or give -out for a Liberty of another layout"
+    if {$pv eq ""} {
+        setro::die "char: [relpath $netlist] does not say which layout it was extracted from; $fix"
+    }
+    if {[dict get $pv tech] ne "ihp-sg13g2"} {
+        setro::die "char: [relpath $netlist] was extracted for [dict get $pv tech], not ihp-sg13g2; $fix"
+    }
+    if {[dict get $pv sha256] ne $want} {
+        set what [expr {[dict get $pv layout] eq [relpath $mag] ? "an older [relpath $mag]" : [dict get $pv layout]}]
+        setro::die "char: [relpath $netlist] was extracted from $what (sha256 [string range [dict get $pv sha256] 0 11]...), not the committed [relpath $mag] (sha256 [string range $want 0 11]...); $fix"
+    }
+    return $pv
 }
 
 # Signal pins from the spec: one input and one output (single-stage arcs).
@@ -422,7 +462,7 @@ proc setro::char::table {name tmpl rows ind} {
     return [join $t \n]
 }
 
-proc setro::char::cellgroup {cell m pins spec bbox netlist cc temp} {
+proc setro::char::cellgroup {cell m pins spec bbox netlist cc temp prov} {
     variable slews; variable loads
     lassign $bbox w h
     set in [dict get $pins in]; set o [dict get $pins out]
@@ -434,7 +474,12 @@ proc setro::char::cellgroup {cell m pins spec bbox netlist cc temp} {
     set g {}
     lappend g "  cell (\"$cell\") \{"
     lappend g "    /* ngspice [dict get $cc models] [dict get $cc vdd] V $temp C on [file tail $netlist] ($src) */"
-    lappend g "    area : [num [expr {$w * $h}]];"
+    if {$prov ne ""} {
+        lappend g "    /* layout [dict get $prov layout] sha256 [dict get $prov sha256] */"
+    } else {
+        lappend g "    /* layout unknown: the netlist has no provenance line from views */"
+    }
+    lappend g "    area : [format %.10g [expr {$w * $h}]];"
     set lk0 [dict get $m leak0]; set lk1 [dict get $m leak1]
     lappend g "    cell_leakage_power : [num [expr {($lk0 + $lk1) / 2}]];"
     foreach {v when} [list $lk0 "!$in" $lk1 $in] {

@@ -99,10 +99,10 @@ proc setro::rundir {step tag} {
 
 # Write to a temporary file beside the target, then rename: a failed step
 # never leaves a half-written view in place.
-proc setro::write_atomic {path text} {
+proc setro::write_atomic {path text {mode w}} {
     file mkdir [file dirname $path]
     set tmp $path.tmp[pid]
-    set f [open $tmp w]
+    set f [open $tmp $mode]
     puts -nonewline $f $text
     close $f
     file rename -force $tmp $path
@@ -120,4 +120,33 @@ proc setro::readfile {path} {
     set t [read $f]
     close $f
     return $t
+}
+
+# sha256 of a file's bytes, lowercase hex: the provenance of views and Liberty.
+proc setro::sha256 {path} {
+    if {[catch {exec sha256sum -b $path} out]} {
+        setro::die "cannot hash $path: $out"
+    }
+    return [lindex $out 0]
+}
+
+# A path as shown in messages and files: relative to the repo when inside it.
+proc setro::relpath {p} {
+    set p [file normalize $p]
+    set r $setro::root/
+    if {[string first $r $p] == 0} { return [string range $p [string length $r] end] }
+    return $p
+}
+
+# The provenance line views writes into its netlists:
+#   * setro views: layout PATH sha256 HEX tech TECH
+# Returns {layout PATH sha256 HEX tech TECH}, or {} if the netlist has none.
+proc setro::provenance {netlist} {
+    set f [open $netlist]
+    set head [read $f 4096]
+    close $f
+    if {[regexp -line {^\* setro views: layout (.+) sha256 ([0-9a-f]{64}) tech (\S+)\s*$} $head -> p h t]} {
+        return [dict create layout $p sha256 $h tech $t]
+    }
+    return {}
 }

@@ -1,58 +1,39 @@
 # views: Magic batch from the hand-placed .mag to GDS, LEF, LVS netlist,
 # parasitic SPICE and a Verilog stub. Everything is rebuilt every time; the
 # LEF is also installed into the cell folder (it is committed).
+#
+# views -kit KITCELL extracts a kit cell from the kit GDS with the same Magic
+# script, so our cells and their kit peers are measured on like netlists.
 proc setro::step_views {args} {
-    if {[llength $args] < 1} { setro::die "usage: views CELL \[-mag FILE\] \[-outdir DIR\]" }
+    set usage "usage: views CELL \[-mag FILE\] \[-outdir DIR\] | views -kit KITCELL \[-outdir DIR\]"
+    if {[llength $args] < 1} { setro::die $usage }
+    if {[lindex $args 0] eq "-kit"} {
+        if {[llength $args] < 2 || [string match -* [lindex $args 1]]} { setro::die $usage }
+        return [setro::views_kit [lindex $args 1] [lrange $args 2 end]]
+    }
     set cell [lindex $args 0]
     set dir [setro::cell $cell]
     set mag [file join $dir $cell.mag]
-    set outdir ""
-    foreach {k v} [lrange $args 1 end] {
-        switch -- $k {
-            -mag    { set mag [file normalize $v] }
-            -outdir { set outdir [file normalize $v] }
-            default { setro::die "views: unknown option '$k' (known: -mag, -outdir)" }
-        }
-        if {$v eq ""} { setro::die "views: option $k needs a value" }
-    }
-    if {![file readable $mag]} { setro::die "views: no layout at $mag" }
-    set install_lef [expr {$outdir eq "" && $mag eq [file join $dir $cell.mag]}]
+    set opt [setro::views_opts [lrange $args 1 end] {-mag -outdir}]
+    if {[dict get $opt -mag] ne ""} { set mag [file normalize [dict get $opt -mag]] }
+    set outdir [dict get $opt -outdir]
+    if {![file isfile $mag] || ![file readable $mag]} { setro::die "views: no layout at $mag" }
+    setro::mag_tech $cell $mag
+    set committed [expr {$mag eq [file join $dir $cell.mag]}]
+    set install_lef [expr {$outdir eq "" && $committed}]
     if {$outdir eq ""} { set outdir [file join $setro::root build views $cell] }
     set kit [setro::kit]
 
     set run [setro::rundir views ${cell}_[pid]]
     file copy $mag [file join $run $cell.mag]
     setro::progress "views $cell: magic (extract, ext2spice, gds, lef) in $run"
-    set env(SETRO_CELL) $cell
-    set ::env(SETRO_CELL) $cell
-    set rc [file join $kit libs.tech magic ihp-sg13g2.magicrc]
-    set script [file join $setro::root tcl magic views.tcl]
-    set log [file join $run magic.log]
-    set old [pwd]
-    cd $run
-    catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null > $log 2>@1}
-    cd $old
-    set text [setro::readfile $log]
-    if {[regexp {setro-views: magic drc errors: (\d+)} $text -> ndrc] && $ndrc > 0} {
-        setro::progress "views $cell: warning: Magic DRC reports $ndrc errors (sign-off is checks/drc.py)"
-    }
-    if {![string match "*setro-views: done*" $text]} {
-        set tail [join [lrange [split $text \n] end-25 end] \n]
-        setro::die "views $cell: magic did not finish (log $log):\n$tail"
-    }
+    set prov "* setro views: layout [setro::relpath $mag] sha256 [setro::sha256 $mag] tech ihp-sg13g2"
+    set out [setro::views_magic $cell $run $kit "" {gds lef spice pex.spice} $prov]
 
-    # Check each view before anything is installed.
-    set out [dict create]
-    foreach ext {gds lef spice pex.spice} {
-        set f [file join $run $cell.$ext]
-        if {![file exists $f] || [file size $f] == 0} { setro::die "views $cell: magic wrote no $cell.$ext" }
-        dict set out $ext $f
-    }
     set lef [setro::lef_fix [setro::readfile [dict get $out lef]] $cell]
-    setro::write_atomic [file join $run $cell.lef] $lef
+    setro::write_atomic [dict get $out lef] $lef
     foreach ext {spice pex.spice} {
-        set t [setro::readfile [dict get $out $ext]]
-        if {![regexp -line "^\\.subckt $cell A Y VDD VSS\$" $t] && ![regexp -line "^\\.subckt $cell " $t]} {
+        if {![regexp -line "^\\.subckt ${cell}(\\s|\$)" [setro::readfile [dict get $out $ext]]]} {
             setro::die "views $cell: $cell.$ext has no .subckt $cell"
         }
     }
@@ -65,11 +46,175 @@ proc setro::step_views {args} {
         setro::install_atomic $f [file join $outdir $name]
     }
     if {$install_lef} {
-        setro::install_atomic [file join $run $cell.lef] [file join $dir $cell.lef]
+        setro::install_atomic [dict get $out lef] [file join $dir $cell.lef]
         setro::progress "views $cell: LEF installed in cells/$cell/$cell.lef"
     }
     file delete -force $run
+    if {!$committed && [dict get $opt -outdir] eq ""} {
+        # char reads build/views/CELL by default; the netlists say which layout.
+        setro::progress "views $cell: warning: build/views/$cell now holds an uncommitted layout\
+            ([setro::relpath $mag]); `tclsh setro.tcl views $cell` puts the committed one back"
+    }
     setro::progress "views $cell: done"
+}
+
+# views -kit KITCELL [-outdir DIR]: the kit cell read from the kit GDS and
+# extracted by the same Magic script; PEER.pex.spice and PEER.spice go to
+# build/views/kit/PEER/ by default.
+proc setro::views_kit {peer rest} {
+    set opt [setro::views_opts $rest {-outdir}]
+    set kit [setro::kit]
+    set gds [file join $kit libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds]
+    set pins [setro::kit_pins $kit $peer]
+    if {$pins eq ""} {
+        setro::die "views: unknown kit cell '$peer' (no MACRO $peer in the kit's sg13g2_stdcell.lef)"
+    }
+    set outdir [dict get $opt -outdir]
+    if {$outdir eq ""} { set outdir [file join $setro::root build views kit $peer] }
+
+    set run [setro::rundir views kit_${peer}_[pid]]
+    setro::progress "views -kit $peer: magic (gds read, extract, ext2spice) in $run"
+    set prov "* setro views: layout $gds sha256 [setro::sha256 $gds] tech ihp-sg13g2"
+    set out [setro::views_magic $peer $run $kit $gds {spice pex.spice} $prov]
+    # The ports are the kit's pins: Magic makes them from the GDS pin texts.
+    foreach ext {spice pex.spice} {
+        set ports [setro::subckt_ports [setro::readfile [dict get $out $ext]] $peer]
+        if {[lsort $ports] ne [lsort $pins]} {
+            setro::die "views -kit $peer: $peer.$ext has ports '$ports', the kit LEF has pins '$pins'"
+        }
+    }
+    setro::progress "views -kit $peer: installing into $outdir"
+    dict for {ext f} $out { setro::install_atomic $f [file join $outdir $peer.$ext] }
+    file delete -force $run
+    setro::progress "views -kit $peer: done"
+}
+
+proc setro::views_opts {words known} {
+    set opt [dict create]
+    foreach k $known { dict set opt $k "" }
+    if {[llength $words] % 2} { setro::die "views: option [lindex $words end] needs a value" }
+    foreach {k v} $words {
+        if {$k ni $known} { setro::die "views: unknown option '$k' (known: [join $known {, }])" }
+        if {$v eq ""} { setro::die "views: option $k needs a value" }
+        dict set opt $k [file normalize $v]
+    }
+    return $opt
+}
+
+# The .mag's own "tech" line, read before Magic runs: Magic would load the
+# other kit's technology and write its GDS.
+proc setro::mag_tech {cell mag} {
+    set f [open $mag]
+    set head [read $f 4096]
+    close $f
+    set show [setro::relpath $mag]
+    if {![regexp {^magic\s*\n} $head]} { setro::die "views $cell: $show is not a Magic layout" }
+    if {![regexp -line {^tech\s+(\S+)\s*$} $head -> tech]} {
+        setro::die "views $cell: layout $show has no tech line (want 'tech ihp-sg13g2'); nothing written"
+    }
+    if {$tech ne "ihp-sg13g2"} {
+        setro::die "views $cell: layout $show is drawn for technology '$tech', not ihp-sg13g2; nothing written"
+    }
+}
+
+# Magic in the run folder; returns dict ext -> file of the checked views.
+# gds: empty for <cell>.mag in $run, else the kit GDS to read the cell from.
+proc setro::views_magic {cell run kit gds exts prov} {
+    set ::env(SETRO_CELL) $cell
+    set ::env(SETRO_GDS) $gds
+    set rc [file join $kit libs.tech magic ihp-sg13g2.magicrc]
+    set script [file join $setro::root tcl magic views.tcl]
+    set log [file join $run magic.log]
+    set old [pwd]
+    cd $run
+    catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null > $log 2>@1}
+    cd $old
+    set text [setro::readfile $log]
+    if {[regexp -line {^setro-views: error: (.*)$} $text -> err]} { setro::die "views $cell: $err" }
+    # Belt and braces beside the .mag's tech line: what Magic itself loaded.
+    if {![regexp -line {^setro-views: tech (\S+)$} $text -> tech] || $tech ne "ihp-sg13g2"} {
+        setro::die "views $cell: Magic did not report technology ihp-sg13g2 (log $log)"
+    }
+    if {[regexp {setro-views: magic drc errors: (\d+)} $text -> ndrc] && $ndrc > 0} {
+        setro::progress "views $cell: warning: Magic DRC reports $ndrc errors (sign-off is checks/drc.py)"
+    }
+    if {![string match "*setro-views: done*" $text]} {
+        set tail [join [lrange [split $text \n] end-25 end] \n]
+        setro::die "views $cell: magic did not finish (log $log):\n$tail"
+    }
+    # Check each view and make it repeatable before anything is installed.
+    set out [dict create]
+    foreach ext $exts {
+        set f [file join $run $cell.$ext]
+        if {![file exists $f] || [file size $f] == 0} { setro::die "views $cell: magic wrote no $cell.$ext" }
+        dict set out $ext $f
+    }
+    foreach ext {spice pex.spice} {
+        set f [dict get $out $ext]
+        setro::write_atomic $f [setro::netlist_fix [setro::readfile $f] $cell $prov]
+    }
+    if {[dict exists $out gds]} { setro::gds_stable [dict get $out gds] }
+    return $out
+}
+
+# Magic's netlist made repeatable and traceable: the provenance line right
+# after its first comment, and the capacitors, which ext2spice writes in hash
+# order (it changes from run to run), sorted and numbered again.
+proc setro::netlist_fix {text cell prov} {
+    set lines [split $text \n]
+    if {![string match "\\* NGSPICE file created from *" [lindex $lines 0]]} {
+        setro::die "views $cell: Magic's netlist does not start with its \"* NGSPICE file created from\" line"
+    }
+    set at {}
+    set caps {}
+    foreach i [lsearch -all -regexp $lines {^C\d+ }] {
+        lappend at $i
+        lappend caps [join [lrange [split [lindex $lines $i] " "] 1 end] " "]
+    }
+    set n 0
+    foreach i $at c [lsort $caps] {
+        lset lines $i "C$n $c"
+        incr n
+    }
+    return [join [linsert $lines 1 $prov] \n]
+}
+
+# GDS BGNLIB and BGNSTR records hold two time stamps (12 two-byte words);
+# `gds datestamp 0` fixes the first (1970-01-01), Magic writes the clock into
+# the second. Copy the first over the second so equal layouts give equal bytes.
+proc setro::gds_stable {path} {
+    set f [open $path rb]
+    set b [read $f]
+    close $f
+    set n [string length $b]
+    set i 0
+    while {$i + 4 <= $n} {
+        binary scan $b @${i}Sucucu len type dt
+        if {$len < 4 || $i + $len > $n} { setro::die "views: damaged GDS record at byte $i of $path" }
+        if {($type == 0x01 || $type == 0x05) && $dt == 0x02 && $len == 28} {
+            set b [string replace $b [expr {$i + 16}] [expr {$i + 27}] [string range $b [expr {$i + 4}] [expr {$i + 15}]]]
+        }
+        if {$type == 0x04} break   ;# ENDLIB
+        incr i $len
+    }
+    setro::write_atomic $path $b wb
+}
+
+# The ports of CELL's .subckt line (continuation lines included).
+proc setro::subckt_ports {text cell} {
+    set text [regsub -all {\n\+} $text " "]
+    if {![regexp -line "^\\.subckt $cell\\s+(.*)\$" $text -> ports]} { return {} }
+    return [regexp -all -inline {\S+} $ports]
+}
+
+# A kit cell's pins from the kit LEF; empty if the kit has no such cell.
+proc setro::kit_pins {kit cell} {
+    if {![regexp {^[A-Za-z0-9_]+$} $cell]} { return {} }
+    set text [setro::readfile [file join $kit libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]]
+    if {![regexp "(?:^|\n)MACRO $cell\\s*\n(.*?)\nEND $cell\\s*\n" $text -> body]} { return {} }
+    set pins {}
+    foreach {- pin} [regexp -all -inline -line {^\s*PIN\s+(\S+)} $body] { lappend pins $pin }
+    return $pins
 }
 
 # The kit's LEF has pins and obstructions on routing layers only; Magic

@@ -8,6 +8,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "setro_dly2_1"
+# Test run folders; SETRO_TEST_RUN gives a worker its own (one run folder per worker).
+RUN = Path(os.environ.get("SETRO_TEST_RUN") or ROOT / "run" / "tests").resolve()
 
 
 def kit_root():
@@ -30,7 +32,7 @@ def kit():
 @pytest.fixture
 def rundir(request):
     """A fresh folder under run/tests/ named after the test (one per worker)."""
-    d = ROOT / "run" / "tests" / request.node.name.replace("/", "_").replace("[", "_").replace("]", "")
+    d = RUN / request.node.name.replace("/", "_").replace("[", "_").replace("]", "")
     shutil.rmtree(d, ignore_errors=True)
     d.mkdir(parents=True)
     return d
@@ -48,7 +50,7 @@ def setro(*args, check=True, **kw):
 @pytest.fixture(scope="session")
 def views():
     """Views of the committed cell, regenerated once per session into run/tests/views."""
-    out = ROOT / "run" / "tests" / "views" / CELL
+    out = RUN / "views" / CELL
     shutil.rmtree(out, ignore_errors=True)
     setro("views", CELL, "-outdir", out)
     return out
@@ -60,6 +62,18 @@ def pex(views):
     p = views / f"{CELL}.pex.spice"
     assert p.is_file(), f"views made no {p.name}"
     return p
+
+
+@pytest.fixture(scope="session")
+def peer_pex():
+    """The parasitic netlist of the cell's kit peer (spec.tcl kit_peer), extracted
+    by `views -kit` into the test run folder, apart from build/views/kit."""
+    words = [l.split() for l in (ROOT / "cells" / CELL / "spec.tcl").read_text().splitlines()]
+    peer = next(w[1] for w in words if w[:1] == ["kit_peer"])
+    out = RUN / "views" / "kit" / peer
+    shutil.rmtree(out, ignore_errors=True)
+    setro("views", "-kit", peer, "-outdir", out)
+    return out / f"{peer}.pex.spice"
 
 
 @pytest.fixture(scope="session")

@@ -54,6 +54,9 @@ BAD = [
      "not Liberty of library setro_slow_1p08V_125C"),
     ("-out not Liberty", [CELL, "-corner", "typ", "-temp", "27", "-out", f"cells/{CELL}/spec.tcl"],
      "not Liberty of library"),
+    ("-out below a regular file", [CELL, "-corner", "typ", "-temp", "27", "-out", f"cells/{CELL}/spec.tcl/x.lib"],
+     "is not a folder"),
+    ("-out a folder", [CELL, "-corner", "typ", "-temp", "27", "-out", "lib"], "is not a writable file"),
 ]
 
 
@@ -64,6 +67,8 @@ def test_bad_arguments(what, args, msg):
     assert p.returncode != 0, f"{what}: exit 0\n{p.stdout}"
     assert msg in p.stderr, f"{what}: message\n{p.stderr}"
     assert snapshot() == before, f"{what}: lib/ or cells/ changed"
+    assert "ngspice" not in p.stdout, f"{what}: refused only after simulating"
+    assert "Traceback" not in p.stderr and "while executing" not in p.stderr, p.stderr
     print(f"char {what}: exit {p.returncode}, '{p.stderr.strip()}', lib/ and cells/ untouched: caught")
 
 
@@ -274,3 +279,96 @@ def test_verilog_specify(typ_text, rundir):
     nots = v.replace("`timescale 1ns/1ps", "`timescale 1ns/10ps")
     assert libcompare.check_specify(nots, lib, CELL)
     print("specify without `timescale 1ns/1ps: caught")
+
+
+# --- provenance: the committed Liberty only from the committed layout ---
+
+def sha(p):
+    return hashlib.sha256(p.read_bytes()).hexdigest()
+
+
+def recorded_layouts(text):
+    """cell -> (layout path, sha256) as the Liberty's cell groups record them."""
+    out = {}
+    for m in re.finditer(r'^  cell \("(\w+)"\) \{.*?^  \}\n', text, re.S | re.M):
+        r = re.search(r"/\* layout (\S+) sha256 ([0-9a-f]{64}) \*/", m.group(0))
+        out[m.group(1)] = r.groups() if r else None
+    return out
+
+
+def stale_layouts(text):
+    """Cells of a Liberty text not made from their committed .mag as it is now."""
+    miss = []
+    for cell, rec in recorded_layouts(text).items():
+        mag = ROOT / "cells" / cell / f"{cell}.mag"
+        want = (f"cells/{cell}/{cell}.mag", sha(mag)) if mag.is_file() else None
+        if rec != want:
+            miss.append(f"{cell}: made from {rec}, committed layout {want}")
+    return miss
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_committed_liberty_from_committed_layout(corner):
+    text = (ROOT / "lib" / f"{LIBS[corner][1]}.lib").read_text()
+    cells = sorted(p.parent.name for p in (ROOT / "cells").glob("*/*.mag") if p.stem == p.parent.name)
+    assert sorted(recorded_layouts(text)) == cells, "every cell under cells/ is in the Liberty"
+    miss = stale_layouts(text)
+    assert not miss, "\n".join(miss) + "\nrun `make lib` (views, then char)"
+    rec = recorded_layouts(text)[CELL]
+    bad = text.replace(rec[1], "0" * 64)
+    assert stale_layouts(bad)
+    print(f"{LIBS[corner][1]}.lib: every cell made from its committed .mag; a changed layout hash: caught")
+
+
+def refused(p, what, msg):
+    assert p.returncode != 0 and msg in p.stderr, f"{what}: {p.returncode}\n{p.stdout}\n{p.stderr}"
+    assert "ngspice" not in p.stdout and "Traceback" not in p.stderr, f"{what}\n{p.stdout}\n{p.stderr}"
+    print(f"char {what}: refused before simulating: {p.stderr.strip()}")
+
+
+def test_char_refuses_foreign_netlist_for_committed_liberty(views, rundir):
+    """A netlist of another layout, of an older one, or of unknown origin never
+    writes lib/ or the Verilog model; with -out elsewhere it may, and says so."""
+    case = ROOT / "tests" / "cases" / CELL / "m1space_018.mag"
+    setro("views", CELL, "-mag", case, "-outdir", rundir / "other")
+    other = rundir / "other" / f"{CELL}.pex.spice"
+    pex = (views / f"{CELL}.pex.spice").read_text()
+    rec = re.search(r"^\* setro views: layout (\S+) sha256 ([0-9a-f]{64}) tech ihp-sg13g2$", pex, re.M)
+    assert rec and rec.group(1) == f"cells/{CELL}/{CELL}.mag" and rec.group(2) == sha(ROOT / "cells" / CELL / f"{CELL}.mag")
+    older = rundir / "older.pex.spice"
+    older.write_text(pex.replace(rec.group(2), "1" * 64))
+    unknown = rundir / "unknown.pex.spice"
+    unknown.write_text(pex.replace(rec.group(0) + "\n", ""))
+    sky = rundir / "sky.pex.spice"
+    sky.write_text(pex.replace("tech ihp-sg13g2", "tech sky130A"))
+    before = snapshot()
+    for path, what, msg in ((other, "netlist of another layout", "m1space_018.mag"),
+                            (older, "netlist of an older layout", "an older"),
+                            (unknown, "netlist without provenance", "does not say which layout"),
+                            (sky, "netlist of another process", "not ihp-sg13g2")):
+        for corner, temp in (("typ", "27"), ("slow", "125")):
+            p = setro("char", CELL, "-corner", corner, "-temp", temp, "-netlist", path, check=False)
+            refused(p, f"{what} ({corner})", msg)
+    assert snapshot() == before
+    out = rundir / "other.lib"
+    setro("char", CELL, "-corner", "typ", "-temp", "27", "-netlist", other, "-out", out)
+    assert recorded_layouts(out.read_text())[CELL][0].endswith(f"tests/cases/{CELL}/m1space_018.mag")
+    assert snapshot() == before
+    print("char -out elsewhere from another layout: written, and it records that layout")
+
+
+def test_views_of_other_layout_then_char_refused():
+    """The review's sequence: views -mag OTHER (no -outdir) replaces
+    build/views/CELL; char with the default output must then refuse."""
+    case = ROOT / "tests" / "cases" / CELL / "m1space_018.mag"
+    before = snapshot()
+    try:
+        setro("views", CELL, "-mag", case)
+        for corner, temp in (("typ", "27"), ("slow", "125")):
+            refused(setro("char", CELL, "-corner", corner, "-temp", temp, check=False),
+                    f"after views -mag {case.name} ({corner})", "m1space_018.mag")
+        assert snapshot() == before
+    finally:
+        setro("views", CELL)   # build/views back to the committed layout
+    # the LEF is installed again by that views run: same bytes, new mtime
+    assert {k: v[1] for k, v in snapshot().items()} == {k: v[1] for k, v in before.items()}

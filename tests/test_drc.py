@@ -6,6 +6,7 @@ Rule values come from the kit's DRC deck (JSON and deck text), not from here.
 Run with -s to see one line per damaged case.
 """
 import math
+import re
 
 import klayout.db as kdb
 import pytest
@@ -212,3 +213,106 @@ def test_our_cell_clean(our_views, rundir):
 def test_our_cell_abutment_clean(our_views, rundir):
     gds = abut(our_views / f"{CELL}.gds", CELL, rundir / f"abut_{CELL}.gds", f"abut_{CELL}")
     assert_clean(drc(gds, rundir), f"{CELL} abutment array")
+
+
+# drc.py requires shapes on Activ, GatPoly and Metal1 (hierarchy included)
+# before it runs the deck: an empty cell, or a layout of another process (whose
+# layer numbers the deck does not know), would otherwise pass with 0 markers.
+# The other side of the limit: kit cells with all three pass (test_kit_cell_clean),
+# and so does an abutment array whose top cell draws nothing itself but holds
+# the layers in its instances (test_kit_abutment_clean).
+NEED = {"Activ": "1/0", "GatPoly": "5/0", "Metal1": "8/0"}
+# sky130 drawing layers (nwell, diff, poly, li1, met1) and its prBoundary
+FOREIGN = [(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (235, 4)]
+
+
+def empty_gds(out, cell=CELL):
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    if cell:
+        ly.create_cell(cell)
+    ly.write(str(out))
+    return out
+
+
+def foreign_gds(out, cell=CELL):
+    """A cell the size of a row cell with shapes only on sky130-like layers."""
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell(cell)
+    for i, (ln, dt) in enumerate(FOREIGN):
+        c.shapes(ly.layer(ln, dt)).insert(kdb.Box(100 * i, 0, 3840, 3780))
+    ly.write(str(out))
+    return out
+
+
+def no_gatpoly_gds(kit, out):
+    """sg13g2_inv_1 with every GatPoly shape removed (all cells of its tree)."""
+    ly = kdb.Layout()
+    ly.read(str(kit_cell_gds(kit, "sg13g2_inv_1", out.with_suffix(".src.gds"))))
+    for c in ly.each_cell():
+        c.shapes(ly.layer(5, 0)).clear()
+    ly.write(str(out))
+    return out, "sg13g2_inv_1"
+
+
+def missing(out):
+    return {m.group(1) for m in re.finditer(r"^drc: FAIL: \S+ has no shape on (\w+) \d+/\d+", out, re.M)}
+
+
+@pytest.mark.parametrize("case", ["empty", "foreign", "no_gatpoly"])
+def test_needs_ihp_layers(kit, rundir, case):
+    if case == "empty":
+        gds, cell, want = empty_gds(rundir / "empty.gds"), CELL, set(NEED)
+    elif case == "foreign":
+        gds, cell, want = foreign_gds(rundir / "foreign.gds"), CELL, set(NEED)
+    else:
+        (gds, cell), want = no_gatpoly_gds(kit, rundir / "inv_1_no_gatpoly.gds"), {"GatPoly"}
+    p = drc(gds, rundir, "--topcell", cell)
+    assert p.returncode == 1 and "drc: PASS" not in p.out and "Traceback" not in p.out, p.out
+    assert missing(p.out) == want, f"expected misses on {want}\n{p.out}"
+    assert re.search(rf"^drc: FAIL {cell}: nothing on .*the deck was not run$", p.out, re.M), p.out
+    print(f"damaged: {case} -> drc.py caught it: no shape on {', '.join(sorted(want))}")
+
+
+# Every gate on input it cannot judge: one clear line and exit 1 (check
+# failed) or 2 (bad input), never a traceback.
+GATES = ("drc", "lvs", "framecheck", "xor_kit", "abut")
+INPUTS = ("empty_cell", "no_cell_at_all", "no_such_cell", "foreign_layers", "not_gds", "truncated_gds")
+
+
+def bad_input(kit, rundir, kind):
+    f = rundir / f"{kind}.gds"
+    if kind == "empty_cell":
+        return empty_gds(f)
+    if kind == "no_cell_at_all":
+        return empty_gds(f, cell=None)
+    if kind == "no_such_cell":
+        return kit_cell_gds(kit, "sg13g2_inv_1", f)
+    if kind == "foreign_layers":
+        return foreign_gds(f)
+    if kind == "not_gds":
+        f.write_text("this is a text file, not a layout\n")
+        return f
+    whole = kit_cell_gds(kit, "sg13g2_inv_1", rundir / "whole.gds").read_bytes()
+    f.write_bytes(whole[:len(whole) // 2])
+    return f
+
+
+@pytest.mark.parametrize("kind", INPUTS)
+@pytest.mark.parametrize("gate", GATES)
+def test_gate_on_bad_layout(root, kit, rundir, gate, kind):
+    gds = bad_input(kit, rundir, kind)
+    out = rundir / "abut_out.gds"
+    args = {"drc": [gds, "--topcell", CELL, "--run-dir", rundir / "drc", "--density-thr", 2],
+            "lvs": [gds, root / "cells" / CELL / f"{CELL}.cdl", "--topcell", CELL, "--run-dir", rundir / "lvs"],
+            "framecheck": [gds, CELL],
+            "xor_kit": [gds, CELL],
+            "abut": [gds, CELL, "--out", out, "--top", "abut_top"]}[gate]
+    p = run_check(gate, *args)
+    lines = [ln for ln in p.out.splitlines() if ln.strip()]
+    assert "Traceback" not in p.out, p.out
+    assert p.returncode in (1, 2) and lines and re.match(rf"{gate}: (error|FAIL)\b", lines[-1]), p.out
+    assert not any(re.match(rf"{gate}: (PASS|pass)\b", ln) for ln in lines), p.out
+    assert gate != "abut" or not out.exists(), "abut wrote an array of a bad input"
+    print(f"{gate} on {kind}: exit {p.returncode}: {lines[-1]}")

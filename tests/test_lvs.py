@@ -186,3 +186,78 @@ def test_our_cell_in_block_matches(root, kit, our_views, rundir):
     our_cdl = root / "cells" / CELL / f"{CELL}.cdl"
     gds, cdl, _ = mini_block(kit, rundir, "mini_block", our_views / f"{CELL}.gds", CELL, "Y", [our_cdl])
     passes(lvs(gds, cdl, rundir, "--topcell", "mini_block"), f"mini block with {CELL}")
+
+
+# Pin names must match exactly. KLayout's CDL reader upper-cases schematic
+# names, while the layout side of the .lvsdb keeps the label's case (measured:
+# a label "a" gives the layout pin "a", paired as a Match with schematic "A").
+
+def relabel(gds, out, old, new):
+    """A copy of gds with every text `old` (any layer, any cell) renamed `new`."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    n = 0
+    for c in ly.each_cell():
+        for li in ly.layer_indexes():
+            for s in c.shapes(li).each():
+                if s.is_text() and s.text_string == old:
+                    s.text_string = new
+                    n += 1
+    assert n, f"no text {old} in {gds}"
+    ly.write(str(out))
+    return out
+
+
+def texts(gds):
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    return {s.text_string for c in ly.each_cell() for li in ly.layer_indexes()
+            for s in c.shapes(li).each() if s.is_text()}
+
+
+def names_pin(p, layout_pin, schematic_pin):
+    assert re.search(rf"^lvs: FAIL: .*layout pin {re.escape(layout_pin)} paired with schematic pin "
+                     rf"{re.escape(schematic_pin)}:", p.out, re.M), f"no line naming the pin\n{p.out}"
+
+
+def test_kit_pin_label_case_fails(kit, rundir):
+    """inv_1 with its A label written as `a`: KLayout pairs it with A as a match."""
+    gds, cdl = kit_pair(kit, rundir, "sg13g2_inv_1")
+    bad = relabel(gds, rundir / "inv_1_pin_a.gds", "A", "a")
+    p = lvs(bad, cdl, rundir)
+    caught(p, "sg13g2_inv_1 GDS with its A label written as a")
+    names_pin(p, "a", "A")
+
+
+def test_kit_pin_schematic_case_fails(kit, rundir):
+    """The other side: the CDL spells the port `a`, the layout label is A."""
+    gds, cdl = kit_pair(kit, rundir, "sg13g2_inv_1")
+    bad = rundir / "inv_1_port_a.cdl"
+    bad.write_text(re.sub(r"\bA\b", "a", cdl.read_text()))
+    assert bad.read_text() != cdl.read_text()
+    p = lvs(gds, bad, rundir)
+    caught(p, "sg13g2_inv_1 CDL with its port A written as a")
+    names_pin(p, "A", "a")
+
+
+def test_our_cell_pin_case_fails(root, rundir):
+    """The cell's own damaged copy (tests/cases/<cell>/pin_a_lower.mag): the A
+    label and port written `a` by hand; the views step keeps it."""
+    from conftest import setro
+    views = rundir / "views"
+    setro("views", CELL, "-mag", root / "tests" / "cases" / CELL / "pin_a_lower.mag", "-outdir", views)
+    gds = views / f"{CELL}.gds"
+    assert "a" in texts(gds) and "A" not in texts(gds), texts(gds)
+    p = lvs(gds, root / "cells" / CELL / f"{CELL}.cdl", rundir)
+    caught(p, f"{CELL} .mag with its A label and port written as a")
+    names_pin(p, "a", "A")
+
+
+def test_block_top_pin_case_fails(kit, rundir):
+    """A routed block (kit CDL appended, as with write_cdl): the block's `in`
+    label written IN fails, where test_block_with_kit_cdl_matches passes."""
+    gds, cdl, _ = mini_block(kit, rundir, "mini_block", None, "sg13g2_dlygate4sd2_1", "X")
+    bad = relabel(gds, rundir / "mini_block_IN.gds", "in", "IN")
+    p = lvs(bad, cdl, rundir, "--topcell", "mini_block")
+    caught(p, "mini block with its top label in written as IN")
+    names_pin(p, "IN", "in")

@@ -1,11 +1,34 @@
-# Runs inside Magic (batch, kit magicrc), in the run folder, with the cell's
-# .mag copied beside it. Writes <cell>.gds, <cell>.lef, <cell>.spice (LVS,
-# devices only) and <cell>.pex.spice (parasitic C, cthresh 0 rthresh 0).
+# Runs inside Magic (batch, kit magicrc), in the run folder. One script for
+# our cells and for kit cells, so both are extracted alike; only the loading
+# differs:
+#   SETRO_CELL  the cell to load
+#   SETRO_GDS   empty: load <cell>.mag copied beside this run (our cell);
+#               else a kit GDS library to read the cell from (kit peer)
+# Writes <cell>.pex.spice (parasitic C, cthresh 0 rthresh 0) and <cell>.spice
+# (LVS, devices only); for our cells also <cell>.gds and <cell>.lef.
+# Lines starting "setro-views:" are read by tcl/views.tcl.
 set cell $::env(SETRO_CELL)
-# Repeatable GDS (no time stamps or random names between runs).
+set gdsin [expr {[info exists ::env(SETRO_GDS)] ? $::env(SETRO_GDS) : ""}]
+# Repeatable GDS (no random names between runs; the access time stamps
+# Magic still writes are fixed afterwards by tcl/views.tcl).
 catch {random seed 1}
 gds datestamp 0
+
+if {$gdsin ne ""} {
+    gds read $gdsin
+    if {[lsearch -exact [cellname list allcells] $cell] < 0} {
+        puts "setro-views: error: no cell $cell in $gdsin"
+        quit -noprompt
+    }
+}
 load $cell
+# A .mag drawn for another process makes Magic load that kit's technology.
+set tech [tech name]
+puts "setro-views: tech $tech"
+if {$tech ne "ihp-sg13g2"} {
+    puts "setro-views: error: $cell loaded with technology $tech, not ihp-sg13g2"
+    quit -noprompt
+}
 select top cell
 
 # Magic's DRC count is logged for the designer; the sign-off DRC is the
@@ -32,7 +55,10 @@ extract all
 ext2spice lvs
 ext2spice -o $cell.spice
 
-gds write $cell.gds
-lef write $cell.lef
+# A kit cell has its own GDS and LEF in the kit.
+if {$gdsin eq ""} {
+    gds write $cell.gds
+    lef write $cell.lef
+}
 puts "setro-views: done"
 quit -noprompt

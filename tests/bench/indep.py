@@ -1,61 +1,72 @@
 #!/usr/bin/env python3
-"""Independent check of one Liberty cell against ngspice on the parasitic netlist.
+"""Independent check of one Liberty cell against the layout, the Verilog model
+and ngspice on the parasitic netlist.
 
-    indep.py --lib LIB --cell CELL --corner typ|slow --netlist PEX [--rundir DIR] [--jobs N]
+    indep.py --lib LIB --cell CELL --corner typ|slow --netlist PEX
+             [--gds GDS] [--model CELL.v] [--grid lib/grid.tcl] [--rundir DIR] [--jobs N]
+             [--json OUT | --measurement SAVED]
 
 Shares no code with tcl/char.tcl. The Liberty gives only the values under test
-and the definitions (units, thresholds, table indices); everything else is
-measured here.
+and the definitions (units, thresholds); everything else is measured here or
+read from the sources of truth: the characterization grid (lib/grid.tcl, read
+as data), the Verilog model (run in iverilog), the cell's GDS boundary
+(prBoundary 189/4; default: CELL.gds beside the netlist).
 
 Stimulus and measurement (deliberately unlike a .meas-based characterizer):
+  * every grid point (slew, load) is its own instance with its own supply and
+    input; the points of one load share a deck (a few decks, run in parallel);
   * the input is a B-source made of two clamped linear ramps of time
     (indep_tran.sp), sized so that the 20-80 (Liberty lower/upper) time times
-    slew_derate is the table's input transition; the bench re-measures the
-    ramp it made and refuses to go on if it is off;
+    slew_derate is the grid slew; the bench re-measures the ramp it made and
+    refuses to go on if it is off;
   * ngspice only writes the waveforms (wrdata, fixed 1 ps max step); the
     threshold crossings are interpolated and the supply and input charge are
     integrated here in Python;
-  * one run per (slew, load) point gives both the rising and falling arc.
+  * the DC states (every input combination, indep_leak.sp) give the static
+    supply power and the logic level of each output.
 
 Definitions used (the usual Liberty ones):
   delay        input crossing (input_threshold_pct_*) to output crossing
                (output_threshold_pct_*)
   transition   (upper - lower slew threshold time) * slew_derate_from_library
-  internal     energy from VDD over the edge window, less the static power,
-  power        less C_load*VDD^2 on the window where the output rises (that
-               share goes into the external load); unit = cap unit * V^2
+  internal     energy from VDD over the edge window, less the static power of
+  power        the new state (from the DC run) over the window, less
+               C_load*VDD*(output step in the window) where the output rises
+               (that share goes into the external load); unit = cap unit * V^2
   pin cap      total charge the input source gives (rise) or takes (fall)
-               from the start of its ramp until the cell has settled, / VDD
-  leakage      DC power of all sources with the input low and high; states
-               named by the measured A and Y levels
+               from the start of its ramp until the cell has settled, / VDD;
+               capacitance is the mean over all grid points, the ranges are
+               their min and max
+  leakage      DC power drawn from the supply (VDD * I(VDD)) in each input
+               state; cell_leakage_power is the mean over the states
 
-Tolerances (|lib - sim| <= limit):
-  delay, transition  max(5 %, 2 ps)  (the brief's bound)
-  internal power     10 %  supply-energy integration is exact to < 1 %; the
-                           rest is room for a window/static-power convention
-  pin capacitance    10 %  total-charge vs. ramp-window definitions differ by
-                           the Miller share of the first stage (a few %)
-  leakage            20 %  DC leakage is deterministic, but is set by sub-
-                           threshold slopes that a 1-digit temperature or
-                           netlist detail moves by ~10 %
-All of them fail a factor of 2. Rise/fall swap: the bench requires at least
-one checked entry where the simulated rise and fall differ by more than two
-limits, so a swapped table cannot pass the entry checks; it also compares the
-library's assignment with the swapped one at that entry.
+Tolerances (|lib - sim| <= max(rel * |sim|, abs)), set from the measured
+deviations of the committed typ and slow Liberty at every entry (see TOL).
+Exact (EXACT, AREA_TOL): table and template indices, max/min_capacitance,
+max_transition and the library defaults against the grid; area against the
+prBoundary; every output's function against the model's truth table and the
+netlist's DC states; timing_sense against the function and the simulation.
+Rise/fall swap: the bench requires at least one entry where the simulated rise
+and fall differ by more than SWAP_MARGIN limits, so a swapped table cannot
+pass the entry checks; it also compares the library's assignment with the
+swapped one at that entry.
 
 Exit: 0 all checks pass, 1 a check failed, 2 bad input or nokit.
 """
 import argparse
 import concurrent.futures
 import hashlib
+import itertools
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+REPO = HERE.parent.parent
 sys.path.insert(0, str(HERE))
 import liberty  # noqa: E402
 
@@ -63,14 +74,36 @@ CORNERS = {
     "typ": {"section": "mos_tt", "vdd": 1.20, "temp": 27.0},
     "slow": {"section": "mos_ss", "vdd": 1.08, "temp": 125.0},
 }
-TOL = {"delay": (0.05, 2e-12), "transition": (0.05, 2e-12), "power": (0.10, 0.0),
-       "capacitance": (0.10, 0.0), "leakage": (0.20, 0.0)}
+# (relative, absolute floor in SI). Measured max |lib - sim| over every entry of
+# the committed typ and slow Liberty: delay 0.041 % (0.14 ps), transition 1.1 %
+# (0.31 ps, on the 28 ps entries; <= 0.05 % above 100 ps), power 0.10 %,
+# capacitance 0.35 % (range min; this bench's own step error at the 31 ps ramp
+# is 0.4 %), leakage 0.0003 % (print rounding; the DC solve converges to
+# reltol 0.1 %). The smallest room limit/deviation over all entries: delay 5.3x,
+# transition 3.2x, power 5.0x, capacitance 2.8x. All stay far enough under 10 %
+# that +10 % on one entry, a swapped leakage state (13 %), swapped rise/fall
+# and a factor 2 fail.
+TOL = {"delay": (0.002, 0.5e-12), "transition": (0.005, 1e-12), "power": (0.005, 0.0),
+       "capacitance": (0.01, 0.0), "leakage": (0.005, 0.0)}
+EXACT = 1e-6               # relative match of indices and limits to the grid
+AREA_TOL = 1e-6            # um2
 SWAP_MARGIN = 2.0          # rise and fall must differ by this many limits somewhere
-STEP = 1e-12               # fixed max time step
+STEP = 1e-12               # fixed max time step; halving it moves delays < 0.03 ps,
+                           # transitions < 0.1 %, energies < 0.05 %, the input charge
+                           # at the fastest ramp 0.2 %
 SETTLE_FRAC = 5e-4         # output within 0.05 % of the rail at the end of a window:
-                           # what is left to charge is booked in the wrong window
-                           # (c*VDD^2*5e-4, under 1 % of the internal energy)
+                           # the rest of its swing would fall into the next window
+# Quiet time after each input ramp: the output settles (to SETTLE_FRAC) within
+# 0.54 ns + 30 ns/pF at slow, 125 C (typ is faster); this gives 1.4x-2x room.
+SETTLE = (1e-9, 40e-9 / 1e-12)
 RETRIES = 2                # window doublings when an edge has not settled
+LEVEL = 0.1                # a DC output within 10 % of a rail is a logic level
+HOLD_NS = 100              # iverilog: time per input combination
+BOUNDARY = (189, 4)        # prBoundary
+S_VARS = ("input_net_transition", "input_transition_time")
+C_VARS = ("total_output_net_capacitance",)
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 
 
 class BenchError(Exception):
@@ -81,7 +114,7 @@ def progress(msg):
     print(f"indep: {msg}", flush=True)
 
 
-# --- kit and netlist ----------------------------------------------------------
+# --- kit, netlist, grid, model, layout ------------------------------------------
 def kit():
     root = os.environ.get("PDK_ROOT", "")
     k = Path(root) / "ihp-sg13g2"
@@ -106,6 +139,144 @@ def subckt_ports(netlist, cell):
     raise BenchError(f"netlist {netlist} has no .subckt {cell}")
 
 
+def read_grid(path):
+    """The characterization grid as data: `set grid(slews) {..}` (ns) and
+    `set grid(loads) {..}` (pF) -> {"slews": [s], "loads": [F]}."""
+    try:
+        text = Path(path).read_text()
+    except OSError as e:
+        raise BenchError(f"cannot read grid {path}: {e.strerror}")
+    out = {}
+    for key, unit in (("slews", 1e-9), ("loads", 1e-12)):
+        m = re.findall(r"^\s*set\s+grid\(" + key + r"\)\s+\{([^}]*)\}", text, re.M)
+        if len(m) != 1:
+            raise BenchError(f"grid {path}: want one 'set grid({key}) {{...}}' line, found {len(m)}")
+        try:
+            vals = [float(x) * unit for x in m[0].split()]
+        except ValueError:
+            raise BenchError(f"grid {path}: grid({key}) is not a list of numbers: {m[0]}")
+        if not vals or any(v <= 0 for v in vals) or vals != sorted(set(vals)):
+            raise BenchError(f"grid {path}: grid({key}) must be positive and increasing: {m[0]}")
+        out[key] = vals
+    return out
+
+
+def model_ports(model, cell):
+    """Ports of `module CELL` in a Verilog file: {"inputs": [...], "outputs": [...]}
+    in declaration order (ANSI or old-style declarations, scalar ports)."""
+    try:
+        text = Path(model).read_text()
+    except OSError as e:
+        raise BenchError(f"cannot read Verilog model {model}: {e.strerror}")
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
+    m = re.search(r"\bmodule\s+" + re.escape(cell) + r"\s*(?:#\s*\(.*?\)\s*)?\((.*?)\)\s*;(.*?)\bendmodule",
+                  text, re.S)
+    if not m:
+        raise BenchError(f"Verilog model {model} has no module {cell}")
+    head, body = m.group(1), m.group(2)
+    dirs, order = {}, []
+    cur = None
+    for part in head.split(","):
+        w = part.split()
+        if not w:
+            continue
+        if w[0] in ("input", "output", "inout"):
+            cur = w[0]
+        if "[" in part:
+            raise BenchError(f"Verilog model {model}: vector port '{part.strip()}' not supported")
+        order.append(w[-1])
+        if cur is not None:                          # ANSI: a direction holds until the next
+            dirs[w[-1]] = cur
+    for d, names in re.findall(r"\b(input|output|inout)\b([^;]*);", body):
+        for n in names.replace("wire", " ").replace("reg", " ").split(","):
+            if n.strip():
+                dirs[n.strip()] = d
+    missing = [p for p in order if p not in dirs]
+    if missing or any(dirs[p] == "inout" for p in order):
+        raise BenchError(f"Verilog model {model}: ports without input/output direction: "
+                         f"{missing or [p for p in order if dirs[p] == 'inout']}")
+    return {"inputs": [p for p in order if dirs[p] == "input"],
+            "outputs": [p for p in order if dirs[p] == "output"]}
+
+
+def model_truth(model, cell, rundir):
+    """Truth table of the Verilog model from iverilog: every input combination,
+    held HOLD_NS, then each output printed (0/1/x/z)."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise BenchError("iverilog/vvp not found")
+    ports = model_ports(model, cell)
+    ins, outs = ports["inputs"], ports["outputs"]
+    if not ins or not outs:
+        raise BenchError(f"Verilog model {model}: want inputs and outputs, got {ports}")
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    conn = ", ".join(f".{p}({p})" for p in ins + outs)
+    tb = "\n".join([
+        "// indep bench: truth table of the model, every input combination in turn",
+        "`timescale 1ns/1ps",
+        "module indep_truth;",
+        f"  reg {', '.join(ins)};",
+        f"  wire {', '.join(outs)};",
+        "  integer k;",
+        f"  {cell} dut ({conn});",
+        "  initial begin",
+        f"    for (k = 0; k < {2 ** len(ins)}; k = k + 1) begin",
+        f"      {{{', '.join(ins)}}} = k;",
+        f"      #{HOLD_NS};",
+        "      $display(\"ROW %0d" + " %b" * len(outs) + f"\", k, {', '.join(outs)});",
+        "    end",
+        "    $finish;",
+        "  end",
+        "endmodule", ""])
+    (rundir / "truth_tb.v").write_text(tb)
+    exe = rundir / "truth.vvp"
+    p = subprocess.run(["iverilog", "-s", "indep_truth", "-o", str(exe), str(rundir / "truth_tb.v"),
+                        str(Path(model).resolve())], capture_output=True, text=True)
+    if p.returncode != 0:
+        raise BenchError(f"iverilog failed on {model}:\n{p.stdout}{p.stderr}")
+    p = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True)
+    rows = {}
+    for line in p.stdout.splitlines():
+        w = line.split()
+        if w and w[0] == "ROW" and len(w) == 2 + len(outs):
+            rows[int(w[1])] = w[2:]
+    if p.returncode != 0 or len(rows) != 2 ** len(ins):
+        raise BenchError(f"vvp on {model} gave {len(rows)} of {2 ** len(ins)} rows:\n{p.stdout}{p.stderr}")
+    table = []
+    for k in range(2 ** len(ins)):
+        bits = {n: (k >> (len(ins) - 1 - b)) & 1 for b, n in enumerate(ins)}
+        table.append({"in": bits, "out": dict(zip(outs, rows[k]))})
+    return {"inputs": ins, "outputs": outs, "rows": table}
+
+
+def gds_boundary(gds, cell):
+    """Width and height (um) of the prBoundary box of CELL in a GDS."""
+    try:
+        import klayout.db as kdb
+    except ImportError:
+        raise BenchError("no klayout.db Python module here: run with $PYTHON_EXE")
+    if not Path(gds).is_file():
+        raise BenchError(f"no GDS {gds} (give --gds; views write CELL.gds beside CELL.pex.spice)")
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise BenchError(f"cannot read GDS {gds}: {e}")
+    c = ly.cell(cell)
+    if c is None:
+        raise BenchError(f"GDS {gds} has no cell {cell}")
+    li = ly.find_layer(*BOUNDARY)
+    boxes = []
+    if li is not None:                               # the cell's own boundary, not its children's
+        for sh in c.shapes(li).each():
+            if sh.polygon is not None:
+                boxes.append((sh.polygon.is_box(), sh.polygon.bbox()))
+    return {"shapes": len(boxes), "boxes": all(b for b, _ in boxes),
+            "w": boxes[0][1].width() * ly.dbu if boxes else 0.0,
+            "h": boxes[0][1].height() * ly.dbu if boxes else 0.0}
+
+
+# --- ngspice --------------------------------------------------------------------
 def prepare_rundir(rundir, kit_dir):
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
@@ -128,11 +299,264 @@ def run_ngspice(deck, rundir):
     return log
 
 
+def read_wrdata(path):
+    with open(path) as f:
+        head = f.readline().split()
+        cols = [[] for _ in head]
+        for line in f:
+            p = line.split()
+            if len(p) != len(head):
+                continue
+            for i, x in enumerate(p):
+                cols[i].append(float(x))
+    return dict(zip(head, cols))
+
+
+# --- waveform arithmetic ----------------------------------------------------------
+def _bisect(t, x):
+    lo, hi = 0, len(t)
+    while lo < hi:
+        m = (lo + hi) // 2
+        if t[m] < x:
+            lo = m + 1
+        else:
+            hi = m
+    return lo
+
+
+def cross(t, v, level, t_from, rising):
+    """First time >= t_from at which v crosses level in the given direction."""
+    for k in range(max(_bisect(t, t_from) - 1, 0), len(t) - 1):
+        if t[k + 1] < t_from:
+            continue
+        a, b = v[k] - level, v[k + 1] - level
+        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
+            return t[k] + (t[k + 1] - t[k]) * a / (a - b)
+    return None
+
+
+def integrate(t, y, t0, t1):
+    """Trapezoid integral of y over [t0, t1] (sample times, linear between)."""
+    tot = 0.0
+    for k in range(max(_bisect(t, t0) - 1, 0), len(t) - 1):
+        if t[k] >= t1:
+            break
+        a, b = max(t[k], t0), min(t[k + 1], t1)
+        if b <= a:
+            continue
+        ya = y[k] + (y[k + 1] - y[k]) * (a - t[k]) / (t[k + 1] - t[k])
+        yb = y[k] + (y[k + 1] - y[k]) * (b - t[k]) / (t[k + 1] - t[k])
+        tot += 0.5 * (ya + yb) * (b - a)
+    return tot
+
+
+def value_at(t, v, x):
+    k = min(max(_bisect(t, x), 1), len(t) - 1)
+    return v[k - 1] + (v[k] - v[k - 1]) * (x - t[k - 1]) / (t[k] - t[k - 1])
+
+
+def on_step(x):
+    return round(x / STEP) * STEP
+
+
+# --- transient: one deck per load, one instance per slew ---------------------------
+def _ramps(d, s):
+    """0-100 % ramp times (rise, fall) that give the 20-80 slew s."""
+    return (on_step(s / d["slew_derate"] / (d["slew_upper_threshold_pct_rise"] - d["slew_lower_threshold_pct_rise"])),
+            on_step(s / d["slew_derate"] / (d["slew_upper_threshold_pct_fall"] - d["slew_lower_threshold_pct_fall"])))
+
+
+def sim_group(ctx, pts, tag):
+    """Simulate points [(i, j, s, c)] as instances of one deck; returns their results."""
+    d, vdd = ctx["defs"], ctx["vdd"]
+    settle = SETTLE[0] + SETTLE[1] * max(c for _, _, _, c in pts)
+    for _attempt in range(RETRIES + 1):
+        inst, vecs, plan, t1 = [], [], [], 100e-12
+        for k, (i, j, s, c) in enumerate(pts):
+            tr_rise, tr_fall = _ramps(d, s)
+            t2 = on_step(t1 + tr_rise + settle)
+            tend = on_step(t2 + tr_fall + settle)
+            plan.append((t2, tend))
+            inst += [f"Vdd{k} vdd{k} 0 {vdd}",
+                     f"Bin{k} a{k} 0 V = {vdd}*(min(max((time-{t1:.6e})/{tr_rise:.6e},0),1)"
+                     f" - min(max((time-{t2:.6e})/{tr_fall:.6e},0),1))",
+                     f"X{k} {' '.join(ctx['nodes'][p].format(k=k) for p in ctx['ports'])} {ctx['cell']}",
+                     f"Cl{k} y{k} 0 {c:.6e}"]
+            vecs += [f"v(a{k})", f"v(y{k})", f"i(vdd{k})", f"i(bin{k})"]
+        tstop = max(e for _, e in plan)
+        deck = ctx["rundir"] / f"{tag}.sp"
+        out = f"{tag}.dat"
+        deck.write_text(ctx["template"].format(
+            n=len(pts), cell=ctx["cell"], corner=ctx["corner"], models=ctx["models"],
+            section=ctx["section"], netlist=ctx["netlist"], temp=ctx["temp"],
+            instances="\n".join(inst), step=STEP, tstop=f"{tstop:.6e}", out=out, vectors=" ".join(vecs)))
+        run_ngspice(deck, ctx["rundir"])
+        w = read_wrdata(ctx["rundir"] / out)
+        (ctx["rundir"] / out).unlink()
+        t = w["time"]
+        ok = True
+        for k, (t2, tend) in enumerate(plan):
+            vy = w[f"v(y{k})"]
+            ends = [value_at(t, vy, t2 - STEP), value_at(t, vy, tend)]
+            ok &= all(min(abs(e), abs(e - vdd)) < SETTLE_FRAC * vdd for e in ends)
+        if ok:
+            break
+        settle *= 2
+    else:
+        raise BenchError(f"{tag}: output not settled after {RETRIES} window doublings")
+    return [_edges(ctx, w, k, p, t1, *plan[k]) for k, p in enumerate(pts)]
+
+
+def _edges(ctx, w, k, pt, t1, t2, tend):
+    """Delay, transition, internal energy and input charge of both edges of instance k."""
+    d, vdd = ctx["defs"], ctx["vdd"]
+    i, j, s, c = pt
+    t, va, vy = w["time"], w[f"v(a{k})"], w[f"v(y{k})"]
+    iv, ia = w[f"i(vdd{k})"], w[f"i(bin{k})"]
+    res = {"i": i, "j": j, "s": s, "c": c}
+    pw = [-vdd * x for x in iv]                       # power drawn from VDD
+    y0, y1, y2 = value_at(t, vy, t1), value_at(t, vy, t2 - STEP), value_at(t, vy, tend)
+    if y0 < vdd / 2 < y1 and y2 < vdd / 2:
+        res["sense"] = "positive_unate"
+    elif y0 > vdd / 2 > y1 and y2 > vdd / 2:
+        res["sense"] = "negative_unate"
+    else:
+        res["sense"] = "none"
+        return res
+    for inp, w0, w1 in (("rise", t1, t2), ("fall", t2, tend)):   # input edge, window
+        in_up = inp == "rise"
+        out_up = in_up == (res["sense"] == "positive_unate")
+        ok = "rise" if out_up else "fall"
+        # self-check of the ramp we built
+        lo, hi = d[f"slew_lower_threshold_pct_{inp}"] * vdd, d[f"slew_upper_threshold_pct_{inp}"] * vdd
+        ta, tb = cross(t, va, lo if in_up else hi, w0, in_up), cross(t, va, hi if in_up else lo, w0, in_up)
+        got = (tb - ta) * d["slew_derate"]
+        if abs(got - s) > max(0.005 * s, 0.5e-12):
+            raise BenchError(f"input ramp off: wanted {s:.4g} s, made {got:.4g} s")
+        t_in = cross(t, va, d[f"input_threshold_pct_{inp}"] * vdd, w0, in_up)
+        t_out = cross(t, vy, d[f"output_threshold_pct_{ok}"] * vdd, w0, out_up)
+        lo, hi = d[f"slew_lower_threshold_pct_{ok}"] * vdd, d[f"slew_upper_threshold_pct_{ok}"] * vdd
+        ya = cross(t, vy, lo if out_up else hi, w0, out_up)
+        yb = cross(t, vy, hi if out_up else lo, w0, out_up)
+        # supply energy less what went into the load (C times its own voltage
+        # step: a not quite settled output is booked where it moved); the static
+        # power of the new state comes off later, from the DC run (a tail
+        # average would still hold the last of the charging current)
+        e = integrate(t, pw, w0, w1)
+        if out_up:
+            e -= c * vdd * (value_at(t, vy, w1) - value_at(t, vy, w0))
+        q = integrate(t, ia, w0, w1)                 # source current, + into source
+        res[ok] = {"delay": t_out - t_in, "transition": (yb - ya) * d["slew_derate"], "energy": e,
+                   "window": w1 - w0, "state": int(in_up)}
+        res[f"cin_{inp}"] = (-q if in_up else q) / vdd
+    return res
+
+
+# --- DC states -------------------------------------------------------------------
+def sim_dc(ctx):
+    """Every input combination at DC: output levels and the supply power."""
+    ins, outs, vdd = ctx["inputs"], ctx["outputs"], ctx["vdd"]
+    srcs = [f"Vin_{p} {ctx['nodes'][p].format(k='')} 0 0" for p in ins]
+    states = []
+    for k in range(2 ** len(ins)):
+        bits = {p: (k >> (len(ins) - 1 - b)) & 1 for b, p in enumerate(ins)}
+        states += [f"alter vin_{p} dc = {vdd * bits[p]}" for p in ins]
+        states += ["op", "echo \"STATE " + " ".join(str(bits[p]) for p in ins) + " "
+                   + " ".join(f"$&v({ctx['nodes'][p].format(k='')})" for p in outs) + " $&i(vdd)\""]
+    deck = ctx["rundir"] / "dc.sp"
+    deck.write_text(ctx["leak_template"].format(
+        cell=ctx["cell"], corner=ctx["corner"], models=ctx["models"], section=ctx["section"],
+        netlist=ctx["netlist"], temp=ctx["temp"], vdd=vdd, sources="\n".join(srcs),
+        ports=" ".join(ctx["nodes"][p].format(k="") for p in ctx["ports"]), states="\n".join(states)))
+    log = run_ngspice(deck, ctx["rundir"])
+    out = []
+    for line in log.splitlines():
+        w = line.split()
+        if w and w[0] == "STATE" and len(w) == 2 + len(ins) + len(outs):
+            bits = dict(zip(ins, map(int, w[1:1 + len(ins)])))
+            volts = dict(zip(outs, map(float, w[1 + len(ins):-1])))
+            lev = {p: 1 if v > (1 - LEVEL) * vdd else 0 if v < LEVEL * vdd else None for p, v in volts.items()}
+            out.append({"in": bits, "out": lev, "volts": volts, "power": -vdd * float(w[-1])})
+    if len(out) != 2 ** len(ins):
+        raise BenchError(f"DC run gave {len(out)} states, want {2 ** len(ins)}")
+    return out
+
+
+def measure(netlist, cell, corner, view, rundir, grid, model, gds=None, jobs=2):
+    """Simulate every grid point and every DC state, run the model's truth table
+    and read the layout boundary; returns a JSON-able dict. The Liberty view
+    gives only the measurement definitions (thresholds)."""
+    k = kit()
+    if corner not in CORNERS:
+        raise BenchError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)})")
+    rundir = prepare_rundir(rundir, k)
+    truth = model_truth(model, cell, rundir)
+    ins, outs = truth["inputs"], truth["outputs"]
+    if len(ins) != 1 or len(outs) != 1:
+        raise BenchError(f"model {cell}: the transient bench wants one input and one output, got {ins}, {outs}")
+    ports = subckt_ports(netlist, cell)
+    if sorted(ports) != sorted(ins + outs + list(SUPPLIES)):
+        raise BenchError(f"subckt {cell} ports {ports}, want {sorted(ins + outs + list(SUPPLIES))}")
+    nodes = {ins[0]: "a{k}", outs[0]: "y{k}", "VDD": "vdd{k}", "VSS": "vss"}
+    cc = CORNERS[corner]
+    defs = {x: view[x] for x in view if "threshold" in x or x == "slew_derate"}
+    ctx = {"cell": cell, "corner": corner, "rundir": rundir, "defs": defs,
+           "models": k / "libs.tech/ngspice/models/cornerMOSlv.lib", "section": cc["section"],
+           "vdd": cc["vdd"], "temp": cc["temp"], "netlist": Path(netlist).resolve(),
+           "ports": ports, "nodes": nodes, "inputs": ins, "outputs": outs,
+           "template": (HERE / "indep_tran.sp").read_text(),
+           "leak_template": (HERE / "indep_leak.sp").read_text()}
+    gds = Path(gds) if gds else Path(netlist).parent / f"{cell}.gds"
+    box = gds_boundary(gds, cell)
+    groups = [[(i, j, s, c) for i, s in enumerate(grid["slews"])] for j, c in enumerate(grid["loads"])]
+    groups.sort(key=lambda g: -g[0][3])              # largest load (longest deck) first
+    points = []
+    n = len(groups) + 1
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        futs = {ex.submit(sim_group, ctx, g, f"load{g[0][1]}"): g for g in groups}
+        fdc = ex.submit(sim_dc, ctx)
+        for done, f in enumerate(concurrent.futures.as_completed(list(futs) + [fdc]), 1):
+            if f is fdc:
+                progress(f"{cell} {corner}: DC states done ({done} of {n})")
+                continue
+            points += f.result()
+            progress(f"{cell} {corner}: load {futs[f][0][3] * 1e15:.2f} fF, {len(futs[f])} slews "
+                     f"done ({done} of {n})")
+        dc = fdc.result()
+    points.sort(key=lambda p: (p["i"], p["j"]))
+    static = {st["in"][ins[0]]: st["power"] for st in dc}
+    for p in points:
+        for arc in ("rise", "fall"):
+            if arc in p:
+                e = p[arc]
+                e["energy"] -= static[e.pop("state")] * e.pop("window")
+    h = hashlib.sha256(Path(netlist).read_bytes()).hexdigest()[:16]
+    return {"cell": cell, "corner": corner, "vdd": cc["vdd"], "temp": cc["temp"],
+            "netlist_sha": h, "defs": defs, "grid": grid, "in": ins[0], "out": outs[0],
+            "points": points, "dc": dc, "truth": truth, "boundary": box, "gds": str(gds)}
+
+
+def saved(path, netlist, cell, corner, grid):
+    """A measurement written by --json, refused unless it is of this cell,
+    corner, grid and netlist (by content)."""
+    try:
+        meas = json.loads(Path(path).read_text())
+    except OSError as e:
+        raise BenchError(f"cannot read measurement {path}: {e.strerror}")
+    except ValueError as e:
+        raise BenchError(f"measurement {path} is not JSON: {e}")
+    try:
+        h = hashlib.sha256(Path(netlist).read_bytes()).hexdigest()[:16]
+    except OSError as e:
+        raise BenchError(f"cannot read netlist {netlist}: {e.strerror}")
+    want = {"cell": cell, "corner": corner, "netlist_sha": h, "grid": grid}
+    bad = [k for k, v in want.items() if meas.get(k) != v]
+    if bad:
+        raise BenchError(f"measurement {path} is not of this {', '.join(bad)}: simulate again")
+    return meas
+
+
 # --- Liberty view -------------------------------------------------------------
-S_VARS = ("input_net_transition", "input_transition_time")
-C_VARS = ("total_output_net_capacitance",)
-
-
 def lib_view(lib_path, cell):
     """Everything the comparison needs from the Liberty, in SI units."""
     try:
@@ -143,7 +567,7 @@ def lib_view(lib_path, cell):
         raise BenchError(f"Liberty {lib_path}: {e}")
     try:
         return _view(lib, cell)
-    except liberty.LibertyError as e:
+    except (liberty.LibertyError, ValueError) as e:
         raise BenchError(f"Liberty {lib_path}: {e}")
 
 
@@ -154,6 +578,11 @@ def _num(g, name, default=None):
             raise liberty.LibertyError(f"{g.kind}({','.join(g.args)}) has no {name}")
         return default
     return float(v)
+
+
+def _opt(g, name, unit):
+    v = g.attr(name)
+    return None if v is None else float(v) * unit
 
 
 def _view(lib, cell):
@@ -180,14 +609,28 @@ def _view(lib, cell):
     v = {"cell": cell, "in": a, "out": y, "time_unit": tu, "cap_unit": cu,
          "energy_unit": cu * vu * vu, "leak_unit": lu,
          "nom_voltage": _num(lib, "nom_voltage"), "nom_temperature": _num(lib, "nom_temperature"),
-         "timing_sense": t.attr("timing_sense"), "tables": {}, "in_power": {}}
+         "timing_sense": t.attr("timing_sense"), "tables": {}, "in_power": {},
+         "inputs": ins, "outputs": outs,
+         "function": {o: pins[o].attr("function") for o in outs},
+         "area": _opt(c, "area", 1.0),
+         "default_max_capacitance": _opt(lib, "default_max_capacitance", cu),
+         "default_max_transition": _opt(lib, "default_max_transition", tu),
+         "max_capacitance": {o: _opt(pins[o], "max_capacitance", cu) for o in outs},
+         "min_capacitance": {o: _opt(pins[o], "min_capacitance", cu) for o in outs},
+         "max_transition": {p: _opt(pins[p], "max_transition", tu) for p in ins},
+         "templates": {}}
+    for name, g in tm.items():
+        v["templates"][name] = {"kind": g.kind,
+                                "vars": [g.attr(f"variable_{k}") for k in (1, 2, 3) if g.cattr(f"index_{k}")],
+                                "index": [liberty.floats(g.cattr(f"index_{k}")) for k in (1, 2, 3)
+                                          if g.cattr(f"index_{k}")]}
     for k in ("input_threshold_pct_rise", "input_threshold_pct_fall",
               "output_threshold_pct_rise", "output_threshold_pct_fall",
               "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
               "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall"):
         v[k] = _num(lib, k) / 100.0
     v["slew_derate"] = _num(lib, "slew_derate_from_library", 1.0)
-    for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+    for k in TABLES[:4]:
         g = t.group(k)
         if g is None:
             raise liberty.LibertyError(f"arc {a}->{y} has no {k}")
@@ -195,7 +638,7 @@ def _view(lib, cell):
     ips = [g for g in py.groups("internal_power") if g.attr("related_pin", a) == a]
     if len(ips) != 1:
         raise liberty.LibertyError(f"pin {y}: want one internal_power related to {a}, got {len(ips)}")
-    for k in ("rise_power", "fall_power"):
+    for k in TABLES[4:]:
         g = ips[0].group(k)
         if g is None:
             raise liberty.LibertyError(f"pin {y} internal_power has no {k}")
@@ -206,224 +649,20 @@ def _view(lib, cell):
                 v["in_power"][k] = liberty.Table(g.group(k), tm)
     v["capacitance"] = _num(pa, "capacitance") * cu
     for k in ("rise_capacitance", "fall_capacitance"):
-        v[k] = float(pa.attr(k)) * cu if pa.attr(k) is not None else None
+        v[k] = _opt(pa, k, cu)
+        r = pa.cattr(f"{k}_range")
+        v[f"{k}_range"] = [x * cu for x in liberty.floats(r)] if r is not None else None
     v["cell_leakage_power"] = _num(c, "cell_leakage_power") * lu
     v["leakage_states"] = [(g.attr("when"), _num(g, "value") * lu) for g in c.groups("leakage_power")]
-    for k, tb in v["tables"].items():
+    for k, tb in list(v["tables"].items()) + [("input pin " + k, x) for k, x in v["in_power"].items()]:
+        if tb.template not in tm:
+            raise liberty.LibertyError(f"{k}: template '{tb.template}' is not in the library")
         for var in tb.vars:
             if var not in S_VARS + C_VARS:
                 raise liberty.LibertyError(f"{k}: unknown table variable {var}")
-        if len(tb.index) != 2:
+        if k in TABLES and len(tb.index) != 2:
             raise liberty.LibertyError(f"{k}: want a 2-D table (slew x load)")
     return v
-
-
-def table_points(tb, time_unit, cap_unit):
-    """Index points (slew s, load F) of a 2-D table as list of ((i, j), s, c)."""
-    si = tb.vars.index(next(x for x in tb.vars if x in S_VARS))
-    ci = 1 - si
-    out = []
-    for i, s in enumerate(tb.index[si]):
-        for j, c in enumerate(tb.index[ci]):
-            rc = (i, j) if si == 0 else (j, i)
-            out.append((rc, s * time_unit, c * cap_unit))
-    return out, len(tb.index[si]), len(tb.index[ci])
-
-
-def check_points(view):
-    """The checked points: both small and both large corners, the
-    small-slew/large-load corner (where rise and fall drives differ most) and
-    the middle (inner) point of the delay table."""
-    pts, ns, nc = table_points(view["tables"]["cell_rise"], view["time_unit"], view["cap_unit"])
-    grid = {}
-    for _, s, c in pts:
-        grid.setdefault(s, set()).add(c)
-    ss, cs = sorted(grid), sorted({c for _, _, c in pts})
-    pick = [(ss[0], cs[0]), (ss[0], cs[-1]), (ss[-1], cs[-1])]
-    if ns >= 3 and nc >= 3:
-        pick.append((ss[ns // 2], cs[nc // 2]))
-    return pick
-
-
-# --- measurement ----------------------------------------------------------------
-def cross(t, v, level, t_from, rising):
-    """First time >= t_from at which v crosses level in the given direction."""
-    k0 = max(int(_bisect(t, t_from)) - 1, 0)
-    for k in range(k0, len(t) - 1):
-        if t[k + 1] < t_from:
-            continue
-        a, b = v[k] - level, v[k + 1] - level
-        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
-            return t[k] + (t[k + 1] - t[k]) * a / (a - b)
-    return None
-
-
-def _bisect(t, x):
-    lo, hi = 0, len(t)
-    while lo < hi:
-        m = (lo + hi) // 2
-        if t[m] < x:
-            lo = m + 1
-        else:
-            hi = m
-    return lo
-
-
-def integrate(t, y, t0, t1):
-    """Trapezoid integral of y over [t0, t1] (sample times, linear between)."""
-    tot = 0.0
-    for k in range(len(t) - 1):
-        a, b = max(t[k], t0), min(t[k + 1], t1)
-        if b <= a:
-            continue
-        ya = y[k] + (y[k + 1] - y[k]) * (a - t[k]) / (t[k + 1] - t[k])
-        yb = y[k] + (y[k + 1] - y[k]) * (b - t[k]) / (t[k + 1] - t[k])
-        tot += 0.5 * (ya + yb) * (b - a)
-    return tot
-
-
-def value_at(t, v, x):
-    k = min(max(_bisect(t, x), 1), len(t) - 1)
-    return v[k - 1] + (v[k] - v[k - 1]) * (x - t[k - 1]) / (t[k] - t[k - 1])
-
-
-def read_wrdata(path):
-    cols = None
-    with open(path) as f:
-        head = f.readline().split()
-        cols = [[] for _ in head]
-        for line in f:
-            p = line.split()
-            if len(p) != len(head):
-                continue
-            for i, x in enumerate(p):
-                cols[i].append(float(x))
-    return dict(zip(head, cols))
-
-
-def grid(x):
-    return round(x / STEP) * STEP
-
-
-def sim_point(ctx, s, c, tag):
-    """Simulate one (slew s, load c) point; returns both arcs' numbers."""
-    d, vdd = ctx["defs"], ctx["vdd"]
-    tr_rise = grid(s / d["slew_derate"] / (d["slew_upper_threshold_pct_rise"] - d["slew_lower_threshold_pct_rise"]))
-    tr_fall = grid(s / d["slew_derate"] / (d["slew_upper_threshold_pct_fall"] - d["slew_lower_threshold_pct_fall"]))
-    settle = 2e-9 + 50e-9 * (c / 1e-12)
-    for attempt in range(RETRIES + 1):
-        t1 = 100e-12
-        t2 = grid(t1 + tr_rise + settle)
-        tstop = grid(t2 + tr_fall + settle)
-        deck = ctx["rundir"] / f"{tag}.sp"
-        out = f"{tag}.dat"
-        deck.write_text(ctx["template"].format(
-            cell=ctx["cell"], corner=ctx["corner"], models=ctx["models"], section=ctx["section"],
-            netlist=ctx["netlist"], temp=ctx["temp"], vdd=vdd, t1=t1, t2=t2,
-            tr_rise=tr_rise, tr_fall=tr_fall, ports=ctx["ports"], cload=c,
-            step=STEP, tstop=tstop, out=out))
-        run_ngspice(deck, ctx["rundir"])
-        w = read_wrdata(ctx["rundir"] / out)
-        (ctx["rundir"] / out).unlink()
-        t, va, vy, iv, ia = w["time"], w["v(a)"], w["v(y)"], w["i(vdd)"], w["i(bin)"]
-        ends = [value_at(t, vy, t2 - STEP), vy[-1]]
-        if all(min(abs(e), abs(e - vdd)) < SETTLE_FRAC * vdd for e in ends):
-            break
-        settle *= 2
-    else:
-        raise BenchError(f"point s={s:.4g} c={c:.4g}: output not settled after {RETRIES} window doublings")
-
-    res = {"s": s, "c": c}
-    pw = [-vdd * x for x in iv]                       # power drawn from VDD
-    y0, y1, y2 = value_at(t, vy, t1), ends[0], ends[1]
-    if y0 < vdd / 2 < y1 and y2 < vdd / 2:
-        res["sense"] = "positive_unate"
-    elif y0 > vdd / 2 > y1 and y2 > vdd / 2:
-        res["sense"] = "negative_unate"
-    else:
-        res["sense"] = "none"
-        return res
-    edges = [("rise", t1, t2), ("fall", t2, tstop)]   # input edge, window
-    for inp, w0, w1 in edges:
-        in_up = inp == "rise"
-        out_up = in_up == (res["sense"] == "positive_unate")
-        ok = "rise" if out_up else "fall"
-        # self-check of the ramp we built
-        lo, hi = d[f"slew_lower_threshold_pct_{inp}"] * vdd, d[f"slew_upper_threshold_pct_{inp}"] * vdd
-        ta, tb = cross(t, va, lo if in_up else hi, w0, in_up), cross(t, va, hi if in_up else lo, w0, in_up)
-        got = (tb - ta) * d["slew_derate"]
-        if abs(got - s) > max(0.005 * s, 0.5e-12):
-            raise BenchError(f"input ramp off: wanted {s:.4g} s, made {got:.4g} s")
-        t_in = cross(t, va, d[f"input_threshold_pct_{inp}"] * vdd, w0, in_up)
-        t_out = cross(t, vy, d[f"output_threshold_pct_{ok}"] * vdd, w0, out_up)
-        lo, hi = d[f"slew_lower_threshold_pct_{ok}"] * vdd, d[f"slew_upper_threshold_pct_{ok}"] * vdd
-        ya = cross(t, vy, lo if out_up else hi, w0, out_up)
-        yb = cross(t, vy, hi if out_up else lo, w0, out_up)
-        p_static = integrate(t, pw, w1 - 100 * STEP, w1) / (100 * STEP)   # settled tail
-        e = integrate(t, pw, w0, w1) - p_static * (w1 - w0)
-        if out_up:
-            e -= c * vdd * vdd
-        q = integrate(t, ia, w0, w1)                 # source current, + into source
-        res[ok] = {"delay": t_out - t_in, "transition": (yb - ya) * d["slew_derate"], "energy": e}
-        res[f"cin_{inp}"] = (-q if in_up else q) / vdd
-    return res
-
-
-def sim_leak(ctx):
-    deck = ctx["rundir"] / "leak.sp"
-    deck.write_text(ctx["leak_template"].format(
-        cell=ctx["cell"], corner=ctx["corner"], models=ctx["models"], section=ctx["section"],
-        netlist=ctx["netlist"], temp=ctx["temp"], vdd=ctx["vdd"], ports=ctx["ports"]))
-    log = run_ngspice(deck, ctx["rundir"])
-    states = []
-    for line in log.splitlines():
-        if line.startswith("STATE"):
-            va, vy, ivdd, iin = map(float, line.split()[1:5])
-            states.append({"A": int(va > ctx["vdd"] / 2), "Y": int(vy > ctx["vdd"] / 2),
-                           "y_volts": vy, "power": -ctx["vdd"] * ivdd - va * iin})
-    if len(states) != 2:
-        raise BenchError(f"leakage run gave {len(states)} states, want 2")
-    return states
-
-
-def measure(netlist, cell, corner, view, rundir, jobs=2):
-    """Run the bench for the view's check points; returns a JSON-able dict."""
-    k = kit()
-    if corner not in CORNERS:
-        raise BenchError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)})")
-    ports = subckt_ports(netlist, cell)
-    names = {view["in"]: "a", view["out"]: "y", "VDD": "vdd", "VSS": "vss"}
-    if sorted(ports) != sorted(names):
-        raise BenchError(f"subckt {cell} ports {ports}, want {sorted(names)}")
-    rundir = prepare_rundir(rundir, k)
-    cc = CORNERS[corner]
-    defs = {x: view[x] for x in view if "threshold" in x or x == "slew_derate"}
-    ctx = {"cell": cell, "corner": corner, "rundir": rundir, "defs": defs,
-           "models": k / "libs.tech/ngspice/models/cornerMOSlv.lib", "section": cc["section"],
-           "vdd": cc["vdd"], "temp": cc["temp"], "netlist": Path(netlist).resolve(),
-           "ports": " ".join(names[p] for p in ports),
-           "template": (HERE / "indep_tran.sp").read_text(),
-           "leak_template": (HERE / "indep_leak.sp").read_text()}
-    pts = check_points(view)
-    n = len(pts) + 1
-    results = [None] * len(pts)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        futs = {ex.submit(sim_point, ctx, s, c, f"pt{i}"): i for i, (s, c) in enumerate(pts)}
-        fl = ex.submit(sim_leak, ctx)
-        done = 0
-        for f in concurrent.futures.as_completed(list(futs) + [fl]):
-            done += 1
-            if f is fl:
-                progress(f"{cell} {corner}: leakage done ({done} of {n})")
-                continue
-            i = futs[f]
-            results[i] = f.result()
-            progress(f"{cell} {corner}: point s={pts[i][0]*1e12:.1f}ps c={pts[i][1]*1e15:.2f}fF "
-                     f"done ({done} of {n})")
-        leak = fl.result()
-    h = hashlib.sha256(Path(netlist).read_bytes()).hexdigest()[:16]
-    return {"cell": cell, "corner": corner, "vdd": cc["vdd"], "temp": cc["temp"],
-            "netlist_sha": h, "defs": defs, "points": results, "leak": leak}
 
 
 # --- comparison -----------------------------------------------------------------
@@ -432,11 +671,156 @@ def limit(kind, ref):
     return max(rel * abs(ref), ab)
 
 
-def _lookup(tb, s, c, view):
-    kw = {}
-    for var in tb.vars:
-        kw[var] = s / view["time_unit"] if var in S_VARS else c / view["cap_unit"]
-    return tb.lookup(**kw)
+def _same(a, b):
+    return len(a) == len(b) and all(abs(x - y) <= EXACT * max(abs(x), abs(y)) for x, y in zip(a, b))
+
+
+def _fmt(xs, unit):
+    return ", ".join(f"{x / unit:.10g}" for x in xs)
+
+
+def _axis_grid(var, grid):
+    return grid["slews"] if var in S_VARS else grid["loads"] if var in C_VARS else None
+
+
+def _entry(tb, si, sj):
+    """Value of a slew x load table at grid slew index si, load index sj."""
+    return tb.rows[si][sj] if tb.vars[0] in S_VARS else tb.rows[sj][si]
+
+
+def _in_energy(view, edge, s):
+    """Input-pin internal energy booked for an input edge (0 without such a table)."""
+    tb = view["in_power"].get(f"{edge}_power")
+    if tb is None:
+        return 0.0
+    return tb.lookup(**{v: s / view["time_unit"] for v in tb.vars}) * view["energy_unit"]
+
+
+def check_limits(view, grid):
+    """Templates, table indices and pin limits against the characterization grid."""
+    out = []
+    tu, cu = view["time_unit"], view["cap_unit"]
+    unit = {v: tu for v in S_VARS}
+    unit.update({v: cu for v in C_VARS})
+    for name, t in sorted(view["templates"].items()):
+        for k, (var, idx) in enumerate(zip(t["vars"], t["index"]), 1):
+            g = _axis_grid(var, grid)
+            if g is None:
+                out.append((False, f"template {name} index_{k}: unknown variable {var}"))
+                continue
+            out.append((_same([x * unit[var] for x in idx], g),
+                        f"template {name} index_{k} ({var}): ({_fmt(idx, 1)}) grid ({_fmt(g, unit[var])})"))
+    tabs = list(view["tables"].items()) + [(f"input pin {k}", x) for k, x in view["in_power"].items()]
+    for name, tb in tabs:
+        for k, (own, tmpl) in enumerate(zip(tb.own, tb.tmpl), 1):
+            if own is None:
+                continue
+            out.append((tmpl is not None and _same(own, tmpl),
+                        f"index {name} index_{k}: ({_fmt(own, 1)}) template {tb.template} "
+                        f"({_fmt(tmpl, 1) if tmpl else 'none'})"))
+        if name in TABLES:
+            dims = [len(x) for x in (tb.index if tb.vars[0] in S_VARS else tb.index[::-1])]
+            ok = dims == [len(grid["slews"]), len(grid["loads"])]
+            out.append((ok, f"index {name} size: {dims[0]} slews x {dims[1]} loads, grid "
+                            f"{len(grid['slews'])} x {len(grid['loads'])}"))
+    smax, lmax, lmin = grid["slews"][-1], grid["loads"][-1], grid["loads"][0]
+
+    def eq(what, lib, want, u, required=True):
+        if lib is None:
+            out.append((not required, f"{what}: {'missing' if required else 'absent (optional)'}, "
+                                      f"grid {want / u:.10g}"))
+        else:
+            out.append((abs(lib - want) <= EXACT * want, f"{what}: lib {lib / u:.10g} grid {want / u:.10g}"))
+    eq("default_max_capacitance", view["default_max_capacitance"], lmax, cu)
+    eq("default_max_transition", view["default_max_transition"], smax, tu)
+    for o in view["outputs"]:
+        eq(f"max_capacitance {o}", view["max_capacitance"][o], lmax, cu)
+        eq(f"min_capacitance {o}", view["min_capacitance"][o], lmin, cu, required=False)
+    for p in view["inputs"]:
+        eq(f"max_transition {p}", view["max_transition"][p], smax, tu)
+    return out
+
+
+def _sense_of(expr, pin, inputs):
+    """positive_unate / negative_unate / non_unate of a function in one input."""
+    _, f = liberty.boolean(expr)
+    up = down = False
+    others = [p for p in inputs if p != pin]
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        v = dict(zip(others, bits))
+        lo, hi = f({**v, pin: 0}), f({**v, pin: 1})
+        up |= hi > lo
+        down |= hi < lo
+    return "non_unate" if up and down else "positive_unate" if up else \
+        "negative_unate" if down else "independent"
+
+
+def check_function(view, meas):
+    """Pins and function against the Verilog model and the netlist's DC states;
+    timing_sense against the function and the simulation."""
+    out = []
+    tr = meas["truth"]
+    same = sorted(view["inputs"]) == sorted(tr["inputs"]) and sorted(view["outputs"]) == sorted(tr["outputs"])
+    out.append((same, f"pins: lib inputs {view['inputs']} outputs {view['outputs']}, "
+                      f"model inputs {tr['inputs']} outputs {tr['outputs']}"))
+    out.append((view["in"] == meas["in"] and view["out"] == meas["out"],
+                f"pins: lib arc {view['in']}->{view['out']}, simulated arc {meas['in']}->{meas['out']}"))
+    for o in view["outputs"]:
+        expr = view["function"][o]
+        if expr is None:
+            out.append((False, f"function {o}: missing"))
+            continue
+        try:
+            names, f = liberty.boolean(expr)
+            if not set(names) <= set(view["inputs"]):
+                raise liberty.LibertyError(f"names {sorted(set(names) - set(view['inputs']))} are no input pin")
+        except liberty.LibertyError as e:
+            out.append((False, f"function {o}: '{expr}': {e}"))
+            continue
+        bad = []
+        for row in tr["rows"]:
+            want = row["out"].get(o)
+            if not set(view["inputs"]) <= set(row["in"]):
+                bad = ["model lacks inputs"]
+                break
+            got = f(row["in"])
+            if want != str(got):
+                bad.append(f"{_bits(row['in'])}: lib {got} model {want}")
+        out.append((not bad, f"function {o}: '{expr}' vs model on {len(tr['rows'])} input combinations"
+                             + (f": {'; '.join(bad)}" if bad else ": equal")))
+        bad = []
+        for st in meas["dc"]:
+            lev = st["out"].get(o)
+            got = f(st["in"]) if set(view["inputs"]) <= set(st["in"]) else None
+            if lev is None or got != lev:
+                bad.append(f"{_bits(st['in'])}: lib {got} netlist {st['volts'].get(o, float('nan')):.4g} V")
+        out.append((not bad, f"function {o}: '{expr}' vs netlist DC on {len(meas['dc'])} states"
+                             + (f": {'; '.join(bad)}" if bad else ": equal")))
+    try:
+        want = _sense_of(view["function"][view["out"]] or "", view["in"], view["inputs"])
+    except liberty.LibertyError:
+        want = "(no function)"
+    ts = view["timing_sense"]
+    out.append((ts == want, f"timing_sense {view['in']}->{view['out']}: lib {ts}, from the function {want}"))
+    sims = sorted({p["sense"] for p in meas["points"]})
+    out.append((sims == [ts], f"timing_sense {view['in']}->{view['out']}: lib {ts}, simulated "
+                              f"{'/'.join(sims)} at {len(meas['points'])} points"))
+    return out
+
+
+def _bits(d):
+    return " ".join(f"{k}={v}" for k, v in d.items())
+
+
+def check_area(view, meas):
+    b = meas["boundary"]
+    if b["shapes"] != 1 or not b["boxes"]:
+        return [(False, f"area: {b['shapes']} prBoundary shapes in {meas['gds']} (want one box)")]
+    geo = b["w"] * b["h"]
+    if view["area"] is None:
+        return [(False, f"area: missing; boundary {b['w']:.4f} x {b['h']:.4f} = {geo:.6f} um2")]
+    return [(abs(view["area"] - geo) <= AREA_TOL,
+             f"area: lib {view['area']:.7f} um2, prBoundary {b['w']:.4f} x {b['h']:.4f} = {geo:.7f} um2")]
 
 
 def compare(view, meas):
@@ -450,87 +834,68 @@ def compare(view, meas):
     ok = abs(view["nom_voltage"] - meas["vdd"]) < 1e-3 and abs(view["nom_temperature"] - meas["temp"]) < 0.5
     out.append((ok, f"header: nom_voltage {view['nom_voltage']} V nom_temperature {view['nom_temperature']} C, "
                     f"corner {meas['corner']} is {meas['vdd']} V {meas['temp']} C"))
+    out += check_function(view, meas)
+    out += check_area(view, meas)
+    grid = meas["grid"]
+    out += check_limits(view, grid)
+    ns, nl = len(grid["slews"]), len(grid["loads"])
     seps = []
+    names = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition"),
+             "energy": ("rise_power", "fall_power")}
+    kinds = {"delay": "delay", "transition": "transition", "energy": "power"}
     for p in meas["points"]:
-        s, c = p["s"], p["c"]
-        where = f"s={s/tu:.4g} c={c/cu:.4g}"
-        ok = p["sense"] == view["timing_sense"]
-        out.append((ok, f"timing_sense {where}: lib {view['timing_sense']} sim {p['sense']}"))
+        si, sj, s, c = p["i"], p["j"], p["s"], p["c"]
         if p["sense"] == "none":
-            out.append((False, f"{where}: output does not follow the input"))
+            out.append((False, f"[{si},{sj}]: output does not follow the input"))
             continue
         pos = p["sense"] == "positive_unate"
-        for name, kind, key, arc, unit_si, unit_name in (
-                ("cell_rise", "delay", "delay", "rise", tu, "time"),
-                ("cell_fall", "delay", "delay", "fall", tu, "time"),
-                ("rise_transition", "transition", "transition", "rise", tu, "time"),
-                ("fall_transition", "transition", "transition", "fall", tu, "time"),
-                ("rise_power", "power", "energy", "rise", eu, "energy"),
-                ("fall_power", "power", "energy", "fall", eu, "energy")):
-            lib = _lookup(view["tables"][name], s, c, view) * unit_si
-            if kind == "power":      # energy booked on the input pin for the same edge
-                inp = ("rise" if pos else "fall") if arc == "rise" else ("fall" if pos else "rise")
-                tb = view["in_power"].get(f"{inp}_power")
-                if tb is not None:
-                    lib += tb.lookup(**{v: s / tu for v in tb.vars}) * eu
-            sim = p[arc][key]
-            lim = limit(kind, sim)
+        where = f"[{si},{sj}] s={s / tu:.4g} c={c / cu:.4g}"
+        for key, (nr, nf) in names.items():
+            kind = kinds[key]
+            u = eu if kind == "power" else tu
+            got = {}
+            for name, arc in ((nr, "rise"), (nf, "fall")):
+                tb = view["tables"][name]
+                dims = [len(x) for x in (tb.index if tb.vars[0] in S_VARS else tb.index[::-1])]
+                if dims != [ns, nl]:
+                    continue                         # reported by the size check
+                lib = _entry(tb, si, sj) * u
+                if kind == "power":                  # energy booked on the input pin for the same edge
+                    lib += _in_energy(view, ("rise" if pos else "fall") if arc == "rise"
+                                      else ("fall" if pos else "rise"), s)
+                sim = p[arc][key]
+                lim = limit(kind, sim)
+                got[arc] = (lib, sim, lim)
+                out.append((abs(lib - sim) <= lim,
+                            f"{name} {where}: lib {lib / u:.6g} sim {sim / u:.6g} "
+                            f"(limit {lim / u:.3g}, unit {u:.0e})"))
+            if len(got) == 2:
+                (lr, sr, mr), (lf, sf, mf) = got["rise"], got["fall"]
+                seps.append((abs(sr - sf) / max(mr, mf), f"{nr}/{nf} {where}", lr, lf, sr, sf))
+    # input pin capacitance: mean over all points, ranges min..max
+    cr = [p["cin_rise"] for p in meas["points"] if "cin_rise" in p]
+    cf = [p["cin_fall"] for p in meas["points"] if "cin_fall" in p]
+    if cr and cf:
+        mr, mf = sum(cr) / len(cr), sum(cf) / len(cf)
+        checks = [("capacitance", view["capacitance"], 0.5 * (mr + mf))]
+        for nm, m, xs in (("rise_capacitance", mr, cr), ("fall_capacitance", mf, cf)):
+            if view[nm] is not None:
+                checks.append((nm, view[nm], m))
+            r = view[f"{nm}_range"]
+            if r is not None:
+                if len(r) != 2:
+                    out.append((False, f"{nm}_range: want two values, got {len(r)}"))
+                else:
+                    checks += [(f"{nm}_range min", r[0], min(xs)), (f"{nm}_range max", r[1], max(xs))]
+        if view["rise_capacitance"] is not None and view["fall_capacitance"] is not None:
+            lim = max(limit("capacitance", mr), limit("capacitance", mf))
+            seps.append((abs(mr - mf) / lim, "rise_capacitance/fall_capacitance",
+                         view["rise_capacitance"], view["fall_capacitance"], mr, mf))
+        for name, lib, sim in checks:
+            lim = limit("capacitance", sim)
             out.append((abs(lib - sim) <= lim,
-                        f"{name} {where}: lib {lib/unit_si:.5g} sim {sim/unit_si:.5g} "
-                        f"(limit {lim/unit_si:.3g}, {unit_name} unit {unit_si:.0e})"))
-            if arc == "rise":
-                other = name.replace("rise", "fall")
-                lib_o = _lookup(view["tables"][other], s, c, view) * unit_si
-                if kind == "power":
-                    inp = "fall" if pos else "rise"
-                    tb = view["in_power"].get(f"{inp}_power")
-                    if tb is not None:
-                        lib_o += tb.lookup(**{v: s / tu for v in tb.vars}) * eu
-                sim_o = p["fall"][key]
-                seps.append((abs(sim - sim_o) / max(lim, limit(kind, sim_o)),
-                             f"{name}/{other} {where}", lib, lib_o, sim, sim_o))
-    # input pin capacitance: from the inner point if there is one, else the first
-    p = meas["points"][-1]
-    cr, cf = p["cin_rise"], p["cin_fall"]
-    checks = [("capacitance", view["capacitance"], 0.5 * (cr + cf))]
-    if view["rise_capacitance"] is not None:
-        checks.append(("rise_capacitance", view["rise_capacitance"], cr))
-    if view["fall_capacitance"] is not None:
-        checks.append(("fall_capacitance", view["fall_capacitance"], cf))
-    if view["rise_capacitance"] is not None and view["fall_capacitance"] is not None:
-        lim = max(limit("capacitance", cr), limit("capacitance", cf))
-        seps.append((abs(cr - cf) / lim, "rise_capacitance/fall_capacitance",
-                     view["rise_capacitance"], view["fall_capacitance"], cr, cf))
-    for name, lib, sim in checks:
-        lim = limit("capacitance", sim)
-        out.append((abs(lib - sim) <= lim,
-                     f"{name}: lib {lib/cu:.5g} sim {sim/cu:.5g} (limit {lim/cu:.3g}, cap unit {cu:.0e} F)"))
-    # leakage
-    lu = view["leak_unit"]
-    states = meas["leak"]
-    mean = sum(st["power"] for st in states) / len(states)
-    lim = limit("leakage", mean)
-    out.append((abs(view["cell_leakage_power"] - mean) <= lim,
-                f"cell_leakage_power: lib {view['cell_leakage_power']/lu:.5g} sim mean "
-                f"{mean/lu:.5g} (limit {lim/lu:.3g}, unit {lu:.0e} W)"))
-    if not view["leakage_states"]:
-        out.append((False, "leakage_power: no per-state leakage in the Liberty"))
-    for when, val in view["leakage_states"]:
-        if when is None:
-            sim = mean
-        else:
-            try:
-                hit = [st for st in states if liberty.eval_when(when, {view["in"]: st["A"], view["out"]: st["Y"]})]
-            except liberty.LibertyError as e:
-                out.append((False, f"leakage_power when '{when}': {e}"))
-                continue
-            if not hit:
-                out.append((False, f"leakage_power when '{when}': no measured state matches"))
-                continue
-            sim = sum(st["power"] for st in hit) / len(hit)
-        lim = limit("leakage", sim)
-        out.append((abs(val - sim) <= lim,
-                    f"leakage_power when '{when}': lib {val/lu:.5g} sim {sim/lu:.5g} (limit {lim/lu:.3g})"))
+                        f"{name}: lib {lib / cu:.6g} sim {sim / cu:.6g} (limit {lim / cu:.3g}, unit {cu:.0e} F)"))
+    out += check_leakage(view, meas)
     # rise/fall swap: decided at the entry where sim rise and fall differ most
     if not seps:
         out.append((False, "swap: nothing to compare"))
@@ -541,6 +906,46 @@ def compare(view, meas):
         out.append((sep >= SWAP_MARGIN and straight < swapped,
                     f"swap: {what}: sim rise/fall differ by {sep:.1f} limits (need {SWAP_MARGIN}); "
                     f"lib error as written {straight:.3g}, if swapped {swapped:.3g}"))
+    return out
+
+
+def check_leakage(view, meas):
+    """cell_leakage_power against the mean of the DC states; each leakage_power
+    group against the state its `when` selects; every state covered once."""
+    out = []
+    lu = view["leak_unit"]
+    states = meas["dc"]
+    mean = sum(st["power"] for st in states) / len(states)
+    lim = limit("leakage", mean)
+    out.append((abs(view["cell_leakage_power"] - mean) <= lim,
+                f"cell_leakage_power: lib {view['cell_leakage_power'] / lu:.6g} sim mean "
+                f"{mean / lu:.6g} (limit {lim / lu:.3g}, unit {lu:.0e} W)"))
+    if not view["leakage_states"]:
+        out.append((False, "leakage_power: no per-state leakage in the Liberty"))
+        return out
+    cover = [0] * len(states)
+    for when, val in view["leakage_states"]:
+        if when is None:
+            sim = mean
+        else:
+            try:
+                hit = [k for k, st in enumerate(states) if liberty.eval_when(when, {**st["in"], **st["out"]})]
+            except liberty.LibertyError as e:
+                out.append((False, f"leakage_power when '{when}': {e}"))
+                continue
+            if not hit:
+                out.append((False, f"leakage_power when '{when}': no measured state matches"))
+                continue
+            for k in hit:
+                cover[k] += 1
+            sim = sum(states[k]["power"] for k in hit) / len(hit)
+        lim = limit("leakage", sim)
+        out.append((abs(val - sim) <= lim,
+                    f"leakage_power when '{when}': lib {val / lu:.6g} sim {sim / lu:.6g} (limit {lim / lu:.3g})"))
+    if any(w is not None for w, _ in view["leakage_states"]):
+        bad = [_bits(states[k]["in"]) for k, n in enumerate(cover) if n != 1]
+        out.append((not bad, "leakage_power: every DC state selected by exactly one when"
+                             + (f"; not so for {', '.join(bad)}" if bad else "")))
     return out
 
 
@@ -556,20 +961,31 @@ def report(lines, tag):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--lib", required=True)
-    ap.add_argument("--cell", default="setro_dly2_1")
+    ap.add_argument("--cell", required=True)
     ap.add_argument("--corner", required=True)
     ap.add_argument("--netlist", required=True)
+    ap.add_argument("--gds", default=None, help="layout with the prBoundary (default: CELL.gds beside the netlist)")
+    ap.add_argument("--model", default=None, help="Verilog model (default: cells/CELL/CELL.v)")
+    ap.add_argument("--grid", default=str(REPO / "lib" / "grid.tcl"), help="characterization grid")
     ap.add_argument("--rundir", default=None)
     ap.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs (1 thread each)")
     ap.add_argument("--json", default=None, help="also write the measurement here")
+    ap.add_argument("--measurement", default=None,
+                    help="compare with this saved measurement (--json of an earlier run on the same "
+                         "netlist, grid, model and layout) instead of simulating")
     a = ap.parse_args(argv)
     try:
         if a.corner not in CORNERS:
             raise BenchError(f"unknown corner '{a.corner}' (known: {', '.join(CORNERS)})")
         kit()
         view = lib_view(a.lib, a.cell)
-        rundir = a.rundir or str(HERE.parent.parent / "run" / "indep" / a.corner)
-        meas = measure(a.netlist, a.cell, a.corner, view, rundir, a.jobs)
+        grid = read_grid(a.grid)
+        model = a.model or str(REPO / "cells" / a.cell / f"{a.cell}.v")
+        rundir = a.rundir or str(REPO / "run" / "indep" / a.corner)
+        if a.measurement:
+            meas = saved(a.measurement, a.netlist, a.cell, a.corner, grid)
+        else:
+            meas = measure(a.netlist, a.cell, a.corner, view, rundir, grid, model, a.gds, a.jobs)
         if a.json:
             tmp = a.json + ".tmp"
             Path(tmp).write_text(json.dumps(meas, indent=1))

@@ -1,16 +1,13 @@
-* indep bench: static power of {cell} at {corner}, input low then high.
+* indep bench: DC states of {cell} at {corner}: every input combination in turn,
+* output levels and the current drawn from VDD.
 .lib {models} {section}
 .include {netlist}
 .temp {temp}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vin a 0 0
+{sources}
 Xdut {ports} {cell}
 .control
-op
-echo "STATE $&v(a) $&v(y) $&i(vdd) $&i(vin)"
-alter vin dc = {vdd}
-op
-echo "STATE $&v(a) $&v(y) $&i(vdd) $&i(vin)"
+{states}
 .endc
 .end

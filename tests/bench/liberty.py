@@ -175,21 +175,27 @@ def floats(args):
 
 
 class Table:
-    """A 1-D or 2-D table with named axes (Liberty variable_1/variable_2)."""
+    """A 1-D or 2-D table with named axes (Liberty variable_1/variable_2).
+
+    template: the template name the table gives; own[k]: the table's own
+    index_(k+1) or None where it inherits the template's; tmpl[k]: the
+    template's index_(k+1) or None; index[k]: what applies."""
 
     def __init__(self, group, templates):
         self.group = group
-        tmpl = templates.get(group.args[0]) if group.args else None
-        self.vars, self.index = [], []
+        self.template = group.args[0] if group.args else None
+        tmpl = templates.get(self.template) if self.template else None
+        self.vars, self.index, self.own, self.tmpl = [], [], [], []
         for k in (1, 2, 3):
-            idx = group.cattr(f"index_{k}")
+            own = group.cattr(f"index_{k}")
+            ti = tmpl.cattr(f"index_{k}") if tmpl is not None else None
             var = tmpl.attr(f"variable_{k}") if tmpl is not None else None
-            if idx is None and tmpl is not None:
-                idx = tmpl.cattr(f"index_{k}")
-            if idx is None:
+            if own is None and ti is None:
                 break
             self.vars.append(var)
-            self.index.append(floats(idx))
+            self.own.append(floats(own) if own is not None else None)
+            self.tmpl.append(floats(ti) if ti is not None else None)
+            self.index.append(self.own[-1] if own is not None else self.tmpl[-1])
         rows = group.cattr("values")
         if rows is None:
             raise LibertyError(f"{group.kind} table has no values")
@@ -218,14 +224,17 @@ class Table:
         col = [_interp1(self.index[1], r, xs[1]) for r in self.rows]
         return _interp1(self.index[0], col, xs[0])
 
+    def _rewrite(self):
+        self.group.set_cattr("values", [", ".join(repr(x) for x in r) for r in self.rows])
+
     def set(self, i, j, v):
         """Set row i, column j (rewrites the values attribute)."""
         self.rows[i][j] = v
-        self.group.set_cattr("values", [", ".join(repr(x) for x in r) for r in self.rows])
+        self._rewrite()
 
     def scale(self, f):
         self.rows = [[x * f for x in r] for r in self.rows]
-        self.group.set_cattr("values", [", ".join(repr(x) for x in r) for r in self.rows])
+        self._rewrite()
 
 
 def _interp1(xs, ys, x):
@@ -267,22 +276,93 @@ def cap_unit(lib):
     return float(a[0]) * _SI[u[:-1]]
 
 
-def eval_when(expr, values):
-    """Boolean Liberty 'when' expression (! & | * + ' and parentheses) on a dict."""
-    py = []
-    for t in re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[!&|*+()']|\S", expr):
-        if t in ("&", "*"):
-            py.append(" and ")
-        elif t in ("|", "+"):
-            py.append(" or ")
+# --- Boolean expressions (pin function, when) ---------------------------------
+# Liberty operators: postfix ' and prefix ! invert, ^ xor, & * or a space and,
+# | + or; inversion binds tightest, then xor, and, or; 0 and 1 are constants.
+_BTOK = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_\[\]]*|[01]|[!'^&*|+()])")
+
+
+def boolean(expr):
+    """Compile a Liberty Boolean expression; returns (names, f) with f(dict) -> 0/1."""
+    toks, pos, text = [], 0, expr.strip()
+    while pos < len(text):
+        m = _BTOK.match(text, pos)
+        if not m:
+            raise LibertyError(f"cannot read '{text[pos:]}' in expression '{expr}'")
+        toks.append(m.group(1))
+        pos = m.end()
+        while pos < len(text) and text[pos].isspace():
+            pos += 1
+    if not toks:
+        raise LibertyError("empty expression")
+    names = []
+    k = 0
+
+    def peek():
+        return toks[k] if k < len(toks) else None
+
+    def take():
+        nonlocal k
+        k += 1
+        return toks[k - 1]
+
+    def atom():
+        t = take() if peek() is not None else None
+        if t == "(":
+            f = orx()
+            if peek() != ")":
+                raise LibertyError(f"unbalanced parentheses in '{expr}'")
+            take()
         elif t == "!":
-            py.append(" not ")
-        elif t in "()":
-            py.append(t)
-        elif t == "'":
-            raise LibertyError(f"postfix ' in when '{expr}' not supported")
-        elif t in values:
-            py.append(f" {bool(values[t])} ")
+            g = atom()
+            return lambda v: 1 - g(v)
+        elif t in ("0", "1"):
+            f = (lambda c: lambda v: c)(int(t))
+        elif t is not None and re.fullmatch(r"[A-Za-z_]\S*", t):
+            if t not in names:
+                names.append(t)
+            f = (lambda n: lambda v: _bit(v, n, expr))(t)
         else:
-            raise LibertyError(f"unknown name '{t}' in when '{expr}'")
-    return bool(eval("".join(py), {"__builtins__": {}}))
+            raise LibertyError(f"unexpected '{t or 'end'}' in expression '{expr}'")
+        while peek() == "'":
+            take()
+            f = (lambda g: lambda v: 1 - g(v))(f)
+        return f
+
+    def xor():
+        f = atom()
+        while peek() == "^":
+            take()
+            f = (lambda a, b: lambda v: a(v) ^ b(v))(f, atom())
+        return f
+
+    def andx():
+        f = xor()
+        while peek() is not None and peek() not in ("|", "+", ")"):
+            if peek() in ("&", "*"):
+                take()
+            f = (lambda a, b: lambda v: a(v) & b(v))(f, xor())
+        return f
+
+    def orx():
+        f = andx()
+        while peek() in ("|", "+"):
+            take()
+            f = (lambda a, b: lambda v: a(v) | b(v))(f, andx())
+        return f
+
+    f = orx()
+    if k != len(toks):
+        raise LibertyError(f"unexpected '{toks[k]}' in expression '{expr}'")
+    return names, f
+
+
+def _bit(values, name, expr):
+    if name not in values:
+        raise LibertyError(f"unknown name '{name}' in '{expr}'")
+    return 1 if values[name] else 0
+
+
+def eval_when(expr, values):
+    """Boolean Liberty expression (function or when) on a dict name -> 0/1."""
+    return bool(boolean(expr)[1](values))

@@ -1,32 +1,43 @@
 # setro_dly2_1 beside sg13g2_dlygate4sd2_1
 
-Written by `python3 scripts/report.py setro_dly2_1`; both cells measured by that one bench
-(ngspice, 18.6 ps input ramp, 1 fF load). Ours is its parasitic netlist from
-`views` (Magic, cthresh 0, rthresh 0); the kit cell is the kit's spice netlist,
-which carries no wiring capacitance, so it is a little fast beside ours.
+Written by `python3 scripts/report.py setro_dly2_1`. Both cells are extracted alike and
+measured by one bench (ngspice, 18.6 ps input ramp, 1 fF load, one deck per corner):
+
+- **ours**: `build/views/setro_dly2_1/setro_dly2_1.pex.spice`, Magic's parasitic netlist (cthresh 0,
+  rthresh 0) of `cells/setro_dly2_1/setro_dly2_1.mag`, written by `tclsh setro.tcl views setro_dly2_1`.
+- **kit extracted**: `build/views/kit/sg13g2_dlygate4sd2_1/sg13g2_dlygate4sd2_1.pex.spice`, the kit cell read from
+  `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds` and extracted by the same Magic
+  script, written by `tclsh setro.tcl views -kit sg13g2_dlygate4sd2_1`.
+- **kit Liberty** (reference only, not like for like): the first table point
+  (18.6 ps, 1 fF) of the kit's `sg13g2_stdcell_typ_1p20V_25C.lib` (25 C, against our 27 C) and
+  `sg13g2_stdcell_slow_1p08V_125C.lib`; its internal power is not the supply energy measured here,
+  so energy is left out.
+
+Area is the LEF SIZE (ours: the cell's LEF; kit: the kit LEF). Delay per area
+is the mean of the rise and fall delays over the area, ours over the extracted kit cell.
 
 ![layout](setro_dly2_1.png)
 
-| figure | corner | ours | kit | ours / kit |
-| --- | --- | ---: | ---: | ---: |
-| area (um2) | - | 14.5152 | 14.5152 | 1.000 |
-| delay, A rise to Y rise (ps) | typ | 220.35 | 155.62 | 1.416 |
-| delay, A fall to Y fall (ps) | typ | 232.73 | 177.89 | 1.308 |
-| output slew, rise (20-80 %) (ps) | typ | 27.76 | 18.10 | 1.534 |
-| output slew, fall (20-80 %) (ps) | typ | 32.20 | 19.10 | 1.686 |
-| supply energy per input rise (fJ) | typ | 12.98 | 14.35 | 0.905 |
-| supply energy per input fall (fJ) | typ | 14.45 | 14.92 | 0.969 |
-| leakage, A=0 (pW) | typ | 174.66 | 198.19 | 0.881 |
-| leakage, A=1 (pW) | typ | 152.45 | 164.47 | 0.927 |
-| delay, A rise to Y rise (ps) | slow | 351.27 | 239.96 | 1.464 |
-| delay, A fall to Y fall (ps) | slow | 368.56 | 274.06 | 1.345 |
-| output slew, rise (20-80 %) (ps) | slow | 44.97 | 28.58 | 1.574 |
-| output slew, fall (20-80 %) (ps) | slow | 51.00 | 29.85 | 1.709 |
-| supply energy per input rise (fJ) | slow | 10.38 | 11.34 | 0.915 |
-| supply energy per input fall (fJ) | slow | 11.52 | 11.76 | 0.980 |
-| leakage, A=0 (pW) | slow | 864.33 | 1065.76 | 0.811 |
-| leakage, A=1 (pW) | slow | 723.33 | 829.25 | 0.872 |
-| delay per area, ours / kit | typ | | | 1.359 |
-| delay per area, ours / kit | slow | | | 1.400 |
+| figure | corner | ours | kit extracted | ours / kit | kit Liberty |
+| --- | --- | ---: | ---: | ---: | ---: |
+| area (um2) | - | 14.5152 | 14.5152 | 1.000 | - |
+| delay, A rise to Y rise (ps) | typ | 220.35 | 195.67 | 1.126 | 167.03 |
+| delay, A fall to Y fall (ps) | typ | 232.73 | 226.58 | 1.027 | 189.47 |
+| output slew, rise (20-80 %) (ps) | typ | 27.76 | 22.65 | 1.225 | 18.89 |
+| output slew, fall (20-80 %) (ps) | typ | 32.20 | 23.77 | 1.355 | 19.86 |
+| supply energy per input rise (fJ) | typ | 12.98 | 17.84 | 0.728 | - |
+| supply energy per input fall (fJ) | typ | 14.45 | 19.52 | 0.740 | - |
+| leakage, A=0 (pW) | typ | 174.66 | 198.19 | 0.881 | 198.55 |
+| leakage, A=1 (pW) | typ | 152.45 | 164.47 | 0.927 | 178.59 |
+| delay, A rise to Y rise (ps) | slow | 351.27 | 306.33 | 1.147 | 257.40 |
+| delay, A fall to Y fall (ps) | slow | 368.56 | 353.92 | 1.041 | 292.84 |
+| output slew, rise (20-80 %) (ps) | slow | 44.98 | 35.92 | 1.252 | 29.99 |
+| output slew, fall (20-80 %) (ps) | slow | 51.00 | 37.35 | 1.365 | 31.21 |
+| supply energy per input rise (fJ) | slow | 10.38 | 14.21 | 0.731 | - |
+| supply energy per input fall (fJ) | slow | 11.52 | 15.52 | 0.742 | - |
+| leakage, A=0 (pW) | slow | 864.33 | 1065.81 | 0.811 | 1075.13 |
+| leakage, A=1 (pW) | slow | 723.33 | 829.25 | 0.872 | 840.62 |
+| delay per area, ours / kit extracted | typ | | | 1.073 | |
+| delay per area, ours / kit extracted | slow | | | 1.090 | |
 
 Typical corner: mos_tt, 1.20 V, 27 C. Slow corner: mos_ss, 1.08 V, 125 C.

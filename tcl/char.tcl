@@ -65,7 +65,7 @@ proc setro::step_char {args} {
     set deflib [file join $setro::root lib $libname.lib]
     set out [dict get $opt -out]
     set out [expr {$out eq "" ? $deflib : [file normalize $out]}]
-    setro::char::writable $out -out
+    setro::writable $out "char: -out"
 
     set pins [setro::char::pins $cell $spec]
     set ports [setro::char::subckt $netlist $cell [dict get $pins all]]
@@ -83,7 +83,7 @@ proc setro::step_char {args} {
     if {$corner eq "typ" && $temp == 27 && $out eq $deflib} {
         set vfile [file join $celldir $cell.v]
         setro::char::specify_check $vfile $pins
-        setro::char::writable $vfile "the Verilog model"
+        setro::writable $vfile "char: the Verilog model"
     }
     set rd [setro::rundir char ${cell}_$libname]
 
@@ -110,27 +110,6 @@ proc setro::step_char {args} {
 }
 
 proc setro::char::relpath {p} { return [setro::relpath $p] }
-
-# An output path must be writable before any simulation starts: an existing
-# regular file we may write, or a new file whose nearest existing ancestor is
-# a writable folder (no regular file on the way).
-proc setro::char::writable {path what} {
-    set p [relpath $path]
-    if {[file exists $path]} {
-        if {![file isfile $path] || ![file writable $path]} {
-            setro::die "char: $what '$p' is not a writable file"
-        }
-        return
-    }
-    set d [file dirname $path]
-    while {![file exists $d]} { set d [file dirname $d] }
-    if {![file isdirectory $d]} {
-        setro::die "char: $what '$p' cannot be written: [relpath $d] is not a folder"
-    }
-    if {![file writable $d]} {
-        setro::die "char: $what '$p' cannot be written: [relpath $d] is not writable"
-    }
-}
 
 # The layout a netlist was extracted from, as views recorded it. For the
 # default output (the committed Liberty and the Verilog model) the netlist

@@ -108,6 +108,28 @@ proc setro::write_atomic {path text {mode w}} {
     file rename -force $tmp $path
 }
 
+# An output path must be writable before any work starts: an existing
+# regular file (or, with kind dir, folder) we may write, or a new one whose
+# nearest existing ancestor is a writable folder (no regular file on the way).
+proc setro::writable {path what {kind file}} {
+    set p [setro::relpath $path]
+    if {[file exists $path]} {
+        set ok [expr {$kind eq "dir" ? [file isdirectory $path] : [file isfile $path]}]
+        if {!$ok || ![file writable $path]} {
+            setro::die "$what '$p' is not a writable [expr {$kind eq "dir" ? "folder" : "file"}]"
+        }
+        return
+    }
+    set d [file dirname $path]
+    while {![file exists $d]} { set d [file dirname $d] }
+    if {![file isdirectory $d]} {
+        setro::die "$what '$p' cannot be written: [setro::relpath $d] is not a folder"
+    }
+    if {![file writable $d]} {
+        setro::die "$what '$p' cannot be written: [setro::relpath $d] is not writable"
+    }
+}
+
 proc setro::install_atomic {src dst} {
     file mkdir [file dirname $dst]
     set tmp $dst.tmp[pid]

@@ -22,6 +22,7 @@ proc setro::step_views {args} {
     set committed [expr {$mag eq [file join $dir $cell.mag]}]
     set install_lef [expr {$outdir eq "" && $committed}]
     if {$outdir eq ""} { set outdir [file join $setro::root build views $cell] }
+    setro::writable $outdir "views: output folder" dir
     set kit [setro::kit]
 
     set run [setro::rundir views ${cell}_[pid]]
@@ -71,6 +72,7 @@ proc setro::views_kit {peer rest} {
     }
     set outdir [dict get $opt -outdir]
     if {$outdir eq ""} { set outdir [file join $setro::root build views kit $peer] }
+    setro::writable $outdir "views -kit: output folder" dir
 
     set run [setro::rundir views kit_${peer}_[pid]]
     setro::progress "views -kit $peer: magic (gds read, extract, ext2spice) in $run"

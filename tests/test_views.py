@@ -87,11 +87,18 @@ def test_views_bad_input_loses_nothing(rundir):
         (["views", CELL, "-frobnicate", "1"], "unknown option"),
         (["views", CELL, "-mag", rundir / "missing.mag", "-outdir", rundir / "out"], "no layout"),
         (["views"], "usage"),
+        # output folders that cannot be written: refused before Magic runs
+        (["views", CELL, "-outdir", rundir / "file.txt" / "out"], "file.txt is not a folder"),
+        (["views", CELL, "-outdir", rundir / "file.txt"], "is not a writable folder"),
+        (["views", "-kit", "sg13g2_inv_1", "-outdir", rundir / "file.txt" / "out"], "file.txt is not a folder"),
     ]
+    (rundir / "file.txt").write_text("x")
     for args, msg in cases:
         p = setro(*args, check=False)
         assert p.returncode != 0 and msg in p.stderr, (args, p.stderr)
-    assert not (rundir / "out").exists()
+        assert "magic" not in p.stdout and "while executing" not in p.stderr, (args, p.stdout, p.stderr)
+        print(f"views {' '.join(map(str, args[1:]))}: refused: {p.stderr.strip()}")
+    assert not (rundir / "out").exists() and (rundir / "file.txt").read_text() == "x"
     assert digest(LEF) == before
 
 

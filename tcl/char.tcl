@@ -512,7 +512,17 @@ proc setro::char::library {libname vdd temp cells} {
     lappend h "   Written by `tclsh setro.tcl char`: ngspice, PSP103 cornerMOSlv.lib, one run per corner."
     lappend h "   Units as the kit's Liberty: time ns, capacitance pF, leakage pW; internal power"
     lappend h "   tables are energy per transition in pF*V^2 (pJ): supply energy less leakage and"
-    lappend h "   less what the supply gave the external load (C*V^2 on the output rise). */"
+    lappend h "   less what the supply gave the external load (C*V^2 on the output rise)."
+    # Each cell's layout, as its group records it: the provenance at a glance.
+    lappend h "   Layouts:"
+    foreach c [lsort [dict keys $cells]] {
+        if {[regexp {/\* layout (\S+) sha256 ([0-9a-f]+) \*/} [dict get $cells $c] -> lay hash]} {
+            lappend h "     $c: $lay sha256 $hash"
+        } else {
+            lappend h "     $c: unknown"
+        }
+    }
+    lappend h "*/"
     lappend h "library ($libname) \{"
     lappend h "  technology (cmos);"
     lappend h "  delay_model : table_lookup;"

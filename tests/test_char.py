@@ -296,9 +296,19 @@ def recorded_layouts(text):
     return out
 
 
+def header_layouts(text):
+    """cell -> (layout path, sha256) as the Liberty header lists them."""
+    head = text[:text.index("*/")]
+    return {m.group(1): (m.group(2), m.group(3))
+            for m in re.finditer(r"^ +(\w+): (\S+) sha256 ([0-9a-f]{64})$", head, re.M)}
+
+
 def stale_layouts(text):
-    """Cells of a Liberty text not made from their committed .mag as it is now."""
+    """Cells of a Liberty text not made from their committed .mag as it is now,
+    or a header whose list of layouts differs from the cell groups."""
     miss = []
+    if header_layouts(text) != recorded_layouts(text):
+        miss.append(f"header lists {header_layouts(text)}, cell groups {recorded_layouts(text)}")
     for cell, rec in recorded_layouts(text).items():
         mag = ROOT / "cells" / cell / f"{cell}.mag"
         want = (f"cells/{cell}/{cell}.mag", sha(mag)) if mag.is_file() else None
@@ -317,6 +327,8 @@ def test_committed_liberty_from_committed_layout(corner):
     rec = recorded_layouts(text)[CELL]
     bad = text.replace(rec[1], "0" * 64)
     assert stale_layouts(bad)
+    i = text.index(rec[1])   # the header's copy only
+    assert stale_layouts(text[:i] + "0" * 64 + text[i + 64:])
     print(f"{LIBS[corner][1]}.lib: every cell made from its committed .mag; a changed layout hash: caught")
 
 

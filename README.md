@@ -46,7 +46,7 @@ the DRC deck.
   tables (cell_rise, cell_fall, rise/fall_transition), internal power, pin
   capacitance and leakage into `lib/setro_<corner>_<V>_<T>C.lib`, named like
   the kit's, on the grid of `lib/grid.tcl`. At typ 27 C it also writes the
-  specify delays of the cell's Verilog model. Each cell group records the
+  specify delays of the cell's Verilog model. The header and each cell group record the
   layout it was made from (path and sha256); the committed Liberty and
   specify delays are written only from a netlist of the committed `.mag`
   (otherwise `char` refuses and names `views`), and every output path is

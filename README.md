@@ -47,7 +47,7 @@ the DRC deck.
   capacitance and leakage into `lib/setro_<corner>_<V>_<T>C.lib`, named like
   the kit's, on the grid of `lib/grid.tcl`. At typ 27 C it also writes the
   specify delays of the cell's Verilog model. The header and each cell group record the
-  layout it was made from (path and sha256); the committed Liberty and
+  layout each cell was made from (path and sha256); the committed Liberty and
   specify delays are written only from a netlist of the committed `.mag`
   (otherwise `char` refuses and names `views`), and every output path is
   checked before ngspice starts.

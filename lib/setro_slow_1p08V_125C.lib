@@ -52,25 +52,25 @@ library (setro_slow_1p08V_125C) {
   }
   cell ("setro_dly2_1") {
     /* ngspice mos_ss 1.08 V 125 C on setro_dly2_1.pex.spice (Magic ext2spice parasitic netlist, cthresh 0 rthresh 0) */
-    /* layout cells/setro_dly2_1/setro_dly2_1.mag sha256 9d430e8796cc3bd283b82c07de81b9ba39573a3bd4a6badd0653d85e09cf1ff4 */
-    area : 14.5152;
-    cell_leakage_power : 793.831;
+    /* layout cells/setro_dly2_1/setro_dly2_1.mag sha256 2255833bafcd8c7dd3410815d4e33131925280e5ebc4241ee2615072c1b55dad */
+    area : 12.7008;
+    cell_leakage_power : 826.268;
     leakage_power () {
-      value : 864.332;
+      value : 887.387;
       when : "!A";
     }
     leakage_power () {
-      value : 723.331;
+      value : 765.149;
       when : "A";
     }
     pin (A) {
       direction : "input";
       max_transition : 1.263;
-      capacitance : 0.00212612;
-      rise_capacitance : 0.00212575;
-      rise_capacitance_range (0.00212467, 0.00212624);
-      fall_capacitance : 0.00212649;
-      fall_capacitance_range (0.00212608, 0.00212731);
+      capacitance : 0.00216629;
+      rise_capacitance : 0.00216593;
+      rise_capacitance_range (0.00216477, 0.00216645);
+      fall_capacitance : 0.00216666;
+      fall_capacitance_range (0.00216626, 0.00216739);
     }
     pin (Y) {
       direction : "output";
@@ -85,40 +85,40 @@ library (setro_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.351219, 0.495167, 0.733075, 1.39151", \
-            "0.38573, 0.529673, 0.76758, 1.42601", \
-            "0.481487, 0.625416, 0.863323, 1.52176", \
-            "0.707142, 0.851103, 1.08904, 1.74753" \
+            "0.374665, 0.520805, 0.758944, 1.41739", \
+            "0.409047, 0.55518, 0.793321, 1.45177", \
+            "0.504571, 0.650696, 0.888834, 1.54729", \
+            "0.731037, 0.877199, 1.11536, 1.77386" \
           );
         }
         rise_transition (TIMING_DELAY_4x4) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0450694, 0.218121, 0.5542, 1.49528", \
-            "0.0450212, 0.218114, 0.554202, 1.49528", \
-            "0.0451451, 0.218116, 0.554204, 1.49528", \
-            "0.0453501, 0.218181, 0.554214, 1.49528" \
+            "0.0460857, 0.21848, 0.553945, 1.49488", \
+            "0.0461272, 0.218474, 0.553941, 1.49488", \
+            "0.0460841, 0.218473, 0.553943, 1.49488", \
+            "0.0463246, 0.218529, 0.553956, 1.49488" \
           );
         }
         cell_fall (TIMING_DELAY_4x4) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.3685, 0.510065, 0.723166, 1.30795", \
-            "0.402657, 0.544219, 0.757319, 1.3421", \
-            "0.499783, 0.64132, 0.854423, 1.43921", \
-            "0.718109, 0.859592, 1.07273, 1.65755" \
+            "0.375332, 0.517115, 0.730134, 1.31483", \
+            "0.409425, 0.551202, 0.764223, 1.34892", \
+            "0.506605, 0.648353, 0.861373, 1.44607", \
+            "0.726703, 0.868416, 1.08148, 1.66622" \
           );
         }
         fall_transition (TIMING_DELAY_4x4) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0510449, 0.195805, 0.473385, 1.25989", \
-            "0.0510713, 0.195807, 0.473386, 1.25989", \
-            "0.0511106, 0.195815, 0.473384, 1.25989", \
-            "0.0512878, 0.195874, 0.47339, 1.2599" \
+            "0.0495962, 0.194373, 0.471851, 1.25833", \
+            "0.0495474, 0.194375, 0.471854, 1.25832", \
+            "0.0495805, 0.19437, 0.47185, 1.25832", \
+            "0.0498223, 0.194456, 0.471863, 1.25833" \
           );
         }
       }
@@ -128,20 +128,20 @@ library (setro_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.00921174, 0.00956007, 0.00963786, 0.00965369", \
-            "0.00902826, 0.00937614, 0.00945382, 0.00947008", \
-            "0.0088546, 0.00920061, 0.00927862, 0.00929529", \
-            "0.00902853, 0.00936336, 0.00944601, 0.00946787" \
+            "0.00953431, 0.00988689, 0.00997365, 0.00999023", \
+            "0.00934588, 0.00969767, 0.00978431, 0.00980123", \
+            "0.00916311, 0.00951372, 0.00960026, 0.0096178", \
+            "0.0093246, 0.0096645, 0.00975428, 0.00977743" \
           );
         }
         fall_power (POWER_4x4) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0115208, 0.0119096, 0.0119816, 0.0119999", \
-            "0.0113484, 0.011737, 0.0118091, 0.0118274", \
-            "0.0111797, 0.0115655, 0.0116382, 0.0116576", \
-            "0.0113391, 0.0117107, 0.01179, 0.011815" \
+            "0.0120015, 0.0124038, 0.0124758, 0.0124913", \
+            "0.0118255, 0.0122274, 0.0122995, 0.012315", \
+            "0.0116476, 0.012047, 0.0121196, 0.0121361", \
+            "0.0117885, 0.0121724, 0.0122518, 0.0122747" \
           );
         }
       }

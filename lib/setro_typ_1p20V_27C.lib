@@ -52,25 +52,25 @@ library (setro_typ_1p20V_27C) {
   }
   cell ("setro_dly2_1") {
     /* ngspice mos_tt 1.20 V 27 C on setro_dly2_1.pex.spice (Magic ext2spice parasitic netlist, cthresh 0 rthresh 0) */
-    /* layout cells/setro_dly2_1/setro_dly2_1.mag sha256 9d430e8796cc3bd283b82c07de81b9ba39573a3bd4a6badd0653d85e09cf1ff4 */
-    area : 14.5152;
-    cell_leakage_power : 163.555;
+    /* layout cells/setro_dly2_1/setro_dly2_1.mag sha256 2255833bafcd8c7dd3410815d4e33131925280e5ebc4241ee2615072c1b55dad */
+    area : 12.7008;
+    cell_leakage_power : 170.551;
     leakage_power () {
-      value : 174.66;
+      value : 182.34;
       when : "!A";
     }
     leakage_power () {
-      value : 152.45;
+      value : 158.761;
       when : "A";
     }
     pin (A) {
       direction : "input";
       max_transition : 1.263;
-      capacitance : 0.00220186;
-      rise_capacitance : 0.00220099;
-      rise_capacitance_range (0.00219899, 0.00220223);
-      fall_capacitance : 0.00220274;
-      fall_capacitance_range (0.0022021, 0.00220396);
+      capacitance : 0.00224205;
+      rise_capacitance : 0.0022412;
+      rise_capacitance_range (0.00223911, 0.00224249);
+      fall_capacitance : 0.0022429;
+      fall_capacitance_range (0.00224243, 0.00224385);
     }
     pin (Y) {
       direction : "output";
@@ -85,40 +85,40 @@ library (setro_typ_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.220316, 0.31173, 0.46397, 0.885352", \
-            "0.253023, 0.344433, 0.496671, 0.918055", \
-            "0.325277, 0.416687, 0.56894, 0.99033", \
-            "0.472865, 0.564334, 0.716623, 1.13805" \
+            "0.235362, 0.328001, 0.480394, 0.901785", \
+            "0.267918, 0.36056, 0.512941, 0.934334", \
+            "0.340304, 0.432945, 0.585333, 1.00673", \
+            "0.48913, 0.58183, 0.734241, 1.15568" \
           );
         }
         rise_transition (TIMING_DELAY_4x4) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0280172, 0.140031, 0.357995, 0.967994", \
-            "0.0279439, 0.140006, 0.357988, 0.967992", \
-            "0.0280478, 0.140033, 0.357991, 0.967992", \
-            "0.0283155, 0.140091, 0.358007, 0.96799" \
+            "0.0286888, 0.140224, 0.357842, 0.967749", \
+            "0.0285621, 0.140229, 0.357837, 0.967746", \
+            "0.0287089, 0.140212, 0.357844, 0.967749", \
+            "0.0288617, 0.14031, 0.357854, 0.967748" \
           );
         }
         cell_fall (TIMING_DELAY_4x4) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.232692, 0.319887, 0.447412, 0.795729", \
-            "0.265537, 0.352737, 0.480265, 0.828582", \
-            "0.341249, 0.428414, 0.555945, 0.904268", \
-            "0.485808, 0.572998, 0.700568, 1.04891" \
+            "0.236892, 0.324152, 0.451624, 0.799883", \
+            "0.269702, 0.356958, 0.48443, 0.83269", \
+            "0.34589, 0.433117, 0.560594, 0.908861", \
+            "0.492486, 0.579754, 0.707276, 1.05556" \
           );
         }
         fall_transition (TIMING_DELAY_4x4) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0323203, 0.119332, 0.285107, 0.756771", \
-            "0.0323466, 0.119369, 0.285103, 0.75677", \
-            "0.0323318, 0.119349, 0.285107, 0.756769", \
-            "0.0325927, 0.119478, 0.285128, 0.75677" \
+            "0.0314148, 0.118497, 0.284212, 0.755866", \
+            "0.0314153, 0.118512, 0.284224, 0.755862", \
+            "0.0314446, 0.118509, 0.284225, 0.755861", \
+            "0.0317236, 0.118627, 0.284248, 0.755864" \
           );
         }
       }
@@ -128,20 +128,20 @@ library (setro_typ_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0115407, 0.0119849, 0.0120932, 0.0121197", \
-            "0.0112506, 0.0116945, 0.0118023, 0.0118293", \
-            "0.0111809, 0.0116206, 0.0117305, 0.0117597", \
-            "0.0121154, 0.0125337, 0.0126525, 0.0126897" \
+            "0.0119785, 0.0124235, 0.0125431, 0.012572", \
+            "0.0116779, 0.0121226, 0.0122419, 0.0122708", \
+            "0.0115942, 0.0120339, 0.0121544, 0.0121856", \
+            "0.0125113, 0.0129319, 0.013059, 0.0130988" \
           );
         }
         fall_power (POWER_4x4) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.18");
           values ( \
-            "0.0144635, 0.0149522, 0.0150494, 0.0150778", \
-            "0.0142049, 0.0146938, 0.0147911, 0.0148197", \
-            "0.0141357, 0.0146162, 0.0147161, 0.014747", \
-            "0.0150867, 0.015544, 0.0156546, 0.015693" \
+            "0.0150997, 0.0156045, 0.0157013, 0.0157265", \
+            "0.0148361, 0.0153404, 0.0154371, 0.0154625", \
+            "0.0147509, 0.0152467, 0.0153462, 0.0153739", \
+            "0.0156774, 0.0161482, 0.0162592, 0.0162953" \
           );
         }
       }

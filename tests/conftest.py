@@ -1,5 +1,6 @@
 """Shared pytest fixtures: repo paths, the kit, one fresh run folder per test."""
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -32,7 +33,8 @@ def kit():
 @pytest.fixture
 def rundir(request):
     """A fresh folder under run/tests/ named after the test (one per worker)."""
-    d = RUN / request.node.name.replace("/", "_").replace("[", "_").replace("]", "")
+    # only safe characters: KLayout's LVS cannot open a run folder with spaces in its path
+    d = RUN / re.sub(r"[^\w.+-]", "_", request.node.name.replace("[", "_").replace("]", ""))
     shutil.rmtree(d, ignore_errors=True)
     d.mkdir(parents=True)
     return d

@@ -1,6 +1,7 @@
 """Damaged copies of the hand-drawn cell (tests/cases/setro_dly2_1/*.mag), each
 caught by the gate that must catch it; the good cell passes the same gates."""
 import os
+import re
 import subprocess
 import sys
 
@@ -52,6 +53,8 @@ def test_damaged_copy_fails_lvs(rundir, case, why):
     p = lvs(gds, rundir / "lvs")
     print(p.stdout)
     assert p.returncode == 1 and "FAIL" in p.stdout
+    # caught by the compare itself, not by KLayout refusing its input
+    assert re.search(r"^lvs: FAIL: (log: \"Netlists don't match\"|circuit )", p.stdout, re.M), p.stdout
     print(f"damaged copy ({why}): caught by LVS")
 
 

@@ -20,15 +20,16 @@ def test_frame_matches_template(views):
     assert p.returncode == 0
 
 
-# (layer, datatype, box in um to add (+) or cut (-)), what it breaks
+# (layer, datatype, box in um to add (+) or cut (-)) for a cell W um wide, what it breaks
 DAMAGE = {
-    "vdd_rail_shifted": ([(8, 0, (0, 3.55, 3.84, 3.56), "+"), (8, 0, (0, 3.99, 3.84, 4.00), "-")],
+    "vdd_rail_shifted": (lambda w: [(8, 0, (0, 3.55, w, 3.56), "+"), (8, 0, (0, 3.99, w, 4.00), "-")],
                          "VDD rail 0.01 um low"),
-    "vss_rail_wide": ([(8, 0, (0, 0.22, 3.84, 0.23), "+")], "VSS rail 0.01 um wider"),
-    "nwell_short": ([(31, 0, (-0.24, 1.75, 4.08, 1.76), "-")], "NWell starting 0.01 um high"),
-    "psd_short": ([(14, 0, (3.90, -0.18, 3.91, 0.18), "-")], "ptap pSD 0.01 um short of its overhang"),
-    "ptap_gap": ([(1, 0, (1.00, -0.15, 1.01, 0.15), "-")], "ptap strip cut"),
-    "m1_near_side": ([(8, 0, (3.74, 1.30, 3.90, 1.80), "+")], "Metal1 0.08 um from the side"),
+    "vss_rail_wide": (lambda w: [(8, 0, (0, 0.22, w, 0.23), "+")], "VSS rail 0.01 um wider"),
+    "nwell_short": (lambda w: [(31, 0, (-0.24, 1.75, w + 0.24, 1.76), "-")], "NWell starting 0.01 um high"),
+    "psd_short": (lambda w: [(14, 0, (w + 0.06, -0.18, w + 0.07, 0.18), "-")],
+                  "ptap pSD 0.01 um short of its overhang"),
+    "ptap_gap": (lambda w: [(1, 0, (1.00, -0.15, 1.01, 0.15), "-")], "ptap strip cut"),
+    "m1_near_side": (lambda w: [(8, 0, (w - 0.18, 1.30, w - 0.08, 1.80), "+")], "Metal1 0.08 um from the side"),
 }
 
 
@@ -38,7 +39,10 @@ def test_damaged_frame_fails(views, rundir, case):
     ly = db.Layout()
     ly.read(str(views / f"{CELL}.gds"))
     top = ly.cell(CELL)
+    # the cell's width from its prBoundary (the layout decides it)
+    width = top.bbox_per_layer(ly.layer(189, 4)).width() * ly.dbu
     edits, why = DAMAGE[case]
+    edits = edits(width)
     for layer, dt, box, op in edits:
         li = ly.layer(layer, dt)
         r = db.Region(top.shapes(li))

@@ -53,9 +53,13 @@ def test_lef_pins_on_their_shapes(views):
                                     (0.01, "pin A moved 0.01 um, just past its shape")])
 def test_lef_pin_moved_is_caught(views, rundir, dx, why):
     text = LEF.read_text()
-    old = "RECT 0.580 1.300 0.880 1.800 ;"
-    assert old in text
-    new = "RECT %.3f 1.300 %.3f 1.800 ;" % (0.58 + dx, 0.88 + dx)
+    # pin A's first port rectangle as the LEF has it (the layout decides where)
+    pin = re.search(r"^\s*PIN A\n.*?^\s*END A\n", text, re.M | re.S)
+    assert pin, f"no pin A in {LEF.name}"
+    rect = re.search(r"RECT (\S+) (\S+) (\S+) (\S+) ;", pin.group(0))
+    old = rect.group(0)
+    x0, y0, x1, y1 = (float(v) for v in rect.groups())
+    new = "RECT %.3f %.3f %.3f %.3f ;" % (x0 + dx, y0, x1 + dx, y1)
     bad = rundir / f"{CELL}.lef"
     bad.write_text(text.replace(old, new))
     p = lefcheck(bad, views / f"{CELL}.gds")
@@ -64,14 +68,22 @@ def test_lef_pin_moved_is_caught(views, rundir, dx, why):
     print(f"damaged LEF ({why}): caught by lefcheck and by the compare with the regenerated LEF")
 
 
+def one_site_narrower(text):
+    """The SIZE line as the LEF has it, and the same one site (0.48 um) narrower."""
+    m = re.search(r"SIZE (\S+) BY (\S+) ;", text)
+    assert m, f"no SIZE in {LEF.name}"
+    return m.group(0), "SIZE %.3f BY %s ;" % (float(m.group(1)) - 0.48, m.group(2))
+
+
 @pytest.mark.parametrize("edit,why", [
-    (("SIZE 3.840 BY 3.780", "SIZE 3.360 BY 3.780"), "SIZE off the boundary"),
+    (one_site_narrower, "SIZE off the boundary"),
     (("CLASS CORE ;", "CLASS BLOCK ;"), "CLASS BLOCK"),
     (("    DIRECTION OUTPUT ;", "    DIRECTION INPUT ;"), "Y made an input"),
     (("SITE CoreSite ;", ""), "no SITE"),
 ])
 def test_lef_header_damage_is_caught(views, rundir, edit, why):
     text = LEF.read_text()
+    edit = edit(text) if callable(edit) else edit
     assert edit[0] in text
     bad = rundir / f"{CELL}.lef"
     bad.write_text(text.replace(edit[0], edit[1], 1))

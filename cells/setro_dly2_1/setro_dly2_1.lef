@@ -5,7 +5,7 @@ MACRO setro_dly2_1
   CLASS CORE ;
   FOREIGN setro_dly2_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 3.840 BY 3.780 ;
+  SIZE 3.360 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -14,16 +14,16 @@ MACRO setro_dly2_1
     ANTENNAGATEAREA 0.093600 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.580 1.300 0.880 1.800 ;
+        RECT 0.530 1.200 0.810 1.700 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.583800 ;
+    ANTENNADIFFAREA 0.472600 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.290 0.520 3.550 3.120 ;
+        RECT 3.000 0.520 3.220 3.120 ;
     END
   END Y
   PIN VDD
@@ -31,9 +31,9 @@ MACRO setro_dly2_1
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 3.840 4.000 ;
-        RECT 0.840 2.860 1.000 3.560 ;
-        RECT 2.740 2.860 2.900 3.560 ;
+        RECT 0.000 3.560 3.360 4.000 ;
+        RECT 0.700 2.860 0.860 3.560 ;
+        RECT 2.490 2.860 2.650 3.560 ;
     END
   END VDD
   PIN VSS
@@ -41,24 +41,24 @@ MACRO setro_dly2_1
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.840 0.220 1.000 0.780 ;
-        RECT 2.740 0.220 2.900 0.780 ;
-        RECT 0.000 -0.220 3.840 0.220 ;
+        RECT 0.700 0.220 0.860 0.780 ;
+        RECT 2.490 0.220 2.650 0.780 ;
+        RECT 0.000 -0.220 3.360 0.220 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 0.220 2.310 0.380 3.120 ;
-        RECT 0.220 2.050 1.270 2.310 ;
-        RECT 0.220 0.520 0.380 2.050 ;
-        RECT 1.520 1.810 1.680 3.120 ;
-        RECT 2.060 2.260 2.220 3.120 ;
-        RECT 2.060 2.100 3.070 2.260 ;
-        RECT 1.520 1.550 2.610 1.810 ;
-        RECT 1.520 0.520 1.680 1.550 ;
-        RECT 2.860 1.260 3.070 2.100 ;
-        RECT 2.060 1.100 3.070 1.260 ;
-        RECT 2.060 0.520 2.220 1.100 ;
+        RECT 0.190 2.220 0.350 3.120 ;
+        RECT 0.190 1.960 1.160 2.220 ;
+        RECT 0.190 0.520 0.350 1.960 ;
+        RECT 1.340 1.710 1.500 3.120 ;
+        RECT 1.850 2.050 2.010 3.120 ;
+        RECT 1.850 1.890 2.820 2.050 ;
+        RECT 1.340 1.550 2.350 1.710 ;
+        RECT 1.340 0.520 1.500 1.550 ;
+        RECT 2.660 1.370 2.820 1.890 ;
+        RECT 1.850 1.160 2.820 1.370 ;
+        RECT 1.850 0.520 2.010 1.160 ;
   END
 END setro_dly2_1
 END LIBRARY

@@ -2,90 +2,90 @@ magic
 tech ihp-sg13g2
 timestamp 0
 << nwell >>
-rect -24 175 408 417
+rect -24 175 360 417
 << nmos >>
-rect 60 50 73 80
-rect 111 50 136 80
-rect 238 50 263 80
-rect 301 50 314 105
+rect 46 50 59 80
+rect 97 50 123 80
+rect 212 50 238 80
+rect 276 50 289 105
 << pmos >>
-rect 60 278 73 320
-rect 111 270 136 320
-rect 238 270 263 320
-rect 301 236 314 320
+rect 46 278 59 320
+rect 97 270 123 320
+rect 212 264 238 320
+rect 276 236 289 320
 << ndiff >>
-rect 276 80 301 105
-rect 15 73 60 80
-rect 15 57 22 73
-rect 38 57 60 73
-rect 15 50 60 57
-rect 73 73 111 80
-rect 73 57 84 73
-rect 100 57 111 73
-rect 73 50 111 57
-rect 136 73 175 80
-rect 136 57 152 73
-rect 168 57 175 73
-rect 136 50 175 57
-rect 199 73 238 80
-rect 199 57 206 73
-rect 222 57 238 73
-rect 199 50 238 57
-rect 263 73 301 80
-rect 263 57 274 73
-rect 290 57 301 73
-rect 263 50 301 57
-rect 314 73 356 105
-rect 314 57 333 73
-rect 349 57 356 73
-rect 314 50 356 57
+rect 251 80 276 105
+rect 12 73 46 80
+rect 12 57 19 73
+rect 35 57 46 73
+rect 12 50 46 57
+rect 59 73 97 80
+rect 59 57 70 73
+rect 86 57 97 73
+rect 59 50 97 57
+rect 123 73 157 80
+rect 123 57 134 73
+rect 150 57 157 73
+rect 123 50 157 57
+rect 178 73 212 80
+rect 178 57 185 73
+rect 201 57 212 73
+rect 178 50 212 57
+rect 238 73 276 80
+rect 238 57 249 73
+rect 265 57 276 73
+rect 238 50 276 57
+rect 289 73 323 105
+rect 289 57 300 73
+rect 316 57 323 73
+rect 289 50 323 57
 << pdiff >>
-rect 15 307 60 320
-rect 15 291 22 307
-rect 38 291 60 307
-rect 15 278 60 291
-rect 73 307 111 320
-rect 73 291 84 307
-rect 100 291 111 307
-rect 73 278 111 291
-rect 85 270 111 278
-rect 136 307 175 320
-rect 136 291 152 307
-rect 168 291 175 307
-rect 136 270 175 291
-rect 199 307 238 320
-rect 199 291 206 307
-rect 222 291 238 307
-rect 199 270 238 291
-rect 263 307 301 320
-rect 263 291 274 307
-rect 290 291 301 307
-rect 263 270 301 291
-rect 276 236 301 270
-rect 314 307 356 320
-rect 314 291 333 307
-rect 349 291 356 307
-rect 314 266 356 291
-rect 314 250 333 266
-rect 349 250 356 266
-rect 314 236 356 250
+rect 12 307 46 320
+rect 12 291 19 307
+rect 35 291 46 307
+rect 12 278 46 291
+rect 59 307 97 320
+rect 59 291 70 307
+rect 86 291 97 307
+rect 59 278 97 291
+rect 72 270 97 278
+rect 123 307 157 320
+rect 123 291 134 307
+rect 150 291 157 307
+rect 123 270 157 291
+rect 178 307 212 320
+rect 178 291 185 307
+rect 201 291 212 307
+rect 178 264 212 291
+rect 238 307 276 320
+rect 238 291 249 307
+rect 265 291 276 307
+rect 238 264 276 291
+rect 251 236 276 264
+rect 289 307 323 320
+rect 289 291 300 307
+rect 316 291 323 307
+rect 289 266 323 291
+rect 289 250 300 266
+rect 316 250 323 266
+rect 289 236 323 250
 << ndiffc >>
-rect 22 57 38 73
-rect 84 57 100 73
-rect 152 57 168 73
-rect 206 57 222 73
-rect 274 57 290 73
-rect 333 57 349 73
+rect 19 57 35 73
+rect 70 57 86 73
+rect 134 57 150 73
+rect 185 57 201 73
+rect 249 57 265 73
+rect 300 57 316 73
 << pdiffc >>
-rect 22 291 38 307
-rect 84 291 100 307
-rect 152 291 168 307
-rect 206 291 222 307
-rect 274 291 290 307
-rect 333 291 349 307
-rect 333 250 349 266
+rect 19 291 35 307
+rect 70 291 86 307
+rect 134 291 150 307
+rect 185 291 201 307
+rect 249 291 265 307
+rect 300 291 316 307
+rect 300 250 316 266
 << psubdiff >>
-rect 0 8 384 15
+rect 0 8 336 15
 rect 0 -8 16 8
 rect 32 -8 64 8
 rect 80 -8 112 8
@@ -93,11 +93,10 @@ rect 128 -8 160 8
 rect 176 -8 208 8
 rect 224 -8 256 8
 rect 272 -8 304 8
-rect 320 -8 352 8
-rect 368 -8 384 8
-rect 0 -15 384 -8
+rect 320 -8 336 8
+rect 0 -15 336 -8
 << nsubdiff >>
-rect 0 386 384 393
+rect 0 386 336 393
 rect 0 370 16 386
 rect 32 370 64 386
 rect 80 370 112 386
@@ -105,9 +104,8 @@ rect 128 370 160 386
 rect 176 370 208 386
 rect 224 370 256 386
 rect 272 370 304 386
-rect 320 370 352 386
-rect 368 370 384 386
-rect 0 363 384 370
+rect 320 370 336 386
+rect 0 363 336 370
 << psubdiffcont >>
 rect 16 -8 32 8
 rect 64 -8 80 8
@@ -116,7 +114,6 @@ rect 160 -8 176 8
 rect 208 -8 224 8
 rect 256 -8 272 8
 rect 304 -8 320 8
-rect 352 -8 368 8
 << nsubdiffcont >>
 rect 16 370 32 386
 rect 64 370 80 386
@@ -125,47 +122,46 @@ rect 160 370 176 386
 rect 208 370 224 386
 rect 256 370 272 386
 rect 304 370 320 386
-rect 352 370 368 386
 << poly >>
-rect 60 320 73 338
-rect 111 320 136 338
-rect 238 320 263 338
-rect 301 320 314 338
-rect 60 170 73 278
-rect 111 233 136 270
-rect 104 226 136 233
-rect 104 210 111 226
-rect 127 210 136 226
-rect 104 203 136 210
-rect 53 163 83 170
-rect 53 147 60 163
-rect 76 147 83 163
-rect 53 140 83 147
-rect 60 80 73 140
-rect 111 80 136 203
-rect 238 183 263 270
-rect 301 183 314 236
-rect 233 176 263 183
-rect 233 160 240 176
-rect 256 160 263 176
-rect 233 153 263 160
-rect 284 176 314 183
-rect 284 160 291 176
-rect 307 160 314 176
-rect 284 153 314 160
-rect 238 80 263 153
-rect 301 105 314 153
-rect 60 32 73 50
-rect 111 32 136 50
-rect 238 32 263 50
-rect 301 32 314 50
+rect 46 320 59 338
+rect 97 320 123 338
+rect 212 320 238 338
+rect 276 320 289 338
+rect 46 160 59 278
+rect 97 224 123 270
+rect 93 217 123 224
+rect 93 201 100 217
+rect 116 201 123 217
+rect 93 194 123 201
+rect 46 153 76 160
+rect 46 137 53 153
+rect 69 137 76 153
+rect 46 130 76 137
+rect 46 80 59 130
+rect 97 80 123 194
+rect 212 178 238 264
+rect 207 171 238 178
+rect 207 155 214 171
+rect 230 155 238 171
+rect 207 148 238 155
+rect 212 80 238 148
+rect 276 144 289 236
+rect 259 137 289 144
+rect 259 121 266 137
+rect 282 121 289 137
+rect 259 114 289 121
+rect 276 105 289 114
+rect 46 32 59 50
+rect 97 32 123 50
+rect 212 32 238 50
+rect 276 32 289 50
 << polycont >>
-rect 111 210 127 226
-rect 60 147 76 163
-rect 240 160 256 176
-rect 291 160 307 176
+rect 100 201 116 217
+rect 53 137 69 153
+rect 214 155 230 171
+rect 266 121 282 137
 << metal1 >>
-rect 0 386 384 400
+rect 0 386 336 400
 rect 0 370 16 386
 rect 32 370 64 386
 rect 80 370 112 386
@@ -173,56 +169,48 @@ rect 128 370 160 386
 rect 176 370 208 386
 rect 224 370 256 386
 rect 272 370 304 386
-rect 320 370 352 386
-rect 368 370 384 386
-rect 0 356 384 370
-rect 22 307 38 312
-rect 22 231 38 291
-rect 84 307 100 356
-rect 84 286 100 291
-rect 152 307 168 312
-rect 22 226 127 231
-rect 22 210 111 226
-rect 22 205 127 210
-rect 22 73 38 205
-rect 152 181 168 291
-rect 206 307 222 312
-rect 206 226 222 291
-rect 274 307 290 356
-rect 274 286 290 291
-rect 329 307 355 312
-rect 329 291 333 307
-rect 349 291 355 307
-rect 329 266 355 291
-rect 329 250 333 266
-rect 349 250 355 266
-rect 206 210 307 226
-rect 58 163 88 180
-rect 58 147 60 163
-rect 76 147 88 163
-rect 58 130 88 147
-rect 152 176 261 181
-rect 152 160 240 176
-rect 256 160 261 176
-rect 152 155 261 160
-rect 286 176 307 210
-rect 286 160 291 176
-rect 22 52 38 57
-rect 84 73 100 78
-rect 84 22 100 57
-rect 152 73 168 155
-rect 286 126 307 160
-rect 152 52 168 57
-rect 206 110 307 126
-rect 206 73 222 110
-rect 206 52 222 57
-rect 274 73 290 78
-rect 274 22 290 57
-rect 329 73 355 250
-rect 329 57 333 73
-rect 349 57 355 73
-rect 329 52 355 57
-rect 0 8 384 22
+rect 320 370 336 386
+rect 0 356 336 370
+rect 19 307 35 312
+rect 19 222 35 291
+rect 70 307 86 356
+rect 70 286 86 291
+rect 134 307 150 312
+rect 19 217 116 222
+rect 19 201 100 217
+rect 19 196 116 201
+rect 19 73 35 196
+rect 134 171 150 291
+rect 185 307 201 312
+rect 185 205 201 291
+rect 249 307 265 356
+rect 249 286 265 291
+rect 300 307 322 312
+rect 316 291 322 307
+rect 300 266 322 291
+rect 316 250 322 266
+rect 185 189 282 205
+rect 53 153 81 170
+rect 69 137 81 153
+rect 53 120 81 137
+rect 134 155 214 171
+rect 230 155 235 171
+rect 19 52 35 57
+rect 70 73 86 78
+rect 70 22 86 57
+rect 134 73 150 155
+rect 266 137 282 189
+rect 134 52 150 57
+rect 185 121 266 137
+rect 185 116 282 121
+rect 185 73 201 116
+rect 185 52 201 57
+rect 249 73 265 78
+rect 249 22 265 57
+rect 300 73 322 250
+rect 316 57 322 73
+rect 300 52 322 57
+rect 0 8 336 22
 rect 0 -8 16 8
 rect 32 -8 64 8
 rect 80 -8 112 8
@@ -230,22 +218,21 @@ rect 128 -8 160 8
 rect 176 -8 208 8
 rect 224 -8 256 8
 rect 272 -8 304 8
-rect 320 -8 352 8
-rect 368 -8 384 8
-rect 0 -22 384 -8
+rect 320 -8 336 8
+rect 0 -22 336 -8
 << labels >>
-flabel metal1 58 130 88 180 0 FreeSans 0 0 0 0 A
+flabel metal1 53 120 81 170 0 FreeSans 0 0 0 0 A
 port 1 nsew signal input
-flabel metal1 329 52 355 312 0 FreeSans 0 0 0 0 Y
+flabel metal1 300 52 322 312 0 FreeSans 0 0 0 0 Y
 port 2 nsew signal output
-flabel metal1 0 356 384 400 0 FreeSans 0 0 0 0 VDD
+flabel metal1 0 356 336 400 0 FreeSans 0 0 0 0 VDD
 port 3 nsew power bidirectional
-flabel metal1 0 -22 384 22 0 FreeSans 0 0 0 0 VSS
+flabel metal1 0 -22 336 22 0 FreeSans 0 0 0 0 VSS
 port 4 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 384 378
+string FIXED_BBOX 0 0 336 378
 string LEFclass CORE
 string LEFsite CoreSite
 string LEFsymmetry X Y
-string MASKHINTS_PSD -7 176 391 360 -7 -18 391 18
+string MASKHINTS_PSD -7 176 343 360 -7 -18 343 18
 << end >>

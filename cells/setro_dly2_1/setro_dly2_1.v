@@ -8,7 +8,7 @@
 module setro_dly2_1 (input A, output Y);
     assign Y = A;
     specify
-        (A => Y) = (0.220, 0.233);
+        (A => Y) = (0.235, 0.237);
     endspecify
 endmodule
 `endcelldefine

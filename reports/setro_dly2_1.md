@@ -20,24 +20,24 @@ is the mean of the rise and fall delays over the area, ours over the extracted k
 
 | figure | corner | ours | kit extracted | ours / kit | kit Liberty |
 | --- | --- | ---: | ---: | ---: | ---: |
-| area (um2) | - | 14.5152 | 14.5152 | 1.000 | - |
-| delay, A rise to Y rise (ps) | typ | 220.35 | 195.67 | 1.126 | 167.03 |
-| delay, A fall to Y fall (ps) | typ | 232.73 | 226.58 | 1.027 | 189.47 |
-| output slew, rise (20-80 %) (ps) | typ | 27.76 | 22.65 | 1.225 | 18.89 |
-| output slew, fall (20-80 %) (ps) | typ | 32.20 | 23.77 | 1.355 | 19.86 |
-| supply energy per input rise (fJ) | typ | 12.98 | 17.84 | 0.728 | - |
-| supply energy per input fall (fJ) | typ | 14.45 | 19.52 | 0.740 | - |
-| leakage, A=0 (pW) | typ | 174.66 | 198.19 | 0.881 | 198.55 |
-| leakage, A=1 (pW) | typ | 152.45 | 164.47 | 0.927 | 178.59 |
-| delay, A rise to Y rise (ps) | slow | 351.27 | 306.33 | 1.147 | 257.40 |
-| delay, A fall to Y fall (ps) | slow | 368.56 | 353.92 | 1.041 | 292.84 |
-| output slew, rise (20-80 %) (ps) | slow | 44.98 | 35.92 | 1.252 | 29.99 |
-| output slew, fall (20-80 %) (ps) | slow | 51.00 | 37.35 | 1.365 | 31.21 |
-| supply energy per input rise (fJ) | slow | 10.38 | 14.21 | 0.731 | - |
-| supply energy per input fall (fJ) | slow | 11.52 | 15.52 | 0.742 | - |
-| leakage, A=0 (pW) | slow | 864.33 | 1065.81 | 0.811 | 1075.13 |
-| leakage, A=1 (pW) | slow | 723.33 | 829.25 | 0.872 | 840.62 |
-| delay per area, ours / kit extracted | typ | | | 1.073 | |
-| delay per area, ours / kit extracted | slow | | | 1.090 | |
+| area (um2) | - | 12.7008 | 14.5152 | 0.875 | - |
+| delay, A rise to Y rise (ps) | typ | 235.40 | 195.67 | 1.203 | 167.03 |
+| delay, A fall to Y fall (ps) | typ | 236.94 | 226.58 | 1.046 | 189.47 |
+| output slew, rise (20-80 %) (ps) | typ | 28.44 | 22.65 | 1.256 | 18.89 |
+| output slew, fall (20-80 %) (ps) | typ | 31.27 | 23.77 | 1.315 | 19.86 |
+| supply energy per input rise (fJ) | typ | 13.42 | 17.84 | 0.752 | - |
+| supply energy per input fall (fJ) | typ | 15.09 | 19.52 | 0.773 | - |
+| leakage, A=0 (pW) | typ | 182.34 | 198.19 | 0.920 | 198.55 |
+| leakage, A=1 (pW) | typ | 158.76 | 164.47 | 0.965 | 178.59 |
+| delay, A rise to Y rise (ps) | slow | 374.71 | 306.33 | 1.223 | 257.40 |
+| delay, A fall to Y fall (ps) | slow | 375.40 | 353.92 | 1.061 | 292.84 |
+| output slew, rise (20-80 %) (ps) | slow | 46.01 | 35.92 | 1.281 | 29.99 |
+| output slew, fall (20-80 %) (ps) | slow | 49.50 | 37.35 | 1.325 | 31.21 |
+| supply energy per input rise (fJ) | slow | 10.71 | 14.21 | 0.754 | - |
+| supply energy per input fall (fJ) | slow | 12.00 | 15.52 | 0.773 | - |
+| leakage, A=0 (pW) | slow | 887.39 | 1065.81 | 0.833 | 1075.13 |
+| leakage, A=1 (pW) | slow | 765.15 | 829.25 | 0.923 | 840.62 |
+| delay per area, ours / kit extracted | typ | | | 1.278 | |
+| delay per area, ours / kit extracted | slow | | | 1.298 | |
 
 Typical corner: mos_tt, 1.20 V, 27 C. Slow corner: mos_ss, 1.08 V, 125 C.

@@ -4,7 +4,7 @@
    tables are energy per transition in pF*V^2 (pJ): supply energy less leakage and
    less what the supply gave the external load (C*V^2 on the output rise).
    Layouts:
-     setro_dly2_1: cells/setro_dly2_1/setro_dly2_1.mag sha256 9d430e8796cc3bd283b82c07de81b9ba39573a3bd4a6badd0653d85e09cf1ff4
+     setro_dly2_1: cells/setro_dly2_1/setro_dly2_1.mag sha256 2255833bafcd8c7dd3410815d4e33131925280e5ebc4241ee2615072c1b55dad
 */
 library (setro_slow_1p08V_125C) {
   technology (cmos);

@@ -38,7 +38,7 @@ from common import GateError, die, read_layout, template, verdict  # noqa: E402
 TOOL = "lefcheck"
 ROOT = Path(__file__).resolve().parent.parent
 # Antenna areas in um2. Magic prints 6 decimals (rounding <= 0.5e-6) and
-# measures the same geometry, so it agrees exactly (setro_dly2_1 and all 283
+# measures the same geometry, so it agrees exactly (our cell and all 283
 # antenna figures of the kit LEF matched to float precision). The smallest
 # change of a layout on the 5 nm grid moves an area by 12.5e-6 (45 degree
 # edge) or 25e-6 (Manhattan): 10e-6 passes the rounding, fails any real change.
@@ -115,10 +115,7 @@ class Lef:
         mac = {"pins": {}, "obs": []}
         while True:
             t = self.next(where)
-            if t == "END":
-                end = self.next(where)
-                if end != cell:
-                    raise GateError(f"{self.path} line {self.line()}: END {end} inside {where}")
+            if self.closes(t, cell, where):
                 return mac
             if t == "PIN":
                 name = self.next(where)
@@ -131,14 +128,20 @@ class Lef:
                 self.not_geometry(t, where)
                 mac.setdefault(t, []).append(self.statement(where))
 
+    def closes(self, t, name, where):
+        """True at `END name`; an END of anything else inside `where` is bad input."""
+        if t != "END":
+            return False
+        end = self.next(where)
+        if end != name:
+            raise GateError(f"{self.path} line {self.line()}: END {end} inside {where}")
+        return True
+
     def pin(self, name, where):
         pin = {"shapes": []}
         while True:
             t = self.next(where)
-            if t == "END":
-                end = self.next(where)
-                if end != name:
-                    raise GateError(f"{self.path} line {self.line()}: END {end} inside {where}")
+            if self.closes(t, name, where):
                 return pin
             if t == "PORT":
                 pin["shapes"] += self.geometry(f"PORT of {where}")

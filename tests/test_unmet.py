@@ -18,17 +18,18 @@ def test_unmet_list_matches_measurements():
     assert p.returncode == 0
 
 
-ROW = ("setro_dly2_1", "cell_rise_typ_ps", ">= 150 <= 250", 200.0, True, "lib")
+# unmet.check judges rows as given: any cell name serves
+ROW = ("acell", "cell_rise_typ_ps", ">= 150 <= 250", 200.0, True, "lib")
 
 
 @pytest.mark.parametrize("rows,listed,why", [
-    ([ROW], {"setro_dly2_1.cell_rise_typ_ps": ["setro_dly2_1.cell_rise_typ_ps", ">= 150 <= 250", "200", "lib"]},
+    ([ROW], {"acell.cell_rise_typ_ps": ["acell.cell_rise_typ_ps", ">= 150 <= 250", "200", "lib"]},
      "a met figure listed as unmet"),
     ([ROW[:3] + (260.0, False, "lib")], {}, "an unmet figure missing from the list"),
     ([ROW[:3] + (260.0, False, "lib")],
-     {"setro_dly2_1.cell_rise_typ_ps": ["setro_dly2_1.cell_rise_typ_ps", ">= 150 <= 250", "262.7", "lib"]},
+     {"acell.cell_rise_typ_ps": ["acell.cell_rise_typ_ps", ">= 150 <= 250", "262.7", "lib"]},
      "an unmet figure listed 1.04 % off its measured value"),
-    ([], {"setro_dly2_1.nothing": ["setro_dly2_1.nothing", "<= 1", "2", "lib"]}, "a row no spec names"),
+    ([], {"acell.nothing": ["acell.nothing", "<= 1", "2", "lib"]}, "a row no spec names"),
 ])
 def test_wrong_lists_fail(rows, listed, why):
     assert unmet.check(listed, rows), why
@@ -38,7 +39,7 @@ def test_wrong_lists_fail(rows, listed, why):
 def test_right_lists_pass():
     assert not unmet.check({}, [ROW])
     bad = ROW[:3] + (260.0, False, "lib")
-    assert not unmet.check({"setro_dly2_1.cell_rise_typ_ps": ["k", "g", "260.9", "lib"]}, [bad])
+    assert not unmet.check({"acell.cell_rise_typ_ps": ["k", "g", "260.9", "lib"]}, [bad])
 
 
 # --- goals against the kit: like for like, from the committed report ------------

@@ -40,7 +40,7 @@ def test_views_writes_every_view(views):
 
 def test_committed_lef_equals_regenerated(views):
     assert (views / f"{CELL}.lef").read_text() == LEF.read_text(), \
-        "cells/setro_dly2_1/setro_dly2_1.lef is stale: run `tclsh setro.tcl views setro_dly2_1`"
+        f"cells/{CELL}/{CELL}.lef is stale: run `tclsh setro.tcl views {CELL}`"
 
 
 def test_lef_pins_on_their_shapes(views):

@@ -5,9 +5,17 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import sys
+
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "checks"))
+import cellspec  # noqa: E402
+
+# Every cell under cells/ (a folder with CELL.mag and spec.tcl): the gates find them.
+CELLS = cellspec.cells()
+# Transitional: the first cell, for tests not yet made generic (to be removed).
 CELL = "setro_dly2_1"
 # Test run folders; SETRO_TEST_RUN gives a worker its own (one run folder per worker).
 RUN = Path(os.environ.get("SETRO_TEST_RUN") or ROOT / "run" / "tests").resolve()
@@ -50,20 +58,41 @@ def setro(*args, check=True, **kw):
 
 
 @pytest.fixture(scope="session")
-def views():
-    """Views of the committed cell, regenerated once per session into run/tests/views."""
-    out = RUN / "views" / CELL
-    shutil.rmtree(out, ignore_errors=True)
-    setro("views", CELL, "-outdir", out)
-    return out
+def views_of():
+    """views_of(cell): the views of a committed cell, regenerated once per session
+    into run/tests/views/CELL (GDS, LEF, LVS and parasitic netlists, stub)."""
+    made = {}
+
+    def get(cell):
+        if cell not in made:
+            out = RUN / "views" / cell
+            shutil.rmtree(out, ignore_errors=True)
+            setro("views", cell, "-outdir", out)
+            made[cell] = out
+        return made[cell]
+    return get
 
 
 @pytest.fixture(scope="session")
-def pex(views):
-    """The parasitic netlist of the regenerated views."""
-    p = views / f"{CELL}.pex.spice"
-    assert p.is_file(), f"views made no {p.name}"
-    return p
+def pex_of(views_of):
+    """pex_of(cell): the parasitic netlist of the regenerated views of a cell."""
+    def get(cell):
+        p = views_of(cell) / f"{cell}.pex.spice"
+        assert p.is_file(), f"views made no {p.name}"
+        return p
+    return get
+
+
+@pytest.fixture(scope="session")
+def views(views_of):
+    """Transitional: views of CELL."""
+    return views_of(CELL)
+
+
+@pytest.fixture(scope="session")
+def pex(pex_of):
+    """Transitional: the parasitic netlist of CELL."""
+    return pex_of(CELL)
 
 
 @pytest.fixture(scope="session")

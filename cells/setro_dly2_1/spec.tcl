@@ -1,7 +1,6 @@
 # setro_dly2_1: the fixed TEL delay that sets t_eval.
 return {
-    function    A
-    pins        {A {dir input use signal} Y {dir output use signal}
+    pins        {A {dir input use signal} Y {dir output use signal function "A"}
                  VDD {dir inout use power} VSS {dir inout use ground}}
     kit_peer    sg13g2_dlygate4sd2_1
     kit_peer_pins {A A Y X}

@@ -1,0 +1,175 @@
+#!/usr/bin/env python3
+"""The cells of the library and their specs, for every Python gate and test.
+
+    python3 checks/cellspec.py            list the cells and what their specs say
+
+A cell is a folder cells/CELL/ holding CELL.mag and spec.tcl. The spec is a Tcl
+dict (`return {...}`), read here by tclsh itself, so Tcl quoting is Tcl's:
+  pins          {PIN {dir input|output|inout use signal|power|ground [function EXPR]} ...}
+  tel           {inputs {{A AN} ...} outputs {{Y YN} ...}}   (TEL cells only)
+  kit_netlists  {NAME {title TEXT insts {{KITCELL {PIN NET ...}} ...}} ...}
+                a netlist of kit cells measured beside ours; nets named like
+                our pins are our pins, VDD and VSS the supplies
+  goals         {FIGURE {min X | max X} ...}
+  kit_peer, kit_peer_pins   (single-input cells: one kit cell, its pin map)
+"""
+import functools
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS_DIR = ROOT / "cells"
+
+# Tcl: the spec dict as JSON, by the schema above (a Tcl value has no type of its own).
+_TCL = r"""
+package require json::write
+json::write indented 0
+proc s {x} { return [json::write string $x] }
+proc strdict {d} {
+    set o {}
+    dict for {k v} $d { lappend o $k [s $v] }
+    return [json::write object {*}$o]
+}
+proc numdict {d} {
+    set o {}
+    dict for {k v} $d { lappend o $k $v }
+    return [json::write object {*}$o]
+}
+set spec [source [lindex $argv 0]]
+set out {}
+dict for {key val} $spec {
+    switch -- $key {
+        pins {
+            set p {}
+            dict for {pin d} $val { lappend p $pin [strdict $d] }
+            lappend out pins [json::write object {*}$p]
+        }
+        tel {
+            set t {}
+            foreach side {inputs outputs} {
+                set pairs {}
+                if {[dict exists $val $side]} {
+                    foreach pr [dict get $val $side] { lappend pairs [json::write array {*}[lmap x $pr {s $x}]] }
+                }
+                lappend t $side [json::write array {*}$pairs]
+            }
+            lappend out tel [json::write object {*}$t]
+        }
+        kit_netlists {
+            set n {}
+            dict for {name d} $val {
+                set insts {}
+                foreach i [dict get $d insts] {
+                    lappend insts [json::write array [s [lindex $i 0]] [strdict [lindex $i 1]]]
+                }
+                lappend n $name [json::write object title [s [dict get $d title]] insts [json::write array {*}$insts]]
+            }
+            lappend out kit_netlists [json::write object {*}$n]
+        }
+        goals {
+            set g {}
+            dict for {name d} $val { lappend g $name [numdict $d] }
+            lappend out goals [json::write object {*}$g]
+        }
+        kit_peer_pins { lappend out $key [strdict $val] }
+        default { lappend out $key [s $val] }
+    }
+}
+puts [json::write object {*}$out]
+"""
+
+
+class SpecError(Exception):
+    pass
+
+
+def cells():
+    """Every cell folder under cells/ (sorted): a folder with CELL.mag and spec.tcl."""
+    return sorted(d.name for d in CELLS_DIR.iterdir()
+                  if d.is_dir() and (d / f"{d.name}.mag").is_file() and (d / "spec.tcl").is_file())
+
+
+@functools.lru_cache(maxsize=None)
+def load(cell, path=None):
+    """The spec of CELL (or the spec file at path) as a dict."""
+    f = Path(path) if path else CELLS_DIR / cell / "spec.tcl"
+    if not f.is_file():
+        raise SpecError(f"no spec {f}")
+    p = subprocess.run(["tclsh", "/dev/stdin", str(f)], input=_TCL, capture_output=True, text=True)
+    if p.returncode != 0:
+        raise SpecError(f"spec {f} does not read as a Tcl dict: {p.stderr.strip()}")
+    try:
+        return json.loads(p.stdout)
+    except ValueError as e:
+        raise SpecError(f"spec {f}: {e}")
+
+
+def pins(cell, path=None):
+    return load(cell, path).get("pins", {})
+
+
+def inputs(cell, path=None):
+    return [p for p, d in pins(cell, path).items() if d.get("dir") == "input" and d.get("use", "signal") == "signal"]
+
+
+def outputs(cell, path=None):
+    return [p for p, d in pins(cell, path).items() if d.get("dir") == "output" and d.get("use", "signal") == "signal"]
+
+
+def functions(cell, path=None):
+    """{output: Liberty-style boolean expression} from the pins' function."""
+    return {p: d["function"] for p, d in pins(cell, path).items() if d.get("dir") == "output" and "function" in d}
+
+
+def supplies(cell, path=None):
+    """(power pin, ground pin)."""
+    ps = pins(cell, path)
+    pw = [p for p, d in ps.items() if d.get("use") == "power"]
+    gn = [p for p, d in ps.items() if d.get("use") == "ground"]
+    if len(pw) != 1 or len(gn) != 1:
+        raise SpecError(f"{cell}: want one power and one ground pin, got {pw} and {gn}")
+    return pw[0], gn[0]
+
+
+def tel(cell, path=None):
+    """{"inputs": [[A, AN], ...], "outputs": [[Y, YN], ...]} or None for a single-rail cell."""
+    return load(cell, path).get("tel")
+
+
+def goals(cell, path=None):
+    return load(cell, path).get("goals", {})
+
+
+def kit_netlists(cell, path=None):
+    """{name: {"title": str, "insts": [[kitcell, {pin: net}], ...]}}; a cell with only
+    kit_peer/kit_peer_pins gives one netlist "kit" of that one kit cell."""
+    s = load(cell, path)
+    if "kit_netlists" in s:
+        return s["kit_netlists"]
+    if "kit_peer" in s:
+        pm = s.get("kit_peer_pins", {})   # our pin -> kit pin
+        return {"kit": {"title": s["kit_peer"], "insts": [[s["kit_peer"], {k: o for o, k in pm.items()}]]}}
+    return {}
+
+
+def kit_cells(cell, path=None):
+    """Every kit cell a cell's spec names (its peers), sorted, each once."""
+    return sorted({i[0] for n in kit_netlists(cell, path).values() for i in n["insts"]})
+
+
+def main():
+    for c in cells():
+        print(f"{c}: inputs {inputs(c)} outputs {outputs(c)} tel {tel(c)} kit cells {kit_cells(c)}")
+        for o, f in functions(c).items():
+            print(f"  {o} = {f}")
+        for g, lim in goals(c).items():
+            print(f"  goal {g} {lim}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SpecError as e:
+        sys.exit(f"cellspec: error: {e}")

@@ -33,6 +33,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cellspec  # noqa: E402
 from common import GateError, die, read_layout, template, verdict  # noqa: E402
 
 TOOL = "lefcheck"
@@ -158,18 +159,20 @@ def parse_lef(path, cell):
     return Lef(text, path).macro(cell)
 
 
-def spec_pins(spec_file):
-    """Pin directions and uses from the cell's spec.tcl (a Tcl dict literal)."""
+def spec_pins(cell, spec_file):
+    """{pin: (direction, use)} from the cell's spec.tcl, as checks/cellspec.py reads it."""
+    if not Path(spec_file).is_file():
+        raise GateError(f"no spec {spec_file}")
     try:
-        text = Path(spec_file).read_text()
-    except (OSError, UnicodeDecodeError) as e:
-        raise GateError(f"cannot read spec {spec_file}: {e}")
-    pins = {}
-    for m in re.finditer(r"(\w+)\s+\{dir\s+(\w+)\s+use\s+(\w+)\}", text):
-        pins[m.group(1)] = (m.group(2), m.group(3))
+        pins = cellspec.pins(cell, str(spec_file))
+    except cellspec.SpecError as e:
+        raise GateError(str(e))
     if not pins:
         raise GateError(f"no pins in {spec_file}")
-    return pins
+    bad = [p for p, d in pins.items() if not isinstance(d, dict) or "dir" not in d]
+    if bad:
+        raise GateError(f"spec {spec_file}: pin {bad[0]} has no dir")
+    return {p: (d["dir"], d.get("use", "signal")) for p, d in pins.items()}
 
 
 def one(mac, key):
@@ -431,7 +434,7 @@ def main():
         for f in (a.lef, a.gds):
             if not Path(f).is_file():
                 raise GateError(f"no file {f}")
-        spec = spec_pins(a.spec or ROOT / "cells" / a.cell / "spec.tcl")
+        spec = spec_pins(a.cell, a.spec or ROOT / "cells" / a.cell / "spec.tcl")
         errors = check(a.lef, a.gds, a.cell, spec)
     except GateError as e:
         die(TOOL, str(e))

@@ -9,6 +9,9 @@ leakage values; time values (delays, transitions, max_transition) also pass
 within 0.5 ps (0.0005 ns). Every other number (indices, area, voltages,
 temperatures) and every non-numeric attribute must be equal. A value or group
 present on one side only is a miss.
+
+Specify: one path (P => O) = (rise, fall); per timing arc of the cell (each
+arc's first table point, %.3f ns), no other path, no path twice.
 """
 import argparse
 import re
@@ -216,19 +219,38 @@ def compare(ref, new, cell=None):
     return miss
 
 
-def first_point(lib, cell, arc_from, arc_to):
-    """(cell_rise, cell_fall) at index 0,0 of the arc."""
+def _cell(lib, cell):
     for g in lib.groups:
         if g.kind == "cell" and g.args == [cell]:
-            for p in g.groups:
-                if p.kind == "pin" and p.args == [arc_to]:
-                    for t in p.groups:
-                        if t.kind == "timing" and t.attr("related_pin") == [arc_from]:
-                            vals = {}
-                            for tab in t.groups:
-                                if tab.kind in ("cell_rise", "cell_fall"):
-                                    vals[tab.kind] = _numbers(tab.attr("values"))[0]
-                            return vals["cell_rise"], vals["cell_fall"]
+            return g
+    raise ValueError(f"no cell {cell}")
+
+
+def arcs(lib, cell):
+    """Timing arcs of a cell as (related_pin, pin) in file order, each once per
+    timing group (a pair twice means two groups)."""
+    out = []
+    for p in _cell(lib, cell).groups:
+        if p.kind == "pin":
+            for t in p.groups:
+                if t.kind == "timing":
+                    rp = t.attr("related_pin")
+                    out.append((rp[0] if rp else None, p.args[0]))
+    return out
+
+
+def first_point(lib, cell, arc_from, arc_to):
+    """(cell_rise, cell_fall) at index 0,0 of the arc arc_from -> arc_to (its
+    first timing group)."""
+    for p in _cell(lib, cell).groups:
+        if p.kind == "pin" and p.args == [arc_to]:
+            for t in p.groups:
+                if t.kind == "timing" and t.attr("related_pin") == [arc_from]:
+                    vals = {}
+                    for tab in t.groups:
+                        if tab.kind in ("cell_rise", "cell_fall"):
+                            vals[tab.kind] = _numbers(tab.attr("values"))[0]
+                    return vals["cell_rise"], vals["cell_fall"]
     raise ValueError(f"no timing arc {arc_from} -> {arc_to} in cell {cell}")
 
 
@@ -236,15 +258,26 @@ SPECIFY = re.compile(r"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([-0-9.eE+]+)\s*,
 
 
 def check_specify(vtext, lib, cell):
-    """Misses of the Verilog specify paths against the Liberty first point.
-    The model prints %.3f (ns), so it must be within half its last digit."""
+    """Misses of the Verilog specify paths against the Liberty: one path
+    (P => O) = (rise, fall); per timing arc of the cell, none other, each at
+    the arc's first point. The model prints %.3f (ns), so it must be within
+    half its last digit."""
     miss = []
     if not re.search(r"^`timescale\s+1ns\s*/\s*1ps\s*$", vtext, re.M):
         miss.append("`timescale 1ns/1ps missing")
     paths = SPECIFY.findall(vtext)
+    want = arcs(lib, cell)
     if not paths:
-        miss.append("no specify path (A => Y) = (rise, fall);")
+        miss.append("no specify path (P => O) = (rise, fall);")
+    got = [(a, y) for a, y, _, _ in paths]
+    for a, y in sorted(set(want)):
+        n = got.count((a, y))
+        if n != 1:
+            miss.append(f"specify ({a} => {y}): {n} paths, want one for the Liberty arc {a} -> {y}")
     for a, y, r, f in paths:
+        if (a, y) not in want:
+            miss.append(f"specify ({a} => {y}): no such timing arc in the Liberty cell {cell}")
+            continue
         lr, lf = first_point(lib, cell, a, y)
         for what, v, l in (("rise", float(r), lr), ("fall", float(f), lf)):
             if abs(v - l) > 0.0005 + 1e-12:

@@ -1,9 +1,14 @@
 # char: characterize one cell at one corner with ngspice into Liberty (NLDM).
 #   tclsh setro.tcl char CELL -corner typ|slow|fast -temp -40|27|125|150 [-netlist F] [-out LIB]
-# One ngspice run per call: every table point is its own instance with its own
-# supply and input source, so delay, slew, supply energy and input charge of all
-# points come out of a single transient; two more instances held at A=0 / A=1
-# give the leakage. Results depend on the step bound, never on machine speed.
+# Every arc from an input to an output that depends on it is characterized
+# with the side inputs at a vector that lets it propagate (setro::char::arcs).
+# One ngspice session per call: one DC circuit with every input state (leakage
+# and the logic check), then one transient circuit per grid point (slew, load)
+# holding one instance per arc, each with its own supply and input source, so
+# delay, slew, supply energy and input charge of all arcs come out of that
+# circuit's transient. A circuit lasts as long as its slew and load need, so
+# small loads are not simulated for the time the largest one needs. Results
+# depend on the step bound, never on machine speed.
 namespace eval setro::char {
     # The grid (input slew ns, output load pF) is data in lib/grid.tcl, which
     # the independent bench reads too.
@@ -12,9 +17,19 @@ namespace eval setro::char {
     variable loads $grid(loads)
     variable tmax  5e-12   ;# transient step bound, s
     variable t0    0.2e-9  ;# first input edge, s
-    variable phase 10e-9   ;# time from each input edge to the next, s (slow 150 C settles)
+    # Quiet time after each input ramp by corner, s: A + B * load (pF), sized
+    # for the corner at 150 C with 1.3x room over the slowest cell measured:
+    # the layout of setro_ddpl_and2_1 (its NAND3 pull-down) settles to
+    # `settle` 0.52 ns + 67 ns/pF after the ramp at slow 150 C; its schematic
+    # 0.26 ns + 32 ns/pF at typ 150 C, 0.36 ns + 43 ns/pF at slow. Every run
+    # checks the outputs settled and names this variable if not.
+    variable quiet {typ {0.6e-9 65e-9} fast {0.6e-9 65e-9} slow {0.8e-9 85e-9}}
     variable options {abstol=1e-15}
+    variable cq    1e-15   ;# input charge integrator, F (1 V per fC)
+    variable debug_settle 0   ;# 1: measure when each output settles (tuning quiet)
     variable settle 0.001  ;# output must be within 0.1 % of its rail before the next edge
+    variable level  0.1    ;# a DC output within 10 % of a rail is a logic level
+    variable still  0.1    ;# an output that should hold may move 10 % of VDD at most
     variable usage "tclsh setro.tcl char CELL -corner typ|slow|fast -temp -40|27|125|150 \[-netlist F\] \[-out LIB\]"
 }
 
@@ -50,6 +65,17 @@ proc setro::step_char {args} {
     set kit [setro::kit]
 
     set libname [setro::libname $corner $temp]
+    set deflib [file join $setro::root lib $libname.lib]
+    set out [dict get $opt -out]
+    set out [expr {$out eq "" ? $deflib : [file normalize $out]}]
+    setro::writable $out "char: -out"
+
+    # Other cells already in -out are kept; the file must be this library.
+    set others {}
+    if {[file exists $out]} {
+        set others [setro::char::libcells [setro::readfile $out] $libname $out]
+        dict unset others $cell
+    }
     set netlist [dict get $opt -netlist]
     if {$netlist eq ""} {
         set netlist [file join $setro::root build views $cell $cell.pex.spice]
@@ -62,50 +88,49 @@ proc setro::step_char {args} {
             setro::die "char: netlist '[dict get $opt -netlist]' is not a readable file"
         }
     }
-    set deflib [file join $setro::root lib $libname.lib]
-    set out [dict get $opt -out]
-    set out [expr {$out eq "" ? $deflib : [file normalize $out]}]
-    setro::writable $out "char: -out"
-
     set pins [setro::char::pins $cell $spec]
+    set arcs [setro::char::arcs $cell $pins]
     set ports [setro::char::subckt $netlist $cell [dict get $pins all]]
     # The committed Liberty and specify delays come only from the committed layout.
     set mag [file join $celldir $cell.mag]
     set prov [setro::char::provenance $netlist $cell $mag [expr {$out eq $deflib}]]
     set bbox [setro::char::bbox $kit [file join $celldir $cell.mag]]
-    # Other cells already in -out are kept; the file must be this library.
-    set others {}
-    if {[file exists $out]} {
-        set others [setro::char::libcells [setro::readfile $out] $libname $out]
-        dict unset others $cell
-    }
     set vfile ""
     if {$corner eq "typ" && $temp == 27 && $out eq $deflib} {
         set vfile [file join $celldir $cell.v]
-        setro::char::specify_check $vfile $pins
+        setro::char::specify_check $vfile $cell $arcs
         setro::writable $vfile "char: the Verilog model"
     }
-    set rd [setro::rundir char ${cell}_$libname]
+    # pid: two char runs of one cell and corner (two workers) never share a folder
+    set rd [setro::rundir char ${cell}_${libname}_[pid]]
 
     # --- simulate ---
     set vdd [dict get $cc vdd]
-    set n [expr {[llength $char::slews] * [llength $char::loads]}]
-    setro::progress "char $cell $corner ${temp}C ([dict get $cc models], $vdd V): $n points + 2 leakage states in one ngspice run, netlist [file tail $netlist]"
-    setro::char::deck $rd $kit $cc $temp $netlist $cell $ports $pins
+    set tag "$cell $corner ${temp}C"
+    set npt [expr {[llength $char::slews] * [llength $char::loads]}]
+    set ns [expr {1 << [llength [dict get $pins in]]}]
+    setro::progress "char $tag ([dict get $cc models], $vdd V): [llength $arcs] arcs x $npt points in $npt circuits + $ns DC states, one ngspice session, netlist [file tail $netlist]"
+    set i 0
+    foreach a $arcs {
+        incr i
+        set w [dict get $a when]
+        setro::progress "char $tag: arc $i of [llength $arcs]: [dict get $a in] -> [dict get $a out] [dict get $a sense][expr {$w eq "" ? "" : " when $w"}]"
+    }
+    set plan [setro::char::deck $rd $kit $corner $cc $temp $netlist $cell $ports $pins $arcs]
     set t [::tcl::clock::milliseconds]
-    set res [setro::char::ngspice $rd]
-    setro::progress "char $cell $corner ${temp}C: ngspice [format %.1f [expr {([::tcl::clock::milliseconds] - $t) / 1000.0}]] s"
-    set m [setro::char::measure $res $vdd $pins $spec $rd "$cell $corner ${temp}C"]
+    set res [setro::char::ngspice $rd $tag]
+    setro::progress "char $tag: ngspice [format %.1f [expr {([::tcl::clock::milliseconds] - $t) / 1000.0}]] s"
+    set m [setro::char::measure $res $vdd $pins $arcs $plan $rd $tag]
 
     # --- Liberty and Verilog ---
-    set group [setro::char::cellgroup $cell $m $pins $spec $bbox $netlist $cc $temp $prov]
+    set group [setro::char::cellgroup $cell $m $pins $arcs $spec $bbox $netlist $cc $temp $prov]
     dict set others $cell $group
     set text [setro::char::library $libname $vdd $temp $others]
     setro::write_atomic $out $text
-    setro::progress "char $cell $corner ${temp}C: wrote [setro::char::relpath $out]"
+    setro::progress "char $tag: wrote [setro::char::relpath $out]"
     if {$vfile ne ""} {
-        setro::char::specify_update $vfile $pins $m
-        setro::progress "char $cell: specify delays in [setro::char::relpath $vfile] from the first table point"
+        setro::char::specify_update $vfile $arcs $m
+        setro::progress "char $cell: specify delays of [llength $arcs] arcs in [setro::char::relpath $vfile] from the first table point"
     }
 }
 
@@ -132,7 +157,9 @@ proc setro::char::provenance {netlist cell mag committed} {
     return $pv
 }
 
-# Signal pins from the spec: one input and one output (single-stage arcs).
+# Pins from the spec, in spec order: signal inputs and outputs, each output's
+# function compiled (setro::bool_compile), the supplies, and for TEL cells the
+# partner rail of each input of a pair.
 proc setro::char::pins {cell spec} {
     set in {}; set outp {}; set all {}
     dict for {p d} [dict get $spec pins] {
@@ -143,12 +170,134 @@ proc setro::char::pins {cell spec} {
         switch -- [dict get $d dir] {
             input  { lappend in $p }
             output { lappend outp $p }
+            default { setro::die "char: $cell spec: signal pin $p is [dict get $d dir]; char knows inputs and outputs" }
         }
     }
-    if {[llength $in] != 1 || [llength $outp] != 1 || ![info exists pwr] || ![info exists gnd]} {
-        setro::die "char: $cell spec must have one input, one output, a power and a ground pin (has inputs '$in', outputs '$outp')"
+    if {[llength $in] < 1 || [llength $outp] < 1 || ![info exists pwr] || ![info exists gnd]} {
+        setro::die "char: $cell spec must have inputs, outputs, a power and a ground pin (has inputs '$in', outputs '$outp')"
     }
-    return [dict create in [lindex $in 0] out [lindex $outp 0] vdd $pwr vss $gnd all $all]
+    set fn {}; set text {}
+    foreach o $outp {
+        if {![dict exists $spec pins $o function]} {
+            setro::die "char: $cell spec: output $o has no function"
+        }
+        set f [dict get $spec pins $o function]
+        dict set text $o $f
+        dict set fn $o [setro::bool_compile $f $in "char: $cell spec: function of $o"]
+    }
+    set partner {}; set pairs {}
+    if {[dict exists $spec tel inputs]} {
+        foreach pr [dict get $spec tel inputs] {
+            if {[llength $pr] != 2 || [lindex $pr 0] ni $in || [lindex $pr 1] ni $in} {
+                setro::die "char: $cell spec: tel input pair '$pr' is not two inputs"
+            }
+            lassign $pr x y
+            dict set partner $x $y
+            dict set partner $y $x
+            lappend pairs $pr
+        }
+    }
+    return [dict create in $in out $outp vdd $pwr vss $gnd all $all fn $fn text $text \
+                partner $partner pairs $pairs tel [dict exists $spec tel]]
+}
+
+# Input values of state K: dict PIN -> 0|1, the first pin the MSB.
+proc setro::char::vec {names k} {
+    set n [llength $names]
+    set d {}
+    set i 0
+    foreach p $names {
+        dict set d $p [expr {($k >> ($n - 1 - $i)) & 1}]
+        incr i
+    }
+    return $d
+}
+
+# Index of a state (dict PIN -> 0|1) over NAMES, the first the MSB.
+proc setro::char::index {names d} {
+    set k 0
+    foreach p $names { set k [expr {2 * $k + [dict get $d $p]}] }
+    return $k
+}
+
+# `when` of Liberty and sdf_cond of SDF for a side vector (dict PIN -> 0|1).
+proc setro::char::when {side} {
+    set w {}
+    dict for {p b} $side { lappend w [expr {$b ? $p : "!$p"}] }
+    return [join $w &]
+}
+proc setro::char::sdfcond {side} {
+    set w {}
+    dict for {p b} $side { lappend w "$p == 1'b$b" }
+    return [join $w " && "]
+}
+
+# The arcs: for each output o (spec order) and each input p (spec order) that
+# o's function depends on, one side vector v over all other inputs that lets p
+# propagate (f(p=0,v) != f(p=1,v)), chosen by, in this order:
+#   1. every other output holds while p toggles (the arc's energy is its own);
+#   2. TEL cells: every other input pair holds a datum (one rail high) and p's
+#      partner rail is 0;
+#   3. the smallest v in binary order (other inputs in spec order, first MSB).
+# timing_sense is positive_unate where f(p=1,v) = 1, else negative_unate.
+proc setro::char::arcs {cell pins} {
+    set ins [dict get $pins in]
+    set outs [dict get $pins out]
+    set fn [dict get $pins fn]
+    set partner [dict get $pins partner]
+    set arcs {}
+    foreach o $outs {
+        foreach p $ins {
+            set others [lsearch -all -inline -exact -not $ins $p]
+            set cand {}
+            for {set v 0} {$v < (1 << [llength $others])} {incr v} {
+                set side [vec $others $v]
+                set s0 [dict merge $side [list $p 0]]
+                set s1 [dict merge $side [list $p 1]]
+                set f0 [setro::bool_eval [dict get $fn $o] $s0]
+                set f1 [setro::bool_eval [dict get $fn $o] $s1]
+                if {$f0 == $f1} continue
+                set hold {}
+                set c1 1
+                foreach o2 $outs {
+                    if {$o2 eq $o} continue
+                    set g0 [setro::bool_eval [dict get $fn $o2] $s0]
+                    if {$g0 != [setro::bool_eval [dict get $fn $o2] $s1]} { set c1 0 }
+                    dict set hold $o2 $g0
+                }
+                set c2 1
+                if {[dict get $pins tel]} {
+                    foreach pr [dict get $pins pairs] {
+                        if {$p in $pr} continue
+                        lassign $pr x y
+                        if {[dict get $side $x] + [dict get $side $y] != 1} { set c2 0 }
+                    }
+                    if {[dict exists $partner $p] && [dict get $side [dict get $partner $p]] != 0} { set c2 0 }
+                }
+                lappend cand [list [expr {!$c1}] [expr {!$c2}] $v $side $f1 $c1 $hold]
+            }
+            if {$cand eq ""} continue
+            set best [lindex [lsort -integer -index 0 [lsort -integer -index 1 [lsort -integer -index 2 $cand]]] 0]
+            lassign $best -> -> v side f1 c1 hold
+            if {!$c1} {
+                setro::die "char: $cell arc $p -> $o: every side vector that lets $p through also switches another output; its energy would not be the arc's own"
+            }
+            lappend arcs [dict create in $p out $o side $side hold $hold \
+                sense [expr {$f1 ? "positive_unate" : "negative_unate"}] \
+                when [when $side] sdf [sdfcond $side] \
+                s0 [index $ins [dict merge $side [list $p 0]]] \
+                s1 [index $ins [dict merge $side [list $p 1]]]]
+        }
+    }
+    if {$arcs eq ""} {
+        setro::die "char: $cell: no output depends on any input"
+    }
+    foreach p $ins {
+        if {[lsearch -exact [lmap a $arcs {dict get $a in}] $p] < 0} {
+            setro::die "char: $cell: no output depends on input $p (its capacitance would not be measured)"
+        }
+    }
+    return $arcs
 }
 
 # The .subckt line of CELL in the netlist; its ports must be the spec pins.
@@ -216,15 +365,29 @@ proc setro::char::bbox {kit mag} {
 
 proc setro::char::num {x} { return [format %.6g $x] }
 
-# Nodes of instance k in .subckt port order (ports mapped by name).
-proc setro::char::inst {k ports pins} {
-    set m [dict create [dict get $pins in] a$k [dict get $pins out] y$k \
-               [dict get $pins vdd] vdd$k [dict get $pins vss] 0]
-    return [lmap p $ports {dict get $m $p}]
+# Ramp (0-100 %, s) of a 20-80 % slew in ns, and the phase (input edge to the
+# next) of a circuit of that slew and load (pF), on a 10 ps grid.
+proc setro::char::ramp {s} { return [expr {$s / 0.6 * 1e-9}] }
+proc setro::char::phase {corner s l} {
+    variable quiet
+    lassign [dict get $quiet $corner] qa qb
+    set t [expr {[ramp $s] + $qa + $qb * $l}]
+    return [expr {ceil($t / 10e-12) * 10e-12}]
 }
 
-proc setro::char::deck {rd kit cc temp netlist cell ports pins} {
-    variable slews; variable loads; variable tmax; variable t0; variable phase; variable options
+# Nodes of one instance in .subckt port order: MAP gives PIN -> node for the
+# signal pins; the supply is VDDNODE, ground 0.
+proc setro::char::inst {ports pins map vddnode} {
+    dict set map [dict get $pins vdd] $vddnode
+    dict set map [dict get $pins vss] 0
+    return [lmap p $ports {dict get $map $p}]
+}
+
+# Writes cell.spice, dc.cir, one cNN.cir per grid point and the control deck
+# char.spice; returns the plan: a list of {circuit slew-index load-index phase}.
+proc setro::char::deck {rd kit corner cc temp netlist cell ports pins arcs} {
+    variable slews; variable loads; variable tmax; variable t0; variable options; variable cq
+    variable debug_settle
     set vdd [dict get $cc vdd]
     set osdi [file join $kit libs.tech ngspice osdi psp103.osdi]
     set models [file join $kit libs.tech ngspice models cornerMOSlv.lib]
@@ -240,80 +403,148 @@ proc setro::char::deck {rd kit cc temp netlist cell ports pins} {
     }
     setro::write_atomic [file join $rd cell.spice] [join $nl \n]
 
-    set in [dict get $pins in]; set o [dict get $pins out]
-    set d {}
-    lappend d "* setro char $cell: [dict get $cc models] ${vdd} V ${temp} C"
-    lappend d ".lib '$models' [dict get $cc models]"
-    lappend d ".include 'cell.spice'"
-    lappend d ".temp $temp"
-    lappend d ".option $options"
-    set k 0
-    set tf [expr {$t0 + $phase}]
-    foreach s $slews {
-        set r [expr {$s / 0.6 * 1e-9}]   ;# 20-80 % slew -> linear 0-100 % ramp
-        foreach l $loads {
-            lappend d "Vdd$k vdd$k 0 $vdd"
-            lappend d "Va$k a$k 0 pwl(0 0 [num $t0] 0 [num [expr {$t0 + $r}]] $vdd [num $tf] $vdd [num [expr {$tf + $r}]] 0)"
-            lappend d "X$k [inst $k $ports $pins] $cell"
-            lappend d "Cl$k y$k 0 [num [expr {$l * 1e-12}]]"
-            incr k
-        }
+    set ins [dict get $pins in]; set outs [dict get $pins out]
+    set head [list \
+        ".lib '$models' [dict get $cc models]" \
+        ".include 'cell.spice'" \
+        ".temp $temp" \
+        ".option $options" \
+        "Vhi hi 0 $vdd"]
+    set ctl {}
+    lappend ctl "* setro char $cell: [dict get $cc models] ${vdd} V ${temp} C"
+    lappend ctl ".control"
+    lappend ctl "set num_threads=1"
+
+    # DC: every input state, its own supply; side inputs on hi or ground.
+    set ns [expr {1 << [llength $ins]}]
+    set d [list "* setro char $cell: DC states" {*}$head]
+    for {set s 0} {$s < $ns} {incr s} {
+        set map {}
+        dict for {p b} [vec $ins $s] { dict set map $p [expr {$b ? "hi" : 0}] }
+        foreach o $outs { dict set map $o o${s}_$o }
+        lappend d "Vddl$s vddl$s 0 $vdd"
+        lappend d "Xl$s [inst $ports $pins $map vddl$s] $cell"
     }
-    set n $k
-    foreach {k v} [list lk0 0 lk1 $vdd] {
-        lappend d "Vdd$k vdd$k 0 $vdd"
-        lappend d "Va$k a$k 0 $v"
-        lappend d "X$k [inst $k $ports $pins] $cell"
-    }
-    set lo [expr {0.2 * $vdd}]; set mid [expr {0.5 * $vdd}]; set hi [expr {0.8 * $vdd}]
-    set tend [expr {$t0 + 2 * $phase}]
-    lappend d ".control"
-    lappend d "set num_threads=1"
-    lappend d "op"
-    foreach k {lk0 lk1} {
-        lappend d "let i_$k = i(vdd$k)"
-        lappend d "let v_$k = v(y$k)"
-        lappend d "echo SETRO $k \$&i_$k \$&v_$k"
-    }
-    set sv {}
-    for {set k 0} {$k < $n} {incr k} { lappend sv v(a$k) v(y$k) i(vdd$k) i(va$k) }
-    lappend d "save $sv"
-    # A little past the last measure point: "find at=" fails on the end point.
-    lappend d "tran [num $tmax] [num [expr {$tend + 4 * $tmax}]] 0 [num $tmax]"
-    for {set k 0} {$k < $n} {incr k} {
-        # Phase 1 holds the input rise, phase 2 the fall; in each, the
-        # output's first 50 % crossing gives the delay and its 20 % and 80 %
-        # crossings the slew, whichever way it goes.
-        foreach {ph from to} [list 1 $t0 $tf 2 $tf $tend] {
-            set f [num $from]; set t [num $to]
-            lappend d "meas tran d${ph}_$k trig v(a$k) val=$mid td=$f cross=1 targ v(y$k) val=$mid td=$f cross=1"
-            lappend d "meas tran s${ph}_$k trig v(y$k) val=$lo td=$f cross=1 targ v(y$k) val=$hi td=$f cross=1"
-            lappend d "meas tran qv${ph}_$k integ i(vdd$k) from=$f to=$t"
-            lappend d "meas tran qa${ph}_$k integ i(va$k) from=$f to=$t"
-            lappend d "meas tran ym${ph}_$k max v(y$k) from=$f to=$t"
-        }
-        foreach j {0 1 2} at [list $t0 $tf $tend] {
-            lappend d "meas tran y${j}_$k find v(y$k) at=[num $at]"
-        }
-    }
-    lappend d "rusage time totiter traniter tranpoints"
-    lappend d "quit"
-    lappend d ".endc"
     lappend d ".end"
-    setro::write_atomic [file join $rd char.spice] [join $d \n]\n
+    setro::write_atomic [file join $rd dc.cir] [join $d \n]\n
+    set n [expr {[llength $slews] * [llength $loads] + 1}]
+    lappend ctl "source dc.cir" "op"
+    for {set s 0} {$s < $ns} {incr s} {
+        lappend ctl "let i_l$s = i(vddl$s)"
+        set e "echo SETRO dc $s \$&i_l$s"
+        foreach o $outs {
+            lappend ctl "let v_l${s}_$o = v(o${s}_$o)"
+            append e " \$&v_l${s}_$o"
+        }
+        lappend ctl $e
+    }
+    lappend ctl "echo SETRO_PROGRESS circuit 1 of $n: $ns DC states" "destroy all" "remcirc"
+
+    # Transient: one circuit per grid point, one instance per arc. Phase 1
+    # holds the input rise, phase 2 the fall.
+    set plan {}
+    set c 0
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        set s [lindex $slews $i]
+        set r [ramp $s]
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            set l [lindex $loads $j]
+            set ph [phase $corner $s $l]
+            set tf [expr {$t0 + $ph}]
+            set tend [expr {$t0 + 2 * $ph}]
+            lappend plan [list $c $i $j $ph]
+            set d [list "* setro char $cell: slew $s ns load $l pF" {*}$head]
+            set sv {}
+            set ms {}
+            set a 0
+            foreach arc $arcs {
+                set k ${a}_$c
+                set map {}
+                dict for {p b} [dict get $arc side] { dict set map $p [expr {$b ? "hi" : 0}] }
+                dict set map [dict get $arc in] a$k
+                dict set map [dict get $arc out] y$k
+                foreach o [dict keys [dict get $arc hold]] { dict set map $o z${k}_$o }
+                lappend d "Vdd$k vdd$k 0 $vdd"
+                lappend d "Va$k a$k 0 pwl(0 0 [num $t0] 0 [num [expr {$t0 + $r}]] $vdd [num $tf] $vdd [num [expr {$tf + $r}]] 0)"
+                lappend d "X$k [inst $ports $pins $map vdd$k] $cell"
+                lappend d "Cl$k y$k 0 [num [expr {$l * 1e-12}]]"
+                # The input charge, integrated by the simulator itself on
+                # CQ (a breakpoint's Euler step would make a trapezoid sum of
+                # i(Va) off by up to 0.7 % at the fastest ramp); RQ only gives
+                # the node a DC path (time constant 1 ms).
+                lappend d "Fq$k 0 q$k Va$k 1" "Cq$k q$k 0 [num $cq]" "Rq$k q$k 0 [num [expr {1e-3 / $cq}]]"
+                # The outputs that hold are left open (as the independent bench does).
+                lappend sv v(a$k) v(y$k) i(vdd$k) i(va$k) v(q$k)
+                # In each phase the output's first 50 % crossing gives the
+                # delay and its 20 % and 80 % crossings the slew, whichever
+                # way it goes; the outputs that hold give their extremes.
+                set lo [expr {0.2 * $vdd}]; set mid [expr {0.5 * $vdd}]; set hi [expr {0.8 * $vdd}]
+                foreach {p from to} [list 1 $t0 $tf 2 $tf $tend] {
+                    set f [num $from]; set t [num $to]
+                    lappend ms "meas tran d${p}_$k trig v(a$k) val=$mid td=$f cross=1 targ v(y$k) val=$mid td=$f cross=1"
+                    lappend ms "meas tran s${p}_$k trig v(y$k) val=$lo td=$f cross=1 targ v(y$k) val=$hi td=$f cross=1"
+                    lappend ms "meas tran qv${p}_$k integ i(vdd$k) from=$f to=$t"
+                    lappend ms "meas tran ym${p}_$k max v(y$k) from=$f to=$t"
+                    foreach o [dict keys [dict get $arc hold]] {
+                        lappend sv v(z${k}_$o)
+                        lappend ms "meas tran zh${p}_${k}_$o max v(z${k}_$o) from=$f to=$t"
+                        lappend ms "meas tran zl${p}_${k}_$o min v(z${k}_$o) from=$f to=$t"
+                    }
+                }
+                if {$debug_settle} {
+                    foreach {p from to} [list 1 $t0 $tf 2 $tf $tend] {
+                        lappend ms "meas tran ts${p}_$k when v(y$k)=[num [expr {$vdd * 0.999}]] cross=last from=[num $from] to=[num $to]"
+                        lappend ms "meas tran tl${p}_$k when v(y$k)=[num [expr {$vdd * 0.001}]] cross=last from=[num $from] to=[num $to]"
+                    }
+                }
+                foreach e {0 1 2} at [list $t0 $tf $tend] {
+                    lappend ms "meas tran yt${e}_$k find v(y$k) at=[num $at]"
+                    lappend ms "meas tran qt${e}_$k find v(q$k) at=[num $at]"
+                }
+                incr a
+            }
+            lappend d ".end"
+            setro::write_atomic [file join $rd c$c.cir] [join $d \n]\n
+            lappend ctl "source c$c.cir"
+            lappend ctl "save [lsort -unique $sv]"
+            # A little past the last measure point: "find at=" fails on the end point.
+            lappend ctl "tran [num $tmax] [num [expr {$tend + 4 * $tmax}]] 0 [num $tmax]"
+            lappend ctl {*}$ms
+            lappend ctl "echo SETRO_PROGRESS circuit [expr {$c + 2}] of $n: slew $s ns load $l pF: [llength $arcs] arcs: [format %.2f [expr {$ph * 1e9}]] ns per edge"
+            lappend ctl "destroy all" "remcirc"
+            incr c
+        }
+    }
+    lappend ctl "quit"
+    lappend ctl ".endc"
+    lappend ctl ".end"
+    setro::write_atomic [file join $rd char.spice] [join $ctl \n]\n
+    return $plan
 }
 
-# Runs ngspice in the run folder (its .spiceinit is read from there) and
-# returns the measured values as a dict name -> value (SI units).
-proc setro::char::ngspice {rd} {
+# Runs ngspice in the run folder (its .spiceinit is read from there), shows
+# its progress as it goes and returns the measured values as a dict
+# name -> value (SI units); DC state s gives i_dcS and v_dcS_OUT.
+proc setro::char::ngspice {rd tag} {
     set here [pwd]
     cd $rd
-    set rc [catch {exec ngspice -b char.spice >& ngspice.log} err]
-    cd $here
     set log [file join $rd ngspice.log]
-    set text [expr {[file exists $log] ? [setro::readfile $log] : ""}]
+    set lf [open $log w]
+    set rc [catch {
+        set f [open "|ngspice -b char.spice 2>@1" r]
+        while {[gets $f line] >= 0} {
+            puts $lf $line
+            if {[regexp {^SETRO_PROGRESS (.*)$} $line -> msg]} {
+                setro::progress "char $tag: $msg"
+            }
+        }
+        close $f
+    } err]
+    close $lf
+    cd $here
+    set text [setro::readfile $log]
     if {$rc} {
-        setro::die "char: ngspice failed ([string trim $err]); see [relpath $log]"
+        setro::die "char: ngspice failed ([string trim [lindex [split $err \n] 0]]); see [relpath $log]"
     }
     foreach pat {{*rror on line*} {*could not find*} {*simulation(s) aborted*} {*Timestep too small*} {*doAnalyses:*} {*failed!*}} {
         if {[string match $pat $text]} {
@@ -322,9 +553,9 @@ proc setro::char::ngspice {rd} {
     }
     set res {}
     foreach line [split $text \n] {
-        if {[regexp {^SETRO (\S+) (\S+) (\S+)} $line -> k i v]} {
-            dict set res i$k $i
-            dict set res v$k $v
+        if {[regexp {^SETRO dc (\d+) (.*)$} $line -> s vals]} {
+            dict set res i_dc$s [lindex $vals 0]
+            dict set res v_dc$s [lrange $vals 1 end]
         } elseif {[regexp {^(\w+)\s+=\s+([-+0-9.eE]+)} $line -> k v]} {
             dict set res $k $v
         }
@@ -339,53 +570,67 @@ proc setro::char::get {res k log} {
     return [dict get $res $k]
 }
 
-# Table values from the raw measurements, in Liberty units (ns, pF, pJ, pW).
-proc setro::char::measure {res vdd pins spec rd tag} {
-    variable slews; variable loads; variable phase; variable settle
+# Table values from the raw measurements, in Liberty units (ns, pF, pJ, pW):
+# dict leak {pW per state} arcs {per arc: dict of tables, crise, cfall}.
+proc setro::char::measure {res vdd pins arcs plan rd tag} {
+    variable slews; variable loads; variable settle; variable level; variable still; variable cq
     set log [relpath [file join $rd ngspice.log]]
-    set in [dict get $pins in]
-    # Logic levels of the two held states give the sense, checked against spec.
-    set y0 [get $res vlk0 $log]; set y1 [get $res vlk1 $log]
-    if {$y0 < 0.1 * $vdd && $y1 > 0.9 * $vdd} {
-        set sense positive_unate
-    } elseif {$y0 > 0.9 * $vdd && $y1 < 0.1 * $vdd} {
-        set sense negative_unate
-    } else {
-        setro::die "char: output is [format %.3g $y0] V at $in=0 and [format %.3g $y1] V at $in=1: not a logic function of $in"
+    set ins [dict get $pins in]; set outs [dict get $pins out]
+    # DC: every output at the level its function gives, and the leakage.
+    set leak {}; set icur {}
+    for {set s 0} {$s < (1 << [llength $ins])} {incr s} {
+        set i [expr {-[get $res i_dc$s $log]}]   ;# supply current flows out of the source
+        lappend icur $i
+        lappend leak [expr {$i * $vdd * 1e12}]
+        set st [vec $ins $s]
+        if {![dict exists $res v_dc$s] || [llength [dict get $res v_dc$s]] != [llength $outs]} {
+            setro::die "char: DC levels of state $s missing; see $log"
+        }
+        foreach o $outs v [dict get $res v_dc$s] {
+            if {![string is double -strict $v]} { setro::die "char: DC level of $o in state $s missing; see $log" }
+            set want [setro::bool_eval [dict get $pins fn $o] $st]
+            set got [expr {$v > (1 - $level) * $vdd ? 1 : ($v < $level * $vdd ? 0 : "none")}]
+            if {$got ne $want} {
+                setro::die "char: $tag: at [when $st] output $o is [format %.3g $v] V, but its spec function '[dict get $pins text $o]' gives $want"
+            }
+        }
     }
-    set f [string map {" " ""} [dict get $spec function]]
-    set want [expr {$f eq $in ? "positive_unate" : ($f in [list "!$in" "$in'"] ? "negative_unate" : "")}]
-    if {$want ne $sense} {
-        setro::die "char: spec function '[dict get $spec function]' disagrees with the simulated $sense $in -> [dict get $pins out]"
-    }
-    # Leakage (pW) per input state; supply current flows out of the source.
-    set lk0 [expr {-[get $res ilk0 $log] * $vdd * 1e12}]
-    set lk1 [expr {-[get $res ilk1 $log] * $vdd * 1e12}]
-    set i0 [expr {-[get $res ilk0 $log]}]; set i1 [expr {-[get $res ilk1 $log]}]
-    # Phase 1 is the input rise, phase 2 the input fall.
-    set orise [expr {$sense eq "positive_unate" ? 1 : 2}]
-    set ofall [expr {3 - $orise}]
-    set m [dict create sense $sense leak0 $lk0 leak1 $lk1]
-    foreach t {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} { dict set m $t {} }
-    set crise {}; set cfall {}
-    set k 0
-    set n [expr {[llength $slews] * [llength $loads]}]
-    foreach s $slews {
-        set r [expr {$s / 0.6 * 1e-9}]
-        foreach {t} {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} { set row($t) {} }
-        foreach l $loads {
+    set m [dict create leak $leak arcs {}]
+    set tabs {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}
+    foreach arc $arcs a [lsearch -all $arcs *] {
+        set what "arc [dict get $arc in] -> [dict get $arc out]"
+        set orise [expr {[dict get $arc sense] eq "positive_unate" ? 1 : 2}]
+        set ofall [expr {3 - $orise}]
+        set i0 [lindex $icur [dict get $arc s0]]; set i1 [lindex $icur [dict get $arc s1]]
+        foreach t $tabs { set tab($t) {} }
+        set crise {}; set cfall {}
+        foreach pl $plan {
+            lassign $pl c i j ph
+            set s [lindex $slews $i]; set l [lindex $loads $j]
+            if {$j == 0} { foreach t $tabs { set row($t) {} } }
+            set r [ramp $s]
+            set k ${a}_$c
             set dr [get $res d${orise}_$k $log]
             set df [get $res d${ofall}_$k $log]
             set sr [expr {abs([get $res s${orise}_$k $log])}]
             set sf [expr {abs([get $res s${ofall}_$k $log])}]
             # Settled before the next edge, else the phase is too short.
-            set y(0) [get $res y0_$k $log]
-            set y(1) [get $res y1_$k $log]
-            set y(2) [get $res y2_$k $log]
+            foreach e {0 1 2} { set y($e) [get $res yt${e}_$k $log] }
             set want1 [expr {$orise == 1 ? $vdd : 0.0}]
             set want2 [expr {$orise == 1 ? 0.0 : $vdd}]
             if {abs($y(1) - $want1) > $settle * $vdd || abs($y(2) - $want2) > $settle * $vdd} {
-                setro::die "char: output of point [expr {$k + 1}] not settled to [expr {$settle * 100}] % within [format %g [expr {$phase * 1e9}]] ns ([format %.4g $y(1)] V, [format %.4g $y(2)] V); see $log"
+                setro::die "char: $tag: $what, slew $s ns, load $l pF: output not settled to [expr {$settle * 100}] % within [format %g [expr {$ph * 1e9}]] ns ([format %.4g $y(1)] V, [format %.4g $y(2)] V; raise setro::char::quiet); see $log"
+            }
+            # The other outputs must hold: the energy is then the arc's own.
+            dict for {o2 lv} [dict get $arc hold] {
+                set o2l [string tolower $o2]
+                foreach p {1 2} {
+                    foreach x [list [get $res zh${p}_${k}_$o2l $log] [get $res zl${p}_${k}_$o2l $log]] {
+                        if {abs($x - $lv * $vdd) > $still * $vdd} {
+                            setro::die "char: $tag: $what, slew $s ns, load $l pF: output $o2 should hold at $lv but reaches [format %.3g $x] V; the arc's energy would not be its own"
+                        }
+                    }
+                }
             }
             # Supply energy less leakage (old state until the input's 50 %
             # point, new state after), and on the output rise less what the
@@ -393,32 +638,35 @@ proc setro::char::measure {res vdd pins spec rd tag} {
             # voltage), i.e. C*V^2 that Liberty adds as switching power. On the
             # fall nothing is taken off: a coupling bump on the load there is
             # charge the cell drew from VDD.
-            set el(1) [expr {$vdd * ($i0 * $r / 2 + $i1 * ($phase - $r / 2))}]
-            set el(2) [expr {$vdd * ($i1 * $r / 2 + $i0 * ($phase - $r / 2))}]
-            foreach j {1 2} {
-                set ev [expr {-[get $res qv${j}_$k $log] * $vdd}]
-                set ec [expr {$j == $orise ? $l * 1e-12 * $vdd * ([get $res ym${j}_$k $log] - $y([expr {$j - 1}])) : 0.0}]
-                set e($j) [expr {($ev - $el($j) - $ec) * 1e12}]
+            set el(1) [expr {$vdd * ($i0 * $r / 2 + $i1 * ($ph - $r / 2))}]
+            set el(2) [expr {$vdd * ($i1 * $r / 2 + $i0 * ($ph - $r / 2))}]
+            foreach p {1 2} {
+                set ev [expr {-[get $res qv${p}_$k $log] * $vdd}]
+                set ec [expr {$p == $orise ? $l * 1e-12 * $vdd * ([get $res ym${p}_$k $log] - $y([expr {$p - 1}])) : 0.0}]
+                set en($p) [expr {($ev - $el($p) - $ec) * 1e12}]
             }
-            lappend row(rise_power) $e($orise)
-            lappend row(fall_power) $e($ofall)
+            lappend row(rise_power) $en($orise)
+            lappend row(fall_power) $en($ofall)
             lappend row(cell_rise) [expr {$dr * 1e9}]
             lappend row(cell_fall) [expr {$df * 1e9}]
             lappend row(rise_transition) [expr {$sr * 1e9}]
             lappend row(fall_transition) [expr {$sf * 1e9}]
-            # Input charge drawn on the rise, returned on the fall.
-            lappend crise [expr {-[get $res qa1_$k $log] / $vdd * 1e12}]
-            lappend cfall [expr {[get $res qa2_$k $log] / $vdd * 1e12}]
-            incr k
-            setro::progress [format "char %s: point %d of %d: slew %s ns, load %s pF: cell_rise %.4f ns, cell_fall %.4f ns" \
-                $tag $k $n $s $l [lindex $row(cell_rise) end] [lindex $row(cell_fall) end]]
+            # Input charge drawn on the rise, returned on the fall (V on CQ).
+            foreach e {0 1 2} { set q($e) [expr {[get $res qt${e}_$k $log] * $cq}] }
+            lappend crise [expr {-($q(1) - $q(0)) / $vdd * 1e12}]
+            lappend cfall [expr {($q(2) - $q(1)) / $vdd * 1e12}]
+            if {$j == [llength $loads] - 1} {
+                foreach t $tabs { lappend tab($t) $row($t) }
+            }
         }
-        foreach t {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-            dict lappend m $t $row($t)
-        }
+        set am [dict create crise $crise cfall $cfall]
+        foreach t $tabs { dict set am $t $tab($t) }
+        dict lappend m arcs $am
+        setro::progress [format "char %s: arc %d of %d, %s: cell_rise %.4f..%.4f ns, cell_fall %.4f..%.4f ns" \
+            $tag [expr {$a + 1}] [llength $arcs] $what \
+            [lindex $tab(cell_rise) 0 0] [lindex $tab(cell_rise) end end] \
+            [lindex $tab(cell_fall) 0 0] [lindex $tab(cell_fall) end end]]
     }
-    dict set m crise $crise
-    dict set m cfall $cfall
     return $m
 }
 
@@ -441,10 +689,10 @@ proc setro::char::table {name tmpl rows ind} {
     return [join $t \n]
 }
 
-proc setro::char::cellgroup {cell m pins spec bbox netlist cc temp prov} {
+proc setro::char::cellgroup {cell m pins arcs spec bbox netlist cc temp prov} {
     variable slews; variable loads
     lassign $bbox w h
-    set in [dict get $pins in]; set o [dict get $pins out]
+    set ins [dict get $pins in]
     set src "Magic ext2spice parasitic netlist, cthresh 0 rthresh 0"
     set nt [setro::readfile $netlist]
     if {![regexp -line {^\s*[Cc]\S*\s} $nt]} {
@@ -459,45 +707,70 @@ proc setro::char::cellgroup {cell m pins spec bbox netlist cc temp prov} {
         lappend g "    /* layout unknown: the netlist has no provenance line from views */"
     }
     lappend g "    area : [format %.10g [expr {$w * $h}]];"
-    set lk0 [dict get $m leak0]; set lk1 [dict get $m leak1]
-    lappend g "    cell_leakage_power : [num [expr {($lk0 + $lk1) / 2}]];"
-    foreach {v when} [list $lk0 "!$in" $lk1 $in] {
+    set leak [dict get $m leak]
+    lappend g "    cell_leakage_power : [num [mean $leak]];"
+    foreach v $leak s [lsearch -all $leak *] {
         lappend g "    leakage_power () \{"
         lappend g "      value : [num $v];"
-        lappend g "      when : \"$when\";"
+        lappend g "      when : \"[when [vec $ins $s]]\";"
         lappend g "    \}"
     }
-    set cr [dict get $m crise]; set cf [dict get $m cfall]
-    set crm [mean $cr]; set cfm [mean $cf]
-    lappend g "    pin ($in) \{"
-    lappend g "      direction : \"input\";"
-    lappend g "      max_transition : [num [lindex $slews end]];"
-    lappend g "      capacitance : [num [expr {($crm + $cfm) / 2}]];"
-    lappend g "      rise_capacitance : [num $crm];"
-    lappend g "      rise_capacitance_range ([num [tcl::mathfunc::min {*}$cr]], [num [tcl::mathfunc::max {*}$cr]]);"
-    lappend g "      fall_capacitance : [num $cfm];"
-    lappend g "      fall_capacitance_range ([num [tcl::mathfunc::min {*}$cf]], [num [tcl::mathfunc::max {*}$cf]]);"
-    lappend g "    \}"
-    lappend g "    pin ($o) \{"
-    lappend g "      direction : \"output\";"
-    lappend g "      function : \"[dict get $spec function]\";"
-    lappend g "      min_capacitance : [num [lindex $loads 0]];"
-    lappend g "      max_capacitance : [num [lindex $loads end]];"
-    lappend g "      timing () \{"
-    lappend g "        related_pin : \"$in\";"
-    lappend g "        timing_sense : [dict get $m sense];"
-    lappend g "        timing_type : combinational;"
-    foreach t {cell_rise rise_transition cell_fall fall_transition} {
-        lappend g [table $t TIMING_DELAY_4x4 [dict get $m $t] "        "]
+    set am [dict get $m arcs]
+    foreach p [dict get $pins all] {
+        if {$p in $ins} {
+            # Mean and range over every point of every arc from this input.
+            set cr {}; set cf {}
+            foreach arc $arcs x $am {
+                if {[dict get $arc in] ne $p} continue
+                lappend cr {*}[dict get $x crise]
+                lappend cf {*}[dict get $x cfall]
+            }
+            set crm [mean $cr]; set cfm [mean $cf]
+            lappend g "    pin ($p) \{"
+            lappend g "      direction : \"input\";"
+            lappend g "      max_transition : [num [lindex $slews end]];"
+            lappend g "      capacitance : [num [expr {($crm + $cfm) / 2}]];"
+            lappend g "      rise_capacitance : [num $crm];"
+            lappend g "      rise_capacitance_range ([num [tcl::mathfunc::min {*}$cr]], [num [tcl::mathfunc::max {*}$cr]]);"
+            lappend g "      fall_capacitance : [num $cfm];"
+            lappend g "      fall_capacitance_range ([num [tcl::mathfunc::min {*}$cf]], [num [tcl::mathfunc::max {*}$cf]]);"
+            lappend g "    \}"
+        } elseif {$p in [dict get $pins out]} {
+            lappend g "    pin ($p) \{"
+            lappend g "      direction : \"output\";"
+            lappend g "      function : \"[dict get $pins text $p]\";"
+            lappend g "      min_capacitance : [num [lindex $loads 0]];"
+            lappend g "      max_capacitance : [num [lindex $loads end]];"
+            foreach arc $arcs x $am {
+                if {[dict get $arc out] ne $p} continue
+                lappend g "      timing () \{"
+                lappend g "        related_pin : \"[dict get $arc in]\";"
+                lappend g "        timing_sense : [dict get $arc sense];"
+                lappend g "        timing_type : combinational;"
+                if {[dict get $arc when] ne ""} {
+                    lappend g "        when : \"[dict get $arc when]\";"
+                    lappend g "        sdf_cond : \"[dict get $arc sdf]\";"
+                }
+                foreach t {cell_rise rise_transition cell_fall fall_transition} {
+                    lappend g [table $t TIMING_DELAY_4x4 [dict get $x $t] "        "]
+                }
+                lappend g "      \}"
+            }
+            foreach arc $arcs x $am {
+                if {[dict get $arc out] ne $p} continue
+                lappend g "      internal_power () \{"
+                lappend g "        related_pin : \"[dict get $arc in]\";"
+                if {[dict get $arc when] ne ""} {
+                    lappend g "        when : \"[dict get $arc when]\";"
+                }
+                foreach t {rise_power fall_power} {
+                    lappend g [table $t POWER_4x4 [dict get $x $t] "        "]
+                }
+                lappend g "      \}"
+            }
+            lappend g "    \}"
+        }
     }
-    lappend g "      \}"
-    lappend g "      internal_power () \{"
-    lappend g "        related_pin : \"$in\";"
-    foreach t {rise_power fall_power} {
-        lappend g [table $t POWER_4x4 [dict get $m $t] "        "]
-    }
-    lappend g "      \}"
-    lappend g "    \}"
     lappend g "  \}"
     return [join $g \n]
 }
@@ -622,29 +895,41 @@ proc setro::char::groupend {text open p} {
 
 # --- Verilog specify ---
 
-proc setro::char::specify_re {pins} {
-    set in [dict get $pins in]; set o [dict get $pins out]
-    return "(\\(\\s*$in\\s*=>\\s*$o\\s*\\)\\s*=\\s*\\()\\s*\[-0-9.eE+]+\\s*,\\s*\[-0-9.eE+]+\\s*(\\)\\s*;)"
+# One specify path per arc: (P => O) = (rise, fall);
+proc setro::char::specify_re {p o} {
+    return "(\\(\\s*$p\\s*=>\\s*$o\\s*\\)\\s*=\\s*\\()\\s*\[-0-9.eE+]+\\s*,\\s*\[-0-9.eE+]+\\s*(\\)\\s*;)"
 }
 
-proc setro::char::specify_check {vfile pins} {
+proc setro::char::specify_check {vfile cell arcs} {
     if {![file readable $vfile]} {
         setro::die "char: no Verilog model [relpath $vfile]"
     }
     set t [setro::readfile $vfile]
-    if {[regexp -all [specify_re $pins] $t] != 1} {
-        setro::die "char: [relpath $vfile] needs exactly one specify path '([dict get $pins in] => [dict get $pins out]) = (rise, fall);'"
+    set want {}
+    foreach arc $arcs {
+        set p [dict get $arc in]; set o [dict get $arc out]
+        lappend want "$p => $o"
+        if {[regexp -all [specify_re $p $o] $t] != 1} {
+            setro::die "char: [relpath $vfile] needs exactly one specify path '($p => $o) = (rise, fall);' for the arc $p -> $o of $cell"
+        }
+    }
+    foreach {-> p o} [regexp -all -inline {\(\s*(\w+)\s*=>\s*(\w+)\s*\)} $t] {
+        if {"$p => $o" ni $want} {
+            setro::die "char: [relpath $vfile] has a specify path ($p => $o) that is no arc of $cell (arcs: [join $want {, }])"
+        }
     }
     if {![regexp -line {^`timescale 1ns/1ps\s*$} $t]} {
         setro::die "char: [relpath $vfile] must set `timescale 1ns/1ps (the specify delays are ns)"
     }
 }
 
-# (A => Y) = (rise, fall): the first table point, slew 0.0186 ns, load 0.001 pF.
-proc setro::char::specify_update {vfile pins m} {
-    set r [format %.3f [lindex [dict get $m cell_rise] 0 0]]
-    set f [format %.3f [lindex [dict get $m cell_fall] 0 0]]
+# (P => O) = (rise, fall): each arc's first table point, slew 0.0186 ns, load 0.001 pF.
+proc setro::char::specify_update {vfile arcs m} {
     set t [setro::readfile $vfile]
-    regsub [specify_re $pins] $t "\\1$r, $f\\2" t
+    foreach arc $arcs x [dict get $m arcs] {
+        set r [format %.3f [lindex [dict get $x cell_rise] 0 0]]
+        set f [format %.3f [lindex [dict get $x cell_fall] 0 0]]
+        regsub [specify_re [dict get $arc in] [dict get $arc out]] $t "\\1$r, $f\\2" t
+    }
     setro::write_atomic $vfile $t
 }

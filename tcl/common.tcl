@@ -172,3 +172,38 @@ proc setro::provenance {netlist} {
     }
     return {}
 }
+
+# Liberty-style boolean expressions (pin names, 0, 1, ! & | and parentheses;
+# ! binds tightest, then &, then |, as in Liberty and as && || in expr) turned
+# into a Tcl expr over the array v(PIN) of 0/1 values. Returns the expr text,
+# or dies naming WHAT for a token or pin it does not know.
+proc setro::bool_compile {text names what} {
+    set code ""
+    foreach tok [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|\S} $text] {
+        if {$tok in $names} {
+            append code "\$v($tok)"
+        } elseif {$tok in {0 1 ( )}} {
+            append code $tok
+        } elseif {$tok eq "!"} {
+            append code "!"
+        } elseif {$tok eq "&"} {
+            append code "&&"
+        } elseif {$tok eq "|"} {
+            append code "||"
+        } else {
+            setro::die "$what '$text': '$tok' is neither one of the inputs ([join $names {, }]) nor ! & | ( ) 0 1"
+        }
+    }
+    # a syntax check on one assignment
+    foreach n $names { set v($n) 0 }
+    if {$code eq "" || [catch {expr $code} r] || ![string is integer -strict $r]} {
+        setro::die "$what '$text' is not a boolean expression"
+    }
+    return $code
+}
+
+# Value (0 or 1) of a compiled expression for VALUES, a dict PIN -> 0|1.
+proc setro::bool_eval {code values} {
+    array set v $values
+    return [expr {[expr $code] ? 1 : 0}]
+}

@@ -15,8 +15,9 @@ import cellspec  # noqa: E402
 
 # Every cell under cells/ (a folder with CELL.mag and spec.tcl): the gates find them.
 CELLS = cellspec.cells()
-# Transitional: the first cell, for tests not yet made generic (to be removed).
-CELL = "setro_dly2_1"
+# The cell a gate's mechanics (damaged copies made at test time) are shown on:
+# the first one, as a list for parametrize (empty when there is no cell).
+FIRST = CELLS[:1]
 # Test run folders; SETRO_TEST_RUN gives a worker its own (one run folder per worker).
 RUN = Path(os.environ.get("SETRO_TEST_RUN") or ROOT / "run" / "tests").resolve()
 
@@ -84,47 +85,42 @@ def pex_of(views_of):
 
 
 @pytest.fixture(scope="session")
-def views(views_of):
-    """Transitional: views of CELL."""
-    return views_of(CELL)
+def kit_views_of():
+    """kit_views_of(kitcell): a kit cell extracted by `views -kit` once per session
+    into run/tests/views/kit/KITCELL (apart from build/views/kit)."""
+    made = {}
 
-
-@pytest.fixture(scope="session")
-def pex(pex_of):
-    """Transitional: the parasitic netlist of CELL."""
-    return pex_of(CELL)
-
-
-@pytest.fixture(scope="session")
-def peer_pex():
-    """The parasitic netlist of the cell's kit peer (spec.tcl kit_peer), extracted
-    by `views -kit` into the test run folder, apart from build/views/kit."""
-    words = [l.split() for l in (ROOT / "cells" / CELL / "spec.tcl").read_text().splitlines()]
-    peer = next(w[1] for w in words if w[:1] == ["kit_peer"])
-    out = RUN / "views" / "kit" / peer
-    shutil.rmtree(out, ignore_errors=True)
-    setro("views", "-kit", peer, "-outdir", out)
-    return out / f"{peer}.pex.spice"
+    def get(kitcell):
+        if kitcell not in made:
+            out = RUN / "views" / "kit" / kitcell
+            shutil.rmtree(out, ignore_errors=True)
+            setro("views", "-kit", kitcell, "-outdir", out)
+            made[kitcell] = out
+        return made[kitcell]
+    return get
 
 
 @pytest.fixture(scope="session")
 def block_run():
     """The block (block/) run once per session: `make -C block clean`, then the
     steps flow, spec, sta, drc and lvs, each as its own make call so every gate
-    can be judged. DLY_CELL from the environment picks the chain cell
-    (default: the Makefile's). Returns dict step -> CompletedProcess, plus
-    "cell", "work" (the flow's WORK_HOME) and "seconds" per step."""
+    can be judged. Returns dict step -> CompletedProcess, plus "work" (the
+    flow's WORK_HOME), "results" (its results folder), "manifest" (the block's
+    cells, instances and ports, from block/gen_block.py) and "seconds" per step."""
+    import json
     import time
     env = dict(os.environ)
     env.setdefault("NUM_CORES", "2")
-    cell = subprocess.run(["make", "-s", "-C", str(ROOT / "block"), "print-DLY_CELL"], env=env,
-                          capture_output=True, text=True).stdout.strip() or "setro_dly2_1"
-    out = {"cell": cell, "work": ROOT / "run" / "block", "seconds": {}}
+    work = ROOT / "run" / "block"
+    out = {"work": work, "seconds": {}}
     subprocess.run(["make", "-C", str(ROOT / "block"), "clean"], env=env, capture_output=True, text=True)
     for step in ("flow", "spec", "sta", "drc", "lvs"):
         t0 = time.monotonic()
         out[step] = subprocess.run(["make", "-C", str(ROOT / "block"), step], env=env,
                                    capture_output=True, text=True)
         out["seconds"][step] = time.monotonic() - t0
-        print(f"block: {step} with {cell}: exit {out[step].returncode} in {out['seconds'][step]:.0f} s")
+        print(f"block: {step}: exit {out[step].returncode} in {out['seconds'][step]:.0f} s")
+    m = work / "gen" / "manifest.json"
+    out["manifest"] = json.loads(m.read_text()) if m.is_file() else {"design": "?", "cells": {}, "ports": []}
+    out["results"] = work / "results" / "ihp-sg13g2" / out["manifest"]["design"] / "base"
     return out

@@ -11,7 +11,6 @@ from pathlib import Path
 import klayout.db as kdb
 
 ROOT = Path(__file__).resolve().parent.parent
-CELL = "setro_dly2_1"
 DRC_DIR = "libs.tech/klayout/tech/drc"
 KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 KIT_CDL = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
@@ -102,7 +101,6 @@ def um(ly, v):
     return int(round(v / ly.dbu))
 
 
-
 def fake_klayout(folder, body):
     """A `klayout` first on PATH that does BODY (sh); $REAL is the real one."""
     real = shutil.which("klayout")
@@ -131,9 +129,12 @@ def label_points(ly, cell):
     return {s.text_string: kdb.Point(s.text_pos.x, s.text_pos.y) for s in cell.shapes(li).each() if s.is_text()}
 
 
-def mini_block(kit, rundir, name, mid_gds, mid_cell, mid_out, extra_cdl=()):
+def mini_block(kit, rundir, name, mid_gds, mid_cell, ins, outs, extra_cdl=(), supplies=("VDD", "VSS")):
     """A small hand-routed block: inv_1 -> MID -> inv_1 on one row, joined by
-    Metal2 wires through Via1 on the pin labels, top labels in, out, VDD, VSS;
+    Metal2 wires through Via1 on the pin labels (inv_1 Y to MID's first input,
+    MID's first output to inv_1 A), top labels in, out, VDD, VSS, and one top
+    pin mid_P for each other signal pin P of MID (ins, outs: its input and
+    output pins; supplies: its power and ground pins, on the row's rails);
     and its CDL: the block subckt with the kit CDL (and extra_cdl) appended,
     as ORFS's write_cdl block CDL is used. Returns (gds, cdl, block CDL text)."""
     kit_ly = kit_layout(kit)
@@ -156,30 +157,69 @@ def mini_block(kit, rundir, name, mid_gds, mid_cell, mid_out, extra_cdl=()):
         top.insert(kdb.CellInstArray(c.cell_index(), t))
         where.append((c, t))
         x += b.width()
+    row_h = top.bbox_per_layer(bnd).height()
 
     def pin(i, p):
         c, t = where[i]
-        return t * label_points(ly, c)[p]
+        pts = label_points(ly, c)
+        if p not in pts:
+            raise AssertionError(f"mini_block: {c.name} has no Metal1 label {p} (labels: {sorted(pts)})")
+        return t * pts[p]
 
     m2, v1, txt = ly.layer(10, 0), ly.layer(19, 0), ly.layer(8, 25)
     h, w = um(ly, 0.095), um(ly, 0.1)
-    for a, b in ((pin(0, "Y"), pin(1, "A")), (pin(1, mid_out), pin(2, "A"))):
+
+    def wire(a, b, y):
+        """Metal2 from a up or down to track y, along it to b's x, then to b."""
+        r = kdb.Region()
+        for p in (a, b):
+            r.insert(kdb.Box(p.x - h, p.y - h, p.x + h, p.y + h))
+        r.insert(kdb.Box(a.x - w, min(a.y, y) - w, a.x + w, max(a.y, y) + w))
+        r.insert(kdb.Box(min(a.x, b.x) - w, y - w, max(a.x, b.x) + w, y + w))
+        r.insert(kdb.Box(b.x - w, min(b.y, y) - w, b.x + w, max(b.y, y) + w))
+        return r.merged()
+
+    nets = ((pin(0, "Y"), pin(1, ins[0])), (pin(1, outs[0]), pin(2, "A")))
+    # Tracks: through a pin (a plain L), or above or below the row; the first
+    # pair whose wires keep the Metal2 spacing (0.21 um) apart is taken, so
+    # pins in any order across the cell are joined without a short.
+    tracks = [[a.y, b.y, row_h + um(ly, 0.6), -um(ly, 0.6)] for a, b in nets]
+    gap = um(ly, 0.21)
+    for y0 in tracks[0]:
+        for y1 in tracks[1]:
+            w0, w1 = wire(*nets[0], y0), wire(*nets[1], y1)
+            if (w0.sized(gap) & w1).is_empty():
+                break
+        else:
+            continue
+        break
+    else:
+        raise AssertionError(f"mini_block: no Metal2 route keeps {mid_cell}'s {ins[0]} and {outs[0]} apart")
+    for r in (w0, w1):
+        top.shapes(m2).insert(r)
+    for a, b in nets:
         for p in (a, b):
             top.shapes(v1).insert(kdb.Box(p.x - h, p.y - h, p.x + h, p.y + h))
-        top.shapes(m2).insert(kdb.Box(min(a.x, b.x) - w, a.y - w, max(a.x, b.x) + w, a.y + w))
-        top.shapes(m2).insert(kdb.Box(b.x - w, min(a.y, b.y) - w, b.x + w, max(a.y, b.y) + w))
-    for lab, p in (("in", pin(0, "A")), ("out", pin(2, "Y")), ("VDD", pin(0, "VDD")), ("VSS", pin(0, "VSS"))):
+    power, ground = supplies
+    others = [p for p in list(ins[1:]) + list(outs[1:])]
+    labels = [("in", pin(0, "A")), ("out", pin(2, "Y")), ("VDD", pin(0, "VDD")), ("VSS", pin(0, "VSS"))]
+    labels += [(f"mid_{p}", pin(1, p)) for p in others]
+    for lab, p in labels:
         top.shapes(txt).insert(kdb.Text(lab, kdb.Trans(p)))
     gds = rundir / f"{name}.gds"
     ly.write(str(gds))
 
     kit_cdl = (kit / KIT_CDL).read_text()
     mid_src = kit_cdl if mid_gds is None else "\n".join(Path(f).read_text() for f in extra_cdl)
-    conn = {"A": "n1", mid_out: "n2", "VDD": "VDD", "VSS": "VSS"}
-    block = (f".SUBCKT {name} in out VDD VSS\n"
+    conn = {ins[0]: "n1", outs[0]: "n2", power: "VDD", ground: "VSS", **{p: f"mid_{p}" for p in others}}
+    conn = {k.upper(): v for k, v in conn.items()}
+    ports = subckt_ports(mid_src, mid_cell)
+    missing = [p for p in ports if p.upper() not in conn]
+    if missing:
+        raise AssertionError(f"mini_block: ports {missing} of {mid_cell} are neither given pins nor supplies")
+    block = (f".SUBCKT {name} in out VDD VSS{''.join(f' mid_{p}' for p in others)}\n"
              f"X0 n1 in VDD VSS sg13g2_inv_1\n"
-             f"X1 {' '.join(conn[p.upper()] if p.upper() in conn else p for p in subckt_ports(mid_src, mid_cell))}"
-             f" {mid_cell}\n"
+             f"X1 {' '.join(conn[p.upper()] for p in ports)} {mid_cell}\n"
              f"X2 out n2 VDD VSS sg13g2_inv_1\n.ENDS\n")
     cdl = rundir / f"{name}.cdl"
     write_block_cdl(cdl, block, kit_cdl, extra_cdl)

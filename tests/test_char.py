@@ -1,11 +1,13 @@
-"""char step: argument gates, nokit, regeneration of the committed Liberty,
-the Liberty comparison gate (checks/libcompare.py) and the Verilog specify
-delays.
+"""char step: argument gates, nokit, regeneration of the committed Liberty of
+every cell, the arcs and their `when` by the rule (independently of
+tcl/char.tcl), the Liberty comparison gate (checks/libcompare.py) and the
+Verilog specify delays.
 
-The regeneration runs ngspice once per corner (about 10 s each here); the
-damaged-copy cases only parse text.
+The regeneration runs ngspice once per cell and corner; the damaged-copy
+cases only parse text.
 """
 import hashlib
+import itertools
 import os
 import re
 import subprocess
@@ -14,14 +16,24 @@ import time
 
 import pytest
 
-from conftest import CELL, ROOT, setro
+from conftest import CELLS, ROOT, setro
 
 sys.path.insert(0, str(ROOT / "checks"))
+import cellspec  # noqa: E402
 import libcompare  # noqa: E402
 
 LIBS = {"typ": ("27", "setro_typ_1p20V_27C"), "slow": ("125", "setro_slow_1p08V_125C")}
 TYP = ROOT / "lib" / "setro_typ_1p20V_27C.lib"
-VMODEL = ROOT / "cells" / CELL / f"{CELL}.v"
+ANY = CELLS[0]           # bad arguments: any cell will do
+# Cells with the benign damaged layout the provenance tests extract.
+OTHER_MAG = "m1space_018.mag"
+CASED = [c for c in CELLS if (ROOT / "tests" / "cases" / c / OTHER_MAG).is_file()]
+
+
+def grid_points():
+    g = (ROOT / "lib" / "grid.tcl").read_text()
+    n = [len(re.search(r"set grid\(%s\)\s+\{([^}]*)\}" % k, g).group(1).split()) for k in ("slews", "loads")]
+    return n[0] * n[1]
 
 
 def snapshot():
@@ -35,28 +47,127 @@ def snapshot():
     return out
 
 
+# --- the arc rule, written here apart from tcl/char.tcl ---
+
+def _bool(expr):
+    """Liberty boolean (! & | parentheses, names, 0 1) as a Python function of a dict."""
+    toks = re.findall(r"[A-Za-z_]\w*|\S", expr)
+    code = []
+    for t in toks:
+        code.append({"!": " not ", "&": " and ", "|": " or ", "(": "(", ")": ")",
+                     "0": " False ", "1": " True "}.get(t, f" bool(v[{t!r}]) "))
+    src = "".join(code)
+    return lambda v: int(eval(src, {}, {"v": v}))
+
+
+def expected_arcs(cell):
+    """[(out, in, sense, when, sdf_cond)] by the rule: for each output o and
+    input p o depends on, the side vector v (other inputs, spec order, first
+    MSB) preferring 1. every other output holding, 2. (TEL) every other pair a
+    datum and p's partner rail 0, 3. the smallest v."""
+    ins, outs = cellspec.inputs(cell), cellspec.outputs(cell)
+    fn = {o: _bool(f) for o, f in cellspec.functions(cell).items()}
+    tel = cellspec.tel(cell)
+    pairs = [tuple(p) for p in tel["inputs"]] if tel else []
+    arcs = []
+    for o in outs:
+        for p in ins:
+            others = [q for q in ins if q != p]
+            best = None
+            for n, bits in enumerate(itertools.product((0, 1), repeat=len(others))):
+                side = dict(zip(others, bits))
+                s0, s1 = {**side, p: 0}, {**side, p: 1}
+                if fn[o](s0) == fn[o](s1):
+                    continue
+                c1 = all(fn[x](s0) == fn[x](s1) for x in outs if x != o)
+                c2 = True
+                for pr in pairs:
+                    if p in pr:
+                        if side[pr[1] if pr[0] == p else pr[0]] != 0:
+                            c2 = False
+                    elif side[pr[0]] + side[pr[1]] != 1:
+                        c2 = False
+                key = (not c1, not c2, n)
+                if best is None or key < best[0]:
+                    best = (key, side, fn[o](s1))
+            if best is None:
+                continue
+            side = best[1]
+            when = "&".join(q if b else "!" + q for q, b in side.items()) or None
+            sdf = " && ".join(f"{q} == 1'b{b}" for q, b in side.items()) or None
+            arcs.append((o, p, "positive_unate" if best[2] else "negative_unate", when, sdf))
+    return arcs
+
+
+def expected_leak_whens(cell):
+    ins = cellspec.inputs(cell)
+    return ["&".join(q if b else "!" + q for q, b in zip(ins, bits))
+            for bits in itertools.product((0, 1), repeat=len(ins))]
+
+
+def _one(g, name):
+    v = g.attr(name)
+    return v[0] if v else None
+
+
+def arc_misses(lib, cell):
+    """How a parsed Liberty's cell group departs from the arc rule: its timing
+    and internal_power groups, their when/sdf_cond/timing_sense, the leakage
+    states, the functions and an input group for every input."""
+    miss = []
+    try:
+        c = libcompare._cell(lib, cell)
+    except ValueError as e:
+        return [str(e)]
+    want = expected_arcs(cell)
+    got, power = [], []
+    pins = {p.args[0]: p for p in c.groups if p.kind == "pin"}
+    for o in cellspec.outputs(cell):
+        if o not in pins:
+            miss.append(f"no pin group {o}")
+            continue
+        if _one(pins[o], "function") != cellspec.functions(cell)[o]:
+            miss.append(f"pin {o} function {_one(pins[o], 'function')!r}, spec {cellspec.functions(cell)[o]!r}")
+        for t in pins[o].groups:
+            if t.kind == "timing":
+                got.append((o, _one(t, "related_pin"), _one(t, "timing_sense"), _one(t, "when"), _one(t, "sdf_cond")))
+            elif t.kind == "internal_power":
+                power.append((o, _one(t, "related_pin"), _one(t, "when")))
+    if got != want:
+        miss.append(f"timing arcs {got}, rule gives {want}")
+    if power != [(o, p, w) for o, p, _, w, _ in want]:
+        miss.append(f"internal_power groups {power}, rule gives {[(o, p, w) for o, p, _, w, _ in want]}")
+    leak = [_one(g, "when") for g in c.groups if g.kind == "leakage_power"]
+    if leak != expected_leak_whens(cell):
+        miss.append(f"leakage_power when {leak}, want every state in binary order {expected_leak_whens(cell)}")
+    for p in cellspec.inputs(cell):
+        if p not in pins or _one(pins[p], "capacitance") is None:
+            miss.append(f"input {p} has no pin group with a capacitance")
+    return miss
+
+
 # --- argument gates: non-zero exit, a clear message, nothing written ---
 
 BAD = [
     ("unknown cell", ["no_such_cell", "-corner", "typ", "-temp", "27"], "unknown cell 'no_such_cell'"),
-    ("unknown corner", [CELL, "-corner", "tt", "-temp", "27"], "unknown corner 'tt'"),
-    ("unknown temperature", [CELL, "-corner", "typ", "-temp", "25"], "unknown temperature '25'"),
-    ("temperature not a number", [CELL, "-corner", "typ", "-temp", "warm"], "unknown temperature 'warm'"),
-    ("unknown option", [CELL, "-corner", "typ", "-temp", "27", "-vdd", "1.2"], "unknown option '-vdd'"),
-    ("option without value", [CELL, "-corner", "typ", "-temp"], "option -temp needs a value"),
-    ("no corner", [CELL, "-temp", "27"], "option -corner is required"),
+    ("unknown corner", [ANY, "-corner", "tt", "-temp", "27"], "unknown corner 'tt'"),
+    ("unknown temperature", [ANY, "-corner", "typ", "-temp", "25"], "unknown temperature '25'"),
+    ("temperature not a number", [ANY, "-corner", "typ", "-temp", "warm"], "unknown temperature 'warm'"),
+    ("unknown option", [ANY, "-corner", "typ", "-temp", "27", "-vdd", "1.2"], "unknown option '-vdd'"),
+    ("option without value", [ANY, "-corner", "typ", "-temp"], "option -temp needs a value"),
+    ("no corner", [ANY, "-temp", "27"], "option -corner is required"),
     ("no cell", ["-corner", "typ", "-temp", "27"], "missing CELL"),
-    ("netlist missing", [CELL, "-corner", "typ", "-temp", "27", "-netlist", "run/tests/no_such.pex.spice"],
+    ("netlist missing", [ANY, "-corner", "typ", "-temp", "27", "-netlist", "run/tests/no_such.pex.spice"],
      "is not a readable file"),
-    ("CDL netlist (M lines)", [CELL, "-corner", "typ", "-temp", "27", "-netlist", f"cells/{CELL}/{CELL}.cdl"],
+    ("CDL netlist (M lines)", [ANY, "-corner", "typ", "-temp", "27", "-netlist", f"cells/{ANY}/{ANY}.cdl"],
      "M devices"),
-    ("-out of another library", [CELL, "-corner", "slow", "-temp", "125", "-out", "lib/setro_typ_1p20V_27C.lib"],
+    ("-out of another library", [ANY, "-corner", "slow", "-temp", "125", "-out", "lib/setro_typ_1p20V_27C.lib"],
      "not Liberty of library setro_slow_1p08V_125C"),
-    ("-out not Liberty", [CELL, "-corner", "typ", "-temp", "27", "-out", f"cells/{CELL}/spec.tcl"],
+    ("-out not Liberty", [ANY, "-corner", "typ", "-temp", "27", "-out", f"cells/{ANY}/spec.tcl"],
      "not Liberty of library"),
-    ("-out below a regular file", [CELL, "-corner", "typ", "-temp", "27", "-out", f"cells/{CELL}/spec.tcl/x.lib"],
+    ("-out below a regular file", [ANY, "-corner", "typ", "-temp", "27", "-out", f"cells/{ANY}/spec.tcl/x.lib"],
      "is not a folder"),
-    ("-out a folder", [CELL, "-corner", "typ", "-temp", "27", "-out", "lib"], "is not a writable file"),
+    ("-out a folder", [ANY, "-corner", "typ", "-temp", "27", "-out", "lib"], "is not a writable file"),
 ]
 
 
@@ -75,7 +186,7 @@ def test_bad_arguments(what, args, msg):
 def test_nokit():
     before = snapshot()
     env = dict(os.environ, PDK_ROOT="/nonexistent")
-    p = setro("char", CELL, "-corner", "typ", "-temp", "27", check=False, env=env)
+    p = setro("char", ANY, "-corner", "typ", "-temp", "27", check=False, env=env)
     assert p.returncode != 0 and "nokit" in p.stderr, p.stderr
     assert "Traceback" not in p.stderr and "while executing" not in p.stderr, p.stderr
     assert snapshot() == before
@@ -101,38 +212,125 @@ def cell_group(text, cell):
     return m.group(0)
 
 
+def only_cell(lib, cell):
+    """A parsed library with every cell group but CELL's taken out."""
+    lib.groups = [g for g in lib.groups if not (g.kind == "cell" and g.args != [cell])]
+    return lib
+
+
 @pytest.mark.parametrize("corner", ["typ", "slow"])
-def test_regenerate(corner, views, rundir):
+@pytest.mark.parametrize("cell", CELLS)
+def test_regenerate(cell, corner, pex_of, rundir):
     temp, name = LIBS[corner]
     committed = ROOT / "lib" / f"{name}.lib"
-    assert committed.is_file(), f"{committed} missing: run `tclsh setro.tcl char {CELL} -corner {corner} -temp {temp}`"
-    out = rundir / f"{name}.lib"
+    assert committed.is_file(), f"{committed} missing: run `make lib`"
     ref = committed.read_text()
+    assert f'cell ("{cell}")' in ref, f"{cell} not in {committed.name}: run `make lib`"
+    out = rundir / f"{name}.lib"
     if corner == "typ":
         # -out already holds this library with another cell and a damaged
         # copy of ours: ours is replaced, the other kept as it is, sorted.
-        ours = cell_group(ref, CELL)
-        damaged = ours.replace("timing_sense : positive_unate", "timing_sense : negative_unate")
+        ours = cell_group(ref, cell)
+        damaged = re.sub(r"timing_sense : (positive|negative)_unate",
+                         lambda m: "timing_sense : " + ("negative" if m.group(1) == "positive" else "positive") + "_unate",
+                         ours, count=1)
+        assert damaged != ours
         out.write_text(ref.replace(ours, OTHER + damaged))
     before = snapshot()
     t = time.monotonic()
-    p = setro("char", CELL, "-corner", corner, "-temp", temp,
-              "-netlist", views / f"{CELL}.pex.spice", "-out", out)
+    p = setro("char", cell, "-corner", corner, "-temp", temp, "-netlist", pex_of(cell), "-out", out)
     dt = time.monotonic() - t
-    print(f"char {CELL} {corner} {temp} C: {dt:.1f} s (one ngspice run)")
-    assert f"point 16 of 16" in p.stdout and f"char {CELL} {corner} {temp}C" in p.stdout
+    arcs = expected_arcs(cell)
+    n = grid_points() + 1
+    print(f"char {cell} {corner} {temp} C: {dt:.1f} s ({len(arcs)} arcs, {n} circuits, one ngspice session)")
+    assert f"circuit {n} of {n}" in p.stdout and f"char {cell} {corner} {temp}C" in p.stdout, p.stdout
+    assert f"arc {len(arcs)} of {len(arcs)}" in p.stdout, p.stdout
     assert snapshot() == before, "char with -out elsewhere changed lib/ or cells/ (the .v is only for the default -out)"
     new = out.read_text()
     if corner == "typ":
-        assert re.findall(r'^  cell \("(\w+)"\)', new, re.M) == ["setro_aaa", CELL]
+        names = re.findall(r'^  cell \("(\w+)"\)', ref, re.M)
+        assert re.findall(r'^  cell \("(\w+)"\)', new, re.M) == sorted(names + ["setro_aaa"])
         assert OTHER in new
+        for c in names:
+            if c != cell:
+                assert cell_group(new, c) == cell_group(ref, c), f"{c} not kept as it was"
         new = new.replace(OTHER, "")
         out.write_text(new)
-        print("char -out with another cell: ours replaced, setro_aaa kept, cells sorted")
-    miss = libcompare.compare(libcompare.read(committed), libcompare.read(out))
-    assert not miss, "regenerated Liberty differs from lib/:\n" + "\n".join(miss)
-    print(f"char {corner}: every value within 1 % (time: or 0.5 ps) of lib/{name}.lib"
-          f"{', byte-identical' if new == ref else ''}")
+        print("char -out with other cells: ours replaced, the others kept as they were, cells sorted")
+    miss = arc_misses(libcompare.parse(new), cell)
+    assert not miss, "regenerated Liberty departs from the arc rule:\n" + "\n".join(miss)
+    miss = libcompare.compare(only_cell(libcompare.read(committed), cell), only_cell(libcompare.read(out), cell))
+    assert not miss, f"regenerated Liberty differs from lib/ for {cell}:\n" + "\n".join(miss)
+    print(f"char {cell} {corner}: arcs and whens by the rule; every value within 1 % (time: or 0.5 ps) of lib/{name}.lib")
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("cell", CELLS)
+def test_arcs_by_rule(cell, corner):
+    """The committed Liberty has exactly the rule's arcs, whens and leakage states."""
+    lib = libcompare.read(ROOT / "lib" / f"{LIBS[corner][1]}.lib")
+    miss = arc_misses(lib, cell)
+    assert not miss, "\n".join(miss)
+    for o, p, sense, when, _ in expected_arcs(cell):
+        print(f"{cell} {corner}: {p} -> {o} {sense}{' when ' + when if when else ''}")
+
+
+def _flip_first_literal(when):
+    """The same when with its first literal negated (one side input flipped)."""
+    m = re.match(r"(!?)(\w+)", when)
+    return ("" if m.group(1) else "!") + m.group(2) + when[m.end():]
+
+
+def _timing_groups(text):
+    return list(re.finditer(r"^      timing \(\) \{\n.*?^      \}\n", text, re.S | re.M))
+
+
+def damaged_structures(group):
+    """name -> damaged copy of one Liberty cell group (text), for the cases
+    this cell has (a single-input cell has no timing when)."""
+    cases = {}
+    tg = _timing_groups(group)
+    if tg:
+        last = tg[-1]
+        cases["timing arc missing"] = group[:last.start()] + group[last.end():]
+    m = re.search(r'^      internal_power \(\) \{\n.*?^      \}\n', group, re.S | re.M)
+    if m:
+        cases["internal_power group missing"] = group[:m.start()] + group[m.end():]
+    m = re.search(r'^        when : "([^"]+)";', group, re.M)
+    if m:
+        cases["timing when: a side input flipped"] = group[:m.start(1)] + _flip_first_literal(m.group(1)) + group[m.end(1):]
+        cases["timing when missing"] = group[:m.start()] + group[m.end() + 1:]
+    m = re.search(r'^        sdf_cond : "(\w+) == 1\'b([01])', group, re.M)
+    if m:
+        cases["sdf_cond: a side input flipped"] = group[:m.start(2)] + ("1" if m.group(2) == "0" else "0") + group[m.end(2):]
+    m = re.search(r'^    leakage_power \(\) \{\n.*?when : "([^"]+)";', group, re.S | re.M)
+    if m:
+        cases["leakage when: an input flipped"] = group[:m.start(1)] + _flip_first_literal(m.group(1)) + group[m.end(1):]
+    m = re.search(r'timing_sense : (positive|negative)_unate', group)
+    cases["timing_sense flipped"] = group[:m.start(1)] + ("negative" if m.group(1) == "positive" else "positive") + group[m.end(1):]
+    m = re.search(r'function : "([^"]+)";', group)
+    cases["function changed"] = group[:m.start(1)] + "!(" + m.group(1) + ")" + group[m.end(1):]
+    return cases
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_compare_arc_structure(cell, typ_text):
+    """An arc missing, a when or sdf_cond with a side input flipped, a leakage
+    state's when flipped: caught by the comparison gate and by the arc rule."""
+    ref = libcompare.parse(typ_text)
+    assert f'cell ("{cell}")' in typ_text, f"{cell} not in {TYP.name}: run `make lib`"
+    ours = cell_group(typ_text, cell)
+    cases = damaged_structures(ours)
+    if not _timing_groups(ours) or 'when : "' not in "".join(m.group(0) for m in _timing_groups(ours)):
+        print(f"{cell}: single-input arcs, no timing when to flip")
+    for what, bad in cases.items():
+        assert bad != ours, what
+        text = typ_text.replace(ours, bad)
+        miss = libcompare.compare(ref, libcompare.parse(text))
+        assert miss, f"{cell} {what}: not caught by libcompare"
+        rule = arc_misses(libcompare.parse(text), cell)
+        assert rule, f"{cell} {what}: not caught by the arc rule"
+        print(f"compare {cell}: {what}: caught ({miss[0][:120]}; rule: {rule[0][:80]})")
 
 
 # --- the comparison gate on damaged copies of the committed typ Liberty ---
@@ -205,17 +403,25 @@ def test_compare_cases(kind, typ_text, rundir):
 
 
 def test_compare_time_floor(typ_text, rundir):
-    """Small time values: 0.5 ps absolute limit where 1 % is less."""
+    """Small time values: 0.5 ps absolute limit where 1 % is less (shown on
+    the smallest value of the first table of each kind)."""
     ref = libcompare.parse(typ_text)
+    floors = 0
     for table in ("rise_transition", "fall_transition", "cell_rise"):
-        _, small = _scale_table(typ_text, table, 0, lambda x: x)
+        s = typ_text.index(f"{table} (")
+        v = typ_text.index("values (", s)
+        nums = [float(x) for x in re.findall(r"-?\d+\.?\d*(?:e[-+]?\d+)?", typ_text[v:typ_text.index(");", v)])]
+        i = nums.index(min(nums))
+        floor = 0.01 * nums[i] < 0.0005   # the floor, not 1 %, is the limit there
+        floors += floor
         for d, ok in ((0.0006, False), (-0.0006, False), (0.0004, True), (-0.0004, True)):
-            if table == "cell_rise" and not ok:
-                continue  # 1 % of a delay is above 0.5 ps: the floor is not the limit there
-            text, old = _scale_table(typ_text, table, 0, lambda x: x + d)
+            if not ok and not floor:
+                continue
+            text, old = _scale_table(typ_text, table, i, lambda x: x + d)
             miss = libcompare.compare(ref, libcompare.parse(text))
-            assert bool(miss) != ok, f"{table}[0] {old} {d * 1000:+.1f} ps: {miss}"
-            print(f"compare: {table}[0] {old:.6g} ns {d * 1000:+.1f} ps: {'passes' if ok else 'caught'}")
+            assert bool(miss) != ok, f"{table}[{i}] {old} {d * 1000:+.1f} ps: {miss}"
+            print(f"compare: {table}[{i}] {old:.6g} ns {d * 1000:+.1f} ps: {'passes' if ok else 'caught'}")
+    assert floors, "no table value under 0.05 ns: the 0.5 ps floor is not shown"
 
 
 def test_compare_structure(typ_text, rundir):
@@ -223,8 +429,10 @@ def test_compare_structure(typ_text, rundir):
     ref = libcompare.parse(typ_text)
     leak = re.search(r"    leakage_power \(\) \{.*?\n    \}\n", typ_text, re.S).group(0)
     cases = {
-        "timing_sense flipped": typ_text.replace("positive_unate", "negative_unate"),
-        "function changed": typ_text.replace('function : "A"', 'function : "!A"'),
+        "timing_sense flipped": re.sub(r"(positive|negative)_unate",
+                                       lambda m: {"positive": "negative", "negative": "positive"}[m.group(1)] + "_unate",
+                                       typ_text, count=1),
+        "function changed": re.sub(r'function : "([^"]+)"', r'function : "!(\1)"', typ_text, count=1),
         "leakage_power group missing": typ_text.replace(leak, "", 1),
         "index_2 changed": typ_text.replace('index_2 ("0.001, ', 'index_2 ("0.0011, ', 1),
         "area +0.1 %": _scale_attr(typ_text, "area", lambda x: x * 1.001)[0],
@@ -248,24 +456,31 @@ def test_compare_structure(typ_text, rundir):
 
 # --- layout area and the Verilog model ---
 
-def test_area_matches_layout(typ_text):
-    lef = (ROOT / "cells" / CELL / f"{CELL}.lef").read_text()
+@pytest.mark.parametrize("cell", CELLS)
+def test_area_matches_layout(cell, typ_text):
+    lef = (ROOT / "cells" / cell / f"{cell}.lef").read_text()
     w, h = map(float, re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef).groups())
-    area = float(re.search(r"^\s*area : ([\d.]+);", typ_text, re.M).group(1))
-    assert abs(area - w * h) < 1e-6, f"Liberty area {area} vs LEF SIZE {w} x {h}"
+    area = float(re.search(r"^\s*area : ([\d.]+);", cell_group(typ_text, cell), re.M).group(1))
+    assert abs(area - w * h) < 1e-6, f"{cell}: Liberty area {area} vs LEF SIZE {w} x {h}"
     slow = (ROOT / "lib" / "setro_slow_1p08V_125C.lib").read_text()
-    assert f"area : {area:g};" in slow
-    print(f"area {area} um2 = LEF SIZE {w} x {h} in both corners")
+    assert f"area : {area:g};" in cell_group(slow, cell)
+    print(f"{cell}: area {area} um2 = LEF SIZE {w} x {h} in both corners")
 
 
-def test_verilog_specify(typ_text, rundir):
+@pytest.mark.parametrize("cell", CELLS)
+def test_verilog_specify(cell, typ_text, rundir):
+    assert f'cell ("{cell}")' in typ_text, f"{cell} not in {TYP.name}: run `make lib`"
     lib = libcompare.parse(typ_text)
-    v = VMODEL.read_text()
-    miss = libcompare.check_specify(v, lib, CELL)
+    v = (ROOT / "cells" / cell / f"{cell}.v").read_text()
+    miss = libcompare.check_specify(v, lib, cell)
     assert not miss, miss
-    r, f = libcompare.first_point(lib, CELL, "A", "Y")
-    print(f"specify {CELL}.v = typ first point ({r:.6g}, {f:.6g}) ns")
-    m = libcompare.SPECIFY.search(v)
+    arcs = libcompare.arcs(lib, cell)
+    assert sorted(arcs) == sorted((p, o) for o, p, *_ in expected_arcs(cell)), arcs
+    for a, y in arcs:
+        r, f = libcompare.first_point(lib, cell, a, y)
+        print(f"specify {cell}.v ({a} => {y}) = typ first point ({r:.6g}, {f:.6g}) ns")
+    paths = list(libcompare.SPECIFY.finditer(v))
+    m = paths[-1]
     vr, vf = float(m.group(3)), float(m.group(4))
     cases = {
         "rise halved": (vr / 2, vf), "fall halved": (vr, vf / 2),
@@ -273,12 +488,22 @@ def test_verilog_specify(typ_text, rundir):
     }
     for what, (a, b) in cases.items():
         bad = v[:m.start(3)] + f"{a:.3f}" + v[m.end(3):m.start(4)] + f"{b:.3f}" + v[m.end(4):]
-        miss = libcompare.check_specify(bad, lib, CELL)
+        miss = libcompare.check_specify(bad, lib, cell)
         assert miss, f"specify {what}: not caught"
-        print(f"specify {what}: caught ({miss[0]})")
-    nots = v.replace("`timescale 1ns/1ps", "`timescale 1ns/10ps")
-    assert libcompare.check_specify(nots, lib, CELL)
-    print("specify without `timescale 1ns/1ps: caught")
+        print(f"specify {cell} ({m.group(1)} => {m.group(2)}) {what}: caught ({miss[0]})")
+    line = v[v.rindex("\n", 0, m.start()) + 1:v.index("\n", m.end()) + 1]
+    structure = {
+        "a path missing": v.replace(line, ""),
+        "a path twice": v.replace(line, line + line),
+        "a path that is no arc": v.replace(line, line + line.replace(f"({m.group(1)} =>", f"({m.group(2)} =>")
+                                           .replace(f"=> {m.group(2)})", f"=> {m.group(1)})")),
+        "without `timescale 1ns/1ps": v.replace("`timescale 1ns/1ps", "`timescale 1ns/10ps"),
+    }
+    for what, bad in structure.items():
+        assert bad != v, what
+        miss = libcompare.check_specify(bad, lib, cell)
+        assert miss, f"specify {what}: not caught"
+        print(f"specify {cell} {what}: caught ({miss[0]})")
 
 
 # --- provenance: the committed Liberty only from the committed layout ---
@@ -320,15 +545,15 @@ def stale_layouts(text):
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_committed_liberty_from_committed_layout(corner):
     text = (ROOT / "lib" / f"{LIBS[corner][1]}.lib").read_text()
-    cells = sorted(p.parent.name for p in (ROOT / "cells").glob("*/*.mag") if p.stem == p.parent.name)
-    assert sorted(recorded_layouts(text)) == cells, "every cell under cells/ is in the Liberty"
+    assert sorted(recorded_layouts(text)) == CELLS, "every cell under cells/ is in the Liberty (run `make lib`)"
     miss = stale_layouts(text)
     assert not miss, "\n".join(miss) + "\nrun `make lib` (views, then char)"
-    rec = recorded_layouts(text)[CELL]
-    bad = text.replace(rec[1], "0" * 64)
-    assert stale_layouts(bad)
-    i = text.index(rec[1])   # the header's copy only
-    assert stale_layouts(text[:i] + "0" * 64 + text[i + 64:])
+    for cell in CELLS:
+        rec = recorded_layouts(text)[cell]
+        bad = text.replace(rec[1], "0" * 64)
+        assert stale_layouts(bad)
+        i = text.index(rec[1])   # the header's copy only
+        assert stale_layouts(text[:i] + "0" * 64 + text[i + 64:])
     print(f"{LIBS[corner][1]}.lib: every cell made from its committed .mag; a changed layout hash: caught")
 
 
@@ -338,15 +563,16 @@ def refused(p, what, msg):
     print(f"char {what}: refused before simulating: {p.stderr.strip()}")
 
 
-def test_char_refuses_foreign_netlist_for_committed_liberty(views, rundir):
+@pytest.mark.parametrize("cell", CASED)
+def test_char_refuses_foreign_netlist_for_committed_liberty(cell, views_of, rundir):
     """A netlist of another layout, of an older one, or of unknown origin never
     writes lib/ or the Verilog model; with -out elsewhere it may, and says so."""
-    case = ROOT / "tests" / "cases" / CELL / "m1space_018.mag"
-    setro("views", CELL, "-mag", case, "-outdir", rundir / "other")
-    other = rundir / "other" / f"{CELL}.pex.spice"
-    pex = (views / f"{CELL}.pex.spice").read_text()
+    case = ROOT / "tests" / "cases" / cell / OTHER_MAG
+    setro("views", cell, "-mag", case, "-outdir", rundir / "other")
+    other = rundir / "other" / f"{cell}.pex.spice"
+    pex = (views_of(cell) / f"{cell}.pex.spice").read_text()
     rec = re.search(r"^\* setro views: layout (\S+) sha256 ([0-9a-f]{64}) tech ihp-sg13g2$", pex, re.M)
-    assert rec and rec.group(1) == f"cells/{CELL}/{CELL}.mag" and rec.group(2) == sha(ROOT / "cells" / CELL / f"{CELL}.mag")
+    assert rec and rec.group(1) == f"cells/{cell}/{cell}.mag" and rec.group(2) == sha(ROOT / "cells" / cell / f"{cell}.mag")
     older = rundir / "older.pex.spice"
     older.write_text(pex.replace(rec.group(2), "1" * 64))
     unknown = rundir / "unknown.pex.spice"
@@ -354,33 +580,34 @@ def test_char_refuses_foreign_netlist_for_committed_liberty(views, rundir):
     sky = rundir / "sky.pex.spice"
     sky.write_text(pex.replace("tech ihp-sg13g2", "tech sky130A"))
     before = snapshot()
-    for path, what, msg in ((other, "netlist of another layout", "m1space_018.mag"),
+    for path, what, msg in ((other, "netlist of another layout", OTHER_MAG),
                             (older, "netlist of an older layout", "an older"),
                             (unknown, "netlist without provenance", "does not say which layout"),
                             (sky, "netlist of another process", "not ihp-sg13g2")):
         for corner, temp in (("typ", "27"), ("slow", "125")):
-            p = setro("char", CELL, "-corner", corner, "-temp", temp, "-netlist", path, check=False)
+            p = setro("char", cell, "-corner", corner, "-temp", temp, "-netlist", path, check=False)
             refused(p, f"{what} ({corner})", msg)
     assert snapshot() == before
     out = rundir / "other.lib"
-    setro("char", CELL, "-corner", "typ", "-temp", "27", "-netlist", other, "-out", out)
-    assert recorded_layouts(out.read_text())[CELL][0].endswith(f"tests/cases/{CELL}/m1space_018.mag")
+    setro("char", cell, "-corner", "typ", "-temp", "27", "-netlist", other, "-out", out)
+    assert recorded_layouts(out.read_text())[cell][0].endswith(f"tests/cases/{cell}/{OTHER_MAG}")
     assert snapshot() == before
     print("char -out elsewhere from another layout: written, and it records that layout")
 
 
-def test_views_of_other_layout_then_char_refused():
+@pytest.mark.parametrize("cell", CASED)
+def test_views_of_other_layout_then_char_refused(cell):
     """The review's sequence: views -mag OTHER (no -outdir) replaces
-    build/views/CELL; char with the default output must then refuse."""
-    case = ROOT / "tests" / "cases" / CELL / "m1space_018.mag"
+    build/views/cell; char with the default output must then refuse."""
+    case = ROOT / "tests" / "cases" / cell / OTHER_MAG
     before = snapshot()
     try:
-        setro("views", CELL, "-mag", case)
+        setro("views", cell, "-mag", case)
         for corner, temp in (("typ", "27"), ("slow", "125")):
-            refused(setro("char", CELL, "-corner", corner, "-temp", temp, check=False),
-                    f"after views -mag {case.name} ({corner})", "m1space_018.mag")
+            refused(setro("char", cell, "-corner", corner, "-temp", temp, check=False),
+                    f"after views -mag {case.name} ({corner})", OTHER_MAG)
         assert snapshot() == before
     finally:
-        setro("views", CELL)   # build/views back to the committed layout
+        setro("views", cell)   # build/views back to the committed layout
     # the LEF is installed again by that views run: same bytes, new mtime
     assert {k: v[1] for k, v in snapshot().items()} == {k: v[1] for k, v in before.items()}

@@ -11,8 +11,10 @@ import re
 import klayout.db as kdb
 import pytest
 
-from gatelib import (CELL, deck_rule, fake_klayout, kinds, kit_cell_gds, markers, maximal_rule,
+from conftest import CELLS
+from gatelib import (deck_rule, fake_klayout, kinds, kit_cell_gds, kit_subckt, markers, maximal_rule,
                      offgrid_grid_nm, run_check, um)
+from signoff import record
 
 KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 
@@ -201,18 +203,24 @@ def test_abutment_array_geometry(kit, rundir):
         assert len(ours) == 4 and len(set(ours)) >= 2, ours  # placed also mirrored in X
 
 
-@pytest.fixture
-def our_views(views):
-    return views
+@pytest.mark.parametrize("cell", CELLS)
+def test_our_cell_clean(views_of, rundir, cell):
+    assert_clean(drc(views_of(cell) / f"{cell}.gds", rundir), f"lone {cell}")
+    record(cell, "drc", "0 markers")
 
 
-def test_our_cell_clean(our_views, rundir):
-    assert_clean(drc(our_views / f"{CELL}.gds", rundir), f"lone {CELL}")
-
-
-def test_our_cell_abutment_clean(our_views, rundir):
-    gds = abut(our_views / f"{CELL}.gds", CELL, rundir / f"abut_{CELL}.gds", f"abut_{CELL}")
-    assert_clean(drc(gds, rundir), f"{CELL} abutment array")
+@pytest.mark.parametrize("cell", CELLS)
+def test_our_cell_abutment_clean(views_of, rundir, cell):
+    """Two rows (the second flipped in Y), the cell as drawn and mirrored in X,
+    beside itself and kit cells on both sides."""
+    gds = abut(views_of(cell) / f"{cell}.gds", cell, rundir / f"abut_{cell}.gds", f"abut_{cell}")
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    insts = list(ly.cell(f"abut_{cell}").each_inst())
+    ours = [i for i in insts if i.cell.name == cell]
+    assert len({str(i.trans).split()[0] for i in ours}) == 4, f"not every orientation placed: {ours}"
+    assert_clean(drc(gds, rundir), f"{cell} abutment array")
+    record(cell, "abut", f"0 markers, {len(insts)} instances")
 
 
 # drc.py requires shapes on Activ, GatPoly and Metal1 (hierarchy included)
@@ -222,11 +230,13 @@ def test_our_cell_abutment_clean(our_views, rundir):
 # and so does an abutment array whose top cell draws nothing itself but holds
 # the layers in its instances (test_kit_abutment_clean).
 NEED = {"Activ": "1/0", "GatPoly": "5/0", "Metal1": "8/0"}
+# The top cell of the bad layouts made here (a name of no cell).
+DMG = "dmg_cell_1"
 # sky130 drawing layers (nwell, diff, poly, li1, met1) and its prBoundary
 FOREIGN = [(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (235, 4)]
 
 
-def empty_gds(out, cell=CELL):
+def empty_gds(out, cell=DMG):
     ly = kdb.Layout()
     ly.dbu = 0.001
     if cell:
@@ -235,7 +245,7 @@ def empty_gds(out, cell=CELL):
     return out
 
 
-def foreign_gds(out, cell=CELL):
+def foreign_gds(out, cell=DMG):
     """A cell the size of a row cell with shapes only on sky130-like layers."""
     ly = kdb.Layout()
     ly.dbu = 0.001
@@ -263,9 +273,9 @@ def missing(out):
 @pytest.mark.parametrize("case", ["empty", "foreign", "no_gatpoly"])
 def test_needs_ihp_layers(kit, rundir, case):
     if case == "empty":
-        gds, cell, want = empty_gds(rundir / "empty.gds"), CELL, set(NEED)
+        gds, cell, want = empty_gds(rundir / "empty.gds"), DMG, set(NEED)
     elif case == "foreign":
-        gds, cell, want = foreign_gds(rundir / "foreign.gds"), CELL, set(NEED)
+        gds, cell, want = foreign_gds(rundir / "foreign.gds"), DMG, set(NEED)
     else:
         (gds, cell), want = no_gatpoly_gds(kit, rundir / "inv_1_no_gatpoly.gds"), {"GatPoly"}
     p = drc(gds, rundir, "--topcell", cell)
@@ -304,11 +314,13 @@ def bad_input(kit, rundir, kind):
 def test_gate_on_bad_layout(root, kit, rundir, gate, kind):
     gds = bad_input(kit, rundir, kind)
     out = rundir / "abut_out.gds"
-    args = {"drc": [gds, "--topcell", CELL, "--run-dir", rundir / "drc", "--density-thr", 2],
-            "lvs": [gds, root / "cells" / CELL / f"{CELL}.cdl", "--topcell", CELL, "--run-dir", rundir / "lvs"],
-            "framecheck": [gds, CELL],
-            "xor_kit": [gds, CELL],
-            "abut": [gds, CELL, "--out", out, "--top", "abut_top"]}[gate]
+    cdl = rundir / f"{DMG}.cdl"   # a schematic of that name: the gate gets as far as the layout
+    cdl.write_text(kit_subckt(kit, "sg13g2_inv_1").replace("sg13g2_inv_1", DMG))
+    args = {"drc": [gds, "--topcell", DMG, "--run-dir", rundir / "drc", "--density-thr", 2],
+            "lvs": [gds, cdl, "--topcell", DMG, "--run-dir", rundir / "lvs"],
+            "framecheck": [gds, DMG],
+            "xor_kit": [gds, DMG],
+            "abut": [gds, DMG, "--out", out, "--top", "abut_top"]}[gate]
     p = run_check(gate, *args)
     lines = [ln for ln in p.out.splitlines() if ln.strip()]
     assert "Traceback" not in p.out, p.out

@@ -1,23 +1,26 @@
-"""The cell's row frame against template.tcl; damaged frames must fail."""
+"""Each cell's row frame against template.tcl; damaged frames of each must fail."""
 import os
 import subprocess
 
 import pytest
 
-from conftest import CELL, ROOT
+from conftest import CELLS, ROOT
+from signoff import record
 
 PY = os.environ.get("PYTHON_EXE", "python3")
 
 
-def framecheck(gds):
-    return subprocess.run([PY, str(ROOT / "checks" / "framecheck.py"), str(gds), CELL],
+def framecheck(gds, cell):
+    return subprocess.run([PY, str(ROOT / "checks" / "framecheck.py"), str(gds), cell],
                           capture_output=True, text=True)
 
 
-def test_frame_matches_template(views):
-    p = framecheck(views / f"{CELL}.gds")
+@pytest.mark.parametrize("cell", CELLS)
+def test_frame_matches_template(views_of, cell):
+    p = framecheck(views_of(cell) / f"{cell}.gds", cell)
     print(p.stdout, p.stderr)
     assert p.returncode == 0
+    record(cell, "frame", "template")
 
 
 # (layer, datatype, box in um to add (+) or cut (-)) for a cell W um wide, what it breaks
@@ -33,12 +36,13 @@ DAMAGE = {
 }
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("case", sorted(DAMAGE))
-def test_damaged_frame_fails(views, rundir, case):
+def test_damaged_frame_fails(views_of, rundir, case, cell):
     import klayout.db as db
     ly = db.Layout()
-    ly.read(str(views / f"{CELL}.gds"))
-    top = ly.cell(CELL)
+    ly.read(str(views_of(cell) / f"{cell}.gds"))
+    top = ly.cell(cell)
     # the cell's width from its prBoundary (the layout decides it)
     width = top.bbox_per_layer(ly.layer(189, 4)).width() * ly.dbu
     edits, why = DAMAGE[case]
@@ -52,6 +56,6 @@ def test_damaged_frame_fails(views, rundir, case):
         top.shapes(li).insert(r.merged())
     out = rundir / f"{case}.gds"
     ly.write(str(out))
-    p = framecheck(out)
+    p = framecheck(out, cell)
     assert p.returncode == 1, p.stdout + p.stderr
-    print(f"damaged frame ({why}): caught: {p.stdout.strip()}")
+    print(f"damaged frame of {cell} ({why}): caught: {p.stdout.strip()}")

@@ -1,6 +1,9 @@
 """Post-extraction function gate (tests/bench/function.py): the parasitic
 netlist in ngspice at typ and slow and the committed Verilog model in iverilog
-must sample the same Y sequence. Broken netlists and models are made here."""
+must give the same outputs. Single-rail cells: the Y sequence of a bit
+pattern. TEL cells: the rail levels at precharge, mid-evaluation and
+post-evaluation and the decoded output datum of every cycle. Broken netlists
+and models are made here; damaged layouts are tests/cases/CELL/*.mag."""
 import os
 import re
 import subprocess
@@ -9,34 +12,79 @@ from pathlib import Path
 
 import pytest
 
+from conftest import CELLS, FIRST, ROOT, setro
+import cellspec
+
 BENCH = Path(__file__).resolve().parent / "bench"
 sys.path.insert(0, str(BENCH))
 import function  # noqa: E402
 from indep import BenchError  # noqa: E402
+from signoff import record  # noqa: E402
 
-CELL = "setro_dly2_1"
-SUPPLIES = ("VDD", "VSS")
+SINGLE = [c for c in CELLS if cellspec.tel(c) is None]
+TEL = [c for c in CELLS if cellspec.tel(c) is not None]
+# damaged layouts with the true and false output rails swapped
+SWAPPED_MAGS = [c for c in CELLS if (ROOT / "tests" / "cases" / c / "outputs_swapped.mag").is_file()]
 
 
-@pytest.fixture(scope="session")
-def model(root):
-    m = root / "cells" / CELL / f"{CELL}.v"
-    assert m.is_file(), f"no committed Verilog model {m.relative_to(root)}"
+def model_of(cell):
+    m = ROOT / "cells" / cell / f"{cell}.v"
+    assert m.is_file(), f"no committed Verilog model {m.relative_to(ROOT)}"
     return m
 
 
-def run_gate(netlist, model, rundir):
-    ok, lines = function.gate(netlist, model, CELL, ["typ", "slow"], rundir)
+def run_gate(netlist, model, cell, rundir):
+    ok, lines = function.gate(netlist, model, cell, ["typ", "slow"], rundir)
     print("\n".join(lines))
     return ok, lines
 
 
-def test_function_gate_passes(pex, model, rundir):
-    ok, _ = run_gate(pex, model, rundir)
-    assert ok, "extracted netlist and Verilog model disagree"
+def cycles(cell):
+    t = cellspec.tel(cell)
+    return len(function.de_bruijn(2 ** len(t["inputs"]))) if t else len(function.PATTERN)
 
 
-# --- broken netlists: one internal net split in a copy of the pex --------------
+@pytest.mark.parametrize("cell", CELLS)
+def test_function_gate_passes(pex_of, rundir, cell):
+    ok, _ = run_gate(pex_of(cell), model_of(cell), cell, rundir)
+    assert ok, f"{cell}: extracted netlist and Verilog model disagree"
+    record(cell, "function", f"equal at typ, slow ({cycles(cell)} "
+           f"{'cycles' if cell in TEL else 'bit periods'})")
+
+
+# --- the TEL stimulus and decoder, without a simulator ---------------------------
+@pytest.mark.parametrize("k", [1, 2, 3])
+def test_stimulus_covers_every_datum_and_pair(k):
+    ins = [[f"I{j}", f"I{j}N"] for j in range(k)]
+    data, events = function.tel_stimulus(ins)
+    n = 2 ** k
+    assert len(data) == n * n + 1
+    assert set(zip(data, data[1:])) == {(a, b) for a in range(n) for b in range(n)}
+    # each rail rises once and falls once per cycle; the datum's rail first
+    for i, d in enumerate(data):
+        t0 = i * function.TEL_PERIOD
+        rise = {r: t - t0 for t, r, v in events if v == 1 and t0 <= t < t0 + function.TEL_PERIOD}
+        fall = {r: t - t0 for t, r, v in events if v == 0 and t0 <= t < t0 + function.TEL_PERIOD}
+        for j, (tr, fa) in enumerate(ins):
+            early, late = (tr, fa) if (d >> (k - 1 - j)) & 1 else (fa, tr)
+            assert rise[early] == function.TEL_EVAL
+            assert rise[late] == function.TEL_EVAL + function.TEL_GAP
+            assert fall[tr] == fall[fa] == function.TEL_FALL
+    assert len(events) == 4 * k * len(data)
+
+
+@pytest.mark.parametrize("gap,want", [(function.TEL_MIN_GAP, "1"), (function.TEL_MIN_GAP - 1, "?"),
+                                      (-function.TEL_MIN_GAP, "0"), (-function.TEL_MIN_GAP + 1, "?")])
+def test_decode_min_gap(gap, want):
+    """Output rails TEL_MIN_GAP apart decode; 1 ps less is undecided."""
+    t1 = function.TEL_EVAL + 100
+    ev = {"Y": [(0, "0"), (t1, "1"), (function.TEL_FALL + 100, "0")],
+          "YN": [(0, "0"), (t1 + gap, "1"), (function.TEL_FALL + 100, "0")]}
+    rows = function.tel_decode({r: function.Digital(e) for r, e in ev.items()}, [["Y", "YN"]], [1], 1)
+    assert rows[0]["out"] == want, rows
+
+
+# --- single-rail cells: one internal net split in a copy of the pex ---------------
 def mos_lines(text):
     """(line index, fields) of the MOS X lines; continuation lines are joined first."""
     lines = re.sub(r"\n\+", " ", text).splitlines()
@@ -48,11 +96,13 @@ def mos_lines(text):
     return lines, out
 
 
-def cut_gate_after_input(text):
-    """The net the input stage drives (drain of the devices gated by A) is cut
-    off from the gates it feeds: those gates float."""
+def cut_gate_after_input(text, cell):
+    """The net the input stage drives (drain of the devices gated by the input)
+    is cut off from the gates it feeds: those gates float."""
+    a = cellspec.inputs(cell)[0]
+    sup = cellspec.supplies(cell)
     lines, mos = mos_lines(text)
-    n1 = {n for _, p in mos if p[2] == "A" for n in (p[1], p[3]) if n not in SUPPLIES}
+    n1 = {n for _, p in mos if p[2] == a for n in (p[1], p[3]) if n not in sup}
     assert len(n1) == 1, f"input stage drives {n1}"
     n1 = n1.pop()
     hit = 0
@@ -65,29 +115,31 @@ def cut_gate_after_input(text):
     return "\n".join(lines) + "\n", f"gates on {n1} floating ({hit} devices)"
 
 
-def cut_output_pullup(text):
-    """The PMOS terminals on Y are moved to a new net: Y cannot rise."""
+def cut_output_pullup(text, cell):
+    """The PMOS terminals on the output are moved to a new net: it cannot rise."""
+    y = cellspec.outputs(cell)[0]
     lines, mos = mos_lines(text)
     hit = 0
     for i, p in mos:
         if "sg13_lv_pmos" in p:
             for k in (1, 3):
-                if p[k] == "Y":
-                    p[k] = "Y_cut"
+                if p[k] == y:
+                    p[k] = y + "_cut"
                     hit += 1
             lines[i] = " ".join(p)
     assert hit >= 1
-    return "\n".join(lines) + "\n", f"output pull-up cut from Y ({hit} terminals)"
+    return "\n".join(lines) + "\n", f"output pull-up cut from {y} ({hit} terminals)"
 
 
 @pytest.mark.parametrize("cut", [cut_gate_after_input, cut_output_pullup],
                          ids=["inner_gate_floating", "output_stuck_low"])
-def test_cut_netlist_fails(pex, model, rundir, cut):
-    text, what = cut(pex.read_text())
-    bad = rundir / f"{CELL}.pex.spice"
+@pytest.mark.parametrize("cell", SINGLE)
+def test_cut_netlist_fails(pex_of, rundir, cell, cut):
+    text, what = cut(pex_of(cell).read_text(), cell)
+    bad = rundir / f"{cell}.pex.spice"
     bad.write_text(text)
     try:
-        ok, lines = run_gate(bad, model, rundir / "gate")
+        ok, lines = run_gate(bad, model_of(cell), cell, rundir / "gate")
     except BenchError as e:          # a netlist ngspice cannot solve fails too
         print(f"caught cut netlist ({what}): ngspice refused: {e}")
         return
@@ -95,30 +147,123 @@ def test_cut_netlist_fails(pex, model, rundir, cut):
     print(f"caught cut netlist ({what}): " + next(l for l in lines if "DIFFERENT" in l))
 
 
-def test_inverting_model_fails(pex, model, rundir):
-    """The committed model renamed and wrapped with an inverter on Y."""
-    src = model.read_text()
-    core, n = re.subn(rf"\bmodule\s+{CELL}\b", f"module {CELL}_core", src)
+@pytest.mark.parametrize("cell", SINGLE)
+def test_inverting_model_fails(pex_of, rundir, cell):
+    """The committed model renamed and wrapped with an inverter on the output."""
+    a, y = cellspec.inputs(cell)[0], cellspec.outputs(cell)[0]
+    core, n = re.subn(rf"\bmodule\s+{cell}\b", f"module {cell}_core", model_of(cell).read_text())
     assert n == 1
-    bad = rundir / f"{CELL}.v"
-    bad.write_text(core + f"\nmodule {CELL} (input A, output Y);\n  wire n;\n"
-                   f"  {CELL}_core u (.A(A), .Y(n));\n  assign Y = ~n;\nendmodule\n")
-    ok, lines = run_gate(pex, bad, rundir / "gate")
+    bad = rundir / f"{cell}.v"
+    bad.write_text(core + f"\nmodule {cell} (input {a}, output {y});\n  wire n;\n"
+                   f"  {cell}_core u (.{a}({a}), .{y}(n));\n  assign {y} = ~n;\nendmodule\n")
+    ok, lines = run_gate(pex_of(cell), bad, cell, rundir / "gate")
     assert not ok, "inverting model passed the function gate"
     print("caught inverting model: " + next(l for l in lines if "DIFFERENT" in l))
 
 
-def test_cli_exit_codes(root, pex, model, rundir):
+# --- TEL cells: true and false outputs swapped, in the netlist or the model -------
+def swap_output_nets(text, cell, a, b):
+    """A copy of the netlist where the pin named a on the .subckt line is the
+    net that was b and the reverse: the names a and b swapped on every line
+    inside the subckt but not on its .subckt line (continuation lines joined
+    first). Swapping the two names on the .subckt line alone only reorders
+    ports, which a bench connecting by name must not and does not notice."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    inside, head, hit = False, 0, 0
+    for i, l in enumerate(lines):
+        p = l.split()
+        if len(p) > 2 and p[0].lower() == ".subckt" and p[1] == cell:
+            assert a in p[2:] and b in p[2:], p
+            inside, head = True, head + 1
+            continue
+        if p and p[0].lower() == ".ends":
+            inside = False
+        if inside and p[0][0] != "*" and (a in p or b in p):
+            lines[i] = " ".join(b if x == a else a if x == b else x for x in p)
+            hit += 1
+    assert head == 1 and hit >= 2, (head, hit)
+    return "\n".join(lines) + "\n", hit
+
+
+def tel_wrapped_model(cell, src, how):
+    """The model renamed to CELL_core under a wrapper of the same ports; how:
+    'swap' (each output pair's rails crossed) or 'invert' (the true rail of
+    the first output pair inverted)."""
+    t = cellspec.tel(cell)
+    ins = [r for pr in t["inputs"] for r in pr]
+    outs = [r for pr in t["outputs"] for r in pr]
+    core, n = re.subn(rf"\bmodule\s+{cell}\b", f"module {cell}_core", src)
+    assert n == 1
+    drive = {r: f"c_{r}" for r in outs}
+    if how == "swap":
+        for tr, fa in t["outputs"]:
+            drive[tr], drive[fa] = f"c_{fa}", f"c_{tr}"
+    else:
+        tr = t["outputs"][0][0]
+        drive[tr] = f"~c_{tr}"
+    conn = ", ".join([f".{r}({r})" for r in ins] + [f".{r}(c_{r})" for r in outs])
+    return (core + f"\nmodule {cell} ({', '.join(f'input {r}' for r in ins)}, "
+            f"{', '.join(f'output {r}' for r in outs)});\n  wire {', '.join(f'c_{r}' for r in outs)};\n"
+            f"  {cell}_core u ({conn});\n"
+            + "".join(f"  assign {r} = {drive[r]};\n" for r in outs) + "endmodule\n")
+
+
+@pytest.mark.parametrize("cell", TEL)
+def test_tel_outputs_swapped_netlist_fails(pex_of, rundir, cell):
+    tr, fa = cellspec.tel(cell)["outputs"][0]
+    bad = rundir / f"{cell}.pex.spice"
+    text, hit = swap_output_nets(pex_of(cell).read_text(), cell, tr, fa)
+    bad.write_text(text)
+    ok, lines = run_gate(bad, model_of(cell), cell, rundir / "gate")
+    assert not ok, f"netlist with {tr} and {fa} swapped passed the function gate"
+    print(f"caught netlist with pins {tr} and {fa} on each other's net ({hit} lines): "
+          + next(l for l in lines if "DIFFERENT in" in l))
+
+
+@pytest.mark.parametrize("how", ["swap", "invert"])
+@pytest.mark.parametrize("cell", TEL)
+def test_tel_broken_model_fails(pex_of, rundir, cell, how):
+    bad = rundir / f"{cell}.v"
+    bad.write_text(tel_wrapped_model(cell, model_of(cell).read_text(), how))
+    ok, lines = run_gate(pex_of(cell), bad, cell, rundir / "gate")
+    assert not ok, f"model with outputs {how}ped passed the function gate"
+    print(f"caught model ({how}): " + next(l for l in lines if "DIFFERENT in" in l))
+
+
+@pytest.mark.parametrize("cell", SWAPPED_MAGS)
+def test_outputs_swapped_layout_fails(rundir, cell):
+    """Damaged copy from the statement of work: the true and false output
+    labels swapped in the layout, extracted, caught by the CLI gate."""
+    mag = ROOT / "tests" / "cases" / cell / "outputs_swapped.mag"
+    setro("views", cell, "-mag", mag, "-outdir", rundir / "views")
+    p = subprocess.run([sys.executable, str(BENCH / "function.py"), "--cell", cell,
+                        "--netlist", str(rundir / "views" / f"{cell}.pex.spice"),
+                        "--model", str(model_of(cell)), "--rundir", str(rundir / "gate")],
+                       capture_output=True, text=True)
+    print(p.stdout[-3000:])
+    assert p.returncode == 1 and "FAIL" in p.stdout, p.stdout + p.stderr
+    print(f"damaged copy {mag.relative_to(ROOT)} (outputs swapped): caught by the function gate")
+
+
+# --- command line -------------------------------------------------------------------
+@pytest.mark.parametrize("cell", FIRST)
+def test_cli_exit_codes(pex_of, rundir, cell):
+    pex, model = pex_of(cell), model_of(cell)
     cli = [sys.executable, str(BENCH / "function.py")]
+    # the cell derived from the netlist and model
     p = subprocess.run(cli + ["--netlist", pex, "--model", model, "--corner", "typ",
-                              "--rundir", rundir / "ok"], capture_output=True, text=True, cwd=root)
-    assert p.returncode == 0 and "PASS" in p.stdout, p.stdout + p.stderr
-    p = subprocess.run(cli + ["--netlist", pex, "--model", rundir / "none.v", "--rundir", rundir / "x"],
-                       capture_output=True, text=True, cwd=root)
-    assert p.returncode == 2 and "no Verilog model" in p.stderr, p.stdout + p.stderr
-    print("bad input refused:", p.stderr.strip())
+                              "--rundir", rundir / "ok"], capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode == 0 and "PASS" in p.stdout and cell in p.stdout, p.stdout + p.stderr
+    for args, msg in ([["--model", rundir / "none.v"], "no Verilog model"],
+                      [["--model", model, "--cell", "nosuch_cell"], "no spec"],
+                      [["--model", model, "--corner", "fastest"], "unknown corner"]):
+        p = subprocess.run(cli + ["--netlist", pex, "--rundir", rundir / "x"] + args,
+                           capture_output=True, text=True, cwd=ROOT)
+        assert p.returncode == 2 and msg in p.stderr and len(p.stderr.strip().splitlines()) == 1, \
+            p.stdout + p.stderr
+        print("bad input refused:", p.stderr.strip())
     env = dict(os.environ, PDK_ROOT=str(rundir / "nokit"))
     p = subprocess.run(cli + ["--netlist", pex, "--model", model, "--rundir", rundir / "y"],
-                       capture_output=True, text=True, cwd=root, env=env)
+                       capture_output=True, text=True, cwd=ROOT, env=env)
     assert p.returncode == 2 and "nokit" in p.stderr, p.stdout + p.stderr
     print("caught missing kit:", p.stderr.strip())

@@ -10,8 +10,11 @@ import re
 import klayout.db as kdb
 import pytest
 
-from gatelib import (CELL, fake_klayout, kit_cell_gds, kit_subckt, label_points, mini_block,
+import cellspec
+from conftest import CELLS, FIRST
+from gatelib import (fake_klayout, kit_cell_gds, kit_subckt, label_points, mini_block,
                      run_check, write_block_cdl)
+from signoff import record
 
 GRID_UM = 0.005  # the drawing grid: the smallest change a layout can make to W
 
@@ -132,18 +135,33 @@ def test_pin_contact_deleted_fails(kit, rundir):
 
 def test_block_with_kit_cdl_matches(kit, rundir):
     """A routed block (hierarchy, Metal2 wiring, the kit CDL appended) matches."""
-    gds, cdl, _ = mini_block(kit, rundir, "mini_block", None, "sg13g2_dlygate4sd2_1", "X")
+    gds, cdl, _ = mini_block(kit, rundir, "mini_block", None, "sg13g2_dlygate4sd2_1", ["A"], ["X"])
     passes(lvs(gds, cdl, rundir, "--topcell", "mini_block"), "kit mini block")
 
 
 def test_block_miswired_fails(kit, rundir):
-    gds, cdl, block = mini_block(kit, rundir, "mini_block", None, "sg13g2_dlygate4sd2_1", "X")
+    gds, cdl, block = mini_block(kit, rundir, "mini_block", None, "sg13g2_dlygate4sd2_1", ["A"], ["X"])
     bad_block = block.replace("X2 out n2 ", "X2 out n1 ")
     assert bad_block != block
     bad = rundir / "mini_block_bad.cdl"
     write_block_cdl(bad, bad_block, (kit / "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl").read_text())
     caught(lvs(gds, bad, rundir, "--topcell", "mini_block"),
            "block CDL with the last inverter on n1 instead of the delay cell's output")
+
+
+def test_block_multi_input_cell(kit, rundir):
+    """The mini block around a cell of three inputs (a21oi_1, Y = !(A1&A2 | B1)): the
+    first input in the chain, the others top pins. It matches; with the top pins of
+    A2 and B1 swapped in the block CDL it must fail."""
+    gds, cdl, block = mini_block(kit, rundir, "mini_block", None, "sg13g2_a21oi_1", ["A1", "A2", "B1"], ["Y"])
+    passes(lvs(gds, cdl, rundir, "--topcell", "mini_block"), "mini block with a21oi_1")
+    x1 = next(ln for ln in block.splitlines() if ln.startswith("X1 "))
+    swapped = re.sub(r"\bmid_(A2|B1)\b", lambda m: "mid_" + {"A2": "B1", "B1": "A2"}[m.group(1)], x1)
+    assert swapped != x1
+    bad = rundir / "mini_block_swapped.cdl"
+    write_block_cdl(bad, block.replace(x1, swapped), (kit / "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl").read_text())
+    caught(lvs(gds, bad, rundir, "--topcell", "mini_block", tag="lvs_swapped"),
+           "block CDL with the a21oi_1 inputs A2 and B1 swapped at the top pins")
 
 
 def test_klayout_crash_fails(kit, rundir):
@@ -171,21 +189,23 @@ def test_bad_input(kit, rundir):
     assert p.returncode == 2 and "no .SUBCKT sg13g2_inv_1" in p.out, p.out
 
 
-@pytest.fixture
-def our_views(views):
-    return views
+@pytest.mark.parametrize("cell", CELLS)
+def test_our_cell_matches(root, views_of, rundir, cell):
+    p = lvs(views_of(cell) / f"{cell}.gds", root / "cells" / cell / f"{cell}.cdl", rundir)
+    passes(p, cell)
+    n = re.search(r"devices layout (\d+), schematic \1$", p.out, re.M)
+    assert n, p.out
+    record(cell, "lvs", f"match, {n.group(1)} devices")
 
 
-def test_our_cell_matches(root, our_views, rundir):
-    p = lvs(our_views / f"{CELL}.gds", root / "cells" / CELL / f"{CELL}.cdl", rundir)
-    passes(p, CELL)
-
-
-def test_our_cell_in_block_matches(root, kit, our_views, rundir):
-    """Our cell inside the routed mini block, our CDL appended after the kit's."""
-    our_cdl = root / "cells" / CELL / f"{CELL}.cdl"
-    gds, cdl, _ = mini_block(kit, rundir, "mini_block", our_views / f"{CELL}.gds", CELL, "Y", [our_cdl])
-    passes(lvs(gds, cdl, rundir, "--topcell", "mini_block"), f"mini block with {CELL}")
+@pytest.mark.parametrize("cell", CELLS)
+def test_our_cell_in_block_matches(root, kit, views_of, rundir, cell):
+    """Our cell inside the routed mini block, our CDL appended after the kit's:
+    its first input and output in the chain, its other pins top pins of the block."""
+    our_cdl = root / "cells" / cell / f"{cell}.cdl"
+    gds, cdl, _ = mini_block(kit, rundir, "mini_block", views_of(cell) / f"{cell}.gds", cell,
+                             cellspec.inputs(cell), cellspec.outputs(cell), [our_cdl], cellspec.supplies(cell))
+    passes(lvs(gds, cdl, rundir, "--topcell", "mini_block"), f"mini block with {cell}")
 
 
 # Pin names must match exactly. KLayout's CDL reader upper-cases schematic
@@ -208,13 +228,6 @@ def relabel(gds, out, old, new):
     return out
 
 
-def texts(gds):
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    return {s.text_string for c in ly.each_cell() for li in ly.layer_indexes()
-            for s in c.shapes(li).each() if s.is_text()}
-
-
 def names_pin(p, layout_pin, schematic_pin):
     assert re.search(rf"^lvs: FAIL: .*layout pin {re.escape(layout_pin)} paired with schematic pin "
                      rf"{re.escape(schematic_pin)}:", p.out, re.M), f"no line naming the pin\n{p.out}"
@@ -229,6 +242,17 @@ def test_kit_pin_label_case_fails(kit, rundir):
     names_pin(p, "a", "A")
 
 
+@pytest.mark.parametrize("cell", FIRST)
+def test_our_cell_pin_label_case_fails(root, views_of, rundir, cell):
+    """Our cell with its first input's label in the other case (its own
+    damaged copies in tests/cases/ may do the same by hand in the .mag)."""
+    pin = cellspec.inputs(cell)[0]
+    bad = relabel(views_of(cell) / f"{cell}.gds", rundir / f"{cell}_case.gds", pin, pin.swapcase())
+    p = lvs(bad, root / "cells" / cell / f"{cell}.cdl", rundir)
+    caught(p, f"{cell} GDS with its {pin} label written as {pin.swapcase()}")
+    names_pin(p, pin.swapcase(), pin)
+
+
 def test_kit_pin_schematic_case_fails(kit, rundir):
     """The other side: the CDL spells the port `a`, the layout label is A."""
     gds, cdl = kit_pair(kit, rundir, "sg13g2_inv_1")
@@ -240,23 +264,10 @@ def test_kit_pin_schematic_case_fails(kit, rundir):
     names_pin(p, "A", "a")
 
 
-def test_our_cell_pin_case_fails(root, rundir):
-    """The cell's own damaged copy (tests/cases/<cell>/pin_a_lower.mag): the A
-    label and port written `a` by hand; the views step keeps it."""
-    from conftest import setro
-    views = rundir / "views"
-    setro("views", CELL, "-mag", root / "tests" / "cases" / CELL / "pin_a_lower.mag", "-outdir", views)
-    gds = views / f"{CELL}.gds"
-    assert "a" in texts(gds) and "A" not in texts(gds), texts(gds)
-    p = lvs(gds, root / "cells" / CELL / f"{CELL}.cdl", rundir)
-    caught(p, f"{CELL} .mag with its A label and port written as a")
-    names_pin(p, "a", "A")
-
-
 def test_block_top_pin_case_fails(kit, rundir):
     """A routed block (kit CDL appended, as with write_cdl): the block's `in`
     label written IN fails, where test_block_with_kit_cdl_matches passes."""
-    gds, cdl, _ = mini_block(kit, rundir, "mini_block", None, "sg13g2_dlygate4sd2_1", "X")
+    gds, cdl, _ = mini_block(kit, rundir, "mini_block", None, "sg13g2_dlygate4sd2_1", ["A"], ["X"])
     bad = relabel(gds, rundir / "mini_block_IN.gds", "in", "IN")
     p = lvs(bad, cdl, rundir, "--topcell", "mini_block")
     caught(p, "mini block with its top label in written as IN")

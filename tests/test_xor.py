@@ -1,5 +1,5 @@
-"""checks/xor_kit.py: a kit cell under our name fails, in any orientation or place;
-a copy with one shape moved by one grid step (0.005 um) is not equal; our cell passes.
+"""checks/xor_kit.py: a kit cell under another name fails, in any orientation or place;
+a copy with one shape moved by one grid step (0.005 um) is not equal; each of our cells passes.
 
 The damaged copies are built at test time in the test's run folder from the kit GDS.
 """
@@ -9,13 +9,16 @@ import subprocess
 
 import pytest
 
-from conftest import CELL, ROOT
+from conftest import CELLS, ROOT
+from signoff import record
 
 PY = os.environ.get("PYTHON_EXE") or "python3"
 KIT_CELL = "sg13g2_dlygate4sd2_1"
 KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+# The name the kit copies are given (a cell that is not in the kit).
+COPY = "dmg_kit_copy"
 
-# Copies KIT_CELL into OUT as CELL, then damages it: an orientation (R0 MX MY R180),
+# Copies KIT_CELL into OUT as COPY, then damages it: an orientation (R0 MX MY R180),
 # a move of the whole cell, one shape of a layer moved, or an extra shape.
 BUILD = r"""
 import sys, klayout.db as db
@@ -56,8 +59,8 @@ def xor_kit(gds, top, env=None):
 
 
 def build(kit, rundir, orient="R0", dx=0, dy=0, layer="-", sdx=0, sdy=0, extra="-"):
-    gds = rundir / f"{CELL}.gds"
-    subprocess.run([PY, "-c", BUILD, str(kit.parent / KIT_GDS), KIT_CELL, str(gds), CELL,
+    gds = rundir / f"{COPY}.gds"
+    subprocess.run([PY, "-c", BUILD, str(kit.parent / KIT_GDS), KIT_CELL, str(gds), COPY,
                     orient, str(dx), str(dy), layer, str(sdx), str(sdy),
                     template("layer_Metal1_text"), extra], check=True)
     return gds
@@ -78,10 +81,10 @@ COPIES = {
 @pytest.mark.parametrize("case", COPIES)
 def test_kit_copy_fails(kit, rundir, case):
     gds = build(kit, rundir, **COPIES[case])
-    p = xor_kit(gds, CELL)
+    p = xor_kit(gds, COPY)
     assert p.returncode == 1, p.stdout + p.stderr
     assert f"equals kit cell {KIT_CELL}" in p.stdout
-    print(f"{KIT_CELL} copied as {CELL} ({case}): caught by xor_kit")
+    print(f"{KIT_CELL} copied as {COPY} ({case}): caught by xor_kit")
 
 
 # Just past equal: one shape moved by one grid step, on each compared layer, each side.
@@ -98,25 +101,27 @@ NEAR = {
 def test_near_copy_not_equal(kit, rundir, case):
     key, sdx, sdy = NEAR[case]
     gds = build(kit, rundir, layer=template(key), sdx=sdx, sdy=sdy)
-    p = xor_kit(gds, CELL)
+    p = xor_kit(gds, COPY)
     assert p.returncode == 0 and "none equal" in p.stdout, p.stdout + p.stderr
     print(f"{KIT_CELL} with one {case} shape moved by 0.005 um: not equal (check is exact)")
 
 
-def test_our_cell_passes(kit, views):
-    p = xor_kit(views / f"{CELL}.gds", CELL)
+@pytest.mark.parametrize("cell", CELLS)
+def test_our_cell_passes(kit, views_of, cell):
+    p = xor_kit(views_of(cell) / f"{cell}.gds", cell)
     assert p.returncode == 0, p.stdout + p.stderr
     assert f"against {kit_cell_count(kit)} kit cells" in p.stdout and "none equal" in p.stdout
     print(p.stdout.strip())
+    record(cell, "xor", "no kit cell equal")
 
 
 def test_bad_input(kit, rundir):
     gds = build(kit, rundir)
-    for args, msg in (((rundir / "none.gds", CELL), "no such GDS"),
+    for args, msg in (((rundir / "none.gds", COPY), "no such GDS"),
                       ((gds, "no_such_cell"), "no cell 'no_such_cell'")):
         p = xor_kit(*args)
         assert p.returncode not in (0, 1) and msg in p.stderr, p.stdout + p.stderr
     env = dict(os.environ, PDK_ROOT=str(rundir / "nope"))
-    p = xor_kit(gds, CELL, env=env)
+    p = xor_kit(gds, COPY, env=env)
     assert p.returncode != 0 and "nokit" in p.stderr and "Traceback" not in p.stderr
     print("missing GDS, unknown top cell, no kit: each refused with a clear error")

@@ -15,6 +15,7 @@ namespace eval setro::char {
     source [file join $setro::root lib grid.tcl]
     variable slews $grid(slews)
     variable loads $grid(loads)
+    variable ewin  $grid(energy_window)
     variable tmax  5e-12   ;# transient step bound, s
     variable t0    0.2e-9  ;# first input edge, s
     # Quiet time after each input ramp by corner, s: A + B * load (pF), sized
@@ -368,10 +369,17 @@ proc setro::char::num {x} { return [format %.6g $x] }
 # Ramp (0-100 %, s) of a 20-80 % slew in ns, and the phase (input edge to the
 # next) of a circuit of that slew and load (pF), on a 10 ps grid.
 proc setro::char::ramp {s} { return [expr {$s / 0.6 * 1e-9}] }
+# The internal energy window after an input edge's start (lib/grid.tcl).
+proc setro::char::ewindow {s l} {
+    variable ewin
+    lassign $ewin a b
+    return [expr {[ramp $s] + $a * 1e-9 + $b * 1e-9 * $l}]
+}
 proc setro::char::phase {corner s l} {
     variable quiet
     lassign [dict get $quiet $corner] qa qb
-    set t [expr {[ramp $s] + $qa + $qb * $l}]
+    # At least the energy window, so the energy is counted before the next edge.
+    set t [expr {max([ramp $s] + $qa + $qb * $l, [ewindow $s $l])}]
     return [expr {ceil($t / 10e-12) * 10e-12}]
 }
 
@@ -388,6 +396,7 @@ proc setro::char::inst {ports pins map vddnode} {
 proc setro::char::deck {rd kit corner cc temp netlist cell ports pins arcs} {
     variable slews; variable loads; variable tmax; variable t0; variable options; variable cq
     variable debug_settle
+    set rs 0.01
     set vdd [dict get $cc vdd]
     set osdi [file join $kit libs.tech ngspice osdi psp103.osdi]
     set models [file join $kit libs.tech ngspice models cornerMOSlv.lib]
@@ -409,7 +418,7 @@ proc setro::char::deck {rd kit corner cc temp netlist cell ports pins arcs} {
         ".include 'cell.spice'" \
         ".temp $temp" \
         ".option $options" \
-        "Vhi hi 0 $vdd"]
+        "Vhi his 0 $vdd" "Rhi his hi $rs"]
     set ctl {}
     lappend ctl "* setro char $cell: [dict get $cc models] ${vdd} V ${temp} C"
     lappend ctl ".control"
@@ -464,8 +473,12 @@ proc setro::char::deck {rd kit corner cc temp netlist cell ports pins arcs} {
                 dict set map [dict get $arc in] a$k
                 dict set map [dict get $arc out] y$k
                 foreach o [dict keys [dict get $arc hold]] { dict set map $o z${k}_$o }
-                lappend d "Vdd$k vdd$k 0 $vdd"
-                lappend d "Va$k a$k 0 pwl(0 0 [num $t0] 0 [num [expr {$t0 + $r}]] $vdd [num $tf] $vdd [num [expr {$tf + $r}]] 0)"
+                # Every ideal source through RS: the extracted coupling caps
+                # between pins otherwise tie ideal sources together, and
+                # ngspice stops with "Timestep too small" at fine steps.
+                lappend d "Vdd$k vdds$k 0 $vdd" "Rdd$k vdds$k vdd$k $rs"
+                lappend d "Ra$k as$k a$k $rs"
+                lappend d "Va$k as$k 0 pwl(0 0 [num $t0] 0 [num [expr {$t0 + $r}]] $vdd [num $tf] $vdd [num [expr {$tf + $r}]] 0)"
                 lappend d "X$k [inst $ports $pins $map vdd$k] $cell"
                 lappend d "Cl$k y$k 0 [num [expr {$l * 1e-12}]]"
                 # The input charge, integrated by the simulator itself on
@@ -473,8 +486,11 @@ proc setro::char::deck {rd kit corner cc temp netlist cell ports pins arcs} {
                 # i(Va) off by up to 0.7 % at the fastest ramp); RQ only gives
                 # the node a DC path (time constant 1 ms).
                 lappend d "Fq$k 0 q$k Va$k 1" "Cq$k q$k 0 [num $cq]" "Rq$k q$k 0 [num [expr {1e-3 / $cq}]]"
+                # The supply charge the same way: `meas ... integ` of i(Vdd)
+                # comes out 1-2 % low on these cells at the 5 ps step bound.
+                lappend d "Fe$k 0 e$k Vdd$k 1" "Ce$k e$k 0 [num $cq]" "Re$k e$k 0 [num [expr {1e-3 / $cq}]]"
                 # The outputs that hold are left open (as the independent bench does).
-                lappend sv v(a$k) v(y$k) i(vdd$k) i(va$k) v(q$k)
+                lappend sv v(a$k) v(y$k) i(vdd$k) i(va$k) v(q$k) v(e$k)
                 # In each phase the output's first 50 % crossing gives the
                 # delay and its 20 % and 80 % crossings the slew, whichever
                 # way it goes; the outputs that hold give their extremes.
@@ -483,8 +499,6 @@ proc setro::char::deck {rd kit corner cc temp netlist cell ports pins arcs} {
                     set f [num $from]; set t [num $to]
                     lappend ms "meas tran d${p}_$k trig v(a$k) val=$mid td=$f cross=1 targ v(y$k) val=$mid td=$f cross=1"
                     lappend ms "meas tran s${p}_$k trig v(y$k) val=$lo td=$f cross=1 targ v(y$k) val=$hi td=$f cross=1"
-                    lappend ms "meas tran qv${p}_$k integ i(vdd$k) from=$f to=$t"
-                    lappend ms "meas tran ym${p}_$k max v(y$k) from=$f to=$t"
                     foreach o [dict keys [dict get $arc hold]] {
                         lappend sv v(z${k}_$o)
                         lappend ms "meas tran zh${p}_${k}_$o max v(z${k}_$o) from=$f to=$t"
@@ -497,9 +511,15 @@ proc setro::char::deck {rd kit corner cc temp netlist cell ports pins arcs} {
                         lappend ms "meas tran tl${p}_$k when v(y$k)=[num [expr {$vdd * 0.001}]] cross=last from=[num $from] to=[num $to]"
                     }
                 }
+                set ew [ewindow $s $l]
+                foreach e {1 2} at [list [expr {$t0 + $ew}] [expr {$tf + $ew}]] {
+                    lappend ms "meas tran yw${e}_$k find v(y$k) at=[num $at]"
+                    lappend ms "meas tran ew${e}_$k find v(e$k) at=[num $at]"
+                }
                 foreach e {0 1 2} at [list $t0 $tf $tend] {
                     lappend ms "meas tran yt${e}_$k find v(y$k) at=[num $at]"
                     lappend ms "meas tran qt${e}_$k find v(q$k) at=[num $at]"
+                    lappend ms "meas tran et${e}_$k find v(e$k) at=[num $at]"
                 }
                 incr a
             }
@@ -634,15 +654,18 @@ proc setro::char::measure {res vdd pins arcs plan rd tag} {
             }
             # Supply energy less leakage (old state until the input's 50 %
             # point, new state after), and on the output rise less what the
-            # supply gave the external load, C*VDD*(highest - starting output
-            # voltage), i.e. C*V^2 that Liberty adds as switching power. On the
-            # fall nothing is taken off: a coupling bump on the load there is
-            # charge the cell drew from VDD.
-            set el(1) [expr {$vdd * ($i0 * $r / 2 + $i1 * ($ph - $r / 2))}]
-            set el(2) [expr {$vdd * ($i1 * $r / 2 + $i0 * ($ph - $r / 2))}]
+            # supply gave the external load, C*VDD*(output at the end of the
+            # energy window - at its start), i.e. C*V^2 that Liberty adds as switching
+            # power (the highest output would also take off a coupling
+            # overshoot that flows back). On the fall nothing is taken off.
+            set ew [ewindow $s $l]
+            set el(1) [expr {$vdd * ($i0 * $r / 2 + $i1 * ($ew - $r / 2))}]
+            set el(2) [expr {$vdd * ($i1 * $r / 2 + $i0 * ($ew - $r / 2))}]
+            foreach e {0 1 2} { set qs($e) [expr {[get $res et${e}_$k $log] * $cq}] }
             foreach p {1 2} {
-                set ev [expr {-[get $res qv${p}_$k $log] * $vdd}]
-                set ec [expr {$p == $orise ? $l * 1e-12 * $vdd * ([get $res ym${p}_$k $log] - $y([expr {$p - 1}])) : 0.0}]
+                set ev [expr {-([get $res ew${p}_$k $log] * $cq - $qs([expr {$p - 1}])) * $vdd}]
+                set yw [get $res yw${p}_$k $log]
+                set ec [expr {$p == $orise ? $l * 1e-12 * $vdd * ($yw - $y([expr {$p - 1}])) : 0.0}]
                 set en($p) [expr {($ev - $el($p) - $ec) * 1e12}]
             }
             lappend row(rise_power) $en($orise)
@@ -776,6 +799,7 @@ proc setro::char::cellgroup {cell m pins arcs spec bbox netlist cc temp prov} {
 }
 
 proc setro::char::library {libname vdd temp cells} {
+    variable ewin
     variable slews; variable loads
     set i1 [join [lmap v $slews {num $v}] {, }]
     set i2 [join [lmap v $loads {num $v}] {, }]
@@ -785,7 +809,8 @@ proc setro::char::library {libname vdd temp cells} {
     lappend h "   Written by `tclsh setro.tcl char`: ngspice, PSP103 cornerMOSlv.lib, one run per corner."
     lappend h "   Units as the kit's Liberty: time ns, capacitance pF, leakage pW; internal power"
     lappend h "   tables are energy per transition in pF*V^2 (pJ): supply energy less leakage and"
-    lappend h "   less what the supply gave the external load (C*V^2 on the output rise)."
+    lappend h "   less what the supply gave the external load (C*V^2 on the output rise), counted"
+    lappend h "   from the input ramp's start over ramp + [lindex $ewin 0] ns + [lindex $ewin 1] ns/pF x load (lib/grid.tcl)."
     # Each cell's layout, as its group records it: the provenance at a glance.
     lappend h "   Layouts:"
     foreach c [lsort [dict keys $cells]] {

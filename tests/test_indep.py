@@ -1,10 +1,13 @@
-"""Independent bench (tests/bench/indep.py) against the committed Liberty.
+"""Independent bench (tests/bench/indep.py) against the committed Liberty, for
+every cell under cells/.
 
-The bench simulates the parasitic netlist from `views` once per corner at every
-grid point; every Liberty copy below (committed, damaged, edge) is compared with
-that one measurement. Damaged copies are made here, in the test's run folder.
+The bench simulates the parasitic netlist from `views` once per cell and corner
+at every grid point of every arc the committed Liberty states; every Liberty
+copy below (committed, damaged, edge) is compared with that one measurement.
+Damaged copies are made here, in the test's run folder.
 """
 import copy
+import itertools
 import json
 import os
 import re
@@ -12,55 +15,64 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 BENCH = Path(__file__).resolve().parent / "bench"
 sys.path.insert(0, str(BENCH))
+import cellspec  # noqa: E402  (conftest puts checks/ on the path)
 import indep  # noqa: E402
-from conftest import CELL, RUN  # noqa: E402
+from conftest import CELLS, RUN  # noqa: E402
 import liberty  # noqa: E402
 
 LIBS = {"typ": "lib/setro_typ_1p20V_27C.lib", "slow": "lib/setro_slow_1p08V_125C.lib"}
 CORNERS = list(LIBS)
 GRID = "lib/grid.tcl"
+TABLE_RE = r"^(cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power) \S+ \["
 
 
-def model_of(root):
-    return root / "cells" / CELL / f"{CELL}.v"
+def model_of(root, cell):
+    return root / "cells" / cell / f"{cell}.v"
+
+
+def lib_of(root, corner):
+    return root / LIBS[corner]
 
 
 @pytest.fixture(scope="session")
-def measured(root, pex, views, kit):
-    """measured(corner): the bench's measurement, made once per session by the
-    command line (--json); measured.cli(corner) is that run (exit code, report)."""
+def measured(root, views_of, pex_of, kit):
+    """measured(cell, corner): the bench's measurement, made once per session by
+    the command line (--json); measured.cli(cell, corner) is that run (exit
+    code, report, saved measurement)."""
     cache, runs = {}, {}
 
-    def get(corner):
-        if corner not in cache:
-            out = RUN / "indep_measure" / corner
+    def get(cell, corner):
+        if (cell, corner) not in cache:
+            out = RUN / "indep_measure" / cell / corner
             out.mkdir(parents=True, exist_ok=True)
             saved = out / "measurement.json"
             saved.unlink(missing_ok=True)
             t0 = time.monotonic()
-            p = run_cli(root, "--lib", root / LIBS[corner], "--corner", corner, "--netlist", pex,
-                        "--gds", views / f"{CELL}.gds", "--model", model_of(root), "--grid", root / GRID,
+            p = run_cli(root, "--cell", cell, "--lib", lib_of(root, corner), "--corner", corner,
+                        "--netlist", pex_of(cell), "--gds", views_of(cell) / f"{cell}.gds",
+                        "--model", model_of(root, cell), "--grid", root / GRID,
                         "--rundir", out, "--jobs", 2, "--json", saved)
             assert p.returncode in (0, 1) and saved.is_file(), f"bench did not measure:\n{p.stdout}{p.stderr}"
-            print(f"indep: measured {CELL} at {corner} in {time.monotonic() - t0:.1f} s (exit {p.returncode})")
-            runs[corner] = (p, saved)
-            cache[corner] = json.loads(saved.read_text())
-        return cache[corner]
+            print(f"indep: measured {cell} at {corner} in {time.monotonic() - t0:.1f} s (exit {p.returncode})")
+            runs[(cell, corner)] = (p, saved)
+            cache[(cell, corner)] = json.loads(saved.read_text())
+        return cache[(cell, corner)]
 
-    def cli(corner):
-        get(corner)
-        return runs[corner]
+    def cli(cell, corner):
+        get(cell, corner)
+        return runs[(cell, corner)]
     get.cli = cli
     return get
 
 
-def check(path, meas):
-    return indep.compare(indep.lib_view(path, CELL), meas)
+def check(path, cell, meas):
+    return indep.compare(indep.lib_view(path, cell), meas)
 
 
 def fails(lines):
@@ -74,42 +86,63 @@ def walk(g):
         yield from walk(s)
 
 
-def cell_of(tree):
-    return tree.group("cell", CELL)
+def cell_of(tree, cell):
+    g = tree.group("cell", cell)
+    assert g is not None, f"no cell {cell} in the Liberty"
+    return g
 
 
-def tables(tree, kinds):
-    tm = liberty.templates(tree)
-    return [liberty.Table(g, tm) for g in walk(cell_of(tree)) if g.kind in kinds]
+def tables(g, kinds):
+    """Tables of the given kinds under group g (a cell, pin or arc)."""
+    tm = TEMPLATES[0]
+    return [liberty.Table(x, tm) for x in walk(g) if x.kind in kinds]
+
+
+TEMPLATES = [None]                                   # of the tree being damaged
+
+
+def read(path):
+    tree = liberty.read(path)
+    TEMPLATES[0] = liberty.templates(tree)
+    return tree
 
 
 def scale_attr(g, name, f):
     g.set_attr(name, repr(float(g.attr(name)) * f))
 
 
-def pin(tree, direction):
-    return next(p for p in cell_of(tree).groups("pin") if p.attr("direction") == direction)
+def pins(tree, cell, direction):
+    return [p for p in cell_of(tree, cell).groups("pin") if p.attr("direction") == direction]
 
 
-def in_pin(tree):
-    return pin(tree, "input")
+def arcs(tree, cell):
+    """[(output pin group, timing group, internal_power group or None)] in Liberty order."""
+    out = []
+    for p in pins(tree, cell, "output"):
+        ips = p.groups("internal_power")
+        for t in p.groups("timing"):
+            ip = [g for g in ips if g.attr("related_pin") == t.attr("related_pin")
+                  and g.attr("when") == t.attr("when")]
+            out.append((p, t, ip[0] if ip else None))
+    return out
 
 
-def out_pin(tree):
-    return pin(tree, "output")
+def arc_name(o, t):
+    return f"{t.attr('related_pin')}->{o.args[0]}"
 
 
-def dmg_delay_halved(tree, _):
-    for t in tables(tree, ("cell_rise", "cell_fall")):
+def dmg_delay_halved(tree, x):
+    for t in tables(cell_of(tree, x.cell), ("cell_rise", "cell_fall")):
         t.scale(0.5)
 
 
 def dmg_entry(kind, i, j, f):
-    """One entry (row i = slew, column j = load) of one table times f."""
-    def dmg(tree, _):
-        (t,) = tables(tree, (kind,))
-        assert t.vars[0] in indep.S_VARS, "damage assumes slew rows"
-        t.set(i, j, t.rows[i][j] * f)
+    """One entry (row i = slew, column j = load) of one table of the first arc times f."""
+    def dmg(tree, x):
+        o, t, ip = arcs(tree, x.cell)[0]
+        (tb,) = tables(ip if kind.endswith("_power") else t, (kind,))
+        assert tb.vars[0] in indep.S_VARS, "damage assumes slew rows"
+        tb.set(i, j, tb.rows[i][j] * f)
     return dmg
 
 
@@ -118,66 +151,64 @@ SWAP = {"cell_rise": "cell_fall", "rise_transition": "fall_transition", "rise_po
 SWAP.update({v: k for k, v in SWAP.items()})
 
 
-def dmg_rise_fall_swapped(tree, _):
-    for g in walk(cell_of(tree)):
+def dmg_rise_fall_swapped(tree, x):
+    for g in walk(cell_of(tree, x.cell)):
         g.kind = SWAP.get(g.kind, g.kind)
         g.items = [(it[0], SWAP.get(it[1], it[1]), it[2]) if it[0] in ("attr", "cattr") else it
                    for it in g.items]
 
 
-def dmg_negative_unate(tree, _):
-    for g in walk(cell_of(tree)):
-        if g.kind == "timing":
-            g.set_attr("timing_sense", "negative_unate")
+def dmg_sense(sense):
+    def dmg(tree, x):
+        for g in walk(cell_of(tree, x.cell)):
+            if g.kind == "timing":
+                g.set_attr("timing_sense", sense)
+    return dmg
 
 
-def dmg_non_unate(tree, _):
-    for g in walk(cell_of(tree)):
-        if g.kind == "timing":
-            g.set_attr("timing_sense", "non_unate")
-
-
-def dmg_slow_with_typ_values(tree, root):
+def dmg_slow_with_typ_values(tree, x):
     """min for max: the slow library's header, the typ library's cell."""
-    typ = liberty.read(root / LIBS["typ"])
-    cell_of(tree).items = cell_of(typ).items
+    typ = liberty.read(lib_of(x.root, "typ"))
+    cell_of(tree, x.cell).items = cell_of(typ, x.cell).items
 
 
-def dmg_power_x2(tree, _):
-    for t in tables(tree, ("rise_power", "fall_power")):
+def dmg_power_x2(tree, x):
+    for t in tables(cell_of(tree, x.cell), ("rise_power", "fall_power")):
         t.scale(2.0)
 
 
-def dmg_capacitance_x2(tree, _):
-    p = in_pin(tree)
+def dmg_capacitance_x2(tree, x):
+    p = pins(tree, x.cell, "input")[0]
     for a in ("capacitance", "rise_capacitance", "fall_capacitance"):
         if p.attr(a) is not None:
             scale_attr(p, a, 2.0)
 
 
-def dmg_leakage_x2(tree, _):
-    c = cell_of(tree)
+def dmg_leakage_x2(tree, x):
+    c = cell_of(tree, x.cell)
     scale_attr(c, "cell_leakage_power", 2.0)
     for g in c.groups("leakage_power"):
         scale_attr(g, "value", 2.0)
 
 
-def dmg_leakage_states_swapped(tree, _):
-    """The values of the two leakage_power groups exchanged (mean unchanged)."""
-    a, b = cell_of(tree).groups("leakage_power")[:2]
+def dmg_leakage_states_swapped(tree, x):
+    """The values of the highest and the lowest leakage_power group exchanged (mean unchanged)."""
+    gs = cell_of(tree, x.cell).groups("leakage_power")
+    a = max(gs, key=lambda g: float(g.attr("value")))
+    b = min(gs, key=lambda g: float(g.attr("value")))
     va, vb = a.attr("value"), b.attr("value")
     a.set_attr("value", vb)
     b.set_attr("value", va)
 
 
-def dmg_leakage_when(tree, _):
+def dmg_leakage_when(tree, x):
     """The second leakage_power group's `when` made equal to the first's."""
-    a, b = cell_of(tree).groups("leakage_power")[:2]
+    a, b = cell_of(tree, x.cell).groups("leakage_power")[:2]
     b.set_attr("when", a.attr("when"))
 
 
-def dmg_cap_range_min(tree, _):
-    p = in_pin(tree)
+def dmg_cap_range_min(tree, x):
+    p = pins(tree, x.cell, "input")[0]
     r = liberty.floats(p.cattr("rise_capacitance_range"))
     p.set_cattr("rise_capacitance_range", [repr(r[0] * 0.9), repr(r[1])])
 
@@ -188,166 +219,367 @@ def _index_bump(g, k, pos=1, f=1.25):
     g.set_cattr(f"index_{k}", [", ".join(repr(x) for x in idx)])
 
 
-def dmg_table_index_2(tree, _):
-    """cell_rise's own index_2: one load 25 % off (values unchanged)."""
-    (t,) = tables(tree, ("cell_rise",))
+def dmg_table_index_2(tree, x):
+    """The first arc's cell_rise index_2: one load 25 % off (values unchanged)."""
+    (t,) = tables(arcs(tree, x.cell)[0][1], ("cell_rise",))
     _index_bump(t.group, 2)
 
 
 def dmg_template(kind, k):
-    def dmg(tree, _):
+    def dmg(tree, x):
         g = tree.groups(kind)[0]
         _index_bump(g, k)
     return dmg
 
 
-def dmg_max_capacitance_x10(tree, _):
-    scale_attr(out_pin(tree), "max_capacitance", 10.0)
+def dmg_pin_attr(direction, name, f):
+    def dmg(tree, x):
+        scale_attr(pins(tree, x.cell, direction)[0], name, f)
+    return dmg
 
 
-def dmg_min_capacitance_x10(tree, _):
-    scale_attr(out_pin(tree), "min_capacitance", 10.0)
+def dmg_lib_attr(name, f):
+    def dmg(tree, x):
+        scale_attr(tree, name, f)
+    return dmg
 
 
-def dmg_max_transition_x2(tree, _):
-    scale_attr(in_pin(tree), "max_transition", 2.0)
+def dmg_function_inverted(tree, x):
+    p = pins(tree, x.cell, "output")[0]
+    p.set_attr("function", f"!({p.attr('function')})")
 
 
-def dmg_default_max_transition(tree, _):
-    scale_attr(tree, "default_max_transition", 0.5)
-
-
-def dmg_default_max_capacitance(tree, _):
-    scale_attr(tree, "default_max_capacitance", 10.0)
-
-
-def dmg_function_inverted(tree, _):
-    p = out_pin(tree)
-    p.set_attr("function", f"!{p.attr('function')}")
-
-
-def dmg_header_temperature(tree, _):
+def dmg_header_temperature(tree, x):
     tree.set_attr("nom_temperature", repr(float(tree.attr("nom_temperature")) + 20.0))
 
 
-def dmg_area_x2(tree, _):
-    scale_attr(cell_of(tree), "area", 2.0)
+def dmg_area_x2(tree, x):
+    scale_attr(cell_of(tree, x.cell), "area", 2.0)
 
 
-ENTRY_RE = r"^{} \[{},{}\] "
+def _give_tables(src, dst):
+    """The tables (timing and power) of arc src written into arc dst."""
+    (_, ts, ps), (_, td, pd) = src, dst
+    for gs, gd in ((ts, td), (ps, pd)):
+        for k in indep.TABLES:
+            a, b = gs.group(k), gd.group(k)
+            if a is not None and b is not None:
+                b.set_cattr("values", a.cattr("values"))
 
-# damage, the check that must catch it (checked at typ and slow)
+
+def _meas_of(x, arc):
+    """The measured arc of a Liberty arc (o, t, ip), under its own when."""
+    o, t, _ = arc
+    view_arc = {"in": t.attr("related_pin"), "out": o.args[0]}
+    side, _ = indep.when_vector(t.attr("when"), view_arc["in"], x.meas["truth"]["inputs"])
+    return indep._measured_arc(x.meas, view_arc, side)
+
+
+def _apart(x, a, b):
+    """How far two arcs' simulated delays lie apart (largest relative difference)."""
+    pa, pb = _meas_of(x, a)["points"], _meas_of(x, b)["points"]
+    return max(abs(p[e]["delay"] - q[e]["delay"]) / q[e]["delay"]
+               for p, q in zip(pa, pb) for e in ("rise", "fall"))
+
+
+def _give_most_apart(tree, x, same_output):
+    """Of the pairs of arcs (same output, or same input on another output), the
+    one whose simulations differ most: its tables written into the other. An
+    arc electrically like another (the XOR's A->Y and A->YN) would not be a
+    damage."""
+    all_arcs = arcs(tree, x.cell)
+    pairs = [(a, b) for a in all_arcs for b in all_arcs if a is not b and
+             ((a[0] is b[0]) if same_output else
+              (a[0] is not b[0] and a[1].attr("related_pin") == b[1].attr("related_pin")))]
+    assert pairs, "no pair of arcs for this damage"
+    src, dst = max(pairs, key=lambda ab: _apart(x, *ab))
+    _give_tables(src, dst)
+
+
+def dmg_arc_tables_to_sibling(tree, x):
+    """One arc's tables given to another arc of the same output (B->Y into A->Y)."""
+    _give_most_apart(tree, x, True)
+
+
+def dmg_arc_tables_other_output(tree, x):
+    """An arc's tables given to the same input's arc of another output (A->YN into A->Y)."""
+    _give_most_apart(tree, x, False)
+
+
+def dmg_when_flipped(tree, x):
+    """One side input flipped in the first arc's `when` (timing and internal_power,
+    sdf_cond alike): the first flip that, in the model, no longer sensitizes the
+    arc or lets another output toggle."""
+    tr = x.meas["truth"]
+    for o, t, ip in arcs(tree, x.cell):
+        p, out = t.attr("related_pin"), o.args[0]
+        side, _ = indep.when_vector(t.attr("when"), p, tr["inputs"])
+        for q in side or {}:
+            v = {**side, q: 1 - side[q]}
+            r0, r1 = indep._row(tr, {**v, p: 0}), indep._row(tr, {**v, p: 1})
+            if r0[out] == r1[out] or any(r0[z] != r1[z] for z in tr["outputs"] if z != out):
+                when = "&".join(("" if v[k] else "!") + k for k in tr["inputs"] if k in v)
+                sdf = " && ".join(f"{k} == 1'b{v[k]}" for k in tr["inputs"] if k in v)
+                for g in (t, ip):
+                    if g is not None:
+                        g.set_attr("when", when)
+                if t.attr("sdf_cond") is not None:
+                    t.set_attr("sdf_cond", sdf)
+                return
+    raise AssertionError("no arc with a side input to flip")
+
+
+# damage, the check that must catch it, what the cell needs: (inputs, outputs)
 DAMAGES = [
-    ("delay halved", dmg_delay_halved, r"^cell_(rise|fall) "),
-    ("rise/fall swapped", dmg_rise_fall_swapped, r"^swap:"),
-    ("timing_sense negative_unate", dmg_negative_unate, r"^timing_sense "),
-    ("timing_sense non_unate", dmg_non_unate, r"^timing_sense "),
-    ("internal power x2", dmg_power_x2, r"^(rise|fall)_power "),
-    ("capacitance x2", dmg_capacitance_x2, r"^(rise_|fall_)?capacitance:"),
-    ("leakage x2", dmg_leakage_x2, r"^(cell_leakage_power|leakage_power )"),
-    ("leakage states swapped", dmg_leakage_states_swapped, r"^leakage_power when "),
-    ("leakage when duplicated", dmg_leakage_when, r"^leakage_power: every DC state"),
-    ("rise_capacitance_range min -10 %", dmg_cap_range_min, r"^rise_capacitance_range min:"),
-    ("cell_rise (1,2) x2", dmg_entry("cell_rise", 1, 2, 2.0), ENTRY_RE.format("cell_rise", 1, 2)),
-    ("cell_fall (3,0) x2", dmg_entry("cell_fall", 3, 0, 2.0), ENTRY_RE.format("cell_fall", 3, 0)),
-    ("cell_rise (3,0) x2", dmg_entry("cell_rise", 3, 0, 2.0), ENTRY_RE.format("cell_rise", 3, 0)),
+    ("delay halved", dmg_delay_halved, r"^cell_(rise|fall) ", (1, 1)),
+    ("rise/fall swapped", dmg_rise_fall_swapped, r"^swap ", (1, 1)),
+    ("timing_sense negative_unate", dmg_sense("negative_unate"), r"^timing_sense ", (1, 1)),
+    ("timing_sense non_unate", dmg_sense("non_unate"), r"^timing_sense ", (1, 1)),
+    ("internal power x2", dmg_power_x2, r"^(rise|fall)_power ", (1, 1)),
+    ("capacitance x2", dmg_capacitance_x2, r"^(rise_|fall_)?capacitance \S+:", (1, 1)),
+    ("leakage x2", dmg_leakage_x2, r"^(cell_leakage_power|leakage_power )", (1, 1)),
+    ("leakage states swapped", dmg_leakage_states_swapped, r"^leakage_power when ", (1, 1)),
+    ("leakage when duplicated", dmg_leakage_when, r"^leakage_power: every DC state", (1, 1)),
+    ("rise_capacitance_range min -10 %", dmg_cap_range_min, r"^rise_capacitance_range min \S+:", (1, 1)),
+    ("cell_rise (1,2) x2", dmg_entry("cell_rise", 1, 2, 2.0), r"^cell_rise \S+ \[1,2\] ", (1, 1)),
+    ("cell_fall (3,0) x2", dmg_entry("cell_fall", 3, 0, 2.0), r"^cell_fall \S+ \[3,0\] ", (1, 1)),
+    ("cell_rise (3,0) x2", dmg_entry("cell_rise", 3, 0, 2.0), r"^cell_rise \S+ \[3,0\] ", (1, 1)),
 ] + [
-    (f"{t} (1,1) +10 %", dmg_entry(t, 1, 1, 1.10), ENTRY_RE.format(t, 1, 1)) for t in indep.TABLES
+    (f"{t} (1,1) +10 %", dmg_entry(t, 1, 1, 1.10), rf"^{t} \S+ \[1,1\] ", (1, 1)) for t in indep.TABLES
 ] + [
-    ("cell_rise index_2 changed", dmg_table_index_2, r"^index cell_rise index_2"),
-    ("lu_table_template index_1 changed", dmg_template("lu_table_template", 1), r"^template \S+ index_1"),
-    ("lu_table_template index_2 changed", dmg_template("lu_table_template", 2), r"^template \S+ index_2"),
-    ("power_lut_template index_1 changed", dmg_template("power_lut_template", 1), r"^template \S+ index_1"),
-    ("power_lut_template index_2 changed", dmg_template("power_lut_template", 2), r"^template \S+ index_2"),
-    ("max_capacitance x10", dmg_max_capacitance_x10, r"^max_capacitance "),
-    ("min_capacitance x10", dmg_min_capacitance_x10, r"^min_capacitance "),
-    ("max_transition x2", dmg_max_transition_x2, r"^max_transition "),
-    ("default_max_transition halved", dmg_default_max_transition, r"^default_max_transition:"),
-    ("default_max_capacitance x10", dmg_default_max_capacitance, r"^default_max_capacitance:"),
-    ("function inverted", dmg_function_inverted, r"^function \S+: .* vs model"),
-    ("area x2", dmg_area_x2, r"^area:"),
-    ("nom_temperature +20 C", dmg_header_temperature, r"^header:"),
+    ("cell_rise index_2 changed", dmg_table_index_2, r"^index cell_rise \S+ index_2", (1, 1)),
+    ("lu_table_template index_1 changed", dmg_template("lu_table_template", 1), r"^template \S+ index_1", (1, 1)),
+    ("lu_table_template index_2 changed", dmg_template("lu_table_template", 2), r"^template \S+ index_2", (1, 1)),
+    ("power_lut_template index_1 changed", dmg_template("power_lut_template", 1), r"^template \S+ index_1", (1, 1)),
+    ("power_lut_template index_2 changed", dmg_template("power_lut_template", 2), r"^template \S+ index_2", (1, 1)),
+    ("max_capacitance x10", dmg_pin_attr("output", "max_capacitance", 10.0), r"^max_capacitance ", (1, 1)),
+    ("min_capacitance x10", dmg_pin_attr("output", "min_capacitance", 10.0), r"^min_capacitance ", (1, 1)),
+    ("max_transition x2", dmg_pin_attr("input", "max_transition", 2.0), r"^max_transition ", (1, 1)),
+    ("default_max_transition halved", dmg_lib_attr("default_max_transition", 0.5), r"^default_max_transition:",
+     (1, 1)),
+    ("default_max_capacitance x10", dmg_lib_attr("default_max_capacitance", 10.0), r"^default_max_capacitance:",
+     (1, 1)),
+    ("function inverted", dmg_function_inverted, r"^function \S+: .* vs model", (1, 1)),
+    ("area x2", dmg_area_x2, r"^area:", (1, 1)),
+    ("nom_temperature +20 C", dmg_header_temperature, r"^header:", (1, 1)),
+    ("arc tables given to a sibling arc", dmg_arc_tables_to_sibling, TABLE_RE, (2, 1)),
+    ("arc tables given to another output", dmg_arc_tables_other_output, TABLE_RE, (1, 2)),
+    ("when side input flipped", dmg_when_flipped, r"^when \S+: model ", (2, 1)),
 ]
-CASES = [(d, c) for d in DAMAGES for c in CORNERS] + \
-    [(("slow lib with typ values (min for max)", dmg_slow_with_typ_values, r"^cell_(rise|fall) "), "slow")]
 
 
+def _applies(cell, need):
+    return len(cellspec.inputs(cell)) >= need[0] and len(cellspec.outputs(cell)) >= need[1]
+
+
+def _id(*parts):
+    return "-".join(parts).replace(" ", "_").replace("/", "_").replace("%", "pct") \
+        .replace("(", "").replace(")", "").replace(",", "_")
+
+
+CASES = [(cell, d, c) for cell in CELLS for d in DAMAGES for c in CORNERS if _applies(cell, d[3])] + \
+    [(cell, ("slow lib with typ values (min for max)", dmg_slow_with_typ_values, r"^cell_(rise|fall) ", (1, 1)),
+      "slow") for cell in CELLS]
+
+
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("corner", CORNERS)
-def test_committed_liberty_passes(root, measured, corner):
-    lines = check(root / LIBS[corner], measured(corner))
+def test_committed_liberty_passes(root, measured, cell, corner):
+    meas = measured(cell, corner)
+    lines = check(lib_of(root, corner), cell, meas)
     for ok, t in lines:
         print(("PASS " if ok else "FAIL ") + t)
-    assert not fails(lines), f"{LIBS[corner]} fails the independent bench"
-    # the bench must be able to tell rise from fall (so a swap cannot pass)
-    assert any(ok and t.startswith("swap:") for ok, t in lines)
-    # every entry of every table was compared
+    assert not fails(lines), f"{LIBS[corner]} fails the independent bench for {cell}"
+    view = indep.lib_view(lib_of(root, corner), cell)
     g = indep.read_grid(root / GRID)
-    for t in indep.TABLES:
-        n = sum(1 for _, x in lines if re.match(rf"{t} \[\d+,\d+\] ", x))
-        assert n == len(g["slews"]) * len(g["loads"]), f"{t}: {n} entries compared"
+    for a in view["arcs"]:
+        # the bench must be able to tell rise from fall (so a swap cannot pass)
+        assert any(ok and t.startswith(f"swap {a['name']}:") for ok, t in lines), a["name"]
+        # every entry of every table of every arc was compared
+        for t in indep.TABLES:
+            n = sum(1 for _, x in lines if x.startswith(f"{t} {a['name']} ["))
+            assert n == len(g["slews"]) * len(g["loads"]), f"{t} {a['name']}: {n} entries compared"
+    # every dependent (input, output) pair has its arc, and the arc was simulated
+    assert len(meas["arcs"]) == len(view["arcs"])
+    for p in view["inputs"]:
+        assert any(ok and t.startswith(f"capacitance {p}:") for ok, t in lines), p
 
 
-@pytest.mark.parametrize("damage,corner", CASES,
-                         ids=[f"{d[0]}-{c}".replace(" ", "_").replace("/", "_").replace("%", "pct")
-                              .replace("(", "").replace(")", "").replace(",", "_") for d, c in CASES])
-def test_damaged_liberty_fails(root, rundir, measured, damage, corner):
-    name, dmg, want = damage
-    tree = liberty.read(root / LIBS[corner])
-    dmg(tree, root)
+@pytest.mark.parametrize("cell,damage,corner", CASES, ids=[_id(c, d[0], k) for c, d, k in CASES])
+def test_damaged_liberty_fails(root, rundir, measured, cell, damage, corner):
+    name, dmg, want, _ = damage
+    meas = measured(cell, corner)
+    tree = read(lib_of(root, corner))
+    dmg(tree, SimpleNamespace(root=root, cell=cell, meas=meas))
     path = rundir / f"damaged_{corner}.lib"
     liberty.write(tree, path)
-    bad = fails(check(path, measured(corner)))
+    bad = fails(check(path, cell, meas))
     assert bad, f"damage '{name}' at {corner} was NOT caught"
     hit = [t for t in bad if re.search(want, t)]
     assert hit, f"damage '{name}' at {corner} caught only by unrelated checks: {bad}"
-    print(f"caught damage '{name}' at {corner}: FAIL {hit[0]} ({len(bad)} failing checks)")
+    print(f"caught damage '{name}' of {cell} at {corner}: FAIL {hit[0]} ({len(bad)} failing checks)")
 
 
-def test_function_vs_netlist_alone(root, rundir, measured):
+@pytest.mark.parametrize("cell", CELLS)
+def test_function_vs_netlist_alone(root, rundir, measured, cell):
     """A function that agrees with the model but not with the netlist's DC
     states still fails (model and netlist are checked separately)."""
-    meas = copy.deepcopy(measured("typ"))
-    for row in meas["truth"]["rows"]:                 # a model that inverts
-        row["out"] = {o: str(1 - int(v)) for o, v in row["out"].items()}
-    tree = liberty.read(root / LIBS["typ"])
-    dmg_function_inverted(tree, root)
-    dmg_negative_unate(tree, root)
+    meas = copy.deepcopy(measured(cell, "typ"))
+    tree = read(lib_of(root, "typ"))
+    o = pins(tree, cell, "output")[0].args[0]
+    for row in meas["truth"]["rows"]:                 # a model whose first output inverts
+        row["out"][o] = str(1 - int(row["out"][o]))
+    dmg_function_inverted(tree, SimpleNamespace(cell=cell))
     liberty.write(tree, rundir / "inv.lib")
-    bad = fails(check(rundir / "inv.lib", meas))
-    assert [t for t in bad if re.search(r"^function \S+: .* vs netlist DC", t)], bad
+    bad = fails(check(rundir / "inv.lib", cell, meas))
+    assert [t for t in bad if re.search(rf"^function {o}: .* vs netlist DC", t)], bad
     assert not [t for t in bad if re.search(r"vs model", t)], bad
-    print("function '!A' agreeing with an inverting model, caught by the netlist:",
+    print(f"function '!{o}' agreeing with an inverting model, caught by the netlist:",
           next(t for t in bad if "vs netlist" in t))
 
 
-def test_model_truth_inverted(root, rundir):
-    """iverilog really runs the model: a copy with Y = !A gives the other table."""
-    good = indep.model_truth(model_of(root), CELL, rundir / "good")
-    text = model_of(root).read_text()
-    ins, outs = good["inputs"], good["outputs"]
-    assert len(ins) == 1 and len(outs) == 1
-    bad_text, n = re.subn(rf"assign\s+{outs[0]}\s*=\s*{ins[0]}\s*;", f"assign {outs[0]} = ~{ins[0]};", text)
-    assert n == 1, "model has no plain 'assign Y = A;' to invert"
+@pytest.mark.parametrize("cell", CELLS)
+def test_model_truth_inverted(root, rundir, cell):
+    """iverilog really runs the model: a copy with the first output's assign
+    inverted gives that column inverted and the others unchanged."""
+    good = indep.model_truth(model_of(root, cell), cell, rundir / "good")
+    text = model_of(root, cell).read_text()
+    o = good["outputs"][0]
+    bad_text, n = re.subn(rf"assign\s+{o}\s*=\s*([^;]+);", rf"assign {o} = ~(\1);", text)
+    assert n == 1, f"model has no plain 'assign {o} = ...;' to invert"
     (rundir / "inv.v").write_text(bad_text)
-    inv = indep.model_truth(rundir / "inv.v", CELL, rundir / "inv")
-    assert [r["out"] for r in good["rows"]] == [{outs[0]: "0"}, {outs[0]: "1"}]
-    assert [r["out"] for r in inv["rows"]] == [{outs[0]: "1"}, {outs[0]: "0"}]
-    print("model truth table", good["rows"], "; inverted copy", inv["rows"])
+    inv = indep.model_truth(rundir / "inv.v", cell, rundir / "inv")
+    assert len(good["rows"]) == 2 ** len(good["inputs"])
+    for g, b in zip(good["rows"], inv["rows"]):
+        assert g["out"][o] in "01" and b["out"][o] == str(1 - int(g["out"][o]))
+        assert all(g["out"][z] == b["out"][z] for z in good["outputs"] if z != o)
+    print(f"{cell}: model column {o}", "".join(r["out"][o] for r in good["rows"]),
+          "; inverted copy", "".join(r["out"][o] for r in inv["rows"]))
 
 
-def test_gds_without_boundary(root, rundir, views, measured):
+@pytest.mark.parametrize("cell", CELLS)
+def test_gds_without_boundary(root, rundir, views_of, measured, cell):
     """The area check needs exactly one prBoundary box: a GDS copy without it fails."""
     import klayout.db as kdb
     ly = kdb.Layout()
-    ly.read(str(views / f"{CELL}.gds"))
+    ly.read(str(views_of(cell) / f"{cell}.gds"))
     ly.clear_layer(ly.find_layer(*indep.BOUNDARY))
     ly.write(str(rundir / "noboundary.gds"))
-    meas = copy.deepcopy(measured("typ"))
-    meas["boundary"] = indep.gds_boundary(rundir / "noboundary.gds", CELL)
+    meas = copy.deepcopy(measured(cell, "typ"))
+    meas["boundary"] = indep.gds_boundary(rundir / "noboundary.gds", cell)
     meas["gds"] = str(rundir / "noboundary.gds")
-    bad = fails(check(root / LIBS["typ"], meas))
+    bad = fails(check(lib_of(root, "typ"), cell, meas))
     assert [t for t in bad if t.startswith("area:")], bad
     print("caught GDS without prBoundary:", next(t for t in bad if t.startswith("area:")))
+
+
+# --- arcs: pairs, whens and quiet outputs, on made-up measurements -------------------
+@pytest.mark.parametrize("cell", CELLS)
+def test_arc_missing_or_extra(root, rundir, measured, cell):
+    """Without one arc the pair is reported; a timing group on a pair whose
+    output does not depend on the input (if the cell has one) is reported."""
+    meas = measured(cell, "typ")
+    tree = read(lib_of(root, "typ"))
+    o, t, ip = arcs(tree, cell)[0]
+    name = arc_name(o, t)
+    o.items = [it for it in o.items if not (it[0] == "group" and it[1] in (t, ip))]
+    liberty.write(tree, rundir / "missing.lib")
+    bad = fails(check(rundir / "missing.lib", cell, meas))
+    assert [x for x in bad if x.startswith(f"arcs {name}: 0 timing group")], bad
+    print("caught a missing arc:", next(x for x in bad if x.startswith("arcs ")))
+    tr = meas["truth"]
+    free = [x for x in bad if re.match(r"arcs \S+: 0 timing", x)]
+    assert len(free) == 1
+    # an extra arc on an independent pair: the first arc's groups copied under another input
+    indep_pairs = [(p, q) for q in tr["outputs"] for p in tr["inputs"]
+                   if all(indep._row(tr, {**dict(zip([z for z in tr["inputs"] if z != p], bits)), p: 0})[q]
+                          == indep._row(tr, {**dict(zip([z for z in tr["inputs"] if z != p], bits)), p: 1})[q]
+                          for bits in itertools.product((0, 1), repeat=len(tr["inputs"]) - 1))]
+    if not indep_pairs:
+        print(f"{cell}: every output depends on every input; no extra arc to place")
+        return
+    p, q = indep_pairs[0]
+    tree = read(lib_of(root, "typ"))
+    opin = next(g for g in pins(tree, cell, "output") if g.args[0] == q)
+    o0, t0, ip0 = arcs(tree, cell)[0]
+    for g in (t0, ip0):
+        new = copy.deepcopy(g)
+        new.set_attr("related_pin", p)
+        opin.items.append(("group", new))
+    liberty.write(tree, rundir / "extra.lib")
+    bad = fails(check(rundir / "extra.lib", cell, meas))
+    assert [x for x in bad if x.startswith(f"arcs {p}->{q}: 1 timing group")], bad
+    print("caught an arc on an independent pair:", next(x for x in bad if x.startswith(f"arcs {p}->{q}")))
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS if len(cellspec.inputs(c)) >= 2])
+def test_when_forms(root, rundir, measured, cell):
+    """A when that leaves out a side input, names one twice, or holds for two
+    vectors fails; so does an sdf_cond of another vector."""
+    meas = measured(cell, "typ")
+    for what, edit, want in (
+            ("side input left out", lambda w: re.sub(r"&?!?\w+$", "", w), r"^when \S+ '.*': names"),
+            ("side input twice", lambda w: w + "&" + w.split("&")[0], r"^when \S+ '.*': names"),
+            ("two vectors", lambda w: f"({w})|!({w})", r"^when \S+ '.*': (names|holds for)")):
+        tree = read(lib_of(root, "typ"))
+        o, t, ip = arcs(tree, cell)[0]
+        w = edit(t.attr("when"))
+        for g in (t, ip):
+            g.set_attr("when", w)
+        liberty.write(tree, rundir / "when.lib")
+        bad = fails(check(rundir / "when.lib", cell, meas))
+        hit = [x for x in bad if re.search(want, x)]
+        assert hit, f"{what}: {bad}"
+        print(f"caught when '{w}' ({what}): FAIL {hit[0]}")
+    tree = read(lib_of(root, "typ"))
+    o, t, ip = arcs(tree, cell)[0]
+    s = t.attr("sdf_cond")
+    t.set_attr("sdf_cond", s.replace("1'b0", "1'bX", 1).replace("1'b1", "1'b0", 1).replace("1'bX", "1'b1"))
+    liberty.write(tree, rundir / "sdf.lib")
+    bad = fails(check(rundir / "sdf.lib", cell, meas))
+    assert [x for x in bad if x.startswith("sdf_cond ")], bad
+    print("caught sdf_cond of another vector:", next(x for x in bad if x.startswith("sdf_cond ")))
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS if len(cellspec.outputs(c)) >= 2])
+@pytest.mark.parametrize("frac,passes", [(1.03, False), (0.97, True)], ids=["past", "inside"])
+def test_quiet_outputs(root, measured, cell, frac, passes):
+    """Another output moving by LEVEL x VDD during an arc's edges fails its arc."""
+    meas = copy.deepcopy(measured(cell, "typ"))
+    m = meas["arcs"][0]
+    pt = m["points"][5]
+    q = next(iter(pt["quiet"]))
+    pt["quiet"][q] = frac * indep.LEVEL * meas["vdd"]
+    lines = check(lib_of(root, "typ"), cell, meas)
+    name = f"{m['in']}->{m['out']}"
+    hit = [t for ok, t in lines if not ok and t.startswith(f"quiet {name}: {q} ")]
+    assert bool(hit) != passes, fails(lines)
+    assert all(ok for ok, t in lines if not t.startswith("quiet ")), fails(lines)
+    print(f"{q} moving {frac:.2f} x the limit during {name}: {'passes' if passes else 'caught: ' + hit[0]}")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_arc_not_simulated(root, measured, cell):
+    """A Liberty arc with no simulation under its vector fails (never passes unseen)."""
+    meas = copy.deepcopy(measured(cell, "typ"))
+    m = meas["arcs"].pop(0)
+    bad = fails(check(lib_of(root, "typ"), cell, meas))
+    name = f"{m['in']}->{m['out']}"
+    assert [t for t in bad if t.startswith(f"sim {name}") and "not simulated" in t], bad
+    print("caught an arc without simulation:", next(t for t in bad if "not simulated" in t))
+
+
+def test_when_vector():
+    ins = ["A", "AN", "B", "BN"]
+    assert indep.when_vector("!AN&B&!BN", "A", ins) == ({"AN": 0, "B": 1, "BN": 0}, None)
+    assert indep.when_vector(None, "A", ["A"]) == ({}, None)
+    for w in (None, "!AN&B", "!AN&B&!BN&B", "!AN&B&!BN&A", "(!AN&B&!BN)|(AN&B&!BN)", "!AN&B&!BN&!B"):
+        v, why = indep.when_vector(w, "A", ins)
+        assert v is None and why, w
+        print(f"when '{w}' refused: {why}")
+    assert indep.sdf_vector("AN == 1'b0 && B == 1'b1") == {"AN": 0, "B": 1}
+    assert indep.sdf_vector("AN == 1'b0 || B == 1'b1") is None
+    assert indep.sdf_vector("AN == 1'b0 && AN == 1'b1") is None
 
 
 # --- limits: one entry moved just past / just inside its limit ---------------
@@ -364,48 +596,58 @@ def edge_cases():
             out.append((kind, where))
     out += [("capacitance", "capacitance"), ("capacitance", "rise_capacitance"),
             ("leakage", "state0"), ("leakage", "state1"), ("leakage", "cell_leakage_power")]
-    return [(c, k, w, side, f, passes) for c in CORNERS for k, w in out for side in (+1, -1)
-            for f, passes in ((1.03, False), (0.97, True))]
+    return [(cell, c, k, w, side, f, passes) for cell in CELLS for c in CORNERS for k, w in out
+            for side in (+1, -1) for f, passes in ((1.03, False), (0.97, True))]
 
 
-@pytest.mark.parametrize("corner,kind,where,side,factor,passes", edge_cases(),
-                         ids=[f"{e[0]}-{e[1]}-{e[2]}-{'plus' if e[3] > 0 else 'minus'}-"
-                              f"{'inside' if e[5] else 'past'}" for e in edge_cases()])
-def test_limit_edges(root, rundir, measured, corner, kind, where, side, factor, passes):
-    meas = measured(corner)
-    view = indep.lib_view(root / LIBS[corner], CELL)
-    tree = liberty.read(root / LIBS[corner])
+@pytest.mark.parametrize("cell,corner,kind,where,side,factor,passes", edge_cases(),
+                         ids=[f"{e[0]}-{e[1]}-{e[2]}-{e[3]}-{'plus' if e[4] > 0 else 'minus'}-"
+                              f"{'inside' if e[6] else 'past'}" for e in edge_cases()])
+def test_limit_edges(root, rundir, measured, cell, corner, kind, where, side, factor, passes):
+    meas = measured(cell, corner)
+    view = indep.lib_view(lib_of(root, corner), cell)
+    tree = read(lib_of(root, corner))
     if kind in KINDS:
         i, j = POINTS[where]
         rise, fall, key = KINDS[kind]
-        name, arc = (rise, "rise") if where == "inner" else (fall, "fall")
-        p = next(q for q in meas["points"] if (q["i"], q["j"]) == (i, j))
-        sim = p[arc][key]
+        name, edge = (rise, "rise") if where == "inner" else (fall, "fall")
+        o, t, ip = arcs(tree, cell)[0]
+        a = view["arcs"][0]
+        side_v, _ = indep.when_vector(a["when"], a["in"], view["inputs"])
+        m = indep._measured_arc(meas, a, side_v)
+        p = next(q for q in m["points"] if (q["i"], q["j"]) == (i, j))
+        sim = p[edge][key]
         unit = view["energy_unit"] if kind == "power" else view["time_unit"]
         if kind == "power":
-            assert not view["in_power"], "edge test assumes no input-pin internal power"
-        new = sim + side * factor * indep.limit(kind, sim)
-        (t,) = tables(tree, (name,))
-        t.set(i, j, new / unit)
-        label = f"{name} [{i},{j}] ({where})"
-        want = ENTRY_RE.format(name, i, j)
+            assert not view["in_power"][a["in"]], "edge test assumes no input-pin internal power"
+        floor = indep.power_floor(p["c"], meas["vdd"]) if kind == "power" else 0.0
+        new = sim + side * factor * indep.limit(kind, sim, floor)
+        (tb,) = tables(ip if kind == "power" else t, (name,))
+        tb.set(i, j, new / unit)
+        label = f"{name} {a['name']} [{i},{j}] ({where})"
+        want = rf"^{name} {re.escape(a['name'])} \[{i},{j}\] "
     elif kind == "capacitance":
-        cr = [q["cin_rise"] for q in meas["points"]]
-        cf = [q["cin_fall"] for q in meas["points"]]
+        pin = view["inputs"][0]
+        cr, cf = [], []
+        for a in view["arcs"]:
+            if a["in"] == pin:
+                m = indep._measured_arc(meas, a, indep.when_vector(a["when"], pin, view["inputs"])[0])
+                cr += [q["cin_rise"] for q in m["points"]]
+                cf += [q["cin_fall"] for q in m["points"]]
         mr, mf = sum(cr) / len(cr), sum(cf) / len(cf)
         sim = mr if where == "rise_capacitance" else 0.5 * (mr + mf)
         new = sim + side * factor * indep.limit(kind, sim)
-        in_pin(tree).set_attr(where, repr(new / view["cap_unit"]))
-        label = f"pin {where}"
-        want = rf"^{where}:"
+        pins(tree, cell, "input")[0].set_attr(where, repr(new / view["cap_unit"]))
+        label = f"pin {pin} {where}"
+        want = rf"^{where} {pin}:"
     else:
         states = meas["dc"]
         if where == "cell_leakage_power":
             sim = sum(st["power"] for st in states) / len(states)
-            g, attr = cell_of(tree), "cell_leakage_power"
+            g, attr = cell_of(tree, cell), "cell_leakage_power"
             want = r"^cell_leakage_power:"
         else:
-            g = cell_of(tree).groups("leakage_power")[int(where[-1])]
+            g = cell_of(tree, cell).groups("leakage_power")[int(where[-1])]
             when, attr = g.attr("when"), "value"
             want = rf"^leakage_power when '{re.escape(when)}':"
             hit = [st for st in states if liberty.eval_when(when, {**st["in"], **st["out"]})]
@@ -415,8 +657,9 @@ def test_limit_edges(root, rundir, measured, corner, kind, where, side, factor, 
         label = f"{where} {attr}"
     path = rundir / "edge.lib"
     liberty.write(tree, path)
-    bad = fails(check(path, meas))
-    judge_edge(bad, f"{corner} {label} set to sim {'+' if side > 0 else '-'} {factor:.2f} x limit", passes, want)
+    bad = fails(check(path, cell, meas))
+    judge_edge(bad, f"{cell} {corner} {label} set to sim {'+' if side > 0 else '-'} {factor:.2f} x limit",
+               passes, want)
 
 
 def judge_edge(bad, what, passes, want):
@@ -431,15 +674,15 @@ def judge_edge(bad, what, passes, want):
 
 
 # --- exact checks: one value moved just past / just inside its tolerance ------
-def _exact_area(tree, f):
+def _exact_area(tree, cell, f):
     """area moved by f x AREA_TOL (absolute, um2)."""
-    g = cell_of(tree)
+    g = cell_of(tree, cell)
     g.set_attr("area", repr(float(g.attr("area")) + f * indep.AREA_TOL))
 
 
 def _exact_rel(get):
-    def move(tree, f):
-        g, name, k, pos = get(tree)
+    def move(tree, cell, f):
+        g, name, k, pos = get(tree, cell)
         if k is None:
             g.set_attr(name, repr(float(g.attr(name)) * (1 + f * indep.EXACT)))
         else:
@@ -451,65 +694,73 @@ def _exact_rel(get):
 
 EXACT_CASES = [
     ("area", _exact_area, r"^area:"),
-    ("max_capacitance", _exact_rel(lambda t: (out_pin(t), "max_capacitance", None, None)), r"^max_capacitance "),
-    ("max_transition", _exact_rel(lambda t: (in_pin(t), "max_transition", None, None)), r"^max_transition "),
-    ("template index_2", _exact_rel(lambda t: (t.groups("lu_table_template")[0], None, 2, 1)),
+    ("max_capacitance", _exact_rel(lambda t, c: (pins(t, c, "output")[0], "max_capacitance", None, None)),
+     r"^max_capacitance "),
+    ("max_transition", _exact_rel(lambda t, c: (pins(t, c, "input")[0], "max_transition", None, None)),
+     r"^max_transition "),
+    ("template index_2", _exact_rel(lambda t, c: (t.groups("lu_table_template")[0], None, 2, 1)),
      r"^template \S+ index_2"),
-    ("cell_fall index_1", _exact_rel(lambda t: (tables(t, ("cell_fall",))[0].group, None, 1, 2)),
-     r"^index cell_fall index_1"),
+    ("cell_fall index_1", _exact_rel(lambda t, c: (tables(arcs(t, c)[0][1], ("cell_fall",))[0].group, None, 1, 2)),
+     r"^index cell_fall \S+ index_1"),
 ]
-EXACT_EDGES = [(c, side, f, f < 1) for c in EXACT_CASES for side in (+1, -1) for f in (1.03, 0.97)]
+EXACT_EDGES = [(cell, c, side, f, f < 1) for cell in CELLS for c in EXACT_CASES for side in (+1, -1)
+               for f in (1.03, 0.97)]
 
 
-@pytest.mark.parametrize("case,side,factor,passes", EXACT_EDGES,
-                         ids=[f"{e[0][0].replace(' ', '_')}-{'plus' if e[1] > 0 else 'minus'}-"
-                              f"{'inside' if e[3] else 'past'}" for e in EXACT_EDGES])
-def test_exact_edges(root, rundir, measured, case, side, factor, passes):
+@pytest.mark.parametrize("cell,case,side,factor,passes", EXACT_EDGES,
+                         ids=[f"{e[0]}-{e[1][0].replace(' ', '_')}-{'plus' if e[2] > 0 else 'minus'}-"
+                              f"{'inside' if e[4] else 'past'}" for e in EXACT_EDGES])
+def test_exact_edges(root, rundir, measured, cell, case, side, factor, passes):
     name, move, want = case
-    tree = liberty.read(root / LIBS["typ"])
-    move(tree, side * factor)
+    tree = read(lib_of(root, "typ"))
+    move(tree, cell, side * factor)
     liberty.write(tree, rundir / "exact.lib")
-    bad = fails(check(rundir / "exact.lib", measured("typ")))
-    judge_edge(bad, f"{name} moved by {'+' if side > 0 else '-'}{factor:.2f} x its tolerance", passes, want)
+    bad = fails(check(rundir / "exact.lib", cell, measured(cell, "typ")))
+    judge_edge(bad, f"{cell} {name} moved by {'+' if side > 0 else '-'}{factor:.2f} x its tolerance", passes, want)
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("sep,passes", [(1.9, False), (2.1, True)], ids=["past", "inside"])
-def test_swap_margin(root, rundir, measured, sep, passes):
+def test_swap_margin(root, rundir, measured, cell, sep, passes):
     """If rise and fall were closer than SWAP_MARGIN limits everywhere, a swapped
-    library could pass: the swap check must then fail. A measurement is made up
-    from the real one: every fall value equal to its rise value except the
-    transitions at the point with the longest one, set `sep` limits apart (and
-    written into the library there)."""
-    meas = copy.deepcopy(measured("typ"))
-    view = indep.lib_view(root / LIBS["typ"], CELL)
-    for p in meas["points"]:
+    library could pass: the swap check must then fail. A measurement of the
+    first arc is made up from the real one: every fall value equal to its rise
+    value except the transitions at the point with the longest one, set `sep`
+    limits apart (and written into the library there)."""
+    meas = copy.deepcopy(measured(cell, "typ"))
+    view = indep.lib_view(lib_of(root, "typ"), cell)
+    a = view["arcs"][0]
+    m = indep._measured_arc(meas, a, indep.when_vector(a["when"], a["in"], view["inputs"])[0])
+    for p in m["points"]:
         p["fall"] = dict(p["rise"])
         p["cin_fall"] = p["cin_rise"]
-    p = max(meas["points"], key=lambda q: q["rise"]["transition"])
+    p = max(m["points"], key=lambda q: q["rise"]["transition"])
     sr = p["rise"]["transition"]
     rel = indep.TOL["transition"][0]
     sf = sr / (1 - rel * sep)                         # (sf - sr) = sep * limit(sf)
     assert rel * sr > indep.TOL["transition"][1], "the relative limit must govern here"
     p["fall"]["transition"] = sf
-    tree = liberty.read(root / LIBS["typ"])
+    tree = read(lib_of(root, "typ"))
+    t = arcs(tree, cell)[0][1]
     for name, v in (("rise_transition", sr), ("fall_transition", sf)):
-        (t,) = tables(tree, (name,))
-        t.set(p["i"], p["j"], v / view["time_unit"])
+        (tb,) = tables(t, (name,))
+        tb.set(p["i"], p["j"], v / view["time_unit"])
     path = rundir / "swap.lib"
     liberty.write(tree, path)
-    lines = check(path, meas)
-    (line,) = [(ok, t) for ok, t in lines if t.startswith("swap:")]
+    lines = check(path, cell, meas)
+    (line,) = [(ok, x) for ok, x in lines if x.startswith(f"swap {a['name']}:")]
     assert line[0] == passes, line[1]
     print(f"rise/fall {sep} limits apart: swap check {'passes' if passes else 'fails (caught)'}: {line[1]}")
 
 
-def test_roundtrip_passes(root, rundir, measured):
+@pytest.mark.parametrize("cell", CELLS)
+def test_roundtrip_passes(root, rundir, measured, cell):
     """The writer used for the damaged copies changes nothing by itself."""
     for corner in CORNERS:
-        tree = liberty.read(root / LIBS[corner])
+        tree = liberty.read(lib_of(root, corner))
         path = rundir / f"roundtrip_{corner}.lib"
         liberty.write(tree, path)
-        assert not fails(check(path, measured(corner)))
+        assert not fails(check(path, cell, measured(cell, corner)))
 
 
 def test_grid_read_as_data(root, rundir):
@@ -537,57 +788,62 @@ def test_boolean_expressions():
     assert indep._sense_of("A", "A", ["A"]) == "positive_unate"
     assert indep._sense_of("!A", "A", ["A"]) == "negative_unate"
     assert indep._sense_of("A^B", "A", ["A", "B"]) == "non_unate"
+    assert indep._sense_of("A^B", "A", ["A", "B"], {"B": 1}) == "negative_unate"
+    assert indep._sense_of("A&B", "A", ["A", "B"], {"B": 0}) == "independent"
 
 
 # --- command line: exit codes, nokit, bad input --------------------------------
 def run_cli(root, *args, env=None):
     if "--cell" not in args:
-        args = ("--cell", CELL) + args
+        args = ("--cell", CELLS[0]) + args
     return subprocess.run([sys.executable, str(BENCH / "indep.py"), *map(str, args)],
                           cwd=root, capture_output=True, text=True, env=env)
 
 
-def test_cli_pass_and_fail(root, rundir, pex, measured):
+@pytest.mark.parametrize("cell", CELLS)
+def test_cli_pass_and_fail(root, rundir, pex_of, measured, cell):
     """The session's typ measurement came from the command line: exit 0 on the
     committed Liberty; a damaged copy against the saved measurement exits 1."""
-    p, saved = measured.cli("typ")
+    p, saved = measured.cli(cell, "typ")
     assert p.returncode == 0, p.stdout + p.stderr
     assert re.search(r"checks, 0 failed", p.stdout)
     print("CLI: committed typ lib exit 0:", p.stdout.strip().splitlines()[-1])
-    tree = liberty.read(root / LIBS["typ"])
-    dmg_delay_halved(tree, root)
+    tree = read(lib_of(root, "typ"))
+    dmg_delay_halved(tree, SimpleNamespace(cell=cell))
     liberty.write(tree, rundir / "halved.lib")
-    p = run_cli(root, "--lib", rundir / "halved.lib", "--corner", "typ", "--netlist", pex,
-                "--measurement", saved)
+    p = run_cli(root, "--cell", cell, "--lib", rundir / "halved.lib", "--corner", "typ",
+                "--netlist", pex_of(cell), "--measurement", saved)
     assert p.returncode == 1, p.stdout + p.stderr
     print("CLI: delay-halved copy against the saved measurement exit 1, caught:",
           next(t for t in p.stdout.splitlines() if t.startswith("FAIL")))
-    p = run_cli(root, "--lib", root / LIBS["slow"], "--corner", "slow", "--netlist", pex,
-                "--measurement", saved)
+    p = run_cli(root, "--cell", cell, "--lib", lib_of(root, "slow"), "--corner", "slow",
+                "--netlist", pex_of(cell), "--measurement", saved)
     assert p.returncode == 2 and "not of this corner" in p.stderr, p.stdout + p.stderr
     print("CLI: saved typ measurement refused for slow:", p.stderr.strip())
 
 
-def test_cli_nokit(root, rundir, pex):
+def test_cli_nokit(root, rundir, pex_of):
     env = dict(os.environ, PDK_ROOT=str(rundir / "nokit"))
-    p = run_cli(root, "--lib", root / LIBS["typ"], "--corner", "typ", "--netlist", pex,
+    p = run_cli(root, "--lib", lib_of(root, "typ"), "--corner", "typ", "--netlist", pex_of(CELLS[0]),
                 "--rundir", rundir / "x", env=env)
     assert p.returncode == 2 and "nokit" in p.stderr, p.stdout + p.stderr
     print("caught missing kit:", p.stderr.strip())
 
 
-def test_cli_bad_input(root, rundir, pex):
+def test_cli_bad_input(root, rundir, pex_of):
+    cell = CELLS[0]
+    pex = pex_of(cell)
     nosub = rundir / "nosub.spice"
     nosub.write_text("* no subckt here\n.end\n")
     broken = rundir / "broken.lib"
-    broken.write_text(f"library (x) {{\n  cell ({CELL}) {{\n")
+    broken.write_text(f"library (x) {{\n  cell ({cell}) {{\n")
     nogrid = rundir / "nogrid.tcl"
     nogrid.write_text("# no grid here\n")
-    typ = ["--lib", root / LIBS["typ"], "--corner", "typ"]
+    typ = ["--lib", lib_of(root, "typ"), "--corner", "typ"]
     cases = [
         ("missing Liberty", ["--lib", rundir / "none.lib", "--corner", "typ", "--netlist", pex], "cannot read Liberty"),
         ("truncated Liberty", ["--lib", broken, "--corner", "typ", "--netlist", pex], "unclosed group"),
-        ("unknown corner", ["--lib", root / LIBS["typ"], "--corner", "fast", "--netlist", pex], "unknown corner"),
+        ("unknown corner", ["--lib", lib_of(root, "typ"), "--corner", "fast", "--netlist", pex], "unknown corner"),
         ("cell not in Liberty", typ + ["--cell", "nocell", "--netlist", pex], "no cell nocell"),
         ("netlist without the subckt", typ + ["--netlist", nosub], "no .subckt"),
         ("missing grid", typ + ["--netlist", pex, "--grid", rundir / "none.tcl"], "cannot read grid"),

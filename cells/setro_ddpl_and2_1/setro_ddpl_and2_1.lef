@@ -5,7 +5,7 @@ MACRO setro_ddpl_and2_1
   CLASS CORE ;
   FOREIGN setro_ddpl_and2_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 9.120 BY 3.780 ;
+  SIZE 8.640 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -14,7 +14,7 @@ MACRO setro_ddpl_and2_1
     ANTENNAGATEAREA 0.327600 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.560 2.140 3.800 2.700 ;
+        RECT 2.560 2.280 3.510 2.700 ;
     END
   END A
   PIN AN
@@ -23,8 +23,8 @@ MACRO setro_ddpl_and2_1
     ANTENNAGATEAREA 0.327600 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.870 2.820 6.370 3.380 ;
-        RECT 6.060 2.480 6.370 2.820 ;
+        RECT 5.580 2.820 6.080 3.380 ;
+        RECT 5.770 2.480 6.080 2.820 ;
     END
   END AN
   PIN B
@@ -33,8 +33,8 @@ MACRO setro_ddpl_and2_1
     ANTENNAGATEAREA 0.327600 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.920 1.460 5.220 1.620 ;
-        RECT 4.320 0.890 5.220 1.460 ;
+        RECT 1.830 1.460 4.930 1.620 ;
+        RECT 4.030 0.890 4.930 1.460 ;
     END
   END B
   PIN BN
@@ -43,8 +43,8 @@ MACRO setro_ddpl_and2_1
     ANTENNAGATEAREA 0.327600 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.320 2.300 4.840 2.840 ;
-        RECT 4.320 2.140 6.920 2.300 ;
+        RECT 4.030 2.300 4.550 2.840 ;
+        RECT 4.030 2.140 6.630 2.300 ;
     END
   END BN
   PIN Y
@@ -64,9 +64,9 @@ MACRO setro_ddpl_and2_1
     ANTENNADIFFAREA 0.774800 ;
     PORT
       LAYER Metal1 ;
-        RECT 8.590 2.690 9.010 2.740 ;
-        RECT 7.520 2.530 9.010 2.690 ;
-        RECT 8.590 0.500 9.010 2.530 ;
+        RECT 8.300 2.690 8.530 2.740 ;
+        RECT 7.230 2.530 8.530 2.690 ;
+        RECT 8.300 0.500 8.530 2.530 ;
     END
   END YN
   PIN VDD
@@ -74,14 +74,14 @@ MACRO setro_ddpl_and2_1
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 9.120 4.000 ;
+        RECT 0.000 3.560 8.640 4.000 ;
         RECT 0.640 3.070 0.900 3.560 ;
         RECT 1.710 2.300 1.870 3.560 ;
-        RECT 3.050 3.070 3.310 3.560 ;
-        RECT 4.460 3.070 4.720 3.560 ;
-        RECT 5.530 3.020 5.690 3.560 ;
-        RECT 7.060 3.020 7.220 3.560 ;
-        RECT 8.030 3.070 8.290 3.560 ;
+        RECT 2.760 3.070 3.020 3.560 ;
+        RECT 4.170 3.070 4.430 3.560 ;
+        RECT 5.240 3.020 5.400 3.560 ;
+        RECT 6.770 3.020 6.930 3.560 ;
+        RECT 7.740 3.070 8.000 3.560 ;
         RECT 1.520 2.140 1.870 2.300 ;
     END
   END VDD
@@ -91,35 +91,35 @@ MACRO setro_ddpl_and2_1
     PORT
       LAYER Metal1 ;
         RECT 1.660 0.220 1.920 0.710 ;
-        RECT 4.460 0.220 4.720 0.710 ;
-        RECT 7.010 0.220 7.270 0.710 ;
-        RECT 0.000 -0.220 9.120 0.220 ;
+        RECT 4.170 0.220 4.430 0.710 ;
+        RECT 6.720 0.220 6.980 0.710 ;
+        RECT 0.000 -0.220 8.640 0.220 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
         RECT 2.220 1.960 2.380 3.160 ;
-        RECT 3.980 1.960 4.140 3.160 ;
-        RECT 5.020 2.640 5.180 3.160 ;
-        RECT 6.550 2.640 6.710 3.160 ;
-        RECT 5.020 2.480 5.880 2.640 ;
-        RECT 6.550 2.480 7.260 2.640 ;
-        RECT 7.100 2.300 7.260 2.480 ;
-        RECT 7.100 2.140 8.240 2.300 ;
-        RECT 8.080 2.010 8.240 2.140 ;
+        RECT 3.690 1.960 3.850 3.160 ;
+        RECT 4.730 2.640 4.890 3.160 ;
+        RECT 6.260 2.640 6.420 3.160 ;
+        RECT 4.730 2.480 5.590 2.640 ;
+        RECT 6.260 2.480 6.970 2.640 ;
+        RECT 6.810 2.300 6.970 2.480 ;
+        RECT 6.810 2.140 7.950 2.300 ;
+        RECT 7.790 2.010 7.950 2.140 ;
         RECT 0.530 1.800 2.380 1.960 ;
-        RECT 3.050 1.800 7.410 1.960 ;
+        RECT 2.760 1.800 7.120 1.960 ;
         RECT 0.530 1.280 0.690 1.800 ;
-        RECT 8.080 1.750 8.380 2.010 ;
-        RECT 7.710 1.620 7.870 1.670 ;
-        RECT 5.530 1.460 7.870 1.620 ;
-        RECT 0.530 1.120 2.890 1.280 ;
-        RECT 2.730 0.840 2.890 1.120 ;
-        RECT 3.100 0.840 3.630 1.100 ;
-        RECT 5.530 1.040 5.690 1.460 ;
-        RECT 7.710 1.410 7.870 1.460 ;
-        RECT 8.080 1.050 8.240 1.750 ;
-        RECT 5.990 0.890 8.240 1.050 ;
+        RECT 7.790 1.750 8.090 2.010 ;
+        RECT 5.240 1.520 5.750 1.620 ;
+        RECT 7.420 1.520 7.580 1.670 ;
+        RECT 5.240 1.360 7.580 1.520 ;
+        RECT 0.530 1.120 2.690 1.280 ;
+        RECT 2.530 0.840 2.690 1.120 ;
+        RECT 2.900 0.840 3.430 1.100 ;
+        RECT 5.240 1.040 5.400 1.360 ;
+        RECT 7.790 1.050 7.950 1.750 ;
+        RECT 5.700 0.890 7.950 1.050 ;
   END
 END setro_ddpl_and2_1
 END LIBRARY

@@ -11,12 +11,12 @@ module setro_ddpl_and2_1 (input A, input AN, input B, input BN, output Y, output
     assign Y  = A & B;
     assign YN = (AN & BN) | (AN & B) | (A & BN);
     specify
-        (A => Y) = (0.100, 0.100);
-        (B => Y) = (0.100, 0.100);
-        (A => YN) = (0.100, 0.100);
-        (AN => YN) = (0.100, 0.100);
-        (B => YN) = (0.100, 0.100);
-        (BN => YN) = (0.100, 0.100);
+        (A => Y) = (0.065, 0.128);
+        (B => Y) = (0.071, 0.143);
+        (A => YN) = (0.076, 0.151);
+        (AN => YN) = (0.067, 0.130);
+        (B => YN) = (0.072, 0.150);
+        (BN => YN) = (0.071, 0.144);
     endspecify
 endmodule
 `endcelldefine

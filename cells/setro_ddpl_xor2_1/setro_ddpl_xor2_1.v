@@ -11,14 +11,14 @@ module setro_ddpl_xor2_1 (input A, input AN, input B, input BN, output Y, output
     assign Y  = (A & BN) | (AN & B);
     assign YN = (A & B) | (AN & BN);
     specify
-        (A => Y) = (0.100, 0.100);
-        (AN => Y) = (0.100, 0.100);
-        (B => Y) = (0.100, 0.100);
-        (BN => Y) = (0.100, 0.100);
-        (A => YN) = (0.100, 0.100);
-        (AN => YN) = (0.100, 0.100);
-        (B => YN) = (0.100, 0.100);
-        (BN => YN) = (0.100, 0.100);
+        (A => Y) = (0.061, 0.105);
+        (AN => Y) = (0.067, 0.117);
+        (B => Y) = (0.072, 0.129);
+        (BN => Y) = (0.065, 0.117);
+        (A => YN) = (0.063, 0.109);
+        (AN => YN) = (0.059, 0.102);
+        (B => YN) = (0.067, 0.120);
+        (BN => YN) = (0.064, 0.115);
     endspecify
 endmodule
 `endcelldefine

@@ -6,20 +6,34 @@ and ngspice on the parasitic netlist.
              [--gds GDS] [--model CELL.v] [--grid lib/grid.tcl] [--rundir DIR] [--jobs N]
              [--json OUT | --measurement SAVED]
 
-Shares no code with tcl/char.tcl. The Liberty gives only the values under test
-and the definitions (units, thresholds); everything else is measured here or
-read from the sources of truth: the characterization grid (lib/grid.tcl, read
-as data), the Verilog model (run in iverilog), the cell's GDS boundary
-(prBoundary 189/4; default: CELL.gds beside the netlist).
+Shares no code with tcl/char.tcl. The Liberty gives only the values under test,
+the definitions (units, thresholds) and, for each timing arc, the side inputs
+its `when` states; everything else is measured here or read from the sources
+of truth: the characterization grid (lib/grid.tcl, read as data), the Verilog
+model (run in iverilog), the cell's GDS boundary (prBoundary 189/4; default:
+CELL.gds beside the netlist).
+
+Arcs. From the model's truth table, output o depends on input p if some vector
+of the other inputs lets p toggle o. The Liberty must carry exactly one timing
+group (and one internal_power group with the same related_pin and when) per
+dependent (p, o) and none for an independent one. A cell with one input may
+leave out `when`; otherwise every arc's `when` must name every other input
+once and select one vector of them (its sdf_cond the same vector). The bench
+simulates each arc under the Liberty's own vector, and checks, apart from
+that, that the vector sensitizes p -> o in the model and holds every other
+output constant in the model and in the simulation (else the arc's internal
+power is not its own).
 
 Stimulus and measurement (deliberately unlike a .meas-based characterizer):
-  * every grid point (slew, load) is its own instance with its own supply and
-    input; the points of one load share a deck (a few decks, run in parallel);
+  * every (arc, slew, load) point is its own instance with its own supply and
+    input; the slews of one arc and load share decks, split so that short
+    windows do not wait for long ones (decks run in parallel); side inputs sit
+    on ideal sources apart from the instance's supply;
   * the input is a B-source made of two clamped linear ramps of time
     (indep_tran.sp), sized so that the 20-80 (Liberty lower/upper) time times
     slew_derate is the grid slew; the bench re-measures the ramp it made and
     refuses to go on if it is off;
-  * ngspice only writes the waveforms (wrdata, fixed 1 ps max step); the
+  * ngspice only writes the waveforms (wrdata, fixed max step STEP); the
     threshold crossings are interpolated and the supply and input charge are
     integrated here in Python;
   * the DC states (every input combination, indep_leak.sp) give the static
@@ -29,25 +43,26 @@ Definitions used (the usual Liberty ones):
   delay        input crossing (input_threshold_pct_*) to output crossing
                (output_threshold_pct_*)
   transition   (upper - lower slew threshold time) * slew_derate_from_library
-  internal     energy from VDD over the edge window, less the static power of
-  power        the new state (from the DC run) over the window, less
+  internal     energy from VDD over the energy window of lib/grid.tcl (from the
+  power        input ramp's start, ramp + A + B x load), less the static power
+               of the new state (from the DC run) over that window, less
                C_load*VDD*(output step in the window) where the output rises
                (that share goes into the external load); unit = cap unit * V^2
   pin cap      total charge the input source gives (rise) or takes (fall)
                from the start of its ramp until the cell has settled, / VDD;
-               capacitance is the mean over all grid points, the ranges are
-               their min and max
+               capacitance is the mean over all grid points of all arcs of the
+               pin, the ranges their min and max
   leakage      DC power drawn from the supply (VDD * I(VDD)) in each input
                state; cell_leakage_power is the mean over the states
 
-Tolerances (|lib - sim| <= max(rel * |sim|, abs)), set from the measured
-deviations of the committed typ and slow Liberty at every entry (see TOL).
-Exact (EXACT, AREA_TOL): table and template indices, max/min_capacitance,
-max_transition and the library defaults against the grid; area against the
-prBoundary; every output's function against the model's truth table and the
-netlist's DC states; timing_sense against the function and the simulation.
-Rise/fall swap: the bench requires at least one entry where the simulated rise
-and fall differ by more than SWAP_MARGIN limits, so a swapped table cannot
+Tolerances (|lib - sim| <= max(rel * |sim|, abs)), set from measured
+deviations (see TOL). Exact (EXACT, AREA_TOL): table and template indices,
+max/min_capacitance, max_transition and the library defaults against the grid;
+area against the prBoundary; every output's function against the model's truth
+table and the netlist's DC states; timing_sense against the function under the
+arc's vector and the simulation.
+Rise/fall swap: for every arc the bench requires an entry where the simulated
+rise and fall differ by more than SWAP_MARGIN limits, so a swapped table cannot
 pass the entry checks; it also compares the library's assignment with the
 swapped one at that entry.
 
@@ -82,27 +97,41 @@ CORNERS = {
 # reltol 0.1 %). The smallest room limit/deviation over all entries: delay 5.3x,
 # transition 3.2x, power 5.0x, capacitance 2.8x. All stay far enough under 10 %
 # that +10 % on one entry, a swapped leakage state (13 %), swapped rise/fall
-# and a factor 2 fail.
+# and a factor 2 fail. On the TEL gates the bench's own step error (see STEP) is
+# at most 0.04 ps, 0.16 %, 0.35 % and 0.26 % of these kinds: inside every limit.
+POWER_FLOOR = 5e-4          # x C_load*VDD^2: see power_floor()
 TOL = {"delay": (0.002, 0.5e-12), "transition": (0.005, 1e-12), "power": (0.005, 0.0),
        "capacitance": (0.01, 0.0), "leakage": (0.005, 0.0)}
 EXACT = 1e-6               # relative match of indices and limits to the grid
 AREA_TOL = 1e-6            # um2
 SWAP_MARGIN = 2.0          # rise and fall must differ by this many limits somewhere
-STEP = 1e-12               # fixed max time step; halving it moves delays < 0.03 ps,
-                           # transitions < 0.1 %, energies < 0.05 %, the input charge
-                           # at the fastest ramp 0.2 %
+# Fixed max time step. Halving it moves, on setro_dly2_1: delays < 0.03 ps,
+# transitions < 0.1 %, energies < 0.05 %, the input charge at the fastest ramp
+# 0.2 %; on the TEL gates (schematic, 3 arcs): delays < 0.04 ps, transitions
+# < 0.16 % (0.04 ps), energies < 0.35 % (0.01 fJ, on the 2.4 fJ output-rise
+# entries at the fastest slew), input charge 0.26 %. A 2 ps step halves the run
+# time but moves those energies by 0.76 %, past the power limit: kept at 1 ps.
+STEP = 1e-12
+RAMP_Q = 1e-12             # ramp times are whole ps (the grid's fastest, 31 ps, exact)
 SETTLE_FRAC = 5e-4         # output within 0.05 % of the rail at the end of a window:
                            # the rest of its swing would fall into the next window
-# Quiet time after each input ramp: the output settles (to SETTLE_FRAC) within
-# 0.54 ns + 30 ns/pF at slow, 125 C (typ is faster); this gives 1.4x-2x room.
-SETTLE = (1e-9, 40e-9 / 1e-12)
+# Quiet time after each input ramp, per corner: (fixed, per load). setro_dly2_1
+# settles (to SETTLE_FRAC) within 0.54 ns + 30 ns/pF at slow; the TEL gates'
+# NAND3 stacks at slow need more than 8.2 ns and at most 16.4 ns at 0.18 pF
+# (measured: the 40 ns/pF window failed, its doubling passed). A window too
+# short is doubled (RETRIES), at the cost of running its deck again.
+SETTLE = {"typ": (1e-9, 40e-9 / 1e-12), "slow": (1e-9, 70e-9 / 1e-12)}
+DECK_COST = 1e-9           # ngspice start-up, as instance-time (0.4 s ~ 1 ns of one instance)
 RETRIES = 2                # window doublings when an edge has not settled
-LEVEL = 0.1                # a DC output within 10 % of a rail is a logic level
+LEVEL = 0.1                # a DC output within 10 % of a rail is a logic level; an
+                           # output off the arc stays within this of its level
 HOLD_NS = 100              # iverilog: time per input combination
 BOUNDARY = (189, 4)        # prBoundary
 S_VARS = ("input_net_transition", "input_transition_time")
 C_VARS = ("total_output_net_capacitance",)
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER = ("rise_power", "fall_power")
+TABLES = TIMING + POWER
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 
 
@@ -158,6 +187,15 @@ def read_grid(path):
         if not vals or any(v <= 0 for v in vals) or vals != sorted(set(vals)):
             raise BenchError(f"grid {path}: grid({key}) must be positive and increasing: {m[0]}")
         out[key] = vals
+    # internal energy window: ramp + A ns + B ns/pF x load from the input ramp's start
+    m = re.findall(r"^\s*set\s+grid\(energy_window\)\s+\{([^}]*)\}", text, re.M)
+    try:
+        a, b = (float(x) for x in m[0].split()) if len(m) == 1 else (None, None)
+    except ValueError:
+        a = None
+    if a is None or a <= 0 or b < 0:
+        raise BenchError(f"grid {path}: want one 'set grid(energy_window) {{A B}}' line (ns, ns/pF)")
+    out["energy_window"] = [a * 1e-9, b * 1e-9 / 1e-12]
     return out
 
 
@@ -355,23 +393,72 @@ def value_at(t, v, x):
     return v[k - 1] + (v[k] - v[k - 1]) * (x - t[k - 1]) / (t[k] - t[k - 1])
 
 
-def on_step(x):
-    return round(x / STEP) * STEP
+def on_step(x, q=None):
+    q = q or STEP
+    return round(x / q) * q
 
 
-# --- transient: one deck per load, one instance per slew ---------------------------
+# --- transient: decks per arc and load, one instance per slew ---------------------------
 def _ramps(d, s):
     """0-100 % ramp times (rise, fall) that give the 20-80 slew s."""
-    return (on_step(s / d["slew_derate"] / (d["slew_upper_threshold_pct_rise"] - d["slew_lower_threshold_pct_rise"])),
-            on_step(s / d["slew_derate"] / (d["slew_upper_threshold_pct_fall"] - d["slew_lower_threshold_pct_fall"])))
+    return (on_step(s / d["slew_derate"] / (d["slew_upper_threshold_pct_rise"] - d["slew_lower_threshold_pct_rise"]),
+                    RAMP_Q),
+            on_step(s / d["slew_derate"] / (d["slew_upper_threshold_pct_fall"] - d["slew_lower_threshold_pct_fall"]),
+                    RAMP_Q))
 
 
-def sim_group(ctx, pts, tag):
-    """Simulate points [(i, j, s, c)] as instances of one deck; returns their results."""
+def _tran_nodes(ctx, arc, k):
+    """Node of each subckt port in instance k of an arc: the input under test
+    on its B-source, side inputs on the shared ideal hi/vss sources, the output
+    under test loaded, other outputs open and written."""
+    nodes = []
+    for p in ctx["ports"]:
+        if p == arc["in"]:
+            nodes.append(f"a{k}")
+        elif p in arc["side"]:
+            nodes.append("hi" if arc["side"][p] else "vss")
+        elif p == arc["out"]:
+            nodes.append(f"y{k}")
+        elif p in ctx["outputs"]:
+            nodes.append(f"o{k}_{p.lower()}")
+        elif p in SUPPLIES:
+            nodes.append(f"vdd{k}" if p == "VDD" else "vss")
+        else:
+            raise BenchError(f"port {p} of {ctx['cell']} is neither input, output nor supply")
+    return nodes
+
+
+def _deck_split(defs, corner, slews, c):
+    """The slews of one load split into decks (runs of neighbours) so that the
+    simulated instance-time is least: every instance of a deck runs until the
+    deck's longest window ends (plus DECK_COST per deck for ngspice's start)."""
+    settle = SETTLE[corner][0] + SETTLE[corner][1] * c
+    span = [2 * (max(_ramps(defs, s)) + settle) for s in slews]
+    best = None
+    for cuts in itertools.product((0, 1), repeat=len(slews) - 1):
+        parts, cur = [], [0]
+        for i, cut in enumerate(cuts, 1):
+            if cut:
+                parts.append(cur)
+                cur = []
+            cur.append(i)
+        parts.append(cur)
+        cost = sum(len(p) * max(span[i] for i in p) + DECK_COST for p in parts)
+        if best is None or cost < best[0]:
+            best = (cost, parts)
+    return best[1]
+
+
+def sim_group(ctx, arc, pts, tag):
+    """Simulate points [(i, j, s, c)] of one arc as instances of one deck;
+    returns their results."""
     d, vdd = ctx["defs"], ctx["vdd"]
-    settle = SETTLE[0] + SETTLE[1] * max(c for _, _, _, c in pts)
+    others = [o for o in ctx["outputs"] if o != arc["out"]]
+    settle = SETTLE[ctx["corner"]][0] + SETTLE[ctx["corner"]][1] * max(c for _, _, _, c in pts)
     for _attempt in range(RETRIES + 1):
         inst, vecs, plan, t1 = [], [], [], 100e-12
+        if any(arc["side"].values()):
+            inst.append(f"Vhi hi 0 {vdd}")
         for k, (i, j, s, c) in enumerate(pts):
             tr_rise, tr_fall = _ramps(d, s)
             t2 = on_step(t1 + tr_rise + settle)
@@ -380,15 +467,17 @@ def sim_group(ctx, pts, tag):
             inst += [f"Vdd{k} vdd{k} 0 {vdd}",
                      f"Bin{k} a{k} 0 V = {vdd}*(min(max((time-{t1:.6e})/{tr_rise:.6e},0),1)"
                      f" - min(max((time-{t2:.6e})/{tr_fall:.6e},0),1))",
-                     f"X{k} {' '.join(ctx['nodes'][p].format(k=k) for p in ctx['ports'])} {ctx['cell']}",
+                     f"X{k} {' '.join(_tran_nodes(ctx, arc, k))} {ctx['cell']}",
                      f"Cl{k} y{k} 0 {c:.6e}"]
             vecs += [f"v(a{k})", f"v(y{k})", f"i(vdd{k})", f"i(bin{k})"]
+            vecs += [f"v(o{k}_{o.lower()})" for o in others]
         tstop = max(e for _, e in plan)
         deck = ctx["rundir"] / f"{tag}.sp"
         out = f"{tag}.dat"
         deck.write_text(ctx["template"].format(
             n=len(pts), cell=ctx["cell"], corner=ctx["corner"], models=ctx["models"],
             section=ctx["section"], netlist=ctx["netlist"], temp=ctx["temp"],
+            arc=f"{arc['in']}->{arc['out']} {_bits(arc['side']) or '(no side inputs)'}",
             instances="\n".join(inst), step=STEP, tstop=f"{tstop:.6e}", out=out, vectors=" ".join(vecs)))
         run_ngspice(deck, ctx["rundir"])
         w = read_wrdata(ctx["rundir"] / out)
@@ -402,18 +491,25 @@ def sim_group(ctx, pts, tag):
         if ok:
             break
         settle *= 2
+        progress(f"{tag}: an output had not settled; window doubled to {settle * 1e9:.2f} ns, again")
     else:
         raise BenchError(f"{tag}: output not settled after {RETRIES} window doublings")
-    return [_edges(ctx, w, k, p, t1, *plan[k]) for k, p in enumerate(pts)]
+    return [_edges(ctx, w, k, p, t1, *plan[k], others) for k, p in enumerate(pts)]
 
 
-def _edges(ctx, w, k, pt, t1, t2, tend):
-    """Delay, transition, internal energy and input charge of both edges of instance k."""
+def _edges(ctx, w, k, pt, t1, t2, tend, others):
+    """Delay, transition, internal energy and input charge of both edges of
+    instance k; the largest excursion of each other output."""
     d, vdd = ctx["defs"], ctx["vdd"]
     i, j, s, c = pt
     t, va, vy = w["time"], w[f"v(a{k})"], w[f"v(y{k})"]
     iv, ia = w[f"i(vdd{k})"], w[f"i(bin{k})"]
-    res = {"i": i, "j": j, "s": s, "c": c}
+    res = {"i": i, "j": j, "s": s, "c": c, "quiet": {}}
+    k0 = _bisect(t, t1)
+    for o in others:
+        vo = w[f"v(o{k}_{o.lower()})"]
+        ref = value_at(t, vo, t1)
+        res["quiet"][o] = max(abs(x - ref) for x in vo[k0:])
     pw = [-vdd * x for x in iv]                       # power drawn from VDD
     y0, y1, y2 = value_at(t, vy, t1), value_at(t, vy, t2 - STEP), value_at(t, vy, tend)
     if y0 < vdd / 2 < y1 and y2 < vdd / 2:
@@ -442,32 +538,45 @@ def _edges(ctx, w, k, pt, t1, t2, tend):
         # step: a not quite settled output is booked where it moved); the static
         # power of the new state comes off later, from the DC run (a tail
         # average would still hold the last of the charging current)
-        e = integrate(t, pw, w0, w1)
+        # counted over the grid's energy window from the ramp's start (both
+        # benches use it: stack nodes keep creeping up long after the edge)
+        ramp = _ramps(d, s)[0 if in_up else 1]
+        we = w0 + ramp + ctx["ewin"][0] + ctx["ewin"][1] * c
+        if we > w1 + 1e-15:
+            raise BenchError(f"energy window {we - w0:.4g} s longer than the edge window {w1 - w0:.4g} s")
+        e = integrate(t, pw, w0, we)
         if out_up:
-            e -= c * vdd * (value_at(t, vy, w1) - value_at(t, vy, w0))
+            e -= c * vdd * (value_at(t, vy, we) - value_at(t, vy, w0))
         q = integrate(t, ia, w0, w1)                 # source current, + into source
         res[ok] = {"delay": t_out - t_in, "transition": (yb - ya) * d["slew_derate"], "energy": e,
-                   "window": w1 - w0, "state": int(in_up)}
+                   "window": we - w0, "state": int(in_up)}
         res[f"cin_{inp}"] = (-q if in_up else q) / vdd
     return res
 
 
 # --- DC states -------------------------------------------------------------------
+def _state_key(bits, ins):
+    return "".join(str(bits[p]) for p in ins)
+
+
 def sim_dc(ctx):
     """Every input combination at DC: output levels and the supply power."""
     ins, outs, vdd = ctx["inputs"], ctx["outputs"], ctx["vdd"]
-    srcs = [f"Vin_{p} {ctx['nodes'][p].format(k='')} 0 0" for p in ins]
+    node = {p: f"in_{p.lower()}" for p in ins}
+    node.update({o: f"out_{o.lower()}" for o in outs})
+    node.update(SUPPLIES)
+    srcs = [f"Vin_{p} {node[p]} 0 0" for p in ins]
     states = []
     for k in range(2 ** len(ins)):
         bits = {p: (k >> (len(ins) - 1 - b)) & 1 for b, p in enumerate(ins)}
         states += [f"alter vin_{p} dc = {vdd * bits[p]}" for p in ins]
         states += ["op", "echo \"STATE " + " ".join(str(bits[p]) for p in ins) + " "
-                   + " ".join(f"$&v({ctx['nodes'][p].format(k='')})" for p in outs) + " $&i(vdd)\""]
+                   + " ".join(f"$&v({node[p]})" for p in outs) + " $&i(vdd)\""]
     deck = ctx["rundir"] / "dc.sp"
     deck.write_text(ctx["leak_template"].format(
         cell=ctx["cell"], corner=ctx["corner"], models=ctx["models"], section=ctx["section"],
         netlist=ctx["netlist"], temp=ctx["temp"], vdd=vdd, sources="\n".join(srcs),
-        ports=" ".join(ctx["nodes"][p].format(k="") for p in ctx["ports"]), states="\n".join(states)))
+        ports=" ".join(node[p] for p in ctx["ports"]), states="\n".join(states)))
     log = run_ngspice(deck, ctx["rundir"])
     out = []
     for line in log.splitlines():
@@ -482,58 +591,75 @@ def sim_dc(ctx):
     return out
 
 
+def _arc_key(p, o, side):
+    return f"{p}->{o} {_bits(side)}"
+
+
 def measure(netlist, cell, corner, view, rundir, grid, model, gds=None, jobs=2):
-    """Simulate every grid point and every DC state, run the model's truth table
-    and read the layout boundary; returns a JSON-able dict. The Liberty view
-    gives only the measurement definitions (thresholds)."""
+    """Simulate every grid point of every arc the Liberty states (under its own
+    `when`) and every DC state, run the model's truth table and read the layout
+    boundary; returns a JSON-able dict. The Liberty view gives only the
+    measurement definitions (thresholds) and the arcs' side vectors."""
     k = kit()
     if corner not in CORNERS:
         raise BenchError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)})")
     rundir = prepare_rundir(rundir, k)
     truth = model_truth(model, cell, rundir)
     ins, outs = truth["inputs"], truth["outputs"]
-    if len(ins) != 1 or len(outs) != 1:
-        raise BenchError(f"model {cell}: the transient bench wants one input and one output, got {ins}, {outs}")
     ports = subckt_ports(netlist, cell)
     if sorted(ports) != sorted(ins + outs + list(SUPPLIES)):
         raise BenchError(f"subckt {cell} ports {ports}, want {sorted(ins + outs + list(SUPPLIES))}")
-    nodes = {ins[0]: "a{k}", outs[0]: "y{k}", "VDD": "vdd{k}", "VSS": "vss"}
     cc = CORNERS[corner]
     defs = {x: view[x] for x in view if "threshold" in x or x == "slew_derate"}
-    ctx = {"cell": cell, "corner": corner, "rundir": rundir, "defs": defs,
+    ctx = {"cell": cell, "corner": corner, "rundir": rundir, "defs": defs, "ewin": grid["energy_window"],
            "models": k / "libs.tech/ngspice/models/cornerMOSlv.lib", "section": cc["section"],
            "vdd": cc["vdd"], "temp": cc["temp"], "netlist": Path(netlist).resolve(),
-           "ports": ports, "nodes": nodes, "inputs": ins, "outputs": outs,
+           "ports": ports, "inputs": ins, "outputs": outs,
            "template": (HERE / "indep_tran.sp").read_text(),
            "leak_template": (HERE / "indep_leak.sp").read_text()}
     gds = Path(gds) if gds else Path(netlist).parent / f"{cell}.gds"
     box = gds_boundary(gds, cell)
-    groups = [[(i, j, s, c) for i, s in enumerate(grid["slews"])] for j, c in enumerate(grid["loads"])]
-    groups.sort(key=lambda g: -g[0][3])              # largest load (longest deck) first
-    points = []
+    # the Liberty's arcs, each once, as far as its `when` gives one side vector
+    arcs = {}
+    for a in view["arcs"]:
+        side, _ = when_vector(a["when"], a["in"], ins)
+        if a["in"] in ins and a["out"] in outs and side is not None:
+            arcs.setdefault(_arc_key(a["in"], a["out"], side), {"in": a["in"], "out": a["out"], "side": side})
+    groups = []
+    for n, (key, a) in enumerate(sorted(arcs.items())):
+        for j, c in enumerate(grid["loads"]):
+            for m, part in enumerate(_deck_split(defs, corner, grid["slews"], c)):
+                groups.append((key, a, [(i, j, grid["slews"][i], c) for i in part], f"arc{n}_load{j}_{m}"))
+    groups.sort(key=lambda g: -g[2][0][3])           # largest load (longest deck) first
+    points = {key: [] for key in arcs}
     n = len(groups) + 1
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        futs = {ex.submit(sim_group, ctx, g, f"load{g[0][1]}"): g for g in groups}
         fdc = ex.submit(sim_dc, ctx)
+        futs = {ex.submit(sim_group, ctx, a, pts, tag): (key, pts) for key, a, pts, tag in groups}
         for done, f in enumerate(concurrent.futures.as_completed(list(futs) + [fdc]), 1):
             if f is fdc:
                 progress(f"{cell} {corner}: DC states done ({done} of {n})")
                 continue
-            points += f.result()
-            progress(f"{cell} {corner}: load {futs[f][0][3] * 1e15:.2f} fF, {len(futs[f])} slews "
+            key, pts = futs[f]
+            points[key] += f.result()
+            progress(f"{cell} {corner}: arc {key.strip()}, load {pts[0][3] * 1e15:.2f} fF, {len(pts)} slews "
                      f"done ({done} of {n})")
         dc = fdc.result()
-    points.sort(key=lambda p: (p["i"], p["j"]))
-    static = {st["in"][ins[0]]: st["power"] for st in dc}
-    for p in points:
-        for arc in ("rise", "fall"):
-            if arc in p:
-                e = p[arc]
-                e["energy"] -= static[e.pop("state")] * e.pop("window")
+    static = {_state_key(st["in"], ins): st["power"] for st in dc}
+    out_arcs = []
+    for key, a in sorted(arcs.items()):
+        pts = sorted(points[key], key=lambda p: (p["i"], p["j"]))
+        for p in pts:
+            for edge in ("rise", "fall"):
+                if edge in p:
+                    e = p[edge]
+                    state = _state_key({**a["side"], a["in"]: e.pop("state")}, ins)
+                    e["energy"] -= static[state] * e.pop("window")
+        out_arcs.append({**a, "points": pts})
     h = hashlib.sha256(Path(netlist).read_bytes()).hexdigest()[:16]
     return {"cell": cell, "corner": corner, "vdd": cc["vdd"], "temp": cc["temp"],
-            "netlist_sha": h, "defs": defs, "grid": grid, "in": ins[0], "out": outs[0],
-            "points": points, "dc": dc, "truth": truth, "boundary": box, "gds": str(gds)}
+            "netlist_sha": h, "defs": defs, "grid": grid, "arcs": out_arcs,
+            "dc": dc, "truth": truth, "boundary": box, "gds": str(gds)}
 
 
 def saved(path, netlist, cell, corner, grid):
@@ -553,7 +679,50 @@ def saved(path, netlist, cell, corner, grid):
     bad = [k for k, v in want.items() if meas.get(k) != v]
     if bad:
         raise BenchError(f"measurement {path} is not of this {', '.join(bad)}: simulate again")
+    if "arcs" not in meas:
+        raise BenchError(f"measurement {path} has no arcs (an older bench's): simulate again")
     return meas
+
+
+# --- when / sdf_cond -------------------------------------------------------------
+_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_\[\]]*")
+
+
+def when_vector(when, pin, inputs):
+    """The side vector {input: 0/1} a timing arc's `when` selects: it must name
+    every input but `pin` once and hold for exactly one vector of them. Returns
+    (vector, None) or (None, why). No `when` is one (empty) vector for a cell
+    whose only input is `pin`."""
+    others = [q for q in inputs if q != pin]
+    if when is None:
+        return ({}, None) if not others else (None, f"no when (side inputs {', '.join(others)})")
+    try:
+        _, f = liberty.boolean(when)
+    except liberty.LibertyError as e:
+        return None, str(e)
+    named = _NAME.findall(when)
+    if sorted(named) != sorted(others):
+        return None, f"names {' '.join(named) or 'nothing'}, want every other input once ({' '.join(others)})"
+    hits = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        v = dict(zip(others, bits))
+        if f(v):
+            hits.append(v)
+    if len(hits) != 1:
+        return None, f"holds for {len(hits)} vectors of {' '.join(others)}, want one"
+    return hits[0], None
+
+
+def sdf_vector(cond):
+    """{pin: 0/1} of an sdf_cond like "A == 1'b0 && B == 1'b1", or None."""
+    terms = [x.strip() for x in cond.split("&&")]
+    out = {}
+    for t in terms:
+        m = re.fullmatch(r"([A-Za-z_][A-Za-z0-9_\[\]]*)\s*==\s*1'b([01])", t)
+        if not m or m.group(1) in out:
+            return None
+        out[m.group(1)] = int(m.group(2))
+    return out
 
 
 # --- Liberty view -------------------------------------------------------------
@@ -585,6 +754,10 @@ def _opt(g, name, unit):
     return None if v is None else float(v) * unit
 
 
+def _norm(when):
+    return None if when is None else re.sub(r"\s+", "", when)
+
+
 def _view(lib, cell):
     c = lib.group("cell", cell)
     if c is None:
@@ -597,20 +770,12 @@ def _view(lib, cell):
     pins = {p.args[0]: p for p in c.groups("pin")}
     ins = [n for n, p in pins.items() if p.attr("direction") == "input"]
     outs = [n for n, p in pins.items() if p.attr("direction") == "output"]
-    if len(ins) != 1 or len(outs) != 1:
-        raise liberty.LibertyError(f"cell {cell}: want one input and one output pin, "
-                                   f"got {ins} and {outs}")
-    a, y = ins[0], outs[0]
-    pa, py = pins[a], pins[y]
-    arcs = [t for t in py.groups("timing") if t.attr("related_pin") == a]
-    if len(arcs) != 1:
-        raise liberty.LibertyError(f"pin {y}: want one timing group related to {a}, got {len(arcs)}")
-    t = arcs[0]
-    v = {"cell": cell, "in": a, "out": y, "time_unit": tu, "cap_unit": cu,
+    if not ins or not outs:
+        raise liberty.LibertyError(f"cell {cell}: want input and output pins, got {ins} and {outs}")
+    v = {"cell": cell, "time_unit": tu, "cap_unit": cu,
          "energy_unit": cu * vu * vu, "leak_unit": lu,
          "nom_voltage": _num(lib, "nom_voltage"), "nom_temperature": _num(lib, "nom_temperature"),
-         "timing_sense": t.attr("timing_sense"), "tables": {}, "in_power": {},
-         "inputs": ins, "outputs": outs,
+         "inputs": ins, "outputs": outs, "arcs": [], "power_orphans": [], "in_power": {},
          "function": {o: pins[o].attr("function") for o in outs},
          "area": _opt(c, "area", 1.0),
          "default_max_capacitance": _opt(lib, "default_max_capacitance", cu),
@@ -630,45 +795,88 @@ def _view(lib, cell):
               "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall"):
         v[k] = _num(lib, k) / 100.0
     v["slew_derate"] = _num(lib, "slew_derate_from_library", 1.0)
-    for k in TABLES[:4]:
-        g = t.group(k)
-        if g is None:
-            raise liberty.LibertyError(f"arc {a}->{y} has no {k}")
-        v["tables"][k] = liberty.Table(g, tm)
-    ips = [g for g in py.groups("internal_power") if g.attr("related_pin", a) == a]
-    if len(ips) != 1:
-        raise liberty.LibertyError(f"pin {y}: want one internal_power related to {a}, got {len(ips)}")
-    for k in TABLES[4:]:
-        g = ips[0].group(k)
-        if g is None:
-            raise liberty.LibertyError(f"pin {y} internal_power has no {k}")
-        v["tables"][k] = liberty.Table(g, tm)
-    for g in pa.groups("internal_power"):          # optional input-pin energy
-        for k in ("rise_power", "fall_power"):
-            if g.group(k) is not None:
-                v["in_power"][k] = liberty.Table(g.group(k), tm)
-    v["capacitance"] = _num(pa, "capacitance") * cu
-    for k in ("rise_capacitance", "fall_capacitance"):
-        v[k] = _opt(pa, k, cu)
-        r = pa.cattr(f"{k}_range")
-        v[f"{k}_range"] = [x * cu for x in liberty.floats(r)] if r is not None else None
+    for o in outs:
+        ips = pins[o].groups("internal_power")
+        used = [0] * len(ips)
+        for t in pins[o].groups("timing"):
+            p = t.attr("related_pin")
+            if p is None:
+                raise liberty.LibertyError(f"pin {o}: timing group without related_pin")
+            arc = {"in": p, "out": o, "name": f"{p}->{o}", "when": t.attr("when"),
+                   "sdf_cond": t.attr("sdf_cond"), "timing_sense": t.attr("timing_sense"),
+                   "timing_type": t.attr("timing_type"), "tables": {}}
+            for k in TIMING:
+                g = t.group(k)
+                if g is None:
+                    raise liberty.LibertyError(f"arc {p}->{o} has no {k}")
+                arc["tables"][k] = liberty.Table(g, tm)
+            mine = [n for n, g in enumerate(ips)
+                    if g.attr("related_pin") == p and _norm(g.attr("when")) == _norm(arc["when"])]
+            arc["n_power"] = len(mine)
+            for n in mine:
+                used[n] += 1
+            if mine:
+                for k in POWER:
+                    g = ips[mine[0]].group(k)
+                    if g is None:
+                        raise liberty.LibertyError(f"pin {o} internal_power of {p} has no {k}")
+                    arc["tables"][k] = liberty.Table(g, tm)
+            v["arcs"].append(arc)
+        v["power_orphans"] += [f"{g.attr('related_pin')}->{o} when '{g.attr('when')}'"
+                               for n, g in enumerate(ips) if not used[n]]
+    for p in ins:
+        v["in_power"][p] = {}
+        for g in pins[p].groups("internal_power"):   # optional input-pin energy
+            for k in POWER:
+                if g.group(k) is not None:
+                    v["in_power"][p][k] = liberty.Table(g.group(k), tm)
+    v["pin_cap"] = {}
+    for p in ins:
+        pc = {"capacitance": _num(pins[p], "capacitance") * cu}
+        for k in ("rise_capacitance", "fall_capacitance"):
+            pc[k] = _opt(pins[p], k, cu)
+            r = pins[p].cattr(f"{k}_range")
+            pc[f"{k}_range"] = [x * cu for x in liberty.floats(r)] if r is not None else None
+        v["pin_cap"][p] = pc
     v["cell_leakage_power"] = _num(c, "cell_leakage_power") * lu
     v["leakage_states"] = [(g.attr("when"), _num(g, "value") * lu) for g in c.groups("leakage_power")]
-    for k, tb in list(v["tables"].items()) + [("input pin " + k, x) for k, x in v["in_power"].items()]:
+    for k, tb in _all_tables(v):
         if tb.template not in tm:
             raise liberty.LibertyError(f"{k}: template '{tb.template}' is not in the library")
         for var in tb.vars:
             if var not in S_VARS + C_VARS:
                 raise liberty.LibertyError(f"{k}: unknown table variable {var}")
-        if k in TABLES and len(tb.index) != 2:
+        if not k.startswith("input pin") and len(tb.index) != 2:
             raise liberty.LibertyError(f"{k}: want a 2-D table (slew x load)")
     return v
 
 
+def _all_tables(view):
+    """(name, Table) of every arc table and input-pin power table."""
+    out = []
+    for a in view["arcs"]:
+        out += [(f"{k} {a['name']}", tb) for k, tb in a["tables"].items()]
+    for p, d in view["in_power"].items():
+        out += [(f"input pin {p} {k}", tb) for k, tb in d.items()]
+    return out
+
+
 # --- comparison -----------------------------------------------------------------
-def limit(kind, ref):
+def limit(kind, ref, floor=0.0):
     rel, ab = TOL[kind]
-    return max(rel * abs(ref), ab)
+    return max(rel * abs(ref), ab, floor)
+
+
+def power_floor(c, vdd):
+    """The resolution of an internal energy: it is the supply energy less the
+    load's C*VDD^2, which at large loads is 50-100 times larger (TEL gates:
+    2.6 fJ beside 210 fJ at 0.18 pF, slow). Three integrations of one waveform
+    (the samples' trapezoid sum, ngspice's integ() and an integrating source)
+    differ there by up to 8.4e-5 of C*VDD^2, and char and this bench by up to
+    2.1e-4 (0.0648 pF, slow). POWER_FLOOR gives 2.4x room over that and stays
+    under half of +10 % of the smallest internal energy at the largest load
+    (2.2 fJ at 0.18 pF: 0.22 fJ against a floor of 0.13 fJ at typ)."""
+    return POWER_FLOOR * c * vdd * vdd
 
 
 def _same(a, b):
@@ -683,17 +891,25 @@ def _axis_grid(var, grid):
     return grid["slews"] if var in S_VARS else grid["loads"] if var in C_VARS else None
 
 
+def _dims(tb):
+    return [len(x) for x in (tb.index if tb.vars[0] in S_VARS else tb.index[::-1])]
+
+
 def _entry(tb, si, sj):
     """Value of a slew x load table at grid slew index si, load index sj."""
     return tb.rows[si][sj] if tb.vars[0] in S_VARS else tb.rows[sj][si]
 
 
-def _in_energy(view, edge, s):
+def _in_energy(view, pin, edge, s):
     """Input-pin internal energy booked for an input edge (0 without such a table)."""
-    tb = view["in_power"].get(f"{edge}_power")
+    tb = view["in_power"].get(pin, {}).get(f"{edge}_power")
     if tb is None:
         return 0.0
     return tb.lookup(**{v: s / view["time_unit"] for v in tb.vars}) * view["energy_unit"]
+
+
+def _bits(d):
+    return " ".join(f"{k}={v}" for k, v in d.items())
 
 
 def check_limits(view, grid):
@@ -710,16 +926,15 @@ def check_limits(view, grid):
                 continue
             out.append((_same([x * unit[var] for x in idx], g),
                         f"template {name} index_{k} ({var}): ({_fmt(idx, 1)}) grid ({_fmt(g, unit[var])})"))
-    tabs = list(view["tables"].items()) + [(f"input pin {k}", x) for k, x in view["in_power"].items()]
-    for name, tb in tabs:
+    for name, tb in _all_tables(view):
         for k, (own, tmpl) in enumerate(zip(tb.own, tb.tmpl), 1):
             if own is None:
                 continue
             out.append((tmpl is not None and _same(own, tmpl),
                         f"index {name} index_{k}: ({_fmt(own, 1)}) template {tb.template} "
                         f"({_fmt(tmpl, 1) if tmpl else 'none'})"))
-        if name in TABLES:
-            dims = [len(x) for x in (tb.index if tb.vars[0] in S_VARS else tb.index[::-1])]
+        if not name.startswith("input pin"):
+            dims = _dims(tb)
             ok = dims == [len(grid["slews"]), len(grid["loads"])]
             out.append((ok, f"index {name} size: {dims[0]} slews x {dims[1]} loads, grid "
                             f"{len(grid['slews'])} x {len(grid['loads'])}"))
@@ -741,13 +956,15 @@ def check_limits(view, grid):
     return out
 
 
-def _sense_of(expr, pin, inputs):
-    """positive_unate / negative_unate / non_unate of a function in one input."""
+def _sense_of(expr, pin, inputs, side=None):
+    """positive_unate / negative_unate / non_unate / independent of a function
+    in one input, over every vector of the others (or only the given one)."""
     _, f = liberty.boolean(expr)
     up = down = False
     others = [p for p in inputs if p != pin]
-    for bits in itertools.product((0, 1), repeat=len(others)):
-        v = dict(zip(others, bits))
+    vecs = [side] if side is not None else \
+        [dict(zip(others, bits)) for bits in itertools.product((0, 1), repeat=len(others))]
+    for v in vecs:
         lo, hi = f({**v, pin: 0}), f({**v, pin: 1})
         up |= hi > lo
         down |= hi < lo
@@ -755,16 +972,19 @@ def _sense_of(expr, pin, inputs):
         "negative_unate" if down else "independent"
 
 
+def _row(tr, bits):
+    """The model's outputs for a full input vector."""
+    k = int(_state_key(bits, tr["inputs"]), 2)
+    return tr["rows"][k]["out"]
+
+
 def check_function(view, meas):
-    """Pins and function against the Verilog model and the netlist's DC states;
-    timing_sense against the function and the simulation."""
+    """Pins and function against the Verilog model and the netlist's DC states."""
     out = []
     tr = meas["truth"]
     same = sorted(view["inputs"]) == sorted(tr["inputs"]) and sorted(view["outputs"]) == sorted(tr["outputs"])
     out.append((same, f"pins: lib inputs {view['inputs']} outputs {view['outputs']}, "
                       f"model inputs {tr['inputs']} outputs {tr['outputs']}"))
-    out.append((view["in"] == meas["in"] and view["out"] == meas["out"],
-                f"pins: lib arc {view['in']}->{view['out']}, simulated arc {meas['in']}->{meas['out']}"))
     for o in view["outputs"]:
         expr = view["function"][o]
         if expr is None:
@@ -787,7 +1007,7 @@ def check_function(view, meas):
             if want != str(got):
                 bad.append(f"{_bits(row['in'])}: lib {got} model {want}")
         out.append((not bad, f"function {o}: '{expr}' vs model on {len(tr['rows'])} input combinations"
-                             + (f": {'; '.join(bad)}" if bad else ": equal")))
+                             + (f": {'; '.join(bad[:4])}" if bad else ": equal")))
         bad = []
         for st in meas["dc"]:
             lev = st["out"].get(o)
@@ -795,21 +1015,177 @@ def check_function(view, meas):
             if lev is None or got != lev:
                 bad.append(f"{_bits(st['in'])}: lib {got} netlist {st['volts'].get(o, float('nan')):.4g} V")
         out.append((not bad, f"function {o}: '{expr}' vs netlist DC on {len(meas['dc'])} states"
-                             + (f": {'; '.join(bad)}" if bad else ": equal")))
-    try:
-        want = _sense_of(view["function"][view["out"]] or "", view["in"], view["inputs"])
-    except liberty.LibertyError:
-        want = "(no function)"
-    ts = view["timing_sense"]
-    out.append((ts == want, f"timing_sense {view['in']}->{view['out']}: lib {ts}, from the function {want}"))
-    sims = sorted({p["sense"] for p in meas["points"]})
-    out.append((sims == [ts], f"timing_sense {view['in']}->{view['out']}: lib {ts}, simulated "
-                              f"{'/'.join(sims)} at {len(meas['points'])} points"))
+                             + (f": {'; '.join(bad[:4])}" if bad else ": equal")))
     return out
 
 
-def _bits(d):
-    return " ".join(f"{k}={v}" for k, v in d.items())
+def _measured_arc(meas, arc, side):
+    key = _arc_key(arc["in"], arc["out"], side)
+    for m in meas["arcs"]:
+        if _arc_key(m["in"], m["out"], m["side"]) == key:
+            return m
+    return None
+
+
+def check_arcs(view, meas):
+    """One arc per dependent (input, output) pair of the model, none for an
+    independent one; each arc's when (one side vector, sensitizing, every
+    other output constant in the model and the simulation), sdf_cond,
+    timing_type, timing_sense, its internal_power group. Returns (lines,
+    [(lib arc, measured arc or None)])."""
+    out, pairs = [], []
+    tr, vdd = meas["truth"], meas["vdd"]
+    ins, outs = tr["inputs"], tr["outputs"]
+    count = {}
+    for a in view["arcs"]:
+        count[(a["in"], a["out"])] = count.get((a["in"], a["out"]), 0) + 1
+    for o in outs:
+        for p in ins:
+            others = [q for q in ins if q != p]
+            dep = False
+            for bits in itertools.product((0, 1), repeat=len(others)):
+                v = dict(zip(others, bits))
+                dep |= _row(tr, {**v, p: 0})[o] != _row(tr, {**v, p: 1})[o]
+            n = count.pop((p, o), 0)
+            out.append((n == (1 if dep else 0),
+                        f"arcs {p}->{o}: {n} timing group(s) in the lib, model: {o} "
+                        f"{'depends on' if dep else 'does not depend on'} {p}"))
+    for (p, o), n in sorted(count.items()):
+        out.append((False, f"arcs {p}->{o}: {n} timing group(s) on pins the model does not have"))
+    for what in view["power_orphans"]:
+        out.append((False, f"internal_power {what}: no timing arc with this related_pin and when"))
+    for a in view["arcs"]:
+        name, p, o = a["name"], a["in"], a["out"]
+        if p not in ins or o not in outs:
+            continue
+        side, why = when_vector(a["when"], p, ins)
+        out.append((side is not None, f"when {name} '{a['when']}': "
+                                      + (f"side vector {_bits(side) or '(none)'}" if side is not None else why)))
+        out.append((a["timing_type"] in (None, "combinational"),
+                    f"timing_type {name}: {a['timing_type']}, want combinational"))
+        out.append((a["n_power"] == 1, f"internal_power {name} when '{a['when']}': {a['n_power']} group(s) "
+                                       f"with this related_pin and when, want 1"))
+        if side is None:
+            pairs.append((a, None))
+            continue
+        if a["when"] is not None:
+            sv = sdf_vector(a["sdf_cond"]) if a["sdf_cond"] is not None else None
+            out.append((sv == side, f"sdf_cond {name} '{a['sdf_cond']}': "
+                                    f"{'same vector as when' if sv == side else 'not the vector of when'}"))
+        r0, r1 = _row(tr, {**side, p: 0}), _row(tr, {**side, p: 1})
+        moved = [q for q in outs if q != o and r0[q] != r1[q]]
+        out.append((r0[o] != r1[o] and not moved,
+                    f"when {name}: model {o} {r0[o]}->{r1[o]} as {p} 0->1"
+                    + (f"; other outputs toggle too: {' '.join(moved)}" if moved else
+                       "; other outputs constant")))
+        ts = a["timing_sense"]
+        try:
+            want = _sense_of(view["function"][o] or "", p, view["inputs"], side if a["when"] else None)
+        except liberty.LibertyError:
+            want = "(no function)"
+        out.append((ts == want, f"timing_sense {name}: lib {ts}, from the function {want}"))
+        m = _measured_arc(meas, a, side)
+        pairs.append((a, m))
+        if m is None:
+            out.append((False, f"sim {name} {_bits(side)}: not simulated (simulate under this Liberty's whens)"))
+            continue
+        sims = sorted({q["sense"] for q in m["points"]})
+        out.append((sims == [ts], f"timing_sense {name}: lib {ts}, simulated "
+                                  f"{'/'.join(sims)} at {len(m['points'])} points"))
+        for q in [x for x in outs if x != o]:
+            dev = max(pt["quiet"][q] for pt in m["points"])
+            out.append((dev < LEVEL * vdd, f"quiet {name}: {q} moves at most {dev * 1e3:.1f} mV "
+                                           f"in the simulation (limit {LEVEL * vdd * 1e3:.0f} mV)"))
+    return out, pairs
+
+
+def check_tables(view, pairs, meas):
+    """Every entry of every table of every simulated arc, and the swap check per arc."""
+    out = []
+    tu, cu, eu = view["time_unit"], view["cap_unit"], view["energy_unit"]
+    grid = meas["grid"]
+    ns, nl = len(grid["slews"]), len(grid["loads"])
+    names = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition"),
+             "energy": ("rise_power", "fall_power")}
+    kinds = {"delay": "delay", "transition": "transition", "energy": "power"}
+    for a, m in pairs:
+        if m is None:
+            continue
+        seps = []
+        for p in m["points"]:
+            si, sj, s, c = p["i"], p["j"], p["s"], p["c"]
+            where = f"{a['name']} [{si},{sj}] s={s / tu:.4g} c={c / cu:.4g}"
+            if p["sense"] == "none":
+                out.append((False, f"{where}: output does not follow the input"))
+                continue
+            pos = p["sense"] == "positive_unate"
+            for key, (nr, nf) in names.items():
+                kind = kinds[key]
+                u = eu if kind == "power" else tu
+                got = {}
+                for name, arc in ((nr, "rise"), (nf, "fall")):
+                    tb = a["tables"].get(name)
+                    if tb is None or _dims(tb) != [ns, nl]:
+                        continue                     # reported by the internal_power / size checks
+                    lib = _entry(tb, si, sj) * u
+                    if kind == "power":              # energy booked on the input pin for the same edge
+                        lib += _in_energy(view, a["in"], ("rise" if pos else "fall") if arc == "rise"
+                                          else ("fall" if pos else "rise"), s)
+                    sim = p[arc][key]
+                    lim = limit(kind, sim, power_floor(c, meas["vdd"]) if kind == "power" else 0.0)
+                    got[arc] = (lib, sim, lim)
+                    out.append((abs(lib - sim) <= lim,
+                                f"{name} {where}: lib {lib / u:.6g} sim {sim / u:.6g} "
+                                f"(limit {lim / u:.3g}, unit {u:.0e})"))
+                if len(got) == 2:
+                    (lr, sr, mr), (lf, sf, mf) = got["rise"], got["fall"]
+                    seps.append((abs(sr - sf) / max(mr, mf), f"{nr}/{nf} {where}", lr, lf, sr, sf))
+        # rise/fall swap: decided at the entry where sim rise and fall differ most
+        if not seps:
+            out.append((False, f"swap {a['name']}: nothing to compare"))
+        else:
+            sep, what, lr, lf, sr, sf = max(seps, key=lambda x: x[0])
+            straight = abs(lr - sr) + abs(lf - sf)
+            swapped = abs(lr - sf) + abs(lf - sr)
+            out.append((sep >= SWAP_MARGIN and straight < swapped,
+                        f"swap {a['name']}: {what}: sim rise/fall differ by {sep:.1f} limits (need "
+                        f"{SWAP_MARGIN}); lib error as written {straight:.3g}, if swapped {swapped:.3g}"))
+    return out
+
+
+def check_pin_caps(view, pairs):
+    """Each input's capacitance: the mean over all points of all its arcs; the
+    ranges their min and max."""
+    out = []
+    cu = view["cap_unit"]
+    for pin, pc in view["pin_cap"].items():
+        seen, cr, cf = set(), [], []
+        for a, m in pairs:
+            if m is None or a["in"] != pin or id(m) in seen:
+                continue
+            seen.add(id(m))
+            cr += [p["cin_rise"] for p in m["points"] if "cin_rise" in p]
+            cf += [p["cin_fall"] for p in m["points"] if "cin_fall" in p]
+        if not cr or not cf:
+            out.append((False, f"capacitance {pin}: no simulated arc of this input"))
+            continue
+        mr, mf = sum(cr) / len(cr), sum(cf) / len(cf)
+        checks = [("capacitance", pc["capacitance"], 0.5 * (mr + mf))]
+        for nm, mean, xs in (("rise_capacitance", mr, cr), ("fall_capacitance", mf, cf)):
+            if pc[nm] is not None:
+                checks.append((nm, pc[nm], mean))
+            r = pc[f"{nm}_range"]
+            if r is not None:
+                if len(r) != 2:
+                    out.append((False, f"{nm}_range {pin}: want two values, got {len(r)}"))
+                else:
+                    checks += [(f"{nm}_range min", r[0], min(xs)), (f"{nm}_range max", r[1], max(xs))]
+        for name, lib, sim in checks:
+            lim = limit("capacitance", sim)
+            out.append((abs(lib - sim) <= lim,
+                        f"{name} {pin}: lib {lib / cu:.6g} sim {sim / cu:.6g} over {len(seen)} arc(s) "
+                        f"(limit {lim / cu:.3g}, unit {cu:.0e} F)"))
+    return out
 
 
 def check_area(view, meas):
@@ -826,7 +1202,6 @@ def check_area(view, meas):
 def compare(view, meas):
     """Returns a list of (ok, text) lines; every line is one check."""
     out = []
-    tu, cu, eu = view["time_unit"], view["cap_unit"], view["energy_unit"]
     defs = {x: view[x] for x in view if "threshold" in x or x == "slew_derate"}
     if defs != meas["defs"]:
         out.append((False, "definitions: Liberty thresholds differ from the measured ones (re-measure)"))
@@ -835,77 +1210,13 @@ def compare(view, meas):
     out.append((ok, f"header: nom_voltage {view['nom_voltage']} V nom_temperature {view['nom_temperature']} C, "
                     f"corner {meas['corner']} is {meas['vdd']} V {meas['temp']} C"))
     out += check_function(view, meas)
+    lines, pairs = check_arcs(view, meas)
+    out += lines
     out += check_area(view, meas)
-    grid = meas["grid"]
-    out += check_limits(view, grid)
-    ns, nl = len(grid["slews"]), len(grid["loads"])
-    seps = []
-    names = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition"),
-             "energy": ("rise_power", "fall_power")}
-    kinds = {"delay": "delay", "transition": "transition", "energy": "power"}
-    for p in meas["points"]:
-        si, sj, s, c = p["i"], p["j"], p["s"], p["c"]
-        if p["sense"] == "none":
-            out.append((False, f"[{si},{sj}]: output does not follow the input"))
-            continue
-        pos = p["sense"] == "positive_unate"
-        where = f"[{si},{sj}] s={s / tu:.4g} c={c / cu:.4g}"
-        for key, (nr, nf) in names.items():
-            kind = kinds[key]
-            u = eu if kind == "power" else tu
-            got = {}
-            for name, arc in ((nr, "rise"), (nf, "fall")):
-                tb = view["tables"][name]
-                dims = [len(x) for x in (tb.index if tb.vars[0] in S_VARS else tb.index[::-1])]
-                if dims != [ns, nl]:
-                    continue                         # reported by the size check
-                lib = _entry(tb, si, sj) * u
-                if kind == "power":                  # energy booked on the input pin for the same edge
-                    lib += _in_energy(view, ("rise" if pos else "fall") if arc == "rise"
-                                      else ("fall" if pos else "rise"), s)
-                sim = p[arc][key]
-                lim = limit(kind, sim)
-                got[arc] = (lib, sim, lim)
-                out.append((abs(lib - sim) <= lim,
-                            f"{name} {where}: lib {lib / u:.6g} sim {sim / u:.6g} "
-                            f"(limit {lim / u:.3g}, unit {u:.0e})"))
-            if len(got) == 2:
-                (lr, sr, mr), (lf, sf, mf) = got["rise"], got["fall"]
-                seps.append((abs(sr - sf) / max(mr, mf), f"{nr}/{nf} {where}", lr, lf, sr, sf))
-    # input pin capacitance: mean over all points, ranges min..max
-    cr = [p["cin_rise"] for p in meas["points"] if "cin_rise" in p]
-    cf = [p["cin_fall"] for p in meas["points"] if "cin_fall" in p]
-    if cr and cf:
-        mr, mf = sum(cr) / len(cr), sum(cf) / len(cf)
-        checks = [("capacitance", view["capacitance"], 0.5 * (mr + mf))]
-        for nm, m, xs in (("rise_capacitance", mr, cr), ("fall_capacitance", mf, cf)):
-            if view[nm] is not None:
-                checks.append((nm, view[nm], m))
-            r = view[f"{nm}_range"]
-            if r is not None:
-                if len(r) != 2:
-                    out.append((False, f"{nm}_range: want two values, got {len(r)}"))
-                else:
-                    checks += [(f"{nm}_range min", r[0], min(xs)), (f"{nm}_range max", r[1], max(xs))]
-        if view["rise_capacitance"] is not None and view["fall_capacitance"] is not None:
-            lim = max(limit("capacitance", mr), limit("capacitance", mf))
-            seps.append((abs(mr - mf) / lim, "rise_capacitance/fall_capacitance",
-                         view["rise_capacitance"], view["fall_capacitance"], mr, mf))
-        for name, lib, sim in checks:
-            lim = limit("capacitance", sim)
-            out.append((abs(lib - sim) <= lim,
-                        f"{name}: lib {lib / cu:.6g} sim {sim / cu:.6g} (limit {lim / cu:.3g}, unit {cu:.0e} F)"))
+    out += check_limits(view, meas["grid"])
+    out += check_tables(view, pairs, meas)
+    out += check_pin_caps(view, pairs)
     out += check_leakage(view, meas)
-    # rise/fall swap: decided at the entry where sim rise and fall differ most
-    if not seps:
-        out.append((False, "swap: nothing to compare"))
-    else:
-        sep, what, lr, lf, sr, sf = max(seps, key=lambda x: x[0])
-        straight = abs(lr - sr) + abs(lf - sf)
-        swapped = abs(lr - sf) + abs(lf - sr)
-        out.append((sep >= SWAP_MARGIN and straight < swapped,
-                    f"swap: {what}: sim rise/fall differ by {sep:.1f} limits (need {SWAP_MARGIN}); "
-                    f"lib error as written {straight:.3g}, if swapped {swapped:.3g}"))
     return out
 
 

@@ -1,7 +1,8 @@
-* indep bench: {n} slew/load points of {cell} at {corner}, one instance each with
-* its own supply, input and load; each input rises at t1 and falls at its own t2.
-* The inputs are B-sources built from time: two clamped linear ramps, no PWL
+* indep bench: {n} slew points of {cell} arc {arc} at {corner}, one instance each
+* with its own supply, input and load; each input rises at t1 and falls at its own
+* t2. The input is a B-source built from time: two clamped linear ramps, no PWL
 * source and no breakpoints; the max step is fixed so every edge is resolved.
+* Side inputs sit on hi (Vhi) or vss, apart from the instances' supplies.
 .lib {models} {section}
 .include {netlist}
 .temp {temp}

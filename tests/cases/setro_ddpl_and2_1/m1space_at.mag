@@ -2,37 +2,37 @@ magic
 tech ihp-sg13g2
 timestamp 0
 << nwell >>
-rect -24 175 936 417
+rect -24 175 888 417
 << nmos >>
 rect 45 48 58 98
 rect 96 48 109 98
 rect 147 48 160 98
 rect 198 48 211 132
-rect 249 48 262 132
-rect 374 48 387 132
-rect 427 48 440 132
-rect 478 48 491 132
-rect 529 48 542 132
-rect 631 48 644 132
-rect 682 48 695 132
-rect 733 48 746 98
-rect 784 48 797 98
-rect 835 48 848 98
+rect 229 48 242 132
+rect 354 48 367 132
+rect 398 48 411 132
+rect 449 48 462 132
+rect 500 48 513 132
+rect 602 48 615 132
+rect 653 48 666 132
+rect 704 48 717 98
+rect 755 48 768 98
+rect 806 48 819 98
 << pmos >>
 rect 45 246 58 330
 rect 96 246 109 330
 rect 147 246 160 330
 rect 198 288 211 330
 rect 249 288 262 330
-rect 374 288 387 330
-rect 427 288 440 330
-rect 478 288 491 330
-rect 529 288 542 330
-rect 631 288 644 330
-rect 682 288 695 330
-rect 733 246 746 330
-rect 784 246 797 330
-rect 835 246 848 330
+rect 345 288 358 330
+rect 398 288 411 330
+rect 449 288 462 330
+rect 500 288 513 330
+rect 602 288 615 330
+rect 653 288 666 330
+rect 704 246 717 330
+rect 755 246 768 330
+rect 806 246 819 330
 << ndiff >>
 rect 167 98 198 132
 rect 11 71 45 98
@@ -45,41 +45,41 @@ rect 160 71 198 98
 rect 160 55 171 71
 rect 187 55 198 71
 rect 160 48 198 55
-rect 211 48 249 132
-rect 262 105 296 132
-rect 262 89 273 105
-rect 289 89 296 105
-rect 262 48 296 89
-rect 340 105 374 132
-rect 340 89 347 105
-rect 363 89 374 105
-rect 340 48 374 89
-rect 387 48 427 132
-rect 440 71 478 132
-rect 440 55 451 71
-rect 467 55 478 71
-rect 440 48 478 55
-rect 491 48 529 132
-rect 542 125 576 132
-rect 542 109 553 125
-rect 569 109 576 125
-rect 542 48 576 109
-rect 597 105 631 132
-rect 597 89 604 105
-rect 620 89 631 105
-rect 597 48 631 89
-rect 644 48 682 132
-rect 695 98 726 132
-rect 695 71 733 98
-rect 695 55 706 71
-rect 722 55 733 71
-rect 695 48 733 55
-rect 746 48 784 98
-rect 797 48 835 98
-rect 848 71 882 98
-rect 848 55 859 71
-rect 875 55 882 71
-rect 848 48 882 55
+rect 211 48 229 132
+rect 242 105 276 132
+rect 242 89 253 105
+rect 269 89 276 105
+rect 242 48 276 89
+rect 320 105 354 132
+rect 320 89 327 105
+rect 343 89 354 105
+rect 320 48 354 89
+rect 367 48 398 132
+rect 411 71 449 132
+rect 411 55 422 71
+rect 438 55 449 71
+rect 411 48 449 55
+rect 462 48 500 132
+rect 513 125 547 132
+rect 513 109 524 125
+rect 540 109 547 125
+rect 513 48 547 109
+rect 568 105 602 132
+rect 568 89 575 105
+rect 591 89 602 105
+rect 568 48 602 89
+rect 615 48 653 132
+rect 666 98 697 132
+rect 666 71 704 98
+rect 666 55 677 71
+rect 693 55 704 71
+rect 666 48 704 55
+rect 717 48 755 98
+rect 768 48 806 98
+rect 819 71 853 98
+rect 819 55 830 71
+rect 846 55 853 71
+rect 819 48 853 55
 << pdiff >>
 rect 11 269 45 330
 rect 11 253 18 269
@@ -101,76 +101,76 @@ rect 211 311 249 330
 rect 211 295 222 311
 rect 238 295 249 311
 rect 211 288 249 295
-rect 262 323 374 330
-rect 262 307 310 323
-rect 326 307 374 323
-rect 262 288 374 307
-rect 387 311 427 330
-rect 387 295 398 311
-rect 414 295 427 311
-rect 387 288 427 295
-rect 440 323 478 330
-rect 440 307 451 323
-rect 467 307 478 323
-rect 440 288 478 307
-rect 491 311 529 330
-rect 491 295 502 311
-rect 518 295 529 311
-rect 491 288 529 295
-rect 542 323 631 330
-rect 542 307 553 323
-rect 569 307 631 323
-rect 542 288 631 307
-rect 644 311 682 330
-rect 644 295 655 311
-rect 671 295 682 311
-rect 644 288 682 295
-rect 695 323 733 330
-rect 695 307 706 323
-rect 722 307 733 323
-rect 695 288 733 307
+rect 262 323 345 330
+rect 262 307 281 323
+rect 297 307 345 323
+rect 262 288 345 307
+rect 358 311 398 330
+rect 358 295 369 311
+rect 385 295 398 311
+rect 358 288 398 295
+rect 411 323 449 330
+rect 411 307 422 323
+rect 438 307 449 323
+rect 411 288 449 307
+rect 462 311 500 330
+rect 462 295 473 311
+rect 489 295 500 311
+rect 462 288 500 295
+rect 513 323 602 330
+rect 513 307 524 323
+rect 540 307 602 323
+rect 513 288 602 307
+rect 615 311 653 330
+rect 615 295 626 311
+rect 642 295 653 311
+rect 615 288 653 295
+rect 666 323 704 330
+rect 666 307 677 323
+rect 693 307 704 323
+rect 666 288 704 307
 rect 160 246 191 288
-rect 702 246 733 288
-rect 746 269 784 330
-rect 746 253 757 269
-rect 773 253 784 269
-rect 746 246 784 253
-rect 797 323 835 330
-rect 797 307 808 323
-rect 824 307 835 323
-rect 797 246 835 307
-rect 848 269 882 330
-rect 848 253 859 269
-rect 875 253 882 269
-rect 848 246 882 253
+rect 673 246 704 288
+rect 717 269 755 330
+rect 717 253 728 269
+rect 744 253 755 269
+rect 717 246 755 253
+rect 768 323 806 330
+rect 768 307 779 323
+rect 795 307 806 323
+rect 768 246 806 307
+rect 819 269 853 330
+rect 819 253 830 269
+rect 846 253 853 269
+rect 819 246 853 253
 << ndiffc >>
 rect 18 55 34 71
 rect 171 55 187 71
-rect 273 89 289 105
-rect 347 89 363 105
-rect 451 55 467 71
-rect 553 109 569 125
-rect 604 89 620 105
-rect 706 55 722 71
-rect 859 55 875 71
+rect 253 89 269 105
+rect 327 89 343 105
+rect 422 55 438 71
+rect 524 109 540 125
+rect 575 89 591 105
+rect 677 55 693 71
+rect 830 55 846 71
 << pdiffc >>
 rect 18 253 34 269
 rect 69 307 85 323
 rect 120 253 136 269
 rect 171 307 187 323
 rect 222 295 238 311
-rect 310 307 326 323
-rect 398 295 414 311
-rect 451 307 467 323
-rect 502 295 518 311
-rect 553 307 569 323
-rect 655 295 671 311
-rect 706 307 722 323
-rect 757 253 773 269
-rect 808 307 824 323
-rect 859 253 875 269
+rect 281 307 297 323
+rect 369 295 385 311
+rect 422 307 438 323
+rect 473 295 489 311
+rect 524 307 540 323
+rect 626 295 642 311
+rect 677 307 693 323
+rect 728 253 744 269
+rect 779 307 795 323
+rect 830 253 846 269
 << psubdiff >>
-rect 0 8 912 15
+rect 0 8 864 15
 rect 0 -8 16 8
 rect 32 -8 64 8
 rect 80 -8 112 8
@@ -189,11 +189,10 @@ rect 656 -8 688 8
 rect 704 -8 736 8
 rect 752 -8 784 8
 rect 800 -8 832 8
-rect 848 -8 880 8
-rect 896 -8 912 8
-rect 0 -15 912 -8
+rect 848 -8 864 8
+rect 0 -15 864 -8
 << nsubdiff >>
-rect 0 386 912 393
+rect 0 386 864 393
 rect 0 370 16 386
 rect 32 370 64 386
 rect 80 370 112 386
@@ -212,9 +211,8 @@ rect 656 370 688 386
 rect 704 370 736 386
 rect 752 370 784 386
 rect 800 370 832 386
-rect 848 370 880 386
-rect 896 370 912 386
-rect 0 363 912 370
+rect 848 370 864 386
+rect 0 363 864 370
 << psubdiffcont >>
 rect 16 -8 32 8
 rect 64 -8 80 8
@@ -234,7 +232,6 @@ rect 688 -8 704 8
 rect 736 -8 752 8
 rect 784 -8 800 8
 rect 832 -8 848 8
-rect 880 -8 896 8
 << nsubdiffcont >>
 rect 16 370 32 386
 rect 64 370 80 386
@@ -254,23 +251,22 @@ rect 688 370 704 386
 rect 736 370 752 386
 rect 784 370 800 386
 rect 832 370 848 386
-rect 880 370 896 386
 << poly >>
 rect 45 330 58 348
 rect 96 330 109 348
 rect 147 330 160 348
 rect 198 330 211 348
 rect 249 330 262 348
-rect 374 330 387 348
-rect 427 330 440 348
-rect 478 330 491 348
-rect 529 337 644 350
-rect 529 330 542 337
-rect 631 330 644 337
-rect 682 330 695 348
-rect 733 330 746 348
-rect 784 330 797 348
-rect 835 330 848 348
+rect 345 330 358 348
+rect 398 330 411 348
+rect 449 330 462 348
+rect 500 337 615 350
+rect 500 330 513 337
+rect 602 330 615 337
+rect 653 330 666 348
+rect 704 330 717 348
+rect 755 330 768 348
+rect 806 330 819 348
 rect 45 169 58 246
 rect 96 228 109 246
 rect 147 237 160 246
@@ -288,114 +284,118 @@ rect 173 214 180 230
 rect 147 207 180 214
 rect 147 98 160 207
 rect 198 169 211 288
+rect 181 162 211 169
 rect 249 234 262 288
-rect 297 244 327 251
-rect 297 234 304 244
-rect 249 228 304 234
-rect 320 234 327 244
-rect 374 234 387 288
-rect 320 228 387 234
-rect 249 221 387 228
-rect 190 162 220 169
-rect 190 146 197 162
-rect 213 146 220 162
-rect 190 139 220 146
+rect 283 244 313 251
+rect 283 234 290 244
+rect 249 228 290 234
+rect 306 234 313 244
+rect 345 234 358 288
+rect 306 228 358 234
+rect 249 221 358 228
+rect 249 163 262 221
+rect 283 196 313 203
+rect 283 180 290 196
+rect 306 180 313 196
+rect 283 173 313 180
+rect 181 146 188 162
+rect 204 146 211 162
+rect 181 139 211 146
 rect 198 132 211 139
-rect 249 132 262 221
-rect 303 196 333 203
-rect 303 180 310 196
-rect 326 180 333 196
-rect 303 173 333 180
-rect 312 112 325 173
-rect 374 132 387 221
-rect 427 237 440 288
-rect 427 230 460 237
-rect 427 214 437 230
-rect 453 214 460 230
-rect 427 207 460 214
-rect 427 132 440 207
-rect 478 169 491 288
-rect 470 162 500 169
-rect 470 146 477 162
-rect 493 146 500 162
-rect 470 139 500 146
-rect 478 132 491 139
-rect 529 132 542 288
-rect 631 271 644 288
-rect 560 264 590 271
-rect 560 248 567 264
-rect 583 248 590 264
-rect 560 241 590 248
-rect 609 264 644 271
-rect 609 248 616 264
-rect 632 248 644 264
-rect 609 241 644 248
-rect 569 169 582 241
-rect 560 162 590 169
-rect 560 146 567 162
-rect 583 146 590 162
-rect 560 139 590 146
-rect 631 132 644 241
-rect 682 237 695 288
-rect 664 230 695 237
-rect 664 214 671 230
-rect 687 214 695 230
-rect 664 207 695 214
-rect 682 132 695 207
-rect 733 203 746 246
-rect 713 196 746 203
-rect 713 180 720 196
-rect 736 180 746 196
-rect 713 173 746 180
-rect 303 105 333 112
-rect 303 89 310 105
-rect 326 89 333 105
-rect 303 82 333 89
-rect 733 98 746 173
-rect 784 169 797 246
-rect 835 203 848 246
-rect 815 196 848 203
-rect 815 180 822 196
-rect 838 180 848 196
-rect 815 173 848 180
-rect 764 162 797 169
-rect 764 146 771 162
-rect 787 146 797 162
-rect 764 139 797 146
-rect 784 98 797 139
-rect 835 98 848 173
+rect 229 150 262 163
+rect 229 132 242 150
+rect 292 112 305 173
+rect 345 163 358 221
+rect 398 237 411 288
+rect 398 230 431 237
+rect 398 214 408 230
+rect 424 214 431 230
+rect 398 207 431 214
+rect 345 150 367 163
+rect 354 132 367 150
+rect 398 132 411 207
+rect 449 169 462 288
+rect 441 162 471 169
+rect 441 146 448 162
+rect 464 146 471 162
+rect 441 139 471 146
+rect 449 132 462 139
+rect 500 132 513 288
+rect 602 271 615 288
+rect 531 264 561 271
+rect 531 248 538 264
+rect 554 248 561 264
+rect 531 241 561 248
+rect 580 264 615 271
+rect 580 248 587 264
+rect 603 248 615 264
+rect 580 241 615 248
+rect 540 169 553 241
+rect 531 162 561 169
+rect 531 146 538 162
+rect 554 146 561 162
+rect 531 139 561 146
+rect 602 132 615 241
+rect 653 237 666 288
+rect 635 230 666 237
+rect 635 214 642 230
+rect 658 214 666 230
+rect 635 207 666 214
+rect 653 132 666 207
+rect 704 203 717 246
+rect 684 196 717 203
+rect 684 180 691 196
+rect 707 180 717 196
+rect 684 173 717 180
+rect 283 105 313 112
+rect 283 89 290 105
+rect 306 89 313 105
+rect 283 82 313 89
+rect 704 98 717 173
+rect 755 169 768 246
+rect 806 203 819 246
+rect 786 196 819 203
+rect 786 180 793 196
+rect 809 180 819 196
+rect 786 173 819 180
+rect 735 162 768 169
+rect 735 146 742 162
+rect 758 146 768 162
+rect 735 139 768 146
+rect 755 98 768 139
+rect 806 98 819 173
 rect 45 30 58 48
 rect 96 30 109 48
 rect 147 30 160 48
 rect 198 30 211 48
-rect 249 30 262 48
-rect 374 30 387 48
-rect 427 30 440 48
-rect 478 30 491 48
-rect 529 30 542 48
-rect 631 30 644 48
-rect 682 30 695 48
-rect 733 30 746 48
-rect 784 30 797 48
-rect 835 30 848 48
+rect 229 30 242 48
+rect 354 30 367 48
+rect 398 30 411 48
+rect 449 30 462 48
+rect 500 30 513 48
+rect 602 30 615 48
+rect 653 30 666 48
+rect 704 30 717 48
+rect 755 30 768 48
+rect 806 30 819 48
 << polycont >>
 rect 53 146 69 162
 rect 157 214 173 230
-rect 304 228 320 244
-rect 197 146 213 162
-rect 310 180 326 196
-rect 437 214 453 230
-rect 477 146 493 162
-rect 567 248 583 264
-rect 616 248 632 264
-rect 567 146 583 162
-rect 671 214 687 230
-rect 720 180 736 196
-rect 310 89 326 105
-rect 822 180 838 196
-rect 771 146 787 162
+rect 290 228 306 244
+rect 290 180 306 196
+rect 188 146 204 162
+rect 408 214 424 230
+rect 448 146 464 162
+rect 538 248 554 264
+rect 587 248 603 264
+rect 538 146 554 162
+rect 642 214 658 230
+rect 691 180 707 196
+rect 290 89 306 105
+rect 793 180 809 196
+rect 742 146 758 162
 << metal1 >>
-rect 0 386 912 400
+rect 0 386 864 400
 rect 0 370 16 386
 rect 32 370 64 386
 rect 80 370 112 386
@@ -414,14 +414,13 @@ rect 656 370 688 386
 rect 704 370 736 386
 rect 752 370 784 386
 rect 800 370 832 386
-rect 848 370 880 386
-rect 896 370 912 386
-rect 0 356 912 370
+rect 848 370 864 386
+rect 0 356 864 370
 rect 64 323 90 356
 rect 64 307 69 323
 rect 85 307 90 323
 rect 171 323 187 356
-rect 305 323 331 356
+rect 276 323 302 356
 rect 12 269 35 274
 rect 12 253 18 269
 rect 34 253 120 269
@@ -431,92 +430,92 @@ rect 171 230 187 307
 rect 152 214 157 230
 rect 173 214 187 230
 rect 222 311 238 316
-rect 305 307 310 323
-rect 326 307 331 323
-rect 446 323 472 356
-rect 398 311 414 316
+rect 276 307 281 323
+rect 297 307 302 323
+rect 417 323 443 356
+rect 369 311 385 316
 rect 222 196 238 295
-rect 446 307 451 323
-rect 467 307 472 323
-rect 553 323 569 356
-rect 502 311 518 316
-rect 256 244 380 270
-rect 256 228 304 244
-rect 320 228 380 244
-rect 256 214 380 228
-rect 398 196 414 295
-rect 553 302 569 307
-rect 432 230 484 284
-rect 502 264 518 295
-rect 587 282 637 338
-rect 706 323 722 356
-rect 606 264 637 282
-rect 502 248 567 264
-rect 583 248 588 264
-rect 606 248 616 264
-rect 632 248 637 264
-rect 655 311 671 316
-rect 803 323 829 356
-rect 803 307 808 323
-rect 824 307 829 323
-rect 706 302 722 307
-rect 655 264 671 295
-rect 859 269 901 274
-rect 655 248 726 264
-rect 752 253 757 269
-rect 773 253 859 269
-rect 875 253 901 269
-rect 710 230 726 248
-rect 432 214 437 230
-rect 453 214 671 230
-rect 687 214 692 230
-rect 710 214 824 230
-rect 808 201 824 214
-rect 808 196 838 201
+rect 417 307 422 323
+rect 438 307 443 323
+rect 524 323 540 356
+rect 473 311 489 316
+rect 256 244 351 270
+rect 256 228 290 244
+rect 306 228 351 244
+rect 369 196 385 295
+rect 524 302 540 307
+rect 403 230 455 284
+rect 473 264 489 295
+rect 558 282 608 338
+rect 677 323 693 356
+rect 577 264 608 282
+rect 473 248 538 264
+rect 554 248 559 264
+rect 577 248 587 264
+rect 603 248 608 264
+rect 626 311 642 316
+rect 774 323 800 356
+rect 774 307 779 323
+rect 795 307 800 323
+rect 677 302 693 307
+rect 626 264 642 295
+rect 830 269 853 274
+rect 626 248 697 264
+rect 723 253 728 269
+rect 744 253 830 269
+rect 846 253 853 269
+rect 681 230 697 248
+rect 403 214 408 230
+rect 424 214 642 230
+rect 658 214 663 230
+rect 681 214 795 230
+rect 779 201 795 214
+rect 779 196 809 201
 rect 53 180 238 196
-rect 305 180 310 196
-rect 326 180 720 196
-rect 736 180 741 196
-rect 808 180 822 196
+rect 276 180 290 196
+rect 306 180 691 196
+rect 707 180 712 196
+rect 779 180 793 196
 rect 53 162 69 180
-rect 808 175 838 180
-rect 771 162 787 167
-rect 192 146 197 162
-rect 213 146 477 162
-rect 493 146 522 162
+rect 779 175 809 180
+rect 742 162 758 167
+rect 183 146 188 162
+rect 204 146 448 162
+rect 464 146 493 162
 rect 53 128 69 146
-rect 53 112 289 128
-rect 273 105 289 112
+rect 53 112 269 128
+rect 253 105 269 112
 rect 12 55 18 71
 rect 34 55 35 71
 rect 12 50 35 55
 rect 118 45 148 85
-rect 273 84 289 89
-rect 310 105 363 110
-rect 326 89 347 105
-rect 432 89 522 146
-rect 553 146 567 162
-rect 583 146 771 162
-rect 553 125 569 146
-rect 771 141 787 146
-rect 553 104 569 109
-rect 808 105 824 175
-rect 599 89 604 105
-rect 620 89 824 105
-rect 310 84 363 89
-rect 859 71 901 253
+rect 253 84 269 89
+rect 290 105 343 110
+rect 306 89 327 105
+rect 403 89 493 146
+rect 524 146 538 162
+rect 554 152 575 162
+rect 554 146 742 152
+rect 524 136 758 146
+rect 524 125 540 136
+rect 524 104 540 109
+rect 779 105 795 175
+rect 570 89 575 105
+rect 591 89 795 105
+rect 290 84 343 89
+rect 830 71 853 253
 rect 166 55 171 71
 rect 187 55 192 71
 rect 166 22 192 55
-rect 446 55 451 71
-rect 467 55 472 71
-rect 446 22 472 55
-rect 701 55 706 71
-rect 722 55 727 71
-rect 701 22 727 55
-rect 875 55 901 71
-rect 859 50 901 55
-rect 0 8 912 22
+rect 417 55 422 71
+rect 438 55 443 71
+rect 417 22 443 55
+rect 672 55 677 71
+rect 693 55 698 71
+rect 672 22 698 55
+rect 846 55 853 71
+rect 830 50 853 55
+rect 0 8 864 22
 rect 0 -8 16 8
 rect 32 -8 64 8
 rect 80 -8 112 8
@@ -535,30 +534,29 @@ rect 656 -8 688 8
 rect 704 -8 736 8
 rect 752 -8 784 8
 rect 800 -8 832 8
-rect 848 -8 880 8
-rect 896 -8 912 8
-rect 0 -22 912 -8
+rect 848 -8 864 8
+rect 0 -22 864 -8
 << labels >>
-flabel metal1 256 214 380 270 0 FreeSans 0 0 0 0 A
+flabel metal1 256 228 351 270 0 FreeSans 0 0 0 0 A
 port 1 nsew signal input
-flabel metal1 587 282 637 338 0 FreeSans 0 0 0 0 AN
+flabel metal1 558 282 608 338 0 FreeSans 0 0 0 0 AN
 port 2 nsew signal input
-flabel metal1 432 89 522 162 0 FreeSans 0 0 0 0 B
+flabel metal1 403 89 493 162 0 FreeSans 0 0 0 0 B
 port 3 nsew signal input
-flabel metal1 432 214 484 284 0 FreeSans 0 0 0 0 BN
+flabel metal1 403 214 455 284 0 FreeSans 0 0 0 0 BN
 port 4 nsew signal input
 flabel metal1 12 50 35 274 0 FreeSans 0 0 0 0 Y
 port 5 nsew signal output
-flabel metal1 859 50 901 274 0 FreeSans 0 0 0 0 YN
+flabel metal1 830 50 853 274 0 FreeSans 0 0 0 0 YN
 port 6 nsew signal output
-flabel metal1 0 356 912 400 0 FreeSans 0 0 0 0 VDD
+flabel metal1 0 356 864 400 0 FreeSans 0 0 0 0 VDD
 port 7 nsew power bidirectional
-flabel metal1 0 -22 912 22 0 FreeSans 0 0 0 0 VSS
+flabel metal1 0 -22 864 22 0 FreeSans 0 0 0 0 VSS
 port 8 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 912 378
+string FIXED_BBOX 0 0 864 378
 string LEFclass CORE
 string LEFsite CoreSite
 string LEFsymmetry X Y
-string MASKHINTS_PSD -7 176 919 360 -7 -18 919 18
+string MASKHINTS_PSD -7 176 871 360 -7 -18 871 18
 << end >>

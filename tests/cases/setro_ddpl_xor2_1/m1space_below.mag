@@ -4,18 +4,18 @@ timestamp 0
 << nwell >>
 rect -24 175 840 417
 << nmos >>
-rect 80 56 93 106
-rect 131 56 144 106
-rect 182 56 195 140
-rect 233 56 246 140
-rect 335 56 348 140
-rect 386 56 399 140
-rect 437 56 450 140
-rect 488 56 501 140
-rect 590 56 603 140
-rect 641 56 654 140
-rect 692 56 705 106
-rect 743 56 756 106
+rect 80 72 93 112
+rect 131 72 144 112
+rect 182 72 195 144
+rect 233 72 246 144
+rect 335 72 348 144
+rect 386 72 399 144
+rect 437 72 450 144
+rect 488 72 501 144
+rect 590 72 603 144
+rect 641 72 654 144
+rect 692 72 705 112
+rect 743 72 756 112
 << pmos >>
 rect 80 216 93 300
 rect 131 216 144 300
@@ -30,50 +30,50 @@ rect 488 258 501 300
 rect 590 258 603 300
 rect 641 258 654 300
 << ndiff >>
-rect 46 56 80 78
-rect 93 56 131 106
-rect 144 56 182 63
-rect 195 56 233 140
-rect 246 56 280 117
-rect 301 56 335 117
-rect 348 56 386 140
-rect 399 56 437 63
-rect 450 56 488 140
-rect 501 56 535 117
-rect 556 56 590 117
-rect 603 56 641 140
-rect 654 56 692 63
-rect 705 56 743 106
-rect 756 56 790 78
-rect 144 63 155 79
-rect 171 63 182 79
-rect 399 63 410 79
-rect 426 63 437 79
-rect 654 63 665 79
-rect 681 63 692 79
-rect 46 78 53 94
-rect 69 78 80 94
-rect 756 78 767 94
-rect 783 78 790 94
-rect 144 79 182 106
-rect 399 79 437 140
-rect 654 79 692 106
-rect 46 94 80 106
-rect 756 94 790 106
-rect 159 106 182 140
-rect 654 106 677 140
-rect 246 117 257 133
-rect 273 117 280 133
-rect 301 117 308 133
-rect 324 117 335 133
-rect 501 117 512 133
-rect 528 117 535 133
-rect 556 117 563 133
-rect 579 117 590 133
-rect 246 133 280 140
-rect 301 133 335 140
-rect 501 133 535 140
-rect 556 133 590 140
+rect 46 72 80 79
+rect 93 72 131 112
+rect 144 72 182 79
+rect 195 72 233 144
+rect 246 72 280 121
+rect 301 72 335 121
+rect 348 72 386 144
+rect 399 72 437 79
+rect 450 72 488 144
+rect 501 72 535 121
+rect 556 72 590 121
+rect 603 72 641 144
+rect 654 72 692 79
+rect 705 72 743 112
+rect 756 72 790 79
+rect 46 79 53 95
+rect 69 79 80 95
+rect 144 79 155 95
+rect 171 79 182 95
+rect 399 79 410 95
+rect 426 79 437 95
+rect 654 79 665 95
+rect 681 79 692 95
+rect 756 79 767 95
+rect 783 79 790 95
+rect 46 95 80 112
+rect 144 95 182 112
+rect 399 95 437 144
+rect 654 95 692 112
+rect 756 95 790 112
+rect 159 112 182 144
+rect 654 112 677 144
+rect 246 121 257 137
+rect 273 121 280 137
+rect 301 121 308 137
+rect 324 121 335 137
+rect 501 121 512 137
+rect 528 121 535 137
+rect 556 121 563 137
+rect 579 121 590 137
+rect 246 137 280 144
+rect 301 137 335 144
+rect 501 137 535 144
+rect 556 137 590 144
 << pdiff >>
 rect 12 216 80 277
 rect 93 216 131 266
@@ -130,15 +130,15 @@ rect 501 293 590 300
 rect 654 293 692 300
 rect 756 293 790 300
 << ndiffc >>
-rect 155 63 171 79
-rect 410 63 426 79
-rect 665 63 681 79
-rect 53 78 69 94
-rect 767 78 783 94
-rect 257 117 273 133
-rect 308 117 324 133
-rect 512 117 528 133
-rect 563 117 579 133
+rect 53 79 69 95
+rect 155 79 171 95
+rect 410 79 426 95
+rect 665 79 681 95
+rect 767 79 783 95
+rect 257 121 273 137
+rect 308 121 324 137
+rect 512 121 528 137
+rect 563 121 579 137
 << pdiffc >>
 rect 716 223 732 239
 rect 206 265 222 281
@@ -232,79 +232,74 @@ rect 688 370 704 386
 rect 736 370 752 386
 rect 784 370 800 386
 << poly >>
-rect 80 38 93 56
-rect 131 38 144 56
-rect 182 38 195 56
-rect 233 38 246 56
-rect 335 38 348 56
-rect 386 38 399 56
-rect 437 38 450 56
-rect 488 38 501 56
-rect 590 38 603 56
-rect 641 38 654 56
-rect 692 38 705 56
-rect 743 38 756 56
-rect 80 106 93 179
-rect 131 106 144 179
-rect 692 106 705 179
-rect 743 106 756 216
-rect 182 140 195 147
-rect 233 140 246 154
-rect 335 140 348 154
-rect 386 140 399 154
-rect 437 140 450 154
-rect 488 140 501 154
-rect 590 140 603 154
-rect 641 140 654 147
-rect 182 147 212 154
-rect 624 147 654 154
-rect 182 154 189 170
-rect 205 154 212 170
+rect 182 22 654 35
+rect 182 35 195 72
+rect 531 35 561 40
+rect 641 35 654 72
+rect 531 40 538 56
+rect 554 40 561 56
+rect 80 54 93 72
+rect 131 54 144 72
+rect 233 54 246 72
+rect 335 54 348 72
+rect 386 54 399 72
+rect 437 54 450 72
+rect 488 54 501 72
+rect 590 54 603 72
+rect 692 54 705 72
+rect 743 54 756 72
+rect 531 56 561 63
+rect 80 112 93 179
+rect 131 112 144 129
+rect 692 112 705 179
+rect 743 112 756 216
+rect 114 129 144 136
+rect 114 136 121 152
+rect 137 136 144 152
+rect 182 144 195 258
+rect 233 144 246 154
+rect 335 144 348 154
+rect 386 144 399 154
+rect 437 144 450 154
+rect 488 144 501 154
+rect 590 144 603 154
+rect 641 144 654 258
+rect 114 152 144 159
 rect 233 154 348 167
 rect 386 154 450 167
 rect 488 154 603 167
-rect 624 154 631 170
-rect 647 154 654 170
+rect 131 159 144 216
 rect 233 167 246 258
-rect 335 167 348 186
+rect 335 167 348 204
 rect 386 167 399 258
-rect 437 167 450 186
-rect 488 167 501 186
+rect 437 167 450 204
+rect 488 167 501 204
 rect 590 167 603 258
-rect 182 170 212 177
-rect 624 170 654 177
-rect 182 177 195 258
-rect 641 177 654 258
 rect 80 179 110 186
-rect 131 179 161 186
 rect 675 179 705 186
 rect 80 186 87 202
 rect 103 186 110 202
-rect 131 186 138 202
-rect 154 186 161 202
-rect 335 186 365 193
-rect 420 186 450 193
-rect 488 186 518 193
 rect 675 186 682 202
 rect 698 186 705 202
-rect 335 193 342 209
-rect 358 193 365 209
-rect 420 193 427 209
-rect 443 193 450 209
-rect 488 193 495 209
-rect 511 193 518 209
 rect 80 202 110 209
-rect 131 202 161 209
 rect 675 202 705 209
+rect 335 204 365 211
+rect 420 204 450 211
+rect 488 204 518 211
 rect 80 209 93 216
-rect 131 209 144 216
-rect 335 209 365 216
-rect 420 209 450 216
-rect 488 209 518 216
 rect 692 209 705 216
-rect 335 216 348 258
-rect 437 216 450 258
-rect 488 216 501 258
+rect 335 211 342 227
+rect 358 211 365 227
+rect 420 211 427 227
+rect 443 211 450 227
+rect 488 211 495 227
+rect 511 211 518 227
+rect 335 227 365 234
+rect 420 227 450 234
+rect 488 227 518 234
+rect 335 234 348 258
+rect 437 234 450 258
+rect 488 234 501 258
 rect 80 300 93 318
 rect 131 300 144 318
 rect 182 300 195 318
@@ -323,14 +318,13 @@ rect 307 317 314 333
 rect 284 333 314 336
 rect 284 336 756 350
 << polycont >>
-rect 189 154 205 170
-rect 631 154 647 170
+rect 538 40 554 56
+rect 121 136 137 152
 rect 87 186 103 202
-rect 138 186 154 202
 rect 682 186 698 202
-rect 342 193 358 209
-rect 427 193 443 209
-rect 495 193 511 209
+rect 342 211 358 227
+rect 427 211 443 227
+rect 495 211 511 227
 rect 291 317 307 333
 << metal1 >>
 rect 0 -22 816 -8
@@ -353,66 +347,60 @@ rect 704 -8 736 8
 rect 752 -8 784 8
 rect 800 -8 816 8
 rect 0 8 816 22
-rect 155 22 171 63
-rect 410 22 426 63
-rect 665 22 681 63
-rect 189 44 392 60
-rect 476 44 647 60
-rect 189 60 205 154
-rect 376 60 392 102
-rect 476 60 492 102
-rect 631 60 647 154
-rect 37 73 69 78
-rect 751 73 790 78
-rect 37 78 53 94
-rect 223 78 358 94
-rect 751 78 767 94
-rect 783 78 790 94
-rect 155 79 171 84
-rect 410 79 426 84
-rect 665 79 681 84
-rect 37 94 69 254
-rect 223 94 239 193
-rect 342 94 358 154
-rect 751 94 790 139
-rect 376 102 492 131
-rect 257 112 273 117
-rect 308 112 324 117
-rect 512 112 528 117
-rect 563 112 579 117
-rect 257 133 273 227
-rect 308 133 324 312
-rect 512 133 528 154
-rect 563 133 579 193
+rect 155 22 171 79
+rect 410 22 426 79
+rect 665 22 681 79
+rect 510 40 538 56
+rect 554 40 580 56
+rect 510 56 580 98
+rect 189 60 392 76
+rect 37 74 69 79
+rect 751 74 790 79
+rect 189 76 205 136
+rect 376 76 392 170
+rect 37 79 53 95
+rect 751 79 767 95
+rect 783 79 790 95
+rect 37 95 69 254
+rect 155 95 171 100
+rect 410 95 426 100
+rect 665 95 681 100
+rect 751 95 790 139
+rect 257 116 273 121
+rect 308 116 324 121
+rect 512 116 528 121
+rect 563 116 579 121
+rect 116 136 121 152
+rect 137 136 205 152
+rect 257 137 273 238
+rect 308 137 324 312
+rect 512 137 528 170
+rect 563 137 579 193
 rect 716 139 790 165
-rect 342 154 528 170
 rect 716 165 732 223
-rect 189 170 205 175
-rect 461 170 477 265
-rect 631 170 647 175
+rect 376 170 528 186
 rect 87 181 103 186
 rect 682 181 698 186
-rect 133 186 138 202
-rect 154 186 159 193
-rect 342 188 396 193
-rect 413 188 443 193
-rect 495 188 525 193
-rect 154 193 239 202
-rect 358 193 396 209
-rect 413 193 427 209
-rect 511 193 525 209
+rect 461 186 477 265
 rect 563 193 682 202
 rect 87 202 103 227
-rect 133 202 239 209
 rect 563 202 698 209
-rect 342 209 396 242
-rect 413 209 443 242
-rect 495 209 525 250
+rect 342 206 396 211
+rect 413 206 443 211
+rect 495 206 525 211
 rect 614 209 630 265
-rect 87 227 273 243
+rect 358 211 396 227
+rect 413 211 427 227
+rect 511 211 525 227
+rect 87 227 160 238
+rect 342 227 396 242
+rect 413 227 443 242
+rect 495 227 525 250
+rect 87 238 273 243
 rect 716 239 732 244
-rect 206 243 222 265
+rect 143 243 273 254
 rect 53 254 69 261
+rect 206 254 222 265
 rect 359 260 375 265
 rect 53 261 125 266
 rect 53 266 104 282
@@ -462,17 +450,17 @@ rect 752 370 784 386
 rect 800 370 816 386
 rect 0 386 816 400
 << labels >>
-flabel metal1 342 188 372 242 0 FreeSans 0 0 0 0 A
+flabel metal1 342 206 372 242 0 FreeSans 0 0 0 0 A
 port 1 nsew signal input
-flabel metal1 495 188 525 250 0 FreeSans 0 0 0 0 AN
+flabel metal1 495 206 525 250 0 FreeSans 0 0 0 0 AN
 port 2 nsew signal input
-flabel metal1 413 188 443 242 0 FreeSans 0 0 0 0 B
+flabel metal1 413 206 443 242 0 FreeSans 0 0 0 0 B
 port 3 nsew signal input
-flabel metal1 376 102 492 131 0 FreeSans 0 0 0 0 BN
+flabel metal1 510 40 580 98 0 FreeSans 0 0 0 0 BN
 port 4 nsew signal input
 flabel metal1 37 100 69 240 0 FreeSans 0 0 0 0 Y
 port 5 nsew signal output
-flabel metal1 751 73 790 139 0 FreeSans 0 0 0 0 YN
+flabel metal1 751 74 790 139 0 FreeSans 0 0 0 0 YN
 port 6 nsew signal output
 flabel metal1 0 356 816 400 0 FreeSans 0 0 0 0 VDD
 port 7 nsew power bidirectional

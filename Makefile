@@ -2,9 +2,11 @@
 # NUM_CORES: cores a step may use (the flow, the DRC deck); CI has 2.
 NUM_CORES ?= 2
 export NUM_CORES
-CELLS := $(notdir $(wildcard cells/*))
-# The kit cells our cells are compared with (spec.tcl kit_peer), each once.
-KIT_PEERS := $(sort $(foreach c,$(CELLS),$(shell sed -nE 's/^[[:space:]]*kit_peer[[:space:]]+([^[:space:]]+).*/\1/p' cells/$(c)/spec.tcl)))
+# A cell is a folder cells/CELL/ with CELL.mag and spec.tcl (checks/cellspec.py).
+CELLS := $(foreach d,$(wildcard cells/*),$(if $(wildcard $(d)/$(notdir $(d)).mag),$(if $(wildcard $(d)/spec.tcl),$(notdir $(d)))))
+# Every kit cell any spec names (kit_netlists, kit_peer), each once: extracted for the reports.
+KIT_PEERS := $(shell python3 -c 'import sys; sys.path.insert(0, "checks"); import cellspec; \
+  print(" ".join(sorted({k for s in cellspec.CELLS_DIR.glob("*/spec.tcl") for k in cellspec.kit_cells(s.parent.name)})))')
 SETRO := tclsh setro.tcl
 
 .PHONY: all setup lib views char test ci block unmet reports clean
@@ -39,12 +41,14 @@ test: views
 
 ci: test
 
-# The committed reports: figures beside the extracted kit peer, and a picture of the layout.
+# The committed reports: figures beside the kit netlists of extracted kit cells, a picture
+# of the layout; then the unmet list rewritten from them (the lead commits both).
 reports: views
 	@n=0; for c in $(CELLS); do n=$$((n+1)); echo "make: report $$c ($$n of $(words $(CELLS)))"; \
 	  python3 scripts/report.py $$c || exit 1; \
 	  KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=build/views/$$c/$$c.gds \
 	    -rd cell=$$c -rd png=reports/$$c.png -r scripts/layout_png.py || exit 1; done
+	python3 checks/unmet.py --write
 
 unmet:
 	@cat unmet.tsv

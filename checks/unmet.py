@@ -6,20 +6,25 @@ against unmet.tsv (figure, goal, measured, where).
     python3 checks/unmet.py --write    rewrite unmet.tsv from the measurements
     [--list F] another list; [--reports DIR] another folder of reports
 
-Goals against the kit (delay_per_area_vs_kit) are read from the committed
-report (reports/CELL.md), which measures our cell and the kit peer like for
-like: both Magic-extracted, one bench. The others come from the typical Liberty.
+Only the figures a cell's goals name are measured:
+- from the committed report (reports/CELL.md, ours and the kit netlists both
+  Magic-extracted, one bench; tests/test_report.py proves it current):
+  delay_per_area_vs_kit, teval_loss_typ_ps (ours, typ) and arc_delay_vs_kit
+  (typ, against the spec's first kit netlist: the same netlist in kit cells);
+- from the typical Liberty: cell_rise_typ_ps, cell_fall_typ_ps,
+  rise_fall_skew_pct (single-arc cells) and area_um2 (the cell's LEF SIZE
+  while the Liberty lacks the cell, which the row then says).
 
 A row for a figure that is met, a missing row for one that is not, or a
 measured value off by more than 1 % are each a failure.
 """
 import argparse
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import cellspec  # noqa: E402
 import libcompare  # noqa: E402
 import report  # noqa: E402
 
@@ -27,74 +32,95 @@ ROOT = Path(__file__).resolve().parent.parent
 TYP_LIB = ROOT / "lib" / "setro_typ_1p20V_27C.lib"
 REPORTS = ROOT / "reports"
 HEADER = "figure\tgoal\tmeasured\twhere"
+LIB_WHERE = f"{TYP_LIB.relative_to(ROOT)} (typ 1.20 V 27 C, slew 18.6 ps, load 1 fF)"
+FROM_LIB = ("cell_rise_typ_ps", "cell_fall_typ_ps", "rise_fall_skew_pct")
+FROM_REPORT = ("delay_per_area_vs_kit", "teval_loss_typ_ps", "arc_delay_vs_kit")
 
 
-def tcl_dict(text):
-    """The goals and kit peer of a spec.tcl (a Tcl dict literal, kept simple)."""
-    goals = {}
-    body = re.search(r"goals\s*\{(.*?)\n\s*\}", text, re.S)
-    for m in re.finditer(r"(\w+)\s*\{([^}]*)\}", body.group(1) if body else ""):
-        words = m.group(2).split()
-        goals[m.group(1)] = dict(zip(words[::2], (float(w) for w in words[1::2])))
-    peer = re.search(r"kit_peer\s+(\S+)", text)
-    pins = re.search(r"kit_peer_pins\s*\{([^}]*)\}", text)
-    return goals, (peer.group(1) if peer else None), dict(zip(*[iter(pins.group(1).split())] * 2)) if pins else {}
+class Unmeasured(SystemExit):
+    pass
+
+
+def fail(cell, msg):
+    raise Unmeasured(f"unmet: {cell}: {msg}")
 
 
 def cell_group(lib, cell):
     for g in lib.groups:
         if g.kind == "cell" and g.args == [cell]:
             return g
-    raise ValueError(f"no cell {cell}")
+    return None
 
 
-def kit_ratio(cell, reports):
-    """Delay per area against the kit peer, like for like: from the committed
-    report, where both cells are Magic-extracted and measured on one bench
-    (tests/test_report.py proves the report current against a fresh run)."""
+def report_figure(cell, name, reports):
+    """A kit-relative or TEL figure of the committed report, typ corner."""
     md = Path(reports) / f"{cell}.md"
     if not md.is_file():
-        raise SystemExit(f"unmet: {cell}: no {report.show(md)} for delay_per_area_vs_kit: run `make reports`")
-    dpa = report.parse_dpa(md.read_text())
-    if "typ" not in dpa:
-        raise SystemExit(f"unmet: {cell}: {report.show(md)} has no typ row '{report.DPA}': run `make reports`")
-    return dpa["typ"]
+        fail(cell, f"no {report.show(md)} for {name}: run `make reports`")
+    text = md.read_text()
+    if "the SCHEMATIC" in text:
+        fail(cell, f"{report.show(md)} is a report of the schematic, not the layout: run `make reports`")
+    vals = report.parse(text)
+    kits = list(cellspec.kit_netlists(cell))
+    if name == "delay_per_area_vs_kit":
+        got, row = report.parse_dpa(text).get("typ"), report.DPA
+    elif name == "teval_loss_typ_ps":
+        got, row = (vals.get((report.TEVAL_LOSS, "typ")) or {}).get("ours"), report.TEVAL_LOSS
+    else:
+        col = "kit" if kits == ["kit"] else kits[0]
+        got, row = report.parse_ratio(text, col).get("typ"), f"{report.ARC_RATIO} (ours / {col})"
+    if got is None:
+        fail(cell, f"{report.show(md)} has no typ row '{row}': run `make reports`")
+    where = (f"reports/{cell}.md (typ 1.20 V 27 C, slew 18.6 ps, load 1 fF; ours and the kit "
+             f"netlists Magic-extracted, one bench)")
+    if name == "arc_delay_vs_kit":
+        where = where[:-1] + f"; against {kits[0]})"
+    return got, where
 
 
-def measure(cell, lib):
-    """Figure name -> measured value, for every figure a spec may name."""
+def measure(cell, names, lib, reports):
+    """name -> (measured value, where), for the goals a spec names."""
     out = {}
-    r, f = libcompare.first_point(lib, cell, "A", "Y")
-    area = float(cell_group(lib, cell).attr("area")[0])
-    out["cell_rise_typ_ps"] = r * 1000
-    out["cell_fall_typ_ps"] = f * 1000
-    out["rise_fall_skew_pct"] = (max(r, f) / min(r, f) - 1) * 100
-    out["area_um2"] = area
+    group = cell_group(lib, cell)
+    for name in names:
+        if name in FROM_LIB:
+            ins, outs = cellspec.inputs(cell), cellspec.outputs(cell)
+            if len(ins) != 1 or len(outs) != 1:
+                fail(cell, f"goal {name} is for a one-input one-output cell (this has {ins} -> {outs})")
+            if group is None:
+                fail(cell, f"goal {name}: {TYP_LIB.relative_to(ROOT)} has no {cell}: run `make lib`")
+            r, f = libcompare.first_point(lib, cell, ins[0], outs[0])
+            out[name] = ({"cell_rise_typ_ps": r * 1000, "cell_fall_typ_ps": f * 1000,
+                          "rise_fall_skew_pct": (max(r, f) / min(r, f) - 1) * 100}[name], LIB_WHERE)
+        elif name == "area_um2":
+            if group is not None:
+                out[name] = (float(group.attr("area")[0]), LIB_WHERE)
+            else:
+                lef = ROOT / "cells" / cell / f"{cell}.lef"
+                if not lef.is_file():
+                    fail(cell, f"goal area_um2: neither {TYP_LIB.relative_to(ROOT)} nor cells/{cell}/{cell}.lef "
+                               f"has the cell: run `tclsh setro.tcl views {cell}`")
+                out[name] = (report.lef_area(lef.read_text(), cell),
+                             f"cells/{cell}/{cell}.lef SIZE ({TYP_LIB.relative_to(ROOT)} has no {cell} yet)")
+        elif name in FROM_REPORT:
+            out[name] = report_figure(cell, name, reports)
+        else:
+            fail(cell, f"no measurement for goal {name}")
     return out
 
 
 def figures(reports=REPORTS):
     """Rows (cell, figure, goal text, measured, met, where) over all cells."""
-    lib = libcompare.read(TYP_LIB)
+    lib = libcompare.read(TYP_LIB) if TYP_LIB.is_file() else libcompare.parse("library (none) { }")
     rows = []
-    for spec in sorted((ROOT / "cells").glob("*/spec.tcl")):
-        cell = spec.parent.name
-        goals, peer, _ = tcl_dict(spec.read_text())
-        got = measure(cell, lib)
-        where = {name: f"{TYP_LIB.relative_to(ROOT)} (typ 1.20 V 27 C, slew 18.6 ps, load 1 fF)" for name in got}
-        if "delay_per_area_vs_kit" in goals:
-            if not peer:
-                raise SystemExit(f"unmet: {cell}: goal delay_per_area_vs_kit but no kit_peer in its spec")
-            got["delay_per_area_vs_kit"] = kit_ratio(cell, reports)
-            where["delay_per_area_vs_kit"] = (f"reports/{cell}.md (typ 1.20 V 27 C, slew 18.6 ps, load 1 fF; "
-                                              f"ours and {peer} both Magic-extracted, one bench)")
+    for cell in cellspec.cells():
+        goals = cellspec.goals(cell)
+        got = measure(cell, list(goals), lib, reports)
         for name, lim in goals.items():
-            if name not in got:
-                raise SystemExit(f"unmet: {cell}: no measurement for goal {name}")
-            v = got[name]
+            v, where = got[name]
             ok = v >= lim.get("min", float("-inf")) and v <= lim.get("max", float("inf"))
             goal = " ".join(f"{'>=' if k == 'min' else '<='} {x:g}" for k, x in lim.items())
-            rows.append((cell, name, goal, v, ok, where[name]))
+            rows.append((cell, name, goal, v, ok, where))
     return rows
 
 
@@ -149,7 +175,10 @@ def main():
     ap.add_argument("--list", default=str(ROOT / "unmet.tsv"))
     ap.add_argument("--reports", default=str(REPORTS))
     a = ap.parse_args()
-    rows = figures(a.reports)
+    try:
+        rows = figures(a.reports)
+    except cellspec.SpecError as e:
+        sys.exit(f"unmet: error: {e}")
     if a.write:
         Path(a.list).write_text(render(rows))
     listed = read_list(a.list)

@@ -2,6 +2,7 @@
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
 #   klayout -zz -rd gds=CELL.gds -rd cell=CELL -rd png=OUT.png -r scripts/layout_png.py
 import os
+import sys
 
 import pya
 
@@ -14,6 +15,9 @@ view.set_config("default-text-size", "0.3")
 idx = view.load_layout(gds, True)  # noqa: F821 (given with -rd)
 view.load_layer_props(lyp)
 layout = view.cellview(idx).layout()
+if layout.cell(cell) is None:  # noqa: F821
+    print(f"layout_png: error: no cell {cell} in {gds}")  # noqa: F821
+    sys.exit(1)
 view.select_cell(layout.cell(cell).cell_index(), idx)  # noqa: F821
 view.max_hier()
 # Only the layers that tell the cell apart; fills, pins and marks off.

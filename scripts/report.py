@@ -1,37 +1,65 @@
 #!/usr/bin/env python3
-"""Report of a cell beside its kit peer, both extracted alike and measured by one bench.
+"""Report of a cell beside its kit netlists, all extracted alike and measured by one bench.
 
-    python3 scripts/report.py CELL [--out reports/CELL.md] [--json F]
-                                   [--netlist OURS.pex.spice] [--peer-netlist PEER.pex.spice]
+    python3 scripts/report.py CELL [--out reports/CELL.md] [--json F] [--rundir D]
+                                   [--netlist OURS.pex.spice] [--kit-views DIR]
 
 Like for like: our cell's parasitic netlist (`tclsh setro.tcl views CELL`,
-build/views/CELL/) and the kit peer's (`tclsh setro.tcl views -kit PEER`,
-build/views/kit/PEER/: the kit GDS cell extracted by the same Magic script).
-For each corner (typ 1.20 V 27 C, slow 1.08 V 125 C) one ngspice run holds
-both, each driven by the same 18.6 ps (20-80 %) ramp into 1 fF: delay (50 %),
-output slew (20-80 %), supply energy per input rise and fall (leakage and
-load included), and leakage at A=0 and A=1 from two more copies held still.
-Area comes from the LEF SIZE and the kit LEF. The kit Liberty's first table
-point (18.6 ps, 1 fF) is a second kit column, for reference only.
+build/views/CELL/) and each kit netlist of the spec (kit_netlists, or the one
+kit_peer) built as a .subckt of kit cells, each kit cell extracted from the
+kit GDS by the same Magic script (`tclsh setro.tcl views -kit KITCELL`,
+build/views/kit/KITCELL/). Nets named like our pins are the netlist's ports,
+VDD and VSS its supplies, any other net is internal.
+
+One ngspice deck per corner (typ mos_tt 1.20 V 27 C, slow mos_ss 1.08 V 125 C)
+holds ours and every kit netlist, 18.6 ps (20-80 %) input ramps, 1 fF on
+every output:
+- each arc (an input an output depends on; side inputs at the `when` of our
+  Liberty, or by char's rule while the Liberty lacks the cell): delay (50 %)
+  of both output edges, output slew (20-80 %), and for single-rail cells the
+  supply energy per input edge over its phase;
+- TEL cells: one copy per datum running two TEL cycles (precharge, evaluation
+  with the complement rails 200 ps after the datum rails, post-evaluation);
+  in the second: supply energy and the output rail gap (t_eval kept or lost);
+- leakage of every input state (one copy per netlist, an operating point per state).
+Area: our LEF SIZE; a kit netlist's, the sum of its kit cells' LEF SIZEs. For a
+kit netlist of one kit cell the kit Liberty's first table point (18.6 ps, 1 fF)
+is a reference column.
 """
 import argparse
 import hashlib
+import itertools
 import json
 import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "checks"))
+import cellspec  # noqa: E402
+
 CORNERS = {"typ": ("mos_tt", 1.20, 27), "slow": ("mos_ss", 1.08, 125)}
 SLEW, LOAD = 18.6e-12, 1e-15
-T0, PHASE, TSTEP = 0.5e-9, 5e-9, 2e-12
+T0, TSTEP = 0.5e-9, 2e-12
+PHASE = 5e-9          # single-rail cells: each input edge's phase (its energy window)
+PHASE_TEL = 2e-9      # TEL cells: arcs only time delays
+TEL_GAP = 200e-12     # input rail gap: complement rails after the datum rails
+TEL_CYCLE = 2e-9      # precharge 0.3 ns, evaluation and post-evaluation 1.0 ns, precharge
+TEL_EVAL, TEL_PRE = 0.3e-9, 1.3e-9   # within a cycle: datum rails rise, all rails fall
+TEL_CYCLES = 2        # the first brings every node to where a previous cycle leaves it
+OUR_LIBS = {"typ": "lib/setro_typ_1p20V_27C.lib", "slow": "lib/setro_slow_1p08V_125C.lib"}
 KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+KIT_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 KIT_LIBS = {"typ": "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
             "slow": "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib"}
 PROV = re.compile(r"^\* setro views: layout (.+) sha256 ([0-9a-f]{64}) tech (\S+)\s*$", re.M)
+DPA = "delay per area, ours / kit extracted"
+ARC_RATIO = "arc delay, ours / kit netlist, max over its arcs and edges"
+TEVAL_LOSS = "t_eval loss, max over data"
 
 
 def die(msg):
@@ -45,45 +73,6 @@ def kit():
     return k
 
 
-def spec(cell):
-    t = (ROOT / "cells" / cell / "spec.tcl").read_text()
-    peer = re.search(r"kit_peer\s+(\S+)", t)
-    pins = re.search(r"kit_peer_pins\s*\{([^}]*)\}", t)
-    if not peer or not pins:
-        die(f"cells/{cell}/spec.tcl names no kit_peer and kit_peer_pins")
-    return peer.group(1), dict(zip(*[iter(pins.group(1).split())] * 2))
-
-
-def sha256(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-
-
-def provenance(netlist):
-    m = PROV.search(Path(netlist).read_text()[:4096])
-    return (m.group(1), m.group(2), m.group(3)) if m else None
-
-
-def netlists(cell, peer, k, ours=None, theirs=None):
-    """Our and the peer's parasitic netlists, each checked to come from the
-    layout the report is about: our committed .mag, the kit's GDS."""
-    ours = Path(ours) if ours else ROOT / "build" / "views" / cell / f"{cell}.pex.spice"
-    theirs = Path(theirs) if theirs else ROOT / "build" / "views" / "kit" / peer / f"{peer}.pex.spice"
-    mag = ROOT / "cells" / cell / f"{cell}.mag"
-    if not ours.is_file():
-        die(f"no parasitic netlist {show(ours)}: run `tclsh setro.tcl views {cell}` first")
-    if not theirs.is_file():
-        die(f"no extracted kit peer {show(theirs)}: run `tclsh setro.tcl views -kit {peer}` first")
-    p = provenance(ours)
-    if not p or p[0] != f"cells/{cell}/{cell}.mag" or p[1] != sha256(mag) or p[2] != "ihp-sg13g2":
-        die(f"{show(ours)} is not extracted from the committed cells/{cell}/{cell}.mag "
-            f"({'no provenance line' if not p else 'layout ' + p[0]}): run `tclsh setro.tcl views {cell}`")
-    p = provenance(theirs)
-    if not p or p[1] != sha256(k / KIT_GDS) or p[2] != "ihp-sg13g2":
-        die(f"{show(theirs)} is not extracted from the kit's {Path(KIT_GDS).name} at $PDK_ROOT "
-            f"({'no provenance line' if not p else 'other sha256'}): run `tclsh setro.tcl views -kit {peer}`")
-    return ours, theirs
-
-
 def show(path):
     """A path for messages and the report: repo-relative or under $PDK_ROOT."""
     p = Path(path).resolve()
@@ -95,79 +84,366 @@ def show(path):
     return str(p)
 
 
-def lef_area(text, cell):
-    m = re.search(rf"MACRO {cell}\b.*?SIZE\s+(\S+)\s+BY\s+(\S+)", text, re.S)
-    return float(m.group(1)) * float(m.group(2))
+def sha256(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def ports(netlist, cell):
+def provenance(netlist):
+    m = PROV.search(Path(netlist).read_text()[:4096])
+    return (m.group(1), m.group(2), m.group(3)) if m else None
+
+
+# --- what the spec says ---------------------------------------------------------
+
+class Cell:
+    """Pins, function, TEL pairs and kit netlists of a cell's spec."""
+
+    def __init__(self, name):
+        try:
+            self.name = name
+            self.ins, self.outs = cellspec.inputs(name), cellspec.outputs(name)
+            self.fn = cellspec.functions(name)
+            self.tel = cellspec.tel(name)
+            self.kits = cellspec.kit_netlists(name)
+        except cellspec.SpecError as e:
+            die(str(e))
+        if not self.ins or not self.outs or set(self.fn) != set(self.outs):
+            die(f"cells/{name}/spec.tcl: want inputs and outputs, each output with a function")
+        if not self.kits:
+            die(f"cells/{name}/spec.tcl names no kit_netlists (or kit_peer)")
+        self.pairs = [tuple(p) for p in self.tel["inputs"]] if self.tel else []
+        self.opairs = [tuple(p) for p in self.tel["outputs"]] if self.tel else []
+        if self.tel and sorted(x for p in self.pairs for x in p) != sorted(self.ins):
+            die(f"cells/{name}/spec.tcl: TEL input pairs {self.pairs} are not the inputs {self.ins}")
+        self.partner = {x: y for a, b in self.pairs for x, y in ((a, b), (b, a))}
+
+    def f(self, out, state):
+        return evaluate(self.fn[out], state)
+
+
+def evaluate(expr, state):
+    """A Liberty boolean expression (& | ! ^ parentheses, pin names, 0 and 1) at a state."""
+    py = re.sub(r"[A-Za-z_]\w*", lambda m: f"s[{m.group(0)!r}]", expr)
+    py = py.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    try:
+        return int(bool(eval(py, {"__builtins__": {}}, {"s": {k: bool(v) for k, v in state.items()}})))
+    except (KeyError, SyntaxError) as e:
+        die(f"function '{expr}' does not evaluate ({e})")
+
+
+def derived_arcs(c):
+    """char's rule: for output o and input p it depends on, the side vector over the
+    other inputs (spec order, first MSB) that lets p through, preferring (1) every
+    other output held, (2) TEL: every other pair holding a datum and p's partner 0,
+    (3) the smallest vector."""
+    arcs = []
+    for o in c.outs:
+        for p in c.ins:
+            others = [x for x in c.ins if x != p]
+            cand = []
+            for v in range(1 << len(others)):
+                side = {x: (v >> (len(others) - 1 - i)) & 1 for i, x in enumerate(others)}
+                f0, f1 = c.f(o, {**side, p: 0}), c.f(o, {**side, p: 1})
+                if f0 == f1:
+                    continue
+                held = all(c.f(o2, {**side, p: 0}) == c.f(o2, {**side, p: 1}) for o2 in c.outs if o2 != o)
+                tel = True
+                if c.tel:
+                    tel = all(side[x] + side[y] == 1 for x, y in c.pairs if p not in (x, y))
+                    tel = tel and side[c.partner[p]] == 0
+                cand.append((not held, not tel, v, side))
+            if cand:
+                side = min(cand, key=lambda t: t[:3])[3]
+                arcs.append({"in": p, "out": o, "side": side})
+    return arcs
+
+
+def when_side(when):
+    """`when` "A&!B" -> {A: 1, B: 0}."""
+    side = {}
+    for t in filter(None, when.replace(" ", "").split("&")):
+        side[t.lstrip("!")] = 0 if t.startswith("!") else 1
+    return side
+
+
+def liberty_arcs(c, lib_path):
+    """The arcs of our Liberty's cell group (None if the Liberty lacks the cell)."""
+    import libcompare
+    if not Path(lib_path).is_file():
+        return None
+    lib = libcompare.read(lib_path)
+    group = next((g for g in lib.groups if g.kind == "cell" and g.args == [c.name]), None)
+    if group is None:
+        return None
+    arcs = []
+    for o in c.outs:
+        pin = next((p for p in group.groups if p.kind == "pin" and p.args == [o]), None)
+        for t in (pin.groups if pin else []):
+            if t.kind == "timing":
+                w = t.attr("when")
+                arcs.append({"in": t.attr("related_pin")[0], "out": o, "side": when_side(w[0] if w else "")})
+    return arcs
+
+
+def arcs_of(c):
+    """(arcs, where they come from): our typical Liberty's, else derived."""
+    lib = ROOT / OUR_LIBS["typ"]
+    arcs = liberty_arcs(c, lib)
+    if arcs:
+        src = f"the `when` of {OUR_LIBS['typ']}"
+    else:
+        arcs, src = derived_arcs(c), f"char's rule ({OUR_LIBS['typ']} has no {c.name} yet)"
+    for a in arcs:
+        if set(a["side"]) | {a["in"]} != set(c.ins):
+            die(f"arc {a['in']} -> {a['out']}: side inputs {a['side']} do not complete the inputs {c.ins}")
+        f0, f1 = (c.f(a["out"], {**a["side"], a["in"]: b}) for b in (0, 1))
+        if f0 == f1:
+            die(f"arc {a['in']} -> {a['out']} at {a['side']}: {a['out']} does not depend on {a['in']}")
+        a["positive"] = bool(f1)
+    return arcs, src
+
+
+def data(c):
+    """TEL data: one bit per input pair, first pair the MSB."""
+    return [dict(zip([p[0] for p in c.pairs], bits)) for bits in itertools.product((0, 1), repeat=len(c.pairs))]
+
+
+def datum_name(d):
+    return " ".join(f"{k}={v}" for k, v in d.items())
+
+
+def states(c):
+    return [dict(zip(c.ins, bits)) for bits in itertools.product((0, 1), repeat=len(c.ins))]
+
+
+# --- netlists -------------------------------------------------------------------
+
+def subckt_ports(netlist, name):
     for line in Path(netlist).read_text().splitlines():
         w = line.split()
-        if len(w) > 2 and w[0].lower() == ".subckt" and w[1] == cell:
+        if len(w) > 2 and w[0].lower() == ".subckt" and w[1] == name:
             return w[2:]
-    die(f"no subckt {cell} in {show(netlist)}")
+    die(f"no subckt {name} in {show(netlist)}")
 
 
-def deck(k, corner, dut):
-    """dut: list of (tag, cell, netlist, pin map A/Y)."""
+def our_netlist(c, path=None):
+    """Our parasitic netlist, checked to come from the committed .mag."""
+    net = Path(path) if path else ROOT / "build" / "views" / c.name / f"{c.name}.pex.spice"
+    mag = ROOT / "cells" / c.name / f"{c.name}.mag"
+    if not net.is_file():
+        die(f"no parasitic netlist {show(net)}: run `tclsh setro.tcl views {c.name}` first")
+    p = provenance(net)
+    if not mag.is_file() or not p or p[0] != f"cells/{c.name}/{c.name}.mag" or p[1] != sha256(mag) \
+            or p[2] != "ihp-sg13g2":
+        die(f"{show(net)} is not extracted from the committed cells/{c.name}/{c.name}.mag "
+            f"({'no provenance line' if not p else 'layout ' + p[0]}): run `tclsh setro.tcl views {c.name}`")
+    return net
+
+
+def kit_netlist_files(c, k, kit_views=None):
+    """KITCELL -> its extracted netlist, each checked to come from the kit's GDS."""
+    base = Path(kit_views) if kit_views else ROOT / "build" / "views" / "kit"
+    out = {}
+    for kc in sorted({i[0] for n in c.kits.values() for i in n["insts"]}):
+        f = base / kc / f"{kc}.pex.spice"
+        if not f.is_file():
+            die(f"no extracted kit cell {show(f)}: run `tclsh setro.tcl views -kit {kc}` first")
+        p = provenance(f)
+        if not p or p[1] != sha256(k / KIT_GDS) or p[2] != "ihp-sg13g2":
+            die(f"{show(f)} is not extracted from the kit's {Path(KIT_GDS).name} at $PDK_ROOT "
+                f"({'no provenance line' if not p else 'other sha256'}): run `tclsh setro.tcl views -kit {kc}`")
+        out[kc] = f.resolve()
+    return out
+
+
+def kit_subckt(c, name, files):
+    """A kit netlist as `.subckt kit_NAME <our pins> VDD VSS`; files: KITCELL -> netlist."""
+    pins = c.ins + c.outs
+    lines = [f"* kit netlist {name}: {c.kits[name]['title']}", f".subckt kit_{name} {' '.join(pins)} VDD VSS"]
+    used = set()
+    for n, (kc, pmap) in enumerate(c.kits[name]["insts"]):
+        order = subckt_ports(files[kc], kc)
+        nets = []
+        for port in order:
+            if port in pmap:
+                nets.append(pmap[port])
+            elif port in ("VDD", "VSS"):
+                nets.append(port)
+            else:
+                die(f"kit netlist {name}: {kc} pin {port} is not connected in the spec")
+        for port in pmap:
+            if port not in order:
+                die(f"kit netlist {name}: {kc} has no pin {port} (its ports: {' '.join(order)})")
+        used.update(nets)
+        lines.append(f"X{n} {' '.join(nets)} {kc}")
+    missing = [p for p in pins if p not in used]
+    if missing:
+        die(f"kit netlist {name} leaves our pin(s) {' '.join(missing)} unconnected")
+    lines.append(".ends")
+    return "\n".join(lines)
+
+
+# --- the bench ------------------------------------------------------------------
+
+def duts(c, ours, kitfiles):
+    """[(tag, subckt name, port order, text to add to the deck, files to include)];
+    ours None: the kit netlists only."""
+    out = [("ours", c.name, subckt_ports(ours, c.name), "", [ours])] if ours else []
+    for name in c.kits:
+        pins = c.ins + c.outs + ["VDD", "VSS"]
+        out.append((name, f"kit_{name}", pins, kit_subckt(c, name, kitfiles), sorted(set(kitfiles.values()))))
+    return out
+
+
+def tstop(c):
+    arcs = T0 + 2 * (PHASE_TEL if c.tel else PHASE)
+    return max(arcs, TEL_CYCLES * TEL_CYCLE) if c.tel else arcs
+
+
+def deck(k, corner, c, arcs, dut):
     model, vdd, temp = CORNERS[corner]
     ramp = SLEW / 0.6
-    t1 = T0 + PHASE
-    lines = [f"* report bench, {corner}", f".lib '{k}/libs.tech/ngspice/models/cornerMOSlv.lib' {model}",
-             f".temp {temp}", ".option method=gear"]
-    for f in sorted({str(d[2]) for d in dut}):
+    ph = PHASE_TEL if c.tel else PHASE
+    t1 = T0 + ph
+    lines = [f"* report bench of {c.name}, {corner}", f".lib '{k}/libs.tech/ngspice/models/cornerMOSlv.lib' {model}",
+             f".temp {temp}", ".option method=gear", f"Vhi hi 0 {vdd}"]
+    for f in sorted({str(f) for d in dut for f in d[4]}):
         lines.append(f".include '{f}'")
-    for tag, cell, netlist, pm in dut:
-        order = ports(netlist, cell)
-        for inst, src in ((tag, f"pwl(0 0 {T0} 0 {T0 + ramp} {vdd} {t1} {vdd} {t1 + ramp} 0)"),
-                          (tag + "l0", "0"), (tag + "l1", str(vdd))):
-            node = {pm["A"]: f"a_{inst}", pm["Y"]: f"y_{inst}", "VDD": f"vdd_{inst}", "VSS": "0"}
-            lines += [f"Vdd_{inst} vdd_{inst} 0 {vdd}", f"Va_{inst} a_{inst} 0 {src}",
-                      f"X{inst} {' '.join(node[p] for p in order)} {cell}"]
-        lines.append(f"Cl_{tag} y_{tag} 0 {LOAD}")
-    lines += [".control", "set num_threads=1", "op"]
-    for tag, *_ in dut:
-        lines += [f"echo LEAK {tag} 0 $&i(vdd_{tag}l0)", f"echo LEAK {tag} 1 $&i(vdd_{tag}l1)"]
-    lines.append(f"tran {TSTEP} {T0 + 2 * PHASE} 0 {TSTEP}")
+    meas, ctl = [], []
+
+    def copy(inst, name, order, nodes):
+        # a copy with its own supply (10 mOhm: see the trap in the rules) and 1 fF per output
+        node = {**nodes, "VDD": f"vdd_{inst}", "VSS": "0"}
+        lines.extend([f"Vdd_{inst} vdds_{inst} 0 {vdd}", f"Rdd_{inst} vdds_{inst} vdd_{inst} 10m",
+                      f"X{inst} {' '.join(node[p] for p in order)} {name}"])
+        lines.extend(f"Cl_{inst}_{o} {node[o]} 0 {LOAD}" for o in c.outs)
+
     h, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
-    for tag, *_ in dut:
-        for ph, (frm, to, edge) in enumerate(((T0, T0 + PHASE, "rise"), (T0 + PHASE, T0 + 2 * PHASE, "fall"))):
-            a, y = f"v(a_{tag})", f"v(y_{tag})"
-            lines += [f"meas tran {tag}_d{ph} trig {a} val={h} {edge}=1 targ {y} val={h} {edge}=1",
-                      f"meas tran {tag}_s{ph} trig {y} val={lo if edge == 'rise' else hi} {edge}=1 "
-                      f"targ {y} val={hi if edge == 'rise' else lo} {edge}=1",
-                      f"meas tran {tag}_q{ph} integ i(vdd_{tag}) from={frm} to={to}"]
-    lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    for i, (tag, name, order, text, _) in enumerate(dut):
+        if text:
+            lines.append(text)
+        for j, a in enumerate(arcs):
+            inst = f"a{i}_{j}"
+            nodes = {p: ("hi" if v else "0") for p, v in a["side"].items()}
+            nodes[a["in"]] = f"in_{inst}"
+            nodes.update({o: f"{o.lower()}_{inst}" for o in c.outs})
+            lines.append(f"Vin_{inst} in_{inst} 0 pwl(0 0 {T0} 0 {T0 + ramp} {vdd} {t1} {vdd} {t1 + ramp} 0)")
+            copy(inst, name, order, nodes)
+            x, y = f"v(in_{inst})", f"v({nodes[a['out']]})"
+            for ph_i, (frm, to, ein) in enumerate(((T0, t1, "rise"), (t1, T0 + 2 * ph, "fall"))):
+                eout = ein if a["positive"] else {"rise": "fall", "fall": "rise"}[ein]
+                meas += [f"meas tran d{ph_i}_{inst} trig {x} val={h} {ein}=1 targ {y} val={h} {eout}=1",
+                         f"meas tran s{ph_i}_{inst} trig {y} val={lo if eout == 'rise' else hi} {eout}=1 "
+                         f"targ {y} val={hi if eout == 'rise' else lo} {eout}=1",
+                         f"meas tran q{ph_i}_{inst} integ i(vdd_{inst}) from={frm} to={to}"]
+        # leakage: one copy, an operating point per input state
+        inst = f"l{i}"
+        copy(inst, name, order, {**{p: f"lk_{p.lower()}" for p in c.ins}, **{o: f"{o.lower()}_{inst}" for o in c.outs}})
+        # TEL: one copy per datum, TEL_CYCLES cycles
+        for n, d in enumerate(data(c) if c.tel else []):
+            inst = f"t{i}_{n}"
+            nodes = {o: f"{o.lower()}_{inst}" for o in c.outs}
+            for (x, xn) in c.pairs:
+                for rail, early in ((x, d[x] == 1), (xn, d[x] == 0)):
+                    nodes[rail] = f"{rail.lower()}_{inst}"
+                    pts = ["0 0"]
+                    for cy in range(TEL_CYCLES):
+                        up = cy * TEL_CYCLE + TEL_EVAL + (0 if early else TEL_GAP)
+                        dn = cy * TEL_CYCLE + TEL_PRE
+                        pts += [f"{up} 0", f"{up + ramp} {vdd}", f"{dn} {vdd}", f"{dn + ramp} 0"]
+                    lines.append(f"V{rail}_{inst} {nodes[rail]} 0 pwl({' '.join(pts)})")
+            copy(inst, name, order, nodes)
+            last = (TEL_CYCLES - 1) * TEL_CYCLE
+            for o in c.outs:
+                meas.append(f"meas tran r{o.lower()}_{inst} when v({nodes[o]})={h} rise={TEL_CYCLES}")
+            meas.append(f"meas tran e_{inst} integ i(vdd_{inst}) from={last} to={last + TEL_CYCLE}")
+    lines += [f"Vlk_{p.lower()} lk_{p.lower()} 0 0" for p in c.ins]
+    ctl += [".control", "set num_threads=1"]
+    for s in states(c):
+        ctl += [f"alter vlk_{p.lower()} = {vdd if v else 0}" for p, v in s.items()]
+        ctl.append("op")
+        ctl += [f"echo LEAK {i} {''.join(str(v) for v in s.values())} $&i(vdd_l{i})" for i in range(len(dut))]
+    ctl.append(f"tran {TSTEP} {tstop(c)} 0 {TSTEP}")
+    ctl += meas + ["quit", ".endc", ".end"]
+    return "\n".join(lines + ctl) + "\n"
 
 
-def run(k, corner, dut, rundir):
+def run(k, corner, c, arcs, dut, rundir):
+    """One ngspice run; returns {tag: figures} and the run's seconds."""
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / ".spiceinit").write_text(f"set num_threads=1\nosdi '{k}/libs.tech/ngspice/osdi/psp103.osdi'\n")
-    (rundir / "bench.sp").write_text(deck(k, corner, dut))
+    (rundir / "bench.sp").write_text(deck(k, corner, c, arcs, dut))
+    t = time.monotonic()
     p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=rundir, capture_output=True, text=True)
+    secs = time.monotonic() - t
     out = p.stdout + p.stderr
     (rundir / "ngspice.out").write_text(out)
-    vals = {m.group(1).lower(): float(m.group(2)) for m in re.finditer(r"^(\w+_[dsq]\d)\s*=\s*(\S+)", out, re.M)}
-    leak = {(m.group(1), m.group(2)): float(m.group(3)) for m in re.finditer(r"^LEAK (\S+) (\d) (\S+)", out, re.M)}
+    if p.returncode != 0:
+        die(f"ngspice failed at {corner} (exit {p.returncode}); see {show(rundir / 'ngspice.out')}")
+    if "Timestep too small" in out or "tran simulation(s) aborted" in out:
+        die(f"ngspice stopped at {corner} (timestep too small); see {show(rundir / 'ngspice.out')}")
+    vals = {m.group(1).lower(): float(m.group(2)) for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", out, re.M)}
+    leak = {(int(m.group(1)), m.group(2)): float(m.group(3))
+            for m in re.finditer(r"^LEAK (\d+) ([01]+) (\S+)", out, re.M)}
     vdd = CORNERS[corner][1]
     res = {}
-    for tag, *_ in dut:
-        try:
-            res[tag] = {
-                "delay_rise_ps": vals[f"{tag}_d0"] * 1e12, "delay_fall_ps": vals[f"{tag}_d1"] * 1e12,
-                "slew_rise_ps": vals[f"{tag}_s0"] * 1e12, "slew_fall_ps": vals[f"{tag}_s1"] * 1e12,
-                "energy_rise_fJ": -vals[f"{tag}_q0"] * vdd * 1e15, "energy_fall_fJ": -vals[f"{tag}_q1"] * vdd * 1e15,
-                "leak_a0_pW": -leak[(tag, "0")] * vdd * 1e12, "leak_a1_pW": -leak[(tag, "1")] * vdd * 1e12,
-            }
-        except KeyError as e:
-            die(f"ngspice gave no {e} for {tag} at {corner}; see {rundir / 'ngspice.out'}")
-    return res
+
+    def need(key, what):
+        if key not in vals:
+            die(f"ngspice gave no {key} ({what}) at {corner}; see {show(rundir / 'ngspice.out')}")
+        return vals[key]
+
+    def ps(key):
+        return vals[key] * 1e12 if key in vals else None
+
+    for i, (tag, *_) in enumerate(dut):
+        r = {"arcs": []}
+        for j, a in enumerate(arcs):
+            inst = f"a{i}_{j}"
+            d0, d1, s0, s1 = (ps(f"{x}_{inst}") for x in ("d0", "d1", "s0", "s1"))
+            if tag == "ours" and None in (d0, d1, s0, s1):
+                die(f"our {a['in']} -> {a['out']} gave no delay or slew at {corner}; see {show(rundir / 'ngspice.out')}")
+            # output rise and fall: phase 1 is the input rise
+            rise, fall = ((d0, d1), (s0, s1)) if a["positive"] else ((d1, d0), (s1, s0))
+            r["arcs"].append({"delay_rise_ps": rise[0], "delay_fall_ps": rise[1],
+                              "slew_rise_ps": fall[0], "slew_fall_ps": fall[1],
+                              "energy_in_rise_fJ": -need(f"q0_{inst}", "energy") * vdd * 1e15,
+                              "energy_in_fall_fJ": -need(f"q1_{inst}", "energy") * vdd * 1e15})
+        r["leak_pW"] = {}
+        for s in states(c):
+            key = "".join(str(v) for v in s.values())
+            if (i, key) not in leak:
+                die(f"ngspice gave no leakage of {tag} at {key} ({corner}); see {show(rundir / 'ngspice.out')}")
+            r["leak_pW"][key] = -leak[(i, key)] * vdd * 1e12
+        r["leak_mean_pW"] = sum(r["leak_pW"].values()) / len(r["leak_pW"])
+        if c.tel:
+            r["tel"] = []
+            for n, d in enumerate(data(c)):
+                inst = f"t{i}_{n}"
+                # the datum as levels (true rail = bit, complement = not bit): which output rail is early
+                st = {rail: (d[x] if rail == x else 1 - d[x]) for x, xn in c.pairs for rail in (x, xn)}
+                gaps = {}
+                for y, yn in c.opairs:
+                    ty, tyn = (need(f"r{o.lower()}_{inst}", f"{o} rise in the TEL cycle") for o in (y, yn))
+                    early, late = (ty, tyn) if c.f(y, st) else (tyn, ty)
+                    gaps[f"{y}/{yn}"] = (late - early) * 1e12
+                r["tel"].append({"datum": datum_name(d), "gap_ps": gaps,
+                                 "energy_fJ": -need(f"e_{inst}", "TEL cycle energy") * vdd * 1e15})
+        res[tag] = r
+    return res, secs
+
+
+# --- kit figures that are read, not simulated -----------------------------------
+
+def lef_area(text, cell):
+    m = re.search(rf"MACRO {cell}\b.*?SIZE\s+(\S+)\s+BY\s+(\S+)", text, re.S)
+    if not m:
+        die(f"no MACRO {cell} with a SIZE in the LEF")
+    return float(m.group(1)) * float(m.group(2))
 
 
 def liberty_cell(path, cell):
     """The cell's group cut out of a kit Liberty file, parsed by checks/libcompare."""
-    sys.path.insert(0, str(ROOT / "checks"))
     import libcompare
     text = Path(path).read_text()
     m = re.search(rf'^\s*cell\s*\(\s*"?{cell}"?\s*\)', text, re.M)
@@ -182,127 +458,265 @@ def liberty_cell(path, cell):
     return lib.groups[0], libcompare._numbers
 
 
-def kit_liberty(k, peer, pm, corner):
-    """The kit Liberty's figures at its first table point (18.6 ps, 1 fF), in
-    the report's units; energy is left out (its internal power is another quantity)."""
-    g, numbers = liberty_cell(k / KIT_LIBS[corner], peer)
-    a, y = pm["A"], pm["Y"]
-    tab = {}
-    for p in g.groups:
-        if p.kind == "pin" and p.args == [y]:
-            for t in p.groups:
-                if t.kind == "timing" and t.attr("related_pin") == [a]:
-                    for x in t.groups:
-                        if x.kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                            i1, i2 = numbers(x.attr("index_1"))[0], numbers(x.attr("index_2"))[0]
-                            if abs(i1 - SLEW * 1e9) > 1e-9 or abs(i2 - LOAD * 1e12) > 1e-9:
-                                die(f"{show(k / KIT_LIBS[corner])}: {peer} {x.kind} starts at {i1} ns, {i2} pF, "
-                                    f"not {SLEW * 1e9} ns, {LOAD * 1e12} pF")
-                            tab[x.kind] = numbers(x.attr("values"))[0] * 1e3
-    leak = {}
-    for lp in g.groups:
-        if lp.kind == "leakage_power":
-            terms = lp.attr("when")[0].replace(" ", "").split("&")
-            if a in terms or "!" + a in terms:
-                leak["0" if "!" + a in terms else "1"] = float(lp.attr("value")[0])
-    try:
-        return {"delay_rise_ps": tab["cell_rise"], "delay_fall_ps": tab["cell_fall"],
-                "slew_rise_ps": tab["rise_transition"], "slew_fall_ps": tab["fall_transition"],
-                "leak_a0_pW": leak["0"], "leak_a1_pW": leak["1"]}
-    except KeyError as e:
-        die(f"{show(k / KIT_LIBS[corner])}: {peer} has no {e} for {a} -> {y}")
-
-
-def measure(cell, rundir, ours=None, theirs=None):
-    k = kit()
-    peer, pm = spec(cell)
-    ours, theirs = netlists(cell, peer, k, ours, theirs)
-    dut = [("ours", cell, ours, {"A": "A", "Y": "Y"}), ("kit", peer, theirs, {"A": pm["A"], "Y": pm["Y"]})]
-    out = {"cell": cell, "peer": peer, "ours_netlist": show(ours), "peer_netlist": show(theirs),
-           "area_um2": {"ours": lef_area((ROOT / "cells" / cell / f"{cell}.lef").read_text(), cell),
-                        "kit": lef_area((k / KIT_LEF).read_text(), peer)}}
-    for i, corner in enumerate(CORNERS, 1):
-        print(f"report: {cell}: corner {corner} ({i} of {len(CORNERS)})", flush=True)
-        out[corner] = run(k, corner, dut, rundir / corner)
-        out[corner]["kit_liberty"] = kit_liberty(k, peer, pm, corner)
+def kit_liberty(k, c, name, arcs, corner):
+    """For a kit netlist of one kit cell: the kit Liberty's first table point (18.6 ps,
+    1 fF) of each arc, and its leakage per input state; energy is left out (its
+    internal power is another quantity). None for a netlist of several kit cells."""
+    insts = c.kits[name]["insts"]
+    if len(insts) != 1:
+        return None
+    kc, pmap = insts[0]
+    kpin = {net: port for port, net in pmap.items()}
+    g, numbers = liberty_cell(k / KIT_LIBS[corner], kc)
+    out = {"arcs": []}
+    for a in arcs:
+        ki, ko = kpin[a["in"]], kpin[a["out"]]
+        tab = {}
+        for p in g.groups:
+            if p.kind == "pin" and p.args == [ko]:
+                for t in p.groups:
+                    if t.kind == "timing" and t.attr("related_pin") == [ki]:
+                        for x in t.groups:
+                            if x.kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                                i1, i2 = numbers(x.attr("index_1"))[0], numbers(x.attr("index_2"))[0]
+                                if abs(i1 - SLEW * 1e9) > 1e-9 or abs(i2 - LOAD * 1e12) > 1e-9:
+                                    die(f"{show(k / KIT_LIBS[corner])}: {kc} {x.kind} starts at {i1} ns, {i2} pF, "
+                                        f"not {SLEW * 1e9} ns, {LOAD * 1e12} pF")
+                                tab[x.kind] = numbers(x.attr("values"))[0] * 1e3
+        try:
+            out["arcs"].append({"delay_rise_ps": tab["cell_rise"], "delay_fall_ps": tab["cell_fall"],
+                                "slew_rise_ps": tab["rise_transition"], "slew_fall_ps": tab["fall_transition"]})
+        except KeyError as e:
+            die(f"{show(k / KIT_LIBS[corner])}: {kc} has no {e} for {ki} -> {ko}")
+    # leakage of a state: the kit's when whose input literals agree with it
+    out["leak_pW"] = {}
+    for s in states(c):
+        want = {kpin[p]: v for p, v in s.items()}
+        for lp in g.groups:
+            if lp.kind == "leakage_power":
+                side = when_side(lp.attr("when")[0])
+                if all(side.get(p) == v for p, v in want.items()):
+                    out["leak_pW"]["".join(str(v) for v in s.values())] = float(lp.attr("value")[0])
+                    break
+    if len(out["leak_pW"]) == len(states(c)):
+        out["leak_mean_pW"] = sum(out["leak_pW"].values()) / len(out["leak_pW"])
     return out
 
 
-ROWS = [("delay_rise_ps", "delay, A rise to Y rise", "ps"), ("delay_fall_ps", "delay, A fall to Y fall", "ps"),
-        ("slew_rise_ps", "output slew, rise (20-80 %)", "ps"), ("slew_fall_ps", "output slew, fall (20-80 %)", "ps"),
-        ("energy_rise_fJ", "supply energy per input rise", "fJ"), ("energy_fall_fJ", "supply energy per input fall", "fJ"),
-        ("leak_a0_pW", "leakage, A=0", "pW"), ("leak_a1_pW", "leakage, A=1", "pW")]
-DPA = "delay per area, ours / kit extracted"
+def measure(cell, rundir, ours=None, kit_views=None, schematic=False):
+    """Every figure of the report. schematic: `ours` is a netlist not from the layout
+    (development only: no provenance check, and the report says so)."""
+    k = kit()
+    c = Cell(cell)
+    arcs, arc_src = arcs_of(c)
+    ours = (Path(ours) if schematic else our_netlist(c, ours)).resolve()
+    kitfiles = kit_netlist_files(c, k, kit_views)
+    dut = duts(c, ours, kitfiles)
+    kit_lef = (k / KIT_LEF).read_text()
+    lef = ROOT / "cells" / cell / f"{cell}.lef"
+    if not lef.is_file() and not schematic:
+        die(f"no cells/{cell}/{cell}.lef: run `tclsh setro.tcl views {cell}`")
+    out = {"cell": cell, "ours_netlist": show(ours), "schematic": schematic,
+           "kit_netlists": {n: {"title": d["title"], "insts": d["insts"],
+                                "files": sorted({show(kitfiles[i[0]]) for i in d["insts"]})}
+                            for n, d in c.kits.items()},
+           "arcs": [{"in": a["in"], "out": a["out"], "side": a["side"], "positive": a["positive"]} for a in arcs],
+           "arc_source": arc_src, "tel": bool(c.tel), "inputs": c.ins, "seconds": {},
+           "area_um2": {"ours": lef_area(lef.read_text(), cell) if lef.is_file() else None,
+                        **{n: sum(lef_area(kit_lef, i[0]) for i in d["insts"]) for n, d in c.kits.items()}}}
+    for i, corner in enumerate(CORNERS, 1):
+        print(f"report: {cell}: corner {corner} ({i} of {len(CORNERS)})", flush=True)
+        out[corner], out["seconds"][corner] = run(k, corner, c, arcs, dut, rundir / corner)
+        print(f"report: {cell}: {corner} bench {out['seconds'][corner]:.1f} s", flush=True)
+        lib = {n: kit_liberty(k, c, n, arcs, corner) for n in c.kits}
+        lib = {n: v for n, v in lib.items() if v}
+        if len(c.kits) == 1 and lib:
+            out[corner]["kit_liberty"] = next(iter(lib.values()))
+    return out
+
+
+# --- the report -----------------------------------------------------------------
+
+def columns(m):
+    """(column header, key into a corner's results) of the simulated columns."""
+    names = list(m["kit_netlists"])
+    label = {n: ("kit extracted" if n == "kit" and len(names) == 1 else n) for n in names}
+    return [(label[n], n) for n in names]
+
+
+def arc_rows(m):
+    """(label, unit, getter(results of one netlist) -> value, kit Liberty getter)."""
+    rows = []
+    for j, a in enumerate(m["arcs"]):
+        i, o = a["in"], a["out"]
+        e = ("rise", "fall") if a["positive"] else ("fall", "rise")
+        for key, label in (("delay_rise_ps", f"delay, {i} {e[0]} to {o} rise"),
+                           ("delay_fall_ps", f"delay, {i} {e[1]} to {o} fall"),
+                           ("slew_rise_ps", f"output slew, {i} to {o}, {o} rise (20-80 %)"),
+                           ("slew_fall_ps", f"output slew, {i} to {o}, {o} fall (20-80 %)")):
+            rows.append((label, "ps", lambda r, j=j, key=key: r["arcs"][j][key]))
+        if not m["tel"]:
+            for key, edge in (("energy_in_rise_fJ", "rise"), ("energy_in_fall_fJ", "fall")):
+                rows.append((f"supply energy, {i} to {o}, per {i} {edge}", "fJ",
+                             lambda r, j=j, key=key: r["arcs"][j][key]))
+    return rows
+
+
+def state_label(m, key):
+    return " ".join(f"{p}={b}" for p, b in zip(m["inputs"], key))
+
+
+def render(m):
+    cell = m["cell"]
+    cols = columns(m)
+    single = len(m["kit_netlists"]) == 1
+    lib_col = "kit_liberty" in m["typ"]
+    head = ["figure", "corner", "ours"] + [x for lab, _ in cols for x in (lab, f"ours / {lab.replace('kit extracted', 'kit')}")]
+    head += ["kit Liberty"] if lib_col else []
+    out = [f"# {cell} beside {' and '.join(d['title'] if single else n for n, d in m['kit_netlists'].items())}", "",
+           f"Written by `python3 scripts/report.py {cell}`. Ours and the kit netlists are extracted alike and",
+           "measured by one bench (ngspice, 18.6 ps input ramp, 1 fF on every output, one deck per corner):",
+           "",
+           f"- **ours**: `{m['ours_netlist']}`, Magic's parasitic netlist (cthresh 0,",
+           f"  rthresh 0) of `cells/{cell}/{cell}.mag`, written by `tclsh setro.tcl views {cell}`."]
+    if m.get("schematic"):
+        out[-2:] = [f"- **ours**: `{m['ours_netlist']}`, the SCHEMATIC (no layout yet): not the cell's figures."]
+    for (lab, n) in cols:
+        d = m["kit_netlists"][n]
+        kcs = sorted({i[0] for i in d["insts"]})
+        out += [f"- **{lab}**: {d['title'] if not single else 'the kit cell ' + d['title']}: "
+                + ", ".join(f"`{f}`" for f in d["files"]) + ",",
+                f"  each kit cell read from `$PDK_ROOT/ihp-sg13g2/{KIT_GDS}` and extracted by the same Magic",
+                "  script, written by " + ", ".join(f"`tclsh setro.tcl views -kit {x}`" for x in kcs) + "."]
+        if not single:
+            out.append("  Instances: " + "; ".join(
+                f"{kc} ({', '.join(f'{p}={net}' for p, net in pm.items())})" for kc, pm in d["insts"]) + ".")
+    if lib_col:
+        lib_typ, lib_slow = (Path(KIT_LIBS[x]).name for x in ("typ", "slow"))
+        out += ["- **kit Liberty** (reference only, not like for like): the first table point",
+                f"  (18.6 ps, 1 fF) of the kit's `{lib_typ}` (25 C, against our 27 C) and",
+                f"  `{lib_slow}`; its internal power is not the supply energy measured here,",
+                "  so energy is left out."]
+    out += ["", "Arcs (side inputs held, from " + m["arc_source"] + "): " + "; ".join(
+        f"{a['in']} -> {a['out']}" + (f" at {', '.join(f'{p}={v}' for p, v in a['side'].items())}" if a["side"] else "")
+        for a in m["arcs"]) + ".", "",
+        "Area is the LEF SIZE (ours: the cell's LEF; a kit netlist: the sum of its kit cells' LEF SIZEs)."]
+    if not m["tel"]:
+        out += ["Supply energy per input edge: the copy's supply over that edge's phase",
+                f"({PHASE * 1e9:g} ns, leakage and load included)."]
+    if len(m["arcs"]) == 1:
+        out += ["Delay per area is the mean of the rise and fall delays over the area, ours over the extracted kit cell."]
+    if m["tel"]:
+        out += [f"TEL cycle: all rails low (precharge), the datum rails rise {TEL_EVAL * 1e9:g} ns into the cycle and",
+                f"the complement rails {TEL_GAP * 1e12:g} ps later (evaluation), all high (post-evaluation), all fall at",
+                f"{TEL_PRE * 1e9:g} ns; {TEL_CYCLE * 1e9:g} ns a cycle, {TEL_CYCLES} cycles of the same datum, figures of the last.",
+                "Supply energy per TEL cycle: the copy's supply over that cycle. Output rail gap: the late output",
+                f"rail's 50 % rise after the early one's, against the {TEL_GAP * 1e12:g} ps input gap; t_eval loss is",
+                f"the largest |{TEL_GAP * 1e12:g} ps - gap| over the data."]
+    out += ["Arc delay ratio: the largest of ours over the kit netlist's delay, over both output edges of every",
+            "arc the kit netlist has (`-`: its output does not follow that input).", ""]
+    out += [f"![layout]({cell}.png)", "", "| " + " | ".join(head) + " |",
+            "| --- | --- | " + " | ".join("---:" for _ in head[2:]) + " |"]
+
+    def row(label, corner, o, ks, lib=None, digits=2):
+        cells = [label, corner, fmt(o, digits)]
+        for kv in ks:
+            cells += [fmt(kv, digits), fmt(o / kv if o is not None and kv else None, 3)]
+        if lib_col:
+            cells.append(fmt(lib))
+        out.append("| " + " | ".join(cells) + " |")
+
+    a = m["area_um2"]
+    row("area (um2)", "-", a["ours"], [a[n] for _, n in cols], digits=4)
+    for corner in CORNERS:
+        r = m[corner]
+        lib = r.get("kit_liberty")
+        for label, unit, get in arc_rows(m):
+            row(f"{label} ({unit})", corner, get(r["ours"]), [get(r[n]) if n in r else None for _, n in cols],
+                get(lib) if lib and unit == "ps" else None)
+        keys = list(r["ours"]["leak_pW"])
+        if len(keys) <= 4:
+            for key in keys:
+                row(f"leakage, {state_label(m, key)} (pW)", corner, r["ours"]["leak_pW"][key],
+                    [r[n]["leak_pW"][key] for _, n in cols], lib["leak_pW"].get(key) if lib else None)
+        row(f"leakage, mean over the {len(keys)} input states (pW)", corner, r["ours"]["leak_mean_pW"],
+            [r[n]["leak_mean_pW"] for _, n in cols], lib.get("leak_mean_pW") if lib else None)
+        if m["tel"]:
+            tel = r["ours"]["tel"]
+            for t, d in enumerate(tel):
+                row(f"supply energy per TEL cycle, {d['datum']} (fJ)", corner, d["energy_fJ"],
+                    [r[n]["tel"][t]["energy_fJ"] for _, n in cols])
+            row(f"supply energy per TEL cycle, mean over the {len(tel)} data (fJ)", corner, mean_e(r["ours"]),
+                [mean_e(r[n]) for _, n in cols])
+            for t, d in enumerate(tel):
+                for pair in d["gap_ps"]:
+                    row(f"output rail gap {pair}, {d['datum']} (ps)", corner, d["gap_ps"][pair],
+                        [r[n]["tel"][t]["gap_ps"][pair] for _, n in cols])
+            row(f"{TEVAL_LOSS} (ps)", corner, teval_loss(r["ours"]), [teval_loss(r[n]) for _, n in cols])
+    for corner in CORNERS:
+        r = m[corner]
+        cells = [ARC_RATIO, corner, ""]
+        for _, n in cols:
+            cells += ["", fmt(arc_ratio(r["ours"], r[n]), 3)]
+        out.append("| " + " | ".join(cells + ([""] if lib_col else [])) + " |")
+    if len(m["arcs"]) == 1 and single:
+        n = cols[0][1]
+        for corner in CORNERS:
+            dpa = delay_per_area(m[corner]["ours"]["arcs"][0], a["ours"], m[corner][n]["arcs"][0], a[n])
+            out.append("| " + " | ".join([DPA, corner, "", "", f"{dpa:.3f}"] + ([""] if lib_col else [])) + " |")
+    out += ["", "Typical corner: mos_tt, 1.20 V, 27 C. Slow corner: mos_ss, 1.08 V, 125 C.", ""]
+    return "\n".join(out)
+
+
+def fmt(v, digits=2):
+    return "-" if v is None else f"{v:.{digits}f}"
+
+
+def mean_e(r):
+    return sum(d["energy_fJ"] for d in r["tel"]) / len(r["tel"])
+
+
+def teval_loss(r):
+    return max(abs(TEL_GAP * 1e12 - g) for d in r["tel"] for g in d["gap_ps"].values())
+
+
+def arc_ratio(o, kv):
+    """Largest ours / kit delay over arcs and output edges, over the arcs the kit
+    netlist has (its output follows that input); None if it has none."""
+    vals = [o["arcs"][j][k] / kv["arcs"][j][k] for j in range(len(o["arcs"]))
+            for k in ("delay_rise_ps", "delay_fall_ps") if kv["arcs"][j][k]]
+    return max(vals) if vals else None
 
 
 def delay_per_area(o, a, kv, ka):
     return ((o["delay_rise_ps"] + o["delay_fall_ps"]) / 2 / a) / ((kv["delay_rise_ps"] + kv["delay_fall_ps"]) / 2 / ka)
 
 
-def render(m):
-    cell, peer = m["cell"], m["peer"]
-    a, ka = m["area_um2"]["ours"], m["area_um2"]["kit"]
-    lib_typ, lib_slow = (Path(KIT_LIBS[c]).name for c in ("typ", "slow"))
-    out = [f"# {cell} beside {peer}", "",
-           f"Written by `python3 scripts/report.py {cell}`. Both cells are extracted alike and",
-           "measured by one bench (ngspice, 18.6 ps input ramp, 1 fF load, one deck per corner):",
-           "",
-           f"- **ours**: `{m['ours_netlist']}`, Magic's parasitic netlist (cthresh 0,",
-           f"  rthresh 0) of `cells/{cell}/{cell}.mag`, written by `tclsh setro.tcl views {cell}`.",
-           f"- **kit extracted**: `{m['peer_netlist']}`, the kit cell read from",
-           f"  `$PDK_ROOT/ihp-sg13g2/{KIT_GDS}` and extracted by the same Magic",
-           f"  script, written by `tclsh setro.tcl views -kit {peer}`.",
-           f"- **kit Liberty** (reference only, not like for like): the first table point",
-           f"  (18.6 ps, 1 fF) of the kit's `{lib_typ}` (25 C, against our 27 C) and",
-           f"  `{lib_slow}`; its internal power is not the supply energy measured here,",
-           "  so energy is left out.",
-           "",
-           "Area is the LEF SIZE (ours: the cell's LEF; kit: the kit LEF). Delay per area",
-           "is the mean of the rise and fall delays over the area, ours over the extracted kit cell.",
-           "",
-           f"![layout]({cell}.png)", "",
-           "| figure | corner | ours | kit extracted | ours / kit | kit Liberty |",
-           "| --- | --- | ---: | ---: | ---: | ---: |",
-           f"| area (um2) | - | {a:.4f} | {ka:.4f} | {a / ka:.3f} | - |"]
-    for corner in CORNERS:
-        for key, label, unit in ROWS:
-            o, kv = m[corner]["ours"][key], m[corner]["kit"][key]
-            lib = m[corner]["kit_liberty"].get(key)
-            out.append(f"| {label} ({unit}) | {corner} | {o:.2f} | {kv:.2f} | {o / kv:.3f} | "
-                       f"{'-' if lib is None else f'{lib:.2f}'} |")
-    for corner in CORNERS:
-        dpa = delay_per_area(m[corner]["ours"], a, m[corner]["kit"], ka)
-        out.append(f"| {DPA} | {corner} | | | {dpa:.3f} | |")
-    out += ["", "Typical corner: mos_tt, 1.20 V, 27 C. Slow corner: mos_ss, 1.08 V, 125 C.", ""]
-    return "\n".join(out)
-
-
 def parse(md):
-    """The report's numbers back: (key, corner) -> (ours, kit extracted, kit Liberty
-    or None), and ("area_um2", "-") -> (ours, kit, None). Delay per area: parse_dpa."""
-    vals = {}
-    labels = {label: key for key, label, _ in ROWS}
+    """The report's table back: {(figure without unit, corner): {column: value or None}}."""
+    vals, head = {}, None
     for line in md.splitlines():
-        c = [x.strip() for x in line.strip().strip("|").split("|")]
-        if len(c) != 6:
+        if not line.startswith("|"):
             continue
-        num = lambda s: None if s in ("", "-") else float(s)  # noqa: E731
-        name = c[0].rsplit(" (", 1)[0]
-        if name in labels and c[1] in CORNERS:
-            vals[(labels[name], c[1])] = (float(c[2]), float(c[3]), num(c[5]))
-        elif c[0] == "area (um2)":
-            vals[("area_um2", "-")] = (float(c[2]), float(c[3]), None)
+        c = [x.strip() for x in line.strip().strip("|").split("|")]
+        if c[:3] == ["figure", "corner", "ours"]:
+            head = c
+            continue
+        if head is None or len(c) != len(head) or c[0].startswith("---"):
+            continue
+        name = re.sub(r" \((ps|fJ|pW|um2)\)$", "", c[0])
+        vals[(name, c[1])] = {h: (None if x in ("", "-") else float(x)) for h, x in zip(head[2:], c[2:])}
     return vals
 
 
 def parse_dpa(md):
     """Delay per area, ours over the extracted kit cell, by corner."""
-    out = {}
-    for line in md.splitlines():
-        c = [x.strip() for x in line.strip().strip("|").split("|")]
-        if len(c) == 6 and c[0] == DPA and c[1] in CORNERS:
-            out[c[1]] = float(c[4])
-    return out
+    return {corner: v["ours / kit"] for (name, corner), v in parse(md).items() if name == DPA}
+
+
+def parse_ratio(md, column):
+    """The arc delay ratio against one kit netlist (its column header), by corner."""
+    return {corner: v[f"ours / {column}"] for (name, corner), v in parse(md).items() if name == ARC_RATIO}
 
 
 def main():
@@ -312,12 +726,13 @@ def main():
     ap.add_argument("--rundir", default=None)
     ap.add_argument("--json")
     ap.add_argument("--netlist", help="our parasitic netlist (default build/views/CELL/CELL.pex.spice)")
-    ap.add_argument("--peer-netlist", help="the kit peer's (default build/views/kit/PEER/PEER.pex.spice)")
+    ap.add_argument("--kit-views", help="folder of extracted kit cells KITCELL/KITCELL.pex.spice "
+                                        "(default build/views/kit)")
     a = ap.parse_args()
-    if not (ROOT / "cells" / a.cell / "spec.tcl").is_file():
-        die(f"unknown cell '{a.cell}'")
+    if a.cell not in cellspec.cells():
+        die(f"unknown cell '{a.cell}' (no cells/{a.cell}/ with {a.cell}.mag and spec.tcl)")
     rundir = Path(a.rundir) if a.rundir else ROOT / "run" / "report" / a.cell
-    m = measure(a.cell, rundir, a.netlist, a.peer_netlist)
+    m = measure(a.cell, rundir, a.netlist, a.kit_views)
     text = render(m)
     out = Path(a.out) if a.out else ROOT / "reports" / f"{a.cell}.md"
     tmp = out.with_suffix(".tmp")
@@ -325,7 +740,7 @@ def main():
     tmp.replace(out)
     if a.json:
         Path(a.json).write_text(json.dumps(m, indent=1))
-    print(f"report: wrote {out}")
+    print(f"report: wrote {show(out)}")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,9 @@
-"""reports/CELL.md: current against a fresh run of its bench (our views and the
-kit peer extracted again into the test run folder), ours in line with our
-Liberty, the kit Liberty column equal to the kit Liberty's first point, the kit
-column the extracted peer and not the kit's unextracted netlist; damaged
-copies must fail."""
+"""reports/CELL.md of every cell: current against a fresh run of its bench (our
+views and every kit cell of its kit netlists extracted again into the test run
+folder), ours in line with our Liberty, the kit Liberty column equal to the kit
+Liberty's first point, ratios and maxima equal to the rows they come from, the
+kit columns the extracted kit cells and not the kit's unextracted netlist;
+damaged copies must fail."""
 import json
 import os
 import re
@@ -12,262 +13,459 @@ import sys
 
 import pytest
 
-from conftest import CELL, ROOT, RUN
+from conftest import CELLS, FIRST, ROOT, RUN, setro
 
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "checks"))
+import cellspec  # noqa: E402
 import libcompare  # noqa: E402
 import report  # noqa: E402
 
-REPORT = ROOT / "reports" / f"{CELL}.md"
-LIBS = {"typ": ROOT / "lib" / "setro_typ_1p20V_27C.lib", "slow": ROOT / "lib" / "setro_slow_1p08V_125C.lib"}
-PEER, PEER_PINS = report.spec(CELL)
+LIBS = {c: ROOT / p for c, p in report.OUR_LIBS.items()}
+RATIO_ROWS = (report.ARC_RATIO, report.DPA)
 
 
-def stale(committed, fresh, dpa_c=None, dpa_f=None):
-    """Values of the committed report off the fresh run: ours and the extracted
-    kit cell by more than 1 % (0.5 ps for times); the kit Liberty column and the
-    area at all (both are read, not simulated); delay per area by more than 1 %."""
+def md(cell):
+    return (ROOT / "reports" / f"{cell}.md").read_text()
+
+
+def committed(cell):
+    return report.parse(md(cell))
+
+
+# --- the fresh bench ----------------------------------------------------------
+
+@pytest.fixture(scope="session")
+def kit_views(kit_views_of):
+    """kit_views(cell): the folder holding every kit cell of the cell's kit netlists,
+    each extracted once per session by `views -kit` (conftest.kit_views_of)."""
+    def get(cell):
+        for kc in cellspec.kit_cells(cell):
+            kit_views_of(kc)
+        return RUN / "views" / "kit"
+    return get
+
+
+@pytest.fixture(scope="session")
+def fresh(pex_of, kit_views):
+    """fresh(cell): (parsed report, measurement dict, report text) of the bench run again on this
+    session's views of the cell and its kit cells."""
+    made = {}
+
+    def get(cell):
+        if cell not in made:
+            d = RUN / "report_fresh" / cell
+            shutil.rmtree(d, ignore_errors=True)
+            d.mkdir(parents=True)
+            p = subprocess.run([sys.executable, str(ROOT / "scripts" / "report.py"), cell, "--out", str(d / "r.md"),
+                                "--rundir", str(d / "run"), "--json", str(d / "r.json"),
+                                "--netlist", str(pex_of(cell)), "--kit-views", str(kit_views(cell))],
+                               capture_output=True, text=True)
+            assert p.returncode == 0, p.stdout + p.stderr
+            m = json.loads((d / "r.json").read_text())
+            print(f"report bench of {cell}: " + ", ".join(f"{c} {s:.1f} s" for c, s in m["seconds"].items()))
+            made[cell] = (report.parse((d / "r.md").read_text()), m, (d / "r.md").read_text())
+        return made[cell]
+    return get
+
+
+def tolerance(name, column, value):
+    """Simulated figures: 1 % (0.5 ps for times); area and the kit Liberty column
+    (read, not simulated): exact as printed."""
+    if name == "area" or column == "kit Liberty":
+        return 0.0
+    return max(0.01 * abs(value), 0.5 if name not in RATIO_ROWS and unit_ps(name) else 0.0)
+
+
+def unit_ps(name):
+    return name.startswith(("delay", "output slew", "output rail gap", report.TEVAL_LOSS))
+
+
+def stale(old, new):
+    """Entries of a report (parsed) off the fresh run's, and rows one has and the other not."""
     miss = []
-    for key, new in fresh.items():
-        if key not in committed:
-            miss.append(f"{key}: missing")
+    for key, row in new.items():
+        if key not in old:
+            miss.append(f"{key}: missing from the report")
             continue
-        old = committed[key]
-        for who, a, b in (("ours", old[0], new[0]), ("kit extracted", old[1], new[1])):
-            tol = 0.0 if key[0] == "area_um2" else max(0.01 * abs(b), 0.5 if key[0].endswith("_ps") else 0.0)
-            if abs(a - b) > tol:
-                miss.append(f"{key} {who}: report {a}, bench {b:.4g}")
-        if old[2] != new[2]:
-            miss.append(f"{key} kit Liberty: report {old[2]}, Liberty {new[2]}")
-    for corner, b in (dpa_f or {}).items():
-        a = (dpa_c or {}).get(corner)
-        if a is None or abs(a - b) > 0.01 * abs(b):
-            miss.append(f"delay per area {corner}: report {a}, bench {b:.4g}")
+        for col, b in row.items():
+            a = old[key].get(col, "absent")
+            if a == "absent":
+                miss.append(f"{key} {col}: column missing")
+            elif (a is None) != (b is None):
+                miss.append(f"{key} {col}: report {a}, bench {b}")
+            elif a is not None and abs(a - b) > tolerance(key[0], col, b):
+                miss.append(f"{key} {col}: report {a}, bench {b:.4g}")
+    miss += [f"{key}: in the report, not in the bench" for key in old if key not in new]
     return miss
 
 
-def first(lib, cell, pin, group, related):
-    for g in lib.groups:
-        if g.kind == "cell" and g.args == [cell]:
-            for p in g.groups:
-                if p.kind == "pin" and p.args == [pin]:
-                    for t in p.groups:
-                        if related is None or t.attr("related_pin") == [related]:
-                            for tab in t.groups:
-                                if tab.kind == group:
-                                    return tab
-    raise KeyError(group)
-
-
-def first_value(lib, group, cell=CELL, pin="Y", related=None):
-    return libcompare._numbers(first(lib, cell, pin, group, related).attr("values"))[0]
-
-
-def leak(lib, when, cell=CELL):
-    for g in lib.groups:
-        if g.kind == "cell" and g.args == [cell]:
-            for lp in g.groups:
-                if lp.kind == "leakage_power" and lp.attr("when") == [when]:
-                    return float(lp.attr("value")[0])
-    raise KeyError(when)
-
-
-def against_liberty(vals):
-    """The report's figures for our cell against the Liberty (ns, pJ, pW units)."""
+def consistency(vals):
+    """Derived entries against the rows they come from: each ours / X ratio, the arc
+    delay ratio (largest over arcs and edges), delay per area, t_eval loss."""
     miss = []
-    for corner, path in LIBS.items():
-        lib = libcompare.read(path)
-        vdd = report.CORNERS[corner][1]
-        checks = [
-            ("delay_rise_ps", first_value(lib, "cell_rise") * 1e3, 0.02, 2.0),
-            ("delay_fall_ps", first_value(lib, "cell_fall") * 1e3, 0.02, 2.0),
-            ("slew_rise_ps", first_value(lib, "rise_transition") * 1e3, 0.05, 2.0),
-            ("slew_fall_ps", first_value(lib, "fall_transition") * 1e3, 0.05, 2.0),
-            # total supply energy = internal + C*V^2 (rise only) + leakage over the phase
-            ("energy_rise_fJ", first_value(lib, "rise_power") * 1e3 + report.LOAD * vdd ** 2 * 1e15
-             + leak(lib, "A") * report.PHASE * 1e3, 0.10, 0.0),
-            ("energy_fall_fJ", first_value(lib, "fall_power") * 1e3 + leak(lib, "!A") * report.PHASE * 1e3, 0.10, 0.0),
-            ("leak_a0_pW", leak(lib, "!A"), 0.10, 0.0),
-            ("leak_a1_pW", leak(lib, "A"), 0.10, 0.0),
-        ]
-        for key, want, rel, absol in checks:
-            got = vals[(key, corner)][0]
-            if abs(got - want) > max(rel * abs(want), absol):
-                miss.append(f"{key} {corner}: report {got}, Liberty {want:.4g}")
+    kits = [c[len("ours / "):] for row in vals.values() for c in row if c.startswith("ours / ")]
+    kits = list(dict.fromkeys(kits))
+    col = {k: ("kit extracted" if k == "kit" else k) for k in kits}
+    for key, row in vals.items():
+        for k in kits:
+            o, kv, r = row.get("ours"), row.get(col[k]), row.get(f"ours / {k}")
+            if key[0] in RATIO_ROWS or o is None or not kv:
+                continue
+            if r is None or abs(r - o / kv) > 0.0015 + 0.001 * abs(o / kv):
+                miss.append(f"{key} ours / {k}: {r}, rows give {o / kv:.4f}")
+    for corner in report.CORNERS:
+        delays = [(n, row) for (n, c), row in vals.items() if c == corner and n.startswith("delay, ")]
+        for k in kits:
+            r = [row["ours"] / row[col[k]] for _, row in delays if row.get(col[k])]
+            got = vals.get((report.ARC_RATIO, corner), {}).get(f"ours / {k}")
+            if not r or got is None or abs(got - max(r)) > 0.0015 + 0.001 * max(r):
+                miss.append(f"{report.ARC_RATIO} {corner} {k}: {got}, rows give {max(r) if r else None}")
+        if (report.DPA, corner) in vals:
+            a = vals[("area", "-")]
+            o = sum(row["ours"] for _, row in delays) / len(delays) / a["ours"]
+            kv = sum(row["kit extracted"] for _, row in delays) / len(delays) / a["kit extracted"]
+            got = vals[(report.DPA, corner)]["ours / kit"]
+            if abs(got - o / kv) > 0.002:
+                miss.append(f"{report.DPA} {corner}: {got}, rows give {o / kv:.4f}")
+        gaps = [row for (n, c), row in vals.items() if c == corner and n.startswith("output rail gap")]
+        if gaps or (report.TEVAL_LOSS, corner) in vals:
+            for c in ["ours"] + [col[k] for k in kits]:
+                want = max(abs(report.TEL_GAP * 1e12 - row[c]) for row in gaps) if gaps else None
+                got = vals.get((report.TEVAL_LOSS, corner), {}).get(c)
+                if want is None or got is None or abs(got - want) > 0.011:
+                    miss.append(f"{report.TEVAL_LOSS} {corner} {c}: {got}, gap rows give {want}")
     return miss
 
 
-def kit_liberty_misses(vals, kit):
-    """The report's kit Liberty column against the kit Liberty files, read
-    whole by checks/libcompare (the report cuts the cell out with its own code)."""
-    miss = []
-    a, y = PEER_PINS["A"], PEER_PINS["Y"]
-    for corner, rel in report.KIT_LIBS.items():
-        lib = libcompare.read(kit / rel)
-        want = {}
-        for key, group in (("delay_rise_ps", "cell_rise"), ("delay_fall_ps", "cell_fall"),
-                           ("slew_rise_ps", "rise_transition"), ("slew_fall_ps", "fall_transition")):
-            tab = first(lib, PEER, y, group, a)
-            assert libcompare._numbers(tab.attr("index_1"))[0] == 0.0186   # 18.6 ps
-            assert libcompare._numbers(tab.attr("index_2"))[0] == 0.001    # 1 fF
-            want[key] = libcompare._numbers(tab.attr("values"))[0] * 1e3
-        want["leak_a0_pW"] = leak(lib, f"!{a}&!{y}", PEER)
-        want["leak_a1_pW"] = leak(lib, f"{a}&{y}", PEER)
-        for key, _, _ in report.ROWS:
-            got = vals[(key, corner)][2]
-            if key in want and (got is None or abs(got - want[key]) > 0.005):
-                miss.append(f"{key} {corner}: report {got}, kit Liberty {want[key]:.4f}")
-            if key not in want and got is not None:
-                miss.append(f"{key} {corner}: report {got}, kit Liberty has no such figure")
-    return miss
+@pytest.mark.parametrize("cell", CELLS)
+def test_report_is_current(fresh, cell):
+    new, m, text = fresh(cell)
+    arcs = lambda s: [l for l in s.splitlines() if l.startswith("Arcs (")]  # noqa: E731
+    assert arcs(md(cell)) == arcs(text), f"the report's arcs are not today's: run `make reports` ({cell})"
+    miss = stale(committed(cell), new)
+    assert not miss, "\n".join(miss) + f"\nrun `make reports` (report of {cell})"
+    assert f"![layout]({cell}.png)" in md(cell) and (ROOT / "reports" / f"{cell}.png").stat().st_size > 10000
+    print(f"{cell}: {len(new)} rows current")
 
 
-@pytest.fixture(scope="module")
-def fresh(pex, peer_pex):
-    """The bench run again on this session's views of our cell and of the kit peer."""
-    d = RUN / "report_fresh"
-    shutil.rmtree(d, ignore_errors=True)
-    d.mkdir(parents=True)
-    out = d / "r.md"
-    p = subprocess.run([sys.executable, str(ROOT / "scripts" / "report.py"), CELL, "--out", str(out),
-                        "--rundir", str(d / "run"), "--json", str(d / "r.json"),
-                        "--netlist", str(pex), "--peer-netlist", str(peer_pex)], capture_output=True, text=True)
-    assert p.returncode == 0, p.stdout + p.stderr
-    text = out.read_text()
-    return report.parse(text), report.parse_dpa(text), json.loads((d / "r.json").read_text())
-
-
-def test_report_is_current(fresh):
-    text = REPORT.read_text()
-    committed = report.parse(text)
-    assert len(committed) == len(report.ROWS) * len(report.CORNERS) + 1
-    miss = stale(committed, fresh[0], report.parse_dpa(text), fresh[1])
-    assert not miss, "\n".join(miss) + f"\nrun `make reports` (report of {CELL})"
-    assert f"![layout]({CELL}.png)" in text and (ROOT / "reports" / f"{CELL}.png").stat().st_size > 10000
-
-
-def test_report_names_its_sources():
+@pytest.mark.parametrize("cell", CELLS)
+def test_report_names_its_sources(cell):
     """Where each column comes from, in paths that hold on any machine."""
-    text = REPORT.read_text()
-    for want in (f"`build/views/{CELL}/{CELL}.pex.spice`", f"`build/views/kit/{PEER}/{PEER}.pex.spice`",
-                 f"`tclsh setro.tcl views -kit {PEER}`", f"`tclsh setro.tcl views {CELL}`",
-                 "`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds`",
-                 "sg13g2_stdcell_typ_1p20V_25C.lib", "sg13g2_stdcell_slow_1p08V_125C.lib",
-                 "| figure | corner | ours | kit extracted | ours / kit | kit Liberty |"):
-        assert want in text, want
+    text = md(cell)
+    want = [f"`build/views/{cell}/{cell}.pex.spice`", f"`tclsh setro.tcl views {cell}`",
+            "`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds`", "| figure | corner | ours |"]
+    for kc in cellspec.kit_cells(cell):
+        want += [f"`build/views/kit/{kc}/{kc}.pex.spice`", f"`tclsh setro.tcl views -kit {kc}`"]
+    for w in want:
+        assert w in text, w
+    assert "SCHEMATIC" not in text, "a report of the schematic"
     assert not re.search(r"(^|[\s`(])/(opt|work|tmp|home|usr)/", text), "a machine path in the report"
 
 
-def test_report_agrees_with_liberty():
-    miss = against_liberty(report.parse(REPORT.read_text()))
+@pytest.mark.parametrize("cell", CELLS)
+def test_report_rows_agree(cell):
+    """Ratios, the arc delay ratio, delay per area and the t_eval loss from the rows."""
+    miss = consistency(committed(cell))
     assert not miss, miss
 
 
-def test_kit_liberty_column_is_its_first_point(kit):
-    miss = kit_liberty_misses(report.parse(REPORT.read_text()), kit)
+# --- ours against our Liberty -------------------------------------------------
+
+def cell_group(lib, cell):
+    return next((g for g in lib.groups if g.kind == "cell" and g.args == [cell]), None)
+
+
+def timing(group, arc_in, out):
+    for p in group.groups:
+        if p.kind == "pin" and p.args == [out]:
+            for t in p.groups:
+                if t.kind == "timing" and t.attr("related_pin") == [arc_in]:
+                    return t
+    raise KeyError(f"{arc_in} -> {out}")
+
+
+def first_value(t, kind):
+    return libcompare._numbers(next(x for x in t.groups if x.kind == kind).attr("values"))[0]
+
+
+def leakages(group, ins):
+    """Input state (bits in input order) -> leakage of the Liberty's `when`."""
+    out = {}
+    for lp in group.groups:
+        if lp.kind == "leakage_power":
+            side = report.when_side(lp.attr("when")[0])
+            if set(side) >= set(ins):
+                out["".join(str(side[p]) for p in ins)] = float(lp.attr("value")[0])
+    return out
+
+
+def against_liberty(cell, vals):
+    """The report's figures for our cell against our Liberty: every arc's first point
+    (delay 2 %, slew 5 %, both at least 2 ps), the single-rail energy (internal +
+    C V^2 of a rising output + leakage over the phase, 10 %), leakage (10 %)."""
+    miss = []
+    c = report.Cell(cell)
+    arcs, _ = report.arcs_of(c)
+    for corner, path in LIBS.items():
+        lib = libcompare.read(path)
+        g = cell_group(lib, cell)
+        if g is None:
+            return [f"{path.name} has no {cell}: run `make lib`"]
+        vdd = report.CORNERS[corner][1]
+        leak = leakages(g, c.ins)
+        for a in arcs:
+            t = timing(g, a["in"], a["out"])
+            e = ("rise", "fall") if a["positive"] else ("fall", "rise")
+            i, o = a["in"], a["out"]
+            checks = [(f"delay, {i} {e[0]} to {o} rise", first_value(t, "cell_rise") * 1e3, 0.02, 2.0),
+                      (f"delay, {i} {e[1]} to {o} fall", first_value(t, "cell_fall") * 1e3, 0.02, 2.0),
+                      (f"output slew, {i} to {o}, {o} rise (20-80 %)", first_value(t, "rise_transition") * 1e3, 0.05, 2.0),
+                      (f"output slew, {i} to {o}, {o} fall (20-80 %)", first_value(t, "fall_transition") * 1e3, 0.05, 2.0)]
+            if not c.tel:
+                st = lambda b: "".join(str(b if p == i else a["side"][p]) for p in c.ins)  # noqa: E731
+                rise_p = fall_p = None
+                for p in g.groups:
+                    if p.kind == "pin" and p.args == [o]:
+                        for ip in p.groups:
+                            if ip.kind == "internal_power" and ip.attr("related_pin") == [i]:
+                                rise_p = libcompare._numbers(next(x for x in ip.groups if x.kind == "rise_power").attr("values"))[0]
+                                fall_p = libcompare._numbers(next(x for x in ip.groups if x.kind == "fall_power").attr("values"))[0]
+                out_r, out_f = (rise_p, fall_p) if a["positive"] else (fall_p, rise_p)
+                cv2 = report.LOAD * vdd ** 2 * 1e15
+                checks += [(f"supply energy, {i} to {o}, per {i} rise",
+                            out_r * 1e3 + (cv2 if a["positive"] else 0) + leak[st(1)] * report.PHASE * 1e3, 0.10, 0.0),
+                           (f"supply energy, {i} to {o}, per {i} fall",
+                            out_f * 1e3 + (0 if a["positive"] else cv2) + leak[st(0)] * report.PHASE * 1e3, 0.10, 0.0)]
+            for name, want, rel, absol in checks:
+                got = vals[(name, corner)]["ours"]
+                if abs(got - want) > max(rel * abs(want), absol):
+                    miss.append(f"{name} {corner}: report {got}, Liberty {want:.4g}")
+        n = len(leak)
+        got = vals[(f"leakage, mean over the {n} input states", corner)]["ours"]
+        want = sum(leak.values()) / n
+        if abs(got - want) > 0.10 * want:
+            miss.append(f"leakage mean {corner}: report {got}, Liberty {want:.4g}")
+        for key, want in leak.items():
+            row = vals.get((f"leakage, {' '.join(f'{p}={b}' for p, b in zip(c.ins, key))}", corner))
+            if row is not None and abs(row["ours"] - want) > 0.10 * want:
+                miss.append(f"leakage {key} {corner}: report {row['ours']}, Liberty {want:.4g}")
+    return miss
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_report_agrees_with_liberty(cell):
+    miss = against_liberty(cell, committed(cell))
     assert not miss, miss
 
 
-def test_delay_per_area_from_the_rows():
-    """The delay per area row is the rows' own figures: ours over the extracted kit cell."""
-    text = REPORT.read_text()
-    v, dpa = report.parse(text), report.parse_dpa(text)
-    a, ka = v[("area_um2", "-")][:2]
-    for corner in report.CORNERS:
-        o = (v[("delay_rise_ps", corner)][0] + v[("delay_fall_ps", corner)][0]) / 2 / a
-        k = (v[("delay_rise_ps", corner)][1] + v[("delay_fall_ps", corner)][1]) / 2 / ka
-        assert abs(dpa[corner] - o / k) < 0.002, (corner, dpa[corner], o / k)
+def kit_liberty_misses(cell, vals, kit):
+    """The report's kit Liberty column against the kit Liberty files, read whole by
+    checks/libcompare (the report cuts the cell out with its own code). Only a
+    single kit netlist of one kit cell has the column."""
+    nets = cellspec.kit_netlists(cell)
+    has = any("kit Liberty" in row for row in vals.values())
+    if not (len(nets) == 1 and len(next(iter(nets.values()))["insts"]) == 1):
+        return ["a kit Liberty column beside a netlist of several kit cells"] if has else []
+    kc, pmap = next(iter(nets.values()))["insts"][0]
+    kpin = {net: port for port, net in pmap.items()}
+    c = report.Cell(cell)
+    arcs, _ = report.arcs_of(c)
+    miss = []
+    for corner, rel in report.KIT_LIBS.items():
+        g = cell_group(libcompare.read(kit / rel), kc)
+        want = {}
+        for a in arcs:
+            t = timing(g, kpin[a["in"]], kpin[a["out"]])
+            e = ("rise", "fall") if a["positive"] else ("fall", "rise")
+            i, o = a["in"], a["out"]
+            for name, kind in ((f"delay, {i} {e[0]} to {o} rise", "cell_rise"), (f"delay, {i} {e[1]} to {o} fall", "cell_fall"),
+                               (f"output slew, {i} to {o}, {o} rise (20-80 %)", "rise_transition"),
+                               (f"output slew, {i} to {o}, {o} fall (20-80 %)", "fall_transition")):
+                tab = next(x for x in t.groups if x.kind == kind)
+                assert libcompare._numbers(tab.attr("index_1"))[0] == 0.0186   # 18.6 ps
+                assert libcompare._numbers(tab.attr("index_2"))[0] == 0.001    # 1 fF
+                want[name] = libcompare._numbers(tab.attr("values"))[0] * 1e3
+        for lp in g.groups:
+            if lp.kind == "leakage_power":
+                side = report.when_side(lp.attr("when")[0])
+                st = {p: side[kpin[p]] for p in c.ins if kpin[p] in side}
+                if len(st) == len(c.ins):
+                    want.setdefault(f"leakage, {' '.join(f'{p}={b}' for p, b in st.items())}", float(lp.attr("value")[0]))
+        for (name, cn), row in vals.items():
+            if cn != corner:
+                continue
+            got = row.get("kit Liberty")
+            if name in want and (got is None or abs(got - want[name]) > 0.005):
+                miss.append(f"{name} {corner}: report {got}, kit Liberty {want[name]:.4f}")
+            if name not in want and got is not None and not name.startswith("leakage, mean"):
+                miss.append(f"{name} {corner}: report {got}, kit Liberty has no such figure")
+    return miss
 
 
-@pytest.fixture(scope="module")
+@pytest.mark.parametrize("cell", CELLS)
+def test_kit_liberty_column_is_its_first_point(cell, kit):
+    miss = kit_liberty_misses(cell, committed(cell), kit)
+    assert not miss, miss
+
+
+# --- like for like: the kit columns are the extracted kit cells ---------------
+
+@pytest.fixture(scope="session")
 def unextracted(kit):
-    """The bench on the kit's own spice netlist of the peer (no wiring capacitance)."""
-    d = RUN / "report_unextracted"
-    shutil.rmtree(d, ignore_errors=True)
-    net = kit / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    dut = [("kit", PEER, net, {"A": PEER_PINS["A"], "Y": PEER_PINS["Y"]})]
-    return {c: report.run(kit, c, dut, d / c)["kit"] for c in report.CORNERS}
+    """unextracted(cell): the bench on the kit netlists built from the kit's own spice
+    netlist (no wiring capacitance), by corner."""
+    made = {}
+
+    def get(cell):
+        if cell not in made:
+            c = report.Cell(cell)
+            arcs, _ = report.arcs_of(c)
+            spice = kit / report.KIT_SPICE
+            dut = report.duts(c, None, {kc: spice for kc in cellspec.kit_cells(cell)})
+            d = RUN / "report_unextracted" / cell
+            shutil.rmtree(d, ignore_errors=True)
+            made[cell] = {corner: report.run(kit, corner, c, arcs, dut, d / corner)[0] for corner in report.CORNERS}
+        return made[cell]
+    return get
 
 
-def test_kit_column_is_the_extracted_peer(fresh, unextracted):
-    """The committed kit column matches the peer extracted here and not the kit's
-    unextracted netlist, whose delays are several % shorter."""
-    committed = report.parse(REPORT.read_text())
-    for corner in report.CORNERS:
-        for key in ("delay_rise_ps", "delay_fall_ps"):
-            rep, ext, raw = committed[(key, corner)][1], fresh[0][(key, corner)][1], unextracted[corner][key]
-            assert abs(rep - ext) <= max(0.01 * ext, 0.5), (key, corner, rep, ext)
-            assert abs(rep - raw) > 0.05 * raw, (key, corner, rep, raw)
-            print(f"kit {key} {corner}: report {rep}, extracted here {ext:.2f}, unextracted netlist {raw:.2f}")
-    # a report whose kit column is the unextracted netlist is caught
-    bad = {k: (v[0], unextracted[k[1]][k[0]], v[2]) if k[1] in unextracted else v for k, v in committed.items()}
-    assert stale(bad, fresh[0])
-    print("damaged report (kit column from the kit's unextracted netlist): caught")
+def delay_rows(vals, corner):
+    return {n: row for (n, c), row in vals.items() if c == corner and n.startswith("delay, ")}
 
 
-def damage(vals, key, col, factor):
-    bad = dict(vals)
-    row = list(vals[key])
-    row[col] = row[col] * factor if factor is not None else None
-    bad[key] = tuple(row)
+@pytest.mark.parametrize("cell", CELLS)
+def test_kit_columns_are_the_extracted_kit_cells(fresh, unextracted, cell):
+    """Each committed kit column matches the kit cells extracted here, not the kit's
+    unextracted netlist, whose delays are shorter: a report with those columns fails."""
+    vals, m, _ = fresh(cell)
+    old = committed(cell)
+    raw = unextracted(cell)
+    cols = report.columns(m)
+    bad = {k: dict(v) for k, v in old.items()}
+    for lab, n in cols:
+        worst = 0.0
+        for corner in report.CORNERS:
+            for j, a in enumerate(m["arcs"]):
+                for edge in ("rise", "fall"):
+                    name = next(x for x in delay_rows(old, corner) if x.startswith(f"delay, {a['in']} ")
+                                and x.endswith(f" to {a['out']} {edge}"))
+                    rep, ext = old[(name, corner)][lab], vals[(name, corner)][lab]
+                    un = raw[corner][n]["arcs"][j][f"delay_{edge}_ps"]
+                    if rep is None or un is None:
+                        assert rep is None and ext is None, (name, corner, lab, rep, ext)
+                        continue
+                    assert abs(rep - ext) <= max(0.01 * ext, 0.5), (name, corner, lab, rep, ext)
+                    worst = max(worst, abs(rep - un) / un)
+                    bad[(name, corner)][lab] = round(un, 2)
+        print(f"{cell} {lab}: delays up to {100 * worst:.1f} % off the kit's unextracted netlist")
+        assert worst > 0.03, (cell, lab, worst)
+    assert stale(bad, vals)
+    print(f"{cell}: report with kit columns from the kit's unextracted netlist: caught")
+
+
+# --- damaged reports ----------------------------------------------------------
+
+def damaged(cell, vals, kind):
+    """A copy of a parsed report with one kind of damage; the rows it picks are the
+    first of their kind, so any cell serves."""
+    bad = {k: dict(v) for k, v in vals.items()}
+    kits = [c for c in next(iter(vals.values())) if c not in ("ours", "kit Liberty") and not c.startswith("ours / ")]
+    first = lambda prefix, corner="typ": next(k for k in bad if k[0].startswith(prefix) and k[1] == corner)  # noqa: E731
+    if kind == "our delay halved":
+        bad[first("delay, ")]["ours"] /= 2
+    elif kind == "our slow delay +3 %":
+        bad[first("delay, ", "slow")]["ours"] *= 1.03
+    elif kind == "a kit column's delay halved":
+        k = first("delay, ")
+        bad[k][kits[0]] /= 2
+    elif kind == "every kit netlist's delay +1.5 %":
+        for c in kits:
+            bad[first("delay, ")][c] *= 1.015
+    elif kind in ("rise and fall delays swapped", "rise and fall slews swapped"):
+        # each arc's rise row is followed by its fall row
+        keys = list(bad)
+        for corner in report.CORNERS:
+            r = first("delay, " if "delays" in kind else "output slew, ", corner)
+            f = keys[keys.index(r) + 1]
+            bad[r], bad[f] = bad[f], bad[r]
+    elif kind == "our leakage doubled":
+        bad[first("leakage, mean", "slow")]["ours"] *= 2
+    elif kind == "the kit area +1 %":
+        bad[("area", "-")][kits[0]] *= 1.01
+    elif kind == "the arc delay ratio x0.985":
+        for c in bad[(report.ARC_RATIO, "typ")]:
+            if c.startswith("ours / ") and bad[(report.ARC_RATIO, "typ")][c]:
+                bad[(report.ARC_RATIO, "typ")][c] *= 0.985
+    elif kind == "our energy doubled":
+        bad[first("supply energy")]["ours"] *= 2
+    elif kind == "the kit Liberty typ delay +0.1 %":
+        bad[first("delay, ")]["kit Liberty"] *= 1.001
+    elif kind == "the kit Liberty slow slew left out":
+        bad[first("output slew, ", "slow")]["kit Liberty"] = None
+    elif kind == "delay per area x1.015":
+        bad[(report.DPA, "typ")]["ours / kit"] *= 1.015
+    elif kind == "an output rail gap off by 2x":
+        bad[first("output rail gap")]["ours"] *= 2
+    elif kind == "t_eval loss halved":
+        bad[(report.TEVAL_LOSS, "typ")]["ours"] /= 2
+    elif kind == "a kit netlist's output rail gap +1.5 %":
+        bad[first("output rail gap")][kits[-1]] *= 1.015
+    else:
+        raise ValueError(kind)
     return bad
 
 
-@pytest.mark.parametrize("key,col,factor,why", [
-    (("delay_rise_ps", "typ"), 0, 0.5, "our typ rise delay halved"),
-    (("delay_fall_ps", "slow"), 0, 1.03, "our slow fall delay +3 %"),
-    (("slew_rise_ps", "typ"), 0, 2.0, "our typ rise slew doubled"),
-    (("energy_fall_fJ", "typ"), 0, 2.0, "our typ fall energy doubled"),
-    (("leak_a0_pW", "slow"), 0, 2.0, "our slow leakage doubled"),
-    (("delay_rise_ps", "typ"), 1, 1.015, "the extracted kit typ rise delay +1.5 %"),
-    (("delay_fall_ps", "slow"), 1, 0.985, "the extracted kit slow fall delay -1.5 %"),
-    (("energy_rise_fJ", "typ"), 1, 1.02, "the extracted kit typ rise energy +2 %"),
-    (("delay_rise_ps", "typ"), 2, 1.001, "the kit Liberty typ rise delay +0.1 %"),
-    (("leak_a1_pW", "slow"), 2, 0.999, "the kit Liberty slow leakage -0.1 %"),
-    (("slew_fall_ps", "slow"), 2, None, "the kit Liberty slow fall slew left out"),
-    (("area_um2", "-"), 1, 1.01, "the kit area +1 %"),
-])
-def test_damaged_report_fails(fresh, kit, key, col, factor, why):
-    vals = report.parse(REPORT.read_text())
-    bad = damage(vals, key, col, factor)
-    assert stale(bad, fresh[0]), why
-    if col == 0 and (factor >= 2 or factor <= 0.5):
-        assert against_liberty(bad), why
-    if col == 2:
-        assert kit_liberty_misses(bad, kit), why
-    print(f"damaged report ({why}): caught")
+COMMON = ["our delay halved", "our slow delay +3 %", "a kit column's delay halved", "every kit netlist's delay +1.5 %",
+          "rise and fall delays swapped", "rise and fall slews swapped", "our leakage doubled", "the kit area +1 %",
+          "the arc delay ratio x0.985", "our energy doubled"]
+SINGLE_RAIL = ["the kit Liberty typ delay +0.1 %", "the kit Liberty slow slew left out", "delay per area x1.015"]
+TEL = ["an output rail gap off by 2x", "t_eval loss halved", "a kit netlist's output rail gap +1.5 %"]
+# which checks must catch each kind besides the fresh bench: our Liberty, the kit Liberty, the rows
+ALSO = {"our delay halved": "liberty", "rise and fall slews swapped": "liberty", "our leakage doubled": "liberty",
+        "a kit column's delay halved": "rows", "the arc delay ratio x0.985": "rows", "delay per area x1.015": "rows",
+        "an output rail gap off by 2x": "rows", "t_eval loss halved": "rows",
+        "the kit Liberty typ delay +0.1 %": "kit", "the kit Liberty slow slew left out": "kit"}
 
 
-@pytest.mark.parametrize("factor", [1.015, 0.985])
-def test_damaged_delay_per_area_fails(fresh, factor):
-    text = REPORT.read_text()
-    dpa = report.parse_dpa(text)
-    bad = {c: v * factor for c, v in dpa.items()}
-    assert not stale(report.parse(text), fresh[0], dpa, fresh[1])
-    assert stale(report.parse(text), fresh[0], bad, fresh[1])
-    print(f"damaged report (delay per area x{factor}): caught")
+def cases():
+    out = []
+    for cell in CELLS:
+        single = cellspec.tel(cell) is None
+        out += [(cell, k) for k in COMMON + (SINGLE_RAIL if single else TEL)]
+    return out
 
 
-def test_within_tolerance_passes(fresh):
-    """Just inside the limit: 0.5 % (about 1 ps) off the extracted kit delay is no miss."""
-    vals = report.parse(REPORT.read_text())
-    assert not stale(damage(vals, ("delay_rise_ps", "typ"), 1, 1.005), fresh[0])
+@pytest.mark.parametrize("cell,kind", cases())
+def test_damaged_report_fails(fresh, kit, cell, kind):
+    vals = committed(cell)
+    bad = damaged(cell, vals, kind)
+    assert stale(bad, fresh(cell)[0]), kind
+    also = ALSO.get(kind)
+    if also == "liberty":
+        assert against_liberty(cell, bad), kind
+    elif also == "kit":
+        assert kit_liberty_misses(cell, bad, kit), kind
+    elif also == "rows":
+        assert consistency(bad), kind
+    print(f"{cell}: damaged report ({kind}): caught" + (f", also by the {also} check" if also else ""))
 
 
-def test_swapped_rise_fall_fails(fresh):
-    vals = report.parse(REPORT.read_text())
-    bad = dict(vals)
-    for c in report.CORNERS:
-        bad[("slew_rise_ps", c)], bad[("slew_fall_ps", c)] = vals[("slew_fall_ps", c)], vals[("slew_rise_ps", c)]
-    assert stale(bad, fresh[0]) and against_liberty(bad)
-    print("damaged report (rise and fall slews swapped): caught")
+@pytest.mark.parametrize("cell", CELLS)
+def test_within_tolerance_passes(fresh, cell):
+    """Just inside the limit: 0.5 % off a kit netlist's delay is no miss."""
+    vals = committed(cell)
+    ok = {k: dict(v) for k, v in vals.items()}
+    k = next(k for k in ok if k[0].startswith("delay, ") and k[1] == "typ")
+    col = next(c for c in ok[k] if c not in ("ours", "kit Liberty") and not c.startswith("ours / "))
+    ok[k][col] *= 1.005
+    assert not stale(ok, fresh(cell)[0])
 
 
 # --- the report refuses netlists that are not what it says ----------------------
 
-def run_report(rundir, *args, env=None):
-    return subprocess.run([sys.executable, str(ROOT / "scripts" / "report.py"), CELL, "--out", str(rundir / "r.md"),
+def run_report(cell, rundir, *args, env=None):
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "report.py"), cell, "--out", str(rundir / "r.md"),
                            "--rundir", str(rundir / "run"), *map(str, args)],
                           capture_output=True, text=True, env=env)
 
@@ -277,45 +475,76 @@ def refused(p, *words):
     return p.returncode != 0 and all(w in out for w in words) and "Traceback" not in out
 
 
-def test_report_without_extracted_peer(rundir, pex):
-    p = run_report(rundir, "--netlist", pex, "--peer-netlist", rundir / "none" / f"{PEER}.pex.spice")
-    assert refused(p, "no extracted kit peer", f"tclsh setro.tcl views -kit {PEER}"), p.stderr
+def kit_copy(rundir, cell, kit_views, change=None):
+    """A folder of the cell's extracted kit cells; change(kitcell, text) -> text for the first."""
+    d = rundir / "kitviews"
+    for n, kc in enumerate(cellspec.kit_cells(cell)):
+        (d / kc).mkdir(parents=True, exist_ok=True)
+        t = (kit_views(cell) / kc / f"{kc}.pex.spice").read_text()
+        (d / kc / f"{kc}.pex.spice").write_text(change(kc, t) if change and n == 0 else t)
+    return d
+
+
+@pytest.mark.parametrize("cell", FIRST)
+def test_report_without_extracted_kit_cell(cell, rundir, pex_of):
+    kc = cellspec.kit_cells(cell)[0]
+    p = run_report(cell, rundir, "--netlist", pex_of(cell), "--kit-views", rundir / "none")
+    assert refused(p, "no extracted kit cell", f"tclsh setro.tcl views -kit {kc}"), p.stderr
     assert not (rundir / "r.md").exists()
-    print(f"report without the extracted peer: {p.stderr.strip()}")
+    print(f"report without the extracted kit cells: {p.stderr.strip()}")
 
 
-def test_report_refuses_unextracted_peer(rundir, pex, kit):
-    net = kit / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    p = run_report(rundir, "--netlist", pex, "--peer-netlist", net)
-    assert refused(p, "not extracted from the kit", f"views -kit {PEER}"), p.stderr
+@pytest.mark.parametrize("cell", FIRST)
+def test_report_refuses_unextracted_kit_cell(cell, rundir, pex_of, kit, kit_views):
+    spice = (kit / report.KIT_SPICE).read_text()
+    d = kit_copy(rundir, cell, kit_views, lambda kc, t: spice)
+    p = run_report(cell, rundir, "--netlist", pex_of(cell), "--kit-views", d)
+    assert refused(p, "not extracted from the kit", "views -kit"), p.stderr
     print("report on the kit's unextracted netlist: refused")
 
 
-def test_report_refuses_other_layout(rundir, peer_pex):
-    from conftest import setro
-    setro("views", CELL, "-mag", ROOT / "tests" / "cases" / CELL / "m1space_018.mag", "-outdir", rundir / "other")
-    p = run_report(rundir, "--netlist", rundir / "other" / f"{CELL}.pex.spice", "--peer-netlist", peer_pex)
-    assert refused(p, "not extracted from the committed", f"tclsh setro.tcl views {CELL}"), p.stderr
+@pytest.mark.parametrize("cell", FIRST)
+def test_report_refuses_other_layout(cell, rundir, kit_views):
+    """Views of a layout other than the committed .mag (here its copy elsewhere,
+    with a label moved: another file, another hash) are refused."""
+    other = rundir / f"{cell}.mag"
+    text = (ROOT / "cells" / cell / f"{cell}.mag").read_text()
+    other.write_text(text.replace("<< end >>", "<< labels >>\nrlabel metal1 0 0 0 0 0 other\n<< end >>"))
+    setro("views", cell, "-mag", other, "-outdir", rundir / "other")
+    p = run_report(cell, rundir, "--netlist", rundir / "other" / f"{cell}.pex.spice", "--kit-views", kit_views(cell))
+    assert refused(p, "not extracted from the committed", f"tclsh setro.tcl views {cell}"), p.stderr
     print("report on the views of another layout: refused")
 
 
-@pytest.mark.parametrize("which", ["ours", "peer"])
-def test_report_refuses_hash_one_digit_off(rundir, pex, peer_pex, which):
-    src = pex if which == "ours" else peer_pex
-    t = src.read_text()
+def one_digit_off(t):
     h = re.search(r"sha256 ([0-9a-f]{64})", t).group(1)
-    bad = rundir / src.name
-    bad.write_text(t.replace(h, h[:-1] + ("0" if h[-1] != "0" else "1")))
-    ours, peer = (bad, peer_pex) if which == "ours" else (pex, bad)
-    args = ["--netlist", ours, "--peer-netlist", peer]
-    p = run_report(rundir, *args)
+    return t.replace(h, h[:-1] + ("0" if h[-1] != "0" else "1"))
+
+
+@pytest.mark.parametrize("cell", FIRST)
+@pytest.mark.parametrize("which", ["ours", "kit cell"])
+def test_report_refuses_hash_one_digit_off(cell, rundir, pex_of, kit_views, which):
+    ours = pex_of(cell)
+    if which == "ours":
+        ours = rundir / ours.name
+        ours.write_text(one_digit_off(pex_of(cell).read_text()))
+        kv = kit_views(cell)
+    else:
+        kv = kit_copy(rundir, cell, kit_views, lambda kc, t: one_digit_off(t))
+    p = run_report(cell, rundir, "--netlist", ours, "--kit-views", kv)
     assert refused(p, "not extracted from"), p.stderr
-    print(f"report with {which} netlist's layout hash one digit off: refused")
+    print(f"report with the {which} netlist's layout hash one digit off: refused")
 
 
-def test_report_nokit(rundir, pex, peer_pex):
+@pytest.mark.parametrize("cell", FIRST)
+def test_report_nokit(cell, rundir, pex_of, kit_views):
     env = dict(os.environ, PDK_ROOT=str(rundir / "nokit"))
-    p = run_report(rundir, "--netlist", pex, "--peer-netlist", peer_pex, env=env)
+    p = run_report(cell, rundir, "--netlist", pex_of(cell), "--kit-views", kit_views(cell), env=env)
     assert refused(p, "nokit"), p.stderr
     assert not (rundir / "r.md").exists()
-    shutil.rmtree(rundir / "run", ignore_errors=True)
+
+
+def test_report_unknown_cell(rundir):
+    p = run_report("no_such_cell", rundir)
+    assert refused(p, "unknown cell 'no_such_cell'"), p.stderr
+    assert not (rundir / "r.md").exists()

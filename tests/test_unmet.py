@@ -1,14 +1,20 @@
 """The unmet list: every figure a spec's goal names is either met or a row of
-unmet.tsv with its measured value; CI prints the list."""
+unmet.tsv with its measured value; only the named figures are measured; goals
+against the kit and the t_eval goal come from the committed report (like for
+like), and damaged lists and reports fail. CI prints the list."""
+import re
 import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import CELLS, ROOT
 
 sys.path.insert(0, str(ROOT / "checks"))
+sys.path.insert(0, str(ROOT / "scripts"))
+import cellspec  # noqa: E402
 import libcompare  # noqa: E402
+import report  # noqa: E402
 import unmet  # noqa: E402
 
 
@@ -42,72 +48,95 @@ def test_right_lists_pass():
     assert not unmet.check({"acell.cell_rise_typ_ps": ["k", "g", "260.9", "lib"]}, [bad])
 
 
-# --- goals against the kit: like for like, from the committed report ------------
+# --- only the figures a cell's goals name ----------------------------------------
 
-sys.path.insert(0, str(ROOT / "scripts"))
-import report  # noqa: E402
-
-KIT_GOAL = "delay_per_area_vs_kit"
+EMPTY = libcompare.parse("library (none) { }")
 
 
-def kit_goal_rows():
-    return [r for r in unmet.figures() if r[1] == KIT_GOAL]
+@pytest.mark.parametrize("cell", CELLS)
+def test_only_named_figures_measured(cell):
+    """No goal, no measurement (a TEL cell has no A -> Y arc to read); the report
+    goals need no Liberty at all."""
+    assert unmet.measure(cell, [], EMPTY, unmet.REPORTS) == {}
+    named = [g for g in cellspec.goals(cell) if g in unmet.FROM_REPORT]
+    got = unmet.measure(cell, named, EMPTY, unmet.REPORTS)
+    assert sorted(got) == sorted(named) and all(w.startswith(f"reports/{cell}.md") for _, w in got.values())
 
 
-def liberty_ratio(kit_root, cell, peer, pins):
-    """The same figure from our Liberty over the kit Liberty: not like for like."""
+@pytest.mark.parametrize("cell", CELLS)
+def test_area_from_lef_without_liberty(cell):
+    """A Liberty without the cell: area from the cell's LEF, and the row says so."""
+    v, where = unmet.measure(cell, ["area_um2"], EMPTY, unmet.REPORTS)["area_um2"]
+    assert v == report.lef_area((ROOT / "cells" / cell / f"{cell}.lef").read_text(), cell)
+    assert where.startswith(f"cells/{cell}/{cell}.lef") and "has no" in where
     lib = libcompare.read(unmet.TYP_LIB)
-    kit = libcompare.read(kit_root / report.KIT_LIBS["typ"])
-    r, f = libcompare.first_point(lib, cell, "A", "Y")
-    kr, kf = libcompare.first_point(kit, peer, pins["A"], pins["Y"])
-    area = float(unmet.cell_group(lib, cell).attr("area")[0])
-    karea = float(unmet.cell_group(kit, peer).attr("area")[0])
-    return ((r + f) / 2 / area) / ((kr + kf) / 2 / karea)
+    if unmet.cell_group(lib, cell) is not None:
+        lv, lw = unmet.measure(cell, ["area_um2"], lib, unmet.REPORTS)["area_um2"]
+        assert lw.startswith("lib/") and abs(lv - v) < 1e-6, (lv, v)
 
 
-def test_kit_goal_uses_like_for_like(kit):
-    rows = kit_goal_rows()
-    assert rows, f"no spec names {KIT_GOAL}"
-    for cell, name, goal, v, ok, where in rows:
-        md = (ROOT / "reports" / f"{cell}.md").read_text()
-        assert v == report.parse_dpa(md)["typ"] and where.startswith(f"reports/{cell}.md"), (cell, v, where)
-        lib = liberty_ratio(kit, cell, *spec_peer(cell))
-        assert abs(lib - v) > 0.05 * v, (cell, v, lib)
-        print(f"{cell}.{name}: {v:.3f} from reports/{cell}.md (both cells extracted); "
-              f"Liberty over kit Liberty would say {lib:.3f}")
+# --- goals read from the committed report -----------------------------------------
+
+def report_goals():
+    """(cell, goal) for every goal a spec names that the report gives."""
+    return [(c, g) for c in CELLS for g in cellspec.goals(c) if g in unmet.FROM_REPORT]
 
 
-def kit_goal_min(cell):
-    goals, _, _ = unmet.tcl_dict((ROOT / "cells" / cell / "spec.tcl").read_text())
-    return goals[KIT_GOAL]["min"]
+def row_of(cell, goal):
+    """(row name, column) of a goal's typ entry in the report."""
+    if goal == "delay_per_area_vs_kit":
+        return report.DPA, "ours / kit"
+    if goal == "teval_loss_typ_ps":
+        return report.TEVAL_LOSS, "ours"
+    kits = list(cellspec.kit_netlists(cell))
+    return report.ARC_RATIO, f"ours / {'kit' if kits == ['kit'] else kits[0]}"
 
 
-def reports_with_dpa(rundir, value):
-    """Copies of the committed reports with each kit goal cell's typ delay per
-    area written as value(cell): the list is then judged against that report,
-    whatever the committed cell measures today."""
+def with_value(text, name, corner, column, value):
+    """The report text with one table entry written as value."""
+    out, head = [], None
+    for line in text.splitlines():
+        c = [x.strip() for x in line.strip().strip("|").split("|")] if line.startswith("|") else []
+        if c[:3] == ["figure", "corner", "ours"]:
+            head = c
+        elif head and len(c) == len(head) and re.sub(r" \((ps|fJ|pW|um2)\)$", "", c[0]) == name and c[1] == corner:
+            c[head.index(column)] = f"{value:.3f}"
+            line = "| " + " | ".join(c) + " |"
+        out.append(line)
+    assert out != text.splitlines(), f"no entry {name} {corner} {column}"
+    return "\n".join(out) + "\n"
+
+
+def reports_with(rundir, cell, goal, value):
+    """Copies of every committed report, the one goal's typ entry written as value."""
     out = rundir / "reports"
     out.mkdir(exist_ok=True)
-    for cell, *_ in kit_goal_rows():
-        text = (ROOT / "reports" / f"{cell}.md").read_text()
-        dpa = report.parse_dpa(text)["typ"]
-        row = next(l for l in text.splitlines() if l.startswith(f"| {report.DPA} | typ |"))
-        (out / f"{cell}.md").write_text(text.replace(row, row.replace(f"{dpa:.3f}", f"{value(cell):.3f}")))
+    for c in CELLS:
+        text = (ROOT / "reports" / f"{c}.md").read_text()
+        if c == cell:
+            name, col = row_of(cell, goal)
+            text = with_value(text, name, "typ", col, value)
+        (out / f"{c}.md").write_text(text)
     return out
 
 
-def list_with_kit_rows(rundir, value):
-    """unmet.tsv with its kit goal rows replaced by one per cell at value(cell)
-    (no row where value gives None)."""
-    lines = [l for l in (ROOT / "unmet.tsv").read_text().splitlines()
-             if not l.split("\t")[0].endswith("." + KIT_GOAL)]
-    for cell, name, goal, _, _, where in kit_goal_rows():
-        v = value(cell)
-        if v is not None:
-            lines.append(f"{cell}.{name}\t{goal}\t{v:.4g}\t{where}")
-    bad = rundir / "unmet.tsv"
-    bad.write_text("\n".join(lines) + "\n")
-    return bad
+def list_with(rundir, cell, goal, value):
+    """unmet.tsv with the goal's row replaced by one at value (no row for None)."""
+    key = f"{cell}.{goal}"
+    lines = [l for l in (ROOT / "unmet.tsv").read_text().splitlines() if l.split("\t")[0] != key]
+    if value is not None:
+        lim = cellspec.goals(cell)[goal]
+        g = " ".join(f"{'>=' if k == 'min' else '<='} {x:g}" for k, x in lim.items())
+        lines.append(f"{key}\t{g}\t{value:.4g}\treport")
+    f = rundir / "unmet.tsv"
+    f.write_text("\n".join(lines) + "\n")
+    return f
+
+
+def missed(cell, goal):
+    """A value 10 % on the wrong side of the goal: the report the list cases are judged against."""
+    lim = cellspec.goals(cell)[goal]
+    return round(lim["min"] * 0.9 if "min" in lim else lim["max"] * 1.1, 3)
 
 
 def run_unmet(*args):
@@ -115,57 +144,85 @@ def run_unmet(*args):
                           capture_output=True, text=True)
 
 
-def spec_peer(cell):
-    """(kit peer, pin map) of a cell's spec."""
-    return unmet.tcl_dict((ROOT / "cells" / cell / "spec.tcl").read_text())[1:]
+@pytest.mark.parametrize("cell,goal", report_goals())
+def test_goal_read_from_report(cell, goal):
+    rows = [r for r in unmet.figures() if r[0] == cell and r[1] == goal]
+    assert len(rows) == 1
+    v, where = rows[0][3], rows[0][5]
+    name, col = row_of(cell, goal)
+    assert v == report.parse((ROOT / "reports" / f"{cell}.md").read_text())[(name, "typ")][col]
+    assert where.startswith(f"reports/{cell}.md"), where
+    print(f"{cell}.{goal} = {v} from reports/{cell}.md ({'met' if rows[0][4] else 'unmet'})")
 
 
-def unmet_dpa(cell):
-    """A like-for-like ratio 10 % short of the goal: the report the tolerance cases are judged against."""
-    return round(kit_goal_min(cell) * 0.9, 3)
+@pytest.mark.parametrize("cell,goal", report_goals())
+@pytest.mark.parametrize("factor,why", [(1.015, "1.5 % over its measured value"), (0.985, "1.5 % under it"),
+                                        (None, "missing")])
+def test_damaged_list_fails(rundir, cell, goal, factor, why):
+    v = missed(cell, goal)
+    p = run_unmet("--list", list_with(rundir, cell, goal, None if factor is None else v * factor),
+                  "--reports", reports_with(rundir, cell, goal, v))
+    assert p.returncode == 1 and f"{cell}.{goal}" in p.stdout and "Traceback" not in p.stderr, p.stdout + p.stderr
+    print(f"unmet.tsv with the {cell}.{goal} row {why} (report at {v}): caught")
 
 
-@pytest.mark.parametrize("value,why", [
-    (lambda cell, kit: unmet_dpa(cell) * 1.015, "kit goal row 1.5 % over its measured value"),
-    (lambda cell, kit: unmet_dpa(cell) * 0.985, "kit goal row 1.5 % under its measured value"),
-    (lambda cell, kit: None, "kit goal row missing"),
-    (lambda cell, kit: liberty_ratio(kit, cell, *spec_peer(cell)), "kit goal row at the Liberty-based ratio"),
-])
-def test_damaged_list_fails(kit, rundir, value, why):
-    reports = reports_with_dpa(rundir, unmet_dpa)
-    p = run_unmet("--list", list_with_kit_rows(rundir, lambda c: value(c, kit)), "--reports", reports)
-    assert p.returncode == 1 and KIT_GOAL in p.stdout and "Traceback" not in p.stderr, p.stdout + p.stderr
-    print(f"unmet.tsv with {why} (report at {', '.join(f'{unmet_dpa(r[0]):.3f}' for r in kit_goal_rows())}): caught")
-
-
-def test_list_within_tolerance_passes(rundir):
-    reports = reports_with_dpa(rundir, unmet_dpa)
-    p = run_unmet("--list", list_with_kit_rows(rundir, lambda c: unmet_dpa(c) * 1.005), "--reports", reports)
+@pytest.mark.parametrize("cell,goal", report_goals())
+def test_list_within_tolerance_passes(rundir, cell, goal):
+    v = missed(cell, goal)
+    p = run_unmet("--list", list_with(rundir, cell, goal, v * 1.005), "--reports", reports_with(rundir, cell, goal, v))
     assert p.returncode == 0, p.stdout + p.stderr
 
 
-def test_kit_goal_row_against_committed_report(rundir):
-    """The committed report with the list turned the other way: a row while the
-    goal is met, or no row while it is not."""
-    rows = {r[0]: r for r in kit_goal_rows()}
-    turned = lambda cell: rows[cell][3] if rows[cell][4] else None  # noqa: E731
-    p = run_unmet("--list", list_with_kit_rows(rundir, turned))
-    assert p.returncode == 1 and KIT_GOAL in p.stdout, p.stdout + p.stderr
-    print("unmet.tsv turned against the committed report (" +
-          ", ".join(f"{c} {r[3]:.3f} {'met' if r[4] else 'unmet'}" for c, r in rows.items()) + "): caught")
+@pytest.mark.parametrize("cell,goal", report_goals())
+def test_damaged_report_fails_the_list(rundir, cell, goal):
+    """A report that says the other thing than the committed one (the goal just met
+    where it is missed, or just missed where met) fails the committed list."""
+    row = next(r for r in unmet.figures() if r[0] == cell and r[1] == goal)
+    lim = cellspec.goals(cell)[goal]
+    bound, sign = (lim["min"], 1) if "min" in lim else (lim["max"], -1)
+    flip = bound + (-0.01 if row[4] else 0.01) * sign
+    p = run_unmet("--reports", reports_with(rundir, cell, goal, flip))
+    words = "missing from the list" if row[4] else "listed as unmet"
+    assert p.returncode == 1 and words in p.stdout and f"{cell}.{goal}" in p.stdout, p.stdout + p.stderr
+    print(f"report with {cell}.{goal} at {flip} ({'missed' if row[4] else 'met'}): caught by the list")
 
 
-def test_damaged_report_fails_the_list(rundir):
-    """A report that says the other thing than the committed one: the kit goal
-    just missed (0.01 under the goal) where it is met, or met (0.01 over) where
-    it is not; the committed list fails against it."""
-    state = {r[0]: r[4] for r in kit_goal_rows()}
-    flip = lambda cell: kit_goal_min(cell) + (-0.01 if state[cell] else 0.01)  # noqa: E731
-    p = run_unmet("--reports", reports_with_dpa(rundir, flip))
-    words = "missing from the list" if all(state.values()) else "listed as unmet"
-    assert p.returncode == 1 and words in p.stdout, p.stdout + p.stderr
+@pytest.mark.parametrize("cell,goal", report_goals()[:1])
+def test_no_report_is_a_clear_error(rundir, cell, goal):
     (rundir / "gone").mkdir()
     p = run_unmet("--reports", rundir / "gone")
     assert p.returncode == 1 and "make reports" in p.stdout + p.stderr and "Traceback" not in p.stderr
-    print(f"report with the kit goal {'missed' if all(state.values()) else 'met'} by 0.01: caught by the list; "
-          "no report: clear error")
+    bad = rundir / "schematic"
+    bad.mkdir()
+    for c in CELLS:
+        (bad / f"{c}.md").write_text((ROOT / "reports" / f"{c}.md").read_text().replace(
+            "- **ours**:", "- **ours**: the SCHEMATIC"))
+    p = run_unmet("--reports", bad)
+    assert p.returncode == 1 and "schematic" in p.stdout + p.stderr and "Traceback" not in p.stderr
+
+
+def liberty_ratio(kit_root, cell):
+    """Delay per area from our Liberty over the kit Liberty: not like for like."""
+    (kc, pmap), = next(iter(cellspec.kit_netlists(cell).values()))["insts"]
+    kpin = {net: port for port, net in pmap.items()}
+    (a,), (y,) = cellspec.inputs(cell), cellspec.outputs(cell)
+    lib = libcompare.read(unmet.TYP_LIB)
+    kit = libcompare.read(kit_root / report.KIT_LIBS["typ"])
+    r, f = libcompare.first_point(lib, cell, a, y)
+    kr, kf = libcompare.first_point(kit, kc, kpin[a], kpin[y])
+    area = float(unmet.cell_group(lib, cell).attr("area")[0])
+    karea = float(unmet.cell_group(kit, kc).attr("area")[0])
+    return ((r + f) / 2 / area) / ((kr + kf) / 2 / karea)
+
+
+@pytest.mark.parametrize("cell", [c for c, g in report_goals() if g == "delay_per_area_vs_kit"])
+def test_kit_goal_not_from_liberties(rundir, kit, cell):
+    """The Liberty-over-kit-Liberty figure is not the measured one; a list row at it fails."""
+    v = next(r[3] for r in unmet.figures() if r[0] == cell and r[1] == "delay_per_area_vs_kit")
+    lib = liberty_ratio(kit, cell)
+    assert abs(lib - v) > 0.05 * v, (cell, v, lib)
+    m = missed(cell, "delay_per_area_vs_kit")
+    p = run_unmet("--list", list_with(rundir, cell, "delay_per_area_vs_kit", liberty_ratio(kit, cell)),
+                  "--reports", reports_with(rundir, cell, "delay_per_area_vs_kit", m))
+    assert p.returncode == 1, p.stdout
+    print(f"{cell}: {v:.3f} from the report (both extracted); Liberty over kit Liberty would say {lib:.3f}: caught")

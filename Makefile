@@ -9,7 +9,7 @@ KIT_PEERS := $(shell python3 -c 'import sys; sys.path.insert(0, "checks"); impor
   print(" ".join(sorted({k for s in cellspec.CELLS_DIR.glob("*/spec.tcl") for k in cellspec.kit_cells(s.parent.name)})))')
 SETRO := tclsh setro.tcl
 
-.PHONY: all setup lib views char test ci block unmet reports clean
+.PHONY: all setup lib views char test ci block unmet reports signoff clean
 
 all: lib
 
@@ -38,6 +38,11 @@ block: views
 # Every gate, each damaged copy shown failing (-s prints what each test caught).
 test: views
 	python3 -m pytest -v -s -ra tests
+	python3 scripts/signoff.py --check
+
+# reports/signoff.md from the records of the last `make test` (commit it).
+signoff:
+	python3 scripts/signoff.py
 
 ci: test
 

@@ -1,18 +1,20 @@
-# ORFS design config of the setro_dly_chain test block (platform ihp-sg13g2).
-# Run through block/Makefile: make -C block [DLY_CELL=sg13g2_dlygate4sd2_1].
-# Paths are relative to the repo root, found from this file's location.
+# ORFS design config of the test block (platform ihp-sg13g2): every cell
+# under cells/ between kit flops.  Run through block/Makefile (make -C block),
+# which first writes the block's Verilog and cell list (block/gen_block.py)
+# into run/block/gen/.  Paths are found from this file's location.
 SETRO_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 BLOCK_DIR  := $(SETRO_ROOT)/block
+export WORK_HOME = $(SETRO_ROOT)/run/block
+SETRO_GEN  := $(WORK_HOME)/gen
 
-export DESIGN_NAME     = setro_dly_chain
-export DESIGN_NICKNAME = setro_dly_chain
+ifeq ($(wildcard $(SETRO_GEN)/cells.mk),)
+  $(error block: $(SETRO_GEN)/cells.mk missing: run the flow through block/Makefile (make -C block))
+endif
+include $(SETRO_GEN)/cells.mk
+
+export DESIGN_NAME     = $(SETRO_DESIGN)
+export DESIGN_NICKNAME = $(SETRO_DESIGN)
 export PLATFORM        = ihp-sg13g2
-
-# The delay cell in the chain: ours, or the kit's stand-in (A -> X).
-DLY_CELL ?= setro_dly2_1
-export DLY_CELL
-export FLOW_VARIANT = $(DLY_CELL)
-export WORK_HOME    = $(SETRO_ROOT)/run/block
 
 # Kit cells from the kit itself ($PDK_ROOT); the platform keeps its tech LEF.
 KIT_SC := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
@@ -22,22 +24,18 @@ endif
 export SC_LEF    = $(KIT_SC)/lef/sg13g2_stdcell.lef
 export GDS_FILES = $(KIT_SC)/gds/sg13g2_stdcell.gds $(ADDITIONAL_GDS)
 
-export VERILOG_FILES = $(BLOCK_DIR)/setro_dly_chain.v
+export VERILOG_FILES = $(SETRO_VERILOG)
 export SDC_FILE      = $(BLOCK_DIR)/constraint.sdc
 export SETRO_BLOCK_SPEC = $(BLOCK_DIR)/spec.tcl
 # constraint.sdc takes the period from the spec, so abc gets it from here.
 export ABC_CLOCK_PERIOD_IN_PS := $(shell echo 'puts [expr {1000.0 * [dict get [source $(SETRO_BLOCK_SPEC)] clock period]}]' | tclsh)
 
-ifeq ($(DLY_CELL),setro_dly2_1)
-  export ADDITIONAL_LEFS      = $(SETRO_ROOT)/cells/setro_dly2_1/setro_dly2_1.lef
-  export ADDITIONAL_GDS       = $(SETRO_ROOT)/build/views/setro_dly2_1/setro_dly2_1.gds
-  export ADDITIONAL_TYP_LIBS  = $(SETRO_ROOT)/lib/setro_typ_1p20V_27C.lib
-  export ADDITIONAL_SLOW_LIBS = $(SETRO_ROOT)/lib/setro_slow_1p08V_125C.lib
-else ifeq ($(DLY_CELL),sg13g2_dlygate4sd2_1)
-  export VERILOG_DEFINES = -DSETRO_STANDIN
-else
-  $(error DLY_CELL must be setro_dly2_1 or sg13g2_dlygate4sd2_1, not '$(DLY_CELL)')
-endif
+# Our cells: LEF, GDS and the Liberty the spec pairs with each corner.
+export SETRO_CELLS
+export ADDITIONAL_LEFS      = $(SETRO_LEFS)
+export ADDITIONAL_GDS       = $(SETRO_GDS)
+export ADDITIONAL_TYP_LIBS  = $(SETRO_LIB_typ)
+export ADDITIONAL_SLOW_LIBS = $(SETRO_LIB_slow)
 
 # The platform supports typ, slow and fast Liberty; the spec times typ and
 # slow (block/spec.tcl pairs each corner with its Liberty and RC).
@@ -45,9 +43,10 @@ export CORNERS = typ slow
 export TYP_LIB_FILES  = $(KIT_SC)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(ADDITIONAL_TYP_LIBS)
 export SLOW_LIB_FILES = $(KIT_SC)/lib/sg13g2_stdcell_slow_1p08V_125C.lib $(ADDITIONAL_SLOW_LIBS)
 export LIB_FILES      = $(TYP_LIB_FILES)
-# Synthesis and the resizers never pick the chain cell; the hand-placed
-# instances are protected by set_dont_touch (dont_touch.tcl).
-export DONT_USE_CELLS += $(DLY_CELL)
+# Synthesis and the resizers never pick our cells; the hand-instantiated
+# ones are protected by set_dont_touch (dont_touch.tcl), and connected to
+# the supplies after the PDN despite it (pdn_connect.tcl).
+export DONT_USE_CELLS += $(SETRO_CELLS)
 export POST_SYNTH_TCL = $(BLOCK_DIR)/dont_touch.tcl
 export POST_PDN_TCL   = $(BLOCK_DIR)/pdn_connect.tcl
 # Per-corner RC as named in the spec.
@@ -58,6 +57,10 @@ export LAYER_PARASITICS_FILE = $(BLOCK_DIR)/setrc.tcl
 export DIE_AREA  = 0 0 100 100
 export CORE_AREA = 20 20 80 80
 export PLACE_DENSITY = 0.5
+
+# No CTS dummy loads: their outputs float, and LVS pairs every pin of every
+# cell under its name (a floating pin has no net in the layout).
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
 
 # Fill cells only: the decap cells break M1.b.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -1,4 +1,4 @@
-# Constraints of setro_dly_chain.  Every value comes from block/spec.tcl:
+# Constraints of the test block.  Every value comes from block/spec.tcl:
 # the flow copies this file into its results folder, so the spec is found
 # through SETRO_BLOCK_SPEC (set by config.mk), else beside this file.
 if {[info exists ::env(SETRO_BLOCK_SPEC)]} {

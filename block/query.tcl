@@ -2,7 +2,7 @@
 # Run by checks/block_spec.py in openroad; prints "fact: KEY VALUE..." lines.
 #   SETRO_RESULTS  flow results folder (6_final.odb/.sdc/.spef)
 #   SETRO_LIBS     Tcl dict corner -> Liberty files, as the flow's log read them
-#   SETRO_DLY_CELL chain cell
+#   SETRO_CELLS    our cell types in the block
 set res $env(SETRO_RESULTS)
 define_corners {*}[dict keys $env(SETRO_LIBS)]
 dict for {corner libs} $env(SETRO_LIBS) {
@@ -25,20 +25,31 @@ fact outputs [lmap p [get_ports -filter "direction == output"] {get_full_name $p
 report_check_types -max_slew -max_capacitance -verbose -digits 6 \
     > [file join $env(SETRO_QUERY_OUT) limits.rpt]
 
-# Derate in force, measured: the first chain cell's delay on the worst
-# late (max) and early (min) path through it, with the SDC's derates and
-# after unset_timing_derate.  The ratio is the derate the timer applied.
-set cells [lsort [lmap c [get_cells -hierarchical -filter "ref_name == $env(SETRO_DLY_CELL)"] {get_full_name $c}]]
-set inst [lindex $cells 0]
-set pin [get_full_name [lindex [get_pins -of_objects [get_cells $inst] -filter "direction == output"] 0]]
-fact probe $pin
+# Derate in force, measured: for each of our cell types, the delay of one
+# arc of its first instance (first input pin to first output pin, output
+# rising) on the worst late (max) and early (min) path through it, with the
+# SDC's derates and after unset_timing_derate.  The ratio is the derate the
+# timer applied; pins and edge are fixed so both reports time the same arc.
+set probes {}
+foreach type $env(SETRO_CELLS) {
+    set cells [lsort [lmap c [get_cells -hierarchical -filter "ref_name == $type"] {get_full_name $c}]]
+    if {![llength $cells]} { fact noinstance $type; continue }
+    set inst [get_cells [lindex $cells 0]]
+    set from [get_full_name [lindex [get_pins -of_objects $inst -filter "direction == input"] 0]]
+    set pin [get_full_name [lindex [get_pins -of_objects $inst -filter "direction == output"] 0]]
+    fact probe $type $pin $from
+    dict set probes $type [list $from $pin]
+}
 foreach state {derated raw} {
     if {$state eq "raw"} { unset_timing_derate }
-    foreach corner [dict keys $env(SETRO_LIBS)] {
-        foreach delay {max min} {
-            set rpt [file join $env(SETRO_QUERY_OUT) path_${state}_${corner}_$delay.rpt]
-            report_checks -path_delay $delay -corner $corner -through [get_pins $pin] \
-                -format full -digits 6 > $rpt
+    dict for {type pins} $probes {
+        lassign $pins from pin
+        foreach corner [dict keys $env(SETRO_LIBS)] {
+            foreach delay {max min} {
+                set rpt [file join $env(SETRO_QUERY_OUT) path_${state}_${corner}_${delay}_$type.rpt]
+                report_checks -path_delay $delay -corner $corner -through [get_pins $from] \
+                    -rise_through [get_pins $pin] -format full -digits 6 > $rpt
+            }
         }
     }
 }

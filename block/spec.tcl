@@ -1,10 +1,10 @@
-# Timing spec of the setro_dly_chain test block: the one place for its
+# Timing spec of the setro_block test block: the one place for its
 # constraints.  constraint.sdc, config.mk and the block checks read it;
 # checks/block_spec.py compares it with what the flow used (relative
 # tolerance 0.1 %, fixed in the check).
 # Units: ns and pF (the kit Liberty units).
 return {
-    design setro_dly_chain
+    design setro_block
     clock {
         name   clk
         port   clk

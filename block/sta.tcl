@@ -1,26 +1,23 @@
 # Standalone OpenSTA on the routed block: one scene per spec corner, each
-# with the Liberty and the extracted SPEF the spec pairs with it.  Reports
-# the worst setup and hold paths through the delay chain into SETRO_STA_OUT.
+# with the Liberty and the extracted SPEF the spec pairs with it.  Reports,
+# for each of our cell types, the worst setup and hold paths through its
+# instances' outputs into SETRO_STA_OUT.
 # Called by checks/block_sta.py, which sets the environment:
 #   SETRO_BLOCK_SPEC  block/spec.tcl        SETRO_RESULTS  flow results folder
-#   SETRO_DLY_CELL    chain cell            SETRO_STA_OUT  report folder
+#   SETRO_CELLS       our cell types        SETRO_STA_OUT  report folder
 #   SETRO_KIT_LIB     kit Liberty folder    SETRO_CELL_LIB our Liberty folder
 set spec [source $env(SETRO_BLOCK_SPEC)]
 set top  [dict get $spec design]
 set res  $env(SETRO_RESULTS)
 set out  $env(SETRO_STA_OUT)
-set cell $env(SETRO_DLY_CELL)
-set standin [expr {$cell ne "setro_dly2_1"}]
 
 # Each Liberty file is read once; markers let the checker see what was
 # said while our own Liberty was read.
 set read {}
 set scenes {}
 foreach corner [dict keys [dict get $spec corners]] {
-    set libs [list [file join $env(SETRO_KIT_LIB) [dict get $spec corners $corner liberty kit]]]
-    if {!$standin} {
-        lappend libs [file join $env(SETRO_CELL_LIB) [dict get $spec corners $corner liberty cell]]
-    }
+    set libs [list [file join $env(SETRO_KIT_LIB) [dict get $spec corners $corner liberty kit]] \
+                  [file join $env(SETRO_CELL_LIB) [dict get $spec corners $corner liberty cell]]]
     foreach lib $libs {
         if {[dict exists $read $lib]} continue
         puts "setro-sta: read_liberty begin $lib"
@@ -42,16 +39,26 @@ dict for {corner libs} $scenes {
     puts "setro-sta: scene $corner liberty {[lmap l $libs {file tail $l}]} spef 6_final.spef"
 }
 
-set chain [get_cells -hierarchical -filter "ref_name == $cell"]
-puts "setro-sta: [llength $chain] $cell cells"
-set through [get_pins -of_objects $chain -filter "direction == output"]
-foreach corner [dict keys $scenes] {
-    set rpt [file join $out sta_$corner.rpt]
-    report_checks -path_delay max -scenes $corner -through $through \
-        -format full_clock_expanded -fields {input_pin slew capacitance} -digits 3 > $rpt
-    report_checks -path_delay min -scenes $corner -through $through \
-        -format full_clock_expanded -fields {input_pin slew capacitance} -digits 3 >> $rpt
-    puts "setro-sta: wrote $rpt"
+# Each output pin of each of our cell types: the worst setup and hold path
+# through that pin of any of its instances.
+foreach type $env(SETRO_CELLS) {
+    set insts [get_cells -hierarchical -filter "ref_name == $type"]
+    puts "setro-sta: [llength $insts] $type cells"
+    if {![llength $insts]} continue
+    set outs [lsort -unique [lmap p [get_pins -of_objects $insts -filter "direction == output"] {
+        get_property $p lib_pin_name}]]
+    foreach pin $outs {
+        set through [get_pins -of_objects $insts -filter "lib_pin_name == $pin"]
+        foreach corner [dict keys $scenes] {
+            set rpt [file join $out sta_${corner}_${type}_$pin.rpt]
+            report_checks -path_delay max -scenes $corner -through $through \
+                -format full_clock_expanded -fields {input_pin slew capacitance} -digits 3 > $rpt
+            report_checks -path_delay min -scenes $corner -through $through \
+                -format full_clock_expanded -fields {input_pin slew capacitance} -digits 3 >> $rpt
+            puts "setro-sta: wrote $rpt"
+        }
+    }
 }
-report_check_types -max_slew -max_capacitance -violators > [file join $out sta_limits.rpt]
+# The worst pin against each of the spec's limits (every scene).
+report_check_types -max_slew -max_capacitance -verbose -digits 4 > [file join $out sta_limits.rpt]
 puts "setro-sta: done"

@@ -1,20 +1,22 @@
 #!/usr/bin/env python3
 """Block spec gate: does the routed block carry the constraints of block/spec.tcl?
 
-    python3 checks/block_spec.py [--spec block/spec.tcl] [--cell setro_dly2_1]
-                                 [--work run/block] [--out DIR]
+    python3 checks/block_spec.py [--spec block/spec.tcl] [--work run/block] [--out DIR]
 
 What the flow used is read from three places, each compared with the spec:
   - the SDC the flow wrote (results/6_final.sdc): clock name, port, period,
     input and output delays, derates, max transition and capacitance;
   - openroad on 6_final.odb with 6_final.sdc and 6_final.spef (block/query.tcl):
     the clock as defined, the transition and capacitance limits the checker
-    holds pins to, and the derates as applied, measured as the ratio of a
-    chain cell's delay on the worst late/early path with the SDC's derates to
-    that after unset_timing_derate, at each corner;
+    holds pins to, and the derates as applied, measured for each of our cell
+    types as the ratio of one arc's delay (first instance, first input to
+    first output rising) on the worst late/early path with the SDC's derates
+    to that after unset_timing_derate, at each corner;
   - the flow's logs: Liberty read per corner and RC file per corner in every
     stage, and the OpenRCX rules and model index of the final extraction.
-Numbers must agree within 0.1 % (relative), names exactly.
+Numbers must agree within 0.1 % (relative), names exactly. Our cells in the
+block are those of the block's manifest (<work>/gen/manifest.json, written by
+block/gen_block.py).
 Exit 0 on a match, 1 on any mismatch, 2 on bad input or no kit ("nokit").
 """
 import argparse
@@ -33,8 +35,7 @@ from common import ROOT, GateError, die, kit_root  # noqa: E402
 TOOL = "block_spec"
 REL_TOL = 1e-3
 PLATFORM = "ihp-sg13g2"
-OUR_CELL = "setro_dly2_1"
-STANDIN = "sg13g2_dlygate4sd2_1"
+VARIANT = "base"  # the flow's FLOW_VARIANT (block/config.mk sets none)
 KIT_LIB = "libs.ref/sg13g2_stdcell/lib"
 
 # Tcl: print every leaf of the spec dict as "key/key/... value".
@@ -148,17 +149,31 @@ def probe_delay(rpt, pin):
     return None, None, corner[1] if corner else None
 
 
-def query(results, libs, cell, out):
+def manifest(work):
+    """The block's manifest: design, our cells and their instances."""
+    f = Path(work) / "gen" / "manifest.json"
+    if not f.is_file():
+        raise GateError(f"block manifest {f} missing: run the block flow first (make -C block)")
+    try:
+        m = json.loads(f.read_text())
+        if not m["cells"]:
+            raise GateError(f"block manifest {f} names no cell")
+        return m
+    except (ValueError, KeyError) as e:
+        raise GateError(f"block manifest {f} unreadable: {e}")
+
+
+def query(results, libs, cells, out):
     """Run block/query.tcl in openroad; returns its facts."""
     qdir = Path(out) / "query"
     shutil.rmtree(qdir, ignore_errors=True)
     qdir.mkdir(parents=True)
-    env = dict(os.environ, SETRO_RESULTS=str(results), SETRO_DLY_CELL=cell, SETRO_QUERY_OUT=str(qdir),
+    env = dict(os.environ, SETRO_RESULTS=str(results), SETRO_CELLS=" ".join(cells), SETRO_QUERY_OUT=str(qdir),
                SETRO_LIBS=" ".join(f"{c} {{{' '.join(ls)}}}" for c, ls in libs.items()))
     r = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "block" / "query.tcl")],
                        env=env, cwd=qdir, capture_output=True, text=True)
     (qdir / "query.log").write_text(r.stdout + r.stderr)
-    facts = {"clocks": [], "derate": {}, "limits": {}}
+    facts = {"clocks": [], "derate": {}, "limits": {}, "probe": {}}
     lines = [ln[6:] for ln in r.stdout.splitlines() if ln.startswith("fact: ")]
     if r.returncode != 0 or "done" not in lines:
         raise GateError(f"openroad query on the final odb failed (see {qdir / 'query.log'})")
@@ -170,29 +185,35 @@ def query(results, libs, cell, out):
         elif key in ("inputs", "outputs"):
             facts[key] = rest.split()
         elif key == "probe":
-            facts["probe"] = rest
+            cell, pin, _ = rest.split()
+            facts["probe"][cell] = pin
     lim = (qdir / "limits.rpt").read_text()
     for key, label in (("max_transition", "max slew"), ("max_capacitance", "max capacitance")):
         m = re.search(rf"^{label}\s+(\d+\.\d+)", lim, re.M)
         facts["limits"][key] = float(m[1]) if m else None
-    for corner in libs:
-        for delay, side in (("max", "late"), ("min", "early")):
-            d, e, c = probe_delay(qdir / f"path_derated_{corner}_{delay}.rpt", facts["probe"])
-            r0, e0, c0 = probe_delay(qdir / f"path_raw_{corner}_{delay}.rpt", facts["probe"])
-            ok = d is not None and r0 and e == e0 and c == c0 == corner
-            facts["derate"].setdefault(corner, {})[side] = d / r0 if ok else None
+    for cell in cells:
+        pin = facts["probe"].get(cell)
+        for corner in libs:
+            for delay, side in (("max", "late"), ("min", "early")):
+                ratio = None
+                if pin:
+                    d, e, c = probe_delay(qdir / f"path_derated_{corner}_{delay}_{cell}.rpt", pin)
+                    r0, e0, c0 = probe_delay(qdir / f"path_raw_{corner}_{delay}_{cell}.rpt", pin)
+                    if d is not None and r0 and e == e0 and c == c0 == corner:
+                        ratio = d / r0
+                facts["derate"].setdefault(cell, {}).setdefault(corner, {})[side] = ratio
     return facts
 
 
-def collect(results, logs, cell, out):
+def collect(results, logs, cells, out):
     for f in ("6_final.sdc", "6_final.odb", "6_final.spef"):
         if not (results / f).is_file():
             raise GateError(f"flow result {results / f} missing: run the block flow first")
     stages, rcx = parse_logs(logs)
     if "6_report" not in stages:
         raise GateError(f"no final report log with read_liberty in {logs}")
-    facts = {"cell": cell, "sdc": parse_sdc(results / "6_final.sdc"), "stages": stages, "rcx": rcx}
-    facts["query"] = query(results, stages["6_report"]["liberty"], cell, out)
+    facts = {"cells": cells, "sdc": parse_sdc(results / "6_final.sdc"), "stages": stages, "rcx": rcx}
+    facts["query"] = query(results, stages["6_report"]["liberty"], cells, out)
     return facts
 
 
@@ -214,6 +235,7 @@ class Compare:
 def compare(spec, facts):
     c = Compare()
     sdc, q = facts["sdc"], facts["query"]
+    corners = spec["corners"]
     clk = spec["clock"]
     period = num(clk.get("period"), "spec clock period")
     for src, clocks in (("sdc", sdc["clocks"]), ("odb", q["clocks"])):
@@ -234,8 +256,10 @@ def compare(spec, facts):
     for side in ("early", "late"):
         want = num(spec["derate"].get(side), f"spec derate {side}")
         c.num(f"sdc derate {side}", want, sdc["derate"].get(side))
-        for corner in sorted(q["derate"]):
-            c.num(f"odb derate {side} measured at {corner}", want, q["derate"][corner].get(side))
+        for cell in facts["cells"]:
+            for corner in sorted(corners):
+                c.num(f"odb derate {side} measured at {corner} on {cell}", want,
+                      q["derate"].get(cell, {}).get(corner, {}).get(side))
     c.same("sdc other set_timing_derate lines", [], sdc.get("derate_other", []))
 
     for key in ("max_transition", "max_capacitance"):
@@ -244,16 +268,12 @@ def compare(spec, facts):
         c.num(f"odb {key} limit in force", want, q["limits"][key])
 
     # Corners: Liberty and RC per corner, in every stage that loads the design.
-    corners = spec["corners"]
     kit_lib = kit_root() / KIT_LIB
-    standin = facts["cell"] != OUR_CELL
     for stage, s in sorted(facts["stages"].items()):
         c.same(f"{stage} corners", sorted(corners), sorted(s["liberty"]))
         for corner, cs in sorted(corners.items()):
             lib = cs.get("liberty", {})
-            want = [str(kit_lib / lib.get("kit", "?"))]
-            if not standin:
-                want.append(str(ROOT / "lib" / lib.get("cell", "?")))
+            want = [str(kit_lib / lib.get("kit", "?")), str(ROOT / "lib" / lib.get("cell", "?"))]
             got = [str(Path(p).resolve()) for p in s["liberty"].get(corner, [])]
             c.same(f"{stage} {corner} liberty", [str(Path(w).resolve()) for w in want], got)
             c.same(f"{stage} {corner} rc", [cs.get("rc")], s["rc"].get(corner, []))
@@ -268,19 +288,18 @@ def compare(spec, facts):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--spec", default=str(ROOT / "block" / "spec.tcl"))
-    ap.add_argument("--cell", default=OUR_CELL, choices=[OUR_CELL, STANDIN],
-                    help="chain cell of the run (the flow variant)")
     ap.add_argument("--work", default=str(ROOT / "run" / "block"), help="the flow's WORK_HOME")
-    ap.add_argument("--out", help="folder for the query (default <work>/checks/<cell>/spec)")
+    ap.add_argument("--out", help="folder for the query (default <work>/checks/spec)")
     a = ap.parse_args(argv)
     try:
         kit_root()
         spec = load_spec(a.spec)
         work = Path(a.work).resolve()
-        results = work / "results" / PLATFORM / spec["design"] / a.cell
-        logs = work / "logs" / PLATFORM / spec["design"] / a.cell
-        out = Path(a.out) if a.out else work / "checks" / a.cell / "spec"
-        facts = collect(results, logs, a.cell, out)
+        cells = list(manifest(work)["cells"])
+        results = work / "results" / PLATFORM / spec["design"] / VARIANT
+        logs = work / "logs" / PLATFORM / spec["design"] / VARIANT
+        out = Path(a.out) if a.out else work / "checks" / "spec"
+        facts = collect(results, logs, cells, out)
         (out / "facts.json").write_text(json.dumps(facts, indent=1))
         rows = compare(spec, facts)
     except GateError as e:
@@ -290,7 +309,7 @@ def main(argv=None):
         if not ok:
             print(f"{TOOL}: MISMATCH {what}: spec {want}, flow {got}")
     print(f"{TOOL}: {len(rows) - len(bad)} of {len(rows)} items match {Path(a.spec).name} "
-          f"(cell {facts['cell']}, tolerance {REL_TOL:.1%})")
+          f"(cells {' '.join(facts['cells'])}, tolerance {REL_TOL:.1%})")
     if bad:
         print(f"{TOOL}: FAIL: {len(bad)} mismatch(es)")
         return 1

@@ -3,7 +3,8 @@
 from the records the gate tests of one run left (tests/signoff.py).
 
     python3 scripts/signoff.py [--records DIR] [--out F]     write the table
-    python3 scripts/signoff.py --check [--records DIR]       compare with reports/signoff.md
+    python3 scripts/signoff.py --check [--records DIR]       write this run's table beside the
+                                                             records, compare with reports/signoff.md
 
 A gate that left no record for a cell did not pass on it (or did not run): its
 cell shows "missing", and --check fails. --check also fails on any cell or
@@ -34,8 +35,10 @@ GATES = [
     ("views", "views"),
     ("lef", "LEF"),
     ("function", "function"),
-    ("liberty", "Liberty vs char"),
-    ("indep", "Liberty vs independent bench"),
+    ("liberty_typ", "Liberty vs char, typ"),
+    ("liberty_slow", "Liberty vs char, slow"),
+    ("indep_typ", "independent bench, typ"),
+    ("indep_slow", "independent bench, slow"),
 ]
 TYP_LIB = ROOT / "lib" / "setro_typ_1p20V_27C.lib"
 
@@ -104,6 +107,8 @@ def main(argv=None):
         return 1 if missing else 0
     ref = Path(a.out)
     old = ref.read_text() if ref.is_file() else ""
+    fresh = Path(a.records).parent / "signoff.md"      # this run's table, beside its records
+    fresh.write_text(text)
     print(text, end="")
     if missing:
         print(f"signoff: FAIL: {missing} gate result(s) missing (a gate did not pass or did not run)")

@@ -124,3 +124,10 @@ def block_run():
     out["manifest"] = json.loads(m.read_text()) if m.is_file() else {"design": "?", "cells": {}, "ports": []}
     out["results"] = work / "results" / "ihp-sg13g2" / out["manifest"]["design"] / "base"
     return out
+
+
+def pytest_sessionstart(session):
+    """A run's sign-off records start empty: a gate that does not pass this time
+    must not show a figure left by an earlier run (scripts/signoff.py)."""
+    if not session.config.option.collectonly:
+        shutil.rmtree(RUN / "signoff", ignore_errors=True)

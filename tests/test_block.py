@@ -1,14 +1,16 @@
-"""The setro_dly_chain block (block/) through OpenROAD-flow-scripts, once a session.
+"""The test block (block/) through OpenROAD-flow-scripts, once a session.
 
-Asserts that the flow reaches the final GDS with the delay chain whole and
-powered, and its three gates:
+The block holds every cell under cells/ (conftest.CELLS) between kit flops,
+written by block/gen_block.py from the cells' specs (its manifest names the
+cells, instances and ports). Asserts that the flow reaches the final GDS with
+every instance of every cell present and powered, and its three gates:
   (a) OpenSTA reads our Liberty without a word about it and reports a met
-      setup and hold path through the chain cell at each corner;
+      setup and hold path through each output pin of each cell at each corner;
   (b) the kit's DRC (run_drc.py --no_density) finds no marker of any kind;
   (c) the kit's LVS (deep) matches write_cdl's netlist with the CDLs appended.
 Damaged cases: the STA gate with the clock period just past and just inside
-the worst slack, and with a damaged copy of our Liberty; the LVS gate with
-one chain cell's VDD cut in the schematic.
+the worst slack, and with a damaged copy of our Liberty (per cell); the LVS
+gate with one instance's VDD cut in the schematic (per cell).
 """
 import os
 import re
@@ -20,15 +22,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT
-
-DESIGN = "setro_dly_chain"
-OUR_CELL = "setro_dly2_1"
-CHAIN = 8  # two bits, four cells each (block/setro_dly_chain.v)
-
-
-def results(block_run):
-    return block_run["work"] / "results" / "ihp-sg13g2" / DESIGN / block_run["cell"]
+from conftest import CELLS, ROOT
 
 
 def out(p):
@@ -39,30 +33,50 @@ def python_exe():
     return os.environ.get("PYTHON_EXE") or shutil.which("python3") or sys.executable
 
 
+def design(block_run):
+    return block_run["manifest"]["design"]
+
+
+def test_block_has_every_cell(block_run):
+    """Every cell under cells/ is in the block: a cell left out (views or
+    Liberty missing) fails here, with the reason."""
+    m = block_run["manifest"]
+    missing = {c: m.get("skipped", {}).get(c, ["not in the manifest"]) for c in CELLS if c not in m["cells"]}
+    assert not missing, "cells not in the block: " + "; ".join(f"{c}: no {', '.join(r)}" for c, r in missing.items())
+    assert sorted(m["cells"]) == CELLS, m["cells"]
+    print(f"block: all {len(CELLS)} cells in {design(block_run)}: "
+          + ", ".join(f"{c} ({d['kind']}, {len(d['instances'])})" for c, d in m["cells"].items()))
+
+
 def test_block_flow(block_run):
     p = block_run["flow"]
     assert p.returncode == 0, out(p)
-    res = results(block_run)
+    res = block_run["results"]
     assert (res / "6_final.gds").stat().st_size > 0
-    cell = block_run["cell"]
-    # The chain is whole (no cell removed, resized or buffered) and the block small.
-    masters = Counter(m[1] for m in re.finditer(r"^\s*((?:sg13g2|setro)_\w+)\s+\S+\s*\(",
-                                                (res / "6_final.v").read_text(), re.M))
-    assert masters[cell] == CHAIN, masters
-    assert sum(masters.values()) < 100, masters
-    # The POST_PDN hook connected VDD/VSS of the dont_touch chain cells.
-    log = (block_run["work"] / "logs" / "ihp-sg13g2" / DESIGN / cell / "2_4_floorplan_pdn.log").read_text()
-    assert f"setro: VDD/VSS connected on {CHAIN} {cell} cells" in log
+    # Every instance of every cell is there (none removed, resized or buffered), the block small.
+    netlist = (res / "6_final.v").read_text()
+    masters = Counter(m[1] for m in re.finditer(r"^\s*((?:sg13g2|setro)_\w+)\s+\S+\s*\(", netlist, re.M))
+    insts = {m[2]: m[1] for m in re.finditer(r"^\s*(\w+)\s+(\S+)\s*\(", netlist, re.M)}
+    log = (block_run["work"] / "logs" / "ihp-sg13g2" / design(block_run) / "base" / "2_4_floorplan_pdn.log").read_text()
+    for cell in CELLS:
+        want = block_run["manifest"]["cells"].get(cell, {}).get("instances", [])
+        assert want, f"{cell} not in the block"
+        assert masters[cell] == len(want), masters
+        assert all(insts.get(i) == cell for i in want), f"{cell}: {want} not all in 6_final.v"
+        # The POST_PDN hook connected VDD/VSS of the dont_touch instances.
+        assert f"setro: VDD/VSS connected on {len(want)} {cell} cells" in log, cell
+    assert sum(masters.values()) < 150, masters
     times = ", ".join(f"{k} {v:.0f} s" for k, v in block_run["seconds"].items())
-    print(f"block: {cell}: {sum(masters.values())} cells ({masters[cell]} {cell}); {times}")
+    print(f"block: {sum(masters.values())} cells ("
+          + ", ".join(f"{masters[c]} {c}" for c in CELLS) + f"); {times}")
 
 
 def test_block_gds_pins(block_run):
     """Top-level pins as the kit deck wants them: shape on datatype 2, name on 25."""
     import klayout.db as kdb
     ly = kdb.Layout()
-    ly.read(str(results(block_run) / "6_final.gds"))
-    top = ly.cell(DESIGN)
+    ly.read(str(block_run["results"] / "6_final.gds"))
+    top = ly.cell(design(block_run))
     texts, pins = {}, set()
     for li in ly.layer_indexes():
         info = ly.get_info(li)
@@ -71,8 +85,9 @@ def test_block_gds_pins(block_run):
                 texts[s.text.string] = info
             elif info.datatype == 2:
                 pins.add(info.layer)
-    ports = {"clk", "rst_n", "d[0]", "d[1]", "q[0]", "q[1]", "VDD", "VSS"}
-    assert ports <= set(texts), texts
+    ports = set(block_run["manifest"]["ports"]) | {"VDD", "VSS"}
+    assert len(ports) > 4
+    assert ports <= set(texts), sorted(ports - set(texts))
     assert all(texts[n].datatype == 25 and texts[n].layer in pins for n in ports), texts
     print(f"block GDS: {len(ports)} pin names on datatype 25 over pin shapes on datatype 2")
 
@@ -82,34 +97,41 @@ def test_block_gds_pins(block_run):
 def test_block_sta(block_run):
     p = block_run["sta"]
     assert p.returncode == 0 and "block_sta: PASS" in p.stdout, out(p)
-    cell = block_run["cell"]
-    for corner in ("typ", "slow"):
-        for delay in ("max", "min"):
-            assert re.search(rf"block_sta: {corner} {delay}: path through 4 {cell} instance", p.stdout), p.stdout
-        rpt = (block_run["work"] / "checks" / cell / "sta" / f"sta_{corner}.rpt").read_text()
-        assert re.search(rf"dly\d_\d/\S+ \({cell}\)", rpt)
-    if cell == OUR_CELL:
-        assert "our Liberty read without a word" in p.stdout
+    assert "our Liberty read without a word" in p.stdout
+    import cellspec
+    for cell in CELLS:
+        d = block_run["manifest"]["cells"][cell]
+        # a chain: the path runs through every cell of its bit; a gate: its one instance
+        depth = len(d["instances"]) // len(d["launch"]) if d["kind"] == "chain" else 1
+        for pin in cellspec.outputs(cell):
+            for corner in ("typ", "slow"):
+                for delay in ("max", "min"):
+                    assert re.search(rf"block_sta: {corner} {delay} {cell}/{pin}: path through {depth} {cell} "
+                                     rf"instance.*slack \S+ ns \(MET\)", p.stdout), (cell, pin, p.stdout)
+                rpt = (block_run["work"] / "checks" / "sta" / f"sta_{corner}_{cell}_{pin}.rpt").read_text()
+                assert re.search(rf"/{pin} \({cell}\)", rpt)
     print(p.stdout.strip())
 
 
-def sta_gate(block_run, work, *args):
-    return subprocess.run([sys.executable, str(ROOT / "checks" / "block_sta.py"), "--cell", block_run["cell"],
+def sta_gate(work, *args):
+    return subprocess.run([sys.executable, str(ROOT / "checks" / "block_sta.py"),
                            "--work", str(work), *map(str, args)], capture_output=True, text=True)
 
 
 def copy_results(block_run, dst):
-    sub = Path("results") / "ihp-sg13g2" / DESIGN / block_run["cell"]
+    sub = Path("results") / "ihp-sg13g2" / design(block_run) / "base"
     (dst / sub).mkdir(parents=True)
     for f in ("6_final.v", "6_final.sdc", "6_final.spef"):
-        shutil.copy(block_run["work"] / sub / f, dst / sub / f)
+        shutil.copy(block_run["results"] / f, dst / sub / f)
+    (dst / "gen").mkdir()
+    shutil.copy(block_run["work"] / "gen" / "manifest.json", dst / "gen")
     return dst / sub
 
 
 def test_block_sta_period_edges(block_run, rundir):
     """Setup slack moves with the period one for one: the period just past the
     worst slack must fail, just inside must pass."""
-    worst = min(float(s) for s in re.findall(r"max: .* slack (-?[0-9.]+) ns", block_run["sta"].stdout))
+    worst = min(float(s) for s in re.findall(r" max \S+: .* slack (-?[0-9.]+) ns", block_run["sta"].stdout))
     for margin, want in ((-0.02, 1), (0.02, 0)):
         d = rundir / f"m{margin}"
         res = copy_results(block_run, d)
@@ -117,27 +139,46 @@ def test_block_sta_period_edges(block_run, rundir):
         period = float(re.search(r"-period (\S+)", sdc)[1])
         new = period - worst + margin
         (res / "6_final.sdc").write_text(re.sub(r"-period \S+", f"-period {new:.4f}", sdc))
-        p = sta_gate(block_run, d, "--out", d / "sta")
+        p = sta_gate(d, "--out", d / "sta")
         assert p.returncode == want, f"period {new:.4f}:\n" + out(p)
         print(f"sta: period {period} -> {new:.4f} ns (worst slack {worst} {margin:+} ns): "
               + ("caught, not met" if want else "passes"))
 
 
-def test_block_sta_damaged_liberty(block_run, rundir):
-    """A copy of our Liberty whose cell has an arc from a pin it does not have."""
-    assert block_run["cell"] == OUR_CELL, "the block gates run with our cell, not the stand-in"
+@pytest.mark.parametrize("kind,cmd,unit", [("max slew", "max_transition", "ns"),
+                                           ("max capacitance", "max_capacitance", "pF")])
+def test_block_sta_limit_edges(block_run, rundir, kind, cmd, unit):
+    """The SDC limit just under the worst pin's value must fail, just over must pass."""
+    worst = float(re.search(rf"block_sta: {kind}: worst \S+ ([0-9.]+) {unit}", block_run["sta"].stdout)[1])
+    for margin, want in ((-0.002, 1), (0.002, 0)):
+        d = rundir / f"m{margin}"
+        res = copy_results(block_run, d)
+        sdc = (res / "6_final.sdc").read_text()
+        bad, n = re.subn(rf"^set_{cmd} \S+", f"set_{cmd} {worst + margin:.4f}", sdc, flags=re.M)
+        assert n == 1, f"no set_{cmd} in 6_final.sdc"
+        (res / "6_final.sdc").write_text(bad)
+        p = sta_gate(d, "--out", d / "sta")
+        assert p.returncode == want, f"{cmd} {worst + margin:.4f}:\n" + out(p)
+        print(f"sta: {cmd} {worst + margin:.4f} {unit} (worst {worst} {margin:+}): "
+              + ("caught" if want else "passes"))
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_block_sta_damaged_liberty(block_run, rundir, cell):
+    """A copy of our Liberty where the cell has an arc from a pin it does not have."""
     libs = rundir / "lib"
     libs.mkdir()
     for f in (ROOT / "lib").glob("setro_*.lib"):
         text = f.read_text()
-        bad, n = re.subn(r'related_pin\s*:\s*"A"', 'related_pin : "B"', text, count=1)
+        group = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text, re.M)
+        assert group, f"no {cell} group in {f.name}"
+        i = group.end()
+        bad, n = re.subn(r'related_pin\s*:\s*"\w+"', 'related_pin : "NOPIN"', text[i:], count=1)
         assert n == 1
-        (libs / f.name).write_text(bad)
-    p = subprocess.run([sys.executable, str(ROOT / "checks" / "block_sta.py"), "--cell", OUR_CELL,
-                        "--work", str(block_run["work"]), "--lib-dir", str(libs), "--out", str(rundir / "sta")],
-                       capture_output=True, text=True)
+        (libs / f.name).write_text(text[:i] + bad)
+    p = sta_gate(block_run["work"], "--lib-dir", libs, "--out", rundir / "sta")
     assert p.returncode == 1, out(p)
-    print("sta: our Liberty with related_pin B (no such pin): caught: "
+    print(f"sta: our Liberty with a {cell} arc from NOPIN (no such pin): caught: "
           + next(ln for ln in p.stdout.splitlines() if "FAIL" in ln))
 
 
@@ -152,26 +193,34 @@ def test_block_drc(block_run):
 
 # ------------------------------------------------------------------ (c) LVS
 
+def unwrap(cdl):
+    """The CDL with continuation lines ("+ ...") joined to their card."""
+    return re.sub(r"\n\+\s*", " ", cdl)
+
+
 def test_block_lvs(block_run):
     p = block_run["lvs"]
     assert p.returncode == 0, out(p)
     assert "lvs: PASS" in p.stdout, out(p)
-    cdl = (block_run["work"] / "checks" / block_run["cell"] / "lvs" / f"{DESIGN}.cdl").read_text()
+    cdl = unwrap((block_run["work"] / "checks" / "lvs" / f"{design(block_run)}.cdl").read_text())
     assert "FILLER" in cdl  # write_cdl -include_fillers
+    for cell in CELLS:
+        assert re.search(rf"^X\S+ .* VDD VSS {cell}$", cdl, re.M), f"no {cell} instance in the block CDL"
     print(next(ln for ln in p.stdout.splitlines() if "lvs: PASS" in ln))
 
 
-def test_block_lvs_cut_vdd_fails(block_run, rundir):
-    """The trap of dont_touch cells: one chain cell's VDD not on the VDD net."""
-    cell = block_run["cell"]
-    src = block_run["work"] / "checks" / cell / "lvs" / f"{DESIGN}.cdl"
-    text = src.read_text()
-    bad, n = re.subn(rf"^(Xdly0_2 .*?) VDD VSS {cell}$", rf"\1 VDD_open VSS {cell}", text, count=1, flags=re.M)
-    assert n == 1, "no dly0_2 line to damage"
-    f = rundir / f"{DESIGN}.cdl"
+@pytest.mark.parametrize("cell", CELLS)
+def test_block_lvs_cut_vdd_fails(block_run, rundir, cell):
+    """The trap of dont_touch cells: one instance's VDD not on the VDD net."""
+    src = block_run["work"] / "checks" / "lvs" / f"{design(block_run)}.cdl"
+    text = unwrap(src.read_text())
+    bad, n = re.subn(rf"^(X(\S+) .*?) VDD VSS {cell}$", rf"\1 VDD_open VSS {cell}", text, count=1, flags=re.M)
+    assert n == 1, f"no {cell} line to damage"
+    inst = re.search(rf"^X(\S+) .* VDD_open VSS {cell}$", bad, re.M)[1]
+    f = rundir / f"{design(block_run)}.cdl"
     f.write_text(bad)
-    p = subprocess.run([python_exe(), str(ROOT / "checks" / "lvs.py"), str(results(block_run) / "6_final.gds"),
-                        str(f), "--topcell", DESIGN, "--run-dir", str(rundir / "lvs")],
+    p = subprocess.run([python_exe(), str(ROOT / "checks" / "lvs.py"), str(block_run["results"] / "6_final.gds"),
+                        str(f), "--topcell", design(block_run), "--run-dir", str(rundir / "lvs")],
                        capture_output=True, text=True)
     assert p.returncode == 1, out(p)
-    print("lvs: dly0_2 VDD cut in the schematic: caught")
+    print(f"lvs: {inst} ({cell}) VDD cut in the schematic: caught")

@@ -22,8 +22,8 @@ GATE = ROOT / "checks" / "block_spec.py"
 SPEC = ROOT / "block" / "spec.tcl"
 
 
-def gate(cell, *args, env=None):
-    return subprocess.run([sys.executable, str(GATE), "--cell", cell, *map(str, args)],
+def gate(*args, env=None):
+    return subprocess.run([sys.executable, str(GATE), *map(str, args)],
                           capture_output=True, text=True, env=env)
 
 
@@ -87,13 +87,12 @@ def test_spec_matches_flow(block_run):
 @pytest.mark.parametrize("case", DAMAGED, ids=[c[0] for c in DAMAGED])
 def test_spec_damaged_fails(block_run, rundir, case):
     name, what, damage, item = case
-    assert block_run["cell"] == "setro_dly2_1", "the block gates run with our cell, not the stand-in"
     text = SPEC.read_text()
     bad = damage(text)
     assert bad != text, f"damage '{what}' changed nothing"
     f = rundir / "spec.tcl"
     f.write_text(bad)
-    p = gate(block_run["cell"], "--spec", f, "--out", rundir / "q")
+    p = gate("--spec", f, "--out", rundir / "q")
     lines = [ln for ln in p.stdout.splitlines() if "MISMATCH" in ln]
     assert p.returncode == 1, f"damaged spec ({what}) not caught:\n{p.stdout}{p.stderr}"
     assert any(item in ln for ln in lines), f"{what}: no mismatch on '{item}':\n{p.stdout}"
@@ -103,7 +102,7 @@ def test_spec_damaged_fails(block_run, rundir, case):
 def test_spec_just_inside_tolerance_passes(block_run, rundir):
     f = rundir / "spec.tcl"
     f.write_text(scale(scale(SPEC.read_text(), "period", 1.0005), "late", 0.9995))
-    p = gate(block_run["cell"], "--spec", f, "--out", rundir / "q")
+    p = gate("--spec", f, "--out", rundir / "q")
     assert p.returncode == 0, p.stdout + p.stderr
     print("spec: period +0.05 % and late derate -0.05 % (inside 0.1 %): passed")
 
@@ -111,20 +110,21 @@ def test_spec_just_inside_tolerance_passes(block_run, rundir):
 def test_flow_damaged_fails(block_run, rundir):
     """A copy of the flow's results whose final SDC has another late derate."""
     work = block_run["work"]
-    cell = block_run["cell"]
-    sub = Path("ihp-sg13g2") / "setro_dly_chain" / cell
+    sub = Path("ihp-sg13g2") / block_run["manifest"]["design"] / "base"
     for part in ("results", "logs"):
         shutil.copytree(work / part / sub, rundir / part / sub,
                         ignore=shutil.ignore_patterns("*.gds", "[1-5]_*.odb"))
+    shutil.copytree(work / "gen", rundir / "gen")
     sdc = rundir / "results" / sub / "6_final.sdc"
     text = sdc.read_text()
     assert "set_timing_derate -late 1.0500" in text
     sdc.write_text(text.replace("set_timing_derate -late 1.0500", "set_timing_derate -late 1.0520"))
-    p = gate(cell, "--work", rundir, "--out", rundir / "q")
+    p = gate("--work", rundir, "--out", rundir / "q")
     lines = [ln for ln in p.stdout.splitlines() if "MISMATCH" in ln]
     assert p.returncode == 1, p.stdout + p.stderr
     assert any("sdc derate late" in ln for ln in lines), p.stdout
-    assert any("odb derate late measured" in ln for ln in lines), p.stdout
+    for cell in block_run["manifest"]["cells"]:
+        assert any(re.search(rf"odb derate late measured at \w+ on {cell}:", ln) for ln in lines), p.stdout
     print(f"damaged flow: 6_final.sdc late derate 1.052: caught ({len(lines)} mismatches: "
           "in the SDC and as measured on the odb)")
 
@@ -132,10 +132,10 @@ def test_flow_damaged_fails(block_run, rundir):
 def test_bad_spec_and_nokit(block_run, rundir):
     f = rundir / "spec.tcl"
     f.write_text(SPEC.read_text().replace("max_capacitance 0.2", ""))
-    p = gate(block_run["cell"], "--spec", f, "--out", rundir / "q")
+    p = gate("--spec", f, "--out", rundir / "q")
     assert p.returncode == 2 and "max_capacitance" in p.stderr, p.stdout + p.stderr
     print("spec without max_capacitance: refused, exit 2")
     env = dict(os.environ, PDK_ROOT=str(rundir / "nokit"))
-    p = gate(block_run["cell"], "--out", rundir / "q2", env=env)
+    p = gate("--out", rundir / "q2", env=env)
     assert p.returncode == 2 and "nokit" in p.stderr, p.stdout + p.stderr
     print("PDK_ROOT without the kit: nokit, exit 2")

@@ -16,6 +16,7 @@ import time
 
 import pytest
 
+from signoff import record  # noqa: E402
 from conftest import CELLS, ROOT, setro
 
 sys.path.insert(0, str(ROOT / "checks"))
@@ -261,6 +262,7 @@ def test_regenerate(cell, corner, pex_of, rundir):
     assert not miss, "regenerated Liberty departs from the arc rule:\n" + "\n".join(miss)
     miss = libcompare.compare(only_cell(libcompare.read(committed), cell), only_cell(libcompare.read(out), cell))
     assert not miss, f"regenerated Liberty differs from lib/ for {cell}:\n" + "\n".join(miss)
+    record(cell, f"liberty_{corner}", "fresh char equal within 1 %")
     print(f"char {cell} {corner}: arcs and whens by the rule; every value within 1 % (time: or 0.5 ps) of lib/{name}.lib")
 
 

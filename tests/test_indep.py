@@ -25,6 +25,7 @@ import cellspec  # noqa: E402  (conftest puts checks/ on the path)
 import indep  # noqa: E402
 from conftest import CELLS, RUN  # noqa: E402
 import liberty  # noqa: E402
+from signoff import record  # noqa: E402
 
 LIBS = {"typ": "lib/setro_typ_1p20V_27C.lib", "slow": "lib/setro_slow_1p08V_125C.lib"}
 CORNERS = list(LIBS)
@@ -403,6 +404,9 @@ def test_committed_liberty_passes(root, measured, cell, corner):
     assert len(meas["arcs"]) == len(view["arcs"])
     for p in view["inputs"]:
         assert any(ok and t.startswith(f"capacitance {p}:") for ok, t in lines), p
+    worst = max(abs(float(m[1]) - float(m[2])) / float(m[3]) for m in
+                (re.search(r"lib (\S+) sim (\S+) \(limit (\S+)", x) for _, x in lines) if m and float(m[3]) > 0)
+    record(cell, f"indep_{corner}", f"{len(lines)} checks, worst {worst:.2f} of limit")
 
 
 @pytest.mark.parametrize("cell,damage,corner", CASES, ids=[_id(c, d[0], k) for c, d, k in CASES])

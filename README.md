@@ -2,10 +2,21 @@
 
 Side-channel-resistant standard cells for the open IHP SG13G2 kit, drawn to
 abut the kit's `sg13g2_stdcell` cells (3.78 um rows, 0.48 um site, rails and
-pins on Metal1). This release carries the spine: `setro_dly2_1`, the fixed
-delay that sets t_eval in the TEL scheme, from a hand-placed layout through
-DRC, LVS, extraction, characterization, a routed block and the block's own
-DRC and LVS.
+pins on Metal1). Each cell goes from a hand-placed layout through DRC, LVS,
+extraction, characterization, a routed block and the block's own DRC and LVS.
+
+| cell | what | size |
+| --- | --- | --- |
+| `setro_dly2_1` | the fixed delay that sets t_eval in the TEL scheme | 7 sites, 12.70 um2 |
+| `setro_ddpl_and2_1` | SC-DDPL AND2/NAND2 on TEL rail pairs: A AN B BN in, Y YN out | 18 sites, 32.66 um2 |
+| `setro_ddpl_xor2_1` | SC-DDPL XOR2/XNOR2 on TEL rail pairs | 17 sites, 30.84 um2 |
+
+The TEL gates are the all-NAND template of the SC-DDPL paper (4 NAND2 and two
+fan-in-balanced NAND3, or 6 NAND2), each drawn as one cell: the evaluation
+edge (level-1 NMOS, level-2 PMOS) wide, the precharge edge narrow, every
+level-1 stack with the A-side rail at the output so every datum charges one
+stack node. Both outputs are low while all rails are low and high once all
+are high.
 
 ## On a fresh machine
 
@@ -42,10 +53,18 @@ the DRC deck.
 - `views -kit KITCELL`: a kit cell read from the kit GDS and extracted by the
   same Magic script into `build/views/kit/KITCELL/`, so a kit peer is
   measured like for like with our cell.
-- `char`: one ngspice session per corner on the parasitic netlist; NLDM
-  tables (cell_rise, cell_fall, rise/fall_transition), internal power, pin
-  capacitance and leakage into `lib/setro_<corner>_<V>_<T>C.lib`, named like
-  the kit's, on the grid of `lib/grid.tcl`. At typ 27 C it also writes the
+- `char`: one ngspice session per cell and corner on the parasitic netlist
+  (a DC circuit for every input state, then one circuit per grid point with
+  one instance per arc, each as long as its load needs); every arc from an
+  input to an output that depends on it, its side inputs at values that let
+  it through (chosen from the function: other outputs held, then TEL pairs
+  holding a datum with the partner rail low, then the smallest vector), written
+  as `when` and `sdf_cond`; timing_sense and `function` from the spec;
+  NLDM tables (cell_rise, cell_fall, rise/fall_transition), internal power per
+  arc (counted over the energy window of `lib/grid.tcl`), capacitance of every
+  input, leakage per input state and their mean into
+  `lib/setro_<corner>_<V>_<T>C.lib`, named like the kit's, on the grid of
+  `lib/grid.tcl`. At typ 27 C it also writes the
   specify delays of the cell's Verilog model. The header and each cell group record the
   layout each cell was made from (path and sha256); the committed Liberty and
   specify delays are written only from a netlist of the committed `.mag`
@@ -55,8 +74,15 @@ the DRC deck.
   pins) from its GDS and LEF into `template.tcl`.
 
 A cell is one folder `cells/CELL/`: the hand-placed `.mag`, the hand-written
-`.cdl`, the Verilog model, `spec.tcl` (pins, kit peer, goals) and the
-generated LEF. Adding a cell touches no other file.
+`.cdl`, the Verilog model, `spec.tcl` and the generated LEF. The spec (a Tcl
+dict, read by `checks/cellspec.py` for the Python gates) gives the pins with
+direction, use and each output's `function`, the TEL pairs of a TEL cell
+(`tel {inputs {{A AN} {B BN}} outputs {{Y YN}}}`), the kit netlists the cell
+is measured beside (`kit_netlists`, or one `kit_peer`) and the goals. Its
+damaged copies live in `tests/cases/CELL/` with a manifest `cases.tsv`
+(file, gate, expect, why). Adding a cell touches no other file: every gate
+finds the cells under `cells/` (`tests/test_new_cell.py` shows a new folder
+picked up by each).
 
 ## Gates (`make test`)
 
@@ -64,11 +90,13 @@ generated LEF. Adding a cell touches no other file.
 | --- | --- |
 | DRC (`checks/drc.py`) | any marker of the kit's `run_drc.py --no_density`, every kind counted, on the lone cell and on abutment rows with kit cells (plain and flipped); a top cell with nothing on Activ, GatPoly or Metal1 (empty, or another kit's layers) |
 | LVS (`checks/lvs.py`) | anything but "Netlists match" with every device an exact match and every pin paired with the pin of its exact name (case included, as spelled in the CDL), read from the reports |
-| function (`tests/bench/function.py`) | parasitic netlist at typ and slow sampling a bit pattern differently from the Verilog model in Icarus |
+| function (`tests/bench/function.py`) | parasitic netlist at typ and slow sampling differently from the Verilog model in Icarus: a bit pattern for single-rail cells; for TEL cells every datum and every pair of consecutive data (17 cycles: precharge, the datum's rails first and their partners 300 ps later, post-evaluation, all falling), rail levels sampled at the end of precharge, mid-evaluation and the end of post-evaluation, and the output datum decoded from which output rail rose first (by at least 50 ps) |
 | views | a layout of another process accepted; two runs giving other bytes; committed LEF not equal to the regenerated one; a LEF off its GDS (`checks/lefcheck.py`: ORIGIN, FOREIGN, SIZE, pins on their net and covering its Metal1.pin shapes, OBS covering the other Metal1, antenna areas); a Liberty value off a fresh `char` by more than 1 % (0.5 ps); a Liberty not made from the committed layout; specify delays not from the Liberty; a KLayout XOR equal to a kit cell |
-| independent bench (`tests/bench/indep.py`) | any Liberty entry off its own simulation (every point of every delay, transition and power table, pin capacitance and its ranges, leakage of each state and the mean), `function` unlike the Verilog model in Icarus or the netlist's DC states, timing_sense unlike the function, area unlike the GDS prBoundary, a table index, template or limit unlike `lib/grid.tcl` |
-| block (`block/`) | the routed block's DRC, LVS, STA through the cell, or a flow setting off `block/spec.tcl` |
+| independent bench (`tests/bench/indep.py`) | any Liberty entry off its own simulation of each arc under the Liberty's own `when` (every point of every delay, transition and power table, pin capacitance and its ranges, leakage of each state and the mean), an arc missing or extra, a `when` that does not name every other input once, does not let the input through or lets another output move, `function` unlike the Verilog model in Icarus or the netlist's DC states, timing_sense unlike the function, area unlike the GDS prBoundary, a table index, template or limit unlike `lib/grid.tcl` |
+| block (`block/`) | the routed block's DRC, LVS, STA through each cell, or a flow setting off `block/spec.tcl` |
+| cases (`tests/test_cell_cases.py`) | a damaged copy of `tests/cases/CELL/cases.tsv` not failing the gate its row names (or an at-limit copy failing) |
 | unmet list | a goal of a spec not met and not in `unmet.tsv`, or listed but met |
+| sign-off (`scripts/signoff.py`) | this run's table of key figures (a row per cell, a column per gate) unlike the committed `reports/signoff.md`, or a gate that left no figure for a cell |
 
 Each gate has damaged copies (in `tests/cases/` or made at test time) that
 must fail it. The unmet list, `unmet.tsv`, holds each figure not yet met with
@@ -76,8 +104,17 @@ its goal and measured value; `python3 checks/unmet.py` prints it.
 
 ## Reports
 
-`reports/CELL.md`: area, delay, slew, energy and leakage beside the cell's
-kit peer (`spec.tcl` kit_peer), both extracted by `views` (the kit cell from
-the kit GDS) and measured by one bench, with the kit Liberty as a reference
-column, and a picture of the layout. Every goal stated against the kit takes
-this like-for-like measurement.
+`reports/CELL.md`: area, each arc's delay and slew, energy and leakage
+beside the cell's kit netlists (`spec.tcl` kit_netlists: for the TEL gates
+the same netlist in kit cells and the WDDL gate of kit cells; for
+`setro_dly2_1` its one kit peer), every kit cell extracted by `views -kit`
+from the kit GDS with our Magic script, all measured by one bench, and a
+picture of the layout. TEL cells also get the supply energy per TEL cycle
+and the output rail gap for each datum with 200 ps input rail gaps (the
+t_eval loss). A single kit peer keeps the kit Liberty as a reference column.
+Every goal stated against the kit takes this like-for-like measurement.
+
+`reports/signoff.md`: a row per cell, a column per gate with its key figure
+(markers, match, worst deviation from the independent bench, area, delay),
+written by `make signoff` from the records of a `make test` run and compared
+with a fresh run by `make test` itself.

@@ -35,9 +35,13 @@ lib: char
 block: views
 	$(MAKE) -C block
 
-# Every gate, each damaged copy shown failing (-s prints what each test caught).
+# Every gate, each damaged copy shown failing. TEST_JOBS pytest-xdist workers
+# (default NUM_CORES), each test module on one worker; TEST_JOBS=1 runs them in
+# one process with -s, printing what each test caught.
+TEST_JOBS ?= $(NUM_CORES)
+PYTEST_JOBS := $(if $(filter 1,$(TEST_JOBS)),-s,-n $(TEST_JOBS) --dist loadgroup)
 test: views
-	python3 -m pytest -v -s -ra tests
+	python3 -m pytest -v -ra $(PYTEST_JOBS) tests
 	python3 scripts/signoff.py --check
 
 # reports/signoff.md from the records of the last `make test` (commit it).

@@ -22,11 +22,13 @@ if ((${#missing[@]})); then
   apt-get install -y -qq "${missing[@]}"
 fi
 
-# pytest runs the gates; some tests edit layouts in-process with klayout.db.
-for m in pytest klayout; do
+# pytest runs the gates (pytest-xdist spreads them over NUM_CORES workers);
+# some tests edit layouts in-process with klayout.db.
+declare -A pips=([pytest]=pytest [xdist]=pytest-xdist [klayout]=klayout)
+for m in pytest xdist klayout; do
   if ! python3 -c "import $m" 2>/dev/null; then
-    say "pip install $m"
-    python3 -m pip install --quiet --disable-pip-version-check "$m"
+    say "pip install ${pips[$m]}"
+    python3 -m pip install --quiet --disable-pip-version-check "${pips[$m]}"
   fi
 done
 py="${PYTHON_EXE:-python3}"

@@ -39,6 +39,7 @@ GATES = [
     ("liberty_slow", "Liberty vs char, slow"),
     ("indep_typ", "independent bench, typ"),
     ("indep_slow", "independent bench, slow"),
+    ("block_sta", "routed block, STA"),
 ]
 TYP_LIB = ROOT / "lib" / "setro_typ_1p20V_27C.lib"
 

@@ -20,7 +20,7 @@ namespace eval setro::char {
     variable t0    0.2e-9  ;# first input edge, s
     # Quiet time after each input ramp by corner, s: A + B * load (pF), sized
     # for the corner at 150 C with 1.3x room over the slowest cell measured:
-    # the layout of setro_ddpl_and2_1 (its NAND3 pull-down) settles to
+    # the AND2 TEL gate's layout (its NAND3 pull-down) settles to
     # `settle` 0.52 ns + 67 ns/pF after the ramp at slow 150 C; its schematic
     # 0.26 ns + 32 ns/pF at typ 150 C, 0.36 ns + 43 ns/pF at slow. Every run
     # checks the outputs settled and names this variable if not.

@@ -20,6 +20,9 @@ CELLS = cellspec.cells()
 FIRST = CELLS[:1]
 # Test run folders; SETRO_TEST_RUN gives a worker its own (one run folder per worker).
 RUN = Path(os.environ.get("SETRO_TEST_RUN") or ROOT / "run" / "tests").resolve()
+# pytest-xdist: each worker its own run folder (the sign-off records stay shared).
+if os.environ.get("PYTEST_XDIST_WORKER"):
+    RUN = RUN / os.environ["PYTEST_XDIST_WORKER"]
 
 
 def kit_root():
@@ -128,6 +131,25 @@ def block_run():
 
 def pytest_sessionstart(session):
     """A run's sign-off records start empty: a gate that does not pass this time
-    must not show a figure left by an earlier run (scripts/signoff.py)."""
-    if not session.config.option.collectonly:
-        shutil.rmtree(RUN / "signoff", ignore_errors=True)
+    must not show a figure left by an earlier run (scripts/signoff.py). Only the
+    controller clears them, not each pytest-xdist worker."""
+    import signoff
+    if not session.config.option.collectonly and not os.environ.get("PYTEST_XDIST_WORKER"):
+        shutil.rmtree(signoff.RECORDS, ignore_errors=True)
+
+
+# Tests that share more than a run folder stay on one pytest-xdist worker: a
+# module's session fixtures (views, one measurement per corner) are made once,
+# and the block flow (run/block) and the char test that puts another layout
+# into build/views for a moment never run beside each other.
+SHARED = {"test_char": "build", "test_block": "build", "test_block_spec": "build"}
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "xdist_group(name): tests that run on one pytest-xdist worker")
+
+
+def pytest_collection_modifyitems(config, items):
+    for item in items:
+        mod = item.module.__name__
+        item.add_marker(pytest.mark.xdist_group(SHARED.get(mod, mod)))

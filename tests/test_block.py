@@ -22,6 +22,7 @@ from pathlib import Path
 
 import pytest
 
+from signoff import record  # noqa: E402
 from conftest import CELLS, ROOT
 
 
@@ -110,6 +111,7 @@ def test_block_sta(block_run):
                                      rf"instance.*slack \S+ ns \(MET\)", p.stdout), (cell, pin, p.stdout)
                 rpt = (block_run["work"] / "checks" / "sta" / f"sta_{corner}_{cell}_{pin}.rpt").read_text()
                 assert re.search(rf"/{pin} \({cell}\)", rpt)
+        record(cell, "block_sta", f"met through {len(d['instances'])} instance(s), typ and slow")
     print(p.stdout.strip())
 
 

@@ -405,7 +405,7 @@ def test_committed_liberty_passes(root, measured, cell, corner):
     for p in view["inputs"]:
         assert any(ok and t.startswith(f"capacitance {p}:") for ok, t in lines), p
     worst = max(abs(float(m[1]) - float(m[2])) / float(m[3]) for m in
-                (re.search(r"lib (\S+) sim (\S+) \(limit (\S+)", x) for _, x in lines) if m and float(m[3]) > 0)
+                (re.search(r"lib ([-+0-9.eE]+) sim ([-+0-9.eE]+) \(limit ([-+0-9.eE]+)", x) for _, x in lines) if m and float(m[3]) > 0)
     record(cell, f"indep_{corner}", f"{len(lines)} checks, worst {worst:.2f} of limit")
 
 

@@ -2,13 +2,15 @@
 the committed reports/signoff.md. The comparison of this run's own records runs
 after pytest (make test); here the comparison itself is shown to catch a moved
 figure and a gate that left no record, on records made in the run folder."""
+import importlib.util
 import json
-import sys
 
 from conftest import CELLS, ROOT
 
-sys.path.insert(0, str(ROOT / "scripts"))
-import signoff  # noqa: E402
+# scripts/signoff.py by path: tests/signoff.py (the records) has the same name
+_spec = importlib.util.spec_from_file_location("signoff_table", ROOT / "scripts" / "signoff.py")
+signoff = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(signoff)
 
 
 def write_records(folder, figure="ok"):

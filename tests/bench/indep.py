@@ -105,7 +105,7 @@ TOL = {"delay": (0.002, 0.5e-12), "transition": (0.005, 1e-12), "power": (0.005,
 EXACT = 1e-6               # relative match of indices and limits to the grid
 AREA_TOL = 1e-6            # um2
 SWAP_MARGIN = 2.0          # rise and fall must differ by this many limits somewhere
-# Fixed max time step. Halving it moves, on setro_dly2_1: delays < 0.03 ps,
+# Fixed max time step. Halving it moves, on the delay cell: delays < 0.03 ps,
 # transitions < 0.1 %, energies < 0.05 %, the input charge at the fastest ramp
 # 0.2 %; on the TEL gates (schematic, 3 arcs): delays < 0.04 ps, transitions
 # < 0.16 % (0.04 ps), energies < 0.35 % (0.01 fJ, on the 2.4 fJ output-rise
@@ -115,7 +115,7 @@ STEP = 1e-12
 RAMP_Q = 1e-12             # ramp times are whole ps (the grid's fastest, 31 ps, exact)
 SETTLE_FRAC = 5e-4         # output within 0.05 % of the rail at the end of a window:
                            # the rest of its swing would fall into the next window
-# Quiet time after each input ramp, per corner: (fixed, per load). setro_dly2_1
+# Quiet time after each input ramp, per corner: (fixed, per load). The delay cell
 # settles (to SETTLE_FRAC) within 0.54 ns + 30 ns/pF at slow; the TEL gates'
 # NAND3 stacks at slow need more than 8.2 ns and at most 16.4 ns at 0.18 pF
 # (measured: the 40 ns/pF window failed, its doubling passed). A window too

@@ -93,7 +93,7 @@ picked up by each).
 | function (`tests/bench/function.py`) | parasitic netlist at typ and slow sampling differently from the Verilog model in Icarus: a bit pattern for single-rail cells; for TEL cells every datum and every pair of consecutive data (17 cycles: precharge, the datum's rails first and their partners 300 ps later, post-evaluation, all falling), rail levels sampled at the end of precharge, mid-evaluation and the end of post-evaluation, and the output datum decoded from which output rail rose first (by at least 50 ps) |
 | views | a layout of another process accepted; two runs giving other bytes; committed LEF not equal to the regenerated one; a LEF off its GDS (`checks/lefcheck.py`: ORIGIN, FOREIGN, SIZE, pins on their net and covering its Metal1.pin shapes, OBS covering the other Metal1, antenna areas); a Liberty value off a fresh `char` by more than 1 % (0.5 ps); a Liberty not made from the committed layout; specify delays not from the Liberty; a KLayout XOR equal to a kit cell |
 | independent bench (`tests/bench/indep.py`) | any Liberty entry off its own simulation of each arc under the Liberty's own `when` (every point of every delay, transition and power table, pin capacitance and its ranges, leakage of each state and the mean), an arc missing or extra, a `when` that does not name every other input once, does not let the input through or lets another output move, `function` unlike the Verilog model in Icarus or the netlist's DC states, timing_sense unlike the function, area unlike the GDS prBoundary, a table index, template or limit unlike `lib/grid.tcl` |
-| block (`block/`) | the routed block's DRC, LVS, STA through each cell, or a flow setting off `block/spec.tcl` |
+| block (`block/`) | the routed block (generated from the specs by `block/gen_block.py`: every single-rail cell as a delay chain between kit flops, every other cell once with each input from and each output to its own kit flop) not reaching its final GDS with every instance powered; its DRC or LVS; STA at typ and slow not met through every output pin of every cell, or a slew or capacitance limit broken; a flow setting off `block/spec.tcl` |
 | cases (`tests/test_cell_cases.py`) | a damaged copy of `tests/cases/CELL/cases.tsv` not failing the gate its row names (or an at-limit copy failing) |
 | unmet list | a goal of a spec not met and not in `unmet.tsv`, or listed but met |
 | sign-off (`scripts/signoff.py`) | this run's table of key figures (a row per cell, a column per gate) unlike the committed `reports/signoff.md`, or a gate that left no figure for a cell |

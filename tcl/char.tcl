@@ -23,8 +23,11 @@ namespace eval setro::char {
     # the AND2 TEL gate's layout (its NAND3 pull-down) settles to
     # `settle` 0.52 ns + 67 ns/pF after the ramp at slow 150 C; its schematic
     # 0.26 ns + 32 ns/pF at typ 150 C, 0.36 ns + 43 ns/pF at slow. Every run
-    # checks the outputs settled and names this variable if not.
-    variable quiet {typ {0.6e-9 65e-9} fast {0.6e-9 65e-9} slow {0.8e-9 85e-9}}
+    # checks the outputs settled and names this variable if not. A is at
+    # least 1 ns: an edge leaves stack nodes creeping below threshold, and the
+    # next edge's delay depends on how long it waited (0.5 ps on the AND2's
+    # 150 ps precharge fall after 0.6 ns instead of 1 ns).
+    variable quiet {typ {1.0e-9 65e-9} fast {1.0e-9 65e-9} slow {1.0e-9 85e-9}}
     variable options {abstol=1e-15}
     variable cq    1e-15   ;# input charge integrator, F (1 V per fC)
     variable debug_settle 0   ;# 1: measure when each output settles (tuning quiet)

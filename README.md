@@ -28,11 +28,14 @@ Set up and run every test (the command CI runs):
 
     make test
 
-Both install what is missing (Debian packages, pytest) through
-`scripts/setup.sh`. The IHP kit must be at `$PDK_ROOT/ihp-sg13g2` and
+Both install what is missing (Debian packages, pytest and pytest-xdist)
+through `scripts/setup.sh`. The IHP kit must be at `$PDK_ROOT/ihp-sg13g2` and
 OpenROAD-flow-scripts at `$FLOW_HOME`; without the kit every step says
 `nokit` and stops. `NUM_CORES` (default 2) bounds the cores of the flow and
-the DRC deck.
+the DRC deck, and is the number of pytest workers (`TEST_JOBS`, one test
+module a worker); `make test TEST_JOBS=1` runs in one process and prints
+what each damaged case caught. `make signoff` writes `reports/signoff.md`
+from the last run.
 
 ## The toolkit
 

@@ -1,7 +1,7 @@
 """A new cell folder is picked up by every gate, with no other file touched.
 
 The repo's files (git: tracked and not ignored) are copied into the run folder,
-a cell folder cells/setro_newcell_1/ is added there, made from an existing cell
+a cell folder cells/tst_newcell_x1/ is added there, made from an existing cell
 with its name replaced everywhere (file names and text), with a copy of that
 cell's case folder if it has one; pytest only collects the tests there.
 Every gate's per-cell tests must hold an item for the new cell.
@@ -17,7 +17,7 @@ import pytest
 from conftest import CELLS, ROOT
 
 # The new cell of this case (a name of this test's own copy, no cell of the library).
-NEW = "setro_newcell_1"
+NEW = "tst_newcell_x1"
 
 # Per gate module, the tests that must run on every cell.
 PER_CELL = {

@@ -14,8 +14,7 @@ VDD and VSS its supplies, any other net is internal.
 One ngspice deck per corner (typ mos_tt 1.20 V 27 C, slow mos_ss 1.08 V 125 C)
 holds ours and every kit netlist, 18.6 ps (20-80 %) input ramps, 1 fF on
 every output:
-- each arc (an input an output depends on; side inputs at the `when` of our
-  Liberty, or by char's rule while the Liberty lacks the cell): delay (50 %)
+- each arc of our typical Liberty (side inputs at its `when`): delay (50 %)
   of both output edges, output slew (20-80 %), and for single-rail cells the
   supply energy per input edge over its phase;
 - TEL cells: one copy per datum running two TEL cycles (precharge, evaluation
@@ -131,33 +130,6 @@ def evaluate(expr, state):
         die(f"function '{expr}' does not evaluate ({e})")
 
 
-def derived_arcs(c):
-    """char's rule: for output o and input p it depends on, the side vector over the
-    other inputs (spec order, first MSB) that lets p through, preferring (1) every
-    other output held, (2) TEL: every other pair holding a datum and p's partner 0,
-    (3) the smallest vector."""
-    arcs = []
-    for o in c.outs:
-        for p in c.ins:
-            others = [x for x in c.ins if x != p]
-            cand = []
-            for v in range(1 << len(others)):
-                side = {x: (v >> (len(others) - 1 - i)) & 1 for i, x in enumerate(others)}
-                f0, f1 = c.f(o, {**side, p: 0}), c.f(o, {**side, p: 1})
-                if f0 == f1:
-                    continue
-                held = all(c.f(o2, {**side, p: 0}) == c.f(o2, {**side, p: 1}) for o2 in c.outs if o2 != o)
-                tel = True
-                if c.tel:
-                    tel = all(side[x] + side[y] == 1 for x, y in c.pairs if p not in (x, y))
-                    tel = tel and side[c.partner[p]] == 0
-                cand.append((not held, not tel, v, side))
-            if cand:
-                side = min(cand, key=lambda t: t[:3])[3]
-                arcs.append({"in": p, "out": o, "side": side})
-    return arcs
-
-
 def when_side(when):
     """`when` "A&!B" -> {A: 1, B: 0}."""
     side = {}
@@ -186,13 +158,13 @@ def liberty_arcs(c, lib_path):
 
 
 def arcs_of(c):
-    """(arcs, where they come from): our typical Liberty's, else derived."""
+    """(arcs, where they come from): the arcs and `when` of our typical Liberty,
+    so that ours and the kit netlists are driven as char drove ours."""
     lib = ROOT / OUR_LIBS["typ"]
     arcs = liberty_arcs(c, lib)
-    if arcs:
-        src = f"the `when` of {OUR_LIBS['typ']}"
-    else:
-        arcs, src = derived_arcs(c), f"char's rule ({OUR_LIBS['typ']} has no {c.name} yet)"
+    if not arcs:
+        die(f"{OUR_LIBS['typ']} has no arcs of {c.name}: run `make lib` first")
+    src = f"the `when` of {OUR_LIBS['typ']}"
     for a in arcs:
         if set(a["side"]) | {a["in"]} != set(c.ins):
             die(f"arc {a['in']} -> {a['out']}: side inputs {a['side']} do not complete the inputs {c.ins}")

@@ -54,14 +54,32 @@ LOAD = 5e-15
 STEP = 2e-12                        # fixed max time step
 
 
-def spice_samples(netlist, cell, corner, rundir, pattern=PATTERN):
+def kit_corner(corner):
+    """The kit and a corner's model section, supply and temperature."""
     k = indep.kit()
     if corner not in indep.CORNERS:
         raise BenchError(f"unknown corner '{corner}' (known: {', '.join(indep.CORNERS)})")
-    cc = indep.CORNERS[corner]
+    return k, indep.CORNERS[corner]
+
+
+def single_pins(cell, spec=None):
+    """(input, output, power, ground) of a single-rail cell from its spec."""
+    try:
+        ins, outs = cellspec.inputs(cell, spec), cellspec.outputs(cell, spec)
+        pw, gn = cellspec.supplies(cell, spec)
+    except cellspec.SpecError as e:
+        raise BenchError(f"cell '{cell}': {e}")
+    if len(ins) != 1 or len(outs) != 1:
+        raise BenchError(f"{cell}: the bit-pattern gate wants one input and one output, got {ins} and {outs}")
+    return ins[0], outs[0], pw, gn
+
+
+def spice_samples(netlist, cell, corner, rundir, pattern=PATTERN, pins=None):
+    k, cc = kit_corner(corner)
     vdd = cc["vdd"]
     ports = indep.subckt_ports(netlist, cell)
-    names = {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "vss"}
+    a, y, pw, gn = pins or single_pins(cell)
+    names = {a: "a", y: "y", pw: "vdd", gn: "vss"}
     if sorted(ports) != sorted(names):
         raise BenchError(f"subckt {cell} ports {ports}, want {sorted(names)}")
     rundir = indep.prepare_rundir(rundir, k)
@@ -88,7 +106,7 @@ def spice_samples(netlist, cell, corner, rundir, pattern=PATTERN):
     return "".join(bits)
 
 
-def verilog_samples(model, cell, rundir, pattern=PATTERN):
+def verilog_samples(model, cell, rundir, pattern=PATTERN, pins=None):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise BenchError("iverilog/vvp not found")
     if not Path(model).is_file():
@@ -97,7 +115,8 @@ def verilog_samples(model, cell, rundir, pattern=PATTERN):
     rundir.mkdir(parents=True, exist_ok=True)
     exe = (rundir / "function_tb.vvp").resolve()
     top = "setro_function_tb"
-    cmd = ["iverilog", "-gspecify", f"-DCELL={cell}", "-s", top,
+    a, y, _, _ = pins or single_pins(cell)
+    cmd = ["iverilog", "-gspecify", f"-DCELL={cell}", f"-DIN_PIN={a}", f"-DOUT_PIN={y}", "-s", top,
            f"-P{top}.NBITS={len(pattern)}", f"-P{top}.PATTERN={len(pattern)}'b{pattern}",
            f"-P{top}.PERIOD={round(PERIOD / 1e-12)}",
            "-o", str(exe), str(HERE / "function_tb.v"), str(model)]
@@ -111,16 +130,17 @@ def verilog_samples(model, cell, rundir, pattern=PATTERN):
     raise BenchError(f"vvp gave no samples:\n{p.stdout}{p.stderr}")
 
 
-def gate_single(netlist, model, cell, corners, rundir, pattern=PATTERN):
+def gate_single(netlist, model, cell, corners, rundir, pattern=PATTERN, spec=None):
     """Single-rail cell: returns (ok, lines)."""
     lines = []
-    ref = verilog_samples(model, cell, Path(rundir) / "verilog", pattern)
+    pins = single_pins(cell, spec)
+    ref = verilog_samples(model, cell, Path(rundir) / "verilog", pattern, pins)
     lines.append(f"pattern  {pattern}")
     lines.append(f"verilog  {ref}")
     ok = True
     for n, corner in enumerate(corners, 1):
         print(f"function: {cell} {corner}: ngspice ({n} of {len(corners)})", flush=True)
-        got = spice_samples(netlist, cell, corner, Path(rundir) / corner, pattern)
+        got = spice_samples(netlist, cell, corner, Path(rundir) / corner, pattern, pins)
         same = got == ref
         diff = "".join(" " if a == b else "^" for a, b in zip(got, ref))
         lines.append(f"{corner:<8} {got}  {'equal' if same else 'DIFFERENT'}")
@@ -276,10 +296,7 @@ def tel_decode(traces, outs, data, k):
 
 
 def tel_spice(netlist, cell, corner, rundir, pins):
-    k = indep.kit()
-    if corner not in indep.CORNERS:
-        raise BenchError(f"unknown corner '{corner}' (known: {', '.join(indep.CORNERS)})")
-    cc = indep.CORNERS[corner]
+    k, cc = kit_corner(corner)
     vdd = cc["vdd"]
     ins, outs, pw, gn = pins
     rails = [r for pr in ins for r in pr]
@@ -408,7 +425,7 @@ def gate(netlist, model, cell, corners, rundir, spec=None):
     Returns (ok, lines)."""
     pins = tel_pins(cell, spec)
     if pins is None:
-        return gate_single(netlist, model, cell, corners, rundir)
+        return gate_single(netlist, model, cell, corners, rundir, spec=spec)
     return gate_tel(netlist, model, cell, corners, rundir, pins)
 
 

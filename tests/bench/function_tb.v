@@ -1,5 +1,6 @@
 // Function gate testbench: drives PATTERN (MSB first, one bit per PERIOD)
-// into the cell and prints Y sampled 1 ps before the end of each bit period.
+// into the cell's input (IN_PIN) and prints its output (OUT_PIN) sampled
+// 1 ps before the end of each bit period.
 // Run with iverilog -gspecify so the model's path delays are applied.
 `timescale 1ps/1ps
 module setro_function_tb;
@@ -9,7 +10,7 @@ module setro_function_tb;
   reg A;
   wire Y;
   integer k;
-  `CELL dut (.A(A), .Y(Y));
+  `CELL dut (.`IN_PIN(A), .`OUT_PIN(Y));
   initial begin
     $write("SAMPLES ");
     for (k = 0; k < NBITS; k = k + 1) begin

@@ -6,7 +6,12 @@
 A cell is a folder cells/CELL/ holding CELL.mag and spec.tcl. The spec is a Tcl
 dict (`return {...}`), read here by tclsh itself, so Tcl quoting is Tcl's:
   pins          {PIN {dir input|output|inout use signal|power|ground [function EXPR]} ...}
-  tel           {inputs {{A AN} ...} outputs {{Y YN} ...}}   (TEL cells only)
+  tel           {inputs {{A AN} ...} outputs {{Y YN} ...} [clocks {CK CKD}]}   (TEL cells only;
+                clocks: a TEL encoder's clock and its t_eval-delayed copy)
+  state         {VAR {set EXPR reset EXPR}}   (a state-holding cell: VAR becomes 1 where set
+                holds, 0 where reset holds, else keeps; an output function may name VAR)
+  constraints   {{PIN RELATED TYPE} ...}   PIN must hold still while RELATED is high: Liberty
+                timing checks of TYPE (non_seq_setup_rising, non_seq_hold_falling), no delay arcs
   kit_netlists  {NAME {title TEXT insts {{KITCELL {PIN NET ...}} ...}} ...}
                 a netlist of kit cells measured beside ours; nets named like
                 our pins are our pins, VDD and VSS the supplies
@@ -48,10 +53,12 @@ dict for {key val} $spec {
         }
         tel {
             set t {}
-            foreach side {inputs outputs} {
+            foreach side {inputs outputs clocks} {
                 set pairs {}
                 if {[dict exists $val $side]} {
-                    foreach pr [dict get $val $side] { lappend pairs [json::write array {*}[lmap x $pr {s $x}]] }
+                    foreach pr [dict get $val $side] {
+                        lappend pairs [expr {$side eq "clocks" ? [s $pr] : [json::write array {*}[lmap x $pr {s $x}]]}]
+                    }
                 }
                 lappend t $side [json::write array {*}$pairs]
             }
@@ -74,6 +81,14 @@ dict for {key val} $spec {
             lappend out goals [json::write object {*}$g]
         }
         kit_peer_pins { lappend out $key [strdict $val] }
+        state {
+            set st {}
+            dict for {var d} $val { lappend st $var [strdict $d] }
+            lappend out state [json::write object {*}$st]
+        }
+        constraints {
+            lappend out constraints [json::write array {*}[lmap c $val {json::write array {*}[lmap x $c {s $x}]}]]
+        }
         default { lappend out $key [s $val] }
     }
 }
@@ -136,6 +151,16 @@ def supplies(cell, path=None):
 def tel(cell, path=None):
     """{"inputs": [[A, AN], ...], "outputs": [[Y, YN], ...]} or None for a single-rail cell."""
     return load(cell, path).get("tel")
+
+
+def state(cell, path=None):
+    """{VAR: {"set": EXPR, "reset": EXPR}} of a state-holding cell, else {}."""
+    return load(cell, path).get("state", {})
+
+
+def constraints(cell, path=None):
+    """[[PIN, RELATED, TYPE], ...]: timing checks in place of PIN's delay arcs."""
+    return load(cell, path).get("constraints", [])
 
 
 def goals(cell, path=None):

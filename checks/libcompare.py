@@ -31,8 +31,11 @@ KINDS = {
     "fall_capacitance_range": "capacitance", "min_capacitance": "capacitance",
     "max_capacitance": "capacitance", "default_max_capacitance": "capacitance",
     "cell_leakage_power": "leakage", "leakage_power": "leakage",
+    "rise_constraint": "constraint", "fall_constraint": "constraint",
 }
 TIME_KINDS = ("delay", "transition")
+# Timing checks are found by bisection to 1 ps: a step either way is within it.
+CONSTRAINT_ABS = 0.001  # ns
 
 _TOKEN = re.compile(r'\s+|/\*.*?\*/|\\\n|"(?:[^"\\]|\\.)*"|[(){};:,]|[^\s(){};:,"]+', re.S)
 
@@ -180,6 +183,8 @@ def close(kind, ref, new):
         return abs(new - ref) <= 1e-9 * max(1.0, abs(ref))
     if abs(new - ref) <= REL * abs(ref):
         return True
+    if kind == "constraint":
+        return abs(new - ref) <= CONSTRAINT_ABS
     return kind in TIME_KINDS and abs(new - ref) <= TIME_ABS
 
 
@@ -226,14 +231,20 @@ def _cell(lib, cell):
     raise ValueError(f"no cell {cell}")
 
 
+def is_check(t):
+    """A timing group that is a timing check (setup, hold ...), not a delay arc."""
+    tt = t.attr("timing_type")
+    return bool(tt) and tt[0] not in ("combinational", "combinational_rise", "combinational_fall")
+
+
 def arcs(lib, cell):
-    """Timing arcs of a cell as (related_pin, pin) in file order, each once per
-    timing group (a pair twice means two groups)."""
+    """Delay arcs of a cell as (related_pin, pin) in file order, each once per
+    timing group (a pair twice means two groups); timing checks are none."""
     out = []
     for p in _cell(lib, cell).groups:
         if p.kind == "pin":
             for t in p.groups:
-                if t.kind == "timing":
+                if t.kind == "timing" and not is_check(t):
                     rp = t.attr("related_pin")
                     out.append((rp[0] if rp else None, p.args[0]))
     return out
@@ -241,7 +252,8 @@ def arcs(lib, cell):
 
 def first_point(lib, cell, arc_from, arc_to):
     """(cell_rise, cell_fall) at index 0,0 of the arc arc_from -> arc_to (its
-    first timing group)."""
+    first timing group); an arc of one edge (a state cell's) gives that
+    edge's delay for both."""
     for p in _cell(lib, cell).groups:
         if p.kind == "pin" and p.args == [arc_to]:
             for t in p.groups:
@@ -250,7 +262,9 @@ def first_point(lib, cell, arc_from, arc_to):
                     for tab in t.groups:
                         if tab.kind in ("cell_rise", "cell_fall"):
                             vals[tab.kind] = _numbers(tab.attr("values"))[0]
-                    return vals["cell_rise"], vals["cell_fall"]
+                    if not vals:
+                        break
+                    return vals.get("cell_rise", vals.get("cell_fall")), vals.get("cell_fall", vals.get("cell_rise"))
     raise ValueError(f"no timing arc {arc_from} -> {arc_to} in cell {cell}")
 
 

@@ -2,13 +2,16 @@
 #   tclsh setro.tcl char CELL -corner typ|slow|fast -temp -40|27|125|150 [-netlist F] [-out LIB]
 # Every arc from an input to an output that depends on it is characterized
 # with the side inputs at a vector that lets it propagate (setro::char::arcs).
-# One ngspice session per call: one DC circuit with every input state (leakage
-# and the logic check), then one transient circuit per grid point (slew, load)
-# holding one instance per arc, each with its own supply and input source, so
-# delay, slew, supply energy and input charge of all arcs come out of that
-# circuit's transient. A circuit lasts as long as its slew and load need, so
-# small loads are not simulated for the time the largest one needs. Results
-# depend on the step bound, never on machine speed.
+# One ngspice session for the tables: one DC circuit with every DC state
+# (leakage and the logic check), then one transient circuit per grid point
+# (slew, load) holding one instance per arc, each with its own supply and
+# input source, so delay, slew, supply energy and input charge of all arcs
+# come out of that circuit's transient. A circuit lasts as long as its slew
+# and load need, so small loads are not simulated for the time the largest
+# one needs. A latch first gets a short session that sets its held DC states
+# (dcnodesets); a cell with timing checks gets one short session per
+# bisection step after the tables (checks). Results depend on the step bound
+# and fixed counts, never on machine speed.
 namespace eval setro::char {
     # The grid (input slew ns, output load pF) is data in lib/grid.tcl, which
     # the independent bench reads too.
@@ -18,6 +21,7 @@ namespace eval setro::char {
     variable ewin  $grid(energy_window)
     variable tmax  5e-12   ;# transient step bound, s
     variable t0    0.2e-9  ;# first input edge, s
+    variable tinit 0.1e-9  ;# an arc from a held state leaves its forcing vector here, s
     # Quiet time after each input ramp by corner, s: A + B * load (pF), sized
     # for the corner at 150 C with 1.3x room over the slowest cell measured:
     # the AND2 TEL gate's layout (its NAND3 pull-down) settles to
@@ -94,6 +98,8 @@ proc setro::step_char {args} {
     }
     set pins [setro::char::pins $cell $spec]
     set arcs [setro::char::arcs $cell $pins]
+    set caps [setro::char::capsides $cell $pins]
+    set cons [setro::char::consides $cell $pins]
     set ports [setro::char::subckt $netlist $cell [dict get $pins all]]
     # The committed Liberty and specify delays come only from the committed layout.
     set mag [file join $celldir $cell.mag]
@@ -112,22 +118,30 @@ proc setro::step_char {args} {
     set vdd [dict get $cc vdd]
     set tag "$cell $corner ${temp}C"
     set npt [expr {[llength $char::slews] * [llength $char::loads]}]
-    set ns [expr {1 << [llength [dict get $pins in]]}]
-    setro::progress "char $tag ([dict get $cc models], $vdd V): [llength $arcs] arcs x $npt points in $npt circuits + $ns DC states, one ngspice session, netlist [file tail $netlist]"
+    set ns [llength [setro::char::dcstates $pins]]
+    set nc [expr {[llength $cons] * 2 * [llength $char::slews] ** 2}]
+    setro::progress "char $tag ([dict get $cc models], $vdd V): [llength $arcs] arcs x $npt points in $npt circuits + $ns DC states, one ngspice session[expr {$nc ? ", then $nc timing-check points by bisection, one short session a step" : ""}], netlist [file tail $netlist]"
     set i 0
     foreach a $arcs {
         incr i
         set w [dict get $a when]
         setro::progress "char $tag: arc $i of [llength $arcs]: [dict get $a in] -> [dict get $a out] [dict get $a sense][expr {$w eq "" ? "" : " when $w"}]"
     }
-    set plan [setro::char::deck $rd $kit $corner $cc $temp $netlist $cell $ports $pins $arcs]
     set t [::tcl::clock::milliseconds]
+    set head [setro::char::setup $rd $kit $cc $temp $netlist]
+    set nodesets [setro::char::dcnodesets $rd $head $cell $ports $pins $tag]
+    set plan [setro::char::deck $rd $head $corner $cc $temp $cell $ports $pins $arcs $caps $nodesets]
     set res [setro::char::ngspice $rd $tag]
     setro::progress "char $tag: ngspice [format %.1f [expr {([::tcl::clock::milliseconds] - $t) / 1000.0}]] s"
-    set m [setro::char::measure $res $vdd $pins $arcs $plan $rd $tag]
+    set m [setro::char::measure $res $vdd $pins $arcs $caps $plan $rd $tag]
+    if {$cons ne ""} {
+        set t [::tcl::clock::milliseconds]
+        dict set m cons [setro::char::checks $rd $head $corner $cc $cell $ports $pins $cons $tag]
+        setro::progress "char $tag: timing checks [format %.1f [expr {([::tcl::clock::milliseconds] - $t) / 1000.0}]] s"
+    }
 
     # --- Liberty and Verilog ---
-    set group [setro::char::cellgroup $cell $m $pins $arcs $spec $bbox $netlist $cc $temp $prov]
+    set group [setro::char::cellgroup $cell $m $pins $arcs $cons $spec $bbox $netlist $cc $temp $prov]
     dict set others $cell $group
     set text [setro::char::library $libname $vdd $temp $others]
     setro::write_atomic $out $text
@@ -180,6 +194,21 @@ proc setro::char::pins {cell spec} {
     if {[llength $in] < 1 || [llength $outp] < 1 || ![info exists pwr] || ![info exists gnd]} {
         setro::die "char: $cell spec must have inputs, outputs, a power and a ground pin (has inputs '$in', outputs '$outp')"
     }
+    # State variables (spec `state`): VAR becomes 1 where set holds, 0 where
+    # reset holds, else keeps; each must show on an output whose function is
+    # VAR itself (a DC state is then picked by that output's level).
+    set state {}; set shows {}
+    if {[dict exists $spec state]} {
+        dict for {var d} [dict get $spec state] {
+            if {$var in $in || ![dict exists $d set] || ![dict exists $d reset]} {
+                setro::die "char: $cell spec: state $var needs a name of its own, set and reset"
+            }
+            foreach k {set reset} {
+                dict set state $var $k [setro::bool_compile [dict get $d $k] $in "char: $cell spec: $k of state $var"]
+            }
+        }
+    }
+    set names [concat $in [dict keys $state]]
     set fn {}; set text {}
     foreach o $outp {
         if {![dict exists $spec pins $o function]} {
@@ -187,7 +216,26 @@ proc setro::char::pins {cell spec} {
         }
         set f [dict get $spec pins $o function]
         dict set text $o $f
-        dict set fn $o [setro::bool_compile $f $in "char: $cell spec: function of $o"]
+        dict set fn $o [setro::bool_compile $f $names "char: $cell spec: function of $o"]
+        if {[string trim $f] in [dict keys $state]} { dict set shows [string trim $f] $o }
+    }
+    foreach var [dict keys $state] {
+        if {![dict exists $shows $var]} {
+            setro::die "char: $cell spec: state $var is the function of no output"
+        }
+    }
+    # Timing checks (spec `constraints`): PIN holds still while RELATED is
+    # high, so PIN gets these checks and no delay arcs of its own.
+    set cons {}
+    if {[dict exists $spec constraints]} {
+        foreach c [dict get $spec constraints] {
+            lassign $c cp rel type
+            if {[llength $c] != 3 || $cp ni $in || $rel ni $in || $cp eq $rel
+                    || $type ni {non_seq_setup_rising non_seq_hold_falling}} {
+                setro::die "char: $cell spec: constraint '$c' is not {PIN RELATED non_seq_setup_rising|non_seq_hold_falling} over two inputs"
+            }
+            lappend cons [dict create pin $cp rel $rel type $type]
+        }
     }
     set partner {}; set pairs {}
     if {[dict exists $spec tel inputs]} {
@@ -202,7 +250,9 @@ proc setro::char::pins {cell spec} {
         }
     }
     return [dict create in $in out $outp vdd $pwr vss $gnd all $all fn $fn text $text \
-                partner $partner pairs $pairs tel [dict exists $spec tel]]
+                partner $partner pairs $pairs tel [dict exists $spec tel] \
+                state $state shows $shows cons $cons \
+                constrained [lsort -unique [lmap c $cons {dict get $c pin}]]]
 }
 
 # Input values of state K: dict PIN -> 0|1, the first pin the MSB.
@@ -236,72 +286,233 @@ proc setro::char::sdfcond {side} {
     return [join $w " && "]
 }
 
-# The arcs: for each output o (spec order) and each input p (spec order) that
-# o's function depends on, one side vector v over all other inputs that lets p
-# propagate (f(p=0,v) != f(p=1,v)), chosen by, in this order:
+# Every assignment of the state variables (one empty dict for a cell without).
+proc setro::char::states {pins} {
+    set vars [dict keys [dict get $pins state]]
+    set out {}
+    for {set k 0} {$k < (1 << [llength $vars])} {incr k} { lappend out [vec $vars $k] }
+    return $out
+}
+
+# The state after inputs VIN (dict PIN -> 0|1) act on state Q.
+proc setro::char::next {pins vin q} {
+    set all [dict merge $vin $q]
+    set n {}
+    dict for {var d} [dict get $pins state] {
+        if {[setro::bool_eval [dict get $d set] $all]} {
+            dict set n $var 1
+        } elseif {[setro::bool_eval [dict get $d reset] $all]} {
+            dict set n $var 0
+        } else {
+            dict set n $var [dict get $q $var]
+        }
+    }
+    return $n
+}
+
+# Output O for inputs VIN in state Q.
+proc setro::char::oval {pins o vin q} {
+    return [setro::bool_eval [dict get $pins fn $o] [dict merge $vin $q]]
+}
+
+# The first input vector (binary order) that forces state Q whatever the
+# state before, or "" if VIN itself does (no set-up needed), or dies.
+proc setro::char::forcing {pins vin q cell} {
+    set ins [dict get $pins in]
+    if {[forces $pins $vin $q]} { return "" }
+    for {set k 0} {$k < (1 << [llength $ins])} {incr k} {
+        if {[forces $pins [vec $ins $k] $q]} { return [vec $ins $k] }
+    }
+    setro::die "char: $cell: no input vector sets state [when $q]"
+}
+
+# 1 if inputs VIN give state Q from every state.
+proc setro::char::forces {pins vin q} {
+    foreach s [states $pins] {
+        if {[next $pins $vin $s] ne $q} { return 0 }
+    }
+    return 1
+}
+
+# The DC states: every input vector with every state it holds (a state the
+# vector would change is no DC state); for a cell without state, one per vector.
+proc setro::char::dcstates {pins} {
+    set ins [dict get $pins in]
+    set out {}
+    for {set s 0} {$s < (1 << [llength $ins])} {incr s} {
+        set v [vec $ins $s]
+        foreach q [states $pins] {
+            if {[next $pins $v $q] eq $q} { lappend out [dict create s $s vin $v q $q] }
+        }
+    }
+    return $out
+}
+
+# Index in dcstates of inputs VIN in state Q.
+proc setro::char::dcindex {dcs vin q} {
+    set i 0
+    foreach d $dcs {
+        set same 1
+        dict for {k b} [dict merge [dict get $d vin] [dict get $d q]] {
+            if {[dict get [dict merge $vin $q] $k] != $b} { set same 0 }
+        }
+        if {$same} { return $i }
+        incr i
+    }
+    return -1
+}
+
+# `when` of a DC state: its inputs, and each state variable as the output showing it.
+proc setro::char::dcwhen {pins d} {
+    set w [dict get $d vin]
+    dict for {var b} [dict get $d q] { dict set w [dict get $pins shows $var] $b }
+    return [when $w]
+}
+
+# The arcs: for each output o (spec order) and each input p (spec order, not
+# a constrained pin) that o follows, one side vector v over all other inputs
+# and a state q that v holds, such that p's rise (phase 1) or its fall back
+# (phase 2) moves o; chosen by, in this order:
 #   1. every other output holds while p toggles (the arc's energy is its own);
 #   2. TEL cells: every other input pair holds a datum (one rail high) and p's
 #      partner rail is 0;
-#   3. the smallest v in binary order (other inputs in spec order, first MSB).
-# timing_sense is positive_unate where f(p=1,v) = 1, else negative_unate.
+#   3. both edges of p move o (a state cell may give only one);
+#   4. the smallest v in binary order (other inputs in spec order, first MSB),
+#      then the smallest q.
+# timing_sense is positive_unate where o moves with p, else negative_unate.
+# A state q that v does not force is set up first by a forcing vector (init).
 proc setro::char::arcs {cell pins} {
     set ins [dict get $pins in]
     set outs [dict get $pins out]
-    set fn [dict get $pins fn]
     set partner [dict get $pins partner]
+    set sts [states $pins]
     set arcs {}
     foreach o $outs {
         foreach p $ins {
+            if {$p in [dict get $pins constrained]} continue
             set others [lsearch -all -inline -exact -not $ins $p]
             set cand {}
             for {set v 0} {$v < (1 << [llength $others])} {incr v} {
                 set side [vec $others $v]
                 set s0 [dict merge $side [list $p 0]]
                 set s1 [dict merge $side [list $p 1]]
-                set f0 [setro::bool_eval [dict get $fn $o] $s0]
-                set f1 [setro::bool_eval [dict get $fn $o] $s1]
-                if {$f0 == $f1} continue
-                set hold {}
-                set c1 1
-                foreach o2 $outs {
-                    if {$o2 eq $o} continue
-                    set g0 [setro::bool_eval [dict get $fn $o2] $s0]
-                    if {$g0 != [setro::bool_eval [dict get $fn $o2] $s1]} { set c1 0 }
-                    dict set hold $o2 $g0
-                }
-                set c2 1
-                if {[dict get $pins tel]} {
-                    foreach pr [dict get $pins pairs] {
-                        if {$p in $pr} continue
-                        lassign $pr x y
-                        if {[dict get $side $x] + [dict get $side $y] != 1} { set c2 0 }
+                set qi 0
+                foreach q $sts {
+                    incr qi
+                    if {[next $pins $s0 $q] ne $q} continue
+                    set q1 [next $pins $s1 $q]
+                    set q2 [next $pins $s0 $q1]
+                    set y0 [oval $pins $o $s0 $q]
+                    set y1 [oval $pins $o $s1 $q1]
+                    set y2 [oval $pins $o $s0 $q2]
+                    set edges {}
+                    if {$y0 != $y1} { lappend edges 1 }
+                    if {$y1 != $y2} { lappend edges 2 }
+                    if {$edges eq ""} continue
+                    # o moves with p (rises on its rise, falls on its fall) iff
+                    # o is high while p is: y1 (y0 = y2 = !y1 where both edges move o)
+                    set pos $y1
+                    set hold {}
+                    set c1 1
+                    foreach o2 $outs {
+                        if {$o2 eq $o} continue
+                        set g0 [oval $pins $o2 $s0 $q]
+                        if {$g0 != [oval $pins $o2 $s1 $q1] || $g0 != [oval $pins $o2 $s0 $q2]} { set c1 0 }
+                        dict set hold $o2 $g0
                     }
-                    if {[dict exists $partner $p] && [dict get $side [dict get $partner $p]] != 0} { set c2 0 }
+                    set c2 1
+                    if {[dict get $pins tel]} {
+                        foreach pr [dict get $pins pairs] {
+                            if {$p in $pr} continue
+                            lassign $pr x y
+                            if {[dict get $side $x] + [dict get $side $y] != 1} { set c2 0 }
+                        }
+                        if {[dict exists $partner $p] && [dict get $side [dict get $partner $p]] != 0} { set c2 0 }
+                    }
+                    lappend cand [list [expr {!$c1}] [expr {!$c2}] [expr {2 - [llength $edges]}] $v $qi \
+                        $side $pos $c1 $hold $q $q1 $edges $y0 $y1 $y2]
                 }
-                lappend cand [list [expr {!$c1}] [expr {!$c2}] $v $side $f1 $c1 $hold]
             }
             if {$cand eq ""} continue
-            set best [lindex [lsort -integer -index 0 [lsort -integer -index 1 [lsort -integer -index 2 $cand]]] 0]
-            lassign $best -> -> v side f1 c1 hold
+            set best [lindex [lsort -integer -index 0 [lsort -integer -index 1 [lsort -integer -index 2 \
+                [lsort -integer -index 3 [lsort -integer -index 4 $cand]]]]] 0]
+            lassign $best -> -> -> v -> side pos c1 hold q q1 edges y0 y1 y2
             if {!$c1} {
                 setro::die "char: $cell arc $p -> $o: every side vector that lets $p through also switches another output; its energy would not be the arc's own"
             }
+            set s0 [dict merge $side [list $p 0]]
+            set s1 [dict merge $side [list $p 1]]
             lappend arcs [dict create in $p out $o side $side hold $hold \
-                sense [expr {$f1 ? "positive_unate" : "negative_unate"}] \
+                sense [expr {$pos ? "positive_unate" : "negative_unate"}] \
                 when [when $side] sdf [sdfcond $side] \
-                s0 [index $ins [dict merge $side [list $p 0]]] \
-                s1 [index $ins [dict merge $side [list $p 1]]]]
+                q $q q1 $q1 edges $edges levels [list $y0 $y1 $y2] \
+                init [forcing $pins $s0 $q $cell] \
+                s0 [dict merge $s0 $q] s1 [dict merge $s1 $q1]]
         }
     }
     if {$arcs eq ""} {
         setro::die "char: $cell: no output depends on any input"
     }
     foreach p $ins {
-        if {[lsearch -exact [lmap a $arcs {dict get $a in}] $p] < 0} {
+        if {$p ni [dict get $pins constrained] && [lsearch -exact [lmap a $arcs {dict get $a in}] $p] < 0} {
             setro::die "char: $cell: no output depends on input $p (its capacitance would not be measured)"
         }
     }
     return $arcs
+}
+
+# A constrained pin's capacitance: it toggles at the first side vector (binary
+# order) where no output follows it, so only its own charge moves.
+proc setro::char::capsides {cell pins} {
+    set ins [dict get $pins in]
+    set out {}
+    foreach p [dict get $pins constrained] {
+        set others [lsearch -all -inline -exact -not $ins $p]
+        set found ""
+        for {set v 0} {$v < (1 << [llength $others]) && $found eq ""} {incr v} {
+            set side [vec $others $v]
+            set quiet 1
+            foreach q [states $pins] {
+                foreach o [dict get $pins out] {
+                    if {[oval $pins $o [dict merge $side [list $p 0]] $q] != [oval $pins $o [dict merge $side [list $p 1]] $q]} { set quiet 0 }
+                }
+            }
+            if {$quiet} { set found $side }
+        }
+        if {$found eq ""} {
+            setro::die "char: $cell: constrained input $p moves an output at every side vector; its capacitance cannot be measured alone"
+        }
+        lappend out [dict create in $p side $found]
+    }
+    return $out
+}
+
+# The side vector of a timing check: the other inputs (not PIN, not RELATED)
+# at the first vector (binary order) where, with RELATED high, PIN moves an
+# output: the check then guards a path that exists.
+proc setro::char::consides {cell pins} {
+    set ins [dict get $pins in]
+    set out {}
+    foreach c [dict get $pins cons] {
+        set p [dict get $c pin]; set rel [dict get $c rel]
+        set others [lsearch -all -inline -exact -not [lsearch -all -inline -exact -not $ins $p] $rel]
+        set found ""
+        for {set v 0} {$v < (1 << [llength $others]) && $found eq ""} {incr v} {
+            set side [dict merge [vec $others $v] [list $rel 1]]
+            foreach q [states $pins] {
+                foreach o [dict get $pins out] {
+                    if {[oval $pins $o [dict merge $side [list $p 0]] $q] != [oval $pins $o [dict merge $side [list $p 1]] $q]} {
+                        set found [vec $others $v]
+                    }
+                }
+            }
+        }
+        if {$found eq ""} {
+            setro::die "char: $cell: $p moves no output while $rel is high; nothing for [dict get $c type] to guard"
+        }
+        lappend out [dict merge $c [dict create side $found when [when $found] sdf [sdfcond $found]]]
+    }
+    return $out
 }
 
 # The .subckt line of CELL in the netlist; its ports must be the spec pins.
@@ -394,13 +605,11 @@ proc setro::char::inst {ports pins map vddnode} {
     return [lmap p $ports {dict get $map $p}]
 }
 
-# Writes cell.spice, dc.cir, one cNN.cir per grid point and the control deck
-# char.spice; returns the plan: a list of {circuit slew-index load-index phase}.
-proc setro::char::deck {rd kit corner cc temp netlist cell ports pins arcs} {
-    variable slews; variable loads; variable tmax; variable t0; variable options; variable cq
-    variable debug_settle
+# The run folder's .spiceinit (one thread, PSP103 by absolute path) and
+# cell.spice; returns the head lines every circuit of the run starts with.
+proc setro::char::setup {rd kit cc temp netlist} {
+    variable options
     set rs 0.01
-    set vdd [dict get $cc vdd]
     set osdi [file join $kit libs.tech ngspice osdi psp103.osdi]
     set models [file join $kit libs.tech ngspice models cornerMOSlv.lib]
     setro::write_atomic [file join $rd .spiceinit] \
@@ -414,29 +623,86 @@ proc setro::char::deck {rd kit corner cc temp netlist cell ports pins arcs} {
         lappend nl $line
     }
     setro::write_atomic [file join $rd cell.spice] [join $nl \n]
-
-    set ins [dict get $pins in]; set outs [dict get $pins out]
-    set head [list \
+    return [list \
         ".lib '$models' [dict get $cc models]" \
         ".include 'cell.spice'" \
         ".temp $temp" \
         ".option $options" \
-        "Vhi his 0 $vdd" "Rhi his hi $rs"]
+        "Vhi his 0 [dict get $cc vdd]" "Rhi his hi $rs"]
+}
+
+# Nodesets for the DC states a latch only holds: each DC instance first at a
+# vector that forces its state (a DC state forced by its own vector is left
+# as it is); every node voltage of that run inside the instance and on its
+# outputs becomes a nodeset of the same instance, so the DC run lands in
+# that state. A nodeset on the output alone is not enough: ngspice then
+# finds the latch's metastable point. (`wrnodev` leaves out Magic's
+# internal node names, a_X_Y#; `print all` has them.)
+proc setro::char::dcnodesets {rd head cell ports pins tag} {
+    if {[dict size [dict get $pins state]] == 0} { return {} }
+    set vdd [lindex [lindex $head end-1] 3]
+    set d [list "* setro char $cell: DC states, each at a vector forcing its state" {*}$head]
+    set k 0
+    set held {}
+    foreach st [dcstates $pins] {
+        set u [forcing $pins [dict get $st vin] [dict get $st q] $cell]
+        if {$u ne ""} { lappend held $k } else { set u [dict get $st vin] }
+        set map {}
+        dict for {p b} $u { dict set map $p [expr {$b ? "hi" : 0}] }
+        foreach o [dict get $pins out] { dict set map $o o${k}_$o }
+        lappend d "Vddl$k vddl$k 0 $vdd" "Xl$k [inst $ports $pins $map vddl$k] $cell"
+        incr k
+    }
+    lappend d ".end"
+    setro::write_atomic [file join $rd dc0.cir] [join $d \n]\n
+    setro::write_atomic [file join $rd dc0.spice] [join [list "* setro char $cell: forced DC states" \
+        ".control" "set num_threads=1" "source dc0.cir" "op" "print all > dc0.v" "quit" ".endc" ".end"] \n]\n
+    file delete [file join $rd dc0.v]
+    ngspice $rd $tag dc0.spice
+    set f [file join $rd dc0.v]
+    if {![file readable $f]} { setro::die "char: $tag: ngspice wrote no node voltages of the forced DC states; see [relpath [file join $rd dc0.log]]" }
+    set out {}
+    foreach line [split [setro::readfile $f] \n] {
+        if {![regexp {^(\S+)\s+=\s+(\S+)$} $line -> node v] || [string match *#branch $node]} continue
+        foreach k $held {
+            if {[string match xl$k.* $node] || [string match o${k}_* $node]} { lappend out ".nodeset v($node)=$v" }
+        }
+    }
+    if {$held ne "" && $out eq ""} { setro::die "char: $tag: no nodes of the held DC states in [relpath $f]" }
+    return $out
+}
+
+# Writes dc.cir, one cNN.cir per grid point and the control deck char.spice
+# (after setup); returns the plan: a list of {circuit slew-index load-index phase}.
+proc setro::char::deck {rd head corner cc temp cell ports pins arcs caps nodesets} {
+    variable slews; variable loads; variable tmax; variable cq
+    variable debug_settle; variable tinit; variable quiet
+    set t0 [set [namespace current]::t0]
+    set rs 0.01
+    set vdd [dict get $cc vdd]
+    set ins [dict get $pins in]; set outs [dict get $pins out]
     set ctl {}
     lappend ctl "* setro char $cell: [dict get $cc models] ${vdd} V ${temp} C"
     lappend ctl ".control"
     lappend ctl "set num_threads=1"
 
-    # DC: every input state, its own supply; side inputs on hi or ground.
-    set ns [expr {1 << [llength $ins]}]
+    # DC: every DC state (input vector, and the state it holds), its own
+    # supply; inputs on hi or ground. A state the inputs only hold (a latch
+    # at rest) is picked by nodesets from a first run at a vector that forces
+    # it (setro::char::dcnodesets).
+    set dcs [dcstates $pins]
+    set ns [llength $dcs]
     set d [list "* setro char $cell: DC states" {*}$head]
-    for {set s 0} {$s < $ns} {incr s} {
+    set k 0
+    foreach st $dcs {
         set map {}
-        dict for {p b} [vec $ins $s] { dict set map $p [expr {$b ? "hi" : 0}] }
-        foreach o $outs { dict set map $o o${s}_$o }
-        lappend d "Vddl$s vddl$s 0 $vdd"
-        lappend d "Xl$s [inst $ports $pins $map vddl$s] $cell"
+        dict for {p b} [dict get $st vin] { dict set map $p [expr {$b ? "hi" : 0}] }
+        foreach o $outs { dict set map $o o${k}_$o }
+        lappend d "Vddl$k vddl$k 0 $vdd"
+        lappend d "Xl$k [inst $ports $pins $map vddl$k] $cell"
+        incr k
     }
+    lappend d {*}$nodesets
     lappend d ".end"
     setro::write_atomic [file join $rd dc.cir] [join $d \n]\n
     set n [expr {[llength $slews] * [llength $loads] + 1}]
@@ -453,7 +719,11 @@ proc setro::char::deck {rd kit corner cc temp netlist cell ports pins arcs} {
     lappend ctl "echo SETRO_PROGRESS circuit 1 of $n: $ns DC states" "destroy all" "remcirc"
 
     # Transient: one circuit per grid point, one instance per arc. Phase 1
-    # holds the input rise, phase 2 the fall.
+    # holds the input rise, phase 2 the fall. An arc from a held state first
+    # sits at a vector forcing that state, moves to its side vector at tinit
+    # and waits the corner's quiet time before its first edge.
+    set ri 20e-12
+    set hasinit [expr {[lsearch -exact [lmap a $arcs {expr {[dict get $a init] ne ""}}] 1] >= 0}]
     set plan {}
     set c 0
     for {set i 0} {$i < [llength $slews]} {incr i} {
@@ -462,6 +732,11 @@ proc setro::char::deck {rd kit corner cc temp netlist cell ports pins arcs} {
         for {set j 0} {$j < [llength $loads]} {incr j} {
             set l [lindex $loads $j]
             set ph [phase $corner $s $l]
+            if {$hasinit} {
+                # the outputs settle from the forcing vector as after an edge
+                lassign [dict get $quiet $corner] qa qb
+                set t0 [expr {ceil(($tinit + $ri + $qa + $qb * $l) / 10e-12) * 10e-12}]
+            }
             set tf [expr {$t0 + $ph}]
             set tend [expr {$t0 + 2 * $ph}]
             lappend plan [list $c $i $j $ph]
@@ -472,16 +747,28 @@ proc setro::char::deck {rd kit corner cc temp netlist cell ports pins arcs} {
             foreach arc $arcs {
                 set k ${a}_$c
                 set map {}
-                dict for {p b} [dict get $arc side] { dict set map $p [expr {$b ? "hi" : 0}] }
+                set u [dict get $arc init]
+                set ti [num $tinit]; set tie [num [expr {$tinit + $ri}]]
+                dict for {p b} [dict get $arc side] {
+                    if {$u ne "" && [dict get $u $p] != $b} {
+                        # from the forcing vector to the side vector at tinit
+                        lappend d "Vs${k}_$p ss${k}_$p 0 pwl(0 [expr {[dict get $u $p] * $vdd}] $ti [expr {[dict get $u $p] * $vdd}] $tie [expr {$b * $vdd}])" \
+                            "Rs${k}_$p ss${k}_$p s${k}_$p $rs"
+                        dict set map $p s${k}_$p
+                    } else {
+                        dict set map $p [expr {$b ? "hi" : 0}]
+                    }
+                }
                 dict set map [dict get $arc in] a$k
                 dict set map [dict get $arc out] y$k
                 foreach o [dict keys [dict get $arc hold]] { dict set map $o z${k}_$o }
+                set a0 [expr {$u ne "" ? [dict get $u [dict get $arc in]] * $vdd : 0}]
                 # Every ideal source through RS: the extracted coupling caps
                 # between pins otherwise tie ideal sources together, and
                 # ngspice stops with "Timestep too small" at fine steps.
                 lappend d "Vdd$k vdds$k 0 $vdd" "Rdd$k vdds$k vdd$k $rs"
                 lappend d "Ra$k as$k a$k $rs"
-                lappend d "Va$k as$k 0 pwl(0 0 [num $t0] 0 [num [expr {$t0 + $r}]] $vdd [num $tf] $vdd [num [expr {$tf + $r}]] 0)"
+                lappend d "Va$k as$k 0 pwl(0 $a0 $ti $a0 $tie 0 [num $t0] 0 [num [expr {$t0 + $r}]] $vdd [num $tf] $vdd [num [expr {$tf + $r}]] 0)"
                 lappend d "X$k [inst $ports $pins $map vdd$k] $cell"
                 lappend d "Cl$k y$k 0 [num [expr {$l * 1e-12}]]"
                 # The input charge, integrated by the simulator itself on
@@ -500,8 +787,10 @@ proc setro::char::deck {rd kit corner cc temp netlist cell ports pins arcs} {
                 set lo [expr {0.2 * $vdd}]; set mid [expr {0.5 * $vdd}]; set hi [expr {0.8 * $vdd}]
                 foreach {p from to} [list 1 $t0 $tf 2 $tf $tend] {
                     set f [num $from]; set t [num $to]
-                    lappend ms "meas tran d${p}_$k trig v(a$k) val=$mid td=$f cross=1 targ v(y$k) val=$mid td=$f cross=1"
-                    lappend ms "meas tran s${p}_$k trig v(y$k) val=$lo td=$f cross=1 targ v(y$k) val=$hi td=$f cross=1"
+                    if {$p in [dict get $arc edges]} {
+                        lappend ms "meas tran d${p}_$k trig v(a$k) val=$mid td=$f cross=1 targ v(y$k) val=$mid td=$f cross=1"
+                        lappend ms "meas tran s${p}_$k trig v(y$k) val=$lo td=$f cross=1 targ v(y$k) val=$hi td=$f cross=1"
+                    }
                     foreach o [dict keys [dict get $arc hold]] {
                         lappend sv v(z${k}_$o)
                         lappend ms "meas tran zh${p}_${k}_$o max v(z${k}_$o) from=$f to=$t"
@@ -526,6 +815,29 @@ proc setro::char::deck {rd kit corner cc temp netlist cell ports pins arcs} {
                 }
                 incr a
             }
+            # A constrained pin's own charge: it toggles where no output follows it.
+            set b 0
+            foreach cp $caps {
+                set k cap${b}_$c
+                set map {}
+                dict for {p v} [dict get $cp side] { dict set map $p [expr {$v ? "hi" : 0}] }
+                dict set map [dict get $cp in] a$k
+                foreach o $outs { dict set map $o z${k}_$o }
+                lappend d "Vdd$k vdds$k 0 $vdd" "Rdd$k vdds$k vdd$k $rs" "Ra$k as$k a$k $rs"
+                lappend d "Va$k as$k 0 pwl(0 0 [num $t0] 0 [num [expr {$t0 + $r}]] $vdd [num $tf] $vdd [num [expr {$tf + $r}]] 0)"
+                lappend d "X$k [inst $ports $pins $map vdd$k] $cell"
+                lappend d "Fq$k 0 q$k Va$k 1" "Cq$k q$k 0 [num $cq]" "Rq$k q$k 0 [num [expr {1e-3 / $cq}]]"
+                lappend sv v(q$k)
+                foreach e {0 1 2} at [list $t0 $tf $tend] {
+                    lappend ms "meas tran qt${e}_$k find v(q$k) at=[num $at]"
+                }
+                foreach o $outs {
+                    lappend sv v(z${k}_$o)
+                    lappend ms "meas tran zh_${k}_$o max v(z${k}_$o) from=[num $t0] to=[num $tend]"
+                    lappend ms "meas tran zl_${k}_$o min v(z${k}_$o) from=[num $t0] to=[num $tend]"
+                }
+                incr b
+            }
             lappend d ".end"
             setro::write_atomic [file join $rd c$c.cir] [join $d \n]\n
             lappend ctl "source c$c.cir"
@@ -548,13 +860,13 @@ proc setro::char::deck {rd kit corner cc temp netlist cell ports pins arcs} {
 # Runs ngspice in the run folder (its .spiceinit is read from there), shows
 # its progress as it goes and returns the measured values as a dict
 # name -> value (SI units); DC state s gives i_dcS and v_dcS_OUT.
-proc setro::char::ngspice {rd tag} {
+proc setro::char::ngspice {rd tag {deck char.spice} {measfail 0}} {
     set here [pwd]
     cd $rd
-    set log [file join $rd ngspice.log]
+    set log [file join $rd [expr {$deck eq "char.spice" ? "ngspice.log" : "[file rootname $deck].log"}]]
     set lf [open $log w]
     set rc [catch {
-        set f [open "|ngspice -b char.spice 2>@1" r]
+        set f [open "|ngspice -b $deck 2>@1" r]
         while {[gets $f line] >= 0} {
             puts $lf $line
             if {[regexp {^SETRO_PROGRESS (.*)$} $line -> msg]} {
@@ -569,7 +881,10 @@ proc setro::char::ngspice {rd tag} {
     if {$rc} {
         setro::die "char: ngspice failed ([string trim [lindex [split $err \n] 0]]); see [relpath $log]"
     }
-    foreach pat {{*rror on line*} {*could not find*} {*simulation(s) aborted*} {*Timestep too small*} {*doAnalyses:*} {*failed!*}} {
+    # A timing-check try may miss a crossing on purpose (measfail 1).
+    set pats {{*rror on line*} {*could not find*} {*simulation(s) aborted*} {*Timestep too small*} {*doAnalyses:*}}
+    if {!$measfail} { lappend pats {*failed!*} }
+    foreach pat $pats {
         if {[string match $pat $text]} {
             setro::die "char: ngspice reported an error ([string trim $pat *]); see [relpath $log]"
         }
@@ -595,62 +910,74 @@ proc setro::char::get {res k log} {
 
 # Table values from the raw measurements, in Liberty units (ns, pF, pJ, pW):
 # dict leak {pW per state} arcs {per arc: dict of tables, crise, cfall}.
-proc setro::char::measure {res vdd pins arcs plan rd tag} {
+proc setro::char::measure {res vdd pins arcs caps plan rd tag} {
     variable slews; variable loads; variable settle; variable level; variable still; variable cq
     set log [relpath [file join $rd ngspice.log]]
     set ins [dict get $pins in]; set outs [dict get $pins out]
     # DC: every output at the level its function gives, and the leakage.
+    set dcs [dcstates $pins]
     set leak {}; set icur {}
-    for {set s 0} {$s < (1 << [llength $ins])} {incr s} {
+    set s 0
+    foreach st $dcs {
         set i [expr {-[get $res i_dc$s $log]}]   ;# supply current flows out of the source
         lappend icur $i
         lappend leak [expr {$i * $vdd * 1e12}]
-        set st [vec $ins $s]
         if {![dict exists $res v_dc$s] || [llength [dict get $res v_dc$s]] != [llength $outs]} {
             setro::die "char: DC levels of state $s missing; see $log"
         }
         foreach o $outs v [dict get $res v_dc$s] {
             if {![string is double -strict $v]} { setro::die "char: DC level of $o in state $s missing; see $log" }
-            set want [setro::bool_eval [dict get $pins fn $o] $st]
+            set want [oval $pins $o [dict get $st vin] [dict get $st q]]
             set got [expr {$v > (1 - $level) * $vdd ? 1 : ($v < $level * $vdd ? 0 : "none")}]
             if {$got ne $want} {
-                setro::die "char: $tag: at [when $st] output $o is [format %.3g $v] V, but its spec function '[dict get $pins text $o]' gives $want"
+                setro::die "char: $tag: at [dcwhen $pins $st] output $o is [format %.3g $v] V, but its spec function '[dict get $pins text $o]' gives $want"
             }
         }
+        incr s
     }
-    set m [dict create leak $leak arcs {}]
+    set m [dict create leak $leak arcs {} caps {}]
     set tabs {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}
     foreach arc $arcs a [lsearch -all $arcs *] {
         set what "arc [dict get $arc in] -> [dict get $arc out]"
-        set orise [expr {[dict get $arc sense] eq "positive_unate" ? 1 : 2}]
-        set ofall [expr {3 - $orise}]
-        set i0 [lindex $icur [dict get $arc s0]]; set i1 [lindex $icur [dict get $arc s1]]
+        set p [dict get $arc in]
+        lassign [dict get $arc levels] lv(0) lv(1) lv(2)
+        # The phase of the output's rise and of its fall ("" where p never
+        # moves it that way: a state cell's arc may have one edge).
+        set ph(rise) ""; set ph(fall) ""
+        foreach e [dict get $arc edges] {
+            set ph([expr {$lv($e) > $lv([expr {$e - 1}]) ? "rise" : "fall"}]) $e
+        }
+        set q0 [dict get $arc q]; set q1 [dict get $arc q1]
+        set s0 [dict merge [dict get $arc side] [list $p 0]]
+        set s1 [dict merge [dict get $arc side] [list $p 1]]
+        set q2 [next $pins $s0 $q1]
+        foreach e {0 1 2} vin [list $s0 $s1 $s0] q [list $q0 $q1 $q2] {
+            set ix [dcindex $dcs $vin $q]
+            if {$ix < 0} { setro::die "char: $tag: $what: no DC state [when [dict merge $vin $q]]" }
+            set ic($e) [lindex $icur $ix]
+        }
         foreach t $tabs { set tab($t) {} }
         set crise {}; set cfall {}
         foreach pl $plan {
-            lassign $pl c i j ph
+            lassign $pl c i j ph_
             set s [lindex $slews $i]; set l [lindex $loads $j]
             if {$j == 0} { foreach t $tabs { set row($t) {} } }
             set r [ramp $s]
             set k ${a}_$c
-            set dr [get $res d${orise}_$k $log]
-            set df [get $res d${ofall}_$k $log]
-            set sr [expr {abs([get $res s${orise}_$k $log])}]
-            set sf [expr {abs([get $res s${ofall}_$k $log])}]
             # Settled before the next edge, else the phase is too short.
             foreach e {0 1 2} { set y($e) [get $res yt${e}_$k $log] }
-            set want1 [expr {$orise == 1 ? $vdd : 0.0}]
-            set want2 [expr {$orise == 1 ? 0.0 : $vdd}]
-            if {abs($y(1) - $want1) > $settle * $vdd || abs($y(2) - $want2) > $settle * $vdd} {
-                setro::die "char: $tag: $what, slew $s ns, load $l pF: output not settled to [expr {$settle * 100}] % within [format %g [expr {$ph * 1e9}]] ns ([format %.4g $y(1)] V, [format %.4g $y(2)] V; raise setro::char::quiet); see $log"
+            foreach e {1 2} {
+                if {abs($y($e) - $lv($e) * $vdd) > $settle * $vdd} {
+                    setro::die "char: $tag: $what, slew $s ns, load $l pF: output not settled to [expr {$settle * 100}] % within [format %g [expr {$ph_ * 1e9}]] ns ([format %.4g $y(1)] V, [format %.4g $y(2)] V; raise setro::char::quiet); see $log"
+                }
             }
             # The other outputs must hold: the energy is then the arc's own.
-            dict for {o2 lv} [dict get $arc hold] {
+            dict for {o2 hv} [dict get $arc hold] {
                 set o2l [string tolower $o2]
-                foreach p {1 2} {
-                    foreach x [list [get $res zh${p}_${k}_$o2l $log] [get $res zl${p}_${k}_$o2l $log]] {
-                        if {abs($x - $lv * $vdd) > $still * $vdd} {
-                            setro::die "char: $tag: $what, slew $s ns, load $l pF: output $o2 should hold at $lv but reaches [format %.3g $x] V; the arc's energy would not be its own"
+                foreach e {1 2} {
+                    foreach x [list [get $res zh${e}_${k}_$o2l $log] [get $res zl${e}_${k}_$o2l $log]] {
+                        if {abs($x - $hv * $vdd) > $still * $vdd} {
+                            setro::die "char: $tag: $what, slew $s ns, load $l pF: output $o2 should hold at $hv but reaches [format %.3g $x] V; the arc's energy would not be its own"
                         }
                     }
                 }
@@ -662,50 +989,289 @@ proc setro::char::measure {res vdd pins arcs plan rd tag} {
             # power (the highest output would also take off a coupling
             # overshoot that flows back). On the fall nothing is taken off.
             set ew [ewindow $s $l]
-            set el(1) [expr {$vdd * ($i0 * $r / 2 + $i1 * ($ew - $r / 2))}]
-            set el(2) [expr {$vdd * ($i1 * $r / 2 + $i0 * ($ew - $r / 2))}]
+            foreach e {1 2} { set el($e) [expr {$vdd * ($ic([expr {$e - 1}]) * $r / 2 + $ic($e) * ($ew - $r / 2))}] }
             foreach e {0 1 2} { set qs($e) [expr {[get $res et${e}_$k $log] * $cq}] }
-            foreach p {1 2} {
-                set ev [expr {-([get $res ew${p}_$k $log] * $cq - $qs([expr {$p - 1}])) * $vdd}]
-                set yw [get $res yw${p}_$k $log]
-                set ec [expr {$p == $orise ? $l * 1e-12 * $vdd * ($yw - $y([expr {$p - 1}])) : 0.0}]
-                set en($p) [expr {($ev - $el($p) - $ec) * 1e12}]
+            foreach dir {rise fall} {
+                set e $ph($dir)
+                if {$e eq ""} continue
+                set ev [expr {-([get $res ew${e}_$k $log] * $cq - $qs([expr {$e - 1}])) * $vdd}]
+                set yw [get $res yw${e}_$k $log]
+                set ec [expr {$dir eq "rise" ? $l * 1e-12 * $vdd * ($yw - $y([expr {$e - 1}])) : 0.0}]
+                lappend row(${dir}_power) [expr {($ev - $el($e) - $ec) * 1e12}]
+                lappend row(cell_$dir) [expr {[get $res d${e}_$k $log] * 1e9}]
+                lappend row(${dir}_transition) [expr {abs([get $res s${e}_$k $log]) * 1e9}]
             }
-            lappend row(rise_power) $en($orise)
-            lappend row(fall_power) $en($ofall)
-            lappend row(cell_rise) [expr {$dr * 1e9}]
-            lappend row(cell_fall) [expr {$df * 1e9}]
-            lappend row(rise_transition) [expr {$sr * 1e9}]
-            lappend row(fall_transition) [expr {$sf * 1e9}]
             # Input charge drawn on the rise, returned on the fall (V on CQ).
-            foreach e {0 1 2} { set q($e) [expr {[get $res qt${e}_$k $log] * $cq}] }
-            lappend crise [expr {-($q(1) - $q(0)) / $vdd * 1e12}]
-            lappend cfall [expr {($q(2) - $q(1)) / $vdd * 1e12}]
+            foreach e {0 1 2} { set qc($e) [expr {[get $res qt${e}_$k $log] * $cq}] }
+            lappend crise [expr {-($qc(1) - $qc(0)) / $vdd * 1e12}]
+            lappend cfall [expr {($qc(2) - $qc(1)) / $vdd * 1e12}]
             if {$j == [llength $loads] - 1} {
-                foreach t $tabs { lappend tab($t) $row($t) }
+                foreach t $tabs { if {$row($t) ne ""} { lappend tab($t) $row($t) } }
             }
         }
         set am [dict create crise $crise cfall $cfall]
-        foreach t $tabs { dict set am $t $tab($t) }
+        foreach t $tabs { if {$tab($t) ne ""} { dict set am $t $tab($t) } }
         dict lappend m arcs $am
-        setro::progress [format "char %s: arc %d of %d, %s: cell_rise %.4f..%.4f ns, cell_fall %.4f..%.4f ns" \
-            $tag [expr {$a + 1}] [llength $arcs] $what \
-            [lindex $tab(cell_rise) 0 0] [lindex $tab(cell_rise) end end] \
-            [lindex $tab(cell_fall) 0 0] [lindex $tab(cell_fall) end end]]
+        set msg "char $tag: arc [expr {$a + 1}] of [llength $arcs], $what:"
+        foreach dir {rise fall} {
+            if {[dict exists $am cell_$dir]} {
+                append msg [format " cell_$dir %.4f..%.4f ns" [lindex [dict get $am cell_$dir] 0 0] [lindex [dict get $am cell_$dir] end end]]
+            }
+        }
+        setro::progress $msg
+    }
+    # A constrained pin's own charge; no output may move meanwhile.
+    foreach cp $caps b [lsearch -all $caps *] {
+        set crise {}; set cfall {}
+        foreach pl $plan {
+            lassign $pl c i j ph_
+            set k cap${b}_$c
+            foreach o $outs {
+                set ol [string tolower $o]
+                if {[get $res zh_${k}_$ol $log] - [get $res zl_${k}_$ol $log] > $still * $vdd} {
+                    setro::die "char: $tag: output $o moves while [dict get $cp in] toggles at [when [dict get $cp side]]; its capacitance would not be its own"
+                }
+            }
+            foreach e {0 1 2} { set qc($e) [expr {[get $res qt${e}_$k $log] * $cq}] }
+            lappend crise [expr {-($qc(1) - $qc(0)) / $vdd * 1e12}]
+            lappend cfall [expr {($qc(2) - $qc(1)) / $vdd * 1e12}]
+        }
+        dict lappend m caps [dict create in [dict get $cp in] crise $crise cfall $cfall]
     }
     return $m
+}
+
+# --- timing checks (non_seq_setup_rising, non_seq_hold_falling) ---
+#
+# PIN makes its edge at a distance from RELATED's edge (50 % points; ramps
+# as for the delay tables): setup, RELATED rises S after PIN's edge; hold,
+# PIN's edge comes H after RELATED falls. A try passes iff every output, over
+# one window per point, crosses 50 % VDD as often as the reference (PIN's
+# edge far away: before the window for setup, after it for hold), each
+# crossing within 10 % of the reference's delay from the start of RELATED's
+# ramp (from its 50 % point a slow ramp's delay can be near 0, and 10 % of it
+# below the simulator's resolution), and
+# its max and its min within 10 % VDD of the reference's. The value is the
+# smallest passing S (H), by bisection of a bracket that fails at one end
+# and passes at the other, halved a fixed count of times until it is at most
+# `cres` wide; the passing end is written. Each step is one ngspice run with
+# one circuit per slew pair, every point that is still open in it.
+namespace eval setro::char {
+    variable cres 1e-12     ;# bisection stops at this bracket width, s
+    variable cspan 0.3e-9   ;# the bracket: +-(half of both ramps + cspan), s
+    variable cwait 0.4e-9   ;# the window ends this long after the latest edge's ramp, s
+    variable cstep 20e-12   ;# transient step bound of a try, s, and at most ...
+    variable cfrac 0.0625   ;# ... this part of the faster ramp (a 31 ps ramp at 20 ps moved fast-clock checks by up to 37 ps, a 161 ps one at 20 ps by 3 ps)
+    variable ctol 0.1       ;# crossing shift (of the reference delay) and level (of VDD) a try may have
+    variable cxmax 3        ;# crossings counted per output and window
+}
+
+# The geometry of one check point (times in s): ramps, bracket, RELATED's
+# 50 % time, the window and the reference's PIN edge.
+proc setro::char::cgeom {corner type sp sr} {
+    variable cspan; variable cwait; variable quiet; variable loads
+    lassign [dict get $quiet $corner] qa qb
+    set rp [ramp $sp]; set rr [ramp $sr]
+    set b [expr {$rp / 2 + $rr / 2 + $cspan}]
+    set w [expr {$rr / 2 + $cwait + $qb * [lindex $loads 0]}]
+    if {$type eq "non_seq_setup_rising"} {
+        set tr [expr {0.3e-9 + $rp + $b + $rp / 2 + $rr / 2}]
+    } else {
+        set tr [expr {0.2e-9 + $b + $rp / 2 + $rr / 2}]
+    }
+    set ws [expr {$tr - $b - $rp / 2 - $rr / 2}]
+    set we [expr {$tr + $b + $rp / 2 + $w}]
+    # the reference: PIN's edge done before the window, or begun after it
+    set tref [expr {$type eq "non_seq_setup_rising" ? $ws - 0.1e-9 - $rp / 2 : $we + 0.1e-9 + $rp / 2}]
+    set tend [expr {max($we, $tref + $rp / 2) + 0.1e-9}]
+    return [dict create rp $rp rr $rr b $b tr $tr ws $ws we $we tref $tref tend $tend]
+}
+
+# PIN's edge time (50 %) of a try at distance X (s) from RELATED's edge.
+proc setro::char::ctime {type g x} {
+    return [expr {$type eq "non_seq_setup_rising" ? [dict get $g tr] - $x : [dict get $g tr] + $x}]
+}
+
+# Runs one bisection step: TRIES is a list of {key cons dir i j tp}; returns
+# dict key -> {OUT {n crossings... max min}} from one ngspice run.
+proc setro::char::crun {rd head step corner cc cell ports pins cons tries tag} {
+    variable slews; variable loads; variable cxmax
+    variable cstep; variable cfrac
+    set rs 0.01
+    set vdd [dict get $cc vdd]
+    set mid [expr {0.5 * $vdd}]
+    set outs [dict get $pins out]
+    set ctl [list "* setro char $cell: timing checks, step $step" ".control" "set num_threads=1"]
+    set byslew {}
+    foreach tr $tries { dict lappend byslew "[lindex $tr 3] [lindex $tr 4]" $tr }
+    set c 0
+    dict for {ij group} $byslew {
+        lassign $ij i j
+        set sp [lindex $slews $i]; set sr [lindex $slews $j]
+        set tmax [expr {min($cstep, $cfrac * min([ramp $sp], [ramp $sr]))}]
+        set d [list "* setro char $cell: timing checks, step $step, slews $sp $sr ns" {*}$head]
+        set ms {}; set sv {}; set tend 0
+        foreach tr $group {
+            lassign $tr key ci dir -> -> tp
+            set cn [lindex $cons $ci]
+            set type [dict get $cn type]
+            set g [cgeom $corner $type $sp $sr]
+            set tend [expr {max($tend, [dict get $g tend])}]
+            set rp [dict get $g rp]; set rr [dict get $g rr]; set trel [dict get $g tr]
+            set p0 [expr {$dir eq "rise" ? 0 : $vdd}]; set p1 [expr {$vdd - $p0}]
+            set r0 [expr {$type eq "non_seq_setup_rising" ? 0 : $vdd}]; set r1 [expr {$vdd - $r0}]
+            set k $key
+            set map {}
+            dict for {pn b} [dict get $cn side] { dict set map $pn [expr {$b ? "hi" : 0}] }
+            dict set map [dict get $cn pin] p$k
+            dict set map [dict get $cn rel] r$k
+            foreach o $outs { dict set map $o y${k}_$o }
+            lappend d "Vdd$k vdds$k 0 $vdd" "Rdd$k vdds$k vdd$k $rs"
+            lappend d "Vp$k ps$k 0 pwl(0 $p0 [num [expr {$tp - $rp / 2}]] $p0 [num [expr {$tp + $rp / 2}]] $p1)" "Rp$k ps$k p$k $rs"
+            lappend d "Vr$k rs$k 0 pwl(0 $r0 [num [expr {$trel - $rr / 2}]] $r0 [num [expr {$trel + $rr / 2}]] $r1)" "Rr$k rs$k r$k $rs"
+            lappend d "X$k [inst $ports $pins $map vdd$k] $cell"
+            set f [num [dict get $g ws]]; set t [num [dict get $g we]]
+            foreach o $outs {
+                lappend d "Cl${k}_$o y${k}_$o 0 [num [expr {[lindex $loads 0] * 1e-12}]]"
+                lappend sv v(y${k}_$o)
+                lappend ms "meas tran mx_${k}_$o max v(y${k}_$o) from=$f to=$t" "meas tran mn_${k}_$o min v(y${k}_$o) from=$f to=$t"
+                for {set n 1} {$n <= $cxmax} {incr n} {
+                    lappend ms "meas tran x${n}_${k}_$o when v(y${k}_$o)=[num $mid] cross=$n from=$f to=$t"
+                }
+            }
+        }
+        lappend d ".end"
+        setro::write_atomic [file join $rd k${step}_$c.cir] [join $d \n]\n
+        lappend ctl "source k${step}_$c.cir" "save [lsort -unique $sv]" \
+            "tran [num $tmax] [num [expr {$tend + 4 * $tmax}]] 0 [num $tmax]" {*}$ms "destroy all" "remcirc"
+        incr c
+    }
+    lappend ctl "quit" ".endc" ".end"
+    setro::write_atomic [file join $rd k$step.spice] [join $ctl \n]\n
+    set res [ngspice $rd $tag k$step.spice 1]
+    set out {}
+    foreach tr $tries {
+        set k [string tolower [lindex $tr 0]]
+        set m {}
+        foreach o $outs {
+            set ol [string tolower $o]
+            set log [relpath [file join $rd k$step.log]]
+            set xs {}
+            for {set n 1} {$n <= $cxmax} {incr n} {
+                if {[dict exists $res x${n}_${k}_$ol]} { lappend xs [dict get $res x${n}_${k}_$ol] }
+            }
+            dict set m $o [dict create x $xs max [get $res mx_${k}_$ol $log] min [get $res mn_${k}_$ol $log]]
+        }
+        dict set out [lindex $tr 0] $m
+    }
+    return $out
+}
+
+# 1 iff a try's outputs (crun) match the reference's (see above); T0 is the
+# start of RELATED's ramp.
+proc setro::char::cpass {try ref t0 vdd} {
+    variable ctol; variable cxmax
+    dict for {o r} $ref {
+        set c [dict get $try $o]
+        set xr [dict get $r x]; set xc [dict get $c x]
+        if {[llength $xr] >= $cxmax} { return 0 }
+        if {[llength $xr] != [llength $xc]} { return 0 }
+        foreach a $xr b $xc {
+            if {abs($b - $a) > $ctol * abs($a - $t0)} { return 0 }
+        }
+        foreach k {max min} {
+            if {abs([dict get $c $k] - [dict get $r $k]) > $ctol * $vdd} { return 0 }
+        }
+    }
+    return 1
+}
+
+# Every table of every check: dict {ci dir} -> rows (ns), index_1 PIN's
+# slew, index_2 RELATED's.
+proc setro::char::checks {rd head corner cc cell ports pins cons tag} {
+    variable slews; variable cres
+    set vdd [dict get $cc vdd]
+    # the reference and both ends of each bracket in one run
+    set tries {}
+    set pts {}
+    foreach cn $cons ci [lsearch -all $cons *] {
+        set type [dict get $cn type]
+        foreach dir {rise fall} {
+            for {set i 0} {$i < [llength $slews]} {incr i} {
+                for {set j 0} {$j < [llength $slews]} {incr j} {
+                    set key c${ci}${dir}_${i}_$j
+                    set g [cgeom $corner $type [lindex $slews $i] [lindex $slews $j]]
+                    set b [dict get $g b]
+                    dict set pts $key [dict create ci $ci dir $dir i $i j $j g $g type $type lo [expr {-$b}] hi $b \
+                        n [expr {int(ceil(log(2 * $b / $cres) / log(2)))}]]
+                    lappend tries [list ${key}r $ci $dir $i $j [dict get $g tref]] \
+                        [list ${key}l $ci $dir $i $j [ctime $type $g [expr {-$b}]]] \
+                        [list ${key}h $ci $dir $i $j [ctime $type $g $b]]
+                }
+            }
+        }
+    }
+    set nmax [tcl::mathfunc::max {*}[lmap {k v} $pts {dict get $v n}]]
+    setro::progress "char $tag: timing checks: [dict size $pts] points, step 0 of $nmax (reference, bracket ends)"
+    set res [crun $rd $head 0 $corner $cc $cell $ports $pins $cons $tries $tag]
+    set ref {}
+    dict for {key pt} $pts {
+        dict set ref $key [dict get $res ${key}r]
+        set trel [expr {[dict get $pt g tr] - [dict get $pt g rr] / 2}]
+        set cn [lindex $cons [dict get $pt ci]]
+        if {[cpass [dict get $res ${key}l] [dict get $ref $key] $trel $vdd]} {
+            setro::die "char: $tag: [dict get $cn type] of [dict get $cn pin] ([dict get $pt dir]) passes even at the far end of its bracket ([format %.3g [expr {[dict get $pt lo] * 1e9}]] ns); raise setro::char::cspan"
+        }
+        if {![cpass [dict get $res ${key}h] [dict get $ref $key] $trel $vdd]} {
+            setro::die "char: $tag: [dict get $cn type] of [dict get $cn pin] ([dict get $pt dir]) fails even at the safe end of its bracket ([format %.3g [expr {[dict get $pt hi] * 1e9}]] ns); raise setro::char::cspan"
+        }
+    }
+    for {set step 1} {$step <= $nmax} {incr step} {
+        set tries {}
+        dict for {key pt} $pts {
+            if {$step > [dict get $pt n]} continue
+            set x [expr {([dict get $pt lo] + [dict get $pt hi]) / 2}]
+            lappend tries [list $key [dict get $pt ci] [dict get $pt dir] [dict get $pt i] [dict get $pt j] [ctime [dict get $pt type] [dict get $pt g] $x]]
+            dict set pts $key x $x
+        }
+        setro::progress "char $tag: timing checks, step $step of $nmax: [llength $tries] points"
+        set res [crun $rd $head $step $corner $cc $cell $ports $pins $cons $tries $tag]
+        foreach tr $tries {
+            set key [lindex $tr 0]
+            set pt [dict get $pts $key]
+            set t0 [expr {[dict get $pt g tr] - [dict get $pt g rr] / 2}]
+            set side [expr {[cpass [dict get $res $key] [dict get $ref $key] $t0 $vdd] ? "hi" : "lo"}]
+            dict set pts $key $side [dict get $pt x]
+        }
+    }
+    set tabs {}
+    dict for {key pt} $pts {
+        dict set tabs [list [dict get $pt ci] [dict get $pt dir]] [dict get $pt i] [dict get $pt j] [expr {[dict get $pt hi] * 1e9}]
+    }
+    set out {}
+    dict for {cd t} $tabs {
+        set rows {}
+        for {set i 0} {$i < [llength $slews]} {incr i} {
+            lappend rows [lmap j [lsearch -all $slews *] {dict get $t $i $j}]
+        }
+        dict set out $cd $rows
+    }
+    return $out
 }
 
 # --- Liberty text ---
 
 proc setro::char::mean {l} { return [expr {[tcl::mathop::+ {*}$l] / double([llength $l])}] }
 
+# A table over the grid: index_1 the slews, index_2 the loads (a timing
+# check, CONSTRAINT_4x4: the constrained pin's slews, then the related pin's).
 proc setro::char::table {name tmpl rows ind} {
     variable slews; variable loads
+    set i2 [expr {$tmpl eq "CONSTRAINT_4x4" ? $slews : $loads}]
     set t {}
     lappend t "$ind$name ($tmpl) \{"
     lappend t "$ind  index_1 (\"[join [lmap v $slews {num $v}] {, }]\");"
-    lappend t "$ind  index_2 (\"[join [lmap v $loads {num $v}] {, }]\");"
+    lappend t "$ind  index_2 (\"[join [lmap v $i2 {num $v}] {, }]\");"
     lappend t "$ind  values ( \\"
     set rs {}
     foreach row $rows { lappend rs "$ind    \"[join [lmap v $row {num $v}] {, }]\"" }
@@ -715,7 +1281,7 @@ proc setro::char::table {name tmpl rows ind} {
     return [join $t \n]
 }
 
-proc setro::char::cellgroup {cell m pins arcs spec bbox netlist cc temp prov} {
+proc setro::char::cellgroup {cell m pins arcs cons spec bbox netlist cc temp prov} {
     variable slews; variable loads
     lassign $bbox w h
     set ins [dict get $pins in]
@@ -735,19 +1301,38 @@ proc setro::char::cellgroup {cell m pins arcs spec bbox netlist cc temp prov} {
     lappend g "    area : [format %.10g [expr {$w * $h}]];"
     set leak [dict get $m leak]
     lappend g "    cell_leakage_power : [num [mean $leak]];"
-    foreach v $leak s [lsearch -all $leak *] {
+    foreach v $leak d [dcstates $pins] {
         lappend g "    leakage_power () \{"
         lappend g "      value : [num $v];"
-        lappend g "      when : \"[when [vec $ins $s]]\";"
+        lappend g "      when : \"[dcwhen $pins $d]\";"
+        lappend g "    \}"
+    }
+    # A state cell: its state table from the spec's set and reset.
+    dict for {var sr} [dict get $pins state] {
+        set rows {}
+        for {set s 0} {$s < (1 << [llength $ins])} {incr s} {
+            set v [vec $ins $s]
+            set lv [join [lmap x [dict values $v] {expr {$x ? "H" : "L"}}]]
+            set nx [expr {[setro::bool_eval [dict get $sr set] $v] ? "H" : ([setro::bool_eval [dict get $sr reset] $v] ? "L" : "N")}]
+            lappend rows "$lv : - : $nx"
+        }
+        lappend g "    statetable (\"[join $ins]\", \"$var\") \{"
+        lappend g "      table : \"[join $rows ", \\\n               "]\";"
         lappend g "    \}"
     }
     set am [dict get $m arcs]
     foreach p [dict get $pins all] {
         if {$p in $ins} {
-            # Mean and range over every point of every arc from this input.
+            # Mean and range over every point of every arc from this input
+            # (a constrained pin: of its own toggling).
             set cr {}; set cf {}
             foreach arc $arcs x $am {
                 if {[dict get $arc in] ne $p} continue
+                lappend cr {*}[dict get $x crise]
+                lappend cf {*}[dict get $x cfall]
+            }
+            foreach x [dict get $m caps] {
+                if {[dict get $x in] ne $p} continue
                 lappend cr {*}[dict get $x crise]
                 lappend cf {*}[dict get $x cfall]
             }
@@ -760,11 +1345,26 @@ proc setro::char::cellgroup {cell m pins arcs spec bbox netlist cc temp prov} {
             lappend g "      rise_capacitance_range ([num [tcl::mathfunc::min {*}$cr]], [num [tcl::mathfunc::max {*}$cr]]);"
             lappend g "      fall_capacitance : [num $cfm];"
             lappend g "      fall_capacitance_range ([num [tcl::mathfunc::min {*}$cf]], [num [tcl::mathfunc::max {*}$cf]]);"
+            foreach cn $cons ci [lsearch -all $cons *] {
+                if {[dict get $cn pin] ne $p} continue
+                lappend g "      timing () \{"
+                lappend g "        related_pin : \"[dict get $cn rel]\";"
+                lappend g "        timing_type : [dict get $cn type];"
+                if {[dict get $cn when] ne ""} {
+                    lappend g "        when : \"[dict get $cn when]\";"
+                    lappend g "        sdf_cond : \"[dict get $cn sdf]\";"
+                }
+                foreach dir {rise fall} {
+                    lappend g [table ${dir}_constraint CONSTRAINT_4x4 [dict get $m cons [list $ci $dir]] "        "]
+                }
+                lappend g "      \}"
+            }
             lappend g "    \}"
         } elseif {$p in [dict get $pins out]} {
             lappend g "    pin ($p) \{"
             lappend g "      direction : \"output\";"
-            lappend g "      function : \"[dict get $pins text $p]\";"
+            set f [string trim [dict get $pins text $p]]
+            lappend g "      [expr {[dict exists $pins state $f] ? "state_function" : "function"}] : \"$f\";"
             lappend g "      min_capacitance : [num [lindex $loads 0]];"
             lappend g "      max_capacitance : [num [lindex $loads end]];"
             foreach arc $arcs x $am {
@@ -778,7 +1378,7 @@ proc setro::char::cellgroup {cell m pins arcs spec bbox netlist cc temp prov} {
                     lappend g "        sdf_cond : \"[dict get $arc sdf]\";"
                 }
                 foreach t {cell_rise rise_transition cell_fall fall_transition} {
-                    lappend g [table $t TIMING_DELAY_4x4 [dict get $x $t] "        "]
+                    if {[dict exists $x $t]} { lappend g [table $t TIMING_DELAY_4x4 [dict get $x $t] "        "] }
                 }
                 lappend g "      \}"
             }
@@ -790,7 +1390,7 @@ proc setro::char::cellgroup {cell m pins arcs spec bbox netlist cc temp prov} {
                     lappend g "        when : \"[dict get $arc when]\";"
                 }
                 foreach t {rise_power fall_power} {
-                    lappend g [table $t POWER_4x4 [dict get $x $t] "        "]
+                    if {[dict exists $x $t]} { lappend g [table $t POWER_4x4 [dict get $x $t] "        "] }
                 }
                 lappend g "      \}"
             }
@@ -860,6 +1460,12 @@ proc setro::char::library {libname vdd temp cells} {
     lappend h "    variable_2 : total_output_net_capacitance;"
     lappend h "    index_1 (\"$i1\");"
     lappend h "    index_2 (\"$i2\");"
+    lappend h "  \}"
+    lappend h "  lu_table_template (CONSTRAINT_4x4) \{"
+    lappend h "    variable_1 : constrained_pin_transition;"
+    lappend h "    variable_2 : related_pin_transition;"
+    lappend h "    index_1 (\"$i1\");"
+    lappend h "    index_2 (\"$i1\");"
     lappend h "  \}"
     lappend h "  power_lut_template (POWER_4x4) \{"
     lappend h "    variable_1 : input_transition_time;"
@@ -955,8 +1561,10 @@ proc setro::char::specify_check {vfile cell arcs} {
 proc setro::char::specify_update {vfile arcs m} {
     set t [setro::readfile $vfile]
     foreach arc $arcs x [dict get $m arcs] {
-        set r [format %.3f [lindex [dict get $x cell_rise] 0 0]]
-        set f [format %.3f [lindex [dict get $x cell_fall] 0 0]]
+        # an arc of one edge (a state cell) gives that edge's delay for both
+        set r [lindex [dict get $x [expr {[dict exists $x cell_rise] ? "cell_rise" : "cell_fall"}]] 0 0]
+        set f [lindex [dict get $x [expr {[dict exists $x cell_fall] ? "cell_fall" : "cell_rise"}]] 0 0]
+        set r [format %.3f $r]; set f [format %.3f $f]
         regsub [specify_re [dict get $arc in] [dict get $arc out]] $t "\\1$r, $f\\2" t
     }
     setro::write_atomic $vfile $t

@@ -61,36 +61,63 @@ def _bool(expr):
     return lambda v: int(eval(src, {}, {"v": v}))
 
 
+def _states(cell):
+    """Every assignment of the cell's state variables ([{}] without state)."""
+    vs = list(cellspec.state(cell))
+    return [dict(zip(vs, bits)) for bits in itertools.product((0, 1), repeat=len(vs))]
+
+
+def _next(cell, vin, q):
+    """The state after inputs vin act on state q (set wins, then reset, else hold)."""
+    out = {}
+    for var, d in cellspec.state(cell).items():
+        out[var] = 1 if _bool(d["set"])(vin) else 0 if _bool(d["reset"])(vin) else q[var]
+    return out
+
+
 def expected_arcs(cell):
     """[(out, in, sense, when, sdf_cond)] by the rule: for each output o and
-    input p o depends on, the side vector v (other inputs, spec order, first
-    MSB) preferring 1. every other output holding, 2. (TEL) every other pair a
-    datum and p's partner rail 0, 3. the smallest v."""
+    input p (not a constrained pin) o follows, the side vector v (other
+    inputs, spec order, first MSB) and a state q that v holds, such that p's
+    rise or its fall back moves o, preferring 1. every other output holding,
+    2. (TEL) every other pair a datum and p's partner rail 0, 3. both edges
+    of p moving o, 4. the smallest v, then the smallest q."""
     ins, outs = cellspec.inputs(cell), cellspec.outputs(cell)
     fn = {o: _bool(f) for o, f in cellspec.functions(cell).items()}
     tel = cellspec.tel(cell)
     pairs = [tuple(p) for p in tel["inputs"]] if tel else []
+    fixed = {c[0] for c in cellspec.constraints(cell)}
     arcs = []
     for o in outs:
         for p in ins:
+            if p in fixed:
+                continue
             others = [q for q in ins if q != p]
             best = None
             for n, bits in enumerate(itertools.product((0, 1), repeat=len(others))):
                 side = dict(zip(others, bits))
                 s0, s1 = {**side, p: 0}, {**side, p: 1}
-                if fn[o](s0) == fn[o](s1):
-                    continue
-                c1 = all(fn[x](s0) == fn[x](s1) for x in outs if x != o)
-                c2 = True
-                for pr in pairs:
-                    if p in pr:
-                        if side[pr[1] if pr[0] == p else pr[0]] != 0:
+                for qi, q in enumerate(_states(cell)):
+                    if _next(cell, s0, q) != q:
+                        continue
+                    q1 = _next(cell, s1, q)
+                    q2 = _next(cell, s0, q1)
+                    lv = [(s0, q), (s1, q1), (s0, q2)]
+                    y = [fn[o]({**a, **b}) for a, b in lv]
+                    edges = (y[0] != y[1]) + (y[1] != y[2])
+                    if not edges:
+                        continue
+                    c1 = all(len({fn[x]({**a, **b}) for a, b in lv}) == 1 for x in outs if x != o)
+                    c2 = True
+                    for pr in pairs:
+                        if p in pr:
+                            if side[pr[1] if pr[0] == p else pr[0]] != 0:
+                                c2 = False
+                        elif side[pr[0]] + side[pr[1]] != 1:
                             c2 = False
-                    elif side[pr[0]] + side[pr[1]] != 1:
-                        c2 = False
-                key = (not c1, not c2, n)
-                if best is None or key < best[0]:
-                    best = (key, side, fn[o](s1))
+                    key = (not c1, not c2, 2 - edges, n, qi)
+                    if best is None or key < best[0]:
+                        best = (key, side, y[1])
             if best is None:
                 continue
             side = best[1]
@@ -100,10 +127,57 @@ def expected_arcs(cell):
     return arcs
 
 
+def _shows(cell):
+    """state variable -> the output whose function is that variable."""
+    return {f.strip(): o for o, f in cellspec.functions(cell).items() if f.strip() in cellspec.state(cell)}
+
+
 def expected_leak_whens(cell):
+    """Every input vector in binary order, each with every state it holds
+    (named by the output that shows it)."""
     ins = cellspec.inputs(cell)
-    return ["&".join(q if b else "!" + q for q, b in zip(ins, bits))
-            for bits in itertools.product((0, 1), repeat=len(ins))]
+    out = []
+    for bits in itertools.product((0, 1), repeat=len(ins)):
+        vin = dict(zip(ins, bits))
+        for q in _states(cell):
+            if _next(cell, vin, q) != q:
+                continue
+            w = {**vin, **{_shows(cell)[v]: b for v, b in q.items()}}
+            out.append("&".join(k if b else "!" + k for k, b in w.items()))
+    return out
+
+
+def expected_checks(cell):
+    """[(pin, related_pin, timing_type, when, sdf_cond)] of the spec's
+    constraints: the side inputs at the first vector (binary order) where,
+    with the related pin high, the pin moves an output."""
+    ins = cellspec.inputs(cell)
+    fn = {o: _bool(f) for o, f in cellspec.functions(cell).items()}
+    out = []
+    for pin, rel, typ in cellspec.constraints(cell):
+        others = [q for q in ins if q not in (pin, rel)]
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, bits))
+            if any(fn[o]({**side, rel: 1, pin: 0, **q}) != fn[o]({**side, rel: 1, pin: 1, **q})
+                   for o in fn for q in _states(cell)):
+                break
+        out.append((pin, rel, typ, "&".join(q if b else "!" + q for q, b in side.items()) or None,
+                    " && ".join(f"{q} == 1'b{b}" for q, b in side.items()) or None))
+    return out
+
+
+def expected_statetable(cell):
+    """{var: table text} from the spec's set and reset, inputs in binary order."""
+    ins = cellspec.inputs(cell)
+    out = {}
+    for var, d in cellspec.state(cell).items():
+        rows = []
+        for bits in itertools.product((0, 1), repeat=len(ins)):
+            vin = dict(zip(ins, bits))
+            nx = "H" if _bool(d["set"])(vin) else "L" if _bool(d["reset"])(vin) else "N"
+            rows.append(" ".join("H" if b else "L" for b in bits) + " : - : " + nx)
+        out[var] = rows
+    return out
 
 
 def _one(g, name):
@@ -127,8 +201,10 @@ def arc_misses(lib, cell):
         if o not in pins:
             miss.append(f"no pin group {o}")
             continue
-        if _one(pins[o], "function") != cellspec.functions(cell)[o]:
-            miss.append(f"pin {o} function {_one(pins[o], 'function')!r}, spec {cellspec.functions(cell)[o]!r}")
+        f = cellspec.functions(cell)[o]
+        attr = "state_function" if f.strip() in cellspec.state(cell) else "function"
+        if _one(pins[o], attr) != f:
+            miss.append(f"pin {o} {attr} {_one(pins[o], attr)!r}, spec {f!r}")
         for t in pins[o].groups:
             if t.kind == "timing":
                 got.append((o, _one(t, "related_pin"), _one(t, "timing_sense"), _one(t, "when"), _one(t, "sdf_cond")))
@@ -144,6 +220,19 @@ def arc_misses(lib, cell):
     for p in cellspec.inputs(cell):
         if p not in pins or _one(pins[p], "capacitance") is None:
             miss.append(f"input {p} has no pin group with a capacitance")
+    checks = [(p, _one(t, "related_pin"), _one(t, "timing_type"), _one(t, "when"), _one(t, "sdf_cond"))
+              for p in cellspec.inputs(cell) if p in pins for t in pins[p].groups if t.kind == "timing"]
+    if checks != expected_checks(cell):
+        miss.append(f"timing checks {checks}, spec gives {expected_checks(cell)}")
+    for p, rel, typ, when, _ in checks:
+        g = [t for t in pins[p].groups if t.kind == "timing" and _one(t, "timing_type") == typ][0]
+        if sorted(x.kind for x in g.groups) != ["fall_constraint", "rise_constraint"]:
+            miss.append(f"{typ} of {p}: tables {[x.kind for x in g.groups]}, want rise_constraint and fall_constraint")
+    st = {g.args[1] if len(g.args) > 1 else None:
+          [r.strip() for r in re.sub(r"\\\s*\n", " ", _one(g, "table") or "").split(",")]
+          for g in c.groups if g.kind == "statetable"}
+    if st != expected_statetable(cell):
+        miss.append(f"statetable {st}, spec set/reset give {expected_statetable(cell)}")
     return miss
 
 

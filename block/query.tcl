@@ -26,17 +26,32 @@ report_check_types -max_slew -max_capacitance -verbose -digits 6 \
     > [file join $env(SETRO_QUERY_OUT) limits.rpt]
 
 # Derate in force, measured: for each of our cell types, the delay of one
-# arc of its first instance (first input pin to first output pin, output
-# rising) on the worst late (max) and early (min) path through it, with the
-# SDC's derates and after unset_timing_derate.  The ratio is the derate the
-# timer applied; pins and edge are fixed so both reports time the same arc.
+# arc of its first instance (the first input pin with a delay arc to the
+# first output pin that rises, output rising) on the worst late (max) and
+# early (min) path through it, with the SDC's derates and after
+# unset_timing_derate.  The ratio is the derate the timer applied; pins and
+# edge are fixed so both reports time the same arc.  (An input may have no
+# such arc: a pin with only timing checks, or one that only makes the
+# output fall.)
+proc rising_arc {from to} {
+    foreach e [get_timing_edges -from $from -to $to] {
+        if {"rise" in [lmap a [$e timing_arcs] {$a to_edge_name}]} { return 1 }
+    }
+    return 0
+}
 set probes {}
 foreach type $env(SETRO_CELLS) {
     set cells [lsort [lmap c [get_cells -hierarchical -filter "ref_name == $type"] {get_full_name $c}]]
     if {![llength $cells]} { fact noinstance $type; continue }
     set inst [get_cells [lindex $cells 0]]
-    set from [get_full_name [lindex [get_pins -of_objects $inst -filter "direction == input"] 0]]
-    set pin [get_full_name [lindex [get_pins -of_objects $inst -filter "direction == output"] 0]]
+    set pin [lindex [get_pins -of_objects $inst -filter "direction == output"] 0]
+    set from {}
+    foreach in [get_pins -of_objects $inst -filter "direction == input"] {
+        if {[rising_arc $in $pin]} { set from $in; break }
+    }
+    if {$from eq {}} { fact noarc $type [get_full_name $pin]; continue }
+    set from [get_full_name $from]
+    set pin [get_full_name $pin]
     fact probe $type $pin $from
     dict set probes $type [list $from $pin]
 }

@@ -59,6 +59,42 @@ foreach type $env(SETRO_CELLS) {
         }
     }
 }
+# Each pin a spec constrains to hold still while its related pin is high
+# (SETRO_HELD: type pin related ...): the path to it and to its related pin,
+# constrained or not, so the checker sees on which clock edge each is
+# launched, and the arrival windows of both at each corner (the launching
+# edge, rise and fall, min:max), from which the checker times the
+# non-sequential checks itself: OpenSTA leaves such a check between two data
+# pins untimed (the constrained pin's path reports as unconstrained).
+if {[info exists env(SETRO_HELD)]} {
+    foreach {type pin related} $env(SETRO_HELD) {
+        set insts [get_cells -hierarchical -filter "ref_name == $type"]
+        if {![llength $insts]} continue
+        foreach p [list $pin $related] {
+            # -to finds a pin that ends a check; -through one that leads to an output
+            set pins [get_pins -of_objects $insts -filter "lib_pin_name == $p"]
+            set rpt [file join $out sta_launch_${type}_$p.rpt]
+            report_checks -path_delay max -to $pins -unconstrained -format full_clock_expanded \
+                -fields {input_pin} -digits 3 > $rpt
+            report_checks -path_delay max -through $pins -unconstrained -format full_clock_expanded \
+                -fields {input_pin} -digits 3 >> $rpt
+            puts "setro-sta: wrote $rpt"
+            foreach corner [dict keys $scenes] {
+                set rpt [file join $out sta_arrival_${corner}_${type}_$p.rpt]
+                set f [open $rpt w]
+                foreach one $pins {
+                    # the body runs in another scope: give it the words, not the variables
+                    set name [get_full_name $one]
+                    with_output_to_variable arr [list report_arrival -scene $corner -digits 4 $name]
+                    puts $f "pin $name"
+                    puts -nonewline $f $arr
+                }
+                close $f
+                puts "setro-sta: wrote $rpt"
+            }
+        }
+    }
+}
 # The worst pin against each of the spec's limits (every scene).
 report_check_types -max_slew -max_capacitance -verbose -digits 4 > [file join $out sta_limits.rpt]
 puts "setro-sta: done"

@@ -15,7 +15,19 @@ one scene per corner. Pass (exit 0) only if
     corner, the worst setup (max) and hold (min) paths through that pin were
     reported at that corner, pass through an instance of the cell (instance
     and cell name on the path) and are met,
-  - no pin violates the max transition or capacitance limit.
+  - no pin violates the max transition or capacitance limit,
+  - each pin a spec constrains to hold still while its related pin is high
+    (`constraints {{PIN RELATED TYPE} ...}`) is launched on the clock's
+    falling edge and its related pin on the rising edge (the path to each
+    starts at a flop of that edge), and each such check is met at each
+    corner. OpenSTA does not time a non-sequential check between two data
+    pins, so it is timed here from OpenSTA's arrival windows of both pins
+    (derated, min:max, rise and fall): PIN changes within [a_min, a_max]
+    after the falling edge, RELATED's edge E (rise for *_rising, fall for
+    *_falling) comes within [e_min, e_max] after each rising edge; a setup
+    check needs a_max + S <= period + e_min (the next E), a hold check
+    a_min >= e_max + H (the last E), with S and H the largest entry of the
+    check's tables in our Liberty of that corner.
 Exit 1 on any miss, 2 on bad input or no kit ("nokit").
 """
 import argparse
@@ -29,7 +41,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import ROOT, GateError, Timer, die, kit_root  # noqa: E402
 import cellspec  # noqa: E402
-from block_spec import PLATFORM, VARIANT, load_spec, manifest  # noqa: E402
+import libcompare  # noqa: E402  (Liberty reader)
+from block_spec import PLATFORM, VARIANT, load_spec, manifest, parse_sdc  # noqa: E402
 
 TOOL = "block_sta"
 KIT_LIB = "libs.ref/sg13g2_stdcell/lib"
@@ -103,6 +116,97 @@ def judge(rpt, corner, cell, pin):
     return problems
 
 
+def judge_launch(rpt, cell, pin, edge):
+    """Problems of a launch report: the path to cell/pin must start at a flop
+    on the clock's edge ("rise" or "fall")."""
+    what = f"{cell}/{pin}"
+    if not rpt.is_file():
+        return [f"{what}: no launch report {rpt.name}"]
+    text = rpt.read_text()
+    m = re.search(r"^Startpoint: (\S+)\s+\((rising|falling) edge-triggered flip-flop clocked by (\S+?)\)\s*$",
+                  text, re.M)
+    if not m or not re.search(rf"\S+/{re.escape(pin)} \({re.escape(cell)}\)", text):
+        return [f"{what}: the path to it does not start at a flop"]
+    inverted = m[3].endswith("'")                     # clk' is the clock inverted
+    got = "fall" if (m[2] == "falling") != inverted else "rise"
+    word = {"rise": "rising", "fall": "falling"}
+    if got != edge:
+        return [f"{what}: launched by {m[1]} on the clock's {word[got]} edge, not its {word[edge]} edge"]
+    print(f"{TOOL}: launch {what}: {m[1]} on the clock's {word[edge]} edge "
+          f"({m[2]} edge-triggered, clocked by {m[3]})")
+    return []
+
+
+def arrivals(rpt):
+    """{pin: (edge '^'|'v', {'r': (min, max), 'f': (min, max)})} from a
+    report_arrival file (one clock edge a pin)."""
+    out, pin = {}, None
+    for ln in rpt.read_text().splitlines() if rpt.is_file() else []:
+        if ln.startswith("pin "):
+            pin = ln.split()[1]
+            continue
+        m = re.match(r"\s*\(\S+ ([v^])\) r (-?[0-9.]+):(-?[0-9.]+) f (-?[0-9.]+):(-?[0-9.]+)\s*$", ln)
+        if m and pin:
+            if pin in out:
+                out[pin] = None                        # launched by more than one edge
+            else:
+                v = [float(x) for x in m.groups()[1:]]
+                out[pin] = (m[1], {"r": (v[0], v[1]), "f": (v[2], v[3])})
+    return out
+
+
+def check_bound(lib, cell, pin, related, ttype):
+    """The largest entry of cell's TYPE check of pin against related in our
+    Liberty (ns), or None without such a timing group."""
+    vals = []
+    for g in lib.groups:
+        if g.kind == "cell" and g.args == [cell]:
+            for p in g.groups:
+                if p.kind == "pin" and p.args == [pin]:
+                    for t in p.groups:
+                        if t.kind == "timing" and t.attr("related_pin") == [related] \
+                                and t.attr("timing_type") == [ttype]:
+                            for tab in t.groups:
+                                if tab.kind in ("rise_constraint", "fall_constraint"):
+                                    vals += [float(x) for row in (tab.attr("values") or [])
+                                             for x in row.replace(",", " ").split()]
+    return max(vals) if vals else None
+
+
+def judge_held(out, corner, lib, cell, pin, rel, ttype, period):
+    """Problems of one non-sequential check of cell/pin against rel at corner."""
+    what = f"{corner} {cell}/{pin} {ttype} against {rel}"
+    a = arrivals(out / f"sta_arrival_{corner}_{cell}_{pin}.rpt")
+    e = arrivals(out / f"sta_arrival_{corner}_{cell}_{rel}.rpt")
+    if not a or not e or len(a) != len(e) or None in a.values() or None in e.values():
+        return [f"{what}: no single arrival window of both pins"]
+    m = re.fullmatch(r"non_seq_(setup|hold)_(rising|falling)", ttype)
+    if not m:
+        return [f"{what}: not a non-sequential check this gate times"]
+    bound = check_bound(lib, cell, pin, rel, ttype)
+    if bound is None:
+        return [f"{what}: our Liberty has no such timing group"]
+    problems = []
+    for (ip, (aedge, aw)), (rp, (redge, rw)) in zip(sorted(a.items()), sorted(e.items())):
+        if (aedge, redge) != ("v", "^"):
+            problems.append(f"{what}: {ip} launched on clock edge {aedge}, {rp} on {redge} (want v and ^)")
+            continue
+        a_min, a_max = min(aw["r"][0], aw["f"][0]), max(aw["r"][1], aw["f"][1])
+        edge = "rise" if m[2] == "rising" else "fall"
+        e_min, e_max = rw[edge[0]]
+        if m[1] == "setup":
+            slack, how = period + e_min - a_max - bound, f"next {rel} {edge} {period + e_min:.4f} ns"
+        else:
+            slack, how = a_min - e_max - bound, f"last {rel} {edge} {e_max:.4f} ns"
+        line = (f"{what} ({ip}): {pin} changes {a_min:.4f}..{a_max:.4f} ns, {how}, "
+                f"{m[1]} {bound:.4f} ns (our Liberty's largest): slack {slack:.4f} ns")
+        if slack < 0:
+            problems.append(line + " (VIOLATED)")
+        else:
+            print(f"{TOOL}: {line} (MET)")
+    return problems
+
+
 def judge_limits(rpt):
     """Problems of the limit report: the worst pin of max slew and of max
     capacitance must be reported and within the limit."""
@@ -158,9 +262,14 @@ def main(argv=None):
     out = (Path(a.out) if a.out else work / "checks" / "sta").resolve()
     shutil.rmtree(out, ignore_errors=True)
     out.mkdir(parents=True)
+    try:
+        held = [(cell, pin, rel) for cell in cells for pin, rel, _ in cellspec.constraints(cell)]
+    except (cellspec.SpecError, ValueError) as e:
+        die(TOOL, f"constraints of a cell's spec: {e}")
+    held = list(dict.fromkeys(held))
     env = dict(os.environ, SETRO_BLOCK_SPEC=str(Path(a.spec).resolve()), SETRO_RESULTS=str(results),
                SETRO_CELLS=" ".join(cells), SETRO_STA_OUT=str(out), SETRO_KIT_LIB=str(kit / KIT_LIB),
-               SETRO_CELL_LIB=str(Path(a.lib_dir).resolve()))
+               SETRO_CELL_LIB=str(Path(a.lib_dir).resolve()), SETRO_HELD=" ".join(" ".join(h) for h in held))
     t = Timer()
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "block" / "sta.tcl")],
                        env=env, cwd=out, capture_output=True, text=True)
@@ -190,6 +299,22 @@ def main(argv=None):
         for pin in pins:
             for corner in sorted(spec["corners"]):
                 problems += judge(out / f"sta_{corner}_{cell}_{pin}.rpt", corner, cell, pin)
+    for cell, pin, rel in held:
+        problems += judge_launch(out / f"sta_launch_{cell}_{pin}.rpt", cell, pin, "fall")
+        problems += judge_launch(out / f"sta_launch_{cell}_{rel}.rpt", cell, rel, "rise")
+    if held:
+        # the period the flow's SDC gives the clock, as sta used it
+        clocks = parse_sdc(results / "6_final.sdc")["clocks"]
+        period = clocks[0]["period"] if clocks else float(spec["clock"]["period"])
+        for corner, lib in zip(sorted(spec["corners"]), our_libs):
+            try:
+                parsed = libcompare.read(lib)
+            except (OSError, ValueError) as e:
+                problems.append(f"our Liberty {Path(lib).name}: {e}")
+                continue
+            for cell in cells:
+                for pin, rel, ttype in cellspec.constraints(cell):
+                    problems += judge_held(out, corner, parsed, cell, pin, rel, ttype, period)
     problems += judge_limits(out / "sta_limits.rpt")
     for p in problems:
         print(f"{TOOL}: FAIL: {p}")

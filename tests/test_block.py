@@ -8,8 +8,11 @@ every instance of every cell present and powered, and its three gates:
       setup and hold path through each output pin of each cell at each corner;
   (b) the kit's DRC (run_drc.py --no_density) finds no marker of any kind;
   (c) the kit's LVS (deep) matches write_cdl's netlist with the CDLs appended.
+A pin a spec constrains to hold still while its related pin is high is
+launched on the clock's falling edge, its related pin on the rising edge.
 Damaged cases: the STA gate with the clock period just past and just inside
-the worst slack, and with a damaged copy of our Liberty (per cell); the LVS
+the worst slack, with a damaged copy of our Liberty (per cell), and with the
+flop of a constrained pin moved onto the rising edge (per such cell); the LVS
 gate with one instance's VDD cut in the schematic (per cell).
 """
 import os
@@ -24,6 +27,12 @@ import pytest
 
 from signoff import record  # noqa: E402
 from conftest import CELLS, ROOT
+import cellspec  # noqa: E402
+
+# (cell, pin, related pin): a pin its spec holds still while the related pin is high
+HELD = list(dict.fromkeys((c, pin, rel) for c in CELLS for pin, rel, _ in cellspec.constraints(c)))
+# (cell, pin, related pin, check type): each such check, timed by the STA gate
+CHECKS = [(c, pin, rel, t) for c in CELLS for pin, rel, t in cellspec.constraints(c)]
 
 
 def out(p):
@@ -112,6 +121,13 @@ def test_block_sta(block_run):
                 rpt = (block_run["work"] / "checks" / "sta" / f"sta_{corner}_{cell}_{pin}.rpt").read_text()
                 assert re.search(rf"/{pin} \({cell}\)", rpt)
         record(cell, "block_sta", f"met through {len(d['instances'])} instance(s), typ and slow")
+    for cell, pin, rel in HELD:
+        assert re.search(rf"block_sta: launch {cell}/{pin}: .* on the clock's falling edge", p.stdout), (cell, pin)
+        assert re.search(rf"block_sta: launch {cell}/{rel}: .* on the clock's rising edge", p.stdout), (cell, rel)
+    for cell, pin, rel, ttype in CHECKS:
+        for corner in ("typ", "slow"):
+            assert re.search(rf"block_sta: {corner} {cell}/{pin} {ttype} against {rel} .* slack \S+ ns \(MET\)",
+                             p.stdout), (corner, cell, pin, ttype)
     print(p.stdout.strip())
 
 
@@ -182,6 +198,105 @@ def test_block_sta_damaged_liberty(block_run, rundir, cell):
     assert p.returncode == 1, out(p)
     print(f"sta: our Liberty with a {cell} arc from NOPIN (no such pin): caught: "
           + next(ln for ln in p.stdout.splitlines() if "FAIL" in ln))
+
+
+def netlist_instances(text):
+    """{instance: (master, {pin: net}, span of the pin list)} of a structural
+    Verilog netlist (escaped names keep their backslash, not their space)."""
+    out = {}
+    for m in re.finditer(r"^\s*(\w+)\s+(\\\S+|\w+)\s*\((.*?)\);", text, re.M | re.S):
+        pins = {a: b.strip() for a, b in re.findall(r"\.(\w+)\(\s*(\\\S+ |[^()\s]+)\s*\)", m[3])}
+        out[m[2]] = (m[1], pins, m.span(3))
+    return out
+
+
+@pytest.mark.parametrize("cell,pin,rel", HELD, ids=[f"{c}-{p}" for c, p, _ in HELD])
+def test_block_sta_held_pin_on_rising_edge_fails(block_run, rundir, cell, pin, rel):
+    """A copy of the routed netlist where the flop launching the constrained
+    pin takes the clock of the flop launching its related pin."""
+    res = copy_results(block_run, rundir)
+    text = (res / "6_final.v").read_text()
+    insts = netlist_instances(text)
+    inst = block_run["manifest"]["cells"][cell]["instances"][0]
+    nets = insts[inst][1]
+    flop = {net: name for name, (_, pins, _) in insts.items() for net in [pins.get("Q")] if net}
+    held, related = flop[nets[pin]], flop[nets[rel]]
+    clk_held, clk_rel = insts[held][1]["CLK"], insts[related][1]["CLK"]
+    assert clk_held != clk_rel, f"{held} and {related} on one clock net {clk_held}"
+    a, b = insts[held][2]
+    pins, n = re.subn(rf"\.CLK\(\s*{re.escape(clk_held)}\s*\)", f".CLK({clk_rel})", text[a:b])
+    assert n == 1
+    (res / "6_final.v").write_text(text[:a] + pins + text[b:])
+    p = sta_gate(rundir, "--out", rundir / "sta")
+    assert p.returncode == 1, out(p)
+    line = next(ln for ln in p.stdout.splitlines() if f"FAIL: {cell}/{pin}:" in ln)
+    assert "not its falling edge" in line, line
+    print(f"sta: {held} (launching {inst}/{pin}) on the clock net of {related} ({clk_rel}): caught: {line}")
+
+
+def set_check_values(text, cell, pin, rel, ttype, value):
+    """Our Liberty text with every table entry of cell's TYPE check of pin
+    against rel set to value (ns)."""
+    def group_end(i):                               # index after the brace block opening at/after i
+        j = text.index("{", i)
+        depth = 0
+        for k in range(j, len(text)):
+            depth += {"{": 1, "}": -1}.get(text[k], 0)
+            if depth == 0:
+                return k + 1
+        raise AssertionError("unbalanced Liberty")
+    c = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text, re.M)
+    assert c, f"no {cell} group"
+    ce = group_end(c.end())
+    pn = re.compile(rf'^\s*pin\s*\(\s*"?{re.escape(pin)}"?\s*\)', re.M).search(text, c.end(), ce)
+    assert pn, f"no pin {pin} in {cell}"
+    pe, hit, i = group_end(pn.end()), 0, pn.end()
+    while True:
+        t = re.compile(r"^\s*timing\s*\(\s*\)", re.M).search(text, i, pe)
+        if not t:
+            break
+        te = group_end(t.end())
+        body = text[t.end():te]
+        if re.search(rf'related_pin\s*:\s*"?{re.escape(rel)}"?\s*;', body) and \
+                re.search(rf"timing_type\s*:\s*{ttype}\s*;", body):
+            new = re.sub(r"(values\s*\()(.*?)(\)\s*;)",
+                         lambda m: m[1] + re.sub(r"-?\d+(\.\d+)?(e-?\d+)?", f"{value:.4f}", m[2]) + m[3],
+                         body, flags=re.S)
+            text = text[:t.end()] + new + text[te:]
+            pe += len(new) - len(body)
+            te = t.end() + len(new)
+            hit += 1
+        i = te
+    assert hit, f"no {ttype} timing group of {cell}/{pin} against {rel}"
+    return text
+
+
+@pytest.mark.parametrize("cell,pin,rel,ttype", CHECKS, ids=[f"{c}-{p}-{t}" for c, p, _, t in CHECKS])
+def test_block_sta_held_check_edges(block_run, rundir, cell, pin, rel, ttype):
+    """The non-sequential check timed by the STA gate: our Liberty with that
+    check's tables raised to its slack + 2 ps at each corner must fail, to
+    its slack - 2 ps must pass."""
+    from block_spec import load_spec
+    libs = {c: cs["liberty"]["cell"] for c, cs in load_spec(ROOT / "block" / "spec.tcl")["corners"].items()}
+    got = {}
+    for corner in libs:
+        m = re.search(rf"block_sta: {corner} {cell}/{pin} {ttype} against {rel} .* (setup|hold) ([0-9.]+) ns "
+                      rf".*slack (-?[0-9.]+) ns \(MET\)", block_run["sta"].stdout)
+        assert m, f"no {corner} {ttype} line for {cell}/{pin}"
+        got[corner] = float(m[2]) + float(m[3])      # the table value that leaves no slack
+    for margin, want in ((0.002, 1), (-0.002, 0)):
+        d = rundir / f"m{margin}"
+        (d / "lib").mkdir(parents=True)
+        for corner, name in libs.items():
+            text = (ROOT / "lib" / name).read_text()
+            (d / "lib" / name).write_text(set_check_values(text, cell, pin, rel, ttype, got[corner] + margin))
+        p = sta_gate(block_run["work"], "--lib-dir", d / "lib", "--out", d / "sta")
+        assert p.returncode == want, out(p)
+        if want:
+            line = next(ln for ln in p.stdout.splitlines() if "FAIL" in ln)
+            assert ttype in line and "VIOLATED" in line, line
+        print(f"sta: {cell}/{pin} {ttype} tables at slack {margin * 1000:+.0f} ps: "
+              + (f"caught: {line}" if want else "passes"))
 
 
 # ------------------------------------------------------------------ (b) DRC

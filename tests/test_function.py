@@ -2,8 +2,11 @@
 netlist in ngspice at typ and slow and the committed Verilog model in iverilog
 must give the same outputs. Single-rail cells: the Y sequence of a bit
 pattern. TEL cells: the rail levels at precharge, mid-evaluation and
-post-evaluation and the decoded output datum of every cycle. Broken netlists
-and models are made here; damaged layouts are tests/cases/CELL/*.mag."""
+post-evaluation and the decoded output datum of every cycle. TEL encoders
+(single-rail data and the clocks CK/CKD in, rail pairs out) and decoders
+(rail pairs in, a held single-rail state out): the same samples over TEL
+cycles, and the output changes of each cycle. Broken netlists, models and
+stimuli are made here; damaged layouts are tests/cases/CELL/*.mag."""
 import os
 import re
 import subprocess
@@ -21,8 +24,11 @@ import function  # noqa: E402
 from indep import BenchError  # noqa: E402
 from signoff import record  # noqa: E402
 
-SINGLE = [c for c in CELLS if cellspec.tel(c) is None]
-TEL = [c for c in CELLS if cellspec.tel(c) is not None]
+MODES = {c: function.mode(c) for c in CELLS}
+SINGLE = [c for c in CELLS if MODES[c] == "single"]
+TEL = [c for c in CELLS if MODES[c] == "tel"]            # rail pairs in and out
+ENC = [c for c in CELLS if MODES[c] == "encoder"]        # single rail and clocks in, pairs out
+DEC = [c for c in CELLS if MODES[c] == "decoder"]        # pairs in, held state out
 # damaged layouts with the true and false output rails swapped
 SWAPPED_MAGS = [c for c in CELLS if (ROOT / "tests" / "cases" / c / "outputs_swapped.mag").is_file()]
 
@@ -40,8 +46,7 @@ def run_gate(netlist, model, cell, rundir):
 
 
 def cycles(cell):
-    t = cellspec.tel(cell)
-    return len(function.de_bruijn(2 ** len(t["inputs"]))) if t else len(function.PATTERN)
+    return function.n_cycles(cell)
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -49,7 +54,7 @@ def test_function_gate_passes(pex_of, rundir, cell):
     ok, _ = run_gate(pex_of(cell), model_of(cell), cell, rundir)
     assert ok, f"{cell}: extracted netlist and Verilog model disagree"
     record(cell, "function", f"equal at typ, slow ({cycles(cell)} "
-           f"{'cycles' if cell in TEL else 'bit periods'})")
+           f"{'bit periods' if cell in SINGLE else 'cycles'})")
 
 
 # --- the TEL stimulus and decoder, without a simulator ---------------------------
@@ -243,6 +248,130 @@ def test_outputs_swapped_layout_fails(rundir, cell):
     print(p.stdout[-3000:])
     assert p.returncode == 1 and "FAIL" in p.stdout, p.stdout + p.stderr
     print(f"damaged copy {mag.relative_to(ROOT)} (outputs swapped): caught by the function gate")
+
+
+# --- TEL ends: encoders and decoders -------------------------------------------------
+def end_wrapped_model(cell, src, how):
+    """The model renamed to CELL_core under a wrapper of the same ports; how:
+    'swap' (each output pair's rails crossed), 'invert' (the first output
+    inverted) or 'forget' (every output 0 while all input rails are low: a
+    state not held through precharge)."""
+    pins = function.end_pins(cell)
+    ins = pins["data"] + pins["clocks"] + [r for pr in pins["ins"] for r in pr]
+    outs = pins["outs"]
+    core, n = re.subn(rf"\bmodule\s+{cell}\b", f"module {cell}_core", src)
+    assert n == 1
+    drive = {r: f"c_{r}" for r in outs}
+    if how == "swap":
+        assert pins["pairs"], f"{cell}: no output pairs to swap"
+        for tr, fa in pins["pairs"]:
+            drive[tr], drive[fa] = f"c_{fa}", f"c_{tr}"
+    elif how == "invert":
+        drive[outs[0]] = f"~c_{outs[0]}"
+    else:
+        assert pins["ins"], f"{cell}: no input rails to hold through"
+        up = " | ".join(r for pr in pins["ins"] for r in pr)
+        drive = {r: f"({up}) ? c_{r} : 1'b0" for r in outs}
+    conn = ", ".join([f".{r}({r})" for r in ins] + [f".{r}(c_{r})" for r in outs])
+    return (core + f"\nmodule {cell} ({', '.join(f'input {r}' for r in ins)}, "
+            f"{', '.join(f'output {r}' for r in outs)});\n  wire {', '.join(f'c_{r}' for r in outs)};\n"
+            f"  {cell}_core u ({conn});\n"
+            + "".join(f"  assign {r} = {drive[r]};\n" for r in outs) + "endmodule\n")
+
+
+END_MODELS = [(c, h) for c in ENC for h in ("swap", "invert")] + [(c, h) for c in DEC for h in ("invert", "forget")]
+
+
+@pytest.mark.parametrize("cell,how", END_MODELS, ids=[f"{c}-{h}" for c, h in END_MODELS])
+def test_end_broken_model_fails(pex_of, rundir, cell, how):
+    bad = rundir / f"{cell}.v"
+    bad.write_text(end_wrapped_model(cell, model_of(cell).read_text(), how))
+    ok, lines = run_gate(pex_of(cell), bad, cell, rundir / "gate")
+    assert not ok, f"model ({how}) passed the function gate"
+    print(f"caught model ({how}): " + next(l for l in lines if "DIFFERENT in" in l))
+
+
+def end_swaps(cell):
+    """Pin pairs whose nets are swapped in a copy of the netlist: an encoder's
+    output rails and its two clocks, a decoder's input rails."""
+    pins = function.end_pins(cell)
+    return [tuple(p) for p in pins["pairs"][:1] + ([pins["clocks"]] if pins["clocks"] else []) + pins["ins"][:1]]
+
+
+END_SWAPS = [(c, a, b) for c in ENC + DEC for a, b in end_swaps(c)]
+
+
+@pytest.mark.parametrize("cell,a,b", END_SWAPS, ids=[f"{c}-{a}-{b}" for c, a, b in END_SWAPS])
+def test_end_swapped_nets_fail(pex_of, rundir, cell, a, b):
+    bad = rundir / f"{cell}.pex.spice"
+    text, hit = swap_output_nets(pex_of(cell).read_text(), cell, a, b)
+    bad.write_text(text)
+    ok, lines = run_gate(bad, model_of(cell), cell, rundir / "gate")
+    assert not ok, f"netlist with {a} and {b} swapped passed the function gate"
+    print(f"caught netlist with pins {a} and {b} on each other's net ({hit} lines): "
+          + next(l for l in lines if "DIFFERENT in" in l))
+
+
+def end_run(netlist, model, cell, gap, rundir):
+    """The gate of a TEL end at one late-rail (clock) gap: (ok, the smallest
+    output rail gap of the model and both corners in ps, lines)."""
+    pins = function.end_pins(cell)
+    ref = function.end_verilog(model, cell, rundir / "verilog", pins, gap)
+    compared = function.compared_samples(ref)
+    assert compared is not None, "model outputs undefined"
+    gaps = [abs(x) if x is not None else 0.0 for r in ref for x in r["gaps"]]
+    ok, lines = True, [f"gap {gap} ps" + (f": model output rails {min(gaps):.1f} ps apart or more" if gaps else "")]
+    for corner in ("typ", "slow"):
+        got = function.end_spice(netlist, cell, corner, rundir / corner, pins, gap)
+        bad, more = function.end_compare(ref, got, pins, compared, corner)
+        gaps += [abs(x) if x is not None else 0.0 for g in got for x in g["gaps"]]
+        ok &= not bad
+        lines += more
+    return ok, min(gaps, default=None), lines
+
+
+@pytest.mark.parametrize("cell", DEC)
+def test_decoder_narrow_gap_passes(pex_of, rundir, cell):
+    """Input rails just TEL_MIN_GAP + 1 ps apart (the late rail long before the
+    mid-evaluation sample): still decoded, held and equal to the model."""
+    gap = function.TEL_MIN_GAP + 1
+    ok, _, lines = end_run(pex_of(cell), model_of(cell), cell, gap, rundir)
+    print("\n".join(lines))
+    assert ok, f"rails {gap} ps apart: not equal to the model"
+    print(f"{cell}: input rails {gap} ps apart (TEL_MIN_GAP + 1): equal at typ and slow")
+
+
+@pytest.mark.parametrize("cell", ENC)
+def test_encoder_min_gap_edges(pex_of, rundir, cell):
+    """The output datum's limit is TEL_MIN_GAP between the output rails: the
+    smallest clock gap (whole ps, by bisection) that passes leaves the closest
+    output rails (model, typ or slow) just above TEL_MIN_GAP, and 1 ps less
+    fails with that pair undecided. The bracket ends at 2 * TEL_MIN_GAP: the
+    late output rail then has settled by the mid-evaluation sample, which
+    stays where the gate's own stimulus puts it (a clock gap a little under
+    TEL_GAP would catch that rail on its way up there)."""
+    net, model = pex_of(cell), model_of(cell)
+    runs = {}
+
+    def at(g):
+        if g not in runs:
+            runs[g] = end_run(net, model, cell, g, rundir / f"gap{g}")
+        return runs[g]
+    lo, hi = 0, 2 * function.TEL_MIN_GAP
+    assert not at(lo)[0], "clocks together passed"
+    assert at(hi)[0], f"clock gap {hi} ps (2 x TEL_MIN_GAP) failed:\n" + "\n".join(at(hi)[2])
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        lo, hi = (lo, mid) if at(mid)[0] else (mid, hi)
+    (ok_hi, min_hi, lines_hi), (ok_lo, min_lo, lines_lo) = at(hi), at(lo)
+    print("\n".join(lines_hi + lines_lo))
+    assert function.TEL_MIN_GAP <= min_hi < function.TEL_MIN_GAP + 2, \
+        f"smallest passing clock gap {hi} ps leaves output rails {min_hi:.1f} ps apart"
+    assert not ok_lo and min_lo < function.TEL_MIN_GAP, \
+        f"clock gap {lo} ps: output rails {min_lo:.1f} ps apart, yet {'passes' if ok_lo else 'fails'}"
+    assert any("?" in l for l in lines_lo if "DIFFERENT" in l), "failed, but not on an undecided datum"
+    print(f"{cell}: clock gap {hi} ps passes (closest output rails {min_hi:.1f} ps apart, limit "
+          f"{function.TEL_MIN_GAP} ps); {lo} ps fails (closest {min_lo:.1f} ps: undecided)")
 
 
 # --- command line -------------------------------------------------------------------

@@ -30,6 +30,27 @@ crossed 50 % first (true rail first: 1), by at least TEL_MIN_GAP, else '?'.
 The Verilog model runs the same stimulus (the same 50 % times); its levels
 are sampled at the same points and its rails decoded from its edge times.
 
+TEL encoder (`tel {outputs {{Y YN}} clocks {CK CKD}}`, single-rail data
+inputs: the signal inputs that are not clocks): one datum of the data inputs
+per cycle, over the same de Bruijn sequence. The data inputs change at
+TEL_DATA while every clock is low (precharge); CK rises at TEL_EVAL, CKD
+TEL_GAP later; CK falls at TEL_FALL, CKD TEL_GAP later. Sampled and decoded
+as a TEL cell's outputs (mid-evaluation lies between CK's and CKD's rise).
+
+TEL decoder (`tel {inputs {{D DN}}}` with `state`, single-rail outputs): the
+TEL cycles of a TEL cell with the late rail TEL_DEC_GAP after the early one;
+each output sampled at the end of precharge (still the previous datum),
+mid-evaluation (just before the late rail moves: the early rail alone must
+have decided it) and the end of post-evaluation; the decoded datum is the
+outputs at the end of post-evaluation. The model holds state, so it starts undefined:
+samples are compared from the first where the model's outputs are defined,
+which must come in the first cycle (cycle 0 sets the state; every ordered
+pair of data follows).
+
+For both TEL ends the number of output changes (50 % crossings) in each
+cycle must also equal the model's (a glitch back to the old level between
+two samples is a mismatch), in every cycle whose samples are all compared.
+
 SPICE samples are 1 above 80 % VDD and 0 below 20 %; a sample between is 'x'
 (a floating or fighting node is not a logic level); 'x' and '?' never match.
 Exit: 0 equal at every corner, 1 a mismatch, 2 bad input or nokit.
@@ -210,9 +231,10 @@ def tel_pins(cell, spec=None):
     return ins, outs, pw, gn
 
 
-def tel_stimulus(ins):
+def tel_stimulus(ins, gap=TEL_GAP):
     """(data, events): the datum of each cycle (first input pair is the MSB)
-    and the rail events (t_ps at 50 %, rail, 0|1) in time order."""
+    and the rail events (t_ps at 50 %, rail, 0|1) in time order; the late
+    rails rise gap ps after the early ones."""
     k = len(ins)
     data = de_bruijn(2 ** k)
     ev = []
@@ -221,7 +243,7 @@ def tel_stimulus(ins):
         for j, (tr, fa) in enumerate(ins):
             bit = (d >> (k - 1 - j)) & 1
             early, late = (tr, fa) if bit else (fa, tr)
-            ev += [(t0 + TEL_EVAL, early, 1), (t0 + TEL_EVAL + TEL_GAP, late, 1)]
+            ev += [(t0 + TEL_EVAL, early, 1), (t0 + TEL_EVAL + gap, late, 1)]
         ev += [(t0 + TEL_FALL, r, 0) for pr in ins for r in pr]
     ev.sort(key=lambda e: e[0])
     return data, ev
@@ -251,6 +273,15 @@ class Analog:
                     return tc * 1e12
         return None
 
+    def changes(self, t0ps, t1ps):
+        """50 % crossings, either way, in [t0, t1)."""
+        t, v, h = self.t, self.v, 0.5 * self.vdd
+        n = 0
+        for k in range(len(t) - 1):
+            if t[k] >= t0ps * 1e-12 and t[k + 1] < t1ps * 1e-12 and (v[k] < h) != (v[k + 1] < h):
+                n += 1
+        return n
+
 
 class Digital:
     """A Verilog output: its value changes (t_ps, '0'|'1'|'x'|'z') from vvp."""
@@ -275,6 +306,16 @@ class Digital:
             prev = x
         return None
 
+    def changes(self, t0ps, t1ps):
+        """Changes between 0 and 1 (either way) in [t0, t1); 'x' and 'z' in
+        between do not count as a change."""
+        n, prev = 0, self.level(t0ps - 1)
+        for t, x in self.ev:
+            if t0ps <= t < t1ps and x in "01":
+                n += prev in "01" and x != prev
+                prev = x
+        return n
+
 
 def tel_decode(traces, outs, data, k):
     """Per cycle: input datum, sampled levels (every output rail, pair order),
@@ -295,13 +336,16 @@ def tel_decode(traces, outs, data, k):
     return rows
 
 
-def tel_spice(netlist, cell, corner, rundir, pins):
+def spice_traces(netlist, cell, corner, rundir, ins, init, events, outs, supplies, tstop,
+                 template="function_tel_tran.sp", series=None):
+    """ngspice on the netlist (deck template: a file beside this one): the input
+    pins start at init (0|1) and follow the events (t_ps at 50 %, pin, 0|1) with
+    ramps of TEL_EDGE, each source through a resistor of series (SPICE value)
+    if given; returns an Analog trace of every output pin."""
     k, cc = kit_corner(corner)
     vdd = cc["vdd"]
-    ins, outs, pw, gn = pins
-    rails = [r for pr in ins for r in pr]
-    orails = [r for pr in outs for r in pr]
-    nodes = {p: p.lower() for p in rails + orails}
+    pw, gn = supplies
+    nodes = {p: p.lower() for p in ins + outs}
     nodes.update({pw: "vdd", gn: "vss"})
     if len(set(nodes.values())) != len(nodes):
         raise BenchError(f"{cell}: pin names clash in ngspice (case): {sorted(nodes)}")
@@ -309,37 +353,36 @@ def tel_spice(netlist, cell, corner, rundir, pins):
     if sorted(ports) != sorted(nodes):
         raise BenchError(f"subckt {cell} ports {ports}, want {sorted(nodes)} (spec)")
     rundir = indep.prepare_rundir(rundir, k)
-    data, events = tel_stimulus(ins)
-    pwl = {r: ["0 0"] for r in rails}
+    pwl = {r: [f"0 {vdd if init[r] else 0}"] for r in ins}
     h = TEL_EDGE / 2
     for t, r, v in events:
         pwl[r] += [f"{(t - h) * 1e-12:.6e} {vdd * (1 - v)}", f"{(t + h) * 1e-12:.6e} {vdd * v}"]
-    sources = "\n".join(f"V{r} {nodes[r]} 0 PWL({' '.join(pwl[r])})" for r in rails)
-    loads = "\n".join(f"C{r} {nodes[r]} 0 {TEL_LOAD}" for r in orails)
-    tstop = len(data) * TEL_PERIOD * 1e-12
+    if series:
+        sources = "\n".join(f"V{r} {nodes[r]}_s 0 PWL({' '.join(pwl[r])})\nR{r} {nodes[r]}_s {nodes[r]} {series}"
+                            for r in ins)
+    else:
+        sources = "\n".join(f"V{r} {nodes[r]} 0 PWL({' '.join(pwl[r])})" for r in ins)
+    loads = "\n".join(f"C{r} {nodes[r]} 0 {TEL_LOAD}" for r in outs)
     deck = rundir / f"function_{corner}.sp"
     out = f"function_{corner}.dat"
-    deck.write_text((HERE / "function_tel_tran.sp").read_text().format(
+    deck.write_text((HERE / template).read_text().format(
         cell=cell, corner=corner, models=k / "libs.tech/ngspice/models/cornerMOSlv.lib",
         section=cc["section"], netlist=Path(netlist).resolve(), temp=cc["temp"], vdd=vdd,
         sources=sources, loads=loads, ports=" ".join(nodes[p] for p in ports),
-        step=TEL_STEP, tstop=tstop, out=out,
-        vectors=" ".join(f"v({nodes[r]})" for r in rails + orails)))
+        step=TEL_STEP, tstop=tstop * 1e-12, out=out,
+        vectors=" ".join(f"v({nodes[r]})" for r in ins + outs)))
     indep.run_ngspice(deck, rundir)
     w = indep.read_wrdata(rundir / out)
-    traces = {r: Analog(w["time"], w[f"v({nodes[r]})"], vdd) for r in orails}
-    return tel_decode(traces, outs, data, len(ins))
+    return {r: Analog(w["time"], w[f"v({nodes[r]})"], vdd) for r in outs}
 
 
-def tel_verilog(model, cell, rundir, pins):
+def verilog_traces(model, cell, rundir, ins, init, events, outs, tstop):
+    """The model in iverilog on the same events (at their 50 % times); returns
+    a Digital trace of every output pin."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise BenchError("iverilog/vvp not found")
     if not Path(model).is_file():
         raise BenchError(f"no Verilog model {model}")
-    ins, outs, _, _ = pins
-    rails = [r for pr in ins for r in pr]
-    orails = [r for pr in outs for r in pr]
-    data, events = tel_stimulus(ins)
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     top = "setro_function_tel_tb"
@@ -347,16 +390,16 @@ def tel_verilog(model, cell, rundir, pins):
     for t, r, v in events:
         body.append(f"    #{t - now} {r} = 1'b{v};" if t > now else f"    {r} = 1'b{v};")
         now = t
-    body.append(f"    #{len(data) * TEL_PERIOD - now} $finish;")
+    body.append(f"    #{tstop - now} $finish;")
     tb = "\n".join([
-        "// function gate, TEL: the rail events of the ngspice bench at their 50 % times;",
-        "// every value change of an output rail is printed with its time.",
+        "// function gate, TEL: the input events of the ngspice bench at their 50 % times;",
+        "// every value change of an output is printed with its time.",
         "`timescale 1ps/1ps",
         f"module {top};",
-        "  reg " + ", ".join(f"{r} = 1'b0" for r in rails) + ";",
-        f"  wire {', '.join(orails)};",
-        f"  {cell} dut ({', '.join(f'.{p}({p})' for p in rails + orails)});",
-        *[f"  always @({r}) $display(\"EV {r} %0t %b\", $time, {r});" for r in orails],
+        "  reg " + ", ".join(f"{r} = 1'b{init[r]}" for r in ins) + ";",
+        f"  wire {', '.join(outs)};",
+        f"  {cell} dut ({', '.join(f'.{p}({p})' for p in ins + outs)});",
+        *[f"  always @({r}) $display(\"EV {r} %0t %b\", $time, {r});" for r in outs],
         "  initial begin",
         *body,
         "  end",
@@ -368,7 +411,7 @@ def tel_verilog(model, cell, rundir, pins):
     if p.returncode != 0:
         raise BenchError(f"iverilog failed on {model}:\n{p.stdout}{p.stderr}")
     p = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, cwd=rundir)
-    ev = {r: [] for r in orails}
+    ev = {r: [] for r in outs}
     for line in p.stdout.splitlines():
         w = line.split()
         if len(w) == 4 and w[0] == "EV" and w[1] in ev:
@@ -376,7 +419,24 @@ def tel_verilog(model, cell, rundir, pins):
     if p.returncode != 0 or not all(ev.values()):
         raise BenchError(f"vvp gave no output events for {[r for r in ev if not ev[r]]}:\n"
                          f"{p.stdout[-2000:]}{p.stderr}")
-    traces = {r: Digital(e) for r, e in ev.items()}
+    return {r: Digital(e) for r, e in ev.items()}
+
+
+def tel_spice(netlist, cell, corner, rundir, pins):
+    ins, outs, pw, gn = pins
+    rails = [r for pr in ins for r in pr]
+    data, events = tel_stimulus(ins)
+    traces = spice_traces(netlist, cell, corner, rundir, rails, {r: 0 for r in rails}, events,
+                          [r for pr in outs for r in pr], (pw, gn), len(data) * TEL_PERIOD)
+    return tel_decode(traces, outs, data, len(ins))
+
+
+def tel_verilog(model, cell, rundir, pins):
+    ins, outs, _, _ = pins
+    rails = [r for pr in ins for r in pr]
+    data, events = tel_stimulus(ins)
+    traces = verilog_traces(model, cell, rundir, rails, {r: 0 for r in rails}, events,
+                            [r for pr in outs for r in pr], len(data) * TEL_PERIOD)
     return tel_decode(traces, outs, data, len(ins))
 
 
@@ -420,13 +480,252 @@ def gate_tel(netlist, model, cell, corners, rundir, pins):
     return ok, lines
 
 
-def gate(netlist, model, cell, corners, rundir, spec=None):
-    """The mode from the cell's spec: TEL pairs or a single-rail bit pattern.
-    Returns (ok, lines)."""
-    pins = tel_pins(cell, spec)
-    if pins is None:
+# --- TEL ends: the encoder (single rail in, TEL pairs out) and the decoder -----------
+TEL_DATA = 200         # encoder: the data inputs change here, every clock low (the
+                       # previous cycle's late clock fell at TEL_FALL + TEL_GAP, 400 ps before;
+                       # CK rises 300 ps after: the data hold still while CK is high)
+TEL_DEC_GAP = 500      # decoder: the late rail this much after the early one. The output
+                       # must follow the early rail alone, so the mid-evaluation sample comes
+                       # before the late rail moves; a latch's state takes three NAND2 stages
+                       # to turn (early rail, stage-1 node, the hold node, Q): the 4-NAND2 kit
+                       # netlist with TEL_LOAD on Q falls through 50 % 265 ps after the early
+                       # rail and 20 % after 317 ps at slow 125 C, past TEL_GAP's 279 ps sample
+
+
+TEL_END_RIN = "10m"    # each input source through 10 mOhm: with edges off the 2 ps step grid
+                       # (a gap of odd ps) an ideal source stopped the transient at a later
+                       # breakpoint ("timestep too small ... vdn#branch", decoder, 51 ps gap)
+
+
+def end_gap(m):
+    """The late rail's (or clock's) delay of a TEL end's stimulus."""
+    return TEL_DEC_GAP if m == "decoder" else TEL_GAP
+
+
+def end_samples(m):
+    """Sample points of a TEL end: as TEL_SAMPLES, mid-evaluation just before
+    the late rail's (clock's) ramp of the mode's own gap."""
+    return dict(TEL_SAMPLES, mid=TEL_EVAL + end_gap(m) - TEL_EDGE // 2 - 1)
+
+
+def mode(cell, spec=None):
+    """The gate's mode from the spec: "single", "tel" (rail pairs in and out),
+    "encoder" (`tel outputs` and `clocks`, single-rail data in) or "decoder"
+    (`tel inputs` and `state`, single-rail outputs)."""
+    try:
+        t = cellspec.tel(cell, spec)
+        if t is None:
+            return "single"
+        st = cellspec.state(cell, spec)
+    except cellspec.SpecError as e:
+        raise BenchError(f"cell '{cell}': {e}")
+    ins, outs, clk = t.get("inputs") or [], t.get("outputs") or [], t.get("clocks") or []
+    if clk and outs and not ins:
+        return "encoder"
+    if ins and not outs and not clk and st:
+        return "decoder"
+    if ins and outs and not clk:
+        return "tel"
+    raise BenchError(f"{cell}: spec tel {t} (state {st or 'none'}) is none of: inputs and outputs "
+                     "(a TEL gate), outputs and clocks (an encoder), inputs with a state (a decoder)")
+
+
+def end_pins(cell, spec=None):
+    """The pins of a TEL end from its spec: {"mode", "data" (single-rail data
+    inputs, MSB first), "clocks" [CK, CKD], "ins" (input pairs), "pairs"
+    (output pairs), "outs" (every output pin, pair order), "supplies"}."""
+    m = mode(cell, spec)
+    try:
+        t = cellspec.tel(cell, spec)
+        sig_in, sig_out = cellspec.inputs(cell, spec), cellspec.outputs(cell, spec)
+        sup = cellspec.supplies(cell, spec)
+    except cellspec.SpecError as e:
+        raise BenchError(f"cell '{cell}': {e}")
+    if m == "encoder":
+        clk, pairs = t["clocks"], t["outputs"]
+        data = [p for p in sig_in if p not in clk]
+        outs = [r for pr in pairs for r in pr]
+        if len(clk) != 2 or not set(clk) <= set(sig_in) or any(len(pr) != 2 for pr in pairs):
+            raise BenchError(f"{cell}: spec tel clocks {clk} want two signal inputs, outputs rail pairs")
+        if not data or sorted(outs) != sorted(sig_out):
+            raise BenchError(f"{cell}: encoder wants data inputs besides {clk} and its outputs in pairs, "
+                             f"got inputs {sig_in} outputs {sig_out}")
+        return {"mode": m, "data": data, "clocks": clk, "ins": [], "pairs": pairs, "outs": outs,
+                "supplies": sup}
+    if m == "decoder":
+        ins = t["inputs"]
+        if any(len(pr) != 2 for pr in ins) or sorted(r for pr in ins for r in pr) != sorted(sig_in) \
+                or not sig_out:
+            raise BenchError(f"{cell}: decoder wants every input in a rail pair and a signal output, "
+                             f"got pairs {ins} inputs {sig_in} outputs {sig_out}")
+        return {"mode": m, "data": [], "clocks": [], "ins": ins, "pairs": [], "outs": sig_out,
+                "supplies": sup}
+    raise BenchError(f"{cell}: not a TEL end (mode {m})")
+
+
+def end_stimulus(pins, gap=None):
+    """(data, ins, init, events) of a TEL end: the datum of each cycle, the
+    input pins, their levels at time 0 and their events (t_ps at 50 %, pin,
+    0|1) in time order. gap: the late rails' (clock's) delay, default the mode's."""
+    gap = end_gap(pins["mode"]) if gap is None else gap
+    if pins["mode"] == "decoder":
+        data, ev = tel_stimulus(pins["ins"], gap)
+        ins = [r for pr in pins["ins"] for r in pr]
+        return data, ins, {r: 0 for r in ins}, ev
+    dp, (ck, ckd) = pins["data"], pins["clocks"]
+    k = len(dp)
+    data = de_bruijn(2 ** k)
+    bits = [{p: (d >> (k - 1 - j)) & 1 for j, p in enumerate(dp)} for d in data]
+    init = dict(bits[0], **{ck: 0, ckd: 0})
+    ev = []
+    for i, d in enumerate(data):
+        t0 = i * TEL_PERIOD
+        if i:
+            ev += [(t0 + TEL_DATA, p, v) for p, v in bits[i].items() if v != bits[i - 1][p]]
+        ev += [(t0 + TEL_EVAL, ck, 1), (t0 + TEL_EVAL + gap, ckd, 1),
+               (t0 + TEL_FALL, ck, 0), (t0 + TEL_FALL + gap, ckd, 0)]
+    ev.sort(key=lambda e: e[0])
+    return data, dp + [ck, ckd], init, ev
+
+
+def end_rows(traces, pins, data):
+    """Per cycle: datum, sampled levels (every output, pin order), decoded
+    output datum, output gaps (ps, true minus false rail; encoder) and the
+    output changes in the cycle."""
+    k = len(pins["data"]) or len(pins["ins"])
+    outs, rows = pins["outs"], []
+    samples = end_samples(pins["mode"])
+    for i, d in enumerate(data):
+        t0 = i * TEL_PERIOD
+        levels = {s: "".join(traces[r].level(t0 + dt) for r in outs) for s, dt in samples.items()}
+        if pins["mode"] == "encoder":
+            out, gaps = "", []
+            for tr, fa in pins["pairs"]:
+                a, b = (traces[r].rise(t0 + TEL_WINDOW[0], t0 + TEL_WINDOW[1]) for r in (tr, fa))
+                g = None if a is None or b is None else b - a
+                gaps.append(g)
+                out += "?" if g is None or abs(g) < TEL_MIN_GAP else "1" if g > 0 else "0"
+        else:
+            out, gaps = levels["post"], []
+        rows.append({"cycle": i, "datum": format(d, f"0{k}b"), "levels": levels, "out": out, "gaps": gaps,
+                     "changes": " ".join(str(traces[r].changes(t0, t0 + TEL_PERIOD)) for r in outs)})
+    return rows
+
+
+def end_spice(netlist, cell, corner, rundir, pins, gap=None):
+    data, ins, init, ev = end_stimulus(pins, gap)
+    traces = spice_traces(netlist, cell, corner, rundir, ins, init, ev, pins["outs"], pins["supplies"],
+                          len(data) * TEL_PERIOD, "function_end_tran.sp", TEL_END_RIN)
+    return end_rows(traces, pins, data)
+
+
+def end_verilog(model, cell, rundir, pins, gap=None):
+    data, ins, init, ev = end_stimulus(pins, gap)
+    traces = verilog_traces(model, cell, rundir, ins, init, ev, pins["outs"], len(data) * TEL_PERIOD)
+    return end_rows(traces, pins, data)
+
+
+def compared_samples(ref):
+    """The (cycle, sample) points to compare: from the first sample where every
+    output of the model is defined on. None if that is later than the first
+    cycle (cycle 0 sets a state; from cycle 1 every ordered pair of data follows)."""
+    samples = list(TEL_SAMPLES)
+    pts = [(r["cycle"], s) for r in ref for s in samples]
+    first = next((i for i, (c, s) in enumerate(pts) if "x" not in ref[c]["levels"][s]), None)
+    if first is None or pts[first][0] > 1:
+        return None
+    return set(pts[first:])
+
+
+def end_compare(ref, got, pins, compared, corner):
+    """A TEL end's ngspice rows against the model's: (cycles unlike, lines)."""
+    samples, enc = list(TEL_SAMPLES), pins["mode"] == "encoder"
+    lines = [f"{corner}: levels {'/'.join(pins['outs'])} at pre mid post"
+             + (f"; gap = t({pins['pairs'][0][1]}) - t({pins['pairs'][0][0]}) at 50 % (ps)" if enc else "")
+             + "; output changes in the cycle (ngspice/Verilog); expected = Verilog",
+             f"  {'cycle':>5} {'datum':>5} {'expected':>8} {'decoded':>7} {'gap_ps':>8} "
+             f"{'levels (ngspice)':>18} {'levels (Verilog)':>18} {'changes':>9}"]
+    bad = 0
+    for g, r in zip(got, ref):
+        c = g["cycle"]
+        here = [s for s in samples if (c, s) in compared]
+        whole = len(here) == len(samples)
+        same = all(_same(g["levels"][s], r["levels"][s]) for s in here)
+        if enc or "post" in here:
+            same &= _same(g["out"], r["out"])
+        if whole:
+            same &= g["changes"] == r["changes"]
+        bad += not same
+        gaps = " ".join("-" if x is None else f"{x:.1f}" for x in g["gaps"]) or "-"
+        lv = " ".join(g["levels"][s] for s in samples)
+        lr = " ".join(r["levels"][s] if s in here else "(" + r["levels"][s] + ")" for s in samples)
+        ch = f"{g['changes']}/{r['changes']}" if whole else "-"
+        verdict = ("equal" if same else "DIFFERENT") + ("" if whole else " (from the model's first defined sample)")
+        lines.append(f"  {c:>5} {g['datum']:>5} {r['out']:>8} {g['out']:>7} {gaps:>8} "
+                     f"{lv:>18} {lr:>18} {ch:>9}  {verdict}")
+    mins = [abs(x) for g in got for x in g["gaps"] if x is not None]
+    lines.append(f"{corner:<8} {'equal' if not bad else f'DIFFERENT in {bad} of {len(got)} cycles'}"
+                 + (f"; output gap min {min(mins):.1f} ps max {max(mins):.1f} ps" if mins else ""))
+    return bad, lines
+
+
+def gate_end(netlist, model, cell, corners, rundir, pins, gap=None):
+    """A TEL encoder or decoder: returns (ok, lines)."""
+    gap = end_gap(pins["mode"]) if gap is None else gap
+    ref = end_verilog(model, cell, Path(rundir) / "verilog", pins, gap)
+    enc = pins["mode"] == "encoder"
+    if enc:
+        ck, ckd = pins["clocks"]
+        how = (f"data {pins['data']} set at {TEL_DATA} ps (clocks low); {ck} rises at {TEL_EVAL} ps, "
+               f"{ckd} +{gap} ps; {ck} falls at {TEL_FALL} ps, {ckd} +{gap} ps")
+    else:
+        how = (f"rail pairs {pins['ins']}: the datum's rail at {TEL_EVAL} ps, its partner +{gap} ps; "
+               f"all fall at {TEL_FALL} ps")
+    lines = [f"TEL {pins['mode']} stimulus: {len(ref)} cycles of {TEL_PERIOD} ps, data "
+             f"{' '.join(r['datum'] for r in ref)}",
+             f"  {how}; ramps {TEL_EDGE} ps; samples "
+             + ", ".join(f"{s} {t} ps" for s, t in end_samples(pins["mode"]).items())
+             + (f"; output datum: first rail by >= {TEL_MIN_GAP} ps" if enc
+                else "; output datum: the outputs at the end of post-evaluation")]
+    compared = compared_samples(ref)
+    if compared is None:
+        lines.append(f"model outputs {'/'.join(pins['outs'])} not defined within the first cycle "
+                     f"(levels {' '.join(r['levels'][s] for r in ref for s in TEL_SAMPLES)}): DIFFERENT")
+        return False, lines
+    c0, s0 = min(compared, key=lambda x: (x[0], list(TEL_SAMPLES).index(x[1])))
+    lines.append(f"  compared from cycle {c0} sample {s0} on (the model's outputs defined)")
+    ok = True
+    for n, corner in enumerate(corners, 1):
+        print(f"function: {cell} {corner}: ngspice ({n} of {len(corners)})", flush=True)
+        got = end_spice(netlist, cell, corner, Path(rundir) / corner, pins, gap)
+        bad, more = end_compare(ref, got, pins, compared, corner)
+        lines += more
+        ok &= not bad
+    return ok, lines
+
+
+def n_cycles(cell, spec=None):
+    """Cycles (TEL modes) or bit periods (single-rail) of the gate's stimulus."""
+    m = mode(cell, spec)
+    if m == "single":
+        return len(PATTERN)
+    if m == "tel":
+        return len(de_bruijn(2 ** len(tel_pins(cell, spec)[0])))
+    p = end_pins(cell, spec)
+    return len(de_bruijn(2 ** len(p["data"] or p["ins"])))
+
+
+def gate(netlist, model, cell, corners, rundir, spec=None, gap=None):
+    """The mode from the cell's spec: a single-rail bit pattern, TEL pairs, or
+    a TEL end (encoder, decoder). gap: the late rail's (or clock's) delay in
+    a TEL end's stimulus (default the mode's; the sample points stay). Returns
+    (ok, lines)."""
+    m = mode(cell, spec)
+    if m == "single":
         return gate_single(netlist, model, cell, corners, rundir, spec=spec)
-    return gate_tel(netlist, model, cell, corners, rundir, pins)
+    if m == "tel":
+        return gate_tel(netlist, model, cell, corners, rundir, tel_pins(cell, spec))
+    return gate_end(netlist, model, cell, corners, rundir, end_pins(cell, spec), gap)
 
 
 def derive_cell(netlist, model):
@@ -463,15 +762,18 @@ def main(argv=None):
         for c in corners:
             if c not in indep.CORNERS:
                 raise BenchError(f"unknown corner '{c}' (known: {', '.join(indep.CORNERS)})")
-        tel = tel_pins(a.cell, a.spec)
+        m, n = mode(a.cell, a.spec), n_cycles(a.cell, a.spec)
+        what = {"single": f"{single_pins(a.cell, a.spec)[1] if m == 'single' else ''} sampled at the end "
+                          f"of each of {n} bit periods",
+                "tel": f"TEL rail levels and output data of {n} cycles",
+                "encoder": f"TEL encoder: output rail levels and data of {n} cycles",
+                "decoder": f"TEL decoder: output levels of {n} cycles"}[m]
         ok, lines = gate(a.netlist, a.model, a.cell, corners, rundir, a.spec)
     except BenchError as e:
         print(f"function: error: {e}", file=sys.stderr)
         return 2
     for line in lines:
         print(line)
-    what = (f"TEL rail levels and output data of {len(de_bruijn(2 ** len(tel[0])))} cycles" if tel
-            else f"Y sampled at the end of each of {len(PATTERN)} bit periods")
     print(f"function: {a.cell}: {'PASS' if ok else 'FAIL'} ({what}, {' '.join(corners)} vs Verilog)")
     return 0 if ok else 1
 

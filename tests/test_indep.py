@@ -7,7 +7,6 @@ copy below (committed, damaged, edge) is compared with that one measurement.
 Damaged copies are made here, in the test's run folder.
 """
 import copy
-import itertools
 import json
 import os
 import re
@@ -137,10 +136,20 @@ def dmg_delay_halved(tree, x):
         t.scale(0.5)
 
 
+def first_with(tree, cell, kind):
+    """The first arc (o, t, ip) that has a table of this kind (a state cell's
+    one-edge arcs have only their edge's tables)."""
+    for o, t, ip in arcs(tree, cell):
+        g = ip if kind.endswith("_power") else t
+        if g is not None and tables(g, (kind,)):
+            return o, t, ip
+    raise AssertionError(f"no arc with {kind}")
+
+
 def dmg_entry(kind, i, j, f):
-    """One entry (row i = slew, column j = load) of one table of the first arc times f."""
+    """One entry (row i = slew, column j = load) of one table of the first arc having it, times f."""
     def dmg(tree, x):
-        o, t, ip = arcs(tree, x.cell)[0]
+        o, t, ip = first_with(tree, x.cell, kind)
         (tb,) = tables(ip if kind.endswith("_power") else t, (kind,))
         assert tb.vars[0] in indep.S_VARS, "damage assumes slew rows"
         tb.set(i, j, tb.rows[i][j] * f)
@@ -148,7 +157,8 @@ def dmg_entry(kind, i, j, f):
 
 
 SWAP = {"cell_rise": "cell_fall", "rise_transition": "fall_transition", "rise_power": "fall_power",
-        "rise_capacitance": "fall_capacitance", "rise_capacitance_range": "fall_capacitance_range"}
+        "rise_capacitance": "fall_capacitance", "rise_capacitance_range": "fall_capacitance_range",
+        "rise_constraint": "fall_constraint"}
 SWAP.update({v: k for k, v in SWAP.items()})
 
 
@@ -160,10 +170,10 @@ def dmg_rise_fall_swapped(tree, x):
 
 
 def dmg_sense(sense):
+    """Every delay arc's timing_sense set to `sense` (timing checks have none)."""
     def dmg(tree, x):
-        for g in walk(cell_of(tree, x.cell)):
-            if g.kind == "timing":
-                g.set_attr("timing_sense", sense)
+        for o, t, ip in arcs(tree, x.cell):
+            t.set_attr("timing_sense", sense)
     return dmg
 
 
@@ -222,7 +232,7 @@ def _index_bump(g, k, pos=1, f=1.25):
 
 def dmg_table_index_2(tree, x):
     """The first arc's cell_rise index_2: one load 25 % off (values unchanged)."""
-    (t,) = tables(arcs(tree, x.cell)[0][1], ("cell_rise",))
+    (t,) = tables(first_with(tree, x.cell, "cell_rise")[1], ("cell_rise",))
     _index_bump(t.group, 2)
 
 
@@ -246,8 +256,10 @@ def dmg_lib_attr(name, f):
 
 
 def dmg_function_inverted(tree, x):
+    """The first output's function (a state cell's: state_function) inverted."""
     p = pins(tree, x.cell, "output")[0]
-    p.set_attr("function", f"!({p.attr('function')})")
+    a = "function" if p.attr("function") is not None else "state_function"
+    p.set_attr(a, f"!({p.attr(a)})")
 
 
 def dmg_header_temperature(tree, x):
@@ -259,11 +271,15 @@ def dmg_area_x2(tree, x):
 
 
 def _give_tables(src, dst):
-    """The tables (timing and power) of arc src written into arc dst."""
+    """The tables (timing and power) of arc src written into arc dst; between
+    one-edge arcs of other edges, each table into the one of the same role
+    (delay, transition, power)."""
     (_, ts, ps), (_, td, pd) = src, dst
     for gs, gd in ((ts, td), (ps, pd)):
         for k in indep.TABLES:
             a, b = gs.group(k), gd.group(k)
+            if a is None:
+                a = gs.group(SWAP[k])
             if a is not None and b is not None:
                 b.set_cattr("values", a.cattr("values"))
 
@@ -277,10 +293,13 @@ def _meas_of(x, arc):
 
 
 def _apart(x, a, b):
-    """How far two arcs' simulated delays lie apart (largest relative difference)."""
+    """How far two arcs' simulated delays lie apart (largest relative difference;
+    one-edge arcs: their own edges)."""
     pa, pb = _meas_of(x, a)["points"], _meas_of(x, b)["points"]
-    return max(abs(p[e]["delay"] - q[e]["delay"]) / q[e]["delay"]
-               for p, q in zip(pa, pb) for e in ("rise", "fall"))
+    ea = [e for e in ("rise", "fall") if e in pa[0]]
+    eb = [e for e in ("rise", "fall") if e in pb[0]]
+    return max(abs(p[e]["delay"] - q[f]["delay"]) / q[f]["delay"]
+               for p, q in zip(pa, pb) for e, f in zip(ea, eb))
 
 
 def _give_most_apart(tree, x, same_output):
@@ -317,8 +336,8 @@ def dmg_when_flipped(tree, x):
         side, _ = indep.when_vector(t.attr("when"), p, tr["inputs"])
         for q in side or {}:
             v = {**side, q: 1 - side[q]}
-            r0, r1 = indep._row(tr, {**v, p: 0}), indep._row(tr, {**v, p: 1})
-            if r0[out] == r1[out] or any(r0[z] != r1[z] for z in tr["outputs"] if z != out):
+            mv = indep.arc_moves(tr, p, out, v)
+            if not any(mv["edges"]) or mv["others"]:
                 when = "&".join(("" if v[k] else "!") + k for k in tr["inputs"] if k in v)
                 sdf = " && ".join(f"{k} == 1'b{v[k]}" for k in tr["inputs"] if k in v)
                 for g in (t, ip):
@@ -330,7 +349,162 @@ def dmg_when_flipped(tree, x):
     raise AssertionError("no arc with a side input to flip")
 
 
-# damage, the check that must catch it, what the cell needs: (inputs, outputs)
+# --- timing checks and state cells -------------------------------------------------
+CONS_RE = r"^(rise|fall)_constraint \S+ non_seq_\w+ \["
+
+
+def cons_groups(tree, cell):
+    """[(input pin group, timing group)]: the cell's timing checks."""
+    return [(p, t) for p in pins(tree, cell, "input") for t in p.groups("timing")]
+
+
+def _cons_points(tree, cell):
+    """(value, table, i, j) of every timing-check entry."""
+    return [(v, tb, i, j) for _, t in cons_groups(tree, cell) for tb in tables(t, indep.CONSTRAINT)
+            for i, r in enumerate(tb.rows) for j, v in enumerate(r)]
+
+
+def dmg_cons_point_x2(tree, x):
+    """The timing-check entry of the largest |value| doubled."""
+    v, tb, i, j = max(_cons_points(tree, x.cell), key=lambda e: abs(e[0]))
+    tb.set(i, j, 2 * v)
+
+
+def _swap_values(a, b):
+    va, vb = a.cattr("values"), b.cattr("values")
+    a.set_cattr("values", vb)
+    b.set_cattr("values", va)
+
+
+def _differ(ta, tb):
+    """Largest |a - b| / bound over two tables' entries (values in ns)."""
+    return max(abs(a - b) * 1e-9 / indep.cons_limit(b * 1e-9)
+               for ra, rb in zip(ta.rows, tb.rows) for a, b in zip(ra, rb))
+
+
+def dmg_setup_hold_swapped(tree, x):
+    """The tables of the first two timing checks of different types exchanged."""
+    (_, a), (_, b) = cons_groups(tree, x.cell)[:2]
+    assert a.attr("timing_type") != b.attr("timing_type")
+    for k in indep.CONSTRAINT:
+        _swap_values(a.group(k), b.group(k))
+
+
+def dmg_cons_rise_fall_swapped(tree, x):
+    """rise_constraint and fall_constraint exchanged in every timing check
+    (skipped, and said so, if they lie within twice the bound everywhere)."""
+    sep = 0.0
+    for _, t in cons_groups(tree, x.cell):
+        ta, tb = tables(t, ("rise_constraint",))[0], tables(t, ("fall_constraint",))[0]
+        sep = max(sep, _differ(ta, tb))
+        _swap_values(ta.group, tb.group)
+    if sep < 2.0:
+        pytest.skip(f"rise_constraint and fall_constraint differ by at most {sep:.2f} bounds: a swap "
+                    f"cannot be told from noise")
+    print(f"rise_constraint and fall_constraint differ by up to {sep:.1f} bounds")
+
+
+def dmg_cons_template(tree, x):
+    """The timing checks' template: one index_2 point 25 % off."""
+    name = tables(cons_groups(tree, x.cell)[0][1], indep.CONSTRAINT)[0].template
+    _index_bump(next(g for g in tree.groups("lu_table_template") if g.args[0] == name), 2)
+
+
+def dmg_cons_removed(tree, x):
+    """The first timing check removed."""
+    p, t = cons_groups(tree, x.cell)[0]
+    p.items = [it for it in p.items if not (it[0] == "group" and it[1] is t)]
+
+
+def dmg_cons_related_pin(tree, x):
+    """The first timing check's related_pin made another input."""
+    p, t = cons_groups(tree, x.cell)[0]
+    other = next(q.args[0] for q in pins(tree, x.cell, "input") if q.args[0] not in (p.args[0], t.attr("related_pin")))
+    t.set_attr("related_pin", other)
+
+
+def dmg_cons_timing_type(tree, x):
+    """The first timing check's timing_type given the other edge of its related pin."""
+    _, t = cons_groups(tree, x.cell)[0]
+    ty = t.attr("timing_type")
+    other = ty.replace("rising", "falling") if ty.endswith("rising") else ty.replace("falling", "rising")
+    t.set_attr("timing_type", other)
+
+
+def dmg_cons_when_flipped(tree, x):
+    """Every side input of the first timing check's when (and sdf_cond) flipped."""
+    _, t = cons_groups(tree, x.cell)[0]
+    ins = x.meas["truth"]["inputs"]
+    side, _ = indep.when_vector(t.attr("when"), None, indep._NAME.findall(t.attr("when")))
+    v = {q: 1 - b for q, b in side.items()}
+    t.set_attr("when", "&".join(("" if v[k] else "!") + k for k in ins if k in v))
+    t.set_attr("sdf_cond", " && ".join(f"{k} == 1'b{v[k]}" for k in ins if k in v))
+
+
+def dmg_arc_from_constrained_pin(tree, x):
+    """A delay arc from a constrained pin: the first arc's timing and
+    internal_power groups copied with related_pin the constrained pin."""
+    pin = cons_groups(tree, x.cell)[0][0].args[0]
+    o, t, ip = arcs(tree, x.cell)[0]
+    for g in (t, ip):
+        new = copy.deepcopy(g)
+        new.set_attr("related_pin", pin)
+        o.items.append(("group", new))
+
+
+def one_edge(tree, cell, sense):
+    """The first arc with only one edge's tables and this timing_sense."""
+    for o, t, ip in arcs(tree, cell):
+        if bool(t.group("cell_rise")) != bool(t.group("cell_fall")) and t.attr("timing_sense") == sense:
+            return o, t, ip
+    raise AssertionError(f"no one-edge {sense} arc")
+
+
+def dmg_one_edge_other_table(tree, x):
+    """The positive one-edge arc's delay table given as the other edge's (cell_rise as cell_fall)."""
+    o, t, ip = one_edge(tree, x.cell, "positive_unate")
+    g = t.group("cell_rise") or t.group("cell_fall")
+    g.kind = SWAP[g.kind]
+
+
+def dmg_one_edge_sense_flipped(tree, x):
+    """The negative one-edge arc's timing_sense made positive_unate."""
+    o, t, ip = one_edge(tree, x.cell, "negative_unate")
+    t.set_attr("timing_sense", "positive_unate")
+
+
+def dmg_leakage_state_flipped(tree, x):
+    """The values of two leakage_power groups whose when differ only in the
+    state output exchanged: the pair that differs most (skipped, and said so,
+    if no pair differs by twice the leakage limit)."""
+    outs = [p.args[0] for p in pins(tree, x.cell, "output")]
+    gs = cell_of(tree, x.cell).groups("leakage_power")
+    norm = {id(g): set(g.attr("when").split("&")) for g in gs}
+    pairs = [(a, b) for a in gs for b in gs if id(a) < id(b) and
+             len(norm[id(a)] ^ norm[id(b)]) == 2 and {z.lstrip("!") for z in norm[id(a)] ^ norm[id(b)]} <= set(outs)]
+    assert pairs, "no leakage states that differ only in an output"
+    a, b = max(pairs, key=lambda ab: abs(float(ab[0].attr("value")) - float(ab[1].attr("value"))))
+    va, vb = float(a.attr("value")), float(b.attr("value"))
+    if abs(va - vb) < 2 * indep.limit("leakage", max(va, vb)):
+        pytest.skip(f"leakage '{a.attr('when')}' {va} and '{b.attr('when')}' {vb} differ by less than twice the "
+                    f"leakage limit: the states are alike, a swap cannot be told")
+    print(f"swapping leakage '{a.attr('when')}' {va} and '{b.attr('when')}' {vb}")
+    a.set_attr("value", repr(vb))
+    b.set_attr("value", repr(va))
+
+
+def dmg_statetable_row(tree, x):
+    """One statetable row's next state changed: the first hold row (N) made L."""
+    g = cell_of(tree, x.cell).group("statetable")
+    rows = g.attr("table").split(",")
+    k = next(i for i, r in enumerate(rows) if r.split(":")[2].strip() == "N")
+    parts = rows[k].split(":")
+    rows[k] = ":".join(parts[:2] + [" L "])
+    g.set_attr("table", ",".join(rows))
+
+
+# damage, the check that must catch it, what the cell needs: (inputs, outputs) or
+# {"io": (inputs, outputs), "constraints": 1, "state": 1} (spec constraints or state)
 DAMAGES = [
     ("delay halved", dmg_delay_halved, r"^cell_(rise|fall) ", (1, 1)),
     ("rise/fall swapped", dmg_rise_fall_swapped, r"^swap ", (1, 1)),
@@ -366,10 +540,33 @@ DAMAGES = [
     ("arc tables given to a sibling arc", dmg_arc_tables_to_sibling, TABLE_RE, (2, 1)),
     ("arc tables given to another output", dmg_arc_tables_other_output, TABLE_RE, (1, 2)),
     ("when side input flipped", dmg_when_flipped, r"^when \S+: model ", (2, 1)),
+    ("timing check entry x2", dmg_cons_point_x2, CONS_RE, {"constraints": 1}),
+    ("setup and hold tables swapped", dmg_setup_hold_swapped, CONS_RE, {"constraints": 2}),
+    ("rise_constraint and fall_constraint swapped", dmg_cons_rise_fall_swapped, CONS_RE, {"constraints": 1}),
+    ("timing check template index_2 changed", dmg_cons_template, r"^template \S+ index_2", {"constraints": 1}),
+    ("timing check removed", dmg_cons_removed, r"^constraint \S+ non_seq_\w+: 0 timing group", {"constraints": 1}),
+    ("timing check related_pin wrong", dmg_cons_related_pin, r"^constraint \S+ non_seq_\w+: 0 timing group",
+     {"constraints": 1, "io": (3, 1)}),
+    ("timing check timing_type wrong", dmg_cons_timing_type, r"^constraint \S+ non_seq_\w+: 0 timing group",
+     {"constraints": 1}),
+    ("timing check when flipped", dmg_cons_when_flipped, r"^when \S+ non_seq_\w+: model with",
+     {"constraints": 1, "io": (3, 1)}),
+    ("delay arc from the constrained pin", dmg_arc_from_constrained_pin,
+     r"^arcs \S+: 1 timing group\(s\) in the lib, want none", {"constraints": 1}),
+    ("one-edge arc cell_rise given as cell_fall", dmg_one_edge_other_table, r"^swap \S+: one-edge arc",
+     {"state": 1}),
+    ("one-edge negative arc timing_sense flipped", dmg_one_edge_sense_flipped, r"^timing_sense ", {"state": 1}),
+    ("leakage of the two states of one input vector swapped", dmg_leakage_state_flipped, r"^leakage_power when ",
+     {"state": 1}),
+    ("statetable row changed", dmg_statetable_row, r"^statetable '.*' vs spec", {"state": 1}),
 ]
 
 
 def _applies(cell, need):
+    if isinstance(need, dict):
+        io = need.get("io", (1, 1))
+        return _applies(cell, io) and len(cellspec.constraints(cell)) >= need.get("constraints", 0) \
+            and (bool(cellspec.state(cell)) or not need.get("state"))
     return len(cellspec.inputs(cell)) >= need[0] and len(cellspec.outputs(cell)) >= need[1]
 
 
@@ -396,10 +593,19 @@ def test_committed_liberty_passes(root, measured, cell, corner):
     for a in view["arcs"]:
         # the bench must be able to tell rise from fall (so a swap cannot pass)
         assert any(ok and t.startswith(f"swap {a['name']}:") for ok, t in lines), a["name"]
-        # every entry of every table of every arc was compared
-        for t in indep.TABLES:
+        # every entry of every table of every arc was compared (a state cell's
+        # one-edge arc: the tables of its edge, which the swap line checked)
+        want = indep.TABLES if not cellspec.state(cell) else a["tables"]
+        assert len(want) >= 3
+        for t in want:
             n = sum(1 for _, x in lines if x.startswith(f"{t} {a['name']} ["))
             assert n == len(g["slews"]) * len(g["loads"]), f"{t} {a['name']}: {n} entries compared"
+    # every timing check the spec asks for: every entry of both tables compared
+    assert len(view["constraints"]) == len(cellspec.constraints(cell))
+    for c in view["constraints"]:
+        for t in indep.CONSTRAINT:
+            n = sum(1 for _, x in lines if x.startswith(f"{t} {c['name']} ["))
+            assert n == len(g["slews"]) ** 2, f"{t} {c['name']}: {n} entries compared"
     # every dependent (input, output) pair has its arc, and the arc was simulated
     assert len(meas["arcs"]) == len(view["arcs"])
     for p in view["inputs"]:
@@ -431,8 +637,8 @@ def test_function_vs_netlist_alone(root, rundir, measured, cell):
     meas = copy.deepcopy(measured(cell, "typ"))
     tree = read(lib_of(root, "typ"))
     o = pins(tree, cell, "output")[0].args[0]
-    for row in meas["truth"]["rows"]:                 # a model whose first output inverts
-        row["out"][o] = str(1 - int(row["out"][o]))
+    for row in model_steps(meas["truth"]):            # a model whose first output inverts
+        row[o] = str(1 - int(row[o]))
     dmg_function_inverted(tree, SimpleNamespace(cell=cell))
     liberty.write(tree, rundir / "inv.lib")
     bad = fails(check(rundir / "inv.lib", cell, meas))
@@ -442,23 +648,40 @@ def test_function_vs_netlist_alone(root, rundir, measured, cell):
           next(t for t in bad if "vs netlist" in t))
 
 
+def model_steps(tr):
+    """Every output row of a model run: the truth table's rows, or a state
+    cell's sequence steps (dicts output -> '0'/'1'/'x')."""
+    if indep.is_state(tr):
+        return [o for sq in tr["seqs"] for o in sq["out"]]
+    return [row["out"] for row in tr["rows"]]
+
+
+def truth_of(model, cell, rundir):
+    st = cellspec.state(cell)
+    return indep.state_truth(model, cell, rundir, st) if st else indep.model_truth(model, cell, rundir)
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_model_truth_inverted(root, rundir, cell):
     """iverilog really runs the model: a copy with the first output's assign
-    inverted gives that column inverted and the others unchanged."""
-    good = indep.model_truth(model_of(root, cell), cell, rundir / "good")
+    inverted gives that column inverted and the others unchanged (a state
+    cell: in every step of every sequence)."""
+    good = truth_of(model_of(root, cell), cell, rundir / "good")
     text = model_of(root, cell).read_text()
     o = good["outputs"][0]
     bad_text, n = re.subn(rf"assign\s+{o}\s*=\s*([^;]+);", rf"assign {o} = ~(\1);", text)
     assert n == 1, f"model has no plain 'assign {o} = ...;' to invert"
     (rundir / "inv.v").write_text(bad_text)
-    inv = indep.model_truth(rundir / "inv.v", cell, rundir / "inv")
-    assert len(good["rows"]) == 2 ** len(good["inputs"])
-    for g, b in zip(good["rows"], inv["rows"]):
-        assert g["out"][o] in "01" and b["out"][o] == str(1 - int(g["out"][o]))
-        assert all(g["out"][z] == b["out"][z] for z in good["outputs"] if z != o)
-    print(f"{cell}: model column {o}", "".join(r["out"][o] for r in good["rows"]),
-          "; inverted copy", "".join(r["out"][o] for r in inv["rows"]))
+    inv = truth_of(rundir / "inv.v", cell, rundir / "inv")
+    if not indep.is_state(good):
+        assert len(good["rows"]) == 2 ** len(good["inputs"])
+    gs, bs = model_steps(good), model_steps(inv)
+    assert len(gs) == len(bs) > 0
+    for g, b in zip(gs, bs):
+        assert g[o] in "01" and b[o] == str(1 - int(g[o]))
+        assert all(g[z] == b[z] for z in good["outputs"] if z != o)
+    print(f"{cell}: model column {o}", "".join(r[o] for r in gs[:64]),
+          "; inverted copy", "".join(r[o] for r in bs[:64]))
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -495,10 +718,7 @@ def test_arc_missing_or_extra(root, rundir, measured, cell):
     free = [x for x in bad if re.match(r"arcs \S+: 0 timing", x)]
     assert len(free) == 1
     # an extra arc on an independent pair: the first arc's groups copied under another input
-    indep_pairs = [(p, q) for q in tr["outputs"] for p in tr["inputs"]
-                   if all(indep._row(tr, {**dict(zip([z for z in tr["inputs"] if z != p], bits)), p: 0})[q]
-                          == indep._row(tr, {**dict(zip([z for z in tr["inputs"] if z != p], bits)), p: 1})[q]
-                          for bits in itertools.product((0, 1), repeat=len(tr["inputs"]) - 1))]
+    indep_pairs = [(p, q) for q in tr["outputs"] for p in tr["inputs"] if not indep.depends(tr, p, q)]
     if not indep_pairs:
         print(f"{cell}: every output depends on every input; no extra arc to place")
         return
@@ -522,14 +742,17 @@ def test_when_forms(root, rundir, measured, cell):
     vectors fails; so does an sdf_cond of another vector."""
     meas = measured(cell, "typ")
     for what, edit, want in (
-            ("side input left out", lambda w: re.sub(r"&?!?\w+$", "", w), r"^when \S+ '.*': names"),
+            ("side input left out", lambda w: re.sub(r"&?!?\w+$", "", w), r"^when \S+ '.*': (names|no when)"),
             ("side input twice", lambda w: w + "&" + w.split("&")[0], r"^when \S+ '.*': names"),
             ("two vectors", lambda w: f"({w})|!({w})", r"^when \S+ '.*': (names|holds for)")):
         tree = read(lib_of(root, "typ"))
         o, t, ip = arcs(tree, cell)[0]
         w = edit(t.attr("when"))
         for g in (t, ip):
-            g.set_attr("when", w)
+            if w:
+                g.set_attr("when", w)
+            else:                                    # the only side input left out: no when at all
+                g.items = [it for it in g.items if not (it[0] == "attr" and it[1] == "when")]
         liberty.write(tree, rundir / "when.lib")
         bad = fails(check(rundir / "when.lib", cell, meas))
         hit = [x for x in bad if re.search(want, x)]
@@ -573,6 +796,110 @@ def test_arc_not_simulated(root, measured, cell):
     print("caught an arc without simulation:", next(t for t in bad if "not simulated" in t))
 
 
+@pytest.mark.parametrize("cell", [c for c in CELLS if cellspec.constraints(c)])
+def test_constraint_not_simulated(root, measured, cell):
+    """A timing check without its simulation, or a table point where the
+    bisection found no value, fails (never passes unseen)."""
+    meas = copy.deepcopy(measured(cell, "typ"))
+    m = meas["constraints"].pop(0)
+    bad = fails(check(lib_of(root, "typ"), cell, meas))
+    name = f"{m['pin']}<-{m['rel']} {m['type']}"
+    assert [t for t in bad if t.startswith(f"sim {name}") and "not simulated" in t], bad
+    print("caught a timing check without simulation:", next(t for t in bad if "not simulated" in t))
+    meas = copy.deepcopy(measured(cell, "typ"))
+    p = meas["constraints"][0]["points"][0]
+    p["value"], p["why"] = None, "made up: passes at the fail end too"
+    bad = fails(check(lib_of(root, "typ"), cell, meas))
+    assert [t for t in bad if "the bench finds no value" in t], bad
+    print("caught a table point without a value:", next(t for t in bad if "no value" in t))
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS if cellspec.constraints(c)])
+@pytest.mark.parametrize("frac,passes", [(1.03, False), (0.97, True)], ids=["past", "inside"])
+def test_constrained_pin_quiet(root, measured, cell, frac, passes):
+    """A constrained pin's capacitance run where an output moves by LEVEL x VDD fails."""
+    meas = copy.deepcopy(measured(cell, "typ"))
+    pin, pc = next(iter(meas["pin_caps"].items()))
+    o = next(iter(pc["points"][0]["quiet"]))
+    pc["points"][0]["quiet"][o] = frac * indep.LEVEL * meas["vdd"]
+    lines = check(lib_of(root, "typ"), cell, meas)
+    hit = [t for ok, t in lines if not ok and t.startswith(f"quiet {pin} capacitance")]
+    assert bool(hit) != passes, fails(lines)
+    assert all(ok for ok, t in lines if not t.startswith("quiet ")), fails(lines)
+    print(f"{o} moving {frac:.2f} x the limit while {pin} toggles: {'passes' if passes else 'caught: ' + hit[0]}")
+
+
+def test_constraint_try_definition():
+    """The pass rule of one try, on made-up output statistics: a crossing
+    10 % of the reference's delay late, an extreme 10 % VDD off, or one
+    crossing more; each just inside passes, just past fails."""
+    vdd = 1.2
+    ref = {"Y": {"x": [(50e-12, "rise")], "max": 1.2, "min": 0.0},
+           "YN": {"x": [], "max": 0.02, "min": 0.0}}
+
+    def tr(dy=0.0, ymax=0.0, ynmax=0.0, extra=False):
+        st = copy.deepcopy(ref)
+        st["Y"]["x"][0] = (50e-12 * (1 + dy), "rise")
+        st["Y"]["max"] += ymax
+        st["YN"]["max"] += ynmax
+        if extra:
+            st["YN"]["x"] = [(40e-12, "rise"), (60e-12, "fall")]
+        return st
+    assert indep.cons_pass(tr(), ref, vdd)
+    for f, ok in ((0.97, True), (1.03, False)):
+        assert indep.cons_pass(tr(dy=f * indep.CONS_DELAY), ref, vdd) == ok
+        assert indep.cons_pass(tr(dy=-f * indep.CONS_DELAY), ref, vdd) == ok
+        assert indep.cons_pass(tr(ynmax=f * indep.CONS_LEVEL * vdd), ref, vdd) == ok
+        assert indep.cons_pass(tr(ymax=-f * indep.CONS_LEVEL * vdd), ref, vdd) == ok
+    assert not indep.cons_pass(tr(extra=True), ref, vdd)
+    print("try rule: 0.97 x each limit passes, 1.03 x fails; an extra crossing pair fails")
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS if cellspec.state(c)])
+def test_state_dc_walks(root, measured, cell):
+    """A DC walk that ended in the other state (the netlist lost the state it
+    was given) fails the state_function check against the walks, and a
+    leakage state nobody reached fails the cover check."""
+    meas = copy.deepcopy(measured(cell, "typ"))
+    wk = next(w for w in meas["dc_walks"] if w["path"])
+    o = next(iter(wk["out"]))
+    wk["out"][o] = 1 - wk["out"][o]
+    bad = fails(check(lib_of(root, "typ"), cell, meas))
+    assert [t for t in bad if re.search(rf"^function {o}: .* vs netlist DC walks", t)], bad
+    print("caught a walk that lost its state:", next(t for t in bad if "DC walks" in t))
+    meas = copy.deepcopy(measured(cell, "typ"))
+    gone = meas["dc"].pop(0)
+    bad = fails(check(lib_of(root, "typ"), cell, meas))
+    assert [t for t in bad if t.startswith("leakage_power when ") and "no measured state" in t], bad
+    print(f"caught leakage state {indep._bits({**gone['in'], **gone['out']})} not measured:",
+          next(t for t in bad if "no measured state" in t))
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS if cellspec.state(c)])
+def test_statetable_forms(root, rundir, measured, cell):
+    """A statetable missing, with a row of unknown tokens, on another node
+    name, or on a cell without a spec state fails."""
+    meas = measured(cell, "typ")
+    cases = [("missing", lambda g, c: c.items.remove(("group", g)), r"^statetable: missing"),
+             ("row of unknown tokens", lambda g, c: g.set_attr("table", g.attr("table").replace("N", "Q", 1)),
+              r"^statetable: statetable row"),
+             ("other node", lambda g, c: setattr(g, "args", [g.args[0], "IQX"]), r"^statetable \(")]
+    for what, edit, want in cases:
+        tree = read(lib_of(root, "typ"))
+        c = cell_of(tree, cell)
+        edit(c.group("statetable"), c)
+        liberty.write(tree, rundir / "st.lib")
+        bad = fails(check(rundir / "st.lib", cell, meas))
+        hit = [t for t in bad if re.search(want, t)]
+        assert hit, f"{what}: {bad}"
+        print(f"caught statetable {what}: FAIL {hit[0]}")
+    m = copy.deepcopy(meas)
+    m["truth"] = {"inputs": m["truth"]["inputs"], "outputs": m["truth"]["outputs"], "rows": []}
+    lines = indep.check_state(indep.lib_view(lib_of(root, "typ"), cell), m)
+    assert lines and not lines[0][0], lines
+    print("caught a statetable on a cell the spec gives no state:", lines[0][1])
+
+
 def test_when_vector():
     ins = ["A", "AN", "B", "BN"]
     assert indep.when_vector("!AN&B&!BN", "A", ins) == ({"AN": 0, "B": 1, "BN": 0}, None)
@@ -600,7 +927,9 @@ def edge_cases():
             out.append((kind, where))
     out += [("capacitance", "capacitance"), ("capacitance", "rise_capacitance"),
             ("leakage", "state0"), ("leakage", "state1"), ("leakage", "cell_leakage_power")]
-    return [(cell, c, k, w, side, f, passes) for cell in CELLS for c in CORNERS for k, w in out
+    cons = [("constraint", "largest"), ("constraint", "smallest")]
+    return [(cell, c, k, w, side, f, passes) for cell in CELLS for c in CORNERS
+            for k, w in out + (cons if cellspec.constraints(cell) else [])
             for side in (+1, -1) for f, passes in ((1.03, False), (0.97, True))]
 
 
@@ -615,8 +944,9 @@ def test_limit_edges(root, rundir, measured, cell, corner, kind, where, side, fa
         i, j = POINTS[where]
         rise, fall, key = KINDS[kind]
         name, edge = (rise, "rise") if where == "inner" else (fall, "fall")
-        o, t, ip = arcs(tree, cell)[0]
-        a = view["arcs"][0]
+        o, t, ip = first_with(tree, cell, name)
+        a = next(x for x in view["arcs"] if (x["in"], x["out"], x["when"]) ==
+                 (t.attr("related_pin"), o.args[0], t.attr("when")))
         side_v, _ = indep.when_vector(a["when"], a["in"], view["inputs"])
         m = indep._measured_arc(meas, a, side_v)
         p = next(q for q in m["points"] if (q["i"], q["j"]) == (i, j))
@@ -632,18 +962,31 @@ def test_limit_edges(root, rundir, measured, cell, corner, kind, where, side, fa
         want = rf"^{name} {re.escape(a['name'])} \[{i},{j}\] "
     elif kind == "capacitance":
         pin = view["inputs"][0]
-        cr, cf = [], []
-        for a in view["arcs"]:
-            if a["in"] == pin:
-                m = indep._measured_arc(meas, a, indep.when_vector(a["when"], pin, view["inputs"])[0])
-                cr += [q["cin_rise"] for q in m["points"]]
-                cf += [q["cin_fall"] for q in m["points"]]
+        cr, cf, _ = indep.cap_samples(pin, indep.check_arcs(view, meas)[1], meas)
         mr, mf = sum(cr) / len(cr), sum(cf) / len(cf)
         sim = mr if where == "rise_capacitance" else 0.5 * (mr + mf)
         new = sim + side * factor * indep.limit(kind, sim)
         pins(tree, cell, "input")[0].set_attr(where, repr(new / view["cap_unit"]))
         label = f"pin {pin} {where}"
         want = rf"^{where} {pin}:"
+    elif kind == "constraint":
+        # the entry of the largest |value| (the relative bound governs) or the
+        # smallest (the absolute floor), moved just inside or past its bound
+        pts = [(c, p) for c in meas["constraints"] for p in c["points"] if p["value"] is not None]
+        pick = max if where == "largest" else min
+        c, p = pick(pts, key=lambda cp: abs(cp[1]["value"]))
+        sim = p["value"]
+        new = sim + side * factor * indep.cons_limit(sim)
+        tname = f"{p['edge']}_constraint"
+        _, t = next((q, t) for q, t in cons_groups(tree, cell)
+                    if (q.args[0], t.attr("related_pin"), t.attr("timing_type")) == (c["pin"], c["rel"], c["type"]))
+        (tb,) = tables(t, (tname,))
+        i, j = (p["ia"], p["ic"]) if tb.vars[0] == indep.CONS_VARS[0] else (p["ic"], p["ia"])
+        tb.set(i, j, new / view["time_unit"])
+        name = f"{c['pin']}<-{c['rel']} {c['type']}"
+        label = f"{tname} {name} [{p['ia']},{p['ic']}] ({where} |value|, {sim * 1e12:.2f} ps, bound " \
+                f"{indep.cons_limit(sim) * 1e12:.2f} ps)"
+        want = rf"^{tname} {re.escape(name)} \[{p['ia']},{p['ic']}\] "
     else:
         states = meas["dc"]
         if where == "cell_leakage_power":
@@ -704,7 +1047,8 @@ EXACT_CASES = [
      r"^max_transition "),
     ("template index_2", _exact_rel(lambda t, c: (t.groups("lu_table_template")[0], None, 2, 1)),
      r"^template \S+ index_2"),
-    ("cell_fall index_1", _exact_rel(lambda t, c: (tables(arcs(t, c)[0][1], ("cell_fall",))[0].group, None, 1, 2)),
+    ("cell_fall index_1", _exact_rel(lambda t, c: (tables(first_with(t, c, "cell_fall")[1], ("cell_fall",))[0].group,
+                                                    None, 1, 2)),
      r"^index cell_fall \S+ index_1"),
 ]
 EXACT_EDGES = [(cell, c, side, f, f < 1) for cell in CELLS for c in EXACT_CASES for side in (+1, -1)
@@ -723,7 +1067,7 @@ def test_exact_edges(root, rundir, measured, cell, case, side, factor, passes):
     judge_edge(bad, f"{cell} {name} moved by {'+' if side > 0 else '-'}{factor:.2f} x its tolerance", passes, want)
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", [c for c in CELLS if not cellspec.state(c)])
 @pytest.mark.parametrize("sep,passes", [(1.9, False), (2.1, True)], ids=["past", "inside"])
 def test_swap_margin(root, rundir, measured, cell, sep, passes):
     """If rise and fall were closer than SWAP_MARGIN limits everywhere, a swapped
@@ -856,6 +1200,7 @@ def test_cli_bad_input(root, rundir, pex_of):
         ("missing GDS", typ + ["--netlist", pex, "--gds", rundir / "none.gds"], "no GDS"),
         ("missing measurement", typ + ["--netlist", pex, "--measurement", rundir / "none.json"],
          "cannot read measurement"),
+        ("missing spec", typ + ["--netlist", pex, "--spec", rundir / "none.tcl"], "no spec"),
     ]
     for what, args, msg in cases:
         p = run_cli(root, *args, "--rundir", rundir / "x")

@@ -3,15 +3,16 @@
 and ngspice on the parasitic netlist.
 
     indep.py --lib LIB --cell CELL --corner typ|slow --netlist PEX
-             [--gds GDS] [--model CELL.v] [--grid lib/grid.tcl] [--rundir DIR] [--jobs N]
-             [--json OUT | --measurement SAVED]
+             [--gds GDS] [--model CELL.v] [--spec spec.tcl] [--grid lib/grid.tcl]
+             [--rundir DIR] [--jobs N] [--json OUT | --measurement SAVED]
 
 Shares no code with tcl/char.tcl. The Liberty gives only the values under test,
-the definitions (units, thresholds) and, for each timing arc, the side inputs
-its `when` states; everything else is measured here or read from the sources
-of truth: the characterization grid (lib/grid.tcl, read as data), the Verilog
-model (run in iverilog), the cell's GDS boundary (prBoundary 189/4; default:
-CELL.gds beside the netlist).
+the definitions (units, thresholds) and, for each timing arc and timing check,
+the side inputs its `when` states; everything else is measured here or read
+from the sources of truth: the characterization grid (lib/grid.tcl, read as
+data), the Verilog model (run in iverilog), the cell's spec (its timing checks
+`constraints` and its `state`; default cells/CELL/spec.tcl), the cell's GDS
+boundary (prBoundary 189/4; default: CELL.gds beside the netlist).
 
 Arcs. From the model's truth table, output o depends on input p if some vector
 of the other inputs lets p toggle o. The Liberty must carry exactly one timing
@@ -23,6 +24,36 @@ simulates each arc under the Liberty's own vector, and checks, apart from
 that, that the vector sensitizes p -> o in the model and holds every other
 output constant in the model and in the simulation (else the arc's internal
 power is not its own).
+
+Constrained pins (spec constraints {PIN RELATED TYPE}): PIN gets no delay arc
+(one in the Liberty fails as extra), exactly the spec's timing checks (one
+timing group each on PIN with that related_pin and timing_type, nothing else on
+an input pin), each with a `when` over the other inputs under which PIN moves an
+output while RELATED is at the level PIN must hold still through. Its
+capacitance comes from its own run under the first vector of the other inputs
+where no output answers it (the model says which; outputs must stay quiet).
+Every point of rise_constraint (PIN rising) and fall_constraint (PIN falling),
+PIN's slew x RELATED's slew, is found by this bench's own bisection (see
+sim_constraints: the definition of the issue's constraint notes) and compared
+within CONS_TOL.
+
+State cells (spec state {VAR {set E reset E}}): the model runs as sequences
+(forced to a state by the spec's set or reset vector, then vectors in turn:
+every pair of vectors both ways from both states, and every DC walk below).
+The Liberty's statetable must give the spec's next state for every input
+vector and state, and with the outputs' state_function the model's outputs in
+every step. A state arc starts from the state whose input rise (else fall)
+moves the output in the model: the instance starts at that state's forcing
+vector (one DC solution), walks its inputs to the arc's start vector and waits
+as long as after an edge; the Liberty must carry the tables of exactly the output edges the
+model makes (cell_rise/rise_transition/rise_power for a rise), timing_sense
+from those edges, and the simulation must move the output the same way. The DC
+states are reached by DC walks (indep_walk.sp): from each state's forcing
+vector, one input at a time, a DC sweep whose every point starts from the last,
+to every vector that does not force the other state; a state is its input
+vector and the output levels measured at the walk's end, so a leakage `when`
+over inputs and outputs selects the state it names, and every walk's outputs
+must be what the spec's state and the state_function say.
 
 Stimulus and measurement (deliberately unlike a .meas-based characterizer):
   * every (arc, slew, load) point is its own instance with its own supply and
@@ -64,7 +95,8 @@ arc's vector and the simulation.
 Rise/fall swap: for every arc the bench requires an entry where the simulated
 rise and fall differ by more than SWAP_MARGIN limits, so a swapped table cannot
 pass the entry checks; it also compares the library's assignment with the
-swapped one at that entry.
+swapped one at that entry. A state cell's one-edge arc instead must carry only
+its edge's tables.
 
 Exit: 0 all checks pass, 1 a check failed, 2 bad input or nokit.
 """
@@ -73,11 +105,14 @@ import concurrent.futures
 import hashlib
 import itertools
 import json
+import math
 import os
+import queue
 import re
 import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -111,7 +146,16 @@ SWAP_MARGIN = 2.0          # rise and fall must differ by this many limits somew
 # < 0.16 % (0.04 ps), energies < 0.35 % (0.01 fJ, on the 2.4 fJ output-rise
 # entries at the fastest slew), input charge 0.26 %. A 2 ps step halves the run
 # time but moves those energies by 0.76 %, past the power limit: kept at 1 ps.
+# At the fastest ramp the supply current's kinks cost more: on the encoder's
+# smallest internal energy (CK->Y rise, 1.28 fJ at 18.6 ps, 1 fF) 1, 0.5, 0.25
+# and 0.125 ps gave 1.2909, 1.2831, 1.2795, 1.2771 fJ (1 ps: 1.1 % high, past the
+# power limit): decks of ramps under FINE_RAMP and loads under FINE_LOAD run at
+# STEP_FINE (0.3 % high). That error, about 0.01 fJ, stays under a quarter of
+# the power floor from 0.0648 pF on (power_floor), where 1 ps is kept.
 STEP = 1e-12
+STEP_FINE = 0.25e-12
+FINE_RAMP = 50e-12
+FINE_LOAD = 0.05e-12
 RAMP_Q = 1e-12             # ramp times are whole ps (the grid's fastest, 31 ps, exact)
 SETTLE_FRAC = 5e-4         # output within 0.05 % of the rail at the end of a window:
                            # the rest of its swing would fall into the next window
@@ -126,12 +170,63 @@ RETRIES = 2                # window doublings when an edge has not settled
 LEVEL = 0.1                # a DC output within 10 % of a rail is a logic level; an
                            # output off the arc stays within this of its level
 HOLD_NS = 100              # iverilog: time per input combination
+# State cells: an arc starts at the DC state of a vector that forces the state
+# the model says the arc moves from, then walks its inputs (one flip per
+# PRE_GAP + fastest ramp) to the arc's start vector and waits as long as after
+# an edge (SETTLE, doubled with it): the output must be settled (SETTLE_FRAC)
+# before the measured edge too. 1 ns was not enough: at 0.18 pF the walk's
+# coupling left Q of the decoder latch 1.5 mV above VDD after 1 ns.
+PRE_GAP = 20e-12
+# Timing checks (definition: README, the `char` step; times are 50 % points).
+# A try passes iff every output, over one window per table point, crosses 50 %
+# as often as the reference (the pin's edge away from the window), each
+# crossing within CONS_DELAY of the reference's delay counted from the START of
+# the related pin's ramp (from its 50 % point a slow ramp's delay can be near
+# 0), and its max and min within CONS_LEVEL x VDD of the reference's. The
+# window, relative to the related edge's 50 % point: from -(span + the pin's
+# ramp + half the related ramp) to +(span + half the pin's ramp + half the
+# related ramp + CONS_WAIT + CONS_QB x the smallest load), span = half of both
+# ramps + CONS_SPAN; the setup reference's pin edge ends CONS_AWAY before the
+# window, the hold reference's starts CONS_AWAY after it. CONS_RES is the
+# final bracket; every try starts from the DC state, its first ramp at CONS_T0
+# or later (all related edges of one deck at one time); outputs loaded with the
+# grid's smallest load.
+CONS_DELAY = 0.10
+CONS_LEVEL = 0.10
+CONS_RES = 1e-12
+CONS_SPAN = 0.3e-9
+CONS_WAIT = 0.4e-9
+CONS_QB = {"typ": 65e-9 / 1e-12, "fast": 65e-9 / 1e-12, "slow": 85e-9 / 1e-12}
+CONS_AWAY = 0.1e-9
+CONS_END = 0.01
+CONS_T0 = 20e-12
+# Time step of the tries: PWL corners (breakpoints) on a CONS_Q grid, fixed max
+# step CONS_MAXSTEP. Over all 64 points of the encoder's two checks (typ), a
+# 2 ps step moved the bisected values from a 1 ps step by at most 1.78 ps (on
+# -132 ps; 0.51 of the bound below at worst, 62 of 64 within 1 ps, the bracket
+# itself being 1 ps) and took about half the time (233 s against 419 s on the
+# schematic, which moved by at most 0.93 ps); the simulator's own error control
+# with a 20 ps bound (reltol 1e-5, trtol 1) took 118 s but moved them by up to
+# 2.9 ps, past the 2 ps floor, and with the default tolerances missed glitch
+# peaks by up to 124 mV (the level rule is 120 mV).
+CONS_STEP = 1e-12
+CONS_MAXSTEP = 2e-12
+CONS_RETRY = 0.9973        # max step of the one retry after "timestep too small"
+CONS_Q = 1e-14
+# |lib - sim| <= max(5 %, 2 ps) (cons_limit): the floor is twice the 1 ps
+# bracket, above the step's own 0.93-1.78 ps; 5 % leaves a characterizer with
+# its own step error room on the long (to 0.83 ns) values, and still fails a
+# factor of 2 on every entry above 2 ps, setup for hold, and the rise/fall
+# tables swapped (they differ by more than 2 bounds).
+CONS_TOL = (0.05, 2e-12)
 BOUNDARY = (189, 4)        # prBoundary
 S_VARS = ("input_net_transition", "input_transition_time")
 C_VARS = ("total_output_net_capacitance",)
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER = ("rise_power", "fall_power")
 TABLES = TIMING + POWER
+CONSTRAINT = ("rise_constraint", "fall_constraint")
+CONS_VARS = ("constrained_pin_transition", "related_pin_transition")
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 
 
@@ -287,6 +382,200 @@ def model_truth(model, cell, rundir):
     return {"inputs": ins, "outputs": outs, "rows": table}
 
 
+# --- spec: timing checks and state ------------------------------------------------
+CONS_TYPES = ("non_seq_setup_rising", "non_seq_setup_falling", "non_seq_hold_rising", "non_seq_hold_falling")
+
+
+def read_spec(path, cell):
+    """The spec's timing checks {{PIN RELATED TYPE} ...} and state {VAR {set E reset E}}
+    (checks/cellspec.py reads the Tcl dict); the rest of the spec is not used here."""
+    sys.path.insert(0, str(REPO / "checks"))
+    import cellspec
+    if not Path(path).is_file():
+        raise BenchError(f"no spec {path}")
+    try:
+        s = cellspec.load(cell, str(path))
+    except cellspec.SpecError as e:
+        raise BenchError(str(e))
+    cons = s.get("constraints", [])
+    if not isinstance(cons, list) or any(not isinstance(c, list) or len(c) != 3 or c[2] not in CONS_TYPES
+                                          for c in cons):
+        raise BenchError(f"spec {path}: constraints must be {{PIN RELATED TYPE}} with TYPE one of "
+                         f"{', '.join(CONS_TYPES)}: {cons}")
+    state = s.get("state", {})
+    if state and (len(state) != 1 or any(set(d) != {"set", "reset"} for d in state.values())):
+        raise BenchError(f"spec {path}: state must be one VAR {{set EXPR reset EXPR}}: {state}")
+    return {"constraints": cons, "state": state}
+
+
+def _vectors(ins):
+    """Every vector of the inputs, in binary order (first input most significant)."""
+    return [{p: (k >> (len(ins) - 1 - b)) & 1 for b, p in enumerate(ins)} for k in range(2 ** len(ins))]
+
+
+def spec_next(state, v):
+    """(set, reset) of the spec's state variable under input vector v."""
+    (var, d), = state.items()
+    try:
+        st, rs = liberty.eval_when(d["set"], v), liberty.eval_when(d["reset"], v)
+    except liberty.LibertyError as e:
+        raise BenchError(f"spec state {var}: {e}")
+    if st and rs:
+        raise BenchError(f"spec state {var}: set '{d['set']}' and reset '{d['reset']}' both hold at {_bits(v)}")
+    return st, rs
+
+
+def _next_state(state, v, q):
+    st, rs = spec_next(state, v)
+    return 1 if st else 0 if rs else q
+
+
+def forcing(state, ins, q):
+    """The first vector at which the spec's set (q=1) or reset (q=0) holds."""
+    for v in _vectors(ins):
+        if spec_next(state, v)[0 if q else 1]:
+            return v
+    raise BenchError(f"spec state: no input vector {'sets' if q else 'resets'} it")
+
+
+def walk(state, ins, q, frm, to):
+    """Vectors from frm to to, one input flipped at a time, none of them forcing
+    the state away from q (the first such order of flips); [] when frm == to."""
+    diff = [p for p in ins if frm[p] != to[p]]
+    for order in itertools.permutations(diff):
+        path, cur = [], dict(frm)
+        for p in order:
+            cur = {**cur, p: to[p]}
+            path.append(cur)
+        if all(_next_state(state, v, q) == q for v in path[:-1]):
+            return path
+    raise BenchError(f"spec state: no walk from {_bits(frm)} to {_bits(to)} that keeps state {q}")
+
+
+def model_sequences(model, cell, rundir, state, seqs):
+    """Outputs of the Verilog model (iverilog) for sequences [(q, [vector, ...])]:
+    the model is first given the spec's forcing vector of state q, then each
+    vector in turn (HOLD_NS each); returns, per sequence, the outputs after the
+    forcing vector and after each vector."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise BenchError("iverilog/vvp not found")
+    ports = model_ports(model, cell)
+    ins, outs = ports["inputs"], ports["outputs"]
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    conn = ", ".join(f".{p}({p})" for p in ins + outs)
+    disp = "%b " * len(outs)
+    body = []
+    for n, (q, vecs) in enumerate(seqs):
+        for k, v in enumerate([forcing(state, ins, q)] + list(vecs)):
+            body += [f"    {{{', '.join(ins)}}} = {len(ins)}'b{_state_key(v, ins)}; #{HOLD_NS};",
+                     f"    $display(\"SEQ {n} {k} {disp.strip()}\", {', '.join(outs)});"]
+    tb = "\n".join([
+        "// indep bench: the model forced to a state, then given vectors in turn",
+        "`timescale 1ns/1ps",
+        "module indep_seq;",
+        f"  reg {', '.join(ins)};",
+        f"  wire {', '.join(outs)};",
+        f"  {cell} dut ({conn});",
+        "  initial begin", *body, "    $finish;", "  end", "endmodule", ""])
+    (rundir / "seq_tb.v").write_text(tb)
+    exe = rundir / "seq.vvp"
+    p = subprocess.run(["iverilog", "-s", "indep_seq", "-o", str(exe), str(rundir / "seq_tb.v"),
+                        str(Path(model).resolve())], capture_output=True, text=True)
+    if p.returncode != 0:
+        raise BenchError(f"iverilog failed on {model}:\n{p.stdout}{p.stderr}")
+    p = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True)
+    got = {}
+    for line in p.stdout.splitlines():
+        w = line.split()
+        if w and w[0] == "SEQ" and len(w) == 3 + len(outs):
+            got[(int(w[1]), int(w[2]))] = dict(zip(outs, w[3:]))
+    want = sum(1 + len(v) for _, v in seqs)
+    if p.returncode != 0 or len(got) != want:
+        raise BenchError(f"vvp on {model} gave {len(got)} of {want} sequence steps:\n{p.stdout}{p.stderr}")
+    return [[got[(n, k)] for k in range(1 + len(vecs))] for n, (_, vecs) in enumerate(seqs)]
+
+
+def state_truth(model, cell, rundir, state, extra=()):
+    """The model of a state cell as sequences: from each state q, every pair of
+    vectors (v1, v2) as v1, v2, v1 (so every one-input edge both ways from both
+    states), plus the given extra sequences [(q, [vectors])]."""
+    ports = model_ports(model, cell)
+    ins, outs = ports["inputs"], ports["outputs"]
+    if not ins or not outs:
+        raise BenchError(f"Verilog model {model}: want inputs and outputs, got {ports}")
+    seqs = [(q, [v1, v2, v1]) for q in (0, 1) for v1 in _vectors(ins) for v2 in _vectors(ins)]
+    seqs += [x for x in extra if x not in seqs]
+    outs_seq = model_sequences(model, cell, rundir, state, seqs)
+    return {"inputs": ins, "outputs": outs, "state": state,
+            "forcing": {str(q): forcing(state, ins, q) for q in (0, 1)},
+            "seqs": [{"q": q, "vecs": v, "out": o} for (q, v), o in zip(seqs, outs_seq)]}
+
+
+def is_state(tr):
+    return "seqs" in tr
+
+
+def seq_out(tr, q, vecs):
+    """The model's outputs for a sequence (after forcing state q, then after each vector)."""
+    ins = tr["inputs"]
+    key = [_state_key(v, ins) for v in vecs]
+    for sq in tr["seqs"]:
+        if sq["q"] == q and [_state_key(v, ins) for v in sq["vecs"]] == key:
+            return sq["out"]
+    return None
+
+
+def _move(a, b):
+    """Logic move between two model levels ('0'/'1'): 'rise', 'fall' or None."""
+    return "rise" if (a, b) == ("0", "1") else "fall" if (a, b) == ("1", "0") else None
+
+
+def arc_moves(tr, p, o, side):
+    """How the model's outputs answer input p rising then falling under side
+    vector `side`: {"q": start state (None: combinational), "edges": [move of o at
+    p's rise, at its fall], "others": outputs that move too, "levels": o's levels}.
+    A state cell starts from the state whose rise moves o, else whose fall does."""
+    s, t = {**side, p: 0}, {**side, p: 1}
+    cands = []
+    for q in ((0, 1) if is_state(tr) else (None,)):
+        if q is None:
+            r0, r1 = _row(tr, s), _row(tr, t)
+            lv = [r0, r1, r0]
+        else:
+            lv = seq_out(tr, q, [s, t, s])[1:]
+        edges = [_move(lv[0][o], lv[1][o]), _move(lv[1][o], lv[2][o])]
+        others = sorted({z for z in tr["outputs"] if z != o for a, b in zip(lv, lv[1:]) if a[z] != b[z]})
+        cands.append({"q": q, "edges": edges, "others": others, "levels": [x[o] for x in lv]})
+    return max(cands, key=lambda c: (c["edges"][0] is not None, c["edges"][1] is not None))
+
+
+def depends(tr, p, o):
+    """Whether output o answers input p under some vector of the others (and some state)."""
+    others = [q for q in tr["inputs"] if q != p]
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        v = dict(zip(others, bits))
+        if is_state(tr):
+            for q in (0, 1):
+                lv = seq_out(tr, q, [{**v, p: 0}, {**v, p: 1}, {**v, p: 0}])[1:]
+                if lv[0][o] != lv[1][o] or lv[1][o] != lv[2][o]:
+                    return True
+        elif _row(tr, {**v, p: 0})[o] != _row(tr, {**v, p: 1})[o]:
+            return True
+    return False
+
+
+def quiet_vector(tr, pin):
+    """The first vector of the other inputs under which no output answers pin."""
+    others = [q for q in tr["inputs"] if q != pin]
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        v = dict(zip(others, bits))
+        m = [arc_moves(tr, pin, o, v) for o in tr["outputs"]]
+        if all(x["edges"] == [None, None] for x in m):
+            return v
+    return None
+
+
 def gds_boundary(gds, cell):
     """Width and height (um) of the prBoundary box of CELL in a GDS."""
     try:
@@ -409,14 +698,16 @@ def _ramps(d, s):
 
 def _tran_nodes(ctx, arc, k):
     """Node of each subckt port in instance k of an arc: the input under test
-    on its B-source, side inputs on the shared ideal hi/vss sources, the output
-    under test loaded, other outputs open and written."""
+    on its B-source, side inputs on the shared ideal hi/vss sources (or, where a
+    state cell's walk moves them, on a shared pre_ source), the output under
+    test loaded, other outputs open and written."""
     nodes = []
+    moved = {p for v in arc.get("pre", []) for p in v if v[p] != arc["start"][p]} - {arc["in"]}
     for p in ctx["ports"]:
         if p == arc["in"]:
             nodes.append(f"a{k}")
         elif p in arc["side"]:
-            nodes.append("hi" if arc["side"][p] else "vss")
+            nodes.append(f"pre_{p.lower()}" if p in moved else "hi" if arc["side"][p] else "vss")
         elif p == arc["out"]:
             nodes.append(f"y{k}")
         elif p in ctx["outputs"]:
@@ -428,12 +719,38 @@ def _tran_nodes(ctx, arc, k):
     return nodes
 
 
-def _deck_split(defs, corner, slews, c):
+def _pre_plan(ctx, arc, quiet):
+    """A state cell's arc starts at its forcing vector (DC) and walks to the
+    arc's start vector: one input flip each PRE_GAP + fastest ramp, then
+    `quiet`. Returns (t1, {pin: B-source terms of its flips})."""
+    if not arc.get("pre"):
+        return 100e-12, {}
+    r_up, r_dn = _ramps(ctx["defs"], ctx["slews"][0])
+    terms, cur = {}, dict(arc["start"])
+    for j, v in enumerate(arc["pre"]):
+        t0 = PRE_GAP + j * (max(r_up, r_dn) + PRE_GAP)
+        for p in v:
+            if v[p] != cur[p]:
+                r = r_up if v[p] else r_dn
+                terms.setdefault(p, []).append(f"{v[p] - cur[p]}*min(max((time-{t0:.6e})/{r:.6e},0),1)")
+        cur = dict(v)
+    t1 = on_step(PRE_GAP + len(arc["pre"]) * (max(r_up, r_dn) + PRE_GAP) + quiet)
+    return t1, terms
+
+
+def _step(defs, s, c=0.0):
+    """Max time step of a deck holding slew s at load c: STEP_FINE for the
+    fastest ramps at the small loads."""
+    return STEP_FINE if max(_ramps(defs, s)) < FINE_RAMP and c < FINE_LOAD else STEP
+
+
+def _deck_split(defs, corner, slews, c, pre=False):
     """The slews of one load split into decks (runs of neighbours) so that the
     simulated instance-time is least: every instance of a deck runs until the
     deck's longest window ends (plus DECK_COST per deck for ngspice's start)."""
     settle = SETTLE[corner][0] + SETTLE[corner][1] * c
-    span = [2 * (max(_ramps(defs, s)) + settle) for s in slews]
+    span = [(2 + pre) * (max(_ramps(defs, s)) + settle) for s in slews]
+    rate = [STEP / _step(defs, s, c) for s in slews]    # time points per ps of a deck
     best = None
     for cuts in itertools.product((0, 1), repeat=len(slews) - 1):
         parts, cur = [], [0]
@@ -443,7 +760,7 @@ def _deck_split(defs, corner, slews, c):
                 cur = []
             cur.append(i)
         parts.append(cur)
-        cost = sum(len(p) * max(span[i] for i in p) + DECK_COST for p in parts)
+        cost = sum(len(p) * max(span[i] for i in p) * max(rate[i] for i in p) + DECK_COST for p in parts)
         if best is None or cost < best[0]:
             best = (cost, parts)
     return best[1]
@@ -456,15 +773,24 @@ def sim_group(ctx, arc, pts, tag):
     others = [o for o in ctx["outputs"] if o != arc["out"]]
     settle = SETTLE[ctx["corner"]][0] + SETTLE[ctx["corner"]][1] * max(c for _, _, _, c in pts)
     for _attempt in range(RETRIES + 1):
-        inst, vecs, plan, t1 = [], [], [], 100e-12
+        t1, pre = _pre_plan(ctx, arc, settle)
+        inst, vecs, plan = [], [], []
         if any(arc["side"].values()):
             inst.append(f"Vhi hi 0 {vdd}")
+        for p, terms in sorted(pre.items()):
+            if p != arc["in"]:
+                inst.append(f"Bpre_{p} pre_{p.lower()} 0 V = {vdd}*({arc['start'][p]} + {' + '.join(terms)})")
+        own = "".join(f" + {x}" for x in pre.get(arc["in"], []))
+        p0 = arc["start"][arc["in"]] if "start" in arc else 0
         for k, (i, j, s, c) in enumerate(pts):
             tr_rise, tr_fall = _ramps(d, s)
             t2 = on_step(t1 + tr_rise + settle)
             tend = on_step(t2 + tr_fall + settle)
             plan.append((t2, tend))
             inst += [f"Vdd{k} vdd{k} 0 {vdd}",
+                     f"Bin{k} a{k} 0 V = {vdd}*({p0}{own} + min(max((time-{t1:.6e})/{tr_rise:.6e},0),1)"
+                     f" - min(max((time-{t2:.6e})/{tr_fall:.6e},0),1))"
+                     if "start" in arc else
                      f"Bin{k} a{k} 0 V = {vdd}*(min(max((time-{t1:.6e})/{tr_rise:.6e},0),1)"
                      f" - min(max((time-{t2:.6e})/{tr_fall:.6e},0),1))",
                      f"X{k} {' '.join(_tran_nodes(ctx, arc, k))} {ctx['cell']}",
@@ -478,7 +804,8 @@ def sim_group(ctx, arc, pts, tag):
             n=len(pts), cell=ctx["cell"], corner=ctx["corner"], models=ctx["models"],
             section=ctx["section"], netlist=ctx["netlist"], temp=ctx["temp"],
             arc=f"{arc['in']}->{arc['out']} {_bits(arc['side']) or '(no side inputs)'}",
-            instances="\n".join(inst), step=STEP, tstop=f"{tstop:.6e}", out=out, vectors=" ".join(vecs)))
+            instances="\n".join(inst), step=min(_step(d, s, c) for _, _, s, c in pts), tstop=f"{tstop:.6e}",
+            out=out, vectors=" ".join(vecs)))
         run_ngspice(deck, ctx["rundir"])
         w = read_wrdata(ctx["rundir"] / out)
         (ctx["rundir"] / out).unlink()
@@ -486,7 +813,7 @@ def sim_group(ctx, arc, pts, tag):
         ok = True
         for k, (t2, tend) in enumerate(plan):
             vy = w[f"v(y{k})"]
-            ends = [value_at(t, vy, t2 - STEP), value_at(t, vy, tend)]
+            ends = [value_at(t, vy, t2 - STEP), value_at(t, vy, tend)] + ([value_at(t, vy, t1)] if pre else [])
             ok &= all(min(abs(e), abs(e - vdd)) < SETTLE_FRAC * vdd for e in ends)
         if ok:
             break
@@ -494,12 +821,14 @@ def sim_group(ctx, arc, pts, tag):
         progress(f"{tag}: an output had not settled; window doubled to {settle * 1e9:.2f} ns, again")
     else:
         raise BenchError(f"{tag}: output not settled after {RETRIES} window doublings")
-    return [_edges(ctx, w, k, p, t1, *plan[k], others) for k, p in enumerate(pts)]
+    return [_edges({**ctx, "arc_out": arc["out"]}, w, k, p, t1, *plan[k], others, "start" in arc)
+            for k, p in enumerate(pts)]
 
 
-def _edges(ctx, w, k, pt, t1, t2, tend, others):
+def _edges(ctx, w, k, pt, t1, t2, tend, others, one_edge=False):
     """Delay, transition, internal energy and input charge of both edges of
-    instance k; the largest excursion of each other output."""
+    instance k (of a state cell's arc, one_edge: of the edges that move the
+    output); the largest excursion of each other output."""
     d, vdd = ctx["defs"], ctx["vdd"]
     i, j, s, c = pt
     t, va, vy = w["time"], w[f"v(a{k})"], w[f"v(y{k})"]
@@ -512,17 +841,24 @@ def _edges(ctx, w, k, pt, t1, t2, tend, others):
         res["quiet"][o] = max(abs(x - ref) for x in vo[k0:])
     pw = [-vdd * x for x in iv]                       # power drawn from VDD
     y0, y1, y2 = value_at(t, vy, t1), value_at(t, vy, t2 - STEP), value_at(t, vy, tend)
-    if y0 < vdd / 2 < y1 and y2 < vdd / 2:
+    lv = [int(y > vdd / 2) for y in (y0, y1, y2)]
+    moves = [_move(str(a), str(b)) for a, b in zip(lv, lv[1:])]
+    res["moves"] = moves
+    if moves == ["rise", "fall"] or (one_edge and moves in (["rise", None], [None, "fall"])):
         res["sense"] = "positive_unate"
-    elif y0 > vdd / 2 > y1 and y2 > vdd / 2:
+    elif moves == ["fall", "rise"] or (one_edge and moves in (["fall", None], [None, "rise"])):
         res["sense"] = "negative_unate"
     else:
         res["sense"] = "none"
-        return res
     for inp, w0, w1 in (("rise", t1, t2), ("fall", t2, tend)):   # input edge, window
         in_up = inp == "rise"
-        out_up = in_up == (res["sense"] == "positive_unate")
-        ok = "rise" if out_up else "fall"
+        mv = moves[0 if in_up else 1]
+        q = integrate(t, ia, w0, w1)                 # source current, + into source
+        res[f"cin_{inp}"] = (-q if in_up else q) / vdd
+        if res["sense"] == "none" or mv is None:
+            continue
+        out_up = mv == "rise"
+        ok = mv
         # self-check of the ramp we built
         lo, hi = d[f"slew_lower_threshold_pct_{inp}"] * vdd, d[f"slew_upper_threshold_pct_{inp}"] * vdd
         ta, tb = cross(t, va, lo if in_up else hi, w0, in_up), cross(t, va, hi if in_up else lo, w0, in_up)
@@ -547,11 +883,56 @@ def _edges(ctx, w, k, pt, t1, t2, tend, others):
         e = integrate(t, pw, w0, we)
         if out_up:
             e -= c * vdd * (value_at(t, vy, we) - value_at(t, vy, w0))
-        q = integrate(t, ia, w0, w1)                 # source current, + into source
+        after = {o: int(value_at(t, w[f"v(o{k}_{o.lower()})"], w1) > vdd / 2) for o in others}
+        after[ctx["arc_out"]] = int(out_up)
         res[ok] = {"delay": t_out - t_in, "transition": (yb - ya) * d["slew_derate"], "energy": e,
-                   "window": we - w0, "state": int(in_up)}
-        res[f"cin_{inp}"] = (-q if in_up else q) / vdd
+                   "window": we - w0, "state": int(in_up), "after": after}
     return res
+
+
+def sim_pincap(ctx, pin, side, tag):
+    """Input capacitance of a pin without arcs (a constrained pin): one instance
+    per grid slew, the pin rising then falling under a vector of the other
+    inputs where no output answers it, outputs open. Returns its points, each
+    with the input charge of both edges and the largest excursion of every output."""
+    d, vdd = ctx["defs"], ctx["vdd"]
+    settle = SETTLE[ctx["corner"]][0]
+    arc = {"in": pin, "out": None, "side": side}
+    inst, vecs, plan, t1 = [], [], [], 100e-12
+    if any(side.values()):
+        inst.append(f"Vhi hi 0 {vdd}")
+    for k, s in enumerate(ctx["slews"]):
+        tr_rise, tr_fall = _ramps(d, s)
+        t2 = on_step(t1 + tr_rise + settle)
+        tend = on_step(t2 + tr_fall + settle)
+        plan.append((t2, tend))
+        inst += [f"Vdd{k} vdd{k} 0 {vdd}",
+                 f"Bin{k} a{k} 0 V = {vdd}*(min(max((time-{t1:.6e})/{tr_rise:.6e},0),1)"
+                 f" - min(max((time-{t2:.6e})/{tr_fall:.6e},0),1))",
+                 f"X{k} {' '.join(_tran_nodes(ctx, arc, k))} {ctx['cell']}"]
+        vecs += [f"v(a{k})", f"i(bin{k})"] + [f"v(o{k}_{o.lower()})" for o in ctx["outputs"]]
+    deck = ctx["rundir"] / f"{tag}.sp"
+    out = f"{tag}.dat"
+    deck.write_text(ctx["template"].format(
+        n=len(plan), cell=ctx["cell"], corner=ctx["corner"], models=ctx["models"],
+        section=ctx["section"], netlist=ctx["netlist"], temp=ctx["temp"],
+        arc=f"{pin} capacitance {_bits(side)}", instances="\n".join(inst), step=min(_step(d, s) for s in ctx["slews"]),
+        tstop=f"{max(e for _, e in plan):.6e}", out=out, vectors=" ".join(vecs)))
+    run_ngspice(deck, ctx["rundir"])
+    w = read_wrdata(ctx["rundir"] / out)
+    (ctx["rundir"] / out).unlink()
+    t, pts = w["time"], []
+    for k, s in enumerate(ctx["slews"]):
+        t2, tend = plan[k]
+        ia = w[f"i(bin{k})"]
+        qr, qf = integrate(t, ia, t1, t2), integrate(t, ia, t2, tend)
+        quiet = {}
+        for o in ctx["outputs"]:
+            vo = w[f"v(o{k}_{o.lower()})"]
+            ref = value_at(t, vo, t1)
+            quiet[o] = max(abs(x - ref) for x in vo[_bisect(t, t1):])
+        pts.append({"i": k, "s": s, "cin_rise": -qr / vdd, "cin_fall": qf / vdd, "quiet": quiet})
+    return pts
 
 
 # --- DC states -------------------------------------------------------------------
@@ -591,20 +972,317 @@ def sim_dc(ctx):
     return out
 
 
+WALK_STEP = 0.01           # DC walk: sweep points per input flip = 1 / WALK_STEP
+
+
+def dc_walks(tr):
+    """The DC states of a state cell as walks [(q, vector, path)]: for each
+    state q and each vector that does not force the other state, from q's
+    forcing vector to the vector (path: the vectors after each flip)."""
+    out = []
+    for q in (0, 1):
+        f = tr["forcing"][str(q)]
+        for v in _vectors(tr["inputs"]):
+            if _next_state(tr["state"], v, q) != q:
+                continue
+            out.append((q, v, walk(tr["state"], tr["inputs"], q, f, v)))
+    return out
+
+
+def sim_dc_walk(ctx, tr):
+    """Every state of a state cell at DC, reached by a DC walk from a forcing
+    vector (indep_walk.sp); output levels and supply power at the walk's end.
+    Returns (walks, unique states); a state is its input vector and output levels."""
+    ins, outs, vdd = ctx["inputs"], ctx["outputs"], ctx["vdd"]
+    walks = dc_walks(tr)
+    length = max([len(p) for _, _, p in walks] + [1])
+    inst, vecs = [], []
+    for k, (q, v, path) in enumerate(walks):
+        start = tr["forcing"][str(q)]
+        inst.append(f"Vdd{k} vdd{k} 0 {vdd}")
+        node = {}
+        for p in ins:
+            terms, cur = [str(start[p])], start[p]
+            for j, w in enumerate(path):
+                if w[p] != cur:
+                    terms.append(f"{w[p] - cur}*min(max(v(s)-{j},0),1)")
+                    cur = w[p]
+            node[p] = f"in{k}_{p.lower()}"
+            inst.append(f"Bi{k}_{p} {node[p]} 0 V = {vdd}*({' + '.join(terms)})")
+        for o in outs:
+            node[o] = f"out{k}_{o.lower()}"
+        node.update({"VDD": f"vdd{k}", "VSS": "vss"})
+        inst.append(f"X{k} {' '.join(node[p] for p in ctx['ports'])} {ctx['cell']}")
+        vecs += [f"v({node[o]})" for o in outs] + [f"i(vdd{k})"]
+    deck = ctx["rundir"] / "dcwalk.sp"
+    out = "dcwalk.dat"
+    deck.write_text((HERE / "indep_walk.sp").read_text().format(
+        cell=ctx["cell"], corner=ctx["corner"], models=ctx["models"], section=ctx["section"],
+        netlist=ctx["netlist"], temp=ctx["temp"], instances="\n".join(inst), length=length,
+        step=WALK_STEP, out=out, vectors=" ".join(vecs)))
+    run_ngspice(deck, ctx["rundir"])
+    w = read_wrdata(ctx["rundir"] / out)
+    (ctx["rundir"] / out).unlink()
+    res, uniq = [], {}
+    for k, (q, v, path) in enumerate(walks):
+        volts = {o: w[f"v(out{k}_{o.lower()})"][-1] for o in outs}
+        lev = {o: 1 if x > (1 - LEVEL) * vdd else 0 if x < LEVEL * vdd else None for o, x in volts.items()}
+        r = {"in": v, "q": q, "path": path, "out": lev, "volts": volts, "power": -vdd * w[f"i(vdd{k})"][-1]}
+        res.append(r)
+        uniq.setdefault(_dc_key(v, lev, ins), r)
+    return res, list(uniq.values())
+
+
+def _dc_key(bits, lev, ins):
+    return _state_key(bits, ins) + ":" + "".join("x" if lev[o] is None else str(lev[o]) for o in sorted(lev))
+
+
 def _arc_key(p, o, side):
     return f"{p}->{o} {_bits(side)}"
 
 
-def measure(netlist, cell, corner, view, rundir, grid, model, gds=None, jobs=2):
+# --- timing checks: bisection, every table point advancing together -------------------
+def _cons_key(pin, rel, typ, side):
+    return f"{pin}<-{rel} {typ} {_bits(side)}"
+
+
+def _cons_geom(ctx, c, edge, sa, sc):
+    """Ramps, output window (w0, w1 from the related 50 % point) and bracket of
+    one table point (constrained pin's slew sa, related pin's sc): setup x = S,
+    the pin's edge S before the related edge; hold x = H, the pin's edge H
+    after it. The fail end is -span, the pass end the reference (CONS_AWAY
+    beyond the window)."""
+    d = ctx["defs"]
+    r_pin = _ramps(d, sa)[0 if edge == "rise" else 1]
+    r_rel = _ramps(d, sc)[0 if c["type"].endswith("_rising") else 1]
+    span = r_pin / 2 + r_rel / 2 + CONS_SPAN
+    w0 = -(span + r_pin / 2 + r_rel / 2)
+    w1 = span + r_pin / 2 + r_rel / 2 + CONS_WAIT + CONS_QB[ctx["corner"]] * ctx["cons_load"]
+    setup = "_setup_" in c["type"]
+    ref = (-w0 + CONS_AWAY + r_pin / 2) if setup else (w1 + CONS_AWAY + r_pin / 2)
+    return {"r_pin": r_pin, "r_rel": r_rel, "w0": w0, "w1": w1, "setup": setup, "ref": ref, "fail": -span}
+
+
+def _cons_times(g, x, t_rel=None):
+    """Absolute times of a try at value x: (t_pin, t_rel, window start, window end, stop);
+    by default the first ramp starts at CONS_T0 (the circuit starts from its DC
+    state), else the related edge is at t_rel (not earlier than that)."""
+    dt = -x if g["setup"] else x                       # pin's 50 % time from the related 50 %
+    t_rel = max(t_rel or 0.0, CONS_T0 - min(dt - g["r_pin"] / 2, -g["r_rel"] / 2, g["w0"]))
+    t_pin = t_rel + dt
+    w1 = t_rel + g["w1"]
+    return t_pin, t_rel, t_rel + g["w0"], w1, max(w1, t_pin + g["r_pin"] / 2) + 10e-12
+
+
+def _pwl(name, node, t_mid, ramp, rising, vdd):
+    """A ramp as a PWL source; its corners on the CONS_Q grid (breakpoints of
+    different instances a hair apart would force steps of that hair)."""
+    a, b = (0.0, vdd) if rising else (vdd, 0.0)
+    t0, t1 = on_step(t_mid - ramp / 2, CONS_Q), on_step(t_mid + ramp / 2, CONS_Q)
+    return f"{name} {node} 0 PWL(0 {a} {t0:.6e} {a} {t1:.6e} {b})"
+
+
+def _cons_stats(t, v, w0, w1, t_rel, vdd):
+    """An output over a try's window: its 50 % crossings (time from the related
+    edge's 50 %, direction), its max and min, and its value at the window's end."""
+    h = vdd / 2
+    pts = [(w0, value_at(t, v, w0))]
+    pts += [(t[k], v[k]) for k in range(_bisect(t, w0), len(t)) if w0 < t[k] < w1]
+    pts.append((w1, value_at(t, v, w1)))
+    xs = []
+    for (ta, a), (tb, b) in zip(pts, pts[1:]):
+        if (a < h <= b) or (a > h >= b):
+            xs.append((ta + (tb - ta) * (a - h) / (a - b) - t_rel, "rise" if b > a else "fall"))
+    vals = [x for _, x in pts]
+    return {"x": xs, "max": max(vals), "min": min(vals), "end": pts[-1][1]}
+
+
+def cons_pass(st, ref, vdd, r_rel=0.0):
+    """A try passes iff every output crosses 50 % as often as in the reference,
+    each crossing within CONS_DELAY of the reference's delay (from the start of
+    the related ramp, r_rel its 0-100 % time; crossings are kept from its 50 %
+    point) of the reference's crossing, and its max and min lie within
+    CONS_LEVEL x VDD of the reference's."""
+    for o, b in ref.items():
+        a = st[o]
+        if len(a["x"]) != len(b["x"]):
+            return False
+        for (da, sa), (db, sb) in zip(a["x"], b["x"]):
+            if sa != sb or abs(da - db) > CONS_DELAY * abs(db + r_rel / 2):
+                return False
+        if abs(a["max"] - b["max"]) > CONS_LEVEL * vdd or abs(a["min"] - b["min"]) > CONS_LEVEL * vdd:
+            return False
+    return True
+
+
+def _cons_run(ctx, tries, tag):
+    """One deck of tries [(point, x)]; returns each try's output statistics."""
+    vdd, load = ctx["vdd"], ctx["cons_load"]
+    inst, vecs, plan = [], [], []
+    # every related edge at one time: the outputs of all instances switch
+    # together and the simulator's step stays long elsewhere
+    t_al = max(_cons_times(pt["g"], x)[1] for pt, x in tries)
+    for k, (pt, x) in enumerate(tries):
+        g = pt["g"]
+        t_pin, t_rel, w0, w1, tend = _cons_times(g, x, t_al)
+        plan.append((t_rel, w0, w1, tend))
+        node = {pt["pin"]: f"cp{k}", pt["rel"]: f"cr{k}", "VDD": "vdd", "VSS": "vss"}
+        node.update({p: "vdd" if v else "vss" for p, v in pt["side"].items()})
+        node.update({o: f"co{k}_{o.lower()}" for o in ctx["outputs"]})
+        inst += [_pwl(f"Vp{k}", f"cp{k}", t_pin, g["r_pin"], pt["edge"] == "rise", vdd),
+                 _pwl(f"Vr{k}", f"cr{k}", t_rel, g["r_rel"], pt["type"].endswith("_rising"), vdd),
+                 f"X{k} {' '.join(node[p] for p in ctx['ports'])} {ctx['cell']}"]
+        inst += [f"Cl{k}_{o.lower()} co{k}_{o.lower()} 0 {load:.6e}" for o in ctx["outputs"]]
+        vecs += [f"v(co{k}_{o.lower()})" for o in ctx["outputs"]]
+    deck = ctx["rundir"] / f"{tag}.sp"
+    out = f"{tag}.dat"
+    for maxstep in (CONS_MAXSTEP, CONS_MAXSTEP * CONS_RETRY):
+        deck.write_text((HERE / "indep_cons.sp").read_text().format(
+            n=len(tries), cell=ctx["cell"], corner=ctx["corner"], models=ctx["models"],
+            section=ctx["section"], netlist=ctx["netlist"], temp=ctx["temp"], vdd=vdd,
+            what=", ".join(sorted({f"{pt['pin']}<-{pt['rel']} {pt['type']}" for pt, _ in tries})),
+            instances="\n".join(inst), step=CONS_STEP, maxstep=f"{maxstep:.6e}",
+            tstop=f"{math.ceil(max(p[3] for p in plan) / 10e-12) * 10e-12:.6e}", out=out, vectors=" ".join(vecs)))
+        try:
+            run_ngspice(deck, ctx["rundir"])
+            break
+        except BenchError as e:
+            # a time point a hair before a PWL corner once left a step of 1e-24 s:
+            # once more with another max step (deterministic)
+            if "timestep too small" not in str(e).lower() or maxstep != CONS_MAXSTEP:
+                raise
+            progress(f"{tag}: timestep too small; again with max step {CONS_MAXSTEP * CONS_RETRY:.4g} s")
+    w = read_wrdata(ctx["rundir"] / out)
+    (ctx["rundir"] / out).unlink()
+    t = w["time"]
+    return [{o: _cons_stats(t, w[f"v(co{k}_{o.lower()})"], w0, w1, t_rel, vdd) for o in ctx["outputs"]}
+            for k, (t_rel, w0, w1, _) in enumerate(plan)]
+
+
+def _cons_round(ctx, pool, tries, tag):
+    """Tries [(point, x)] in one deck per related-pin slew, run on the pool at
+    once, the slowest slew (the longest deck) first."""
+    parts = {}
+    for i, (pt, _) in enumerate(tries):
+        parts.setdefault(pt["ic"], []).append(i)
+    parts = [parts[k] for k in sorted(parts, reverse=True)]
+    futs = [pool.submit(0, _cons_run, ctx, [tries[i] for i in part], f"{tag}_{m}") for m, part in enumerate(parts)]
+    out = [None] * len(tries)
+    for part, f in zip(parts, futs):
+        for i, st in zip(part, f.result()):
+            out[i] = st
+    return out
+
+
+def sim_constraints(ctx, cons, pool):
+    """Every table point of every timing check [(pin, rel, type, side)] by its
+    own bisection. Setup (non_seq_setup_*): the pin's edge S before the related
+    edge; hold (non_seq_hold_*): H after it; the related pin at the level
+    before its edge from DC, side inputs at the check's `when`. A try passes
+    iff cons_pass() against the point's reference. Round 0 runs each point's
+    reference and its fail end (_cons_geom; a point that passes there has no
+    value), then each round halves every open bracket, all points of the cell
+    in the same round (one deck per related slew, run on the pool together),
+    a fixed count of rounds until the bracket is CONS_RES wide; the value is
+    the passing end."""
+    d, vdd, slews = ctx["defs"], ctx["vdd"], ctx["slews"]
+    pts = []
+    for c in cons:
+        for edge in ("rise", "fall"):
+            for ia, sa in enumerate(slews):
+                for ic, sc in enumerate(slews):
+                    pts.append({**c, "edge": edge, "ia": ia, "ic": ic, "sa": sa, "sc": sc,
+                                "g": _cons_geom(ctx, c, edge, sa, sc)})
+    if not pts:
+        return []
+    n = len(pts)
+    st = _cons_round(ctx, pool, [(p, p["g"]["ref"]) for p in pts] + [(p, p["g"]["fail"]) for p in pts], "cons0")
+    for p, ref, fl in zip(pts, st[:n], st[n:]):
+        late = {o: x["end"] for o, x in ref.items() if min(abs(x["end"]), abs(x["end"] - vdd)) > CONS_END * vdd}
+        if late:
+            raise BenchError(f"timing check {p['pin']}<-{p['rel']} {p['type']} {p['edge']} [{p['ia']},{p['ic']}]: "
+                             f"reference outputs not settled at the window's end: {late} (CONS_WAIT)")
+        p["ref"] = ref
+        p["lo"], p["hi"] = p["g"]["fail"], p["g"]["ref"]
+        p["n"] = max(0, math.ceil(math.log2((p["hi"] - p["lo"]) / CONS_RES)))
+        p["tries"] = 2
+        if cons_pass(fl, ref, vdd, p["g"]["r_rel"]):  # the pin does not matter here: no bracket
+            p["n"], p["why"] = 0, "passes at the fail end too (the pin's edge does not change the outputs)"
+    rounds = max(p["n"] for p in pts)
+    for r in range(1, rounds + 1):
+        live = [p for p in pts if p["n"] >= r]
+        mids = [(p, 0.5 * (p["lo"] + p["hi"])) for p in live]
+        for (p, x), s_ in zip(mids, _cons_round(ctx, pool, mids, f"cons{r}")):
+            p["tries"] += 1
+            if cons_pass(s_, p["ref"], vdd, p["g"]["r_rel"]):
+                p["hi"] = x
+            else:
+                p["lo"] = x
+        progress(f"{ctx['cell']} {ctx['corner']}: timing checks round {r} of {rounds}, {len(live)} points")
+    out = {}
+    for p in pts:
+        key = _cons_key(p["pin"], p["rel"], p["type"], p["side"])
+        c = out.setdefault(key, {"pin": p["pin"], "rel": p["rel"], "type": p["type"], "side": p["side"],
+                                 "points": []})
+        c["points"].append({"edge": p["edge"], "ia": p["ia"], "ic": p["ic"], "sa": p["sa"], "sc": p["sc"],
+                            "value": None if "why" in p else p["hi"], "why": p.get("why"),
+                            "bracket": [p["lo"], p["hi"]], "tries": p["tries"],
+                            "ref": {o: x["x"] for o, x in p["ref"].items()}})
+    return list(out.values())
+
+
+class _Pool:
+    """`jobs` worker threads taking the lowest priority number first (the timing
+    checks' chain of rounds before the independent arc decks)."""
+
+    def __init__(self, jobs):
+        self.q = queue.PriorityQueue()
+        self.n = itertools.count()
+        self.threads = [threading.Thread(target=self._work, daemon=True) for _ in range(max(1, jobs))]
+        for th in self.threads:
+            th.start()
+
+    def submit(self, prio, fn, *args):
+        f = concurrent.futures.Future()
+        self.q.put((prio, next(self.n), f, fn, args))
+        return f
+
+    def _work(self):
+        while True:
+            _, _, f, fn, args = self.q.get()
+            if f is None:
+                return
+            try:
+                f.set_result(fn(*args))
+            except BaseException as e:            # handed to whoever waits on it
+                f.set_exception(e)
+
+    def close(self):
+        for _ in self.threads:
+            self.q.put((99, next(self.n), None, None, None))
+        for th in self.threads:
+            th.join()
+
+
+def measure(netlist, cell, corner, view, rundir, grid, model, gds=None, jobs=2, spec=None):
     """Simulate every grid point of every arc the Liberty states (under its own
-    `when`) and every DC state, run the model's truth table and read the layout
-    boundary; returns a JSON-able dict. The Liberty view gives only the
-    measurement definitions (thresholds) and the arcs' side vectors."""
+    `when`), every DC state, the capacitance of every constrained pin and every
+    point of every timing check the spec asks for (under the Liberty's `when`),
+    run the model (truth table, or sequences of a state cell) and read the
+    layout boundary; returns a JSON-able dict. The Liberty view gives only the
+    measurement definitions (thresholds) and the side vectors."""
     k = kit()
     if corner not in CORNERS:
         raise BenchError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)})")
     rundir = prepare_rundir(rundir, k)
-    truth = model_truth(model, cell, rundir)
+    spec = spec or {"constraints": [], "state": {}}
+    if spec["state"]:
+        ins0 = model_ports(model, cell)["inputs"]
+        tmp = {"inputs": ins0, "state": spec["state"],
+               "forcing": {str(q): forcing(spec["state"], ins0, q) for q in (0, 1)}}
+        truth = state_truth(model, cell, rundir, spec["state"], [(q, p) for q, _, p in dc_walks(tmp) if p])
+    else:
+        truth = model_truth(model, cell, rundir)
     ins, outs = truth["inputs"], truth["outputs"]
     ports = subckt_ports(netlist, cell)
     if sorted(ports) != sorted(ins + outs + list(SUPPLIES)):
@@ -614,38 +1292,79 @@ def measure(netlist, cell, corner, view, rundir, grid, model, gds=None, jobs=2):
     ctx = {"cell": cell, "corner": corner, "rundir": rundir, "defs": defs, "ewin": grid["energy_window"],
            "models": k / "libs.tech/ngspice/models/cornerMOSlv.lib", "section": cc["section"],
            "vdd": cc["vdd"], "temp": cc["temp"], "netlist": Path(netlist).resolve(),
-           "ports": ports, "inputs": ins, "outputs": outs,
+           "ports": ports, "inputs": ins, "outputs": outs, "slews": grid["slews"],
+           "cons_load": grid["loads"][0], "jobs": max(1, jobs),
            "template": (HERE / "indep_tran.sp").read_text(),
            "leak_template": (HERE / "indep_leak.sp").read_text()}
     gds = Path(gds) if gds else Path(netlist).parent / f"{cell}.gds"
     box = gds_boundary(gds, cell)
-    # the Liberty's arcs, each once, as far as its `when` gives one side vector
+    constrained = sorted({c[0] for c in spec["constraints"]})
+    # the Liberty's arcs, each once, as far as its `when` gives one side vector;
+    # a state cell's arc starts from the state its input moves (the model says
+    # which), reached by a walk from that state's forcing vector
     arcs = {}
     for a in view["arcs"]:
         side, _ = when_vector(a["when"], a["in"], ins)
         if a["in"] in ins and a["out"] in outs and side is not None:
-            arcs.setdefault(_arc_key(a["in"], a["out"], side), {"in": a["in"], "out": a["out"], "side": side})
+            key = _arc_key(a["in"], a["out"], side)
+            if key in arcs:
+                continue
+            arcs[key] = {"in": a["in"], "out": a["out"], "side": side}
+            if is_state(truth):
+                q = arc_moves(truth, a["in"], a["out"], side)["q"]
+                start = truth["forcing"][str(q)]
+                arcs[key].update({"q": q, "start": start,
+                                  "pre": walk(spec["state"], ins, q, start, {**side, a["in"]: 0})})
+    # the Liberty's timing checks that the spec asks for, under their own when
+    cons = {}
+    want = {tuple(c) for c in spec["constraints"]}
+    for c in view["constraints"]:
+        side, _ = when_vector(c["when"], None, [q for q in ins if q not in (c["pin"], c["rel"])])
+        if (c["pin"], c["rel"], c["type"]) in want and side is not None:
+            cons.setdefault(_cons_key(c["pin"], c["rel"], c["type"], side),
+                            {"pin": c["pin"], "rel": c["rel"], "type": c["type"], "side": side})
+    quiet = {}
+    for pin in constrained:
+        if pin not in ins:
+            raise BenchError(f"spec constraint on {pin}: not an input of the model")
+        quiet[pin] = quiet_vector(truth, pin)
+        if quiet[pin] is None:
+            raise BenchError(f"constrained pin {pin}: no vector of the other inputs under which no output "
+                             f"answers it (its capacitance is measured there)")
     groups = []
     for n, (key, a) in enumerate(sorted(arcs.items())):
         for j, c in enumerate(grid["loads"]):
-            for m, part in enumerate(_deck_split(defs, corner, grid["slews"], c)):
+            for m, part in enumerate(_deck_split(defs, corner, grid["slews"], c, bool(a.get("pre")))):
                 groups.append((key, a, [(i, j, grid["slews"][i], c) for i in part], f"arc{n}_load{j}_{m}"))
     groups.sort(key=lambda g: -g[2][0][3])           # largest load (longest deck) first
     points = {key: [] for key in arcs}
-    n = len(groups) + 1
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        fdc = ex.submit(sim_dc, ctx)
-        futs = {ex.submit(sim_group, ctx, a, pts, tag): (key, pts) for key, a, pts, tag in groups}
-        for done, f in enumerate(concurrent.futures.as_completed(list(futs) + [fdc]), 1):
-            if f is fdc:
-                progress(f"{cell} {corner}: DC states done ({done} of {n})")
-                continue
-            key, pts = futs[f]
-            points[key] += f.result()
-            progress(f"{cell} {corner}: arc {key.strip()}, load {pts[0][3] * 1e15:.2f} fF, {len(pts)} slews "
-                     f"done ({done} of {n})")
-        dc = fdc.result()
-    static = {_state_key(st["in"], ins): st["power"] for st in dc}
+    pool = _Pool(jobs)
+    try:
+        chain = concurrent.futures.ThreadPoolExecutor(max_workers=1)   # drives the rounds, runs no ngspice
+        fcons = chain.submit(sim_constraints, ctx, [cons[k_] for k_ in sorted(cons)], pool)
+        fdc = pool.submit(1, sim_dc_walk, ctx, truth) if is_state(truth) else pool.submit(1, sim_dc, ctx)
+        fcap = {pin: pool.submit(1, sim_pincap, ctx, pin, quiet[pin], f"cap_{pin}") for pin in constrained}
+        futs = {pool.submit(1, sim_group, ctx, a, pts, tag): (key, pts) for key, a, pts, tag in groups}
+        n = len(groups) + 1 + len(fcap)
+        for done, f in enumerate(concurrent.futures.as_completed(list(futs) + [fdc] + list(fcap.values())), 1):
+            if f in futs:
+                key, pts = futs[f]
+                points[key] += f.result()
+                progress(f"{cell} {corner}: arc {key.strip()}, load {pts[0][3] * 1e15:.2f} fF, {len(pts)} slews "
+                         f"done ({done} of {n})")
+            else:
+                f.result()
+                progress(f"{cell} {corner}: {'DC states' if f is fdc else 'pin capacitance'} done ({done} of {n})")
+        dcr = fdc.result()
+        consm = fcons.result()
+        chain.shutdown()
+    finally:
+        pool.close()
+    walks, dc = dcr if is_state(truth) else (None, dcr)
+    if is_state(truth):
+        static = {_dc_key(st["in"], st["out"], ins): st["power"] for st in dc}
+    else:
+        static = {_state_key(st["in"], ins): st["power"] for st in dc}
     out_arcs = []
     for key, a in sorted(arcs.items()):
         pts = sorted(points[key], key=lambda p: (p["i"], p["j"]))
@@ -653,16 +1372,22 @@ def measure(netlist, cell, corner, view, rundir, grid, model, gds=None, jobs=2):
             for edge in ("rise", "fall"):
                 if edge in p:
                     e = p[edge]
-                    state = _state_key({**a["side"], a["in"]: e.pop("state")}, ins)
+                    bits = {**a["side"], a["in"]: e.pop("state")}
+                    after = e.pop("after")
+                    state = _dc_key(bits, after, ins) if is_state(truth) else _state_key(bits, ins)
+                    if state not in static:
+                        raise BenchError(f"arc {key}: the state after its {edge} edge ({state}) is no DC state")
                     e["energy"] -= static[state] * e.pop("window")
         out_arcs.append({**a, "points": pts})
     h = hashlib.sha256(Path(netlist).read_bytes()).hexdigest()[:16]
+    caps = {pin: {"side": quiet[pin], "points": fcap[pin].result()} for pin in constrained}
     return {"cell": cell, "corner": corner, "vdd": cc["vdd"], "temp": cc["temp"],
             "netlist_sha": h, "defs": defs, "grid": grid, "arcs": out_arcs,
-            "dc": dc, "truth": truth, "boundary": box, "gds": str(gds)}
+            "dc": dc, "dc_walks": walks, "truth": truth, "boundary": box, "gds": str(gds),
+            "spec": spec, "pin_caps": caps, "constraints": consm}
 
 
-def saved(path, netlist, cell, corner, grid):
+def saved(path, netlist, cell, corner, grid, spec=None):
     """A measurement written by --json, refused unless it is of this cell,
     corner, grid and netlist (by content)."""
     try:
@@ -676,6 +1401,10 @@ def saved(path, netlist, cell, corner, grid):
     except OSError as e:
         raise BenchError(f"cannot read netlist {netlist}: {e.strerror}")
     want = {"cell": cell, "corner": corner, "netlist_sha": h, "grid": grid}
+    if spec is not None:
+        want["spec"] = spec
+    if "arcs" not in meas or "spec" not in meas:
+        raise BenchError(f"measurement {path} has no arcs or spec (an older bench's): simulate again")
     bad = [k for k, v in want.items() if meas.get(k) != v]
     if bad:
         raise BenchError(f"measurement {path} is not of this {', '.join(bad)}: simulate again")
@@ -776,7 +1505,10 @@ def _view(lib, cell):
          "energy_unit": cu * vu * vu, "leak_unit": lu,
          "nom_voltage": _num(lib, "nom_voltage"), "nom_temperature": _num(lib, "nom_temperature"),
          "inputs": ins, "outputs": outs, "arcs": [], "power_orphans": [], "in_power": {},
+         "constraints": [],
          "function": {o: pins[o].attr("function") for o in outs},
+         "state_function": {o: pins[o].attr("state_function") for o in outs},
+         "statetable": _statetable(c),
          "area": _opt(c, "area", 1.0),
          "default_max_capacitance": _opt(lib, "default_max_capacitance", cu),
          "default_max_transition": _opt(lib, "default_max_transition", tu),
@@ -805,11 +1537,12 @@ def _view(lib, cell):
             arc = {"in": p, "out": o, "name": f"{p}->{o}", "when": t.attr("when"),
                    "sdf_cond": t.attr("sdf_cond"), "timing_sense": t.attr("timing_sense"),
                    "timing_type": t.attr("timing_type"), "tables": {}}
-            for k in TIMING:
+            # which tables an arc carries is checked against the model (check_tables):
+            # a one-edge arc of a state cell has only its edge's
+            for k in TIMING + CONSTRAINT:
                 g = t.group(k)
-                if g is None:
-                    raise liberty.LibertyError(f"arc {p}->{o} has no {k}")
-                arc["tables"][k] = liberty.Table(g, tm)
+                if g is not None:
+                    arc["tables"][k] = liberty.Table(g, tm)
             mine = [n for n, g in enumerate(ips)
                     if g.attr("related_pin") == p and _norm(g.attr("when")) == _norm(arc["when"])]
             arc["n_power"] = len(mine)
@@ -818,12 +1551,23 @@ def _view(lib, cell):
             if mine:
                 for k in POWER:
                     g = ips[mine[0]].group(k)
-                    if g is None:
-                        raise liberty.LibertyError(f"pin {o} internal_power of {p} has no {k}")
-                    arc["tables"][k] = liberty.Table(g, tm)
+                    if g is not None:
+                        arc["tables"][k] = liberty.Table(g, tm)
             v["arcs"].append(arc)
         v["power_orphans"] += [f"{g.attr('related_pin')}->{o} when '{g.attr('when')}'"
                                for n, g in enumerate(ips) if not used[n]]
+    for p in ins:                                    # timing checks sit on the constrained pin
+        for t in pins[p].groups("timing"):
+            c_ = {"pin": p, "rel": t.attr("related_pin"), "type": t.attr("timing_type"),
+                  "when": t.attr("when"), "sdf_cond": t.attr("sdf_cond"),
+                  "timing_sense": t.attr("timing_sense"), "tables": {}, "others": []}
+            c_["name"] = f"{p}<-{c_['rel']} {c_['type']}"
+            for g in t.groups():
+                if g.kind in CONSTRAINT:
+                    c_["tables"][g.kind] = liberty.Table(g, tm)
+                else:
+                    c_["others"].append(g.kind)
+            v["constraints"].append(c_)
     for p in ins:
         v["in_power"][p] = {}
         for g in pins[p].groups("internal_power"):   # optional input-pin energy
@@ -844,18 +1588,45 @@ def _view(lib, cell):
         if tb.template not in tm:
             raise liberty.LibertyError(f"{k}: template '{tb.template}' is not in the library")
         for var in tb.vars:
-            if var not in S_VARS + C_VARS:
+            if var not in S_VARS + C_VARS + CONS_VARS:
                 raise liberty.LibertyError(f"{k}: unknown table variable {var}")
         if not k.startswith("input pin") and len(tb.index) != 2:
-            raise liberty.LibertyError(f"{k}: want a 2-D table (slew x load)")
+            raise liberty.LibertyError(f"{k}: want a 2-D table")
     return v
 
 
+def _statetable(c):
+    """The cell's statetable as {"inputs", "nodes", "rows": [(ins, cur, next)]},
+    None without one, or {"error": why}. Row tokens: L H - for inputs and the
+    current state, L H N (no change) for the next state."""
+    gs = c.groups("statetable")
+    if not gs:
+        return None
+    if len(gs) != 1 or len(gs[0].args) != 2:
+        return {"error": f"{len(gs)} statetable groups, want one with (\"inputs\", \"internal nodes\")"}
+    g = gs[0]
+    ins, nodes = g.args[0].split(), g.args[1].split()
+    text = g.attr("table")
+    if text is None:
+        return {"error": "statetable has no table"}
+    rows = []
+    for r in text.split(","):
+        parts = [x.split() for x in r.split(":")]
+        if len(parts) != 3 or [len(x) for x in parts] != [len(ins), len(nodes), len(nodes)] \
+                or any(x not in "LH-" for x in parts[0] + parts[1]) or any(x not in "LHN" for x in parts[2]):
+            return {"error": f"statetable row '{r.strip()}' is not 'ins : current : next' over "
+                             f"{' '.join(ins)} : {' '.join(nodes)} (L H -; next L H N)"}
+        rows.append(parts)
+    return {"inputs": ins, "nodes": nodes, "rows": rows, "text": text}
+
+
 def _all_tables(view):
-    """(name, Table) of every arc table and input-pin power table."""
+    """(name, Table) of every arc table, timing check table and input-pin power table."""
     out = []
     for a in view["arcs"]:
         out += [(f"{k} {a['name']}", tb) for k, tb in a["tables"].items()]
+    for c in view["constraints"]:
+        out += [(f"{k} {c['name']}", tb) for k, tb in c["tables"].items()]
     for p, d in view["in_power"].items():
         out += [(f"input pin {p} {k}", tb) for k, tb in d.items()]
     return out
@@ -888,7 +1659,7 @@ def _fmt(xs, unit):
 
 
 def _axis_grid(var, grid):
-    return grid["slews"] if var in S_VARS else grid["loads"] if var in C_VARS else None
+    return grid["slews"] if var in S_VARS + CONS_VARS else grid["loads"] if var in C_VARS else None
 
 
 def _dims(tb):
@@ -916,7 +1687,7 @@ def check_limits(view, grid):
     """Templates, table indices and pin limits against the characterization grid."""
     out = []
     tu, cu = view["time_unit"], view["cap_unit"]
-    unit = {v: tu for v in S_VARS}
+    unit = {v: tu for v in S_VARS + CONS_VARS}
     unit.update({v: cu for v in C_VARS})
     for name, t in sorted(view["templates"].items()):
         for k, (var, idx) in enumerate(zip(t["vars"], t["index"]), 1):
@@ -933,7 +1704,12 @@ def check_limits(view, grid):
             out.append((tmpl is not None and _same(own, tmpl),
                         f"index {name} index_{k}: ({_fmt(own, 1)}) template {tb.template} "
                         f"({_fmt(tmpl, 1) if tmpl else 'none'})"))
-        if not name.startswith("input pin"):
+        if name.split()[0] in CONSTRAINT:
+            dims = [len(x) for x in tb.index]
+            ok = dims == [len(grid["slews"])] * 2 and sorted(tb.vars) == sorted(CONS_VARS)
+            out.append((ok, f"index {name} size: {' x '.join(map(str, dims))} ({', '.join(map(str, tb.vars))}), "
+                            f"grid {len(grid['slews'])} slews x {len(grid['slews'])} slews ({', '.join(CONS_VARS)})"))
+        elif not name.startswith("input pin"):
             dims = _dims(tb)
             ok = dims == [len(grid["slews"]), len(grid["loads"])]
             out.append((ok, f"index {name} size: {dims[0]} slews x {dims[1]} loads, grid "
@@ -979,23 +1755,66 @@ def _row(tr, bits):
 
 
 def check_function(view, meas):
-    """Pins and function against the Verilog model and the netlist's DC states."""
+    """Pins and function against the Verilog model and the netlist's DC states;
+    a state cell's state_function with the spec's state against the model's
+    sequences and the netlist's DC walks."""
     out = []
     tr = meas["truth"]
     same = sorted(view["inputs"]) == sorted(tr["inputs"]) and sorted(view["outputs"]) == sorted(tr["outputs"])
     out.append((same, f"pins: lib inputs {view['inputs']} outputs {view['outputs']}, "
                       f"model inputs {tr['inputs']} outputs {tr['outputs']}"))
+    state = tr.get("state") or {}
     for o in view["outputs"]:
-        expr = view["function"][o]
-        if expr is None:
+        fn, sf = view["function"][o], view["state_function"].get(o)
+        if fn is None and sf is None:
             out.append((False, f"function {o}: missing"))
             continue
+        if is_state(tr):
+            if sf is None or fn is not None:
+                out.append((False, f"function {o}: a state cell's output wants state_function only, lib has "
+                                   f"function '{fn}' state_function '{sf}'"))
+                continue
+            expr, known, what = sf, set(view["inputs"]) | set(state), "state_function"
+        else:
+            if fn is None:
+                out.append((False, f"function {o}: missing (state_function '{sf}' without a state in the spec)"))
+                continue
+            expr, known, what = fn, set(view["inputs"]), "function"
         try:
             names, f = liberty.boolean(expr)
-            if not set(names) <= set(view["inputs"]):
-                raise liberty.LibertyError(f"names {sorted(set(names) - set(view['inputs']))} are no input pin")
+            if not set(names) <= known:
+                raise liberty.LibertyError(f"names {sorted(set(names) - known)} are no input pin"
+                                           + (" or state variable" if is_state(tr) else ""))
         except liberty.LibertyError as e:
-            out.append((False, f"function {o}: '{expr}': {e}"))
+            out.append((False, f"function {o}: {what} '{expr}': {e}"))
+            continue
+        if is_state(tr):
+            (var,) = state
+            bad, n = [], 0
+            for sq in tr["seqs"]:
+                q = sq["q"]
+                for v, got in zip([tr["forcing"][str(q)]] + sq["vecs"], sq["out"]):
+                    q = _next_state(state, v, q)
+                    n += 1
+                    want = f({**v, var: q})
+                    if got.get(o) != str(want):
+                        bad.append(f"from {var}={sq['q']} {' > '.join(_state_key(x, tr['inputs']) for x in sq['vecs'])}"
+                                   f": lib {want} model {got.get(o)}")
+            out.append((not bad, f"function {o}: state_function '{expr}' with the spec's {var} vs model on "
+                                 f"{len(tr['seqs'])} sequences ({n} steps)"
+                                 + (f": {'; '.join(bad[:4])}" if bad else ": equal")))
+            bad = []
+            for wk in meas["dc_walks"]:
+                q = wk["q"]
+                for v in wk["path"] or [wk["in"]]:
+                    q = _next_state(state, v, q)
+                want = f({**wk["in"], var: q})
+                if wk["out"].get(o) != want:
+                    bad.append(f"{_bits(wk['in'])} from {var}={wk['q']}: lib {want} netlist "
+                               f"{wk['volts'].get(o, float('nan')):.4g} V")
+            out.append((not bad, f"function {o}: state_function '{expr}' vs netlist DC walks "
+                                 f"({len(meas['dc_walks'])} from both states)"
+                                 + (f": {'; '.join(bad[:4])}" if bad else ": equal")))
             continue
         bad = []
         for row in tr["rows"]:
@@ -1019,6 +1838,72 @@ def check_function(view, meas):
     return out
 
 
+def statetable_next(stt, v, q):
+    """Next state by the Liberty statetable for inputs v and state q (one node):
+    (value, None) or (None, why)."""
+    hits = []
+    for ins_, cur, nxt in stt["rows"]:
+        if all(tok == "-" or (tok == "H") == bool(v[p]) for tok, p in zip(ins_, stt["inputs"])) and \
+                (cur[0] == "-" or (cur[0] == "H") == bool(q)):
+            hits.append(q if nxt[0] == "N" else int(nxt[0] == "H"))
+    if not hits:
+        return None, "no row"
+    if len(set(hits)) > 1:
+        return None, f"{len(hits)} rows disagree"
+    return hits[0], None
+
+
+def check_state(view, meas):
+    """A state cell's statetable: its pins and node against the spec, its next
+    state against the spec's set/reset for every input vector and state, and,
+    with the state_function, against the model's sequences."""
+    tr = meas["truth"]
+    stt = view["statetable"]
+    if not is_state(tr):
+        return [] if stt is None else [(False, "statetable: the spec gives this cell no state")]
+    state = tr["state"]
+    (var, d), = state.items()
+    if stt is None or "error" in stt:
+        return [(False, f"statetable: {stt['error'] if stt else 'missing'} (spec state {var})")]
+    out = []
+    ok = sorted(stt["inputs"]) == sorted(tr["inputs"]) and stt["nodes"] == [var]
+    out.append((ok, f"statetable (\"{' '.join(stt['inputs'])}\", \"{' '.join(stt['nodes'])}\"): "
+                    f"model inputs {' '.join(tr['inputs'])}, spec state {var}"))
+    if not ok:
+        return out
+    bad = []
+    for v in _vectors(tr["inputs"]):
+        for q in (0, 1):
+            got, why = statetable_next(stt, v, q)
+            want = _next_state(state, v, q)
+            if got != want:
+                bad.append(f"{_bits(v)} {var}={q}: lib {why or got} spec {want}")
+    out.append((not bad, f"statetable '{stt['text']}' vs spec {var} set '{d['set']}' reset '{d['reset']}' on "
+                         f"{2 ** (len(tr['inputs']) + 1)} (input, state) pairs"
+                         + (f": {'; '.join(bad[:4])}" if bad else ": equal")))
+    bad, n = [], 0
+    sfs = {o: view["state_function"].get(o) for o in view["outputs"]}
+    for sq in tr["seqs"]:
+        q = sq["q"]
+        for v, got in zip([tr["forcing"][str(q)]] + sq["vecs"], sq["out"]):
+            q, why = statetable_next(stt, v, q)
+            n += 1
+            if q is None:
+                bad.append(f"{_bits(v)}: {why}")
+                break
+            for o, sf in sfs.items():
+                try:
+                    want = int(liberty.eval_when(sf, {**v, var: q})) if sf else None
+                except liberty.LibertyError:
+                    want = None
+                if got.get(o) != str(want):
+                    bad.append(f"from {var}={sq['q']} {' > '.join(_state_key(x, tr['inputs']) for x in sq['vecs'])}"
+                               f": {o} lib {want} model {got.get(o)}")
+    out.append((not bad, f"statetable with state_function vs model on {len(tr['seqs'])} sequences ({n} steps)"
+                         + (f": {'; '.join(bad[:4])}" if bad else ": equal")))
+    return out
+
+
 def _measured_arc(meas, arc, side):
     key = _arc_key(arc["in"], arc["out"], side)
     for m in meas["arcs"]:
@@ -1036,17 +1921,18 @@ def check_arcs(view, meas):
     out, pairs = [], []
     tr, vdd = meas["truth"], meas["vdd"]
     ins, outs = tr["inputs"], tr["outputs"]
+    constrained = {c[0] for c in meas.get("spec", {}).get("constraints", [])}
     count = {}
     for a in view["arcs"]:
         count[(a["in"], a["out"])] = count.get((a["in"], a["out"]), 0) + 1
     for o in outs:
         for p in ins:
-            others = [q for q in ins if q != p]
-            dep = False
-            for bits in itertools.product((0, 1), repeat=len(others)):
-                v = dict(zip(others, bits))
-                dep |= _row(tr, {**v, p: 0})[o] != _row(tr, {**v, p: 1})[o]
+            dep = depends(tr, p, o)
             n = count.pop((p, o), 0)
+            if p in constrained:
+                out.append((n == 0, f"arcs {p}->{o}: {n} timing group(s) in the lib, want none: {p} is "
+                                    f"constrained (spec constraints), it has timing checks instead"))
+                continue
             out.append((n == (1 if dep else 0),
                         f"arcs {p}->{o}: {n} timing group(s) in the lib, model: {o} "
                         f"{'depends on' if dep else 'does not depend on'} {p}"))
@@ -1072,18 +1958,37 @@ def check_arcs(view, meas):
             sv = sdf_vector(a["sdf_cond"]) if a["sdf_cond"] is not None else None
             out.append((sv == side, f"sdf_cond {name} '{a['sdf_cond']}': "
                                     f"{'same vector as when' if sv == side else 'not the vector of when'}"))
-        r0, r1 = _row(tr, {**side, p: 0}), _row(tr, {**side, p: 1})
-        moved = [q for q in outs if q != o and r0[q] != r1[q]]
-        out.append((r0[o] != r1[o] and not moved,
-                    f"when {name}: model {o} {r0[o]}->{r1[o]} as {p} 0->1"
-                    + (f"; other outputs toggle too: {' '.join(moved)}" if moved else
-                       "; other outputs constant")))
+        mv = arc_moves(tr, p, o, side)
         ts = a["timing_sense"]
-        try:
-            want = _sense_of(view["function"][o] or "", p, view["inputs"], side if a["when"] else None)
-        except liberty.LibertyError:
-            want = "(no function)"
-        out.append((ts == want, f"timing_sense {name}: lib {ts}, from the function {want}"))
+        if is_state(tr):
+            (var,) = tr["state"]
+            through = any(mv["edges"])
+            out.append((through and not mv["others"],
+                        f"when {name}: model from {var}={mv['q']}: {o} {'->'.join(mv['levels'])} as {p} 0->1->0"
+                        + (f"; other outputs toggle too: {' '.join(mv['others'])}" if mv["others"] else
+                           "; other outputs hold")))
+            want = _edge_sense(mv["edges"])
+            out.append((ts == want, f"timing_sense {name}: lib {ts}, from the model's edges {want}"))
+            tabs = _edge_tables(mv["edges"])
+            have = sorted(a["tables"])
+            out.append((have == tabs, f"swap {name}: one-edge arc, model {o} "
+                                      f"{'/'.join(e or '-' for e in mv['edges'])} as {p} rises/falls: lib tables "
+                                      f"{' '.join(have) or 'none'}, want {' '.join(tabs)}"))
+        else:
+            r0, r1 = _row(tr, {**side, p: 0}), _row(tr, {**side, p: 1})
+            moved = mv["others"]
+            out.append((r0[o] != r1[o] and not moved,
+                        f"when {name}: model {o} {r0[o]}->{r1[o]} as {p} 0->1"
+                        + (f"; other outputs toggle too: {' '.join(moved)}" if moved else
+                           "; other outputs constant")))
+            try:
+                want = _sense_of(view["function"][o] or "", p, view["inputs"], side if a["when"] else None)
+            except liberty.LibertyError:
+                want = "(no function)"
+            out.append((ts == want, f"timing_sense {name}: lib {ts}, from the function {want}"))
+            have = sorted(a["tables"])
+            out.append((have == sorted(TABLES),
+                        f"tables {name}: lib {' '.join(have)}, want {' '.join(sorted(TABLES))}"))
         m = _measured_arc(meas, a, side)
         pairs.append((a, m))
         if m is None:
@@ -1092,11 +1997,33 @@ def check_arcs(view, meas):
         sims = sorted({q["sense"] for q in m["points"]})
         out.append((sims == [ts], f"timing_sense {name}: lib {ts}, simulated "
                                   f"{'/'.join(sims)} at {len(m['points'])} points"))
+        if is_state(tr):
+            got = sorted({"/".join(e or "-" for e in q["moves"]) for q in m["points"]})
+            want = "/".join(e or "-" for e in mv["edges"])
+            out.append((got == [want] and m.get("q") == mv["q"],
+                        f"sim {name}: from {var}={m.get('q')} the netlist's {o} moves {' | '.join(got)} as {p} "
+                        f"rises/falls at {len(m['points'])} points; model from {var}={mv['q']}: {want}"))
         for q in [x for x in outs if x != o]:
             dev = max(pt["quiet"][q] for pt in m["points"])
             out.append((dev < LEVEL * vdd, f"quiet {name}: {q} moves at most {dev * 1e3:.1f} mV "
                                            f"in the simulation (limit {LEVEL * vdd * 1e3:.0f} mV)"))
     return out, pairs
+
+
+def _edge_sense(edges):
+    """timing_sense of a state cell's arc from the output's moves at the input's rise and fall."""
+    pos = edges[0] == "rise" or edges[1] == "fall"
+    neg = edges[0] == "fall" or edges[1] == "rise"
+    return "non_unate" if pos and neg else "positive_unate" if pos else "negative_unate" if neg else "independent"
+
+
+def _edge_tables(edges):
+    """The tables an arc carries for the output edges it makes."""
+    out = []
+    for e in ("rise", "fall"):
+        if e in edges:
+            out += [f"cell_{e}", f"{e}_transition", f"{e}_power"]
+    return sorted(out)
 
 
 def check_tables(view, pairs, meas):
@@ -1125,8 +2052,8 @@ def check_tables(view, pairs, meas):
                 got = {}
                 for name, arc in ((nr, "rise"), (nf, "fall")):
                     tb = a["tables"].get(name)
-                    if tb is None or _dims(tb) != [ns, nl]:
-                        continue                     # reported by the internal_power / size checks
+                    if tb is None or _dims(tb) != [ns, nl] or arc not in p:
+                        continue                     # reported by the internal_power / size / swap checks
                     lib = _entry(tb, si, sj) * u
                     if kind == "power":              # energy booked on the input pin for the same edge
                         lib += _in_energy(view, a["in"], ("rise" if pos else "fall") if arc == "rise"
@@ -1141,6 +2068,9 @@ def check_tables(view, pairs, meas):
                     (lr, sr, mr), (lf, sf, mf) = got["rise"], got["fall"]
                     seps.append((abs(sr - sf) / max(mr, mf), f"{nr}/{nf} {where}", lr, lf, sr, sf))
         # rise/fall swap: decided at the entry where sim rise and fall differ most
+        # (a state cell's one-edge arc: by its tables against the model, check_arcs)
+        if is_state(meas["truth"]):
+            continue
         if not seps:
             out.append((False, f"swap {a['name']}: nothing to compare"))
         else:
@@ -1153,19 +2083,35 @@ def check_tables(view, pairs, meas):
     return out
 
 
-def check_pin_caps(view, pairs):
-    """Each input's capacitance: the mean over all points of all its arcs; the
-    ranges their min and max."""
+def cap_samples(pin, pairs, meas):
+    """The input charges (rise, fall, where) a pin's capacitance is made of: a
+    constrained pin's own run under a vector where no output answers it, else
+    every point of every simulated arc of the pin."""
+    if pin in meas.get("pin_caps", {}):
+        pc = meas["pin_caps"][pin]
+        return ([p["cin_rise"] for p in pc["points"]], [p["cin_fall"] for p in pc["points"]],
+                f"{len(pc['points'])} slews at {_bits(pc['side'])}, no output answering")
+    seen, cr, cf = set(), [], []
+    for a, m in pairs:
+        if m is None or a["in"] != pin or id(m) in seen:
+            continue
+        seen.add(id(m))
+        cr += [p["cin_rise"] for p in m["points"] if "cin_rise" in p]
+        cf += [p["cin_fall"] for p in m["points"] if "cin_fall" in p]
+    return cr, cf, f"{len(seen)} arc(s)"
+
+
+def check_pin_caps(view, pairs, meas):
+    """Each input's capacitance: the mean over all points of all its arcs (a
+    constrained pin: of its own run); the ranges their min and max."""
     out = []
-    cu = view["cap_unit"]
+    cu, vdd = view["cap_unit"], meas["vdd"]
+    for pin, pc in meas.get("pin_caps", {}).items():
+        dev = max(max(p["quiet"].values()) for p in pc["points"])
+        out.append((dev < LEVEL * vdd, f"quiet {pin} capacitance run at {_bits(pc['side'])}: outputs move at "
+                                       f"most {dev * 1e3:.1f} mV (limit {LEVEL * vdd * 1e3:.0f} mV)"))
     for pin, pc in view["pin_cap"].items():
-        seen, cr, cf = set(), [], []
-        for a, m in pairs:
-            if m is None or a["in"] != pin or id(m) in seen:
-                continue
-            seen.add(id(m))
-            cr += [p["cin_rise"] for p in m["points"] if "cin_rise" in p]
-            cf += [p["cin_fall"] for p in m["points"] if "cin_fall" in p]
+        cr, cf, what = cap_samples(pin, pairs, meas)
         if not cr or not cf:
             out.append((False, f"capacitance {pin}: no simulated arc of this input"))
             continue
@@ -1183,8 +2129,92 @@ def check_pin_caps(view, pairs):
         for name, lib, sim in checks:
             lim = limit("capacitance", sim)
             out.append((abs(lib - sim) <= lim,
-                        f"{name} {pin}: lib {lib / cu:.6g} sim {sim / cu:.6g} over {len(seen)} arc(s) "
+                        f"{name} {pin}: lib {lib / cu:.6g} sim {sim / cu:.6g} over {what} "
                         f"(limit {lim / cu:.3g}, unit {cu:.0e} F)"))
+    return out
+
+
+def cons_limit(sim):
+    """Bound of a timing check value: see CONS_TOL."""
+    rel, ab = CONS_TOL
+    return max(rel * abs(sim), ab)
+
+
+def _cons_entry(tb, ia, ic):
+    """Value at constrained-pin slew index ia, related-pin slew index ic."""
+    return tb.rows[ia][ic] if tb.vars[0] == CONS_VARS[0] else tb.rows[ic][ia]
+
+
+def check_constraints(view, meas):
+    """The Liberty's timing checks against the spec's constraints (one group
+    each: pin, related_pin, timing_type; nothing else on an input pin), their
+    when and sdf_cond, the pin's effect in the model under them, and every
+    point of both tables against this bench's own bisection."""
+    out = []
+    tr, tu = meas["truth"], view["time_unit"]
+    ins = tr["inputs"]
+    want = [tuple(c) for c in meas.get("spec", {}).get("constraints", [])]
+    have = {}
+    for c in view["constraints"]:
+        have.setdefault((c["pin"], c["rel"], c["type"]), []).append(c)
+    for w in want:
+        n = len(have.get(w, []))
+        out.append((n == 1, f"constraint {w[0]}<-{w[1]} {w[2]}: {n} timing group(s) on pin {w[0]} with "
+                            f"related_pin {w[1]} and this timing_type, want 1 (spec constraints)"))
+    for k, cs in sorted(have.items(), key=lambda x: str(x[0])):
+        if k not in want:
+            out.append((False, f"constraint {k[0]}<-{k[1]} {k[2]}: {len(cs)} timing group(s) on input pin "
+                               f"{k[0]} the spec does not ask for"))
+    for c in view["constraints"]:
+        if (c["pin"], c["rel"], c["type"]) not in want:
+            continue
+        name = c["name"]
+        others = [q for q in ins if q not in (c["pin"], c["rel"])]
+        side, why = when_vector(c["when"], None, others)
+        out.append((side is not None, f"when {name} '{c['when']}': "
+                                      + (f"side vector {_bits(side) or '(none)'}" if side is not None else why)))
+        if side is None:
+            continue
+        if c["when"] is not None:
+            sv = sdf_vector(c["sdf_cond"]) if c["sdf_cond"] is not None else None
+            out.append((sv == side, f"sdf_cond {name} '{c['sdf_cond']}': "
+                                    f"{'same vector as when' if sv == side else 'not the vector of when'}"))
+        # the check is needed: with the related pin at the level where the pin
+        # must hold still (high after a rise / before a fall), the pin moves an output
+        act = int(c["type"] in ("non_seq_setup_rising", "non_seq_hold_falling"))
+        moved = sorted({o for o in tr["outputs"]
+                        if any(arc_moves(tr, c["pin"], o, {**side, c["rel"]: act})["edges"])})
+        out.append((bool(moved), f"when {name}: model with {c['rel']}={act}: {c['pin']} moves "
+                                 f"{' '.join(moved) or 'no output'}"))
+        tabs = sorted(c["tables"])
+        out.append((tabs == sorted(CONSTRAINT) and not c["others"] and c["timing_sense"] is None,
+                    f"tables {name}: lib {' '.join(tabs + c['others']) or 'none'}"
+                    + (f", timing_sense {c['timing_sense']}" if c["timing_sense"] else "")
+                    + f", want {' '.join(CONSTRAINT)}"))
+        key = _cons_key(c["pin"], c["rel"], c["type"], side)
+        m = next((x for x in meas.get("constraints", [])
+                  if _cons_key(x["pin"], x["rel"], x["type"], x["side"]) == key), None)
+        if m is None:
+            out.append((False, f"sim {name} {_bits(side)}: not simulated (simulate under this Liberty's whens)"))
+            continue
+        ns = len(meas["grid"]["slews"])
+        for tname, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
+            tb = c["tables"].get(tname)
+            if tb is None or [len(x) for x in tb.index] != [ns, ns] or sorted(tb.vars) != sorted(CONS_VARS):
+                continue                         # reported by the tables / index checks
+            for p in m["points"]:
+                if p["edge"] != edge:
+                    continue
+                where = f"{tname} {name} [{p['ia']},{p['ic']}] pin s={p['sa'] / tu:.4g} related s={p['sc'] / tu:.4g}"
+                lib = _cons_entry(tb, p["ia"], p["ic"]) * tu
+                if p["value"] is None:
+                    out.append((False, f"{where}: lib {lib / tu:.6g}, the bench finds no value: {p['why']}"))
+                    continue
+                lim = cons_limit(p["value"])
+                out.append((abs(lib - p["value"]) <= lim,
+                            f"{where}: lib {lib / tu:.6g} sim {p['value'] / tu:.6g} (limit {lim / tu:.3g}, unit "
+                            f"{tu:.0e}; bracket {(p['bracket'][1] - p['bracket'][0]) * 1e12:.2f} ps after "
+                            f"{p['tries']} tries)"))
     return out
 
 
@@ -1215,7 +2245,9 @@ def compare(view, meas):
     out += check_area(view, meas)
     out += check_limits(view, meas["grid"])
     out += check_tables(view, pairs, meas)
-    out += check_pin_caps(view, pairs)
+    out += check_pin_caps(view, pairs, meas)
+    out += check_constraints(view, meas)
+    out += check_state(view, meas)
     out += check_leakage(view, meas)
     return out
 
@@ -1254,7 +2286,8 @@ def check_leakage(view, meas):
         out.append((abs(val - sim) <= lim,
                     f"leakage_power when '{when}': lib {val / lu:.6g} sim {sim / lu:.6g} (limit {lim / lu:.3g})"))
     if any(w is not None for w, _ in view["leakage_states"]):
-        bad = [_bits(states[k]["in"]) for k, n in enumerate(cover) if n != 1]
+        bad = [_bits({**states[k]["in"], **(states[k]["out"] if is_state(meas["truth"]) else {})})
+               for k, n in enumerate(cover) if n != 1]
         out.append((not bad, "leakage_power: every DC state selected by exactly one when"
                              + (f"; not so for {', '.join(bad)}" if bad else "")))
     return out
@@ -1277,6 +2310,7 @@ def main(argv=None):
     ap.add_argument("--netlist", required=True)
     ap.add_argument("--gds", default=None, help="layout with the prBoundary (default: CELL.gds beside the netlist)")
     ap.add_argument("--model", default=None, help="Verilog model (default: cells/CELL/CELL.v)")
+    ap.add_argument("--spec", default=None, help="cell spec: timing checks and state (default: cells/CELL/spec.tcl)")
     ap.add_argument("--grid", default=str(REPO / "lib" / "grid.tcl"), help="characterization grid")
     ap.add_argument("--rundir", default=None)
     ap.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs (1 thread each)")
@@ -1292,11 +2326,12 @@ def main(argv=None):
         view = lib_view(a.lib, a.cell)
         grid = read_grid(a.grid)
         model = a.model or str(REPO / "cells" / a.cell / f"{a.cell}.v")
+        spec = read_spec(a.spec or REPO / "cells" / a.cell / "spec.tcl", a.cell)
         rundir = a.rundir or str(REPO / "run" / "indep" / a.corner)
         if a.measurement:
-            meas = saved(a.measurement, a.netlist, a.cell, a.corner, grid)
+            meas = saved(a.measurement, a.netlist, a.cell, a.corner, grid, spec)
         else:
-            meas = measure(a.netlist, a.cell, a.corner, view, rundir, grid, model, a.gds, a.jobs)
+            meas = measure(a.netlist, a.cell, a.corner, view, rundir, grid, model, a.gds, a.jobs, spec)
         if a.json:
             tmp = a.json + ".tmp"
             Path(tmp).write_text(json.dumps(meas, indent=1))

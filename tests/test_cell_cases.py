@@ -3,7 +3,7 @@ gate its manifest names and judged as the manifest says.
 
 tests/cases/CELL/cases.tsv, tab-separated, a header line then one row a case:
     file    gate    expect    why
-file: a .mag in that folder; gate: drc, lvs or function; expect: `fail` or
+file: a .mag in that folder; gate: drc, lvs, function or margin; expect: `fail` or
 `pass`, and for a failing case optionally what must fail, after a colon: for
 drc a rule that must have markers (`fail:M1.b`), for lvs a text an `lvs: FAIL:`
 line must hold (`fail:layout pin a paired with schematic pin A`). Every .mag of
@@ -24,7 +24,7 @@ from gatelib import markers
 PY = os.environ.get("PYTHON_EXE", "python3")
 CASES = ROOT / "tests" / "cases"
 COLUMNS = ["file", "gate", "expect", "why"]
-GATES = ("drc", "lvs", "function")
+GATES = ("drc", "lvs", "function", "margin")
 
 
 def folders():
@@ -47,7 +47,8 @@ def manifest(folder):
         expect, _, detail = row["expect"].partition(":")
         assert expect in ("fail", "pass") and not (expect == "pass" and detail), \
             f"{f} row {n}: expect {row['expect']} is not fail, fail:DETAIL or pass"
-        assert row["gate"] != "function" or not detail, f"{f} row {n}: the function gate takes no detail"
+        assert row["gate"] not in ("function", "margin") or not detail, \
+            f"{f} row {n}: the {row['gate']} gate takes no detail"
         assert (folder / row["file"]).is_file(), f"{f} row {n}: no file {row['file']}"
         rows.append(dict(row, cell=folder.name, expect=expect, detail=detail))
     return rows
@@ -139,9 +140,30 @@ def judge_function(row, views, rundir):
     return "follows the model" if row["expect"] == "pass" else "unlike the model"
 
 
+# The margin gate on a quick subset: the whole check runs in tests/test_margin.py.
+MARGIN_QUICK = ["--corner", "typ", "--temp", "27"]
+
+
+def judge_margin(row, views, rundir):
+    """The TEL chain (chain/tel_chain.v, checks/margin.py) with the copy's parasitic netlist in
+    place of the cell's, the other cells on build/views: a failing copy must fail the check itself
+    (exit 1) on a margin <= 0 or a Q unlike the chain's model, not be refused as bad input."""
+    cell = row["cell"]
+    p = run([sys.executable, str(ROOT / "checks" / "margin.py"), "--netlist", f"{cell}={views / f'{cell}.pex.spice'}",
+             *MARGIN_QUICK, "--rundir", str(rundir / "margin")])
+    if row["expect"] == "pass":
+        assert p.returncode == 0 and "margin: PASS" in p.out, p.out
+        return "margin positive, Q right"
+    fails = re.findall(r"^margin: FAIL: (.*)$", p.out, re.M)
+    caught = [f for f in fails if re.search(r": margin -?\d+\.\d+ ps|: the model gives Q ", f)]
+    assert p.returncode == 1 and "margin: FAIL (" in p.out and caught, p.out
+    return "; ".join(dict.fromkeys(re.sub(r" cycle \d+ datum \d+", "", f) for f in caught[:1] + caught[-1:]))
+
+
 @pytest.mark.parametrize("row", ROWS, ids=[f"{r['cell']}-{r['file']}-{r['gate']}" for r in ROWS])
 def test_case(row, rundir):
     views = case_views(row["cell"], CASES / row["cell"] / row["file"])
-    got = {"drc": judge_drc, "lvs": judge_lvs, "function": judge_function}[row["gate"]](row, views, rundir)
+    got = {"drc": judge_drc, "lvs": judge_lvs, "function": judge_function,
+           "margin": judge_margin}[row["gate"]](row, views, rundir)
     verdict = "caught" if row["expect"] == "fail" else "passes"
     print(f"{row['cell']}/{row['file']} ({row['why']}): {row['gate']} {verdict}: {got}")

@@ -51,12 +51,14 @@ signoff:
 ci: test
 
 # The committed reports: figures beside the kit netlists of extracted kit cells, a picture
-# of the layout; then the unmet list rewritten from them (the lead commits both).
+# of the layout; the TEL chain's margin table; then the unmet list rewritten from them
+# (the lead commits them all).
 reports: views
 	@n=0; for c in $(CELLS); do n=$$((n+1)); echo "make: report $$c ($$n of $(words $(CELLS)))"; \
 	  python3 scripts/report.py $$c || exit 1; \
 	  KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=build/views/$$c/$$c.gds \
 	    -rd cell=$$c -rd png=reports/$$c.png -r scripts/layout_png.py || exit 1; done
+	python3 checks/margin.py --report reports/tel_chain.md
 	python3 checks/unmet.py --write
 
 unmet:

@@ -9,8 +9,12 @@ against unmet.tsv (figure, goal, measured, where).
 Only the figures a cell's goals name are measured:
 - from the committed report (reports/CELL.md, ours and the kit netlists both
   Magic-extracted, one bench; tests/test_report.py proves it current):
-  delay_per_area_vs_kit, teval_loss_typ_ps (ours, typ) and arc_delay_vs_kit
-  (typ, against the spec's first kit netlist: the same netlist in kit cells);
+  delay_per_area_vs_kit, teval_loss_typ_ps, rail_delay_match_typ_ps (ours,
+  typ) and arc_delay_vs_kit (typ, against the spec's first kit netlist: the
+  same netlist in kit cells);
+- from the TEL chain's margin report (reports/tel_chain.md, checks/margin.py):
+  resolution_CORNER_TEMPC_ps, the decoder's resolution at that corner and
+  temperature (the report's decoder must be the cell);
 - from the typical Liberty: cell_rise_typ_ps, cell_fall_typ_ps,
   rise_fall_skew_pct (single-arc cells) and area_um2 (the cell's LEF SIZE
   while the Liberty lacks the cell, which the row then says).
@@ -19,6 +23,7 @@ A row for a figure that is met, a missing row for one that is not, or a
 measured value off by more than 1 % are each a failure.
 """
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -34,7 +39,10 @@ REPORTS = ROOT / "reports"
 HEADER = "figure\tgoal\tmeasured\twhere"
 LIB_WHERE = f"{TYP_LIB.relative_to(ROOT)} (typ 1.20 V 27 C, slew 18.6 ps, load 1 fF)"
 FROM_LIB = ("cell_rise_typ_ps", "cell_fall_typ_ps", "rise_fall_skew_pct")
-FROM_REPORT = ("delay_per_area_vs_kit", "teval_loss_typ_ps", "arc_delay_vs_kit")
+FROM_REPORT = ("delay_per_area_vs_kit", "teval_loss_typ_ps", "arc_delay_vs_kit", "rail_delay_match_typ_ps")
+CHAIN = "tel_chain.md"
+CHAIN_RUN = f"python3 checks/margin.py --report reports/{CHAIN}"
+FROM_CHAIN = re.compile(r"resolution_([a-z]+)_(-?\d+)C_ps")
 
 
 class Unmeasured(SystemExit):
@@ -66,6 +74,8 @@ def report_figure(cell, name, reports):
         got, row = report.parse_dpa(text).get("typ"), report.DPA
     elif name == "teval_loss_typ_ps":
         got, row = (vals.get((report.TEVAL_LOSS, "typ")) or {}).get("ours"), report.TEVAL_LOSS
+    elif name == "rail_delay_match_typ_ps":
+        got, row = (vals.get((report.RAIL_MATCH, "typ")) or {}).get("ours"), report.RAIL_MATCH
     else:
         col = "kit" if kits == ["kit"] else kits[0]
         got, row = report.parse_ratio(text, col).get("typ"), f"{report.ARC_RATIO} (ours / {col})"
@@ -76,6 +86,57 @@ def report_figure(cell, name, reports):
     if name == "arc_delay_vs_kit":
         where = where[:-1] + f"; against {kits[0]})"
     return got, where
+
+
+def cells_of(line):
+    return [x.strip() for x in line.strip().strip("|").split("|")]
+
+
+def chain_figure(cell, name, reports):
+    """The decoder's resolution at a corner and temperature from the TEL chain's
+    margin report: its first table (corner, temp C, ..., resolution ps, ...), the
+    decoder named by its chain line (gap at `INST`) and instance table."""
+    corner, temp = FROM_CHAIN.fullmatch(name).groups()
+    md = Path(reports) / CHAIN
+    if not md.is_file():
+        fail(cell, f"no {report.show(md)} for {name}: run `{CHAIN_RUN}`")
+    text = md.read_text()
+    if "not measured" in text:
+        fail(cell, f"{report.show(md)} takes a resolution given on the command line, not measured: run `{CHAIN_RUN}`")
+    dec = re.search(r"gap at `(\w+)`", text)
+    insts, head = {}, None
+    for line in text.splitlines():
+        c = cells_of(line) if line.startswith("|") else []
+        if c == ["instance", "cell", "netlist"]:
+            head = c
+        elif head and len(c) == 3 and not c[0].startswith("---"):
+            insts[c[0]] = c[1]
+        elif head and not c:
+            head = None
+    if not dec or insts.get(dec.group(1)) != cell:
+        what = f"instance {dec.group(1)} ({insts.get(dec.group(1), 'not in its instance table')})" if dec else "not named"
+        fail(cell, f"{report.show(md)}: its decoder is {what}, not {cell}: run `{CHAIN_RUN}`")
+    head, got, note = None, None, ""
+    for line in text.splitlines():
+        c = cells_of(line) if line.startswith("|") else []
+        if c[:2] == ["corner", "temp C"]:
+            head = c
+        elif head and len(c) == len(head) and c[0] == corner and c[1] == temp:
+            v = c[head.index("resolution ps")] if "resolution ps" in head else ""
+            try:
+                got = float(v)
+            except ValueError:
+                # "> TOP": not resolved within the bracket: fails any goal below it
+                m = re.fullmatch(r">\s*([0-9.]+)", v)
+                got = float(m.group(1)) if m else None
+                note = f"; not resolved within {v[1:].strip()} ps: at least that"
+            break
+        elif head and not c:
+            break
+    if got is None:
+        fail(cell, f"{report.show(md)} has no resolution at {corner} {temp} C: run `{CHAIN_RUN}`")
+    return got, (f"reports/{CHAIN} (the decoder's resolution at {corner} {temp} C over mismatch samples, "
+                 f"checks/margin.py{note})")
 
 
 def measure(cell, names, lib, reports):
@@ -104,6 +165,8 @@ def measure(cell, names, lib, reports):
                              f"cells/{cell}/{cell}.lef SIZE ({TYP_LIB.relative_to(ROOT)} has no {cell} yet)")
         elif name in FROM_REPORT:
             out[name] = report_figure(cell, name, reports)
+        elif FROM_CHAIN.fullmatch(name):
+            out[name] = chain_figure(cell, name, reports)
         else:
             fail(cell, f"no measurement for goal {name}")
     return out

@@ -55,22 +55,48 @@ def read_records(folder):
     return recs
 
 
+def first_value(table):
+    return libcompare._numbers(table.attr("values"))[0]
+
+
 def liberty_figures(lib, cell):
     """Area and the slowest arc's delay (first table point, 18.6 ps, 1 fF) of
-    the committed typical Liberty: the figures the gates above sign off."""
+    the committed typical Liberty: the figures the gates above sign off. Delay
+    arcs are the timing groups with delay tables, each edge it has (a state-holding
+    cell's arc may have one); timing checks (setup, hold) are not arcs."""
     for g in lib.groups:
         if g.kind == "cell" and g.args == [cell]:
             area = float(g.attr("area")[0])
             worst = None
             for p in g.groups:
                 for t in (t for t in p.groups if p.kind == "pin" and t.kind == "timing"):
-                    r, f = libcompare.first_point(lib, cell, t.attr("related_pin")[0], p.args[0])
-                    for d, edge in ((r, "rise"), (f, "fall")):
-                        if worst is None or d > worst[0]:
+                    for tab in t.groups:
+                        edge = {"cell_rise": "rise", "cell_fall": "fall"}.get(tab.kind)
+                        d = first_value(tab) if edge else None
+                        if edge and (worst is None or d > worst[0]):
                             worst = (d, f"{t.attr('related_pin')[0]}->{p.args[0]} {edge}")
             delay = f"{worst[0] * 1000:.1f} ps ({worst[1]})" if worst else "no arc"
             return f"{area:.4f} um2", delay
     return "missing", "missing"
+
+
+def liberty_checks(lib, cell):
+    """The timing checks (setup, hold) of a cell in the committed typical Liberty:
+    [(pin, related pin, timing type, rise first point, fall first point)]."""
+    out = []
+    for g in lib.groups:
+        if g.kind == "cell" and g.args == [cell]:
+            for p in g.groups:
+                for t in (t for t in p.groups if p.kind == "pin" and t.kind == "timing"):
+                    tabs = {x.kind: first_value(x) for x in t.groups if x.kind in ("rise_constraint", "fall_constraint")}
+                    if tabs:
+                        out.append((p.args[0], t.attr("related_pin")[0], t.attr("timing_type")[0],
+                                    tabs.get("rise_constraint"), tabs.get("fall_constraint")))
+    return out
+
+
+def ps(v):
+    return "missing" if v is None else f"{v * 1000:.1f} ps"
 
 
 def table(recs, cells):
@@ -78,7 +104,7 @@ def table(recs, cells):
              "Written by `python3 scripts/signoff.py` from the gate tests of one `make test` run",
              "(each passing gate records its key figure); CI compares a fresh run with this file.",
              "Area and delay (the slowest arc at typ, 18.6 ps, 1 fF) are read from the committed",
-             f"`{TYP_LIB.relative_to(ROOT)}`.",
+             f"`{os.path.relpath(TYP_LIB, ROOT)}`.",
              "", "| cell | " + " | ".join(h for _, h in GATES) + " | area | delay |",
              "| --- | " + " | ".join("---" for _ in GATES) + " | --- | --- |"]
     lib = libcompare.read(TYP_LIB)
@@ -86,6 +112,12 @@ def table(recs, cells):
         area, delay = liberty_figures(lib, c)
         lines.append(f"| {c} | " + " | ".join(recs.get((c, g), "missing") for g, _ in GATES)
                      + f" | {area} | {delay} |")
+    checks = [(c, x) for c in cells for x in liberty_checks(lib, c)]
+    if checks:
+        lines += ["", "Timing checks of the same Liberty (first table point, 18.6 ps on both pins; the constrained",
+                  "pin's rise and fall):", "", "| cell | pin | related pin | check | rise | fall |",
+                  "| --- | --- | --- | --- | --- | --- |"]
+        lines += [f"| {c} | {pin} | {rel} | {typ} | {ps(r)} | {ps(f)} |" for c, (pin, rel, typ, r, f) in checks]
     return "\n".join(lines) + "\n"
 
 

@@ -70,15 +70,18 @@ def fresh(pex_of, kit_views):
 
 
 def tolerance(name, column, value):
-    """Simulated figures: 1 % (0.5 ps for times); area and the kit Liberty column
-    (read, not simulated): exact as printed."""
-    if name == "area" or column == "kit Liberty":
+    """Simulated figures: 1 % (0.5 ps for times); area, the kit Liberty column and
+    the timing checks of our Liberty (read, not simulated): exact as printed."""
+    if name == "area" or column == "kit Liberty" or OUR_LIBERTY in name:
         return 0.0
     return max(0.01 * abs(value), 0.5 if name not in RATIO_ROWS and unit_ps(name) else 0.0)
 
 
+OUR_LIBERTY = "(our Liberty, first point)"
+
+
 def unit_ps(name):
-    return name.startswith(("delay", "output slew", "output rail gap", report.TEVAL_LOSS))
+    return name.startswith(("delay", "output slew", "output rail gap", report.TEVAL_LOSS, "rail delay match"))
 
 
 def stale(old, new):
@@ -110,7 +113,9 @@ def consistency(vals):
     for key, row in vals.items():
         for k in kits:
             o, kv, r = row.get("ours"), row.get(col[k]), row.get(f"ours / {k}")
-            if key[0] in RATIO_ROWS or o is None or not kv:
+            if key[0] in RATIO_ROWS or key[0].startswith("rail delay match") or o is None or not kv:
+                if key[0].startswith("rail delay match") and r is not None:
+                    miss.append(f"{key} ours / {k}: {r}, a difference has no ratio")
                 continue
             if r is None or abs(r - o / kv) > 0.0015 + 0.001 * abs(o / kv):
                 miss.append(f"{key} ours / {k}: {r}, rows give {o / kv:.4f}")
@@ -128,6 +133,7 @@ def consistency(vals):
             got = vals[(report.DPA, corner)]["ours / kit"]
             if abs(got - o / kv) > 0.002:
                 miss.append(f"{report.DPA} {corner}: {got}, rows give {o / kv:.4f}")
+        miss += rail_match_misses(vals, corner, ["ours"] + [col[k] for k in kits])
         gaps = [row for (n, c), row in vals.items() if c == corner and n.startswith("output rail gap")]
         if gaps or (report.TEVAL_LOSS, corner) in vals:
             for c in ["ours"] + [col[k] for k in kits]:
@@ -135,6 +141,32 @@ def consistency(vals):
                 got = vals.get((report.TEVAL_LOSS, corner), {}).get(c)
                 if want is None or got is None or abs(got - want) > 0.011:
                     miss.append(f"{report.TEVAL_LOSS} {corner} {c}: {got}, gap rows give {want}")
+    return miss
+
+
+RAIL = re.compile(r"rail delay match, (.+): (\S+ rise to \S+ rise) vs (\S+ rise to \S+ rise)$")
+
+
+def rail_match_misses(vals, corner, cols):
+    """A TEL encoder's rail delay match rows against the delay rows they name (each
+    |first - second|) and the largest of them against the max row."""
+    miss, per = [], {c: [] for c in cols}
+    for (n, cn), row in vals.items():
+        m = RAIL.match(n)
+        if cn != corner or not m:
+            continue
+        for c in cols:
+            a, b = (vals.get((f"delay, {x}", corner), {}).get(c) for x in (m.group(2), m.group(3)))
+            want = abs(a - b) if a is not None and b is not None else None
+            per[c].append(want)
+            if (want is None) != (row.get(c) is None) or (want is not None and abs(row[c] - want) > 0.011):
+                miss.append(f"{n} {corner} {c}: {row.get(c)}, delay rows give {want}")
+    for c in cols:
+        got = vals.get((report.RAIL_MATCH, corner), {}).get(c)
+        want = max(per[c]) if per[c] and None not in per[c] else None
+        if per[c] or (report.RAIL_MATCH, corner) in vals:
+            if (want is None) != (got is None) or (want is not None and abs(got - want) > 0.011):
+                miss.append(f"{report.RAIL_MATCH} {corner} {c}: {got}, rows give {want}")
     return miss
 
 
@@ -189,21 +221,34 @@ def first_value(t, kind):
     return libcompare._numbers(next(x for x in t.groups if x.kind == kind).attr("values"))[0]
 
 
-def leakages(group, ins):
-    """Input state (bits in input order) -> leakage of the Liberty's `when`."""
+def leakages(group, pins):
+    """State (bits over pins: the inputs, and the outputs of a state-holding cell) ->
+    leakage of the Liberty's `when`."""
     out = {}
     for lp in group.groups:
         if lp.kind == "leakage_power":
             side = report.when_side(lp.attr("when")[0])
-            if set(side) >= set(ins):
-                out["".join(str(side[p]) for p in ins)] = float(lp.attr("value")[0])
+            if set(side) >= set(pins):
+                out["".join(str(side[p]) for p in pins)] = float(lp.attr("value")[0])
     return out
+
+
+def check_first(group, pin, rel, typ, e):
+    """A timing check's first point (ns) of our Liberty: PIN's `typ` group against rel."""
+    for p in group.groups:
+        if p.kind == "pin" and p.args == [pin]:
+            for t in p.groups:
+                if t.kind == "timing" and t.attr("related_pin") == [rel] and t.attr("timing_type") == [typ]:
+                    return first_value(t, f"{e}_constraint")
+    raise KeyError(f"{pin} {typ} {rel}")
 
 
 def against_liberty(cell, vals):
     """The report's figures for our cell against our Liberty: every arc's first point
-    (delay 2 %, slew 5 %, both at least 2 ps), the single-rail energy (internal +
-    C V^2 of a rising output + leakage over the phase, 10 %), leakage (10 %)."""
+    (delay 2 %, slew 5 %, both at least 2 ps; the edges the Liberty has tables for),
+    the single-rail energy (internal + C V^2 of a rising output + leakage over the
+    phase, 10 %), leakage (10 %; per state of the inputs, and of the outputs of a
+    state-holding cell), the timing checks' first points (as printed)."""
     miss = []
     c = report.Cell(cell)
     arcs, _ = report.arcs_of(c)
@@ -213,15 +258,26 @@ def against_liberty(cell, vals):
         if g is None:
             return [f"{path.name} has no {cell}: run `make lib`"]
         vdd = report.CORNERS[corner][1]
-        leak = leakages(g, c.ins)
+        pins = c.ins + (c.outs if c.state else [])
+        leak = leakages(g, pins)
+        for pin, rel, typ in c.constraints:
+            for e in ("rise", "fall"):
+                name = report.check_label({"pin": pin, "related": rel, "type": typ}, e)
+                want = check_first(g, pin, rel, typ, e) * 1e3
+                got = vals.get((name, corner), {}).get("ours")
+                if got is None or abs(got - want) > 0.005:
+                    miss.append(f"{typ} {pin} {e} {corner}: report {got}, Liberty {want:.4g}")
         for a in arcs:
             t = timing(g, a["in"], a["out"])
             e = ("rise", "fall") if a["positive"] else ("fall", "rise")
             i, o = a["in"], a["out"]
-            checks = [(f"delay, {i} {e[0]} to {o} rise", first_value(t, "cell_rise") * 1e3, 0.02, 2.0),
-                      (f"delay, {i} {e[1]} to {o} fall", first_value(t, "cell_fall") * 1e3, 0.02, 2.0),
-                      (f"output slew, {i} to {o}, {o} rise (20-80 %)", first_value(t, "rise_transition") * 1e3, 0.05, 2.0),
-                      (f"output slew, {i} to {o}, {o} fall (20-80 %)", first_value(t, "fall_transition") * 1e3, 0.05, 2.0)]
+            # the output edges the Liberty has tables for (a state-holding cell's arc: one)
+            have = {x.kind for x in t.groups}
+            checks = [(name, first_value(t, kind) * 1e3, rel, 2.0) for name, kind, rel in (
+                (f"delay, {i} {e[0]} to {o} rise", "cell_rise", 0.02),
+                (f"delay, {i} {e[1]} to {o} fall", "cell_fall", 0.02),
+                (f"output slew, {i} to {o}, {o} rise (20-80 %)", "rise_transition", 0.05),
+                (f"output slew, {i} to {o}, {o} fall (20-80 %)", "fall_transition", 0.05)) if kind in have]
             if not c.tel:
                 st = lambda b: "".join(str(b if p == i else a["side"][p]) for p in c.ins)  # noqa: E731
                 rise_p = fall_p = None
@@ -238,16 +294,16 @@ def against_liberty(cell, vals):
                            (f"supply energy, {i} to {o}, per {i} fall",
                             out_f * 1e3 + (0 if a["positive"] else cv2) + leak[st(0)] * report.PHASE * 1e3, 0.10, 0.0)]
             for name, want, rel, absol in checks:
-                got = vals[(name, corner)]["ours"]
-                if abs(got - want) > max(rel * abs(want), absol):
+                got = vals.get((name, corner), {}).get("ours")
+                if got is None or abs(got - want) > max(rel * abs(want), absol):
                     miss.append(f"{name} {corner}: report {got}, Liberty {want:.4g}")
         n = len(leak)
-        got = vals[(f"leakage, mean over the {n} input states", corner)]["ours"]
-        want = sum(leak.values()) / n
-        if abs(got - want) > 0.10 * want:
-            miss.append(f"leakage mean {corner}: report {got}, Liberty {want:.4g}")
+        got = vals.get((f"leakage, mean over the {n} {'states' if c.state else 'input states'}", corner), {}).get("ours")
+        want = sum(leak.values()) / n if n else None
+        if got is None or want is None or abs(got - want) > 0.10 * want:
+            miss.append(f"leakage mean {corner}: report {got}, Liberty {want if want is None else f'{want:.4g}'}")
         for key, want in leak.items():
-            row = vals.get((f"leakage, {' '.join(f'{p}={b}' for p, b in zip(c.ins, key))}", corner))
+            row = vals.get((f"leakage, {' '.join(f'{p}={b}' for p, b in zip(pins, key))}", corner))
             if row is not None and abs(row["ours"] - want) > 0.10 * want:
                 miss.append(f"leakage {key} {corner}: report {row['ours']}, Liberty {want:.4g}")
     return miss
@@ -347,7 +403,7 @@ def test_kit_columns_are_the_extracted_kit_cells(fresh, unextracted, cell):
         worst = 0.0
         for corner in report.CORNERS:
             for j, a in enumerate(m["arcs"]):
-                for edge in ("rise", "fall"):
+                for edge in a["edges"]:
                     name = next(x for x in delay_rows(old, corner) if x.startswith(f"delay, {a['in']} ")
                                 and x.endswith(f" to {a['out']} {edge}"))
                     rep, ext = old[(name, corner)][lab], vals[(name, corner)][lab]
@@ -366,6 +422,21 @@ def test_kit_columns_are_the_extracted_kit_cells(fresh, unextracted, cell):
 
 # --- damaged reports ----------------------------------------------------------
 
+def swap_pair(vals, kind, corner):
+    """The rows a swap damages: a delay (slew) row and the next, the first such pair
+    whose values differ by more than the Liberty check's tolerance (5 %, 2 ps), else
+    the first pair (a swap within the tolerance: only the fresh bench sees it)."""
+    prefix = "delay, " if "delays" in kind else "output slew, "
+    rows = [k for k in vals if k[0].startswith(prefix) and k[1] == corner]
+    pairs = list(zip(rows, rows[1:]))
+    return next((p for p in pairs if past_liberty_tolerance(vals, *p)), pairs[0])
+
+
+def past_liberty_tolerance(vals, r, f):
+    a, b = vals[r]["ours"], vals[f]["ours"]
+    return abs(a - b) > max(0.05 * abs(b), 0.05 * abs(a), 2.0)
+
+
 def damaged(cell, vals, kind):
     """A copy of a parsed report with one kind of damage; the rows it picks are the
     first of their kind, so any cell serves."""
@@ -383,11 +454,11 @@ def damaged(cell, vals, kind):
         for c in kits:
             bad[first("delay, ")][c] *= 1.015
     elif kind in ("rise and fall delays swapped", "rise and fall slews swapped"):
-        # each arc's rise row is followed by its fall row
-        keys = list(bad)
+        # a delay (slew) row and the next: the same arc's other edge, or for an arc with
+        # one edge the next arc's; the first such pair whose values differ by more than
+        # the Liberty check's tolerance (5 %, 2 ps), else the first
         for corner in report.CORNERS:
-            r = first("delay, " if "delays" in kind else "output slew, ", corner)
-            f = keys[keys.index(r) + 1]
+            r, f = swap_pair(bad, kind, corner)
             bad[r], bad[f] = bad[f], bad[r]
     elif kind == "our leakage doubled":
         bad[first("leakage, mean", "slow")]["ours"] *= 2
@@ -411,6 +482,18 @@ def damaged(cell, vals, kind):
         bad[(report.TEVAL_LOSS, "typ")]["ours"] /= 2
     elif kind == "a kit netlist's output rail gap +1.5 %":
         bad[first("output rail gap")][kits[-1]] *= 1.015
+    elif kind == "a rail delay match +1 ps":
+        bad[first("rail delay match, ")]["ours"] += 1.0
+    elif kind == "the largest rail delay match -1 ps":
+        bad[(report.RAIL_MATCH, "typ")]["ours"] -= 1.0
+    elif kind == "our setup time +0.1 ps":
+        bad[first("setup, ")]["ours"] += 0.1
+    elif kind == "our slow hold time left out":
+        bad[first("hold, ", "slow")]["ours"] = None
+    elif kind == "an energy per TEL cycle after another datum +2 %":
+        k = next(k for k in bad if k[0].startswith("supply energy per TEL cycle, ") and ", after " in k[0]
+                 and len(set(k[0][len("supply energy per TEL cycle, "):].split(", after "))) == 2)
+        bad[k]["ours"] *= 1.02
     else:
         raise ValueError(kind)
     return bad
@@ -421,18 +504,28 @@ COMMON = ["our delay halved", "our slow delay +3 %", "a kit column's delay halve
           "the arc delay ratio x0.985", "our energy doubled"]
 SINGLE_RAIL = ["the kit Liberty typ delay +0.1 %", "the kit Liberty slow slew left out", "delay per area x1.015"]
 TEL = ["an output rail gap off by 2x", "t_eval loss halved", "a kit netlist's output rail gap +1.5 %"]
+# by what the spec names: TEL clocks (an encoder), constraints, a state (a decoder's TEL cycles)
+ENCODER = ["a rail delay match +1 ps", "the largest rail delay match -1 ps"]
+CHECKS = ["our setup time +0.1 ps", "our slow hold time left out"]
+STATE = ["an energy per TEL cycle after another datum +2 %"]
 # which checks must catch each kind besides the fresh bench: our Liberty, the kit Liberty, the rows
 ALSO = {"our delay halved": "liberty", "rise and fall slews swapped": "liberty", "our leakage doubled": "liberty",
         "a kit column's delay halved": "rows", "the arc delay ratio x0.985": "rows", "delay per area x1.015": "rows",
         "an output rail gap off by 2x": "rows", "t_eval loss halved": "rows",
-        "the kit Liberty typ delay +0.1 %": "kit", "the kit Liberty slow slew left out": "kit"}
+        "the kit Liberty typ delay +0.1 %": "kit", "the kit Liberty slow slew left out": "kit",
+        "a rail delay match +1 ps": "rows", "the largest rail delay match -1 ps": "rows",
+        "our setup time +0.1 ps": "liberty", "our slow hold time left out": "liberty"}
 
 
 def cases():
     out = []
     for cell in CELLS:
-        single = cellspec.tel(cell) is None
-        out += [(cell, k) for k in COMMON + (SINGLE_RAIL if single else TEL)]
+        tel = cellspec.tel(cell)
+        kinds = COMMON + (SINGLE_RAIL if tel is None else TEL if tel["outputs"] else [])
+        kinds += ENCODER if tel and tel.get("clocks") else []
+        kinds += CHECKS if cellspec.constraints(cell) else []
+        kinds += STATE if tel and cellspec.state(cell) else []
+        out += [(cell, k) for k in kinds]
     return out
 
 
@@ -442,6 +535,9 @@ def test_damaged_report_fails(fresh, kit, cell, kind):
     bad = damaged(cell, vals, kind)
     assert stale(bad, fresh(cell)[0]), kind
     also = ALSO.get(kind)
+    if "swapped" in kind and not any(past_liberty_tolerance(vals, *swap_pair(vals, kind, c)) for c in report.CORNERS):
+        also = None
+        print(f"{cell}: ({kind}) no two such rows differ past the Liberty check's tolerance: the fresh bench only")
     if also == "liberty":
         assert against_liberty(cell, bad), kind
     elif also == "kit":

@@ -1,7 +1,8 @@
 """The unmet list: every figure a spec's goal names is either met or a row of
 unmet.tsv with its measured value; only the named figures are measured; goals
-against the kit and the t_eval goal come from the committed report (like for
-like), and damaged lists and reports fail. CI prints the list."""
+against the kit, the t_eval and rail delay match goals come from the committed
+report (like for like), a decoder's resolution from the TEL chain's margin
+report; damaged lists and reports fail. CI prints the list."""
 import re
 import subprocess
 import sys
@@ -56,11 +57,13 @@ EMPTY = libcompare.parse("library (none) { }")
 @pytest.mark.parametrize("cell", CELLS)
 def test_only_named_figures_measured(cell):
     """No goal, no measurement (a TEL cell has no A -> Y arc to read); the report
-    goals need no Liberty at all."""
+    and chain goals need no Liberty at all."""
     assert unmet.measure(cell, [], EMPTY, unmet.REPORTS) == {}
-    named = [g for g in cellspec.goals(cell) if g in unmet.FROM_REPORT]
+    named = [g for g in cellspec.goals(cell) if g in unmet.FROM_REPORT or unmet.FROM_CHAIN.fullmatch(g)]
     got = unmet.measure(cell, named, EMPTY, unmet.REPORTS)
-    assert sorted(got) == sorted(named) and all(w.startswith(f"reports/{cell}.md") for _, w in got.values())
+    assert sorted(got) == sorted(named)
+    for g, (_, w) in got.items():
+        assert w.startswith(f"reports/{cell}.md" if g in unmet.FROM_REPORT else f"reports/{unmet.CHAIN}"), (g, w)
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -82,12 +85,19 @@ def report_goals():
     return [(c, g) for c in CELLS for g in cellspec.goals(c) if g in unmet.FROM_REPORT]
 
 
+def chain_goals():
+    """(cell, goal) for every goal a spec names that the TEL chain's margin report gives."""
+    return [(c, g) for c in CELLS for g in cellspec.goals(c) if unmet.FROM_CHAIN.fullmatch(g)]
+
+
 def row_of(cell, goal):
     """(row name, column) of a goal's typ entry in the report."""
     if goal == "delay_per_area_vs_kit":
         return report.DPA, "ours / kit"
     if goal == "teval_loss_typ_ps":
         return report.TEVAL_LOSS, "ours"
+    if goal == "rail_delay_match_typ_ps":
+        return report.RAIL_MATCH, "ours"
     kits = list(cellspec.kit_netlists(cell))
     return report.ARC_RATIO, f"ours / {'kit' if kits == ['kit'] else kits[0]}"
 
@@ -107,16 +117,43 @@ def with_value(text, name, corner, column, value):
     return "\n".join(out) + "\n"
 
 
+def chain_entry(goal):
+    """(corner, temp) of a chain goal's entry."""
+    return unmet.FROM_CHAIN.fullmatch(goal).groups()
+
+
+def chain_with(text, goal, value):
+    """The chain's margin report with the resolution at the goal's corner and temperature
+    written as value (value a string: as is)."""
+    corner, temp = chain_entry(goal)
+    out, head, done = [], None, False
+    for line in text.splitlines():
+        c = [x.strip() for x in line.strip().strip("|").split("|")] if line.startswith("|") else []
+        if c[:2] == ["corner", "temp C"] and not done:
+            head = c
+        elif head and len(c) == len(head) and c[:2] == [corner, temp]:
+            # the first table's entry only (the chain report's other tables share its first columns)
+            c[head.index("resolution ps")] = value if isinstance(value, str) else f"{value:.2f}"
+            line = "| " + " | ".join(c) + " |"
+            head, done = None, True
+        out.append(line)
+    assert out != text.splitlines(), f"no resolution at {corner} {temp} C in reports/{unmet.CHAIN}"
+    return "\n".join(out) + "\n"
+
+
 def reports_with(rundir, cell, goal, value):
-    """Copies of every committed report, the one goal's typ entry written as value."""
+    """Copies of every committed report (the cells' and the chain's), the one goal's
+    entry (typ, or the chain's corner and temperature) written as value."""
     out = rundir / "reports"
     out.mkdir(exist_ok=True)
-    for c in CELLS:
-        text = (ROOT / "reports" / f"{c}.md").read_text()
-        if c == cell:
+    for f in (ROOT / "reports").glob("*.md"):
+        text = f.read_text()
+        if f.name == f"{cell}.md" and goal in unmet.FROM_REPORT:
             name, col = row_of(cell, goal)
             text = with_value(text, name, "typ", col, value)
-        (out / f"{c}.md").write_text(text)
+        elif f.name == unmet.CHAIN and unmet.FROM_CHAIN.fullmatch(goal):
+            text = chain_with(text, goal, value)
+        (out / f.name).write_text(text)
     return out
 
 
@@ -144,6 +181,30 @@ def run_unmet(*args):
                           capture_output=True, text=True)
 
 
+def chain_resolution(text, goal):
+    """The resolution entry (text) of the chain report's table at the goal's condition."""
+    corner, temp = chain_entry(goal)
+    head = None
+    for line in text.splitlines():
+        c = [x.strip() for x in line.strip().strip("|").split("|")] if line.startswith("|") else []
+        if c[:2] == ["corner", "temp C"]:
+            head = c
+        elif head and c[:2] == [corner, temp]:
+            return c[head.index("resolution ps")]
+    return None
+
+
+@pytest.mark.parametrize("cell,goal", chain_goals())
+def test_goal_read_from_chain(cell, goal):
+    rows = [r for r in unmet.figures() if r[0] == cell and r[1] == goal]
+    assert len(rows) == 1
+    v, where = rows[0][3], rows[0][5]
+    entry = chain_resolution((ROOT / "reports" / unmet.CHAIN).read_text(), goal)
+    assert entry is not None and v == float(entry.lstrip("> ")), (v, entry)
+    assert where.startswith(f"reports/{unmet.CHAIN}"), where
+    print(f"{cell}.{goal} = {v} from reports/{unmet.CHAIN} ({'met' if rows[0][4] else 'unmet'})")
+
+
 @pytest.mark.parametrize("cell,goal", report_goals())
 def test_goal_read_from_report(cell, goal):
     rows = [r for r in unmet.figures() if r[0] == cell and r[1] == goal]
@@ -155,7 +216,7 @@ def test_goal_read_from_report(cell, goal):
     print(f"{cell}.{goal} = {v} from reports/{cell}.md ({'met' if rows[0][4] else 'unmet'})")
 
 
-@pytest.mark.parametrize("cell,goal", report_goals())
+@pytest.mark.parametrize("cell,goal", report_goals() + chain_goals())
 @pytest.mark.parametrize("factor,why", [(1.015, "1.5 % over its measured value"), (0.985, "1.5 % under it"),
                                         (None, "missing")])
 def test_damaged_list_fails(rundir, cell, goal, factor, why):
@@ -166,14 +227,14 @@ def test_damaged_list_fails(rundir, cell, goal, factor, why):
     print(f"unmet.tsv with the {cell}.{goal} row {why} (report at {v}): caught")
 
 
-@pytest.mark.parametrize("cell,goal", report_goals())
+@pytest.mark.parametrize("cell,goal", report_goals() + chain_goals())
 def test_list_within_tolerance_passes(rundir, cell, goal):
     v = missed(cell, goal)
     p = run_unmet("--list", list_with(rundir, cell, goal, v * 1.005), "--reports", reports_with(rundir, cell, goal, v))
     assert p.returncode == 0, p.stdout + p.stderr
 
 
-@pytest.mark.parametrize("cell,goal", report_goals())
+@pytest.mark.parametrize("cell,goal", report_goals() + chain_goals())
 def test_damaged_report_fails_the_list(rundir, cell, goal):
     """A report that says the other thing than the committed one (the goal just met
     where it is missed, or just missed where met) fails the committed list."""
@@ -226,3 +287,40 @@ def test_kit_goal_not_from_liberties(rundir, kit, cell):
                   "--reports", reports_with(rundir, cell, "delay_per_area_vs_kit", m))
     assert p.returncode == 1, p.stdout
     print(f"{cell}: {v:.3f} from the report (both extracted); Liberty over kit Liberty would say {lib:.3f}: caught")
+
+
+@pytest.mark.parametrize("cell,goal", chain_goals())
+def test_chain_report_missing_or_not_measured_fails(rundir, cell, goal):
+    """No chain report, one whose resolution was given on the command line, one whose
+    decoder is another cell, one without the goal's condition: each a clear error."""
+    src = reports_with(rundir, cell, goal, missed(cell, goal))
+    cases = {"missing": None,
+             "not measured": lambda t: t + "\nResolution given on the command line (5 ps), not measured.\n",
+             "another decoder": lambda t: re.sub(r"gap at `(\w+)`", "gap at `nosuch`", t),
+             "no such condition": lambda t: "\n".join(
+                 l for l in t.splitlines() if not re.match(r"\|\s*{}\s*\|\s*{}\s*\|".format(*chain_entry(goal)), l))}
+    for why, change in cases.items():
+        d = rundir / why.replace(" ", "_")
+        d.mkdir()
+        for f in src.glob("*.md"):
+            if f.name != unmet.CHAIN:
+                (d / f.name).write_text(f.read_text())
+            elif change:
+                (d / f.name).write_text(change(f.read_text()))
+        p = run_unmet("--reports", d)
+        out = p.stdout + p.stderr
+        assert p.returncode == 1 and "checks/margin.py" in out and "Traceback" not in out, (why, out)
+        print(f"chain report {why}: {out.strip().splitlines()[-1]}")
+
+
+@pytest.mark.parametrize("cell,goal", chain_goals())
+def test_chain_unresolved_is_at_least_the_bracket(rundir, cell, goal):
+    """A resolution not found within the bisection bracket ("> TOP") counts as the top
+    of the bracket, and the row says so."""
+    d = rundir / "reports"
+    d.mkdir()
+    for f in (ROOT / "reports").glob("*.md"):
+        t = f.read_text()
+        (d / f.name).write_text(chain_with(t, goal, "> 64") if f.name == unmet.CHAIN else t)
+    v, where = unmet.measure(cell, [goal], EMPTY, d)[goal]
+    assert v == 64.0 and "at least" in where, (v, where)

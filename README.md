@@ -10,6 +10,8 @@ extraction, characterization, a routed block and the block's own DRC and LVS.
 | `setro_dly2_1` | the fixed delay that sets t_eval in the TEL scheme | 7 sites, 12.70 um2 |
 | `setro_ddpl_and2_1` | SC-DDPL AND2/NAND2 on TEL rail pairs: A AN B BN in, Y YN out | 18 sites, 32.66 um2 |
 | `setro_ddpl_xor2_1` | SC-DDPL XOR2/XNOR2 on TEL rail pairs | 17 sites, 30.84 um2 |
+| `setro_s2tel_1` | single rail to TEL (the encoder): A, CK, CKD in, Y YN out; A must hold still while CK is high (setup and hold) | 13 sites, 23.59 um2 |
+| `setro_tel2s_1` | TEL to single rail (the decoder latch): D DN in, Q out, 1 when D rose first, held through precharge | 11 sites, 19.96 um2 |
 
 The TEL gates are the all-NAND template of the SC-DDPL paper (4 NAND2 and two
 fan-in-balanced NAND3, or 6 NAND2), each drawn as one cell: the evaluation
@@ -56,7 +58,7 @@ from the last run.
 - `views -kit KITCELL`: a kit cell read from the kit GDS and extracted by the
   same Magic script into `build/views/kit/KITCELL/`, so a kit peer is
   measured like for like with our cell.
-- `char`: one ngspice session per cell and corner on the parasitic netlist
+- `char`: one ngspice session per cell and corner for the tables, on the parasitic netlist
   (a DC circuit for every input state, then one circuit per grid point with
   one instance per arc, each as long as its load needs); every arc from an
   input to an output that depends on it, its side inputs at values that let
@@ -73,6 +75,27 @@ from the last run.
   specify delays are written only from a netlist of the committed `.mag`
   (otherwise `char` refuses and names `views`), and every output path is
   checked before ngspice starts.
+- A cell whose spec has `constraints {{PIN RELATED TYPE} ...}` (PIN must hold
+  still while RELATED is high, e.g. the encoder's A against CK) gets no delay
+  arcs from PIN; its capacitance is measured where no output follows it, and
+  each check (`non_seq_setup_rising`, `non_seq_hold_falling`) gets
+  `rise_constraint` and `fall_constraint` tables (CONSTRAINT_4x4: PIN's slew
+  by RELATED's) found by bisection: PIN's edge moves toward RELATED's until
+  an output crosses 50 % a different number of times than with PIN's edge
+  far away, a crossing moves by more than 10 % of its delay from the start of
+  RELATED's ramp, or an output's max or min moves by more than 10 % VDD, over
+  one window per table point (from the earliest try's PIN ramp to half of
+  both ramps + 0.3 ns + half of PIN's ramp + half of RELATED's + 0.4 ns +
+  the quiet time per pF x 1 fF after RELATED's 50 % point; outputs loaded
+  with 1 fF); the bracket, +-(half of both ramps + 0.3 ns), is halved a fixed
+  count of times, to 1 ps, one short ngspice session a step, the step bound
+  20 ps or a sixteenth of the faster ramp.
+- A cell whose spec has `state {VAR {set EXPR reset EXPR}}` (a latch) gets a
+  `statetable`, `state_function` on the output that shows VAR, arcs of one
+  edge where only one edge moves the output (each measured from the state it
+  needs, set up first by a vector that forces it), and leakage per input
+  vector and held state (`when` names the output), each held state set for
+  the DC run by nodesets from a run at a vector forcing it.
 - `template`: measures the kit's row rules (rails, NWell and pSD edges, taps,
   pins) from its GDS and LEF into `template.tcl`.
 
@@ -80,7 +103,9 @@ A cell is one folder `cells/CELL/`: the hand-placed `.mag`, the hand-written
 `.cdl`, the Verilog model, `spec.tcl` and the generated LEF. The spec (a Tcl
 dict, read by `checks/cellspec.py` for the Python gates) gives the pins with
 direction, use and each output's `function`, the TEL pairs of a TEL cell
-(`tel {inputs {{A AN} {B BN}} outputs {{Y YN}}}`), the kit netlists the cell
+(`tel {inputs {{A AN} {B BN}} outputs {{Y YN}}}`; an encoder adds `clocks {CK
+CKD}`, its clock and the t_eval-delayed copy), a latch's `state`, timing
+checks in place of a pin's arcs (`constraints`), the kit netlists the cell
 is measured beside (`kit_netlists`, or one `kit_peer`) and the goals. Its
 damaged copies live in `tests/cases/CELL/` with a manifest `cases.tsv`
 (file, gate, expect, why). Adding a cell touches no other file: every gate
@@ -93,11 +118,12 @@ picked up by each).
 | --- | --- |
 | DRC (`checks/drc.py`) | any marker of the kit's `run_drc.py --no_density`, every kind counted, on the lone cell and on abutment rows with kit cells (plain and flipped); a top cell with nothing on Activ, GatPoly or Metal1 (empty, or another kit's layers) |
 | LVS (`checks/lvs.py`) | anything but "Netlists match" with every device an exact match and every pin paired with the pin of its exact name (case included, as spelled in the CDL), read from the reports |
-| function (`tests/bench/function.py`) | parasitic netlist at typ and slow sampling differently from the Verilog model in Icarus: a bit pattern for single-rail cells; for TEL cells every datum and every pair of consecutive data (17 cycles: precharge, the datum's rails first and their partners 300 ps later, post-evaluation, all falling), rail levels sampled at the end of precharge, mid-evaluation and the end of post-evaluation, and the output datum decoded from which output rail rose first (by at least 50 ps) |
+| function (`tests/bench/function.py`) | parasitic netlist at typ and slow sampling differently from the Verilog model in Icarus: a bit pattern for single-rail cells; for TEL cells every datum and every pair of consecutive data (17 cycles: precharge, the datum's rails first and their partners 300 ps later, post-evaluation, all falling), rail levels sampled at the end of precharge, mid-evaluation and the end of post-evaluation, and the output datum decoded from which output rail rose first (by at least 50 ps); a TEL encoder (`clocks`): each value of its data and each pair of consecutive values, set while CK is low, CK and CKD 300 ps apart, the same samples and decoding; a TEL decoder (`state`): each rail order and each pair of orders, Q sampled at the end of precharge (still the last datum), mid-evaluation and the end of post-evaluation; for both, the count of output changes in each cycle must equal the model's |
 | views | a layout of another process accepted; two runs giving other bytes; committed LEF not equal to the regenerated one; a LEF off its GDS (`checks/lefcheck.py`: ORIGIN, FOREIGN, SIZE, pins on their net and covering its Metal1.pin shapes, OBS covering the other Metal1, antenna areas); a Liberty value off a fresh `char` by more than 1 % (0.5 ps); a Liberty not made from the committed layout; specify delays not from the Liberty; a KLayout XOR equal to a kit cell |
-| independent bench (`tests/bench/indep.py`) | any Liberty entry off its own simulation of each arc under the Liberty's own `when` (every point of every delay, transition and power table, pin capacitance and its ranges, leakage of each state and the mean), an arc missing or extra, a `when` that does not name every other input once, does not let the input through or lets another output move, `function` unlike the Verilog model in Icarus or the netlist's DC states, timing_sense unlike the function, area unlike the GDS prBoundary, a table index, template or limit unlike `lib/grid.tcl` |
-| block (`block/`) | the routed block (generated from the specs by `block/gen_block.py`: every single-rail cell as a delay chain between kit flops, every other cell once with each input from and each output to its own kit flop) not reaching its final GDS with every instance powered; its DRC or LVS; STA at typ and slow not met through every output pin of every cell, or a slew or capacitance limit broken; a flow setting off `block/spec.tcl` |
-| cases (`tests/test_cell_cases.py`) | a damaged copy of `tests/cases/CELL/cases.tsv` not failing the gate its row names (or an at-limit copy failing) |
+| independent bench (`tests/bench/indep.py`) | any Liberty entry off its own simulation of each arc under the Liberty's own `when` (every point of every delay, transition and power table, pin capacitance and its ranges, leakage of each state and the mean), an arc missing or extra, a `when` that does not name every other input once, does not let the input through or lets another output move, `function` unlike the Verilog model in Icarus or the netlist's DC states, timing_sense unlike the function, area unlike the GDS prBoundary, a table index, template or limit unlike `lib/grid.tcl`; a constrained pin with a delay arc, a timing check missing or extra (related pin, type, `when` under which the pin moves an output), any setup or hold table point off the bench's own bisection (same definition, its own code and a 2 ps step) by more than max(2 ps, 5 %); a latch's statetable unlike the spec's set and reset or, with `state_function`, unlike the model run as sequences, a one-edge arc with the other edge's tables or the wrong timing_sense, each arc simulated from the state the model names (set up by a forcing vector and a walk), leakage of each held state (reached by a DC walk, its Q read back) |
+| block (`block/`) | the routed block (generated from the specs by `block/gen_block.py`: every single-rail cell as a delay chain between kit flops, every other cell once with each input from and each output to its own kit flop; a pin the spec constrains is launched on the clock's falling edge) not reaching its final GDS with every instance powered; its DRC or LVS; STA at typ and slow not met through every output pin of every cell, or a slew or capacitance limit broken; a constrained pin's setup or hold missed (timed from STA's derated arrival windows at the pin and its related pin against the largest entry of each check's tables: OpenSTA keeps no cycle accounting for non-sequential checks); a flow setting off `block/spec.tcl` |
+| TEL chain margin (`checks/margin.py`, `chain/tel_chain.v`) | the post-extraction TEL path (ideal CK; CKD from the delay cell; two encoders; four levels of TEL gates; the decoder; each net with its wire capacitance from a one-row placement) at typ, slow and fast and -40, 27, 125 and 150 C: Q unlike the Verilog model of the chain (the same `.v` in Icarus) in any cycle, the decoder's rails not settled in a half-period, or a margin (the smallest rail gap at the decoder minus the decoder's resolution: the smallest gap that 16 mismatch samples, kit `_mismatch` sections, fixed seed, all decode right in both orders) not above 0; `reports/tel_chain.md` unlike a fresh run |
+| cases (`tests/test_cell_cases.py`) | a damaged copy of `tests/cases/CELL/cases.tsv` not failing the gate its row names (drc, lvs, function or margin; or an at-limit copy failing); the planted fault of the statement of work, the delay cell one stage short (`tests/cases/setro_dly2_1/one_stage_short.mag`), fails the margin check |
 | unmet list | a goal of a spec not met and not in `unmet.tsv`, or listed but met |
 | sign-off (`scripts/signoff.py`) | this run's table of key figures (a row per cell, a column per gate) unlike the committed `reports/signoff.md`, or a gate that left no figure for a cell |
 
@@ -114,8 +140,22 @@ the same netlist in kit cells and the WDDL gate of kit cells; for
 from the kit GDS with our Magic script, all measured by one bench, and a
 picture of the layout. TEL cells also get the supply energy per TEL cycle
 and the output rail gap for each datum with 200 ps input rail gaps (the
-t_eval loss). A single kit peer keeps the kit Liberty as a reference column.
-Every goal stated against the kit takes this like-for-like measurement.
+t_eval loss). The encoder (beside Fig. 6 of the paper in kit cells, 2
+sg13g2_mux2_1 + 2 sg13g2_and2_1) also gets the rail delay match (CK to the
+first rail against CKD to the second, per datum), its setup and hold at the
+first table point, the energy per TEL cycle per datum and the output rail
+gap; the decoder (beside the same latch in 4 sg13g2_nand2_1) its one-edge
+arcs, each from the state it needs, leakage per held state and the energy
+per TEL cycle per rail order. A single kit peer keeps the kit Liberty as a
+reference column. Every goal stated against the kit takes this like-for-like
+measurement.
+
+`reports/tel_chain.md`: the TEL chain margin table (t_eval, the smallest
+rail gap at the decoder, the decoder's resolution and the margin, Q right
+and rails settled, per corner and temperature), the worst case, the chain's
+instances with their layouts and the bench settings (wire capacitance per
+net, period, mismatch samples), written by `python3 checks/margin.py
+--report reports/tel_chain.md`.
 
 `reports/signoff.md`: a row per cell, a column per gate with its key figure
 (markers, match, worst deviation from the independent bench, area, delay),

@@ -71,6 +71,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cellspec  # noqa: E402
 from common import GateError, fresh_run_dir, kit_root  # noqa: E402
+from waves import crossing, read_wrdata, value_at  # noqa: E402
 
 TOOL = "margin"
 CORNERS = {"typ": ("mos_tt", 1.20), "slow": ("mos_ss", 1.08), "fast": ("mos_ff", 1.32)}
@@ -418,47 +419,6 @@ def ngspice(deck, rundir):
     if p.returncode != 0 or re.search(r"^\s*Error|fatal|singular matrix|timestep too small", log, re.I | re.M):
         tail = " | ".join(log.strip().splitlines()[-3:])
         raise RuntimeError(f"ngspice failed on {deck}: {tail}")
-
-
-def read_wrdata(path):
-    with open(path) as f:
-        head = f.readline().split()
-        cols = [[] for _ in head]
-        for line in f:
-            p = line.split()
-            if len(p) == len(head):
-                for i, x in enumerate(p):
-                    cols[i].append(float(x))
-    return dict(zip(head, cols))
-
-
-def _idx(t, x):
-    lo, hi = 0, len(t)
-    while lo < hi:
-        m = (lo + hi) // 2
-        if t[m] < x:
-            lo = m + 1
-        else:
-            hi = m
-    return lo
-
-
-def value_at(t, v, x):
-    k = min(max(_idx(t, x), 1), len(t) - 1)
-    return v[k - 1] + (v[k] - v[k - 1]) * (x - t[k - 1]) / (t[k] - t[k - 1])
-
-
-def crossing(t, v, level, a, b, rising=True):
-    """First crossing of level in [a, b) (s), or None."""
-    for k in range(max(_idx(t, a) - 1, 0), len(t) - 1):
-        if t[k] >= b:
-            break
-        lo, hi = v[k] - level, v[k + 1] - level
-        if (rising and lo < 0 <= hi) or (not rising and lo > 0 >= hi):
-            tc = t[k] + (t[k + 1] - t[k]) * lo / (lo - hi)
-            if a <= tc < b:
-                return tc
-    return None
 
 
 def level(v, vdd):

@@ -118,7 +118,9 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 REPO = HERE.parent.parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(REPO / "checks"))
 import liberty  # noqa: E402
+from waves import index as _bisect, read_wrdata, value_at  # noqa: E402
 
 CORNERS = {
     "typ": {"section": "mos_tt", "vdd": 1.20, "temp": 27.0},
@@ -626,31 +628,7 @@ def run_ngspice(deck, rundir):
     return log
 
 
-def read_wrdata(path):
-    with open(path) as f:
-        head = f.readline().split()
-        cols = [[] for _ in head]
-        for line in f:
-            p = line.split()
-            if len(p) != len(head):
-                continue
-            for i, x in enumerate(p):
-                cols[i].append(float(x))
-    return dict(zip(head, cols))
-
-
 # --- waveform arithmetic ----------------------------------------------------------
-def _bisect(t, x):
-    lo, hi = 0, len(t)
-    while lo < hi:
-        m = (lo + hi) // 2
-        if t[m] < x:
-            lo = m + 1
-        else:
-            hi = m
-    return lo
-
-
 def cross(t, v, level, t_from, rising):
     """First time >= t_from at which v crosses level in the given direction."""
     for k in range(max(_bisect(t, t_from) - 1, 0), len(t) - 1):
@@ -675,11 +653,6 @@ def integrate(t, y, t0, t1):
         yb = y[k] + (y[k + 1] - y[k]) * (b - t[k]) / (t[k + 1] - t[k])
         tot += 0.5 * (ya + yb) * (b - a)
     return tot
-
-
-def value_at(t, v, x):
-    k = min(max(_bisect(t, x), 1), len(t) - 1)
-    return v[k - 1] + (v[k] - v[k - 1]) * (x - t[k - 1]) / (t[k] - t[k - 1])
 
 
 def on_step(x, q=None):

@@ -8,6 +8,8 @@ set steps {
     views    "views CELL \[-mag F\] \[-outdir D\]  GDS, LEF, LVS and parasitic SPICE, Verilog stub
   views -kit KITCELL \[-outdir D\]   a kit cell from the kit GDS, extracted the same way"
     char     "char CELL -corner C -temp T       ngspice characterization, Liberty"
+    leak     "leak CELL\[:NETLIST\] -mf 1,2,3,4 \[-corner C\] \[-temp T\] \[-teval PS\]  energy per cycle, NED, NSD, rail skew
+  leak CELL:NETLIST ...               the same for a kit netlist of the cell's spec (the references)"
     template "template \[-check\]                 measure the kit's row rules into template.tcl"
     kit      "kit                               check the kit at PDK_ROOT"
 }

@@ -12,9 +12,11 @@ dict (`return {...}`), read here by tclsh itself, so Tcl quoting is Tcl's:
                 holds, 0 where reset holds, else keeps; an output function may name VAR)
   constraints   {{PIN RELATED TYPE} ...}   PIN must hold still while RELATED is high: Liberty
                 timing checks of TYPE (non_seq_setup_rising, non_seq_hold_falling), no delay arcs
-  kit_netlists  {NAME {title TEXT insts {{KITCELL {PIN NET ...}} ...}} ...}
+  kit_netlists  {NAME {title TEXT [protocol tel|rtz] insts {{KITCELL {PIN NET ...}} ...}} ...}
                 a netlist of kit cells measured beside ours; nets named like
-                our pins are our pins, VDD and VSS the supplies
+                our pins are our pins, VDD and VSS the supplies; protocol (for
+                `leak`): tel (default, both rails of a pair rise, the datum's
+                first) or rtz (return to zero, as WDDL: only the datum's rail rises)
   goals         {FIGURE {min X | max X} ...}
   kit_peer, kit_peer_pins   (single-input cells: one kit cell, its pin map)
 """
@@ -71,7 +73,9 @@ dict for {key val} $spec {
                 foreach i [dict get $d insts] {
                     lappend insts [json::write array [s [lindex $i 0]] [strdict [lindex $i 1]]]
                 }
-                lappend n $name [json::write object title [s [dict get $d title]] insts [json::write array {*}$insts]]
+                set proto [expr {[dict exists $d protocol] ? [dict get $d protocol] : "tel"}]
+                lappend n $name [json::write object title [s [dict get $d title]] insts [json::write array {*}$insts] \
+                    protocol [s $proto]]
             }
             lappend out kit_netlists [json::write object {*}$n]
         }
@@ -168,14 +172,17 @@ def goals(cell, path=None):
 
 
 def kit_netlists(cell, path=None):
-    """{name: {"title": str, "insts": [[kitcell, {pin: net}], ...]}}; a cell with only
+    """{name: {"title": str, "insts": [[kitcell, {pin: net}], ...], "protocol": "tel" or "rtz"}}
+    (rtz: return-to-zero dual rail, one rail of each pair rises; tel: both, the datum's
+    first); a cell with only
     kit_peer/kit_peer_pins gives one netlist "kit" of that one kit cell."""
     s = load(cell, path)
     if "kit_netlists" in s:
         return s["kit_netlists"]
     if "kit_peer" in s:
         pm = s.get("kit_peer_pins", {})   # our pin -> kit pin
-        return {"kit": {"title": s["kit_peer"], "insts": [[s["kit_peer"], {k: o for o, k in pm.items()}]]}}
+        return {"kit": {"title": s["kit_peer"], "insts": [[s["kit_peer"], {k: o for o, k in pm.items()}]],
+                        "protocol": "tel"}}
     return {}
 
 

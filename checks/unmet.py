@@ -15,6 +15,9 @@ Only the figures a cell's goals name are measured:
 - from the TEL chain's margin report (reports/tel_chain.md, checks/margin.py):
   resolution_CORNER_TEMPC_ps, the decoder's resolution at that corner and
   temperature (the report's decoder must be the cell);
+- from the leak report (reports/leak_CELL.md, `tclsh setro.tcl leak CELL -mf 1,2,3,4`
+  at typ 27 C; tests/test_leak.py proves it current): leak_ned_pct and
+  leak_nsd_pct, the cell's largest NED and NSD over MF 1 to 4;
 - from the typical Liberty: cell_rise_typ_ps, cell_fall_typ_ps,
   rise_fall_skew_pct (single-arc cells) and area_um2 (the cell's LEF SIZE
   while the Liberty lacks the cell, which the row then says).
@@ -43,6 +46,8 @@ FROM_REPORT = ("delay_per_area_vs_kit", "teval_loss_typ_ps", "arc_delay_vs_kit",
 CHAIN = "tel_chain.md"
 CHAIN_RUN = f"python3 checks/margin.py --report reports/{CHAIN}"
 FROM_CHAIN = re.compile(r"resolution_([a-z]+)_(-?\d+)C_ps")
+FROM_LEAK = {"leak_ned_pct": "NED", "leak_nsd_pct": "NSD"}
+LEAK_RUN = "-mf 1,2,3,4 -corner typ -temp 27"
 
 
 class Unmeasured(SystemExit):
@@ -139,6 +144,30 @@ def chain_figure(cell, name, reports):
                  f"checks/margin.py{note})")
 
 
+def leak_figure(cell, name, reports):
+    """The cell's largest NED or NSD (%) over MF 1..4 from its leak report's table
+    (| netlist | NED % MF 1 | ... | NSD % MF 4 |, row `ours`)."""
+    md = Path(reports) / f"leak_{cell}.md"
+    run = f"tclsh setro.tcl leak {cell} {LEAK_RUN}"
+    if not md.is_file():
+        fail(cell, f"no {report.show(md)} for {name}: run `{run}`")
+    text = md.read_text()
+    if f"leak {cell} {LEAK_RUN}`" not in text:
+        fail(cell, f"{report.show(md)} is not the run `{run}`: run it")
+    what, head, vals = FROM_LEAK[name], None, None
+    for line in text.splitlines():
+        c = cells_of(line) if line.startswith("|") else []
+        if c[:1] == ["netlist"] and any(x.startswith(what + " %") for x in c):
+            head = c
+        elif head and c[:1] == ["ours"] and len(c) == len(head):
+            vals = [float(v) for h, v in zip(head, c) if h.startswith(what + " % MF ")]
+            break
+    mfs = [h.split()[-1] for h in head or [] if h.startswith(what + " % MF ")]
+    if not vals or mfs != ["1", "2", "3", "4"]:
+        fail(cell, f"{report.show(md)} has no {what} row for ours at MF 1 to 4: run `{run}`")
+    return max(vals), f"reports/leak_{cell}.md (typ 1.20 V 27 C, the largest over MF 1 to 4; leak bench, t_eval from the delay cell)"
+
+
 def measure(cell, names, lib, reports):
     """name -> (measured value, where), for the goals a spec names."""
     out = {}
@@ -167,6 +196,8 @@ def measure(cell, names, lib, reports):
             out[name] = report_figure(cell, name, reports)
         elif FROM_CHAIN.fullmatch(name):
             out[name] = chain_figure(cell, name, reports)
+        elif name in FROM_LEAK:
+            out[name] = leak_figure(cell, name, reports)
         else:
             fail(cell, f"no measurement for goal {name}")
     return out

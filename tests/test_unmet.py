@@ -90,6 +90,27 @@ def chain_goals():
     return [(c, g) for c in CELLS for g in cellspec.goals(c) if unmet.FROM_CHAIN.fullmatch(g)]
 
 
+def leak_goals():
+    """(cell, goal) for every goal a spec names that its leak report gives."""
+    return [(c, g) for c in CELLS for g in cellspec.goals(c) if g in unmet.FROM_LEAK]
+
+
+def leak_with(text, goal, value):
+    """A leak report with the ours row's NED (or NSD) at every MF written as value."""
+    what = unmet.FROM_LEAK[goal]
+    out, head = [], None
+    for line in text.splitlines():
+        c = [x.strip() for x in line.strip().strip("|").split("|")] if line.startswith("|") else []
+        if c[:1] == ["netlist"]:
+            head = c
+        elif head and c[:1] == ["ours"] and len(c) == len(head):
+            c = [f"{value:.3f}" if h.startswith(what + " % MF ") else v for h, v in zip(head, c)]
+            line = "| " + " | ".join(c) + " |"
+        out.append(line)
+    assert out != text.splitlines(), f"no {what} row for ours"
+    return "\n".join(out) + "\n"
+
+
 def row_of(cell, goal):
     """(row name, column) of a goal's typ entry in the report."""
     if goal == "delay_per_area_vs_kit":
@@ -153,6 +174,8 @@ def reports_with(rundir, cell, goal, value):
             text = with_value(text, name, "typ", col, value)
         elif f.name == unmet.CHAIN and unmet.FROM_CHAIN.fullmatch(goal):
             text = chain_with(text, goal, value)
+        elif f.name == f"leak_{cell}.md" and goal in unmet.FROM_LEAK:
+            text = leak_with(text, goal, value)
         (out / f.name).write_text(text)
     return out
 
@@ -205,6 +228,31 @@ def test_goal_read_from_chain(cell, goal):
     print(f"{cell}.{goal} = {v} from reports/{unmet.CHAIN} ({'met' if rows[0][4] else 'unmet'})")
 
 
+@pytest.mark.parametrize("cell,goal", leak_goals())
+def test_goal_read_from_leak(cell, goal, rundir):
+    """The largest NED (NSD) of the cell over MF 1 to 4 in its leak report; a report of
+    another run (not MF 1,2,3,4 at typ 27 C) or without the row is a clear error."""
+    rows = [r for r in unmet.figures() if r[0] == cell and r[1] == goal]
+    assert len(rows) == 1
+    v, where = rows[0][3], rows[0][5]
+    text = (ROOT / "reports" / f"leak_{cell}.md").read_text()
+    what = unmet.FROM_LEAK[goal]
+    line = next(l for l in text.splitlines() if l.startswith("| ours |"))
+    head = next(l for l in text.splitlines() if l.startswith("| netlist |"))
+    vals = [float(x) for h, x in zip(head.split("|"), line.split("|")) if h.strip().startswith(what + " % MF")]
+    assert len(vals) == 4 and v == max(vals), (v, vals)
+    assert where.startswith(f"reports/leak_{cell}.md"), where
+    for bad, words in ((text.replace("-corner typ -temp 27`", "-corner slow -temp 125`"), "is not the run"),
+                       (text.replace("| ours |", "| mine |"), "has no")):
+        d = rundir / words.replace(" ", "_")
+        d.mkdir()
+        for f in (ROOT / "reports").glob("*.md"):
+            (d / f.name).write_text(bad if f.name == f"leak_{cell}.md" else f.read_text())
+        p = run_unmet("--reports", d)
+        assert p.returncode == 1 and words in p.stdout + p.stderr and "Traceback" not in p.stderr, p.stdout + p.stderr
+    print(f"{cell}.{goal} = {v} from reports/leak_{cell}.md ({'met' if rows[0][4] else 'unmet'})")
+
+
 @pytest.mark.parametrize("cell,goal", report_goals())
 def test_goal_read_from_report(cell, goal):
     rows = [r for r in unmet.figures() if r[0] == cell and r[1] == goal]
@@ -216,7 +264,7 @@ def test_goal_read_from_report(cell, goal):
     print(f"{cell}.{goal} = {v} from reports/{cell}.md ({'met' if rows[0][4] else 'unmet'})")
 
 
-@pytest.mark.parametrize("cell,goal", report_goals() + chain_goals())
+@pytest.mark.parametrize("cell,goal", report_goals() + chain_goals() + leak_goals())
 @pytest.mark.parametrize("factor,why", [(1.015, "1.5 % over its measured value"), (0.985, "1.5 % under it"),
                                         (None, "missing")])
 def test_damaged_list_fails(rundir, cell, goal, factor, why):
@@ -227,14 +275,14 @@ def test_damaged_list_fails(rundir, cell, goal, factor, why):
     print(f"unmet.tsv with the {cell}.{goal} row {why} (report at {v}): caught")
 
 
-@pytest.mark.parametrize("cell,goal", report_goals() + chain_goals())
+@pytest.mark.parametrize("cell,goal", report_goals() + chain_goals() + leak_goals())
 def test_list_within_tolerance_passes(rundir, cell, goal):
     v = missed(cell, goal)
     p = run_unmet("--list", list_with(rundir, cell, goal, v * 1.005), "--reports", reports_with(rundir, cell, goal, v))
     assert p.returncode == 0, p.stdout + p.stderr
 
 
-@pytest.mark.parametrize("cell,goal", report_goals() + chain_goals())
+@pytest.mark.parametrize("cell,goal", report_goals() + chain_goals() + leak_goals())
 def test_damaged_report_fails_the_list(rundir, cell, goal):
     """A report that says the other thing than the committed one (the goal just met
     where it is missed, or just missed where met) fails the committed list."""

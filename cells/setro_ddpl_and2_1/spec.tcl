@@ -25,6 +25,7 @@ return {
         }
         wddl {
             title "WDDL in kit cells: sg13g2_and2_1 + sg13g2_or2_1"
+            protocol rtz
             insts {
                 {sg13g2_and2_1 {A A B B X Y}}
                 {sg13g2_or2_1 {A AN B BN X YN}}
@@ -35,5 +36,7 @@ return {
         area_um2           {max 33.0}
         teval_loss_typ_ps  {max 10}
         arc_delay_vs_kit   {max 1.0}
+        leak_ned_pct       {max 1.0}
+        leak_nsd_pct       {max 0.4}
     }
 }

@@ -25,6 +25,7 @@ return {
         }
         wddl {
             title "WDDL in kit cells: 2 sg13g2_a22oi_1 + 2 sg13g2_inv_1"
+            protocol rtz
             insts {
                 {sg13g2_a22oi_1 {A1 A A2 BN B1 AN B2 B Y yb}}
                 {sg13g2_inv_1 {A yb Y Y}}
@@ -37,5 +38,7 @@ return {
         area_um2           {max 30.5}
         teval_loss_typ_ps  {max 10}
         arc_delay_vs_kit   {max 1.0}
+        leak_ned_pct       {max 1.0}
+        leak_nsd_pct       {max 0.4}
     }
 }

@@ -1,0 +1,310 @@
+"""`tclsh setro.tcl leak` on every TEL gate (a spec with TEL input and output
+pairs, no clocks) and its references (the spec's kit netlists), at typ 27 C,
+MF 1 to 4, on this session's views:
+- every E, NED and NSD it printed is recomputed here from its raw file by our
+  own numpy code (trapezoids on the raw's time points, each cycle's window ends
+  interpolated); a copy of the raw file with one datum's current doubled must
+  fail that comparison;
+- E of each datum repeated (the "d>d" rows) at MF 1 and 4 against the
+  independent bench (tests/bench/leak_indep.py: its own deck, 1 ps steps, its
+  own integral) within 0.5 %, and NED over those rows within max(0.1 % abs, 3 %);
+- a reference named alone (CELL:NETLIST) gives what it gave beside the cell;
+- reports/leak_CELL.md is that run's report (figures within the tolerances below);
+- bad input (MF <= 0 or not a number, unknown cell, corner, temperature or
+  netlist, a cell without TEL pairs) fails with a clear message and leaves an
+  existing raw file and report as they were; no kit is "nokit".
+"""
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import CELLS, ROOT, RUN, setro
+
+sys.path.insert(0, str(ROOT / "checks"))
+sys.path.insert(0, str(ROOT / "tests" / "bench"))
+import cellspec  # noqa: E402
+import leak_indep  # noqa: E402
+import margin  # noqa: E402
+
+
+def is_gate(c):
+    t = cellspec.tel(c) or {}
+    return bool(t.get("inputs")) and bool(t.get("outputs")) and not t.get("clocks")
+
+
+GATES = [c for c in CELLS if is_gate(c)]
+OTHERS = [c for c in CELLS if not is_gate(c)]
+MFS = "1,2,3,4"
+# Printed to 4 decimals (fJ) and 3 (%): the recomputation must agree to the rounding.
+E_TOL, PCT_TOL = 2e-4, 2e-3
+# The committed report against a fresh run (another machine's ngspice may round
+# differently in the last digits): E 0.02 fJ, NED and NSD 0.02 % (abs).
+REPORT_E_TOL, REPORT_PCT_TOL = 0.02, 0.02
+# The independent bench (1 ps steps) against leak (10 ps): measured within 0.15 % on E
+# and 0.05 % (abs) on NED.
+INDEP_E_REL, INDEP_NED = 0.005, (0.1, 0.03)
+
+
+# --- reading what leak printed and wrote ---------------------------------------
+
+def parse_printed(out):
+    """{'period': s, 'seq': [labels], 'copies': {copy: {netlist, mf, emin, emax, emean, ned, nsd}},
+    'e': {copy: {transition: fJ}}, 'teval': ps}."""
+    r = {"copies": {}, "e": {}}
+    m = re.search(r"^bench: t_eval ([0-9.]+) ps .*; period ([0-9.]+) ns;", out, re.M)
+    assert m, f"leak printed no bench line:\n{out}"
+    r["teval"], r["period"] = float(m.group(1)), float(m.group(2)) * 1e-9
+    m = re.search(r"^data \(.*\): ([01 ]+)$", out, re.M)
+    r["seq"] = m.group(1).split()
+    lines = out.splitlines()
+    i = next(n for n, l in enumerate(lines) if l.split()[:2] == ["netlist", "MF"])
+    for l in lines[i + 1:]:
+        w = l.split()
+        if not w:
+            break
+        c = f"{w[0]}_mf{w[1].replace('.', 'p')}"
+        r["copies"][c] = {"netlist": w[0], "mf": float(w[1]), "emin": float(w[2]), "emax": float(w[3]),
+                          "emean": float(w[4]), "ned": float(w[5]), "nsd": float(w[6])}
+    j = next(n for n, l in enumerate(lines) if l.startswith("E per cycle"))
+    mfs, net = [], None
+    for l in lines[j + 1:]:
+        w = l.split()
+        if len(w) >= 2 and w[1] == "MF":
+            net, mfs = w[0], w[2:]
+        elif len(w) == len(mfs) + 1 and ">" in w[0]:
+            for mf, v in zip(mfs, w[1:]):
+                r["e"].setdefault(f"{net}_mf{mf.replace('.', 'p')}", {})[w[0]] = float(v)
+        elif not w:
+            break
+    return r
+
+
+def read_raw(path):
+    """An ascii ngspice raw file -> {vector name (lower case): numpy array}."""
+    text = path.read_text()
+    nv = int(re.search(r"No\. Variables:\s*(\d+)", text).group(1))
+    npts = int(re.search(r"No\. Points:\s*(\d+)", text).group(1))
+    head, vals = text.split("Values:\n", 1)
+    names = [l.split()[1].lower() for l in head.split("Variables:\n", 1)[1].splitlines()[:nv]]
+    a = np.array(vals.split(), dtype=float).reshape(npts, nv + 1)[:, 1:]
+    return {n: a[:, k] for k, n in enumerate(names)}
+
+
+def current(raw, copy):
+    for n in (f"i(vdd_{copy})", f"vdd_{copy}#branch"):
+        if n in raw:
+            return raw[n]
+    raise AssertionError(f"raw file has no supply current of {copy}")
+
+
+def window_integral(t, y, a, b):
+    """Trapezoids over the points inside [a, b], the ends interpolated."""
+    inside = (t > a) & (t < b)
+    tt = np.concatenate(([a], t[inside], [b]))
+    yy = np.concatenate(([np.interp(a, t, y)], y[inside], [np.interp(b, t, y)]))
+    return float(np.sum((yy[1:] + yy[:-1]) * np.diff(tt)) / 2)
+
+
+def recompute(raw, printed, vdd):
+    """{copy: {'e': {transition: fJ}, emin, emax, emean, ned, nsd}} from the raw file."""
+    t, seq, T = raw["time"], printed["seq"], printed["period"]
+    out = {}
+    for c in printed["copies"]:
+        i = current(raw, c)
+        e = {f"{seq[k - 1]}>{seq[k]}": -vdd * window_integral(t, i, k * T, (k + 1) * T) * 1e15
+             for k in range(1, len(seq))}
+        v = np.array(list(e.values()))
+        out[c] = {"e": e, "emin": v.min(), "emax": v.max(), "emean": v.mean(),
+                  "ned": 100 * (v.max() - v.min()) / v.max(), "nsd": 100 * v.std() / v.mean()}
+    return out
+
+
+def misses(printed, mine):
+    bad = []
+    for c, p in printed["copies"].items():
+        m = mine[c]
+        for k, tol in (("emin", E_TOL), ("emax", E_TOL), ("emean", E_TOL), ("ned", PCT_TOL), ("nsd", PCT_TOL)):
+            if abs(p[k] - m[k]) > tol:
+                bad.append(f"{c} {k}: printed {p[k]}, recomputed {m[k]:.6f}")
+        for tr, v in printed["e"][c].items():
+            if abs(v - m["e"][tr]) > E_TOL:
+                bad.append(f"{c} E {tr}: printed {v}, recomputed {m['e'][tr]:.6f}")
+    return bad
+
+
+# --- runs ----------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def views(views_of, kit_views_of):
+    """A views folder holding every TEL gate, the chain's cells (t_eval) and every kit
+    cell of the gates' references, each regenerated this session."""
+    for c in set(GATES) | set(margin.roles(margin.parse_chain(ROOT / "chain" / "tel_chain.v"))["cells"]):
+        views_of(c)
+    for c in GATES:
+        for k in cellspec.kit_cells(c):
+            kit_views_of(k)
+    return RUN / "views"
+
+
+@pytest.fixture(scope="module")
+def runs(views):
+    """leak CELL -mf 1,2,3,4 (typ 27 C, with its references) once per gate."""
+    out = {}
+    for c in GATES:
+        d = RUN / "leak" / c
+        d.mkdir(parents=True, exist_ok=True)
+        p = setro("leak", c, "-mf", MFS, "-views", views, "-raw", d / "leak.raw", "-report", d / f"leak_{c}.md",
+                  "-json", d / "leak.json")
+        print(p.stdout)
+        out[c] = {"dir": d, "out": p.stdout, "printed": parse_printed(p.stdout)}
+    return out
+
+
+VDD = {"typ": 1.20}
+
+
+@pytest.mark.parametrize("cell", GATES)
+def test_recompute(runs, cell):
+    """Every printed E, NED and NSD equals our own recomputation from the raw file."""
+    r = runs[cell]
+    pr = r["printed"]
+    assert {v["netlist"] for v in pr["copies"].values()} == {"ours", *cellspec.kit_netlists(cell)}, \
+        "leak CELL must measure the cell and each of its spec's kit netlists"
+    assert sorted({v["mf"] for v in pr["copies"].values()}) == [1, 2, 3, 4]
+    n = len(pr["seq"]) - 1
+    pairs = {f"{a}>{b}" for a in set(pr["seq"]) for b in set(pr["seq"])}
+    assert n == len(pairs) and set(next(iter(pr["e"].values()))) == pairs, \
+        "the cycles after the first must hold every pair of consecutive data once"
+    bad = misses(pr, recompute(read_raw(r["dir"] / "leak.raw"), pr, VDD["typ"]))
+    assert not bad, "leak's figures are not its raw file's:\n" + "\n".join(bad)
+
+
+@pytest.mark.parametrize("cell", GATES)
+def test_doubled_current_fails(runs, cell, rundir):
+    """A raw file with one datum's supply current doubled (our copy, MF 1, one cycle)
+    must fail the recomputation."""
+    r = runs[cell]
+    pr = r["printed"]
+    raw = read_raw(r["dir"] / "leak.raw")
+    k = 3
+    t, T = raw["time"], pr["period"]
+    i = current(raw, "ours_mf1")
+    sel = (t >= k * T) & (t <= (k + 1) * T)
+    i[sel] *= 2
+    bad = misses(pr, recompute(raw, pr, VDD["typ"]))
+    print("\n".join(bad))
+    assert any(f"E {pr['seq'][k - 1]}>{pr['seq'][k]}" in b for b in bad), \
+        "doubling one cycle's current went unnoticed"
+
+
+@pytest.mark.parametrize("cell", GATES)
+def test_independent_bench(runs, cell, views, kit, rundir):
+    """Each datum repeated, every netlist, MF 1 and 4: E within 0.5 % of the independent
+    bench, NED over the data within max(0.1 % abs, 3 %)."""
+    pr = runs[cell]["printed"]
+    bad = []
+    for net in ["ours", *cellspec.kit_netlists(cell)]:
+        ind = leak_indep.energies(cell, net, "typ", 27, pr["teval"] * 1e-12, [1, 4], views, rundir / net, kit)
+        for mf, es in ind.items():
+            mine = pr["e"][f"{net}_mf{mf}"]
+            got = {d: mine[f"{d}>{d}"] for d in es}
+            for d, v in es.items():
+                if abs(got[d] - v) > INDEP_E_REL * v:
+                    bad.append(f"{net} MF {mf} datum {d}: leak {got[d]:.3f} fJ, bench {v:.3f} fJ")
+            ned_l = 100 * (max(got.values()) - min(got.values())) / max(got.values())
+            ned_b = 100 * (max(es.values()) - min(es.values())) / max(es.values())
+            print(f"{cell} {net} MF {mf}: NED over data leak {ned_l:.3f} %, bench {ned_b:.3f} %")
+            if abs(ned_l - ned_b) > max(INDEP_NED[0], INDEP_NED[1] * ned_b):
+                bad.append(f"{net} MF {mf}: NED over the repeated data leak {ned_l:.3f} %, bench {ned_b:.3f} %")
+    assert not bad, "\n".join(bad)
+
+
+@pytest.mark.parametrize("cell", GATES)
+def test_reference_alone(runs, cell, views, rundir):
+    """CELL:NETLIST measures one reference as it was measured beside the cell."""
+    pr = runs[cell]["printed"]
+    for net in cellspec.kit_netlists(cell):
+        # t_eval as the full run measured it (printed to 0.1 ps): the reference's own figures only
+        p = setro("leak", f"{cell}:{net}", "-mf", "2", "-teval", pr["teval"], "-views", views,
+                  "-raw", rundir / f"{net}.raw")
+        alone = parse_printed(p.stdout)
+        assert set(alone["copies"]) == {f"{net}_mf2"}, p.stdout
+        a, b = alone["copies"][f"{net}_mf2"], pr["copies"][f"{net}_mf2"]
+        for k in ("emin", "emax", "emean"):
+            assert abs(a[k] - b[k]) < 0.01, f"{net} {k}: alone {a[k]}, beside the cell {b[k]}"
+        assert not (ROOT / "reports" / f"leak_{cell}:{net}.md").exists(), "a reference alone writes no report"
+
+
+def report_figures(text):
+    """{(netlist, 'NED'|'NSD', mf): %} and {(column, transition): fJ} of a leak report."""
+    pct, e, head = {}, {}, None
+    for line in text.splitlines():
+        c = [x.strip() for x in line.strip().strip("|").split("|")] if line.startswith("|") else []
+        if c[:1] in (["netlist"], ["transition"]):
+            head = c
+        elif head and c and not c[0].startswith("---") and len(c) == len(head):
+            for h, v in zip(head[1:], c[1:]):
+                if head[0] == "netlist" and re.fullmatch(r"N[ES]D % MF \S+", h):
+                    pct[(c[0], h.split()[0], h.split()[-1])] = float(v)
+                elif head[0] == "transition":
+                    e[(h, c[0])] = float(v)
+        elif not c:
+            head = None
+    return pct, e
+
+
+@pytest.mark.parametrize("cell", GATES)
+def test_report_current(runs, cell):
+    """reports/leak_CELL.md (and its plot) is the report of this run."""
+    md = ROOT / "reports" / f"leak_{cell}.md"
+    assert md.is_file() and md.with_suffix(".svg").is_file(), f"no {md.name} / .svg: run `tclsh setro.tcl leak {cell} -mf {MFS}`"
+    old, new = report_figures(md.read_text()), report_figures((runs[cell]["dir"] / f"leak_{cell}.md").read_text())
+    assert set(old[0]) == set(new[0]) and set(old[1]) == set(new[1]), f"{md.name} has other rows or columns than a fresh run"
+    bad = [f"{k}: committed {old[0][k]}, fresh {v}" for k, v in new[0].items() if abs(old[0][k] - v) > REPORT_PCT_TOL]
+    bad += [f"E {k}: committed {old[1][k]}, fresh {v}" for k, v in new[1].items() if abs(old[1][k] - v) > REPORT_E_TOL]
+    assert not bad, f"reports/{md.name} is stale; run `tclsh setro.tcl leak {cell} -mf {MFS}`:\n" + "\n".join(bad)
+
+
+# --- bad input -----------------------------------------------------------------
+
+def bad_inputs():
+    g = GATES[0] if GATES else "none"
+    cases = [("mf_zero", [g, "-mf", "0"], "MF '0'"), ("mf_negative", [g, "-mf", "1,-2"], "MF '-2'"),
+             ("mf_text", [g, "-mf", "one"], "MF 'one'"), ("mf_empty", [g, "-mf", ""], "-mf is required"),
+             ("mf_missing", [g], "-mf is required"), ("mf_twice", [g, "-mf", "1,1"], "twice"),
+             ("unknown_cell", ["no_such_cell", "-mf", "1"], "unknown cell"),
+             ("unknown_corner", [g, "-mf", "1", "-corner", "medium"], "unknown corner"),
+             ("unknown_temp", [g, "-mf", "1", "-temp", "85"], "unknown temperature"),
+             ("temp_text", [g, "-mf", "1", "-temp", "hot"], "unknown temperature"),
+             ("unknown_netlist", [f"{g}:no_such", "-mf", "1"], "no kit netlist"),
+             ("empty_netlist", [f"{g}:", "-mf", "1"], "names no netlist"),
+             ("teval_negative", [g, "-mf", "1", "-teval", "-5"], "-teval"),
+             ("unknown_option", [g, "-mf", "1", "-fast", "1"], "unknown option")]
+    cases += [(f"no_tel_pairs_{c}", [c, "-mf", "1"], "no TEL input and output pairs") for c in OTHERS]
+    return cases
+
+
+@pytest.mark.parametrize("name,args,msg", bad_inputs(), ids=[c[0] for c in bad_inputs()])
+def test_bad_input(name, args, msg, rundir):
+    raw, rep = rundir / "keep.raw", rundir / "keep.md"
+    raw.write_text("an earlier raw file\n")
+    rep.write_text("an earlier report\n")
+    p = setro("leak", *args, "-raw", raw, "-report", rep, check=False)
+    assert p.returncode != 0, f"leak {' '.join(args)} passed:\n{p.stdout}"
+    assert "setro: error:" in p.stderr and msg in p.stderr, p.stderr
+    assert "Traceback" not in p.stderr and "while executing" not in p.stderr, p.stderr
+    assert raw.read_text() == "an earlier raw file\n" and rep.read_text() == "an earlier report\n"
+    assert not rep.with_suffix(".svg").exists()
+
+
+@pytest.mark.parametrize("pdk", ["", "/nonexistent"])
+def test_nokit(pdk, rundir):
+    env = {**os.environ, "PDK_ROOT": pdk}
+    p = subprocess.run(["tclsh", str(ROOT / "setro.tcl"), "leak", GATES[0], "-mf", "1",
+                        "-raw", str(rundir / "x.raw"), "-report", "-"], cwd=ROOT, capture_output=True, text=True, env=env)
+    assert p.returncode != 0 and "nokit" in p.stderr, p.stderr
+    assert not (rundir / "x.raw").exists()

@@ -1,0 +1,308 @@
+"""Temperature proof (checks/temperature.py): t_eval exceeds the largest rail skew at MF 4 at
+typ and slow, -40 to 150 C, and reports/temperature.md is a fresh run's within 0.5 ps.
+
+Just past the limit: the margin gate fed a table with one margin exactly 0 or -0.1 ps fails,
++0.1 ps passes; a condition missing, a figure missing, or a damaged chain report (its skew
+above t_eval) fails; a committed figure 0.6 ps off is stale, 0.4 ps off is not. t_eval is
+checked against the committed Liberty (an independent source: char's own bench) within 5 %."""
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import xml.etree.ElementTree as ET
+
+import pytest
+
+from conftest import ROOT, RUN
+
+sys.path.insert(0, str(ROOT / "checks"))
+sys.path.insert(0, str(ROOT / "tests" / "bench"))
+import cellspec  # noqa: E402
+import liberty  # noqa: E402
+import margin  # noqa: E402
+import temperature  # noqa: E402
+
+CLI = [sys.executable, str(ROOT / "checks" / "temperature.py")]
+REPORT = temperature.REPORT
+LIB_TOL = 0.05      # leak's t_eval against the Liberty's cell_rise
+# The two Liberty files the t_eval check reads (corner, temperature, file).
+LIBS = [("typ", 27, "lib/setro_typ_1p20V_27C.lib"), ("slow", 125, "lib/setro_slow_1p08V_125C.lib")]
+
+
+def run(args, env=None):
+    p = subprocess.run(CLI + [str(a) for a in args], capture_output=True, text=True, env=env, cwd=ROOT)
+    p.out = p.stdout + p.stderr
+    print(p.stdout[-4000:])
+    return p
+
+
+def jobs(config):
+    """Leak runs at once: NUM_CORES, shared out when pytest-xdist may put this module's
+    tests (and so the module fixture) on several workers."""
+    n = int(os.environ.get("NUM_CORES") or 2)
+    workers = int(os.environ.get("PYTEST_XDIST_WORKER_COUNT") or 1)
+    if workers > 1 and getattr(config.option, "dist", "no") not in ("loadgroup", "loadfile", "loadscope"):
+        n = max(1, n // workers)
+    return n
+
+
+@pytest.fixture(scope="module")
+def full(request, views_of):
+    """The whole proof once: (process, JSON, fresh report text), in this test's own run
+    folder, on this session's views of the TEL gates and the chain's cells (not
+    build/views, which another test may change for a moment)."""
+    d = RUN / "temperature_full"
+    shutil.rmtree(d, ignore_errors=True)
+    d.mkdir(parents=True)
+    for c in set(temperature.tel_gates()) | set(margin.roles(margin.parse_chain(ROOT / "chain" / "tel_chain.v"))["cells"]):
+        views_of(c)
+    p = run(["--rundir", d / "run", "--jobs", jobs(request.config), "--views", RUN / "views",
+             "--report", d / "temperature.md",
+             "--json", d / "temperature.json", "--check", REPORT])
+    assert (d / "temperature.json").is_file(), p.out
+    return p, json.loads((d / "temperature.json").read_text()), (d / "temperature.md").read_text()
+
+
+# --- the committed cells pass, and the report is this run's -----------------------------------
+def test_margins_positive(full):
+    p, m, _ = full
+    assert m["ok"] and not m["misses"], p.out
+    cells = temperature.tel_gates()
+    assert m["cells"] == cells
+    assert [(r["corner"], r["temp"]) for r in m["rows"]] == temperature.CONDITIONS
+    for r in m["rows"]:
+        assert r["margin"] > 0 and r["margin"] == r["t_eval"] - max(r["gate_skew"], r["chain_skew"]), r
+        assert sorted(r["gates"]) == cells and all(g["skew"] is not None for g in r["gates"].values()), r
+    w = min(m["rows"], key=lambda r: r["margin"])
+    print(f"proof in {m['seconds']:.0f} s; worst margin {w['margin']:.1f} ps at {w['corner']} {w['temp']} C "
+          f"(t_eval {w['t_eval']:.1f} ps, largest skew {w['skew']:.1f} ps)")
+
+
+def test_report_is_current(full):
+    p, _, fresh = full
+    assert REPORT.is_file(), "no reports/temperature.md: run `python3 checks/temperature.py --report reports/temperature.md`"
+    text = REPORT.read_text()
+    miss = temperature.stale(temperature.parse_report(text), temperature.parse_report(fresh))
+    assert not miss, "\n".join(miss) + "\nrun `python3 checks/temperature.py --report reports/temperature.md`"
+    assert "verdict: **PASS**" in text
+    assert re.search(r"^temperature: PASS \(.*temperature\.md current", p.stdout, re.M), p.out
+    assert not re.search(r"(^|[\s`(])/(opt|work|tmp|home|usr|root)/", text), "a machine path in the report"
+    svg = ET.parse(REPORT.with_suffix(".svg")).getroot()
+    lines = [e for e in svg.iter() if e.tag.endswith("polyline")]
+    assert len(lines) == 3 * len(temperature.CORNERS), "want t_eval, largest and gates' skew per corner"
+    assert f"]({REPORT.with_suffix('.svg').name})" in text
+    print(f"reports/temperature.md: {len(temperature.parse_report(text)['main'])} conditions current")
+
+
+# --- t_eval against the committed Liberty --------------------------------------------------------
+def delay_cell_and_load():
+    """(delay cell, [(cell, pin)] on its output) from chain/tel_chain.v, by margin.py's parsing."""
+    chain = margin.parse_chain(ROOT / "chain" / "tel_chain.v")
+    role = margin.roles(chain)
+    dly = next(c for c, i, _ in chain["insts"] if i == role["dly"])
+    loads = [(c, p) for c, i, pins in chain["insts"] if i != role["dly"]
+             for p, n in pins.items() if n == role["ckd"] and p in cellspec.inputs(c)]
+    return dly, loads
+
+
+def liberty_delays(path):
+    """(cell_rise, cell_fall) in ps of the delay cell at the first slew index and the load of
+    its chain pins (their Liberty capacitance), and that slew in ps."""
+    lib = liberty.read(ROOT / path)
+    tmpl = liberty.templates(lib)
+    tu = liberty.unit(lib.attr("time_unit"), "s")
+    cu = liberty.cap_unit(lib)
+    dly, loads = delay_cell_and_load()
+    load = 0.0
+    for c, p in loads:
+        load += float(lib.group("cell", c).group("pin", p).attr("capacitance"))   # library units
+    cell = lib.group("cell", dly)
+    (a,), (y,) = cellspec.inputs(dly), cellspec.outputs(dly)
+    t = next(t for t in cell.group("pin", y).groups("timing") if t.attr("related_pin") == a)
+    out = []
+    for kind in ("cell_rise", "cell_fall"):
+        tb = liberty.Table(t.group(kind), tmpl)
+        slew = tb.index[tb.axis("input_net_transition")][0]
+        out.append(tb.lookup(input_net_transition=slew, total_output_net_capacitance=load) * tu * 1e12)
+    return out[0], out[1], slew * tu * 1e12, load * cu * 1e15, dly
+
+
+def agree(measured, reference, tol=LIB_TOL):
+    return abs(measured - reference) <= tol * abs(reference)
+
+
+@pytest.mark.parametrize("corner,temp,lib", LIBS, ids=[f"{c}_{t}" for c, t, _ in LIBS])
+def test_teval_against_liberty(full, corner, temp, lib):
+    rise, fall, slew, load, dly = liberty_delays(lib)
+    assert abs(slew - 18.6) < 0.05, f"{lib}: first slew index {slew} ps, leak drives 18.6 ps"
+    te = next(r["t_eval"] for r in full[1]["rows"] if (r["corner"], r["temp"]) == (corner, temp))
+    assert agree(te, rise), f"{corner} {temp} C: leak t_eval {te:.1f} ps, {lib} cell_rise {rise:.1f} ps"
+    note = ""
+    if abs(fall - rise) > 2 * LIB_TOL * rise:
+        assert not agree(te, fall), f"leak t_eval {te:.1f} ps agrees with the fall delay {fall:.1f} ps too"
+    else:
+        note = (f"; cell_fall {fall:.1f} ps is within {abs(fall - rise) / rise * 100:.2f} % of cell_rise: "
+                "a swapped rise/fall would not be caught here")
+    print(f"{corner} {temp} C: leak t_eval {te:.1f} ps, {lib} {dly} cell_rise {rise:.1f} ps at {slew:.1f} ps and "
+          f"{load:.2f} fF ({(te - rise) / rise * 100:+.1f} %){note}")
+
+
+@pytest.mark.parametrize("factor,ok", [(1.049, True), (0.951, True), (1.051, False), (0.949, False), (2.0, False)])
+def test_liberty_agreement_limit(factor, ok):
+    assert agree(100.0 * factor, 100.0) is ok
+
+
+# --- the margin gate, just past its limit ------------------------------------------------------
+def table(**change):
+    """A passing table: every condition, t_eval 300 ps, gates 30 ps, chain 100 ps; change
+    {"typ 27": {field: value}} or {"typ 27": None} (row left out)."""
+    cells = temperature.tel_gates()
+    rows = []
+    for c, t in temperature.CONDITIONS:
+        r = {"corner": c, "temp": t, "t_eval": 300.0, "gate_skew": 30.0, "chain_skew": 100.0,
+             "gate_where": f"{cells[0]}, 10", "gates": {x: {"skew": 30.0} for x in cells}}
+        d = change.get(f"{c}_{t}".replace("-", "m"), {})
+        if d is None:
+            continue
+        r.update(d)
+        rows.append(r)
+    return rows, cells
+
+
+@pytest.mark.parametrize("change,passes", [
+    ({}, True),
+    ({"slow_125": {"chain_skew": 300.0}}, False),                 # margin exactly 0
+    ({"slow_125": {"chain_skew": 300.1}}, False),                 # margin -0.1 ps
+    ({"slow_125": {"chain_skew": 299.9}}, True),                  # margin +0.1 ps
+    ({"typ_m40": {"gate_skew": 300.0}}, False),                   # the gates' skew is in the max too
+    ({"typ_m40": {"gate_skew": 300.1}}, False),
+    ({"typ_m40": {"gate_skew": 299.9}}, True),
+    ({"typ_150": None}, False),                                   # a condition missing
+    ({"slow_m40": {"chain_skew": None}}, False),                  # the chain report lacks it
+    ({"typ_27": {"t_eval": None}}, False),
+], ids=["as_is", "margin_0", "margin_m0.1", "margin_p0.1", "gate_margin_0", "gate_margin_m0.1",
+        "gate_margin_p0.1", "condition_missing", "chain_missing", "teval_missing"])
+def test_margin_gate(change, passes):
+    rows, cells = table(**change)
+    miss = temperature.gate(rows, cells=cells)
+    assert (not miss) is passes, miss
+    print(f"{change}: {'passes' if passes else miss[0]}")
+
+
+def test_margin_gate_needs_every_gate():
+    rows, cells = table()
+    del rows[0]["gates"][cells[-1]]
+    assert any(f"no rail skew of {cells[-1]}" in m for m in temperature.gate(rows, cells=cells))
+
+
+def chain_text(change):
+    """The committed chain report with the min rail gap of one condition changed (or its row removed)."""
+    head = margin.table([])[0]
+    cols = [c.strip() for c in head.strip("|").split("|")]
+    gi = cols.index("min rail gap at decoder ps")
+    out, done = [], False
+    lines = (ROOT / "reports" / "tel_chain.md").read_text().splitlines()
+    for i, ln in enumerate(lines):
+        v = [x.strip() for x in ln.strip().strip("|").split("|")]
+        if not done and ln.startswith("| slow | 125 |") and i > lines.index(head):
+            done = True
+            if change is None:
+                continue
+            v[gi] = change(v)
+            ln = "| " + " | ".join(v) + " |"
+        out.append(ln)
+    assert done
+    return "\n".join(out) + "\n"
+
+
+@pytest.mark.parametrize("kind", ["as committed", "skew above t_eval", "row removed"])
+def test_damaged_chain_report(full, kind):
+    """The fresh run's t_eval and gate skews against the committed chain report, and against
+    copies with slow 125 C's min gap negative (chain skew above t_eval) or its row removed."""
+    rows = full[1]["rows"]
+    teval = {(r["corner"], r["temp"]): r["t_eval"] for r in rows}
+    gates = {(r["corner"], r["temp"]): r["gates"] for r in rows}
+    if kind == "as committed":
+        text = (ROOT / "reports" / "tel_chain.md").read_text()
+    elif kind == "skew above t_eval":
+        text = chain_text(lambda v: "-5.0")
+    else:
+        text = chain_text(None)
+    chain = temperature.parse_chain_report(text)
+    miss = temperature.gate(temperature.build_table(teval, gates, chain), cells=full[1]["cells"])
+    if kind == "as committed":
+        assert not miss, miss
+    else:
+        assert any(m.startswith("slow 125 C:") for m in miss), miss
+        print(f"{kind}: {miss[0]}")
+
+
+# --- the committed report's currency, just past its tolerance -------------------------------
+@pytest.mark.parametrize("delta,current", [(0.4, True), (-0.4, True), (0.6, False), (-0.6, False)])
+def test_stale_limit(delta, current):
+    rep = temperature.parse_report(REPORT.read_text())
+    bad = {part: {k: dict(v) for k, v in rows.items()} for part, rows in rep.items()}
+    k = sorted(bad["main"])[0]
+    bad["main"][k]["margin ps"] += delta
+    assert (not temperature.stale(bad, rep)) is current
+
+
+def test_stale_row_missing():
+    rep = temperature.parse_report(REPORT.read_text())
+    bad = {part: dict(rows) for part, rows in rep.items()}
+    del bad["gates"][sorted(bad["gates"])[-1]]
+    assert temperature.stale(bad, rep)
+
+
+# --- the command line without a simulator: leak faked ---------------------------------------------
+def fake_leak(teval, fail=None):
+    def f(cell, corner, temp, rundir, views=None):
+        if fail == (cell, corner, temp):
+            return {"error": "setro: error: leak failed (fake)"}
+        rows = {"00>10": {"e": 1.0, "early": 50.0, "late": 70.0, "gap": teval}}
+        return {"name": cell, "corner": corner, "vdd": margin.CORNERS[corner][1], "temp": temp,
+                "teval_ps": teval, "teval_source": "fake", "seq": [0, 2],
+                "copies": {"ours_mf4": {"netlist": "ours", "mf": 4, "protocol": "tel", "skew_ps": 20.0,
+                                        "gap_ps": teval, "rows": rows}}}
+    return f
+
+
+@pytest.mark.parametrize("case", ["passes", "margin fails", "leak fails"])
+def test_main_verdicts(monkeypatch, rundir, case):
+    """1000 ps t_eval passes; 100 ps is below the chain's skew (fails, report says FAIL); a
+    failed leak run fails with no report written."""
+    cells = temperature.tel_gates()
+    te = 100.0 if case == "margin fails" else 1000.0
+    monkeypatch.setattr(temperature, "run_leak",
+                        fake_leak(te, (cells[-1], "slow", 150) if case == "leak fails" else None))
+    rep = rundir / "t.md"
+    rc = temperature.main(["--rundir", str(rundir / "run"), "--jobs", "1", "--report", str(rep)])
+    if case == "passes":
+        assert rc == 0 and "verdict: **PASS**" in rep.read_text()
+    elif case == "margin fails":
+        assert rc == 1 and "verdict: **FAIL**" in rep.read_text()
+    else:
+        assert rc == 1 and not rep.exists() and not rep.with_suffix(".svg").exists()
+
+
+@pytest.mark.parametrize("case", ["nokit", "jobs 0", "report not .md", "no chain report", "run folder not empty"])
+def test_bad_input(rundir, case):
+    args, env = ["--rundir", rundir / "run"], None
+    if case == "nokit":
+        env, want = dict(os.environ, PDK_ROOT=str(rundir / "nokit")), "nokit"
+    elif case == "jobs 0":
+        args, want = args + ["--jobs", 0], "--jobs"
+    elif case == "report not .md":
+        args, want = args + ["--report", rundir / "t.txt"], "must end in .md"
+    elif case == "no chain report":
+        args, want = args + ["--chain-report", rundir / "none.md"], "cannot read the chain report"
+    else:
+        (rundir / "run").mkdir()
+        (rundir / "run" / "x").write_text("x")
+        want = "not empty"
+    p = run(args, env=env)
+    assert p.returncode == 2 and want in p.stderr, p.out
+    assert len(p.stderr.strip().splitlines()) == 1 and "Traceback" not in p.out, p.out
+    print(f"{case}: {p.stderr.strip()}")

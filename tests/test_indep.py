@@ -474,20 +474,30 @@ def dmg_one_edge_sense_flipped(tree, x):
 
 
 def dmg_leakage_state_flipped(tree, x):
-    """The values of two leakage_power groups whose when differ only in the
-    state output exchanged: the pair that differs most (skipped, and said so,
-    if no pair differs by twice the leakage limit)."""
+    """The values of two leakage_power groups held in opposite states (their whens
+    name the state output with opposite literals) exchanged: of the pairs that
+    differ in nothing else, the one that differs most; where those all leak
+    alike (a symmetric latch holds either state with one leakage, so that swap
+    is no fault), the pair of opposite states that differs most in value."""
     outs = [p.args[0] for p in pins(tree, x.cell, "output")]
     gs = cell_of(tree, x.cell).groups("leakage_power")
-    norm = {id(g): set(g.attr("when").split("&")) for g in gs}
-    pairs = [(a, b) for a in gs for b in gs if id(a) < id(b) and
-             len(norm[id(a)] ^ norm[id(b)]) == 2 and {z.lstrip("!") for z in norm[id(a)] ^ norm[id(b)]} <= set(outs)]
-    assert pairs, "no leakage states that differ only in an output"
-    a, b = max(pairs, key=lambda ab: abs(float(ab[0].attr("value")) - float(ab[1].attr("value"))))
-    va, vb = float(a.attr("value")), float(b.attr("value"))
-    if abs(va - vb) < 2 * indep.limit("leakage", max(va, vb)):
-        pytest.skip(f"leakage '{a.attr('when')}' {va} and '{b.attr('when')}' {vb} differ by less than twice the "
-                    f"leakage limit: the states are alike, a swap cannot be told")
+    lits = {id(g): set(g.attr("when").split("&")) for g in gs}
+
+    def state_flips(a, b):
+        d = lits[id(a)] ^ lits[id(b)]
+        return any(z.lstrip("!") in outs and ("!" + z.lstrip("!")) in d and z.lstrip("!") in d for z in d)
+
+    opposite = [(a, b) for a in gs for b in gs if id(a) < id(b) and state_flips(a, b)]
+    assert opposite, "no leakage states held in opposite states"
+    only = [(a, b) for a, b in opposite if len(lits[id(a)] ^ lits[id(b)]) == 2]
+    diff = lambda ab: abs(float(ab[0].attr("value")) - float(ab[1].attr("value")))  # noqa: E731
+    a, b = max(only, key=diff) if only else (None, None)
+    va, vb = (float(a.attr("value")), float(b.attr("value"))) if a else (0.0, 0.0)
+    if not a or abs(va - vb) < 2 * indep.limit("leakage", max(va, vb)):
+        a, b = max(opposite, key=diff)
+        va, vb = float(a.attr("value")), float(b.attr("value"))
+        print("the states of one input vector leak alike; taking the opposite states that differ most")
+    assert abs(va - vb) >= 2 * indep.limit("leakage", max(va, vb)), "every held state leaks alike"
     print(f"swapping leakage '{a.attr('when')}' {va} and '{b.attr('when')}' {vb}")
     a.set_attr("value", repr(vb))
     b.set_attr("value", repr(va))
@@ -556,7 +566,7 @@ DAMAGES = [
     ("one-edge arc cell_rise given as cell_fall", dmg_one_edge_other_table, r"^swap \S+: one-edge arc",
      {"state": 1}),
     ("one-edge negative arc timing_sense flipped", dmg_one_edge_sense_flipped, r"^timing_sense ", {"state": 1}),
-    ("leakage of the two states of one input vector swapped", dmg_leakage_state_flipped, r"^leakage_power when ",
+    ("leakage of two opposite held states swapped", dmg_leakage_state_flipped, r"^leakage_power when ",
      {"state": 1}),
     ("statetable row changed", dmg_statetable_row, r"^statetable '.*' vs spec", {"state": 1}),
 ]

@@ -7,9 +7,12 @@ CELLS := $(foreach d,$(wildcard cells/*),$(if $(wildcard $(d)/$(notdir $(d)).mag
 # Every kit cell any spec names (kit_netlists, kit_peer), each once: extracted for the reports.
 KIT_PEERS := $(shell python3 -c 'import sys; sys.path.insert(0, "checks"); import cellspec; \
   print(" ".join(sorted({k for s in cellspec.CELLS_DIR.glob("*/spec.tcl") for k in cellspec.kit_cells(s.parent.name)})))')
+# TEL gates (spec tel with input and output pairs, no clocks): the cells `leak` measures.
+TEL_GATES := $(shell python3 -c 'import sys; sys.path.insert(0, "checks"); import cellspec; \
+  print(" ".join(c for c in cellspec.cells() if (lambda t: t.get("inputs") and t.get("outputs") and not t.get("clocks"))(cellspec.tel(c) or {})))')
 SETRO := tclsh setro.tcl
 
-.PHONY: all setup lib views char test ci block unmet reports signoff clean
+.PHONY: all setup lib views char corners test ci block unmet reports signoff clean
 
 all: lib
 
@@ -31,6 +34,21 @@ char: views
 
 lib: char
 
+# Liberty for every cell at each kit corner and -40, 27, 125, 150 C, named like the
+# kit's (setro_fast_1p32V_m40C.lib): one file per job, NUM_CORES jobs at once, the
+# cells of a file in turn (char merges each into the file).
+CORNER_RUNS := $(foreach c,typ slow fast,$(foreach t,m40 27 125 150,corner.$(c).$(t)))
+corners: views
+	$(MAKE) --no-print-directory -j$(NUM_CORES) $(CORNER_RUNS)
+
+corner.%:
+	@mkdir -p run; c=$(word 1,$(subst ., ,$*)); t=$(subst m,-,$(word 2,$(subst ., ,$*))); \
+	f=0; for x in $(CORNER_RUNS); do f=$$((f+1)); [ $$x = $@ ] && break; done; \
+	n=0; for cell in $(CELLS); do n=$$((n+1)); \
+	  echo "make corners: file $$f of $(words $(CORNER_RUNS)) ($$c $$t C), cell $$n of $(words $(CELLS)): $$cell"; \
+	  $(SETRO) char $$cell -corner $$c -temp $$t > run/corners.$*.log 2>&1 || { tail -20 run/corners.$*.log; exit 1; }; done; \
+	echo "make corners: file $$f of $(words $(CORNER_RUNS)) ($$c $$t C) done"
+
 # The routed test block, with its DRC, LVS and STA.
 block: views
 	$(MAKE) -C block
@@ -51,14 +69,18 @@ signoff:
 ci: test
 
 # The committed reports: figures beside the kit netlists of extracted kit cells, a picture
-# of the layout; the TEL chain's margin table; then the unmet list rewritten from them
-# (the lead commits them all).
+# of the layout; the TEL chain's margin table; each TEL gate's energy per cycle against MF
+# beside its references (leak); t_eval against the rail skew at every temperature; then
+# the unmet list rewritten from them (the lead commits them all).
 reports: views
 	@n=0; for c in $(CELLS); do n=$$((n+1)); echo "make: report $$c ($$n of $(words $(CELLS)))"; \
 	  python3 scripts/report.py $$c || exit 1; \
 	  KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=build/views/$$c/$$c.gds \
 	    -rd cell=$$c -rd png=reports/$$c.png -r scripts/layout_png.py || exit 1; done
 	python3 checks/margin.py --report reports/tel_chain.md
+	@n=0; for c in $(TEL_GATES); do n=$$((n+1)); echo "make: leak $$c ($$n of $(words $(TEL_GATES)))"; \
+	  $(SETRO) leak $$c -mf 1,2,3,4 || exit 1; done
+	python3 checks/temperature.py --report reports/temperature.md
 	python3 checks/unmet.py --write
 
 unmet:

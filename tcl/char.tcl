@@ -32,7 +32,10 @@ namespace eval setro::char {
     # next edge's delay depends on how long it waited (0.5 ps on the AND2's
     # 150 ps precharge fall after 0.6 ns instead of 1 ns).
     variable quiet {typ {1.0e-9 65e-9} fast {1.0e-9 65e-9} slow {1.0e-9 85e-9}}
-    variable options {abstol=1e-15}
+    # itl1: a held latch's DC state is found only by Newton from its nodesets; past
+    # the default 100 iterations ngspice falls back to gmin stepping, which drops
+    # them and lands on the metastable point (tel2s at slow -40 C: Q at 0.52 V).
+    variable options {abstol=1e-15 itl1=1000}
     variable cq    1e-15   ;# input charge integrator, F (1 V per fC)
     variable debug_settle 0   ;# 1: measure when each output settles (tuning quiet)
     variable settle 0.001  ;# output must be within 0.1 % of its rail before the next edge

@@ -44,8 +44,11 @@ from the last run.
     tclsh setro.tcl views CELL [-mag FILE] [-outdir DIR]
     tclsh setro.tcl views -kit KITCELL [-outdir DIR]
     tclsh setro.tcl char CELL -corner typ|slow|fast -temp -40|27|125|150 [-netlist F] [-out LIB]
+    tclsh setro.tcl leak CELL[:NETLIST] -mf 1,2,3,4 [-corner C] [-temp T] [-teval PS]
+                         [-refs 1|0] [-raw F] [-report F|-] [-json F] [-views DIR]
     tclsh setro.tcl template [-check [FILE]]
     tclsh setro.tcl kit
+    make corners                      Liberty at every corner and temperature
 
 - `views`: Magic in batch, in its own run folder: GDS, LEF (CLASS CORE,
   SITE CoreSite, SYMMETRY X Y), LVS netlist, parasitic SPICE (`ext2spice`
@@ -96,6 +99,33 @@ from the last run.
   needs, set up first by a vector that forces it), and leakage per input
   vector and held state (`when` names the output), each held state set for
   the DC run by nodesets from a run at a vector forcing it.
+- `leak`: the data dependence of a TEL gate's energy per cycle (the bench of
+  ref 000 Sec. V-A) on the parasitic netlist: CL1 = 1 fF on the true output,
+  CL2 = MF x CL1 on the false one, a 10 ps step bound, the gate on a supply of
+  its own; ideal input rails (slew 18.6 ps), the datum's rails at the clock
+  edge and their partners t_eval later, all falling half a 4 ns period later;
+  17 cycles, the 16 after the first holding every pair of consecutive data
+  once (a de Bruijn sequence). E = VDD x the integral of the supply current
+  over each cycle (trapezoids on ngspice's own points of the raw file); per
+  MF, NED = (max E - min E) / max E and NSD = sigma(E) / mean(E). t_eval is
+  the rising delay of the delay cell that `chain/tel_chain.v` uses, driving
+  the encoders it drives there, simulated at the same corner and temperature
+  (or `-teval PS`). It also gives each copy's rail skew (|late rail's delay
+  from the partner rails' edge - early rail's delay from the datum rails'
+  edge|, max over the cycles) and smallest output rail gap. `leak CELL` runs
+  the cell and every kit netlist of its spec (`-refs 0`: the cell alone) in
+  one deck and writes `reports/leak_CELL.md` and `.svg` (or `-report F`; `-`
+  for none); `leak CELL:NETLIST` runs one of those references alone (the
+  SC-DDPL netlist in kit cells, or the WDDL gate, whose spec entry says
+  `protocol rtz`: return to zero, only the datum's rails rise). It prints the
+  table, writes the ascii raw file (`-raw`, default `run/leak/NAME.raw`, not
+  committed) and with `-json` every figure. Every argument is checked before
+  anything is simulated or written.
+- `make corners`: `char` for every cell at typ (1.20 V), slow (1.08 V) and
+  fast (1.32 V), each at -40, 27, 125 and 150 C, into
+  `lib/setro_<corner>_<V>_<T>C.lib` (named like the kit's, all committed); one
+  file per job, `NUM_CORES` jobs, each printing which file, cell and step it
+  is on (n of N).
 - `template`: measures the kit's row rules (rails, NWell and pSD edges, taps,
   pins) from its GDS and LEF into `template.tcl`.
 
@@ -124,6 +154,9 @@ picked up by each).
 | block (`block/`) | the routed block (generated from the specs by `block/gen_block.py`: every single-rail cell as a delay chain between kit flops, every other cell once with each input from and each output to its own kit flop; a pin the spec constrains is launched on the clock's falling edge) not reaching its final GDS with every instance powered; its DRC or LVS; STA at typ and slow not met through every output pin of every cell, or a slew or capacitance limit broken; a constrained pin's setup or hold missed (timed from STA's derated arrival windows at the pin and its related pin against the largest entry of each check's tables: OpenSTA keeps no cycle accounting for non-sequential checks); a flow setting off `block/spec.tcl` |
 | TEL chain margin (`checks/margin.py`, `chain/tel_chain.v`) | the post-extraction TEL path (ideal CK; CKD from the delay cell; two encoders; four levels of TEL gates; the decoder; each net with its wire capacitance from a one-row placement) at typ, slow and fast and -40, 27, 125 and 150 C: Q unlike the Verilog model of the chain (the same `.v` in Icarus) in any cycle, the decoder's rails not settled in a half-period, or a margin (the smallest rail gap at the decoder minus the decoder's resolution: the smallest gap that 16 mismatch samples, kit `_mismatch` sections, fixed seed, all decode right in both orders) not above 0; `reports/tel_chain.md` unlike a fresh run |
 | cases (`tests/test_cell_cases.py`) | a damaged copy of `tests/cases/CELL/cases.tsv` not failing the gate its row names (drc, lvs, function or margin; or an at-limit copy failing); the planted fault of the statement of work, the delay cell one stage short (`tests/cases/setro_dly2_1/one_stage_short.mag`), fails the margin check |
+| leak (`tests/test_leak.py`) | `leak CELL -mf 1,2,3,4` on each TEL gate with its references at typ 27 C: a printed E, NED or NSD unlike our own numpy recomputation from its raw file (a copy with one cycle's current doubled must fail it); not every pair of consecutive data measured; E of a repeated datum off the independent bench (`tests/bench/leak_indep.py`: its own deck, 1 ps steps, its own integral) by more than 0.5 %, or NED over those data by more than max(0.1 % abs, 3 %); a reference alone giving other figures than beside the cell; `reports/leak_CELL.md` unlike the run; bad input (MF not a number above 0, unknown cell, corner, temperature or netlist, a cell without TEL pairs) not refused with a message, or overwriting a file; no kit not "nokit" |
+| temperature proof (`checks/temperature.py`) | at typ and slow, -40, 27, 125 and 150 C: a margin (t_eval, the delay cell's rising delay from `leak`, minus the largest rail skew: the TEL gates' at MF 4 over every datum, from `leak -mf 4`, or the TEL chain's, t_eval minus its smallest rail gap in `reports/tel_chain.md`, if larger) not above 0, a condition or figure missing, a leak run failing; `reports/temperature.md` unlike a fresh run (0.5 ps); t_eval at typ 27 C and slow 125 C off the Liberty's delay cell `cell_rise` at its load by more than 5 % |
+| corner Liberty (`tests/test_corners.py`) | a file of `make corners` missing, extra or without every cell; operating conditions (nom_*, operating_conditions, each cell's note) unlike the file's name; a template, table index or pin limit off `lib/grid.tcl`; one table point per file (its place in the list picks the cell, table and point, so the files together cover every cell and delay or transition table) off the independent bench by more than 1 % (0.5 ps) |
 | unmet list | a goal of a spec not met and not in `unmet.tsv`, or listed but met |
 | sign-off (`scripts/signoff.py`) | this run's table of key figures (a row per cell, a column per gate) unlike the committed `reports/signoff.md`, or a gate that left no figure for a cell |
 
@@ -156,6 +189,18 @@ and rails settled, per corner and temperature), the worst case, the chain's
 instances with their layouts and the bench settings (wire capacitance per
 net, period, mismatch samples), written by `python3 checks/margin.py
 --report reports/tel_chain.md`.
+
+`reports/leak_CELL.md` (with `leak_CELL.svg`): each TEL gate's E per
+cycle for every transition, and NED and NSD against MF 1 to 4, beside the
+same netlist in kit cells and the WDDL gate of kit cells (run on its own
+return-to-zero inputs), at typ 27 C with t_eval from the delay cell; written by
+`tclsh setro.tcl leak CELL -mf 1,2,3,4` (`make reports`).
+
+`reports/temperature.md` (with `temperature.svg`): t_eval, the largest
+rail skew (the gates' at MF 4, the chain's) and the margin per corner and
+temperature, and a plot of t_eval against temperature at typ and slow with
+the skew beside it; written by `python3 checks/temperature.py --report
+reports/temperature.md` (`make reports`).
 
 `reports/signoff.md`: a row per cell, a column per gate with its key figure
 (markers, match, worst deviation from the independent bench, area, delay),

@@ -149,7 +149,20 @@ def pytest_configure(config):
     config.addinivalue_line("markers", "xdist_group(name): tests that run on one pytest-xdist worker")
 
 
+# The two long modules are spread by cell and corner: each cell's independent
+# measurement at a corner (made once per worker) and each fresh char run are
+# groups of their own.
+SPLIT = {"test_indep": lambda item, key: f"indep_{key}",
+         "test_char": lambda item, key: f"char_{key}" if item.originalname == "test_regenerate" else None}
+
+
 def pytest_collection_modifyitems(config, items):
     for item in items:
         mod = item.module.__name__
-        item.add_marker(pytest.mark.xdist_group(SHARED.get(mod, mod)))
+        group = SHARED.get(mod, mod)
+        params = item.callspec.params if hasattr(item, "callspec") else {}
+        # a test without a corner uses the cell's typ measurement
+        key = f"{params.get('cell')}_{params.get('corner') if isinstance(params.get('corner'), str) else 'typ'}"
+        if mod in SPLIT and isinstance(params.get("cell"), str):
+            group = SPLIT[mod](item, key) or group
+        item.add_marker(pytest.mark.xdist_group(group))

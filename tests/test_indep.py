@@ -1112,13 +1112,13 @@ def test_swap_margin(root, rundir, measured, cell, sep, passes):
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_roundtrip_passes(root, rundir, measured, cell):
+@pytest.mark.parametrize("corner", CORNERS)
+def test_roundtrip_passes(root, rundir, measured, cell, corner):
     """The writer used for the damaged copies changes nothing by itself."""
-    for corner in CORNERS:
-        tree = liberty.read(lib_of(root, corner))
-        path = rundir / f"roundtrip_{corner}.lib"
-        liberty.write(tree, path)
-        assert not fails(check(path, cell, measured(cell, corner)))
+    tree = liberty.read(lib_of(root, corner))
+    path = rundir / f"roundtrip_{corner}.lib"
+    liberty.write(tree, path)
+    assert not fails(check(path, cell, measured(cell, corner)))
 
 
 def test_grid_read_as_data(root, rundir):

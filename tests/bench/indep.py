@@ -213,6 +213,14 @@ CONS_T0 = 20e-12
 # peaks by up to 124 mV (the level rule is 120 mV).
 CONS_STEP = 1e-12
 CONS_MAXSTEP = 2e-12
+# A deck of tries whose every ramp is slow (one deck per slew pair) steps at a
+# 32nd of its fastest ramp, between CONS_MAXSTEP and CONS_MAXSTEP_SLOW: the 31 ps
+# ramps keep 2 ps, 161 ps and slower take 5 ps. On the encoder (typ, 64 points)
+# that moved the values by at most 1.4 ps from 2 ps everywhere, its worst
+# against the Liberty from 0.60 to 0.70 of the bound, and took 40 % of the time
+# (at 10 ps: moves of up to 6.9 ps).
+CONS_RAMP_STEPS = 32
+CONS_MAXSTEP_SLOW = 5e-12
 CONS_RETRY = 0.9973        # max step of the one retry after "timestep too small"
 CONS_Q = 1e-14
 # |lib - sim| <= max(5 %, 2 ps) (cons_limit): the floor is twice the 1 ps
@@ -1109,7 +1117,9 @@ def _cons_run(ctx, tries, tag):
         vecs += [f"v(co{k}_{o.lower()})" for o in ctx["outputs"]]
     deck = ctx["rundir"] / f"{tag}.sp"
     out = f"{tag}.dat"
-    for maxstep in (CONS_MAXSTEP, CONS_MAXSTEP * CONS_RETRY):
+    fastest = min(min(pt["g"]["r_pin"], pt["g"]["r_rel"]) for pt, _ in tries)
+    first = min(CONS_MAXSTEP_SLOW, max(CONS_MAXSTEP, fastest / CONS_RAMP_STEPS))
+    for maxstep in (first, first * CONS_RETRY):
         deck.write_text((HERE / "indep_cons.sp").read_text().format(
             n=len(tries), cell=ctx["cell"], corner=ctx["corner"], models=ctx["models"],
             section=ctx["section"], netlist=ctx["netlist"], temp=ctx["temp"], vdd=vdd,
@@ -1122,9 +1132,9 @@ def _cons_run(ctx, tries, tag):
         except BenchError as e:
             # a time point a hair before a PWL corner once left a step of 1e-24 s:
             # once more with another max step (deterministic)
-            if "timestep too small" not in str(e).lower() or maxstep != CONS_MAXSTEP:
+            if "timestep too small" not in str(e).lower() or maxstep != first:
                 raise
-            progress(f"{tag}: timestep too small; again with max step {CONS_MAXSTEP * CONS_RETRY:.4g} s")
+            progress(f"{tag}: timestep too small; again with max step {first * CONS_RETRY:.4g} s")
     w = read_wrdata(ctx["rundir"] / out)
     (ctx["rundir"] / out).unlink()
     t = w["time"]
@@ -1133,11 +1143,12 @@ def _cons_run(ctx, tries, tag):
 
 
 def _cons_round(ctx, pool, tries, tag):
-    """Tries [(point, x)] in one deck per related-pin slew, run on the pool at
-    once, the slowest slew (the longest deck) first."""
+    """Tries [(point, x)] in one deck per pair of slews (each deck as long and
+    as finely stepped as its own ramps need), run on the pool at once, the
+    slowest (the longest decks) first."""
     parts = {}
     for i, (pt, _) in enumerate(tries):
-        parts.setdefault(pt["ic"], []).append(i)
+        parts.setdefault((pt["ic"], pt["ia"]), []).append(i)
     parts = [parts[k] for k in sorted(parts, reverse=True)]
     futs = [pool.submit(0, _cons_run, ctx, [tries[i] for i in part], f"{tag}_{m}") for m, part in enumerate(parts)]
     out = [None] * len(tries)
@@ -1155,7 +1166,7 @@ def sim_constraints(ctx, cons, pool):
     iff cons_pass() against the point's reference. Round 0 runs each point's
     reference and its fail end (_cons_geom; a point that passes there has no
     value), then each round halves every open bracket, all points of the cell
-    in the same round (one deck per related slew, run on the pool together),
+    in the same round (one deck per pair of slews, run on the pool together),
     a fixed count of rounds until the bracket is CONS_RES wide; the value is
     the passing end."""
     d, vdd, slews = ctx["defs"], ctx["vdd"], ctx["slews"]

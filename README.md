@@ -150,7 +150,7 @@ picked up by each).
 | LVS (`checks/lvs.py`) | anything but "Netlists match" with every device an exact match and every pin paired with the pin of its exact name (case included, as spelled in the CDL), read from the reports |
 | function (`tests/bench/function.py`) | parasitic netlist at typ and slow sampling differently from the Verilog model in Icarus: a bit pattern for single-rail cells; for TEL cells every datum and every pair of consecutive data (17 cycles: precharge, the datum's rails first and their partners 300 ps later, post-evaluation, all falling), rail levels sampled at the end of precharge, mid-evaluation and the end of post-evaluation, and the output datum decoded from which output rail rose first (by at least 50 ps); a TEL encoder (`clocks`): each value of its data and each pair of consecutive values, set while CK is low, CK and CKD 300 ps apart, the same samples and decoding; a TEL decoder (`state`): each rail order and each pair of orders, Q sampled at the end of precharge (still the last datum), mid-evaluation and the end of post-evaluation; for both, the count of output changes in each cycle must equal the model's |
 | views | a layout of another process accepted; two runs giving other bytes; committed LEF not equal to the regenerated one; a LEF off its GDS (`checks/lefcheck.py`: ORIGIN, FOREIGN, SIZE, pins on their net and covering its Metal1.pin shapes, OBS covering the other Metal1, antenna areas); a Liberty value off a fresh `char` by more than 1 % (0.5 ps); a Liberty not made from the committed layout; specify delays not from the Liberty; a KLayout XOR equal to a kit cell |
-| independent bench (`tests/bench/indep.py`) | any Liberty entry off its own simulation of each arc under the Liberty's own `when` (every point of every delay, transition and power table, pin capacitance and its ranges, leakage of each state and the mean), an arc missing or extra, a `when` that does not name every other input once, does not let the input through or lets another output move, `function` unlike the Verilog model in Icarus or the netlist's DC states, timing_sense unlike the function, area unlike the GDS prBoundary, a table index, template or limit unlike `lib/grid.tcl`; a constrained pin with a delay arc, a timing check missing or extra (related pin, type, `when` under which the pin moves an output), any setup or hold table point off the bench's own bisection (same definition, its own code and a 2 ps step) by more than max(2 ps, 5 %); a latch's statetable unlike the spec's set and reset or, with `state_function`, unlike the model run as sequences, a one-edge arc with the other edge's tables or the wrong timing_sense, each arc simulated from the state the model names (set up by a forcing vector and a walk), leakage of each held state (reached by a DC walk, its Q read back) |
+| independent bench (`tests/bench/indep.py`) | any Liberty entry off its own simulation of each arc under the Liberty's own `when` (every point of every delay, transition and power table, pin capacitance and its ranges, leakage of each state and the mean), an arc missing or extra, a `when` that does not name every other input once, does not let the input through or lets another output move, `function` unlike the Verilog model in Icarus or the netlist's DC states, timing_sense unlike the function, area unlike the GDS prBoundary, a table index, template or limit unlike `lib/grid.tcl`; a constrained pin with a delay arc, a timing check missing or extra (related pin, type, `when` under which the pin moves an output), any setup or hold table point off the bench's own bisection (same definition, its own code, a 2 ps step bound, 5 ps where every ramp of the try is 161 ps or slower) by more than max(2 ps, 5 %); a latch's statetable unlike the spec's set and reset or, with `state_function`, unlike the model run as sequences, a one-edge arc with the other edge's tables or the wrong timing_sense, each arc simulated from the state the model names (set up by a forcing vector and a walk), leakage of each held state (reached by a DC walk, its Q read back) |
 | block (`block/`) | the routed block (generated from the specs by `block/gen_block.py`: every single-rail cell as a delay chain between kit flops, every other cell once with each input from and each output to its own kit flop; a pin the spec constrains is launched on the clock's falling edge) not reaching its final GDS with every instance powered; its DRC or LVS; STA at typ and slow not met through every output pin of every cell, or a slew or capacitance limit broken; a constrained pin's setup or hold missed (timed from STA's derated arrival windows at the pin and its related pin against the largest entry of each check's tables: OpenSTA keeps no cycle accounting for non-sequential checks); a flow setting off `block/spec.tcl` |
 | TEL chain margin (`checks/margin.py`, `chain/tel_chain.v`) | the post-extraction TEL path (ideal CK; CKD from the delay cell; two encoders; four levels of TEL gates; the decoder; each net with its wire capacitance from a one-row placement) at typ, slow and fast and -40, 27, 125 and 150 C: Q unlike the Verilog model of the chain (the same `.v` in Icarus) in any cycle, the decoder's rails not settled in a half-period, or a margin (the smallest rail gap at the decoder minus the decoder's resolution: the smallest gap that 16 mismatch samples, kit `_mismatch` sections, fixed seed, all decode right in both orders) not above 0; `reports/tel_chain.md` unlike a fresh run |
 | cases (`tests/test_cell_cases.py`) | a damaged copy of `tests/cases/CELL/cases.tsv` not failing the gate its row names (drc, lvs, function or margin; or an at-limit copy failing); the planted fault of the statement of work, the delay cell one stage short (`tests/cases/setro_dly2_1/one_stage_short.mag`), fails the margin check |

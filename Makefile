@@ -54,10 +54,11 @@ block: views
 	$(MAKE) -C block
 
 # Every gate, each damaged copy shown failing. TEST_JOBS pytest-xdist workers
-# (default NUM_CORES), each test module on one worker; TEST_JOBS=1 runs them in
-# one process with -s, printing what each test caught.
+# (default NUM_CORES), each test group on one worker, the longest groups first
+# (tests/conftest.py); TEST_JOBS=1 runs them in one process with -s, printing
+# what each test caught.
 TEST_JOBS ?= $(NUM_CORES)
-PYTEST_JOBS := $(if $(filter 1,$(TEST_JOBS)),-s,-n $(TEST_JOBS) --dist loadgroup)
+PYTEST_JOBS := $(if $(filter 1,$(TEST_JOBS)),-s,-n $(TEST_JOBS) --dist loadgroup --no-loadscope-reorder)
 test: views
 	python3 -m pytest -v -ra $(PYTEST_JOBS) tests
 	python3 scripts/signoff.py --check

@@ -3,7 +3,7 @@
 rail skew at MF = 4, at typ and slow and -40, 27, 125 and 150 C.
 
     temperature.py [--rundir DIR] [--jobs N] [--report FILE.md] [--json FILE]
-                   [--check [FILE.md]] [--chain-report FILE.md]
+                   [--check [FILE.md]] [--chain-report FILE.md] [--views DIR]
 
 Per condition (corner x temperature), for every TEL gate (a cell whose spec has
 `tel` input and output pairs and no clocks):

@@ -47,22 +47,7 @@ namespace eval setro::char {
 proc setro::step_char {args} {
     variable char::usage
     # --- arguments: all checked before anything is read or written ---
-    if {[llength $args] < 1 || [string match -* [lindex $args 0]]} {
-        setro::die "char: missing CELL (usage: $usage)"
-    }
-    set cell [lindex $args 0]
-    set opt {-corner {} -temp {} -netlist {} -out {}}
-    set rest [lrange $args 1 end]
-    for {set i 0} {$i < [llength $rest]} {incr i 2} {
-        set k [lindex $rest $i]
-        if {![dict exists $opt $k]} {
-            setro::die "char: unknown option '$k' (usage: $usage)"
-        }
-        if {$i + 1 >= [llength $rest]} {
-            setro::die "char: option $k needs a value (usage: $usage)"
-        }
-        dict set opt $k [lindex $rest [expr {$i + 1}]]
-    }
+    lassign [setro::parse_args char $usage {-corner {} -temp {} -netlist {} -out {}} $args] cell opt
     set celldir [setro::cell $cell]
     foreach k {-corner -temp} {
         if {[dict get $opt $k] eq ""} {

@@ -19,6 +19,23 @@ proc setro::die {msg} {
     exit 1
 }
 
+# A step's arguments: CELL first, then -option value pairs, each option one of
+# DEFAULTS (a dict of option -> default). Returns {CELL options-dict}.
+proc setro::parse_args {step usage defaults argv} {
+    if {[llength $argv] < 1 || [string match -* [lindex $argv 0]]} {
+        setro::die "$step: missing CELL (usage: $usage)"
+    }
+    set opt $defaults
+    set rest [lrange $argv 1 end]
+    for {set i 0} {$i < [llength $rest]} {incr i 2} {
+        set k [lindex $rest $i]
+        if {![dict exists $opt $k]} { setro::die "$step: unknown option '$k' (usage: $usage)" }
+        if {$i + 1 >= [llength $rest]} { setro::die "$step: option $k needs a value (usage: $usage)" }
+        dict set opt $k [lindex $rest [expr {$i + 1}]]
+    }
+    return [list [lindex $argv 0] $opt]
+}
+
 proc setro::progress {msg} {
     puts "setro: $msg"
     flush stdout

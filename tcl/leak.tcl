@@ -28,18 +28,7 @@ namespace eval setro::leak {
 proc setro::step_leak {args} {
     variable leak::usage
     # --- arguments: all checked before anything is read or written ---
-    if {[llength $args] < 1 || [string match -* [lindex $args 0]]} {
-        setro::die "leak: missing CELL (usage: $usage)"
-    }
-    set name [lindex $args 0]
-    set opt {-mf {} -corner typ -temp 27 -teval {} -refs 1 -raw {} -report {} -json {} -views {}}
-    set rest [lrange $args 1 end]
-    for {set i 0} {$i < [llength $rest]} {incr i 2} {
-        set k [lindex $rest $i]
-        if {![dict exists $opt $k]} { setro::die "leak: unknown option '$k' (usage: $usage)" }
-        if {$i + 1 >= [llength $rest]} { setro::die "leak: option $k needs a value (usage: $usage)" }
-        dict set opt $k [lindex $rest [expr {$i + 1}]]
-    }
+    lassign [setro::parse_args leak $usage {-mf {} -corner typ -temp 27 -teval {} -refs 1 -raw {} -report {} -json {} -views {}} $args] name opt
     # NAME is a cell, or CELL:NETLIST for one of its spec's kit netlists.
     set ref ""
     if {[regexp {^([^:]*):(.*)$} $name -> cell ref]} {

@@ -150,19 +150,45 @@ def pytest_configure(config):
 
 
 # The two long modules are spread by cell and corner: each cell's independent
-# measurement at a corner (made once per worker) and each fresh char run are
-# groups of their own.
+# measurement at a corner (made once per worker) and the fresh char run of that
+# cell and corner form one group.
 SPLIT = {"test_indep": lambda item, key: f"indep_{key}",
-         "test_char": lambda item, key: f"char_{key}" if item.originalname == "test_regenerate" else None}
+         "test_char": lambda item, key: f"indep_{key}" if item.originalname == "test_regenerate" else None}
+
+# The groups run longest first (make test passes --no-loadscope-reorder, so the
+# workers take them in this order, not by their count of tests): a cell's
+# per-corner group by what it has to simulate (timing checks by bisection cost
+# the most, then TEL gates' many arcs), the slow corner first; a module by the
+# minutes it took on 2 workers, rounded; the rest (seconds each) after them.
+MODULE_MINUTES = {"build": 12, "test_margin": 10, "test_report": 14, "test_leak": 7, "test_cell_cases": 8,
+                  "test_function": 6, "test_drc": 6, "test_temperature": 3, "test_views": 3}
+
+
+def group_minutes(group, cell, corner):
+    if cell is None:
+        return MODULE_MINUTES.get(group, 0)
+    t = cellspec.tel(cell) or {}
+    base = 30 if cellspec.constraints(cell) else 12 if t.get("inputs") and t.get("outputs") else 3
+    return base * (1.5 if corner == "slow" else 1)
 
 
 def pytest_collection_modifyitems(config, items):
+    cost = {}
     for item in items:
         mod = item.module.__name__
         group = SHARED.get(mod, mod)
         params = item.callspec.params if hasattr(item, "callspec") else {}
+        cell = params.get("cell") if isinstance(params.get("cell"), str) else None
         # a test without a corner uses the cell's typ measurement
-        key = f"{params.get('cell')}_{params.get('corner') if isinstance(params.get('corner'), str) else 'typ'}"
-        if mod in SPLIT and isinstance(params.get("cell"), str):
-            group = SPLIT[mod](item, key) or group
+        corner = params.get("corner") if isinstance(params.get("corner"), str) else "typ"
+        if mod in SPLIT and cell and SPLIT[mod](item, f"{cell}_{corner}"):
+            group = SPLIT[mod](item, f"{cell}_{corner}")
+            cost.setdefault(group, group_minutes(group, cell, corner))
+        else:
+            cost.setdefault(group, group_minutes(group, None, None))
         item.add_marker(pytest.mark.xdist_group(group))
+        item.stash[GROUP] = group
+    items.sort(key=lambda it: -cost[it.stash[GROUP]])   # stable: within a group, as collected
+
+
+GROUP = pytest.StashKey[str]()

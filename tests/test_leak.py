@@ -83,15 +83,8 @@ def parse_printed(out):
     return r
 
 
-def read_raw(path):
-    """An ascii ngspice raw file -> {vector name (lower case): numpy array}."""
-    text = path.read_text()
-    nv = int(re.search(r"No\. Variables:\s*(\d+)", text).group(1))
-    npts = int(re.search(r"No\. Points:\s*(\d+)", text).group(1))
-    head, vals = text.split("Values:\n", 1)
-    names = [l.split()[1].lower() for l in head.split("Variables:\n", 1)[1].splitlines()[:nv]]
-    a = np.array(vals.split(), dtype=float).reshape(npts, nv + 1)[:, 1:]
-    return {n: a[:, k] for k, n in enumerate(names)}
+# the raw file's reader is the independent bench's (its own code, not leak's)
+read_raw = leak_indep.raw
 
 
 def current(raw, copy):

@@ -112,12 +112,11 @@ def energies(cell, tag, corner, temp, teval, mfs, views, rundir, kit):
 
 
 def raw(path):
-    """ascii raw file -> {name: array}."""
-    lines = Path(path).read_text().splitlines()
-    nv = next(int(l.split(":")[1]) for l in lines if l.startswith("No. Variables"))
-    k = lines.index("Variables:")
-    names = [lines[k + 1 + j].split()[1].lower() for j in range(nv)]
-    v = lines.index("Values:")
-    nums = np.array(" ".join(lines[v + 1:]).split(), dtype=float)
-    nums = nums.reshape(-1, nv + 1)[:, 1:]
-    return {n: nums[:, j] for j, n in enumerate(names)}
+    """An ascii ngspice raw file -> {vector name (lower case): numpy array}."""
+    text = Path(path).read_text()
+    nv = int(re.search(r"No\. Variables:\s*(\d+)", text).group(1))
+    npts = int(re.search(r"No\. Points:\s*(\d+)", text).group(1))
+    head, vals = text.split("Values:\n", 1)
+    names = [l.split()[1].lower() for l in head.split("Variables:\n", 1)[1].splitlines()[:nv]]
+    a = np.array(vals.split(), dtype=float).reshape(npts, nv + 1)[:, 1:]
+    return {n: a[:, k] for k, n in enumerate(names)}

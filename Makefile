@@ -53,15 +53,15 @@ corner.%:
 block: views
 	$(MAKE) -C block
 
-# Every gate, each damaged copy shown failing. TEST_JOBS pytest-xdist workers
-# (default NUM_CORES), each test group on one worker, the longest groups first
-# (tests/conftest.py); TEST_JOBS=1 runs them in one process with -s, printing
-# what each test caught.
+# Every gate, each damaged copy shown failing, in stages (scripts/stages.py): the
+# central cells (the TEL chain's), the routed block, the sequential cells, the other
+# cells, each run only if the ones before it passed; then the sign-off check.
+# TEST_JOBS pytest-xdist workers (default NUM_CORES), each test group on one worker,
+# the longest groups first (tests/conftest.py); TEST_JOBS=1 runs them in one process
+# with -s, printing what each test caught.
 TEST_JOBS ?= $(NUM_CORES)
-PYTEST_JOBS := $(if $(filter 1,$(TEST_JOBS)),-s,-n $(TEST_JOBS) --dist loadgroup --no-loadscope-reorder)
-test: views
-	python3 -m pytest -v -ra $(PYTEST_JOBS) tests
-	python3 scripts/signoff.py --check
+test: setup
+	TEST_JOBS=$(TEST_JOBS) python3 scripts/stages.py --views --times run/ci_time.md
 
 # reports/signoff.md from the records of the last `make test` (commit it).
 signoff:
@@ -71,8 +71,9 @@ ci: test
 
 # The committed reports: figures beside the kit netlists of extracted kit cells, a picture
 # of the layout; the TEL chain's margin table; each TEL gate's energy per cycle against MF
-# beside its references (leak); t_eval against the rail skew at every temperature; then
-# the unmet list rewritten from them (the lead commits them all).
+# beside its references (leak); t_eval against the rail skew at every temperature; the
+# routed block's TEL path before and after routing (block.md); then the unmet list
+# rewritten from them (the lead commits them all).
 reports: views
 	@n=0; for c in $(CELLS); do n=$$((n+1)); echo "make: report $$c ($$n of $(words $(CELLS)))"; \
 	  python3 scripts/report.py $$c || exit 1; \
@@ -82,6 +83,8 @@ reports: views
 	@n=0; for c in $(TEL_GATES); do n=$$((n+1)); echo "make: leak $$c ($$n of $(words $(TEL_GATES)))"; \
 	  $(SETRO) leak $$c -mf 1,2,3,4 || exit 1; done
 	python3 checks/temperature.py --report reports/temperature.md
+	$(MAKE) -C block flow
+	python3 checks/block_spice.py --report reports/block.md
 	python3 checks/unmet.py --write
 
 unmet:

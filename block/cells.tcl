@@ -19,7 +19,31 @@ proc setro_cells {} {
     return $all
 }
 
-# Their signal nets: launch flops -> our cells -> capture flops.
+# Their signal nets: launch flops -> our cells -> capture flops, the TEL
+# rails between our cells.  Not the block clock's net: CTS must buffer it
+# (the TEL path takes CK from it, as the flops do).
 proc setro_cell_nets {} {
-    return [get_nets -of_objects [get_pins -of_objects [setro_cells]]]
+    set port [dict get [source $::env(SETRO_BLOCK_SPEC)] clock port]
+    # the net of a top-level port bears its name
+    set clk [lmap n [get_nets -quiet $port] { get_full_name $n }]
+    set nets {}
+    foreach n [get_nets -of_objects [get_pins -of_objects [setro_cells]]] {
+        if {[get_full_name $n] ni $clk} { lappend nets $n }
+    }
+    return $nets
+}
+
+# Those with a pin on the block clock's net: the TEL encoders' CK pins have
+# timing checks, so CTS takes them for clock sinks and hangs them on its
+# buffers (block/cts_pre.tcl, block/cts_post.tcl).
+proc setro_clock_cells {} {
+    set port [dict get [source $::env(SETRO_BLOCK_SPEC)] clock port]
+    set clk [lmap n [get_nets -quiet $port] { get_full_name $n }]
+    set out {}
+    foreach c [setro_cells] {
+        foreach n [get_nets -quiet -of_objects [get_pins -of_objects $c]] {
+            if {[get_full_name $n] in $clk} { lappend out $c; break }
+        }
+    }
+    return $out
 }

@@ -1,7 +1,8 @@
-# ORFS design config of the test block (platform ihp-sg13g2): every cell
-# under cells/ between kit flops.  Run through block/Makefile (make -C block),
-# which first writes the block's Verilog and cell list (block/gen_block.py)
-# into run/block/gen/.  Paths are found from this file's location.
+# ORFS design config of the test block (platform ihp-sg13g2): the TEL path
+# of chain/tel_chain.v between kit flops, any other cell under cells/ on its
+# own.  Run through block/Makefile (make -C block), which first writes the
+# block's Verilog, cell list and TEL exceptions (block/gen_block.py) into
+# run/block/gen/.  Paths are found from this file's location.
 SETRO_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 BLOCK_DIR  := $(SETRO_ROOT)/block
 export WORK_HOME = $(SETRO_ROOT)/run/block
@@ -27,6 +28,8 @@ export GDS_FILES = $(KIT_SC)/gds/sg13g2_stdcell.gds $(ADDITIONAL_GDS)
 export VERILOG_FILES = $(SETRO_VERILOG)
 export SDC_FILE      = $(BLOCK_DIR)/constraint.sdc
 export SETRO_BLOCK_SPEC = $(BLOCK_DIR)/spec.tcl
+# The TEL path's exceptions, from block/gen_block.py (constraint.sdc sources them).
+export SETRO_TEL_SDC
 # constraint.sdc takes the period from the spec, so abc gets it from here.
 export ABC_CLOCK_PERIOD_IN_PS := $(shell echo 'puts [expr {1000.0 * [dict get [source $(SETRO_BLOCK_SPEC)] clock period]}]' | tclsh)
 
@@ -49,6 +52,12 @@ export LIB_FILES      = $(TYP_LIB_FILES)
 export DONT_USE_CELLS += $(SETRO_CELLS)
 export POST_SYNTH_TCL = $(BLOCK_DIR)/dont_touch.tcl
 export POST_PDN_TCL   = $(BLOCK_DIR)/pdn_connect.tcl
+# CTS hangs the encoders' CK pins on its tree: dont_touch is lifted for it
+# alone (cts_pre.tcl, cts_post.tcl), so CTS's repair_timing is skipped (the
+# later stages repair with dont_touch set).
+export PRE_CTS_TCL  = $(BLOCK_DIR)/cts_pre.tcl
+export POST_CTS_TCL = $(BLOCK_DIR)/cts_post.tcl
+export SKIP_CTS_REPAIR_TIMING = 1
 # Per-corner RC as named in the spec.
 export LAYER_PARASITICS_FILE = $(BLOCK_DIR)/setrc.tcl
 

@@ -25,4 +25,10 @@ set_timing_derate -late  [dict get $setro_spec derate late]
 set_max_transition  [dict get $setro_spec max_transition]  [current_design]
 set_max_capacitance [dict get $setro_spec max_capacitance] [current_design]
 
+# The TEL path's exceptions (block/gen_block.py tel_sdc: where the clock
+# stops, which pins block/checks/block_sta.py times itself).
+if {[info exists ::env(SETRO_TEL_SDC)] && $::env(SETRO_TEL_SDC) ne ""} {
+    source $::env(SETRO_TEL_SDC)
+}
+
 unset setro_spec_file setro_spec setro_clk

@@ -62,8 +62,10 @@ foreach state {derated raw} {
         foreach corner [dict keys $env(SETRO_LIBS)] {
             foreach delay {max min} {
                 set rpt [file join $env(SETRO_QUERY_OUT) path_${state}_${corner}_${delay}_$type.rpt]
+                # expanded: a TEL path starts at the clock source, and -format full
+                # folds its cells into "clock network delay"
                 report_checks -path_delay $delay -corner $corner -through [get_pins $from] \
-                    -rise_through [get_pins $pin] -format full -digits 6 > $rpt
+                    -rise_through [get_pins $pin] -format full_clock_expanded -digits 6 > $rpt
             }
         }
     }

@@ -3,6 +3,8 @@
 # checks/block_spec.py compares it with what the flow used (relative
 # tolerance 0.1 %, fixed in the check).
 # Units: ns and pF (the kit Liberty units).
+# max_capacitance: the largest load of our Liberty's tables (lib/grid.tcl), so
+# no pin has a tighter Liberty limit and it is the limit in force everywhere.
 return {
     design setro_block
     clock {
@@ -17,7 +19,7 @@ return {
         late  1.05
     }
     max_transition  1.0
-    max_capacitance 0.2
+    max_capacitance 0.18
     corners {
         typ {
             liberty {kit sg13g2_stdcell_typ_1p20V_25C.lib cell setro_typ_1p20V_27C.lib}

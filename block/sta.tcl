@@ -60,25 +60,16 @@ foreach type $env(SETRO_CELLS) {
     }
 }
 # Each pin a spec constrains to hold still while its related pin is high
-# (SETRO_HELD: type pin related ...): the path to it and to its related pin,
-# constrained or not, so the checker sees on which clock edge each is
-# launched, and the arrival windows of both at each corner (the launching
-# edge, rise and fall, min:max), from which the checker times the
-# non-sequential checks itself: OpenSTA leaves such a check between two data
-# pins untimed (the constrained pin's path reports as unconstrained).
+# (SETRO_HELD: type pin related ...): the arrival windows of both at each
+# corner, per instance (the launching clock edge, rise and fall, min:max),
+# from which the checker sees on which edge each is launched and times the
+# non-sequential checks itself (checks/block_sta.py says why).
 if {[info exists env(SETRO_HELD)]} {
     foreach {type pin related} $env(SETRO_HELD) {
         set insts [get_cells -hierarchical -filter "ref_name == $type"]
         if {![llength $insts]} continue
         foreach p [list $pin $related] {
-            # -to finds a pin that ends a check; -through one that leads to an output
             set pins [get_pins -of_objects $insts -filter "lib_pin_name == $p"]
-            set rpt [file join $out sta_launch_${type}_$p.rpt]
-            report_checks -path_delay max -to $pins -unconstrained -format full_clock_expanded \
-                -fields {input_pin} -digits 3 > $rpt
-            report_checks -path_delay max -through $pins -unconstrained -format full_clock_expanded \
-                -fields {input_pin} -digits 3 >> $rpt
-            puts "setro-sta: wrote $rpt"
             foreach corner [dict keys $scenes] {
                 set rpt [file join $out sta_arrival_${corner}_${type}_$p.rpt]
                 set f [open $rpt w]

@@ -139,7 +139,7 @@ def first_number(line):
 
 
 def probe_delay(rpt, pin):
-    """(incr, edge) of the probe pin in a 'report_checks -format full' file."""
+    """(incr, edge) of the probe pin in a 'report_checks -format full_clock_expanded' file."""
     text = Path(rpt).read_text()
     corner = re.search(r"^Corner: (\S+)", text, re.M)
     for line in text.splitlines():

@@ -18,14 +18,17 @@ one scene per corner. Pass (exit 0) only if
   - no pin violates the max transition or capacitance limit,
   - each pin a spec constrains to hold still while its related pin is high
     (`constraints {{PIN RELATED TYPE} ...}`) is launched on the clock's
-    falling edge and its related pin on the rising edge (the path to each
-    starts at a flop of that edge), and each such check is met at each
-    corner. OpenSTA does not time a non-sequential check between two data
-    pins, so it is timed here from OpenSTA's arrival windows of both pins
-    (derated, min:max, rise and fall): PIN changes within [a_min, a_max]
+    falling edge and its related pin on the rising edge or is the clock
+    itself (as OpenSTA's arrival windows of each instance's pins show, at
+    each corner), and each such check is met at each corner. OpenSTA does
+    not time a non-sequential check between two data pins, and against a
+    clock pin it places the falling reference edge at time 0 (the TEL
+    path's SDC makes these pins false paths: block/gen_block.py tel_sdc), so
+    it is timed here from the arrival windows of both pins (derated,
+    min:max, rise and fall, from time 0): PIN changes within [a_min, a_max]
     after the falling edge, RELATED's edge E (rise for *_rising, fall for
-    *_falling) comes within [e_min, e_max] after each rising edge; a setup
-    check needs a_max + S <= period + e_min (the next E), a hold check
+    *_falling) comes within [e_min, e_max]; a setup check needs
+    a_max + S <= period + e_min (the next E), a hold check
     a_min >= e_max + H (the last E), with S and H the largest entry of the
     check's tables in our Liberty of that corner.
 Exit 1 on any miss, 2 on bad input or no kit ("nokit").
@@ -116,43 +119,61 @@ def judge(rpt, corner, cell, pin):
     return problems
 
 
-def judge_launch(rpt, cell, pin, edge):
-    """Problems of a launch report: the path to cell/pin must start at a flop
-    on the clock's edge ("rise" or "fall")."""
-    what = f"{cell}/{pin}"
-    if not rpt.is_file():
-        return [f"{what}: no launch report {rpt.name}"]
-    text = rpt.read_text()
-    m = re.search(r"^Startpoint: (\S+)\s+\((rising|falling) edge-triggered flip-flop clocked by (\S+?)\)\s*$",
-                  text, re.M)
-    if not m or not re.search(rf"\S+/{re.escape(pin)} \({re.escape(cell)}\)", text):
-        return [f"{what}: the path to it does not start at a flop"]
-    inverted = m[3].endswith("'")                     # clk' is the clock inverted
-    got = "fall" if (m[2] == "falling") != inverted else "rise"
-    word = {"rise": "rising", "fall": "falling"}
-    if got != edge:
-        return [f"{what}: launched by {m[1]} on the clock's {word[got]} edge, not its {word[edge]} edge"]
-    print(f"{TOOL}: launch {what}: {m[1]} on the clock's {word[edge]} edge "
-          f"({m[2]} edge-triggered, clocked by {m[3]})")
-    return []
-
-
-def arrivals(rpt):
-    """{pin: (edge '^'|'v', {'r': (min, max), 'f': (min, max)})} from a
-    report_arrival file (one clock edge a pin)."""
+def windows(rpt):
+    """{pin: {clock edge '^'|'v': {'r': (min, max) | None, 'f': ...}}} from a
+    report_arrival file (ns, from time 0; '---' for a transition that edge
+    does not make)."""
     out, pin = {}, None
     for ln in rpt.read_text().splitlines() if rpt.is_file() else []:
         if ln.startswith("pin "):
             pin = ln.split()[1]
+            out[pin] = {}
             continue
-        m = re.match(r"\s*\(\S+ ([v^])\) r (-?[0-9.]+):(-?[0-9.]+) f (-?[0-9.]+):(-?[0-9.]+)\s*$", ln)
+        m = re.match(r"\s*\(\S+ ([v^])\) r (\S+):(\S+) f (\S+):(\S+)\s*$", ln)
         if m and pin:
-            if pin in out:
-                out[pin] = None                        # launched by more than one edge
+            v = [None if x.startswith("-") and not re.match(r"-\d", x) else float(x) for x in m.groups()[1:]]
+            if m[1] in out[pin]:
+                out[pin][m[1]] = None                  # one edge twice: more than one launch
             else:
-                v = [float(x) for x in m.groups()[1:]]
-                out[pin] = (m[1], {"r": (v[0], v[1]), "f": (v[2], v[3])})
+                out[pin][m[1]] = {"r": None if None in v[:2] else (v[0], v[1]),
+                                  "f": None if None in v[2:] else (v[2], v[3])}
     return out
+
+
+def launch(w):
+    """How a pin's arrival windows (windows) say it is driven: "fall" or
+    "rise" (data launched by one clock edge, rising and falling both), "clock"
+    (the clock itself: it rises at the rising edge and falls at the falling
+    edge), else None."""
+    if not w or None in w.values():
+        return None
+    if len(w) == 1:
+        (e, rf), = w.items()
+        return ("fall" if e == "v" else "rise") if rf["r"] and rf["f"] else None
+    if w["^"]["r"] and not w["^"]["f"] and w["v"]["f"] and not w["v"]["r"]:
+        return "clock"
+    return None
+
+
+def judge_launch(out, corner, cell, pin, want):
+    """Problems of the launch of cell/pin (every instance) at corner: want
+    "fall" (a flop on the falling edge) or "rise or clock" (a flop on the
+    rising edge, or the clock itself)."""
+    w = windows(out / f"sta_arrival_{corner}_{cell}_{pin}.rpt")
+    if not w:
+        return [f"{cell}/{pin}: no arrival report at {corner}"]
+    problems = []
+    word = {"rise": "rising edge", "fall": "falling edge", "clock": "clock net", None: "no single clock edge"}
+    for inst, pw in sorted(w.items()):
+        got = launch(pw)
+        if got not in want.split(" or "):
+            problems.append(f"{cell}/{pin}: {inst} launched on the clock's {word[got]}, "
+                            f"not its {' or '.join(word[x] for x in want.split(' or '))}")
+        else:
+            how = "the clock itself (rises with its rising edge)" if got == "clock" else \
+                f"the clock's {word[got]}"
+            print(f"{TOOL}: launch {cell}/{pin}: {inst} on {how} at {corner}")
+    return problems
 
 
 def check_bound(lib, cell, pin, related, ttype):
@@ -176,10 +197,10 @@ def check_bound(lib, cell, pin, related, ttype):
 def judge_held(out, corner, lib, cell, pin, rel, ttype, period):
     """Problems of one non-sequential check of cell/pin against rel at corner."""
     what = f"{corner} {cell}/{pin} {ttype} against {rel}"
-    a = arrivals(out / f"sta_arrival_{corner}_{cell}_{pin}.rpt")
-    e = arrivals(out / f"sta_arrival_{corner}_{cell}_{rel}.rpt")
-    if not a or not e or len(a) != len(e) or None in a.values() or None in e.values():
-        return [f"{what}: no single arrival window of both pins"]
+    a = windows(out / f"sta_arrival_{corner}_{cell}_{pin}.rpt")
+    e = windows(out / f"sta_arrival_{corner}_{cell}_{rel}.rpt")
+    if not a or not e or len(a) != len(e):
+        return [f"{what}: no arrival windows of both pins"]
     m = re.fullmatch(r"non_seq_(setup|hold)_(rising|falling)", ttype)
     if not m:
         return [f"{what}: not a non-sequential check this gate times"]
@@ -187,13 +208,17 @@ def judge_held(out, corner, lib, cell, pin, rel, ttype, period):
     if bound is None:
         return [f"{what}: our Liberty has no such timing group"]
     problems = []
-    for (ip, (aedge, aw)), (rp, (redge, rw)) in zip(sorted(a.items()), sorted(e.items())):
-        if (aedge, redge) != ("v", "^"):
-            problems.append(f"{what}: {ip} launched on clock edge {aedge}, {rp} on {redge} (want v and ^)")
+    for (ip, aw), (rp, rw) in zip(sorted(a.items()), sorted(e.items())):
+        la, lr = launch(aw), launch(rw)
+        if la != "fall" or lr not in ("rise", "clock"):
+            problems.append(f"{what}: {ip} launched by {la}, {rp} by {lr} (want fall, and rise or the clock)")
             continue
+        aw = aw["v"]
         a_min, a_max = min(aw["r"][0], aw["f"][0]), max(aw["r"][1], aw["f"][1])
         edge = "rise" if m[2] == "rising" else "fall"
-        e_min, e_max = rw[edge[0]]
+        # the related pin's edge E: a rising-edge flop makes both after the rising edge;
+        # the clock rises at its rising edge and falls at its falling edge
+        e_min, e_max = rw["v" if lr == "clock" and edge == "fall" else "^"][edge[0]]
         if m[1] == "setup":
             slack, how = period + e_min - a_max - bound, f"next {rel} {edge} {period + e_min:.4f} ns"
         else:
@@ -300,8 +325,9 @@ def main(argv=None):
             for corner in sorted(spec["corners"]):
                 problems += judge(out / f"sta_{corner}_{cell}_{pin}.rpt", corner, cell, pin)
     for cell, pin, rel in held:
-        problems += judge_launch(out / f"sta_launch_{cell}_{pin}.rpt", cell, pin, "fall")
-        problems += judge_launch(out / f"sta_launch_{cell}_{rel}.rpt", cell, rel, "rise")
+        for corner in sorted(spec["corners"]):
+            problems += judge_launch(out, corner, cell, pin, "fall")
+            problems += judge_launch(out, corner, cell, rel, "rise or clock")
     if held:
         # the period the flow's SDC gives the clock, as sta used it
         clocks = parse_sdc(results / "6_final.sdc")["clocks"]

@@ -22,12 +22,17 @@ dict (`return {...}`), read here by tclsh itself, so Tcl quoting is Tcl's:
 """
 import functools
 import json
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS_DIR = ROOT / "cells"
+# The TEL chain (checks/margin.py): its cells are the central ones, tested first in CI.
+CHAIN = ROOT / "chain" / "tel_chain.v"
+# CI stages of the cells (scripts/stages.py), in the order they run.
+STAGES = ("central", "sequential", "other")
 
 # Tcl: the spec dict as JSON, by the schema above (a Tcl value has no type of its own).
 _TCL = r"""
@@ -189,6 +194,32 @@ def kit_netlists(cell, path=None):
 def kit_cells(cell, path=None):
     """Every kit cell a cell's spec names (its peers), sorted, each once."""
     return sorted({i[0] for n in kit_netlists(cell, path).values() for i in n["insts"]})
+
+
+def central_cells(chain=None):
+    """The cells instantiated in the TEL chain (chain/tel_chain.v), sorted, each once:
+    an instance line `CELLTYPE instname (` whose CELLTYPE is a cell under cells/."""
+    f = Path(chain) if chain else CHAIN
+    if not f.is_file():
+        return []
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", f.read_text(), flags=re.S)
+    known = set(cells())
+    return sorted({m.group(1) for m in re.finditer(r"^\s*(\w+)\s+\w+\s*\(", text, re.M)} & known)
+
+
+def stage(cell, path=None):
+    """The CI stage of a cell: "central" (in the TEL chain), else "sequential" (its
+    spec, or the spec file at path, has state or constraints), else "other"."""
+    if cell in central_cells():
+        return "central"
+    return "sequential" if state(cell, path) or constraints(cell, path) else "other"
+
+
+def stage_cells(name):
+    """The cells of one CI stage (one of STAGES), sorted."""
+    if name not in STAGES:
+        raise SpecError(f"no stage {name!r}: one of {', '.join(STAGES)}")
+    return [c for c in cells() if stage(c) == name]
 
 
 def main():

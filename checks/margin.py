@@ -52,6 +52,12 @@ widths and pin label centres from cells/CELL/CELL.mag), c_wire = the larger
 of Metal1 and Metal2 at minimum width from the kit's tech LEF (CPERSQDIST x
 WIDTH + 2 x EDGECAPACITANCE). Q also drives Q_LOAD.
 
+Routed hook (checks/block_spice.py): a cfg with "routed" set builds the same
+deck with the flow's parasitics in place of the wire model: each instance pin
+on its own node, each input's ideal source at its given node, the probes at
+given nodes, the RC elements and extra subcircuits given, and its own cycle
+length ("period", ps: the block's clock); default: none.
+
 Exit: 0 pass, 1 a margin <= 0, a wrong Q or rails not settled, 2 bad input,
 a netlist ngspice cannot run, or nokit.
 """
@@ -447,25 +453,35 @@ def chain_deck(cfg, corner, temp, rundir):
     chain, role, wires = cfg["chain"], cfg["role"], cfg["wires"]
     nets = sorted(wires)
     node = dict(cfg["nodes"], VDD="vdd", VSS="vss")
-    data, ev, cyc, tend = schedule(role["data"])
-    src = [f"V_{role['clock']} {node[role['clock']]} 0 PWL("
+    # routed (checks/block_spice.py): pins, sources and probes on the parasitic network's nodes
+    routed = cfg.get("routed")
+    src_at = routed["sources"] if routed else node
+    period = routed.get("period", PERIOD) if routed else PERIOD
+    data, ev, cyc, tend = schedule(role["data"], period)
+    src = [f"V_{role['clock']} {src_at[role['clock']]} 0 PWL("
            + pwl([(t, v) for c in cyc for t, v in ((c["rise"], 1), (c["fall"], 0))], vdd) + ")"]
     for p in role["data"]:
-        src.append(f"V_{p} {node[p]} 0 PWL(" + pwl([(t, v) for t, q, v in ev if q == p], vdd) + ")")
+        src.append(f"V_{p} {src_at[p]} 0 PWL(" + pwl([(t, v) for t, q, v in ev if q == p], vdd) + ")")
     xs = []
     for cell, inst, pins in chain["insts"]:
         pw, gn = cfg["supplies"][cell]
         conn = dict(pins, **{pw: "VDD", gn: "VSS"})
-        xs.append(f"X{inst} {' '.join(node[conn[p]] for p in cfg['ports'][cell])} {cell}")
-    caps = [f"Cw_{n} {node[n]} 0 {wires[n][1]:.4e}" for n in nets if wires[n][1] > 0]
-    caps.append(f"Cq {node[role['out']]} 0 {Q_LOAD:.4e}")
+        at = routed["pins"][inst] if routed else {}
+        xs.append(f"X{inst} {' '.join(at.get(p) or node[conn[p]] for p in cfg['ports'][cell])} {cell}")
+    if routed:
+        caps = list(routed["elements"])
+    else:
+        caps = [f"Cw_{n} {node[n]} 0 {wires[n][1]:.4e}" for n in nets if wires[n][1] > 0]
+        caps.append(f"Cq {node[role['out']]} 0 {Q_LOAD:.4e}")
     probes = [role["clock"], role["ckd"], role["d"], role["dn"], role["out"]]
+    node = dict(node, **routed["probes"]) if routed else node
     out = "chain.dat"
     deck = rundir / "chain.sp"
     deck.write_text("\n".join([
         f"* margin check: the chain at {corner} {temp} C ({section}, {vdd} V)",
         models_line(kit, section),
         *[f".include {cfg['netlists'][c][0]}" for c in role["cells"]],
+        *(routed["includes"] if routed else []),
         f".temp {temp}",
         ".options method=gear",
         f"Vdd vdd_s 0 {vdd}", "Rdd vdd_s vdd 10m", "Vss vss 0 0",
@@ -513,7 +529,7 @@ def chain_deck(cfg, corner, temp, rundir):
     # rails take to settle: the late rail to 90 % after the clock rises, both to 10 % after it falls
     slews, up, down = [], [], []
     for i, c in enumerate(cyc):
-        r0, f0, e0 = c["rise"] * 1e-12, c["fall"] * 1e-12, (c["fall"] + PERIOD // 2) * 1e-12
+        r0, f0, e0 = c["rise"] * 1e-12, c["fall"] * 1e-12, (c["fall"] + period // 2) * 1e-12
         for p in (role["d"], role["dn"]):
             a = crossing(t, wv[p], 0.2 * vdd, r0, f0)
             b = crossing(t, wv[p], 0.8 * vdd, r0, f0)
@@ -631,7 +647,8 @@ def condition(cfg, corner, temp):
     gaps = [r["gap"] for r in rows]
     arrivals = [r["arrival"] for r in rows if r["arrival"] is not None]
     teval = [r["t_eval"] for r in rows if r["t_eval"] is not None]
-    window = PERIOD // 2 - EDGE // 2 - 1 - int(max(arrivals) if arrivals else 0)
+    period = (cfg.get("routed") or {}).get("period", PERIOD)
+    window = period // 2 - EDGE // 2 - 1 - int(max(arrivals) if arrivals else 0)
     res, runs = (cfg["resolution_ps"], 0) if cfg["resolution_ps"] is not None else \
         resolution(cfg, corner, temp, rundir, window, m["slew"])
     min_gap = None if None in gaps else min(gaps)

@@ -21,6 +21,9 @@ Only the figures a cell's goals name are measured:
 - from the typical Liberty: cell_rise_typ_ps, cell_fall_typ_ps,
   rise_fall_skew_pct (single-arc cells) and area_um2 (the cell's LEF SIZE
   while the Liberty lacks the cell, which the row then says).
+The project's own goals (project.tcl, rows "project.NAME"):
+- make_ci_minutes: the wall time of `make test` (every CI stage) recorded in
+  reports/ci_time.md (scripts/stages.py --times, a clean clone on 2 cores).
 
 A row for a figure that is met, a missing row for one that is not, or a
 measured value off by more than 1 % are each a failure.
@@ -48,6 +51,8 @@ CHAIN_RUN = f"python3 checks/margin.py --report reports/{CHAIN}"
 FROM_CHAIN = re.compile(r"resolution_([a-z]+)_(-?\d+)C_ps")
 FROM_LEAK = {"leak_ned_pct": "NED", "leak_nsd_pct": "NSD"}
 LEAK_RUN = "-mf 1,2,3,4 -corner typ -temp 27"
+PROJECT = ROOT / "project.tcl"
+CI_TIME = "ci_time.md"
 
 
 class Unmeasured(SystemExit):
@@ -203,13 +208,34 @@ def measure(cell, names, lib, reports):
     return out
 
 
+def measure_project(names, reports):
+    """name -> (measured value, where) of the project's goals (project.tcl)."""
+    out = {}
+    for name in names:
+        if name == "make_ci_minutes":
+            md = Path(reports) / CI_TIME
+            if not md.is_file():
+                fail("project", f"no {report.show(md)} for {name}: record a full `make test` "
+                                "(python3 scripts/stages.py --times reports/ci_time.md)")
+            m = re.search(r"^total: ([0-9.]+) s on (.+)$", md.read_text(), re.M)
+            if not m:
+                fail("project", f"{report.show(md)} has no 'total: N s on ...' line")
+            out[name] = (float(m[1]) / 60, f"{report.show(md)} ({m[2]})")
+        else:
+            fail("project", f"no measurement for goal {name}")
+    return out
+
+
 def figures(reports=REPORTS):
-    """Rows (cell, figure, goal text, measured, met, where) over all cells."""
+    """Rows (cell, figure, goal text, measured, met, where) over all cells, then
+    the project's own goals (cell "project")."""
     lib = libcompare.read(TYP_LIB) if TYP_LIB.is_file() else libcompare.parse("library (none) { }")
     rows = []
-    for cell in cellspec.cells():
-        goals = cellspec.goals(cell)
-        got = measure(cell, list(goals), lib, reports)
+    specs = [(c, cellspec.goals(c)) for c in cellspec.cells()]
+    if PROJECT.is_file():
+        specs.append(("project", cellspec.goals("project", str(PROJECT))))
+    for cell, goals in specs:
+        got = measure_project(list(goals), reports) if cell == "project" else measure(cell, list(goals), lib, reports)
         for name, lim in goals.items():
             v, where = got[name]
             ok = v >= lim.get("min", float("-inf")) and v <= lim.get("max", float("inf"))

@@ -1,5 +1,5 @@
 # char: characterize one cell at one corner with ngspice into Liberty (NLDM).
-#   tclsh setro.tcl char CELL -corner typ|slow|fast -temp -40|27|125|150 [-netlist F] [-out LIB]
+#   tclsh setro.tcl char CELL -corner typ|slow|fast -temp -40|27|125|150 [-netlist F] [-out LIB] [-hints LIB]
 # Every arc from an input to an output that depends on it is characterized
 # with the side inputs at a vector that lets it propagate (setro::char::arcs).
 # One ngspice session for the tables: one DC circuit with every DC state
@@ -10,7 +10,8 @@
 # and load need, so small loads are not simulated for the time the largest
 # one needs. A latch first gets a short session that sets its held DC states
 # (dcnodesets); a cell with timing checks gets one short session per
-# bisection step after the tables (checks). Results depend on the step bound
+# bisection step after the tables (checks; -hints LIB starts them from the
+# cell's check tables in LIB). Results depend on the step bound
 # and fixed counts, never on machine speed.
 namespace eval setro::char {
     # The grid (input slew ns, output load pF) is data in lib/grid.tcl, which
@@ -41,13 +42,13 @@ namespace eval setro::char {
     variable settle 0.001  ;# output must be within 0.1 % of its rail before the next edge
     variable level  0.1    ;# a DC output within 10 % of a rail is a logic level
     variable still  0.1    ;# an output that should hold may move 10 % of VDD at most
-    variable usage "tclsh setro.tcl char CELL -corner typ|slow|fast -temp -40|27|125|150 \[-netlist F\] \[-out LIB\]"
+    variable usage "tclsh setro.tcl char CELL -corner typ|slow|fast -temp -40|27|125|150 \[-netlist F\] \[-out LIB\] \[-hints LIB\]"
 }
 
 proc setro::step_char {args} {
     variable char::usage
     # --- arguments: all checked before anything is read or written ---
-    lassign [setro::parse_args char $usage {-corner {} -temp {} -netlist {} -out {}} $args] cell opt
+    lassign [setro::parse_args char $usage {-corner {} -temp {} -netlist {} -out {} -hints {}} $args] cell opt
     set celldir [setro::cell $cell]
     foreach k {-corner -temp} {
         if {[dict get $opt $k] eq ""} {
@@ -88,6 +89,14 @@ proc setro::step_char {args} {
     set arcs [setro::char::arcs $cell $pins]
     set caps [setro::char::capsides $cell $pins]
     set cons [setro::char::consides $cell $pins]
+    set hints {}
+    if {[dict get $opt -hints] ne ""} {
+        set hf [dict get $opt -hints]
+        if {![file isfile $hf] || ![file readable $hf]} {
+            setro::die "char: -hints '$hf' is not a readable Liberty file"
+        }
+        set hints [setro::char::hints [file normalize $hf] $cell $cons]
+    }
     set ports [setro::char::subckt $netlist $cell [dict get $pins all]]
     # The committed Liberty and specify delays come only from the committed layout.
     set mag [file join $celldir $cell.mag]
@@ -124,7 +133,7 @@ proc setro::step_char {args} {
     set m [setro::char::measure $res $vdd $pins $arcs $caps $plan $rd $tag]
     if {$cons ne ""} {
         set t [::tcl::clock::milliseconds]
-        dict set m cons [setro::char::checks $rd $head $corner $cc $cell $ports $pins $cons $tag]
+        dict set m cons [setro::char::checks $rd $head $corner $cc $cell $ports $pins $cons $tag $hints]
         setro::progress "char $tag: timing checks [format %.1f [expr {([::tcl::clock::milliseconds] - $t) / 1000.0}]] s"
     }
 
@@ -882,7 +891,8 @@ proc setro::char::ngspice {rd tag {deck char.spice} {measfail 0}} {
         if {[regexp {^SETRO dc (\d+) (.*)$} $line -> s vals]} {
             dict set res i_dc$s [lindex $vals 0]
             dict set res v_dc$s [lrange $vals 1 end]
-        } elseif {[regexp {^(\w+)\s+=\s+([-+0-9.eE]+)} $line -> k v]} {
+        } elseif {[regexp {^(\w+)\s*=\s+([-+0-9.eE]+)} $line -> k v]} {
+            # (a long name meets its "=": ngspice pads names to a width)
             dict set res $k $v
         }
     }
@@ -1040,12 +1050,18 @@ proc setro::char::measure {res vdd pins arcs caps plan rd tag} {
 # ramp (from its 50 % point a slow ramp's delay can be near 0, and 10 % of it
 # below the simulator's resolution), and
 # its max and its min within 10 % VDD of the reference's. The value is the
-# smallest passing S (H), by bisection of a bracket that fails at one end
-# and passes at the other, halved a fixed count of times until it is at most
-# `cres` wide; the passing end is written. Each step is one ngspice run with
-# one circuit per slew pair, every point that is still open in it.
+# smallest passing S (H) on a lattice of `cres` steps: bisection of a bracket
+# of lattice points that fails at one end and passes at the other, until
+# the two are neighbours; the passing one is written. Each try is a
+# transient of its own (crun: its steps do not depend on the other tries), so
+# a point's value depends on its own tries only: with -hints (a Liberty holding the
+# cell's tables) the hinted lattice point and the one below are tried
+# beside the bracket's ends, and the bisection goes on from the tightest
+# consistent bracket; where passing is monotonic in the distance (one
+# boundary), that is the same value as the bisection without hints, in 1
+# step instead of 13 when the hint is right. Each step is one ngspice run.
 namespace eval setro::char {
-    variable cres 1e-12     ;# bisection stops at this bracket width, s
+    variable cres 1e-12     ;# the lattice of distances a value is a multiple of, s
     variable cspan 0.3e-9   ;# the bracket: +-(half of both ramps + cspan), s
     variable cwait 0.4e-9   ;# the window ends this long after the latest edge's ramp, s
     variable cstep 20e-12   ;# transient step bound of a try, s, and at most ...
@@ -1081,7 +1097,11 @@ proc setro::char::ctime {type g x} {
 }
 
 # Runs one bisection step: TRIES is a list of {key cons dir i j tp}; returns
-# dict key -> {OUT {n crossings... max min}} from one ngspice run.
+# dict key -> {OUT {n crossings... max min}} from one ngspice run. The tries
+# of one slew pair and one pin, related pin and side vector share a circuit
+# (one instance) and each is its own transient: its PIN and RELATED sources
+# are altered to its edges, so its time steps, and its outcome, depend on it
+# alone, not on which other tries share the run.
 proc setro::char::crun {rd head step corner cc cell ports pins cons tries tag} {
     variable slews; variable loads; variable cxmax
     variable cstep; variable cfrac
@@ -1090,48 +1110,50 @@ proc setro::char::crun {rd head step corner cc cell ports pins cons tries tag} {
     set mid [expr {0.5 * $vdd}]
     set outs [dict get $pins out]
     set ctl [list "* setro char $cell: timing checks, step $step" ".control" "set num_threads=1"]
-    set byslew {}
-    foreach tr $tries { dict lappend byslew "[lindex $tr 3] [lindex $tr 4]" $tr }
+    set groups {}
+    foreach tr $tries {
+        lassign $tr key ci dir i j tp
+        set cn [lindex $cons $ci]
+        dict lappend groups [list $i $j [dict get $cn pin] [dict get $cn rel] [dict get $cn side]] $tr
+    }
     set c 0
-    dict for {ij group} $byslew {
-        lassign $ij i j
+    dict for {gk group} $groups {
+        lassign $gk i j pin rel side
         set sp [lindex $slews $i]; set sr [lindex $slews $j]
         set tmax [expr {min($cstep, $cfrac * min([ramp $sp], [ramp $sr]))}]
-        set d [list "* setro char $cell: timing checks, step $step, slews $sp $sr ns" {*}$head]
-        set ms {}; set sv {}; set tend 0
+        set d [list "* setro char $cell: timing checks, step $step, slews $sp $sr ns, $pin against $rel" {*}$head]
+        set map {}
+        dict for {pn b} $side { dict set map $pn [expr {$b ? "hi" : 0}] }
+        dict set map $pin p
+        dict set map $rel r
+        foreach o $outs { dict set map $o y_$o }
+        lappend d "Vdd vdds 0 $vdd" "Rdd vdds vdd $rs"
+        lappend d "Vp$c ps 0 pwl(0 0 1 0)" "Rp ps p $rs" "Vr$c rs 0 pwl(0 0 1 0)" "Rr rs r $rs"
+        lappend d "X [inst $ports $pins $map vdd] $cell"
+        foreach o $outs { lappend d "Cl_$o y_$o 0 [num [expr {[lindex $loads 0] * 1e-12}]]" }
+        lappend d ".end"
+        setro::write_atomic [file join $rd k${step}_$c.cir] [join $d \n]\n
+        lappend ctl "source k${step}_$c.cir" "save [lmap o $outs {string cat v(y_ $o )}]"
         foreach tr $group {
             lassign $tr key ci dir -> -> tp
-            set cn [lindex $cons $ci]
-            set type [dict get $cn type]
+            set type [dict get [lindex $cons $ci] type]
             set g [cgeom $corner $type $sp $sr]
-            set tend [expr {max($tend, [dict get $g tend])}]
             set rp [dict get $g rp]; set rr [dict get $g rr]; set trel [dict get $g tr]
             set p0 [expr {$dir eq "rise" ? 0 : $vdd}]; set p1 [expr {$vdd - $p0}]
             set r0 [expr {$type eq "non_seq_setup_rising" ? 0 : $vdd}]; set r1 [expr {$vdd - $r0}]
             set k $key
-            set map {}
-            dict for {pn b} [dict get $cn side] { dict set map $pn [expr {$b ? "hi" : 0}] }
-            dict set map [dict get $cn pin] p$k
-            dict set map [dict get $cn rel] r$k
-            foreach o $outs { dict set map $o y${k}_$o }
-            lappend d "Vdd$k vdds$k 0 $vdd" "Rdd$k vdds$k vdd$k $rs"
-            lappend d "Vp$k ps$k 0 pwl(0 $p0 [num [expr {$tp - $rp / 2}]] $p0 [num [expr {$tp + $rp / 2}]] $p1)" "Rp$k ps$k p$k $rs"
-            lappend d "Vr$k rs$k 0 pwl(0 $r0 [num [expr {$trel - $rr / 2}]] $r0 [num [expr {$trel + $rr / 2}]] $r1)" "Rr$k rs$k r$k $rs"
-            lappend d "X$k [inst $ports $pins $map vdd$k] $cell"
+            lappend ctl "alter @vp$c\[pwl\] = \[ 0 $p0 [num [expr {$tp - $rp / 2}]] $p0 [num [expr {$tp + $rp / 2}]] $p1 \]" \
+                "alter @vr$c\[pwl\] = \[ 0 $r0 [num [expr {$trel - $rr / 2}]] $r0 [num [expr {$trel + $rr / 2}]] $r1 \]" \
+                "tran [num $tmax] [num [expr {[dict get $g tend] + 4 * $tmax}]] 0 [num $tmax]"
             set f [num [dict get $g ws]]; set t [num [dict get $g we]]
             foreach o $outs {
-                lappend d "Cl${k}_$o y${k}_$o 0 [num [expr {[lindex $loads 0] * 1e-12}]]"
-                lappend sv v(y${k}_$o)
-                lappend ms "meas tran mx_${k}_$o max v(y${k}_$o) from=$f to=$t" "meas tran mn_${k}_$o min v(y${k}_$o) from=$f to=$t"
+                lappend ctl "meas tran mx_${k}_$o max v(y_$o) from=$f to=$t" "meas tran mn_${k}_$o min v(y_$o) from=$f to=$t"
                 for {set n 1} {$n <= $cxmax} {incr n} {
-                    lappend ms "meas tran x${n}_${k}_$o when v(y${k}_$o)=[num $mid] cross=$n from=$f to=$t"
+                    lappend ctl "meas tran x${n}_${k}_$o when v(y_$o)=[num $mid] cross=$n from=$f to=$t"
                 }
             }
         }
-        lappend d ".end"
-        setro::write_atomic [file join $rd k${step}_$c.cir] [join $d \n]\n
-        lappend ctl "source k${step}_$c.cir" "save [lsort -unique $sv]" \
-            "tran [num $tmax] [num [expr {$tend + 4 * $tmax}]] 0 [num $tmax]" {*}$ms "destroy all" "remcirc"
+        lappend ctl "destroy all" "remcirc"
         incr c
     }
     lappend ctl "quit" ".endc" ".end"
@@ -1174,14 +1196,20 @@ proc setro::char::cpass {try ref t0 vdd} {
     return 1
 }
 
+# A lattice point as part of a try's name (ngspice vector names: letters, digits, _).
+proc setro::char::lkey {k} { return [expr {$k < 0 ? "m[expr {-$k}]" : "p$k"}] }
+
 # Every table of every check: dict {ci dir} -> rows (ns), index_1 PIN's
-# slew, index_2 RELATED's.
-proc setro::char::checks {rd head corner cc cell ports pins cons tag} {
+# slew, index_2 RELATED's. HINTS: the same dict from a Liberty (or empty).
+proc setro::char::checks {rd head corner cc cell ports pins cons tag {hints {}}} {
     variable slews; variable cres
     set vdd [dict get $cc vdd]
-    # the reference and both ends of each bracket in one run
+    # step 0: the reference and, per point, its hint's two lattice points (k - 1, k)
+    # or, without a hint, the bracket's two ends; a hint that does not bound a
+    # boundary brings in the ends (step e)
     set tries {}
     set pts {}
+    set nh 0
     foreach cn $cons ci [lsearch -all $cons *] {
         set type [dict get $cn type]
         foreach dir {rise fall} {
@@ -1189,40 +1217,94 @@ proc setro::char::checks {rd head corner cc cell ports pins cons tag} {
                 for {set j 0} {$j < [llength $slews]} {incr j} {
                     set key c${ci}${dir}_${i}_$j
                     set g [cgeom $corner $type [lindex $slews $i] [lindex $slews $j]]
-                    set b [dict get $g b]
-                    dict set pts $key [dict create ci $ci dir $dir i $i j $j g $g type $type lo [expr {-$b}] hi $b \
-                        n [expr {int(ceil(log(2 * $b / $cres) / log(2)))}]]
-                    lappend tries [list ${key}r $ci $dir $i $j [dict get $g tref]] \
-                        [list ${key}l $ci $dir $i $j [ctime $type $g [expr {-$b}]]] \
-                        [list ${key}h $ci $dir $i $j [ctime $type $g $b]]
+                    # lattice points k (distance k * cres)
+                    set hi [expr {int(ceil([dict get $g b] / $cres - 1e-9))}]
+                    set pt [dict create ci $ci dir $dir i $i j $j g $g type $type end $hi ok {}]
+                    set try [list [expr {-$hi}] $hi]
+                    if {[dict exists $hints [list $ci $dir]]} {
+                        set k [expr {int(round([lindex [dict get $hints [list $ci $dir]] $i $j] * 1e-9 / $cres))}]
+                        if {$k - 1 > -$hi && $k < $hi} {
+                            set try [list [expr {$k - 1}] $k]
+                            incr nh
+                        }
+                    }
+                    lappend tries [list ${key}r $ci $dir $i $j [dict get $g tref]]
+                    foreach k $try {
+                        lappend tries [list ${key}[lkey $k] $ci $dir $i $j [ctime $type $g [expr {$k * $cres}]]]
+                    }
+                    dict set pt try $try
+                    dict set pts $key $pt
                 }
             }
         }
     }
-    set nmax [tcl::mathfunc::max {*}[lmap {k v} $pts {dict get $v n}]]
-    setro::progress "char $tag: timing checks: [dict size $pts] points, step 0 of $nmax (reference, bracket ends)"
+    set hs [expr {$nh ? "hints for $nh points" : "bracket ends"}]
+    setro::progress "char $tag: timing checks: [dict size $pts] points, step 0 (reference, $hs)"
     set res [crun $rd $head 0 $corner $cc $cell $ports $pins $cons $tries $tag]
     set ref {}
+    set ends {}
+    set endof {}
     dict for {key pt} $pts {
         dict set ref $key [dict get $res ${key}r]
         set trel [expr {[dict get $pt g tr] - [dict get $pt g rr] / 2}]
+        foreach k [dict get $pt try] {
+            dict set pts $key ok $k [cpass [dict get $res ${key}[lkey $k]] [dict get $ref $key] $trel $vdd]
+        }
+        lassign [dict get $pt try] a b
+        set hi [dict get $pt end]
+        if {$a != -$hi && !([dict get $pts $key ok $b] && ![dict get $pts $key ok $a])} {
+            foreach k [list [expr {-$hi}] $hi] {
+                lappend ends [list ${key}[lkey $k] [dict get $pt ci] [dict get $pt dir] [dict get $pt i] \
+                    [dict get $pt j] [ctime [dict get $pt type] [dict get $pt g] [expr {$k * $cres}]]]
+                dict set endof ${key}[lkey $k] [list $key $k]
+            }
+        }
+    }
+    if {[llength $ends]} {
+        setro::progress "char $tag: timing checks, step e: bracket ends of [expr {[llength $ends] / 2}] points whose hint bounds no boundary"
+        set res [crun $rd $head e $corner $cc $cell $ports $pins $cons $ends $tag]
+        foreach tr $ends {
+            lassign [dict get $endof [lindex $tr 0]] key k
+            set pt [dict get $pts $key]
+            set trel [expr {[dict get $pt g tr] - [dict get $pt g rr] / 2}]
+            dict set pts $key ok $k [cpass [dict get $res [lindex $tr 0]] [dict get $ref $key] $trel $vdd]
+        }
+    }
+    set nmax 0
+    dict for {key pt} $pts {
         set cn [lindex $cons [dict get $pt ci]]
-        if {[cpass [dict get $res ${key}l] [dict get $ref $key] $trel $vdd]} {
-            setro::die "char: $tag: [dict get $cn type] of [dict get $cn pin] ([dict get $pt dir]) passes even at the far end of its bracket ([format %.3g [expr {[dict get $pt lo] * 1e9}]] ns); raise setro::char::cspan"
+        set hi [dict get $pt end]
+        set what "[dict get $cn type] of [dict get $cn pin] ([dict get $pt dir])"
+        set ok [dict get $pt ok]
+        foreach {k v} [list [expr {-$hi}] 1 $hi 0] {
+            if {[dict exists $ok $k] && [dict get $ok $k] == $v} {
+                setro::die "char: $tag: $what [expr {$v ? "passes even at the far" : "fails even at the safe"}] end of its bracket ([format %.3g [expr {$k * $cres * 1e9}]] ns); raise setro::char::cspan"
+            }
         }
-        if {![cpass [dict get $res ${key}h] [dict get $ref $key] $trel $vdd]} {
-            setro::die "char: $tag: [dict get $cn type] of [dict get $cn pin] ([dict get $pt dir]) fails even at the safe end of its bracket ([format %.3g [expr {[dict get $pt hi] * 1e9}]] ns); raise setro::char::cspan"
+        # the tightest bracket: the highest failing point below the lowest passing one
+        set lo [expr {-$hi}]; set top $hi
+        foreach k [lsort -integer [dict keys $ok]] {
+            if {[dict get $ok $k] && $k < $top} { set top $k }
         }
+        foreach k [dict keys $ok] {
+            if {![dict get $ok $k] && $k > $lo && $k < $top} { set lo $k }
+        }
+        dict set pts $key lo $lo
+        dict set pts $key hi $top
+        set n [expr {$top - $lo > 1 ? int(ceil(log($top - $lo) / log(2) - 1e-9)) : 0}]
+        set nmax [expr {max($nmax, $n)}]
     }
     for {set step 1} {$step <= $nmax} {incr step} {
         set tries {}
         dict for {key pt} $pts {
-            if {$step > [dict get $pt n]} continue
+            if {[dict get $pt hi] - [dict get $pt lo] <= 1} continue
             set x [expr {([dict get $pt lo] + [dict get $pt hi]) / 2}]
-            lappend tries [list $key [dict get $pt ci] [dict get $pt dir] [dict get $pt i] [dict get $pt j] [ctime [dict get $pt type] [dict get $pt g] $x]]
+            lappend tries [list $key [dict get $pt ci] [dict get $pt dir] [dict get $pt i] [dict get $pt j] \
+                [ctime [dict get $pt type] [dict get $pt g] [expr {$x * $cres}]]]
             dict set pts $key x $x
         }
-        setro::progress "char $tag: timing checks, step $step of $nmax: [llength $tries] points"
+        if {![llength $tries]} break
+        setro::progress "char $tag: timing checks, step $step of at most $nmax: [llength $tries] points"
         set res [crun $rd $head $step $corner $cc $cell $ports $pins $cons $tries $tag]
         foreach tr $tries {
             set key [lindex $tr 0]
@@ -1234,7 +1316,8 @@ proc setro::char::checks {rd head corner cc cell ports pins cons tag} {
     }
     set tabs {}
     dict for {key pt} $pts {
-        dict set tabs [list [dict get $pt ci] [dict get $pt dir]] [dict get $pt i] [dict get $pt j] [expr {[dict get $pt hi] * 1e9}]
+        dict set tabs [list [dict get $pt ci] [dict get $pt dir]] [dict get $pt i] [dict get $pt j] \
+            [expr {[dict get $pt hi] * $cres * 1e9}]
     }
     set out {}
     dict for {cd t} $tabs {
@@ -1243,6 +1326,42 @@ proc setro::char::checks {rd head corner cc cell ports pins cons tag} {
             lappend rows [lmap j [lsearch -all $slews *] {dict get $t $i $j}]
         }
         dict set out $cd $rows
+    }
+    return $out
+}
+
+# The check tables of CELL in a Liberty file (hints for checks): dict
+# {ci dir} -> rows (ns) for each constraint of CONS the file has, else empty.
+proc setro::char::hints {path cell cons} {
+    set text [setro::readfile $path]
+    set out {}
+    # (no brace in the patterns: they sit in this proc's body)
+    if {![regexp -indices "\n  cell\\s*\\(\\s*\"?$cell\"?\\s*\\)" $text all]} { return $out }
+    set open [string first "\x7b" $text [lindex $all 1]]
+    set body [string range $text $open [groupend $text $open [relpath $path]]]
+    foreach cn $cons ci [lsearch -all $cons *] {
+        set pin [dict get $cn pin]; set rel [dict get $cn rel]; set type [dict get $cn type]
+        set pos 0
+        while {[regexp -indices -start $pos {timing\s*\(\s*\)\s*\{} $body t]} {
+            set end [groupend $body [lindex $t 1] [relpath $path]]
+            set tg [string range $body [lindex $t 0] $end]
+            set pos $end
+            # the timing group must sit in pin (PIN): the last pin group opened before it
+            set before [string range $body 0 [lindex $t 0]]
+            if {![regexp {.*pin\s*\(\s*"?([^")\s]+)"?\s*\)} $before -> p] || $p ne $pin} continue
+            if {![regexp "related_pin\\s*:\\s*\"?$rel\"?\\s*;" $tg] || ![regexp "timing_type\\s*:\\s*$type\\s*;" $tg]} continue
+            foreach dir {rise fall} {
+                if {![regexp -indices "${dir}_constraint\\s*\\(\[^)\]*\\)" $tg g]} continue
+                set open [string first "\x7b" $tg [lindex $g 1]]
+                set tab [string range $tg $open [groupend $tg $open [relpath $path]]]
+                if {![regexp {values\s*\(([^()]*)\)} $tab -> vals]} continue
+                set rows {}
+                foreach r [regexp -all -inline {"[^"]*"} $vals] {
+                    lappend rows [lmap x [split [string trim $r \"] ,] {string trim $x}]
+                }
+                dict set out [list $ci $dir] $rows
+            }
+        }
     }
     return $out
 }

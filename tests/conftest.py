@@ -1,4 +1,5 @@
 """Shared pytest fixtures: repo paths, the kit, one fresh run folder per test."""
+import fnmatch
 import os
 import re
 import shutil
@@ -13,8 +14,17 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "checks"))
 import cellspec  # noqa: E402
 
-# Every cell under cells/ (a folder with CELL.mag and spec.tcl): the gates find them.
-CELLS = cellspec.cells()
+# CI in stages (scripts/stages.py): SETRO_STAGE names the stage of this pytest call,
+# "block" (the routed-block tests alone) or a cell stage of cellspec.STAGES (the tests
+# of that stage's cells); unset, every test on every cell.
+STAGE = os.environ.get("SETRO_STAGE", "")
+STAGE_NAMES = ("block",) + cellspec.STAGES
+# The routed-block test modules: they run in stage "block" only.
+BLOCK_TESTS = "test_block*.py"
+# Every cell under cells/ (a folder with CELL.mag and spec.tcl): the gates find them,
+# in a cell stage only that stage's cells (the block holds every cell).
+ALL_CELLS = cellspec.cells()
+CELLS = cellspec.stage_cells(STAGE) if STAGE in cellspec.STAGES else ALL_CELLS
 # The cell a gate's mechanics (damaged copies made at test time) are shown on:
 # the first one, as a list for parametrize (empty when there is no cell).
 FIRST = CELLS[:1]
@@ -105,24 +115,46 @@ def kit_views_of():
 
 @pytest.fixture(scope="session")
 def block_run():
-    """The block (block/) run once per session: `make -C block clean`, then the
+    """The block (block/) run once per test run: `make -C block clean`, then the
     steps flow, spec, sta, drc and lvs, each as its own make call so every gate
     can be judged. Returns dict step -> CompletedProcess, plus "work" (the
     flow's WORK_HOME), "results" (its results folder), "manifest" (the block's
-    cells, instances and ports, from block/gen_block.py) and "seconds" per step."""
+    cells, instances and ports, from block/gen_block.py) and "seconds" per step.
+    The pytest-xdist workers of one run share it: the first to come runs it
+    under a lock and leaves its outcome in run/block/steps.json with the run's
+    id; the others wait for the lock and read it (the flow is not run twice,
+    nor beside itself)."""
+    import fcntl
     import json
     import time
     env = dict(os.environ)
     env.setdefault("NUM_CORES", "2")
     work = ROOT / "run" / "block"
-    out = {"work": work, "seconds": {}}
-    subprocess.run(["make", "-C", str(ROOT / "block"), "clean"], env=env, capture_output=True, text=True)
-    for step in ("flow", "spec", "sta", "drc", "lvs"):
-        t0 = time.monotonic()
-        out[step] = subprocess.run(["make", "-C", str(ROOT / "block"), step], env=env,
+    record = work / "steps.json"
+    run_id = os.environ.get("PYTEST_XDIST_TESTRUNUID")
+    steps = ("flow", "spec", "sta", "drc", "lvs")
+    (ROOT / "run").mkdir(exist_ok=True)
+    with open(ROOT / "run" / "block.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = json.loads(record.read_text()) if run_id and record.is_file() else {}
+        if done.get("run") != run_id or not run_id:
+            done = {"run": run_id, "seconds": {}, "steps": {}}
+            subprocess.run(["make", "-C", str(ROOT / "block"), "clean"], env=env, capture_output=True, text=True)
+            for step in steps:
+                t0 = time.monotonic()
+                p = subprocess.run(["make", "-C", str(ROOT / "block"), step], env=env,
                                    capture_output=True, text=True)
-        out["seconds"][step] = time.monotonic() - t0
-        print(f"block: {step}: exit {out[step].returncode} in {out['seconds'][step]:.0f} s")
+                done["seconds"][step] = time.monotonic() - t0
+                done["steps"][step] = [p.args, p.returncode, p.stdout, p.stderr]
+                print(f"block: {step}: exit {p.returncode} in {done['seconds'][step]:.0f} s")
+            tmp = record.with_suffix(".tmp")
+            tmp.write_text(json.dumps(done))
+            tmp.replace(record)
+        else:
+            print(f"block: the run's flow and steps read from {record.relative_to(ROOT)}")
+    out = {"work": work, "seconds": done["seconds"]}
+    for step in steps:
+        out[step] = subprocess.CompletedProcess(*done["steps"][step])
     m = work / "gen" / "manifest.json"
     out["manifest"] = json.loads(m.read_text()) if m.is_file() else {"design": "?", "cells": {}, "ports": []}
     out["results"] = work / "results" / "ihp-sg13g2" / out["manifest"]["design"] / "base"
@@ -134,7 +166,8 @@ def pytest_sessionstart(session):
     must not show a figure left by an earlier run (scripts/signoff.py). Only the
     controller clears them, not each pytest-xdist worker."""
     import signoff
-    if not session.config.option.collectonly and not os.environ.get("PYTEST_XDIST_WORKER"):
+    # in a staged run (SETRO_STAGE) the runner clears them once, before its first stage
+    if not session.config.option.collectonly and not os.environ.get("PYTEST_XDIST_WORKER") and not STAGE:
         shutil.rmtree(signoff.RECORDS, ignore_errors=True)
 
 
@@ -142,11 +175,46 @@ def pytest_sessionstart(session):
 # module's session fixtures (views, one measurement per corner) are made once,
 # and the block flow (run/block) and the char test that puts another layout
 # into build/views for a moment never run beside each other.
-SHARED = {"test_char": "build", "test_block": "build", "test_block_spec": "build"}
+SHARED = {"test_char": "build", "test_block": "build", "test_block_spec": "build", "test_block_gls": "build",
+          "test_block_spice": "build"}
+# In CI's block stage no char test runs, and the block's modules share one flow
+# (block_run): each module a group, spread over the workers; the routed TEL
+# path's runs (one ngspice deck or two each, the whole check shared like the
+# flow) each a group of its own.
+PER_TEST = set()
+if STAGE == "block":
+    SHARED = {}
+    PER_TEST = {"test_block_spice"}
 
 
 def pytest_configure(config):
     config.addinivalue_line("markers", "xdist_group(name): tests that run on one pytest-xdist worker")
+    if STAGE and STAGE not in STAGE_NAMES:
+        raise pytest.UsageError(f"SETRO_STAGE={STAGE}: not a stage ({', '.join(STAGE_NAMES)})")
+
+
+def param_cells(params, known):
+    """The cells (of known) a test is parametrized by: a parameter that is a cell name,
+    or a tuple, list or dict (a manifest row) holding one."""
+    out = set()
+    for v in params.values():
+        vals = v.values() if isinstance(v, dict) else v if isinstance(v, (tuple, list)) else [v]
+        out |= {x for x in vals if isinstance(x, str) and x in known}
+    return out
+
+
+def in_stage(stage, stage_cells, module_file, params, known):
+    """Whether a test (its module's file name, its parameters) belongs to a CI stage:
+    "block" holds the routed-block modules alone; "central" every other test but those
+    parametrized by a cell not central; "sequential" and "other" the tests
+    parametrized by one of their cells (no cell-less test)."""
+    block = fnmatch.fnmatch(module_file, BLOCK_TESTS)
+    if stage == "block" or block:
+        return stage == "block" and block
+    cells = param_cells(params, known)
+    if stage == "central":
+        return cells <= set(stage_cells)
+    return bool(cells & set(stage_cells))
 
 
 # The two long modules are spread by cell and corner: each cell's independent
@@ -161,7 +229,8 @@ SPLIT = {"test_indep": lambda item, key: f"indep_{key}",
 # the most, then TEL gates' many arcs), the slow corner first; a module by the
 # minutes it took on 2 workers, rounded; the rest (seconds each) after them.
 MODULE_MINUTES = {"build": 12, "test_margin": 10, "test_report": 14, "test_leak": 7, "test_cell_cases": 8,
-                  "test_function": 6, "test_drc": 6, "test_temperature": 3, "test_views": 3}
+                  "test_function": 6, "test_drc": 6, "test_temperature": 3, "test_views": 3, "test_stages": 2,
+                  "test_block_spice": 6, "test_block": 4, "test_block_spec": 2, "test_block_gls": 1}
 
 
 def group_minutes(group, cell, corner):
@@ -173,6 +242,19 @@ def group_minutes(group, cell, corner):
 
 
 def pytest_collection_modifyitems(config, items):
+    if STAGE:
+        keep, drop = [], []
+        for item in items:
+            params = item.callspec.params if hasattr(item, "callspec") else {}
+            (keep if in_stage(STAGE, CELLS, item.path.name, params, ALL_CELLS) else drop).append(item)
+        if drop:
+            config.hook.pytest_deselected(items=drop)
+        items[:] = keep
+        # The stage is this pytest call's: a test's own pytest run (a repo copy,
+        # test_new_cell) must see every cell. Here, after collection, only the
+        # processes that run tests drop it (an xdist controller does not collect and
+        # has spawned its workers with it).
+        os.environ.pop("SETRO_STAGE", None)
     cost = {}
     for item in items:
         mod = item.module.__name__
@@ -184,6 +266,9 @@ def pytest_collection_modifyitems(config, items):
         if mod in SPLIT and cell and SPLIT[mod](item, f"{cell}_{corner}"):
             group = SPLIT[mod](item, f"{cell}_{corner}")
             cost.setdefault(group, group_minutes(group, cell, corner))
+        elif mod in PER_TEST:
+            group = f"{mod}::{item.name}"
+            cost.setdefault(group, MODULE_MINUTES.get(mod, 0) / 2)
         else:
             cost.setdefault(group, group_minutes(group, None, None))
         item.add_marker(pytest.mark.xdist_group(group))

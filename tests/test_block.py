@@ -1,15 +1,18 @@
 """The test block (block/) through OpenROAD-flow-scripts, once a session.
 
-The block holds every cell under cells/ (conftest.CELLS) between kit flops,
-written by block/gen_block.py from the cells' specs (its manifest names the
-cells, instances and ports). Asserts that the flow reaches the final GDS with
+The block holds the TEL path of chain/tel_chain.v (the chain's instances;
+CK the block clock, A and B from falling-edge kit flops, Q to a rising-edge
+kit flop) and every other cell under cells/ (conftest.CELLS) between kit
+flops, written by block/gen_block.py (its manifest names the cells,
+instances, ports and the TEL path's roles). Asserts that the flow reaches the final GDS with
 every instance of every cell present and powered, and its three gates:
   (a) OpenSTA reads our Liberty without a word about it and reports a met
       setup and hold path through each output pin of each cell at each corner;
   (b) the kit's DRC (run_drc.py --no_density) finds no marker of any kind;
   (c) the kit's LVS (deep) matches write_cdl's netlist with the CDLs appended.
 A pin a spec constrains to hold still while its related pin is high is
-launched on the clock's falling edge, its related pin on the rising edge.
+launched on the clock's falling edge, its related pin on the rising edge or
+by the clock itself (the encoders' CK).
 Damaged cases: the STA gate with the clock period just past and just inside
 the worst slack, with a damaged copy of our Liberty (per cell), and with the
 flop of a constrained pin moved onto the rising edge (per such cell); the LVS
@@ -111,8 +114,9 @@ def test_block_sta(block_run):
     import cellspec
     for cell in CELLS:
         d = block_run["manifest"]["cells"][cell]
-        # a chain: the path runs through every cell of its bit; a gate: its one instance
-        depth = len(d["instances"]) // len(d["launch"]) if d["kind"] == "chain" else 1
+        # a chain: the path runs through every cell of its bit; a gate: its one instance;
+        # the TEL path: one or more of its instances of the cell
+        depth = {"chain": str(len(d["instances"]) // len(d["launch"])), "gate": "1"}.get(d["kind"], r"\d+")
         for pin in cellspec.outputs(cell):
             for corner in ("typ", "slow"):
                 for delay in ("max", "min"):
@@ -123,7 +127,8 @@ def test_block_sta(block_run):
         record(cell, "block_sta", f"met through {len(d['instances'])} instance(s), typ and slow")
     for cell, pin, rel in HELD:
         assert re.search(rf"block_sta: launch {cell}/{pin}: .* on the clock's falling edge", p.stdout), (cell, pin)
-        assert re.search(rf"block_sta: launch {cell}/{rel}: .* on the clock's rising edge", p.stdout), (cell, rel)
+        assert re.search(rf"block_sta: launch {cell}/{rel}: .* on the clock('s rising edge| itself)", p.stdout), \
+            (cell, rel)
     for cell, pin, rel, ttype in CHECKS:
         for corner in ("typ", "slow"):
             assert re.search(rf"block_sta: {corner} {cell}/{pin} {ttype} against {rel} .* slack \S+ ns \(MET\)",
@@ -147,20 +152,29 @@ def copy_results(block_run, dst):
 
 
 def test_block_sta_period_edges(block_run, rundir):
-    """Setup slack moves with the period one for one: the period just past the
-    worst slack must fail, just inside must pass."""
+    """The worst setup slack moves with the period (one for one on a full-cycle
+    path, by half on the TEL path's half-cycle one): measured with the period
+    0.1 ns shorter, then the period just past the worst slack must fail, just
+    inside must pass."""
     worst = min(float(s) for s in re.findall(r" max \S+: .* slack (-?[0-9.]+) ns", block_run["sta"].stdout))
-    for margin, want in ((-0.02, 1), (0.02, 0)):
-        d = rundir / f"m{margin}"
+
+    def at(period, tag):
+        d = rundir / tag
         res = copy_results(block_run, d)
         sdc = (res / "6_final.sdc").read_text()
-        period = float(re.search(r"-period (\S+)", sdc)[1])
-        new = period - worst + margin
-        (res / "6_final.sdc").write_text(re.sub(r"-period \S+", f"-period {new:.4f}", sdc))
-        p = sta_gate(d, "--out", d / "sta")
+        (res / "6_final.sdc").write_text(re.sub(r"-period \S+", f"-period {period:.4f}", sdc))
+        return sta_gate(d, "--out", d / "sta")
+    period = float(re.search(r"-period (\S+)", (block_run["results"] / "6_final.sdc").read_text())[1])
+    probe = at(period - 0.1, "probe")
+    w2 = min(float(s) for s in re.findall(r" max \S+: .* slack (-?[0-9.]+) ns", probe.stdout))
+    rate = (worst - w2) / 0.1
+    assert 0.4 < rate < 1.1, f"worst slack moved {rate:.2f} ns per ns of period"
+    for margin, want in ((-0.02, 1), (0.02, 0)):
+        new = period - (worst - margin) / rate
+        p = at(new, f"m{margin}")
         assert p.returncode == want, f"period {new:.4f}:\n" + out(p)
-        print(f"sta: period {period} -> {new:.4f} ns (worst slack {worst} {margin:+} ns): "
-              + ("caught, not met" if want else "passes"))
+        print(f"sta: period {period} -> {new:.4f} ns (worst slack {worst} ns, {rate:.2f} ns per ns of period, "
+              f"{margin:+} ns): " + ("caught, not met" if want else "passes"))
 
 
 @pytest.mark.parametrize("kind,cmd,unit", [("max slew", "max_transition", "ns"),
@@ -213,25 +227,31 @@ def netlist_instances(text):
 @pytest.mark.parametrize("cell,pin,rel", HELD, ids=[f"{c}-{p}" for c, p, _ in HELD])
 def test_block_sta_held_pin_on_rising_edge_fails(block_run, rundir, cell, pin, rel):
     """A copy of the routed netlist where the flop launching the constrained
-    pin takes the clock of the flop launching its related pin."""
+    pin (of the cell's first instance) takes the rising clock of its related
+    pin (the related pin's net when that is the clock, else the clock net of
+    the flop launching it)."""
     res = copy_results(block_run, rundir)
     text = (res / "6_final.v").read_text()
     insts = netlist_instances(text)
     inst = block_run["manifest"]["cells"][cell]["instances"][0]
-    nets = insts[inst][1]
-    flop = {net: name for name, (_, pins, _) in insts.items() for net in [pins.get("Q")] if net}
-    held, related = flop[nets[pin]], flop[nets[rel]]
-    clk_held, clk_rel = insts[held][1]["CLK"], insts[related][1]["CLK"]
-    assert clk_held != clk_rel, f"{held} and {related} on one clock net {clk_held}"
+    flops = {name: pins for name, (_, pins, _) in insts.items() if "CLK" in pins and "Q" in pins}
+    drives = {pins["Q"]: name for name, pins in flops.items()}
+    held = drives[insts[inst][1][pin]]
+    # the rising clock: the related pin's own net when it is the clock (an encoder's CK),
+    # else the clock net of the flop that launches the related pin on the rising edge
+    rel_net = insts[inst][1][rel]
+    other = drives.get(rel_net, f"the clock at {inst}/{rel}")
+    clk_held, clk_other = flops[held]["CLK"], flops[drives[rel_net]]["CLK"] if rel_net in drives else rel_net
+    assert clk_held != clk_other, f"{held} and {other} on one clock net {clk_held}"
     a, b = insts[held][2]
-    pins, n = re.subn(rf"\.CLK\(\s*{re.escape(clk_held)}\s*\)", f".CLK({clk_rel})", text[a:b])
+    pins, n = re.subn(rf"\.CLK\(\s*{re.escape(clk_held)}\s*\)", f".CLK({clk_other})", text[a:b])
     assert n == 1
     (res / "6_final.v").write_text(text[:a] + pins + text[b:])
     p = sta_gate(rundir, "--out", rundir / "sta")
     assert p.returncode == 1, out(p)
     line = next(ln for ln in p.stdout.splitlines() if f"FAIL: {cell}/{pin}:" in ln)
     assert "not its falling edge" in line, line
-    print(f"sta: {held} (launching {inst}/{pin}) on the clock net of {related} ({clk_rel}): caught: {line}")
+    print(f"sta: {held} (launching {inst}/{pin}) on the clock net of {other} ({clk_other}): caught: {line}")
 
 
 def set_check_values(text, cell, pin, rel, ttype, value):
@@ -280,10 +300,11 @@ def test_block_sta_held_check_edges(block_run, rundir, cell, pin, rel, ttype):
     libs = {c: cs["liberty"]["cell"] for c, cs in load_spec(ROOT / "block" / "spec.tcl")["corners"].items()}
     got = {}
     for corner in libs:
-        m = re.search(rf"block_sta: {corner} {cell}/{pin} {ttype} against {rel} .* (setup|hold) ([0-9.]+) ns "
-                      rf".*slack (-?[0-9.]+) ns \(MET\)", block_run["sta"].stdout)
+        # one line per instance: the table value that leaves no slack on the worst of them
+        m = re.findall(rf"block_sta: {corner} {cell}/{pin} {ttype} against {rel} .* (setup|hold) ([0-9.]+) ns "
+                       rf".*slack (-?[0-9.]+) ns \(MET\)", block_run["sta"].stdout)
         assert m, f"no {corner} {ttype} line for {cell}/{pin}"
-        got[corner] = float(m[2]) + float(m[3])      # the table value that leaves no slack
+        got[corner] = min(float(b) + float(s) for _, b, s in m)
     for margin, want in ((0.002, 1), (-0.002, 0)):
         d = rundir / f"m{margin}"
         (d / "lib").mkdir(parents=True)

@@ -131,7 +131,7 @@ def test_flow_damaged_fails(block_run, rundir):
 
 def test_bad_spec_and_nokit(block_run, rundir):
     f = rundir / "spec.tcl"
-    f.write_text(SPEC.read_text().replace("max_capacitance 0.2", ""))
+    f.write_text(re.sub(r"^\s*max_capacitance \S+\n", "", SPEC.read_text(), flags=re.M))
     p = gate("--spec", f, "--out", rundir / "q")
     assert p.returncode == 2 and "max_capacitance" in p.stderr, p.stdout + p.stderr
     print("spec without max_capacitance: refused, exit 2")

@@ -17,7 +17,7 @@ import time
 import pytest
 
 from signoff import record  # noqa: E402
-from conftest import CELLS, ROOT, setro
+from conftest import ALL_CELLS, CELLS, ROOT, setro
 
 sys.path.insert(0, str(ROOT / "checks"))
 import cellspec  # noqa: E402
@@ -258,6 +258,8 @@ BAD = [
     ("-out below a regular file", [ANY, "-corner", "typ", "-temp", "27", "-out", f"cells/{ANY}/spec.tcl/x.lib"],
      "is not a folder"),
     ("-out a folder", [ANY, "-corner", "typ", "-temp", "27", "-out", "lib"], "is not a writable file"),
+    ("-hints missing", [ANY, "-corner", "typ", "-temp", "27", "-hints", "run/tests/no_such.lib"],
+     "is not a readable Liberty file"),
 ]
 
 
@@ -296,6 +298,17 @@ OTHER = """  cell ("setro_aaa") {
 """
 
 
+def hint_off(text, cell, dv):
+    """The Liberty text with the first entry of cell's first check table moved by dv
+    (ns); returns (text, what was moved)."""
+    g = cell_group(text, cell)
+    m = re.search(r'(_constraint \(\w+\) \{.*?values \( \\\n\s*")(-?[0-9.]+)', g, re.S)
+    assert m, f"no check table in {cell}"
+    v = float(m[2])
+    bad = g[:m.start(2)] + f"{v + dv:.6g}" + g[m.end(2):]
+    return text.replace(g, bad), f"the first entry of the first check table ({v * 1000:.1f} ps)"
+
+
 def cell_group(text, cell):
     m = re.search(r'^  cell \("%s"\) \{.*?^  \}\n' % re.escape(cell), text, re.S | re.M)
     assert m, f"no cell group {cell}"
@@ -326,10 +339,22 @@ def test_regenerate(cell, corner, pex_of, rundir):
                          ours, count=1)
         assert damaged != ours
         out.write_text(ref.replace(ours, OTHER + damaged))
+    # The timing checks start from the committed tables (-hints): a hint that bounds a
+    # boundary gives the bisection's value in one step. At typ one hinted point is 10 ps
+    # off, so its check runs the whole bisection and must still land on the committed value.
+    hints = rundir / "hints.lib"
+    htext, off = ref, None
+    if corner == "typ" and "_constraint (" in cell_group(ref, cell):
+        htext, off = hint_off(ref, cell, 0.010)
+    hints.write_text(htext)
     before = snapshot()
     t = time.monotonic()
-    p = setro("char", cell, "-corner", corner, "-temp", temp, "-netlist", pex_of(cell), "-out", out)
+    p = setro("char", cell, "-corner", corner, "-temp", temp, "-netlist", pex_of(cell), "-out", out,
+              "-hints", hints)
     dt = time.monotonic() - t
+    if off:
+        assert re.search(r"step e: bracket ends of [1-9]\d* points", p.stdout), p.stdout
+        print(f"char -hints with {off} 10 ps off: that point bisected from its bracket ends")
     arcs = expected_arcs(cell)
     n = grid_points() + 1
     print(f"char {cell} {corner} {temp} C: {dt:.1f} s ({len(arcs)} arcs, {n} circuits, one ngspice session)")
@@ -636,10 +661,11 @@ def stale_layouts(text):
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_committed_liberty_from_committed_layout(corner):
     text = (ROOT / "lib" / f"{LIBS[corner][1]}.lib").read_text()
-    assert sorted(recorded_layouts(text)) == CELLS, "every cell under cells/ is in the Liberty (run `make lib`)"
+    # the whole library, whichever CI stage runs this
+    assert sorted(recorded_layouts(text)) == ALL_CELLS, "every cell under cells/ is in the Liberty (run `make lib`)"
     miss = stale_layouts(text)
     assert not miss, "\n".join(miss) + "\nrun `make lib` (views, then char)"
-    for cell in CELLS:
+    for cell in ALL_CELLS:
         rec = recorded_layouts(text)[cell]
         bad = text.replace(rec[1], "0" * 64)
         assert stale_layouts(bad)

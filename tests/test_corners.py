@@ -35,7 +35,7 @@ BENCH = Path(__file__).resolve().parent / "bench"
 sys.path.insert(0, str(BENCH))
 import indep  # noqa: E402
 import liberty  # noqa: E402
-from conftest import CELLS, ROOT, RUN  # noqa: E402
+from conftest import ALL_CELLS, CELLS, ROOT, RUN  # noqa: E402
 
 LIB = ROOT / "lib"
 COMMON = ROOT / "tcl" / "common.tcl"
@@ -145,9 +145,9 @@ def test_corner_files(root):
            for c, m in sorted({(f["corner"], f["models"]) for f in FILES}) if KIT_SECTION.get(c) != m]
     bad += [f"the bench's {c} corner simulates {d['section']}, the kit's is {KIT_SECTION.get(c)}"
             for c, d in indep.CORNERS.items() if KIT_SECTION.get(c) != d["section"]]
-    bad += file_set_problems(LIB, FILES, CELLS)
+    bad += file_set_problems(LIB, FILES, ALL_CELLS)    # the whole library, whichever CI stage runs this
     assert not bad, "make corners:\n  " + "\n  ".join(bad)
-    print(f"{len(FILES)} files, each with {len(CELLS)} cells:", ", ".join(f["stem"] for f in FILES))
+    print(f"{len(FILES)} files, each with {len(ALL_CELLS)} cells:", ", ".join(f["stem"] for f in FILES))
 
 
 def test_corner_files_damaged(rundir):

@@ -372,3 +372,57 @@ def test_chain_unresolved_is_at_least_the_bracket(rundir, cell, goal):
         (d / f.name).write_text(chain_with(t, goal, "> 64") if f.name == unmet.CHAIN else t)
     v, where = unmet.measure(cell, [goal], EMPTY, d)[goal]
     assert v == 64.0 and "at least" in where, (v, where)
+
+
+# ------------------------------------------------------------ the project's goals (project.tcl)
+
+def ci_reports(rundir, seconds):
+    """Copies of the committed reports, reports/ci_time.md's total set to seconds."""
+    out = rundir / f"reports_{seconds}"
+    out.mkdir()
+    for f in (ROOT / "reports").glob("*.md"):
+        text = f.read_text()
+        if f.name == unmet.CI_TIME:
+            text, n = re.subn(r"^total: [0-9.]+ s on", f"total: {seconds} s on", text, flags=re.M)
+            assert n == 1
+        (out / f.name).write_text(text)
+    return out
+
+
+def test_ci_time_goal_read():
+    """make_ci_minutes is the committed total of reports/ci_time.md in minutes."""
+    text = (ROOT / "reports" / unmet.CI_TIME).read_text()
+    total = float(re.search(r"^total: ([0-9.]+) s on", text, re.M)[1])
+    v, where = unmet.measure_project(["make_ci_minutes"], unmet.REPORTS)["make_ci_minutes"]
+    assert v == pytest.approx(total / 60) and unmet.CI_TIME in where
+    print(f"make_ci_minutes = {v:.1f} ({where})")
+
+
+def test_ci_time_edges(rundir):
+    """Just over the goal must be a row of the list, just under must not: each list
+    that says otherwise fails."""
+    goal = cellspec.goals("project", str(unmet.PROJECT))["make_ci_minutes"]["max"]
+    key = "project.make_ci_minutes"
+    base = [ln for ln in (ROOT / "unmet.tsv").read_text().splitlines() if ln.split("\t")[0] != key]
+    for secs, unmet_row in ((goal * 60 + 6, True), (goal * 60 - 6, False)):
+        rep = ci_reports(rundir, f"{secs:.0f}")
+        for with_row in (True, False):
+            f = rundir / f"list_{secs:.0f}_{with_row}.tsv"
+            f.write_text("\n".join(base + ([f"{key}\t<= {goal:g}\t{secs / 60:.4g}\treport"] if with_row else []))
+                         + "\n")
+            p = run_unmet("--list", f, "--reports", rep)
+            want = 0 if with_row == unmet_row else 1
+            assert p.returncode == want, (secs, with_row, p.stdout + p.stderr)
+        print(f"make ci {secs / 60:.1f} min against the goal {goal:g}: "
+              + ("must be listed" if unmet_row else "must not be listed") + ": the wrong list fails")
+
+
+def test_ci_time_missing_is_a_clear_error(rundir):
+    rep = ci_reports(rundir, "100")
+    (rep / unmet.CI_TIME).write_text("# CI time\n\nno total here\n")
+    p = run_unmet("--reports", rep)
+    assert p.returncode != 0 and "total" in (p.stdout + p.stderr), p.stdout + p.stderr
+    (rep / unmet.CI_TIME).unlink()
+    p = run_unmet("--reports", rep)
+    assert p.returncode != 0 and unmet.CI_TIME in (p.stdout + p.stderr), p.stdout + p.stderr
+    print("reports/ci_time.md without a total, or missing: a clear error")

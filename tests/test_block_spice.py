@@ -1,0 +1,311 @@
+"""The routed TEL path (checks/block_spice.py) on the block flow's results
+(block_run): at the block's spec corners the pre-route and the routed deck pass
+the gate (Q right in every cycle, rails settled, margin > 0), and
+reports/block.md is that run's report (simulated times within the tolerances of
+test_margin, everything the flow gives exactly). Just past the limit: the
+decoder's two input rails swapped in copies of 6_final.v and the SPEF (Q wrong)
+fails; a resolution given just above the worst routed rail gap fails, just below
+passes; a SPEF copy with the wire cap of the decoder's first input rail raised
+to RAIL_TOTAL (the gap closes) fails. Bad input exits 2: no SPEF, a net of
+the path missing from the SPEF, 6_final.v and the SPEF disagreeing about a pin,
+an unknown corner, no kit. Cells, instances and pins come from the manifest
+and the specs."""
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT, RUN
+
+sys.path.insert(0, str(ROOT / "checks"))
+import block_report  # noqa: E402
+import block_spice  # noqa: E402
+import cellspec  # noqa: E402
+import margin  # noqa: E402
+
+CLI = [sys.executable, str(ROOT / "checks" / "block_spice.py")]
+REPORT = ROOT / "reports" / "block.md"
+PICTURE = ROOT / "reports" / "block.png"
+# As test_margin: simulated times max(0.5 ps, 0.5 %), the resolution one bisection step.
+TIME_TOL = (0.5, 0.005)
+RES_TOL = margin.RES_TOP / 2 ** margin.RES_STEPS
+# Columns in ps that are set, not simulated: compared exactly (as every other column).
+EXACT_PS = ("cycle ps", "half-period ps")
+# The decoder's first input rail's net raised to this total (its SPEF ground caps scaled) closes
+# the gap at the worst routed condition: typ 27 C, ud4's Y rail, first flow: 20.3 fF (x10) left a
+# 45.6 ps gap, 40.7 fF (x20) gave -28.4 ps and Q wrong. A total, not a factor: it holds when the
+# router gives the rail another wire.
+RAIL_TOTAL = 50e-15
+
+
+def run(args, env=None):
+    p = subprocess.run(CLI + [str(a) for a in args], capture_output=True, text=True, env=env)
+    p.out = p.stdout + p.stderr
+    print(p.stdout[-4000:])
+    return p
+
+
+@pytest.fixture(scope="session")
+def work(block_run):
+    assert block_run["flow"].returncode == 0, "the block flow failed (see test_block)"
+    return block_run["work"]
+
+
+@pytest.fixture(scope="session")
+def full(work):
+    """The whole check once a test run: (process, JSON, report text, picture path). The
+    pytest-xdist workers of one run share it as they share block_run: the first runs it
+    under a lock, beside the flow's results, the others read what it left."""
+    import fcntl
+    d = work / "checks" / "spice_full"
+    run_id = os.environ.get("PYTEST_XDIST_TESTRUNUID")
+    with open(work / "spice_full.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        rec = d / "process.json"
+        done = json.loads(rec.read_text()) if run_id and rec.is_file() else {}
+        if done.get("run") != run_id or not run_id:
+            shutil.rmtree(d, ignore_errors=True)
+            d.mkdir(parents=True)
+            p = run(["--work", work, "--rundir", d / "run", "--report", d / "block.md", "--json", d / "b.json"])
+            done = {"run": run_id, "rc": p.returncode, "stdout": p.stdout, "stderr": p.stderr, "args": p.args}
+            rec.write_text(json.dumps(done, default=str))
+    p = subprocess.CompletedProcess(done["args"], done["rc"], done["stdout"], done["stderr"])
+    p.out = p.stdout + p.stderr
+    assert p.returncode in (0, 1), p.out
+    return p, json.loads((d / "b.json").read_text()), (d / "block.md").read_text(), d / "block.png"
+
+
+def path_of(work):
+    """The TEL path as the manifest and the specs give it: decoder instance, its cell, its rail pins."""
+    man = json.loads((work / "gen" / "manifest.json").read_text())
+    roles = man["tel"]["roles"]
+    dec = roles["decoder"]
+    cell = man["tel"]["instances"][dec]
+    return man, dec, cell, cellspec.tel(cell)["inputs"][0]
+
+
+def results_of(work, man):
+    return work / "results" / "ihp-sg13g2" / man["design"] / "base"
+
+
+def worst(full):
+    """The routed run with the smallest rail gap, as CLI options."""
+    r = min((r for r in full[1]["runs"] if r["mode"] == "routed"), key=lambda r: r["min_gap"])
+    spec = next(c["spec"] for c in full[1]["conditions"] if (c["corner"], c["temp"]) == (r["corner"], r["temp"]))
+    return ["--routed-only", "--corner", spec], r
+
+
+# --- the gate passes, the report is this run's -------------------------------------------------
+def test_block_spice_passes(full):
+    p, m, _, _ = full
+    assert p.returncode == 0 and "block_spice: PASS (" in p.stdout, p.out
+    assert sorted(r["mode"] for r in m["runs"]) == sorted(["pre-route", "routed"] * len(m["conditions"]))
+    for r in m["runs"]:
+        assert r["ok"] and r["margin"] > 0 and r["right"] == r["settled"] == r["cycles"], r
+    for r in m["mf"]:
+        assert all(x > 0 for x in r["wire"]) and all(v >= 1 for v in r["mf"].values()), r
+    print(f"block_spice in {m['seconds']:.0f} s: " + "; ".join(
+        f"{r['mode']} {r['corner']} {r['temp']} C gap {r['min_gap']:.1f} margin {r['margin']:.1f} ps"
+        for r in m["runs"]))
+
+
+def tables(text):
+    return {tuple(h): rows for h, rows in block_report.parse_tables(text)}
+
+
+def num(x):
+    try:
+        return float(x)
+    except ValueError:
+        return None
+
+
+def stale(old_text, new_text):
+    """What a report (text) says unlike the fresh run's: simulated times (columns in ps) within
+    the tolerances, every other table cell exactly (the flow has a fixed seed)."""
+    old, new = tables(old_text), tables(new_text)
+    miss = [f"table {h[:3]}...: not in the report" for h in new if h not in old]
+    miss += [f"table {h[:3]}...: not in the run" for h in old if h not in new]
+    for h in new:
+        if h not in old:
+            continue
+        a, b = old[h], new[h]
+        if len(a) != len(b):
+            miss.append(f"table {h[:3]}...: {len(a)} rows in the report, {len(b)} in the run")
+            continue
+        for ra, rb in zip(a, b):
+            for col, x, y in zip(h, ra, rb):
+                fx, fy = num(x), num(y)
+                if col.endswith(" ps") and col not in EXACT_PS and fx is not None and fy is not None:
+                    tol = RES_TOL if col == "resolution ps" else max(TIME_TOL[0], TIME_TOL[1] * abs(fy))
+                    tol += RES_TOL if col == "margin ps" else 0
+                    if abs(fx - fy) > tol + 1e-9:
+                        miss.append(f"{ra[:4]} {col}: report {x}, run {y}")
+                elif x != y:
+                    miss.append(f"{ra[:2]} {col}: report {x}, run {y}")
+    return miss
+
+
+def test_report_is_current(full):
+    assert REPORT.is_file(), "no reports/block.md: run `python3 checks/block_spice.py --report reports/block.md`"
+    text = REPORT.read_text()
+    miss = stale(text, full[2])
+    assert not miss, "\n".join(miss) + "\nrun `python3 checks/block_spice.py --report reports/block.md`"
+    assert "verdict: **PASS**" in text
+    assert not re.search(r"(^|[\s`(])/(opt|work|tmp|home|usr|root)/", text), "a machine path in the report"
+    assert PICTURE.is_file() and 0 < PICTURE.stat().st_size < block_report.PNG_MAX
+    assert full[3].is_file() and full[3].stat().st_size < block_report.PNG_MAX
+    print(f"reports/block.md current: {sum(len(r) for r in tables(text).values())} table rows")
+
+
+@pytest.mark.parametrize("kind", ["a margin past the tolerance", "an MF digit", "a cell count", "a row left out"])
+def test_damaged_report_fails(full, kind):
+    text = REPORT.read_text()
+    lines = text.splitlines()
+    if kind == "a margin past the tolerance":
+        i = next(i for i, ln in enumerate(lines) if re.match(r"\| \w+ \| -?\d+ \| [\d.]+ \| routed \|", ln))
+        c = lines[i].split("|")
+        k = block_spice.HEAD.index("margin ps") + 1
+        v = float(c[k])
+        c[k] = f" {v + max(TIME_TOL[0], TIME_TOL[1] * abs(v)) + RES_TOL + 0.2:.1f} "
+        lines[i] = "|".join(c)
+    elif kind == "an MF digit":
+        i = next(i for i, ln in enumerate(lines) if ln.startswith("| instance | pair |")) + 2
+        lines[i] = re.sub(r"(\d)\.(\d{3}) \|$", lambda m: f"{m[1]}.{(int(m[2]) + 1) % 1000:03d} |", lines[i])
+    elif kind == "a cell count":
+        i = next(i for i, ln in enumerate(lines) if ln.startswith("| master | count |")) + 2
+        c = lines[i].split("|")
+        c[2] = f" {int(c[2]) + 1} "
+        lines[i] = "|".join(c)
+    else:
+        i = next(i for i, ln in enumerate(lines) if re.match(r"\| \w+ \| -?\d+ \| [\d.]+ \| pre-route \|", ln))
+        del lines[i]
+    assert stale("\n".join(lines), full[2]), kind
+
+
+# --- just past the limit ------------------------------------------------------------------------
+def swapped_copies(work, rundir):
+    """6_final.v and the SPEF with the decoder's two input rails on each other's net (consistently)."""
+    man, dec, cell, (a, b) = path_of(work)
+    res = results_of(work, man)
+    v = (res / "6_final.v").read_text()
+    m = re.search(rf"^\s*{cell}\s+{dec}\s*\((.*?)\);", v, re.M | re.S)
+    body = re.sub(rf"\.({a}|{b})\(", lambda x: f".{b if x[1] == a else a}(", m.group(1))
+    v = v[:m.start(1)] + body + v[m.end(1):]
+    s = (res / "6_final.spef").read_text()
+    ref = re.search(rf"^(\*\d+)\s+{re.escape(dec)}\s*$", s, re.M).group(1)
+    s = re.sub(rf"(?<!\S){re.escape(ref)}:({a}|{b})(?!\S)", lambda x: f"{ref}:{b if x[1] == a else a}", s)
+    (rundir / "6_final.v").write_text(v)
+    (rundir / "6_final.spef").write_text(s)
+    return rundir / "6_final.v", rundir / "6_final.spef"
+
+
+def test_decoder_rails_swapped_fails(work, full, rundir):
+    """The decoder's D and DN on each other's rail as routed: Q is the other value."""
+    v, s = swapped_copies(work, rundir)
+    opts, w = worst(full)
+    p = run(["--work", work, "--verilog", v, "--spef", s, *opts, "--resolution-ps", 0, "--rundir", rundir / "run"])
+    assert p.returncode == 1 and "block_spice: FAIL (" in p.stdout, p.out
+    assert re.search(r"^block_spice: FAIL: routed .*: the model gives Q [01]; Q [01x] at the end of evaluation",
+                     p.stdout, re.M), p.out
+
+
+@pytest.mark.parametrize("delta,passes", [(0.05, False), (-0.05, True)], ids=["just_above", "just_below"])
+def test_resolution_at_the_worst_routed_gap(work, full, rundir, delta, passes):
+    opts, w = worst(full)
+    res = w["min_gap"] + delta
+    p = run(["--work", work, *opts, "--resolution-ps", repr(res), "--rundir", rundir / "run",
+             "--json", rundir / "b.json"])
+    r = json.loads((rundir / "b.json").read_text())["runs"][0]
+    assert r["mode"] == "routed" and r["min_gap"] == w["min_gap"], "the routed deck did not repeat its own gap"
+    if passes:
+        assert p.returncode == 0 and "block_spice: PASS (" in p.stdout, p.out
+    else:
+        assert p.returncode == 1, p.out
+        assert re.search(r"^block_spice: FAIL: routed .*: margin -?\d+\.\d+ ps", p.stdout, re.M), p.out
+    print(f"resolution {res:.3f} ps against the routed gap {w['min_gap']:.3f} ps ({w['corner']} {w['temp']} C): "
+          f"{'passes' if passes else 'fails'}")
+
+
+def raise_rail(spef_text, net, total):
+    """(the SPEF with one net's ground caps scaled so that its total is total (F), the factor).
+    The SPEF's units are pF (*C_UNIT 1 PF, checked)."""
+    assert re.search(r"^\*C_UNIT 1 PF", spef_text, re.M)
+    ref = re.search(rf"^(\*\d+)\s+{re.escape(net)}\s*$", spef_text, re.M)
+    key = ref.group(1) if ref else net
+    m = re.search(rf"^\*D_NET\s+{re.escape(key)}\s+(\S+)\s*$(.*?)^\*END", spef_text, re.M | re.S)
+    lines, sect, ground = m.group(2).split("\n"), None, 0.0
+    for ln in lines:
+        w = ln.split()
+        if w and w[0].startswith("*") and not w[0][1:].isdigit():
+            sect = w[0]
+        elif sect == "*CAP" and len(w) == 3:
+            ground += float(w[2])
+    old = float(m.group(1))
+    factor = (total * 1e12 - (old - ground)) / ground
+    body, sect = [], None
+    for ln in lines:
+        w = ln.split()
+        if w and w[0].startswith("*") and not w[0][1:].isdigit():
+            sect = w[0]
+        elif sect == "*CAP" and len(w) == 3:
+            ln = f"{w[0]} {w[1]} {float(w[2]) * factor:.6g}"
+        body.append(ln)
+    head = f"*D_NET {key} {total * 1e12:.6g}"
+    return spef_text[:m.start()] + head + "\n".join(body) + spef_text[m.end(2):], factor
+
+
+def test_rail_cap_closes_the_gap(work, full, rundir):
+    """One decoder rail's net raised to RAIL_TOTAL (MF far from 1): that rail is late by more than
+    the gap, the check fails."""
+    man, dec, cell, (a, b) = path_of(work)
+    res = results_of(work, man)
+    net = block_spice.parse_verilog(res / "6_final.v")[dec][1][a]
+    bad = rundir / "6_final.spef"
+    text, factor = raise_rail((res / "6_final.spef").read_text(), net, RAIL_TOTAL)
+    bad.write_text(text)
+    opts, w = worst(full)
+    p = run(["--work", work, "--spef", bad, *opts, "--resolution-ps", repr(w["resolution"]),
+             "--rundir", rundir / "run"])
+    assert p.returncode == 1 and "block_spice: FAIL (" in p.stdout, p.out
+    assert re.search(r"^block_spice: FAIL: routed .*(the model gives Q|margin -?\d)", p.stdout, re.M), p.out
+    print(f"{net} raised to {RAIL_TOTAL * 1e15:g} fF (ground caps x {factor:.1f}): caught at "
+          f"{w['corner']} {w['temp']} C")
+
+
+# --- bad input: exit 2, one line -------------------------------------------------------------
+@pytest.mark.parametrize("case", ["no SPEF", "a net missing from the SPEF", "netlist and SPEF disagree",
+                                  "unknown corner", "nokit"])
+def test_bad_input(work, rundir, case):
+    man, dec, cell, (a, b) = path_of(work)
+    res = results_of(work, man)
+    args, env = ["--work", work, "--rundir", rundir / "run", "--resolution-ps", 0, "--routed-only"], None
+    if case == "no SPEF":
+        args += ["--spef", rundir / "none.spef"]
+        want = "no SPEF"
+    elif case == "a net missing from the SPEF":
+        net = block_spice.parse_verilog(res / "6_final.v")[dec][1][b]
+        s = (res / "6_final.spef").read_text()
+        ref = re.search(rf"^(\*\d+)\s+{re.escape(net)}\s*$", s, re.M).group(1)
+        s = re.sub(rf"^\*D_NET {re.escape(ref)} .*?^\*END\s*$", "", s, flags=re.M | re.S)
+        (rundir / "6_final.spef").write_text(s)
+        args += ["--spef", rundir / "6_final.spef"]
+        want = "not in the SPEF"
+    elif case == "netlist and SPEF disagree":
+        v, _ = swapped_copies(work, rundir)
+        args += ["--verilog", v]
+        want = "not a pin of that net in the SPEF"
+    elif case == "unknown corner":
+        args += ["--corner", "fastest"]
+        want = "unknown corner"
+    else:
+        env = dict(os.environ, PDK_ROOT=str(rundir / "nokit"))
+        want = "nokit"
+    p = run(args, env=env)
+    assert p.returncode == 2 and want in p.stderr, p.out
+    assert len(p.stderr.strip().splitlines()) == 1 and "Traceback" not in p.out, p.out
+    print(f"{case}: {p.stderr.strip()}")

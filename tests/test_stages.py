@@ -1,0 +1,231 @@
+"""CI in stages (scripts/stages.py, checks/cellspec.py stage, conftest's SETRO_STAGE):
+every cell in one stage, the central ones those of the TEL chain; every test in one
+stage; a damaged central cell stops CI at stage 1, the later stages not run; stages
+1 and 2 without tests fail. Run with -s to see the runner's table."""
+import csv
+import importlib.util
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+import cellspec
+import conftest
+from conftest import ROOT
+
+_spec = importlib.util.spec_from_file_location("stages_runner", ROOT / "scripts" / "stages.py")
+stages = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(stages)
+
+SPEC = """return {
+    pins {A {dir input} Q {dir output function IQ} VDD {dir inout use power} VSS {dir inout use ground}}
+%s}
+"""
+
+
+def chain_types():
+    """The chain's cells read apart from cellspec: the first word of each statement of
+    chain/tel_chain.v (comments removed) that is a cell folder."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", cellspec.CHAIN.read_text(), flags=re.S)
+    words = {s.split()[0] for s in text.split(";") if s.split()}
+    return sorted(w for w in words if (ROOT / "cells" / w).is_dir())
+
+
+def test_every_cell_in_one_stage():
+    cells = cellspec.cells()
+    central = cellspec.stage_cells("central")
+    assert central and central == chain_types(), (central, chain_types())
+    for c in cells:
+        homes = [s for s in cellspec.STAGES if c in cellspec.stage_cells(s)]
+        assert homes == [cellspec.stage(c)], (c, homes)
+        if c not in central:
+            held = bool(cellspec.state(c) or cellspec.constraints(c))
+            assert cellspec.stage(c) == ("sequential" if held else "other"), c
+    assert sorted(sum((cellspec.stage_cells(s) for s in cellspec.STAGES), [])) == cells
+    print("stages: " + "; ".join(f"{s}: {', '.join(cellspec.stage_cells(s)) or 'none'}" for s in cellspec.STAGES))
+
+
+@pytest.mark.parametrize("extra,want", [
+    ("    state {IQ {set {A} reset {!A}}}\n", "sequential"),
+    ("    constraints {{A VDD non_seq_setup_rising}}\n", "sequential"),
+    ("", "other")], ids=["state", "constraints", "neither"])
+def test_spec_classifies(rundir, extra, want):
+    name = "stage_case_cell"   # a name of no cell: not in the chain
+    assert name not in cellspec.cells()
+    spec = rundir / "spec.tcl"
+    spec.write_text(SPEC % extra)
+    assert cellspec.stage(name, spec) == want
+
+
+def test_unknown_stage_refused():
+    with pytest.raises(cellspec.SpecError, match="no stage"):
+        cellspec.stage_cells("block")
+
+
+# conftest's selection on made-up cells: c central, s sequential, o other; k a kit cell.
+KNOWN = {"c", "s", "o"}
+
+
+SELECTION = [
+    ("central", ["c"], "test_drc.py", {}, True),
+    ("central", ["c"], "test_drc.py", {"cell": "c"}, True),
+    ("central", ["c"], "test_drc.py", {"cell": "k"}, True),
+    ("central", ["c"], "test_drc.py", {"cell": "s"}, False),
+    ("central", ["c"], "test_cell_cases.py", {"row": {"cell": "o", "file": "x.mag"}}, False),
+    ("central", ["c"], "test_block.py", {}, False),
+    ("block", ["c", "s", "o"], "test_block_spec.py", {"cell": "s"}, True),
+    ("block", ["c", "s", "o"], "test_drc.py", {}, False),
+    ("sequential", ["s"], "test_drc.py", {"cell": "s"}, True),
+    ("sequential", ["s"], "test_indep.py", {"case": ("s", "d")}, True),
+    ("sequential", ["s"], "test_cell_cases.py", {"row": {"cell": "s"}}, True),
+    ("sequential", ["s"], "test_drc.py", {}, False),
+    ("sequential", ["s"], "test_drc.py", {"cell": "o"}, False),
+    ("sequential", ["s"], "test_block.py", {"cell": "s"}, False),
+    ("other", ["o"], "test_lvs.py", {"cell": "o"}, True),
+    ("other", ["o"], "test_lvs.py", {"cell": "k"}, False)]
+
+
+@pytest.mark.parametrize("stage,cells,module,params,keep", SELECTION,
+                         ids=[f"{c[0]}-{n}-{'kept' if c[4] else 'left'}" for n, c in enumerate(SELECTION)])
+def test_conftest_selection(stage, cells, module, params, keep):
+    assert conftest.in_stage(stage, cells, module, params, KNOWN) is keep
+
+
+def collect(stage):
+    env = {k: v for k, v in os.environ.items() if not k.startswith(("PYTEST_", "SETRO_STAGE"))}
+    if stage:
+        env["SETRO_STAGE"] = stage
+    p = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider", "tests"],
+                       cwd=ROOT, env=env, capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout[-3000:] + p.stderr
+    return {ln for ln in p.stdout.splitlines() if "::" in ln}
+
+
+def test_every_test_in_one_stage():
+    """The stages with cells (and the block) split the whole collection, each test once;
+    a stage without cells has no test (the runner does not call pytest for it)."""
+    every = collect(None)
+    seen = {}
+    for _, name, title in stages.STAGES:
+        if name != "block" and not cellspec.stage_cells(name):
+            continue
+        got = collect(name)
+        assert got, f"stage {title}: no test"
+        block = {t for t in got if re.match(r"tests/test_block[^/]*\.py::", t)}
+        assert (block == got) if name == "block" else not block, f"stage {title}: block tests wrong"
+        twice = {t: seen[t] for t in got if t in seen}
+        assert not twice, f"stage {title}: tests already in another stage: {sorted(twice)[:5]}"
+        seen.update(dict.fromkeys(got, name))
+    assert set(seen) == every, f"in no stage: {sorted(every - set(seen))[:5]}"
+    print(f"stages: {len(every)} tests, " + ", ".join(f"{s}: {list(seen.values()).count(s)}"
+                                                      for _, s, _ in stages.STAGES))
+
+
+# --- the runner on a copy of the repo ---
+
+def runner(root, rundir, *args, jobs="1"):
+    """scripts/stages.py on root with its own run folder (never this run's sign-off
+    records) and none of this pytest's worker settings."""
+    env = {k: v for k, v in os.environ.items() if not k.startswith(("PYTEST_", "SETRO_"))}
+    env.update(TEST_JOBS=jobs, SETRO_TEST_RUN=str(rundir / "inner"))
+    p = subprocess.run([sys.executable, str(ROOT / "scripts" / "stages.py"), "--root", str(root), *args],
+                       env=env, capture_output=True, text=True)
+    p.out = p.stdout + p.stderr
+    return p
+
+
+def tracked_copy(dest):
+    ls = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, text=True)
+    assert ls.returncode == 0, f"git ls-files: {ls.stderr}"
+    for f in filter(None, ls.stdout.split("\0")):
+        if (ROOT / f).is_file():
+            (dest / f).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(ROOT / f, dest / f)
+    return dest
+
+
+def drc_case():
+    """(cell, its damaged .mag, the rule it breaks): the first central cell whose
+    tests/cases/CELL/cases.tsv has a DRC case that must fail."""
+    for cell in cellspec.stage_cells("central"):
+        f = ROOT / "tests" / "cases" / cell / "cases.tsv"
+        if f.is_file():
+            with f.open(newline="") as fh:
+                for row in csv.DictReader((ln for ln in fh if not ln.startswith("#")), delimiter="\t"):
+                    if row["gate"] == "drc" and row["expect"].startswith("fail"):
+                        return cell, f.parent / row["file"], row["expect"].partition(":")[2]
+    pytest.fail("no central cell has a failing DRC case in tests/cases/CELL/cases.tsv")
+
+
+def rows(out):
+    """The runner's table: {stage number or 'sign-off': (result, time text)}."""
+    got = {}
+    for n, _, title in stages.STAGES:
+        m = re.search(rf"^{n} {title}\s+(passed|FAILED|not run)\s+(\d+(?:\.\d)? s|\d+ min \d+\.\d s)", out, re.M)
+        assert m, f"no table row with a time for stage {n}\n{out[-3000:]}"
+        got[n] = m.groups()
+    return got
+
+
+def quick(cells):
+    """A pytest selection of the single-cell DRC gate on the given cells only."""
+    return f"-k 'test_our_cell_clean and ({' or '.join(cells)})'"
+
+
+def test_damaged_central_cell_stops_ci_at_stage_1(rundir):
+    cell, mag, rule = drc_case()
+    copy = tracked_copy(rundir / "copy")
+    shutil.copy2(mag, copy / "cells" / cell / f"{cell}.mag")
+    p = runner(copy, rundir, "--pytest-args", quick([cell]))
+    print("\n".join(p.out.splitlines()[-9:]))
+    assert p.returncode != 0, p.out[-3000:]
+    assert "== CI stage 1 of 4: central cells ==" in p.out and "CI stopped at stage 1" in p.out, p.out[-3000:]
+    assert f"test_our_cell_clean[{cell}]" in p.out, p.out[-3000:]
+    assert not rule or rule in p.out, f"DRC did not name {rule}\n{p.out[-3000:]}"
+    t = rows(p.out)
+    assert t[1][0] == "FAILED" and all(t[n][0] == "not run" for n in (2, 3, 4)), t
+    assert "== CI stage 2 of" not in p.out
+    assert re.search(r"^sign-off check\s+not run", p.out, re.M), p.out[-2000:]
+    print(f"stages: {cell} with {mag.name}: CI stopped at stage 1, the rest not run")
+
+
+def test_clean_copy_passes_stage_1(rundir):
+    """The same selection on the clean copy passes; stages 3 and 4 run their first
+    cell's DRC gate, or pass having no cell."""
+    cell, _, _ = drc_case()
+    copy = tracked_copy(rundir / "copy")
+    firsts = [cell] + [c for s in cellspec.STAGES[1:] for c in cellspec.stage_cells(s)[:1]]
+    p = runner(copy, rundir, "--stages", "1,3,4", "--no-signoff", "--pytest-args", quick(firsts))
+    print("\n".join(p.out.splitlines()[-9:]))
+    assert p.returncode == 0 and "CI stopped" not in p.out, p.out[-3000:]
+    t = rows(p.out)
+    assert t[1][0] == t[3][0] == t[4][0] == "passed" and t[2][0] == "not run", t
+    for n, name, title in stages.STAGES[2:]:
+        if not cellspec.stage_cells(name):
+            assert f"stage {n} of 4 ({title}): has no cells: passes" in p.out, p.out[-3000:]
+
+
+@pytest.mark.parametrize("stage", ["1", "2"])
+def test_stage_without_tests_fails(rundir, stage):
+    """Stage 1 or 2 that collects no test has failed (pytest exit 5 is no pass there)."""
+    p = runner(ROOT, rundir, "--stages", stage, "--no-signoff", "--pytest-args", "-k no_test_is_named_this")
+    assert p.returncode != 0 and f"CI stopped at stage {stage}" in p.out and "ran no test" in p.out, p.out[-3000:]
+    assert rows(p.out)[int(stage)][0] == "FAILED"
+
+
+@pytest.mark.parametrize("args,env,msg", [
+    (["--stages", "5"], {}, "stages: error: --stages 5"),
+    (["--stages", "one"], {}, "stages: error: --stages one"),
+    (["--root", "RUNDIR"], {}, "not a SETRO repo"),
+    ([], {"TEST_JOBS": "0"}, "stages: error: TEST_JOBS=0"),
+    ([], {"PDK_ROOT": "/nonexistent"}, "stages: nokit")], ids=["stage 5", "not a number", "root", "jobs", "nokit"])
+def test_bad_input(rundir, args, env, msg):
+    e = {k: v for k, v in os.environ.items() if not k.startswith(("PYTEST_", "SETRO_"))}
+    e.update(SETRO_TEST_RUN=str(rundir / "inner"), **env)
+    args = [str(rundir) if x == "RUNDIR" else x for x in args]   # an empty folder
+    p = subprocess.run([sys.executable, str(ROOT / "scripts" / "stages.py"), *args], env=e,
+                       capture_output=True, text=True)
+    assert p.returncode != 0 and msg in p.stdout + p.stderr and "Traceback" not in p.stderr, p.stdout + p.stderr

@@ -39,11 +39,29 @@ module a worker); `make test TEST_JOBS=1` runs in one process and prints
 what each damaged case caught. `make signoff` writes `reports/signoff.md`
 from the last run.
 
+`make test` runs the tests in four stages (`scripts/stages.py`), each one
+pytest call: 1 the central cells, those of the TEL chain (`chain/tel_chain.v`),
+with every test but the routed block's; 2 the routed block
+(`tests/test_block*.py`); 3 the sequential cells (a spec with `state` or
+`constraints`) and 4 the other cells, each with the per-cell tests of its
+cells (`stage` in `checks/cellspec.py`; a stage 3 or 4 without cells
+passes). A stage runs only after every stage before it passed;
+the sign-off check comes last. The runner prints a header per stage, then a
+table of each stage's result (passed, FAILED, not run) and wall time, and
+where CI stopped. `make test` first builds the views (`make views`, timed as a
+row of its own) and writes the times of a full run that passed to
+`run/ci_time.md`; a clean clone's copy of it, committed as `reports/ci_time.md`,
+is the measured value of the goal `make_ci_minutes` (`project.tcl`: 30 minutes
+on 2 cores) on the unmet list. The block stage's modules share one flow run
+(`block_run`: the first pytest worker runs it under a lock, the other reads its
+outcome). `python3 scripts/stages.py --stages 1 --pytest-args "-k test_drc" --no-signoff`
+runs a part; `pytest tests` by hand still runs everything at once.
+
 ## The toolkit
 
     tclsh setro.tcl views CELL [-mag FILE] [-outdir DIR]
     tclsh setro.tcl views -kit KITCELL [-outdir DIR]
-    tclsh setro.tcl char CELL -corner typ|slow|fast -temp -40|27|125|150 [-netlist F] [-out LIB]
+    tclsh setro.tcl char CELL -corner typ|slow|fast -temp -40|27|125|150 [-netlist F] [-out LIB] [-hints LIB]
     tclsh setro.tcl leak CELL[:NETLIST] -mf 1,2,3,4 [-corner C] [-temp T] [-teval PS]
                          [-refs 1|0] [-raw F] [-report F|-] [-json F] [-views DIR]
     tclsh setro.tcl template [-check [FILE]]
@@ -90,9 +108,17 @@ from the last run.
   one window per table point (from the earliest try's PIN ramp to half of
   both ramps + 0.3 ns + half of PIN's ramp + half of RELATED's + 0.4 ns +
   the quiet time per pF x 1 fF after RELATED's 50 % point; outputs loaded
-  with 1 fF); the bracket, +-(half of both ramps + 0.3 ns), is halved a fixed
-  count of times, to 1 ps, one short ngspice session a step, the step bound
-  20 ps or a sixteenth of the faster ramp.
+  with 1 fF); the value is the smallest passing distance on a 1 ps lattice:
+  the bracket, +-(half of both ramps + 0.3 ns), is bisected until its ends
+  are neighbours, one short ngspice session a step, each try a transient of
+  its own (its sources altered to its edges, so a try's outcome does not
+  depend on the others of its run), the step bound 20 ps or a sixteenth of
+  the faster ramp. `-hints LIB` tries the lattice point LIB gives for the
+  cell's table entry and the one below it first: where they bound the
+  boundary that is the value (the same one the bisection finds, when passing
+  is monotonic in the distance), in one step instead of 13; elsewhere the
+  bracket's ends are tried and the bisection goes on. CI's fresh char run
+  takes the committed Liberty as its hints.
 - A cell whose spec has `state {VAR {set EXPR reset EXPR}}` (a latch) gets a
   `statetable`, `state_function` on the output that shows VAR, arcs of one
   edge where only one edge moves the output (each measured from the state it
@@ -149,15 +175,17 @@ picked up by each).
 | DRC (`checks/drc.py`) | any marker of the kit's `run_drc.py --no_density`, every kind counted, on the lone cell and on abutment rows with kit cells (plain and flipped); a top cell with nothing on Activ, GatPoly or Metal1 (empty, or another kit's layers) |
 | LVS (`checks/lvs.py`) | anything but "Netlists match" with every device an exact match and every pin paired with the pin of its exact name (case included, as spelled in the CDL), read from the reports |
 | function (`tests/bench/function.py`) | parasitic netlist at typ and slow sampling differently from the Verilog model in Icarus: a bit pattern for single-rail cells; for TEL cells every datum and every pair of consecutive data (17 cycles: precharge, the datum's rails first and their partners 300 ps later, post-evaluation, all falling), rail levels sampled at the end of precharge, mid-evaluation and the end of post-evaluation, and the output datum decoded from which output rail rose first (by at least 50 ps); a TEL encoder (`clocks`): each value of its data and each pair of consecutive values, set while CK is low, CK and CKD 300 ps apart, the same samples and decoding; a TEL decoder (`state`): each rail order and each pair of orders, Q sampled at the end of precharge (still the last datum), mid-evaluation and the end of post-evaluation; for both, the count of output changes in each cycle must equal the model's |
-| views | a layout of another process accepted; two runs giving other bytes; committed LEF not equal to the regenerated one; a LEF off its GDS (`checks/lefcheck.py`: ORIGIN, FOREIGN, SIZE, pins on their net and covering its Metal1.pin shapes, OBS covering the other Metal1, antenna areas); a Liberty value off a fresh `char` by more than 1 % (0.5 ps); a Liberty not made from the committed layout; specify delays not from the Liberty; a KLayout XOR equal to a kit cell |
+| views | a layout of another process accepted; two runs giving other bytes; committed LEF not equal to the regenerated one; a LEF off its GDS (`checks/lefcheck.py`: ORIGIN, FOREIGN, SIZE, pins on their net and covering its Metal1.pin shapes, OBS covering the other Metal1, antenna areas); a Liberty value off a fresh `char` by more than 1 % (0.5 ps) (its timing checks hinted by the committed tables, `-hints`: a hint 10 ps off must still land on the committed value); a Liberty not made from the committed layout; specify delays not from the Liberty; a KLayout XOR equal to a kit cell |
 | independent bench (`tests/bench/indep.py`) | any Liberty entry off its own simulation of each arc under the Liberty's own `when` (every point of every delay, transition and power table, pin capacitance and its ranges, leakage of each state and the mean), an arc missing or extra, a `when` that does not name every other input once, does not let the input through or lets another output move, `function` unlike the Verilog model in Icarus or the netlist's DC states, timing_sense unlike the function, area unlike the GDS prBoundary, a table index, template or limit unlike `lib/grid.tcl`; a constrained pin with a delay arc, a timing check missing or extra (related pin, type, `when` under which the pin moves an output), any setup or hold table point off the bench's own bisection (same definition, its own code, a 2 ps step bound, 5 ps where every ramp of the try is 161 ps or slower) by more than max(2 ps, 5 %); a latch's statetable unlike the spec's set and reset or, with `state_function`, unlike the model run as sequences, a one-edge arc with the other edge's tables or the wrong timing_sense, each arc simulated from the state the model names (set up by a forcing vector and a walk), leakage of each held state (reached by a DC walk, its Q read back) |
-| block (`block/`) | the routed block (generated from the specs by `block/gen_block.py`: every single-rail cell as a delay chain between kit flops, every other cell once with each input from and each output to its own kit flop; a pin the spec constrains is launched on the clock's falling edge) not reaching its final GDS with every instance powered; its DRC or LVS; STA at typ and slow not met through every output pin of every cell, or a slew or capacitance limit broken; a constrained pin's setup or hold missed (timed from STA's derated arrival windows at the pin and its related pin against the largest entry of each check's tables: OpenSTA keeps no cycle accounting for non-sequential checks); a flow setting off `block/spec.tcl` |
+| block (`block/`) | the routed block (generated by `block/gen_block.py`: the TEL path of `chain/tel_chain.v` with the chain's instance names, its clock the block clock, A and B launched by kit flops on the falling edge, Q captured by a kit flop on the rising edge; every cell not in the chain on its own between kit flops; through OpenROAD-flow-scripts at typ and slow, fixed seed) not reaching its final GDS with every instance powered; its DRC (every marker kind) or LVS (read from the report); STA at typ and slow not met through every output pin of every cell, or a slew or capacitance limit broken; an encoder's setup or hold on A missed (timed from STA's derated arrival windows at A and CK against the largest entry of each check's tables: OpenSTA places the falling reference edge of a non-sequential check at time 0, so the TEL path's SDC makes A a false path for OpenSTA, `block/gen_block.py` tel_sdc); a flow setting (SDC, derates, limits, Liberty and RC per corner) off `block/spec.tcl` |
+| block gate-level simulation (`checks/block_gls.py`) | the routed netlist with the SDF OpenSTA writes for it (each spec corner; iverilog with the kit's and our Verilog models) giving another q than the RTL in any cycle of a de Bruijn sequence over the TEL data (every ordered pair of values), the RTL's q unlike the chain's expected Q, an instance of the netlist without its SDF entry or an IOPATH its model has, an SDF error or a warning naming one of our instances; damaged: a TEL gate's rails swapped, the delay cell's delay at 0 in the SDF, an instance renamed, an inverted expectation |
+| block TEL path in ngspice (`checks/block_spice.py`) | the TEL path of the routed block (the chain's instances on their parasitic netlists, every net with its RC from the flow's SPEF, the clock tree's buffers on the kit's netlist) at typ 27 C and slow 125 C: Q unlike the chain's model in any of 17 de Bruijn cycles, rails not settled, or the margin (smallest rail gap at the decoder minus its resolution) not above 0; `reports/block.md` (gap and margin before and after routing, the MF the router made on each rail pair, area, utilization, picture) unlike a fresh run; damaged: the decoder's rails swapped, a rail loaded until the gap closes, the resolution just above the gap |
 | TEL chain margin (`checks/margin.py`, `chain/tel_chain.v`) | the post-extraction TEL path (ideal CK; CKD from the delay cell; two encoders; four levels of TEL gates; the decoder; each net with its wire capacitance from a one-row placement) at typ, slow and fast and -40, 27, 125 and 150 C: Q unlike the Verilog model of the chain (the same `.v` in Icarus) in any cycle, the decoder's rails not settled in a half-period, or a margin (the smallest rail gap at the decoder minus the decoder's resolution: the smallest gap that 16 mismatch samples, kit `_mismatch` sections, fixed seed, all decode right in both orders) not above 0; `reports/tel_chain.md` unlike a fresh run |
 | cases (`tests/test_cell_cases.py`) | a damaged copy of `tests/cases/CELL/cases.tsv` not failing the gate its row names (drc, lvs, function or margin; or an at-limit copy failing); the planted fault of the statement of work, the delay cell one stage short (`tests/cases/setro_dly2_1/one_stage_short.mag`), fails the margin check |
 | leak (`tests/test_leak.py`) | `leak CELL -mf 1,2,3,4` on each TEL gate with its references at typ 27 C: a printed E, NED or NSD unlike our own numpy recomputation from its raw file (a copy with one cycle's current doubled must fail it); not every pair of consecutive data measured; E of a repeated datum off the independent bench (`tests/bench/leak_indep.py`: its own deck, 1 ps steps, its own integral) by more than 0.5 %, or NED over those data by more than max(0.1 % abs, 3 %); a reference alone giving other figures than beside the cell; `reports/leak_CELL.md` unlike the run; bad input (MF not a number above 0, unknown cell, corner, temperature or netlist, a cell without TEL pairs) not refused with a message, or overwriting a file; no kit not "nokit" |
 | temperature proof (`checks/temperature.py`) | at typ and slow, -40, 27, 125 and 150 C: a margin (t_eval, the delay cell's rising delay from `leak`, minus the largest rail skew: the TEL gates' at MF 4 over every datum, from `leak -mf 4`, or the TEL chain's, t_eval minus its smallest rail gap in `reports/tel_chain.md`, if larger) not above 0, a condition or figure missing, a leak run failing; `reports/temperature.md` unlike a fresh run (0.5 ps); t_eval at typ 27 C and slow 125 C off the Liberty's delay cell `cell_rise` at its load by more than 5 % |
 | corner Liberty (`tests/test_corners.py`) | a file of `make corners` missing, extra or without every cell; operating conditions (nom_*, operating_conditions, each cell's note) unlike the file's name; a template, table index or pin limit off `lib/grid.tcl`; one table point per file (its place in the list picks the cell, table and point, so the files together cover every cell and delay or transition table) off the independent bench by more than 1 % (0.5 ps) |
-| unmet list | a goal of a spec not met and not in `unmet.tsv`, or listed but met |
+| unmet list | a goal of a spec (or of `project.tcl`) not met and not in `unmet.tsv`, or listed but met |
 | sign-off (`scripts/signoff.py`) | this run's table of key figures (a row per cell, a column per gate) unlike the committed `reports/signoff.md`, or a gate that left no figure for a cell |
 
 Each gate has damaged copies (in `tests/cases/` or made at test time) that

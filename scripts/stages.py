@@ -166,7 +166,8 @@ def main(argv=None):
                 print(f"stages: stage {n} of {total} ({title}): has no cells: passes", flush=True)
                 rows.append((label, "passed", time.monotonic() - t0, "no cells"))
             continue
-        args = [sys.executable, "-m", "pytest", "-v", "-ra", *jobs, *targets, *extra]
+        # --durations: the slowest tests of each stage in the log, where CI time goes
+        args = [sys.executable, "-m", "pytest", "-v", "-ra", "--durations=40", *jobs, *targets, *extra]
         print(f"stages: stage {n} of {total} ({title}): SETRO_STAGE={name} python3 {shlex.join(args[1:])}",
               flush=True)
         rc, failed = run_pytest(args, dict(env, SETRO_STAGE=name), root)

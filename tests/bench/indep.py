@@ -64,9 +64,10 @@ Stimulus and measurement (deliberately unlike a .meas-based characterizer):
     (indep_tran.sp), sized so that the 20-80 (Liberty lower/upper) time times
     slew_derate is the grid slew; the bench re-measures the ramp it made and
     refuses to go on if it is off;
-  * ngspice only writes the waveforms (wrdata, fixed max step STEP); the
-    threshold crossings are interpolated and the supply and input charge are
-    integrated here in Python;
+  * ngspice only writes the waveforms (wrdata; max step STEP from each input
+    ramp's start until its edge is through, a coarse step in the quiet settle
+    between: see FINE_AFTER); the threshold crossings are interpolated and the
+    supply, load and input charge are integrated here in Python;
   * the DC states (every input combination, indep_leak.sp) give the static
     supply power and the logic level of each output.
 
@@ -77,8 +78,9 @@ Definitions used (the usual Liberty ones):
   internal     energy from VDD over the energy window of lib/grid.tcl (from the
   power        input ramp's start, ramp + A + B x load), less the static power
                of the new state (from the DC run) over that window, less
-               C_load*VDD*(output step in the window) where the output rises
-               (that share goes into the external load); unit = cap unit * V^2
+               VDD x the charge the load took in the window where the output
+               rises (that share goes into the external load; C_load*VDD*(its
+               voltage step)); unit = cap unit * V^2
   pin cap      total charge the input source gives (rise) or takes (fall)
                from the start of its ramp until the cell has settled, / VDD;
                capacitance is the mean over all grid points of all arcs of the
@@ -142,12 +144,13 @@ TOL = {"delay": (0.002, 0.5e-12), "transition": (0.005, 1e-12), "power": (0.005,
 EXACT = 1e-6               # relative match of indices and limits to the grid
 AREA_TOL = 1e-6            # um2
 SWAP_MARGIN = 2.0          # rise and fall must differ by this many limits somewhere
-# Fixed max time step. Halving it moves, on the delay cell: delays < 0.03 ps,
-# transitions < 0.1 %, energies < 0.05 %, the input charge at the fastest ramp
-# 0.2 %; on the TEL gates (schematic, 3 arcs): delays < 0.04 ps, transitions
-# < 0.16 % (0.04 ps), energies < 0.35 % (0.01 fJ, on the 2.4 fJ output-rise
-# entries at the fastest slew), input charge 0.26 %. A 2 ps step halves the run
-# time but moves those energies by 0.76 %, past the power limit: kept at 1 ps.
+# Max time step (of the fine phases: FINE_AFTER). Halving it moves, on the
+# delay cell: delays < 0.03 ps, transitions < 0.1 %, energies < 0.05 %, the
+# input charge at the fastest ramp 0.2 %; on the TEL gates (schematic, 3
+# arcs): delays < 0.04 ps, transitions < 0.16 % (0.04 ps), energies < 0.35 %
+# (0.01 fJ, on the 2.4 fJ output-rise entries at the fastest slew), input
+# charge 0.26 %. A 2 ps step halves the run time but moves those energies by
+# 0.76 %, past the power limit: kept at 1 ps.
 # At the fastest ramp the supply current's kinks cost more: on the encoder's
 # smallest internal energy (CK->Y rise, 1.28 fJ at 18.6 ps, 1 fF) 1, 0.5, 0.25
 # and 0.125 ps gave 1.2909, 1.2831, 1.2795, 1.2771 fJ (1 ps: 1.1 % high, past the
@@ -167,6 +170,24 @@ SETTLE_FRAC = 5e-4         # output within 0.05 % of the rail at the end of a wi
 # (measured: the 40 ns/pF window failed, its doubling passed). A window too
 # short is doubled (RETRIES), at the cost of running its deck again.
 SETTLE = {"typ": (1e-9, 40e-9 / 1e-12), "slow": (1e-9, 70e-9 / 1e-12)}
+# STEP (STEP_FINE) holds in a deck's fine phases only: from its start and from
+# FINE_LEAD before each input ramp to FINE_AFTER after the ramp's end (the
+# kinks, the fast internal nodes, a small load's output edge). The quiet settle
+# between (most of a window: 13.6 ns per edge at 0.18 pF slow) is coarse: its
+# step only kept under breakpoints COMB_TOOTH apart (ngspice then steps 0.1,
+# 0.2, 0.4, ... of a tooth), a tooth per load since a large load's output edge
+# runs on there (0.5 ns/pF: at most 40 ps steps on the 1.2 ns transitions of
+# 0.18 pF). Against the bench stepped fine throughout (encoder, xor2; slow,
+# typ): delays within 0.16 ps, transitions 0.08 %, energies 0.09 %, input
+# charges 0.07 %, for 0.29 of the arc decks' time points. Two things make it
+# so: every fine phase after a coarse one starts on the same time grid as an
+# all-fine run (_schedule: else the ramp kinks fall elsewhere between time
+# points: input charge 0.06 % off, past the committed encoder's room), and the
+# load's charge comes off the supply charge sample by sample (_edges).
+FINE_LEAD = 20e-12
+FINE_AFTER = {"typ": 0.3e-9, "slow": 0.5e-9}
+COMB_TOOTH = (0.5e-9 / 1e-12, 20e-12, 100e-12)   # per load, least, most
+COARSE_MIN = 100           # a quiet gap under this many fine steps stays fine
 DECK_COST = 1e-9           # ngspice start-up, as instance-time (0.4 s ~ 1 ns of one instance)
 RETRIES = 2                # window doublings when an edge has not settled
 LEVEL = 0.1                # a DC output within 10 % of a rail is a logic level; an
@@ -211,7 +232,6 @@ CONS_T0 = 20e-12
 # with a 20 ps bound (reltol 1e-5, trtol 1) took 118 s but moved them by up to
 # 2.9 ps, past the 2 ps floor, and with the default tolerances missed glitch
 # peaks by up to 124 mV (the level rule is 120 mV).
-CONS_STEP = 1e-12
 CONS_MAXSTEP = 2e-12
 # A deck of tries whose every ramp is slow (one deck per slew pair) steps at a
 # 32nd of its fastest ramp, between CONS_MAXSTEP and CONS_MAXSTEP_SLOW: the 31 ps
@@ -221,6 +241,13 @@ CONS_MAXSTEP = 2e-12
 # (at 10 ps: moves of up to 6.9 ps).
 CONS_RAMP_STEPS = 32
 CONS_MAXSTEP_SLOW = 5e-12
+# That step holds from FINE_LEAD before each ramp to CONS_WAIT + CONS_QB x load
+# after its end (the window's own allowance for the outputs to settle); before
+# (the DC state: 19 % of the time points) and after (settled) ngspice steps as
+# it likes, up to tstop/50. With round 0's references and fail ends in decks
+# of their own (their edges lie far apart): the encoder's 64 values at slow
+# moved by at most 0.9 ps (two points by one bisection step) in 0.55 of the
+# time points.
 CONS_RETRY = 0.9973        # max step of the one retry after "timestep too small"
 CONS_Q = 1e-14
 # |lib - sim| <= max(5 %, 2 ps) (cons_limit): the floor is twice the 1 ps
@@ -747,15 +774,85 @@ def _deck_split(defs, corner, slews, c, pre=False):
     return best[1]
 
 
+# --- time step: fine phases and a coarse settle between them ---------------------------
+GRID0 = 1.28               # ngspice's first steps (step/100 twice, then doubling) add up to 1.28 steps
+BREAK_UP = 1.5             # and after a breakpoint (0.1, 0.2, 0.4, 0.8 of the step) to 1.5 steps
+ALIGN_AFTER = 4            # steps from the switch to fine to the aligning breakpoint
+
+
+def _phases(fine, tstop, step, from0=True):
+    """[(a, b, is_fine)] covering [0, tstop]: the fine intervals [(a, b)],
+    merged where the coarse gap between them would be under COARSE_MIN steps
+    (its switches cost about as much), from t=0 on if from0."""
+    gap = COARSE_MIN * step
+    merged = []
+    for a, b in sorted((max(a, 0.0), min(b, tstop)) for a, b in fine if b > 0 and a < tstop):
+        if merged and a - merged[-1][1] < gap:
+            merged[-1][1] = max(merged[-1][1], b)
+        else:
+            merged.append([a, b])
+    if merged and (from0 or merged[0][0] < gap):
+        merged[0][0] = 0.0
+    if merged and tstop - merged[-1][1] < gap:
+        merged[-1][1] = tstop
+    out, t = [], 0.0
+    for a, b in merged:
+        if a > t:
+            out.append((t, a, False))
+        out.append((a, b, True))
+        t = b
+    if t < tstop:
+        out.append((t, tstop, False))
+    return out
+
+
+def _schedule(step, tstop, phases, tooth=None, align=True):
+    """The comb source (breakpoints) and the control lines of a deck stepped at
+    most `step` in its fine phases and, with a tooth, between breakpoints
+    `tooth` apart in its coarse ones. ngspice's max step is tstep while
+    nostepsizelimit is unset and tstop/50 while it is set (read again at every
+    resume); `stop when time > T` ends a phase at T (a breakpoint there). align:
+    a fine phase after a coarse one gets a breakpoint from which ngspice's
+    steps land on the grid of an all-fine run, (GRID0 + k) x step, so an input
+    ramp's kinks fall between time points as they do there."""
+    teeth = []
+    for n, (a, b, fine) in enumerate(phases):
+        if not fine and tooth:
+            teeth += [a + tooth * i for i in range(1, int((b - a) / tooth))]
+        elif fine and n and align:
+            t = a + ALIGN_AFTER * step
+            teeth.append(t + ((GRID0 - BREAK_UP) * step - t) % step)
+    pairs = [f"{t:.12e} {i % 2}" for i, t in enumerate(sorted(teeth))]
+    comb = ("Vcomb comb 0 PWL(0 0\n" + "\n".join("+ " + " ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6))
+            + ")") if pairs else ""
+    run = []
+    for n, (a, b, fine) in enumerate(phases):
+        run += ["delete all"] if n else []
+        run.append("unset nostepsizelimit" if fine else "set nostepsizelimit")
+        run += [f"stop when time > {b:.12e}"] if n + 1 < len(phases) else []
+        run.append(f"tran {step:.6e} {tstop:.6e}" if n == 0 else "resume")
+    return comb, "\n".join(run)
+
+
+def _comb_tooth(c):
+    k, lo, hi = COMB_TOOTH
+    return min(max(k * c, lo), hi)
+
+
 def sim_group(ctx, arc, pts, tag):
     """Simulate points [(i, j, s, c)] of one arc as instances of one deck;
     returns their results."""
     d, vdd = ctx["defs"], ctx["vdd"]
     others = [o for o in ctx["outputs"] if o != arc["out"]]
     settle = SETTLE[ctx["corner"]][0] + SETTLE[ctx["corner"]][1] * max(c for _, _, _, c in pts)
+    after = FINE_AFTER[ctx["corner"]]
     for _attempt in range(RETRIES + 1):
         t1, pre = _pre_plan(ctx, arc, settle)
-        inst, vecs, plan = [], [], []
+        inst, vecs, plan, fine = [], [], [], []
+        if arc.get("pre"):                            # the walk's flips (_pre_plan)
+            r = max(_ramps(d, ctx["slews"][0]))
+            fine += [(PRE_GAP + j * (r + PRE_GAP) - FINE_LEAD, PRE_GAP + j * (r + PRE_GAP) + r + after)
+                     for j in range(len(arc["pre"]))]
         if any(arc["side"].values()):
             inst.append(f"Vhi hi 0 {vdd}")
         for p, terms in sorted(pre.items()):
@@ -768,6 +865,7 @@ def sim_group(ctx, arc, pts, tag):
             t2 = on_step(t1 + tr_rise + settle)
             tend = on_step(t2 + tr_fall + settle)
             plan.append((t2, tend))
+            fine += [(t1 - FINE_LEAD, t1 + tr_rise + after), (t2 - FINE_LEAD, t2 + tr_fall + after)]
             inst += [f"Vdd{k} vdd{k} 0 {vdd}",
                      f"Bin{k} a{k} 0 V = {vdd}*({p0}{own} + min(max((time-{t1:.6e})/{tr_rise:.6e},0),1)"
                      f" - min(max((time-{t2:.6e})/{tr_fall:.6e},0),1))"
@@ -776,16 +874,18 @@ def sim_group(ctx, arc, pts, tag):
                      f" - min(max((time-{t2:.6e})/{tr_fall:.6e},0),1))",
                      f"X{k} {' '.join(_tran_nodes(ctx, arc, k))} {ctx['cell']}",
                      f"Cl{k} y{k} 0 {c:.6e}"]
-            vecs += [f"v(a{k})", f"v(y{k})", f"i(vdd{k})", f"i(bin{k})"]
+            vecs += [f"v(a{k})", f"v(y{k})", f"i(vdd{k})", f"i(bin{k})", f"@cl{k}[i]"]
             vecs += [f"v(o{k}_{o.lower()})" for o in others]
         tstop = max(e for _, e in plan)
+        step = min(_step(d, s, c) for _, _, s, c in pts)
+        comb, run = _schedule(step, tstop, _phases(fine, tstop, step), _comb_tooth(max(c for *_, c in pts)))
         deck = ctx["rundir"] / f"{tag}.sp"
         out = f"{tag}.dat"
         deck.write_text(ctx["template"].format(
             n=len(pts), cell=ctx["cell"], corner=ctx["corner"], models=ctx["models"],
             section=ctx["section"], netlist=ctx["netlist"], temp=ctx["temp"],
             arc=f"{arc['in']}->{arc['out']} {_bits(arc['side']) or '(no side inputs)'}",
-            instances="\n".join(inst), step=min(_step(d, s, c) for _, _, s, c in pts), tstop=f"{tstop:.6e}",
+            instances="\n".join(inst), comb=comb, run=run,
             out=out, vectors=" ".join(vecs)))
         run_ngspice(deck, ctx["rundir"])
         w = read_wrdata(ctx["rundir"] / out)
@@ -851,19 +951,24 @@ def _edges(ctx, w, k, pt, t1, t2, tend, others, one_edge=False):
         lo, hi = d[f"slew_lower_threshold_pct_{ok}"] * vdd, d[f"slew_upper_threshold_pct_{ok}"] * vdd
         ya = cross(t, vy, lo if out_up else hi, w0, out_up)
         yb = cross(t, vy, hi if out_up else lo, w0, out_up)
-        # supply energy less what went into the load (C times its own voltage
-        # step: a not quite settled output is booked where it moved); the static
-        # power of the new state comes off later, from the DC run (a tail
-        # average would still hold the last of the charging current)
-        # counted over the grid's energy window from the ramp's start (both
-        # benches use it: stack nodes keep creeping up long after the edge)
+        # supply energy less what went into the load (its own charge: a not
+        # quite settled output is booked where it moved); the static power of
+        # the new state comes off later, from the DC run (a tail average would
+        # still hold the last of the charging current); counted over the grid's
+        # energy window from the ramp's start (both benches use it: stack nodes
+        # keep creeping up long after the edge)
         ramp = _ramps(d, s)[0 if in_up else 1]
         we = w0 + ramp + ctx["ewin"][0] + ctx["ewin"][1] * c
         if we > w1 + 1e-15:
             raise BenchError(f"energy window {we - w0:.4g} s longer than the edge window {w1 - w0:.4g} s")
-        e = integrate(t, pw, w0, we)
-        if out_up:
-            e -= c * vdd * (value_at(t, vy, we) - value_at(t, vy, w0))
+        # The load's charge (VDD x its current, where the output rises) comes
+        # off sample by sample, before the sum: over the coarse settle (uneven
+        # steps) the trapezoid sum of the supply current missed C*dV by up to
+        # 4e-4 of C*VDD^2 (7 % of a 1.2 fJ energy at 0.18 pF); at even 1 ps
+        # steps the two ways agree within 0.04 % of the energy. The current is
+        # the capacitor's own (saved, @cl[i]): a 0 V source in series to
+        # measure it moved the 1 fF energies by 0.05-0.07 %.
+        e = integrate(t, [x - vdd * y for x, y in zip(pw, w[f"@cl{k}[i]"])] if out_up else pw, w0, we)
         after = {o: int(value_at(t, w[f"v(o{k}_{o.lower()})"], w1) > vdd / 2) for o in others}
         after[ctx["arc_out"]] = int(out_up)
         res[ok] = {"delay": t_out - t_in, "transition": (yb - ya) * d["slew_derate"], "energy": e,
@@ -874,19 +979,34 @@ def _edges(ctx, w, k, pt, t1, t2, tend, others, one_edge=False):
 def sim_pincap(ctx, pin, side, tag):
     """Input capacitance of a pin without arcs (a constrained pin): one instance
     per grid slew, the pin rising then falling under a vector of the other
-    inputs where no output answers it, outputs open. Returns its points, each
-    with the input charge of both edges and the largest excursion of every output."""
+    inputs where no output answers it, outputs open; the slews of one time step
+    (_step at no load) share a deck. Returns its points, each with the input
+    charge of both edges and the largest excursion of every output."""
+    d = ctx["defs"]
+    groups = {}
+    for k, s in enumerate(ctx["slews"]):
+        groups.setdefault(_step(d, s), []).append(k)
+    pts = []
+    for n, (step, ks) in enumerate(sorted(groups.items())):
+        pts += _pincap_deck(ctx, pin, side, ks, step, f"{tag}_{n}" if len(groups) > 1 else tag)
+    return sorted(pts, key=lambda p: p["i"])
+
+
+def _pincap_deck(ctx, pin, side, ks, step, tag):
+    """The pin capacitance runs of grid slews ks in one deck."""
     d, vdd = ctx["defs"], ctx["vdd"]
     settle = SETTLE[ctx["corner"]][0]
+    fa = FINE_AFTER[ctx["corner"]]
     arc = {"in": pin, "out": None, "side": side}
-    inst, vecs, plan, t1 = [], [], [], 100e-12
+    inst, vecs, plan, fine, t1 = [], [], [], [], 100e-12
     if any(side.values()):
         inst.append(f"Vhi hi 0 {vdd}")
-    for k, s in enumerate(ctx["slews"]):
-        tr_rise, tr_fall = _ramps(d, s)
+    for k in ks:
+        tr_rise, tr_fall = _ramps(d, ctx["slews"][k])
         t2 = on_step(t1 + tr_rise + settle)
         tend = on_step(t2 + tr_fall + settle)
         plan.append((t2, tend))
+        fine += [(t1 - FINE_LEAD, t1 + tr_rise + fa), (t2 - FINE_LEAD, t2 + tr_fall + fa)]
         inst += [f"Vdd{k} vdd{k} 0 {vdd}",
                  f"Bin{k} a{k} 0 V = {vdd}*(min(max((time-{t1:.6e})/{tr_rise:.6e},0),1)"
                  f" - min(max((time-{t2:.6e})/{tr_fall:.6e},0),1))",
@@ -894,17 +1014,18 @@ def sim_pincap(ctx, pin, side, tag):
         vecs += [f"v(a{k})", f"i(bin{k})"] + [f"v(o{k}_{o.lower()})" for o in ctx["outputs"]]
     deck = ctx["rundir"] / f"{tag}.sp"
     out = f"{tag}.dat"
+    tstop = max(e for _, e in plan)
+    comb, run = _schedule(step, tstop, _phases(fine, tstop, step), _comb_tooth(0.0))
     deck.write_text(ctx["template"].format(
         n=len(plan), cell=ctx["cell"], corner=ctx["corner"], models=ctx["models"],
         section=ctx["section"], netlist=ctx["netlist"], temp=ctx["temp"],
-        arc=f"{pin} capacitance {_bits(side)}", instances="\n".join(inst), step=min(_step(d, s) for s in ctx["slews"]),
-        tstop=f"{max(e for _, e in plan):.6e}", out=out, vectors=" ".join(vecs)))
+        arc=f"{pin} capacitance {_bits(side)}", instances="\n".join(inst), comb=comb, run=run,
+        out=out, vectors=" ".join(vecs)))
     run_ngspice(deck, ctx["rundir"])
     w = read_wrdata(ctx["rundir"] / out)
     (ctx["rundir"] / out).unlink()
     t, pts = w["time"], []
-    for k, s in enumerate(ctx["slews"]):
-        t2, tend = plan[k]
+    for k, (t2, tend) in zip(ks, plan):
         ia = w[f"i(bin{k})"]
         qr, qf = integrate(t, ia, t1, t2), integrate(t, ia, t2, tend)
         quiet = {}
@@ -912,7 +1033,7 @@ def sim_pincap(ctx, pin, side, tag):
             vo = w[f"v(o{k}_{o.lower()})"]
             ref = value_at(t, vo, t1)
             quiet[o] = max(abs(x - ref) for x in vo[_bisect(t, t1):])
-        pts.append({"i": k, "s": s, "cin_rise": -qr / vdd, "cin_fall": qf / vdd, "quiet": quiet})
+        pts.append({"i": k, "s": ctx["slews"][k], "cin_rise": -qr / vdd, "cin_fall": qf / vdd, "quiet": quiet})
     return pts
 
 
@@ -1099,7 +1220,8 @@ def cons_pass(st, ref, vdd, r_rel=0.0):
 def _cons_run(ctx, tries, tag):
     """One deck of tries [(point, x)]; returns each try's output statistics."""
     vdd, load = ctx["vdd"], ctx["cons_load"]
-    inst, vecs, plan = [], [], []
+    settle = CONS_WAIT + CONS_QB[ctx["corner"]] * load
+    inst, vecs, plan, fine = [], [], [], []
     # every related edge at one time: the outputs of all instances switch
     # together and the simulator's step stays long elsewhere
     t_al = max(_cons_times(pt["g"], x)[1] for pt, x in tries)
@@ -1115,17 +1237,19 @@ def _cons_run(ctx, tries, tag):
                  f"X{k} {' '.join(node[p] for p in ctx['ports'])} {ctx['cell']}"]
         inst += [f"Cl{k}_{o.lower()} co{k}_{o.lower()} 0 {load:.6e}" for o in ctx["outputs"]]
         vecs += [f"v(co{k}_{o.lower()})" for o in ctx["outputs"]]
+        fine += [(tm - r / 2 - FINE_LEAD, tm + r / 2 + settle) for tm, r in ((t_pin, g["r_pin"]), (t_rel, g["r_rel"]))]
     deck = ctx["rundir"] / f"{tag}.sp"
     out = f"{tag}.dat"
     fastest = min(min(pt["g"]["r_pin"], pt["g"]["r_rel"]) for pt, _ in tries)
     first = min(CONS_MAXSTEP_SLOW, max(CONS_MAXSTEP, fastest / CONS_RAMP_STEPS))
+    tstop = math.ceil(max(p[3] for p in plan) / 10e-12) * 10e-12
     for maxstep in (first, first * CONS_RETRY):
+        _, run = _schedule(maxstep, tstop, _phases(fine, tstop, maxstep, from0=False), align=False)
         deck.write_text((HERE / "indep_cons.sp").read_text().format(
             n=len(tries), cell=ctx["cell"], corner=ctx["corner"], models=ctx["models"],
             section=ctx["section"], netlist=ctx["netlist"], temp=ctx["temp"], vdd=vdd,
             what=", ".join(sorted({f"{pt['pin']}<-{pt['rel']} {pt['type']}" for pt, _ in tries})),
-            instances="\n".join(inst), step=CONS_STEP, maxstep=f"{maxstep:.6e}",
-            tstop=f"{math.ceil(max(p[3] for p in plan) / 10e-12) * 10e-12:.6e}", out=out, vectors=" ".join(vecs)))
+            instances="\n".join(inst), run=run, out=out, vectors=" ".join(vecs)))
         try:
             run_ngspice(deck, ctx["rundir"])
             break
@@ -1144,11 +1268,12 @@ def _cons_run(ctx, tries, tag):
 
 def _cons_round(ctx, pool, tries, tag):
     """Tries [(point, x)] in one deck per pair of slews (each deck as long and
-    as finely stepped as its own ramps need), run on the pool at once, the
-    slowest (the longest decks) first."""
+    as finely stepped as its own ramps need; references apart from the other
+    tries, their pin edges being far from the rest), run on the pool at once,
+    the slowest (the longest decks) first."""
     parts = {}
-    for i, (pt, _) in enumerate(tries):
-        parts.setdefault((pt["ic"], pt["ia"]), []).append(i)
+    for i, (pt, x) in enumerate(tries):
+        parts.setdefault((pt["ic"], pt["ia"], x == pt["g"]["ref"]), []).append(i)
     parts = [parts[k] for k in sorted(parts, reverse=True)]
     futs = [pool.submit(0, _cons_run, ctx, [tries[i] for i in part], f"{tag}_{m}") for m, part in enumerate(parts)]
     out = [None] * len(tries)

@@ -14,7 +14,7 @@ Vdd vdd0 0 {vdd}
 Rdd vdd0 vdd 0.01
 {instances}
 .control
-tran {step} {tstop} 0 {maxstep}
+{run}
 set wr_singlescale
 set wr_vecnames
 wrdata {out} {vectors}

@@ -390,10 +390,12 @@ def delay_rows(vals, corner):
     return {n: row for (n, c), row in vals.items() if c == corner and n.startswith("delay, ")}
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", FIRST)
 def test_kit_columns_are_the_extracted_kit_cells(fresh, unextracted, cell):
     """Each committed kit column matches the kit cells extracted here, not the kit's
-    unextracted netlist, whose delays are shorter: a report with those columns fails."""
+    unextracted netlist, whose delays are shorter: a report with those columns fails.
+    (Shown on the first cell: every cell's kit columns are held to the fresh run of
+    the extracted kit cells by test_report_is_current.)"""
     vals, m, _ = fresh(cell)
     old = committed(cell)
     raw = unextracted(cell)

@@ -51,11 +51,11 @@ arc the kit netlist has (`-`: its output does not follow that input).
 | rail delay match, A=0: CK rise to YN rise vs CKD rise to Y rise (ps) | typ | 0.05 | 0.96 | - |
 | rail delay match, A=1: CK rise to Y rise vs CKD rise to YN rise (ps) | typ | 0.07 | 0.55 | - |
 | rail delay match, max over data (ps) | typ | 0.07 | 0.96 | - |
-| setup, A rise before CK rise (our Liberty, first point) (ps) | typ | -11.64 | - | - |
-| setup, A fall before CK rise (our Liberty, first point) (ps) | typ | 19.39 | - | - |
-| hold, A rise after CK fall (our Liberty, first point) (ps) | typ | -14.22 | - | - |
-| hold, A fall after CK fall (our Liberty, first point) (ps) | typ | 9.70 | - | - |
-| leakage, mean over the 8 input states (pW) | typ | 242.24 | 689.17 | 0.351 |
+| setup, A rise before CK rise (our Liberty, first point) (ps) | typ | -11.00 | - | - |
+| setup, A fall before CK rise (our Liberty, first point) (ps) | typ | 19.00 | - | - |
+| hold, A rise after CK fall (our Liberty, first point) (ps) | typ | -14.00 | - | - |
+| hold, A fall after CK fall (our Liberty, first point) (ps) | typ | 10.00 | - | - |
+| leakage, mean over the 8 input states (pW) | typ | 242.23 | 689.17 | 0.351 |
 | supply energy per TEL cycle, A=0, after A=0 (fJ) | typ | 31.86 | 82.25 | 0.387 |
 | supply energy per TEL cycle, A=0, after A=1 (fJ) | typ | 38.80 | 98.94 | 0.392 |
 | supply energy per TEL cycle, A=1, after A=0 (fJ) | typ | 32.80 | 84.49 | 0.388 |
@@ -85,11 +85,11 @@ arc the kit netlist has (`-`: its output does not follow that input).
 | rail delay match, A=0: CK rise to YN rise vs CKD rise to Y rise (ps) | slow | 2.38 | 1.38 | - |
 | rail delay match, A=1: CK rise to Y rise vs CKD rise to YN rise (ps) | slow | 1.84 | 1.56 | - |
 | rail delay match, max over data (ps) | slow | 2.38 | 1.56 | - |
-| setup, A rise before CK rise (our Liberty, first point) (ps) | slow | -17.46 | - | - |
-| setup, A fall before CK rise (our Liberty, first point) (ps) | slow | 31.68 | - | - |
-| hold, A rise after CK fall (our Liberty, first point) (ps) | slow | -20.04 | - | - |
-| hold, A fall after CK fall (our Liberty, first point) (ps) | slow | 18.10 | - | - |
-| leakage, mean over the 8 input states (pW) | slow | 1293.21 | 3386.50 | 0.382 |
+| setup, A rise before CK rise (our Liberty, first point) (ps) | slow | -17.00 | - | - |
+| setup, A fall before CK rise (our Liberty, first point) (ps) | slow | 32.00 | - | - |
+| hold, A rise after CK fall (our Liberty, first point) (ps) | slow | -20.00 | - | - |
+| hold, A fall after CK fall (our Liberty, first point) (ps) | slow | 18.00 | - | - |
+| leakage, mean over the 8 input states (pW) | slow | 1293.22 | 3386.49 | 0.382 |
 | supply energy per TEL cycle, A=0, after A=0 (fJ) | slow | 25.81 | 66.04 | 0.391 |
 | supply energy per TEL cycle, A=0, after A=1 (fJ) | slow | 31.37 | 79.24 | 0.396 |
 | supply energy per TEL cycle, A=1, after A=0 (fJ) | slow | 26.71 | 68.12 | 0.392 |

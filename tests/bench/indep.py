@@ -176,14 +176,15 @@ SETTLE = {"typ": (1e-9, 40e-9 / 1e-12), "slow": (1e-9, 70e-9 / 1e-12)}
 # between (most of a window: 13.6 ns per edge at 0.18 pF slow) is coarse: its
 # step only kept under breakpoints COMB_TOOTH apart (ngspice then steps 0.1,
 # 0.2, 0.4, ... of a tooth), a tooth per load since a large load's output edge
-# runs on there (0.5 ns/pF: at most 40 ps steps on the 1.2 ns transitions of
-# 0.18 pF). Against the bench stepped fine throughout (encoder, xor2; slow,
-# typ): delays within 0.16 ps, transitions 0.08 %, energies 0.09 %, input
-# charges 0.07 %, for 0.29 of the arc decks' time points. Two things make it
-# so: every fine phase after a coarse one starts on the same time grid as an
-# all-fine run (_schedule: else the ramp kinks fall elsewhere between time
-# points: input charge 0.06 % off, past the committed encoder's room), and the
-# load's charge comes off the supply charge sample by sample (_edges).
+# runs on there (0.5 ns/pF: steps of at most 45 ps on the 0.8-3.7 ns
+# transitions of 0.18 pF). Against the bench stepped fine throughout (encoder
+# and xor2, slow and typ): delays within 0.16 ps, transitions 0.11 % (0.9 ps),
+# energies 0.08 %, input charges 0.01 %, for 0.29-0.33 of the arc decks'
+# instance time points. Two things make it so: every fine phase after a coarse
+# one starts on the time grid of an all-fine run (_schedule: else the ramp
+# kinks fall elsewhere between time points: input charge 0.06 % off, past the
+# committed encoder's room), and the load's charge comes off the supply
+# charge sample by sample (_edges).
 FINE_LEAD = 20e-12
 FINE_AFTER = {"typ": 0.3e-9, "slow": 0.5e-9}
 COMB_TOOTH = (0.5e-9 / 1e-12, 20e-12, 100e-12)   # per load, least, most
@@ -211,7 +212,7 @@ PRE_GAP = 20e-12
 # related ramp + CONS_WAIT + CONS_QB x the smallest load), span = half of both
 # ramps + CONS_SPAN; the setup reference's pin edge ends CONS_AWAY before the
 # window, the hold reference's starts CONS_AWAY after it. CONS_RES is the
-# final bracket; every try starts from the DC state, its first ramp at CONS_T0
+# lattice of distances a value is a multiple of (the final bracket); every try starts from the DC state, its first ramp at CONS_T0
 # or later (all related edges of one deck at one time); outputs loaded with the
 # grid's smallest load.
 CONS_DELAY = 0.10
@@ -245,9 +246,9 @@ CONS_MAXSTEP_SLOW = 5e-12
 # after its end (the window's own allowance for the outputs to settle); before
 # (the DC state: 19 % of the time points) and after (settled) ngspice steps as
 # it likes, up to tstop/50. With round 0's references and fail ends in decks
-# of their own (their edges lie far apart): the encoder's 64 values at slow
-# moved by at most 0.9 ps (two points by one bisection step) in 0.55 of the
-# time points.
+# of their own (their edges lie far apart): of the encoder's 64 values three
+# moved at slow and three at typ, by at most 0.9 ps (within the 1 ps bracket),
+# in 0.56 of the instance time points.
 CONS_RETRY = 0.9973        # max step of the one retry after "timestep too small"
 CONS_Q = 1e-14
 # |lib - sim| <= max(5 %, 2 ps) (cons_limit): the floor is twice the 1 ps
@@ -980,8 +981,10 @@ def sim_pincap(ctx, pin, side, tag):
     """Input capacitance of a pin without arcs (a constrained pin): one instance
     per grid slew, the pin rising then falling under a vector of the other
     inputs where no output answers it, outputs open; the slews of one time step
-    (_step at no load) share a deck. Returns its points, each with the input
-    charge of both edges and the largest excursion of every output."""
+    (_step at no load) share a deck (the slow ramps at STEP, as in the arc
+    decks, not at the fastest's STEP_FINE: the encoder's moved by 0.07 %, for a
+    quarter of the time points). Returns its points, each with the input charge
+    of both edges and the largest excursion of every output."""
     d = ctx["defs"]
     groups = {}
     for k, s in enumerate(ctx["slews"]):
@@ -1283,59 +1286,93 @@ def _cons_round(ctx, pool, tries, tag):
     return out
 
 
-def sim_constraints(ctx, cons, pool):
+def sim_constraints(ctx, cons, pool, hints=None):
     """Every table point of every timing check [(pin, rel, type, side)] by its
-    own bisection. Setup (non_seq_setup_*): the pin's edge S before the related
+    own search. Setup (non_seq_setup_*): the pin's edge S before the related
     edge; hold (non_seq_hold_*): H after it; the related pin at the level
     before its edge from DC, side inputs at the check's `when`. A try passes
-    iff cons_pass() against the point's reference. Round 0 runs each point's
-    reference and its fail end (_cons_geom; a point that passes there has no
-    value), then each round halves every open bracket, all points of the cell
-    in the same round (one deck per pair of slews, run on the pool together),
-    a fixed count of rounds until the bracket is CONS_RES wide; the value is
-    the passing end."""
+    iff cons_pass() against the point's reference. The value is the smallest
+    passing distance on a CONS_RES lattice (k x CONS_RES). Round 0 runs each
+    point's reference and its fail end (_cons_geom; a point that passes there
+    has no value) and, where HINTS (key -> edge -> (ia, ic) -> s: the Liberty
+    under test) gives the point, the lattice point nearest the hint and the
+    one below it: a failing one below a passing one is the value (the one the
+    search would find wherever passing is monotonic in the distance, in one
+    round instead of twelve); elsewhere each round halves every open bracket
+    on the lattice, all points of the cell in the same round (one deck per
+    pair of slews, run on the pool together), until its ends are neighbours;
+    the value is the passing end. The hint only picks where to look: a wrong
+    one costs rounds, never the value."""
     d, vdd, slews = ctx["defs"], ctx["vdd"], ctx["slews"]
+    hints = hints or {}
     pts = []
     for c in cons:
+        h = hints.get(_cons_key(c["pin"], c["rel"], c["type"], c["side"]), {})
         for edge in ("rise", "fall"):
             for ia, sa in enumerate(slews):
                 for ic, sc in enumerate(slews):
-                    pts.append({**c, "edge": edge, "ia": ia, "ic": ic, "sa": sa, "sc": sc,
-                                "g": _cons_geom(ctx, c, edge, sa, sc)})
+                    g = _cons_geom(ctx, c, edge, sa, sc)
+                    k = h.get(edge, {}).get((ia, ic))
+                    k = None if k is None else round(k / CONS_RES)
+                    pts.append({**c, "edge": edge, "ia": ia, "ic": ic, "sa": sa, "sc": sc, "g": g,
+                                "hint": k if k is not None and g["fail"] < (k - 1) * CONS_RES
+                                and k * CONS_RES < g["ref"] else None})
     if not pts:
         return []
     n = len(pts)
-    st = _cons_round(ctx, pool, [(p, p["g"]["ref"]) for p in pts] + [(p, p["g"]["fail"]) for p in pts], "cons0")
-    for p, ref, fl in zip(pts, st[:n], st[n:]):
+    hinted = [p for p in pts if p["hint"] is not None]
+    tries = [(p, p["g"]["ref"]) for p in pts] + [(p, p["g"]["fail"]) for p in pts] + \
+        [(p, k * CONS_RES) for p in hinted for k in (p["hint"] - 1, p["hint"])]
+    st = _cons_round(ctx, pool, tries, "cons0")
+    hs = iter(st[2 * n:])
+    for p, ref, fl in zip(pts, st[:n], st[n:2 * n]):
         late = {o: x["end"] for o, x in ref.items() if min(abs(x["end"]), abs(x["end"] - vdd)) > CONS_END * vdd}
         if late:
             raise BenchError(f"timing check {p['pin']}<-{p['rel']} {p['type']} {p['edge']} [{p['ia']},{p['ic']}]: "
                              f"reference outputs not settled at the window's end: {late} (CONS_WAIT)")
         p["ref"] = ref
-        p["lo"], p["hi"] = p["g"]["fail"], p["g"]["ref"]
-        p["n"] = max(0, math.ceil(math.log2((p["hi"] - p["lo"]) / CONS_RES)))
+        # the bracket on the lattice: lo fails (the fail end rounded down), hi passes (the reference)
+        p["lo"], p["hi"] = math.floor(p["g"]["fail"] / CONS_RES), math.ceil(p["g"]["ref"] / CONS_RES)
         p["tries"] = 2
         if cons_pass(fl, ref, vdd, p["g"]["r_rel"]):  # the pin does not matter here: no bracket
-            p["n"], p["why"] = 0, "passes at the fail end too (the pin's edge does not change the outputs)"
-    rounds = max(p["n"] for p in pts)
-    for r in range(1, rounds + 1):
-        live = [p for p in pts if p["n"] >= r]
-        mids = [(p, 0.5 * (p["lo"] + p["hi"])) for p in live]
-        for (p, x), s_ in zip(mids, _cons_round(ctx, pool, mids, f"cons{r}")):
+            p["lo"] = p["hi"]
+            p["why"] = "passes at the fail end too (the pin's edge does not change the outputs)"
+        if p["hint"] is not None:
+            below, at = next(hs), next(hs)
+            p["tries"] += 2
+            ok_below = cons_pass(below, ref, vdd, p["g"]["r_rel"])
+            ok_at = cons_pass(at, ref, vdd, p["g"]["r_rel"])
+            if "why" not in p:
+                # the tightest bracket the four tries give: a failing point below a passing one
+                for k, ok in ((p["hint"] - 1, ok_below), (p["hint"], ok_at)):
+                    if ok and k < p["hi"]:
+                        p["hi"] = k
+                for k, ok in ((p["hint"] - 1, ok_below), (p["hint"], ok_at)):
+                    if not ok and p["lo"] < k < p["hi"]:
+                        p["lo"] = k
+    rounds = 0
+    while True:
+        live = [p for p in pts if p["hi"] - p["lo"] > 1]
+        if not live:
+            break
+        rounds += 1
+        mids = [(p, (p["lo"] + p["hi"]) // 2) for p in live]
+        for (p, k), s_ in zip(mids, _cons_round(ctx, pool, [(p, k * CONS_RES) for p, k in mids], f"cons{rounds}")):
             p["tries"] += 1
             if cons_pass(s_, p["ref"], vdd, p["g"]["r_rel"]):
-                p["hi"] = x
+                p["hi"] = k
             else:
-                p["lo"] = x
-        progress(f"{ctx['cell']} {ctx['corner']}: timing checks round {r} of {rounds}, {len(live)} points")
+                p["lo"] = k
+        progress(f"{ctx['cell']} {ctx['corner']}: timing checks round {rounds}, {len(live)} points open")
     out = {}
     for p in pts:
         key = _cons_key(p["pin"], p["rel"], p["type"], p["side"])
         c = out.setdefault(key, {"pin": p["pin"], "rel": p["rel"], "type": p["type"], "side": p["side"],
                                  "points": []})
         c["points"].append({"edge": p["edge"], "ia": p["ia"], "ic": p["ic"], "sa": p["sa"], "sc": p["sc"],
-                            "value": None if "why" in p else p["hi"], "why": p.get("why"),
-                            "bracket": [p["lo"], p["hi"]], "tries": p["tries"],
+                            "value": None if "why" in p else p["hi"] * CONS_RES, "why": p.get("why"),
+                            "bracket": [p["lo"] * CONS_RES, p["hi"] * CONS_RES], "tries": p["tries"],
+                            "hint": None if p["hint"] is None else p["hint"] * CONS_RES,
                             "ref": {o: x["x"] for o, x in p["ref"].items()}})
     return list(out.values())
 
@@ -1450,7 +1487,8 @@ def measure(netlist, cell, corner, view, rundir, grid, model, gds=None, jobs=2, 
     pool = _Pool(jobs)
     try:
         chain = concurrent.futures.ThreadPoolExecutor(max_workers=1)   # drives the rounds, runs no ngspice
-        fcons = chain.submit(sim_constraints, ctx, [cons[k_] for k_ in sorted(cons)], pool)
+        fcons = chain.submit(sim_constraints, ctx, [cons[k_] for k_ in sorted(cons)], pool,
+                             cons_hints(view, ins, grid["slews"]))
         fdc = pool.submit(1, sim_dc_walk, ctx, truth) if is_state(truth) else pool.submit(1, sim_dc, ctx)
         fcap = {pin: pool.submit(1, sim_pincap, ctx, pin, quiet[pin], f"cap_{pin}") for pin in constrained}
         futs = {pool.submit(1, sim_group, ctx, a, pts, tag): (key, pts) for key, a, pts, tag in groups}
@@ -2240,6 +2278,25 @@ def check_pin_caps(view, pairs, meas):
             out.append((abs(lib - sim) <= lim,
                         f"{name} {pin}: lib {lib / cu:.6g} sim {sim / cu:.6g} over {what} "
                         f"(limit {lim / cu:.3g}, unit {cu:.0e} F)"))
+    return out
+
+
+def cons_hints(view, ins, slews):
+    """Where the Liberty under test puts each timing check's table points: key ->
+    edge -> (ia, ic) -> s. Only the search's starting points (sim_constraints)."""
+    out = {}
+    tu = view["time_unit"]
+    for c in view["constraints"]:
+        side, _ = when_vector(c["when"], None, [q for q in ins if q not in (c["pin"], c["rel"])])
+        if side is None:
+            continue
+        key = _cons_key(c["pin"], c["rel"], c["type"], side)
+        for tname, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
+            tb = c["tables"].get(tname)
+            if tb is None or [len(x) for x in tb.index] != [len(slews)] * 2 or sorted(tb.vars) != sorted(CONS_VARS):
+                continue
+            out.setdefault(key, {})[edge] = {(ia, ic): _cons_entry(tb, ia, ic) * tu
+                                             for ia in range(len(slews)) for ic in range(len(slews))}
     return out
 
 

@@ -105,6 +105,13 @@ def parse_sdc(path):
     for key in ("max_transition", "max_capacitance"):
         m = re.search(rf"^set_{key} (\S+) \[current_design\]", text, re.M)
         f[key] = float(m[1]) if m else None
+    # timing exceptions: the pins each names (write_sdc splits long ones over lines)
+    flat = re.sub(r"\\\n\s*", " ", text)
+    f["exceptions"] = {}
+    for m in re.finditer(r"^(set_sense|set_false_path|set_multicycle_path|set_max_delay|set_min_delay|"
+                         r"set_disable_timing|set_clock_sense|set_case_analysis)\b(.*)$", flat, re.M):
+        cmd = m[1] + (" -stop_propagation" if "-stop_propagation" in m[2] else "")
+        f["exceptions"].setdefault(cmd, []).extend(re.findall(r"\[get_pins \{([^}]*)\}\]", m[2]) or [m[2].strip()])
     return f
 
 
@@ -205,14 +212,15 @@ def query(results, libs, cells, out):
     return facts
 
 
-def collect(results, logs, cells, out):
+def collect(results, logs, cells, out, tel=None):
     for f in ("6_final.sdc", "6_final.odb", "6_final.spef"):
         if not (results / f).is_file():
             raise GateError(f"flow result {results / f} missing: run the block flow first")
     stages, rcx = parse_logs(logs)
     if "6_report" not in stages:
         raise GateError(f"no final report log with read_liberty in {logs}")
-    facts = {"cells": cells, "sdc": parse_sdc(results / "6_final.sdc"), "stages": stages, "rcx": rcx}
+    facts = {"cells": cells, "sdc": parse_sdc(results / "6_final.sdc"), "stages": stages, "rcx": rcx,
+             "tel": tel}
     facts["query"] = query(results, stages["6_report"]["liberty"], cells, out)
     return facts
 
@@ -267,6 +275,16 @@ def compare(spec, facts):
         c.num(f"sdc {key}", want, sdc[key])
         c.num(f"odb {key} limit in force", want, q["limits"][key])
 
+    # Exceptions: exactly the TEL path's (block/gen_block.py tel_sdc, from the chain and
+    # the specs): the clock stopped at the outputs of the cells it enters, the pins a
+    # spec holds still while the clock is high false paths for OpenSTA; nothing else.
+    tel = facts.get("tel") or {}
+    want = {"set_sense -stop_propagation": sorted(tel.get("clock_stops", [])),
+            "set_false_path": sorted(tel.get("held", []))}
+    got = {k: sorted(v) for k, v in sdc.get("exceptions", {}).items()}
+    for k in sorted(set(want) | set(got)):
+        c.same(f"sdc {k} pins", want.get(k, []), got.get(k, []))
+
     # Corners: Liberty and RC per corner, in every stage that loads the design.
     kit_lib = kit_root() / KIT_LIB
     for stage, s in sorted(facts["stages"].items()):
@@ -295,11 +313,12 @@ def main(argv=None):
         kit_root()
         spec = load_spec(a.spec)
         work = Path(a.work).resolve()
-        cells = list(manifest(work)["cells"])
+        man = manifest(work)
+        cells = list(man["cells"])
         results = work / "results" / PLATFORM / spec["design"] / VARIANT
         logs = work / "logs" / PLATFORM / spec["design"] / VARIANT
         out = Path(a.out) if a.out else work / "checks" / "spec"
-        facts = collect(results, logs, cells, out)
+        facts = collect(results, logs, cells, out, man.get("tel"))
         (out / "facts.json").write_text(json.dumps(facts, indent=1))
         rows = compare(spec, facts)
     except GateError as e:

@@ -139,3 +139,38 @@ def test_bad_spec_and_nokit(block_run, rundir):
     p = gate("--out", rundir / "q2", env=env)
     assert p.returncode == 2 and "nokit" in p.stderr, p.stdout + p.stderr
     print("PDK_ROOT without the kit: nokit, exit 2")
+
+
+# (id, what, damage of 6_final.sdc's text, item the gate must name)
+SDC_DAMAGED = [
+    ("stop_pin_gone", "one pin where the clock stops left out",
+     lambda t: t.replace(re.search(r"^set_sense -type clock -stop_propagation .*\n", t, re.M)[0], "", 1),
+     "set_sense -stop_propagation pins"),
+    ("extra_false_path", "a false path to the decoder's output as well",
+     lambda t: t + "set_false_path -to [get_pins {ulat/Q}]\n", "set_false_path pins"),
+    ("multicycle", "a multicycle path added",
+     lambda t: t + "set_multicycle_path -setup 2 -to [get_pins {ulat/D}]\n", "set_multicycle_path"),
+]
+
+
+@pytest.mark.parametrize("case", SDC_DAMAGED, ids=[c[0] for c in SDC_DAMAGED])
+def test_flow_exceptions_damaged_fails(block_run, rundir, case):
+    """The flow's SDC holds exactly the TEL path's exceptions: a copy with one left
+    out or one more fails."""
+    name, what, damage, item = case
+    work = block_run["work"]
+    sub = Path("ihp-sg13g2") / block_run["manifest"]["design"] / "base"
+    for part in ("results", "logs"):
+        shutil.copytree(work / part / sub, rundir / part / sub,
+                        ignore=shutil.ignore_patterns("*.gds", "[1-5]_*.odb"))
+    shutil.copytree(work / "gen", rundir / "gen")
+    sdc = rundir / "results" / sub / "6_final.sdc"
+    text = sdc.read_text()
+    bad = damage(text)
+    assert bad != text
+    sdc.write_text(bad)
+    p = gate("--work", rundir, "--out", rundir / "q")
+    lines = [ln for ln in p.stdout.splitlines() if "MISMATCH" in ln]
+    assert p.returncode == 1, p.stdout + p.stderr
+    assert any(item in ln for ln in lines), p.stdout
+    print(f"damaged flow SDC: {what}: caught ({next(ln for ln in lines if item in ln)})")

@@ -107,15 +107,21 @@ def test_spec_just_inside_tolerance_passes(block_run, rundir):
     print("spec: period +0.05 % and late derate -0.05 % (inside 0.1 %): passed")
 
 
-def test_flow_damaged_fails(block_run, rundir):
-    """A copy of the flow's results whose final SDC has another late derate."""
+def flow_copy(block_run, rundir):
+    """A copy of the flow's results, logs and manifest in rundir (no GDS, no early odb);
+    returns the copy's final SDC."""
     work = block_run["work"]
     sub = Path("ihp-sg13g2") / block_run["manifest"]["design"] / "base"
     for part in ("results", "logs"):
         shutil.copytree(work / part / sub, rundir / part / sub,
                         ignore=shutil.ignore_patterns("*.gds", "[1-5]_*.odb"))
     shutil.copytree(work / "gen", rundir / "gen")
-    sdc = rundir / "results" / sub / "6_final.sdc"
+    return rundir / "results" / sub / "6_final.sdc"
+
+
+def test_flow_damaged_fails(block_run, rundir):
+    """A copy of the flow's results whose final SDC has another late derate."""
+    sdc = flow_copy(block_run, rundir)
     text = sdc.read_text()
     assert "set_timing_derate -late 1.0500" in text
     sdc.write_text(text.replace("set_timing_derate -late 1.0500", "set_timing_derate -late 1.0520"))
@@ -158,13 +164,7 @@ def test_flow_exceptions_damaged_fails(block_run, rundir, case):
     """The flow's SDC holds exactly the TEL path's exceptions: a copy with one left
     out or one more fails."""
     name, what, damage, item = case
-    work = block_run["work"]
-    sub = Path("ihp-sg13g2") / block_run["manifest"]["design"] / "base"
-    for part in ("results", "logs"):
-        shutil.copytree(work / part / sub, rundir / part / sub,
-                        ignore=shutil.ignore_patterns("*.gds", "[1-5]_*.odb"))
-    shutil.copytree(work / "gen", rundir / "gen")
-    sdc = rundir / "results" / sub / "6_final.sdc"
+    sdc = flow_copy(block_run, rundir)
     text = sdc.read_text()
     bad = damage(text)
     assert bad != text

@@ -88,7 +88,7 @@ from collections import Counter
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import ROOT, GateError, Timer, die, kit_root  # noqa: E402
+from common import ROOT, GateError, Timer, die, kit_root, read_netlist  # noqa: E402
 import margin  # noqa: E402  (the chain, its roles and expected Q)
 from block_spec import PLATFORM, VARIANT, load_spec, manifest  # noqa: E402
 from block_sta import liberty_quiet  # noqa: E402
@@ -260,18 +260,6 @@ def sdf_write(top):
 
 
 # ------------------------------------------------------------------ Verilog
-
-def netlist_instances(text):
-    """{instance: master} of a structural netlist (escaped names unescaped)."""
-    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
-    out = {}
-    for m in re.finditer(r"^\s*(\w+)\s+(\\\S+|\w+)\s*\(", text, re.M):
-        if m[1] in ("module", "input", "output", "wire", "inout", "assign", "reg"):
-            continue
-        name = m[2][1:] if m[2].startswith("\\") else m[2]
-        out[name] = m[1]
-    return out
-
 
 def modules(text):
     """{module: (first line, last line, body)} of a Verilog file."""
@@ -632,7 +620,10 @@ def main(argv=None):
 
     kit_files = [kit / KIT_V / "sg13g2_udp.v", kit / KIT_V / "sg13g2_stdcell.v"]
     kit_mods = modules(kit_files[1].read_text(errors="replace"))
-    insts = netlist_instances(netlist.read_text())
+    try:
+        insts = {i: c for i, (c, _) in read_netlist(netlist).items()}
+    except GateError as e:
+        die(TOOL, str(e))
     used = set(insts.values())
     unknown = sorted(used - set(kit_mods) - set(models))
     if unknown:

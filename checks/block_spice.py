@@ -59,7 +59,7 @@ import cellspec  # noqa: E402
 import libcompare  # noqa: E402
 import margin  # noqa: E402
 from block_spec import load_spec  # noqa: E402
-from common import ROOT, GateError, fresh_run_dir, kit_root  # noqa: E402
+from common import ROOT, GateError, fresh_run_dir, kit_root, read_netlist  # noqa: E402
 
 TOOL = "block_spice"
 PLATFORM = "ihp-sg13g2"
@@ -72,40 +72,6 @@ R_MIN = 1e-3           # ohm: a zero resistor of the SPEF becomes this (ngspice 
 
 class BadInput(GateError):
     pass
-
-
-# --- the flow's netlist -----------------------------------------------------------
-def vname(tok):
-    """A Verilog net or instance name as written: escaped identifiers lose their backslash."""
-    tok = tok.strip()
-    return tok[1:].strip() if tok.startswith("\\") else tok
-
-
-def parse_verilog(path):
-    """{inst: (cell, {pin: net})} of the flow's structural netlist."""
-    try:
-        text = Path(path).read_text()
-    except OSError as e:
-        raise BadInput(f"cannot read netlist {path}: {e.strerror}")
-    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
-    m = re.search(r"\bmodule\b.*?;(.*)\bendmodule\b", text, re.S)
-    if not m:
-        raise BadInput(f"{path}: no module")
-    out = {}
-    # an escaped identifier runs to the next white space
-    ident = r"(?:\\\S+\s|[A-Za-z_][\w$]*)"
-    for im in re.finditer(rf"^\s*({ident})\s*({ident})\s*\((.*?)\)\s*;", m.group(1), re.S | re.M):
-        cell, inst, body = vname(im.group(1)), vname(im.group(2)), im.group(3)
-        if cell in ("input", "output", "wire", "inout", "assign"):
-            continue
-        pins = {}
-        for pm in re.finditer(r"\.(\w+)\s*\(\s*(\\\S+\s|[^()\s]*)\s*\)", body):
-            if pm.group(2).strip():
-                pins[pm.group(1)] = vname(pm.group(2))
-        out[inst] = (cell, pins)
-    if not out:
-        raise BadInput(f"{path}: no cell instances")
-    return out
 
 
 # --- the flow's parasitics (SPEF) ------------------------------------------------------
@@ -294,7 +260,7 @@ class Routed:
 
     def __init__(self, cfg, verilog, spef, kit, kit_lib):
         self.cfg, self.kit, self.kit_lib = cfg, kit, kit_lib     # kit_lib: to tell buffers (any corner)
-        self.v = parse_verilog(verilog)
+        self.v = read_netlist(verilog)
         self.s = parse_spef(spef)
         self.vpath, self.spath = str(verilog), str(spef)
         chain, role = cfg["chain"], cfg["role"]

@@ -4,6 +4,7 @@ Only the standard library here, so every gate can start (and say "nokit" or
 what is wrong with its input) before it needs the klayout module.
 """
 import os
+import re
 import shutil
 import sys
 import time
@@ -157,3 +158,37 @@ def missing_layers(ly, cell, need):
     and the layers it does draw on (sorted), to tell a foreign process apart."""
     have = drawn_layers(ly, cell)
     return [n for n, ld in need.items() if ld not in have], sorted(have)
+
+
+def vname(tok):
+    """A Verilog net or instance name as written: escaped identifiers lose their backslash."""
+    tok = tok.strip()
+    return tok[1:].strip() if tok.startswith("\\") else tok
+
+
+def read_netlist(path):
+    """{inst: (cell, {pin: net})} of a structural Verilog netlist of one module
+    (the flow's 6_final.v); GateError if it cannot be read or holds no instance."""
+    try:
+        text = Path(path).read_text()
+    except OSError as e:
+        raise GateError(f"cannot read netlist {path}: {e.strerror}")
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
+    m = re.search(r"\bmodule\b.*?;(.*)\bendmodule\b", text, re.S)
+    if not m:
+        raise GateError(f"{path}: no module")
+    out = {}
+    # an escaped identifier runs to the next white space
+    ident = r"(?:\\\S+\s|[A-Za-z_][\w$]*)"
+    for im in re.finditer(rf"^\s*({ident})\s*({ident})\s*\((.*?)\)\s*;", m.group(1), re.S | re.M):
+        cell, inst, body = vname(im.group(1)), vname(im.group(2)), im.group(3)
+        if cell in ("input", "output", "wire", "inout", "assign", "reg"):
+            continue
+        pins = {}
+        for pm in re.finditer(r"\.(\w+)\s*\(\s*(\\\S+\s|[^()\s]*)\s*\)", body):
+            if pm.group(2).strip():
+                pins[pm.group(1)] = vname(pm.group(2))
+        out[inst] = (cell, pins)
+    if not out:
+        raise GateError(f"{path}: no cell instances")
+    return out

@@ -113,45 +113,55 @@ def kit_views_of():
     return get
 
 
+def once_per_run(lock, record, make):
+    """make()'s JSON-able outcome, made once per test run: the pytest-xdist
+    workers of one run share it. The first to come makes it under the lock and
+    leaves it in record with the run's id; the others wait for the lock and
+    read it (no work twice, none beside itself). Outside xdist: made each time."""
+    import fcntl
+    import json
+    run_id = os.environ.get("PYTEST_XDIST_TESTRUNUID")
+    Path(lock).parent.mkdir(parents=True, exist_ok=True)
+    with open(lock, "w") as lf:
+        fcntl.flock(lf, fcntl.LOCK_EX)
+        done = json.loads(Path(record).read_text()) if run_id and Path(record).is_file() else {}
+        if not run_id or done.get("run") != run_id:
+            done = {"run": run_id, "value": make()}
+            Path(record).parent.mkdir(parents=True, exist_ok=True)
+            tmp = Path(record).with_suffix(".tmp")
+            tmp.write_text(json.dumps(done, default=str))
+            tmp.replace(record)
+        else:
+            print(f"{Path(record).name}: this run's, read from {record}")
+    return done["value"]
+
+
 @pytest.fixture(scope="session")
 def block_run():
-    """The block (block/) run once per test run: `make -C block clean`, then the
-    steps flow, spec, sta, drc and lvs, each as its own make call so every gate
-    can be judged. Returns dict step -> CompletedProcess, plus "work" (the
-    flow's WORK_HOME), "results" (its results folder), "manifest" (the block's
-    cells, instances and ports, from block/gen_block.py) and "seconds" per step.
-    The pytest-xdist workers of one run share it: the first to come runs it
-    under a lock and leaves its outcome in run/block/steps.json with the run's
-    id; the others wait for the lock and read it (the flow is not run twice,
-    nor beside itself)."""
-    import fcntl
+    """The block (block/) run once per test run (once_per_run: the workers
+    share it): `make -C block clean`, then the steps flow, spec, sta, drc and
+    lvs, each as its own make call so every gate can be judged. Returns dict
+    step -> CompletedProcess, plus "work" (the flow's WORK_HOME), "results"
+    (its results folder), "manifest" (the block's cells, instances and ports,
+    from block/gen_block.py) and "seconds" per step."""
     import json
     import time
     env = dict(os.environ)
     env.setdefault("NUM_CORES", "2")
     work = ROOT / "run" / "block"
-    record = work / "steps.json"
-    run_id = os.environ.get("PYTEST_XDIST_TESTRUNUID")
     steps = ("flow", "spec", "sta", "drc", "lvs")
-    (ROOT / "run").mkdir(exist_ok=True)
-    with open(ROOT / "run" / "block.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        done = json.loads(record.read_text()) if run_id and record.is_file() else {}
-        if done.get("run") != run_id or not run_id:
-            done = {"run": run_id, "seconds": {}, "steps": {}}
-            subprocess.run(["make", "-C", str(ROOT / "block"), "clean"], env=env, capture_output=True, text=True)
-            for step in steps:
-                t0 = time.monotonic()
-                p = subprocess.run(["make", "-C", str(ROOT / "block"), step], env=env,
-                                   capture_output=True, text=True)
-                done["seconds"][step] = time.monotonic() - t0
-                done["steps"][step] = [p.args, p.returncode, p.stdout, p.stderr]
-                print(f"block: {step}: exit {p.returncode} in {done['seconds'][step]:.0f} s")
-            tmp = record.with_suffix(".tmp")
-            tmp.write_text(json.dumps(done))
-            tmp.replace(record)
-        else:
-            print(f"block: the run's flow and steps read from {record.relative_to(ROOT)}")
+
+    def make():
+        done = {"seconds": {}, "steps": {}}
+        subprocess.run(["make", "-C", str(ROOT / "block"), "clean"], env=env, capture_output=True, text=True)
+        for step in steps:
+            t0 = time.monotonic()
+            p = subprocess.run(["make", "-C", str(ROOT / "block"), step], env=env, capture_output=True, text=True)
+            done["seconds"][step] = time.monotonic() - t0
+            done["steps"][step] = [p.args, p.returncode, p.stdout, p.stderr]
+            print(f"block: {step}: exit {p.returncode} in {done['seconds'][step]:.0f} s")
+        return done
+    done = once_per_run(ROOT / "run" / "block.lock", work / "steps.json", make)
     out = {"work": work, "seconds": done["seconds"]}
     for step in steps:
         out[step] = subprocess.CompletedProcess(*done["steps"][step])

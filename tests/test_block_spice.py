@@ -19,11 +19,12 @@ import sys
 
 import pytest
 
-from conftest import ROOT, RUN
+from conftest import ROOT, RUN, once_per_run
 
 sys.path.insert(0, str(ROOT / "checks"))
 import block_report  # noqa: E402
 import block_spice  # noqa: E402
+from common import read_netlist  # noqa: E402
 import cellspec  # noqa: E402
 import margin  # noqa: E402
 
@@ -57,23 +58,16 @@ def work(block_run):
 
 @pytest.fixture(scope="session")
 def full(work):
-    """The whole check once a test run: (process, JSON, report text, picture path). The
-    pytest-xdist workers of one run share it as they share block_run: the first runs it
-    under a lock, beside the flow's results, the others read what it left."""
-    import fcntl
+    """The whole check once a test run: (process, JSON, report text, picture path), beside
+    the flow's results; the pytest-xdist workers of one run share it (conftest.once_per_run)."""
     d = work / "checks" / "spice_full"
-    run_id = os.environ.get("PYTEST_XDIST_TESTRUNUID")
-    with open(work / "spice_full.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        rec = d / "process.json"
-        done = json.loads(rec.read_text()) if run_id and rec.is_file() else {}
-        if done.get("run") != run_id or not run_id:
-            shutil.rmtree(d, ignore_errors=True)
-            d.mkdir(parents=True)
-            p = run(["--work", work, "--rundir", d / "run", "--report", d / "block.md", "--json", d / "b.json"])
-            done = {"run": run_id, "rc": p.returncode, "stdout": p.stdout, "stderr": p.stderr, "args": p.args}
-            rec.write_text(json.dumps(done, default=str))
-    p = subprocess.CompletedProcess(done["args"], done["rc"], done["stdout"], done["stderr"])
+
+    def make():
+        shutil.rmtree(d, ignore_errors=True)
+        d.mkdir(parents=True)
+        p = run(["--work", work, "--rundir", d / "run", "--report", d / "block.md", "--json", d / "b.json"])
+        return [p.args, p.returncode, p.stdout, p.stderr]
+    p = subprocess.CompletedProcess(*once_per_run(work / "spice_full.lock", d / "process.json", make))
     p.out = p.stdout + p.stderr
     assert p.returncode in (0, 1), p.out
     return p, json.loads((d / "b.json").read_text()), (d / "block.md").read_text(), d / "block.png"
@@ -264,7 +258,7 @@ def test_rail_cap_closes_the_gap(work, full, rundir):
     the gap, the check fails."""
     man, dec, cell, (a, b) = path_of(work)
     res = results_of(work, man)
-    net = block_spice.parse_verilog(res / "6_final.v")[dec][1][a]
+    net = read_netlist(res / "6_final.v")[dec][1][a]
     bad = rundir / "6_final.spef"
     text, factor = raise_rail((res / "6_final.spef").read_text(), net, RAIL_TOTAL)
     bad.write_text(text)
@@ -288,7 +282,7 @@ def test_bad_input(work, rundir, case):
         args += ["--spef", rundir / "none.spef"]
         want = "no SPEF"
     elif case == "a net missing from the SPEF":
-        net = block_spice.parse_verilog(res / "6_final.v")[dec][1][b]
+        net = read_netlist(res / "6_final.v")[dec][1][b]
         s = (res / "6_final.spef").read_text()
         ref = re.search(rf"^(\*\d+)\s+{re.escape(net)}\s*$", s, re.M).group(1)
         s = re.sub(rf"^\*D_NET {re.escape(ref)} .*?^\*END\s*$", "", s, flags=re.M | re.S)

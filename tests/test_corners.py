@@ -1,4 +1,4 @@
-"""`make corners`: the Liberty of every kit corner at every temperature (issue 8).
+"""`make corners`: the Liberty of every kit corner at every temperature.
 
 lib/ must hold exactly one setro_CORNER_<V>V_<T>C.lib per corner and temperature
 of tcl/common.tcl (read by tclsh, so the set follows it), each with every cell
@@ -46,7 +46,7 @@ KIT_SECTION = {"typ": "mos_tt", "slow": "mos_ss", "fast": "mos_ff"}
 # The bench's quiet time after an edge is set per corner for typ and slow;
 # fast settles sooner than typ (a window found short is doubled by the bench).
 SETTLE_AS = {"fast": "typ"}
-# The issue's spot tolerance: 1 % or 0.5 ps, whichever is looser.
+# The spot tolerance of the corner files (the same as the Liberty gate): 1 % or 0.5 ps, whichever is looser.
 SPOT_REL, SPOT_ABS = 0.01, 0.5e-12
 EXACT = 1e-6                 # header numbers: the name's value, however written
 NAME_RE = re.compile(r"^setro_([a-z]+)_(\d+)p(\d+)V_(m?)(\d+)C$")

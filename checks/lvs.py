@@ -17,7 +17,12 @@ mismatch, so the verdict comes from the reports. Pass (exit 0) only if
     so the spelling comes from the CDL text; the layout side keeps the label's
     case, so a label "a" for the port A is a miss),
   - layout and schematic have the same device count per circuit and the same
-    non-zero device count for the whole top cell (flattened).
+    non-zero device count for the whole top cell (flattened),
+  - every .SUBCKT of the schematic that is a cell of the library (a folder
+    cells/CELL/ with its spec) lists its ports in the cell's order, the pins
+    of its spec.tcl as written (checks/ports.py): KLayout pairs pins by net,
+    so two ports swapped on the .SUBCKT line would pass its compare, while a
+    user who instantiates the cell by position gets them crossed.
 A non-zero exit of run_lvs.py (KLayout crashed or refused the input) is a
 failure too, even with reports that look clean.
 Exit 1 on any miss (each reason printed), 2 on bad input or no kit ("nokit").
@@ -29,6 +34,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cellspec  # noqa: E402
+import ports as port_order  # noqa: E402
 from common import GateError, Timer, check_gds, die, fresh_run_dir, kit_file, pick_topcell, python_exe  # noqa: E402
 
 TOOL = "lvs"
@@ -100,6 +107,23 @@ def spelled(ports, circuit, pin):
         return None, (f"pin {pin} not on the .SUBCKT {circuit} line" if not names
                       else f"ports {' '.join(sorted(names))} of .SUBCKT {circuit} differ only in case")
     return names.pop(), None
+
+
+def order_reasons(cdl):
+    """A reason per .SUBCKT of the CDL (its includes too) that is a cell of the
+    library and lists its ports off the cell's order."""
+    ours = {c.upper(): c for c in cellspec.cells()}
+    reasons = []
+    for name, lists in sorted(cdl_ports(cdl).items()):
+        cell = ours.get(name)
+        if cell is None:
+            continue
+        want = port_order.spec_order(cell)
+        for got in lists:
+            if got != want:
+                reasons.append(f"circuit {cell}: .SUBCKT port order {' '.join(got)} is not the cell's order "
+                               f"{' '.join(want)} (cells/{cell}/spec.tcl pins)")
+    return reasons
 
 
 def by_name(netlist, name):
@@ -226,8 +250,9 @@ def main(argv=None):
         layout = check_gds(a.layout)
         topcell = pick_topcell(layout, a.topcell)
         cdl = check_cdl(a.netlist, topcell)
+        order = order_reasons(cdl)
         run_dir = fresh_run_dir(a.run_dir, "lvs", topcell)
-    except GateError as e:
+    except (GateError, cellspec.SpecError) as e:
         die(TOOL, str(e))
 
     cmd = [python_exe(), str(run_lvs), f"--layout={layout}", f"--netlist={cdl}", f"--topcell={topcell}",
@@ -241,7 +266,7 @@ def main(argv=None):
     # run_lvs.py names its files after the layout file up to its first dot.
     base = layout.name.split(".")[0]
     log, lvsdb = run_dir / f"{base}.log", run_dir / f"{base}.lvsdb"
-    reasons = []
+    reasons = list(order)
     if rc != 0:  # exit 0 proves nothing (it is 0 on a mismatch), but non-zero is a crash or refusal
         reasons.append(f"run_lvs.py exit {rc}: KLayout failed or refused the input (see {run_dir / 'run_lvs.out'})")
     text = log.read_text(errors="replace") if log.is_file() else ""
@@ -272,7 +297,8 @@ def main(argv=None):
             print(f"lvs: FAIL: ... {len(reasons) - MAX_REASONS} more")
         print(f"lvs: FAIL {topcell}: {len(reasons)} reason(s)")
         return 1
-    print(f"lvs: PASS {topcell}: netlists match, every device, pin and net an exact match")
+    print(f"lvs: PASS {topcell}: netlists match, every device, pin and net an exact match"
+          + (", ports in the cell's order" if topcell.upper() in {c.upper() for c in cellspec.cells()} else ""))
     return 0
 
 

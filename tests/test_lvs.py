@@ -6,6 +6,7 @@ Run with -s to see one line per damaged case.
 """
 import os
 import re
+import shutil
 
 import klayout.db as kdb
 import pytest
@@ -272,3 +273,79 @@ def test_block_top_pin_case_fails(kit, rundir):
     p = lvs(bad, cdl, rundir, "--topcell", "mini_block")
     caught(p, "mini block with its top label in written as IN")
     names_pin(p, "IN", "in")
+
+
+# The interface: a library cell's .SUBCKT ports in the order of its spec's pins
+# (KLayout pairs pins by net, so an order change alone passes its compare).
+
+def exchanged_cdl(root, cell, out):
+    """The cell's CDL with its first two ports exchanged on the .SUBCKT line, the body as it is."""
+    text = (root / "cells" / cell / f"{cell}.cdl").read_text()
+    head = re.search(rf"^\.SUBCKT {cell} (\S+) (\S+) ", text, re.M | re.I)
+    a, b = head.group(1), head.group(2)
+    out.write_text(text[:head.start(1)] + f"{b} {a}" + text[head.end(2):])
+    return out, a, b
+
+
+@pytest.mark.parametrize("cell", FIRST)
+def test_our_cell_ports_exchanged_in_block_fails(root, kit, views_of, rundir, cell):
+    """The mini block around our cell with our CDL appended, its .SUBCKT ports exchanged:
+    the block's nets still match, the cell's interface does not."""
+    bad, a, b = exchanged_cdl(root, cell, rundir / f"{cell}_exchanged.cdl")
+    gds, cdl, _ = mini_block(kit, rundir, "mini_block", views_of(cell) / f"{cell}.gds", cell,
+                             cellspec.inputs(cell), cellspec.outputs(cell), [bad], cellspec.supplies(cell))
+    p = lvs(gds, cdl, rundir, "--topcell", "mini_block")
+    caught(p, f"mini block with {cell}'s CDL, ports {a} and {b} exchanged")
+    assert re.search(rf"^lvs: FAIL: circuit {cell}: \.SUBCKT port order {b} {a} ", p.out, re.M), p.out
+    assert "Netlists don't match" not in p.out, "the order check alone must catch it"
+
+
+@pytest.mark.parametrize("cell", FIRST)
+def test_port_order_each_kind(root, rundir, cell):
+    """Each way a .SUBCKT line can leave the order, one port at a time, the rest in place:
+    a port missing, one extra, one renamed, a second definition off; the cell's own passes;
+    a cell that is not in the library is not held to an order."""
+    import lvs as gate
+    text = (root / "cells" / cell / f"{cell}.cdl").read_text()
+    head = re.search(rf"^\.SUBCKT {cell} .*$", text, re.M).group(0)
+    names = head.split()[2:]
+    assert not gate.order_reasons(root / "cells" / cell / f"{cell}.cdl")
+    kinds = {
+        "missing": " ".join(head.split()[:2] + names[:-1]),
+        "extra": head + " EXTRA",
+        "renamed": " ".join(head.split()[:2] + names[:-1] + [names[-1].lower()]),
+    }
+    for kind, line in kinds.items():
+        f = rundir / f"{kind}.cdl"
+        f.write_text(text.replace(head, line))
+        r = gate.order_reasons(f)
+        assert len(r) == 1 and r[0].startswith(f"circuit {cell}: .SUBCKT port order "), (kind, r)
+        print(f"{cell}: .SUBCKT with a port {kind} -> {r[0]}")
+    f = rundir / "twice.cdl"
+    f.write_text(text + "\n" + text.replace(head, kinds["missing"]))
+    assert len(gate.order_reasons(f)) == 1
+    f = rundir / "other.cdl"
+    f.write_text(text.replace(f".SUBCKT {cell} ", ".SUBCKT not_a_cell_of_ours "))
+    assert not gate.order_reasons(f)
+
+
+def test_port_order_unreadable_spec_fails(root, views_of, rundir, monkeypatch):
+    """A cell whose spec does not read: no order to hold, so the gate cannot run and fails."""
+    import lvs as gate
+    cell = CELLS[0] if CELLS else pytest.fail("no cell under cells/")
+    cells_dir = rundir / "cells"
+    (cells_dir / cell).mkdir(parents=True)
+    for f in (root / "cells" / cell).iterdir():
+        shutil.copy(f, cells_dir / cell / f.name)
+    (cells_dir / cell / "spec.tcl").write_text("return {pins {A {dir input\n")
+    monkeypatch.setattr(cellspec, "CELLS_DIR", cells_dir)
+    cellspec.load.cache_clear()
+    try:
+        with pytest.raises(cellspec.SpecError):
+            gate.order_reasons(cells_dir / cell / f"{cell}.cdl")
+        with pytest.raises(SystemExit) as e:
+            gate.main([str(views_of(cell) / f"{cell}.gds"), str(cells_dir / cell / f"{cell}.cdl"),
+                       "--run-dir", str(rundir / "r")])
+        assert e.value.code == 2
+    finally:
+        cellspec.load.cache_clear()

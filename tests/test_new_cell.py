@@ -29,6 +29,7 @@ PER_CELL = {
                       "test_views_are_repeatable", "test_views_provenance"],
     "test_xor.py": ["test_our_cell_passes"],
     "test_frame.py": ["test_frame_matches_template", "test_damaged_frame_fails"],
+    "test_ports.py": ["test_cell_ports_in_order"],
 }
 # Gate modules that must have at least one test on the new cell (their own tests decide which).
 GATE_MODULES = sorted(set(PER_CELL) | {"test_function.py", "test_indep.py", "test_char.py", "test_report.py"})

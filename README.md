@@ -164,16 +164,32 @@ CKD}`, its clock and the t_eval-delayed copy), a latch's `state`, timing
 checks in place of a pin's arcs (`constraints`), the kit netlists the cell
 is measured beside (`kit_netlists`, or one `kit_peer`) and the goals. Its
 damaged copies live in `tests/cases/CELL/` with a manifest `cases.tsv`
-(file, gate, expect, why). Adding a cell touches no other file: every gate
+(file, gate, expect, why): damaged layouts (`.mag`) and, for LVS alone,
+damaged schematics (`.cdl`: two ports exchanged on the `.SUBCKT` line; one
+device's W or L one drawing grid step, 0.005 um, off, on each side, since the
+kit's KLayout deck compares MOS W and L exactly; the same W written another
+way, which must pass). Adding a cell touches no other file: every gate
 finds the cells under `cells/` (`tests/test_new_cell.py` shows a new folder
 picked up by each).
+
+The port order is the cell's interface (a user instantiates the cell by
+position) and is stated once, by the order of the spec's `pins`.
+`checks/ports.py CELL` holds every view that carries an order to it: the
+`.SUBCKT` line of the hand-written `.cdl`, the `.subckt` lines of the LVS and
+parasitic netlists and the Verilog stub that `views` writes (Magic orders
+them by the `.mag`'s port indices), the Verilog model (its signal pins; it has
+no supply pins, like the kit's models) and the LEF's PIN order (committed and
+regenerated). The GDS and `.mag` (labels) and the Liberty (pins by name)
+carry no order. The LVS gate holds the `.SUBCKT` line of every library cell
+in the schematic it is given (a cell alone or a block's CDL) to the same order.
 
 ## Gates (`make test`)
 
 | gate | what fails it |
 | --- | --- |
 | DRC (`checks/drc.py`) | any marker of the kit's `run_drc.py --no_density`, every kind counted, on the lone cell and on abutment rows with kit cells (plain and flipped); a top cell with nothing on Activ, GatPoly or Metal1 (empty, or another kit's layers) |
-| LVS (`checks/lvs.py`) | anything but "Netlists match" with every device an exact match and every pin paired with the pin of its exact name (case included, as spelled in the CDL), read from the reports |
+| LVS (`checks/lvs.py`) | anything but "Netlists match" with every device an exact match and every pin paired with the pin of its exact name (case included, as spelled in the CDL), read from the reports; a library cell's `.SUBCKT` ports in another order than its spec's `pins` (KLayout pairs pins by net, so this is checked apart) |
+| port order (`checks/ports.py`) | a view that carries an order (CDL, LVS and parasitic netlists, Verilog stub and model, committed and regenerated LEF) off the spec's pin order, one view at a time; a view missing or not defining the cell |
 | function (`tests/bench/function.py`) | parasitic netlist at typ and slow sampling differently from the Verilog model in Icarus: a bit pattern for single-rail cells; for TEL cells every datum and every pair of consecutive data (17 cycles: precharge, the datum's rails first and their partners 300 ps later, post-evaluation, all falling), rail levels sampled at the end of precharge, mid-evaluation and the end of post-evaluation, and the output datum decoded from which output rail rose first (by at least 50 ps); a TEL encoder (`clocks`): each value of its data and each pair of consecutive values, set while CK is low, CK and CKD 300 ps apart, the same samples and decoding; a TEL decoder (`state`): each rail order and each pair of orders, Q sampled at the end of precharge (still the last datum), mid-evaluation and the end of post-evaluation; for both, the count of output changes in each cycle must equal the model's |
 | views | a layout of another process accepted; two runs giving other bytes; committed LEF not equal to the regenerated one; a LEF off its GDS (`checks/lefcheck.py`: ORIGIN, FOREIGN, SIZE, pins on their net and covering its Metal1.pin shapes, OBS covering the other Metal1, antenna areas); a Liberty value off a fresh `char` by more than 1 % (0.5 ps) (its timing checks hinted by the committed tables, `-hints`: a hint 10 ps off must still land on the committed value); a Liberty not made from the committed layout; specify delays not from the Liberty; a KLayout XOR equal to a kit cell |
 | independent bench (`tests/bench/indep.py`) | any Liberty entry off its own simulation of each arc under the Liberty's own `when` (every point of every delay, transition and power table, pin capacitance and its ranges, leakage of each state and the mean), an arc missing or extra, a `when` that does not name every other input once, does not let the input through or lets another output move, `function` unlike the Verilog model in Icarus or the netlist's DC states, timing_sense unlike the function, area unlike the GDS prBoundary, a table index, template or limit unlike `lib/grid.tcl`; a constrained pin with a delay arc, a timing check missing or extra (related pin, type, `when` under which the pin moves an output), any setup or hold table point off the bench's own search (same definition, its own code, a 2 ps step bound, 5 ps where every ramp of the try is 161 ps or slower; the smallest passing distance on a 1 ps lattice, first tried at the Liberty's own point and the one below it, then bisected from the tightest bracket: a wrong Liberty value costs rounds, never the value) by more than max(2 ps, 5 %); a latch's statetable unlike the spec's set and reset or, with `state_function`, unlike the model run as sequences, a one-edge arc with the other edge's tables or the wrong timing_sense, each arc simulated from the state the model names (set up by a forcing vector and a walk), leakage of each held state (reached by a DC walk, its Q read back) |

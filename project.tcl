@@ -1,9 +1,177 @@
-# Goals of the project as a whole (a cell's own goals are in its spec):
-# checks/unmet.py measures them and keeps every one not met on the unmet list.
+# The project as a whole: its own goals, and what the statement of work asks to
+# be built (a cell's own goals are in its spec). checks/unmet.py measures the
+# goals and keeps every one not met on the unmet list, beside every cell and
+# item below that is not built yet.
+#
+# goals
 #   make_ci_minutes: `make ci` (= make test) on 2 cores, all stages, in minutes,
 #   as reports/ci_time.md records it (scripts/stages.py --times, clean clone).
+#
+# cells {CELL {section S what W} ...}: the 18 cells of the statement of work
+#   ("The cells"), one for each name of its list. A cell is built when it has a
+#   folder under cells/ and a row of reports/signoff.md's cell table with every
+#   gate passing (no "missing").
+#
+# items {NAME {section S what W proof P gate G [case {CELL FILE GATE}]} ...}: every
+#   other thing it asks for. An item is built when reports/signoff.md's item table
+#   holds its row: a `make test` run in which the test G (a test file, or
+#   FILE::FUNCTION) passed and recorded the item's key figure
+#   (tests/signoff.py record_item). P says what that test proves. A planted
+#   fault names its damaged copy: the row of tests/cases/CELL/cases.tsv with
+#   that FILE and GATE, recorded when the copy is caught (record_case).
 return {
     goals {
         make_ci_minutes {max 30}
+    }
+    cells {
+        setro_dly2_1      {section {The cells, 1 core} what {fixed TEL delay}}
+        setro_s2tel_1     {section {The cells, 1 core} what {single rail to TEL encoder with precharge}}
+        setro_ddpl_and2_1 {section {The cells, 1 core} what {SC-DDPL AND2/NAND2}}
+        setro_ddpl_xor2_1 {section {The cells, 1 core} what {SC-DDPL XOR2/XNOR2}}
+        setro_tel2s_1     {section {The cells, 1 core} what {rail-order decoder latch}}
+        setro_dly1_1      {section {The cells, 2 delay family} what {dly1, drive 1}}
+        setro_dly1_2      {section {The cells, 2 delay family} what {dly1, drive 2}}
+        setro_dly4_1      {section {The cells, 2 delay family} what {dly4, drive 1}}
+        setro_dly4_2      {section {The cells, 2 delay family} what {dly4, drive 2}}
+        setro_dly8_1      {section {The cells, 2 delay family} what {dly8, drive 1}}
+        setro_dly8_2      {section {The cells, 2 delay family} what {dly8, drive 2}}
+        setro_dly2_2      {section {The cells, 2 delay family} what {dly2, drive 2, to complete the family}}
+        setro_dlyprog4_1  {section {The cells, 2 delay family} what {programmable delay: four taps, two-bit select}}
+        setro_hold_1      {section {The cells, 2 delay family} what {hold delay, drive 1}}
+        setro_hold_2      {section {The cells, 2 delay family} what {hold delay, drive 2}}
+        setro_ddpl_or2_1  {section {The cells, 3 logic and state} what {SC-DDPL OR2/NOR2}}
+        setro_ddpl_mux2_1 {section {The cells, 3 logic and state} what {SC-DDPL MUX2}}
+        setro_ddpl_dff_1  {section {The cells, 3 logic and state} what {SC-DDPL flip-flop of the SC-DDPL paper,\
+            Sec. III-D (NAND SR latch, two OR-gated NOR SR latches on opposite clock phases, TEL output layer),\
+            with setup/hold arcs}}
+    }
+    items {
+        chip {
+            section {The chip}
+            what {`tclsh setro.tcl chip`: pad ring, test structures and seal ring assembled}
+            proof {the command assembles the chip's GDS from the committed sources}
+            gate tests/test_chip.py
+        }
+        chip.pad_ring {
+            section {The chip}
+            what {pad ring of sg13g2_io pads}
+            proof {every pad an sg13g2_io cell of the kit, each signal and supply of the test structures on one}
+            gate tests/test_chip.py
+        }
+        chip.seal_ring {
+            section {The chip}
+            what {seal ring from the kit's PCell (klayout -zz -r)}
+            proof {the seal ring is the kit PCell's, around the pad ring}
+            gate tests/test_chip.py
+        }
+        chip.ring_oscillators {
+            section {The chip}
+            what {one ring oscillator per delay cell, with an enable and a divider of kit flip-flops}
+            proof {post-layout simulation: each oscillates when enabled, stops when not, divided as designed}
+            gate tests/test_chip.py
+        }
+        chip.dff_shift_chain {
+            section {The chip}
+            what {32-stage setro_ddpl_dff_1 shift chain}
+            proof {gate-level and SPICE simulation shift a pattern through the 32 stages}
+            gate tests/test_chip.py
+        }
+        chip.cell_array {
+            section {The chip}
+            what {cell array of every cell}
+            proof {every cell of the library placed in the array}
+            gate tests/test_chip.py
+        }
+        chip.present80_sc_ddpl {
+            section {The chip}
+            what {first-round PRESENT-80 4-bit core in SC-DDPL, on its own supply pad}
+            proof {simulated round outputs equal the cipher specification's; its supply on a pad of its own}
+            gate tests/test_chip.py
+        }
+        chip.present80_wddl {
+            section {The chip}
+            what {first-round PRESENT-80 4-bit core in WDDL, on its own supply pad}
+            proof {simulated round outputs equal the cipher specification's; its supply on a pad of its own}
+            gate tests/test_chip.py
+        }
+        chip.present80_sbox {
+            section {The chip}
+            what {the cores' S-box written from the cipher specification}
+            proof {the S-box's 16 entries equal the cipher specification's table}
+            gate tests/test_chip.py
+        }
+        chip.drc {
+            section {The chip}
+            what {the whole chip passes the kit's DRC}
+            proof {run_drc.py on the chip's GDS: 0 markers}
+            gate tests/test_chip.py
+        }
+        chip.lvs {
+            section {The chip}
+            what {the whole chip passes LVS}
+            proof {the chip's GDS against its netlist: netlists match}
+            gate tests/test_chip.py
+        }
+        fault.xor2_outputs_swapped {
+            section {Planted faults}
+            what {ddpl_xor2 with true and false outputs swapped: the function check}
+            proof {the damaged copy fails the function check}
+            gate tests/test_cell_cases.py::test_case
+            case {setro_ddpl_xor2_1 outputs_swapped.mag function}
+        }
+        fault.dly2_one_stage_short {
+            section {Planted faults}
+            what {dly2 with one stage removed (the TEL gap closes, tel2s decodes wrongly): the margin check}
+            proof {the damaged copy fails the TEL chain margin check}
+            gate tests/test_cell_cases.py::test_case
+            case {setro_dly2_1 one_stage_short.mag margin}
+        }
+        fault.dlyprog4_selects_swapped {
+            section {Planted faults}
+            what {dlyprog4 with its select inputs swapped: a tap-order test}
+            proof {the damaged copy fails a tap-order test (each select value gives its own tap, in order)}
+            gate tests/test_cell_cases.py::test_case
+            case {setro_dlyprog4_1 selects_swapped.mag tap_order}
+        }
+        make_corners {
+            section {The toolkit}
+            what {`make corners`: Liberty at typ, slow and fast, each at -40, 27, 125 and 150 C}
+            proof {every corner x temperature file holds every cell, its conditions those of its name,\
+                one table point per file within 1 % (0.5 ps) of the independent bench}
+            gate tests/test_corners.py::test_corner_files
+        }
+        leak_bench {
+            section {Leakage bench}
+            what {`tclsh setro.tcl leak`: E per cycle, NED and NSD at MF 1 to 4 beside the WDDL gate\
+                and the same netlist in kit cells}
+            proof {every printed figure recomputed from the raw file, the committed report that run's}
+            gate tests/test_leak.py::test_report_current
+        }
+        temperature_proof {
+            section {Temperature proof}
+            what {at every temperature t_eval exceeds the largest rail skew at MF 4;\
+                the delay against temperature published at typ and slow}
+            proof {margin above 0 at typ and slow, -40, 27, 125 and 150 C}
+            gate tests/test_temperature.py::test_margins_positive
+        }
+        next.transition_matrix_trv {
+            section {Next release}
+            what {transition matrix and total relative verbosity (TRV) per gate (the transition-matrix slides)}
+            proof {each TEL gate's transition matrix and TRV from the leak bench's energies}
+            gate tests/test_trv.py
+        }
+        next.sabl_ddcvsl {
+            section {Next release}
+            what {SABL and DDCVSL variants with single- and double-switch pull-down networks\
+                (the SABL and DDCVSL paper, Table I)}
+            proof {each variant through the cell gates and the leak bench}
+            gate tests/test_sabl_ddcvsl.py
+        }
+        next.short_eval_window {
+            section {Next release}
+            what {a shorter evaluation window}
+            proof {the TEL chain margin and the temperature proof passing at the shorter t_eval}
+            gate tests/test_short_teval.py
+        }
     }
 }

@@ -18,6 +18,7 @@ dict (`return {...}`), read here by tclsh itself, so Tcl quoting is Tcl's:
                 `leak`): tel (default, both rails of a pair rise, the datum's
                 first) or rtz (return to zero, as WDDL: only the datum's rail rises)
   goals         {FIGURE {min X | max X} ...}
+  cells, items  (project.tcl only) the statement of work: {NAME {FIELD TEXT ...} ...}
   kit_peer, kit_peer_pins   (single-input cells: one kit cell, its pin map)
 """
 import functools
@@ -90,6 +91,11 @@ dict for {key val} $spec {
             lappend out goals [json::write object {*}$g]
         }
         kit_peer_pins { lappend out $key [strdict $val] }
+        cells - items {
+            set o {}
+            dict for {name d} $val { lappend o $name [strdict $d] }
+            lappend out $key [json::write object {*}$o]
+        }
         state {
             set st {}
             dict for {var d} $val { lappend st $var [strdict $d] }
@@ -174,6 +180,39 @@ def constraints(cell, path=None):
 
 def goals(cell, path=None):
     return load(cell, path).get("goals", {})
+
+
+# The fields every entry of project.tcl's statement of work must give.
+SOW_FIELDS = {"cells": ("section", "what"), "items": ("section", "what", "proof", "gate")}
+
+
+def statement_of_work(path):
+    """(cells, items) of project.tcl at path: {name: {field: text}} each, in its order;
+    an item's case as [CELL, FILE, GATE]. An entry without its fields, a case not of
+    three words or a name in both is a SpecError: nothing is left out unread."""
+    s = load("project", str(path))
+    out = []
+    for key, need in SOW_FIELDS.items():
+        if key not in s:
+            raise SpecError(f"{path}: no {key} (the statement of work)")
+        got = {}
+        for name, d in s[key].items():
+            miss = [f for f in need if not d.get(f, "").strip()]
+            extra = sorted(set(d) - set(need) - ({"case"} if key == "items" else set()))
+            if miss or extra:
+                raise SpecError(f"{path}: {key} {name}: " + "; ".join(
+                    ([f"no {', '.join(miss)}"] if miss else []) + ([f"unknown {', '.join(extra)}"] if extra else [])))
+            d = dict(d)
+            if "case" in d:
+                d["case"] = d["case"].split()
+                if len(d["case"]) != 3:
+                    raise SpecError(f"{path}: items {name}: case is not CELL FILE GATE: {' '.join(d['case'])}")
+            got[name] = d
+        out.append(got)
+    both = sorted(set(out[0]) & set(out[1]))
+    if both:
+        raise SpecError(f"{path}: {', '.join(both)} both a cell and an item")
+    return out[0], out[1]
 
 
 def kit_netlists(cell, path=None):

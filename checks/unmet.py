@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
-"""The unmet list: every goal of every cell's spec, measured, and checked
-against unmet.tsv (figure, goal, measured, where).
+"""The unmet list: every goal of every cell's spec, measured, and every cell and
+item of the statement of work (project.tcl cells and items) not built yet,
+checked against unmet.tsv (figure or item, goal, measured, where).
 
     python3 checks/unmet.py            print the list; exit 1 if unmet.tsv is wrong
     python3 checks/unmet.py --write    rewrite unmet.tsv from the measurements
-    [--list F] another list; [--reports DIR] another folder of reports
+    [--list F] another list; [--reports DIR] another folder of reports;
+    [--signoff F] another sign-off record; [--cells DIR] another folder of cells
+    (what is built is looked for there; the figures are of the repo's cells)
 
 Only the figures a cell's goals name are measured:
 - from the committed report (reports/CELL.md, ours and the kit netlists both
@@ -25,10 +28,26 @@ The project's own goals (project.tcl, rows "project.NAME"):
 - make_ci_minutes: the wall time of `make test` (every CI stage) recorded in
   reports/ci_time.md (scripts/stages.py --times, a clean clone on 2 cores).
 
-A row for a figure that is met, a missing row for one that is not, or a
-measured value off by more than 1 % are each a failure.
+What is built is decided from reports/signoff.md, the record of a `make test`
+run that CI compares with a fresh run (scripts/signoff.py):
+- a cell of project.tcl is built when it has a folder under cells/ (CELL.mag and
+  spec.tcl) and a row of the sign-off's cell table with no gate "missing";
+  otherwise its row measures "absent" (no folder), "not signed off: no row" or
+  "not signed off: GATE, ..." (the gates missing);
+- an item of project.tcl is built when the sign-off's item table holds its row
+  (recorded by the test project.tcl names as its gate); otherwise "absent".
+A sign-off record that cannot be read (no run line, a table missing or
+damaged, an item project.tcl does not name, a row from another gate) is an
+error, never "nothing built".
+
+A row for a figure that is met or an item that is built, a missing row for a
+figure not met or an item not built, a listed value other than the measured one
+(a figure's by more than 1 %, an item's state in other words), or a row naming
+no goal of a spec and no cell or item of the statement of work are each a
+failure.
 """
 import argparse
+import importlib.util
 import re
 import sys
 from pathlib import Path
@@ -42,7 +61,7 @@ import report  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 TYP_LIB = ROOT / "lib" / "setro_typ_1p20V_27C.lib"
 REPORTS = ROOT / "reports"
-HEADER = "figure\tgoal\tmeasured\twhere"
+HEADER = "figure or item\tgoal\tmeasured\twhere"
 LIB_WHERE = f"{TYP_LIB.relative_to(ROOT)} (typ 1.20 V 27 C, slew 18.6 ps, load 1 fF)"
 FROM_LIB = ("cell_rise_typ_ps", "cell_fall_typ_ps", "rise_fall_skew_pct")
 FROM_REPORT = ("delay_per_area_vs_kit", "teval_loss_typ_ps", "arc_delay_vs_kit", "rail_delay_match_typ_ps")
@@ -53,6 +72,15 @@ FROM_LEAK = {"leak_ned_pct": "NED", "leak_nsd_pct": "NSD"}
 LEAK_RUN = "-mf 1,2,3,4 -corner typ -temp 27"
 PROJECT = ROOT / "project.tcl"
 CI_TIME = "ci_time.md"
+SIGNOFF = ROOT / "reports" / "signoff.md"
+CELLS_DIR = ROOT / "cells"
+BUILT = "built and signed off"
+SIGNOFF_RUN = "make test, then make signoff"
+
+# scripts/signoff.py by path, under its own name: tests/signoff.py (the records) is "signoff"
+_spec = importlib.util.spec_from_file_location("signoff_table", ROOT / "scripts" / "signoff.py")
+signoff_table = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(signoff_table)
 
 
 class Unmeasured(SystemExit):
@@ -244,6 +272,54 @@ def figures(reports=REPORTS):
     return rows
 
 
+def read_signoff(path):
+    """The sign-off record (scripts/signoff.py parse) of path; unreadable is an error."""
+    f = Path(path)
+    if not f.is_file():
+        fail("project", f"no {report.show(f)}: the record of what is built ({SIGNOFF_RUN})")
+    try:
+        return signoff_table.parse(f.read_text())
+    except ValueError as e:
+        fail("project", f"{report.show(f)} does not read: {e} ({SIGNOFF_RUN})")
+
+
+def sow_rows(signoff=SIGNOFF, cells_dir=CELLS_DIR, project=PROJECT):
+    """Rows (name, goal, measured, built, where) for every cell and item of the
+    statement of work (project.tcl), in its order, decided from the sign-off record.
+    A row of its item table that project.tcl does not name, or that another test
+    than the item's gate proved, is an error."""
+    so = read_signoff(signoff)
+    cells, items = cellspec.statement_of_work(project)
+    src = report.show(Path(signoff))
+    stray = sorted(set(so["items"]) - set(items))
+    if stray:
+        fail("project", f"{src}: item table names {', '.join(stray)}: project.tcl names no such item")
+    rows = []
+    for name, c in cells.items():
+        d = Path(cells_dir) / name
+        folder = (d / f"{name}.mag").is_file() and (d / "spec.tcl").is_file()
+        row = so["cells"].get(name)
+        missing = [g for g, v in (row or {}).items() if v == "missing"]
+        sow = f"statement of work, {c['section']}: {c['what']}"
+        if not folder:
+            got, where = "absent", f"{src} ({'a row, but cells/ has no folder' if row else 'no row'}; {sow})"
+        elif row is None:
+            got, where = "not signed off: no row", f"{src} (no row; {sow})"
+        elif missing:
+            got, where = f"not signed off: {', '.join(missing)}", f"{src} (its row; {sow})"
+        else:
+            got, where = BUILT, f"{src} (its row; {sow})"
+        rows.append((name, BUILT, got, got == BUILT, where))
+    for name, it in items.items():
+        row = so["items"].get(name)
+        if row and not signoff_table.gate_named(row[0], it["gate"]):
+            fail("project", f"{src}: item {name} proved by {row[0]}, project.tcl names {it['gate']}")
+        sow = f"statement of work, {it['section']}: {it['what']}; proved by {it['gate']}"
+        rows.append((name, BUILT, BUILT if row else "absent", bool(row),
+                     f"{src} ({'its row' if row else 'no row'}; {sow})"))
+    return rows
+
+
 def read_list(path):
     rows = {}
     for line in Path(path).read_text().splitlines():
@@ -256,8 +332,9 @@ def read_list(path):
     return rows
 
 
-def check(listed, rows):
-    """Misses of the list against the measurements."""
+def check(listed, rows, items=()):
+    """Misses of the list against the measurements (rows, of figures()) and what is
+    built (items, of sow_rows())."""
     miss = []
     for cell, name, goal, v, ok, _ in rows:
         key = f"{cell}.{name}"
@@ -274,18 +351,27 @@ def check(listed, rows):
                 continue
             if abs(lv - v) > 0.01 * abs(v):
                 miss.append(f"{key}: listed as {lv:.4g}, measured {v:.4g}")
-    known = {f"{r[0]}.{r[1]}" for r in rows}
+    for name, _, got, built, _ in items:
+        if built and name in listed:
+            miss.append(f"{name} is built ({got}) but listed as not built")
+        elif not built and name not in listed:
+            miss.append(f"{name} is not built ({got}) and missing from the list")
+        elif not built and listed[name][2] != got:
+            miss.append(f"{name}: listed as '{listed[name][2]}', measured '{got}'")
+    known = {f"{r[0]}.{r[1]}" for r in rows} | {r[0] for r in items}
     for key in listed:
         if key not in known:
-            miss.append(f"{key}: listed but no spec names this goal")
+            miss.append(f"{key}: listed but names no goal of a spec and no cell or item of the "
+                        "statement of work (project.tcl)")
     return miss
 
 
-def render(rows):
+def render(rows, items=()):
     lines = [HEADER]
     for cell, name, goal, v, ok, where in rows:
         if not ok:
             lines.append(f"{cell}.{name}\t{goal}\t{v:.4g}\t{where}")
+    lines += [f"{name}\t{goal}\t{got}\t{where}" for name, goal, got, built, where in items if not built]
     return "\n".join(lines) + "\n"
 
 
@@ -294,21 +380,30 @@ def main():
     ap.add_argument("--write", action="store_true")
     ap.add_argument("--list", default=str(ROOT / "unmet.tsv"))
     ap.add_argument("--reports", default=str(REPORTS))
+    ap.add_argument("--signoff", default=str(SIGNOFF))
+    ap.add_argument("--cells", default=str(CELLS_DIR))
     a = ap.parse_args()
     try:
         rows = figures(a.reports)
+        items = sow_rows(a.signoff, a.cells)
     except cellspec.SpecError as e:
         sys.exit(f"unmet: error: {e}")
     if a.write:
-        Path(a.list).write_text(render(rows))
+        Path(a.list).write_text(render(rows, items))
     listed = read_list(a.list)
-    print(f"Unmet list ({Path(a.list).name}): {len(listed)} figure(s) not yet met")
+    names = {r[0] for r in items}
+    n_items = sum(k in names for k in listed)
+    print(f"Unmet list ({Path(a.list).name}): {len(listed) - n_items} figure(s) not yet met, "
+          f"{n_items} item(s) of the statement of work not yet built")
     for cols in listed.values():
         print("  " + "  |  ".join(cols))
     print(f"Goals measured: {len(rows)}; met: {sum(r[4] for r in rows)}")
     for cell, name, goal, v, ok, _ in rows:
         print(f"  {'met  ' if ok else 'UNMET'} {cell}.{name} = {v:.4g} (goal {goal})")
-    miss = check(listed, rows)
+    print(f"Cells and items of the statement of work (project.tcl): {len(items)}; built: {sum(r[3] for r in items)}")
+    for name, _, got, built, _ in items:
+        print(f"  {'built    ' if built else 'NOT BUILT'} {name}" + ("" if built else f" ({got})"))
+    miss = check(listed, rows, items)
     for m in miss:
         print(f"unmet: FAIL: {m}")
     sys.exit(1 if miss else 0)

@@ -1,20 +1,31 @@
 #!/usr/bin/env python3
 """reports/signoff.md: a row per cell, a column per gate, each with its key figure,
-from the records the gate tests of one run left (tests/signoff.py).
+and a row per item of the statement of work (project.tcl items) a test proved,
+from the records the tests of one run left (tests/signoff.py), under the run
+line (checks/runline.py) of that run: its command and commit.
 
-    python3 scripts/signoff.py [--records DIR] [--out F]     write the table
-    python3 scripts/signoff.py --check [--records DIR]       write this run's table beside the
+    python3 scripts/signoff.py [--records DIR] [--out F]     write the tables
+    python3 scripts/signoff.py --check [--records DIR]       write this run's tables beside the
                                                              records, compare with reports/signoff.md
+    python3 scripts/signoff.py --records DIR --cells-from F  a run of some tests only: the cell
+                                                             table's gate figures carried from the
+                                                             sign-off F of an earlier run, and said so
 
 A gate that left no record for a cell did not pass on it (or did not run): its
-cell shows "missing", and --check fails. --check also fails on any cell or
-figure that differs from the committed table: a figure that moved is either a
-change to commit (`make signoff`) or a fault.
+cell shows "missing", and --check fails. An item is in its table only when a
+test recorded it: the test project.tcl names as its gate, else the records fail.
+--check also fails on any cell, item or figure that differs from the committed
+tables (the commit of the run line aside: a fresh run is on another commit): a
+figure that moved is either a change to commit (`make signoff`) or a fault.
+Records of more than one run, a record without its run line, or a damaged
+record fail too. parse() reads the tables back (checks/unmet.py decides from
+them what is built); anything it cannot read is an error.
 """
 import argparse
 import difflib
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -22,6 +33,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "checks"))
 import cellspec  # noqa: E402
 import libcompare  # noqa: E402
+import runline  # noqa: E402
 
 RUN = Path(os.environ.get("SETRO_TEST_RUN") or ROOT / "run" / "tests").resolve()
 OUT = ROOT / "reports" / "signoff.md"
@@ -42,17 +54,68 @@ GATES = [
     ("block_sta", "routed block, STA"),
 ]
 TYP_LIB = ROOT / "lib" / "setro_typ_1p20V_27C.lib"
+PROJECT = ROOT / "project.tcl"
+CELL_HEAD = "| cell | " + " | ".join(h for _, h in GATES) + " | area | delay |"
+ITEMS_TITLE = "## Items of the statement of work"
+ITEM_HEAD = "| item | gate | figure |"
+
+
+def load_record(f, keys):
+    """One record's fields; a record not of JSON, without a field, with a figure
+    that would break its table row, or without a run line is a SystemExit."""
+    try:
+        r = json.loads(f.read_text())
+        vals = {k: r[k] for k in keys}
+    except (ValueError, KeyError, TypeError):
+        raise SystemExit(f"signoff: error: damaged record {f} (want the fields {', '.join(keys)})")
+    if any(not isinstance(v, str) or "|" in v or "\n" in v for v in vals.values()):
+        raise SystemExit(f"signoff: error: record {f}: a field that is not one line of text without '|'")
+    if len(runline.find(vals["run"])) != 1:
+        raise SystemExit(f"signoff: error: record {f}: its run is not a run line: {vals['run']!r}")
+    return vals
 
 
 def read_records(folder):
-    recs = {}
+    """({(cell, gate): figure}, {item: [(part, gate, figure)]}, {run line}) of a run's records."""
+    recs, items, runs = {}, {}, set()
     for f in sorted(Path(folder).glob("*.json")):
-        try:
-            r = json.loads(f.read_text())
-            recs[(r["cell"], r["gate"])] = r["figure"]
-        except (ValueError, KeyError):
-            raise SystemExit(f"signoff: error: damaged record {f}")
-    return recs
+        r = load_record(f, ("cell", "gate", "figure", "run"))
+        recs[(r["cell"], r["gate"])] = r["figure"]
+        runs.add(r["run"])
+    for f in sorted((Path(folder) / "items").glob("*.json")):
+        r = load_record(f, ("item", "part", "gate", "figure", "run"))
+        items.setdefault(r["item"], []).append((r["part"], r["gate"], r["figure"]))
+        runs.add(r["run"])
+    return recs, items, runs
+
+
+def test_of(node):
+    """A recorded test node without its parameters (tests/FILE::TEST)."""
+    return re.sub(r"\[.*\]$", "", node)
+
+
+def gate_named(node, gate):
+    """Whether a recorded test is the gate project.tcl names (a file, or FILE::TEST)."""
+    return test_of(node) == gate or test_of(node).startswith(gate + "::")
+
+
+def item_rows(items, known):
+    """([(item, gate, figure)] in project.tcl's order, [problem]): a record of an item
+    project.tcl does not name, or from another test than the item's gate, is a problem."""
+    rows, bad = [], []
+    bad += [f"records of item {i}: project.tcl names no such item" for i in sorted(set(items) - set(known))]
+    for name, it in known.items():
+        recs = sorted(items.get(name, []))
+        if not recs:
+            continue
+        wrong = [g or "no test" for _, g, _ in recs if not gate_named(g, it["gate"])]
+        if wrong:
+            bad.append(f"item {name} recorded by {', '.join(sorted(set(wrong)))}, not by its gate {it['gate']}")
+            continue
+        gate = ", ".join(dict.fromkeys(test_of(g) for _, g, _ in recs))
+        fig = recs[0][2] if [p for p, _, _ in recs] == [""] else "; ".join(f"{p}: {f}" for p, _, f in recs)
+        rows.append((name, gate, fig))
+    return rows, bad
 
 
 def first_value(table):
@@ -99,13 +162,18 @@ def ps(v):
     return "missing" if v is None else f"{v * 1000:.1f} ps"
 
 
-def table(recs, cells):
-    lines = ["# Sign-off", "",
-             "Written by `python3 scripts/signoff.py` from the gate tests of one `make test` run",
+def table(recs, cells, items, run, carried=None):
+    """The sign-off text: the run line, the cell table (cells: every cell under cells/),
+    the timing checks, the item table (items: item_rows, those a test recorded);
+    carried: the file the cell table's gate figures were taken from (--cells-from)."""
+    lines = ["# Sign-off", "", run, "",
+             "Written by `python3 scripts/signoff.py` from the records of the tests of that run",
              "(each passing gate records its key figure); CI compares a fresh run with this file.",
+             *([f"The cell table's gate figures are not this run's: carried from the sign-off of an earlier run",
+                f"(`--cells-from {carried}`)."] if carried else []),
              "Area and delay (the slowest arc at typ, 18.6 ps, 1 fF) are read from the committed",
              f"`{os.path.relpath(TYP_LIB, ROOT)}`.",
-             "", "| cell | " + " | ".join(h for _, h in GATES) + " | area | delay |",
+             "", CELL_HEAD,
              "| --- | " + " | ".join("---" for _ in GATES) + " | --- | --- |"]
     lib = libcompare.read(TYP_LIB)
     for c in cells:
@@ -118,7 +186,70 @@ def table(recs, cells):
                   "pin's rise and fall):", "", "| cell | pin | related pin | check | rise | fall |",
                   "| --- | --- | --- | --- | --- | --- |"]
         lines += [f"| {c} | {pin} | {rel} | {typ} | {ps(r)} | {ps(f)} |" for c, (pin, rel, typ, r, f) in checks]
+    lines += ["", ITEMS_TITLE, "",
+              "Each item of project.tcl's statement of work (not a cell) that a test of this run proved:",
+              "the test (the gate project.tcl names) and the key figure it recorded.", "",
+              ITEM_HEAD, "| --- | --- | --- |"]
+    lines += [f"| {i} | {g} | {f} |" for i, g, f in items]
     return "\n".join(lines) + "\n"
+
+
+def cells_of(line):
+    return [x.strip() for x in line.strip().strip("|").split("|")]
+
+
+def rows_of(lines, head, start=0):
+    """The rows (lists of cells) of the one table with this header line at or after
+    start, up to the first empty line; ValueError for no such table, two, a header
+    without its --- line, or a row that is not one of the header's width."""
+    at = [i for i, ln in enumerate(lines) if ln == head and i >= start]
+    if len(at) != 1:
+        raise ValueError(f"{len(at)} tables with the header {head}" if at else f"no table with the header {head}")
+    n = len(cells_of(head))
+    if at[0] + 1 >= len(lines) or cells_of(lines[at[0] + 1]) != ["---"] * n:
+        raise ValueError(f"the table {head} has no --- line under its header")
+    rows = []
+    for ln in lines[at[0] + 2:]:
+        if not ln.strip():
+            break
+        c = cells_of(ln)
+        if not (ln.startswith("|") and ln.endswith("|")) or len(c) != n or not all(c):
+            raise ValueError(f"not a row of {n} filled cells in the table {head}: {ln}")
+        rows.append(c)
+    return rows
+
+
+def parse(text):
+    """{"run": (command, commit, dirty), "cells": {cell: {gate: figure}},
+    "items": {item: (gate, figure)}} of a sign-off text this script writes;
+    ValueError for a text without one run line, either table, or with a row of it
+    damaged or twice."""
+    runs = runline.find(text)
+    if len(runs) != 1:
+        raise ValueError(f"{len(runs)} run lines, want one" if runs else "no run line (Run: `COMMAND` on commit C.)")
+    lines = text.splitlines()
+    out = {"run": runs[0], "cells": {}, "items": {}}
+    for c in rows_of(lines, CELL_HEAD):
+        if c[0] in out["cells"]:
+            raise ValueError(f"cell {c[0]} twice in the cell table")
+        out["cells"][c[0]] = dict(zip([g for g, _ in GATES] + ["area", "delay"], c[1:]))
+    if ITEMS_TITLE not in lines:
+        raise ValueError(f"no section '{ITEMS_TITLE}'")
+    for i, g, f in rows_of(lines, ITEM_HEAD, lines.index(ITEMS_TITLE)):
+        if i in out["items"]:
+            raise ValueError(f"item {i} twice in the item table")
+        out["items"][i] = (g, f)
+    return out
+
+
+def carried_cells(path):
+    """{(cell, gate): figure} of the cell table of an earlier sign-off file (its run
+    line and item table, which it may predate, not read); a missing gate left out."""
+    try:
+        rows = rows_of(Path(path).read_text().splitlines(), CELL_HEAD)
+    except (OSError, ValueError) as e:
+        raise SystemExit(f"signoff: error: --cells-from {path}: {e}")
+    return {(c[0], g): v for c in rows for (g, _), v in zip(GATES, c[1:]) if v != "missing"}
 
 
 def main(argv=None):
@@ -126,12 +257,30 @@ def main(argv=None):
     ap.add_argument("--records", default=str(RUN / "signoff"))
     ap.add_argument("--out", default=str(OUT))
     ap.add_argument("--check", action="store_true")
+    ap.add_argument("--cells-from", help="take the cell table's gate figures from this earlier sign-off file")
     a = ap.parse_args(argv)
+    if a.check and a.cells_from:
+        print("signoff: FAIL: --check compares one run's own records: no --cells-from")
+        return 1
     if not Path(a.records).is_dir():
         print(f"signoff: FAIL: no records in {a.records}: run the tests first (make test)")
         return 1
-    text = table(read_records(a.records), cellspec.cells())
-    missing = text.count("| missing")
+    recs, items, runs = read_records(a.records)
+    bad = [] if len(runs) == 1 else [
+        f"records of {len(runs)} runs, want one: " + " / ".join(sorted(runs)) if runs else
+        f"no records in {a.records}: run the tests first (make test)"]
+    rows, bad_items = item_rows(items, cellspec.statement_of_work(PROJECT)[1])
+    for m in bad + bad_items:
+        print(f"signoff: FAIL: {m}")
+    if bad or bad_items:
+        return 1
+    carried = None
+    if a.cells_from:
+        recs = carried_cells(a.cells_from)
+        carried = os.path.relpath(Path(a.cells_from).resolve(), ROOT)
+    text = table(recs, cellspec.cells(), rows, next(iter(runs)), carried)
+    # what checks/unmet.py reads must read back
+    missing = sum(v == "missing" for r in parse(text)["cells"].values() for v in r.values())
     if not a.check:
         tmp = Path(a.out).with_suffix(".tmp")
         tmp.write_text(text)
@@ -145,8 +294,9 @@ def main(argv=None):
     print(text, end="")
     if missing:
         print(f"signoff: FAIL: {missing} gate result(s) missing (a gate did not pass or did not run)")
-    if old != text:
-        diff = difflib.unified_diff(old.splitlines(), text.splitlines(), str(ref), "this run", lineterm="")
+    if not runline.same(old, text):
+        diff = difflib.unified_diff(runline.masked(old).splitlines(), runline.masked(text).splitlines(),
+                                    str(ref), "this run", lineterm="")
         print("\n".join(diff))
         print(f"signoff: FAIL: this run differs from the committed {ref.name}")
         return 1

@@ -1,10 +1,16 @@
-"""scripts/signoff.py: the sign-off table from a run's gate records, compared with
-the committed reports/signoff.md. The comparison of this run's own records runs
-after pytest (make test); here the comparison itself is shown to catch a moved
-figure and a gate that left no record, on records made in the run folder."""
+"""scripts/signoff.py: the sign-off tables from a run's records (a row per cell, a
+column per gate; a row per item of the statement of work a test proved), under
+the run line of that run, compared with the committed reports/signoff.md. The
+comparison of this run's own records runs after pytest (make test); here the
+comparison itself is shown to catch a moved figure, a gate that left no record,
+an item gone, a record of another run, of another gate or of no known item, and
+a damaged sign-off text, on records made in the run folder."""
 import importlib.util
 import json
 
+import pytest
+
+import signoff as records   # tests/signoff.py: the recorders
 from conftest import CELLS, ROOT
 
 # scripts/signoff.py by path: tests/signoff.py (the records) has the same name
@@ -13,11 +19,37 @@ signoff = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(signoff)
 
 
-def write_records(folder, figure="ok"):
+# Run lines of two runs of one command on two commits, and one of another command.
+RUN_A = "Run: `make test` on commit 0123456789ab."
+RUN_B = "Run: `make test` on commit ba9876543210 with uncommitted changes to tests/test_x.py."
+RUN_OTHER = "Run: `python3 -m pytest tests/test_leak.py` on commit 0123456789ab."
+# Items of project.tcl and the tests that prove them (its gate), as a run records them.
+CORNERS = ("make_corners", "tests/test_corners.py::test_corner_files")
+LEAK = ("leak_bench", "tests/test_leak.py::test_report_current")
+
+
+def write_records(folder, figure="ok", run=RUN_A):
     folder.mkdir(parents=True, exist_ok=True)
     for c in CELLS:
         for g, _ in signoff.GATES:
-            (folder / f"{c}.{g}.json").write_text(json.dumps({"cell": c, "gate": g, "figure": figure}))
+            (folder / f"{c}.{g}.json").write_text(json.dumps({"cell": c, "gate": g, "figure": figure, "run": run}))
+    return folder
+
+
+def write_item(folder, item, gate, figure, part="", run=RUN_A):
+    """An item record as tests/signoff.py record_item writes it (gate: the test node)."""
+    (folder / "items").mkdir(parents=True, exist_ok=True)
+    f = folder / "items" / (item + (f"--{part}" if part else "") + ".json")
+    f.write_text(json.dumps({"item": item, "part": part, "gate": gate, "figure": figure, "run": run}))
+    return f
+
+
+def with_items(folder, run=RUN_A):
+    """Cell records and two items: one recorded once, one per cell (parts)."""
+    write_records(folder, run=run)
+    write_item(folder, CORNERS[0], CORNERS[1], "12 files", run=run)
+    for c in CELLS[:2]:
+        write_item(folder, LEAK[0], f"{LEAK[1]}[{c}]", "NED 1.0 %", part=c, run=run)
     return folder
 
 
@@ -41,7 +73,7 @@ def test_moved_figure_fails(rundir, capsys):
     out = rundir / "signoff.md"
     assert run("--records", recs, "--out", out) == 0
     c, g = CELLS[-1], signoff.GATES[0][0]
-    (recs / f"{c}.{g}.json").write_text(json.dumps({"cell": c, "gate": g, "figure": "1 marker"}))
+    (recs / f"{c}.{g}.json").write_text(json.dumps({"cell": c, "gate": g, "figure": "1 marker", "run": RUN_A}))
     assert run("--check", "--records", recs, "--out", out) == 1
     assert "differs from the committed" in capsys.readouterr().out
     print(f"signoff: {c} {g} figure moved: caught")
@@ -101,7 +133,7 @@ def test_moved_timing_check_fails(rundir, capsys, monkeypatch):
     recs = rundir / "recs"
     recs.mkdir()
     for g, _ in signoff.GATES:
-        (recs / f"acell.{g}.json").write_text(json.dumps({"cell": "acell", "gate": g, "figure": "ok"}))
+        (recs / f"acell.{g}.json").write_text(json.dumps({"cell": "acell", "gate": g, "figure": "ok", "run": RUN_A}))
     out = rundir / "signoff.md"
     assert run("--records", recs, "--out", out) == 0
     assert "| acell | A | CK | non_seq_setup_rising | 500.0 ps | 20.0 ps |" in out.read_text()
@@ -110,3 +142,181 @@ def test_moved_timing_check_fails(rundir, capsys, monkeypatch):
     assert run("--check", "--records", recs, "--out", out) == 1
     assert "differs from the committed" in capsys.readouterr().out
     print("sign-off: a setup time moved by 0.1 ps: caught")
+
+
+# --- the item table and the run line ---------------------------------------------
+
+def test_item_table_and_run_line(rundir):
+    """Each recorded item a row (its gate without parameters; parts joined, per cell);
+    the run line the records'; parse() reads back what was written."""
+    recs = with_items(rundir / "recs")
+    out = rundir / "signoff.md"
+    assert run("--records", recs, "--out", out) == 0
+    so = signoff.parse(out.read_text())
+    assert so["run"][:2] == ("make test", "0123456789ab")
+    assert so["items"] == {CORNERS[0]: (CORNERS[1], "12 files"),
+                           LEAK[0]: (LEAK[1], "; ".join(f"{c}: NED 1.0 %" for c in CELLS[:2]))}
+    assert sorted(so["cells"]) == sorted(signoff.cellspec.cells())
+    assert all(v == "ok" for g, v in so["cells"][CELLS[0]].items() if g not in ("area", "delay"))
+    print(f"sign-off: {len(so['items'])} items, run line {RUN_A}")
+
+
+def test_fresh_run_on_another_commit_equals(rundir, capsys):
+    """--check reads the run lines apart from the commit: the same records of a run on
+    another commit (with uncommitted changes) pass; of another command fail."""
+    out = rundir / "signoff.md"
+    assert run("--records", with_items(rundir / "a"), "--out", out) == 0
+    assert run("--check", "--records", with_items(rundir / "b", run=RUN_B), "--out", out) == 0
+    assert run("--check", "--records", with_items(rundir / "c", run=RUN_OTHER), "--out", out) == 1
+    assert "differs from the committed" in capsys.readouterr().out
+    print("sign-off: another commit equals; another command differs: caught")
+
+
+@pytest.mark.parametrize("case", ["item gone", "item figure moved", "item part gone"])
+def test_item_changes_fail_check(rundir, capsys, case):
+    recs = with_items(rundir / "recs")
+    out = rundir / "signoff.md"
+    assert run("--records", recs, "--out", out) == 0
+    if case == "item gone":
+        (recs / "items" / f"{CORNERS[0]}.json").unlink()
+    elif case == "item figure moved":
+        write_item(recs, CORNERS[0], CORNERS[1], "11 files")
+    else:
+        (recs / "items" / f"{LEAK[0]}--{CELLS[0]}.json").unlink()
+    assert run("--check", "--records", recs, "--out", out) == 1
+    assert "differs from the committed" in capsys.readouterr().out
+    print(f"sign-off: {case}: caught")
+
+
+@pytest.mark.parametrize("case", ["unknown item", "another gate", "no test", "two runs", "no run line",
+                                  "run not a run line", "figure with a bar", "not json"])
+def test_bad_records_fail(rundir, capsys, case):
+    """Records that cannot make a true table: each fails, none written over the output."""
+    recs = with_items(rundir / "recs")
+    if case == "unknown item":
+        write_item(recs, "chip.nosuch", CORNERS[1], "x")
+    elif case == "another gate":
+        write_item(recs, CORNERS[0], "tests/test_leak.py::test_recompute", "12 files")
+    elif case == "no test":
+        write_item(recs, CORNERS[0], "", "12 files")
+    elif case == "two runs":
+        write_item(recs, CORNERS[0], CORNERS[1], "12 files", run=RUN_B)
+    elif case == "no run line":
+        f = recs / f"{CELLS[0]}.drc.json"
+        f.write_text(json.dumps({k: v for k, v in json.loads(f.read_text()).items() if k != "run"}))
+    elif case == "run not a run line":
+        write_item(recs, CORNERS[0], CORNERS[1], "12 files", run="make test")
+    elif case == "figure with a bar":
+        write_item(recs, CORNERS[0], CORNERS[1], "12 | 13 files")
+    else:
+        (recs / "items" / f"{CORNERS[0]}.json").write_text("{not json")
+    out = rundir / "signoff.md"
+    out.write_text("earlier\n")
+    try:
+        rc = run("--records", recs, "--out", out)
+    except SystemExit as e:
+        rc = str(e)
+    assert rc not in (0, None) and out.read_text() == "earlier\n", rc
+    print(f"sign-off: {case}: {rc if isinstance(rc, str) else capsys.readouterr().out.strip().splitlines()[-1]}")
+
+
+def damaged(text, case):
+    """The sign-off text damaged one way (each must fail parse())."""
+    lines = text.splitlines()
+    if case == "run line missing":
+        return "\n".join(l for l in lines if not l.startswith("Run: "))
+    if case == "two run lines":
+        return text.replace("\n\nWritten by", f"\n{RUN_B}\n\nWritten by", 1)
+    if case == "item table removed":
+        return "\n".join(lines[:lines.index(signoff.ITEMS_TITLE)])
+    if case == "item section title changed":
+        return text.replace(signoff.ITEMS_TITLE, "## Items")
+    if case == "item header garbled":
+        return text.replace(signoff.ITEM_HEAD, "| item | figure |")
+    if case == "item row garbled":
+        return text.replace(f"| {CORNERS[0]} | {CORNERS[1]} |", f"| {CORNERS[0]} {CORNERS[1]} |")
+    if case == "item row twice":
+        row = next(l for l in lines if l.startswith(f"| {CORNERS[0]} |"))
+        return text.replace(row, row + "\n" + row)
+    if case == "cell table removed":
+        return text.replace(signoff.CELL_HEAD, "| cell | DRC |")
+    if case == "cell row garbled":
+        return text.replace(f"| {CELLS[0]} | ok | ok |", f"| {CELLS[0]} | ok |")
+    raise AssertionError(case)
+
+
+DAMAGES = ["run line missing", "two run lines", "item table removed", "item section title changed",
+           "item header garbled", "item row garbled", "item row twice", "cell table removed", "cell row garbled"]
+
+
+@pytest.mark.parametrize("case", DAMAGES)
+def test_damaged_text_does_not_parse(rundir, case):
+    recs = with_items(rundir / "recs")
+    out = rundir / "signoff.md"
+    assert run("--records", recs, "--out", out) == 0
+    text = out.read_text()
+    bad = damaged(text, case)
+    assert bad != text, case
+    with pytest.raises(ValueError) as e:
+        signoff.parse(bad)
+    print(f"sign-off text with {case}: {e.value}")
+
+
+def test_cells_from_an_earlier_signoff(rundir, capsys):
+    """A run of some tests only: the cell table's gate figures carried from an earlier
+    sign-off (one without a run line or item table will do), said so in the text;
+    --check never takes them."""
+    out = rundir / "signoff.md"
+    assert run("--records", with_items(rundir / "full", run=RUN_B), "--out", out) == 0
+    so = signoff.parse(out.read_text())
+    earlier = rundir / "earlier.md"
+    earlier.write_text("\n".join(l for l in out.read_text().splitlines() if not l.startswith("Run: ")))
+    part = rundir / "part"
+    write_item(part, CORNERS[0], CORNERS[1], "12 files", run=RUN_OTHER)
+    new = rundir / "new.md"
+    assert run("--records", part, "--out", new, "--cells-from", earlier) == 0
+    got = signoff.parse(new.read_text())
+    assert got["cells"] == so["cells"] and got["items"] == {CORNERS[0]: (CORNERS[1], "12 files")}
+    assert got["run"][0] == "python3 -m pytest tests/test_leak.py" and "carried from" in new.read_text()
+    assert run("--check", "--records", part, "--out", new, "--cells-from", earlier) == 1
+    print("sign-off: the cell table carried from an earlier sign-off, and said so")
+
+
+# --- the recorders (tests/signoff.py) ------------------------------------------------
+
+@pytest.fixture
+def recorder(rundir, monkeypatch):
+    """tests/signoff.py writing into this test's run folder."""
+    monkeypatch.setattr(records, "RECORDS", rundir / "recs")
+    monkeypatch.setattr(records, "ITEMS", rundir / "recs" / "items")
+    return rundir / "recs"
+
+
+def test_record_item_names_its_test(recorder, monkeypatch):
+    """record_item writes the running test as the gate and this run's line; a record
+    from a test other than the item's gate fails the table."""
+    monkeypatch.setenv("PYTEST_CURRENT_TEST", "test_corners.py::test_corner_files (call)")
+    records.record_item(CORNERS[0], "12 files")
+    r = json.loads((recorder / "items" / f"{CORNERS[0]}.json").read_text())
+    assert r["gate"] == CORNERS[1] and r["figure"] == "12 files" and r["run"] == records.run_line()
+    assert len(signoff.runline.find(r["run"])) == 1
+    monkeypatch.setenv("PYTEST_CURRENT_TEST", "tests/test_leak.py::test_recompute[x] (call)")
+    records.record_item(CORNERS[0], "12 files")
+    assert signoff.item_rows(signoff.read_records(recorder)[1], {CORNERS[0]: {"gate": CORNERS[1]}})[1]
+    print(f"record_item: gate {r['gate']}, {r['run']}")
+
+
+def test_record_case_records_the_planted_fault(recorder, monkeypatch):
+    """A case row of a planted fault of project.tcl, caught, records the fault's item;
+    the same row expected to pass, or any other row, records nothing."""
+    monkeypatch.setenv("PYTEST_CURRENT_TEST", "tests/test_cell_cases.py::test_case[x] (call)")
+    _, items = signoff.cellspec.statement_of_work(signoff.PROJECT)
+    name, it = next((n, i) for n, i in items.items() if "case" in i)
+    cell, file, gate = it["case"]
+    records.record_case({"cell": cell, "file": file, "gate": gate, "expect": "pass"}, "passes")
+    records.record_case({"cell": cell, "file": "other.mag", "gate": gate, "expect": "fail"}, "caught")
+    assert not (recorder / "items").exists()
+    records.record_case({"cell": cell, "file": file, "gate": gate, "expect": "fail"}, "unlike the model")
+    r = json.loads((recorder / "items" / f"{name}.json").read_text())
+    assert r["item"] == name and f"{cell}/{file}" in r["figure"] and signoff.gate_named(r["gate"], it["gate"])
+    print(f"record_case: {name}: {r['figure']}")

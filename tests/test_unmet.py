@@ -2,8 +2,13 @@
 unmet.tsv with its measured value; only the named figures are measured; goals
 against the kit, the t_eval and rail delay match goals come from the committed
 report (like for like), a decoder's resolution from the TEL chain's margin
-report; damaged lists and reports fail. CI prints the list."""
+report; damaged lists and reports fail. Every cell and item of the statement of
+work (project.tcl) not built is a row too, built read from reports/signoff.md: a
+cell's folder removed, a planned cell's folder without every gate signed off, an
+item's sign-off row removed each put a row on the list; a list that says
+otherwise fails, and a sign-off that does not read is an error. CI prints the list."""
 import re
+import shutil
 import subprocess
 import sys
 
@@ -426,3 +431,212 @@ def test_ci_time_missing_is_a_clear_error(rundir):
     p = run_unmet("--reports", rep)
     assert p.returncode != 0 and unmet.CI_TIME in (p.stdout + p.stderr), p.stdout + p.stderr
     print("reports/ci_time.md without a total, or missing: a clear error")
+
+
+# ------------------------------------------------------------ the statement of work (project.tcl cells and items)
+
+SOW_CELLS, SOW_ITEMS = cellspec.statement_of_work(unmet.PROJECT)
+BUILT = unmet.BUILT
+
+
+def signoff_text():
+    f = ROOT / "reports" / "signoff.md"
+    assert f.is_file(), "no reports/signoff.md: make test, then make signoff"
+    return f.read_text()
+
+
+def test_statement_of_work_named():
+    """project.tcl names the 18 cells (every cell under cells/ among them) and every
+    other item: the chip and its parts, the three planted faults each with its case,
+    make corners, the leak bench, the temperature proof and the next-release options.
+    A planted fault whose cell is under cells/ has its case in the cell's manifest."""
+    assert len(SOW_CELLS) == 18 and set(cellspec.cells()) <= set(SOW_CELLS), sorted(SOW_CELLS)
+    sections = {}
+    for name, it in SOW_ITEMS.items():
+        sections.setdefault(it["section"], []).append(name)
+    assert len(sections["The chip"]) == 11 and len(sections["Next release"]) == 3, sections
+    faults = sections["Planted faults"]
+    assert len(faults) == 3 and all(len(SOW_ITEMS[f]["case"]) == 3 for f in faults), faults
+    assert {"make_corners", "leak_bench", "temperature_proof"} <= set(SOW_ITEMS)
+    for f in faults:
+        cell, file, gate = SOW_ITEMS[f]["case"]
+        if (ROOT / "cells" / cell).is_dir():
+            rows = [ln.split("\t") for ln in (ROOT / "tests" / "cases" / cell / "cases.tsv").read_text().splitlines()]
+            assert any(r[:3] == [file, gate, "fail"] for r in rows), f"{f}: no fail row {file} {gate} for {cell}"
+    print(f"{len(SOW_CELLS)} cells, {len(SOW_ITEMS)} items: " + "; ".join(f"{k}: {len(v)}" for k, v in sections.items()))
+
+
+def test_built_is_read_from_signoff():
+    """A cell is built with its folder and a sign-off row without "missing"; an item
+    with its row in the item table; everything else measures as not built."""
+    so = unmet.signoff_table.parse(signoff_text())
+    rows = unmet.sow_rows()
+    assert [r[0] for r in rows] == list(SOW_CELLS) + list(SOW_ITEMS)
+    for name, goal, got, built, where in rows:
+        assert goal == BUILT and where.startswith("reports/signoff.md (")
+        if name in SOW_CELLS:
+            row = so["cells"].get(name)
+            want = (ROOT / "cells" / name).is_dir() and row is not None and "missing" not in row.values()
+        else:
+            want = name in so["items"]
+        assert built == want and (got == BUILT) == built, (name, got)
+    print(f"built: {', '.join(r[0] for r in rows if r[3])}")
+
+
+def repo_copy(dst):
+    """The repo's tracked files (as they stand) copied into dst."""
+    p = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    for f in p.stdout.split("\0"):
+        if f and (ROOT / f).is_file():
+            (dst / f).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(ROOT / f, dst / f)
+    return dst
+
+
+def test_removed_cell_folder_goes_on_the_list(rundir):
+    """In a copy of the repo, a built cell's folder removed: its row ("absent") is
+    missing from the list, which fails; --write adds it and the list passes."""
+    cell = next(r[0] for r in unmet.sow_rows() if r[3] and r[0] in SOW_CELLS)
+    repo = repo_copy(rundir / "repo")
+    shutil.rmtree(repo / "cells" / cell)
+    run = [sys.executable, str(repo / "checks" / "unmet.py")]
+    p = subprocess.run(run, capture_output=True, text=True)
+    assert p.returncode == 1 and f"{cell} is not built (absent) and missing from the list" in p.stdout, \
+        p.stdout + p.stderr
+    p = subprocess.run(run + ["--write"], capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    row = unmet.read_list(repo / "unmet.tsv")[cell]
+    assert row[1:3] == [BUILT, "absent"] and "cells/ has no folder" in row[3], row
+    print(f"{cell} folder removed: listed as {row}")
+
+
+def cells_with(rundir, new):
+    """A cells folder: the repo's cells (linked) and a folder for the planned cell new."""
+    d = rundir / "cells"
+    d.mkdir()
+    for c in cellspec.cells():
+        (d / c).symlink_to(ROOT / "cells" / c)
+    (d / new).mkdir()
+    (d / new / f"{new}.mag").write_text("magic\n")
+    (d / new / "spec.tcl").write_text("return {}\n")
+    return d
+
+
+def signoff_with(rundir, cell=None, missing=(), drop_item=None):
+    """A copy of reports/signoff.md with a cell row for cell (the first row's figures,
+    the gates in missing written "missing"), or an item's row left out."""
+    lines = signoff_text().splitlines()
+    head = lines.index(unmet.signoff_table.CELL_HEAD)
+    gates = [g for g, _ in unmet.signoff_table.GATES] + ["area", "delay"]
+    if cell:
+        c = [x.strip() for x in lines[head + 2].strip().strip("|").split("|")]
+        c = [cell] + ["missing" if g in missing else v for g, v in zip(gates, c[1:])]
+        lines.insert(head + 2, "| " + " | ".join(c) + " |")
+    if drop_item:
+        n = len(lines)
+        lines = [ln for ln in lines if not ln.startswith(f"| {drop_item} |")]
+        assert len(lines) == n - 1, drop_item
+    f = rundir / f"signoff_{cell or drop_item}.md"
+    f.write_text("\n".join(lines) + "\n")
+    return f
+
+
+def planned():
+    """The first planned cell not under cells/."""
+    return next(c for c in SOW_CELLS if not (ROOT / "cells" / c).is_dir())
+
+
+@pytest.mark.parametrize("case,measured", [("no row", "not signed off: no row"),
+                                           ("lvs and function missing", "not signed off: lvs, function"),
+                                           ("every gate passing", BUILT)])
+def test_planned_cell_appears(rundir, case, measured):
+    """A planned cell with a folder: without a sign-off row, or with a gate missing, it
+    stays on the list with what is missing (the committed list's "absent" fails); with
+    every gate passing it is built, and the committed list, listing it, fails."""
+    new = planned()
+    cells = cells_with(rundir, new)
+    so = {"no row": lambda: ROOT / "reports" / "signoff.md",
+          "lvs and function missing": lambda: signoff_with(rundir, new, ("lvs", "function")),
+          "every gate passing": lambda: signoff_with(rundir, new)}[case]()
+    got = next(r for r in unmet.sow_rows(so, cells) if r[0] == new)
+    assert got[2] == measured and got[3] == (measured == BUILT), got
+    p = run_unmet("--cells", cells, "--signoff", so)
+    want = f"{new} is built" if measured == BUILT else f"{new}: listed as 'absent', measured '{measured}'"
+    assert p.returncode == 1 and want in p.stdout, p.stdout + p.stderr
+    lst = rundir / "unmet.tsv"
+    lst.write_text((ROOT / "unmet.tsv").read_text())
+    p = run_unmet("--cells", cells, "--signoff", so, "--list", lst, "--write")
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert (new in unmet.read_list(lst)) == (measured != BUILT)
+    print(f"{new} with a folder, sign-off {case}: {measured}")
+
+
+def test_item_row_removed_goes_on_the_list(rundir):
+    """Each built item with its sign-off row removed is not built: missing from the
+    committed list (fails); --write lists it as absent."""
+    built = [r[0] for r in unmet.sow_rows() if r[3] and r[0] in SOW_ITEMS]
+    assert built, "no item of the statement of work is built (reports/signoff.md has no item row)"
+    for item in built:
+        so = signoff_with(rundir, drop_item=item)
+        p = run_unmet("--signoff", so)
+        assert p.returncode == 1 and f"{item} is not built (absent) and missing from the list" in p.stdout, p.stdout
+        lst = rundir / f"unmet_{item}.tsv"
+        lst.write_text((ROOT / "unmet.tsv").read_text())
+        p = run_unmet("--signoff", so, "--list", lst, "--write")
+        assert p.returncode == 0 and unmet.read_list(lst)[item][1:3] == [BUILT, "absent"], p.stdout
+        print(f"{item}: its sign-off row removed: listed")
+
+
+# unmet.check judges item rows as given: any name serves
+ITEM = ("anitem", BUILT, BUILT, True, "reports/signoff.md (its row)")
+NOT_BUILT = ("anitem", BUILT, "absent", False, "reports/signoff.md (no row)")
+
+
+@pytest.mark.parametrize("items,listed,why", [
+    ([ITEM], {"anitem": ["anitem", BUILT, "absent", "x"]}, "a built item listed"),
+    ([NOT_BUILT], {}, "an item not built missing from the list"),
+    ([NOT_BUILT], {"anitem": ["anitem", BUILT, "not signed off: lvs", "x"]}, "an item listed as other than it is"),
+    ([], {"setro_nosuch_1": ["setro_nosuch_1", BUILT, "absent", "x"]}, "a row naming nothing the project knows"),
+])
+def test_wrong_item_lists_fail(items, listed, why):
+    assert unmet.check(listed, [], items), why
+    print(f"unmet list with {why}: caught")
+
+
+def test_right_item_lists_pass():
+    assert not unmet.check({}, [], [ITEM])
+    assert not unmet.check({"anitem": ["anitem", BUILT, "absent", "x"]}, [], [NOT_BUILT])
+
+
+@pytest.mark.parametrize("case", ["missing", "empty", "run line missing", "item table removed", "item row garbled",
+                                  "cell table garbled", "an item project.tcl does not name",
+                                  "an item proved by another gate"])
+def test_damaged_signoff_is_an_error(rundir, case):
+    """A sign-off record that cannot be read, or names what the project does not
+    know, is an error naming reports/signoff.md: never "nothing built" or a pass."""
+    text = signoff_text()
+    lines = text.splitlines()
+    item_row = next(ln for ln in lines[lines.index(unmet.signoff_table.ITEM_HEAD) + 2:] if ln.startswith("| "))
+    name, gate = [x.strip() for x in item_row.strip("|").split("|")][:2]
+    f = rundir / "signoff.md"
+    if case == "missing":
+        f = rundir / "none.md"
+    elif case == "empty":
+        f.write_text("")
+    elif case == "run line missing":
+        f.write_text("\n".join(ln for ln in lines if not ln.startswith("Run: ")) + "\n")
+    elif case == "item table removed":
+        f.write_text("\n".join(lines[:lines.index(unmet.signoff_table.ITEMS_TITLE)]) + "\n")
+    elif case == "item row garbled":
+        f.write_text(text.replace(item_row, item_row.replace(" | ", " ", 1)))
+    elif case == "cell table garbled":
+        f.write_text(text.replace(unmet.signoff_table.CELL_HEAD, unmet.signoff_table.CELL_HEAD.replace(" | LVS", "")))
+    elif case == "an item project.tcl does not name":
+        f.write_text(text.replace(item_row, item_row + "\n" + item_row.replace(f"| {name} |", "| chip.nosuch |")))
+    else:
+        f.write_text(text.replace(item_row, item_row.replace(f"| {gate} |", "| tests/test_other.py::test_x |")))
+    p = run_unmet("--signoff", f)
+    out = p.stdout + p.stderr
+    assert p.returncode == 1 and f.name in out and "Traceback" not in out, out
+    print(f"sign-off {case}: {out.strip().splitlines()[-1]}")

@@ -73,7 +73,8 @@ ci: test
 # of the layout; the TEL chain's margin table; each TEL gate's energy per cycle against MF
 # beside its references (leak); t_eval against the rail skew at every temperature; the
 # routed block's TEL path before and after routing (block.md); then the unmet list
-# rewritten from them (the lead commits them all).
+# rewritten from them. Run it on a committed tree and commit its outputs together: each
+# report's run line names the commit its figures came from.
 reports: views
 	@n=0; for c in $(CELLS); do n=$$((n+1)); echo "make: report $$c ($$n of $(words $(CELLS)))"; \
 	  python3 scripts/report.py $$c || exit 1; \

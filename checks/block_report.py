@@ -16,6 +16,7 @@ from collections import Counter
 from pathlib import Path
 
 import cellspec
+import runline
 import margin
 from common import GateError
 
@@ -108,8 +109,9 @@ def write(report, png, out, st):
     corners = [c["spec"] for c in out["conditions"]]
     picture = os.path.relpath(png.resolve(), report.parent.resolve())
     L = ["# Routed test block", "",
-         "Written by `python3 checks/block_spice.py --report reports/block.md` from the block flow's results "
-         "(`make -C block`: OpenROAD-flow-scripts on ihp-sg13g2 with a fixed seed, `run/block`); "
+         runline.line("python3 checks/block_spice.py --report reports/block.md"), "",
+         "From the block flow's results (`make -C block`: OpenROAD-flow-scripts on ihp-sg13g2 with a fixed "
+         "seed, `run/block`); "
          f"verdict: **{out['verdict']}**.", "", summary(runs, mf, corners), "",
          "## What the block holds", "",
          f"Design `{design}` (block/gen_block.py, its manifest `run/block/gen/manifest.json`): the TEL "

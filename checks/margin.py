@@ -76,6 +76,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cellspec  # noqa: E402
+import runline  # noqa: E402
 from common import GateError, fresh_run_dir, kit_root  # noqa: E402
 from waves import crossing, read_wrdata, value_at  # noqa: E402
 
@@ -705,9 +706,9 @@ def report_md(results, cfg, verdict):
     slowest = max((r for r in results if r["settle_pre"] is not None and r["settle_eval"] is not None),
                   key=lambda r: max(r["settle_pre"], r["settle_eval"]), default=None)
     L = ["# TEL chain margin", "",
-         f"Written by `python3 checks/margin.py --report reports/tel_chain.md` (the whole run: "
-         f"{len(results)} conditions) from `{cfg['chain_rel']}` on the cells' parasitic netlists; "
-         f"verdict: **{verdict}**.", "",
+         runline.line("python3 checks/margin.py --report reports/tel_chain.md"), "",
+         f"The whole run: {len(results)} conditions, from `{cfg['chain_rel']}` on the cells' parasitic "
+         f"netlists; verdict: **{verdict}**.", "",
          "margin = min rail gap at the decoder's inputs (over every cycle, signed: positive when the rail "
          "that the Verilog model decodes rises first) - the decoder's resolution at that corner and "
          "temperature. t_eval: the delay cell's rising delay (clock to delayed clock at 50 %, mean over the "

@@ -28,7 +28,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # What the steps write: not sources, so they do not make a run "uncommitted".
 OUTPUTS = ("reports/*", "lib/*.lib", "unmet.tsv", "cells/*/*.lef", "cells/*/*.v")
 LINE = re.compile(r"^Run: `(?P<cmd>[^`]+)` on commit (?P<commit>[0-9a-f]{12}|none)"
-                  r"(?: with uncommitted changes to (?P<dirty>[^.]+))?\.$", re.M)
+                  r"(?: with uncommitted changes to (?P<dirty>[^`\n]+?))?\.$", re.M)  # file names hold dots
 
 
 def _git(*args, root=ROOT):

@@ -44,6 +44,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cellspec  # noqa: E402
+import runline  # noqa: E402
 import margin  # noqa: E402
 from common import GateError, fresh_run_dir, kit_root  # noqa: E402
 
@@ -273,8 +274,9 @@ def report_md(rows, info, verdict, svg_name):
     w = worst(rows)
     chain_missing = [f"{c} {t} C" for c, t in CONDITIONS if (c, t) not in info["chain"]]
     L = ["# Temperature proof: t_eval against the rail skew", "",
-         f"Written by `python3 checks/temperature.py --report reports/temperature.md` ({len(info['cells'])} TEL "
-         f"gates x {len(CORNERS)} corners x {len(TEMPS)} temperatures = {info['nruns']} `leak` runs); "
+         runline.line("python3 checks/temperature.py --report reports/temperature.md"), "",
+         f"{len(info['cells'])} TEL gates x {len(CORNERS)} corners x {len(TEMPS)} temperatures = "
+         f"{info['nruns']} `leak` runs; "
          f"verdict: **{verdict}**. `tests/test_temperature.py` compares it with a fresh run (every figure "
          f"within {TOL} ps).", "",
          "t_eval must exceed the largest rail skew at MF = 4, at every temperature, at typ and slow:", "",
@@ -573,8 +575,9 @@ def main(argv=None):
     current = True
     if a.check:
         try:
-            old = parse_report(Path(a.check).read_text())
-            diff = stale(old, parse_report(text))
+            # run lines masked: the committed report's commit is not this run's
+            old = parse_report(runline.masked(Path(a.check).read_text()))
+            diff = stale(old, parse_report(runline.masked(text)))
         except (OSError, ValueError) as e:
             diff = [f"cannot read {a.check}: {e}"]
         for d in diff:

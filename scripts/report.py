@@ -48,6 +48,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "checks"))
 import cellspec  # noqa: E402
+import runline  # noqa: E402
 
 CORNERS = {"typ": ("mos_tt", 1.20, 27), "slow": ("mos_ss", 1.08, 125)}
 SLEW, LOAD = 18.6e-12, 1e-15
@@ -866,7 +867,8 @@ def render(m):
     head = ["figure", "corner", "ours"] + [x for lab, _ in cols for x in (lab, f"ours / {lab.replace('kit extracted', 'kit')}")]
     head += ["kit Liberty"] if lib_col else []
     out = [f"# {cell} beside {' and '.join(d['title'] if single else n for n, d in m['kit_netlists'].items())}", "",
-           f"Written by `python3 scripts/report.py {cell}`. Ours and the kit netlists are extracted alike and",
+           runline.line(f"python3 scripts/report.py {cell}"), "",
+           "Ours and the kit netlists are extracted alike and",
            "measured by one bench (ngspice, 18.6 ps input ramp, 1 fF on every output, one deck per corner):",
            "",
            f"- **ours**: `{m['ours_netlist']}`, Magic's parasitic netlist (cthresh 0,",

@@ -117,6 +117,12 @@ def main(argv=None):
     env = dict(os.environ)
     cellspec = load(root / "checks" / "cellspec.py", "cellspec")
     records = load(root / "tests" / "signoff.py", "signoff_records").RECORDS
+    if a.times:
+        # the commit the times are of: taken before the hour of stages, named as run
+        times = Path(a.times).resolve()
+        where = times.relative_to(root) if times.is_relative_to(root) else times.name
+        run_line = load(root / "checks" / "runline.py", "runline").line(
+            "python3 scripts/stages.py" + (" --views" if a.views else "") + f" --times {where}", root=root)
 
     # One staged run is one sign-off: its records start empty once, here (conftest
     # leaves them when SETRO_STAGE is set, so every stage adds to the same set).
@@ -225,8 +231,9 @@ def main(argv=None):
         else:
             cores = os.environ.get("NUM_CORES", "2")
             lines = ["# CI time", "",
-                     "Written by `python3 scripts/stages.py --times reports/ci_time.md` after a full `make test`",
-                     "that passed (every stage and the sign-off): the make_ci_minutes goal of project.tcl.", "",
+                     run_line, "",
+                     "The times of a full `make test` that passed (every stage and the sign-off): the "
+                     "make_ci_minutes goal of project.tcl.", "",
                      "| stage | time |", "| --- | --- |"]
             lines += [f"| {label} | {seconds(dt)} |" for label, _, dt, _ in rows]
             lines += ["", f"total: {total_s:.0f} s on {jobs_label(jobs)} with NUM_CORES={cores}", ""]

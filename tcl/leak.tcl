@@ -1,6 +1,6 @@
 # setro leak: energy per TEL cycle of a TEL gate for every datum and every pair
 # of consecutive data, with its two output rails loaded unequally, the bench of
-# the SC-DDPL paper (ref 000, Sec. V-A): CL1 = 1 fF on the true output, CL2 =
+# the SC-DDPL paper (Sec. V-A): CL1 = 1 fF on the true output, CL2 =
 # MF x CL1 on the false one, a 10 ps time step, the gate on a supply of its own,
 # E = VDD x the integral of its supply current over one clock cycle, and per MF
 #   NED = (max E - min E) / max E,   NSD = sigma(E) / mean(E)  (sigma over N).
@@ -18,7 +18,7 @@ namespace eval setro::leak {
     variable tclk    0.5e-9   ;# clock edge within a cycle (rails still low before it), s
     variable slew    18.6e-12 ;# input rail slew 20-80 %: the first point of lib/grid.tcl
     variable cl1     1e-15    ;# CL1, on the true output
-    variable tstep   10e-12   ;# the transient step bound (the paper's 10 ps)
+    variable tstep   10e-12   ;# the transient step bound (10 ps, the SC-DDPL paper, Sec. V-A)
     variable options {abstol=1e-15}
     variable chain   [file join $setro::root chain tel_chain.v]
     variable views   ""   ;# the views folder (-views), set by step_leak
@@ -81,6 +81,20 @@ proc setro::step_leak {args} {
     set json [dict get $opt -json]
     if {$json ne ""} { set json [file normalize $json]; setro::writable $json "leak: -json" }
     set kit [setro::kit]
+    # The report's run line (checks/runline.py: the command, with what sets its
+    # figures, and the commit), taken before the run: the commit the figures are of.
+    set runline ""
+    if {$report ne ""} {
+        set cmd "tclsh setro.tcl leak $name -mf [join $mfs ,] -corner $corner -temp $temp"
+        if {[dict get $opt -teval] ne ""} { append cmd " -teval [dict get $opt -teval]" }
+        if {!$refs} { append cmd " -refs 0" }
+        set py python3
+        if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { set py $::env(PYTHON_EXE) }
+        if {[catch {exec $py [file join $setro::root checks runline.py] $cmd 2>@1} runline]
+                || ![regexp {^Run: `[^`]+` on commit [^\n]+\.$} $runline]} {
+            setro::die "leak: no run line for the report (checks/runline.py: $runline); nothing simulated or written"
+        }
+    }
 
     # The netlists under test: the cell's (unless a reference is named) and its references.
     set nets {}
@@ -127,7 +141,7 @@ proc setro::step_leak {args} {
     if {$report ne ""} {
         set svg [file rootname $report].svg
         setro::write_atomic $svg [leak::plot $name $nets $mfs $res]
-        setro::write_atomic $report [leak::report $cell $name $corner $cc $temp $teval $tsrc $nets $mfs $seq $pairs $copies $res [file tail $svg]]
+        setro::write_atomic $report [leak::report $runline $cell $name $corner $cc $temp $teval $tsrc $nets $mfs $seq $pairs $copies $res [file tail $svg]]
         setro::progress "leak $what: wrote [setro::relpath $report] and [setro::relpath $svg]"
     }
     # the run folder is kept only when a step failed (setro::die leaves it for the log)
@@ -660,14 +674,14 @@ proc setro::leak::plot {name nets mfs res} {
 
 proc setro::leak::xml {s} { return [string map {& &amp; < &lt; > &gt; \" &quot;} $s] }
 
-proc setro::leak::report {cell name corner cc temp teval tsrc nets mfs seq pairs copies res svg} {
+proc setro::leak::report {runline cell name corner cc temp teval tsrc nets mfs seq pairs copies res svg} {
     variable period; variable slew; variable cl1; variable tstep
     set np [llength $pairs]
     set o [list "# Data dependence of the energy per cycle: $name" ""]
-    lappend o "Written by `tclsh setro.tcl leak $name -mf [join $mfs ,] -corner $corner -temp $temp` (tcl/leak.tcl);" \
+    lappend o $runline "" "The bench is tcl/leak.tcl;" \
         "the raw file it simulates is not committed; `tests/test_leak.py` recomputes every figure from it." ""
     lappend o "- Corner: $corner ([dict get $cc models], [dict get $cc vdd] V), $temp C." \
-        "- Bench (ref 000, Sec. V-A): CL1 = [format %g [expr {$cl1 * 1e15}]] fF on the true output, CL2 = MF x CL1 on the false one;" \
+        "- Bench (the SC-DDPL paper, Sec. V-A): CL1 = [format %g [expr {$cl1 * 1e15}]] fF on the true output, CL2 = MF x CL1 on the false one;" \
         "  time step at most [format %g [expr {$tstep * 1e12}]] ps; each netlist on a supply of its own; E = VDD x the integral of its" \
         "  supply current over one clock cycle of [format %g [expr {$period * 1e9}]] ns; NED = (max E - min E) / max E and NSD = sigma(E) / mean(E)" \
         "  over the [expr {[llength $seq] - 1}] cycles after the first, which hold every pair of consecutive data once (a de Bruijn sequence)." \

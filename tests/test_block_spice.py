@@ -27,6 +27,7 @@ import block_spice  # noqa: E402
 from common import read_netlist  # noqa: E402
 import cellspec  # noqa: E402
 import margin  # noqa: E402
+import runline  # noqa: E402
 
 CLI = [sys.executable, str(ROOT / "checks" / "block_spice.py")]
 REPORT = ROOT / "reports" / "block.md"
@@ -146,8 +147,10 @@ def stale(old_text, new_text):
 
 def test_report_is_current(full):
     assert REPORT.is_file(), "no reports/block.md: run `python3 checks/block_spice.py --report reports/block.md`"
-    text = REPORT.read_text()
-    miss = stale(text, full[2])
+    assert [r[0] for r in runline.find(full[2])] == ["python3 checks/block_spice.py --report reports/block.md"]
+    # the run lines masked: a fresh run on another commit still equals
+    text = runline.masked(REPORT.read_text())
+    miss = stale(text, runline.masked(full[2]))
     assert not miss, "\n".join(miss) + "\nrun `python3 checks/block_spice.py --report reports/block.md`"
     assert "verdict: **PASS**" in text
     assert not re.search(r"(^|[\s`(])/(opt|work|tmp|home|usr|root)/", text), "a machine path in the report"

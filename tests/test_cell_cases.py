@@ -27,6 +27,7 @@ import pytest
 
 from conftest import ROOT, RUN, setro
 from gatelib import markers
+from signoff import record_case
 
 PY = os.environ.get("PYTHON_EXE", "python3")
 CASES = ROOT / "tests" / "cases"
@@ -182,6 +183,7 @@ def test_case(row, rundir, views_of):
            "margin": judge_margin}[row["gate"]](row, views, rundir)
     verdict = "caught" if row["expect"] == "fail" else "passes"
     print(f"{row['cell']}/{row['file']} ({row['why']}): {row['gate']} {verdict}: {got}")
+    record_case(row, got)
 
 
 # --- the damaged schematics are what their rows say ----------------------------

@@ -694,13 +694,13 @@ def test_char_refuses_foreign_netlist_for_committed_liberty(cell, views_of, rund
     older.write_text(pex.replace(rec.group(2), "1" * 64))
     unknown = rundir / "unknown.pex.spice"
     unknown.write_text(pex.replace(rec.group(0) + "\n", ""))
-    sky = rundir / "sky.pex.spice"
-    sky.write_text(pex.replace("tech ihp-sg13g2", "tech sky130A"))
+    nokit = rundir / "nokit.pex.spice"
+    nokit.write_text(pex.replace("tech ihp-sg13g2", "tech nokit"))
     before = snapshot()
     for path, what, msg in ((other, "netlist of another layout", OTHER_MAG),
                             (older, "netlist of an older layout", "an older"),
                             (unknown, "netlist without provenance", "does not say which layout"),
-                            (sky, "netlist of another process", "not ihp-sg13g2")):
+                            (nokit, "netlist of another process", "not ihp-sg13g2")):
         for corner, temp in (("typ", "27"), ("slow", "125")):
             p = setro("char", cell, "-corner", corner, "-temp", temp, "-netlist", path, check=False)
             refused(p, f"{what} ({corner})", msg)
@@ -714,8 +714,8 @@ def test_char_refuses_foreign_netlist_for_committed_liberty(cell, views_of, rund
 
 @pytest.mark.parametrize("cell", CASED)
 def test_views_of_other_layout_then_char_refused(cell):
-    """The review's sequence: views -mag OTHER (no -outdir) replaces
-    build/views/cell; char with the default output must then refuse."""
+    """views -mag OTHER (no -outdir) replaces build/views/cell; char with the
+    default output must then refuse."""
     case = ROOT / "tests" / "cases" / cell / OTHER_MAG
     before = snapshot()
     try:

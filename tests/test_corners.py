@@ -36,6 +36,7 @@ sys.path.insert(0, str(BENCH))
 import indep  # noqa: E402
 import liberty  # noqa: E402
 from conftest import ALL_CELLS, CELLS, ROOT, RUN  # noqa: E402
+from signoff import record_item  # noqa: E402
 
 LIB = ROOT / "lib"
 COMMON = ROOT / "tcl" / "common.tcl"
@@ -148,6 +149,7 @@ def test_corner_files(root):
     bad += file_set_problems(LIB, FILES, ALL_CELLS)    # the whole library, whichever CI stage runs this
     assert not bad, "make corners:\n  " + "\n  ".join(bad)
     print(f"{len(FILES)} files, each with {len(ALL_CELLS)} cells:", ", ".join(f["stem"] for f in FILES))
+    record_item("make_corners", f"{len(FILES)} files (corner x temperature), {len(ALL_CELLS)} cells each")
 
 
 def test_corner_files_damaged(rundir):

@@ -232,7 +232,8 @@ def test_our_cell_abutment_clean(views_of, rundir, cell):
 NEED = {"Activ": "1/0", "GatPoly": "5/0", "Metal1": "8/0"}
 # The top cell of the bad layouts made here (a name of no cell).
 DMG = "dmg_cell_1"
-# sky130 drawing layers (nwell, diff, poly, li1, met1) and its prBoundary
+# nokit layers: another kit's drawing layers (nwell, diff, poly, li1, met1) and
+# its prBoundary, none of them an IHP layer
 FOREIGN = [(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (235, 4)]
 
 
@@ -246,7 +247,7 @@ def empty_gds(out, cell=DMG):
 
 
 def foreign_gds(out, cell=DMG):
-    """A cell the size of a row cell with shapes only on sky130-like layers."""
+    """A cell the size of a row cell with shapes only on nokit layers."""
     ly = kdb.Layout()
     ly.dbu = 0.001
     c = ly.create_cell(cell)

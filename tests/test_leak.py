@@ -23,12 +23,14 @@ import numpy as np
 import pytest
 
 from conftest import CELLS, ROOT, RUN, setro
+from signoff import record_item
 
 sys.path.insert(0, str(ROOT / "checks"))
 sys.path.insert(0, str(ROOT / "tests" / "bench"))
 import cellspec  # noqa: E402
 import leak_indep  # noqa: E402
 import margin  # noqa: E402
+import runline  # noqa: E402
 
 
 def is_gate(c):
@@ -255,11 +257,15 @@ def test_report_current(runs, cell):
     """reports/leak_CELL.md (and its plot) is the report of this run."""
     md = ROOT / "reports" / f"leak_{cell}.md"
     assert md.is_file() and md.with_suffix(".svg").is_file(), f"no {md.name} / .svg: run `tclsh setro.tcl leak {cell} -mf {MFS}`"
-    old, new = report_figures(md.read_text()), report_figures((runs[cell]["dir"] / f"leak_{cell}.md").read_text())
+    fresh = (runs[cell]["dir"] / f"leak_{cell}.md").read_text()
+    assert [r[0] for r in runline.find(fresh)] == [f"tclsh setro.tcl leak {cell} -mf {MFS} -corner typ -temp 27"]
+    # the run lines masked: a fresh run on another commit still equals
+    old, new = report_figures(runline.masked(md.read_text())), report_figures(runline.masked(fresh))
     assert set(old[0]) == set(new[0]) and set(old[1]) == set(new[1]), f"{md.name} has other rows or columns than a fresh run"
     bad = [f"{k}: committed {old[0][k]}, fresh {v}" for k, v in new[0].items() if abs(old[0][k] - v) > REPORT_PCT_TOL]
     bad += [f"E {k}: committed {old[1][k]}, fresh {v}" for k, v in new[1].items() if abs(old[1][k] - v) > REPORT_E_TOL]
     assert not bad, f"reports/{md.name} is stale; run `tclsh setro.tcl leak {cell} -mf {MFS}`:\n" + "\n".join(bad)
+    record_item("leak_bench", ", ".join(f"{w} {max(v for k, v in old[0].items() if k[:2] == ('ours', w))} %" for w in ("NED", "NSD")), cell)
 
 
 # --- bad input -----------------------------------------------------------------

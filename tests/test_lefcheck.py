@@ -320,14 +320,14 @@ def bad_inputs(rundir, one):
     """name -> (lef, gds, extra args, words of the error line), made in RUNDIR."""
     good_gds, text, lef, cell = one.gds, one.text, one.lef, one.cell
     w = float(re.search(r"SIZE (\S+) BY", text).group(1))
-    # Another kit's (sky130) layers: met1 68/20, diff 65/20, poly 66/20, boundary 235/4.
+    # nokit layers (another kit's): met1 68/20, diff 65/20, poly 66/20, boundary 235/4.
     other = {(68, 20): [(0, -0.2, w, 0.2)], (65, 20): [(0.5, 0.5, 1, 1)], (66, 20): [(0.6, 0.3, 0.8, 1.2)],
              (235, 4): [(0, 0, w, 2.72)]}
     return {
         "empty GDS": (lef, gds_of(rundir / "empty.gds", cell), [], ["no shapes"]),
         "no such cell": (lef, gds_of(rundir / "other.gds", "other_cell", {(8, 0): [(0, 0, 1, 1)]}), [],
                          ["no cell", cell]),
-        "another kit's layers": (lef, gds_of(rundir / "sky.gds", cell, other, [((68, 5), "A", 0.7, 0.7)]), [],
+        "another kit's layers": (lef, gds_of(rundir / "nokit.gds", cell, other, [((68, 5), "A", 0.7, 0.7)]), [],
                                  ["nothing on", "another kit"]),
         "Metal1 missing": (lef, gds_of(rundir / "nom1.gds", cell, {(1, 0): [(0.5, 0.5, 1, 1)]}), [],
                            ["nothing on Metal1"]),

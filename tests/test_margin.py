@@ -19,6 +19,7 @@ from conftest import ROOT, RUN
 
 sys.path.insert(0, str(ROOT / "checks"))
 import margin  # noqa: E402
+import runline  # noqa: E402
 
 CHAIN = ROOT / "chain" / "tel_chain.v"
 REPORT = ROOT / "reports" / "tel_chain.md"
@@ -124,12 +125,14 @@ def test_margin_passes(full):
 
 def test_report_is_current(full):
     assert REPORT.is_file(), "no reports/tel_chain.md: run `python3 checks/margin.py --report reports/tel_chain.md`"
-    text = REPORT.read_text()
-    miss = stale(parse(text), parse(full[2]))
+    assert [r[0] for r in runline.find(full[2])] == ["python3 checks/margin.py --report reports/tel_chain.md"]
+    # the run lines masked: a fresh run on another commit still equals
+    text, fresh = runline.masked(REPORT.read_text()), runline.masked(full[2])
+    miss = stale(parse(text), parse(fresh))
     assert not miss, "\n".join(miss) + "\nrun `python3 checks/margin.py --report reports/tel_chain.md`"
     assert "verdict: **PASS**" in text
     worst = [ln for ln in text.splitlines() if ln.startswith("worst case:")]
-    assert worst and worst[0].split(":")[1] == [ln for ln in full[2].splitlines()
+    assert worst and worst[0].split(":")[1] == [ln for ln in fresh.splitlines()
                                                  if ln.startswith("worst case:")][0].split(":")[1]
     print(f"reports/tel_chain.md: {len(parse(text))} rows current")
 

@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "checks"))
 import cellspec  # noqa: E402
 import libcompare  # noqa: E402
 import report  # noqa: E402
+import runline  # noqa: E402
 
 LIBS = {c: ROOT / p for c, p in report.OUR_LIBS.items()}
 RATIO_ROWS = (report.ARC_RATIO, report.DPA)
@@ -173,9 +174,12 @@ def rail_match_misses(vals, corner, cols):
 @pytest.mark.parametrize("cell", CELLS)
 def test_report_is_current(fresh, cell):
     new, m, text = fresh(cell)
+    assert [r[0] for r in runline.find(text)] == [f"python3 scripts/report.py {cell}"], "the fresh run names no run"
+    # the run lines masked: a fresh run on another commit still equals
+    old, text = runline.masked(md(cell)), runline.masked(text)
     arcs = lambda s: [l for l in s.splitlines() if l.startswith("Arcs (")]  # noqa: E731
-    assert arcs(md(cell)) == arcs(text), f"the report's arcs are not today's: run `make reports` ({cell})"
-    miss = stale(committed(cell), new)
+    assert arcs(old) == arcs(text), f"the report's arcs are not today's: run `make reports` ({cell})"
+    miss = stale(report.parse(old), new)
     assert not miss, "\n".join(miss) + f"\nrun `make reports` (report of {cell})"
     assert f"![layout]({cell}.png)" in md(cell) and (ROOT / "reports" / f"{cell}.png").stat().st_size > 10000
     print(f"{cell}: {len(new)} rows current")

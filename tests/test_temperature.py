@@ -16,12 +16,14 @@ import xml.etree.ElementTree as ET
 import pytest
 
 from conftest import ROOT, RUN
+from signoff import record_item
 
 sys.path.insert(0, str(ROOT / "checks"))
 sys.path.insert(0, str(ROOT / "tests" / "bench"))
 import cellspec  # noqa: E402
 import liberty  # noqa: E402
 import margin  # noqa: E402
+import runline  # noqa: E402
 import temperature  # noqa: E402
 
 CLI = [sys.executable, str(ROOT / "checks" / "temperature.py")]
@@ -78,12 +80,15 @@ def test_margins_positive(full):
     w = min(m["rows"], key=lambda r: r["margin"])
     print(f"proof in {m['seconds']:.0f} s; worst margin {w['margin']:.1f} ps at {w['corner']} {w['temp']} C "
           f"(t_eval {w['t_eval']:.1f} ps, largest skew {w['skew']:.1f} ps)")
+    record_item("temperature_proof", f"worst margin {w['margin']:.0f} ps ({w['corner']} {w['temp']} C)")
 
 
 def test_report_is_current(full):
     p, _, fresh = full
     assert REPORT.is_file(), "no reports/temperature.md: run `python3 checks/temperature.py --report reports/temperature.md`"
-    text = REPORT.read_text()
+    assert [r[0] for r in runline.find(fresh)] == ["python3 checks/temperature.py --report reports/temperature.md"]
+    # the run lines masked: a fresh run on another commit still equals
+    text, fresh = runline.masked(REPORT.read_text()), runline.masked(fresh)
     miss = temperature.stale(temperature.parse_report(text), temperature.parse_report(fresh))
     assert not miss, "\n".join(miss) + "\nrun `python3 checks/temperature.py --report reports/temperature.md`"
     assert "verdict: **PASS**" in text

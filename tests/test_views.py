@@ -185,13 +185,13 @@ def build_digests(cell):
 
 def tech_variants(rundir, cell):
     """Copies of the cell's layout made here with the tech line changed to
-    sky130A, to a name just past ours, and removed; and the cell's own committed
+    nokit (a made-up kit), to a name just past ours, and removed; and the cell's own committed
     cases of this kind (tests/cases/CELL/tech_*.mag), each only its tech line
     changed."""
     text = mag_of(cell).read_text()
     assert text.splitlines()[1] == "tech ihp-sg13g2"
     out = {}
-    for name, new in (("tech sky130A", "tech sky130A\n"), ("tech ihp-sg13g2x", "tech ihp-sg13g2x\n"),
+    for name, new in (("tech nokit", "tech nokit\n"), ("tech ihp-sg13g2x", "tech ihp-sg13g2x\n"),
                       ("no tech line", "")):
         p = rundir / f"{name.replace(' ', '_')}.mag"
         p.write_text(text.replace("tech ihp-sg13g2\n", new, 1))
@@ -214,27 +214,35 @@ def test_views_refuses_other_technology(rundir, cell):
         assert p.returncode != 0 and "ihp-sg13g2" in p.stderr and "Traceback" not in p.stderr, (why, p.stderr)
         assert not out.exists(), why
         print(f"{cell} layout with {why}: refused: {p.stderr.strip()}")
-    # the review's sequence: no -outdir, which would replace build/views/CELL
-    p = setro("views", cell, "-mag", variants["tech sky130A"], check=False)
-    assert p.returncode != 0 and "sky130A" in p.stderr, p.stderr
+    # without -outdir, where a run would replace build/views/CELL: still nothing written
+    p = setro("views", cell, "-mag", variants["tech nokit"], check=False)
+    assert p.returncode != 0 and "nokit" in p.stderr, p.stderr
     assert digest(lef_of(cell)) == lef and build_digests(cell) == build, \
         "a refused layout changed the committed LEF or build/views"
 
 
+@pytest.mark.parametrize("techfile", [True, False], ids=["nokit_tech_found", "nokit_tech_missing"])
 @pytest.mark.parametrize("cell", FIRST)
-def test_magic_script_refuses_other_technology(rundir, kit, cell):
-    """Belt and braces: the Magic script itself stops when Magic has loaded
-    another technology (which it does for a .mag with another tech line)."""
+def test_magic_script_refuses_other_technology(rundir, kit, cell, techfile):
+    """Belt and braces: the Magic script itself stops on a layout of another
+    technology, whether Magic finds that technology (and loads it) or not (and
+    would load the layout as an empty ihp-sg13g2 cell)."""
     text = mag_of(cell).read_text()
-    (rundir / f"{cell}.mag").write_text(text.replace("tech ihp-sg13g2\n", "tech sky130A\n", 1))
+    (rundir / f"{cell}.mag").write_text(text.replace("tech ihp-sg13g2\n", "tech nokit\n", 1))
+    if techfile:
+        # A tech file for nokit where Magic looks first (the run folder): Magic then loads
+        # another technology, as it does for a .mag of a kit it finds installed.
+        (rundir / "nokit.tech").write_text("tech\n    format 35\n    nokit\nend\n\nplanes\nend\n\ntypes\nend\n\n"
+                                           "styles\n    styletype mos\nend\n")
     rc = kit / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
     env = dict(os.environ, SETRO_CELL=cell, SETRO_GDS="")
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(ROOT / "tcl" / "magic" / "views.tcl")],
                        cwd=rundir, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log = p.stdout + p.stderr
-    assert "setro-views: tech sky130A" in log and "setro-views: error:" in log, log[-2000:]
+    assert f"setro-views: error: {cell}.mag is drawn for technology nokit" in log, log[-2000:]
     assert "setro-views: done" not in log and not (rundir / f"{cell}.gds").exists()
-    print("Magic script on the sky130A layout: stopped before writing anything")
+    print(f"Magic script on the nokit layout ({'with' if techfile else 'without'} a nokit tech file): "
+          "stopped before writing anything")
 
 
 # --- the same .mag gives the same bytes ---------------------------------------

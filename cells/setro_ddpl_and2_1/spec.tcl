@@ -1,4 +1,4 @@
-# setro_ddpl_and2_1: SC-DDPL AND2/NAND2 on TEL rail pairs (ref 000, Fig. 5a).
+# setro_ddpl_and2_1: SC-DDPL AND2/NAND2 on TEL rail pairs (the SC-DDPL paper, Sec. III-B, Fig. 5a).
 return {
     pins {
         A   {dir input  use signal}

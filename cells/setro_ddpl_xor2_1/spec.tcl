@@ -1,4 +1,4 @@
-# setro_ddpl_xor2_1: SC-DDPL XOR2/XNOR2 on TEL rail pairs (ref 000, Fig. 5c).
+# setro_ddpl_xor2_1: SC-DDPL XOR2/XNOR2 on TEL rail pairs (the SC-DDPL paper, Sec. III-B, Fig. 5c).
 return {
     pins {
         A   {dir input  use signal}
@@ -13,7 +13,7 @@ return {
     tel {inputs {{A AN} {B BN}} outputs {{Y YN}}}
     kit_netlists {
         sc_ddpl {
-            title "the same netlist in kit cells: 6 sg13g2_nand2_1 (Fig. 5c)"
+            title "the same netlist in kit cells: 6 sg13g2_nand2_1 (the SC-DDPL paper, Fig. 5c)"
             insts {
                 {sg13g2_nand2_1 {A A B BN Y m1}}
                 {sg13g2_nand2_1 {A AN B B Y m2}}

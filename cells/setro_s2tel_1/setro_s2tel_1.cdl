@@ -1,4 +1,4 @@
-* setro_s2tel_1: single rail to TEL encoder (ref 000 Sec. III-C, Fig. 6).
+* setro_s2tel_1: single rail to TEL encoder (the SC-DDPL paper, Sec. III-C, Fig. 6).
 * Hand-written schematic. Y = CK&(A|CKD), YN = CK&(!A|CKD): both low while
 * CK is low; at CK's rise the rail A names rises, the other at CKD's rise.
 * AN = inv(A); nY = OAI21(CK; A|CKD); Y = inv(nY); nYN and YN alike with AN.

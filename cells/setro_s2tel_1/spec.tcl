@@ -1,4 +1,4 @@
-# setro_s2tel_1: single rail to TEL encoder (ref 000 Sec. III-C, Fig. 6).
+# setro_s2tel_1: single rail to TEL encoder (the SC-DDPL paper, Sec. III-C, Fig. 6).
 return {
     pins {
         A   {dir input  use signal}
@@ -13,7 +13,7 @@ return {
     constraints {{A CK non_seq_setup_rising} {A CK non_seq_hold_falling}}
     kit_netlists {
         fig6 {
-            title "the same function in kit cells: 2 sg13g2_mux2_1 + 2 sg13g2_and2_1 (Fig. 6)"
+            title "the same function in kit cells: 2 sg13g2_mux2_1 + 2 sg13g2_and2_1 (the SC-DDPL paper, Fig. 6)"
             insts {
                 {sg13g2_mux2_1 {S A A1 CK A0 CKD X m1}}
                 {sg13g2_and2_1 {A CK B m1 X Y}}

@@ -1,5 +1,5 @@
 * setro_tel2s_1: TEL rail-order decoder latch, D DN in, Q out.
-* Hand-written schematic, 4 NAND2 (ref 000, Fig. 7 first layer).
+* Hand-written schematic, 4 NAND2 (the SC-DDPL paper, Sec. III-D, Fig. 7 first layer).
 * Stage 1, NAND SR latch: r = !(D&rn), rn = !(DN&r). Precharge (D=DN=0):
 * r=rn=1. The first rail to rise pulls its node low, which holds the other.
 * Stage 2, NAND SR latch: Q = !(r&QB), QB = !(rn&Q); r=0 sets Q, rn=0

@@ -1,4 +1,4 @@
-# setro_tel2s_1: TEL rail-order decoder latch (ref 000, Sec. III-D, Fig. 7 first layer).
+# setro_tel2s_1: TEL rail-order decoder latch (the SC-DDPL paper, Sec. III-D, Fig. 7 first layer).
 return {
     pins {
         D   {dir input  use signal}

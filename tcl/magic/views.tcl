@@ -21,6 +21,19 @@ if {$gdsin ne ""} {
         quit -noprompt
     }
 }
+if {$gdsin eq ""} {
+    # The layout's own tech line: without the other kit's tech file Magic keeps
+    # ihp-sg13g2 and loads the layout as an empty cell, so [tech name] alone
+    # would pass it.
+    set f [open $cell.mag]
+    set head [read $f 4096]
+    close $f
+    if {![regexp -line {^tech\s+(\S+)\s*$} $head -> magtech]} { set magtech "(no tech line)" }
+    if {$magtech ne "ihp-sg13g2"} {
+        puts "setro-views: error: $cell.mag is drawn for technology $magtech, not ihp-sg13g2"
+        quit -noprompt
+    }
+}
 load $cell
 # A .mag drawn for another process makes Magic load that kit's technology.
 set tech [tech name]

@@ -1,5 +1,5 @@
 """Independent bench for `tclsh setro.tcl leak`: its own deck and its own energy
-integral, nothing from tcl/leak.tcl but the bench's definition (ref 000 Sec. V-A).
+integral, nothing from tcl/leak.tcl but the bench's definition (the SC-DDPL paper, Sec. V-A).
 
 One copy per datum, each running that datum for two clock cycles: CL1 on the
 true output, MF x CL1 on the false one, ideal rails (the datum's at the clock

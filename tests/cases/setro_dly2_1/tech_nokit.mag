@@ -1,5 +1,5 @@
 magic
-tech sky130A
+tech nokit
 timestamp 0
 << nwell >>
 rect -24 175 360 417

@@ -126,7 +126,7 @@ runs a part; `pytest tests` by hand still runs everything at once.
   vector and held state (`when` names the output), each held state set for
   the DC run by nodesets from a run at a vector forcing it.
 - `leak`: the data dependence of a TEL gate's energy per cycle (the bench of
-  ref 000 Sec. V-A) on the parasitic netlist: CL1 = 1 fF on the true output,
+  the SC-DDPL paper, Sec. V-A) on the parasitic netlist: CL1 = 1 fF on the true output,
   CL2 = MF x CL1 on the false one, a 10 ps step bound, the gate on a supply of
   its own; ideal input rails (slew 18.6 ps), the datum's rails at the clock
   edge and their partners t_eval later, all falling half a 4 ns period later;

@@ -11,7 +11,12 @@ extraction, characterization, a routed block and the block's own DRC and LVS.
 | `setro_ddpl_and2_1` | SC-DDPL AND2/NAND2 on TEL rail pairs: A AN B BN in, Y YN out | 18 sites, 32.66 um2 |
 | `setro_ddpl_xor2_1` | SC-DDPL XOR2/XNOR2 on TEL rail pairs | 17 sites, 30.84 um2 |
 | `setro_s2tel_1` | single rail to TEL (the encoder): A, CK, CKD in, Y YN out; A must hold still while CK is high (setup and hold) | 13 sites, 23.59 um2 |
-| `setro_tel2s_1` | TEL to single rail (the decoder latch): D DN in, Q out, 1 when D rose first, held through precharge | 11 sites, 19.96 um2 |
+| `setro_tel2s_1` | TEL to single rail (the decoder latch): D DN in, Q out, 1 when D rose first, held through precharge while the rails fall close together (see its model) | 11 sites, 19.96 um2 |
+
+Sizes: the SIZE of each cell's LEF as `make views` writes it (the same LEF is
+committed as `cells/CELL/CELL.lef`; `reports/signoff.md` gives the area from
+the Liberty).
+Run: `make views` on commit 170d29fb3070.
 
 The TEL gates are the all-NAND template of the SC-DDPL paper (4 NAND2 and two
 fan-in-balanced NAND3, or 6 NAND2), each drawn as one cell: the evaluation
@@ -202,7 +207,8 @@ in the schematic it is given (a cell alone or a block's CDL) to the same order.
 | temperature proof (`checks/temperature.py`) | at typ and slow, -40, 27, 125 and 150 C: a margin (t_eval, the delay cell's rising delay from `leak`, minus the largest rail skew: the TEL gates' at MF 4 over every datum, from `leak -mf 4`, or the TEL chain's, t_eval minus its smallest rail gap in `reports/tel_chain.md`, if larger) not above 0, a condition or figure missing, a leak run failing; `reports/temperature.md` unlike a fresh run (0.5 ps); t_eval at typ 27 C and slow 125 C off the Liberty's delay cell `cell_rise` at its load by more than 5 % |
 | corner Liberty (`tests/test_corners.py`) | a file of `make corners` missing, extra or without every cell; operating conditions (nom_*, operating_conditions, each cell's note) unlike the file's name; a template, table index or pin limit off `lib/grid.tcl`; one table point per file (its place in the list picks the cell, table and point, so the files together cover every cell and delay or transition table) off the independent bench by more than 1 % (0.5 ps) |
 | unmet list | a goal of a spec (or of `project.tcl`) not met and not in `unmet.tsv`, or listed but met; a cell or item of the statement of work (`project.tcl` `cells`, `items`) not built and not listed, or listed but built; a row naming nothing the project knows; a `reports/signoff.md` that does not read |
-| sign-off (`scripts/signoff.py`) | this run's table of key figures (a row per cell, a column per gate) unlike the committed `reports/signoff.md`, or a gate that left no figure for a cell |
+| sign-off (`scripts/signoff.py`) | this run's table of key figures (a row per cell, a column per gate; a row per item of the statement of work a test proved) unlike the committed `reports/signoff.md` (run lines read apart), or a gate that left no figure for a cell |
+| run lines (`tests/test_runline.py`) | a report (`reports/*.md`, README.md) without a run line naming its command and a commit of this history, one run with uncommitted changes, or a report written by another command than the one that makes it |
 
 Each gate has damaged copies (in `tests/cases/` or made at test time) that
 must fail it.
@@ -260,5 +266,13 @@ reports/temperature.md` (`make reports`).
 
 `reports/signoff.md`: a row per cell, a column per gate with its key figure
 (markers, match, worst deviation from the independent bench, area, delay),
-written by `make signoff` from the records of a `make test` run and compared
-with a fresh run by `make test` itself.
+and a row per item of the statement of work (`project.tcl` `items`) with the
+test that proved it and its figure, written by `make signoff` from the
+records of a `make test` run and compared with a fresh run by `make test`
+itself.
+
+Every report starts with its run line (`checks/runline.py`): `Run: \`COMMAND\`
+on commit HASH.`, the command that wrote its figures and the commit it ran
+on. `make reports` is run on a committed tree and its outputs committed
+together, so each line names an ancestor of the commit that holds the report;
+a fresh run compares its figures with the committed report's, not its commit.

@@ -1,10 +1,12 @@
 # Data dependence of the energy per cycle: setro_ddpl_xor2_1
 
-Written by `tclsh setro.tcl leak setro_ddpl_xor2_1 -mf 1,2,3,4 -corner typ -temp 27` (tcl/leak.tcl);
+Run: `tclsh setro.tcl leak setro_ddpl_xor2_1 -mf 1,2,3,4 -corner typ -temp 27` on commit 170d29fb3070.
+
+The bench is tcl/leak.tcl;
 the raw file it simulates is not committed; `tests/test_leak.py` recomputes every figure from it.
 
 - Corner: typ (mos_tt, 1.20 V), 27 C.
-- Bench (ref 000, Sec. V-A): CL1 = 1 fF on the true output, CL2 = MF x CL1 on the false one;
+- Bench (the SC-DDPL paper, Sec. V-A): CL1 = 1 fF on the true output, CL2 = MF x CL1 on the false one;
   time step at most 10 ps; each netlist on a supply of its own; E = VDD x the integral of its
   supply current over one clock cycle of 4 ns; NED = (max E - min E) / max E and NSD = sigma(E) / mean(E)
   over the 16 cycles after the first, which hold every pair of consecutive data once (a de Bruijn sequence).
@@ -12,7 +14,7 @@ the raw file it simulates is not committed; `tests/test_leak.py` recomputes ever
   netlists get the partner rails t_eval later, the WDDL (return-to-zero) netlist keeps them low (its own protocol);
   all rails fall together half a period after the clock edge.
 - t_eval: 260.0 ps, the rising delay of setro_dly2_1 (udly of tel_chain.v, loaded by uenca, uencb; its parasitic netlist).
-- Netlists: `ours` (setro_ddpl_xor2_1, Magic-extracted parasitic netlist); `sc_ddpl` (the same netlist in kit cells: 6 sg13g2_nand2_1 (Fig. 5c)); `wddl` (WDDL in kit cells: 2 sg13g2_a22oi_1 + 2 sg13g2_inv_1).
+- Netlists: `ours` (setro_ddpl_xor2_1, Magic-extracted parasitic netlist); `sc_ddpl` (the same netlist in kit cells: 6 sg13g2_nand2_1 (the SC-DDPL paper, Fig. 5c)); `wddl` (WDDL in kit cells: 2 sg13g2_a22oi_1 + 2 sg13g2_inv_1).
 - Rail skew: |late rail's delay from the partner rails' edge - early rail's delay from the datum rails' edge|, max over the cycles;
   gap: the smallest output rail gap (late output - early output at 50 %).
 

@@ -1,6 +1,8 @@
 # setro_ddpl_and2_1 beside sc_ddpl and wddl
 
-Written by `python3 scripts/report.py setro_ddpl_and2_1`. Ours and the kit netlists are extracted alike and
+Run: `python3 scripts/report.py setro_ddpl_and2_1` on commit 170d29fb3070.
+
+Ours and the kit netlists are extracted alike and
 measured by one bench (ngspice, 18.6 ps input ramp, 1 fF on every output, one deck per corner):
 
 - **ours**: `build/views/setro_ddpl_and2_1/setro_ddpl_and2_1.pex.spice`, Magic's parasitic netlist (cthresh 0,
@@ -55,7 +57,7 @@ arc the kit netlist has (`-`: its output does not follow that input).
 | delay, BN fall to YN fall (ps) | typ | 144.12 | 89.60 | 1.608 | - | - |
 | output slew, BN to YN, YN rise (20-80 %) (ps) | typ | 25.16 | 27.58 | 0.912 | - | - |
 | output slew, BN to YN, YN fall (20-80 %) (ps) | typ | 56.99 | 44.65 | 1.276 | - | - |
-| leakage, mean over the 16 input states (pW) | typ | 403.10 | 625.10 | 0.645 | 221.15 | 1.823 |
+| leakage, mean over the 16 input states (pW) | typ | 403.10 | 625.09 | 0.645 | 221.15 | 1.823 |
 | supply energy per TEL cycle, A=0 B=0 (fJ) | typ | 52.10 | 64.95 | 0.802 | 33.87 | 1.538 |
 | supply energy per TEL cycle, A=0 B=1 (fJ) | typ | 53.10 | 66.10 | 0.803 | 34.39 | 1.544 |
 | supply energy per TEL cycle, A=1 B=0 (fJ) | typ | 53.33 | 65.88 | 0.810 | 33.07 | 1.613 |
@@ -90,7 +92,7 @@ arc the kit netlist has (`-`: its output does not follow that input).
 | delay, BN fall to YN fall (ps) | slow | 227.90 | 139.25 | 1.637 | - | - |
 | output slew, BN to YN, YN rise (20-80 %) (ps) | slow | 39.50 | 43.39 | 0.910 | - | - |
 | output slew, BN to YN, YN fall (20-80 %) (ps) | slow | 94.03 | 73.53 | 1.279 | - | - |
-| leakage, mean over the 16 input states (pW) | slow | 2049.68 | 3104.09 | 0.660 | 1141.36 | 1.796 |
+| leakage, mean over the 16 input states (pW) | slow | 2049.69 | 3104.07 | 0.660 | 1141.36 | 1.796 |
 | supply energy per TEL cycle, A=0 B=0 (fJ) | slow | 42.71 | 53.08 | 0.805 | 27.52 | 1.552 |
 | supply energy per TEL cycle, A=0 B=1 (fJ) | slow | 43.58 | 54.12 | 0.805 | 27.77 | 1.569 |
 | supply energy per TEL cycle, A=1 B=0 (fJ) | slow | 43.86 | 53.97 | 0.813 | 26.80 | 1.637 |

@@ -1,6 +1,8 @@
 # setro_dly2_1 beside sg13g2_dlygate4sd2_1
 
-Written by `python3 scripts/report.py setro_dly2_1`. Ours and the kit netlists are extracted alike and
+Run: `python3 scripts/report.py setro_dly2_1` on commit 170d29fb3070.
+
+Ours and the kit netlists are extracted alike and
 measured by one bench (ngspice, 18.6 ps input ramp, 1 fF on every output, one deck per corner):
 
 - **ours**: `build/views/setro_dly2_1/setro_dly2_1.pex.spice`, Magic's parasitic netlist (cthresh 0,

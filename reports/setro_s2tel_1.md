@@ -1,11 +1,13 @@
-# setro_s2tel_1 beside the same function in kit cells: 2 sg13g2_mux2_1 + 2 sg13g2_and2_1 (Fig. 6)
+# setro_s2tel_1 beside the same function in kit cells: 2 sg13g2_mux2_1 + 2 sg13g2_and2_1 (the SC-DDPL paper, Fig. 6)
 
-Written by `python3 scripts/report.py setro_s2tel_1`. Ours and the kit netlists are extracted alike and
+Run: `python3 scripts/report.py setro_s2tel_1` on commit 170d29fb3070.
+
+Ours and the kit netlists are extracted alike and
 measured by one bench (ngspice, 18.6 ps input ramp, 1 fF on every output, one deck per corner):
 
 - **ours**: `build/views/setro_s2tel_1/setro_s2tel_1.pex.spice`, Magic's parasitic netlist (cthresh 0,
   rthresh 0) of `cells/setro_s2tel_1/setro_s2tel_1.mag`, written by `tclsh setro.tcl views setro_s2tel_1`.
-- **fig6**: the same function in kit cells: 2 sg13g2_mux2_1 + 2 sg13g2_and2_1 (Fig. 6): `build/views/kit/sg13g2_and2_1/sg13g2_and2_1.pex.spice`, `build/views/kit/sg13g2_mux2_1/sg13g2_mux2_1.pex.spice`,
+- **fig6**: the same function in kit cells: 2 sg13g2_mux2_1 + 2 sg13g2_and2_1 (the SC-DDPL paper, Fig. 6): `build/views/kit/sg13g2_and2_1/sg13g2_and2_1.pex.spice`, `build/views/kit/sg13g2_mux2_1/sg13g2_mux2_1.pex.spice`,
   each kit cell read from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds` and extracted by the same Magic
   script, written by `tclsh setro.tcl views -kit sg13g2_and2_1`, `tclsh setro.tcl views -kit sg13g2_mux2_1`.
   Instances: sg13g2_mux2_1 (S=A, A1=CK, A0=CKD, X=m1); sg13g2_and2_1 (A=CK, B=m1, X=Y); sg13g2_mux2_1 (S=A, A1=CKD, A0=CK, X=m2); sg13g2_and2_1 (A=CK, B=m2, X=YN).
@@ -89,7 +91,7 @@ arc the kit netlist has (`-`: its output does not follow that input).
 | setup, A fall before CK rise (our Liberty, first point) (ps) | slow | 32.00 | - | - |
 | hold, A rise after CK fall (our Liberty, first point) (ps) | slow | -20.00 | - | - |
 | hold, A fall after CK fall (our Liberty, first point) (ps) | slow | 18.00 | - | - |
-| leakage, mean over the 8 input states (pW) | slow | 1293.22 | 3386.49 | 0.382 |
+| leakage, mean over the 8 input states (pW) | slow | 1293.21 | 3386.50 | 0.382 |
 | supply energy per TEL cycle, A=0, after A=0 (fJ) | slow | 25.81 | 66.04 | 0.391 |
 | supply energy per TEL cycle, A=0, after A=1 (fJ) | slow | 31.37 | 79.24 | 0.396 |
 | supply energy per TEL cycle, A=1, after A=0 (fJ) | slow | 26.71 | 68.12 | 0.392 |

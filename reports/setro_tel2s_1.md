@@ -1,6 +1,8 @@
 # setro_tel2s_1 beside the same function in kit cells: 4 sg13g2_nand2_1
 
-Written by `python3 scripts/report.py setro_tel2s_1`. Ours and the kit netlists are extracted alike and
+Run: `python3 scripts/report.py setro_tel2s_1` on commit 170d29fb3070.
+
+Ours and the kit netlists are extracted alike and
 measured by one bench (ngspice, 18.6 ps input ramp, 1 fF on every output, one deck per corner):
 
 - **ours**: `build/views/setro_tel2s_1/setro_tel2s_1.pex.spice`, Magic's parasitic netlist (cthresh 0,

@@ -1,6 +1,8 @@
 # Temperature proof: t_eval against the rail skew
 
-Written by `python3 checks/temperature.py --report reports/temperature.md` (2 TEL gates x 2 corners x 4 temperatures = 16 `leak` runs); verdict: **PASS**. `tests/test_temperature.py` compares it with a fresh run (every figure within 0.5 ps).
+Run: `python3 checks/temperature.py --report reports/temperature.md` on commit 170d29fb3070.
+
+2 TEL gates x 2 corners x 4 temperatures = 16 `leak` runs; verdict: **PASS**. `tests/test_temperature.py` compares it with a fresh run (every figure within 0.5 ps).
 
 t_eval must exceed the largest rail skew at MF = 4, at every temperature, at typ and slow:
 

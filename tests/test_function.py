@@ -5,7 +5,9 @@ pattern. TEL cells: the rail levels at precharge, mid-evaluation and
 post-evaluation and the decoded output datum of every cycle. TEL encoders
 (single-rail data and the clocks CK/CKD in, rail pairs out) and decoders
 (rail pairs in, a held single-rail state out): the same samples over TEL
-cycles, and the output changes of each cycle. Broken netlists, models and
+cycles, and the output changes of each cycle; a decoder also over its
+precharge orders (the datum's rail falling first or its partner, at the TEL
+path's skew and past the turn-over). Broken netlists, models and
 stimuli are made here; damaged layouts are tests/cases/CELL/*.mag."""
 import os
 import re
@@ -237,8 +239,8 @@ def test_tel_broken_model_fails(pex_of, rundir, cell, how):
 
 @pytest.mark.parametrize("cell", SWAPPED_MAGS)
 def test_outputs_swapped_layout_fails(rundir, cell):
-    """Damaged copy from the statement of work: the true and false output
-    labels swapped in the layout, extracted, caught by the CLI gate."""
+    """Damaged copy the statement of work names (project.tcl items): the true and
+    false output labels swapped in the layout, extracted, caught by the CLI gate."""
     mag = ROOT / "tests" / "cases" / cell / "outputs_swapped.mag"
     setro("views", cell, "-mag", mag, "-outdir", rundir / "views")
     p = subprocess.run([sys.executable, str(BENCH / "function.py"), "--cell", cell,
@@ -339,6 +341,96 @@ def test_decoder_narrow_gap_passes(pex_of, rundir, cell):
     print("\n".join(lines))
     assert ok, f"rails {gap} ps apart: not equal to the model"
     print(f"{cell}: input rails {gap} ps apart (TEL_MIN_GAP + 1): equal at typ and slow")
+
+
+# --- the decoder's precharge orders -------------------------------------------------
+@pytest.mark.parametrize("k", [1, 2])
+def test_decoder_precharge_cycles(k):
+    """After the de Bruijn cycles (rails falling together), each skew gives
+    every datum once with its own rails falling first and once with the
+    partners first, the late ones that skew after TEL_FALL; a last cycle
+    samples what the last order left. A skew whose partner would fall past
+    its cycle is refused."""
+    ins = [[f"I{j}", f"I{j}N"] for j in range(k)]
+    skews = function.TEL_DEC_SKEWS
+    cyc = function.dec_cycles(k, skews)
+    n = 2 ** k
+    base = len(function.de_bruijn(n))
+    assert [c[1] for c in cyc[:base]] == [None] * base and cyc[-1] == (0, None, 0)
+    assert sorted(cyc[base:-1]) == sorted((d, f, s) for s in skews for d in range(n) for f in ("own", "other"))
+    data, ev = function.dec_stimulus(ins, function.TEL_DEC_GAP, cyc)
+    assert data == [c[0] for c in cyc]
+    for i, (d, first, s) in enumerate(cyc):
+        t0 = i * function.TEL_PERIOD
+        fall = {r: t - t0 for t, r, v in ev if v == 0 and t0 <= t < t0 + function.TEL_PERIOD}
+        for j, (tr, fa) in enumerate(ins):
+            own, other = (tr, fa) if (d >> (k - 1 - j)) & 1 else (fa, tr)
+            a, b = (own, other) if first != "other" else (other, own)
+            assert fall[a] == function.TEL_FALL and fall[b] == function.TEL_FALL + s, (i, fall)
+    assert sorted(skews) == list(skews) and skews[-1] + function.TEL_EDGE // 2 <= \
+        function.TEL_PERIOD - function.TEL_FALL
+    for bad in (0, function.TEL_PERIOD - function.TEL_FALL):
+        with pytest.raises(BenchError, match="precharge skew"):
+            function.dec_cycles(k, (bad,))
+    print(f"{k} pair(s): {base} cycles falling together, {len(cyc) - base - 1} precharge-order cycles "
+          f"(skews {skews} ps), 1 to sample the last")
+
+
+def level_sensitive_model(cell, src):
+    """The model with its precharge race taken out: the spec's set and reset
+    read as levels at every input change, so precharge dropping the datum's
+    rail first turns the state at once (its specify block kept)."""
+    (var, sr), = cellspec.state(cell).items()
+    ins = [r for pr in function.end_pins(cell)["ins"] for r in pr]
+    out, = function.end_pins(cell)["outs"]
+    m = re.search(rf"(\bmodule\s+{cell}\b[^;]*;\n)(.*?)(^\s*specify\b)", src, re.S | re.M)
+    assert m, f"{cell}: no module header and specify block in the model"
+    body = (f"    reg {var};\n    always @({' or '.join(ins)})\n        if ({sr['set']}) {var} = 1'b1;\n"
+            f"        else if ({sr['reset']}) {var} = 1'b0;\n    assign {out} = {var};\n")
+    return src[:m.end(1)] + body + src[m.start(3):]
+
+
+def hold_always_model(cell, src):
+    """The model with its precharge window (T_HOLD, T_TURN) set past any cycle:
+    it holds in every precharge order, whatever the skew."""
+    text, n = re.subn(r"(localparam\s+T_(?:HOLD|TURN)\s*=\s*)[\d.]+", r"\g<1>1000.0", src)
+    assert n == 2, f"{cell}: model without T_HOLD and T_TURN"
+    return text
+
+
+def differing(lines, corner):
+    """The precharge labels of the cycles unlike the model at one corner."""
+    sec = lines[next(i for i, l in enumerate(lines) if l.startswith(f"{corner}: levels")):]
+    sec = sec[:next(i for i, l in enumerate(sec) if l.startswith(f"{corner:<8} "))]
+    return [re.search(r"\[(.*)\]$", l)[1] for l in sec if "DIFFERENT" in l]
+
+
+DEC_DAMAGED = [(c, how) for c in DEC for how in ("level", "hold")]
+
+
+@pytest.mark.parametrize("cell,how", DEC_DAMAGED, ids=[f"{c}-{h}" for c, h in DEC_DAMAGED])
+def test_decoder_precharge_order_model_fails(pex_of, rundir, cell, how):
+    """level: the level-sensitive model (the precharge-order race left out)
+    turns IQ as soon as the datum's rail falls first; the netlist holds at the
+    small skew (the TEL path's): unlike it at typ and at slow, in those cycles
+    only, while the cycles falling together alone pass. hold: a model that
+    holds whatever the skew; the netlist turns at the large one: unlike it
+    there, at typ and at slow."""
+    src = model_of(cell).read_text()
+    bad = rundir / f"{cell}.v"
+    bad.write_text(level_sensitive_model(cell, src) if how == "level" else hold_always_model(cell, src))
+    skews = function.TEL_DEC_SKEWS
+    want = skews[0] if how == "level" else skews[-1]
+    if how == "level":
+        ok, lines = function.gate(pex_of(cell), bad, cell, ["typ", "slow"], rundir / "together", skews=())
+        assert ok, "the level-sensitive model fails even with the rails falling together:\n" + "\n".join(lines)
+    ok, lines = run_gate(pex_of(cell), bad, cell, rundir / "gate")
+    assert not ok, f"model ({how}) passed the function gate"
+    for corner in ("typ", "slow"):
+        labels = differing(lines, corner)
+        assert labels, f"{corner}: model ({how}) equal to the netlist"
+        assert all(l.endswith(f" first +{want}") for l in labels), (corner, labels)
+        print(f"caught model ({how}) at {corner}: cycles unlike the netlist: {', '.join(labels)}")
 
 
 @pytest.mark.parametrize("cell", ENC)

@@ -694,6 +694,24 @@ def test_model_truth_inverted(root, rundir, cell):
           "; inverted copy", "".join(r[o] for r in bs[:64]))
 
 
+@pytest.mark.parametrize("cell", [c for c in CELLS if cellspec.state(c) and (cellspec.tel(c) or {}).get("inputs")])
+def test_state_sequences_settle(root, rundir, monkeypatch, cell):
+    """A TEL decoder's model turns its state in precharge only after a window
+    of its own (the datum's rail falling first; under 1 ns): at HOLD_NS a step
+    every step of the sequences is settled (0 or 1); at 0.2 ns a step some
+    are not, so the step matters and HOLD_NS covers it."""
+    model, st, hold = model_of(root, cell), cellspec.state(cell), indep.HOLD_NS
+    good = indep.state_truth(model, cell, rundir / "hold", st)
+    assert all(v in "01" for s in model_steps(good) for v in s.values()), model_steps(good)
+    monkeypatch.setattr(indep, "HOLD_NS", 0.2)
+    short = indep.state_truth(model, cell, rundir / "short", st)
+    diff = [f"from {sg['q']}: " + " > ".join(indep._state_key(v, good["inputs"]) for v in sg["vecs"])
+            for sg, ss in zip(good["seqs"], short["seqs"]) if sg["out"] != ss["out"]]
+    assert diff, "steps of 0.2 ns give the same outputs: no time constant of the model to settle"
+    print(f"{cell}: {len(good['seqs'])} sequences settled at {hold} ns a step; "
+          f"at 0.2 ns {len(diff)} differ, e.g. {diff[0]}")
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_gds_without_boundary(root, rundir, views_of, measured, cell):
     """The area check needs exactly one prBoundary box: a GDS copy without it fails."""

@@ -42,8 +42,13 @@ TEL cycles of a TEL cell with the late rail TEL_DEC_GAP after the early one;
 each output sampled at the end of precharge (still the previous datum),
 mid-evaluation (just before the late rail moves: the early rail alone must
 have decided it) and the end of post-evaluation; the decoded datum is the
-outputs at the end of post-evaluation. The model holds state, so it starts undefined:
-samples are compared from the first where the model's outputs are defined,
+outputs at the end of post-evaluation. After those cycles (every rail falling
+at TEL_FALL), the precharge orders: for each skew of TEL_DEC_SKEWS and each
+datum, a cycle whose datum rails fall first ("own": the rail that rose first)
+and one whose partners fall first ("other"), the late rails that skew after
+TEL_FALL; a last cycle with every rail falling together, so the next cycle's
+end-of-precharge sample shows what each order left. The model holds state, so
+it starts undefined: samples are compared from the first where the model's outputs are defined,
 which must come in the first cycle (cycle 0 sets the state; every ordered
 pair of data follows).
 
@@ -490,6 +495,15 @@ TEL_DEC_GAP = 500      # decoder: the late rail this much after the early one. T
                        # to turn (early rail, stage-1 node, the hold node, Q): the 4-NAND2 kit
                        # netlist with TEL_LOAD on Q falls through 50 % 265 ps after the early
                        # rail and 20 % after 317 ps at slow 125 C, past TEL_GAP's 279 ps sample
+# Decoder precharge orders: the late rail falls this much after the first (ps, 50 % points).
+# 85: the largest skew of the decoder's falling rails in the routed TEL path at typ 27 C
+#     (checks/block_spice.py's routed deck: D falls first, 69-85 ps; 103-154 ps at slow
+#     125 C); the netlist holds at typ 27 C and slow 125 C (it turns from 181 and 282 ps
+#     with TEL_EDGE ramps), and so must the model.
+# 450: past the turn-over of every corner and temperature (at most 303 ps with TEL_EDGE
+#     ramps, 411 ps with 270 ps ramps at slow -40 C): netlist and model must both turn;
+#     the partner's ramp ends 30 ps before its cycle does.
+TEL_DEC_SKEWS = (85, 450)
 
 
 TEL_END_RIN = "10m"    # each input source through 10 mOhm: with edges off the 2 ps step grid
@@ -563,13 +577,65 @@ def end_pins(cell, spec=None):
     raise BenchError(f"{cell}: not a TEL end (mode {m})")
 
 
-def end_stimulus(pins, gap=None):
+def dec_cycles(k, skews=TEL_DEC_SKEWS):
+    """The decoder's cycles [(datum, first, skew)] for k rail pairs: the de
+    Bruijn data with every rail falling at TEL_FALL (first None), then for each
+    skew every datum twice, its own rails falling first ("own": those that rose
+    first) and then the partners ("other"), the late ones skew ps after
+    TEL_FALL; then one cycle of datum 0 falling together, whose end-of-precharge
+    sample shows what the last order left."""
+    for s in skews:
+        if not 0 < s <= TEL_PERIOD - TEL_FALL - TEL_EDGE // 2:
+            raise BenchError(f"precharge skew {s} ps: want 0 < skew <= "
+                             f"{TEL_PERIOD - TEL_FALL - TEL_EDGE // 2} (the partner down within its cycle)")
+    cyc = [(d, None, 0) for d in de_bruijn(2 ** k)]
+    for s in skews:
+        cyc += [(d, first, s) for d in range(2 ** k) for first in ("own", "other")]
+    return cyc + [(0, None, 0)] if skews else cyc
+
+
+def dec_stimulus(ins, gap, cycles):
+    """(data, events) of the decoder's cycles (dec_cycles): the datum's rails at
+    TEL_EVAL, their partners gap later; every rail falls at TEL_FALL, or the
+    first ones of the cycle's order there and the others its skew later."""
+    k, ev = len(ins), []
+    for i, (d, first, s) in enumerate(cycles):
+        t0 = i * TEL_PERIOD
+        for j, (tr, fa) in enumerate(ins):
+            early, late = (tr, fa) if (d >> (k - 1 - j)) & 1 else (fa, tr)
+            ev += [(t0 + TEL_EVAL, early, 1), (t0 + TEL_EVAL + gap, late, 1)]
+            if first is None:
+                ev += [(t0 + TEL_FALL, r, 0) for r in (tr, fa)]
+            else:
+                a, b = (early, late) if first == "own" else (late, early)
+                ev += [(t0 + TEL_FALL, a, 0), (t0 + TEL_FALL + s, b, 0)]
+    ev.sort(key=lambda e: e[0])
+    return [c[0] for c in cycles], ev
+
+
+def precharge_labels(pins, skews=TEL_DEC_SKEWS):
+    """Per cycle of a TEL end, how its input rails fall: "together", or which
+    rail of the (first) pair falls first and the skew; None but for a decoder."""
+    if pins["mode"] != "decoder":
+        return None
+    tr, fa = pins["ins"][0]
+    k = len(pins["ins"])
+    out = []
+    for d, first, s in dec_cycles(k, skews):
+        own = tr if (d >> (k - 1)) & 1 else fa
+        out.append("together" if first is None else
+                   f"{own if first == 'own' else (fa if own == tr else tr)} first +{s}")
+    return out
+
+
+def end_stimulus(pins, gap=None, skews=TEL_DEC_SKEWS):
     """(data, ins, init, events) of a TEL end: the datum of each cycle, the
     input pins, their levels at time 0 and their events (t_ps at 50 %, pin,
-    0|1) in time order. gap: the late rails' (clock's) delay, default the mode's."""
+    0|1) in time order. gap: the late rails' (clock's) delay, default the mode's;
+    skews: the decoder's precharge orders (dec_cycles)."""
     gap = end_gap(pins["mode"]) if gap is None else gap
     if pins["mode"] == "decoder":
-        data, ev = tel_stimulus(pins["ins"], gap)
+        data, ev = dec_stimulus(pins["ins"], gap, dec_cycles(len(pins["ins"]), skews))
         ins = [r for pr in pins["ins"] for r in pr]
         return data, ins, {r: 0 for r in ins}, ev
     dp, (ck, ckd) = pins["data"], pins["clocks"]
@@ -588,10 +654,10 @@ def end_stimulus(pins, gap=None):
     return data, dp + [ck, ckd], init, ev
 
 
-def end_rows(traces, pins, data):
+def end_rows(traces, pins, data, labels=None):
     """Per cycle: datum, sampled levels (every output, pin order), decoded
-    output datum, output gaps (ps, true minus false rail; encoder) and the
-    output changes in the cycle."""
+    output datum, output gaps (ps, true minus false rail; encoder), the
+    output changes in the cycle and how its input rails fall (labels)."""
     k = len(pins["data"]) or len(pins["ins"])
     outs, rows = pins["outs"], []
     samples = end_samples(pins["mode"])
@@ -608,21 +674,22 @@ def end_rows(traces, pins, data):
         else:
             out, gaps = levels["post"], []
         rows.append({"cycle": i, "datum": format(d, f"0{k}b"), "levels": levels, "out": out, "gaps": gaps,
-                     "changes": " ".join(str(traces[r].changes(t0, t0 + TEL_PERIOD)) for r in outs)})
+                     "changes": " ".join(str(traces[r].changes(t0, t0 + TEL_PERIOD)) for r in outs),
+                     "precharge": labels[i] if labels else ""})
     return rows
 
 
-def end_spice(netlist, cell, corner, rundir, pins, gap=None):
-    data, ins, init, ev = end_stimulus(pins, gap)
+def end_spice(netlist, cell, corner, rundir, pins, gap=None, skews=TEL_DEC_SKEWS):
+    data, ins, init, ev = end_stimulus(pins, gap, skews)
     traces = spice_traces(netlist, cell, corner, rundir, ins, init, ev, pins["outs"], pins["supplies"],
                           len(data) * TEL_PERIOD, "function_end_tran.sp", TEL_END_RIN)
-    return end_rows(traces, pins, data)
+    return end_rows(traces, pins, data, precharge_labels(pins, skews))
 
 
-def end_verilog(model, cell, rundir, pins, gap=None):
-    data, ins, init, ev = end_stimulus(pins, gap)
+def end_verilog(model, cell, rundir, pins, gap=None, skews=TEL_DEC_SKEWS):
+    data, ins, init, ev = end_stimulus(pins, gap, skews)
     traces = verilog_traces(model, cell, rundir, ins, init, ev, pins["outs"], len(data) * TEL_PERIOD)
-    return end_rows(traces, pins, data)
+    return end_rows(traces, pins, data, precharge_labels(pins, skews))
 
 
 def compared_samples(ref):
@@ -644,7 +711,8 @@ def end_compare(ref, got, pins, compared, corner):
              + (f"; gap = t({pins['pairs'][0][1]}) - t({pins['pairs'][0][0]}) at 50 % (ps)" if enc else "")
              + "; output changes in the cycle (ngspice/Verilog); expected = Verilog",
              f"  {'cycle':>5} {'datum':>5} {'expected':>8} {'decoded':>7} {'gap_ps':>8} "
-             f"{'levels (ngspice)':>18} {'levels (Verilog)':>18} {'changes':>9}"]
+             f"{'levels (ngspice)':>18} {'levels (Verilog)':>18} {'changes':>9}"
+             + ("  rails fall (its end shows at the next cycle's pre)" if ref and ref[0]["precharge"] else "")]
     bad = 0
     for g, r in zip(got, ref):
         c = g["cycle"]
@@ -662,17 +730,18 @@ def end_compare(ref, got, pins, compared, corner):
         ch = f"{g['changes']}/{r['changes']}" if whole else "-"
         verdict = ("equal" if same else "DIFFERENT") + ("" if whole else " (from the model's first defined sample)")
         lines.append(f"  {c:>5} {g['datum']:>5} {r['out']:>8} {g['out']:>7} {gaps:>8} "
-                     f"{lv:>18} {lr:>18} {ch:>9}  {verdict}")
+                     f"{lv:>18} {lr:>18} {ch:>9}  {verdict}" + (f"  [{r['precharge']}]" if r["precharge"] else ""))
     mins = [abs(x) for g in got for x in g["gaps"] if x is not None]
     lines.append(f"{corner:<8} {'equal' if not bad else f'DIFFERENT in {bad} of {len(got)} cycles'}"
                  + (f"; output gap min {min(mins):.1f} ps max {max(mins):.1f} ps" if mins else ""))
     return bad, lines
 
 
-def gate_end(netlist, model, cell, corners, rundir, pins, gap=None):
-    """A TEL encoder or decoder: returns (ok, lines)."""
+def gate_end(netlist, model, cell, corners, rundir, pins, gap=None, skews=TEL_DEC_SKEWS):
+    """A TEL encoder or decoder: returns (ok, lines). skews: the decoder's
+    precharge orders (dec_cycles)."""
     gap = end_gap(pins["mode"]) if gap is None else gap
-    ref = end_verilog(model, cell, Path(rundir) / "verilog", pins, gap)
+    ref = end_verilog(model, cell, Path(rundir) / "verilog", pins, gap, skews)
     enc = pins["mode"] == "encoder"
     if enc:
         ck, ckd = pins["clocks"]
@@ -680,7 +749,9 @@ def gate_end(netlist, model, cell, corners, rundir, pins, gap=None):
                f"{ckd} +{gap} ps; {ck} falls at {TEL_FALL} ps, {ckd} +{gap} ps")
     else:
         how = (f"rail pairs {pins['ins']}: the datum's rail at {TEL_EVAL} ps, its partner +{gap} ps; "
-               f"all fall at {TEL_FALL} ps")
+               f"all fall at {TEL_FALL} ps"
+               + (f", then each datum with its own rails falling first and with the partners first, "
+                  f"the late ones +{' or +'.join(map(str, skews))} ps after" if skews else ""))
     lines = [f"TEL {pins['mode']} stimulus: {len(ref)} cycles of {TEL_PERIOD} ps, data "
              f"{' '.join(r['datum'] for r in ref)}",
              f"  {how}; ramps {TEL_EDGE} ps; samples "
@@ -697,7 +768,7 @@ def gate_end(netlist, model, cell, corners, rundir, pins, gap=None):
     ok = True
     for n, corner in enumerate(corners, 1):
         print(f"function: {cell} {corner}: ngspice ({n} of {len(corners)})", flush=True)
-        got = end_spice(netlist, cell, corner, Path(rundir) / corner, pins, gap)
+        got = end_spice(netlist, cell, corner, Path(rundir) / corner, pins, gap, skews)
         bad, more = end_compare(ref, got, pins, compared, corner)
         lines += more
         ok &= not bad
@@ -712,20 +783,22 @@ def n_cycles(cell, spec=None):
     if m == "tel":
         return len(de_bruijn(2 ** len(tel_pins(cell, spec)[0])))
     p = end_pins(cell, spec)
-    return len(de_bruijn(2 ** len(p["data"] or p["ins"])))
+    if m == "decoder":
+        return len(dec_cycles(len(p["ins"])))
+    return len(de_bruijn(2 ** len(p["data"])))
 
 
-def gate(netlist, model, cell, corners, rundir, spec=None, gap=None):
+def gate(netlist, model, cell, corners, rundir, spec=None, gap=None, skews=TEL_DEC_SKEWS):
     """The mode from the cell's spec: a single-rail bit pattern, TEL pairs, or
     a TEL end (encoder, decoder). gap: the late rail's (or clock's) delay in
-    a TEL end's stimulus (default the mode's; the sample points stay). Returns
-    (ok, lines)."""
+    a TEL end's stimulus (default the mode's; the sample points stay); skews:
+    a decoder's precharge orders (dec_cycles). Returns (ok, lines)."""
     m = mode(cell, spec)
     if m == "single":
         return gate_single(netlist, model, cell, corners, rundir, spec=spec)
     if m == "tel":
         return gate_tel(netlist, model, cell, corners, rundir, tel_pins(cell, spec))
-    return gate_end(netlist, model, cell, corners, rundir, end_pins(cell, spec), gap)
+    return gate_end(netlist, model, cell, corners, rundir, end_pins(cell, spec), gap, skews)
 
 
 def derive_cell(netlist, model):
@@ -767,7 +840,7 @@ def main(argv=None):
                           f"of each of {n} bit periods",
                 "tel": f"TEL rail levels and output data of {n} cycles",
                 "encoder": f"TEL encoder: output rail levels and data of {n} cycles",
-                "decoder": f"TEL decoder: output levels of {n} cycles"}[m]
+                "decoder": f"TEL decoder: output levels of {n} cycles, the precharge orders among them"}[m]
         ok, lines = gate(a.netlist, a.model, a.cell, corners, rundir, a.spec)
     except BenchError as e:
         print(f"function: error: {e}", file=sys.stderr)

@@ -34,8 +34,8 @@ capacitance comes from its own run under the first vector of the other inputs
 where no output answers it (the model says which; outputs must stay quiet).
 Every point of rise_constraint (PIN rising) and fall_constraint (PIN falling),
 PIN's slew x RELATED's slew, is found by this bench's own bisection (see
-sim_constraints: the definition of the issue's constraint notes) and compared
-within CONS_TOL.
+sim_constraints, written apart from tcl/char.tcl from the definition of a timing
+check) and compared within CONS_TOL.
 
 State cells (spec state {VAR {set E reset E}}): the model runs as sequences
 (forced to a state by the spec's set or reset vector, then vectors in turn:
@@ -193,7 +193,10 @@ DECK_COST = 1e-9           # ngspice start-up, as instance-time (0.4 s ~ 1 ns of
 RETRIES = 2                # window doublings when an edge has not settled
 LEVEL = 0.1                # a DC output within 10 % of a rail is a logic level; an
                            # output off the arc stays within this of its level
-HOLD_NS = 100              # iverilog: time per input combination
+HOLD_NS = 100              # iverilog: time per input combination (and per sequence step): far past
+                           # a model's own time constants (the decoder turns its state in precharge
+                           # at most T_TURN, under 1 ns, after the datum's rail falls first), so
+                           # every step has settled to the state the statetable names
 # State cells: an arc starts at the DC state of a vector that forces the state
 # the model says the arc moves from, then walks its inputs (one flip per
 # PRE_GAP + fastest ramp) to the arc's start vector and waits as long as after

@@ -1,7 +1,11 @@
 # Sign-off
 
-Written by `python3 scripts/signoff.py` from the gate tests of one `make test` run
+Run: `SETRO_TEST_RUN=run/tests_unmet python3 -m pytest -p no:cacheprovider -q tests/test_corners.py tests/test_leak.py tests/test_temperature.py tests/test_cell_cases.py -k 'test_corners or test_leak or test_temperature or outputs_swapped.mag-function or one_stage_short.mag-margin'` on commit 1dd90e916840 with uncommitted changes to .ci/run, Makefile, cells/setro_ddpl_and2_1/spec.tcl, cells/setro_ddpl_xor2_1/spec.tcl, cells/setro_s2tel_1/setro_s2tel_1.cdl, cells/setro_s2tel_1/spec.tcl, cells/setro_tel2s_1/setro_tel2s_1.cdl, cells/setro_tel2s_1/spec.tcl, checks/block_report.py, checks/cellspec.py, checks/margin.py, checks/runline.py, checks/temperature.py, checks/unmet.py, project.tcl, scripts/report.py, scripts/signoff.py, scripts/stages.py, tcl/leak.tcl, tests/bench/indep.py, tests/bench/leak_indep.py, tests/cases/setro_dly2_1/tech_sky130A.mag, tests/signoff.py, tests/test_block_spice.py, tests/test_cell_cases.py, tests/test_char.py, tests/test_corners.py, tests/test_drc.py, tests/test_function.py, tests/test_leak.py, tests/test_lefcheck.py, tests/test_margin.py, tests/test_report.py, tests/test_temperature.py, tests/test_views.py.
+
+Written by `python3 scripts/signoff.py` from the records of the tests of that run
 (each passing gate records its key figure); CI compares a fresh run with this file.
+The cell table's gate figures are not this run's: carried from the sign-off of an earlier run
+(`--cells-from reports/signoff.md`).
 Area and delay (the slowest arc at typ, 18.6 ps, 1 fF) are read from the committed
 `lib/setro_typ_1p20V_27C.lib`.
 
@@ -20,3 +24,16 @@ pin's rise and fall):
 | --- | --- | --- | --- | --- | --- |
 | setro_s2tel_1 | A | CK | non_seq_setup_rising | -11.0 ps | 19.0 ps |
 | setro_s2tel_1 | A | CK | non_seq_hold_falling | -14.0 ps | 10.0 ps |
+
+## Items of the statement of work
+
+Each item of project.tcl's statement of work (not a cell) that a test of this run proved:
+the test (the gate project.tcl names) and the key figure it recorded.
+
+| item | gate | figure |
+| --- | --- | --- |
+| fault.xor2_outputs_swapped | tests/test_cell_cases.py::test_case | setro_ddpl_xor2_1/outputs_swapped.mag: function caught: unlike the model |
+| fault.dly2_one_stage_short | tests/test_cell_cases.py::test_case | setro_dly2_1/one_stage_short.mag: margin caught: typ 27 C: the model gives Q 1; Q crossed 50 % away from it 656 ps after the clock rose; typ 27 C: margin -67.74 ps (min gap -65.2 ps, resolution 2.50 ps) |
+| make_corners | tests/test_corners.py::test_corner_files | 12 files (corner x temperature), 5 cells each |
+| leak_bench | tests/test_leak.py::test_report_current | setro_ddpl_and2_1: NED 2.571 %, NSD 1.001 %; setro_ddpl_xor2_1: NED 1.63 %, NSD 0.625 % |
+| temperature_proof | tests/test_temperature.py::test_margins_positive | worst margin 120 ps (typ -40 C) |

@@ -1,12 +1,14 @@
 # Routed test block
 
-Written by `python3 checks/block_spice.py --report reports/block.md` from the block flow's results (`make -C block`: OpenROAD-flow-scripts on ihp-sg13g2 with a fixed seed, `run/block`); verdict: **PASS**.
+Run: `python3 checks/block_spice.py --report reports/block.md` on commit 870326ef292f.
 
-In short, before -> after routing: typ 27 C rail gap 141.1 -> 109.6 ps, margin 138.6 -> 107.1 ps; slow 125 C rail gap 232.8 -> 184.5 ps, margin 225.8 -> 177.0 ps. Largest MF as routed (wire + pins): typ 1.151, slow 1.156.
+From the block flow's results (`make -C block`: OpenROAD-flow-scripts on ihp-sg13g2 with a fixed seed, `run/block`); verdict: **PASS**.
+
+In short, before -> after routing: typ 27 C rail gap 141.0 -> 109.6 ps, margin 138.5 -> 107.1 ps; slow 125 C rail gap 232.9 -> 184.5 ps, margin 225.9 -> 177.0 ps. Largest MF as routed (wire + pins): typ 1.151, slow 1.156.
 
 ## What the block holds
 
-Design `setro_block` (block/gen_block.py, its manifest `run/block/gen/manifest.json`): every cell under cells/ between kit flops; ports `clk`, `rst_n`, `d[0]`, `d[1]`, `q[0]`.
+Design `setro_block` (block/gen_block.py, its manifest `run/block/gen/manifest.json`): the TEL path of the chain between kit flops, every other cell under cells/ on its own; ports `clk`, `rst_n`, `d[0]`, `d[1]`, `q[0]`.
 
 | cell | kind | instances |
 |---|---|---|
@@ -80,9 +82,9 @@ Both decks are `checks/margin.py`'s chain deck on the cells' parasitic netlists 
 
 | corner | temp C | VDD V | deck | cycle ps | t_eval ps | min rail gap at decoder ps | resolution ps | margin ps | Q right | rails settled |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ | 27 | 1.20 | pre-route | 4000 | 264.3 | 141.1 | 2.50 | 138.6 | 17 of 17 | 17 of 17 |
+| typ | 27 | 1.20 | pre-route | 4000 | 264.3 | 141.0 | 2.50 | 138.5 | 17 of 17 | 17 of 17 |
 | typ | 27 | 1.20 | routed | 5000 | 278.8 | 109.6 | 2.50 | 107.1 | 17 of 17 | 17 of 17 |
-| slow | 125 | 1.08 | pre-route | 4000 | 419.1 | 232.8 | 7.00 | 225.8 | 17 of 17 | 17 of 17 |
+| slow | 125 | 1.08 | pre-route | 4000 | 419.1 | 232.9 | 7.00 | 225.9 | 17 of 17 | 17 of 17 |
 | slow | 125 | 1.08 | routed | 5000 | 442.7 | 184.5 | 7.50 | 177.0 | 17 of 17 | 17 of 17 |
 
 Gate: every run Q right in every cycle, rails settled and margin > 0. The resolution is margin.py's at that condition with the deck's own decoder rail slew, evaluation window and Q load.

@@ -1,6 +1,8 @@
 # TEL chain margin
 
-Written by `python3 checks/margin.py --report reports/tel_chain.md` (the whole run: 12 conditions) from `chain/tel_chain.v` on the cells' parasitic netlists; verdict: **PASS**.
+Run: `python3 checks/margin.py --report reports/tel_chain.md` on commit 870326ef292f.
+
+The whole run: 12 conditions, from `chain/tel_chain.v` on the cells' parasitic netlists; verdict: **PASS**.
 
 margin = min rail gap at the decoder's inputs (over every cycle, signed: positive when the rail that the Verilog model decodes rises first) - the decoder's resolution at that corner and temperature. t_eval: the delay cell's rising delay (clock to delayed clock at 50 %, mean over the cycles). Q right: cycles whose Q at the end of evaluation and at the end of the next precharge is the iverilog Q of the chain (within 10 % of its rail) and that never crosses 50 % away from that value in between. Rails settled: cycles whose decoder rails are both low at the end of precharge and both high at the end of evaluation.
 
@@ -8,14 +10,14 @@ margin = min rail gap at the decoder's inputs (over every cycle, signed: positiv
 |---|---|---|---|---|---|---|---|---|
 | typ | -40 | 1.20 | 245.1 | 124.1 | 2.50 | 121.6 | 17 of 17 | 17 of 17 |
 | typ | 27 | 1.20 | 264.3 | 141.0 | 2.50 | 138.5 | 17 of 17 | 17 of 17 |
-| typ | 125 | 1.20 | 291.2 | 164.5 | 3.00 | 161.5 | 17 of 17 | 17 of 17 |
+| typ | 125 | 1.20 | 291.2 | 164.6 | 3.00 | 161.6 | 17 of 17 | 17 of 17 |
 | typ | 150 | 1.20 | 297.7 | 171.0 | 3.00 | 168.0 | 17 of 17 | 17 of 17 |
 | slow | -40 | 1.08 | 371.2 | 182.5 | 6.50 | 176.0 | 17 of 17 | 17 of 17 |
 | slow | 27 | 1.08 | 393.3 | 203.6 | 7.00 | 196.6 | 17 of 17 | 17 of 17 |
-| slow | 125 | 1.08 | 419.1 | 232.8 | 7.00 | 225.8 | 17 of 17 | 17 of 17 |
+| slow | 125 | 1.08 | 419.1 | 232.9 | 7.00 | 225.9 | 17 of 17 | 17 of 17 |
 | slow | 150 | 1.08 | 424.2 | 239.7 | 7.00 | 232.7 | 17 of 17 | 17 of 17 |
 | fast | -40 | 1.32 | 178.4 | 93.9 | 2.00 | 91.9 | 17 of 17 | 17 of 17 |
-| fast | 27 | 1.32 | 194.5 | 107.1 | 2.00 | 105.1 | 17 of 17 | 17 of 17 |
+| fast | 27 | 1.32 | 194.5 | 107.0 | 2.00 | 105.0 | 17 of 17 | 17 of 17 |
 | fast | 125 | 1.32 | 218.9 | 126.0 | 2.00 | 124.0 | 17 of 17 | 17 of 17 |
 | fast | 150 | 1.32 | 225.2 | 131.6 | 2.00 | 129.6 | 17 of 17 | 17 of 17 |
 

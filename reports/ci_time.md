@@ -1,7 +1,8 @@
 # CI time
 
-Written by `python3 scripts/stages.py --times reports/ci_time.md` after a full `make test`
-that passed (every stage and the sign-off): the make_ci_minutes goal of project.tcl.
+Run: `python3 scripts/stages.py --views --times run/ci_time.md` on commit b6810cff4dd7.
+
+The times of a full `make test` that passed (every stage and the sign-off): the make_ci_minutes goal of project.tcl.
 
 | stage | time |
 | --- | --- |

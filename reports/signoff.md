@@ -1,6 +1,6 @@
 # Sign-off
 
-Run: `SETRO_TEST_RUN=run/tests_unmet python3 -m pytest -p no:cacheprovider -q tests/test_corners.py tests/test_leak.py tests/test_temperature.py tests/test_cell_cases.py -k 'test_corners or test_leak or test_temperature or outputs_swapped.mag-function or one_stage_short.mag-margin'` on commit 1dd90e916840 with uncommitted changes to .ci/run, Makefile, cells/setro_ddpl_and2_1/spec.tcl, cells/setro_ddpl_xor2_1/spec.tcl, cells/setro_s2tel_1/setro_s2tel_1.cdl, cells/setro_s2tel_1/spec.tcl, cells/setro_tel2s_1/setro_tel2s_1.cdl, cells/setro_tel2s_1/spec.tcl, checks/block_report.py, checks/cellspec.py, checks/margin.py, checks/runline.py, checks/temperature.py, checks/unmet.py, project.tcl, scripts/report.py, scripts/signoff.py, scripts/stages.py, tcl/leak.tcl, tests/bench/indep.py, tests/bench/leak_indep.py, tests/cases/setro_dly2_1/tech_sky130A.mag, tests/signoff.py, tests/test_block_spice.py, tests/test_cell_cases.py, tests/test_char.py, tests/test_corners.py, tests/test_drc.py, tests/test_function.py, tests/test_leak.py, tests/test_lefcheck.py, tests/test_margin.py, tests/test_report.py, tests/test_temperature.py, tests/test_views.py.
+Run: `python3 -m pytest -p no:cacheprovider -q -n 4 tests/test_corners.py tests/test_leak.py tests/test_temperature.py tests/test_cell_cases.py -k 'test_corners or test_leak or test_temperature or outputs_swapped.mag-function or one_stage_short.mag-margin'` on commit 79c02928bef9.
 
 Written by `python3 scripts/signoff.py` from the records of the tests of that run
 (each passing gate records its key figure); CI compares a fresh run with this file.

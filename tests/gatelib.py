@@ -16,6 +16,20 @@ KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 KIT_CDL = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 
 
+def repo_copy(dst, others=False):
+    """The repo's tracked files, as they stand in the work tree, copied into dst (with
+    others, also the untracked files git does not ignore: a new file not yet added).
+    Returns dst."""
+    args = ["git", "ls-files", "-z", "--cached"] + (["--others", "--exclude-standard"] if others else [])
+    p = subprocess.run(args, cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode == 0, f"git ls-files: {p.stderr}"
+    for f in p.stdout.split("\0"):
+        if f and (ROOT / f).is_file():
+            (dst / f).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(ROOT / f, dst / f)
+    return dst
+
+
 def python_exe():
     return os.environ.get("PYTHON_EXE") or shutil.which("python3") or sys.executable
 

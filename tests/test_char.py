@@ -18,6 +18,7 @@ import pytest
 
 from signoff import record  # noqa: E402
 from conftest import ALL_CELLS, CELLS, ROOT, setro
+from gatelib import repo_copy  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "checks"))
 import cellspec  # noqa: E402
@@ -37,13 +38,13 @@ def grid_points():
     return n[0] * n[1]
 
 
-def snapshot():
-    """mtime and hash of every file under lib/ and cells/."""
+def snapshot(root=ROOT):
+    """mtime and hash of every file under lib/ and cells/ (of the repo at root)."""
     out = {}
     for d in ("lib", "cells"):
-        for p in sorted((ROOT / d).rglob("*")):
+        for p in sorted((root / d).rglob("*")):
             if p.is_file():
-                out[str(p.relative_to(ROOT))] = (p.stat().st_mtime_ns,
+                out[str(p.relative_to(root))] = (p.stat().st_mtime_ns,
                                                  hashlib.sha256(p.read_bytes()).hexdigest())
     return out
 
@@ -713,18 +714,20 @@ def test_char_refuses_foreign_netlist_for_committed_liberty(cell, views_of, rund
 
 
 @pytest.mark.parametrize("cell", CASED)
-def test_views_of_other_layout_then_char_refused(cell):
+def test_views_of_other_layout_then_char_refused(cell, rundir):
     """views -mag OTHER (no -outdir) replaces build/views/cell; char with the
-    default output must then refuse."""
-    case = ROOT / "tests" / "cases" / cell / OTHER_MAG
-    before = snapshot()
-    try:
-        setro("views", cell, "-mag", case)
-        for corner, temp in (("typ", "27"), ("slow", "125")):
-            refused(setro("char", cell, "-corner", corner, "-temp", temp, check=False),
-                    f"after views -mag {case.name} ({corner})", OTHER_MAG)
-        assert snapshot() == before
-    finally:
-        setro("views", cell)   # build/views back to the committed layout
-    # the LEF is installed again by that views run: same bytes, new mtime
-    assert {k: v[1] for k, v in snapshot().items()} == {k: v[1] for k, v in before.items()}
+    default output must then refuse. In a copy of the repo: views without
+    -outdir writes build/views, which the other tests read while this runs."""
+    repo = repo_copy(rundir / "repo")
+    case = repo / "tests" / "cases" / cell / OTHER_MAG
+
+    def here(*args):
+        return subprocess.run(["tclsh", str(repo / "setro.tcl"), *map(str, args)], cwd=repo,
+                              capture_output=True, text=True)
+    before = snapshot(repo)
+    p = here("views", cell, "-mag", case)
+    assert p.returncode == 0, p.stdout + p.stderr
+    for corner, temp in (("typ", "27"), ("slow", "125")):
+        refused(here("char", cell, "-corner", corner, "-temp", temp), f"after views -mag {case.name} ({corner})",
+                OTHER_MAG)
+    assert snapshot(repo) == before, "views -mag or the refused char changed lib/ or cells/"

@@ -15,6 +15,7 @@ import sys
 import pytest
 
 from conftest import CELLS, ROOT
+from gatelib import repo_copy
 
 # The new cell of this case (a name of this test's own copy, no cell of the library).
 NEW = "tst_newcell_x1"
@@ -33,19 +34,6 @@ PER_CELL = {
 }
 # Gate modules that must have at least one test on the new cell (their own tests decide which).
 GATE_MODULES = sorted(set(PER_CELL) | {"test_function.py", "test_indep.py", "test_char.py", "test_report.py"})
-
-
-def repo_files():
-    p = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"],
-                       cwd=ROOT, capture_output=True, text=True)
-    assert p.returncode == 0, f"git ls-files: {p.stderr}"
-    return [f for f in p.stdout.split("\0") if f and (ROOT / f).is_file()]
-
-
-def copy_repo(dst):
-    for f in repo_files():
-        (dst / f).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(ROOT / f, dst / f)
 
 
 def renamed_copy(src, dst, old, new):
@@ -67,7 +55,7 @@ def test_new_cell_folder_is_picked_up(rundir):
     assert NEW not in CELLS and NEW > max(CELLS), "the new cell must sort last (the first cell shows mechanics)"
     base = next((c for c in CELLS if (ROOT / "tests" / "cases" / c / "cases.tsv").is_file()), CELLS[0])
     repo = rundir / "repo"
-    copy_repo(repo)
+    repo_copy(repo, others=True)
     renamed_copy(ROOT / "cells" / base, repo / "cells" / NEW, base, NEW)
     cases = ROOT / "tests" / "cases" / base
     if cases.is_dir():

@@ -15,6 +15,7 @@ import pytest
 import cellspec
 import conftest
 from conftest import ROOT
+from gatelib import repo_copy
 
 _spec = importlib.util.spec_from_file_location("stages_runner", ROOT / "scripts" / "stages.py")
 stages = importlib.util.module_from_spec(_spec)
@@ -137,16 +138,6 @@ def runner(root, rundir, *args, jobs="1"):
     return p
 
 
-def tracked_copy(dest):
-    ls = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, text=True)
-    assert ls.returncode == 0, f"git ls-files: {ls.stderr}"
-    for f in filter(None, ls.stdout.split("\0")):
-        if (ROOT / f).is_file():
-            (dest / f).parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(ROOT / f, dest / f)
-    return dest
-
-
 def drc_case():
     """(cell, its damaged .mag, the rule it breaks): the first central cell whose
     tests/cases/CELL/cases.tsv has a DRC case that must fail."""
@@ -177,7 +168,7 @@ def quick(cells):
 
 def test_damaged_central_cell_stops_ci_at_stage_1(rundir):
     cell, mag, rule = drc_case()
-    copy = tracked_copy(rundir / "copy")
+    copy = repo_copy(rundir / "copy")
     shutil.copy2(mag, copy / "cells" / cell / f"{cell}.mag")
     p = runner(copy, rundir, "--pytest-args", quick([cell]))
     print("\n".join(p.out.splitlines()[-9:]))
@@ -196,7 +187,7 @@ def test_clean_copy_passes_stage_1(rundir):
     """The same selection on the clean copy passes; stages 3 and 4 run their first
     cell's DRC gate, or pass having no cell."""
     cell, _, _ = drc_case()
-    copy = tracked_copy(rundir / "copy")
+    copy = repo_copy(rundir / "copy")
     firsts = [cell] + [c for s in cellspec.STAGES[1:] for c in cellspec.stage_cells(s)[:1]]
     p = runner(copy, rundir, "--stages", "1,3,4", "--no-signoff", "--pytest-args", quick(firsts))
     print("\n".join(p.out.splitlines()[-9:]))

@@ -15,6 +15,7 @@ import sys
 import pytest
 
 from conftest import CELLS, ROOT
+from gatelib import repo_copy
 
 sys.path.insert(0, str(ROOT / "checks"))
 sys.path.insert(0, str(ROOT / "scripts"))
@@ -481,17 +482,6 @@ def test_built_is_read_from_signoff():
             want = name in so["items"]
         assert built == want and (got == BUILT) == built, (name, got)
     print(f"built: {', '.join(r[0] for r in rows if r[3])}")
-
-
-def repo_copy(dst):
-    """The repo's tracked files (as they stand) copied into dst."""
-    p = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, text=True)
-    assert p.returncode == 0, p.stderr
-    for f in p.stdout.split("\0"):
-        if f and (ROOT / f).is_file():
-            (dst / f).parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(ROOT / f, dst / f)
-    return dst
 
 
 def test_removed_cell_folder_goes_on_the_list(rundir):

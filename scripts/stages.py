@@ -115,6 +115,11 @@ def main(argv=None):
         # pytest runs in root: the run folder must be the same one from there
         os.environ["SETRO_TEST_RUN"] = str(Path(os.environ["SETRO_TEST_RUN"]).resolve())
     env = dict(os.environ)
+    # Every sign-off record of the run names this command in its run line (tests/signoff.py):
+    # `make test` runs `python3 scripts/stages.py --views --times run/ci_time.md`, and a
+    # fresh run's table equals the committed one only from the same command.
+    env.setdefault("SETRO_RUN_COMMAND", " ".join(["python3 scripts/stages.py",
+                                                  *map(shlex.quote, sys.argv[1:] if argv is None else argv)]))
     cellspec = load(root / "checks" / "cellspec.py", "cellspec")
     records = load(root / "tests" / "signoff.py", "signoff_records").RECORDS
     if a.times:

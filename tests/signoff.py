@@ -10,8 +10,8 @@ item), which CI compares with the committed one.
     record_case(row, figure)                         # a planted fault's case caught
 
 Every record carries the run line (checks/runline.py) of the run it came from:
-the command (SETRO_RUN_COMMAND, else `make test` in a staged run, else
-`python3 -m pytest`) and the commit.
+the command (SETRO_RUN_COMMAND, which scripts/stages.py sets to its own command
+line for every stage, else `python3 -m pytest`) and the commit.
 """
 import functools
 import json
@@ -33,7 +33,7 @@ if str(ROOT / "checks") not in sys.path:
 def run_line():
     """This run's line, once per process (git asked once)."""
     import runline
-    cmd = os.environ.get("SETRO_RUN_COMMAND") or ("make test" if os.environ.get("SETRO_STAGE") else "python3 -m pytest")
+    cmd = os.environ.get("SETRO_RUN_COMMAND") or "python3 -m pytest"
     return runline.line(cmd, root=ROOT)
 
 

@@ -4,6 +4,7 @@ stage; a damaged central cell stops CI at stage 1, the later stages not run; sta
 1 and 2 without tests fail. Run with -s to see the runner's table."""
 import csv
 import importlib.util
+import json
 import os
 import re
 import shutil
@@ -197,6 +198,11 @@ def test_clean_copy_passes_stage_1(rundir):
     for n, name, title in stages.STAGES[2:]:
         if not cellspec.stage_cells(name):
             assert f"stage {n} of 4 ({title}): has no cells: passes" in p.out, p.out[-3000:]
+    # every record names the staged run's own command (the committed sign-off is compared
+    # with a fresh `make test` through it)
+    runs = {json.loads(f.read_text())["run"] for f in (rundir / "inner" / "signoff").rglob("*.json")}
+    assert runs and all(r.startswith("Run: `python3 scripts/stages.py --root ")
+                        and " --stages 1,3,4 --no-signoff --pytest-args " in r for r in runs), runs
 
 
 @pytest.mark.parametrize("stage", ["1", "2"])

@@ -1,11 +1,9 @@
 # Sign-off
 
-Run: `python3 -m pytest -p no:cacheprovider -q -n 4 tests/test_corners.py tests/test_leak.py tests/test_temperature.py tests/test_cell_cases.py -k 'test_corners or test_leak or test_temperature or outputs_swapped.mag-function or one_stage_short.mag-margin'` on commit 79c02928bef9.
+Run: `python3 scripts/stages.py --views --times run/ci_time.md` on commit f965f7c744dc.
 
 Written by `python3 scripts/signoff.py` from the records of the tests of that run
 (each passing gate records its key figure); CI compares a fresh run with this file.
-The cell table's gate figures are not this run's: carried from the sign-off of an earlier run
-(`--cells-from reports/signoff.md`).
 Area and delay (the slowest arc at typ, 18.6 ps, 1 fF) are read from the committed
 `lib/setro_typ_1p20V_27C.lib`.
 
@@ -15,7 +13,7 @@ Area and delay (the slowest arc at typ, 18.6 ps, 1 fF) are read from the committ
 | setro_ddpl_xor2_1 | 0 markers | 0 markers, 20 instances | match, 24 devices | template | no kit cell equal | repeatable | pins on shapes | equal at typ, slow (17 cycles) | fresh char equal within 1 % | fresh char equal within 1 % | 1069 checks, worst 0.40 of limit | 1069 checks, worst 0.53 of limit | met through 2 instance(s), typ and slow | 30.8448 um2 | 128.9 ps (B->Y fall) |
 | setro_dly2_1 | 0 markers | 0 markers, 20 instances | match, 8 devices | template | no kit cell equal | repeatable | pins on shapes | equal at typ, slow (20 bit periods) | fresh char equal within 1 % | fresh char equal within 1 % | 150 checks, worst 0.36 of limit | 150 checks, worst 0.19 of limit | met through 1 instance(s), typ and slow | 12.7008 um2 | 236.9 ps (A->Y fall) |
 | setro_s2tel_1 | 0 markers | 0 markers, 20 instances | match, 18 devices | template | no kit cell equal | repeatable | pins on shapes | equal at typ, slow (5 cycles) | fresh char equal within 1 % | fresh char equal within 1 % | 642 checks, worst 0.69 of limit | 642 checks, worst 0.54 of limit | met through 2 instance(s), typ and slow | 23.5872 um2 | 206.3 ps (CKD->YN fall) |
-| setro_tel2s_1 | 0 markers | 0 markers, 20 instances | match, 16 devices | template | no kit cell equal | repeatable | pins on shapes | equal at typ, slow (5 cycles) | fresh char equal within 1 % | fresh char equal within 1 % | 176 checks, worst 0.42 of limit | 176 checks, worst 0.24 of limit | met through 1 instance(s), typ and slow | 19.9584 um2 | 134.0 ps (DN->Q fall) |
+| setro_tel2s_1 | 0 markers | 0 markers, 20 instances | match, 16 devices | template | no kit cell equal | repeatable | pins on shapes | equal at typ, slow (14 cycles) | fresh char equal within 1 % | fresh char equal within 1 % | 176 checks, worst 0.42 of limit | 176 checks, worst 0.24 of limit | met through 1 instance(s), typ and slow | 19.9584 um2 | 134.0 ps (DN->Q fall) |
 
 Timing checks of the same Liberty (first table point, 18.6 ps on both pins; the constrained
 pin's rise and fall):

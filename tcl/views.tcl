@@ -161,7 +161,8 @@ proc setro::views_magic {cell run kit gds exts prov} {
 
 # Magic's netlist made repeatable and traceable: the provenance line right
 # after its first comment, and the capacitors, which ext2spice writes in hash
-# order (it changes from run to run), sorted and numbered again.
+# order and with their two nodes either way round (both change from run to
+# run), each written with its nodes in name order, sorted and numbered again.
 proc setro::netlist_fix {text cell prov} {
     set lines [split $text \n]
     if {![string match "\\* NGSPICE file created from *" [lindex $lines 0]]} {
@@ -171,7 +172,11 @@ proc setro::netlist_fix {text cell prov} {
     set caps {}
     foreach i [lsearch -all -regexp $lines {^C\d+ }] {
         lappend at $i
-        lappend caps [join [lrange [split [lindex $lines $i] " "] 1 end] " "]
+        set w [lrange [split [lindex $lines $i] " "] 1 end]
+        if {[string compare [lindex $w 0] [lindex $w 1]] > 0} {
+            set w [lreplace $w 0 1 [lindex $w 1] [lindex $w 0]]
+        }
+        lappend caps [join $w " "]
     }
     set n 0
     foreach i $at c [lsort $caps] {

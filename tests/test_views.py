@@ -397,6 +397,31 @@ def spec_pins_of(kitcell):
             for k, pins in n["insts"] if k == kitcell for pin in pins}
 
 
+def netlist_fix(text, rundir):
+    """tcl/views.tcl's setro::netlist_fix on a netlist text (provenance line PROV)."""
+    f = rundir / "fix.tcl"
+    f.write_text(f"source {{{ROOT / 'tcl' / 'common.tcl'}}}\nsource {{{ROOT / 'tcl' / 'views.tcl'}}}\n"
+                 "puts -nonewline [setro::netlist_fix [read stdin] cellx PROV]\n")
+    p = subprocess.run(["tclsh", str(f)], input=text, capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    return p.stdout
+
+
+def test_netlist_capacitors_in_one_order(rundir):
+    """Magic writes the coupling capacitors in hash order and each with its two nodes either way
+    round, both changing between runs: the fixed netlist is one text however they came."""
+    caps = ["C0 A1 B1 0.12371f", "C1 B2 A1 0.11175f", "C2 Y a_127_96# 0.00236f",
+            "C3 a_127_436# VSS 0.00163f $ **FLOATING", "C4 VDD a_398_96# 0"]
+    head = ["* NGSPICE file created from cellx.ext - technology: ihp-sg13g2", "", ".subckt cellx A1 B1 B2 Y VDD VSS"]
+    tail = [".ends", ""]
+    flipped = [" ".join([c.split()[0], c.split()[2], c.split()[1], *c.split()[3:]]) for c in caps]
+    a = netlist_fix("\n".join(head + caps + tail), rundir)
+    b = netlist_fix("\n".join(head + flipped[::-1] + tail), rundir)
+    assert a == b, f"{a}\n---\n{b}"
+    assert "C0 A1 B1 0.12371f" in a and "C1 A1 B2 0.11175f" in a and "C4 Y a_127_96# 0.00236f" in a, a
+    print("capacitors with their nodes either way round and in any order: one netlist text")
+
+
 @pytest.mark.parametrize("kitcell", KIT_PEERS[:1])
 def test_kit_views_are_repeatable(kit_views_of, rundir, kitcell):
     time.sleep(1.1)

@@ -7,43 +7,19 @@
 #   make_ci_minutes: `make ci` (= make test) on 2 cores, all stages, in minutes,
 #   as reports/ci_time.md records it (scripts/stages.py --times, clean clone).
 #
-# cells {CELL {section S what W} ...}: the 18 cells of the statement of work
-#   ("The cells"), one for each name of its list. A cell is built when it has a
-#   folder under cells/ and a row of reports/signoff.md's cell table with every
-#   gate passing (no "missing").
+# The cells it asks for are the library's plan, cells/plan.tcl (a project file
+# names no cell: the cells are found under cells/).
 #
-# items {NAME {section S what W proof P gate G [case {CELL FILE GATE}]} ...}: every
-#   other thing it asks for. An item is built when reports/signoff.md's item table
-#   holds its row: a `make test` run in which the test G (a test file, or
-#   FILE::FUNCTION) passed and recorded the item's key figure
-#   (tests/signoff.py record_item). P says what that test proves. A planted
-#   fault names its damaged copy: the row of tests/cases/CELL/cases.tsv with
-#   that FILE and GATE, recorded when the copy is caught (record_case).
+# items {NAME {section S what W proof P gate G} ...}: every other thing it asks
+#   for. An item is built when reports/signoff.md's item table holds its row: a
+#   `make test` run in which the test G (a test file, or FILE::FUNCTION) passed
+#   and recorded the item's key figure (tests/signoff.py record_item). P says
+#   what that test proves. A planted fault's damaged copy says which fault it
+#   is in its cell's tests/cases/CELL/faults.tsv (item, file, gate: a row of
+#   cases.tsv), recorded when the copy is caught (record_case).
 return {
     goals {
         make_ci_minutes {max 30}
-    }
-    cells {
-        setro_dly2_1      {section {The cells, 1 core} what {fixed TEL delay}}
-        setro_s2tel_1     {section {The cells, 1 core} what {single rail to TEL encoder with precharge}}
-        setro_ddpl_and2_1 {section {The cells, 1 core} what {SC-DDPL AND2/NAND2}}
-        setro_ddpl_xor2_1 {section {The cells, 1 core} what {SC-DDPL XOR2/XNOR2}}
-        setro_tel2s_1     {section {The cells, 1 core} what {rail-order decoder latch}}
-        setro_dly1_1      {section {The cells, 2 delay family} what {dly1, drive 1}}
-        setro_dly1_2      {section {The cells, 2 delay family} what {dly1, drive 2}}
-        setro_dly4_1      {section {The cells, 2 delay family} what {dly4, drive 1}}
-        setro_dly4_2      {section {The cells, 2 delay family} what {dly4, drive 2}}
-        setro_dly8_1      {section {The cells, 2 delay family} what {dly8, drive 1}}
-        setro_dly8_2      {section {The cells, 2 delay family} what {dly8, drive 2}}
-        setro_dly2_2      {section {The cells, 2 delay family} what {dly2, drive 2, to complete the family}}
-        setro_dlyprog4_1  {section {The cells, 2 delay family} what {programmable delay: four taps, two-bit select}}
-        setro_hold_1      {section {The cells, 2 delay family} what {hold delay, drive 1}}
-        setro_hold_2      {section {The cells, 2 delay family} what {hold delay, drive 2}}
-        setro_ddpl_or2_1  {section {The cells, 3 logic and state} what {SC-DDPL OR2/NOR2}}
-        setro_ddpl_mux2_1 {section {The cells, 3 logic and state} what {SC-DDPL MUX2}}
-        setro_ddpl_dff_1  {section {The cells, 3 logic and state} what {SC-DDPL flip-flop of the SC-DDPL paper,\
-            Sec. III-D (NAND SR latch, two OR-gated NOR SR latches on opposite clock phases, TEL output layer),\
-            with setup/hold arcs}}
     }
     items {
         chip {
@@ -72,7 +48,7 @@ return {
         }
         chip.dff_shift_chain {
             section {The chip}
-            what {32-stage setro_ddpl_dff_1 shift chain}
+            what {32-stage shift chain of the SC-DDPL flip-flop}
             proof {gate-level and SPICE simulation shift a pattern through the 32 stages}
             gate tests/test_chip.py
         }
@@ -117,21 +93,18 @@ return {
             what {ddpl_xor2 with true and false outputs swapped: the function check}
             proof {the damaged copy fails the function check}
             gate tests/test_cell_cases.py::test_case
-            case {setro_ddpl_xor2_1 outputs_swapped.mag function}
         }
         fault.dly2_one_stage_short {
             section {Planted faults}
             what {dly2 with one stage removed (the TEL gap closes, tel2s decodes wrongly): the margin check}
             proof {the damaged copy fails the TEL chain margin check}
             gate tests/test_cell_cases.py::test_case
-            case {setro_dly2_1 one_stage_short.mag margin}
         }
         fault.dlyprog4_selects_swapped {
             section {Planted faults}
             what {dlyprog4 with its select inputs swapped: a tap-order test}
             proof {the damaged copy fails a tap-order test (each select value gives its own tap, in order)}
             gate tests/test_cell_cases.py::test_case
-            case {setro_dlyprog4_1 selects_swapped.mag tap_order}
         }
         make_corners {
             section {The toolkit}

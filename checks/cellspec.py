@@ -18,7 +18,8 @@ dict (`return {...}`), read here by tclsh itself, so Tcl quoting is Tcl's:
                 `leak`): tel (default, both rails of a pair rise, the datum's
                 first) or rtz (return to zero, as WDDL: only the datum's rail rises)
   goals         {FIGURE {min X | max X} ...}
-  cells, items  (project.tcl only) the statement of work: {NAME {FIELD TEXT ...} ...}
+  cells         (cells/plan.tcl only) the library's plan: {CELL {section S what W} ...}
+  items         (project.tcl only) the statement of work's other items: {NAME {FIELD TEXT ...} ...}
   kit_peer, kit_peer_pins   (single-input cells: one kit cell, its pin map)
 """
 import functools
@@ -182,37 +183,55 @@ def goals(cell, path=None):
     return load(cell, path).get("goals", {})
 
 
-# The fields every entry of project.tcl's statement of work must give.
+# The fields every entry of the statement of work must give: the library's plan
+# (cells/plan.tcl, its cells) and project.tcl (its other items).
 SOW_FIELDS = {"cells": ("section", "what"), "items": ("section", "what", "proof", "gate")}
+PLAN = CELLS_DIR / "plan.tcl"
+CASES_DIR = ROOT / "tests" / "cases"
 
 
-def statement_of_work(path):
-    """(cells, items) of project.tcl at path: {name: {field: text}} each, in its order;
-    an item's case as [CELL, FILE, GATE]. An entry without its fields, a case not of
-    three words or a name in both is a SpecError: nothing is left out unread."""
-    s = load("project", str(path))
+def statement_of_work(path, plan=None):
+    """(cells, items) of the statement of work: the cells of the library's plan
+    (cells/plan.tcl, or plan) and the items of project.tcl at path, {name: {field:
+    text}} each, in their order. An entry without its fields or with others, or a
+    name in both, is a SpecError: nothing is left out unread."""
     out = []
     for key, need in SOW_FIELDS.items():
+        f = Path(plan or PLAN) if key == "cells" else Path(path)
+        s = load(key, str(f))
         if key not in s:
-            raise SpecError(f"{path}: no {key} (the statement of work)")
+            raise SpecError(f"{f}: no {key} (the statement of work)")
         got = {}
         for name, d in s[key].items():
-            miss = [f for f in need if not d.get(f, "").strip()]
-            extra = sorted(set(d) - set(need) - ({"case"} if key == "items" else set()))
+            miss = [x for x in need if not d.get(x, "").strip()]
+            extra = sorted(set(d) - set(need))
             if miss or extra:
-                raise SpecError(f"{path}: {key} {name}: " + "; ".join(
+                raise SpecError(f"{f}: {key} {name}: " + "; ".join(
                     ([f"no {', '.join(miss)}"] if miss else []) + ([f"unknown {', '.join(extra)}"] if extra else [])))
-            d = dict(d)
-            if "case" in d:
-                d["case"] = d["case"].split()
-                if len(d["case"]) != 3:
-                    raise SpecError(f"{path}: items {name}: case is not CELL FILE GATE: {' '.join(d['case'])}")
-            got[name] = d
+            got[name] = dict(d)
         out.append(got)
     both = sorted(set(out[0]) & set(out[1]))
     if both:
-        raise SpecError(f"{path}: {', '.join(both)} both a cell and an item")
+        raise SpecError(f"{', '.join(both)}: both a cell of the plan and an item of {path}")
     return out[0], out[1]
+
+
+def fault_cases(cases_dir=None):
+    """{item: (cell, file, gate)}: the planted faults' damaged copies, each named by the
+    faults.tsv (item, file, gate) of its cell's case folder tests/cases/CELL/. A file
+    that does not read, or an item named twice, is a SpecError."""
+    out = {}
+    for f in sorted(Path(cases_dir or CASES_DIR).glob("*/faults.tsv")):
+        lines = [ln.split("\t") for ln in f.read_text().splitlines() if ln.strip() and not ln.startswith("#")]
+        if not lines or lines[0] != ["item", "file", "gate"]:
+            raise SpecError(f"{f}: header must be item, file, gate (tab-separated)")
+        for n, ln in enumerate(lines[1:], 2):
+            if len(ln) != 3 or not all(x.strip() for x in ln):
+                raise SpecError(f"{f} row {n}: want 3 filled columns: {ln}")
+            if ln[0] in out:
+                raise SpecError(f"{f} row {n}: fault {ln[0]} is named twice")
+            out[ln[0]] = (f.parent.name, ln[1], ln[2])
+    return out
 
 
 def kit_netlists(cell, path=None):

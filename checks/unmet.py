@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """The unmet list: every goal of every cell's spec, measured, and every cell and
-item of the statement of work (project.tcl cells and items) not built yet,
-checked against unmet.tsv (figure or item, goal, measured, where).
+item of the statement of work (the cells of cells/plan.tcl, the items of
+project.tcl) not built yet, checked against unmet.tsv (figure or item, goal,
+measured, where).
 
     python3 checks/unmet.py            print the list; exit 1 if unmet.tsv is wrong
     python3 checks/unmet.py --write    rewrite unmet.tsv from the measurements
@@ -30,8 +31,8 @@ The project's own goals (project.tcl, rows "project.NAME"):
 
 What is built is decided from reports/signoff.md, the record of a `make test`
 run that CI compares with a fresh run (scripts/signoff.py):
-- a cell of project.tcl is built when it has a folder under cells/ (CELL.mag and
-  spec.tcl) and a row of the sign-off's cell table with no gate "missing";
+- a cell of the plan (cells/plan.tcl) is built when it has a folder under
+  cells/ (CELL.mag and spec.tcl) and a row of the sign-off's cell table with no gate "missing";
   otherwise its row measures "absent" (no folder), "not signed off: no row" or
   "not signed off: GATE, ..." (the gates missing);
 - an item of project.tcl is built when the sign-off's item table holds its row
@@ -285,7 +286,8 @@ def read_signoff(path):
 
 def sow_rows(signoff=SIGNOFF, cells_dir=CELLS_DIR, project=PROJECT):
     """Rows (name, goal, measured, built, where) for every cell and item of the
-    statement of work (project.tcl), in its order, decided from the sign-off record.
+    statement of work (the plan's cells, project.tcl's items), in their order,
+    decided from the sign-off record.
     A row of its item table that project.tcl does not name, or that another test
     than the item's gate proved, is an error."""
     so = read_signoff(signoff)

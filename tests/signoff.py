@@ -68,12 +68,11 @@ def record_item(item, figure, part=""):
 
 def record_case(row, figure):
     """A row of tests/cases/CELL/cases.tsv that was judged as its manifest says: if it
-    is the case of a planted fault of project.tcl (its cell, file and gate) and it
-    was caught (expect fail), the fault's item is recorded."""
+    is the damaged copy of a planted fault (its cell's faults.tsv names its file and
+    gate) and it was caught (expect fail), the fault's item is recorded."""
     if row["expect"] != "fail":
         return
     import cellspec
-    _, items = cellspec.statement_of_work(PROJECT)
-    for name, it in items.items():
-        if it.get("case") == [row["cell"], row["file"], row["gate"]]:
+    for name, case in cellspec.fault_cases().items():
+        if case == (row["cell"], row["file"], row["gate"]):
             record_item(name, f"{row['cell']}/{row['file']}: {row['gate']} caught: {figure}")

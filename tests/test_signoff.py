@@ -307,12 +307,12 @@ def test_record_item_names_its_test(recorder, monkeypatch):
 
 
 def test_record_case_records_the_planted_fault(recorder, monkeypatch):
-    """A case row of a planted fault of project.tcl, caught, records the fault's item;
+    """A case row of a planted fault (its cell's faults.tsv), caught, records the fault's item;
     the same row expected to pass, or any other row, records nothing."""
     monkeypatch.setenv("PYTEST_CURRENT_TEST", "tests/test_cell_cases.py::test_case[x] (call)")
     _, items = signoff.cellspec.statement_of_work(signoff.PROJECT)
-    name, it = next((n, i) for n, i in items.items() if "case" in i)
-    cell, file, gate = it["case"]
+    name, (cell, file, gate) = next(iter(signoff.cellspec.fault_cases().items()))
+    it = items[name]
     records.record_case({"cell": cell, "file": file, "gate": gate, "expect": "pass"}, "passes")
     records.record_case({"cell": cell, "file": "other.mag", "gate": gate, "expect": "fail"}, "caught")
     assert not (recorder / "items").exists()

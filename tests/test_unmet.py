@@ -434,7 +434,7 @@ def test_ci_time_missing_is_a_clear_error(rundir):
     print("reports/ci_time.md without a total, or missing: a clear error")
 
 
-# ------------------------------------------------------------ the statement of work (project.tcl cells and items)
+# ------------------------------------------------------------ the statement of work (cells/plan.tcl, project.tcl items)
 
 SOW_CELLS, SOW_ITEMS = cellspec.statement_of_work(unmet.PROJECT)
 BUILT = unmet.BUILT
@@ -447,24 +447,40 @@ def signoff_text():
 
 
 def test_statement_of_work_named():
-    """project.tcl names the 18 cells (every cell under cells/ among them) and every
-    other item: the chip and its parts, the three planted faults each with its case,
-    make corners, the leak bench, the temperature proof and the next-release options.
-    A planted fault whose cell is under cells/ has its case in the cell's manifest."""
+    """The library's plan (cells/plan.tcl) names the 18 cells, every cell under cells/
+    among them, and project.tcl every other item: the chip and its parts, the three
+    planted faults, make corners, the leak bench, the temperature proof and the
+    next-release options. Every damaged copy a cell's faults.tsv names is a planted
+    fault of project.tcl, proved by the case test, and a failing row of the cell's
+    manifest."""
     assert len(SOW_CELLS) == 18 and set(cellspec.cells()) <= set(SOW_CELLS), sorted(SOW_CELLS)
     sections = {}
     for name, it in SOW_ITEMS.items():
         sections.setdefault(it["section"], []).append(name)
     assert len(sections["The chip"]) == 11 and len(sections["Next release"]) == 3, sections
     faults = sections["Planted faults"]
-    assert len(faults) == 3 and all(len(SOW_ITEMS[f]["case"]) == 3 for f in faults), faults
+    assert len(faults) == 3, faults
     assert {"make_corners", "leak_bench", "temperature_proof"} <= set(SOW_ITEMS)
-    for f in faults:
-        cell, file, gate = SOW_ITEMS[f]["case"]
-        if (ROOT / "cells" / cell).is_dir():
-            rows = [ln.split("\t") for ln in (ROOT / "tests" / "cases" / cell / "cases.tsv").read_text().splitlines()]
-            assert any(r[:3] == [file, gate, "fail"] for r in rows), f"{f}: no fail row {file} {gate} for {cell}"
+    for f, (cell, file, gate) in cellspec.fault_cases().items():
+        assert f in faults and SOW_ITEMS[f]["gate"] == "tests/test_cell_cases.py::test_case", (f, SOW_ITEMS.get(f))
+        rows = [ln.split("\t") for ln in (ROOT / "tests" / "cases" / cell / "cases.tsv").read_text().splitlines()]
+        assert any(r[:3] == [file, gate, "fail"] for r in rows), f"{f}: no fail row {file} {gate} for {cell}"
     print(f"{len(SOW_CELLS)} cells, {len(SOW_ITEMS)} items: " + "; ".join(f"{k}: {len(v)}" for k, v in sections.items()))
+
+
+@pytest.mark.parametrize("damage", ["header", "columns", "twice"])
+def test_fault_cases_that_do_not_read_fail(rundir, damage):
+    """A faults.tsv that does not read is an error, never no fault."""
+    d = rundir / "cases" / "acell"
+    d.mkdir(parents=True)
+    good = "item\tfile\tgate\nfault.x\tx.mag\tfunction\n"
+    (d / "faults.tsv").write_text({"header": good.replace("item\t", "fault\t"),
+                                   "columns": good.replace("\tfunction", ""),
+                                   "twice": good + "fault.x\ty.mag\tfunction\n"}[damage])
+    with pytest.raises(cellspec.SpecError):
+        cellspec.fault_cases(rundir / "cases")
+    (d / "faults.tsv").write_text(good)
+    assert cellspec.fault_cases(rundir / "cases") == {"fault.x": ("acell", "x.mag", "function")}
 
 
 def test_built_is_read_from_signoff():
@@ -587,7 +603,7 @@ NOT_BUILT = ("anitem", BUILT, "absent", False, "reports/signoff.md (no row)")
     ([ITEM], {"anitem": ["anitem", BUILT, "absent", "x"]}, "a built item listed"),
     ([NOT_BUILT], {}, "an item not built missing from the list"),
     ([NOT_BUILT], {"anitem": ["anitem", BUILT, "not signed off: lvs", "x"]}, "an item listed as other than it is"),
-    ([], {"setro_nosuch_1": ["setro_nosuch_1", BUILT, "absent", "x"]}, "a row naming nothing the project knows"),
+    ([], {"tst_nosuch_x1": ["tst_nosuch_x1", BUILT, "absent", "x"]}, "a row naming nothing the project knows"),
 ])
 def test_wrong_item_lists_fail(items, listed, why):
     assert unmet.check(listed, [], items), why

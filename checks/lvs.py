@@ -83,14 +83,7 @@ def cdl_ports(path, seen=None):
                 for k, v in cdl_ports(inc, seen).items():
                     out.setdefault(k, []).extend(v)
         elif key == ".subckt" and len(words) > 1:
-            # ports end where the parameters (name=value, PARAMS:) begin; "/" is CDL's separator
-            ports = []
-            for w in words[2:]:
-                if "=" in w or w.lower() == "params:":
-                    break
-                if w != "/":
-                    ports.append(unescape(w))
-            out.setdefault(unescape(words[1]).upper(), []).append(ports)
+            out.setdefault(unescape(words[1]).upper(), []).append([unescape(w) for w in port_order.subckt_ports(words)])
     return out
 
 

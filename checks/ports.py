@@ -50,21 +50,24 @@ def signal_order(cell, path=None):
     return [p for p, d in cellspec.pins(cell, path).items() if d.get("use", "signal") not in ("power", "ground")]
 
 
+def subckt_ports(words):
+    """The ports of a .SUBCKT line split into words (keyword and name first): they end
+    where the parameters (name=value, PARAMS:) begin; "/" is CDL's separator."""
+    ports = []
+    for x in words[2:]:
+        if "=" in x or x.lower() == "params:":
+            break
+        if x != "/":
+            ports.append(x)
+    return ports
+
+
 def spice_ports(text, cell):
-    """Ports of `.SUBCKT cell` (any case of the keyword, continuation lines joined),
-    up to the parameters; None if the text has no such line, a list per definition."""
+    """Ports of `.SUBCKT cell` (any case of the keyword, continuation lines joined);
+    None if the text has no such line, else a list per definition."""
     text = re.sub(r"\r?\n[ \t]*\+", " ", text)
-    found = []
-    for line in text.splitlines():
-        w = line.split()
-        if len(w) > 1 and w[0].lower() == ".subckt" and w[1] == cell:
-            ports = []
-            for x in w[2:]:
-                if "=" in x or x.lower() == "params:":
-                    break
-                if x != "/":
-                    ports.append(x)
-            found.append(ports)
+    found = [subckt_ports(w) for w in map(str.split, text.splitlines())
+             if len(w) > 1 and w[0].lower() == ".subckt" and w[1] == cell]
     return found or None
 
 

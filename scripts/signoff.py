@@ -7,9 +7,6 @@ line (checks/runline.py) of that run: its command and commit.
     python3 scripts/signoff.py [--records DIR] [--out F]     write the tables
     python3 scripts/signoff.py --check [--records DIR]       write this run's tables beside the
                                                              records, compare with reports/signoff.md
-    python3 scripts/signoff.py --records DIR --cells-from F  a run of some tests only: the cell
-                                                             table's gate figures carried from the
-                                                             sign-off F of an earlier run, and said so
 
 A gate that left no record for a cell did not pass on it (or did not run): its
 cell shows "missing", and --check fails. An item is in its table only when a
@@ -162,15 +159,12 @@ def ps(v):
     return "missing" if v is None else f"{v * 1000:.1f} ps"
 
 
-def table(recs, cells, items, run, carried=None):
+def table(recs, cells, items, run):
     """The sign-off text: the run line, the cell table (cells: every cell under cells/),
-    the timing checks, the item table (items: item_rows, those a test recorded);
-    carried: the file the cell table's gate figures were taken from (--cells-from)."""
+    the timing checks, the item table (items: item_rows, those a test recorded)."""
     lines = ["# Sign-off", "", run, "",
              "Written by `python3 scripts/signoff.py` from the records of the tests of that run",
              "(each passing gate records its key figure); CI compares a fresh run with this file.",
-             *([f"The cell table's gate figures are not this run's: carried from the sign-off of an earlier run",
-                f"(`--cells-from {carried}`)."] if carried else []),
              "Area and delay (the slowest arc at typ, 18.6 ps, 1 fF) are read from the committed",
              f"`{os.path.relpath(TYP_LIB, ROOT)}`.",
              "", CELL_HEAD,
@@ -242,26 +236,12 @@ def parse(text):
     return out
 
 
-def carried_cells(path):
-    """{(cell, gate): figure} of the cell table of an earlier sign-off file (its run
-    line and item table, which it may predate, not read); a missing gate left out."""
-    try:
-        rows = rows_of(Path(path).read_text().splitlines(), CELL_HEAD)
-    except (OSError, ValueError) as e:
-        raise SystemExit(f"signoff: error: --cells-from {path}: {e}")
-    return {(c[0], g): v for c in rows for (g, _), v in zip(GATES, c[1:]) if v != "missing"}
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--records", default=str(RUN / "signoff"))
     ap.add_argument("--out", default=str(OUT))
     ap.add_argument("--check", action="store_true")
-    ap.add_argument("--cells-from", help="take the cell table's gate figures from this earlier sign-off file")
     a = ap.parse_args(argv)
-    if a.check and a.cells_from:
-        print("signoff: FAIL: --check compares one run's own records: no --cells-from")
-        return 1
     if not Path(a.records).is_dir():
         print(f"signoff: FAIL: no records in {a.records}: run the tests first (make test)")
         return 1
@@ -274,11 +254,7 @@ def main(argv=None):
         print(f"signoff: FAIL: {m}")
     if bad or bad_items:
         return 1
-    carried = None
-    if a.cells_from:
-        recs = carried_cells(a.cells_from)
-        carried = os.path.relpath(Path(a.cells_from).resolve(), ROOT)
-    text = table(recs, cellspec.cells(), rows, next(iter(runs)), carried)
+    text = table(recs, cellspec.cells(), rows, next(iter(runs)))
     # what checks/unmet.py reads must read back
     missing = sum(v == "missing" for r in parse(text)["cells"].values() for v in r.values())
     if not a.check:

@@ -7,35 +7,23 @@ import shutil
 import pytest
 
 import cellspec
+import ports as po
 from conftest import CELLS, FIRST, ROOT
 from gatelib import run_check
 
-# (view, file of the run folder copy, how two of its ports are exchanged)
+# Every view that carries an order, as the README names them: the check must read each.
 VIEWS = ["schematic .SUBCKT", "LVS netlist .subckt", "parasitic netlist .subckt", "Verilog stub",
          "Verilog model (signal pins)", "LEF PIN order", "LEF PIN order of views"]
 
 
-def files(cell, views):
-    """view -> the file ports.py reads for it, in a copy made by copy_views."""
-    folder = ROOT / "cells" / cell
-    return {
-        "schematic .SUBCKT": folder / f"{cell}.cdl",
-        "LVS netlist .subckt": views / f"{cell}.spice",
-        "parasitic netlist .subckt": views / f"{cell}.pex.spice",
-        "Verilog stub": views / f"{cell}_stub.v",
-        "Verilog model (signal pins)": folder / f"{cell}.v",
-        "LEF PIN order": folder / f"{cell}.lef",
-        "LEF PIN order of views": views / f"{cell}.lef",
-    }
-
-
 def copy_views(cell, views_of, rundir):
-    """Every file ports.py reads, copied into rundir: (args, view -> copied file)."""
-    src = files(cell, views_of(cell))
+    """Every file ports.py reads for the cell, copied into rundir: (args, view -> copied file)."""
     out = rundir / "v"
     out.mkdir()
     got = {}
-    for view, f in src.items():
+    views = po.views(cell, views_of(cell))
+    assert [v for v, *_ in views] == VIEWS, [v for v, *_ in views]
+    for view, f, _, _ in views:
         dst = out / (f"committed_{f.name}" if f.parent == ROOT / "cells" / cell else f.name)
         shutil.copy(f, dst)
         got[view] = dst
@@ -123,7 +111,6 @@ def test_missing_or_garbled_view_fails(views_of, rundir, cell):
 
 def test_readers():
     """The three readers on the forms they meet (continuation lines, parameters, non-ANSI ports)."""
-    import ports as po
     assert po.spice_ports(".SUBCKT c A\n+ B C PARAMS: w=1\n", "c") == [["A", "B", "C"]]
     assert po.spice_ports(".subckt c A B / VDD\n", "c") == [["A", "B", "VDD"]]
     assert po.spice_ports(".subckt d A\n", "c") is None

@@ -262,26 +262,6 @@ def test_damaged_text_does_not_parse(rundir, case):
     print(f"sign-off text with {case}: {e.value}")
 
 
-def test_cells_from_an_earlier_signoff(rundir, capsys):
-    """A run of some tests only: the cell table's gate figures carried from an earlier
-    sign-off (one without a run line or item table will do), said so in the text;
-    --check never takes them."""
-    out = rundir / "signoff.md"
-    assert run("--records", with_items(rundir / "full", run=RUN_B), "--out", out) == 0
-    so = signoff.parse(out.read_text())
-    earlier = rundir / "earlier.md"
-    earlier.write_text("\n".join(l for l in out.read_text().splitlines() if not l.startswith("Run: ")))
-    part = rundir / "part"
-    write_item(part, CORNERS[0], CORNERS[1], "12 files", run=RUN_OTHER)
-    new = rundir / "new.md"
-    assert run("--records", part, "--out", new, "--cells-from", earlier) == 0
-    got = signoff.parse(new.read_text())
-    assert got["cells"] == so["cells"] and got["items"] == {CORNERS[0]: (CORNERS[1], "12 files")}
-    assert got["run"][0] == "python3 -m pytest tests/test_leak.py" and "carried from" in new.read_text()
-    assert run("--check", "--records", part, "--out", new, "--cells-from", earlier) == 1
-    print("sign-off: the cell table carried from an earlier sign-off, and said so")
-
-
 # --- the recorders (tests/signoff.py) ------------------------------------------------
 
 @pytest.fixture

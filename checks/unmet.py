@@ -127,8 +127,8 @@ def report_figure(cell, name, reports):
     return got, where
 
 
-def cells_of(line):
-    return [x.strip() for x in line.strip().strip("|").split("|")]
+# A markdown table row's cells: the sign-off's reader, for every report read here.
+cells_of = signoff_table.cells_of
 
 
 def chain_figure(cell, name, reports):

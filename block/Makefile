@@ -5,7 +5,8 @@
 #   make -C block flow|spec|sta|drc|lvs  one step;  make -C block clean
 #   make -C block gls                    gate-level simulation: routed netlist + SDF vs RTL
 #   make -C block spice                  the TEL path in ngspice with the routed parasitics
-# NUM_CORES (default 2) is given to the flow and the DRC deck.
+# NUM_CORES (default 2) is given to the DRC deck; the flow takes its threads from
+# block/spec.tcl (threads), so its routed result does not depend on the machine.
 # The block's Verilog and cell list are written first by block/gen_block.py
 # (from the cells' specs) into run/block/gen/; a cell whose views or
 # Liberty are not there yet is left out and named.
@@ -50,7 +51,7 @@ check-env:
 flow: $(RESULTS)/6_final.gds
 
 $(RESULTS)/6_final.gds: $(FLOW_INPUTS) | check-env
-	@echo "block: flow 1/7: ORFS $(SETRO_DESIGN) with $(SETRO_CELLS), NUM_CORES=$(NUM_CORES), from scratch"
+	@echo "block: flow 1/7: ORFS $(SETRO_DESIGN) with $(SETRO_CELLS), the spec's threads, from scratch"
 	@mkdir -p $(WORK)/logs
 	$(ORFS) clean_all > /dev/null
 	@start=$$(date +%s); \

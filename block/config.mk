@@ -74,4 +74,5 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_loa
 # Fill cells only: the decap cells break M1.b.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export OR_SEED    = 7
-export NUM_CORES ?= 2
+# The flow's threads from the spec, not the machine's cores (block/spec.tcl threads).
+export NUM_CORES := $(shell echo 'puts [dict get [source $(SETRO_BLOCK_SPEC)] threads]' | tclsh)

@@ -5,8 +5,12 @@
 # Units: ns and pF (the kit Liberty units).
 # max_capacitance: the largest load of our Liberty's tables (lib/grid.tcl), so
 # no pin has a tighter Liberty limit and it is the limit in force everywhere.
+# threads: the flow's threads (placement and routing), fixed so the routed block,
+# which a thread count may move, is the same on every machine whatever NUM_CORES
+# is; the block's DRC deck takes NUM_CORES (its marker counts do not move).
 return {
     design setro_block
+    threads 2
     clock {
         name   clk
         port   clk

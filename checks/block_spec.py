@@ -71,7 +71,7 @@ def load_spec(path):
         for k in head:
             node = node.setdefault(k, {})
         node[last] = val
-    for key in ("design", "clock", "input_delay", "output_delay", "derate",
+    for key in ("design", "threads", "clock", "input_delay", "output_delay", "derate",
                 "max_transition", "max_capacitance", "corners"):
         if key not in spec:
             raise GateError(f"spec {path} has no '{key}'")
@@ -128,7 +128,9 @@ def parse_logs(log_dir):
         rc = {}
         for m in re.finditer(r"^setro: rc corner (\S+) file (\S+)$", text, re.M):
             rc.setdefault(m[1], []).append(m[2])
-        stages[log.stem] = {"liberty": libs, "rc": rc}
+        # OpenROAD's thread count (ORD-0030), every time it says it
+        threads = [int(m[1]) for m in re.finditer(r"\[INFO ORD-0030\] Using (\d+) thread", text)]
+        stages[log.stem] = {"liberty": libs, "rc": rc, "threads": threads}
     rcx = {}
     rep = Path(log_dir) / "6_report.log"
     if rep.is_file():
@@ -295,6 +297,11 @@ def compare(spec, facts):
             got = [str(Path(p).resolve()) for p in s["liberty"].get(corner, [])]
             c.same(f"{stage} {corner} liberty", [str(Path(w).resolve()) for w in want], got)
             c.same(f"{stage} {corner} rc", [cs.get("rc")], s["rc"].get(corner, []))
+    # Threads: placement and routing on the spec's count in every stage that loads
+    # the design (a stage that does not say is a miss).
+    want = num(spec["threads"], "spec threads")
+    for stage, s in sorted(facts["stages"].items()):
+        c.same(f"{stage} threads", [int(want)], sorted(set(s.get("threads", []))) or ["not said"])
     for corner, cs in sorted(corners.items()):
         rcx = cs.get("rcx", {})
         c.same(f"6_report {corner} rcx model", rcx.get("model"), facts["rcx"].get("model"))

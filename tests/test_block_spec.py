@@ -75,6 +75,7 @@ DAMAGED = [
     ("rcx_model", "slow corner paired with OpenRCX model 1",
      lambda t: replace_nth(t, "model 0", "model 1", 1), "rcx model"),
     ("corner_dropped", "spec without the slow corner", lambda t: drop_corner(t, "slow"), "corners"),
+    ("threads", "the flow's threads 2 -> 3", lambda t: re.sub(r"(\n\s*threads\s+)\d+", r"\g<1>3", t), "threads"),
 ]
 
 
@@ -133,6 +134,27 @@ def test_flow_damaged_fails(block_run, rundir):
         assert any(re.search(rf"odb derate late measured at \w+ on {cell}:", ln) for ln in lines), p.stdout
     print(f"damaged flow: 6_final.sdc late derate 1.052: caught ({len(lines)} mismatches: "
           "in the SDC and as measured on the odb)")
+
+
+@pytest.mark.parametrize("case", ["one stage on another thread count", "one stage that does not say"])
+def test_flow_threads_damaged_fails(block_run, rundir, case):
+    """The flow's placement and routing on the spec's threads in every stage: a copy of
+    the logs where a single stage ran on other threads, or does not say, is caught
+    while every other stage passes."""
+    flow_copy(block_run, rundir)
+    logs = rundir / "logs" / "ihp-sg13g2" / block_run["manifest"]["design"] / "base"
+    log = logs / "5_2_route.log"
+    text = log.read_text()
+    m = re.search(r"\[INFO ORD-0030\] Using (\d+) thread\(s\)\.", text)
+    assert m, "the route log does not say its threads"
+    other = f"[INFO ORD-0030] Using {int(m[1]) + 6} thread(s)." if case.startswith("one stage on") else ""
+    log.write_text(text.replace(m[0], other))
+    p = gate("--work", rundir, "--out", rundir / "q")
+    lines = [ln for ln in p.stdout.splitlines() if "MISMATCH" in ln]
+    assert p.returncode == 1, p.stdout + p.stderr
+    assert [ln for ln in lines if "threads" in ln] and all("5_2_route threads" in ln for ln in lines
+                                                           if "threads" in ln), p.stdout
+    print(f"flow logs, {case}: caught ({[ln for ln in lines if 'threads' in ln][0]})")
 
 
 def test_bad_spec_and_nokit(block_run, rundir):

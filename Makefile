@@ -26,11 +26,22 @@ views: setup
 	@n=0; for p in $(KIT_PEERS); do n=$$((n+1)); echo "make: views -kit $$p ($$n of $(words $(KIT_PEERS)))"; \
 	  $(SETRO) views -kit $$p || exit 1; done
 
-# The committed Liberty: typical (27 C) and slow (125 C), from the parasitic netlists.
+# The committed Liberty: typical (27 C) and slow (125 C), from the parasitic
+# netlists: one char job per cell and corner, NUM_CORES jobs at once (char merges
+# its cell into the file under a lock; the cells are written in name order, so the
+# bytes do not depend on which job ends first), each saying which job it is.
+CHAR_TEMP := typ:27 slow:125
+CHAR_RUNS := $(foreach c,$(CELLS),$(foreach k,$(CHAR_TEMP),char.$(c).$(word 1,$(subst :, ,$(k)))))
 char: views
-	@for c in $(CELLS); do \
-	  $(SETRO) char $$c -corner typ -temp 27 || exit 1; \
-	  $(SETRO) char $$c -corner slow -temp 125 || exit 1; done
+	$(MAKE) --no-print-directory -j$(NUM_CORES) $(CHAR_RUNS)
+
+char.%:
+	@mkdir -p run; cell=$(word 1,$(subst ., ,$*)); c=$(word 2,$(subst ., ,$*)); \
+	t=$(word 2,$(subst :, ,$(filter $(word 2,$(subst ., ,$*)):%,$(CHAR_TEMP)))); \
+	n=0; for x in $(CHAR_RUNS); do n=$$((n+1)); [ $$x = $@ ] && break; done; \
+	echo "make lib: char job $$n of $(words $(CHAR_RUNS)): $$cell $$c $$t C"; \
+	$(SETRO) char $$cell -corner $$c -temp $$t > run/lib.$*.log 2>&1 || { tail -20 run/lib.$*.log; exit 1; }; \
+	echo "make lib: char job $$n of $(words $(CHAR_RUNS)) done: $$cell $$c $$t C"
 
 lib: char
 

@@ -139,9 +139,16 @@ proc setro::step_char {args} {
 
     # --- Liberty and Verilog ---
     set group [setro::char::cellgroup $cell $m $pins $arcs $cons $spec $bbox $netlist $cc $temp $prov]
-    dict set others $cell $group
-    set text [setro::char::library $libname $vdd $temp $others]
-    setro::write_atomic $out $text
+    # The other cells as -out holds them now: other char runs may have written it
+    # since the start (make lib runs its jobs at once), so read and write under a lock.
+    setro::with_lock $out {
+        set others {}
+        if {[file exists $out]} {
+            set others [setro::char::libcells [setro::readfile $out] $libname $out]
+        }
+        dict set others $cell $group
+        setro::write_atomic $out [setro::char::library $libname $vdd $temp $others]
+    }
     setro::progress "char $tag: wrote [setro::char::relpath $out]"
     if {$vfile ne ""} {
         setro::char::specify_update $vfile $arcs $m

@@ -125,6 +125,32 @@ proc setro::write_atomic {path text {mode w}} {
     file rename -force $tmp $path
 }
 
+# Runs BODY (a script, in the caller's frame) holding PATH.lock: several runs
+# may write one file at once (make lib's char jobs merge their cells into one
+# Liberty), each reading what the others wrote before. A lock whose holder no
+# longer runs is taken over; waiting is bounded by a count of tries.
+proc setro::with_lock {path body} {
+    set lock $path.lock
+    set tries 0
+    while {[catch {open $lock {WRONLY CREAT EXCL}} f]} {
+        set holder ""
+        catch {set holder [string trim [setro::readfile $lock]]}
+        if {[string is integer -strict $holder] && ![file exists /proc/$holder]} {
+            file delete -force $lock
+            continue
+        }
+        if {[incr tries] > 6000} {
+            setro::die "[setro::relpath $path] stays locked by process '$holder' ([setro::relpath $lock]); not written"
+        }
+        after 100
+    }
+    puts -nonewline $f [pid]
+    close $f
+    set rc [catch {uplevel 1 $body} res opts]
+    file delete -force $lock
+    return -options $opts $res
+}
+
 # An output path must be writable before any work starts: an existing
 # regular file (or, with kind dir, folder) we may write, or a new one whose
 # nearest existing ancestor is a writable folder (no regular file on the way).

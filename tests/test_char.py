@@ -10,6 +10,7 @@ import hashlib
 import itertools
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -17,6 +18,7 @@ import time
 import pytest
 
 from signoff import record  # noqa: E402
+import cellspec  # noqa: E402
 from conftest import ALL_CELLS, CELLS, ROOT, setro
 from gatelib import repo_copy  # noqa: E402
 
@@ -379,6 +381,36 @@ def test_regenerate(cell, corner, pex_of, rundir):
     assert not miss, f"regenerated Liberty differs from lib/ for {cell}:\n" + "\n".join(miss)
     record(cell, f"liberty_{corner}", "fresh char equal within 1 %")
     print(f"char {cell} {corner}: arcs and whens by the rule; every value within 1 % (time: or 0.5 ps) of lib/{name}.lib")
+
+
+# `make lib` on a fresh clone leaves the committed Liberty as it is: the same netlist
+# (views is byte-repeatable) gives the same bytes. Shown on the cell of the fewest
+# arcs without timing checks (the cheapest char run), at typ.
+BYTES_CELL = sorted(CELLS, key=lambda c: (bool(cellspec.constraints(c)), len(expected_arcs(c)), c))[:1]
+
+
+@pytest.mark.parametrize("cell", BYTES_CELL)
+def test_char_into_committed_copy_same_bytes(cell, pex_of, rundir):
+    temp, name = LIBS["typ"]
+    committed = ROOT / "lib" / f"{name}.lib"
+    out = rundir / f"{name}.lib"
+    shutil.copyfile(committed, out)
+    setro("char", cell, "-corner", "typ", "-temp", temp, "-netlist", pex_of(cell), "-out", out)
+    a, b = committed.read_bytes(), out.read_bytes()
+    if a != b:
+        diff = [f"- {x}\n+ {y}" for x, y in zip(a.decode().splitlines(), b.decode().splitlines()) if x != y]
+        raise AssertionError(f"char {cell} typ into a copy of lib/{name}.lib changed {len(diff)} line(s) "
+                             f"(run `make lib` and commit it):\n" + "\n".join(diff[:10]))
+    print(f"char {cell} typ into a copy of lib/{name}.lib: byte-identical ({len(b)} bytes)")
+    # damaged: a copy whose other cells differ by one digit stays different (char keeps them)
+    others = [c for c in re.findall(r'^  cell \("(\w+)"\)', a.decode(), re.M) if c != cell]
+    if others:
+        g = cell_group(a.decode(), others[0])
+        m = re.search(r'values \( \\\n\s*"(\d)', g)
+        out.write_text(a.decode().replace(g, g[:m.start(1)] + str((int(m[1]) + 1) % 10) + g[m.end(1):]))
+        setro("char", cell, "-corner", "typ", "-temp", temp, "-netlist", pex_of(cell), "-out", out)
+        assert out.read_bytes() != a, "a copy with another cell one digit off came out equal"
+        print(f"a copy with {others[0]} one digit off: not equal (caught)")
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])

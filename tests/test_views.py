@@ -266,10 +266,14 @@ def differences(a, b, names):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_views_are_repeatable(views_of, rundir, cell):
-    """Two runs from the same .mag, a clock second apart: equal bytes."""
+    """Two runs from the same .mag, a clock second apart, the second with a much larger
+    environment (Magic's order of capacitors follows memory addresses, which move with
+    the environment's size): equal bytes."""
     views, names = views_of(cell), view_names(cell)
     time.sleep(1.1)   # a new second for Magic's clock stamps
-    setro("views", cell, "-outdir", rundir / "b")
+    big = dict(os.environ, **{f"SETRO_PAD{i}": "x" * (1000 + 37 * i) for i in range(40)})
+    assert sum(map(len, big.values())) > sum(map(len, os.environ.values())) + 50000
+    setro("views", cell, "-outdir", rundir / "b", env=big)
     assert not differences(views, rundir / "b", names), differences(views, rundir / "b", names)
     stamps = gds_stamps((views / f"{cell}.gds").read_bytes())
     assert len(stamps) == 2 and all(s1 == s2 for _, s1, s2 in stamps), stamps
@@ -425,7 +429,8 @@ def test_netlist_capacitors_in_one_order(rundir):
 @pytest.mark.parametrize("kitcell", KIT_PEERS[:1])
 def test_kit_views_are_repeatable(kit_views_of, rundir, kitcell):
     time.sleep(1.1)
-    setro("views", "-kit", kitcell, "-outdir", rundir / "b")
+    big = dict(os.environ, **{f"SETRO_PAD{i}": "x" * (1000 + 37 * i) for i in range(40)})
+    setro("views", "-kit", kitcell, "-outdir", rundir / "b", env=big)
     names = [f"{kitcell}.spice", f"{kitcell}.pex.spice"]
     assert not differences(kit_views_of(kitcell), rundir / "b", names)
 

@@ -18,6 +18,8 @@ dict (`return {...}`), read here by tclsh itself, so Tcl quoting is Tcl's:
                 `leak`): tel (default, both rails of a pair rise, the datum's
                 first) or rtz (return to zero, as WDDL: only the datum's rail rises)
   goals         {FIGURE {min X | max X} ...}
+  ci_budget     (project.tcl only) {KIND {max CORE_SECONDS} ...}: CI's cost of one cell of a
+                kind (ci_kind), in core-seconds
   cells         (cells/plan.tcl only) the library's plan: {CELL {section S what W} ...}
   items         (project.tcl only) the statement of work's other items: {NAME {FIELD TEXT ...} ...}
   kit_peer, kit_peer_pins   (single-input cells: one kit cell, its pin map)
@@ -86,10 +88,10 @@ dict for {key val} $spec {
             }
             lappend out kit_netlists [json::write object {*}$n]
         }
-        goals {
+        goals - ci_budget {
             set g {}
             dict for {name d} $val { lappend g $name [numdict $d] }
-            lappend out goals [json::write object {*}$g]
+            lappend out $key [json::write object {*}$g]
         }
         kit_peer_pins { lappend out $key [strdict $val] }
         cells - items {
@@ -181,6 +183,32 @@ def constraints(cell, path=None):
 
 def goals(cell, path=None):
     return load(cell, path).get("goals", {})
+
+
+# The kinds of cell CI's cost budget (project.tcl ci_budget) is stated for, in the
+# order they are decided: a cell that holds state (a latch or flip-flop), a TEL cell
+# (a TEL gate or encoder), a single-rail cell with one input.
+CI_KINDS = {"sequential": "latch or flip-flop", "tel": "TEL gate or encoder", "single_input": "single-input cell"}
+
+
+def ci_kind(cell, path=None):
+    """The kind of a cell for CI's cost budget (a key of CI_KINDS), or None for a
+    cell of none of them (a single-rail cell with several inputs)."""
+    if state(cell, path):
+        return "sequential"
+    if tel(cell, path):
+        return "tel"
+    return "single_input" if len(inputs(cell, path)) == 1 else None
+
+
+def ci_budget(path):
+    """{kind: {"max": core-seconds}} of project.tcl's ci_budget; a kind it does not
+    know, or one without a max, is a SpecError."""
+    b = load("project", str(path)).get("ci_budget", {})
+    for k, lim in b.items():
+        if k not in CI_KINDS or set(lim) != {"max"}:
+            raise SpecError(f"{path}: ci_budget {k} {lim}: want one of {', '.join(CI_KINDS)} with {{max N}}")
+    return b
 
 
 # The fields every entry of the statement of work must give: the library's plan

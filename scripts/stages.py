@@ -14,6 +14,10 @@ cells, fails. TEST_JOBS pytest-xdist workers (default NUM_CORES, else 2); 1 runs
 in one process with -s. The sign-off records are cleared once, before the first
 stage (the stages add to them; scripts/signoff.py --check reads them all).
 Prints a table of every stage's result and wall time; exit 0 only if all passed.
+Each stage's tests record their seconds (SETRO_COST_DIR, run/ci_cost/N); the run
+prints their tally per cell and stage in core-seconds (checks/cicost.py), and a
+run whose records do not tally fails. --times writes both, after a full run that
+passed, with the cores the run had (the budgets of project.tcl are for 2).
 """
 import argparse
 import importlib.util
@@ -132,6 +136,11 @@ def main(argv=None):
     # One staged run is one sign-off: its records start empty once, here (conftest
     # leaves them when SETRO_STAGE is set, so every stage adds to the same set).
     shutil.rmtree(records, ignore_errors=True)
+    # CI's cost: each stage's tests write their seconds into a folder of its own
+    # (tests/conftest.py), tallied per cell after the stages (checks/cicost.py).
+    cost_dir = root / "run" / "ci_cost"
+    shutil.rmtree(cost_dir, ignore_errors=True)
+    ran = []         # the stages that ran pytest
 
     total = len(STAGES)
     rows = []        # (label, result, seconds, note)
@@ -181,7 +190,8 @@ def main(argv=None):
         args = [sys.executable, "-m", "pytest", "-v", "-ra", "--durations=40", *jobs, *targets, *extra]
         print(f"stages: stage {n} of {total} ({title}): SETRO_STAGE={name} python3 {shlex.join(args[1:])}",
               flush=True)
-        rc, failed = run_pytest(args, dict(env, SETRO_STAGE=name), root)
+        rc, failed = run_pytest(args, dict(env, SETRO_STAGE=name, SETRO_COST_DIR=str(cost_dir / str(n))), root)
+        ran.append(n)
         dt = time.monotonic() - t0
         if rc == 0:
             print(f"stages: stage {n} of {total} ({title}): passed in {seconds(dt)}", flush=True)
@@ -213,6 +223,19 @@ def main(argv=None):
             stopped = (None, "sign-off check", "this run's sign-off table is incomplete or differs from "
                        "reports/signoff.md")
 
+    # The cost per cell and stage of the stages that ran (printed even when one failed).
+    cost_md, cost_err = None, None
+    if ran:
+        cicost = load(root / "checks" / "cicost.py", "cicost")
+        try:
+            tl = cicost.tally(cicost.read_run(cost_dir, ran))
+            kb, sb = cicost.budgets(root / "project.tcl")
+            cost_md = cicost.render(tl, {c: cellspec.ci_kind(c) for c in tl["cells"]}, kb, sb)
+            print("\n== CI cost (core-seconds) ==\n" + cost_md, flush=True)
+        except (cicost.CostError, cicost.cellspec.SpecError, cellspec.SpecError) as e:
+            cost_err = str(e)
+            print(f"stages: CI cost: error: {e}", flush=True)
+
     print("\n== CI stages ==")
     w = max(len(r[0]) for r in rows)
     print(f"{'stage':<{w}}  {'result':<8}  {'time':>14}  note")
@@ -227,21 +250,29 @@ def main(argv=None):
             where = "the views (before stage 1)"
         print(f"CI stopped at {where}: {why}")
         return 1
+    if cost_err:
+        # the cost per cell is part of the run's record (the budgets of project.tcl)
+        print(f"CI failed: the cost per cell does not tally: {cost_err}")
+        return 1
     print("CI passed: every stage run passed")
     if a.times:
         full = all(r[1] == "passed" for r in rows) and not extra
         if not full:
             print(f"stages: --times: not written: only a full run (every stage, the sign-off, no --pytest-args) "
                   f"is a CI time")
+        elif cost_md is None:
+            print(f"stages: --times: not written: the cost per cell did not tally ({cost_err})")
+            return 1
         else:
             cores = os.environ.get("NUM_CORES", "2")
             lines = ["# CI time", "",
                      run_line, "",
                      "The times of a full `make test` that passed (every stage and the sign-off): the "
-                     "make_ci_minutes goal of project.tcl.", "",
+                     "make_ci_minutes goal of project.tcl, and the core-seconds of its budgets.", "",
                      "| stage | time |", "| --- | --- |"]
             lines += [f"| {label} | {seconds(dt)} |" for label, _, dt, _ in rows]
-            lines += ["", f"total: {total_s:.0f} s on {jobs_label(jobs)} with NUM_CORES={cores}", ""]
+            lines += ["", f"total: {total_s:.0f} s on {jobs_label(jobs)} with NUM_CORES={cores}, "
+                          f"{len(os.sched_getaffinity(0))} cores available", "", cost_md]
             out = Path(a.times)
             out.parent.mkdir(parents=True, exist_ok=True)
             tmp = out.with_name(out.name + ".tmp")

@@ -26,8 +26,9 @@ BLOCK_TESTS = "test_block*.py"
 ALL_CELLS = cellspec.cells()
 CELLS = cellspec.stage_cells(STAGE) if STAGE in cellspec.STAGES else ALL_CELLS
 # The cell a gate's mechanics (damaged copies made at test time) are shown on:
-# the first one, as a list for parametrize (empty when there is no cell).
-FIRST = CELLS[:1]
+# the first one, as a list for parametrize (empty when there is no cell). Marked
+# "mechanics": CI's cost of such a test is the gate's, shared, not the cell's.
+FIRST = [pytest.param(c, marks=pytest.mark.mechanics) for c in CELLS[:1]]
 # Test run folders; SETRO_TEST_RUN gives a worker its own (one run folder per worker).
 RUN = Path(os.environ.get("SETRO_TEST_RUN") or ROOT / "run" / "tests").resolve()
 # pytest-xdist: each worker its own run folder (the sign-off records stay shared).
@@ -199,6 +200,7 @@ if STAGE == "block":
 
 def pytest_configure(config):
     config.addinivalue_line("markers", "xdist_group(name): tests that run on one pytest-xdist worker")
+    config.addinivalue_line("markers", "mechanics: a gate's mechanics shown on the first cell (shared CI cost)")
     if STAGE and STAGE not in STAGE_NAMES:
         raise pytest.UsageError(f"SETRO_STAGE={STAGE}: not a stage ({', '.join(STAGE_NAMES)})")
 
@@ -265,6 +267,14 @@ def pytest_collection_modifyitems(config, items):
         # processes that run tests drop it (an xdist controller does not collect and
         # has spawned its workers with it).
         os.environ.pop("SETRO_STAGE", None)
+    # CI's cost records (checks/cicost.py): this process's tests only, so the
+    # SETRO_COST_DIR of a staged run is not inherited by a test's own pytest run.
+    global COST_DIR
+    COST_DIR = os.environ.pop("SETRO_COST_DIR", None) or COST_DIR
+    for item in items:
+        params = item.callspec.params if hasattr(item, "callspec") else {}
+        mech = item.get_closest_marker("mechanics") is not None
+        CHARGE[item.nodeid] = (item.path.stem, [] if mech else sorted(param_cells(params, ALL_CELLS)))
     cost = {}
     for item in items:
         mod = item.module.__name__
@@ -287,3 +297,27 @@ def pytest_collection_modifyitems(config, items):
 
 
 GROUP = pytest.StashKey[str]()
+
+# CI's cost per test (scripts/stages.py sets SETRO_COST_DIR, one folder a stage):
+# node id -> (module, cells it is charged to), and its seconds so far.
+COST_DIR = None
+CHARGE = {}
+SECONDS = {}
+
+
+def pytest_runtest_logreport(report):
+    """One JSON line per test when its teardown is through, in a file of this
+    process's own (an xdist controller collects nothing and writes nothing)."""
+    if not COST_DIR or report.nodeid not in CHARGE:
+        return
+    SECONDS[report.nodeid] = SECONDS.get(report.nodeid, 0.0) + report.duration
+    if report.when != "teardown":
+        return
+    import json
+    module, cells = CHARGE[report.nodeid]
+    d = Path(COST_DIR)
+    d.mkdir(parents=True, exist_ok=True)
+    name = f"{os.environ.get('PYTEST_XDIST_WORKER', 'main')}-{os.getpid()}.jsonl"
+    with open(d / name, "a") as f:
+        f.write(json.dumps({"test": report.nodeid, "module": module, "cells": cells,
+                            "seconds": round(SECONDS.pop(report.nodeid), 3)}) + "\n")

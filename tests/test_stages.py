@@ -14,6 +14,7 @@ import sys
 import pytest
 
 import cellspec
+import cicost
 import conftest
 from conftest import ROOT
 from gatelib import repo_copy
@@ -198,11 +199,35 @@ def test_clean_copy_passes_stage_1(rundir):
     for n, name, title in stages.STAGES[2:]:
         if not cellspec.stage_cells(name):
             assert f"stage {n} of 4 ({title}): has no cells: passes" in p.out, p.out[-3000:]
+    # the cost per cell: each selected cell charged its DRC test, in a table of the run
+    cost = p.out.split("== CI cost (core-seconds) ==", 1)
+    assert len(cost) == 2, p.out[-3000:]
+    tl = cicost.parse(cost[1].split("== CI stages ==")[0], "the run's cost table")
+    assert set(tl["cells"]) == set(firsts), tl
+    assert all(v[1] > 0 for v in tl["cells"].values()), tl
+    ran = [1] + [n for n, name, _ in stages.STAGES[2:] if cellspec.stage_cells(name)]
+    assert set(tl["shared"]) == {f"stage {n} shared tests" for n in ran}, tl
     # every record names the staged run's own command (the committed sign-off is compared
     # with a fresh `make test` through it)
     runs = {json.loads(f.read_text())["run"] for f in (rundir / "inner" / "signoff").rglob("*.json")}
     assert runs and all(r.startswith("Run: `python3 scripts/stages.py --root ")
                         and " --stages 1,3,4 --no-signoff --pytest-args " in r for r in runs), runs
+
+
+def test_cost_records_garbled_fail(rundir):
+    """A run whose tests leave cost records that do not read fails, though every test
+    passed: the cost per cell is part of its record."""
+    cell, _, _ = drc_case()
+    copy = repo_copy(rundir / "copy")
+    conf = copy / "tests" / "conftest.py"
+    text = conf.read_text()
+    assert text.count('"seconds": round(SECONDS.pop(report.nodeid), 3)})') == 1
+    conf.write_text(text.replace('"seconds": round(SECONDS.pop(report.nodeid), 3)})',
+                                 '"seconds": "garbled"})'))
+    p = runner(copy, rundir, "--stages", "1", "--no-signoff", "--pytest-args", quick([cell]))
+    print("\n".join(p.out.splitlines()[-4:]))
+    assert p.returncode != 0 and "CI failed: the cost per cell does not tally" in p.out, p.out[-3000:]
+    assert "not a cost record" in p.out and rows(p.out)[1][0] == "passed", p.out[-3000:]
 
 
 @pytest.mark.parametrize("stage", ["1", "2"])

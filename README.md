@@ -38,11 +38,26 @@ Set up and run every test (the command CI runs):
 Both install what is missing (Debian packages, pytest and pytest-xdist)
 through `scripts/setup.sh`. The IHP kit must be at `$PDK_ROOT/ihp-sg13g2` and
 OpenROAD-flow-scripts at `$FLOW_HOME`; without the kit every step says
-`nokit` and stops. `NUM_CORES` (default 2) bounds the cores of the flow and
-the DRC deck, and is the number of pytest workers (`TEST_JOBS`, one test
-module a worker); `make test TEST_JOBS=1` runs in one process and prints
-what each damaged case caught. `make signoff` writes `reports/signoff.md`
-from the last run.
+`nokit` and stops. `NUM_CORES` (default 2; CI's `.ci/run` gives it every
+core, `nproc`, unless it is set) is the number of pytest workers
+(`TEST_JOBS`, each test group on one worker), of `make lib`'s and `make
+corners`' char jobs at once and of the DRC deck's threads; `make test
+TEST_JOBS=1` runs in one process and prints what each damaged case caught.
+`make signoff` writes `reports/signoff.md` from the last run.
+
+Cores. No verdict depends on `NUM_CORES`: every ngspice run has one thread and
+the same decks whatever the count, the DRC deck's marker counts do not move
+with its threads, and char writes the cells of a Liberty file in name order
+(under a lock, `tcl/common.tcl` with_lock), so `make lib` gives the same bytes
+however its jobs end. The one result that can move with threads is the routed
+block: OpenROAD's placement and routing run multi-threaded. Its flow takes
+its threads from `block/spec.tcl` (`threads 2`), never from the machine, and
+the block spec gate checks that every stage of the flow said it ran on that
+many (OpenROAD's ORD-0030 line); the routed figures of `reports/block.md` are
+then the same on every machine (measured: the block's DEF and SPEF came out
+the same on 2 and on 8 threads, the flow 42 s and 39 s). The routed block is
+judged against its limits (DRC, LVS, STA slack, the TEL margin above 0) like
+everything else.
 
 `make test` runs the tests in four stages (`scripts/stages.py`), each one
 pytest call: 1 the central cells, those of the TEL chain (`chain/tel_chain.v`),
@@ -57,7 +72,21 @@ where CI stopped. `make test` first builds the views (`make views`, timed as a
 row of its own) and writes the times of a full run that passed to
 `run/ci_time.md`; a clean clone's copy of it, committed as `reports/ci_time.md`,
 is the measured value of the goal `make_ci_minutes` (`project.tcl`: 30 minutes
-on 2 cores) on the unmet list. The block stage's modules share one flow run
+on 2 cores) on the unmet list. The same record holds CI's cost in
+core-seconds: every test writes its pytest duration (setup to teardown) with
+the cells it is parametrized by (`tests/conftest.py`, `SETRO_COST_DIR`), and
+the runner tallies them per cell and gate group (test module) and per stage
+(`checks/cicost.py`; a test of several cells in equal parts; a test of no cell,
+or of a gate's mechanics shown on the first cell (`FIRST`), is its stage's
+shared cost; the routed-block stage is one figure), prints the table after the
+stages and fails a run whose records do not tally. `project.tcl` states the
+budgets: per cell by kind (`ci_budget`: a single-input cell 150, a TEL gate or
+encoder 360, a latch or flip-flop 480 core-seconds; `cellspec.ci_kind`), stage
+1's shared tests 600 and the block stage 600; each cell over its budget is a
+row `CELL.ci_core_s` of the unmet list, a cell of no kind (a single-rail cell
+with several inputs) a row "no budget for its kind". These figures count only
+from a record of a run with 2 workers, `NUM_CORES=2` and 2 cores available
+(e.g. `taskset -c 0,1`); another record is an error. The block stage's modules share one flow run
 (`block_run`: the first pytest worker runs it under a lock, the other reads its
 outcome). `python3 scripts/stages.py --stages 1 --pytest-args "-k test_drc" --no-signoff`
 runs a part; `pytest tests` by hand still runs everything at once.
@@ -152,6 +181,11 @@ runs a part; `pytest tests` by hand still runs everything at once.
   table, writes the ascii raw file (`-raw`, default `run/leak/NAME.raw`, not
   committed) and with `-json` every figure. Every argument is checked before
   anything is simulated or written.
+- `make lib`: `views`, then `char` for every cell at typ 27 C and slow
+  125 C into the committed Liberty, one job per cell and corner, `NUM_CORES`
+  jobs at once, each printing its place (`char job n of N`); on a fresh clone
+  it leaves `git status` clean (the same layout gives the same netlist bytes,
+  and the same netlist the same Liberty bytes).
 - `make corners`: `char` for every cell at typ (1.20 V), slow (1.08 V) and
   fast (1.32 V), each at -40, 27, 125 and 150 C, into
   `lib/setro_<corner>_<V>_<T>C.lib` (named like the kit's, all committed); one
@@ -196,9 +230,9 @@ in the schematic it is given (a cell alone or a block's CDL) to the same order.
 | LVS (`checks/lvs.py`) | anything but "Netlists match" with every device an exact match and every pin paired with the pin of its exact name (case included, as spelled in the CDL), read from the reports; a library cell's `.SUBCKT` ports in another order than its spec's `pins` (KLayout pairs pins by net, so this is checked apart) |
 | port order (`checks/ports.py`) | a view that carries an order (CDL, LVS and parasitic netlists, Verilog stub and model, committed and regenerated LEF) off the spec's pin order, one view at a time; a view missing or not defining the cell |
 | function (`tests/bench/function.py`) | parasitic netlist at typ and slow sampling differently from the Verilog model in Icarus: a bit pattern for single-rail cells; for TEL cells every datum and every pair of consecutive data (17 cycles: precharge, the datum's rails first and their partners 300 ps later, post-evaluation, all falling), rail levels sampled at the end of precharge, mid-evaluation and the end of post-evaluation, and the output datum decoded from which output rail rose first (by at least 50 ps); a TEL encoder (`clocks`): each value of its data and each pair of consecutive values, set while CK is low, CK and CKD 300 ps apart, the same samples and decoding; a TEL decoder (`state`): each rail order and each pair of orders, Q sampled at the end of precharge (still the last datum), mid-evaluation and the end of post-evaluation, and the precharge orders (each datum with its own rail falling first and with its partner first, 85 ps apart, where Q must hold, and 450 ps apart, where it must turn: the bench's settings, `tests/bench/function.py` says where each comes from); for both, the count of output changes in each cycle must equal the model's |
-| views | a layout of another process accepted; two runs giving other bytes; committed LEF not equal to the regenerated one; a LEF off its GDS (`checks/lefcheck.py`: ORIGIN, FOREIGN, SIZE, pins on their net and covering its Metal1.pin shapes, OBS covering the other Metal1, antenna areas); a Liberty value off a fresh `char` by more than 1 % (0.5 ps) (its timing checks hinted by the committed tables, `-hints`: a hint 10 ps off must still land on the committed value); a Liberty not made from the committed layout; specify delays not from the Liberty; a KLayout XOR equal to a kit cell |
+| views | a layout of another process accepted; two runs giving other bytes (the second with an environment 50 kB larger: Magic's order follows memory addresses); char into a copy of the committed typ Liberty giving other bytes (one cell); committed LEF not equal to the regenerated one; a LEF off its GDS (`checks/lefcheck.py`: ORIGIN, FOREIGN, SIZE, pins on their net and covering its Metal1.pin shapes, OBS covering the other Metal1, antenna areas); a Liberty value off a fresh `char` by more than 1 % (0.5 ps) (its timing checks hinted by the committed tables, `-hints`: a hint 10 ps off must still land on the committed value); a Liberty not made from the committed layout; specify delays not from the Liberty; a KLayout XOR equal to a kit cell |
 | independent bench (`tests/bench/indep.py`) | any Liberty entry off its own simulation of each arc under the Liberty's own `when` (every point of every delay, transition and power table, pin capacitance and its ranges, leakage of each state and the mean), an arc missing or extra, a `when` that does not name every other input once, does not let the input through or lets another output move, `function` unlike the Verilog model in Icarus or the netlist's DC states, timing_sense unlike the function, area unlike the GDS prBoundary, a table index, template or limit unlike `lib/grid.tcl`; a constrained pin with a delay arc, a timing check missing or extra (related pin, type, `when` under which the pin moves an output), any setup or hold table point off the bench's own search (same definition, its own code, a 2 ps step bound, 5 ps where every ramp of the try is 161 ps or slower; the smallest passing distance on a 1 ps lattice, first tried at the Liberty's own point and the one below it, then bisected from the tightest bracket: a wrong Liberty value costs rounds, never the value) by more than max(2 ps, 5 %); a latch's statetable unlike the spec's set and reset or, with `state_function`, unlike the model run as sequences, a one-edge arc with the other edge's tables or the wrong timing_sense, each arc simulated from the state the model names (set up by a forcing vector and a walk), leakage of each held state (reached by a DC walk, its Q read back) |
-| block (`block/`) | the routed block (generated by `block/gen_block.py`: the TEL path of `chain/tel_chain.v` with the chain's instance names, its clock the block clock, A and B launched by kit flops on the falling edge, Q captured by a kit flop on the rising edge; every cell not in the chain on its own between kit flops; through OpenROAD-flow-scripts at typ and slow, fixed seed) not reaching its final GDS with every instance powered; its DRC (every marker kind) or LVS (read from the report); STA at typ and slow not met through every output pin of every cell, or a slew or capacitance limit broken; an encoder's setup or hold on A missed (timed from STA's derated arrival windows at A and CK against the largest entry of each check's tables: OpenSTA places the falling reference edge of a non-sequential check at time 0, so the TEL path's SDC makes A a false path for OpenSTA, `block/gen_block.py` tel_sdc); a flow setting (SDC, derates, limits, Liberty and RC per corner) off `block/spec.tcl`, or a timing exception in the flow's SDC other than the TEL path's (the clock stopped at the outputs of the cells it enters, the encoders' A false paths) |
+| block (`block/`) | the routed block (generated by `block/gen_block.py`: the TEL path of `chain/tel_chain.v` with the chain's instance names, its clock the block clock, A and B launched by kit flops on the falling edge, Q captured by a kit flop on the rising edge; every cell not in the chain on its own between kit flops; through OpenROAD-flow-scripts at typ and slow, fixed seed) not reaching its final GDS with every instance powered; its DRC (every marker kind) or LVS (read from the report); STA at typ and slow not met through every output pin of every cell, or a slew or capacitance limit broken; an encoder's setup or hold on A missed (timed from STA's derated arrival windows at A and CK against the largest entry of each check's tables: OpenSTA places the falling reference edge of a non-sequential check at time 0, so the TEL path's SDC makes A a false path for OpenSTA, `block/gen_block.py` tel_sdc); a flow setting (SDC, derates, limits, Liberty and RC per corner, the threads every stage ran on) off `block/spec.tcl`, or a timing exception in the flow's SDC other than the TEL path's (the clock stopped at the outputs of the cells it enters, the encoders' A false paths) |
 | block gate-level simulation (`checks/block_gls.py`) | the routed netlist with the SDF OpenSTA writes for it (each spec corner; iverilog with the kit's and our Verilog models) giving another q than the RTL in any cycle of a de Bruijn sequence over the TEL data (every ordered pair of values), the RTL's q unlike the chain's expected Q, an instance of the netlist without its SDF entry or an IOPATH its model has, an SDF error or a warning naming one of our instances; damaged: a TEL gate's rails swapped, the delay cell's delay at 0 in the SDF, an instance renamed, an inverted expectation |
 | block TEL path in ngspice (`checks/block_spice.py`) | the TEL path of the routed block (the chain's instances on their parasitic netlists, every net with its RC from the flow's SPEF, the clock tree's buffers on the kit's netlist) at typ 27 C and slow 125 C: Q unlike the chain's model in any of 17 de Bruijn cycles, rails not settled, or the margin (smallest rail gap at the decoder minus its resolution) not above 0; `reports/block.md` (gap and margin before and after routing, the MF the router made on each rail pair, area, utilization, picture) unlike a fresh run; damaged: the decoder's rails swapped, a rail loaded until the gap closes, the resolution just above the gap |
 | TEL chain margin (`checks/margin.py`, `chain/tel_chain.v`) | the post-extraction TEL path (ideal CK; CKD from the delay cell; two encoders; four levels of TEL gates; the decoder; each net with its wire capacitance from a one-row placement) at typ, slow and fast and -40, 27, 125 and 150 C: Q unlike the Verilog model of the chain (the same `.v` in Icarus) in any cycle, the decoder's rails not settled in a half-period, or a margin (the smallest rail gap at the decoder minus the decoder's resolution: the smallest gap that 16 mismatch samples, kit `_mismatch` sections, fixed seed, all decode right in both orders) not above 0; `reports/tel_chain.md` unlike a fresh run |

@@ -492,6 +492,16 @@ def deck(k, corner, c, arcs, dut):
                 nodes[rail] = f"{rail.lower()}_{inst}"
                 lines.append(f"V{rail}_{inst} {nodes[rail]} 0 {pwl(pts)}")
             copy(inst, name, order, nodes)
+            if c.state:
+                # all rails low the latch holds, and the operating point at time 0 can be its
+                # balance point (in one deck every decoder copy sat at Q 0.56 V, ours, or
+                # 0.61 V, the kit netlist, at typ), whose slow tail reaches the second cycle:
+                # the kit netlist's energy per TEL cycle moved by up to 0.7 % when the copies
+                # around it changed. The solve starts at the outputs the first datum sets (ours: no
+                # change; the kit netlist: -0.32 to +0.75 %, typ and slow), checked at time 0.
+                for o, v in start_levels(c, seq).items():
+                    lines.append(f".nodeset v({nodes[o]})={vdd if v else 0}")
+                    meas.append(f"meas tran z{o.lower()}_{inst} find v({nodes[o]}) at=0")
             last = (TEL_CYCLES - 1) * TEL_CYCLE
             for o in (c.outs if c.kind == "gate" else [o for p in c.opairs for o in p]):
                 meas.append(f"meas tran r{o.lower()}_{inst} when v({nodes[o]})={h} rise={TEL_CYCLES}")
@@ -541,6 +551,13 @@ def state_arc_copy(c, a, inst, name, order, lines, meas, copy, vdd, ramp, ph):
         meas += [f"meas tran d{e[0]}_{inst} trig {x} val={h} {ein}=1 td={td} targ {y} val={h} {e}=1 td={td}",
                  f"meas tran s{e[0]}_{inst} trig {y} val={lo if e == 'rise' else hi} {e}=1 td={td} "
                  f"targ {y} val={hi if e == 'rise' else lo} {e}=1 td={td}"]
+
+
+def start_levels(c, seq):
+    """A state-holding cell's outputs at time 0 of a TEL copy (all rails low): the state
+    the first cycle's datum sets, held."""
+    held = c.settle(c.levels(seq[0]), {v: None for v in c.state})
+    return c.out_at({p: 0 for p in c.ins}, held)
 
 
 def tel_waves(c, seq, vdd, ramp):
@@ -656,6 +673,8 @@ def run(k, corner, c, arcs, dut, rundir):
                     for o in c.outs:
                         settled(tag, vals.get(f"v{o.lower()}_{inst}"), want[o],
                                 f"{o} after the TEL cycle {label}")
+                    for o, v in start_levels(c, seq).items():
+                        settled(tag, vals.get(f"z{o.lower()}_{inst}"), v, f"{o} at time 0 ({label})")
                 r["tel"].append({"datum": label, "gap_ps": gaps,
                                  "energy_fJ": -need(f"e_{inst}", "TEL cycle energy") * vdd * 1e15})
         res[tag] = r
@@ -920,8 +939,9 @@ def render(m):
     elif m.get("kind") == "decoder":
         out += [f"TEL cycle: all rails low (precharge), the first rail of a pair rises {TEL_EVAL * 1e9:g} ns into the cycle and",
                 f"the other {TEL_GAP * 1e12:g} ps later (evaluation), all high (post-evaluation), all fall at",
-                f"{TEL_PRE * 1e9:g} ns; {TEL_CYCLE * 1e9:g} ns a cycle, a cycle of the previous rail order then one of the order,",
-                "figures of the second, each output checked to hold the decoded value at the end of evaluation.",
+                f"{TEL_PRE * 1e9:g} ns; {TEL_CYCLE * 1e9:g} ns a cycle, a cycle of the previous rail order then one of the order",
+                "(the latch starting in the state the previous order sets), figures of the second, each output checked",
+                "to hold the decoded value at the end of evaluation.",
                 "Supply energy per TEL cycle: the copy's supply over that cycle."]
     elif m["tel"]:
         out += [f"TEL cycle: all rails low (precharge), the datum rails rise {TEL_EVAL * 1e9:g} ns into the cycle and",

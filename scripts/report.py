@@ -11,9 +11,9 @@ kit GDS by the same Magic script (`tclsh setro.tcl views -kit KITCELL`,
 build/views/kit/KITCELL/). Nets named like our pins are the netlist's ports,
 VDD and VSS its supplies, any other net is internal.
 
-One ngspice deck per corner (typ mos_tt 1.20 V 27 C, slow mos_ss 1.08 V 125 C)
-holds ours and every kit netlist, 18.6 ps (20-80 %) input ramps, 1 fF on
-every output:
+At each corner (typ mos_tt 1.20 V 27 C, slow mos_ss 1.08 V 125 C) the arcs, the
+TEL cycles and the leakage are each one ngspice deck holding ours and every kit
+netlist, 18.6 ps (20-80 %) input ramps, 1 fF on every output:
 - each arc of our typical Liberty (side inputs at its `when`): delay (50 %)
   of both output edges (a state-holding cell: the edges the Liberty has, from
   the state a pulse on the other inputs sets first), output slew (20-80 %),
@@ -421,21 +421,48 @@ def duts(c, ours, kitfiles):
     return out
 
 
-def tstop(c):
-    arcs = T0 + (3 if c.state else 2) * (PHASE_TEL if c.tel else PHASE)
-    return max(arcs, TEL_CYCLES * TEL_CYCLE) if c.tel else arcs
+# The bench of a corner is one deck per part, each holding ours and every kit netlist:
+# the arcs and the TEL cycles (transients) and the leakage (operating points). Apart,
+# no deck solves a copy that none of its figures reads: in one deck a TEL gate's 16
+# leakage operating points solved every arc and TEL copy too (dynamic gmin stepping,
+# about 200 iterations each), and the leakage copies rode through the transient.
+# setro_ddpl_and2_1 at typ: one deck 37 s (16 s of it the operating points), the three
+# 9 s (arcs), 8 s (TEL) and 1 s (leakage). Against the one deck, on every cell and
+# corner: delays within 0.003 ps, slews 0.0002 ps, rail gaps 0.004 ps, leakage
+# 0.04 %, energies per TEL cycle 0.001 % and per edge 0.
+PARTS = ("arcs", "tel", "leak")
+TAIL = 10 * TSTEP     # a transient runs on past its last window (see the final step in run)
+
+
+def parts(c):
+    return [p for p in PARTS if p != "tel" or c.tel]
+
+
+def tstop(c, part):
+    """The end of a part's transient (None: the leakage deck has none). Arcs: a
+    single-rail cell's fall phase is its energy window, a whole phase; a TEL cell's
+    arcs only time the last input edge's output, settled within half a phase."""
+    if part == "tel":
+        return TEL_CYCLES * TEL_CYCLE + TAIL
+    if part == "arcs":
+        ph = PHASE_TEL if c.tel else PHASE
+        last = T0 + (2 if c.state else 1) * ph     # the last input edge of an arc copy
+        return last + (ph if not c.tel and not c.state else ph / 2)
+    return None
 
 
 def pwl(points):
     return f"pwl({' '.join(f'{t} {v}' for t, v in points)})"
 
 
-def deck(k, corner, c, arcs, dut):
+def deck(k, corner, c, arcs, dut, part):
+    """The deck of one part of the bench at a corner: every netlist's copies of it."""
     model, vdd, temp = CORNERS[corner]
     ramp = SLEW / 0.6
     ph = PHASE_TEL if c.tel else PHASE
     t1 = T0 + ph
-    lines = [f"* report bench of {c.name}, {corner}", f".lib '{k}/libs.tech/ngspice/models/cornerMOSlv.lib' {model}",
+    lines = [f"* report bench of {c.name}, {corner}, {part}",
+             f".lib '{k}/libs.tech/ngspice/models/cornerMOSlv.lib' {model}",
              f".temp {temp}", ".option method=gear", f"Vhi hi 0 {vdd}"]
     for f in sorted({str(f) for d in dut for f in d[4]}):
         lines.append(f".include '{f}'")
@@ -452,7 +479,7 @@ def deck(k, corner, c, arcs, dut):
     for i, (tag, name, order, text, _) in enumerate(dut):
         if text:
             lines.append(text)
-        for j, a in enumerate(arcs):
+        for j, a in enumerate(arcs if part == "arcs" else []):
             inst = f"a{i}_{j}"
             if c.state:
                 state_arc_copy(c, a, inst, name, order, lines, meas, copy, vdd, ramp, ph)
@@ -467,9 +494,11 @@ def deck(k, corner, c, arcs, dut):
                 eout = ein if a["positive"] else {"rise": "fall", "fall": "rise"}[ein]
                 meas += [f"meas tran d{ph_i}_{inst} trig {x} val={h} {ein}=1 targ {y} val={h} {eout}=1",
                          f"meas tran s{ph_i}_{inst} trig {y} val={lo if eout == 'rise' else hi} {eout}=1 "
-                         f"targ {y} val={hi if eout == 'rise' else lo} {eout}=1",
-                         f"meas tran q{ph_i}_{inst} integ i(vdd_{inst}) from={frm} to={to}"]
-        if c.state:
+                         f"targ {y} val={hi if eout == 'rise' else lo} {eout}=1"]
+                # the energy per input edge: single-rail cells only (a TEL cell's is per TEL cycle)
+                if not c.tel:
+                    meas.append(f"meas tran q{ph_i}_{inst} integ i(vdd_{inst}) from={frm} to={to}")
+        if part == "leak" and c.state:
             # leakage: a copy per state, from the inputs that set it to the state's inputs
             # by a DC sweep (lkup rises, lkdn falls), which follows the held branch
             for n, (s, st) in enumerate(c.leak_states()):
@@ -479,13 +508,13 @@ def deck(k, corner, c, arcs, dut):
                     die(f"no input state sets {st} (the leakage state {state_key(s)})")
                 nodes = {p: ("hi" if s[p] else "0") if t[p] == s[p] else ("lkup" if s[p] else "lkdn") for p in c.ins}
                 copy(inst, name, order, {**nodes, **{o: f"{o.lower()}_{inst}" for o in c.outs}})
-        else:
+        elif part == "leak":
             # leakage: one copy, an operating point per input state
             inst = f"l{i}"
             copy(inst, name, order, {**{p: f"lk_{p.lower()}" for p in c.ins},
                                      **{o: f"{o.lower()}_{inst}" for o in c.outs}})
         # TEL: one copy per run of cycles
-        for n, (_, seq) in enumerate(tel_runs(c)):
+        for n, (_, seq) in enumerate(tel_runs(c) if part == "tel" else []):
             inst = f"t{i}_{n}"
             nodes = {o: f"{o.lower()}_{inst}" for o in c.outs}
             for rail, pts in tel_waves(c, seq, vdd, ramp).items():
@@ -509,7 +538,7 @@ def deck(k, corner, c, arcs, dut):
             if c.state:
                 meas += [f"meas tran v{o.lower()}_{inst} find v({nodes[o]}) at={last + TEL_PRE}" for o in c.outs]
     ctl += [".control", "set num_threads=1"]
-    if c.state:
+    if part == "leak" and c.state:
         lines += ["Vlkup lkup 0 0", "Elkdn lkdn 0 hi lkup 1"]
         ctl += [f"dc vlkup 0 {vdd} {vdd / LEAK_SWEEP}", "let lkend = length(v(lkup)) - 1",
                 "let lk = v(lkup)[lkend]", "echo LKEND $&lk"]
@@ -518,13 +547,14 @@ def deck(k, corner, c, arcs, dut):
                 ctl += [f"let lk = i(vdd_l{i}_{n})[lkend]", f"echo LEAK {i} {state_key(s)} $&lk"]
                 for o in c.outs:
                     ctl += [f"let lk = v({o.lower()}_l{i}_{n})[lkend]", f"echo LEVEL {i} {state_key(s)} {o} $&lk"]
-    else:
+    elif part == "leak":
         lines += [f"Vlk_{p.lower()} lk_{p.lower()} 0 0" for p in c.ins]
         for s in states(c):
             ctl += [f"alter vlk_{p.lower()} = {vdd if v else 0}" for p, v in s.items()]
             ctl.append("op")
             ctl += [f"echo LEAK {i} {''.join(str(v) for v in s.values())} $&i(vdd_l{i})" for i in range(len(dut))]
-    ctl.append(f"tran {TSTEP} {tstop(c)} 0 {TSTEP}")
+    else:
+        ctl.append(f"tran {TSTEP} {tstop(c, part)} 0 {TSTEP}")
     ctl += meas + ["quit", ".endc", ".end"]
     return "\n".join(lines + ctl) + "\n"
 
@@ -581,23 +611,34 @@ def tel_waves(c, seq, vdd, ramp):
     return waves
 
 
-def run(k, corner, c, arcs, dut, rundir):
-    """One ngspice run; returns {tag: figures} and the run's seconds."""
-    rundir.mkdir(parents=True, exist_ok=True)
-    (rundir / ".spiceinit").write_text(f"set num_threads=1\nosdi '{k}/libs.tech/ngspice/osdi/psp103.osdi'\n")
-    (rundir / "bench.sp").write_text(deck(k, corner, c, arcs, dut))
-    t = time.monotonic()
-    p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=rundir, capture_output=True, text=True)
-    secs = time.monotonic() - t
-    out = p.stdout + p.stderr
-    (rundir / "ngspice.out").write_text(out)
-    if p.returncode != 0:
-        die(f"ngspice failed at {corner} (exit {p.returncode}); see {show(rundir / 'ngspice.out')}")
-    # ngspice can fail the step onto the final time point alone (a float remainder of the
-    # 2 ps steps); the run is then whole, every window ends before it
-    stop = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", out)
-    if (stop and float(stop.group(1)) < tstop(c) - TSTEP) or ("tran simulation(s) aborted" in out and not stop):
-        die(f"ngspice stopped at {corner} (timestep too small); see {show(rundir / 'ngspice.out')}")
+def run(k, corner, c, arcs, dut, rundir, only=None):
+    """The bench's decks at a corner (only: those parts of parts(c)), one ngspice run
+    each in rundir/PART; returns {tag: figures of those parts} and {part: seconds}."""
+    out, secs, log = "", {}, {}
+    todo = [x for x in parts(c) if only is None or x in only]
+    for n, part in enumerate(todo, 1):
+        d = rundir / part
+        d.mkdir(parents=True, exist_ok=True)
+        (d / ".spiceinit").write_text(f"set num_threads=1\nosdi '{k}/libs.tech/ngspice/osdi/psp103.osdi'\n")
+        (d / "bench.sp").write_text(deck(k, corner, c, arcs, dut, part))
+        t = time.monotonic()
+        p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=d, capture_output=True, text=True)
+        secs[part] = time.monotonic() - t
+        text = p.stdout + p.stderr
+        log[part] = d / "ngspice.out"
+        log[part].write_text(text)
+        where = f"at {corner} ({part}); see {show(log[part])}"
+        if p.returncode != 0:
+            die(f"ngspice failed {where} (exit {p.returncode})")
+        # ngspice can fail the step onto the final time point alone (a float remainder of the
+        # 2 ps steps); the run is then whole, every window ends before it
+        stop = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", text)
+        end = tstop(c, part)
+        if (stop and (end is None or float(stop.group(1)) < end - TSTEP)) or \
+                ("tran simulation(s) aborted" in text and not stop):
+            die(f"ngspice stopped {where} (timestep too small)")
+        print(f"report: {c.name}: {corner} {part} deck ({n} of {len(todo)}) {secs[part]:.1f} s", flush=True)
+        out += text
     vals = {m.group(1).lower(): float(m.group(2)) for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", out, re.M)}
     leak = {(int(m.group(1)), m.group(2)): float(m.group(3))
             for m in re.finditer(r"^LEAK (\d+) ([01]+) (\S+)", out, re.M)}
@@ -605,26 +646,26 @@ def run(k, corner, c, arcs, dut, rundir):
              for m in re.finditer(r"^LEVEL (\d+) ([01]+) (\w+) (\S+)", out, re.M)}
     vdd = CORNERS[corner][1]
     end = re.search(r"^LKEND (\S+)", out, re.M)
-    if c.state and (not end or abs(float(end.group(1)) - vdd) > 1e-6):
-        die(f"the leakage sweep did not end at {vdd} V at {corner}; see {show(rundir / 'ngspice.out')}")
+    if "leak" in todo and c.state and (not end or abs(float(end.group(1)) - vdd) > 1e-6):
+        die(f"the leakage sweep did not end at {vdd} V at {corner}; see {show(log['leak'])}")
     res = {}
 
-    def need(key, what):
+    def need(key, what, part):
         if key not in vals:
-            die(f"ngspice gave no {key} ({what}) at {corner}; see {show(rundir / 'ngspice.out')}")
+            die(f"ngspice gave no {key} ({what}) at {corner}; see {show(log[part])}")
         return vals[key]
 
     def ps(key):
         return vals[key] * 1e12 if key in vals else None
 
-    def settled(tag, v, bit, what):
+    def settled(tag, v, bit, what, part):
         if v is None or abs(v - (vdd if bit else 0)) > 0.1 * vdd:
             die(f"{tag}: {what} is {v if v is None else f'{v:.3f} V'}, not {bit}, at {corner}; "
-                f"see {show(rundir / 'ngspice.out')}")
+                f"see {show(log[part])}")
 
     for i, (tag, *_) in enumerate(dut):
-        r = {"arcs": []}
-        for j, a in enumerate(arcs):
+        r = {"arcs": []} if "arcs" in todo else {}
+        for j, a in enumerate(arcs if "arcs" in todo else []):
             inst = f"a{i}_{j}"
             if c.state:
                 # a state-holding cell's arc: only the edges our Liberty has
@@ -632,28 +673,29 @@ def run(k, corner, c, arcs, dut, rundir):
                        for x in ("delay", "slew") for e in ("rise", "fall")}
                 if tag == "ours" and any(got[f"{x}_{e}"] is None for x in ("delay", "slew") for e in a["edges"]):
                     die(f"our {a['in']} -> {a['out']} gave no delay or slew at {corner}; "
-                        f"see {show(rundir / 'ngspice.out')}")
+                        f"see {show(log['arcs'])}")
                 r["arcs"].append({f"{k}_ps": v for k, v in got.items()})
                 continue
             d0, d1, s0, s1 = (ps(f"{x}_{inst}") for x in ("d0", "d1", "s0", "s1"))
             if tag == "ours" and None in (d0, d1, s0, s1):
-                die(f"our {a['in']} -> {a['out']} gave no delay or slew at {corner}; see {show(rundir / 'ngspice.out')}")
+                die(f"our {a['in']} -> {a['out']} gave no delay or slew at {corner}; see {show(log['arcs'])}")
             # output rise and fall: phase 1 is the input rise
             rise, fall = ((d0, d1), (s0, s1)) if a["positive"] else ((d1, d0), (s1, s0))
             r["arcs"].append({"delay_rise_ps": rise[0], "delay_fall_ps": rise[1],
-                              "slew_rise_ps": fall[0], "slew_fall_ps": fall[1],
-                              "energy_in_rise_fJ": -need(f"q0_{inst}", "energy") * vdd * 1e15,
-                              "energy_in_fall_fJ": -need(f"q1_{inst}", "energy") * vdd * 1e15})
-        r["leak_pW"] = {}
-        for s, _ in c.leak_states():
+                              "slew_rise_ps": fall[0], "slew_fall_ps": fall[1]})
+            if not c.tel:
+                r["arcs"][-1].update({f"energy_in_{e}_fJ": -need(f"q{n}_{inst}", "energy", "arcs") * vdd * 1e15
+                                      for n, e in enumerate(("rise", "fall"))})
+        for s, _ in (c.leak_states() if "leak" in todo else []):
             key = state_key(s)
             if (i, key) not in leak:
-                die(f"ngspice gave no leakage of {tag} at {key} ({corner}); see {show(rundir / 'ngspice.out')}")
+                die(f"ngspice gave no leakage of {tag} at {key} ({corner}); see {show(log['leak'])}")
             for o in (c.outs if c.state else []):
-                settled(tag, level.get((i, key, o)), s[o], f"{o} in the leakage state {key}")
-            r["leak_pW"][key] = -leak[(i, key)] * vdd * 1e12
-        r["leak_mean_pW"] = sum(r["leak_pW"].values()) / len(r["leak_pW"])
-        if c.tel:
+                settled(tag, level.get((i, key, o)), s[o], f"{o} in the leakage state {key}", "leak")
+            r.setdefault("leak_pW", {})[key] = -leak[(i, key)] * vdd * 1e12
+        if "leak_pW" in r:
+            r["leak_mean_pW"] = sum(r["leak_pW"].values()) / len(r["leak_pW"])
+        if "tel" in todo:
             r["tel"] = []
             for n, (label, seq) in enumerate(tel_runs(c)):
                 inst = f"t{i}_{n}"
@@ -661,7 +703,7 @@ def run(k, corner, c, arcs, dut, rundir):
                 st = c.levels(seq[-1])
                 gaps = {}
                 for y, yn in c.opairs:
-                    ty, tyn = (need(f"r{o.lower()}_{inst}", f"{o} rise in the TEL cycle") for o in (y, yn))
+                    ty, tyn = (need(f"r{o.lower()}_{inst}", f"{o} rise in the TEL cycle", "tel") for o in (y, yn))
                     early, late = (ty, tyn) if c.f(y, st) else (tyn, ty)
                     gaps[f"{y}/{yn}"] = (late - early) * 1e12
                 if c.state:
@@ -672,11 +714,11 @@ def run(k, corner, c, arcs, dut, rundir):
                     want = c.out_at(c.levels(seq[-1]), held)
                     for o in c.outs:
                         settled(tag, vals.get(f"v{o.lower()}_{inst}"), want[o],
-                                f"{o} after the TEL cycle {label}")
+                                f"{o} after the TEL cycle {label}", "tel")
                     for o, v in start_levels(c, seq).items():
-                        settled(tag, vals.get(f"z{o.lower()}_{inst}"), v, f"{o} at time 0 ({label})")
+                        settled(tag, vals.get(f"z{o.lower()}_{inst}"), v, f"{o} at time 0 ({label})", "tel")
                 r["tel"].append({"datum": label, "gap_ps": gaps,
-                                 "energy_fJ": -need(f"e_{inst}", "TEL cycle energy") * vdd * 1e15})
+                                 "energy_fJ": -need(f"e_{inst}", "TEL cycle energy", "tel") * vdd * 1e15})
         res[tag] = r
     return res, secs
 
@@ -828,14 +870,15 @@ def measure(cell, rundir, ours=None, kit_views=None, schematic=False):
                             for n, d in c.kits.items()},
            "arcs": [{"in": a["in"], "out": a["out"], "side": a["side"], "positive": a["positive"],
                      "edges": a["edges"], **({k: a[k] for k in ("pulse", "from")} if c.state else {})} for a in arcs],
-           "arc_source": arc_src, "tel": bool(c.tel), "inputs": c.ins, "seconds": {},
+           "arc_source": arc_src, "tel": bool(c.tel), "inputs": c.ins, "seconds": {}, "deck_seconds": {},
            "kind": c.kind, "state_pins": c.ins + (c.outs if c.state else []), "state": bool(c.state),
            "clocks": c.clocks, "rail_match": rail_pairs(c, arcs),
            "area_um2": {"ours": lef_area(lef.read_text(), cell) if lef.is_file() else None,
                         **{n: sum(lef_area(kit_lef, i[0]) for i in d["insts"]) for n, d in c.kits.items()}}}
     for i, corner in enumerate(CORNERS, 1):
         print(f"report: {cell}: corner {corner} ({i} of {len(CORNERS)})", flush=True)
-        out[corner], out["seconds"][corner] = run(k, corner, c, arcs, dut, rundir / corner)
+        out[corner], out["deck_seconds"][corner] = run(k, corner, c, arcs, dut, rundir / corner)
+        out["seconds"][corner] = sum(out["deck_seconds"][corner].values())
         if c.constraints:
             out[corner]["ours"]["checks"] = liberty_checks(c, corner)
         print(f"report: {cell}: {corner} bench {out['seconds'][corner]:.1f} s", flush=True)
@@ -888,7 +931,9 @@ def render(m):
     out = [f"# {cell} beside {' and '.join(d['title'] if single else n for n, d in m['kit_netlists'].items())}", "",
            runline.line(f"python3 scripts/report.py {cell}"), "",
            "Ours and the kit netlists are extracted alike and",
-           "measured by one bench (ngspice, 18.6 ps input ramp, 1 fF on every output, one deck per corner):",
+           "measured by one bench (ngspice, 18.6 ps input ramp, 1 fF on every output; at each corner",
+           ("the arcs, the TEL cycles and the leakage" if m["tel"] else "the arcs and the leakage")
+           + " each one deck holding every netlist):",
            "",
            f"- **ours**: `{m['ours_netlist']}`, Magic's parasitic netlist (cthresh 0,",
            f"  rthresh 0) of `cells/{cell}/{cell}.mag`, written by `tclsh setro.tcl views {cell}`."]

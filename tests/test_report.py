@@ -373,8 +373,8 @@ def test_kit_liberty_column_is_its_first_point(cell, kit):
 
 @pytest.fixture(scope="session")
 def unextracted(kit):
-    """unextracted(cell): the bench on the kit netlists built from the kit's own spice
-    netlist (no wiring capacitance), by corner."""
+    """unextracted(cell): the bench's arcs (the figures the test reads) on the kit
+    netlists built from the kit's own spice netlist (no wiring capacitance), by corner."""
     made = {}
 
     def get(cell):
@@ -385,7 +385,8 @@ def unextracted(kit):
             dut = report.duts(c, None, {kc: spice for kc in cellspec.kit_cells(cell)})
             d = RUN / "report_unextracted" / cell
             shutil.rmtree(d, ignore_errors=True)
-            made[cell] = {corner: report.run(kit, corner, c, arcs, dut, d / corner)[0] for corner in report.CORNERS}
+            made[cell] = {corner: report.run(kit, corner, c, arcs, dut, d / corner, only=("arcs",))[0]
+                          for corner in report.CORNERS}
         return made[cell]
     return get
 

@@ -431,7 +431,7 @@ def duts(c, ours, kitfiles):
 # corner: delays within 0.003 ps, slews 0.0002 ps, rail gaps 0.004 ps, leakage
 # 0.04 %, energies per TEL cycle 0.001 % and per edge 0.
 PARTS = ("arcs", "tel", "leak")
-TAIL = 10 * TSTEP     # a transient runs on past its last window (see the final step in run)
+TAIL = 10 * TSTEP     # a transient runs on past its last window and edge (see the final step in run)
 
 
 def parts(c):
@@ -447,7 +447,7 @@ def tstop(c, part):
     if part == "arcs":
         ph = PHASE_TEL if c.tel else PHASE
         last = T0 + (2 if c.state else 1) * ph     # the last input edge of an arc copy
-        return last + (ph if not c.tel and not c.state else ph / 2)
+        return last + (ph if not c.tel and not c.state else ph / 2) + TAIL
     return None
 
 

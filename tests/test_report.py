@@ -206,6 +206,40 @@ def test_report_rows_agree(cell):
     assert not miss, miss
 
 
+@pytest.mark.parametrize("cell", CELLS)
+def test_bench_decks_hold_their_part(cell, kit, pex_of, kit_views):
+    """Each deck of the bench holds every netlist's copies of its own part and no other
+    (arcs a*, TEL cycles t*, leakage l*), the leakage deck no transient, a transient
+    every stimulus and window of its deck ending before it; a state-holding cell's TEL
+    copies start at the outputs the first datum sets."""
+    c = report.Cell(cell)
+    arcs, _ = report.arcs_of(c)
+    dut = report.duts(c, pex_of(cell), report.kit_netlist_files(c, kit, kit_views(cell)))
+    assert report.parts(c) == ["arcs", "tel", "leak"] if c.tel else ["arcs", "leak"]
+    for corner, (_, vdd, _) in report.CORNERS.items():
+        for part in report.parts(c):
+            text = report.deck(kit, corner, c, arcs, dut, part)
+            copies = re.findall(r"^Vdd_([alt]\d+)", text, re.M)
+            assert set(copies) == {f"{part[0]}{i}" for i in range(len(dut))}, (part, copies)
+            tran = re.findall(r"^tran \S+ (\S+)", text, re.M)
+            if part == "leak":
+                assert not tran and re.search(r"^(op|dc )", text, re.M), "the leakage deck: operating points only"
+                continue
+            end = float(tran[0])
+            times = [float(t) for pts in re.findall(r"pwl\(([^)]*)\)", text) for t in pts.split()[::2]]
+            times += [float(t) for t in re.findall(r"\b(?:to|at)=(\S+)", text)]
+            assert times and max(times) <= end - 2 * report.TSTEP, (part, max(times), end)
+            if c.state and part == "tel":
+                got = dict(re.findall(r"^\.nodeset v\((\w+)\)=(\S+)", text, re.M))
+                for i in range(len(dut)):
+                    for n, (label, seq) in enumerate(report.tel_runs(c)):
+                        # the state the first datum's early rails set, held with every rail low
+                        st = {v: int(report.evaluate(d["set"], c.levels(seq[0]))) for v, d in c.state.items()}
+                        for o in c.outs:
+                            want = vdd if report.evaluate(c.fn[o], {**{p: 0 for p in c.ins}, **st}) else 0
+                            assert float(got[f"{o.lower()}_t{i}_{n}"]) == want, (label, o, got)
+
+
 # --- ours against our Liberty -------------------------------------------------
 
 def cell_group(lib, cell):

@@ -426,8 +426,8 @@ def duts(c, ours, kitfiles):
 # no deck solves a copy that none of its figures reads: in one deck a TEL gate's 16
 # leakage operating points solved every arc and TEL copy too (dynamic gmin stepping,
 # about 200 iterations each), and the leakage copies rode through the transient.
-# setro_ddpl_and2_1 at typ: one deck 37 s (16 s of it the operating points), the three
-# 9 s (arcs), 8 s (TEL) and 1 s (leakage). Against the one deck, on every cell and
+# The AND2 TEL gate at typ: one deck 37 s (16 s of it the operating points), the three
+# 8 s (arcs), 6 s (TEL) and 1 s (leakage). Against the one deck, on every cell and
 # corner: delays within 0.003 ps, slews 0.0002 ps, rail gaps 0.004 ps, leakage
 # 0.04 %, energies per TEL cycle 0.001 % and per edge 0.
 PARTS = ("arcs", "tel", "leak")

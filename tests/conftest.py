@@ -235,12 +235,16 @@ def in_stage(stage, stage_cells, module_file, params, known):
 SPLIT = {"test_indep": lambda item, key: f"indep_{key}",
          "test_char": lambda item, key: f"indep_{key}" if item.originalname == "test_regenerate" else None}
 
+# Modules whose tests of one cell share a session measurement of that cell (the
+# report bench's fresh run): a group per cell, spread over the workers.
+PER_CELL = {"test_report": "report"}
+
 # The groups run longest first (make test passes --no-loadscope-reorder, so the
 # workers take them in this order, not by their count of tests): a cell's
 # per-corner group by what it has to simulate (timing checks by bisection cost
 # the most, then TEL gates' many arcs), the slow corner first; a module by the
 # minutes it took on 2 workers, rounded; the rest (seconds each) after them.
-MODULE_MINUTES = {"build": 12, "test_margin": 10, "test_report": 14, "test_leak": 7, "test_cell_cases": 8,
+MODULE_MINUTES = {"build": 12, "test_margin": 10, "test_report": 1, "test_leak": 7, "test_cell_cases": 8,
                   "test_function": 6, "test_drc": 6, "test_temperature": 3, "test_views": 3, "test_stages": 2,
                   "test_block_spice": 6, "test_block": 4, "test_block_spec": 2, "test_block_gls": 1}
 
@@ -283,7 +287,11 @@ def pytest_collection_modifyitems(config, items):
         cell = params.get("cell") if isinstance(params.get("cell"), str) else None
         # a test without a corner uses the cell's typ measurement
         corner = params.get("corner") if isinstance(params.get("corner"), str) else "typ"
-        if mod in SPLIT and cell and SPLIT[mod](item, f"{cell}_{corner}"):
+        if mod in PER_CELL and cell:
+            # a cell's tests of the module on one worker (its session measurement made once)
+            group = f"{PER_CELL[mod]}_{cell}"
+            cost.setdefault(group, 1)
+        elif mod in SPLIT and cell and SPLIT[mod](item, f"{cell}_{corner}"):
             group = SPLIT[mod](item, f"{cell}_{corner}")
             cost.setdefault(group, group_minutes(group, cell, corner))
         elif mod in PER_TEST:

@@ -2,9 +2,12 @@
 every cell under cells/.
 
 The bench simulates the parasitic netlist from `views` once per cell and corner
-at every grid point of every arc the committed Liberty states; every Liberty
-copy below (committed, damaged, edge) is compared with that one measurement.
-Damaged copies are made here, in the test's run folder.
+at every point of the corner's sample (indep.sample: every point at typ, both
+diagonals of every table at slow) of every arc the committed Liberty states;
+every Liberty copy below (committed, damaged, edge) is compared with that one
+measurement. Damaged copies are made here, in the test's run folder; one that
+damages a single entry damages one on the sample (an entry off it is left to
+the regeneration's comparison: test_off_sample_entry).
 """
 import copy
 import json
@@ -146,12 +149,20 @@ def first_with(tree, cell, kind):
     raise AssertionError(f"no arc with {kind}")
 
 
+def on_sample(x, i, j, n1, n2):
+    """An entry a damage or an edge case moves must be one the bench compares at
+    the measurement's corner."""
+    pts = indep.sample(x.meas["corner"], n1, n2)
+    assert (i, j) in pts, f"[{i},{j}] is off the {x.meas['corner']} sample {pts}: the bench does not compare it"
+
+
 def dmg_entry(kind, i, j, f):
     """One entry (row i = slew, column j = load) of one table of the first arc having it, times f."""
     def dmg(tree, x):
         o, t, ip = first_with(tree, x.cell, kind)
         (tb,) = tables(ip if kind.endswith("_power") else t, (kind,))
         assert tb.vars[0] in indep.S_VARS, "damage assumes slew rows"
+        on_sample(x, i, j, len(tb.rows), len(tb.rows[0]))
         tb.set(i, j, tb.rows[i][j] * f)
     return dmg
 
@@ -358,15 +369,17 @@ def cons_groups(tree, cell):
     return [(p, t) for p in pins(tree, cell, "input") for t in p.groups("timing")]
 
 
-def _cons_points(tree, cell):
-    """(value, table, i, j) of every timing-check entry."""
+def _cons_points(tree, cell, corner=None):
+    """(value, table, i, j) of every timing-check entry (with a corner: of those
+    on its sample, the entries the bench compares there)."""
     return [(v, tb, i, j) for _, t in cons_groups(tree, cell) for tb in tables(t, indep.CONSTRAINT)
-            for i, r in enumerate(tb.rows) for j, v in enumerate(r)]
+            for i, r in enumerate(tb.rows) for j, v in enumerate(r)
+            if corner is None or (i, j) in indep.sample(corner, len(tb.rows), len(r))]
 
 
 def dmg_cons_point_x2(tree, x):
-    """The timing-check entry of the largest |value| doubled."""
-    v, tb, i, j = max(_cons_points(tree, x.cell), key=lambda e: abs(e[0]))
+    """The timing-check entry of the largest |value| on the corner's sample doubled."""
+    v, tb, i, j = max(_cons_points(tree, x.cell, x.meas["corner"]), key=lambda e: abs(e[0]))
     tb.set(i, j, 2 * v)
 
 
@@ -376,10 +389,10 @@ def _swap_values(a, b):
     b.set_cattr("values", va)
 
 
-def _differ(ta, tb):
-    """Largest |a - b| / bound over two tables' entries (values in ns)."""
-    return max(abs(a - b) * 1e-9 / indep.cons_limit(b * 1e-9)
-               for ra, rb in zip(ta.rows, tb.rows) for a, b in zip(ra, rb))
+def _differ(ta, tb, corner):
+    """Largest |a - b| / bound over two tables' entries on the corner's sample (values in ns)."""
+    pts = indep.sample(corner, len(ta.rows), len(ta.rows[0]))
+    return max(abs(ta.rows[i][j] - tb.rows[i][j]) * 1e-9 / indep.cons_limit(tb.rows[i][j] * 1e-9) for i, j in pts)
 
 
 def dmg_setup_hold_swapped(tree, x):
@@ -391,17 +404,17 @@ def dmg_setup_hold_swapped(tree, x):
 
 
 def dmg_cons_rise_fall_swapped(tree, x):
-    """rise_constraint and fall_constraint exchanged in every timing check
-    (skipped, and said so, if they lie within twice the bound everywhere)."""
+    """rise_constraint and fall_constraint exchanged in every timing check; they
+    must lie more than twice the bound apart somewhere on the corner's sample
+    (else a swap could not be told from noise: the case fails, it cannot judge)."""
     sep = 0.0
     for _, t in cons_groups(tree, x.cell):
         ta, tb = tables(t, ("rise_constraint",))[0], tables(t, ("fall_constraint",))[0]
-        sep = max(sep, _differ(ta, tb))
+        sep = max(sep, _differ(ta, tb, x.meas["corner"]))
         _swap_values(ta.group, tb.group)
-    if sep < 2.0:
-        pytest.skip(f"rise_constraint and fall_constraint differ by at most {sep:.2f} bounds: a swap "
-                    f"cannot be told from noise")
-    print(f"rise_constraint and fall_constraint differ by up to {sep:.1f} bounds")
+    assert sep >= 2.0, (f"rise_constraint and fall_constraint differ by at most {sep:.2f} bounds on the "
+                        f"{x.meas['corner']} sample: a swap cannot be told from noise")
+    print(f"rise_constraint and fall_constraint differ by up to {sep:.1f} bounds on the sample")
 
 
 def dmg_cons_template(tree, x):
@@ -603,26 +616,70 @@ def test_committed_liberty_passes(root, measured, cell, corner):
     for a in view["arcs"]:
         # the bench must be able to tell rise from fall (so a swap cannot pass)
         assert any(ok and t.startswith(f"swap {a['name']}:") for ok, t in lines), a["name"]
-        # every entry of every table of every arc was compared (a state cell's
-        # one-edge arc: the tables of its edge, which the swap line checked)
-        want = indep.TABLES if not cellspec.state(cell) else a["tables"]
-        assert len(want) >= 3
-        for t in want:
-            n = sum(1 for _, x in lines if x.startswith(f"{t} {a['name']} ["))
-            assert n == len(g["slews"]) * len(g["loads"]), f"{t} {a['name']}: {n} entries compared"
-    # every timing check the spec asks for: every entry of both tables compared
-    assert len(view["constraints"]) == len(cellspec.constraints(cell))
-    for c in view["constraints"]:
-        for t in indep.CONSTRAINT:
-            n = sum(1 for _, x in lines if x.startswith(f"{t} {c['name']} ["))
-            assert n == len(g["slews"]) ** 2, f"{t} {c['name']}: {n} entries compared"
+    # every arc, when, table kind, timing check, pin capacitance and leakage
+    # state was compared, every table at exactly the corner's sample
+    miss = coverage(view, lines, corner, g, cell)
+    assert not miss, "\n".join(miss)
     # every dependent (input, output) pair has its arc, and the arc was simulated
     assert len(meas["arcs"]) == len(view["arcs"])
-    for p in view["inputs"]:
-        assert any(ok and t.startswith(f"capacitance {p}:") for ok, t in lines), p
     worst = max(abs(float(m[1]) - float(m[2])) / float(m[3]) for m in
                 (re.search(r"lib ([-+0-9.eE]+) sim ([-+0-9.eE]+) \(limit ([-+0-9.eE]+)", x) for _, x in lines) if m and float(m[3]) > 0)
-    record(cell, f"indep_{corner}", f"{len(lines)} checks, worst {worst:.2f} of limit")
+    ns, nl = len(g["slews"]), len(g["loads"])
+    how = f" ({indep.sample_name(corner)}: {len(indep.sample(corner, ns, nl))} of {ns * nl} points a table)" \
+        if corner in indep.SAMPLE else ""
+    record(cell, f"indep_{corner}", f"{len(lines)} checks{how}, worst {worst:.2f} of limit")
+
+
+ENTRY_RE = re.compile(r"^(\w+) (\S+(?: non_seq_\w+)?) \[(\d+),(\d+)\] ")
+
+
+def compared(lines):
+    """{(table kind, arc or timing check name): sorted [(i, j)]} of the table entries the bench's lines judged."""
+    out = {}
+    for _, t in lines:
+        m = ENTRY_RE.match(t)
+        if m and m.group(1) in indep.TABLES + indep.CONSTRAINT:
+            out.setdefault((m.group(1), m.group(2)), []).append((int(m.group(3)), int(m.group(4))))
+    return {k: sorted(v) for k, v in out.items()}
+
+
+def coverage(view, lines, corner, grid, cell):
+    """What the bench's lines leave out, from the Liberty (view) and the bench's
+    own sample: a table of an arc or timing check not judged at exactly the
+    corner's sample, a sample missing a row or a column, an input's
+    capacitance or range, a leakage state or the mean."""
+    miss = []
+    ns, nl = len(grid["slews"]), len(grid["loads"])
+    got = compared(lines)
+    tabs = [((t, a["name"]), (ns, nl)) for a in view["arcs"]
+            for t in (indep.TABLES if not cellspec.state(cell) else a["tables"])]
+    tabs += [((t, c["name"]), (ns, ns)) for c in view["constraints"] for t in indep.CONSTRAINT]
+    if len(view["constraints"]) != len(cellspec.constraints(cell)):
+        miss.append(f"{len(view['constraints'])} timing checks in the Liberty, spec {len(cellspec.constraints(cell))}")
+    for a in view["arcs"]:
+        if len(indep.TABLES if not cellspec.state(cell) else a["tables"]) < 3:
+            miss.append(f"arc {a['name']} when '{a['when']}': tables {sorted(a['tables'])}")
+    for key, (n1, n2) in tabs:
+        want = indep.sample(corner, n1, n2)
+        if {i for i, _ in want} != set(range(n1)) or {j for _, j in want} != set(range(n2)):
+            miss.append(f"{corner} sample {want} misses a row or a column of {n1} x {n2}")
+        if got.get(key) != want:
+            miss.append(f"{' '.join(key)}: compared {got.get(key)}, sample {want}")
+    texts = [t for _, t in lines]
+    for p, pc in view["pin_cap"].items():
+        for nm in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            if pc.get(nm) is not None and not any(t.startswith(f"{nm} {p}:") for t in texts):
+                miss.append(f"{nm} {p}: not compared")
+        for nm in ("rise_capacitance_range", "fall_capacitance_range"):
+            for end in ("min", "max"):
+                if pc.get(nm) is not None and not any(t.startswith(f"{nm} {end} {p}:") for t in texts):
+                    miss.append(f"{nm} {end} {p}: not compared")
+    if not any(t.startswith("cell_leakage_power:") for t in texts):
+        miss.append("cell_leakage_power: not compared")
+    for w, _ in view["leakage_states"]:
+        if not any(t.startswith(f"leakage_power when '{w}':") for t in texts):
+            miss.append(f"leakage_power when '{w}': not compared")
+    return miss
 
 
 @pytest.mark.parametrize("cell,damage,corner", CASES, ids=[_id(c, d[0], k) for c, d, k in CASES])
@@ -942,10 +999,14 @@ def test_when_vector():
 
 
 # --- limits: one entry moved just past / just inside its limit ---------------
+def _dims_of(tb):
+    return len(tb.rows), len(tb.rows[0])
+
+
 KINDS = {"delay": ("cell_rise", "cell_fall", "delay"),
          "transition": ("rise_transition", "fall_transition", "transition"),
          "power": ("rise_power", "fall_power", "energy")}
-POINTS = {"inner": (1, 2), "edge": (3, 0)}
+POINTS = {"inner": (1, 2), "edge": (3, 0)}       # both on every corner's sample (on_sample)
 
 
 def edge_cases():
@@ -977,6 +1038,7 @@ def test_limit_edges(root, rundir, measured, cell, corner, kind, where, side, fa
                  (t.attr("related_pin"), o.args[0], t.attr("when")))
         side_v, _ = indep.when_vector(a["when"], a["in"], view["inputs"])
         m = indep._measured_arc(meas, a, side_v)
+        on_sample(SimpleNamespace(meas=meas), i, j, *_dims_of(tables(ip if kind == "power" else t, (name,))[0]))
         p = next(q for q in m["points"] if (q["i"], q["j"]) == (i, j))
         sim = p[edge][key]
         unit = view["energy_unit"] if kind == "power" else view["time_unit"]

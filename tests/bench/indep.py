@@ -32,8 +32,9 @@ an input pin), each with a `when` over the other inputs under which PIN moves an
 output while RELATED is at the level PIN must hold still through. Its
 capacitance comes from its own run under the first vector of the other inputs
 where no output answers it (the model says which; outputs must stay quiet).
-Every point of rise_constraint (PIN rising) and fall_constraint (PIN falling),
-PIN's slew x RELATED's slew, is found by this bench's own bisection (see
+Every point (of the corner's sample: SAMPLE) of rise_constraint (PIN rising)
+and fall_constraint (PIN falling), PIN's slew x RELATED's slew, is found by
+this bench's own bisection (see
 sim_constraints, written apart from tcl/char.tcl from the definition of a timing
 check) and compared within CONS_TOL.
 
@@ -54,6 +55,17 @@ to every vector that does not force the other state; a state is its input
 vector and the output levels measured at the walk's end, so a leakage `when`
 over inputs and outputs selects the state it names, and every walk's outputs
 must be what the spec's state and the state_function say.
+
+Sample (SAMPLE, sample()): at typ every point of every table is simulated and
+compared; at slow, of every table (an arc's slew x load, a timing check's pin
+slew x related slew) the points of both diagonals, the same fixed points in
+every table: every slew and every load, the grid's four corners. Every arc,
+`when`, table kind and timing check, every DC state and every pin
+capacitance are still checked; a pin's capacitance and ranges are then the
+mean, min and max over the sampled points. The bench is here to find char's
+systematic errors (an edge, sense, factor or corner mixed up), which reach
+every point; an entry off the sample is left to the regeneration gate, which
+compares every committed figure with a fresh char run.
 
 Stimulus and measurement (deliberately unlike a .meas-based characterizer):
   * every (arc, slew, load) point is its own instance with its own supply and
@@ -83,8 +95,9 @@ Definitions used (the usual Liberty ones):
                voltage step)); unit = cap unit * V^2
   pin cap      total charge the input source gives (rise) or takes (fall)
                from the start of its ramp until the cell has settled, / VDD;
-               capacitance is the mean over all grid points of all arcs of the
-               pin, the ranges their min and max
+               capacitance is the mean over all simulated points (the
+               corner's sample) of all arcs of the pin, the ranges their min
+               and max
   leakage      DC power drawn from the supply (VDD * I(VDD)) in each input
                state; cell_leakage_power is the mean over the states
 
@@ -260,6 +273,14 @@ CONS_Q = 1e-14
 # factor of 2 on every entry above 2 ps, setup for hold, and the rise/fall
 # tables swapped (they differ by more than 2 bounds).
 CONS_TOL = (0.05, 2e-12)
+# The points of each table the bench simulates and compares, per corner (a
+# corner not named: every point). "diagonals": (k, k) and (k, n-1-k) of an
+# n x n table, 8 of 16 on the 4 x 4 grid, every row and every column once or
+# twice and the four corners. At slow, over every cell, the capacitance means
+# over these points moved from those over every point by at most 0.004 %, the
+# ranges by at most 0.017 % (the extremes lie at the corners), and the swap
+# check's widest rise/fall gap stayed over 40 limits on every arc.
+SAMPLE = {"slow": "diagonals"}
 BOUNDARY = (189, 4)        # prBoundary
 S_VARS = ("input_net_transition", "input_transition_time")
 C_VARS = ("total_output_net_capacitance",)
@@ -273,6 +294,28 @@ SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 
 class BenchError(Exception):
     """Bad input, nokit or a bench that cannot measure: exit 2."""
+
+
+def sample(corner, n1, n2):
+    """The (row, column) points of an n1 x n2 table the bench simulates and
+    compares at this corner, sorted: every point, or SAMPLE's. "diagonals"
+    on a table that is not square: k = 0..n-1 (n the larger side) scaled to
+    each side, so every row and every column still holds a point."""
+    rule = SAMPLE.get(corner)
+    if rule is None:
+        return [(i, j) for i in range(n1) for j in range(n2)]
+    if rule != "diagonals":
+        raise BenchError(f"SAMPLE[{corner}]: unknown rule '{rule}'")
+    n = max(n1, n2)
+    pts = set()
+    for k in range(n):
+        i, j = k * n1 // n, k * n2 // n
+        pts |= {(i, j), (i, n2 - 1 - j)}
+    return sorted(pts)
+
+
+def sample_name(corner):
+    return SAMPLE.get(corner) or "every point"
 
 
 def progress(msg):
@@ -1289,9 +1332,9 @@ def _cons_round(ctx, pool, tries, tag):
     return out
 
 
-def sim_constraints(ctx, cons, pool, hints=None):
-    """Every table point of every timing check [(pin, rel, type, side)] by its
-    own search. Setup (non_seq_setup_*): the pin's edge S before the related
+def sim_constraints(ctx, cons, pool, hints=None, keep=None):
+    """Every table point (of KEEP, (ia, ic) pairs, if given: the corner's
+    sample) of every timing check [(pin, rel, type, side)] by its own search. Setup (non_seq_setup_*): the pin's edge S before the related
     edge; hold (non_seq_hold_*): H after it; the related pin at the level
     before its edge from DC, side inputs at the check's `when`. A try passes
     iff cons_pass() against the point's reference. The value is the smallest
@@ -1314,6 +1357,8 @@ def sim_constraints(ctx, cons, pool, hints=None):
         for edge in ("rise", "fall"):
             for ia, sa in enumerate(slews):
                 for ic, sc in enumerate(slews):
+                    if keep is not None and (ia, ic) not in keep:
+                        continue
                     g = _cons_geom(ctx, c, edge, sa, sc)
                     k = h.get(edge, {}).get((ia, ic))
                     k = None if k is None else round(k / CONS_RES)
@@ -1414,9 +1459,10 @@ class _Pool:
 
 
 def measure(netlist, cell, corner, view, rundir, grid, model, gds=None, jobs=2, spec=None):
-    """Simulate every grid point of every arc the Liberty states (under its own
-    `when`), every DC state, the capacitance of every constrained pin and every
-    point of every timing check the spec asks for (under the Liberty's `when`),
+    """Simulate every grid point of the corner's sample (sample()) of every arc
+    the Liberty states (under its own `when`), every DC state, the capacitance
+    of every constrained pin (at every grid slew) and every point of the
+    sample of every timing check the spec asks for (under the Liberty's `when`),
     run the model (truth table, or sequences of a state cell) and read the
     layout boundary; returns a JSON-able dict. The Liberty view gives only the
     measurement definitions (thresholds) and the side vectors."""
@@ -1480,18 +1526,25 @@ def measure(netlist, cell, corner, view, rundir, grid, model, gds=None, jobs=2, 
         if quiet[pin] is None:
             raise BenchError(f"constrained pin {pin}: no vector of the other inputs under which no output "
                              f"answers it (its capacitance is measured there)")
+    keep = sample(corner, len(grid["slews"]), len(grid["loads"]))
+    keep_cons = set(sample(corner, len(grid["slews"]), len(grid["slews"])))
     groups = []
     for n, (key, a) in enumerate(sorted(arcs.items())):
         for j, c in enumerate(grid["loads"]):
-            for m, part in enumerate(_deck_split(defs, corner, grid["slews"], c, bool(a.get("pre")))):
-                groups.append((key, a, [(i, j, grid["slews"][i], c) for i in part], f"arc{n}_load{j}_{m}"))
+            rows = [i for i, jj in keep if jj == j]     # the sampled slews of this load
+            if not rows:
+                continue
+            for m, part in enumerate(_deck_split(defs, corner, [grid["slews"][i] for i in rows], c,
+                                                 bool(a.get("pre")))):
+                groups.append((key, a, [(rows[x], j, grid["slews"][rows[x]], c) for x in part],
+                               f"arc{n}_load{j}_{m}"))
     groups.sort(key=lambda g: -g[2][0][3])           # largest load (longest deck) first
     points = {key: [] for key in arcs}
     pool = _Pool(jobs)
     try:
         chain = concurrent.futures.ThreadPoolExecutor(max_workers=1)   # drives the rounds, runs no ngspice
         fcons = chain.submit(sim_constraints, ctx, [cons[k_] for k_ in sorted(cons)], pool,
-                             cons_hints(view, ins, grid["slews"]))
+                             cons_hints(view, ins, grid["slews"]), keep_cons)
         fdc = pool.submit(1, sim_dc_walk, ctx, truth) if is_state(truth) else pool.submit(1, sim_dc, ctx)
         fcap = {pin: pool.submit(1, sim_pincap, ctx, pin, quiet[pin], f"cap_{pin}") for pin in constrained}
         futs = {pool.submit(1, sim_group, ctx, a, pts, tag): (key, pts) for key, a, pts, tag in groups}
@@ -1532,7 +1585,7 @@ def measure(netlist, cell, corner, view, rundir, grid, model, gds=None, jobs=2, 
     h = hashlib.sha256(Path(netlist).read_bytes()).hexdigest()[:16]
     caps = {pin: {"side": quiet[pin], "points": fcap[pin].result()} for pin in constrained}
     return {"cell": cell, "corner": corner, "vdd": cc["vdd"], "temp": cc["temp"],
-            "netlist_sha": h, "defs": defs, "grid": grid, "arcs": out_arcs,
+            "netlist_sha": h, "defs": defs, "grid": grid, "sample": SAMPLE.get(corner), "arcs": out_arcs,
             "dc": dc, "dc_walks": walks, "truth": truth, "boundary": box, "gds": str(gds),
             "spec": spec, "pin_caps": caps, "constraints": consm}
 
@@ -1550,7 +1603,7 @@ def saved(path, netlist, cell, corner, grid, spec=None):
         h = hashlib.sha256(Path(netlist).read_bytes()).hexdigest()[:16]
     except OSError as e:
         raise BenchError(f"cannot read netlist {netlist}: {e.strerror}")
-    want = {"cell": cell, "corner": corner, "netlist_sha": h, "grid": grid}
+    want = {"cell": cell, "corner": corner, "netlist_sha": h, "grid": grid, "sample": SAMPLE.get(corner)}
     if spec is not None:
         want["spec"] = spec
     if "arcs" not in meas or "spec" not in meas:
@@ -2176,18 +2229,28 @@ def _edge_tables(edges):
     return sorted(out)
 
 
+def _odd_points(got, want):
+    return "" if got == want else f": missing {sorted(set(want) - set(got))}, extra {sorted(set(got) - set(want))}"
+
+
 def check_tables(view, pairs, meas):
-    """Every entry of every table of every simulated arc, and the swap check per arc."""
+    """Every entry of the corner's sample (sample()) of every table of every
+    simulated arc, and the swap check per arc."""
     out = []
     tu, cu, eu = view["time_unit"], view["cap_unit"], view["energy_unit"]
     grid = meas["grid"]
     ns, nl = len(grid["slews"]), len(grid["loads"])
+    on_sample = sample(meas["corner"], ns, nl)
     names = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition"),
              "energy": ("rise_power", "fall_power")}
     kinds = {"delay": "delay", "transition": "transition", "energy": "power"}
     for a, m in pairs:
         if m is None:
             continue
+        got = sorted((p["i"], p["j"]) for p in m["points"])
+        out.append((got == on_sample, f"points {a['name']}: {len(got)} of {ns} x {nl} simulated and compared, "
+                                      f"want the {len(on_sample)} of the {meas['corner']} sample "
+                                      f"({sample_name(meas['corner'])})" + _odd_points(got, on_sample)))
         seps = []
         for p in m["points"]:
             si, sj, s, c = p["i"], p["j"], p["s"], p["c"]
@@ -2236,7 +2299,7 @@ def check_tables(view, pairs, meas):
 def cap_samples(pin, pairs, meas):
     """The input charges (rise, fall, where) a pin's capacitance is made of: a
     constrained pin's own run under a vector where no output answers it, else
-    every point of every simulated arc of the pin."""
+    every simulated point (the corner's sample) of every arc of the pin."""
     if pin in meas.get("pin_caps", {}):
         pc = meas["pin_caps"][pin]
         return ([p["cin_rise"] for p in pc["points"]], [p["cin_fall"] for p in pc["points"]],
@@ -2248,12 +2311,13 @@ def cap_samples(pin, pairs, meas):
         seen.add(id(m))
         cr += [p["cin_rise"] for p in m["points"] if "cin_rise" in p]
         cf += [p["cin_fall"] for p in m["points"] if "cin_fall" in p]
-    return cr, cf, f"{len(seen)} arc(s)"
+    return cr, cf, f"{len(cr)} points of {len(seen)} arc(s)"
 
 
 def check_pin_caps(view, pairs, meas):
-    """Each input's capacitance: the mean over all points of all its arcs (a
-    constrained pin: of its own run); the ranges their min and max."""
+    """Each input's capacitance: the mean over all simulated points (the
+    corner's sample) of all its arcs (a constrained pin: of its own run, every
+    grid slew); the ranges their min and max."""
     out = []
     cu, vdd = view["cap_unit"], meas["vdd"]
     for pin, pc in meas.get("pin_caps", {}).items():
@@ -2318,7 +2382,8 @@ def check_constraints(view, meas):
     """The Liberty's timing checks against the spec's constraints (one group
     each: pin, related_pin, timing_type; nothing else on an input pin), their
     when and sdf_cond, the pin's effect in the model under them, and every
-    point of both tables against this bench's own bisection."""
+    point of the corner's sample of both tables against this bench's own
+    bisection."""
     out = []
     tr, tu = meas["truth"], view["time_unit"]
     ins = tr["inputs"]
@@ -2367,7 +2432,12 @@ def check_constraints(view, meas):
             out.append((False, f"sim {name} {_bits(side)}: not simulated (simulate under this Liberty's whens)"))
             continue
         ns = len(meas["grid"]["slews"])
+        on_sample = sample(meas["corner"], ns, ns)
         for tname, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
+            got = sorted((p["ia"], p["ic"]) for p in m["points"] if p["edge"] == edge)
+            out.append((got == on_sample, f"points {tname} {name}: {len(got)} of {ns} x {ns} searched and "
+                                          f"compared, want the {len(on_sample)} of the {meas['corner']} sample "
+                                          f"({sample_name(meas['corner'])})" + _odd_points(got, on_sample)))
             tb = c["tables"].get(tname)
             if tb is None or [len(x) for x in tb.index] != [ns, ns] or sorted(tb.vars) != sorted(CONS_VARS):
                 continue                         # reported by the tables / index checks
@@ -2508,7 +2578,8 @@ def main(argv=None):
     except BenchError as e:
         print(f"indep: error: {e}", file=sys.stderr)
         return 2
-    return 0 if report(compare(view, meas), f"{a.cell} {a.corner} {a.lib}") else 1
+    tag = f"{a.cell} {a.corner} {a.lib}" + (f" (sample: {SAMPLE[a.corner]})" if a.corner in SAMPLE else "")
+    return 0 if report(compare(view, meas), tag) else 1
 
 
 if __name__ == "__main__":

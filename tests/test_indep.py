@@ -26,6 +26,7 @@ sys.path.insert(0, str(BENCH))
 import cellspec  # noqa: E402  (conftest puts checks/ on the path)
 import indep  # noqa: E402
 from conftest import CELLS, RUN  # noqa: E402
+import libcompare  # noqa: E402
 import liberty  # noqa: E402
 from signoff import record  # noqa: E402
 
@@ -680,6 +681,114 @@ def coverage(view, lines, corner, grid, cell):
         if not any(t.startswith(f"leakage_power when '{w}':") for t in texts):
             miss.append(f"leakage_power when '{w}': not compared")
     return miss
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_sample_covers(root, cell):
+    """From each committed Liberty and the bench's own sample definition: at typ
+    every point of every table; at slow a fixed sample (the same points on every
+    call) of 8 of the 16 points of every delay, transition, power and timing
+    check table of every arc and `when`, holding every row and every column and
+    the four corners."""
+    g = indep.read_grid(root / GRID)
+    ns, nl = len(g["slews"]), len(g["loads"])
+    for corner in CORNERS:
+        view = indep.lib_view(lib_of(root, corner), cell)
+        named = [(n, tb) for n, tb in indep._all_tables(view) if not n.startswith("input pin")]
+        assert named and len(named) == sum(len(a["tables"]) for a in view["arcs"]) + \
+            sum(len(c["tables"]) for c in view["constraints"])
+        for name, tb in named:
+            n1, n2 = [len(x) for x in tb.index]
+            assert (n1, n2) in ((ns, nl), (nl, ns), (ns, ns)), f"{name}: {n1} x {n2}"
+            pts = indep.sample(corner, n1, n2)
+            assert pts == indep.sample(corner, n1, n2), "the sample is not fixed"
+            assert {i for i, _ in pts} == set(range(n1)) and {j for _, j in pts} == set(range(n2)), (name, pts)
+            assert {(0, 0), (0, n2 - 1), (n1 - 1, 0), (n1 - 1, n2 - 1)} <= set(pts), (name, pts)
+            want = n1 * n2 if corner not in indep.SAMPLE else 2 * n1 - n1 % 2 if n1 == n2 else None
+            assert want is None or len(pts) == want, (name, pts)
+        kinds = sorted({n.split()[0] for n, _ in named})
+        arcs_ = sorted({f"{a['name']} when '{a['when']}'" for a in view["arcs"]})
+        print(f"{cell} {corner} ({indep.sample_name(corner)}): {len(named)} tables, kinds {' '.join(kinds)}; "
+              f"arcs {'; '.join(arcs_)}; points {indep.sample(corner, ns, nl)}")
+
+
+def only_cell(lib, cell):
+    """A parsed library (libcompare) with every cell group but CELL's taken out."""
+    lib.groups = [g for g in lib.groups if not (g.kind == "cell" and g.args != [cell])]
+    return lib
+
+
+def _halve_entry(tree, cell, kind, corner, on):
+    """The entry of the largest |value| on (on=True) or off the corner's sample,
+    in the first arc's (timing check's) table of this kind, halved. Returns
+    (the bench's line prefix for it, flat index in the table's values, value)."""
+    if kind in indep.CONSTRAINT:
+        pin, t = next((p, t) for p, t in cons_groups(tree, cell) if tables(t, (kind,)))
+        (tb,) = tables(t, (kind,))
+        name = f"{pin.args[0]}<-{t.attr('related_pin')} {t.attr('timing_type')}"
+    else:
+        o, t, ip = first_with(tree, cell, kind)
+        (tb,) = tables(ip if kind.endswith("_power") else t, (kind,))
+        assert tb.vars[0] in indep.S_VARS, "rows are slews"
+        name = arc_name(o, t)
+    n1, n2 = _dims_of(tb)
+    pts = indep.sample(corner, n1, n2)
+    cand = [(i, j) for i in range(n1) for j in range(n2) if ((i, j) in pts) == on]
+    assert cand, f"no entry {'on' if on else 'off'} the {corner} sample of {n1} x {n2}"
+    i, j = max(cand, key=lambda ij: abs(tb.rows[ij[0]][ij[1]]))
+    v = tb.rows[i][j]
+    tb.set(i, j, 0.5 * v)
+    # the bench names a timing check's entry [pin slew, related slew]
+    a, b = (j, i) if kind in indep.CONSTRAINT and tb.vars[0] != indep.CONS_VARS[0] else (i, j)
+    return f"{kind} {name} [{a},{b}] ", i * n2 + j, v
+
+
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("corner", [c for c in CORNERS if c in indep.SAMPLE])
+def test_off_sample_entry(root, rundir, measured, cell, corner):
+    """At a sampled corner, for every table kind (delay, transition, power of the
+    first arc having it; each timing check table kind): the entry of the largest
+    |value| off the sample halved is not judged by the bench (its lines are
+    those of the committed Liberty, all passing) but is caught by the
+    regeneration's comparison, libcompare between the committed Liberty and the
+    damaged copy (test_regenerate compares a fresh char with the committed
+    Liberty the same way, and the fresh char equals the committed within that
+    tolerance, so the damaged entry would be off it too); the entry of the
+    largest |value| on the sample halved is caught by the bench itself."""
+    meas = measured(cell, corner)
+    committed = lib_of(root, corner)
+    base = check(committed, cell, meas)
+    assert not fails(base), fails(base)
+    ref = only_cell(libcompare.read(committed), cell)
+    # what the writer of the damaged copies changes by itself: only a
+    # statetable's text (written on one line); left out of each copy's misses
+    liberty.write(read(committed), rundir / "same.lib")
+    same = libcompare.compare(ref, only_cell(libcompare.read(rundir / "same.lib"), cell))
+    assert all(re.search(r"/statetable\([^/]*\)/table: '", m) for m in same), f"the writer alone changes: {same}"
+    kinds = list(indep.TABLES) + (list(indep.CONSTRAINT) if cellspec.constraints(cell) else [])
+    for kind in kinds:
+        for on in (False, True):
+            tree = read(committed)
+            if not tables(cell_of(tree, cell), (kind,)):
+                continue                             # a state cell's one-edge arcs lack one edge's kinds
+            prefix, flat, v = _halve_entry(tree, cell, kind, corner, on)
+            path = rundir / f"{kind}_{'on' if on else 'off'}.lib"
+            liberty.write(tree, path)
+            lines = check(path, cell, meas)
+            miss = [m for m in libcompare.compare(ref, only_cell(libcompare.read(path), cell)) if m not in same]
+            what = f"{cell} {corner} {prefix.strip()} {v:g} halved ({'on' if on else 'off'} the sample)"
+            assert len(miss) == 1 and f"/{kind}(" in miss[0] and f"/values[{flat}]" in miss[0], \
+                f"{what}: the regeneration's comparison gives {miss}"
+            if on:
+                hit = [t for t in fails(lines) if t.startswith(prefix)]
+                assert hit, f"{what}: NOT caught by the bench ({fails(lines)})"
+                print(f"{what}: bench FAIL {hit[0]}; regeneration: {miss[0]}")
+            else:
+                assert lines == base, f"{what}: the bench judged it: " + \
+                    "; ".join(t for (_, t), (_, u) in zip(lines, base) if t != u)
+                assert not [t for _, t in lines if t.startswith(prefix)]
+                print(f"{what}: not judged by the bench ({len(lines)} lines as for the committed); "
+                      f"regeneration: {miss[0]}")
 
 
 @pytest.mark.parametrize("cell,damage,corner", CASES, ids=[_id(c, d[0], k) for c, d, k in CASES])

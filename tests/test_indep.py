@@ -2,9 +2,12 @@
 every cell under cells/.
 
 The bench simulates the parasitic netlist from `views` once per cell and corner
-at every grid point of every arc the committed Liberty states; every Liberty
-copy below (committed, damaged, edge) is compared with that one measurement.
-Damaged copies are made here, in the test's run folder.
+at every point of the corner's sample (indep.sample: every point at typ, both
+diagonals of every table at slow) of every arc the committed Liberty states;
+every Liberty copy below (committed, damaged, edge) is compared with that one
+measurement. Damaged copies are made here, in the test's run folder; one that
+damages a single entry damages one on the sample (an entry off it is left to
+the regeneration's comparison: test_off_sample_entry).
 """
 import copy
 import json
@@ -23,6 +26,7 @@ sys.path.insert(0, str(BENCH))
 import cellspec  # noqa: E402  (conftest puts checks/ on the path)
 import indep  # noqa: E402
 from conftest import CELLS, RUN  # noqa: E402
+import libcompare  # noqa: E402
 import liberty  # noqa: E402
 from signoff import record  # noqa: E402
 
@@ -146,12 +150,20 @@ def first_with(tree, cell, kind):
     raise AssertionError(f"no arc with {kind}")
 
 
+def on_sample(x, i, j, n1, n2):
+    """An entry a damage or an edge case moves must be one the bench compares at
+    the measurement's corner."""
+    pts = indep.sample(x.meas["corner"], n1, n2)
+    assert (i, j) in pts, f"[{i},{j}] is off the {x.meas['corner']} sample {pts}: the bench does not compare it"
+
+
 def dmg_entry(kind, i, j, f):
     """One entry (row i = slew, column j = load) of one table of the first arc having it, times f."""
     def dmg(tree, x):
         o, t, ip = first_with(tree, x.cell, kind)
         (tb,) = tables(ip if kind.endswith("_power") else t, (kind,))
         assert tb.vars[0] in indep.S_VARS, "damage assumes slew rows"
+        on_sample(x, i, j, len(tb.rows), len(tb.rows[0]))
         tb.set(i, j, tb.rows[i][j] * f)
     return dmg
 
@@ -358,15 +370,17 @@ def cons_groups(tree, cell):
     return [(p, t) for p in pins(tree, cell, "input") for t in p.groups("timing")]
 
 
-def _cons_points(tree, cell):
-    """(value, table, i, j) of every timing-check entry."""
+def _cons_points(tree, cell, corner=None):
+    """(value, table, i, j) of every timing-check entry (with a corner: of those
+    on its sample, the entries the bench compares there)."""
     return [(v, tb, i, j) for _, t in cons_groups(tree, cell) for tb in tables(t, indep.CONSTRAINT)
-            for i, r in enumerate(tb.rows) for j, v in enumerate(r)]
+            for i, r in enumerate(tb.rows) for j, v in enumerate(r)
+            if corner is None or (i, j) in indep.sample(corner, len(tb.rows), len(r))]
 
 
 def dmg_cons_point_x2(tree, x):
-    """The timing-check entry of the largest |value| doubled."""
-    v, tb, i, j = max(_cons_points(tree, x.cell), key=lambda e: abs(e[0]))
+    """The timing-check entry of the largest |value| on the corner's sample doubled."""
+    v, tb, i, j = max(_cons_points(tree, x.cell, x.meas["corner"]), key=lambda e: abs(e[0]))
     tb.set(i, j, 2 * v)
 
 
@@ -376,10 +390,10 @@ def _swap_values(a, b):
     b.set_cattr("values", va)
 
 
-def _differ(ta, tb):
-    """Largest |a - b| / bound over two tables' entries (values in ns)."""
-    return max(abs(a - b) * 1e-9 / indep.cons_limit(b * 1e-9)
-               for ra, rb in zip(ta.rows, tb.rows) for a, b in zip(ra, rb))
+def _differ(ta, tb, corner):
+    """Largest |a - b| / bound over two tables' entries on the corner's sample (values in ns)."""
+    pts = indep.sample(corner, len(ta.rows), len(ta.rows[0]))
+    return max(abs(ta.rows[i][j] - tb.rows[i][j]) * 1e-9 / indep.cons_limit(tb.rows[i][j] * 1e-9) for i, j in pts)
 
 
 def dmg_setup_hold_swapped(tree, x):
@@ -391,17 +405,17 @@ def dmg_setup_hold_swapped(tree, x):
 
 
 def dmg_cons_rise_fall_swapped(tree, x):
-    """rise_constraint and fall_constraint exchanged in every timing check
-    (skipped, and said so, if they lie within twice the bound everywhere)."""
+    """rise_constraint and fall_constraint exchanged in every timing check; they
+    must lie more than twice the bound apart somewhere on the corner's sample
+    (else a swap could not be told from noise: the case fails, it cannot judge)."""
     sep = 0.0
     for _, t in cons_groups(tree, x.cell):
         ta, tb = tables(t, ("rise_constraint",))[0], tables(t, ("fall_constraint",))[0]
-        sep = max(sep, _differ(ta, tb))
+        sep = max(sep, _differ(ta, tb, x.meas["corner"]))
         _swap_values(ta.group, tb.group)
-    if sep < 2.0:
-        pytest.skip(f"rise_constraint and fall_constraint differ by at most {sep:.2f} bounds: a swap "
-                    f"cannot be told from noise")
-    print(f"rise_constraint and fall_constraint differ by up to {sep:.1f} bounds")
+    assert sep >= 2.0, (f"rise_constraint and fall_constraint differ by at most {sep:.2f} bounds on the "
+                        f"{x.meas['corner']} sample: a swap cannot be told from noise")
+    print(f"rise_constraint and fall_constraint differ by up to {sep:.1f} bounds on the sample")
 
 
 def dmg_cons_template(tree, x):
@@ -603,26 +617,178 @@ def test_committed_liberty_passes(root, measured, cell, corner):
     for a in view["arcs"]:
         # the bench must be able to tell rise from fall (so a swap cannot pass)
         assert any(ok and t.startswith(f"swap {a['name']}:") for ok, t in lines), a["name"]
-        # every entry of every table of every arc was compared (a state cell's
-        # one-edge arc: the tables of its edge, which the swap line checked)
-        want = indep.TABLES if not cellspec.state(cell) else a["tables"]
-        assert len(want) >= 3
-        for t in want:
-            n = sum(1 for _, x in lines if x.startswith(f"{t} {a['name']} ["))
-            assert n == len(g["slews"]) * len(g["loads"]), f"{t} {a['name']}: {n} entries compared"
-    # every timing check the spec asks for: every entry of both tables compared
-    assert len(view["constraints"]) == len(cellspec.constraints(cell))
-    for c in view["constraints"]:
-        for t in indep.CONSTRAINT:
-            n = sum(1 for _, x in lines if x.startswith(f"{t} {c['name']} ["))
-            assert n == len(g["slews"]) ** 2, f"{t} {c['name']}: {n} entries compared"
+    # every arc, when, table kind, timing check, pin capacitance and leakage
+    # state was compared, every table at exactly the corner's sample
+    miss = coverage(view, lines, corner, g, cell)
+    assert not miss, "\n".join(miss)
     # every dependent (input, output) pair has its arc, and the arc was simulated
     assert len(meas["arcs"]) == len(view["arcs"])
-    for p in view["inputs"]:
-        assert any(ok and t.startswith(f"capacitance {p}:") for ok, t in lines), p
     worst = max(abs(float(m[1]) - float(m[2])) / float(m[3]) for m in
                 (re.search(r"lib ([-+0-9.eE]+) sim ([-+0-9.eE]+) \(limit ([-+0-9.eE]+)", x) for _, x in lines) if m and float(m[3]) > 0)
-    record(cell, f"indep_{corner}", f"{len(lines)} checks, worst {worst:.2f} of limit")
+    ns, nl = len(g["slews"]), len(g["loads"])
+    how = f" ({indep.sample_name(corner)}: {len(indep.sample(corner, ns, nl))} of {ns * nl} points a table)" \
+        if corner in indep.SAMPLE else ""
+    record(cell, f"indep_{corner}", f"{len(lines)} checks{how}, worst {worst:.2f} of limit")
+
+
+ENTRY_RE = re.compile(r"^(\w+) (\S+(?: non_seq_\w+)?) \[(\d+),(\d+)\] ")
+
+
+def compared(lines):
+    """{(table kind, arc or timing check name): sorted [(i, j)]} of the table entries the bench's lines judged."""
+    out = {}
+    for _, t in lines:
+        m = ENTRY_RE.match(t)
+        if m and m.group(1) in indep.TABLES + indep.CONSTRAINT:
+            out.setdefault((m.group(1), m.group(2)), []).append((int(m.group(3)), int(m.group(4))))
+    return {k: sorted(v) for k, v in out.items()}
+
+
+def coverage(view, lines, corner, grid, cell):
+    """What the bench's lines leave out, from the Liberty (view) and the bench's
+    own sample: a table of an arc or timing check not judged at exactly the
+    corner's sample, a sample missing a row or a column, an input's
+    capacitance or range, a leakage state or the mean."""
+    miss = []
+    ns, nl = len(grid["slews"]), len(grid["loads"])
+    got = compared(lines)
+    tabs = [((t, a["name"]), (ns, nl)) for a in view["arcs"]
+            for t in (indep.TABLES if not cellspec.state(cell) else a["tables"])]
+    tabs += [((t, c["name"]), (ns, ns)) for c in view["constraints"] for t in indep.CONSTRAINT]
+    if len(view["constraints"]) != len(cellspec.constraints(cell)):
+        miss.append(f"{len(view['constraints'])} timing checks in the Liberty, spec {len(cellspec.constraints(cell))}")
+    for a in view["arcs"]:
+        if len(indep.TABLES if not cellspec.state(cell) else a["tables"]) < 3:
+            miss.append(f"arc {a['name']} when '{a['when']}': tables {sorted(a['tables'])}")
+    for key, (n1, n2) in tabs:
+        want = indep.sample(corner, n1, n2)
+        if {i for i, _ in want} != set(range(n1)) or {j for _, j in want} != set(range(n2)):
+            miss.append(f"{corner} sample {want} misses a row or a column of {n1} x {n2}")
+        if got.get(key) != want:
+            miss.append(f"{' '.join(key)}: compared {got.get(key)}, sample {want}")
+    texts = [t for _, t in lines]
+    for p, pc in view["pin_cap"].items():
+        for nm in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            if pc.get(nm) is not None and not any(t.startswith(f"{nm} {p}:") for t in texts):
+                miss.append(f"{nm} {p}: not compared")
+        for nm in ("rise_capacitance_range", "fall_capacitance_range"):
+            for end in ("min", "max"):
+                if pc.get(nm) is not None and not any(t.startswith(f"{nm} {end} {p}:") for t in texts):
+                    miss.append(f"{nm} {end} {p}: not compared")
+    if not any(t.startswith("cell_leakage_power:") for t in texts):
+        miss.append("cell_leakage_power: not compared")
+    for w, _ in view["leakage_states"]:
+        if not any(t.startswith(f"leakage_power when '{w}':") for t in texts):
+            miss.append(f"leakage_power when '{w}': not compared")
+    return miss
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_sample_covers(root, cell):
+    """From each committed Liberty and the bench's own sample definition: at typ
+    every point of every table; at slow a fixed sample (the same points on every
+    call) of 8 of the 16 points of every delay, transition, power and timing
+    check table of every arc and `when`, holding every row and every column and
+    the four corners."""
+    g = indep.read_grid(root / GRID)
+    ns, nl = len(g["slews"]), len(g["loads"])
+    for corner in CORNERS:
+        view = indep.lib_view(lib_of(root, corner), cell)
+        named = [(n, tb) for n, tb in indep._all_tables(view) if not n.startswith("input pin")]
+        assert named and len(named) == sum(len(a["tables"]) for a in view["arcs"]) + \
+            sum(len(c["tables"]) for c in view["constraints"])
+        for name, tb in named:
+            n1, n2 = [len(x) for x in tb.index]
+            assert (n1, n2) in ((ns, nl), (nl, ns), (ns, ns)), f"{name}: {n1} x {n2}"
+            pts = indep.sample(corner, n1, n2)
+            assert pts == indep.sample(corner, n1, n2), "the sample is not fixed"
+            assert {i for i, _ in pts} == set(range(n1)) and {j for _, j in pts} == set(range(n2)), (name, pts)
+            assert {(0, 0), (0, n2 - 1), (n1 - 1, 0), (n1 - 1, n2 - 1)} <= set(pts), (name, pts)
+            want = n1 * n2 if corner not in indep.SAMPLE else 2 * n1 - n1 % 2 if n1 == n2 else None
+            assert want is None or len(pts) == want, (name, pts)
+        kinds = sorted({n.split()[0] for n, _ in named})
+        arcs_ = sorted({f"{a['name']} when '{a['when']}'" for a in view["arcs"]})
+        print(f"{cell} {corner} ({indep.sample_name(corner)}): {len(named)} tables, kinds {' '.join(kinds)}; "
+              f"arcs {'; '.join(arcs_)}; points {indep.sample(corner, ns, nl)}")
+
+
+def only_cell(lib, cell):
+    """A parsed library (libcompare) with every cell group but CELL's taken out."""
+    lib.groups = [g for g in lib.groups if not (g.kind == "cell" and g.args != [cell])]
+    return lib
+
+
+def _halve_entry(tree, cell, kind, corner, on):
+    """The entry of the largest |value| on (on=True) or off the corner's sample,
+    in the first arc's (timing check's) table of this kind, halved. Returns
+    (the bench's line prefix for it, flat index in the table's values, value)."""
+    if kind in indep.CONSTRAINT:
+        pin, t = next((p, t) for p, t in cons_groups(tree, cell) if tables(t, (kind,)))
+        (tb,) = tables(t, (kind,))
+        name = f"{pin.args[0]}<-{t.attr('related_pin')} {t.attr('timing_type')}"
+    else:
+        o, t, ip = first_with(tree, cell, kind)
+        (tb,) = tables(ip if kind.endswith("_power") else t, (kind,))
+        assert tb.vars[0] in indep.S_VARS, "rows are slews"
+        name = arc_name(o, t)
+    n1, n2 = _dims_of(tb)
+    pts = indep.sample(corner, n1, n2)
+    cand = [(i, j) for i in range(n1) for j in range(n2) if ((i, j) in pts) == on]
+    assert cand, f"no entry {'on' if on else 'off'} the {corner} sample of {n1} x {n2}"
+    i, j = max(cand, key=lambda ij: abs(tb.rows[ij[0]][ij[1]]))
+    v = tb.rows[i][j]
+    tb.set(i, j, 0.5 * v)
+    # the bench names a timing check's entry [pin slew, related slew]
+    a, b = (j, i) if kind in indep.CONSTRAINT and tb.vars[0] != indep.CONS_VARS[0] else (i, j)
+    return f"{kind} {name} [{a},{b}] ", i * n2 + j, v
+
+
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("corner", [c for c in CORNERS if c in indep.SAMPLE])
+def test_off_sample_entry(root, rundir, measured, cell, corner):
+    """At a sampled corner, for every table kind (delay, transition, power of the
+    first arc having it; each timing check table kind): the entry of the largest
+    |value| off the sample halved is not judged by the bench (its lines are
+    those of the committed Liberty, all passing) but is caught by the
+    regeneration's comparison, libcompare between the committed Liberty and the
+    damaged copy (test_regenerate compares a fresh char with the committed
+    Liberty the same way, and the fresh char equals the committed within that
+    tolerance, so the damaged entry would be off it too); the entry of the
+    largest |value| on the sample halved is caught by the bench itself."""
+    meas = measured(cell, corner)
+    committed = lib_of(root, corner)
+    base = check(committed, cell, meas)
+    assert not fails(base), fails(base)
+    ref = only_cell(libcompare.read(committed), cell)
+    # what the writer of the damaged copies changes by itself: only a
+    # statetable's text (written on one line); left out of each copy's misses
+    liberty.write(read(committed), rundir / "same.lib")
+    same = libcompare.compare(ref, only_cell(libcompare.read(rundir / "same.lib"), cell))
+    assert all(re.search(r"/statetable\([^/]*\)/table: '", m) for m in same), f"the writer alone changes: {same}"
+    kinds = list(indep.TABLES) + (list(indep.CONSTRAINT) if cellspec.constraints(cell) else [])
+    for kind in kinds:
+        for on in (False, True):
+            tree = read(committed)
+            if not tables(cell_of(tree, cell), (kind,)):
+                continue                             # a state cell's one-edge arcs lack one edge's kinds
+            prefix, flat, v = _halve_entry(tree, cell, kind, corner, on)
+            path = rundir / f"{kind}_{'on' if on else 'off'}.lib"
+            liberty.write(tree, path)
+            lines = check(path, cell, meas)
+            miss = [m for m in libcompare.compare(ref, only_cell(libcompare.read(path), cell)) if m not in same]
+            what = f"{cell} {corner} {prefix.strip()} {v:g} halved ({'on' if on else 'off'} the sample)"
+            assert len(miss) == 1 and f"/{kind}(" in miss[0] and f"/values[{flat}]" in miss[0], \
+                f"{what}: the regeneration's comparison gives {miss}"
+            if on:
+                hit = [t for t in fails(lines) if t.startswith(prefix)]
+                assert hit, f"{what}: NOT caught by the bench ({fails(lines)})"
+                print(f"{what}: bench FAIL {hit[0]}; regeneration: {miss[0]}")
+            else:
+                assert lines == base, f"{what}: the bench judged it: " + \
+                    "; ".join(t for (_, t), (_, u) in zip(lines, base) if t != u)
+                assert not [t for _, t in lines if t.startswith(prefix)]
+                print(f"{what}: not judged by the bench ({len(lines)} lines as for the committed); "
+                      f"regeneration: {miss[0]}")
 
 
 @pytest.mark.parametrize("cell,damage,corner", CASES, ids=[_id(c, d[0], k) for c, d, k in CASES])
@@ -942,10 +1108,14 @@ def test_when_vector():
 
 
 # --- limits: one entry moved just past / just inside its limit ---------------
+def _dims_of(tb):
+    return len(tb.rows), len(tb.rows[0])
+
+
 KINDS = {"delay": ("cell_rise", "cell_fall", "delay"),
          "transition": ("rise_transition", "fall_transition", "transition"),
          "power": ("rise_power", "fall_power", "energy")}
-POINTS = {"inner": (1, 2), "edge": (3, 0)}
+POINTS = {"inner": (1, 2), "edge": (3, 0)}       # both on every corner's sample (on_sample)
 
 
 def edge_cases():
@@ -977,6 +1147,7 @@ def test_limit_edges(root, rundir, measured, cell, corner, kind, where, side, fa
                  (t.attr("related_pin"), o.args[0], t.attr("when")))
         side_v, _ = indep.when_vector(a["when"], a["in"], view["inputs"])
         m = indep._measured_arc(meas, a, side_v)
+        on_sample(SimpleNamespace(meas=meas), i, j, *_dims_of(tables(ip if kind == "power" else t, (name,))[0]))
         p = next(q for q in m["points"] if (q["i"], q["j"]) == (i, j))
         sim = p[edge][key]
         unit = view["energy_unit"] if kind == "power" else view["time_unit"]

@@ -5,10 +5,12 @@ to one folder per stage), and the table of it in reports/ci_time.md, which
 checks/unmet.py reads for the budgets of project.tcl.
 
 A record is one JSON line per test: {"test": node id, "module": file stem,
-"cells": [cells it is charged to], "seconds": setup + call + teardown}. Each
-pytest worker runs one test at a time on one core, so a test's seconds are the
-core-seconds it costs (waiting for a run another worker shares included: the
-core is held). A test parametrized by one cell is that cell's, by several cells
+"cells": [cells it is charged to], "seconds": wall seconds from setup to
+teardown, "cpu": CPU seconds of the test's process and every child it waited
+for}. A test's core-seconds are the larger of the two: each pytest worker runs
+one test at a time and holds its core while it runs (waiting for a run another
+worker shares included), and a test that runs several jobs at once uses more
+cores than that. A test parametrized by one cell is that cell's, by several cells
 theirs in equal parts; a test of no cell, or of a gate's mechanics shown on the
 first cell (conftest FIRST), is its stage's shared cost.
 
@@ -45,8 +47,8 @@ def read_stage(folder):
             try:
                 r = json.loads(line)
                 ok = (isinstance(r, dict) and isinstance(r.get("test"), str) and isinstance(r.get("module"), str)
-                      and isinstance(r.get("cells"), list) and isinstance(r.get("seconds"), (int, float))
-                      and r["seconds"] >= 0)
+                      and isinstance(r.get("cells"), list)
+                      and all(isinstance(r.get(k), (int, float)) and r[k] >= 0 for k in ("seconds", "cpu")))
             except ValueError:
                 ok = False
             if not ok:
@@ -73,6 +75,11 @@ def group(module):
     return module[5:] if module.startswith("test_") else module
 
 
+def core_seconds(r):
+    """A test's core-seconds: its core held for its wall time, or the CPU it used, the larger."""
+    return max(r["seconds"], r["cpu"])
+
+
 def tally(runs):
     """{"cells": {cell: {group: s}}, "shared": {stage: s}} from {stage: records}:
     the block stage is one shared figure (its cell tests included)."""
@@ -81,9 +88,9 @@ def tally(runs):
         shared.setdefault(stage, 0.0)
         for r in recs:
             if stage == BLOCK_STAGE or not r["cells"]:
-                shared[stage] += r["seconds"]
+                shared[stage] += core_seconds(r)
                 continue
-            part = r["seconds"] / len(r["cells"])
+            part = core_seconds(r) / len(r["cells"])
             for c in r["cells"]:
                 g = cells.setdefault(c, {})
                 g[group(r["module"])] = g.get(group(r["module"]), 0.0) + part
@@ -103,8 +110,9 @@ def render(t, kinds, kind_budget, shared_budget):
     cols = sorted({g for v in t["cells"].values() for g in v},
                   key=lambda g: (-sum(v.get(g, 0.0) for v in t["cells"].values()), g))
     lines = [HEAD, "",
-             "Per cell, the core-seconds of its tests in the cell stages (each test's pytest duration, setup "
-             "to teardown, on its worker: a worker is a core), by gate group (test module); budgets: "
+             "Per cell, the core-seconds of its tests in the cell stages (each test, setup to teardown: its "
+             "wall time on its worker, a worker being a core, or the CPU time of it and its children if "
+             "larger), by gate group (test module); budgets: "
              "project.tcl `ci_budget` by kind of cell. A test of no cell, or of a gate's mechanics shown on "
              "the first cell, is its stage's shared cost; the routed-block stage is one figure.", "",
              "| " + " | ".join(CELL_COLS + cols) + " |", "|" + " --- |" * (len(CELL_COLS) + len(cols))]

@@ -307,25 +307,31 @@ def pytest_collection_modifyitems(config, items):
 GROUP = pytest.StashKey[str]()
 
 # CI's cost per test (scripts/stages.py sets SETRO_COST_DIR, one folder a stage):
-# node id -> (module, cells it is charged to), and its seconds so far.
+# node id -> (module, cells it is charged to).
 COST_DIR = None
 CHARGE = {}
-SECONDS = {}
 
 
-def pytest_runtest_logreport(report):
-    """One JSON line per test when its teardown is through, in a file of this
-    process's own (an xdist controller collects nothing and writes nothing)."""
-    if not COST_DIR or report.nodeid not in CHARGE:
-        return
-    SECONDS[report.nodeid] = SECONDS.get(report.nodeid, 0.0) + report.duration
-    if report.when != "teardown":
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_protocol(item, nextitem):
+    """One JSON line per test, setup to teardown, in a file of this process's own:
+    its wall seconds (the worker's core held) and its CPU seconds (this process and
+    every child it waited for: a test that runs several jobs at once uses more cores
+    than its worker's)."""
+    import resource
+    import time
+    t0, s0, c0 = time.monotonic(), resource.getrusage(resource.RUSAGE_SELF), \
+        resource.getrusage(resource.RUSAGE_CHILDREN)
+    yield
+    if not COST_DIR or item.nodeid not in CHARGE:
         return
     import json
-    module, cells = CHARGE[report.nodeid]
+    s1, c1 = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = sum(getattr(b, k) - getattr(a, k) for a, b in ((s0, s1), (c0, c1)) for k in ("ru_utime", "ru_stime"))
+    module, cells = CHARGE[item.nodeid]
     d = Path(COST_DIR)
     d.mkdir(parents=True, exist_ok=True)
     name = f"{os.environ.get('PYTEST_XDIST_WORKER', 'main')}-{os.getpid()}.jsonl"
     with open(d / name, "a") as f:
-        f.write(json.dumps({"test": report.nodeid, "module": module, "cells": cells,
-                            "seconds": round(SECONDS.pop(report.nodeid), 3)}) + "\n")
+        f.write(json.dumps({"test": item.nodeid, "module": module, "cells": cells,
+                            "seconds": round(time.monotonic() - t0, 3), "cpu": round(cpu, 3)}) + "\n")

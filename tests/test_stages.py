@@ -221,9 +221,8 @@ def test_cost_records_garbled_fail(rundir):
     copy = repo_copy(rundir / "copy")
     conf = copy / "tests" / "conftest.py"
     text = conf.read_text()
-    assert text.count('"seconds": round(SECONDS.pop(report.nodeid), 3)})') == 1
-    conf.write_text(text.replace('"seconds": round(SECONDS.pop(report.nodeid), 3)})',
-                                 '"seconds": "garbled"})'))
+    assert text.count('"seconds": round(time.monotonic() - t0, 3),') == 1
+    conf.write_text(text.replace('"seconds": round(time.monotonic() - t0, 3),', '"seconds": "garbled",'))
     p = runner(copy, rundir, "--stages", "1", "--no-signoff", "--pytest-args", quick([cell]))
     print("\n".join(p.out.splitlines()[-4:]))
     assert p.returncode != 0 and "CI failed: the cost per cell does not tally" in p.out, p.out[-3000:]

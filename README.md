@@ -73,8 +73,11 @@ row of its own) and writes the times of a full run that passed to
 `run/ci_time.md`; a clean clone's copy of it, committed as `reports/ci_time.md`,
 is the measured value of the goal `make_ci_minutes` (`project.tcl`: 30 minutes
 on 2 cores) on the unmet list. The same record holds CI's cost in
-core-seconds: every test writes its pytest duration (setup to teardown) with
-the cells it is parametrized by (`tests/conftest.py`, `SETRO_COST_DIR`), and
+core-seconds: every test writes its wall time and its CPU time (its process
+and every child it waited for), setup to teardown, with the cells it is
+parametrized by (`tests/conftest.py`, `SETRO_COST_DIR`); its core-seconds are
+the larger (a worker holds its core while its test runs; a test running jobs
+at once uses more cores than that); and
 the runner tallies them per cell and gate group (test module) and per stage
 (`checks/cicost.py`; a test of several cells in equal parts; a test of no cell,
 or of a gate's mechanics shown on the first cell (`FIRST`), is its stage's

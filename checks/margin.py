@@ -6,6 +6,7 @@ ngspice on the cells' post-extraction netlists, at every corner and temperature.
     margin.py [--chain chain/tel_chain.v] [--netlist CELL=PATH ...] [--model CELL=PATH ...]
               [--corner typ|slow|fast ...] [--temp -40|27|125|150 ...] [--jobs N]
               [--samples N] [--resolution-ps PS] [--report FILE] [--json FILE] [--rundir DIR]
+              [--from-json FILE ...]
 
 The chain (the one source of truth): instances of cells under cells/ only,
 connected by name. Roles come from the cells' specs, not from names:
@@ -57,6 +58,14 @@ deck with the flow's parasitics in place of the wire model: each instance pin
 on its own node, each input's ideal source at its given node, the probes at
 given nodes, the RC elements and extra subcircuits given, and its own cycle
 length ("period", ps: the block's clock); default: none.
+
+Conditions in parts: --json holds each condition's figures and the run's
+inputs (a hash of the chain, of each netlist and model, the wire model, the
+samples and a given resolution). --from-json FILE (repeatable) takes the
+conditions from such files instead of simulating them (one run per condition,
+say, on separate machines), then judges and reports as a whole run: every
+condition asked for (--corner/--temp, default all) exactly once, each file of
+this run's inputs with figures consistent with themselves, else bad input.
 
 Exit: 0 pass, 1 a margin <= 0, a wrong Q or rails not settled, 2 bad input,
 a netlist ngspice cannot run, or nokit.
@@ -865,7 +874,100 @@ def setup(a):
            "decoder_out": dout[0], "q_cap": wires[role["out"]][1] + Q_LOAD,
            "chain_path": str(chain_path), "data": data, "truth_raw": truth, "c_um": c_um, "row_um": row_um,
            "nodes": nodes}
+    cfg["inputs"] = inputs_of(cfg, models)
     return cfg, [(c, t) for c in corners for t in temps], jobs
+
+
+def inputs_of(cfg, models):
+    """What a condition's figures depend on besides the corner and temperature, as hashes:
+    results of two runs may be combined only when these are equal."""
+    def sha(path):
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    role = cfg["role"]
+    out = {"chain": sha(cfg["chain_path"]),
+           "netlists": {c: sha(cfg["netlists"][c][0]) for c in role["cells"]},
+           "models": {c: sha(f) for c, f in zip(role["cells"], model_files(role["cells"], models))},
+           "wires": {n: list(v) for n, v in sorted(cfg["wires"].items())},
+           "samples": cfg["samples"], "resolution_ps": cfg["resolution_ps"]}
+    return json.loads(json.dumps(out))     # as it reads back from a file
+
+
+# a condition's figures as --json writes them: (key, type or types)
+FIGURES = [("corner", str), ("temp", int), ("vdd", (int, float)), ("t_eval", (int, float, type(None))),
+           ("min_gap", (int, float, type(None))), ("resolution", (int, float, type(None))),
+           ("margin", (int, float, type(None))), ("right", int), ("settled", int), ("cycles", int),
+           ("arrival_max", (int, float, type(None))), ("slew", (int, float, type(None))), ("window", int),
+           ("settle_eval", (int, float, type(None))), ("settle_pre", (int, float, type(None))),
+           ("res_runs", int), ("rows", list), ("seconds", (int, float))]
+ROW_FIGURES = [("cycle", int), ("datum", str), ("want", str), ("q_eval", str), ("q_hold", str), ("pre", str),
+               ("post", str), ("gap", (int, float, type(None))), ("q_ok", bool), ("settled", bool),
+               ("away", (int, float, type(None)))]
+
+
+def well_formed(r, name, expected):
+    """A condition read from a --json file: every figure there with its type, a row per cycle
+    of this run's stimulus with its model Q (expected), the counts and the margin its rows'
+    own; its verdict recomputed from them (not read). BadInput otherwise."""
+    def bad(why):
+        return BadInput(f"{name}: not a condition as --json writes it: {why}")
+    if not isinstance(r, dict):
+        raise bad("not an object")
+    for k, ty in FIGURES:
+        if k not in r:
+            raise bad(f"no {k}")
+        if not isinstance(r[k], ty) or isinstance(r[k], bool) and ty is not bool:
+            raise bad(f"{k} {r[k]!r}")
+    where = f"{r['corner']} {r['temp']} C"
+    for row in r["rows"]:
+        if not isinstance(row, dict):
+            raise bad(f"{where}: a row not an object")
+        for k, ty in ROW_FIGURES:
+            if k not in row or not isinstance(row[k], ty) or isinstance(row[k], bool) and ty is not bool:
+                raise bad(f"{where}: a row's {k} {row.get(k)!r}")
+    rows = r["rows"]
+    if [row["cycle"] for row in rows] != list(range(len(expected["eval"]))) \
+            or [row["want"] for row in rows] != expected["eval"]:
+        raise bad(f"{where}: its rows are not this run's cycles and model Q")
+    gaps = [row["gap"] for row in rows]
+    min_gap = None if not rows or None in gaps else min(gaps)
+    margin = None if min_gap is None or r["resolution"] is None else min_gap - r["resolution"]
+    if not rows or r["cycles"] != len(rows) or r["right"] != sum(row["q_ok"] for row in rows) \
+            or r["settled"] != sum(row["settled"] for row in rows) or r["min_gap"] != min_gap \
+            or r["margin"] != margin:
+        raise bad(f"{where}: its counts, min gap or margin are not its rows' own")
+    for row in rows:
+        row["ok"] = row["q_ok"] and row["settled"]
+    r["ok"] = margin is not None and margin > 0 and all(row["ok"] for row in rows)
+    return (r["corner"], r["temp"]), r
+
+
+def from_json(files, inputs, conds, expected):
+    """{(corner, temp): condition} from --json files of this run's inputs: each condition of
+    conds exactly once, no other. BadInput otherwise."""
+    got, where = {}, {}
+    for f in files:
+        try:
+            d = json.loads(Path(f).read_text())
+        except OSError as e:
+            raise BadInput(f"--from-json {f}: cannot read it: {e.strerror}")
+        except ValueError as e:
+            raise BadInput(f"--from-json {f}: not JSON ({e})")
+        if not isinstance(d, dict) or not isinstance(d.get("conditions"), list) or not isinstance(d.get("inputs"), dict):
+            raise BadInput(f"--from-json {f}: not a --json result (no conditions and inputs)")
+        if d["inputs"] != inputs:
+            diff = sorted(k for k in set(inputs) | set(d["inputs"]) if inputs.get(k) != d["inputs"].get(k))
+            raise BadInput(f"--from-json {f}: of other inputs than this run's ({', '.join(diff)} differ)")
+        for r in d["conditions"]:
+            key, r = well_formed(r, f"--from-json {f}", expected)
+            if key in where:
+                raise BadInput(f"--from-json: {key[0]} {key[1]} C twice ({where[key]} and {f})")
+            if key not in conds:
+                raise BadInput(f"--from-json {f}: {key[0]} {key[1]} C is not a condition of this run")
+            got[key], where[key] = r, f
+    missing = [f"{c} {t} C" for c, t in conds if (c, t) not in got]
+    if missing:
+        raise BadInput(f"--from-json: no result for {', '.join(missing)}")
+    return got
 
 
 def parser():
@@ -882,6 +984,8 @@ def parser():
     ap.add_argument("--report", default=None, help="write the markdown report here")
     ap.add_argument("--json", default=None, help="write the figures as JSON here")
     ap.add_argument("--rundir", default=None)
+    ap.add_argument("--from-json", action="append", metavar="FILE",
+                    help="take the conditions from these --json results of this run's inputs, not simulating")
     return ap
 
 
@@ -895,25 +999,40 @@ def main(argv=None):
         return 2
     chain, role, data, truth = cfg["chain"], cfg["role"], cfg["data"], cfg["truth_raw"]
     chain_path, c_um, row_um = Path(cfg["chain_path"]), cfg["c_um"], cfg["row_um"]
-    print(f"{TOOL}: chain {chain['module']} ({len(chain['insts'])} instances), {len(data)} cycles of "
-          f"{PERIOD} ps, {len(conds)} condition{'s' if len(conds) != 1 else ''}, {min(jobs, len(conds))} at once",
-          flush=True)
     results, errors = {}, []
-    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as ex:
-        futs = {ex.submit(run_condition, (cfg, c, t)): (c, t) for c, t in conds}
-        for f in concurrent.futures.as_completed(futs):
-            r = f.result()
-            key = (r["corner"], r["temp"])
-            n = len(results) + len(errors) + 1
-            if "error" in r:
-                errors.append(r)
-                print(f"{TOOL}: condition {n} of {len(conds)} ({key[0]} {key[1]} C): ERROR {r['error']}", flush=True)
-                continue
-            results[key] = r
-            print(f"{TOOL}: condition {n} of {len(conds)} ({key[0]} {key[1]} C): t_eval {fmt(r['t_eval'])} ps, "
-                  f"min gap {fmt(r['min_gap'], 2)} ps, resolution {res_text(r)} ps, margin {fmt(r['margin'], 2)} ps, "
-                  f"Q right {r['right']} of {r['cycles']}, rails settled {r['settled']} of {r['cycles']} "
-                  f"({r['seconds']:.0f} s)", flush=True)
+
+    def done(r, how):
+        print(f"{TOOL}: condition {len(results) + len(errors)} of {len(conds)} ({r['corner']} {r['temp']} C){how}: t_eval "
+              f"{fmt(r['t_eval'])} ps, min gap {fmt(r['min_gap'], 2)} ps, resolution {res_text(r)} ps, margin "
+              f"{fmt(r['margin'], 2)} ps, Q right {r['right']} of {r['cycles']}, rails settled {r['settled']} of "
+              f"{r['cycles']} ({r['seconds']:.0f} s)", flush=True)
+    if a.from_json:
+        try:
+            got = from_json(a.from_json, cfg["inputs"], conds, cfg["expected"])
+        except GateError as e:
+            print(f"{TOOL}: error: {e}", file=sys.stderr)
+            return 2
+        print(f"{TOOL}: chain {chain['module']} ({len(chain['insts'])} instances), {len(data)} cycles of "
+              f"{PERIOD} ps, {len(conds)} condition{'s' if len(conds) != 1 else ''} from {len(a.from_json)} "
+              "--json file" + ("s" if len(a.from_json) != 1 else ""), flush=True)
+        for k in conds:
+            results[k] = got[k]
+            done(got[k], " from --json")
+    else:
+        print(f"{TOOL}: chain {chain['module']} ({len(chain['insts'])} instances), {len(data)} cycles of "
+              f"{PERIOD} ps, {len(conds)} condition{'s' if len(conds) != 1 else ''}, {min(jobs, len(conds))} at once",
+              flush=True)
+        with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as ex:
+            futs = {ex.submit(run_condition, (cfg, c, t)): (c, t) for c, t in conds}
+            for f in concurrent.futures.as_completed(futs):
+                r = f.result()
+                if "error" in r:
+                    errors.append(r)
+                    print(f"{TOOL}: condition {len(results) + len(errors)} of {len(conds)} ({r['corner']} "
+                          f"{r['temp']} C): ERROR {r['error']}", flush=True)
+                    continue
+                results[(r["corner"], r["temp"])] = r
+                done(r, "")
     if errors:
         e = errors[0]
         print(f"{TOOL}: error: {len(errors)} of {len(conds)} conditions could not be simulated; "
@@ -955,10 +1074,14 @@ def main(argv=None):
     verdict = "PASS" if ok else "FAIL"
     if a.report:
         Path(a.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(a.report).write_text(report_md(ordered, cfg, verdict))
+        tmp = Path(a.report).with_name(Path(a.report).name + f".tmp{os.getpid()}")
+        tmp.write_text(report_md(ordered, cfg, verdict))
+        os.replace(tmp, a.report)
     if a.json:
-        Path(a.json).write_text(json.dumps({"ok": ok, "conditions": ordered,
-                                            "seconds": time.monotonic() - t_start}, indent=1))
+        tmp = Path(a.json).with_name(Path(a.json).name + f".tmp{os.getpid()}")
+        tmp.write_text(json.dumps({"ok": ok, "inputs": cfg["inputs"], "conditions": ordered,
+                                   "seconds": time.monotonic() - t_start}, indent=1))
+        os.replace(tmp, a.json)
     print(f"{TOOL}: {verdict} ({len(ordered)} condition{'s' if len(ordered) != 1 else ''}, "
           f"{sum(r['right'] for r in ordered)} of {sum(r['cycles'] for r in ordered)} cycles with Q right, "
           f"worst margin {fmt(worst(ordered)['margin']) if worst(ordered) else '-'} ps "

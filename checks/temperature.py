@@ -4,6 +4,7 @@ rail skew at MF = 4, at typ and slow and -40, 27, 125 and 150 C.
 
     temperature.py [--rundir DIR] [--jobs N] [--report FILE.md] [--json FILE]
                    [--check [FILE.md]] [--chain-report FILE.md] [--views DIR]
+                   [--leak-json FILE ...]
 
 Per condition (corner x temperature), for every TEL gate (a cell whose spec has
 `tel` input and output pairs and no clocks):
@@ -24,6 +25,12 @@ four levels of gates took from t_eval.
 
     largest skew = max(gate rail skew, chain skew)
     margin       = t_eval - largest skew
+
+--leak-json FILE (repeatable) takes the leak runs from the JSON files of such
+runs (the -json F above, one per TEL gate and condition, run apart, say one at
+a time on separate machines) instead of running leak: every gate at every
+condition exactly once, each file a leak result of one gate at MF 4 alone
+(no references), else bad input.
 
 Exit: 0 every margin > 0; 1 a margin <= 0, a condition missing (from the runs
 or the chain report), a leak run failed, or (--check) the committed report is
@@ -139,6 +146,42 @@ def run_leak(cell, corner, temp, rundir, views=None):
         return json.loads(f["json"].read_text())
     except ValueError as e:
         return {"error": f"leak JSON {f['json']} does not read: {e}"}
+
+
+def from_leak_json(files, cells):
+    """{(cell, corner, temp): leak JSON} from leak -json files: one per TEL gate and
+    condition of the proof, each of ours at MF 4 only. BadInput otherwise."""
+    got, where = {}, {}
+    for f in files:
+        try:
+            lk = json.loads(Path(f).read_text())
+        except OSError as e:
+            raise BadInput(f"--leak-json {f}: cannot read it: {e.strerror}")
+        except ValueError as e:
+            raise BadInput(f"--leak-json {f}: not JSON ({e})")
+        if not isinstance(lk, dict) or not isinstance(lk.get("copies"), dict) \
+                or not all(isinstance(c, dict) for c in lk["copies"].values()):
+            raise BadInput(f"--leak-json {f}: not a leak -json result (no copies)")
+        key = (lk.get("name"), lk.get("corner"), lk.get("temp"))
+        if key[0] not in cells:
+            raise BadInput(f"--leak-json {f}: {key[0]!r} is not a TEL gate ({', '.join(cells)})")
+        if key[1:] not in CONDITIONS:
+            raise BadInput(f"--leak-json {f}: {key[1]!r} {key[2]!r} C is not a condition of the proof")
+        if [(c.get("netlist"), c.get("mf")) for c in lk["copies"].values()] != [("ours", MF)]:
+            raise BadInput(f"--leak-json {f}: not of the gate alone at MF {MF} (copies {', '.join(lk['copies'])})")
+        try:
+            gate_figures(lk)
+            if not isinstance(lk["teval_ps"], (int, float)) or isinstance(lk["teval_ps"], bool):
+                raise ValueError(f"t_eval {lk['teval_ps']!r}")
+        except (KeyError, ValueError, TypeError, AttributeError) as e:
+            raise BadInput(f"--leak-json {f}: its figures do not read ({type(e).__name__}: {e})")
+        if key in where:
+            raise BadInput(f"--leak-json: {key[0]} {key[1]} {key[2]} C twice ({where[key]} and {f})")
+        got[key], where[key] = lk, f
+    missing = [f"{c} {k} {t} C" for k, t in CONDITIONS for c in cells if (c, k, t) not in got]
+    if missing:
+        raise BadInput(f"--leak-json: no leak run of {', '.join(missing)}")
+    return got
 
 
 def gate_figures(leak):
@@ -478,6 +521,8 @@ def parser():
     ap.add_argument("--chain-report", default=str(CHAIN_REPORT), help="the TEL chain's margin report")
     ap.add_argument("--views", default=None,
                     help="views folder for leak (DIR/CELL/CELL.pex.spice; default build/views)")
+    ap.add_argument("--leak-json", action="append", metavar="FILE",
+                    help="take the leak runs from these leak -json files (every gate and condition once)")
     return ap
 
 
@@ -515,8 +560,18 @@ def main(argv=None):
         return 2
     jobs_list = [(cell, c, t) for c, t in CONDITIONS for cell in cells]
     n = len(jobs_list)
-    print(f"{TOOL}: {len(cells)} TEL gates ({', '.join(cells)}) x {len(CONDITIONS)} conditions = {n} leak runs "
-          f"at MF {MF}, {min(jobs, n)} at once; run folder {rundir}", flush=True)
+    given = {}
+    if a.leak_json:
+        try:
+            given = from_leak_json(a.leak_json, cells)
+        except GateError as e:
+            print(f"{TOOL}: error: {e}", file=sys.stderr)
+            return 2
+        print(f"{TOOL}: {len(cells)} TEL gates ({', '.join(cells)}) x {len(CONDITIONS)} conditions = {n} leak runs "
+              f"at MF {MF}, from {len(a.leak_json)} leak -json files; run folder {rundir}", flush=True)
+    else:
+        print(f"{TOOL}: {len(cells)} TEL gates ({', '.join(cells)}) x {len(CONDITIONS)} conditions = {n} leak runs "
+              f"at MF {MF}, {min(jobs, n)} at once; run folder {rundir}", flush=True)
     lock = threading.Lock()
 
     def one(i, job):
@@ -524,7 +579,7 @@ def main(argv=None):
         with lock:
             print(f"{TOOL}: condition {i + 1} of {n} ({cell}, {c}, {t} C)", flush=True)
         s = time.monotonic()
-        r = run_leak(cell, c, t, rundir, a.views)
+        r = given[job] if a.leak_json else run_leak(cell, c, t, rundir, a.views)
         with lock:
             if "error" in r:
                 print(f"{TOOL}: condition {i + 1} of {n} ({cell}, {c}, {t} C): ERROR {r['error']}", flush=True)

@@ -30,6 +30,8 @@ CELLS = cellspec.stage_cells(STAGE) if STAGE in cellspec.STAGES else ALL_CELLS
 FIRST = CELLS[:1]
 # Test run folders; SETRO_TEST_RUN gives a worker its own (one run folder per worker).
 RUN = Path(os.environ.get("SETRO_TEST_RUN") or ROOT / "run" / "tests").resolve()
+# The folder the workers of one run share (once_per_run records and what they name).
+RUN_SHARED = RUN
 # pytest-xdist: each worker its own run folder (the sign-off records stay shared).
 if os.environ.get("PYTEST_XDIST_WORKER"):
     RUN = RUN / os.environ["PYTEST_XDIST_WORKER"]
@@ -136,6 +138,20 @@ def once_per_run(lock, record, make):
     return done["value"]
 
 
+def making_now(lock):
+    """Whether another process holds once_per_run's lock now (is making that outcome):
+    one that needs several outcomes makes the free ones first, not waiting on another's."""
+    import fcntl
+    Path(lock).parent.mkdir(parents=True, exist_ok=True)
+    with open(lock, "a") as lf:
+        try:
+            fcntl.flock(lf, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return True
+        fcntl.flock(lf, fcntl.LOCK_UN)
+    return False
+
+
 @pytest.fixture(scope="session")
 def block_run():
     """The block (block/) run once per test run (once_per_run: the workers
@@ -199,6 +215,11 @@ if STAGE == "block":
 
 def pytest_configure(config):
     config.addinivalue_line("markers", "xdist_group(name): tests that run on one pytest-xdist worker")
+    # The groups in the order below in any pytest-xdist run, as with make test's
+    # --no-loadscope-reorder: xdist's own order (most tests first) would put the
+    # one-test units after the tests that combine them, which would then make them all.
+    if hasattr(config.option, "loadscopereorder"):
+        config.option.loadscopereorder = False
     if STAGE and STAGE not in STAGE_NAMES:
         raise pytest.UsageError(f"SETRO_STAGE={STAGE}: not a stage ({', '.join(STAGE_NAMES)})")
 
@@ -233,13 +254,25 @@ def in_stage(stage, stage_cells, module_file, params, known):
 SPLIT = {"test_indep": lambda item, key: f"indep_{key}",
          "test_char": lambda item, key: f"indep_{key}" if item.originalname == "test_regenerate" else None}
 
-# The groups run longest first (make test passes --no-loadscope-reorder, so the
-# workers take them in this order, not by their count of tests): a cell's
+# Long serial work split into units, each a group of its own, so the workers share
+# it out and its time lands on its own test: one test per margin condition, each
+# margin test that reruns its worst condition, one per leak run of the temperature
+# proof (SPREAD), the leak check's tests per cell (PER_CELL); each with its minutes
+# for the order below. The units' outcomes are made once per run by whoever needs
+# one first (once_per_run); the module's other tests, which combine them, take
+# seconds and so come after the units.
+SPREAD = {("test_margin", "test_condition"): 1, ("test_margin", "test_resolution_at_the_worst_gap"): 0.5,
+          ("test_margin", "test_decoder_rails_crossed_fails"): 0.5, ("test_temperature", "test_leak_run"): 0.3}
+PER_CELL = {"test_leak": 3}
+
+# The groups run longest first (make test passes --no-loadscope-reorder, and
+# pytest_configure sets it for every pytest-xdist run, so the workers take them
+# in this order, not by their count of tests): a cell's
 # per-corner group by what it has to simulate (timing checks by bisection cost
 # the most, then TEL gates' many arcs), the slow corner first; a module by the
 # minutes it took on 2 workers, rounded; the rest (seconds each) after them.
-MODULE_MINUTES = {"build": 12, "test_margin": 10, "test_report": 14, "test_leak": 7, "test_cell_cases": 8,
-                  "test_function": 6, "test_drc": 6, "test_temperature": 3, "test_views": 3, "test_stages": 2,
+MODULE_MINUTES = {"build": 12, "test_report": 14, "test_cell_cases": 8,
+                  "test_function": 6, "test_drc": 6, "test_views": 3, "test_stages": 2,
                   "test_block_spice": 6, "test_block": 4, "test_block_spec": 2, "test_block_gls": 1}
 
 
@@ -276,6 +309,12 @@ def pytest_collection_modifyitems(config, items):
         if mod in SPLIT and cell and SPLIT[mod](item, f"{cell}_{corner}"):
             group = SPLIT[mod](item, f"{cell}_{corner}")
             cost.setdefault(group, group_minutes(group, cell, corner))
+        elif (mod, item.originalname) in SPREAD:
+            group = f"{mod}::{item.name}"
+            cost.setdefault(group, SPREAD[(mod, item.originalname)])
+        elif mod in PER_CELL and cell:
+            group = f"{mod}::{cell}"
+            cost.setdefault(group, PER_CELL[mod])
         elif mod in PER_TEST:
             group = f"{mod}::{item.name}"
             cost.setdefault(group, MODULE_MINUTES.get(mod, 0) / 2)

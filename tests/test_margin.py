@@ -2,6 +2,10 @@
 chain of chain/tel_chain.v on this session's parasitic netlists of every cell it
 uses (views_of), at every corner and temperature, must pass, and
 reports/tel_chain.md must be that run's report within the tolerances below.
+Each condition is a test of its own (one ngspice run at a time, the pytest-xdist
+workers share them out); the whole check is margin.py judging and reporting
+their --json results together (--from-json), which refuses a condition missing,
+one twice, a garbled file or one of other netlists.
 Just past the limit on each side: the decoder's rail pair crossed in its
 netlist (Q unlike the model) fails; a resolution given just above the worst
 rail gap fails the margin, one just below passes, one equal to it fails
@@ -10,12 +14,13 @@ of tests/cases/ (test_cell_cases.py, gate margin)."""
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT, RUN
+from conftest import ROOT, RUN, RUN_SHARED, making_now, once_per_run
 
 sys.path.insert(0, str(ROOT / "checks"))
 import margin  # noqa: E402
@@ -29,6 +34,8 @@ CLI = [sys.executable, str(ROOT / "checks" / "margin.py")]
 # resolution one bisection step; the margin both; counts and supplies exact.
 TIME_TOL = (0.5, 0.005)
 RES_TOL = margin.RES_TOP / 2 ** margin.RES_STEPS
+# The check's conditions, each a test (and a pytest-xdist group) of its own.
+CONDITIONS = [(c, t) for c in margin.CORNERS for t in margin.TEMPS]
 
 
 def chain_roles():
@@ -42,8 +49,7 @@ def run(args, env=None):
     return p
 
 
-@pytest.fixture(scope="session")
-def netlists(pex_of):
+def netlist_args(pex_of):
     """--netlist CELL=PEX for every cell of the chain, from this session's views."""
     out = []
     for cell in chain_roles()["cells"]:
@@ -52,11 +58,74 @@ def netlists(pex_of):
 
 
 @pytest.fixture(scope="session")
-def full(netlists):
-    """The whole check (every corner and temperature) once per session: (process, JSON, report text)."""
+def netlists(pex_of):
+    return netlist_args(pex_of)
+
+
+def tag(corner, temp):
+    return f"{corner}_{str(temp).replace('-', 'm')}"
+
+
+@pytest.fixture(scope="session")
+def condition(pex_of):
+    """condition(corner, temp): {"rc", "out", "json"} of margin.py on that condition alone
+    (--jobs 1), made once per test run by the first test that needs it, under its own
+    lock, in the folder the workers share (once_per_run); once per session outside xdist."""
+    made = {}
+
+    def get(corner, temp):
+        k = tag(corner, temp)
+        if k not in made:
+            d = RUN_SHARED / "margin" / k
+
+            def make():
+                shutil.rmtree(d, ignore_errors=True)
+                d.mkdir(parents=True)
+                p = run([*netlist_args(pex_of), "--corner", corner, "--temp", temp, "--jobs", 1,
+                         "--rundir", d / "run", "--json", d / "margin.json"])
+                return {"rc": p.returncode, "out": p.out, "json": str(d / "margin.json")}
+            made[k] = once_per_run(RUN_SHARED / "margin" / f"{k}.lock", RUN_SHARED / "margin" / f"{k}.done.json", make)
+        return made[k]
+    get.lock = lambda corner, temp: RUN_SHARED / "margin" / f"{tag(corner, temp)}.lock"
+    return get
+
+
+def all_conditions(condition):
+    """Every condition's result, the ones no other worker is making now first (from the end
+    of the list: the condition tests go from its start), then those, waiting for them."""
+    later = []
+    for c, t in reversed(CONDITIONS):
+        if making_now(condition.lock(c, t)):
+            later.append((c, t))
+        else:
+            condition(c, t)
+    for c, t in later:
+        condition(c, t)
+    return {(c, t): condition(c, t) for c, t in CONDITIONS}
+
+
+@pytest.mark.parametrize("corner,temp", CONDITIONS, ids=[tag(c, t) for c, t in CONDITIONS])
+def test_condition(condition, corner, temp):
+    """One condition of the check passes on its own: margin > 0, Q right and rails settled in
+    every cycle (the verdict over all of them: test_margin_passes)."""
+    r = condition(corner, temp)
+    assert r["rc"] == 0 and "margin: PASS (" in r["out"], r["out"]
+    (c,) = json.loads(open(r["json"]).read())["conditions"]
+    assert (c["corner"], c["temp"]) == (corner, temp)
+    assert c["margin"] > 0 and c["right"] == c["settled"] == c["cycles"], c
+    print(f"{corner} {temp} C: margin {c['margin']:.1f} ps ({c['seconds']:.0f} s)")
+
+
+@pytest.fixture(scope="session")
+def full(condition, netlists):
+    """The whole check (every corner and temperature) once per session: margin.py on every
+    condition's --json result (--from-json): (process, JSON, report text)."""
+    conds = all_conditions(condition)
     d = RUN / "margin_full"
-    d.mkdir(parents=True, exist_ok=True)
-    p = run([*netlists, "--rundir", d / "run", "--report", d / "tel_chain.md", "--json", d / "margin.json"])
+    shutil.rmtree(d, ignore_errors=True)
+    d.mkdir(parents=True)
+    files = [x for c in CONDITIONS for x in ("--from-json", conds[c]["json"])]
+    p = run([*netlists, *files, "--rundir", d / "run", "--report", d / "tel_chain.md", "--json", d / "margin.json"])
     assert p.returncode in (0, 1), p.out
     return p, json.loads((d / "margin.json").read_text()), (d / "tel_chain.md").read_text()
 
@@ -116,11 +185,13 @@ def test_margin_passes(full):
     assert p.returncode == 0 and "margin: PASS (" in p.stdout, p.out
     conds = m["conditions"]
     assert len(conds) == len(margin.CORNERS) * len(margin.TEMPS)
+    assert [(c["corner"], c["temp"]) for c in conds] == CONDITIONS
     for c in conds:
         assert c["margin"] > 0 and c["right"] == c["settled"] == c["cycles"], c
         assert c["resolution"] is not None and c["t_eval"] is not None
     w = min(conds, key=lambda c: c["margin"])
-    print(f"whole check in {m['seconds']:.0f} s; worst margin {w['margin']:.1f} ps at {w['corner']} {w['temp']} C")
+    print(f"whole check: {sum(c['seconds'] for c in conds):.0f} s of conditions; worst margin {w['margin']:.1f} ps "
+          f"at {w['corner']} {w['temp']} C")
 
 
 def test_report_is_current(full):
@@ -291,6 +362,56 @@ def test_bad_input(rundir, case):
     p = run(args, env=env)
     assert p.returncode == 2 and want in p.stderr, p.out
     assert len(p.stderr.strip().splitlines()) == 1 and "Traceback" not in p.out, p.out
+    print(f"{case}: {p.stderr.strip()}")
+
+
+@pytest.mark.parametrize("case", ["a condition missing", "a condition twice", "a garbled file",
+                                  "a margin not its rows'", "a cycle left out", "another netlist",
+                                  "a condition not asked for"])
+def test_from_json_bad_input(condition, netlists, pex_of, rundir, case):
+    """--from-json takes every condition asked for exactly once, from files of this run's inputs
+    whose figures are their own, or fails with one line (exit 2) and writes no report."""
+    conds = all_conditions(condition)
+    files = [conds[c]["json"] for c in CONDITIONS]
+    args = list(netlists)
+    if case == "a condition missing":
+        files, want = files[:-1], f"no result for {CONDITIONS[-1][0]} {CONDITIONS[-1][1]} C"
+    elif case == "a condition twice":
+        copy = rundir / "copy.json"
+        copy.write_text(open(files[0]).read())
+        files, want = files + [copy], f"{CONDITIONS[0][0]} {CONDITIONS[0][1]} C twice"
+    elif case == "a garbled file":
+        text = open(files[0]).read()
+        (rundir / "cut.json").write_text(text[:len(text) // 2])
+        files, want = [rundir / "cut.json"] + files[1:], "not JSON"
+    elif case == "a margin not its rows'":
+        m = json.loads(open(files[0]).read())
+        m["conditions"][0]["margin"] += 1.0
+        (rundir / "edited.json").write_text(json.dumps(m))
+        files, want = [rundir / "edited.json"] + files[1:], "not its rows' own"
+    elif case == "a cycle left out":
+        # the counts and the margin made the shortened rows' own: only the stimulus tells
+        m = json.loads(open(files[0]).read())
+        c = m["conditions"][0]
+        gone = c["rows"].pop()
+        c["cycles"], c["right"], c["settled"] = c["cycles"] - 1, c["right"] - gone["q_ok"], c["settled"] - gone["settled"]
+        c["min_gap"] = min(r["gap"] for r in c["rows"])
+        c["margin"] = c["min_gap"] - c["resolution"]
+        (rundir / "short.json").write_text(json.dumps(m))
+        files, want = [rundir / "short.json"] + files[1:], "not this run's cycles"
+    elif case == "another netlist":
+        cell = chain_roles()["decoder_cell"]
+        other = rundir / f"{cell}.pex.spice"
+        other.write_text(pex_of(cell).read_text() + "* one line more\n")
+        args, want = args + ["--netlist", f"{cell}={other}"], "netlists differ"
+    else:
+        args, want = args + ["--corner", CONDITIONS[0][0], "--temp", CONDITIONS[0][1]], "not a condition of this run"
+    rep = rundir / "tel_chain.md"
+    p = run([*args, *[x for f in files for x in ("--from-json", f)], "--rundir", rundir / "run", "--report", rep,
+             "--json", rundir / "m.json"])
+    assert p.returncode == 2 and want in p.stderr, p.out
+    assert len(p.stderr.strip().splitlines()) == 1 and "Traceback" not in p.out, p.out
+    assert not rep.exists() and not (rundir / "m.json").exists()
     print(f"{case}: {p.stderr.strip()}")
 
 

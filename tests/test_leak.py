@@ -16,6 +16,7 @@ MF 1 to 4, on this session's views:
 """
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -135,28 +136,34 @@ def misses(printed, mine):
 
 @pytest.fixture(scope="module")
 def views(views_of, kit_views_of):
-    """A views folder holding every TEL gate, the chain's cells (t_eval) and every kit
-    cell of the gates' references, each regenerated this session."""
-    for c in set(GATES) | set(margin.roles(margin.parse_chain(ROOT / "chain" / "tel_chain.v"))["cells"]):
-        views_of(c)
-    for c in GATES:
-        for k in cellspec.kit_cells(c):
+    """views(cell): the views folder, holding (regenerated this session) the gate, the
+    chain's cells (t_eval) and the kit cells of the gate's references."""
+    def get(cell):
+        for c in {cell} | set(margin.roles(margin.parse_chain(ROOT / "chain" / "tel_chain.v"))["cells"]):
+            views_of(c)
+        for k in cellspec.kit_cells(cell):
             kit_views_of(k)
-    return RUN / "views"
+        return RUN / "views"
+    return get
 
 
 @pytest.fixture(scope="module")
 def runs(views):
-    """leak CELL -mf 1,2,3,4 (typ 27 C, with its references) once per gate."""
-    out = {}
-    for c in GATES:
-        d = RUN / "leak" / c
-        d.mkdir(parents=True, exist_ok=True)
-        p = setro("leak", c, "-mf", MFS, "-views", views, "-raw", d / "leak.raw", "-report", d / f"leak_{c}.md",
-                  "-json", d / "leak.json")
-        print(p.stdout)
-        out[c] = {"dir": d, "out": p.stdout, "printed": parse_printed(p.stdout)}
-    return out
+    """runs(cell): leak CELL -mf 1,2,3,4 (typ 27 C, with its references), run by the first
+    test of that cell that needs it (so its time is the cell's), once per module."""
+    made = {}
+
+    def get(c):
+        if c not in made:
+            d = RUN / "leak" / c
+            shutil.rmtree(d, ignore_errors=True)
+            d.mkdir(parents=True)
+            p = setro("leak", c, "-mf", MFS, "-views", views(c), "-raw", d / "leak.raw",
+                      "-report", d / f"leak_{c}.md", "-json", d / "leak.json")
+            print(p.stdout)
+            made[c] = {"dir": d, "out": p.stdout, "printed": parse_printed(p.stdout)}
+        return made[c]
+    return get
 
 
 VDD = {"typ": 1.20}
@@ -165,7 +172,7 @@ VDD = {"typ": 1.20}
 @pytest.mark.parametrize("cell", GATES)
 def test_recompute(runs, cell):
     """Every printed E, NED and NSD equals our own recomputation from the raw file."""
-    r = runs[cell]
+    r = runs(cell)
     pr = r["printed"]
     assert {v["netlist"] for v in pr["copies"].values()} == {"ours", *cellspec.kit_netlists(cell)}, \
         "leak CELL must measure the cell and each of its spec's kit netlists"
@@ -182,7 +189,7 @@ def test_recompute(runs, cell):
 def test_doubled_current_fails(runs, cell, rundir):
     """A raw file with one datum's supply current doubled (our copy, MF 1, one cycle)
     must fail the recomputation."""
-    r = runs[cell]
+    r = runs(cell)
     pr = r["printed"]
     raw = read_raw(r["dir"] / "leak.raw")
     k = 3
@@ -200,10 +207,10 @@ def test_doubled_current_fails(runs, cell, rundir):
 def test_independent_bench(runs, cell, views, kit, rundir):
     """Each datum repeated, every netlist, MF 1 and 4: E within 0.5 % of the independent
     bench, NED over the data within max(0.1 % abs, 3 %)."""
-    pr = runs[cell]["printed"]
+    pr = runs(cell)["printed"]
     bad = []
     for net in ["ours", *cellspec.kit_netlists(cell)]:
-        ind = leak_indep.energies(cell, net, "typ", 27, pr["teval"] * 1e-12, [1, 4], views, rundir / net, kit)
+        ind = leak_indep.energies(cell, net, "typ", 27, pr["teval"] * 1e-12, [1, 4], views(cell), rundir / net, kit)
         for mf, es in ind.items():
             mine = pr["e"][f"{net}_mf{mf}"]
             got = {d: mine[f"{d}>{d}"] for d in es}
@@ -221,10 +228,10 @@ def test_independent_bench(runs, cell, views, kit, rundir):
 @pytest.mark.parametrize("cell", GATES)
 def test_reference_alone(runs, cell, views, rundir):
     """CELL:NETLIST measures one reference as it was measured beside the cell."""
-    pr = runs[cell]["printed"]
+    pr = runs(cell)["printed"]
     for net in cellspec.kit_netlists(cell):
         # t_eval as the full run measured it (printed to 0.1 ps): the reference's own figures only
-        p = setro("leak", f"{cell}:{net}", "-mf", "2", "-teval", pr["teval"], "-views", views,
+        p = setro("leak", f"{cell}:{net}", "-mf", "2", "-teval", pr["teval"], "-views", views(cell),
                   "-raw", rundir / f"{net}.raw")
         alone = parse_printed(p.stdout)
         assert set(alone["copies"]) == {f"{net}_mf2"}, p.stdout
@@ -257,7 +264,7 @@ def test_report_current(runs, cell):
     """reports/leak_CELL.md (and its plot) is the report of this run."""
     md = ROOT / "reports" / f"leak_{cell}.md"
     assert md.is_file() and md.with_suffix(".svg").is_file(), f"no {md.name} / .svg: run `tclsh setro.tcl leak {cell} -mf {MFS}`"
-    fresh = (runs[cell]["dir"] / f"leak_{cell}.md").read_text()
+    fresh = (runs(cell)["dir"] / f"leak_{cell}.md").read_text()
     assert [r[0] for r in runline.find(fresh)] == [f"tclsh setro.tcl leak {cell} -mf {MFS} -corner typ -temp 27"]
     # the run lines masked: a fresh run on another commit still equals
     old, new = report_figures(runline.masked(md.read_text())), report_figures(runline.masked(fresh))

@@ -1,5 +1,8 @@
 """Temperature proof (checks/temperature.py): t_eval exceeds the largest rail skew at MF 4 at
-typ and slow, -40 to 150 C, and reports/temperature.md is a fresh run's within 0.5 ps.
+typ and slow, -40 to 150 C, and reports/temperature.md is a fresh run's within 0.5 ps. Each
+leak run of the proof (gate, corner, temperature) is a test of its own (the pytest-xdist
+workers share them out); the whole proof is temperature.py on their JSON (--leak-json), which
+refuses a run missing, one twice, a garbled file, or one not of a gate alone at MF 4.
 
 Just past the limit: the margin gate fed a table with one margin exactly 0 or -0.1 ps fails,
 +0.1 ps passes; a condition missing, a figure missing, or a damaged chain report (its skew
@@ -15,7 +18,7 @@ import xml.etree.ElementTree as ET
 
 import pytest
 
-from conftest import ROOT, RUN
+from conftest import ROOT, RUN, RUN_SHARED, making_now, once_per_run
 from signoff import record_item
 
 sys.path.insert(0, str(ROOT / "checks"))
@@ -40,28 +43,76 @@ def run(args, env=None):
     return p
 
 
-def jobs(config):
-    """Leak runs at once: NUM_CORES, shared out when pytest-xdist may put this module's
-    tests (and so the module fixture) on several workers."""
-    n = int(os.environ.get("NUM_CORES") or 2)
-    workers = int(os.environ.get("PYTEST_XDIST_WORKER_COUNT") or 1)
-    if workers > 1 and getattr(config.option, "dist", "no") not in ("loadgroup", "loadfile", "loadscope"):
-        n = max(1, n // workers)
-    return n
+# The proof's leak runs (gate, corner, temperature), each a test (and a pytest-xdist group) of its own.
+RUNS = [(cell, c, t) for c, t in temperature.CONDITIONS for cell in temperature.tel_gates()]
+
+
+def tag(cell, corner, temp):
+    return f"{cell}_{corner}_{str(temp).replace('-', 'm')}"
+
+
+@pytest.fixture(scope="session")
+def leak_run(views_of):
+    """leak_run(cell, corner, temp): {"json", "error"} of the proof's leak run of that gate and
+    condition (temperature.run_leak, on this session's views of the gate and the chain's
+    cells, not build/views, which another test may change for a moment), made once per
+    test run by the first test that needs it, in the folder the workers share
+    (once_per_run); once per session outside xdist."""
+    made = {}
+
+    def get(cell, corner, temp):
+        k = tag(cell, corner, temp)
+        if k not in made:
+            d = RUN_SHARED / "temperature" / k
+
+            def make():
+                shutil.rmtree(d, ignore_errors=True)
+                d.mkdir(parents=True)
+                for c in {cell} | set(margin.roles(margin.parse_chain(ROOT / "chain" / "tel_chain.v"))["cells"]):
+                    views_of(c)
+                r = temperature.run_leak(cell, corner, temp, d, RUN / "views")
+                return {"json": str(temperature.leak_files(d, cell, corner, temp)["json"]), "error": r.get("error")}
+            made[k] = once_per_run(RUN_SHARED / "temperature" / f"{k}.lock",
+                                   RUN_SHARED / "temperature" / f"{k}.done.json", make)
+        return made[k]
+    get.lock = lambda *run: RUN_SHARED / "temperature" / f"{tag(*run)}.lock"
+    return get
+
+
+def all_runs(leak_run):
+    """Every run's result, the ones no other worker is making now first (from the end of the
+    list: the run tests go from its start), then those, waiting for them."""
+    later = []
+    for r in reversed(RUNS):
+        if making_now(leak_run.lock(*r)):
+            later.append(r)
+        else:
+            leak_run(*r)
+    for r in later:
+        leak_run(*r)
+    return [leak_run(*r) for r in RUNS]
+
+
+@pytest.mark.parametrize("cell,corner,temp", RUNS, ids=[tag(*r) for r in RUNS])
+def test_leak_run(leak_run, cell, corner, temp):
+    """One leak run of the proof gives its figures, the gate's own rail skew below t_eval (the
+    proof over every run, with the chain's skew: test_margins_positive)."""
+    r = leak_run(cell, corner, temp)
+    assert r["error"] is None, r["error"]
+    te, skew, where, gap = temperature.gate_figures(json.loads(open(r["json"]).read()))
+    assert te > skew, f"{cell} {corner} {temp} C: t_eval {te:.1f} ps, rail skew {skew:.1f} ps"
+    print(f"{cell} {corner} {temp} C: t_eval {te:.1f} ps, rail skew {skew:.1f} ps at {where}")
 
 
 @pytest.fixture(scope="module")
-def full(request, views_of):
+def full(leak_run):
     """The whole proof once: (process, JSON, fresh report text), in this test's own run
-    folder, on this session's views of the TEL gates and the chain's cells (not
-    build/views, which another test may change for a moment)."""
+    folder: temperature.py on every leak run's JSON (--leak-json)."""
+    files = [x for r in all_runs(leak_run) for x in ("--leak-json", r["json"])]
     d = RUN / "temperature_full"
     shutil.rmtree(d, ignore_errors=True)
     d.mkdir(parents=True)
-    for c in set(temperature.tel_gates()) | set(margin.roles(margin.parse_chain(ROOT / "chain" / "tel_chain.v"))["cells"]):
-        views_of(c)
-    p = run(["--rundir", d / "run", "--jobs", jobs(request.config), "--views", RUN / "views",
-             "--report", d / "temperature.md",
+    p = run(["--rundir", d / "run", *files, "--report", d / "temperature.md",
              "--json", d / "temperature.json", "--check", REPORT])
     assert (d / "temperature.json").is_file(), p.out
     return p, json.loads((d / "temperature.json").read_text()), (d / "temperature.md").read_text()
@@ -290,6 +341,52 @@ def test_main_verdicts(monkeypatch, rundir, case):
         assert rc == 1 and "verdict: **FAIL**" in rep.read_text()
     else:
         assert rc == 1 and not rep.exists() and not rep.with_suffix(".svg").exists()
+
+
+@pytest.mark.parametrize("case", ["every run once", "a run missing", "a run twice", "a garbled file",
+                                  "not a TEL gate", "not a condition", "with a reference", "no skew"])
+def test_leak_json(rundir, case):
+    """--leak-json takes every gate at every condition exactly once, each the gate alone at MF 4
+    with its figures, or fails with one line (exit 2) and writes no report (leak faked)."""
+    files = []
+    for cell, c, t in RUNS:
+        f = rundir / f"{tag(cell, c, t)}.json"
+        f.write_text(json.dumps(fake_leak(1000.0)(cell, c, t, None)))
+        files.append(f)
+    first = json.loads(files[0].read_text())
+    if case == "a run missing":
+        files, want = files[1:], f"no leak run of {RUNS[0][0]} {RUNS[0][1]} {RUNS[0][2]} C"
+    elif case == "a run twice":
+        (rundir / "copy.json").write_text(files[0].read_text())
+        files, want = files + [rundir / "copy.json"], "twice"
+    elif case == "a garbled file":
+        files[0].write_text(files[0].read_text()[:100])
+        want = "not JSON"
+    elif case == "not a TEL gate":
+        first["name"] = "no_such_cell"
+        want = "is not a TEL gate"
+    elif case == "not a condition":
+        first["corner"] = "fast"
+        want = "not a condition of the proof"
+    elif case == "with a reference":
+        first["copies"]["kit_mf4"] = dict(first["copies"]["ours_mf4"], netlist="kit")
+        want = "not of the gate alone"
+    elif case == "no skew":
+        del first["copies"]["ours_mf4"]["skew_ps"]
+        want = "do not read"
+    else:
+        want = None
+    if case in ("not a TEL gate", "not a condition", "with a reference", "no skew"):
+        files[0].write_text(json.dumps(first))
+    rep = rundir / "t.md"
+    p = run(["--rundir", rundir / "run", *[x for f in files for x in ("--leak-json", f)], "--report", rep])
+    if want is None:
+        assert p.returncode == 0 and "verdict: **PASS**" in rep.read_text(), p.out
+        return
+    assert p.returncode == 2 and want in p.stderr, p.out
+    assert len(p.stderr.strip().splitlines()) == 1 and "Traceback" not in p.out, p.out
+    assert not rep.exists() and not rep.with_suffix(".svg").exists()
+    print(f"{case}: {p.stderr.strip()}")
 
 
 @pytest.mark.parametrize("case", ["nokit", "jobs 0", "report not .md", "no chain report", "run folder not empty"])

@@ -14,7 +14,7 @@ cells, fails. TEST_JOBS pytest-xdist workers (default NUM_CORES, else 2); 1 runs
 in one process with -s. The sign-off records are cleared once, before the first
 stage (the stages add to them; scripts/signoff.py --check reads them all).
 Prints a table of every stage's result and wall time; exit 0 only if all passed.
-Each stage's tests record their seconds (SETRO_COST_DIR, run/ci_cost/N); the run
+Each stage's tests record their seconds (SETRO_COST_DIR, run/tests/ci_cost/N); the run
 prints their tally per cell and stage in core-seconds (checks/cicost.py), and a
 run whose records do not tally fails. --times writes both, after a full run that
 passed, with the cores the run had (the budgets of project.tcl are for 2).
@@ -138,7 +138,9 @@ def main(argv=None):
     shutil.rmtree(records, ignore_errors=True)
     # CI's cost: each stage's tests write their seconds into a folder of its own
     # (tests/conftest.py), tallied per cell after the stages (checks/cicost.py).
-    cost_dir = root / "run" / "ci_cost"
+    # (beside the sign-off records, in the test run folder: a staged run a test starts
+    # on this repo with its own SETRO_TEST_RUN must not clear this run's)
+    cost_dir = Path(os.environ.get("SETRO_TEST_RUN") or root / "run" / "tests") / "ci_cost"
     shutil.rmtree(cost_dir, ignore_errors=True)
     ran = []         # the stages that ran pytest
 

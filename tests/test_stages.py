@@ -205,6 +205,9 @@ def test_clean_copy_passes_stage_1(rundir):
     tl = cicost.parse(cost[1].split("== CI stages ==")[0], "the run's cost table")
     assert set(tl["cells"]) == set(firsts), tl
     assert all(v[1] > 0 for v in tl["cells"].values()), tl
+    # the records in the inner run's own folder (a staged run on this repo, as a test
+    # starts one, must not clear the records of the run it is part of)
+    assert list((rundir / "inner" / "ci_cost" / "1").glob("*.jsonl")), list((rundir / "inner").iterdir())
     ran = [1] + [n for n, name, _ in stages.STAGES[2:] if cellspec.stage_cells(name)]
     assert set(tl["shared"]) == {f"stage {n} shared tests" for n in ran}, tl
     # every record names the staged run's own command (the committed sign-off is compared

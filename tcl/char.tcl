@@ -11,8 +11,9 @@
 # one needs. A latch first gets a short session that sets its held DC states
 # (dcnodesets); a cell with timing checks gets one short session per
 # bisection step after the tables (checks; -hints LIB starts them from the
-# cell's check tables in LIB). Results depend on the step bound
-# and fixed counts, never on machine speed.
+# cell's check tables in LIB). Each transient takes fine steps around its
+# input edges and coarse ones where nothing switches (setro::char::pacer).
+# Results depend on the step bounds and fixed counts, never on machine speed.
 namespace eval setro::char {
     # The grid (input slew ns, output load pF) is data in lib/grid.tcl, which
     # the independent bench reads too.
@@ -20,7 +21,14 @@ namespace eval setro::char {
     variable slews $grid(slews)
     variable loads $grid(loads)
     variable ewin  $grid(energy_window)
-    variable tmax  5e-12   ;# transient step bound, s
+    variable tmax  5e-12   ;# transient step bound while an edge is under way, s
+    variable tquiet 200e-12 ;# step bound where nothing switches (setro::char::pacer), s
+    # Fine stepping around each input edge: from PRE before its ramp to A + B x
+    # the corner's quiet slope (quiet, ns/pF) x load after the ramp's end
+    # (s, s, 1); by then every output's 20-80 % edge is through (each run
+    # checks it and names this variable if not) and the fast internal nodes
+    # have switched.
+    variable fine {30e-12 0.6e-9 0.4}
     variable t0    0.2e-9  ;# first input edge, s
     variable tinit 0.1e-9  ;# an arc from a held state leaves its forcing vector here, s
     # Quiet time after each input ramp by corner, s: A + B * load (pF), sized
@@ -594,6 +602,91 @@ proc setro::char::phase {corner s l} {
     return [expr {ceil($t / 10e-12) * 10e-12}]
 }
 
+# --- coarse steps where nothing switches ---
+#
+# An edge needs the fine step bound tmax; the settled tail after it (most of
+# each phase: the outputs settle to 0.1 % only after about seven time
+# constants) does not. ngspice 45 keeps one step bound per transient, though:
+# `resume` after `stop` reads tran's tmax again from the analysis, which no
+# command changes, and a comb of breakpoints (PWL corners every tmax) cuts
+# the step after each breakpoint to a tenth at first order: 2.4 times the
+# time of the fine run. So a transient runs at the coarse bound tquiet, and a
+# pacer brings the fine bound back wherever an edge is under way: a lossless
+# transmission line (LTRA, nosteplimit) of delay tmax on nodes of its own,
+# driven by 1000 V + A s^2, s the time spent inside fine windows so far.
+# ngspice limits the step to an LTRA line's delay at every point where the
+# slope of the line's input changes (LTRAtrunc); inside a window it changes
+# at every step, outside the input is constant and the line sets no limit.
+# The line sets no breakpoints (LTRAaccept sets one only where its input
+# moves by more than 5 % of its level over three points, which the 1000 V
+# keep it from), so inside a window the steps and the integration order are
+# those of a run bounded by tmax throughout. The slope changes by 2 A h / Z0
+# per step h, against the line's tolerances rel and abs (A/s): the limit
+# holds for every step above 0.13 ps up to 100 ns of fine time (smaller steps
+# grow at most twofold a step in ngspice). Results depend on the netlist only.
+# Measured against stepping at tmax throughout (every cell, typ 27 C, slow
+# 125 C and fast -40 C, Liberty values): delays and transitions moved by at
+# most 0.01 ps (0.003 %), internal power by 0.09 % (0.001 fJ), pin
+# capacitances and their ranges by 0.001 %; leakage and the timing-check
+# tables not at all. A coarse bound of 1 ns instead of 200 ps saves nothing
+# more (ngspice's truncation error sets the steps in the tails), and 0.3 ns
+# instead of 0.6 ns after each ramp (fine) leaves the encoder's output edge
+# at 1 fF unfinished at slow 125 C.
+namespace eval setro::char {
+    variable pace {A 0.1 z0 50 rel 1e-6 abs 100}   ;# A in V/ns^2
+}
+
+# Fine windows {{from to} ...} (s), within 0 .. TSTOP, sorted and merged
+# (also across gaps under 1 ps, which the PWL's six digits might not keep apart).
+proc setro::char::windows {wins tstop} {
+    set out {}
+    foreach w [lsort -real -index 0 $wins] {
+        lassign $w a b
+        set a [expr {max($a, 1e-12)}]; set b [expr {min($b, $tstop)}]
+        if {$b <= $a} continue
+        if {[llength $out] && $a <= [lindex $out end 1] + 1e-12} {
+            lset out end 1 [expr {max($b, [lindex $out end 1])}]
+        } else {
+            lappend out [list $a $b]
+        }
+    }
+    return $out
+}
+
+# The pacer's PWL values: fine time so far (ns) at each window's ends.
+proc setro::char::pacepwl {wins} {
+    set v {0 0}
+    set s 0.0
+    foreach w $wins {
+        lassign $w a b
+        lappend v [num $a] [num $s]
+        set s [expr {$s + ($b - $a) * 1e9}]
+        lappend v [num $b] [num $s]
+    }
+    if {$s > 100} { setro::die "char: [format %.0f $s] ns of fine stepping in one transient; the pacer holds up to 100 ns" }
+    return $v
+}
+
+# Netlist lines of a pacer of delay TD over windows WINS (see above); the
+# gate source is Vgx$SUF (a timing-check try alters its pwl).
+proc setro::char::pacer {suf td wins} {
+    variable pace
+    set z0 [dict get $pace z0]
+    return [list \
+        "Vgx$suf gx 0 pwl([join [pacepwl $wins]])" \
+        "Bpc pc 0 V = 1000 + [dict get $pace A] * v(gx) * v(gx)" \
+        "Opc pc 0 pcf 0 setro_pace" "Rpc pcf 0 $z0" \
+        ".model setro_pace ltra r=0 g=0 len=1 l=[num [expr {$z0 * $td}]] c=[num [expr {$td / $z0}]] nosteplimit rel=[dict get $pace rel] abs=[dict get $pace abs]"]
+}
+
+# Fine stepping around an edge of a circuit of load L (pF): {before after},
+# before the ramp's start and after its end, s.
+proc setro::char::finewin {corner l} {
+    variable fine; variable quiet
+    lassign $fine pre a b
+    return [list $pre [expr {$a + $b * [lindex [dict get $quiet $corner] 1] * $l}]]
+}
+
 # Nodes of one instance in .subckt port order: MAP gives PIN -> node for the
 # signal pins; the supply is VDDNODE, ground 0.
 proc setro::char::inst {ports pins map vddnode} {
@@ -670,10 +763,11 @@ proc setro::char::dcnodesets {rd head cell ports pins tag} {
 }
 
 # Writes dc.cir, one cNN.cir per grid point and the control deck char.spice
-# (after setup); returns the plan: a list of {circuit slew-index load-index phase}.
+# (after setup); returns the plan: a list of {circuit slew-index load-index
+# phase fine-stepping-after-each-ramp}.
 proc setro::char::deck {rd head corner cc temp cell ports pins arcs caps nodesets} {
     variable slews; variable loads; variable tmax; variable cq
-    variable debug_settle; variable tinit; variable quiet
+    variable debug_settle; variable tinit; variable quiet; variable tquiet
     set t0 [set [namespace current]::t0]
     set rs 0.01
     set vdd [dict get $cc vdd]
@@ -736,7 +830,15 @@ proc setro::char::deck {rd head corner cc temp cell ports pins arcs caps nodeset
             }
             set tf [expr {$t0 + $ph}]
             set tend [expr {$t0 + 2 * $ph}]
-            lappend plan [list $c $i $j $ph]
+            # A little past the last measure point: "find at=" fails on the end point.
+            set tstop [expr {$tend + 4 * $tmax}]
+            # fine from before each input edge (the forcing vector's too) until it is through
+            lassign [finewin $corner $l] pre aft
+            set fend [list [expr {$t0 + $r + $aft}] [expr {$tf + $r + $aft}]]
+            set wins [list [list [expr {$t0 - $pre}] [lindex $fend 0]] [list [expr {$tf - $pre}] [lindex $fend 1]]]
+            if {$hasinit} { lappend wins [list [expr {$tinit - $pre}] [expr {$tinit + $ri + $aft}]] }
+            set wins [windows $wins $tstop]
+            lappend plan [list $c $i $j $ph $aft]
             set d [list "* setro char $cell: slew $s ns load $l pF" {*}$head]
             set sv {}
             set ms {}
@@ -805,6 +907,10 @@ proc setro::char::deck {rd head corner cc temp cell ports pins arcs caps nodeset
                     lappend ms "meas tran yw${e}_$k find v(y$k) at=[num $at]"
                     lappend ms "meas tran ew${e}_$k find v(e$k) at=[num $at]"
                 }
+                # the output where the fine stepping after each edge ends
+                foreach e {1 2} at $fend {
+                    lappend ms "meas tran yf${e}_$k find v(y$k) at=[num $at]"
+                }
                 foreach e {0 1 2} at [list $t0 $tf $tend] {
                     lappend ms "meas tran yt${e}_$k find v(y$k) at=[num $at]"
                     lappend ms "meas tran qt${e}_$k find v(q$k) at=[num $at]"
@@ -835,12 +941,12 @@ proc setro::char::deck {rd head corner cc temp cell ports pins arcs caps nodeset
                 }
                 incr b
             }
+            lappend d {*}[pacer "" $tmax $wins]
             lappend d ".end"
             setro::write_atomic [file join $rd c$c.cir] [join $d \n]\n
             lappend ctl "source c$c.cir"
             lappend ctl "save [lsort -unique $sv]"
-            # A little past the last measure point: "find at=" fails on the end point.
-            lappend ctl "tran [num $tmax] [num [expr {$tend + 4 * $tmax}]] 0 [num $tmax]"
+            lappend ctl "tran [num $tmax] [num $tstop] 0 [num $tquiet]"
             lappend ctl {*}$ms
             lappend ctl "echo SETRO_PROGRESS circuit [expr {$c + 2}] of $n: slew $s ns load $l pF: [llength $arcs] arcs: [format %.2f [expr {$ph * 1e9}]] ns per edge"
             lappend ctl "destroy all" "remcirc"
@@ -957,7 +1063,7 @@ proc setro::char::measure {res vdd pins arcs caps plan rd tag} {
         foreach t $tabs { set tab($t) {} }
         set crise {}; set cfall {}
         foreach pl $plan {
-            lassign $pl c i j ph_
+            lassign $pl c i j ph_ aft
             set s [lindex $slews $i]; set l [lindex $loads $j]
             if {$j == 0} { foreach t $tabs { set row($t) {} } }
             set r [ramp $s]
@@ -967,6 +1073,11 @@ proc setro::char::measure {res vdd pins arcs caps plan rd tag} {
             foreach e {1 2} {
                 if {abs($y($e) - $lv($e) * $vdd) > $settle * $vdd} {
                     setro::die "char: $tag: $what, slew $s ns, load $l pF: output not settled to [expr {$settle * 100}] % within [format %g [expr {$ph_ * 1e9}]] ns ([format %.4g $y(1)] V, [format %.4g $y(2)] V; raise setro::char::quiet); see $log"
+                }
+                # its 20-80 % edge through before the steps grow
+                set yf [get $res yf${e}_$k $log]
+                if {abs($yf - $lv($e) * $vdd) > 0.2 * $vdd} {
+                    setro::die "char: $tag: $what, slew $s ns, load $l pF: output at [format %.3g $yf] V [format %g [expr {$aft * 1e9}]] ns after input ramp $e, its edge not through where the fine stepping ends (raise setro::char::fine); see $log"
                 }
             }
             # The other outputs must hold: the energy is then the arc's own.
@@ -1104,13 +1215,14 @@ proc setro::char::ctime {type g x} {
 # alone, not on which other tries share the run.
 proc setro::char::crun {rd head step corner cc cell ports pins cons tries tag} {
     variable slews; variable loads; variable cxmax
-    variable cstep; variable cfrac
+    variable cstep; variable cfrac; variable tquiet
     set rs 0.01
     set vdd [dict get $cc vdd]
     set mid [expr {0.5 * $vdd}]
     set outs [dict get $pins out]
     set ctl [list "* setro char $cell: timing checks, step $step" ".control" "set num_threads=1"]
     set groups {}
+    set fw {}
     foreach tr $tries {
         lassign $tr key ci dir i j tp
         set cn [lindex $cons $ci]
@@ -1131,6 +1243,7 @@ proc setro::char::crun {rd head step corner cc cell ports pins cons tries tag} {
         lappend d "Vp$c ps 0 pwl(0 0 1 0)" "Rp ps p $rs" "Vr$c rs 0 pwl(0 0 1 0)" "Rr rs r $rs"
         lappend d "X [inst $ports $pins $map vdd] $cell"
         foreach o $outs { lappend d "Cl_$o y_$o 0 [num [expr {[lindex $loads 0] * 1e-12}]]" }
+        lappend d {*}[pacer $c $tmax {{1e-9 2e-9}}]
         lappend d ".end"
         setro::write_atomic [file join $rd k${step}_$c.cir] [join $d \n]\n
         lappend ctl "source k${step}_$c.cir" "save [lmap o $outs {string cat v(y_ $o )}]"
@@ -1142,9 +1255,16 @@ proc setro::char::crun {rd head step corner cc cell ports pins cons tries tag} {
             set p0 [expr {$dir eq "rise" ? 0 : $vdd}]; set p1 [expr {$vdd - $p0}]
             set r0 [expr {$type eq "non_seq_setup_rising" ? 0 : $vdd}]; set r1 [expr {$vdd - $r0}]
             set k $key
+            # fine from before each ramp until the outputs' edges are through
+            set tstop [expr {[dict get $g tend] + 4 * $tmax}]
+            lassign [finewin $corner [lindex $loads 0]] pre aft
+            set wins [windows [list [list [expr {$tp - $rp / 2 - $pre}] [expr {$tp + $rp / 2 + $aft}]] \
+                [list [expr {$trel - $rr / 2 - $pre}] [expr {$trel + $rr / 2 + $aft}]]] $tstop]
+            dict set fw $key $wins
             lappend ctl "alter @vp$c\[pwl\] = \[ 0 $p0 [num [expr {$tp - $rp / 2}]] $p0 [num [expr {$tp + $rp / 2}]] $p1 \]" \
                 "alter @vr$c\[pwl\] = \[ 0 $r0 [num [expr {$trel - $rr / 2}]] $r0 [num [expr {$trel + $rr / 2}]] $r1 \]" \
-                "tran [num $tmax] [num [expr {[dict get $g tend] + 4 * $tmax}]] 0 [num $tmax]"
+                "alter @vgx$c\[pwl\] = \[ [pacepwl $wins] \]" \
+                "tran [num $tmax] [num $tstop] 0 [num $tquiet]"
             set f [num [dict get $g ws]]; set t [num [dict get $g we]]
             foreach o $outs {
                 lappend ctl "meas tran mx_${k}_$o max v(y_$o) from=$f to=$t" "meas tran mn_${k}_$o min v(y_$o) from=$f to=$t"
@@ -1169,6 +1289,16 @@ proc setro::char::crun {rd head step corner cc cell ports pins cons tries tag} {
             set xs {}
             for {set n 1} {$n <= $cxmax} {incr n} {
                 if {[dict exists $res x${n}_${k}_$ol]} { lappend xs [dict get $res x${n}_${k}_$ol] }
+            }
+            # every crossing where the steps are fine
+            foreach x $xs {
+                set in 0
+                foreach w [dict get $fw [lindex $tr 0]] {
+                    if {$x >= [lindex $w 0] && $x <= [lindex $w 1]} { set in 1 }
+                }
+                if {!$in} {
+                    setro::die "char: $tag: timing-check try [lindex $tr 0]: $o crosses 50 % at [format %.4g [expr {$x * 1e9}]] ns, where the fine stepping has ended (raise setro::char::fine); see $log"
+                }
             }
             dict set m $o [dict create x $xs max [get $res mx_${k}_$ol $log] min [get $res mn_${k}_$ol $log]]
         }

@@ -86,7 +86,12 @@ runs a part; `pytest tests` by hand still runs everything at once.
   measured like for like with our cell.
 - `char`: one ngspice session per cell and corner for the tables, on the parasitic netlist
   (a DC circuit for every input state, then one circuit per grid point with
-  one instance per arc, each as long as its load needs); every arc from an
+  one instance per arc, each as long as its load needs; each transient
+  stepped at 5 ps from 30 ps before each input ramp until 0.6 ns + 0.4 x the
+  corner's quiet time per pF x load after it, where every output's 20-80 %
+  edge must be through, and at up to 200 ps where nothing switches: the
+  fine bound is the delay of a transmission line of its own that ngspice
+  heeds only while that line's input bends); every arc from an
   input to an output that depends on it, its side inputs at values that let
   it through (chosen from the function: other outputs held, then TEL pairs
   holding a datum with the partner rail low, then the smallest vector), written
@@ -118,7 +123,8 @@ runs a part; `pytest tests` by hand still runs everything at once.
   are neighbours, one short ngspice session a step, each try a transient of
   its own (its sources altered to its edges, so a try's outcome does not
   depend on the others of its run), the step bound 20 ps or a sixteenth of
-  the faster ramp. `-hints LIB` tries the lattice point LIB gives for the
+  the faster ramp around each ramp as in the tables (every output crossing
+  must fall where the steps are fine), 200 ps elsewhere. `-hints LIB` tries the lattice point LIB gives for the
   cell's table entry and the one below it first: where they bound the
   boundary that is the value (the same one the bisection finds, when passing
   is monotonic in the distance), in one step instead of 13; elsewhere the

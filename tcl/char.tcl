@@ -46,6 +46,7 @@ namespace eval setro::char {
     # them and lands on the metastable point (tel2s at slow -40 C: Q at 0.52 V).
     variable options {abstol=1e-15 itl1=1000}
     variable cq    1e-15   ;# input charge integrator, F (1 V per fC)
+    variable re    1e-6    ;# time constant of the supply charge integrator, s
     variable debug_settle 0   ;# 1: measure when each output settles (tuning quiet)
     variable settle 0.001  ;# output must be within 0.1 % of its rail before the next edge
     variable level  0.1    ;# a DC output within 10 % of a rail is a logic level
@@ -766,7 +767,7 @@ proc setro::char::dcnodesets {rd head cell ports pins tag} {
 # (after setup); returns the plan: a list of {circuit slew-index load-index
 # phase fine-stepping-after-each-ramp}.
 proc setro::char::deck {rd head corner cc temp cell ports pins arcs caps nodesets} {
-    variable slews; variable loads; variable tmax; variable cq
+    variable slews; variable loads; variable tmax; variable cq; variable re
     variable debug_settle; variable tinit; variable quiet; variable tquiet
     set t0 [set [namespace current]::t0]
     set rs 0.01
@@ -877,7 +878,17 @@ proc setro::char::deck {rd head corner cc temp cell ports pins arcs caps nodeset
                 lappend d "Fq$k 0 q$k Va$k 1" "Cq$k q$k 0 [num $cq]" "Rq$k q$k 0 [num [expr {1e-3 / $cq}]]"
                 # The supply charge the same way: `meas ... integ` of i(Vdd)
                 # comes out 1-2 % low on these cells at the 5 ps step bound.
-                lappend d "Fe$k 0 e$k Vdd$k 1" "Ce$k e$k 0 [num $cq]" "Re$k e$k 0 [num [expr {1e-3 / $cq}]]"
+                # Its DC path RE takes the DC current (leakage) of the state at
+                # t = 0 and a little of what CE gets (time constant 1 us): the
+                # charge through RE, its voltage's integral over RE, is added
+                # back (it agrees with a trapezoid sum of i(Vdd) over the
+                # simulator's points within 1e-4 fC of 256 fC). At 1 ms, RE
+                # held leakage x 1 ms (1.9e5 fC at fast 150 C beside a 250 fC
+                # signal, printed in 0.1 fC steps) and its charge was left
+                # out, so leakage came off twice: internal energies were low
+                # by up to 2.6 fJ at fast 150 C (the AND2's smallest is
+                # 1.1 fJ), 0.03 fJ at slow 125 C, 0.007 fJ at typ 27 C.
+                lappend d "Fe$k 0 e$k Vdd$k 1" "Ce$k e$k 0 [num $cq]" "Re$k e$k 0 [num [expr {$re / $cq}]]"
                 # The outputs that hold are left open (as the independent bench does).
                 lappend sv v(a$k) v(y$k) i(vdd$k) i(va$k) v(q$k) v(e$k)
                 # In each phase the output's first 50 % crossing gives the
@@ -906,6 +917,7 @@ proc setro::char::deck {rd head corner cc temp cell ports pins arcs caps nodeset
                 foreach e {1 2} at [list [expr {$t0 + $ew}] [expr {$tf + $ew}]] {
                     lappend ms "meas tran yw${e}_$k find v(y$k) at=[num $at]"
                     lappend ms "meas tran ew${e}_$k find v(e$k) at=[num $at]"
+                    lappend ms "meas tran re${e}_$k integ v(e$k) from=[num [expr {$e == 1 ? $t0 : $tf}]] to=[num $at]"
                 }
                 # the output where the fine stepping after each edge ends
                 foreach e {1 2} at $fend {
@@ -1015,7 +1027,7 @@ proc setro::char::get {res k log} {
 # Table values from the raw measurements, in Liberty units (ns, pF, pJ, pW):
 # dict leak {pW per state} arcs {per arc: dict of tables, crise, cfall}.
 proc setro::char::measure {res vdd pins arcs caps plan rd tag} {
-    variable slews; variable loads; variable settle; variable level; variable still; variable cq
+    variable slews; variable loads; variable settle; variable level; variable still; variable cq; variable re
     set log [relpath [file join $rd ngspice.log]]
     set ins [dict get $pins in]; set outs [dict get $pins out]
     # DC: every output at the level its function gives, and the leakage.
@@ -1103,7 +1115,8 @@ proc setro::char::measure {res vdd pins arcs caps plan rd tag} {
             foreach dir {rise fall} {
                 set e $ph($dir)
                 if {$e eq ""} continue
-                set ev [expr {-([get $res ew${e}_$k $log] * $cq - $qs([expr {$e - 1}])) * $vdd}]
+                # what the integrator holds, and what went through its RE meanwhile
+                set ev [expr {-([get $res ew${e}_$k $log] * $cq - $qs([expr {$e - 1}]) + [get $res re${e}_$k $log] * $cq / $re) * $vdd}]
                 set yw [get $res yw${e}_$k $log]
                 set ec [expr {$dir eq "rise" ? $l * 1e-12 * $vdd * ($yw - $y([expr {$e - 1}])) : 0.0}]
                 lappend row(${dir}_power) [expr {($ev - $el($e) - $ec) * 1e12}]

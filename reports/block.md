@@ -1,10 +1,10 @@
 # Routed test block
 
-Run: `python3 checks/block_spice.py --report reports/block.md` on commit 870326ef292f.
+Run: `python3 checks/block_spice.py --report reports/block.md` on commit 8bdea77c3969.
 
 From the block flow's results (`make -C block`: OpenROAD-flow-scripts on ihp-sg13g2 with a fixed seed, `run/block`); verdict: **PASS**.
 
-In short, before -> after routing: typ 27 C rail gap 141.0 -> 109.6 ps, margin 138.5 -> 107.1 ps; slow 125 C rail gap 232.9 -> 184.5 ps, margin 225.9 -> 177.0 ps. Largest MF as routed (wire + pins): typ 1.151, slow 1.156.
+In short, before -> after routing: typ 27 C rail gap 141.1 -> 109.6 ps, margin 138.6 -> 107.1 ps; slow 125 C rail gap 233.0 -> 184.5 ps, margin 226.0 -> 177.0 ps. Largest MF as routed (wire + pins): typ 1.151, slow 1.156.
 
 ## What the block holds
 
@@ -82,9 +82,9 @@ Both decks are `checks/margin.py`'s chain deck on the cells' parasitic netlists 
 
 | corner | temp C | VDD V | deck | cycle ps | t_eval ps | min rail gap at decoder ps | resolution ps | margin ps | Q right | rails settled |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ | 27 | 1.20 | pre-route | 4000 | 264.3 | 141.0 | 2.50 | 138.5 | 17 of 17 | 17 of 17 |
+| typ | 27 | 1.20 | pre-route | 4000 | 264.3 | 141.1 | 2.50 | 138.6 | 17 of 17 | 17 of 17 |
 | typ | 27 | 1.20 | routed | 5000 | 278.8 | 109.6 | 2.50 | 107.1 | 17 of 17 | 17 of 17 |
-| slow | 125 | 1.08 | pre-route | 4000 | 419.1 | 232.9 | 7.00 | 225.9 | 17 of 17 | 17 of 17 |
+| slow | 125 | 1.08 | pre-route | 4000 | 419.1 | 233.0 | 7.00 | 226.0 | 17 of 17 | 17 of 17 |
 | slow | 125 | 1.08 | routed | 5000 | 442.7 | 184.5 | 7.50 | 177.0 | 17 of 17 | 17 of 17 |
 
 Gate: every run Q right in every cycle, rails settled and margin > 0. The resolution is margin.py's at that condition with the deck's own decoder rail slew, evaluation window and Q load.
@@ -143,7 +143,7 @@ For each TEL output pair of each chain instance (the cells' specs): the capacita
 
 | instance | pair | rail nets | wire fF | MF wire | wire + pins typ fF | MF typ | wire + pins slow fF | MF slow |
 |---|---|---|---|---|---|---|---|---|
-| uenca | Y/YN | tel_at / tel_atn | 1.580 / 2.467 | 1.562 | 11.312 / 12.399 | 1.096 | 10.959 / 12.046 | 1.099 |
+| uenca | Y/YN | tel_at / tel_atn | 1.580 / 2.467 | 1.562 | 11.312 / 12.399 | 1.096 | 10.958 / 12.046 | 1.099 |
 | uencb | Y/YN | tel_bt / tel_btn | 3.138 / 2.722 | 1.153 | 14.578 / 15.002 | 1.029 | 14.088 / 14.511 | 1.030 |
 | ux1 | Y/YN | tel_x1 / tel_x1n | 2.942 / 3.253 | 1.106 | 7.420 / 7.751 | 1.045 | 7.251 / 7.582 | 1.046 |
 | un1 | Y/YN | tel_n1 / tel_n1n | 2.202 / 1.246 | 1.768 | 7.032 / 6.846 | 1.027 | 6.799 / 6.613 | 1.028 |

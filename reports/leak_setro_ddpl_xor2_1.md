@@ -1,6 +1,6 @@
 # Data dependence of the energy per cycle: setro_ddpl_xor2_1
 
-Run: `tclsh setro.tcl leak setro_ddpl_xor2_1 -mf 1,2,3,4 -corner typ -temp 27` on commit 170d29fb3070.
+Run: `tclsh setro.tcl leak setro_ddpl_xor2_1 -mf 1,2,3,4 -corner typ -temp 27` on commit 8bdea77c3969.
 
 The bench is tcl/leak.tcl;
 the raw file it simulates is not committed; `tests/test_leak.py` recomputes every figure from it.

@@ -1,9 +1,10 @@
 # setro_ddpl_and2_1 beside sc_ddpl and wddl
 
-Run: `python3 scripts/report.py setro_ddpl_and2_1` on commit 170d29fb3070.
+Run: `python3 scripts/report.py setro_ddpl_and2_1` on commit 8bdea77c3969.
 
 Ours and the kit netlists are extracted alike and
-measured by one bench (ngspice, 18.6 ps input ramp, 1 fF on every output, one deck per corner):
+measured by one bench (ngspice, 18.6 ps input ramp, 1 fF on every output; at each corner
+the arcs, the TEL cycles and the leakage each one deck holding every netlist):
 
 - **ours**: `build/views/setro_ddpl_and2_1/setro_ddpl_and2_1.pex.spice`, Magic's parasitic netlist (cthresh 0,
   rthresh 0) of `cells/setro_ddpl_and2_1/setro_ddpl_and2_1.mag`, written by `tclsh setro.tcl views setro_ddpl_and2_1`.
@@ -57,7 +58,7 @@ arc the kit netlist has (`-`: its output does not follow that input).
 | delay, BN fall to YN fall (ps) | typ | 144.12 | 89.60 | 1.608 | - | - |
 | output slew, BN to YN, YN rise (20-80 %) (ps) | typ | 25.16 | 27.58 | 0.912 | - | - |
 | output slew, BN to YN, YN fall (20-80 %) (ps) | typ | 56.99 | 44.65 | 1.276 | - | - |
-| leakage, mean over the 16 input states (pW) | typ | 403.10 | 625.09 | 0.645 | 221.15 | 1.823 |
+| leakage, mean over the 16 input states (pW) | typ | 403.11 | 625.09 | 0.645 | 221.15 | 1.823 |
 | supply energy per TEL cycle, A=0 B=0 (fJ) | typ | 52.10 | 64.95 | 0.802 | 33.87 | 1.538 |
 | supply energy per TEL cycle, A=0 B=1 (fJ) | typ | 53.10 | 66.10 | 0.803 | 34.39 | 1.544 |
 | supply energy per TEL cycle, A=1 B=0 (fJ) | typ | 53.33 | 65.88 | 0.810 | 33.07 | 1.613 |
@@ -68,7 +69,7 @@ arc the kit netlist has (`-`: its output does not follow that input).
 | output rail gap Y/YN, A=1 B=0 (ps) | typ | 183.66 | 190.13 | 0.966 | 220.87 | 0.832 |
 | output rail gap Y/YN, A=1 B=1 (ps) | typ | 182.94 | 180.41 | 1.014 | 161.85 | 1.130 |
 | t_eval loss, max over data (ps) | typ | 17.06 | 19.59 | 0.871 | 38.19 | 0.447 |
-| delay, A rise to Y rise (ps) | slow | 101.08 | 125.51 | 0.805 | 114.16 | 0.885 |
+| delay, A rise to Y rise (ps) | slow | 101.07 | 125.51 | 0.805 | 114.16 | 0.885 |
 | delay, A fall to Y fall (ps) | slow | 203.03 | 133.89 | 1.516 | 92.84 | 2.187 |
 | output slew, A to Y, Y rise (20-80 %) (ps) | slow | 38.97 | 43.39 | 0.898 | 33.73 | 1.155 |
 | output slew, A to Y, Y fall (20-80 %) (ps) | slow | 90.55 | 72.12 | 1.255 | 26.79 | 3.380 |
@@ -92,7 +93,7 @@ arc the kit netlist has (`-`: its output does not follow that input).
 | delay, BN fall to YN fall (ps) | slow | 227.90 | 139.25 | 1.637 | - | - |
 | output slew, BN to YN, YN rise (20-80 %) (ps) | slow | 39.50 | 43.39 | 0.910 | - | - |
 | output slew, BN to YN, YN fall (20-80 %) (ps) | slow | 94.03 | 73.53 | 1.279 | - | - |
-| leakage, mean over the 16 input states (pW) | slow | 2049.69 | 3104.07 | 0.660 | 1141.36 | 1.796 |
+| leakage, mean over the 16 input states (pW) | slow | 2049.68 | 3104.09 | 0.660 | 1141.33 | 1.796 |
 | supply energy per TEL cycle, A=0 B=0 (fJ) | slow | 42.71 | 53.08 | 0.805 | 27.52 | 1.552 |
 | supply energy per TEL cycle, A=0 B=1 (fJ) | slow | 43.58 | 54.12 | 0.805 | 27.77 | 1.569 |
 | supply energy per TEL cycle, A=1 B=0 (fJ) | slow | 43.86 | 53.97 | 0.813 | 26.80 | 1.637 |

@@ -1,9 +1,10 @@
 # setro_ddpl_xor2_1 beside sc_ddpl and wddl
 
-Run: `python3 scripts/report.py setro_ddpl_xor2_1` on commit 170d29fb3070.
+Run: `python3 scripts/report.py setro_ddpl_xor2_1` on commit 8bdea77c3969.
 
 Ours and the kit netlists are extracted alike and
-measured by one bench (ngspice, 18.6 ps input ramp, 1 fF on every output, one deck per corner):
+measured by one bench (ngspice, 18.6 ps input ramp, 1 fF on every output; at each corner
+the arcs, the TEL cycles and the leakage each one deck holding every netlist):
 
 - **ours**: `build/views/setro_ddpl_xor2_1/setro_ddpl_xor2_1.pex.spice`, Magic's parasitic netlist (cthresh 0,
   rthresh 0) of `cells/setro_ddpl_xor2_1/setro_ddpl_xor2_1.mag`, written by `tclsh setro.tcl views setro_ddpl_xor2_1`.
@@ -65,7 +66,7 @@ arc the kit netlist has (`-`: its output does not follow that input).
 | delay, BN fall to YN fall (ps) | typ | 115.55 | 77.57 | 1.490 | 75.99 | 1.521 |
 | output slew, BN to YN, YN rise (20-80 %) (ps) | typ | 22.06 | 26.53 | 0.832 | 21.26 | 1.038 |
 | output slew, BN to YN, YN fall (20-80 %) (ps) | typ | 36.04 | 25.43 | 1.417 | 19.50 | 1.848 |
-| leakage, mean over the 16 input states (pW) | typ | 281.96 | 489.53 | 0.576 | 328.75 | 0.858 |
+| leakage, mean over the 16 input states (pW) | typ | 281.95 | 489.53 | 0.576 | 328.75 | 0.858 |
 | supply energy per TEL cycle, A=0 B=0 (fJ) | typ | 43.88 | 63.67 | 0.689 | 40.35 | 1.088 |
 | supply energy per TEL cycle, A=0 B=1 (fJ) | typ | 44.38 | 63.67 | 0.697 | 40.35 | 1.100 |
 | supply energy per TEL cycle, A=1 B=0 (fJ) | typ | 43.77 | 62.88 | 0.696 | 45.56 | 0.961 |
@@ -108,7 +109,7 @@ arc the kit netlist has (`-`: its output does not follow that input).
 | delay, BN fall to YN fall (ps) | slow | 182.17 | 119.13 | 1.529 | 117.37 | 1.552 |
 | output slew, BN to YN, YN rise (20-80 %) (ps) | slow | 33.78 | 40.67 | 0.831 | 33.43 | 1.011 |
 | output slew, BN to YN, YN fall (20-80 %) (ps) | slow | 59.66 | 41.33 | 1.443 | 31.02 | 1.923 |
-| leakage, mean over the 16 input states (pW) | slow | 1449.56 | 2410.48 | 0.601 | 1751.46 | 0.828 |
+| leakage, mean over the 16 input states (pW) | slow | 1449.57 | 2410.48 | 0.601 | 1751.45 | 0.828 |
 | supply energy per TEL cycle, A=0 B=0 (fJ) | slow | 35.70 | 51.89 | 0.688 | 33.17 | 1.076 |
 | supply energy per TEL cycle, A=0 B=1 (fJ) | slow | 36.09 | 51.89 | 0.695 | 33.17 | 1.088 |
 | supply energy per TEL cycle, A=1 B=0 (fJ) | slow | 35.55 | 51.17 | 0.695 | 36.95 | 0.962 |

@@ -1,9 +1,10 @@
 # setro_dly2_1 beside sg13g2_dlygate4sd2_1
 
-Run: `python3 scripts/report.py setro_dly2_1` on commit 170d29fb3070.
+Run: `python3 scripts/report.py setro_dly2_1` on commit 8bdea77c3969.
 
 Ours and the kit netlists are extracted alike and
-measured by one bench (ngspice, 18.6 ps input ramp, 1 fF on every output, one deck per corner):
+measured by one bench (ngspice, 18.6 ps input ramp, 1 fF on every output; at each corner
+the arcs and the leakage each one deck holding every netlist):
 
 - **ours**: `build/views/setro_dly2_1/setro_dly2_1.pex.spice`, Magic's parasitic netlist (cthresh 0,
   rthresh 0) of `cells/setro_dly2_1/setro_dly2_1.mag`, written by `tclsh setro.tcl views setro_dly2_1`.
@@ -35,9 +36,9 @@ arc the kit netlist has (`-`: its output does not follow that input).
 | output slew, A to Y, Y fall (20-80 %) (ps) | typ | 31.27 | 23.77 | 1.315 | 19.86 |
 | supply energy, A to Y, per A rise (fJ) | typ | 13.42 | 17.84 | 0.752 | - |
 | supply energy, A to Y, per A fall (fJ) | typ | 15.09 | 19.52 | 0.773 | - |
-| leakage, A=0 (pW) | typ | 182.33 | 198.19 | 0.920 | 198.55 |
-| leakage, A=1 (pW) | typ | 158.78 | 164.44 | 0.966 | 178.59 |
-| leakage, mean over the 2 input states (pW) | typ | 170.56 | 181.32 | 0.941 | 188.57 |
+| leakage, A=0 (pW) | typ | 182.35 | 198.19 | 0.920 | 198.55 |
+| leakage, A=1 (pW) | typ | 158.80 | 164.44 | 0.966 | 178.59 |
+| leakage, mean over the 2 input states (pW) | typ | 170.57 | 181.32 | 0.941 | 188.57 |
 | delay, A rise to Y rise (ps) | slow | 374.71 | 306.33 | 1.223 | 257.40 |
 | delay, A fall to Y fall (ps) | slow | 375.40 | 353.92 | 1.061 | 292.84 |
 | output slew, A to Y, Y rise (20-80 %) (ps) | slow | 46.01 | 35.92 | 1.281 | 29.99 |
@@ -45,8 +46,8 @@ arc the kit netlist has (`-`: its output does not follow that input).
 | supply energy, A to Y, per A rise (fJ) | slow | 10.71 | 14.21 | 0.754 | - |
 | supply energy, A to Y, per A fall (fJ) | slow | 12.00 | 15.52 | 0.773 | - |
 | leakage, A=0 (pW) | slow | 887.36 | 1065.78 | 0.833 | 1075.13 |
-| leakage, A=1 (pW) | slow | 765.13 | 829.27 | 0.923 | 840.62 |
-| leakage, mean over the 2 input states (pW) | slow | 826.24 | 947.52 | 0.872 | 957.88 |
+| leakage, A=1 (pW) | slow | 765.13 | 829.25 | 0.923 | 840.62 |
+| leakage, mean over the 2 input states (pW) | slow | 826.24 | 947.51 | 0.872 | 957.88 |
 | arc delay, ours / kit netlist, max over its arcs and edges | typ |  |  | 1.203 |  |
 | arc delay, ours / kit netlist, max over its arcs and edges | slow |  |  | 1.223 |  |
 | delay per area, ours / kit extracted | typ |  |  | 1.278 |  |

@@ -1,9 +1,10 @@
 # setro_s2tel_1 beside the same function in kit cells: 2 sg13g2_mux2_1 + 2 sg13g2_and2_1 (the SC-DDPL paper, Fig. 6)
 
-Run: `python3 scripts/report.py setro_s2tel_1` on commit 170d29fb3070.
+Run: `python3 scripts/report.py setro_s2tel_1` on commit 8bdea77c3969.
 
 Ours and the kit netlists are extracted alike and
-measured by one bench (ngspice, 18.6 ps input ramp, 1 fF on every output, one deck per corner):
+measured by one bench (ngspice, 18.6 ps input ramp, 1 fF on every output; at each corner
+the arcs, the TEL cycles and the leakage each one deck holding every netlist):
 
 - **ours**: `build/views/setro_s2tel_1/setro_s2tel_1.pex.spice`, Magic's parasitic netlist (cthresh 0,
   rthresh 0) of `cells/setro_s2tel_1/setro_s2tel_1.mag`, written by `tclsh setro.tcl views setro_s2tel_1`.
@@ -57,7 +58,7 @@ arc the kit netlist has (`-`: its output does not follow that input).
 | setup, A fall before CK rise (our Liberty, first point) (ps) | typ | 19.00 | - | - |
 | hold, A rise after CK fall (our Liberty, first point) (ps) | typ | -14.00 | - | - |
 | hold, A fall after CK fall (our Liberty, first point) (ps) | typ | 10.00 | - | - |
-| leakage, mean over the 8 input states (pW) | typ | 242.23 | 689.17 | 0.351 |
+| leakage, mean over the 8 input states (pW) | typ | 242.22 | 689.17 | 0.351 |
 | supply energy per TEL cycle, A=0, after A=0 (fJ) | typ | 31.86 | 82.25 | 0.387 |
 | supply energy per TEL cycle, A=0, after A=1 (fJ) | typ | 38.80 | 98.94 | 0.392 |
 | supply energy per TEL cycle, A=1, after A=0 (fJ) | typ | 32.80 | 84.49 | 0.388 |
@@ -80,7 +81,7 @@ arc the kit netlist has (`-`: its output does not follow that input).
 | delay, CK fall to YN fall (ps) | slow | 115.58 | 92.45 | 1.250 |
 | output slew, CK to YN, YN rise (20-80 %) (ps) | slow | 29.14 | 34.21 | 0.852 |
 | output slew, CK to YN, YN fall (20-80 %) (ps) | slow | 37.66 | 26.76 | 1.407 |
-| delay, CKD rise to YN rise (ps) | slow | 109.70 | 296.11 | 0.370 |
+| delay, CKD rise to YN rise (ps) | slow | 109.70 | 296.12 | 0.370 |
 | delay, CKD fall to YN fall (ps) | slow | 337.20 | 331.69 | 1.017 |
 | output slew, CKD to YN, YN rise (20-80 %) (ps) | slow | 33.11 | 34.22 | 0.967 |
 | output slew, CKD to YN, YN fall (20-80 %) (ps) | slow | 86.12 | 28.29 | 3.044 |
@@ -91,7 +92,7 @@ arc the kit netlist has (`-`: its output does not follow that input).
 | setup, A fall before CK rise (our Liberty, first point) (ps) | slow | 32.00 | - | - |
 | hold, A rise after CK fall (our Liberty, first point) (ps) | slow | -20.00 | - | - |
 | hold, A fall after CK fall (our Liberty, first point) (ps) | slow | 18.00 | - | - |
-| leakage, mean over the 8 input states (pW) | slow | 1293.21 | 3386.50 | 0.382 |
+| leakage, mean over the 8 input states (pW) | slow | 1293.21 | 3386.48 | 0.382 |
 | supply energy per TEL cycle, A=0, after A=0 (fJ) | slow | 25.81 | 66.04 | 0.391 |
 | supply energy per TEL cycle, A=0, after A=1 (fJ) | slow | 31.37 | 79.24 | 0.396 |
 | supply energy per TEL cycle, A=1, after A=0 (fJ) | slow | 26.71 | 68.12 | 0.392 |
@@ -99,7 +100,7 @@ arc the kit netlist has (`-`: its output does not follow that input).
 | supply energy per TEL cycle, mean over the 4 cycles (fJ) | slow | 27.42 | 70.02 | 0.392 |
 | output rail gap Y/YN, A=0, after A=0 (ps) | slow | 205.82 | 193.00 | 1.066 |
 | output rail gap Y/YN, A=0, after A=1 (ps) | slow | 207.19 | 192.01 | 1.079 |
-| output rail gap Y/YN, A=1, after A=0 (ps) | slow | 205.99 | 194.98 | 1.056 |
+| output rail gap Y/YN, A=1, after A=0 (ps) | slow | 205.99 | 194.99 | 1.056 |
 | output rail gap Y/YN, A=1, after A=1 (ps) | slow | 205.06 | 194.49 | 1.054 |
 | t_eval loss, max over data (ps) | slow | 7.19 | 7.99 | 0.900 |
 | arc delay, ours / kit netlist, max over its arcs and edges | typ |  |  | 1.231 |

@@ -1,9 +1,10 @@
 # setro_tel2s_1 beside the same function in kit cells: 4 sg13g2_nand2_1
 
-Run: `python3 scripts/report.py setro_tel2s_1` on commit 170d29fb3070.
+Run: `python3 scripts/report.py setro_tel2s_1` on commit 8bdea77c3969.
 
 Ours and the kit netlists are extracted alike and
-measured by one bench (ngspice, 18.6 ps input ramp, 1 fF on every output, one deck per corner):
+measured by one bench (ngspice, 18.6 ps input ramp, 1 fF on every output; at each corner
+the arcs, the TEL cycles and the leakage each one deck holding every netlist):
 
 - **ours**: `build/views/setro_tel2s_1/setro_tel2s_1.pex.spice`, Magic's parasitic netlist (cthresh 0,
   rthresh 0) of `cells/setro_tel2s_1/setro_tel2s_1.mag`, written by `tclsh setro.tcl views setro_tel2s_1`.
@@ -21,8 +22,9 @@ began and falls 2 ns later. Leakage of each state the cell can hold (inputs and 
 by a DC sweep from inputs that set the state to the state's own inputs.
 TEL cycle: all rails low (precharge), the first rail of a pair rises 0.3 ns into the cycle and
 the other 200 ps later (evaluation), all high (post-evaluation), all fall at
-1.3 ns; 2 ns a cycle, a cycle of the previous rail order then one of the order,
-figures of the second, each output checked to hold the decoded value at the end of evaluation.
+1.3 ns; 2 ns a cycle, a cycle of the previous rail order then one of the order
+(the latch starting in the state the previous order sets), figures of the second, each output checked
+to hold the decoded value at the end of evaluation.
 Supply energy per TEL cycle: the copy's supply over that cycle.
 Arc delay ratio: the largest of ours over the kit netlist's delay, over both output edges of every
 arc the kit netlist has (`-`: its output does not follow that input).
@@ -37,21 +39,21 @@ arc the kit netlist has (`-`: its output does not follow that input).
 | delay, DN rise to Q fall (ps) | typ | 134.03 | 168.35 | 0.796 |
 | output slew, DN to Q, Q fall (20-80 %) (ps) | typ | 34.35 | 43.83 | 0.784 |
 | leakage, mean over the 6 states (pW) | typ | 277.60 | 387.35 | 0.717 |
-| supply energy per TEL cycle, DN before D, after DN before D (fJ) | typ | 13.32 | 15.91 | 0.837 |
-| supply energy per TEL cycle, DN before D, after D before DN (fJ) | typ | 24.19 | 29.40 | 0.823 |
-| supply energy per TEL cycle, D before DN, after DN before D (fJ) | typ | 25.60 | 30.81 | 0.831 |
-| supply energy per TEL cycle, D before DN, after D before DN (fJ) | typ | 13.35 | 15.91 | 0.839 |
-| supply energy per TEL cycle, mean over the 4 cycles (fJ) | typ | 19.11 | 23.01 | 0.831 |
+| supply energy per TEL cycle, DN before D, after DN before D (fJ) | typ | 13.32 | 15.87 | 0.839 |
+| supply energy per TEL cycle, DN before D, after D before DN (fJ) | typ | 24.19 | 29.62 | 0.817 |
+| supply energy per TEL cycle, D before DN, after DN before D (fJ) | typ | 25.60 | 31.03 | 0.825 |
+| supply energy per TEL cycle, D before DN, after D before DN (fJ) | typ | 13.35 | 15.87 | 0.841 |
+| supply energy per TEL cycle, mean over the 4 cycles (fJ) | typ | 19.11 | 23.10 | 0.828 |
 | delay, D rise to Q rise (ps) | slow | 129.31 | 169.75 | 0.762 |
 | output slew, D to Q, Q rise (20-80 %) (ps) | slow | 53.72 | 63.12 | 0.851 |
 | delay, DN rise to Q fall (ps) | slow | 210.58 | 267.56 | 0.787 |
 | output slew, DN to Q, Q fall (20-80 %) (ps) | slow | 55.39 | 69.75 | 0.794 |
-| leakage, mean over the 6 states (pW) | slow | 1053.15 | 1797.16 | 0.586 |
-| supply energy per TEL cycle, DN before D, after DN before D (fJ) | slow | 10.59 | 12.72 | 0.832 |
-| supply energy per TEL cycle, DN before D, after D before DN (fJ) | slow | 19.27 | 23.37 | 0.824 |
-| supply energy per TEL cycle, D before DN, after DN before D (fJ) | slow | 20.42 | 24.51 | 0.833 |
-| supply energy per TEL cycle, D before DN, after D before DN (fJ) | slow | 10.62 | 12.72 | 0.834 |
-| supply energy per TEL cycle, mean over the 4 cycles (fJ) | slow | 15.22 | 18.33 | 0.830 |
+| leakage, mean over the 6 states (pW) | slow | 1053.14 | 1797.16 | 0.586 |
+| supply energy per TEL cycle, DN before D, after DN before D (fJ) | slow | 10.59 | 12.68 | 0.835 |
+| supply energy per TEL cycle, DN before D, after D before DN (fJ) | slow | 19.27 | 23.54 | 0.819 |
+| supply energy per TEL cycle, D before DN, after DN before D (fJ) | slow | 20.42 | 24.68 | 0.827 |
+| supply energy per TEL cycle, D before DN, after D before DN (fJ) | slow | 10.62 | 12.68 | 0.837 |
+| supply energy per TEL cycle, mean over the 4 cycles (fJ) | slow | 15.22 | 18.40 | 0.828 |
 | arc delay, ours / kit netlist, max over its arcs and edges | typ |  |  | 0.796 |
 | arc delay, ours / kit netlist, max over its arcs and edges | slow |  |  | 0.787 |
 

@@ -1,6 +1,6 @@
 # TEL chain margin
 
-Run: `python3 checks/margin.py --report reports/tel_chain.md` on commit 870326ef292f.
+Run: `python3 checks/margin.py --report reports/tel_chain.md` on commit 8bdea77c3969.
 
 The whole run: 12 conditions, from `chain/tel_chain.v` on the cells' parasitic netlists; verdict: **PASS**.
 
@@ -9,12 +9,12 @@ margin = min rail gap at the decoder's inputs (over every cycle, signed: positiv
 | corner | temp C | VDD V | t_eval ps | min rail gap at decoder ps | resolution ps | margin ps | Q right | rails settled |
 |---|---|---|---|---|---|---|---|---|
 | typ | -40 | 1.20 | 245.1 | 124.1 | 2.50 | 121.6 | 17 of 17 | 17 of 17 |
-| typ | 27 | 1.20 | 264.3 | 141.0 | 2.50 | 138.5 | 17 of 17 | 17 of 17 |
-| typ | 125 | 1.20 | 291.2 | 164.6 | 3.00 | 161.6 | 17 of 17 | 17 of 17 |
+| typ | 27 | 1.20 | 264.3 | 141.1 | 2.50 | 138.6 | 17 of 17 | 17 of 17 |
+| typ | 125 | 1.20 | 291.2 | 164.5 | 3.00 | 161.5 | 17 of 17 | 17 of 17 |
 | typ | 150 | 1.20 | 297.7 | 171.0 | 3.00 | 168.0 | 17 of 17 | 17 of 17 |
 | slow | -40 | 1.08 | 371.2 | 182.5 | 6.50 | 176.0 | 17 of 17 | 17 of 17 |
 | slow | 27 | 1.08 | 393.3 | 203.6 | 7.00 | 196.6 | 17 of 17 | 17 of 17 |
-| slow | 125 | 1.08 | 419.1 | 232.9 | 7.00 | 225.9 | 17 of 17 | 17 of 17 |
+| slow | 125 | 1.08 | 419.1 | 233.0 | 7.00 | 226.0 | 17 of 17 | 17 of 17 |
 | slow | 150 | 1.08 | 424.2 | 239.7 | 7.00 | 232.7 | 17 of 17 | 17 of 17 |
 | fast | -40 | 1.32 | 178.4 | 93.9 | 2.00 | 91.9 | 17 of 17 | 17 of 17 |
 | fast | 27 | 1.32 | 194.5 | 107.0 | 2.00 | 105.0 | 17 of 17 | 17 of 17 |

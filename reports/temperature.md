@@ -1,6 +1,6 @@
 # Temperature proof: t_eval against the rail skew
 
-Run: `python3 checks/temperature.py --report reports/temperature.md` on commit 870326ef292f.
+Run: `python3 checks/temperature.py --report reports/temperature.md` on commit 8bdea77c3969.
 
 2 TEL gates x 2 corners x 4 temperatures = 16 `leak` runs; verdict: **PASS**. `tests/test_temperature.py` compares it with a fresh run (every figure within 0.5 ps).
 
@@ -14,12 +14,12 @@ t_eval must exceed the largest rail skew at MF = 4, at every temperature, at typ
 | corner | temp C | VDD V | t_eval ps | gate rail skew ps | worst gate, datum | chain t_eval ps | chain min gap ps | chain skew ps | largest skew ps | margin ps |
 |---|---|---|---|---|---|---|---|---|---|---|
 | typ | -40 | 1.20 | 241.3 | 27.7 | setro_ddpl_and2_1, 10 | 245.1 | 124.1 | 121.0 | 121.0 | 120.3 |
-| typ | 27 | 1.20 | 260.0 | 28.9 | setro_ddpl_and2_1, 10 | 264.3 | 141.0 | 123.3 | 123.3 | 136.7 |
-| typ | 125 | 1.20 | 285.8 | 30.7 | setro_ddpl_and2_1, 10 | 291.2 | 164.6 | 126.6 | 126.6 | 159.2 |
+| typ | 27 | 1.20 | 260.0 | 28.9 | setro_ddpl_and2_1, 10 | 264.3 | 141.1 | 123.2 | 123.2 | 136.8 |
+| typ | 125 | 1.20 | 285.8 | 30.7 | setro_ddpl_and2_1, 10 | 291.2 | 164.5 | 126.7 | 126.7 | 159.1 |
 | typ | 150 | 1.20 | 291.9 | 31.1 | setro_ddpl_and2_1, 10 | 297.7 | 171.0 | 126.7 | 126.7 | 165.2 |
 | slow | -40 | 1.08 | 366.7 | 44.3 | setro_ddpl_and2_1, 10 | 371.2 | 182.5 | 188.7 | 188.7 | 178.0 |
 | slow | 27 | 1.08 | 388.3 | 45.3 | setro_ddpl_and2_1, 10 | 393.3 | 203.6 | 189.7 | 189.7 | 198.6 |
-| slow | 125 | 1.08 | 413.1 | 46.5 | setro_ddpl_and2_1, 10 | 419.1 | 232.9 | 186.2 | 186.2 | 226.9 |
+| slow | 125 | 1.08 | 413.1 | 46.5 | setro_ddpl_and2_1, 10 | 419.1 | 233.0 | 186.1 | 186.1 | 227.0 |
 | slow | 150 | 1.08 | 418.0 | 46.7 | setro_ddpl_and2_1, 10 | 424.2 | 239.7 | 184.5 | 184.5 | 233.5 |
 
 worst case: typ -40 C: t_eval 241.3 ps - largest skew 121.0 ps = margin 120.3 ps.

@@ -17,10 +17,23 @@ the cell, the table (cell_rise, cell_fall, rise_transition, fall_transition),
 the arc and the grid point, so the files together cover every cell and table
 kind; timing checks are left to test_indep (their bisection is costly).
 
+One internal energy per file (rise_power or fall_power) is checked alike, at
+the same cell, arc and grid point (the same instance gives both edges'
+energies; a state cell's one-edge arc without the kind: the next arc with
+it), rise on even places, fall on odd, so the files cover every cell and both
+kinds. The bench's energy is made as its measure() makes it (the edge's
+supply energy over the grid's energy window less the load's share, less the
+static power of the state after the edge from its own DC run over the
+window) and judged by its own rule: the Liberty's entry (plus any energy the
+input pin books for the edge) within indep.limit("power"): 0.5 % or the power
+floor at the point's load, whichever is looser. The fast 150 C file of commit 1c0ff35, whose char
+subtracted the leakage twice, must fail there (read from git history: without
+it the test fails).
+
 Damaged copies (made here, in the test's run folder) must fail by the same
 functions: a missing, an extra or an incomplete file; a header temperature or
-voltage not of the name; the chosen entry halved or moved just past the limit
-(just inside passes).
+voltage not of the name; the chosen entry (timing and power) halved or moved
+just past the limit (just inside passes).
 """
 import re
 import shutil
@@ -197,11 +210,20 @@ def test_corner_files_damaged(rundir):
 
 
 def test_spot_picks_spread():
-    """Over the files, the spot checks cover every cell and every table kind."""
+    """Over the files, the spot checks cover every cell and every table kind,
+    and the power points every cell and both power kinds."""
     picks = [pick_key(f["n"]) for f in FILES]
     assert {c for c, _ in picks} == set(CELLS[:len(FILES)]), picks
     assert {k for _, k in picks} == set(indep.TIMING[:len(FILES)]), picks
     print("cell and table per file:", picks)
+    power = []
+    for f in FILES:
+        path = need(f)
+        p = power_pick(path, f["n"], pick(path, f["n"]))
+        power.append((p["cell"], p["kind"]))
+    assert {c for c, _ in power} == set(CELLS[:len(FILES)]), power
+    assert {k for _, k in power} == set(indep.POWER[:len(FILES)]), power
+    print("cell and power table per file:", power)
 
 
 # --- header: operating conditions against the name -------------------------------------
@@ -388,17 +410,44 @@ def pick(path, n):
             "kind": kind, "si": n % ns, "sj": (n + n // ns) % nl}
 
 
-def lib_entry(path, p):
-    """The Liberty's value (s) at the pick, and the slew and load its index states there."""
+def _is_arc(a, p):
+    return (a["in"], a["out"], indep._norm(a["when"])) == (p["in"], p["out"], indep._norm(p["when"]))
+
+
+def power_pick(path, n, p):
+    """The internal power point of the n-th file: the timing pick's cell, arc
+    and grid point (the bench's one instance there gives both edges' energies),
+    rise_power on even n, fall_power on odd, so over the files every cell
+    meets both kinds (5 cells, 2 kinds: gcd 1). A state cell's one-edge arc
+    carries only its own edge's energy: then the first arc of that kind in the
+    timing pick's rotation, at the same point; no arc of the kind: the other."""
     view = indep.lib_view(path, p["cell"])
-    arcs = [a for a in view["arcs"] if (a["in"], a["out"], indep._norm(a["when"])) ==
-            (p["in"], p["out"], indep._norm(p["when"]))]
+    k = n % len(indep.POWER)
+    a = None
+    for kind in indep.POWER[k:] + indep.POWER[:k]:
+        arcs = [x for x in view["arcs"] if kind in x["tables"]]
+        own = [x for x in arcs if _is_arc(x, p)]
+        a = own[0] if own else arcs[(n // len(CELLS)) % len(arcs)] if arcs else None
+        if a is not None:
+            break
+    assert a is not None, f"{path.name}: {p['cell']} has no internal power table"
+    ns, nl = indep._dims(a["tables"][kind])
+    return {"cell": p["cell"], "in": a["in"], "out": a["out"], "when": a["when"], "arc": a["name"],
+            "kind": kind, "si": p["si"] % ns, "sj": p["sj"] % nl}
+
+
+def lib_entry(path, p):
+    """The Liberty's value at the pick (s, or J for a power table), and the
+    slew and load its index states there."""
+    view = indep.lib_view(path, p["cell"])
+    arcs = [a for a in view["arcs"] if _is_arc(a, p)]
     assert len(arcs) == 1, f"{path.name}: {len(arcs)} arcs {p['arc']} when '{p['when']}' in {p['cell']}"
     tb = arcs[0]["tables"].get(p["kind"])
     assert tb is not None, f"{path.name}: {p['cell']} {p['arc']} has no {p['kind']}"
     si, sj = p["si"], p["sj"]
     slews, loads = (tb.index[0], tb.index[1]) if tb.vars[0] in indep.S_VARS else (tb.index[1], tb.index[0])
-    return {"value": indep._entry(tb, si, sj) * view["time_unit"], "slew": slews[si] * view["time_unit"],
+    unit = view["energy_unit"] if p["kind"] in indep.POWER else view["time_unit"]
+    return {"value": indep._entry(tb, si, sj) * unit, "slew": slews[si] * view["time_unit"],
             "load": loads[sj] * view["cap_unit"], "view": view}
 
 
@@ -406,97 +455,201 @@ def spot_limit(sim):
     return max(SPOT_REL * abs(sim), SPOT_ABS)
 
 
+def _where(path, p, e):
+    return (f"{path.name}: {p['cell']} {p['arc']} when '{p['when'] or '-'}' {p['kind']} [{p['si']},{p['sj']}] "
+            f"(slew {e['slew'] * 1e9:g} ns, load {e['load'] * 1e12:g} pF)")
+
+
 def judge(path, p, sim):
     """(ok, message) of the Liberty entry at the pick against the bench's value."""
     e = lib_entry(path, p)
     lim = spot_limit(sim)
     d = e["value"] - sim
-    msg = (f"{path.name}: {p['cell']} {p['arc']} when '{p['when'] or '-'}' {p['kind']} [{p['si']},{p['sj']}] "
-           f"(slew {e['slew'] * 1e9:g} ns, load {e['load'] * 1e12:g} pF): Liberty {e['value'] * 1e12:.3f} ps, "
+    msg = (f"{_where(path, p, e)}: Liberty {e['value'] * 1e12:.3f} ps, "
            f"bench {sim * 1e12:.3f} ps, off {d * 1e12:+.3f} ps (limit {lim * 1e12:.3f} ps: 1 % or 0.5 ps)")
     return abs(d) <= lim, msg
 
 
-def simulate(root, f, path, p, netlist, rundir):
-    """The bench's value at the pick: one instance of the arc's deck (sim_group),
-    the input rising then falling under the arc's `when`, at the kit section
-    of the file's corner and the supply and temperature of its name."""
-    cell = p["cell"]
-    corner, vdd, temp = parse_stem(f["stem"])
-    if corner not in KIT_SECTION:
-        pytest.fail(f"corner {corner}: no kit model section known here (KIT_SECTION)")
+def in_edge(kind, sense):
+    """The input edge that makes the output edge of a power table (as the bench's check_tables)."""
+    out = "rise" if kind == "rise_power" else "fall"
+    return out if sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[out]
+
+
+def power_limit(b, load):
+    """The bench's own bound of an internal energy: indep.limit at the power
+    floor of the point's load (indep.power_floor, POWER_FLOOR x C x VDD^2)."""
+    return indep.limit("power", b["energy"], indep.power_floor(load, b["vdd"]))
+
+
+def power_lib(path, p, b):
+    """(Liberty energy at the pick, J, as the bench counts it: the table entry
+    plus any energy the input pin books for the same edge; the table entry; the entry's point)."""
     e = lib_entry(path, p)
-    view = e["view"]
-    k = indep.kit()
-    rd = indep.prepare_rundir(rundir, k)
-    spec = indep.read_spec(root / "cells" / cell / "spec.tcl", cell)
-    model = root / "cells" / cell / f"{cell}.v"
-    truth = (indep.state_truth(model, cell, rd, spec["state"]) if spec["state"]
-             else indep.model_truth(model, cell, rd))
-    ins, outs = truth["inputs"], truth["outputs"]
-    ports = indep.subckt_ports(netlist, cell)
-    assert sorted(ports) == sorted(ins + outs + list(indep.SUPPLIES)), f"{cell}: subckt ports {ports}"
-    side, why = indep.when_vector(p["when"], p["in"], ins)
-    assert side is not None, f"{path.name}: {cell} {p['arc']} when '{p['when']}': {why}"
-    arc = {"in": p["in"], "out": p["out"], "side": side}
-    if indep.is_state(truth):             # as the bench's measure(): from the state the input moves
-        q = indep.arc_moves(truth, p["in"], p["out"], side)["q"]
-        start = truth["forcing"][str(q)]
-        arc.update({"q": q, "start": start, "pre": indep.walk(spec["state"], ins, q, start, {**side, p["in"]: 0})})
-    grid = indep.read_grid(GRID)
-    label = f"{corner} {vdd:g} V {temp:g} C"
-    ctx = {"cell": cell, "corner": SETTLE_AS.get(corner, corner), "rundir": rd,
-           "defs": {x: view[x] for x in view if "threshold" in x or x == "slew_derate"},
-           "ewin": grid["energy_window"], "models": k / "libs.tech/ngspice/models/cornerMOSlv.lib",
-           "section": KIT_SECTION[corner], "vdd": vdd, "temp": temp, "netlist": Path(netlist).resolve(),
-           "ports": ports, "inputs": ins, "outputs": outs, "slews": grid["slews"],
-           "cons_load": grid["loads"][0], "jobs": 1,
-           # the deck's title names the file's conditions, not the window class
-           "template": (BENCH / "indep_tran.sp").read_text().replace("{corner}", label)}
-    res = indep.sim_group(ctx, arc, [(p["si"], p["sj"], e["slew"], e["load"])], "spot")[0]
-    edge = "rise" if p["kind"] in ("cell_rise", "rise_transition") else "fall"
-    assert edge in res, (f"{path.name}: {cell} {p['arc']} under '{p['when']}': the output made no {edge} "
-                         f"in the bench (moves {res['moves']})")
-    return res[edge]["delay" if p["kind"].startswith("cell_") else "transition"]
+    extra = indep._in_energy(e["view"], p["in"], in_edge(p["kind"], b["sense"]), e["slew"])
+    return e["value"] + extra, e["value"], e
+
+
+def judge_power(path, p, b):
+    """(ok, message) of the Liberty's internal energy at the power pick against
+    the bench's (b: energy, sense, vdd), by the bench's rule and tolerance."""
+    lib, _, e = power_lib(path, p, b)
+    lim = power_limit(b, e["load"])
+    d = lib - b["energy"]
+    rel = indep.TOL["power"][0]
+    msg = (f"{_where(path, p, e)}: Liberty {lib * 1e15:.4f} fJ, bench {b['energy'] * 1e15:.4f} fJ, "
+           f"off {d * 1e15:+.4f} fJ = {d / lim:+.2f} limits (limit {lim * 1e15:.4f} fJ: the bench's "
+           f"{rel * 100:g} % or its power floor {indep.power_floor(e['load'], b['vdd']) * 1e15:.4f} fJ)")
+    return abs(d) <= lim, msg
+
+
+class Bench:
+    """The independent bench for one cell at one file's conditions: its run
+    folder, the model's truth and the deck context; each arc point and the DC
+    states simulated at most once."""
+
+    def __init__(self, root, f, path, cell, netlist, rundir):
+        corner, vdd, temp = parse_stem(f["stem"])
+        if corner not in KIT_SECTION:
+            pytest.fail(f"corner {corner}: no kit model section known here (KIT_SECTION)")
+        view = indep.lib_view(path, cell)
+        k = indep.kit()
+        rd = indep.prepare_rundir(rundir, k)
+        spec = indep.read_spec(root / "cells" / cell / "spec.tcl", cell)
+        model = root / "cells" / cell / f"{cell}.v"
+        self.truth = (indep.state_truth(model, cell, rd, spec["state"]) if spec["state"]
+                      else indep.model_truth(model, cell, rd))
+        ins, outs = self.truth["inputs"], self.truth["outputs"]
+        ports = indep.subckt_ports(netlist, cell)
+        assert sorted(ports) == sorted(ins + outs + list(indep.SUPPLIES)), f"{cell}: subckt ports {ports}"
+        grid = indep.read_grid(GRID)
+        self.label = f"{corner} {vdd:g} V {temp:g} C"
+        self.path, self.spec, self.vdd = path, spec, vdd
+        self.ctx = {"cell": cell, "corner": SETTLE_AS.get(corner, corner), "rundir": rd,
+                    "defs": {x: view[x] for x in view if "threshold" in x or x == "slew_derate"},
+                    "ewin": grid["energy_window"], "models": k / "libs.tech/ngspice/models/cornerMOSlv.lib",
+                    "section": KIT_SECTION[corner], "vdd": vdd, "temp": temp, "netlist": Path(netlist).resolve(),
+                    "ports": ports, "inputs": ins, "outputs": outs, "slews": grid["slews"],
+                    "cons_load": grid["loads"][0], "jobs": 1,
+                    # the deck's title names the file's conditions, not the window class
+                    "template": (BENCH / "indep_tran.sp").read_text().replace("{corner}", self.label)}
+        self.runs, self.static = {}, None
+
+    def arc(self, p):
+        """The bench's arc: the input under the `when`'s side vector (a state
+        cell's from the state the input moves, as the bench's measure())."""
+        ins = self.truth["inputs"]
+        side, why = indep.when_vector(p["when"], p["in"], ins)
+        assert side is not None, f"{self.path.name}: {p['cell']} {p['arc']} when '{p['when']}': {why}"
+        arc = {"in": p["in"], "out": p["out"], "side": side}
+        if indep.is_state(self.truth):
+            q = indep.arc_moves(self.truth, p["in"], p["out"], side)["q"]
+            start = self.truth["forcing"][str(q)]
+            arc.update({"q": q, "start": start,
+                        "pre": indep.walk(self.spec["state"], ins, q, start, {**side, p["in"]: 0})})
+        return arc
+
+    def point(self, p):
+        """sim_group's result at the pick: one instance, the input rising then
+        falling under the arc's `when`; a pick of the same arc and point is not run again."""
+        key = (p["in"], p["out"], indep._norm(p["when"]), p["si"], p["sj"])
+        if key not in self.runs:
+            e = lib_entry(self.path, p)
+            tag = "spot" if not self.runs else f"spot{len(self.runs)}"
+            self.runs[key] = indep.sim_group(self.ctx, self.arc(p), [(p["si"], p["sj"], e["slew"], e["load"])],
+                                             tag)[0]
+        return self.runs[key]
+
+    def _edge(self, p, res, edge):
+        assert edge in res, (f"{self.path.name}: {p['cell']} {p['arc']} under '{p['when']}': the output made "
+                             f"no {edge} in the bench (moves {res['moves']})")
+        return res[edge]
+
+    def timing(self, p):
+        res = self.point(p)
+        e = self._edge(p, res, "rise" if p["kind"] in ("cell_rise", "rise_transition") else "fall")
+        return e["delay" if p["kind"].startswith("cell_") else "transition"]
+
+    def dc(self):
+        """The static power of each DC state (the bench's sim_dc, or its DC
+        walks for a state cell), keyed as its measure() keys them."""
+        if self.static is None:
+            ctx = {**self.ctx, "corner": self.label, "leak_template": (BENCH / "indep_leak.sp").read_text()}
+            ins = self.truth["inputs"]
+            if indep.is_state(self.truth):
+                _, states = indep.sim_dc_walk(ctx, self.truth)
+                self.static = {indep._dc_key(st["in"], st["out"], ins): st["power"] for st in states}
+            else:
+                self.static = {indep._state_key(st["in"], ins): st["power"] for st in indep.sim_dc(ctx)}
+        return self.static
+
+    def energy(self, p):
+        """The bench's internal energy at a power pick, as its measure() makes
+        it: the edge's supply energy over the energy window (less the load's
+        share) less the static power of the state after the edge over the window."""
+        res = self.point(p)
+        e = self._edge(p, res, "rise" if p["kind"] == "rise_power" else "fall")
+        ins = self.truth["inputs"]
+        bits = {**self.arc(p)["side"], p["in"]: e["state"]}
+        state = (indep._dc_key(bits, e["after"], ins) if indep.is_state(self.truth)
+                 else indep._state_key(bits, ins))
+        static = self.dc()
+        assert state in static, f"{self.path.name}: {p['arc']}: the state after its edge ({state}) is no DC state"
+        return {"energy": e["energy"] - static[state] * e["window"], "sense": res["sense"], "vdd": self.vdd}
 
 
 @pytest.fixture(scope="session")
 def spot(root, pex_of, kit):
-    """spot(f): (pick, bench value) of a file, simulated once per session."""
+    """spot(f): the file's timing pick and bench value, its power pick and the
+    bench's energy there; simulated once per session."""
     cache = {}
 
     def get(f):
         if f["stem"] not in cache:
             path = need(f)
             p = pick(path, f["n"])
+            pp = power_pick(path, f["n"], p)
             out = RUN / "corners_spot" / f["stem"]
             shutil.rmtree(out, ignore_errors=True)
             t0 = time.monotonic()
-            sim = simulate(root, f, path, p, pex_of(p["cell"]), out)
-            print(f"{f['stem']}: simulated {p['cell']} {p['arc']} {p['kind']} in {time.monotonic() - t0:.1f} s")
-            cache[f["stem"]] = (p, sim)
+            b = Bench(root, f, path, p["cell"], pex_of(p["cell"]), out)
+            sim = b.timing(p)
+            power = b.energy(pp)
+            print(f"{f['stem']}: simulated {p['cell']} {p['arc']} {p['kind']} and {pp['arc']} {pp['kind']} "
+                  f"({len(b.runs)} transient deck(s) and the DC states) in {time.monotonic() - t0:.1f} s")
+            cache[f["stem"]] = {"p": p, "sim": sim, "pp": pp, "power": power}
         return cache[f["stem"]]
     return get
 
 
 @pytest.mark.parametrize("f", PARAMS)
 def test_corner_spot(f, spot):
-    p, sim = spot(f)
-    ok, msg = judge(path_of(f), p, sim)
+    s = spot(f)
+    ok, msg = judge(path_of(f), s["p"], s["sim"])
     print(("PASS " if ok else "FAIL ") + msg)
     assert ok, "Liberty point off the independent bench: " + msg
 
 
+@pytest.mark.parametrize("f", PARAMS)
+def test_corner_power(f, spot):
+    """The internal energy at the file's power pick against the bench's, within the bench's power limit."""
+    s = spot(f)
+    ok, msg = judge_power(path_of(f), s["pp"], s["power"])
+    print(("PASS " if ok else "FAIL ") + msg)
+    assert ok, "Liberty internal power off the independent bench: " + msg
+
+
 def _set_entry(path, p, value, out):
-    """A copy of the Liberty with the pick's entry set to value (s)."""
+    """A copy of the Liberty with the pick's entry set to value (s, or J for a power table)."""
     tree = liberty.read(path)
     tm = liberty.templates(tree)
     c = tree.group("cell", p["cell"])
     o = next(g for g in c.groups("pin") if g.args[0] == p["out"])
-    t = next(g for g in o.groups("timing") if g.attr("related_pin") == p["in"]
+    power = p["kind"] in indep.POWER
+    t = next(g for g in o.groups("internal_power" if power else "timing") if g.attr("related_pin") == p["in"]
              and indep._norm(g.attr("when")) == indep._norm(p["when"]))
     tb = liberty.Table(t.group(p["kind"]), tm)
-    unit = liberty.unit(tree.attr("time_unit", "1ns"), "s")
+    unit = indep.lib_view(path, p["cell"])["energy_unit" if power else "time_unit"]
     i, j = (p["si"], p["sj"]) if tb.vars[0] in indep.S_VARS else (p["sj"], p["si"])
     tb.set(i, j, value / unit)
     liberty.write(tree, out)
@@ -507,7 +660,8 @@ def _set_entry(path, p, value, out):
 def test_corner_spot_damaged(f, spot, rundir):
     """The chosen entry halved, or moved just past the limit either way, fails
     the same comparison; moved just inside it passes."""
-    p, sim = spot(f)
+    s = spot(f)
+    p, sim = s["p"], s["sim"]
     path = need(f)
     lib = lib_entry(path, p)["value"]
     lim = spot_limit(sim)
@@ -519,3 +673,59 @@ def test_corner_spot_damaged(f, spot, rundir):
         ok, msg = judge(_set_entry(path, p, v, rundir / f"{f['stem']}.lib"), p, sim)
         assert ok == passes, f"entry {what}: {'should pass' if passes else 'NOT caught'}: {msg}"
         print(f"entry {what}: {'passes' if ok else 'caught'}: {msg}")
+
+
+@pytest.mark.parametrize("f", PARAMS)
+def test_corner_power_damaged(f, spot, rundir):
+    """The power pick's entry halved, or set so the energy the bench compares
+    lies just past its limit either way, fails the same comparison; just
+    inside it passes."""
+    s = spot(f)
+    p, b = s["pp"], s["power"]
+    path = need(f)
+    lib, entry, e = power_lib(path, p, b)
+    extra = lib - entry                 # the input pin's share, if any: counted on top of the entry
+    lim = power_limit(b, e["load"])
+    cases = [("halved", entry * 0.5, False)]
+    for side in (+1, -1):
+        for fac, passes in ((1.03, False), (0.97, True)):
+            cases.append((f"bench {'+' if side > 0 else '-'} {fac:.2f} x limit",
+                          b["energy"] + side * fac * lim - extra, passes))
+    for what, v, passes in cases:
+        ok, msg = judge_power(_set_entry(path, p, v, rundir / f"{f['stem']}.lib"), p, b)
+        assert ok == passes, f"entry {what}: {'should pass' if passes else 'NOT caught'}: {msg}"
+        print(f"entry {what}: {'passes' if ok else 'caught'}: {msg}")
+
+
+# The Liberty of every corner before char counted the leakage once: internal
+# energies low by the leakage of the state after the edge x the energy window
+# (most at fast 150 C), kept in git history at this commit.
+LEAK_TWICE = {"commit": "1c0ff35", "corner": "fast", "temp": 150.0}
+_LT = [f for f in FILES if f["corner"] == LEAK_TWICE["corner"] and _close(f["temp"], LEAK_TWICE["temp"])]
+LEAK_PARAM = [pytest.param(_LT[0], id=_LT[0]["stem"], marks=pytest.mark.xdist_group(f"corners_{_LT[0]['stem']}"))
+              if _LT else pytest.param(None, id="no_such_file")]
+
+
+@pytest.mark.parametrize("f", LEAK_PARAM)
+def test_corner_power_leakage_twice(f, spot, rundir):
+    """The fast 150 C file of the commit whose char subtracted the leakage
+    twice fails the power point of that file (the same pick and bench energy
+    as test_corner_power), low. The rotation's pick there lands on an entry
+    the bug moved by about 4 limits (a fall energy at the largest slew and
+    the second load); some entries of the smallest load it moved by under one."""
+    assert f is not None, (f"tcl/common.tcl has no {LEAK_TWICE['corner']} corner at {LEAK_TWICE['temp']:g} C: "
+                           f"the file of commit {LEAK_TWICE['commit']} cannot be judged")
+    name = f"lib/{f['stem']}.lib"
+    g = subprocess.run(["git", "show", f"{LEAK_TWICE['commit']}:{name}"], cwd=ROOT, capture_output=True, text=True)
+    if g.returncode != 0 or not g.stdout:
+        pytest.fail(f"git history: no {name} of commit {LEAK_TWICE['commit']} ({g.stderr.strip() or 'empty'}): "
+                    "the check cannot run")
+    old = rundir / f"{f['stem']}.lib"
+    old.write_text(g.stdout)
+    s = spot(f)
+    ok, msg = judge_power(path_of(f), s["pp"], s["power"])
+    assert ok, f"the current file fails its own power point: {msg}"
+    ok, msg = judge_power(old, s["pp"], s["power"])
+    low = power_lib(old, s["pp"], s["power"])[0] < s["power"]["energy"]
+    print(f"{LEAK_TWICE['commit']}: {'passes' if ok else 'caught'}: {msg}")
+    assert not ok and low, f"the Liberty with the leakage subtracted twice was not caught low: {msg}"

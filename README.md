@@ -248,7 +248,7 @@ in the schematic it is given (a cell alone or a block's CDL) to the same order.
 | cases (`tests/test_cell_cases.py`) | a damaged copy of `tests/cases/CELL/cases.tsv` not failing the gate its row names (drc, lvs, function or margin; or an at-limit copy failing); the planted fault of the statement of work, the delay cell one stage short (`tests/cases/setro_dly2_1/one_stage_short.mag`), fails the margin check |
 | leak (`tests/test_leak.py`) | `leak CELL -mf 1,2,3,4` on each TEL gate with its references at typ 27 C: a printed E, NED or NSD unlike our own numpy recomputation from its raw file (a copy with one cycle's current doubled must fail it); not every pair of consecutive data measured; E of a repeated datum off the independent bench (`tests/bench/leak_indep.py`: its own deck, 1 ps steps, its own integral) by more than 0.5 %, or NED over those data by more than max(0.1 % abs, 3 %); a reference alone giving other figures than beside the cell; `reports/leak_CELL.md` unlike the run; bad input (MF not a number above 0, unknown cell, corner, temperature or netlist, a cell without TEL pairs) not refused with a message, or overwriting a file; no kit not "nokit" |
 | temperature proof (`checks/temperature.py`) | at typ and slow, -40, 27, 125 and 150 C: a margin (t_eval, the delay cell's rising delay from `leak`, minus the largest rail skew: the TEL gates' at MF 4 over every datum, from `leak -mf 4`, or the TEL chain's, t_eval minus its smallest rail gap in `reports/tel_chain.md`, if larger) not above 0, a condition or figure missing, a leak run failing; `reports/temperature.md` unlike a fresh run (0.5 ps); t_eval at typ 27 C and slow 125 C off the Liberty's delay cell `cell_rise` at its load by more than 5 % (CI runs each gate's leak at each condition as a test of its own and builds the proof from their `leak -json` files, `temperature.py --leak-json F ...`, which refuses a run missing or twice) |
-| corner Liberty (`tests/test_corners.py`) | a file of `make corners` missing, extra or without every cell; operating conditions (nom_*, operating_conditions, each cell's note) unlike the file's name; a template, table index or pin limit off `lib/grid.tcl`; one table point per file (its place in the list picks the cell, table and point, so the files together cover every cell and delay or transition table) off the independent bench by more than 1 % (0.5 ps) |
+| corner Liberty (`tests/test_corners.py`) | a file of `make corners` missing, extra or without every cell; operating conditions (nom_*, operating_conditions, each cell's note) unlike the file's name; a template, table index or pin limit off `lib/grid.tcl`; one table point per file (its place in the list picks the cell, table and point, so the files together cover every cell and delay or transition table) off the independent bench by more than 1 % (0.5 ps); one internal energy per file (`rise_power` on even places, `fall_power` on odd, at the same arc and point, so the files cover every cell and both kinds) off the bench's own energy (less the static power of its DC run of the state after the edge over the energy window) by more than the bench's power limit (0.5 % or its power floor at the point's load); damaged: each point's entry halved or just past its limit either way, and the fast 150 C file of commit 1c0ff35 (leakage subtracted twice from the internal energy), read from git history, must fail |
 | unmet list | a goal of a spec (or of `project.tcl`) not met and not in `unmet.tsv`, or listed but met; a cell or item of the statement of work (`cells/plan.tcl`, `project.tcl` `items`) not built and not listed, or listed but built; a row naming nothing the project knows; a `reports/signoff.md` that does not read |
 | sign-off (`scripts/signoff.py`) | this run's table of key figures (a row per cell, a column per gate; a row per item of the statement of work a test proved) unlike the committed `reports/signoff.md` (run lines read apart), or a gate that left no figure for a cell |
 | run lines (`tests/test_runline.py`) | a report (`reports/*.md`, README.md) without a run line naming its command and a commit of this history, one run with uncommitted changes, or a report written by another command than the one that makes it |

@@ -265,8 +265,9 @@ SPLIT = {"test_indep": lambda item, key: f"indep_{key}",
 SPREAD = {("test_margin", "test_condition"): 1, ("test_margin", "test_resolution_at_the_worst_gap"): 0.5,
           ("test_margin", "test_decoder_rails_crossed_fails"): 0.5, ("test_temperature", "test_leak_run"): 0.3}
 # Modules whose tests of one cell share a measurement of that cell (the report
-# bench's fresh run, the leak run): a group per cell, with its minutes.
-PER_CELL = {"test_leak": 3, "test_report": 1}
+# bench's fresh run, the leak run) or are long as a whole (the damaged copies, the
+# function gate): a group per cell, with its minutes (CI's cost records).
+PER_CELL = {"test_leak": 3, "test_report": 1, "test_cell_cases": 1.2, "test_function": 0.6}
 
 # The groups run longest first (make test passes --no-loadscope-reorder, and
 # pytest_configure sets it for every pytest-xdist run, so the workers take them
@@ -274,17 +275,19 @@ PER_CELL = {"test_leak": 3, "test_report": 1}
 # per-corner group by what it has to simulate (timing checks by bisection cost
 # the most, then TEL gates' many arcs), the slow corner first; a module by the
 # minutes it took on 2 workers, rounded; the rest (seconds each) after them.
-MODULE_MINUTES = {"build": 12, "test_cell_cases": 8,
-                  "test_function": 6, "test_drc": 6, "test_views": 3, "test_stages": 2,
+MODULE_MINUTES = {"build": 1, "test_drc": 3, "test_lvs": 1.5, "test_views": 0.5, "test_stages": 0.8,
                   "test_block_spice": 6, "test_block": 4, "test_block_spec": 2, "test_block_gls": 1}
 
 
 def group_minutes(group, cell, corner):
     if cell is None:
         return MODULE_MINUTES.get(group, 0)
+    # measured (CI's cost records): an encoder's or a TEL gate's fresh char and bench
+    # about 2.5 minutes a corner, the others under half a minute; slow (its bench on a
+    # sample) a little below typ
     t = cellspec.tel(cell) or {}
-    base = 30 if cellspec.constraints(cell) else 12 if t.get("inputs") and t.get("outputs") else 3
-    return base * (1.5 if corner == "slow" else 1)
+    base = 2.5 if cellspec.constraints(cell) or (t.get("inputs") and t.get("outputs")) else 0.5
+    return base * (0.85 if corner == "slow" else 1)
 
 
 def pytest_collection_modifyitems(config, items):

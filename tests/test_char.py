@@ -402,15 +402,6 @@ def test_char_into_committed_copy_same_bytes(cell, pex_of, rundir):
         raise AssertionError(f"char {cell} typ into a copy of lib/{name}.lib changed {len(diff)} line(s) "
                              f"(run `make lib` and commit it):\n" + "\n".join(diff[:10]))
     print(f"char {cell} typ into a copy of lib/{name}.lib: byte-identical ({len(b)} bytes)")
-    # damaged: a copy whose other cells differ by one digit stays different (char keeps them)
-    others = [c for c in re.findall(r'^  cell \("(\w+)"\)', a.decode(), re.M) if c != cell]
-    if others:
-        g = cell_group(a.decode(), others[0])
-        m = re.search(r'values \( \\\n\s*"(\d)', g)
-        out.write_text(a.decode().replace(g, g[:m.start(1)] + str((int(m[1]) + 1) % 10) + g[m.end(1):]))
-        setro("char", cell, "-corner", "typ", "-temp", temp, "-netlist", pex_of(cell), "-out", out)
-        assert out.read_bytes() != a, "a copy with another cell one digit off came out equal"
-        print(f"a copy with {others[0]} one digit off: not equal (caught)")
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])

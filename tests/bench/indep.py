@@ -174,6 +174,18 @@ STEP = 1e-12
 STEP_FINE = 0.25e-12
 FINE_RAMP = 50e-12
 FINE_LOAD = 0.05e-12
+# Slow ramps need less: (least ramp, least load, max step) of the fine phases,
+# the first row that a deck's fastest ramp (0-100 %) and its load reach, else
+# STEP. Against 1 ps throughout, over every compared entry of the five cells at
+# typ and slow (largest move as a fraction of its limit): the 2.1 ns ramps at
+# 4 ps from 0.0648 pF on moved delays by at most 0.094 (0.14 ps on 0.73 ns),
+# the rest less; at 2 ps at 0.0234 pF at most 0.075; the 0.55 ns ramps at 2 ps
+# from 0.0648 pF on at most 0.058 (an energy); entries whose decks split anew
+# 0.082; input charges 0.043, capacitances 0.043. At 1 fF the output edge is
+# fast: 2 ps on the 2.1 ns ramps moved an energy by 0.157 of its limit (the
+# encoder's 1.2 fJ CK->Y rise at slow), on the 0.55 ns ramps a transition by
+# 0.11 (xor2, typ): kept at STEP there.
+STEP_SLOW = ((1e-9, FINE_LOAD, 4e-12), (1e-9, 0.01e-12, 2e-12), (0.5e-9, FINE_LOAD, 2e-12))
 RAMP_Q = 1e-12             # ramp times are whole ps (the grid's fastest, 31 ps, exact)
 SETTLE_FRAC = 5e-4         # output within 0.05 % of the rail at the end of a window:
                            # the rest of its swing would fall into the next window
@@ -795,8 +807,11 @@ def _pre_plan(ctx, arc, quiet):
 
 def _step(defs, s, c=0.0):
     """Max time step of a deck holding slew s at load c: STEP_FINE for the
-    fastest ramps at the small loads."""
-    return STEP_FINE if max(_ramps(defs, s)) < FINE_RAMP and c < FINE_LOAD else STEP
+    fastest ramps at the small loads, STEP_SLOW's for the slow ones, else STEP."""
+    r = max(_ramps(defs, s))
+    if r < FINE_RAMP and c < FINE_LOAD:
+        return STEP_FINE
+    return next((st for r0, c0, st in STEP_SLOW if r >= r0 and c >= c0), STEP)
 
 
 def _deck_split(defs, corner, slews, c, pre=False):
@@ -1027,7 +1042,7 @@ def sim_pincap(ctx, pin, side, tag):
     """Input capacitance of a pin without arcs (a constrained pin): one instance
     per grid slew, the pin rising then falling under a vector of the other
     inputs where no output answers it, outputs open; the slews of one time step
-    (_step at no load) share a deck (the slow ramps at STEP, as in the arc
+    (_step at no load) share a deck (each slew at its own step, as in the arc
     decks, not at the fastest's STEP_FINE: the encoder's moved by 0.07 %, for a
     quarter of the time points). Returns its points, each with the input charge
     of both edges and the largest excursion of every output."""

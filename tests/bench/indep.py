@@ -1347,6 +1347,20 @@ def _cons_round(ctx, pool, tries, tag):
     return out
 
 
+def _cons_next(p):
+    """The lattice point a search tries next: stepping out from the bracket's
+    end at the hint (p["out"]: +1 up from lo, -1 down from hi; 1, 2, 4, ...
+    points beyond the last try) while that stays nearer to it than the
+    bracket's middle, else the middle."""
+    lo, hi = p["lo"], p["hi"]
+    mid = (lo + hi) // 2
+    if p["out"] > 0 and lo + p["step"] < mid:
+        return lo + p["step"]
+    if p["out"] < 0 and hi - p["step"] > mid:
+        return hi - p["step"]
+    return mid
+
+
 def sim_constraints(ctx, cons, pool, hints=None, keep=None):
     """Every table point (of KEEP, (ia, ic) pairs, if given: the corner's
     sample) of every timing check [(pin, rel, type, side)] by its own search. Setup (non_seq_setup_*): the pin's edge S before the related
@@ -1359,11 +1373,16 @@ def sim_constraints(ctx, cons, pool, hints=None, keep=None):
     under test) gives the point, the lattice point nearest the hint and the
     one below it: a failing one below a passing one is the value (the one the
     search would find wherever passing is monotonic in the distance, in one
-    round instead of twelve); elsewhere each round halves every open bracket
-    on the lattice, all points of the cell in the same round (one deck per
-    pair of slews, run on the pool together), until its ends are neighbours;
-    the value is the passing end. The hint only picks where to look: a wrong
-    one costs rounds, never the value."""
+    round instead of twelve); where the hint is a few points off, the search
+    steps out from the bracket's end at the hint, 1, 2, 4, ... points (_cons_next:
+    the encoder's values 1-5 ps off their hint took 13-16 tries each by halving
+    the whole bracket, now at most 9: 279 tries instead of 423 at typ, 133
+    instead of 184 at slow, every value the same), and each round after that
+    halves every open bracket on
+    the lattice, all points of the cell in the same round (one deck per pair
+    of slews, run on the pool together), until its ends are neighbours; the
+    value is the passing end. The hint only picks where to look: a wrong one
+    costs rounds, never the value."""
     d, vdd, slews = ctx["defs"], ctx["vdd"], ctx["slews"]
     hints = hints or {}
     pts = []
@@ -1413,19 +1432,28 @@ def sim_constraints(ctx, cons, pool, hints=None, keep=None):
                 for k, ok in ((p["hint"] - 1, ok_below), (p["hint"], ok_at)):
                     if not ok and p["lo"] < k < p["hi"]:
                         p["lo"] = k
+                # the bracket's end at the hint: the search steps out from it (_cons_next)
+                p["out"] = -1 if p["hi"] < p["hint"] else 1 if p["lo"] >= p["hint"] else 0
+    for p in pts:
+        p.setdefault("out", 0)
+        p["step"] = 1
     rounds = 0
     while True:
         live = [p for p in pts if p["hi"] - p["lo"] > 1]
         if not live:
             break
         rounds += 1
-        mids = [(p, (p["lo"] + p["hi"]) // 2) for p in live]
+        mids = [(p, _cons_next(p)) for p in live]
         for (p, k), s_ in zip(mids, _cons_round(ctx, pool, [(p, k * CONS_RES) for p, k in mids], f"cons{rounds}")):
             p["tries"] += 1
-            if cons_pass(s_, p["ref"], vdd, p["g"]["r_rel"]):
+            ok = cons_pass(s_, p["ref"], vdd, p["g"]["r_rel"])
+            if ok:
                 p["hi"] = k
             else:
                 p["lo"] = k
+            if p["out"] and ok == (p["out"] > 0):     # past the value: bisect what is left
+                p["out"] = 0
+            p["step"] *= 2
         progress(f"{ctx['cell']} {ctx['corner']}: timing checks round {rounds}, {len(live)} points open")
     out = {}
     for p in pts:

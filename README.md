@@ -240,7 +240,7 @@ in the schematic it is given (a cell alone or a block's CDL) to the same order.
 | port order (`checks/ports.py`) | a view that carries an order (CDL, LVS and parasitic netlists, Verilog stub and model, committed and regenerated LEF) off the spec's pin order, one view at a time; a view missing or not defining the cell |
 | function (`tests/bench/function.py`) | parasitic netlist at typ and slow sampling differently from the Verilog model in Icarus: a bit pattern for single-rail cells; for TEL cells every datum and every pair of consecutive data (17 cycles: precharge, the datum's rails first and their partners 300 ps later, post-evaluation, all falling), rail levels sampled at the end of precharge, mid-evaluation and the end of post-evaluation, and the output datum decoded from which output rail rose first (by at least 50 ps); a TEL encoder (`clocks`): each value of its data and each pair of consecutive values, set while CK is low, CK and CKD 300 ps apart, the same samples and decoding; a TEL decoder (`state`): each rail order and each pair of orders, Q sampled at the end of precharge (still the last datum), mid-evaluation and the end of post-evaluation, and the precharge orders (each datum with its own rail falling first and with its partner first, 85 ps apart, where Q must hold, and 450 ps apart, where it must turn: the bench's settings, `tests/bench/function.py` says where each comes from); for both, the count of output changes in each cycle must equal the model's |
 | views | a layout of another process accepted; two runs giving other bytes (the second with an environment 50 kB larger: Magic's order follows memory addresses); char into a copy of the committed typ Liberty giving other bytes (one cell); committed LEF not equal to the regenerated one; a LEF off its GDS (`checks/lefcheck.py`: ORIGIN, FOREIGN, SIZE, pins on their net and covering its Metal1.pin shapes, OBS covering the other Metal1, antenna areas); a Liberty value off a fresh `char` by more than 1 % (0.5 ps) (its timing checks hinted by the committed tables, `-hints`: a hint 10 ps off must still land on the committed value); a Liberty not made from the committed layout; specify delays not from the Liberty; a KLayout XOR equal to a kit cell |
-| independent bench (`tests/bench/indep.py`) | any Liberty entry off its own simulation of each arc under the Liberty's own `when` (at typ every point of every delay, transition and power table; at slow a fixed sample, `SAMPLE` beside the bench's constants: both diagonals of every table, 8 of the 16 points, every slew and every load, every arc, `when` and table kind, timing-check tables sampled alike, an entry off it left to the views gate's comparison with a fresh `char`; pin capacitance and its ranges over the simulated points, leakage of each state and the mean), an arc missing or extra, a `when` that does not name every other input once, does not let the input through or lets another output move, `function` unlike the Verilog model in Icarus or the netlist's DC states, timing_sense unlike the function, area unlike the GDS prBoundary, a table index, template or limit unlike `lib/grid.tcl`; a constrained pin with a delay arc, a timing check missing or extra (related pin, type, `when` under which the pin moves an output), any setup or hold table point (of the corner's sample) off the bench's own search (same definition, its own code, a 2 ps step bound, 5 ps where every ramp of the try is 161 ps or slower; the smallest passing distance on a 1 ps lattice, first tried at the Liberty's own point and the one below it, then bisected from the tightest bracket: a wrong Liberty value costs rounds, never the value) by more than max(2 ps, 5 %); a latch's statetable unlike the spec's set and reset or, with `state_function`, unlike the model run as sequences, a one-edge arc with the other edge's tables or the wrong timing_sense, each arc simulated from the state the model names (set up by a forcing vector and a walk), leakage of each held state (reached by a DC walk, its Q read back) |
+| independent bench (`tests/bench/indep.py`) | any Liberty entry off its own simulation of each arc under the Liberty's own `when` (at typ every point of every delay, transition and power table; at slow a fixed sample, `SAMPLE` beside the bench's constants: both diagonals of every table, 8 of the 16 points, every slew and every load, every arc, `when` and table kind, timing-check tables sampled alike, an entry off it left to the views gate's comparison with a fresh `char`; pin capacitance and its ranges over the simulated points, leakage of each state and the mean), an arc missing or extra, a `when` that does not name every other input once, does not let the input through or lets another output move, `function` unlike the Verilog model in Icarus or the netlist's DC states, timing_sense unlike the function, area unlike the GDS prBoundary, a table index, template or limit unlike `lib/grid.tcl`; a constrained pin with a delay arc, a timing check missing or extra (related pin, type, `when` under which the pin moves an output), any setup or hold table point (of the corner's sample) off the bench's own search (same definition, its own code, a 2 ps step bound, 5 ps where every ramp of the try is 161 ps or slower; the smallest passing distance on a 1 ps lattice, first tried at the Liberty's own point and the one below it, then stepped out from there by 1, 2, 4, ... ps until it brackets the boundary, then bisected: a wrong Liberty value costs rounds, never the value) by more than max(2 ps, 5 %); a latch's statetable unlike the spec's set and reset or, with `state_function`, unlike the model run as sequences, a one-edge arc with the other edge's tables or the wrong timing_sense, each arc simulated from the state the model names (set up by a forcing vector and a walk), leakage of each held state (reached by a DC walk, its Q read back) |
 | block (`block/`) | the routed block (generated by `block/gen_block.py`: the TEL path of `chain/tel_chain.v` with the chain's instance names, its clock the block clock, A and B launched by kit flops on the falling edge, Q captured by a kit flop on the rising edge; every cell not in the chain on its own between kit flops; through OpenROAD-flow-scripts at typ and slow, fixed seed) not reaching its final GDS with every instance powered; its DRC (every marker kind) or LVS (read from the report); STA at typ and slow not met through every output pin of every cell, or a slew or capacitance limit broken; an encoder's setup or hold on A missed (timed from STA's derated arrival windows at A and CK against the largest entry of each check's tables: OpenSTA places the falling reference edge of a non-sequential check at time 0, so the TEL path's SDC makes A a false path for OpenSTA, `block/gen_block.py` tel_sdc); a flow setting (SDC, derates, limits, Liberty and RC per corner, the threads every stage ran on) off `block/spec.tcl`, or a timing exception in the flow's SDC other than the TEL path's (the clock stopped at the outputs of the cells it enters, the encoders' A false paths) |
 | block gate-level simulation (`checks/block_gls.py`) | the routed netlist with the SDF OpenSTA writes for it (each spec corner; iverilog with the kit's and our Verilog models) giving another q than the RTL in any cycle of a de Bruijn sequence over the TEL data (every ordered pair of values), the RTL's q unlike the chain's expected Q, an instance of the netlist without its SDF entry or an IOPATH its model has, an SDF error or a warning naming one of our instances; damaged: a TEL gate's rails swapped, the delay cell's delay at 0 in the SDF, an instance renamed, an inverted expectation |
 | block TEL path in ngspice (`checks/block_spice.py`) | the TEL path of the routed block (the chain's instances on their parasitic netlists, every net with its RC from the flow's SPEF, the clock tree's buffers on the kit's netlist) at typ 27 C and slow 125 C: Q unlike the chain's model in any of 17 de Bruijn cycles, rails not settled, or the margin (smallest rail gap at the decoder minus its resolution) not above 0; `reports/block.md` (gap and margin before and after routing, the MF the router made on each rail pair, area, utilization, picture) unlike a fresh run; damaged: the decoder's rails swapped, a rail loaded until the gap closes, the resolution just above the gap |

@@ -6,6 +6,16 @@
 # goals
 #   make_ci_minutes: `make ci` (= make test) on 2 cores, all stages, in minutes,
 #   as reports/ci_time.md records it (scripts/stages.py --times, clean clone).
+#   ci_shared_stage1_core_s, ci_block_stage_core_s: core-seconds of stage 1's
+#   shared tests (those of no cell, and a gate's mechanics shown on the first
+#   cell) and of the whole routed-block stage, from the same record.
+#
+# ci_budget {KIND {max N} ...}: CI's core-seconds of one cell of each kind
+#   (checks/cellspec.py ci_kind), over the cell stages (the block stage is one
+#   figure above): the pytest durations of the tests parametrized by the cell,
+#   each test on one worker (one core). Each cell is a row of the unmet list
+#   while it is over its kind's budget; a cell of no kind has no budget and is
+#   a row too.
 #
 # The cells it asks for are the library's plan, cells/plan.tcl (a project file
 # names no cell: the cells are found under cells/).
@@ -20,6 +30,13 @@
 return {
     goals {
         make_ci_minutes {max 30}
+        ci_shared_stage1_core_s {max 600}
+        ci_block_stage_core_s {max 600}
+    }
+    ci_budget {
+        single_input {max 150}
+        tel {max 360}
+        sequential {max 480}
     }
     items {
         chip {

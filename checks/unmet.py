@@ -25,9 +25,16 @@ Only the figures a cell's goals name are measured:
 - from the typical Liberty: cell_rise_typ_ps, cell_fall_typ_ps,
   rise_fall_skew_pct (single-arc cells) and area_um2 (the cell's LEF SIZE
   while the Liberty lacks the cell, which the row then says).
-The project's own goals (project.tcl, rows "project.NAME"):
-- make_ci_minutes: the wall time of `make test` (every CI stage) recorded in
-  reports/ci_time.md (scripts/stages.py --times, a clean clone on 2 cores).
+The project's own goals (project.tcl, rows "project.NAME"), from reports/ci_time.md
+(scripts/stages.py --times: a full `make test` that passed, a clean clone with 2
+pytest workers, NUM_CORES=2 and 2 cores available; a record of another run is an
+error):
+- make_ci_minutes: the wall time of `make test` (every CI stage);
+- ci_shared_stage1_core_s, ci_block_stage_core_s: core-seconds of stage 1's
+  shared tests and of the routed-block stage (checks/cicost.py);
+- every cell's CI cost, row "CELL.ci_core_s", against project.tcl's ci_budget of
+  its kind (cellspec.ci_kind); a cell the record lacks measures "not measured", a
+  cell of no kind with a budget "no budget for its kind".
 
 What is built is decided from reports/signoff.md, the record of a `make test`
 run that CI compares with a fresh run (scripts/signoff.py):
@@ -56,6 +63,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import cellspec  # noqa: E402
+import cicost  # noqa: E402
 import libcompare  # noqa: E402
 import report  # noqa: E402
 
@@ -237,22 +245,75 @@ def measure(cell, names, lib, reports):
     return out
 
 
+CI_RECORD = "python3 scripts/stages.py --views --times reports/ci_time.md"
+# The run the goals are stated for: 2 workers, NUM_CORES=2, 2 cores.
+CI_CORES = "2 pytest workers with NUM_CORES=2, 2 cores available"
+
+
+def ci_record(reports):
+    """(total seconds, cores text, cost tables of checks/cicost.parse) of the CI time
+    record; missing, unreadable or of a run on other cores is an error."""
+    md = Path(reports) / CI_TIME
+    if not md.is_file():
+        fail("project", f"no {report.show(md)}: record a full `make test` on 2 cores ({CI_RECORD})")
+    text = md.read_text()
+    m = re.search(r"^total: ([0-9.]+) s on (.+)$", text, re.M)
+    if not m:
+        fail("project", f"{report.show(md)} has no 'total: N s on ...' line")
+    if m[2] != CI_CORES:
+        fail("project", f"{report.show(md)} is of a run on {m[2]}; the goals are for {CI_CORES} "
+                        f"(e.g. taskset -c 0,1 env NUM_CORES=2 {CI_RECORD})")
+    try:
+        cost = cicost.parse(text, report.show(md))
+    except cicost.CostError as e:
+        fail("project", str(e))
+    return float(m[1]), m[2], cost
+
+
 def measure_project(names, reports):
     """name -> (measured value, where) of the project's goals (project.tcl)."""
     out = {}
     for name in names:
         if name == "make_ci_minutes":
-            md = Path(reports) / CI_TIME
-            if not md.is_file():
-                fail("project", f"no {report.show(md)} for {name}: record a full `make test` "
-                                "(python3 scripts/stages.py --times reports/ci_time.md)")
-            m = re.search(r"^total: ([0-9.]+) s on (.+)$", md.read_text(), re.M)
-            if not m:
-                fail("project", f"{report.show(md)} has no 'total: N s on ...' line")
-            out[name] = (float(m[1]) / 60, f"{report.show(md)} ({m[2]})")
+            total, cores, _ = ci_record(reports)
+            out[name] = (total / 60, f"{CI_TIME_WHERE} ({cores})")
+        elif name in cicost.SHARED_GOALS.values():
+            part = next(k for k, v in cicost.SHARED_GOALS.items() if v == name)
+            shared = ci_record(reports)[2]["shared"]
+            if part not in shared:
+                fail("project", f"{CI_TIME_WHERE} has no row '{part}' for {name}")
+            out[name] = (shared[part], f"{CI_TIME_WHERE} ({part}, core-seconds on 2 cores)")
         else:
             fail("project", f"no measurement for goal {name}")
     return out
+
+
+CI_TIME_WHERE = f"reports/{CI_TIME}"
+
+
+def ci_rows(reports, project=PROJECT):
+    """Rows (cell, "ci_core_s", goal, measured, met, where) of every cell's CI cost
+    against its kind's budget (project.tcl ci_budget); measured is a number, or
+    "not measured" (the record lacks the cell) or "no budget for its kind"."""
+    budget = cellspec.ci_budget(project)
+    cost = ci_record(reports)[2]["cells"]
+    rows = []
+    for c in cellspec.cells():
+        k = cellspec.ci_kind(c)
+        label = cellspec.CI_KINDS.get(k, "no kind")
+        if k not in budget:
+            why = "a single-rail cell with several inputs" if k is None else f"kind {k}"
+            rows.append((c, "ci_core_s", "a budget for its kind (project.tcl ci_budget)", "no budget for its kind",
+                         False, f"project.tcl ci_budget ({why}; kinds: {', '.join(cellspec.CI_KINDS)})"))
+            continue
+        goal = f"<= {budget[k]['max']:g}"
+        where = f"{CI_TIME_WHERE} ({label}, project.tcl ci_budget {k}; core-seconds on 2 cores)"
+        if c not in cost:
+            rows.append((c, "ci_core_s", goal, "not measured", False, f"{CI_TIME_WHERE} (no row; {label})"))
+            continue
+        v = cost[c][1]
+        rows.append((c, "ci_core_s", goal, v, v <= budget[k]["max"], where))
+    return rows
 
 
 def figures(reports=REPORTS):
@@ -270,6 +331,8 @@ def figures(reports=REPORTS):
             ok = v >= lim.get("min", float("-inf")) and v <= lim.get("max", float("inf"))
             goal = " ".join(f"{'>=' if k == 'min' else '<='} {x:g}" for k, x in lim.items())
             rows.append((cell, name, goal, v, ok, where))
+    if PROJECT.is_file():
+        rows += ci_rows(reports)
     return rows
 
 
@@ -344,7 +407,11 @@ def check(listed, rows, items=()):
             miss.append(f"{key} is met ({v:.4g}, goal {goal}) but listed as unmet")
         if not ok:
             if key not in listed:
-                miss.append(f"{key} is not met ({v:.4g}, goal {goal}) and missing from the list")
+                miss.append(f"{key} is not met ({shown(v)}, goal {goal}) and missing from the list")
+                continue
+            if isinstance(v, str):
+                if listed[key][2] != v:
+                    miss.append(f"{key}: listed as '{listed[key][2]}', measured '{v}'")
                 continue
             try:
                 lv = float(listed[key][2].split()[0])
@@ -368,11 +435,16 @@ def check(listed, rows, items=()):
     return miss
 
 
+def shown(v):
+    """A measured value as the list writes it: a number to 4 digits, a state as it is."""
+    return v if isinstance(v, str) else f"{v:.4g}"
+
+
 def render(rows, items=()):
     lines = [HEADER]
     for cell, name, goal, v, ok, where in rows:
         if not ok:
-            lines.append(f"{cell}.{name}\t{goal}\t{v:.4g}\t{where}")
+            lines.append(f"{cell}.{name}\t{goal}\t{shown(v)}\t{where}")
     lines += [f"{name}\t{goal}\t{got}\t{where}" for name, goal, got, built, where in items if not built]
     return "\n".join(lines) + "\n"
 
@@ -401,7 +473,7 @@ def main():
         print("  " + "  |  ".join(cols))
     print(f"Goals measured: {len(rows)}; met: {sum(r[4] for r in rows)}")
     for cell, name, goal, v, ok, _ in rows:
-        print(f"  {'met  ' if ok else 'UNMET'} {cell}.{name} = {v:.4g} (goal {goal})")
+        print(f"  {'met  ' if ok else 'UNMET'} {cell}.{name} = {shown(v)} (goal {goal})")
     print(f"Cells and items of the statement of work (project.tcl): {len(items)}; built: {sum(r[3] for r in items)}")
     for name, _, got, built, _ in items:
         print(f"  {'built    ' if built else 'NOT BUILT'} {name}" + ("" if built else f" ({got})"))

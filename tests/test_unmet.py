@@ -434,6 +434,102 @@ def test_ci_time_missing_is_a_clear_error(rundir):
     print("reports/ci_time.md without a total, or missing: a clear error")
 
 
+# ------------------------------------------------------------ CI's budgets (project.tcl ci_budget, shared goals)
+
+import cicost  # noqa: E402
+
+KIND_BUDGET = {k: v["max"] for k, v in cellspec.ci_budget(unmet.PROJECT).items()}
+PROJECT_GOALS = cellspec.goals("project", str(unmet.PROJECT))
+
+
+def ci_record(rundir, costs, shared=None, total="1500", cores=None, name="r"):
+    """A reports folder whose ci_time.md is a record of a 2-core run with the given
+    core-seconds per cell ({cell: s}) and shared parts ({part: s}; default: within
+    their goals)."""
+    shared = shared or {p: PROJECT_GOALS[g]["max"] - 1 for p, g in cicost.SHARED_GOALS.items()}
+    t = {"cells": {c: {"drc": s} for c, s in costs.items()},
+         "shared": {int(p.split()[1]): s for p, s in shared.items()}}
+    md = cicost.render(t, {c: cellspec.ci_kind(c) for c in costs}, KIND_BUDGET,
+                       {p: PROJECT_GOALS[g]["max"] for p, g in cicost.SHARED_GOALS.items()})
+    d = rundir / name
+    d.mkdir()
+    (d / unmet.CI_TIME).write_text(f"# CI time\n\ntotal: {total} s on {cores or unmet.CI_CORES}\n\n{md}")
+    return d
+
+
+def under(cell):
+    return KIND_BUDGET[cellspec.ci_kind(cell)] - 0.1
+
+
+KINDED = [c for c in CELLS if cellspec.ci_kind(c) in KIND_BUDGET]
+
+
+@pytest.mark.parametrize("cell", KINDED)
+@pytest.mark.parametrize("delta,met", [(0.1, False), (0.0, True)], ids=["just over", "at budget"])
+def test_ci_budget_one_cell(rundir, cell, delta, met):
+    """One cell just over its kind's budget while every other cell is under it: that
+    cell's row alone is unmet; at its budget exactly it is met."""
+    b = KIND_BUDGET[cellspec.ci_kind(cell)]
+    d = ci_record(rundir, {c: (b + delta if c == cell else under(c)) for c in KINDED})
+    rows = {r[0]: r for r in unmet.ci_rows(d)}
+    assert rows[cell][3] == pytest.approx(b + delta) and rows[cell][4] is met, rows[cell]
+    assert all(r[4] for c, r in rows.items() if c != cell), rows
+    listed = {} if met else {f"{cell}.ci_core_s": [f"{cell}.ci_core_s", f"<= {b:g}", f"{b + delta:.4g}", "x"]}
+    assert not unmet.check(listed, list(rows.values()))
+    assert unmet.check({} if not met else {f"{cell}.ci_core_s": ["k", "g", f"{b:.4g}", "x"]}, list(rows.values()))
+    print(f"{cell} at {b + delta:g} core-s against {b:g}: {'met' if met else 'a row of the list'}, the others met")
+
+
+def test_ci_budget_cell_not_in_record(rundir):
+    d = ci_record(rundir, {c: under(c) for c in KINDED[1:]})
+    rows = {r[0]: r for r in unmet.ci_rows(d)}
+    assert rows[KINDED[0]][3] == "not measured" and not rows[KINDED[0]][4], rows[KINDED[0]]
+    key = f"{KINDED[0]}.ci_core_s"
+    assert not unmet.check({key: [key, rows[KINDED[0]][2], "not measured", "x"]}, list(rows.values()))
+    assert unmet.check({key: [key, rows[KINDED[0]][2], "12", "x"]}, list(rows.values()))
+    assert "not measured" in unmet.render(list(rows.values()))
+
+
+def test_ci_budget_cell_of_no_kind(rundir, monkeypatch):
+    d = ci_record(rundir, {c: under(c) for c in KINDED})
+    real = cellspec.ci_kind
+    monkeypatch.setattr(cellspec, "ci_kind", lambda c, path=None: None if c == KINDED[0] else real(c, path))
+    rows = {r[0]: r for r in unmet.ci_rows(d)}
+    assert rows[KINDED[0]][3] == "no budget for its kind" and not rows[KINDED[0]][4], rows[KINDED[0]]
+    assert all(r[4] for c, r in rows.items() if c != KINDED[0])
+
+
+@pytest.mark.parametrize("part", list(cicost.SHARED_GOALS))
+@pytest.mark.parametrize("delta,met", [(0.1, False), (0.0, True)], ids=["just over", "at goal"])
+def test_ci_shared_goals(rundir, part, delta, met):
+    """The shared part just over its goal is not met while the other is; at its goal it is."""
+    goal = {p: PROJECT_GOALS[g]["max"] for p, g in cicost.SHARED_GOALS.items()}
+    shared = {p: (g + delta if p == part else g - 1) for p, g in goal.items()}
+    d = ci_record(rundir, {c: under(c) for c in KINDED}, shared=shared)
+    got = unmet.measure_project(list(cicost.SHARED_GOALS.values()), d)
+    for p, g in cicost.SHARED_GOALS.items():
+        v = got[g][0]
+        assert v == pytest.approx(shared[p])
+        assert (v <= goal[p]) is (met if p == part else True), (p, v)
+
+
+@pytest.mark.parametrize("damage,msg", [
+    (lambda t: t.replace(unmet.CI_CORES, "8 pytest workers with NUM_CORES=8, 8 cores available"), "the goals are for"),
+    (lambda t: t.replace(unmet.CI_CORES, "2 pytest workers with NUM_CORES=2, 8 cores available"), "the goals are for"),
+    (lambda t: t.replace(cicost.HEAD, "## Cost"), "no '## Core-seconds' section"),
+    (lambda t: t.replace("| stage 1 shared tests |", "| stage one |"), "no row 'stage 1 shared tests'")],
+    ids=["8 cores", "2 workers on 8 cores", "no cost section", "shared row missing"])
+def test_ci_record_of_another_run_is_an_error(rundir, damage, msg):
+    d = ci_record(rundir, {c: under(c) for c in KINDED})
+    f = d / unmet.CI_TIME
+    bad = damage(f.read_text())
+    assert bad != f.read_text()
+    f.write_text(bad)
+    with pytest.raises(SystemExit, match=msg):
+        unmet.measure_project(list(PROJECT_GOALS), d)
+        unmet.ci_rows(d)
+
+
 # ------------------------------------------------------------ the statement of work (cells/plan.tcl, project.tcl items)
 
 SOW_CELLS, SOW_ITEMS = cellspec.statement_of_work(unmet.PROJECT)

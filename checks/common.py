@@ -22,6 +22,18 @@ def die(tool, msg, code=2):
     sys.exit(code)
 
 
+def read_json(path, option, error):
+    """The JSON of a file a gate was given by OPTION; one that cannot be read or is not
+    JSON raises ERROR (the gate's bad-input error) naming the option and the file."""
+    import json
+    try:
+        return json.loads(Path(path).read_text())
+    except OSError as e:
+        raise error(f"{option} {path}: cannot read it: {e.strerror}")
+    except ValueError as e:
+        raise error(f"{option} {path}: not JSON ({e})")
+
+
 def kit_root():
     """$PDK_ROOT/ihp-sg13g2, or GateError with "nokit"."""
     pdk = os.environ.get("PDK_ROOT", "")

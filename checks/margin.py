@@ -86,7 +86,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cellspec  # noqa: E402
 import runline  # noqa: E402
-from common import GateError, fresh_run_dir, kit_root  # noqa: E402
+from common import GateError, fresh_run_dir, kit_root, read_json  # noqa: E402
 from waves import crossing, read_wrdata, value_at  # noqa: E402
 
 TOOL = "margin"
@@ -946,12 +946,7 @@ def from_json(files, inputs, conds, expected):
     conds exactly once, no other. BadInput otherwise."""
     got, where = {}, {}
     for f in files:
-        try:
-            d = json.loads(Path(f).read_text())
-        except OSError as e:
-            raise BadInput(f"--from-json {f}: cannot read it: {e.strerror}")
-        except ValueError as e:
-            raise BadInput(f"--from-json {f}: not JSON ({e})")
+        d = read_json(f, "--from-json", BadInput)
         if not isinstance(d, dict) or not isinstance(d.get("conditions"), list) or not isinstance(d.get("inputs"), dict):
             raise BadInput(f"--from-json {f}: not a --json result (no conditions and inputs)")
         if d["inputs"] != inputs:

@@ -53,7 +53,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cellspec  # noqa: E402
 import runline  # noqa: E402
 import margin  # noqa: E402
-from common import GateError, fresh_run_dir, kit_root  # noqa: E402
+from common import GateError, fresh_run_dir, kit_root, read_json  # noqa: E402
 
 TOOL = "temperature"
 CORNERS = ("typ", "slow")
@@ -153,12 +153,7 @@ def from_leak_json(files, cells):
     condition of the proof, each of ours at MF 4 only. BadInput otherwise."""
     got, where = {}, {}
     for f in files:
-        try:
-            lk = json.loads(Path(f).read_text())
-        except OSError as e:
-            raise BadInput(f"--leak-json {f}: cannot read it: {e.strerror}")
-        except ValueError as e:
-            raise BadInput(f"--leak-json {f}: not JSON ({e})")
+        lk = read_json(f, "--leak-json", BadInput)
         if not isinstance(lk, dict) or not isinstance(lk.get("copies"), dict) \
                 or not all(isinstance(c, dict) for c in lk["copies"].values()):
             raise BadInput(f"--leak-json {f}: not a leak -json result (no copies)")

@@ -153,6 +153,39 @@ def making_now(lock):
     return False
 
 
+def unit_tag(*key):
+    """A unit's name in ids and folders: its key's parts joined, a minus sign as m."""
+    return "_".join(str(x).replace("-", "m") for x in key)
+
+
+def shared_units(folder, make):
+    """Long serial work split into units the workers share: get(*key) is make(dir, *key)'s
+    JSON-able outcome, made once per test run by the first test that needs it, under a
+    lock of its own in RUN_SHARED/folder (once_per_run; once per session outside xdist);
+    get.all(keys) every outcome, the ones no other worker is making now first (from the
+    end of the list: the unit tests go from its start), then those, waiting for them."""
+    base, made = RUN_SHARED / folder, {}
+
+    def get(*key):
+        k = unit_tag(*key)
+        if k not in made:
+            made[k] = once_per_run(base / f"{k}.lock", base / f"{k}.done.json", lambda: make(base / k, *key))
+        return made[k]
+
+    def all_of(keys):
+        busy = []
+        for k in reversed(keys):
+            if making_now(base / f"{unit_tag(*k)}.lock"):
+                busy.append(k)
+            else:
+                get(*k)
+        for k in busy:
+            get(*k)
+        return [get(*k) for k in keys]
+    get.all = all_of
+    return get
+
+
 @pytest.fixture(scope="session")
 def block_run():
     """The block (block/) run once per test run (once_per_run: the workers

@@ -20,7 +20,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT, RUN, RUN_SHARED, making_now, once_per_run
+from conftest import ROOT, RUN, shared_units, unit_tag
 
 sys.path.insert(0, str(ROOT / "checks"))
 import margin  # noqa: E402
@@ -62,49 +62,24 @@ def netlists(pex_of):
     return netlist_args(pex_of)
 
 
-def tag(corner, temp):
-    return f"{corner}_{str(temp).replace('-', 'm')}"
-
-
 @pytest.fixture(scope="session")
 def condition(pex_of):
     """condition(corner, temp): {"rc", "out", "json"} of margin.py on that condition alone
-    (--jobs 1), made once per test run by the first test that needs it, under its own
-    lock, in the folder the workers share (once_per_run); once per session outside xdist."""
-    made = {}
-
-    def get(corner, temp):
-        k = tag(corner, temp)
-        if k not in made:
-            d = RUN_SHARED / "margin" / k
-
-            def make():
-                shutil.rmtree(d, ignore_errors=True)
-                d.mkdir(parents=True)
-                p = run([*netlist_args(pex_of), "--corner", corner, "--temp", temp, "--jobs", 1,
-                         "--rundir", d / "run", "--json", d / "margin.json"])
-                return {"rc": p.returncode, "out": p.out, "json": str(d / "margin.json")}
-            made[k] = once_per_run(RUN_SHARED / "margin" / f"{k}.lock", RUN_SHARED / "margin" / f"{k}.done.json", make)
-        return made[k]
-    get.lock = lambda corner, temp: RUN_SHARED / "margin" / f"{tag(corner, temp)}.lock"
-    return get
+    (--jobs 1), a unit the workers share (conftest shared_units)."""
+    def make(d, corner, temp):
+        shutil.rmtree(d, ignore_errors=True)
+        d.mkdir(parents=True)
+        p = run([*netlist_args(pex_of), "--corner", corner, "--temp", temp, "--jobs", 1,
+                 "--rundir", d / "run", "--json", d / "margin.json"])
+        return {"rc": p.returncode, "out": p.out, "json": str(d / "margin.json")}
+    return shared_units("margin", make)
 
 
 def all_conditions(condition):
-    """Every condition's result, the ones no other worker is making now first (from the end
-    of the list: the condition tests go from its start), then those, waiting for them."""
-    later = []
-    for c, t in reversed(CONDITIONS):
-        if making_now(condition.lock(c, t)):
-            later.append((c, t))
-        else:
-            condition(c, t)
-    for c, t in later:
-        condition(c, t)
-    return {(c, t): condition(c, t) for c, t in CONDITIONS}
+    return dict(zip(CONDITIONS, condition.all(CONDITIONS)))
 
 
-@pytest.mark.parametrize("corner,temp", CONDITIONS, ids=[tag(c, t) for c, t in CONDITIONS])
+@pytest.mark.parametrize("corner,temp", CONDITIONS, ids=[unit_tag(c, t) for c, t in CONDITIONS])
 def test_condition(condition, corner, temp):
     """One condition of the check passes on its own: margin > 0, Q right and rails settled in
     every cycle (the verdict over all of them: test_margin_passes)."""

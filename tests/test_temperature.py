@@ -18,7 +18,7 @@ import xml.etree.ElementTree as ET
 
 import pytest
 
-from conftest import ROOT, RUN, RUN_SHARED, making_now, once_per_run
+from conftest import ROOT, RUN, shared_units, unit_tag
 from signoff import record_item
 
 sys.path.insert(0, str(ROOT / "checks"))
@@ -47,53 +47,23 @@ def run(args, env=None):
 RUNS = [(cell, c, t) for c, t in temperature.CONDITIONS for cell in temperature.tel_gates()]
 
 
-def tag(cell, corner, temp):
-    return f"{cell}_{corner}_{str(temp).replace('-', 'm')}"
-
-
 @pytest.fixture(scope="session")
 def leak_run(views_of):
     """leak_run(cell, corner, temp): {"json", "error"} of the proof's leak run of that gate and
     condition (temperature.run_leak, on this session's views of the gate and the chain's
-    cells, not build/views, which another test may change for a moment), made once per
-    test run by the first test that needs it, in the folder the workers share
-    (once_per_run); once per session outside xdist."""
-    made = {}
-
-    def get(cell, corner, temp):
-        k = tag(cell, corner, temp)
-        if k not in made:
-            d = RUN_SHARED / "temperature" / k
-
-            def make():
-                shutil.rmtree(d, ignore_errors=True)
-                d.mkdir(parents=True)
-                for c in {cell} | set(margin.roles(margin.parse_chain(ROOT / "chain" / "tel_chain.v"))["cells"]):
-                    views_of(c)
-                r = temperature.run_leak(cell, corner, temp, d, RUN / "views")
-                return {"json": str(temperature.leak_files(d, cell, corner, temp)["json"]), "error": r.get("error")}
-            made[k] = once_per_run(RUN_SHARED / "temperature" / f"{k}.lock",
-                                   RUN_SHARED / "temperature" / f"{k}.done.json", make)
-        return made[k]
-    get.lock = lambda *run: RUN_SHARED / "temperature" / f"{tag(*run)}.lock"
-    return get
+    cells, not build/views, which another test may change for a moment), a unit the
+    workers share (conftest shared_units)."""
+    def make(d, cell, corner, temp):
+        shutil.rmtree(d, ignore_errors=True)
+        d.mkdir(parents=True)
+        for c in {cell} | set(margin.roles(margin.parse_chain(ROOT / "chain" / "tel_chain.v"))["cells"]):
+            views_of(c)
+        r = temperature.run_leak(cell, corner, temp, d, RUN / "views")
+        return {"json": str(temperature.leak_files(d, cell, corner, temp)["json"]), "error": r.get("error")}
+    return shared_units("temperature", make)
 
 
-def all_runs(leak_run):
-    """Every run's result, the ones no other worker is making now first (from the end of the
-    list: the run tests go from its start), then those, waiting for them."""
-    later = []
-    for r in reversed(RUNS):
-        if making_now(leak_run.lock(*r)):
-            later.append(r)
-        else:
-            leak_run(*r)
-    for r in later:
-        leak_run(*r)
-    return [leak_run(*r) for r in RUNS]
-
-
-@pytest.mark.parametrize("cell,corner,temp", RUNS, ids=[tag(*r) for r in RUNS])
+@pytest.mark.parametrize("cell,corner,temp", RUNS, ids=[unit_tag(*r) for r in RUNS])
 def test_leak_run(leak_run, cell, corner, temp):
     """One leak run of the proof gives its figures, the gate's own rail skew below t_eval (the
     proof over every run, with the chain's skew: test_margins_positive)."""
@@ -108,7 +78,7 @@ def test_leak_run(leak_run, cell, corner, temp):
 def full(leak_run):
     """The whole proof once: (process, JSON, fresh report text), in this test's own run
     folder: temperature.py on every leak run's JSON (--leak-json)."""
-    files = [x for r in all_runs(leak_run) for x in ("--leak-json", r["json"])]
+    files = [x for r in leak_run.all(RUNS) for x in ("--leak-json", r["json"])]
     d = RUN / "temperature_full"
     shutil.rmtree(d, ignore_errors=True)
     d.mkdir(parents=True)
@@ -350,7 +320,7 @@ def test_leak_json(rundir, case):
     with its figures, or fails with one line (exit 2) and writes no report (leak faked)."""
     files = []
     for cell, c, t in RUNS:
-        f = rundir / f"{tag(cell, c, t)}.json"
+        f = rundir / f"{unit_tag(cell, c, t)}.json"
         f.write_text(json.dumps(fake_leak(1000.0)(cell, c, t, None)))
         files.append(f)
     first = json.loads(files[0].read_text())

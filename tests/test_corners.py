@@ -575,12 +575,8 @@ class Bench:
         walks for a state cell), keyed as its measure() keys them."""
         if self.static is None:
             ctx = {**self.ctx, "corner": self.label, "leak_template": (BENCH / "indep_leak.sp").read_text()}
-            ins = self.truth["inputs"]
-            if indep.is_state(self.truth):
-                _, states = indep.sim_dc_walk(ctx, self.truth)
-                self.static = {indep._dc_key(st["in"], st["out"], ins): st["power"] for st in states}
-            else:
-                self.static = {indep._state_key(st["in"], ins): st["power"] for st in indep.sim_dc(ctx)}
+            dc = indep.sim_dc_walk(ctx, self.truth)[1] if indep.is_state(self.truth) else indep.sim_dc(ctx)
+            self.static = indep.static_powers(self.truth, dc)
         return self.static
 
     def energy(self, p):
@@ -589,13 +585,8 @@ class Bench:
         share) less the static power of the state after the edge over the window."""
         res = self.point(p)
         e = self._edge(p, res, "rise" if p["kind"] == "rise_power" else "fall")
-        ins = self.truth["inputs"]
-        bits = {**self.arc(p)["side"], p["in"]: e["state"]}
-        state = (indep._dc_key(bits, e["after"], ins) if indep.is_state(self.truth)
-                 else indep._state_key(bits, ins))
-        static = self.dc()
-        assert state in static, f"{self.path.name}: {p['arc']}: the state after its edge ({state}) is no DC state"
-        return {"energy": e["energy"] - static[state] * e["window"], "sense": res["sense"], "vdd": self.vdd}
+        energy = indep.internal_energy(self.truth, self.dc(), self.arc(p), e, f"{self.path.name}: {p['arc']}")
+        return {"energy": energy, "sense": res["sense"], "vdd": self.vdd}
 
 
 @pytest.fixture(scope="session")
@@ -622,21 +613,16 @@ def spot(root, pex_of, kit):
     return get
 
 
+@pytest.mark.parametrize("kind", ["timing", "power"])
 @pytest.mark.parametrize("f", PARAMS)
-def test_corner_spot(f, spot):
+def test_corner_spot(f, kind, spot):
+    """The file's timing pick against the bench's value (1 % or 0.5 ps); its power pick's
+    internal energy against the bench's, within the bench's power limit."""
     s = spot(f)
-    ok, msg = judge(path_of(f), s["p"], s["sim"])
+    path = path_of(f)
+    ok, msg = judge(path, s["p"], s["sim"]) if kind == "timing" else judge_power(path, s["pp"], s["power"])
     print(("PASS " if ok else "FAIL ") + msg)
-    assert ok, "Liberty point off the independent bench: " + msg
-
-
-@pytest.mark.parametrize("f", PARAMS)
-def test_corner_power(f, spot):
-    """The internal energy at the file's power pick against the bench's, within the bench's power limit."""
-    s = spot(f)
-    ok, msg = judge_power(path_of(f), s["pp"], s["power"])
-    print(("PASS " if ok else "FAIL ") + msg)
-    assert ok, "Liberty internal power off the independent bench: " + msg
+    assert ok, f"Liberty {'point' if kind == 'timing' else 'internal power'} off the independent bench: " + msg
 
 
 def _set_entry(path, p, value, out):
@@ -710,7 +696,7 @@ LEAK_PARAM = [pytest.param(_LT[0], id=_LT[0]["stem"], marks=pytest.mark.xdist_gr
 def test_corner_power_leakage_twice(f, spot, rundir):
     """The fast 150 C file of the commit whose char subtracted the leakage
     twice fails the power point of that file (the same pick and bench energy
-    as test_corner_power), low. The rotation's pick there lands on an entry
+    as test_corner_spot's power pick), low. The rotation's pick there lands on an entry
     the bug moved by about 4 limits (a fall energy at the largest slew and
     the second load); some entries of the smallest load it moved by under one."""
     assert f is not None, (f"tcl/common.tcl has no {LEAK_TWICE['corner']} corner at {LEAK_TWICE['temp']:g} C: "

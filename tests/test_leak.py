@@ -14,6 +14,7 @@ MF 1 to 4, on this session's views:
   netlist, a cell without TEL pairs) fails with a clear message and leaves an
   existing raw file and report as they were; no kit is "nokit".
 """
+import functools
 import os
 import re
 import shutil
@@ -151,18 +152,15 @@ def views(views_of, kit_views_of):
 def runs(views):
     """runs(cell): leak CELL -mf 1,2,3,4 (typ 27 C, with its references), run by the first
     test of that cell that needs it (so its time is the cell's), once per module."""
-    made = {}
-
+    @functools.cache
     def get(c):
-        if c not in made:
-            d = RUN / "leak" / c
-            shutil.rmtree(d, ignore_errors=True)
-            d.mkdir(parents=True)
-            p = setro("leak", c, "-mf", MFS, "-views", views(c), "-raw", d / "leak.raw",
-                      "-report", d / f"leak_{c}.md", "-json", d / "leak.json")
-            print(p.stdout)
-            made[c] = {"dir": d, "out": p.stdout, "printed": parse_printed(p.stdout)}
-        return made[c]
+        d = RUN / "leak" / c
+        shutil.rmtree(d, ignore_errors=True)
+        d.mkdir(parents=True)
+        p = setro("leak", c, "-mf", MFS, "-views", views(c), "-raw", d / "leak.raw",
+                  "-report", d / f"leak_{c}.md", "-json", d / "leak.json")
+        print(p.stdout)
+        return {"dir": d, "out": p.stdout, "printed": parse_printed(p.stdout)}
     return get
 
 

@@ -4,6 +4,7 @@ folder), ours in line with our Liberty, the kit Liberty column equal to the kit
 Liberty's first point, ratios and maxima equal to the rows they come from, the
 kit columns the extracted kit cells and not the kit's unextracted netlist;
 damaged copies must fail."""
+import functools
 import json
 import os
 import re
@@ -51,22 +52,19 @@ def kit_views(kit_views_of):
 def fresh(pex_of, kit_views):
     """fresh(cell): (parsed report, measurement dict, report text) of the bench run again on this
     session's views of the cell and its kit cells."""
-    made = {}
-
+    @functools.cache
     def get(cell):
-        if cell not in made:
-            d = RUN / "report_fresh" / cell
-            shutil.rmtree(d, ignore_errors=True)
-            d.mkdir(parents=True)
-            p = subprocess.run([sys.executable, str(ROOT / "scripts" / "report.py"), cell, "--out", str(d / "r.md"),
-                                "--rundir", str(d / "run"), "--json", str(d / "r.json"),
-                                "--netlist", str(pex_of(cell)), "--kit-views", str(kit_views(cell))],
-                               capture_output=True, text=True)
-            assert p.returncode == 0, p.stdout + p.stderr
-            m = json.loads((d / "r.json").read_text())
-            print(f"report bench of {cell}: " + ", ".join(f"{c} {s:.1f} s" for c, s in m["seconds"].items()))
-            made[cell] = (report.parse((d / "r.md").read_text()), m, (d / "r.md").read_text())
-        return made[cell]
+        d = RUN / "report_fresh" / cell
+        shutil.rmtree(d, ignore_errors=True)
+        d.mkdir(parents=True)
+        p = subprocess.run([sys.executable, str(ROOT / "scripts" / "report.py"), cell, "--out", str(d / "r.md"),
+                            "--rundir", str(d / "run"), "--json", str(d / "r.json"),
+                            "--netlist", str(pex_of(cell)), "--kit-views", str(kit_views(cell))],
+                           capture_output=True, text=True)
+        assert p.returncode == 0, p.stdout + p.stderr
+        m = json.loads((d / "r.json").read_text())
+        print(f"report bench of {cell}: " + ", ".join(f"{c} {s:.1f} s" for c, s in m["seconds"].items()))
+        return report.parse((d / "r.md").read_text()), m, (d / "r.md").read_text()
     return get
 
 

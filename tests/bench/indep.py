@@ -1501,6 +1501,26 @@ class _Pool:
             th.join()
 
 
+def static_powers(truth, dc):
+    """{DC state key: static power} of the DC run's states (a state cell's keyed by its
+    inputs and held outputs)."""
+    ins = truth["inputs"]
+    if is_state(truth):
+        return {_dc_key(st["in"], st["out"], ins): st["power"] for st in dc}
+    return {_state_key(st["in"], ins): st["power"] for st in dc}
+
+
+def internal_energy(truth, static, arc, e, what):
+    """An edge's internal energy (sim_group's edge e of arc): its supply energy over the
+    energy window less the static power of the state after the edge over the window."""
+    ins = truth["inputs"]
+    bits = {**arc["side"], arc["in"]: e["state"]}
+    state = _dc_key(bits, e["after"], ins) if is_state(truth) else _state_key(bits, ins)
+    if state not in static:
+        raise BenchError(f"{what}: the state after it ({state}) is no DC state")
+    return e["energy"] - static[state] * e["window"]
+
+
 def measure(netlist, cell, corner, view, rundir, grid, model, gds=None, jobs=2, spec=None):
     """Simulate every grid point of the corner's sample (sample()) of every arc
     the Liberty states (under its own `when`), every DC state, the capacitance
@@ -1607,10 +1627,7 @@ def measure(netlist, cell, corner, view, rundir, grid, model, gds=None, jobs=2, 
     finally:
         pool.close()
     walks, dc = dcr if is_state(truth) else (None, dcr)
-    if is_state(truth):
-        static = {_dc_key(st["in"], st["out"], ins): st["power"] for st in dc}
-    else:
-        static = {_state_key(st["in"], ins): st["power"] for st in dc}
+    static = static_powers(truth, dc)
     out_arcs = []
     for key, a in sorted(arcs.items()):
         pts = sorted(points[key], key=lambda p: (p["i"], p["j"]))
@@ -1618,12 +1635,9 @@ def measure(netlist, cell, corner, view, rundir, grid, model, gds=None, jobs=2, 
             for edge in ("rise", "fall"):
                 if edge in p:
                     e = p[edge]
-                    bits = {**a["side"], a["in"]: e.pop("state")}
-                    after = e.pop("after")
-                    state = _dc_key(bits, after, ins) if is_state(truth) else _state_key(bits, ins)
-                    if state not in static:
-                        raise BenchError(f"arc {key}: the state after its {edge} edge ({state}) is no DC state")
-                    e["energy"] -= static[state] * e.pop("window")
+                    e["energy"] = internal_energy(truth, static, a, e, f"arc {key}: its {edge} edge")
+                    for k in ("state", "after", "window"):
+                        e.pop(k)
         out_arcs.append({**a, "points": pts})
     h = hashlib.sha256(Path(netlist).read_bytes()).hexdigest()[:16]
     caps = {pin: {"side": quiet[pin], "points": fcap[pin].result()} for pin in constrained}

@@ -1007,16 +1007,15 @@ def main(argv=None):
         except GateError as e:
             print(f"{TOOL}: error: {e}", file=sys.stderr)
             return 2
-        print(f"{TOOL}: chain {chain['module']} ({len(chain['insts'])} instances), {len(data)} cycles of "
-              f"{PERIOD} ps, {len(conds)} condition{'s' if len(conds) != 1 else ''} from {len(a.from_json)} "
-              "--json file" + ("s" if len(a.from_json) != 1 else ""), flush=True)
+    source = (f" from {len(a.from_json)} --json file{'s' if len(a.from_json) != 1 else ''}" if a.from_json
+              else f", {min(jobs, len(conds))} at once")
+    print(f"{TOOL}: chain {chain['module']} ({len(chain['insts'])} instances), {len(data)} cycles of "
+          f"{PERIOD} ps, {len(conds)} condition{'s' if len(conds) != 1 else ''}{source}", flush=True)
+    if a.from_json:
         for k in conds:
             results[k] = got[k]
             done(got[k], " from --json")
     else:
-        print(f"{TOOL}: chain {chain['module']} ({len(chain['insts'])} instances), {len(data)} cycles of "
-              f"{PERIOD} ps, {len(conds)} condition{'s' if len(conds) != 1 else ''}, {min(jobs, len(conds))} at once",
-              flush=True)
         with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as ex:
             futs = {ex.submit(run_condition, (cfg, c, t)): (c, t) for c, t in conds}
             for f in concurrent.futures.as_completed(futs):

@@ -562,11 +562,9 @@ def main(argv=None):
         except GateError as e:
             print(f"{TOOL}: error: {e}", file=sys.stderr)
             return 2
-        print(f"{TOOL}: {len(cells)} TEL gates ({', '.join(cells)}) x {len(CONDITIONS)} conditions = {n} leak runs "
-              f"at MF {MF}, from {len(a.leak_json)} leak -json files; run folder {rundir}", flush=True)
-    else:
-        print(f"{TOOL}: {len(cells)} TEL gates ({', '.join(cells)}) x {len(CONDITIONS)} conditions = {n} leak runs "
-              f"at MF {MF}, {min(jobs, n)} at once; run folder {rundir}", flush=True)
+    source = f"from {len(a.leak_json)} leak -json files" if a.leak_json else f"{min(jobs, n)} at once"
+    print(f"{TOOL}: {len(cells)} TEL gates ({', '.join(cells)}) x {len(CONDITIONS)} conditions = {n} leak runs "
+          f"at MF {MF}, {source}; run folder {rundir}", flush=True)
     lock = threading.Lock()
 
     def one(i, job):

@@ -260,8 +260,8 @@ def main(argv=None):
     if a.times:
         full = all(r[1] == "passed" for r in rows) and not extra
         if not full:
-            print(f"stages: --times: not written: only a full run (every stage, the sign-off, no --pytest-args) "
-                  f"is a CI time")
+            print("stages: --times: not written: only a full run (every stage, the sign-off, no --pytest-args) "
+                  "is a CI time")
         elif cost_md is None:
             print(f"stages: --times: not written: the cost per cell did not tally ({cost_err})")
             return 1

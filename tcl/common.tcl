@@ -128,8 +128,8 @@ proc setro::write_atomic {path text {mode w}} {
 # Runs BODY (a script, in the caller's frame) holding PATH.lock: several runs
 # may write one file at once (make lib's char jobs merge their cells into one
 # Liberty), each reading what the others wrote before. A lock whose holder no
-# longer runs is taken over; waiting is bounded by a count of tries.
-proc setro::with_lock {path body} {
+# longer runs is taken over; waiting is bounded by a count of tries (of 0.1 s).
+proc setro::with_lock {path body {most 6000}} {
     set lock $path.lock
     set tries 0
     while {[catch {open $lock {WRONLY CREAT EXCL}} f]} {
@@ -139,7 +139,7 @@ proc setro::with_lock {path body} {
             file delete -force $lock
             continue
         }
-        if {[incr tries] > 6000} {
+        if {[incr tries] > $most} {
             setro::die "[setro::relpath $path] stays locked by process '$holder' ([setro::relpath $lock]); not written"
         }
         after 100

@@ -404,6 +404,37 @@ def test_char_into_committed_copy_same_bytes(cell, pex_of, rundir):
     print(f"char {cell} typ into a copy of lib/{name}.lib: byte-identical ({len(b)} bytes)")
 
 
+def lock_script(rundir, body, most=6000):
+    f = rundir / f"lock{len(list(rundir.glob('lock*.tcl')))}.tcl"
+    f.write_text(f"source {{{ROOT / 'tcl' / 'common.tcl'}}}\n"
+                 f"setro::with_lock {{{rundir / 'lib'}}} {{{body}}} {most}\n")
+    return ["tclsh", str(f)]
+
+
+def test_lock_of_an_output(rundir):
+    """char's -out lock (tcl/common.tcl with_lock), as make lib's jobs meet it: two writers
+    at once each read what the other wrote before (both lines land); a lock left by a
+    process that no longer runs is taken over; one held by a running process is waited
+    for, and past the count of tries is an error that writes nothing."""
+    lib = rundir / "lib"
+    lib.write_text("")
+    add = ("set f [open {%s} r]; set t [read $f]; close $f; after 300; "
+           "set f [open {%s} w]; puts $f [string trim \"$t %%s\"]; close $f" % (lib, lib))
+    ps = [subprocess.Popen(lock_script(rundir, add % w)) for w in ("one", "two")]
+    assert [p.wait() for p in ps] == [0, 0]
+    assert sorted(lib.read_text().split()) == ["one", "two"], lib.read_text()
+    assert not (rundir / "lib.lock").exists()
+    gone = subprocess.Popen(["true"])
+    gone.wait()
+    (rundir / "lib.lock").write_text(str(gone.pid))
+    p = subprocess.run(lock_script(rundir, add % "three", most=3), capture_output=True, text=True)
+    assert p.returncode == 0 and "three" in lib.read_text(), p.stderr
+    (rundir / "lib.lock").write_text(str(os.getpid()))      # this test runs: a live holder
+    p = subprocess.run(lock_script(rundir, add % "four", most=3), capture_output=True, text=True)
+    assert p.returncode != 0 and "stays locked" in p.stderr and "four" not in lib.read_text(), p.stderr
+    print("two writers at once: both lines; a dead holder's lock taken over; a live one's: an error, nothing written")
+
+
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 @pytest.mark.parametrize("cell", CELLS)
 def test_arcs_by_rule(cell, corner):

@@ -44,6 +44,16 @@ run that CI compares with a fresh run (scripts/signoff.py):
   "not signed off: GATE, ..." (the gates missing);
 - an item of project.tcl is built when the sign-off's item table holds its row
   (recorded by the test project.tcl names as its gate); otherwise "absent".
+Every listed miss of tests/misses.tsv is a row "miss:TEST" (goal "passes",
+measured "fails: listed miss"): a test that fails because its gate has a hole,
+kept in until the gate is mended (tests/conftest.py runs it as a strict xfail, so
+CI fails once it passes and the row must go). A row naming a test file or
+function that does not exist, or without its gate and hole, is an error.
+
+Every figure of tests/GATES.md's figures table that no independent simulation
+checks (its check "none: REASON") is a row "check:FIGURE" (goal "an independent
+check", measured "none"); a matrix that does not read is an error.
+
 A sign-off record that cannot be read (no run line, a table missing or
 damaged, an item project.tcl does not name, a row from another gate) is an
 error, never "nothing built".
@@ -64,6 +74,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import cellspec  # noqa: E402
 import cicost  # noqa: E402
+import gatesmd  # noqa: E402
 import libcompare  # noqa: E402
 import report  # noqa: E402
 
@@ -85,6 +96,9 @@ SIGNOFF = ROOT / "reports" / "signoff.md"
 CELLS_DIR = ROOT / "cells"
 BUILT = "built and signed off"
 SIGNOFF_RUN = "make test, then make signoff"
+MISSES = ROOT / "tests" / "misses.tsv"
+MISSES_HEADER = "test\tgate\thole"
+MISS_GOT = "fails: listed miss"
 
 # scripts/signoff.py by path, under its own name: tests/signoff.py (the records) is "signoff"
 _spec = importlib.util.spec_from_file_location("signoff_table", ROOT / "scripts" / "signoff.py")
@@ -385,6 +399,55 @@ def sow_rows(signoff=SIGNOFF, cells_dir=CELLS_DIR, project=PROJECT):
     return rows
 
 
+def read_misses(path=MISSES):
+    """{test id: (gate, hole)} of the listed misses (tests/misses.tsv); a row that does
+    not read or names no test function of tests/ is an error."""
+    f = Path(path)
+    if not f.is_file():
+        fail("project", f"no {report.show(f)}: the listed misses (its header alone when there are none)")
+    lines = f.read_text().splitlines()
+    if not lines or lines[0] != MISSES_HEADER:
+        fail("project", f"{report.show(f)}: first line is not the header '{MISSES_HEADER}'")
+    out = {}
+    for n, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        cols = line.split("\t")
+        if len(cols) != 3 or not all(c.strip() for c in cols):
+            fail("project", f"{report.show(f)} line {n}: want test, gate and hole, tab-separated: '{line}'")
+        test = cols[0]
+        m = re.fullmatch(r"(tests/test_\w+\.py)::(test_\w+)(\[[^\]]*\])?", test)
+        if not m:
+            fail("project", f"{report.show(f)} line {n}: '{test}' is not tests/test_FILE.py::test_NAME[PARAMS]")
+        src = f.parent.parent / m.group(1)
+        if not src.is_file() or not re.search(rf"^def {m.group(2)}\(", src.read_text(), re.M):
+            fail("project", f"{report.show(f)} line {n}: {m.group(1)} has no test {m.group(2)}")
+        if test in out:
+            fail("project", f"{report.show(f)} line {n}: {test} listed twice")
+        out[test] = (cols[1], cols[2])
+    return out
+
+
+def miss_rows(path=MISSES):
+    """Rows (name, goal, measured, built, where) of the listed misses: never met."""
+    return [(f"miss:{t}", "passes", MISS_GOT, False, f"{report.show(Path(path))} (gate {g}: {h})")
+            for t, (g, h) in read_misses(path).items()]
+
+
+CHECK_GOAL = "an independent check"
+
+
+def check_rows(path=gatesmd.GATES_MD):
+    """Rows (name, goal, measured, built, where) of the figures no independent simulation
+    checks (tests/GATES.md, figures table)."""
+    try:
+        rows = gatesmd.unchecked(path)
+    except gatesmd.MatrixError as e:
+        fail("project", f"{report.show(Path(path))}: {e}")
+    return [(f"check:{fig}", CHECK_GOAL, "none", False, f"{report.show(Path(path))} (figures: {where}; {why})")
+            for fig, where, why in rows]
+
+
 def read_list(path):
     rows = {}
     for line in Path(path).read_text().splitlines():
@@ -456,27 +519,35 @@ def main():
     ap.add_argument("--reports", default=str(REPORTS))
     ap.add_argument("--signoff", default=str(SIGNOFF))
     ap.add_argument("--cells", default=str(CELLS_DIR))
+    ap.add_argument("--misses", default=str(MISSES))
+    ap.add_argument("--gates", default=str(gatesmd.GATES_MD))
     a = ap.parse_args()
     try:
         rows = figures(a.reports)
-        items = sow_rows(a.signoff, a.cells)
+        items = sow_rows(a.signoff, a.cells) + miss_rows(a.misses) + check_rows(a.gates)
     except cellspec.SpecError as e:
         sys.exit(f"unmet: error: {e}")
     if a.write:
         Path(a.list).write_text(render(rows, items))
     listed = read_list(a.list)
     names = {r[0] for r in items}
-    n_items = sum(k in names for k in listed)
-    print(f"Unmet list ({Path(a.list).name}): {len(listed) - n_items} figure(s) not yet met, "
-          f"{n_items} item(s) of the statement of work not yet built")
+    n_miss = sum(k in names and k.startswith("miss:") for k in listed)
+    n_check = sum(k in names and k.startswith("check:") for k in listed)
+    n_items = sum(k in names for k in listed) - n_miss - n_check
+    print(f"Unmet list ({Path(a.list).name}): {len(listed) - n_items - n_miss - n_check} figure(s) not yet met, "
+          f"{n_items} item(s) of the statement of work not yet built, {n_miss} listed miss(es) of a gate, "
+          f"{n_check} figure(s) without an independent check")
     for cols in listed.values():
         print("  " + "  |  ".join(cols))
     print(f"Goals measured: {len(rows)}; met: {sum(r[4] for r in rows)}")
     for cell, name, goal, v, ok, _ in rows:
         print(f"  {'met  ' if ok else 'UNMET'} {cell}.{name} = {shown(v)} (goal {goal})")
-    print(f"Cells and items of the statement of work (project.tcl): {len(items)}; built: {sum(r[3] for r in items)}")
-    for name, _, got, built, _ in items:
+    sow = [r for r in items if not r[0].startswith(("miss:", "check:"))]
+    print(f"Cells and items of the statement of work (project.tcl): {len(sow)}; built: {sum(r[3] for r in sow)}")
+    for name, _, got, built, _ in sow:
         print(f"  {'built    ' if built else 'NOT BUILT'} {name}" + ("" if built else f" ({got})"))
+    for name, _, got, _, where in items[len(sow):]:
+        print(f"  MISS      {name} ({where})")
     miss = check(listed, rows, items)
     for m in miss:
         print(f"unmet: FAIL: {m}")

@@ -323,7 +323,27 @@ def group_minutes(group, cell, corner):
     return base * (0.85 if corner == "slow" else 1)
 
 
+def listed_misses():
+    """{test id: (gate, hole)} of tests/misses.tsv (checks/unmet.py reads it, an error if
+    it does not read): tests that fail because their gate has a hole."""
+    import unmet
+    try:
+        return unmet.read_misses()
+    except SystemExit as e:
+        raise pytest.UsageError(str(e))
+
+
 def pytest_collection_modifyitems(config, items):
+    # A listed miss stays in and must keep failing on an assertion (a strict xfail:
+    # once its gate is mended it passes and fails CI until its row goes); any other
+    # error in it fails CI as in every test.
+    misses = listed_misses()
+    for item in items:
+        key = f"tests/{item.path.name}::{item.name}"
+        if key in misses:
+            gate, hole = misses[key]
+            item.add_marker(pytest.mark.xfail(strict=True, raises=AssertionError,
+                                              reason=f"listed miss (tests/misses.tsv, unmet.tsv): gate {gate}: {hole}"))
     if STAGE:
         keep, drop = [], []
         for item in items:

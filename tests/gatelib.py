@@ -242,3 +242,72 @@ def mini_block(kit, rundir, name, mid_gds, mid_cell, ins, outs, extra_cdl=(), su
 
 def write_block_cdl(cdl, block, kit_cdl, extra_cdl=()):
     cdl.write_text(block + "\n" + kit_cdl + "\n" + "".join(Path(f).read_text() + "\n" for f in extra_cdl))
+
+
+# A gate's own damage (tests/gate_bugs/GATE.patch): a unified diff of the gate's code
+# whose first lines say it is a deliberate test bug, what it damages, the tests that
+# must catch it and a line of their failure; tests/test_gate_bugs.py applies each to a
+# copy of the repo and runs those tests there.
+GATE_BUGS = ROOT / "tests" / "gate_bugs"
+BUG_FIRST = "# Deliberate test bug:"
+
+
+def read_bug(patch):
+    """{what, caught (test ids), fails_with (text), diff} of a gate bug patch; a header
+    that does not say what it is, or names no test or no failure text, is an error."""
+    text = Path(patch).read_text()
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith(BUG_FIRST) or not lines[0][len(BUG_FIRST):].strip():
+        raise AssertionError(f"{Path(patch).name}: first line must be '{BUG_FIRST} WHAT IT DAMAGES'")
+    head = []
+    for ln in lines:
+        if not ln.startswith("#"):
+            break
+        head.append(ln[1:].strip())
+    what, caught, fails = [], [], []
+    field = what
+    for ln in head:
+        if ln.startswith("Caught by:"):
+            field = caught
+            ln = ln[len("Caught by:"):]
+        elif ln.startswith("Fails with:"):
+            field = fails
+            ln = ln[len("Fails with:"):]
+        elif ln.startswith("Deliberate test bug:"):
+            ln = ln[len("Deliberate test bug:"):]
+        field.extend(x for x in ln.split() if x) if field is caught else field.append(ln.strip())
+    caught = [t for t in caught if t]
+    if not caught or not all(re.fullmatch(r"tests/test_\w+\.py::test_\w+(\[[^\]]*\])?", t) for t in caught):
+        raise AssertionError(f"{Path(patch).name}: 'Caught by:' must name tests/test_FILE.py::test_NAME[PARAMS]")
+    if not " ".join(fails).strip():
+        raise AssertionError(f"{Path(patch).name}: 'Fails with:' must give a line of the failure")
+    diff = text[text.index("\n--- ") + 1:] if "\n--- " in text else ""
+    if not diff:
+        raise AssertionError(f"{Path(patch).name}: no unified diff after the header")
+    return {"what": " ".join(what).strip(), "caught": caught, "fails_with": " ".join(fails).strip(), "diff": diff}
+
+
+def bug_outcome(patch, work, root=ROOT):
+    """Apply a gate bug to a copy of the repo in work (a shared clone of its history with
+    the work tree's files over it; its build/ linked, read-only use) and run the tests it
+    names there, one pytest process, no workers. Returns (applied, rc, output)."""
+    bug = read_bug(patch)
+    copy = Path(work) / "repo"
+    p = subprocess.run(["git", "clone", "-q", "--shared", "--no-checkout", str(root), str(copy)],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, f"git clone: {p.stderr}"
+    subprocess.run(["git", "reset", "-q"], cwd=copy, capture_output=True)
+    repo_copy(copy, others=True)
+    for d in ("build",):
+        if (root / d).exists() and not (copy / d).exists():
+            (copy / d).symlink_to(root / d)
+    p = subprocess.run(["git", "apply", "--whitespace=nowarn", "-p1", "-"], input=bug["diff"], cwd=copy,
+                       capture_output=True, text=True)
+    if p.returncode != 0:
+        return False, p.returncode, p.stdout + p.stderr
+    env = {k: v for k, v in os.environ.items()
+           if not k.startswith(("PYTEST_", "SETRO_COST", "SETRO_STAGE"))}
+    env["SETRO_TEST_RUN"] = str(Path(work) / "run")
+    p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "no:xdist",
+                        "--rootdir", str(copy), *bug["caught"]], cwd=copy, capture_output=True, text=True, env=env)
+    return True, p.returncode, p.stdout + p.stderr

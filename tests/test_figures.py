@@ -1,0 +1,666 @@
+"""Independent checks of reported figures (tests/GATES.md, Figures): each figure
+against a source that is not the code that made it, on committed reports and
+views, no fresh simulation of a cell.
+
+Each check is a function giving its misses; each test shows the committed
+figures pass and, on copies of the same figures made here, the damages the
+check is there for fail: a factor 2, a swapped edge or sense (rise for fall,
+typ for slow, one datum or temperature for another) and min for max.
+
+- cell sizes (README, cell reports' area rows ours and kit, sign-off area):
+  the prBoundary box of the GDS (ours: build/views; kit cells: the kit's GDS)
+  read by KLayout, the site from the kit's LEF; not the LEF writer;
+- sign-off delay (the slowest arc at typ): the cell report's bench
+  (scripts/report.py, its own deck) at the same point, the largest over its arcs;
+- t_eval loss of the cell reports (and the unmet list's): the leak bench's
+  output rail gap at MF 1 (tcl/leak.tcl, another deck: the same 1 fF on each rail);
+- energy per TEL cycle of the cell reports and the leak report's NED and NSD at
+  MF 1: each other (two benches, each datum repeated);
+- t_eval of reports/temperature.md, reports/tel_chain.md and the pre-route rows
+  of reports/block.md: cell_rise of the delay cell in the committed Liberty of
+  that corner and temperature (char's bench), at the load of its chain pins
+  (and the chain's own wire estimate);
+- MF as routed (reports/block.md): the pins' share from the Liberty of each
+  corner, MF and the largest MF recomputed;
+- the routed block's standard cell area and count: its masters' counts times
+  their GDS boundaries;
+- LVS device counts of the sign-off: the hand schematic's devices, parallel
+  ones of equal size taken as one (as netgen reduces them).
+"""
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+from conftest import ALL_CELLS, ROOT, kit_root
+
+sys.path.insert(0, str(ROOT / "tests" / "bench"))
+sys.path.insert(0, str(ROOT / "checks"))
+import cellspec  # noqa: E402
+import liberty  # noqa: E402
+import margin  # noqa: E402
+
+REPORTS = ROOT / "reports"
+VIEWS = ROOT / "build" / "views"
+KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+BOUNDARY = (189, 4)                     # prBoundary
+# Bounds (see each check): the measured room is noted beside each.
+AREA_PRINT = {2: 0.005, 4: 0.00005}     # half the last printed digit, um2
+DELAY_REL, DELAY_ABS = 0.01, 1.0        # sign-off delay vs cell report: measured <= 0.4 %
+LOSS_ABS = 1.0                          # t_eval loss vs leak MF 1: measured <= 0.48 ps
+ENERGY_REL = 0.01                       # TEL cycle energy vs leak: measured <= 0.6 %
+SPREAD_REL, SPREAD_ABS = 0.10, 0.1      # NED / NSD over the data, % : measured <= 3 %
+TEVAL_REL = 0.03                        # t_eval vs Liberty cell_rise: measured <= 1.5 %
+CAP_ABS = 0.002                         # fF, pins' share of a rail (printed to 0.001)
+MF_ABS = 0.0015                         # MF printed to 0.001
+LIBS = {("typ", -40): "setro_typ_1p20V_m40C.lib", ("typ", 27): "setro_typ_1p20V_27C.lib",
+        ("typ", 125): "setro_typ_1p20V_125C.lib", ("typ", 150): "setro_typ_1p20V_150C.lib",
+        ("slow", -40): "setro_slow_1p08V_m40C.lib", ("slow", 27): "setro_slow_1p08V_27C.lib",
+        ("slow", 125): "setro_slow_1p08V_125C.lib", ("slow", 150): "setro_slow_1p08V_150C.lib",
+        ("fast", -40): "setro_fast_1p32V_m40C.lib", ("fast", 27): "setro_fast_1p32V_27C.lib",
+        ("fast", 125): "setro_fast_1p32V_125C.lib", ("fast", 150): "setro_fast_1p32V_150C.lib"}
+
+
+# --- reading -------------------------------------------------------------------
+def text(name):
+    f = REPORTS / name if not name.startswith("/") else Path(name)
+    assert f.is_file(), f"no {name}"
+    return f.read_text()
+
+
+def tables(md):
+    """[(header, [row cells])] of every markdown table."""
+    out, cur = [], None
+    for ln in md.splitlines():
+        if ln.startswith("|"):
+            c = [x.strip() for x in ln.strip().strip("|").split("|")]
+            if cur is None:
+                cur = (c, [])
+                out.append(cur)
+            elif not re.fullmatch(r":?-+:?", c[0]):
+                cur[1].append(c)
+        else:
+            cur = None
+    return out
+
+
+def table(md, first, where):
+    """The rows (dicts by header) of the one table whose header starts with `first`."""
+    got = [(h, rows) for h, rows in tables(md) if h[:len(first)] == list(first)]
+    assert len(got) == 1, f"{where}: {len(got)} tables headed {first}, want 1"
+    h, rows = got[0]
+    assert rows, f"{where}: table {first} has no row"
+    return [dict(zip(h, r)) for r in rows]
+
+
+def num(s, where):
+    m = re.fullmatch(r"(-?[0-9]+(?:\.[0-9]+)?)(\s+\S.*)?", (s or "").strip())
+    assert m, f"{where}: '{s}' is no number"
+    return float(m.group(1))
+
+
+def cell_report(cell):
+    """{(figure without unit, corner): {column: float or None}} of reports/CELL.md."""
+    rows = table(text(f"{cell}.md"), ("figure", "corner", "ours"), f"{cell}.md")
+    return {(re.sub(r" \((ps|fJ|pW|um2)\)$", "", r["figure"]), r["corner"]):
+            {k: (None if v in ("", "-") else float(v)) for k, v in r.items() if k not in ("figure", "corner")}
+            for r in rows}
+
+
+def tel_gates():
+    return [c for c in ALL_CELLS if (cellspec.tel(c) or {}).get("inputs") and (cellspec.tel(c) or {}).get("outputs")
+            and not (cellspec.tel(c) or {}).get("clocks")]
+
+
+def tel_netlists(cell):
+    """ours and the cell's kit netlists driven as TEL (not return-to-zero)."""
+    return ["ours"] + [n for n, k in cellspec.kit_netlists(cell).items() if k.get("protocol", "tel") == "tel"]
+
+
+# --- cell sizes from the GDS boundary --------------------------------------------------
+def boundary_areas(gds, names):
+    """{cell: (w, h) um} of each named cell's one prBoundary box, read by KLayout."""
+    import klayout.db as kdb
+    assert Path(gds).is_file(), f"no GDS {gds} (make views)"
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    li = ly.find_layer(*BOUNDARY)
+    assert li is not None, f"{gds}: no prBoundary {BOUNDARY}"
+    out = {}
+    for n in names:
+        c = ly.cell(n)
+        assert c is not None, f"{gds}: no cell {n}"
+        boxes = [s.dbox for s in c.shapes(li).each()]
+        assert len(boxes) == 1, f"{gds}: {n} has {len(boxes)} prBoundary shapes, want one box"
+        out[n] = (boxes[0].width(), boxes[0].height())
+    return out
+
+
+def site_width():
+    lef = (kit_root() / KIT_LEF).read_text()
+    m = re.search(r"^SITE\s+CoreSite\b(.*?)^END\s+CoreSite", lef, re.M | re.S)
+    assert m, "the kit's LEF has no SITE CoreSite"
+    return float(re.search(r"SIZE\s+([0-9.]+)\s+BY", m.group(1)).group(1))
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    """{cell or kit cell: (w, h)}: ours from build/views/CELL/CELL.gds, kit cells from the kit's GDS."""
+    out = {}
+    for c in ALL_CELLS:
+        out.update(boundary_areas(VIEWS / c / f"{c}.gds", [c]))
+    kits = sorted({k for c in ALL_CELLS for k in cellspec.kit_cells(c)} | set(block_kit_masters()))
+    out.update(boundary_areas(kit_root() / KIT_GDS, kits))
+    return out
+
+
+def readme_sizes(md):
+    """{cell: (sites, um2)} of the README's cell table."""
+    rows = table(md, ("cell", "what", "size"), "README.md")
+    out = {}
+    for r in rows:
+        m = re.fullmatch(r"(\d+) sites, ([0-9.]+) um2", r["size"])
+        assert m, f"README.md: size '{r['size']}' of {r['cell']} does not read"
+        out[r["cell"].strip("`")] = (int(m.group(1)), float(m.group(2)))
+    return out
+
+
+def size_misses(readme, reports, signoff, sizes, site):
+    """README sites and area, each cell report's area row (ours; a kit netlist's: the
+    sum of its kit cells), the sign-off's area: against the GDS boundaries."""
+    miss = []
+    if set(readme) != set(ALL_CELLS):
+        miss.append(f"README cells {sorted(readme)}, cells/ {ALL_CELLS}")
+    for c, (n, a) in readme.items():
+        w, h = sizes.get(c, (0, 0))
+        if n != round(w / site) or abs(w - n * site) > 1e-6:
+            miss.append(f"README {c}: {n} sites, GDS width {w:.3f} um = {w / site:.3f} sites")
+        if abs(a - w * h) > AREA_PRINT[2]:
+            miss.append(f"README {c}: {a} um2, GDS {w:.3f} x {h:.3f} = {w * h:.4f} um2")
+    for c, vals in reports.items():
+        row = vals.get(("area", "-"))
+        if row is None:
+            miss.append(f"reports/{c}.md: no area row")
+            continue
+        want = {"ours": sizes[c][0] * sizes[c][1]}
+        for net, k in cellspec.kit_netlists(c).items():
+            col = "kit extracted" if "kit extracted" in row else net
+            want[col] = sum(sizes[kc][0] * sizes[kc][1] for kc, _ in k["insts"])
+        for col, v in want.items():
+            got = row.get(col)
+            if got is None or abs(got - v) > AREA_PRINT[4]:
+                miss.append(f"reports/{c}.md area {col}: {got}, GDS boundaries {v:.4f} um2")
+    for c, a in signoff.items():
+        w, h = sizes[c]
+        if abs(a - w * h) > AREA_PRINT[4]:
+            miss.append(f"signoff {c}: area {a} um2, GDS {w * h:.4f} um2")
+    return miss
+
+
+def signoff_cells():
+    return table(text("signoff.md"), ("cell", "DRC alone"), "signoff.md")
+
+
+def signoff_areas():
+    return {r["cell"]: num(r["area"], "signoff.md area") for r in signoff_cells()}
+
+
+def test_cell_sizes_from_gds(sizes):
+    """README size (sites, um2), the cell reports' area rows (ours, kit netlists) and
+    the sign-off's area against the prBoundary boxes. Caught: an area doubled,
+    a site more, a kit netlist's area from one kit cell short."""
+    site = site_width()
+    readme = readme_sizes((ROOT / "README.md").read_text())
+    reports = {c: cell_report(c) for c in ALL_CELLS}
+    so = signoff_areas()
+    miss = size_misses(readme, reports, so, sizes, site)
+    assert not miss, "\n".join(miss)
+    c0 = ALL_CELLS[0]
+    n, a = readme[c0]
+    for what, rd, rp, s in (
+            ("README area x2", {**readme, c0: (n, 2 * a)}, reports, so),
+            ("README a site more", {**readme, c0: (n + 1, a)}, reports, so),
+            ("sign-off area x2", readme, reports, {**so, c0: 2 * so[c0]})):
+        assert size_misses(rd, rp, s, sizes, site), f"{what}: not caught"
+        print(f"caught: {what}")
+    # a kit netlist's area one kit cell short (a factor of its instances)
+    c = next(x for x in ALL_CELLS if any(len(k["insts"]) > 1 for k in cellspec.kit_netlists(x).values()))
+    net, k = next((n_, k_) for n_, k_ in cellspec.kit_netlists(c).items() if len(k_["insts"]) > 1)
+    bad = {x: {kk: dict(v) for kk, v in r.items()} for x, r in reports.items()}
+    kc = k["insts"][-1][0]
+    bad[c][("area", "-")][net] -= sizes[kc][0] * sizes[kc][1]
+    assert size_misses(readme, bad, so, sizes, site), "a kit netlist one cell short: not caught"
+    print(f"caught: {c} {net} area one {kc} short; {len(readme)} cells' sizes agree with their GDS")
+
+
+# --- sign-off delay against the cell report's bench ------------------------------------
+DELAY_ROW = re.compile(r"delay, (\S+) (rise|fall) to (\S+) (rise|fall)$")
+
+
+def slowest_arc(vals, corner="typ"):
+    """(delay ps, 'IN->OUT edge') of the report's slowest ours arc at the corner."""
+    best = None
+    for (name, cn), row in vals.items():
+        m = DELAY_ROW.match(name)
+        if cn == corner and m and row.get("ours") is not None:
+            if best is None or row["ours"] > best[0]:
+                best = (row["ours"], f"{m.group(1)}->{m.group(3)} {m.group(4)}")
+    return best
+
+
+def signoff_delay_misses(signoff_delays, reports):
+    """The sign-off's delay (the Liberty's slowest arc at typ, first point) against the
+    cell report's slowest arc at the same 18.6 ps and 1 fF: the same arc and edge, the
+    value within DELAY_REL or DELAY_ABS."""
+    miss = []
+    for c, d in signoff_delays.items():
+        m = re.fullmatch(r"([0-9.]+) ps \((\S+->\S+ (?:rise|fall))\)", d)
+        if not m:
+            miss.append(f"signoff {c}: delay '{d}' does not read")
+            continue
+        v, arc = float(m.group(1)), m.group(2)
+        best = slowest_arc(reports[c])
+        if best is None:
+            miss.append(f"reports/{c}.md: no typ delay row")
+            continue
+        if arc != best[1] or abs(v - best[0]) > max(DELAY_REL * best[0], DELAY_ABS):
+            miss.append(f"signoff {c}: {v} ps ({arc}), cell report's slowest {best[0]} ps ({best[1]})")
+    return miss
+
+
+def test_signoff_delay_against_report():
+    """Caught: the delay halved, the same arc's other output edge (swapped edge),
+    the fastest arc given for the slowest (min for max)."""
+    reports = {c: cell_report(c) for c in ALL_CELLS}
+    so = {r["cell"]: r["delay"] for r in signoff_cells()}
+    assert set(so) == set(ALL_CELLS), f"sign-off cells {sorted(so)}"
+    miss = signoff_delay_misses(so, reports)
+    assert not miss, "\n".join(miss)
+    for c in ALL_CELLS:
+        v, arc = slowest_arc(reports[c])
+        rows = {(DELAY_ROW.match(n).group(1) + "->" + DELAY_ROW.match(n).group(3) + " " + DELAY_ROW.match(n).group(4)): r["ours"]
+                for (n, cn), r in reports[c].items() if cn == "typ" and DELAY_ROW.match(n)}
+        fast = min(rows, key=rows.get)
+        other = arc.replace(" fall", " rise") if arc.endswith("fall") else arc.replace(" rise", " fall")
+        damages = [("halved", f"{v / 2:.1f} ps ({arc})"), ("min for max", f"{rows[fast]:.1f} ps ({fast})")]
+        if other in rows:
+            damages.append(("other edge", f"{rows[other]:.1f} ps ({other})"))
+        for what, d in damages:
+            assert signoff_delay_misses({c: d}, reports), f"{c}: {what} ({d}) not caught"
+        print(f"{c}: sign-off {so[c]}, report {v} ps ({arc}); caught: {', '.join(w for w, _ in damages)}")
+
+
+# --- t_eval loss against the leak bench's rail gap -----------------------------------
+def leak_gaps(cell):
+    """(t_eval ps, {netlist: min output rail gap ps at MF 1}) of reports/leak_CELL.md."""
+    md = text(f"leak_{cell}.md")
+    m = re.search(r"^- t_eval: ([0-9.]+) ps", md, re.M)
+    assert m, f"leak_{cell}.md: no t_eval line"
+    rows = table(md, ("netlist", "MF", "rail skew, max"), f"leak_{cell}.md")
+    return float(m.group(1)), {r["netlist"]: num(r["output rail gap, min"], f"leak_{cell}.md")
+                               for r in rows if r["MF"] == "1" and r["output rail gap, min"] != "-"}
+
+
+def loss_misses(cell, vals, teval, gaps, unmet_loss=None):
+    """The report's t_eval loss (typ, the largest |200 ps - gap| over data, 1 fF on each
+    rail) against the leak bench's t_eval - min gap at MF 1 (1 fF on each rail), for
+    ours and each TEL kit netlist; the unmet list's measured value is ours."""
+    miss = []
+    row = vals.get(("t_eval loss, max over data", "typ"))
+    if row is None:
+        return [f"reports/{cell}.md: no typ t_eval loss row"]
+    for net in tel_netlists(cell):
+        if net not in gaps:
+            miss.append(f"leak_{cell}.md: no MF 1 gap of {net}")
+            continue
+        want = teval - gaps[net]
+        got = row.get(net)
+        if got is None or abs(got - want) > LOSS_ABS:
+            miss.append(f"{cell} {net}: t_eval loss {got} ps, leak bench t_eval - gap {want:.2f} ps")
+    if unmet_loss is not None and abs(unmet_loss - (teval - gaps.get("ours", 0))) > LOSS_ABS:
+        miss.append(f"unmet {cell}.teval_loss_typ_ps {unmet_loss}, leak bench {teval - gaps['ours']:.2f} ps")
+    return miss
+
+
+def unmet_values():
+    out = {}
+    for ln in (ROOT / "unmet.tsv").read_text().splitlines()[1:]:
+        w = ln.split("\t")
+        if len(w) >= 3:
+            try:
+                out[w[0]] = float(w[2])
+            except ValueError:
+                pass
+    return out
+
+
+@pytest.mark.parametrize("cell", tel_gates())
+def test_teval_loss_against_leak(cell):
+    """Caught: the loss doubled, the smallest loss over data given (min for max),
+    the slow corner's given for typ."""
+    vals = cell_report(cell)
+    teval, gaps = leak_gaps(cell)
+    un = unmet_values().get(f"{cell}.teval_loss_typ_ps")
+    miss = loss_misses(cell, vals, teval, gaps, un)
+    assert not miss, "\n".join(miss)
+    gap_rows = {n: r for (n, cn), r in vals.items() if cn == "typ" and n.startswith("output rail gap")}
+    least = min(abs(200 - r["ours"]) for r in gap_rows.values())
+    key = ("t_eval loss, max over data", "typ")
+    for what, v in (("doubled", 2 * vals[key]["ours"]), ("min for max", least),
+                    ("slow for typ", vals[("t_eval loss, max over data", "slow")]["ours"])):
+        bad = {**vals, key: {**vals[key], "ours": v}}
+        assert loss_misses(cell, bad, teval, gaps), f"{cell}: t_eval loss {what} ({v}) not caught"
+    print(f"{cell}: t_eval loss " + ", ".join(f"{n} {vals[key][n]} ps / leak {teval - gaps[n]:.2f} ps"
+                                              for n in tel_netlists(cell)) + "; caught: doubled, min for max, slow for typ")
+
+
+# --- energy per TEL cycle and NED, NSD: cell report against leak --------------------------
+def leak_energies(cell):
+    """({netlist: {datum bits: E fJ of 'd>d' at MF 1}}, {(netlist, NED|NSD): % at MF 1})."""
+    md = text(f"leak_{cell}.md")
+    rows = table(md, ("transition",), f"leak_{cell}.md")
+    e = {}
+    for r in rows:
+        m = re.fullmatch(r"([01]+)>\1", r["transition"])
+        if m:
+            for col, v in r.items():
+                w = col.split()
+                if len(w) == 3 and w[1:] == ["MF", "1"]:
+                    e.setdefault(w[0], {})[m.group(1)] = float(v)
+    pct = {}
+    for r in table(md, ("netlist", "NED % MF 1"), f"leak_{cell}.md"):
+        pct[(r["netlist"], "NED")] = num(r["NED % MF 1"], "leak NED")
+        pct[(r["netlist"], "NSD")] = num(r["NSD % MF 1"], "leak NSD")
+    return e, pct
+
+
+def report_tel_energies(vals, cell):
+    """{netlist: {datum bits: E fJ}} of the report's typ TEL cycle rows (A=0 B=1 -> '01')."""
+    pairs = [p[0] for p in cellspec.tel(cell)["inputs"]]
+    out = {}
+    for (n, cn), row in vals.items():
+        m = re.fullmatch(r"supply energy per TEL cycle, (.+)", n)
+        if cn != "typ" or not m or "mean" in n:
+            continue
+        d = dict(x.split("=") for x in m.group(1).split())
+        if sorted(d) != sorted(pairs):
+            continue
+        bits = "".join(d[p] for p in pairs)
+        for col, v in row.items():
+            if v is not None and not col.startswith("ours / "):
+                out.setdefault(col, {})[bits] = v
+    return out
+
+
+def spread(es):
+    v = list(es.values())
+    mean = sum(v) / len(v)
+    sd = (sum((x - mean) ** 2 for x in v) / len(v)) ** 0.5
+    return {"NED": 100 * (max(v) - min(v)) / max(v), "NSD": 100 * sd / mean}
+
+
+def energy_misses(cell, rep, leak_e, leak_pct):
+    """Each datum's energy per TEL cycle (report: 2 ns cycles, gap 200 ps; leak: 4 ns,
+    gap t_eval, MF 1) within ENERGY_REL; the data of the largest and the smallest
+    energy the same; the report's NED and NSD over its 4 data against leak's at MF 1
+    (over 16 transitions) within SPREAD_REL or SPREAD_ABS."""
+    miss = []
+    for net in tel_netlists(cell):
+        a, b = rep.get(net), leak_e.get(net)
+        if not a or not b or set(a) != set(b):
+            miss.append(f"{cell} {net}: data {sorted(a or {})} in the report, {sorted(b or {})} in leak")
+            continue
+        for d in a:
+            if abs(a[d] - b[d]) > ENERGY_REL * b[d]:
+                miss.append(f"{cell} {net} datum {d}: report {a[d]} fJ, leak {b[d]} fJ")
+        for f in (max, min):
+            if f(a, key=a.get) != f(b, key=b.get):
+                miss.append(f"{cell} {net}: {f.__name__} energy at datum {f(a, key=a.get)} in the report, "
+                            f"{f(b, key=b.get)} in leak")
+        s = spread(a)
+        for k in ("NED", "NSD"):
+            want = leak_pct.get((net, k))
+            if want is None or abs(s[k] - want) > max(SPREAD_ABS, SPREAD_REL * want):
+                miss.append(f"{cell} {net} {k}: report's data give {s[k]:.3f} %, leak MF 1 {want} %")
+    return miss
+
+
+@pytest.mark.parametrize("cell", tel_gates())
+def test_tel_energy_against_leak(cell):
+    """Caught: one datum's energy doubled, the energies of the largest and the
+    smallest datum exchanged (min for max), leak's NED halved."""
+    rep = report_tel_energies(cell_report(cell), cell)
+    e, pct = leak_energies(cell)
+    miss = energy_misses(cell, rep, e, pct)
+    assert not miss, "\n".join(miss)
+    o = rep["ours"]
+    hi, lo = max(o, key=o.get), min(o, key=o.get)
+    for what, r2, p2 in (("doubled", {**rep, "ours": {**o, hi: 2 * o[hi]}}, pct),
+                         ("min for max", {**rep, "ours": {**o, hi: o[lo], lo: o[hi]}}, pct),
+                         ("NED halved", rep, {**pct, ("ours", "NED"): pct[("ours", "NED")] / 2})):
+        assert energy_misses(cell, r2, e, p2), f"{cell}: {what} not caught"
+    s = spread(o)
+    print(f"{cell}: ours NED {s['NED']:.3f} % / leak {pct[('ours', 'NED')]} %, NSD {s['NSD']:.3f} % / "
+          f"leak {pct[('ours', 'NSD')]} %; caught: doubled, min for max, NED halved")
+
+
+# --- t_eval against the corner Liberty -----------------------------------------------------
+def delay_loads():
+    """(delay cell, [(cell, pin)] on its output) of chain/tel_chain.v."""
+    ch = margin.parse_chain(ROOT / "chain" / "tel_chain.v")
+    r = margin.roles(ch)
+    dly = next(c for c, i, _ in ch["insts"] if i == r["dly"])
+    loads = [(c, p) for c, i, pins in ch["insts"] if i != r["dly"]
+             for p, n in pins.items() if n == r["ckd"] and p in cellspec.inputs(c)]
+    return dly, loads, r["ckd"]
+
+
+def liberty_rise(corner, temp, wire_ff=0.0):
+    """cell_rise (ps) of the delay cell at the first slew (18.6 ps) and the chain pins'
+    capacitance (+ wire_ff), from the committed Liberty of that corner and temperature."""
+    path = ROOT / "lib" / LIBS[(corner, temp)]
+    lib = liberty.read(path)
+    tm = liberty.templates(lib)
+    tu, cu = liberty.unit(lib.attr("time_unit"), "s"), liberty.cap_unit(lib)
+    dly, loads, _ = delay_loads()
+    load = sum(float(lib.group("cell", c).group("pin", p).attr("capacitance")) for c, p in loads) + wire_ff * 1e-15 / cu
+    (a,), (y,) = cellspec.inputs(dly), cellspec.outputs(dly)
+    t = next(t for t in lib.group("cell", dly).group("pin", y).groups("timing") if t.attr("related_pin") == a)
+    tb = liberty.Table(t.group("cell_rise"), tm)
+    s = tb.index[tb.axis("input_net_transition")][0]
+    assert abs(s * tu - 18.6e-12) < 0.05e-12, f"{path.name}: first slew {s * tu * 1e12} ps"
+    return tb.lookup(input_net_transition=s, total_output_net_capacitance=load) * tu * 1e12
+
+
+def teval_rows():
+    """[(source, corner, temp, t_eval ps, wire fF)] of every report that states t_eval."""
+    out = []
+    for r in table(text("temperature.md"), ("corner", "temp C", "VDD V", "t_eval ps"), "temperature.md"):
+        out.append(("temperature.md", r["corner"], int(r["temp C"]), num(r["t_eval ps"], "temperature.md"), 0.0))
+    chain = text("tel_chain.md")
+    _, _, ckd = delay_loads()
+    wire = {r["net"]: num(r["C_wire fF"], "tel_chain.md") for r in table(chain, ("net", "HPWL um"), "tel_chain.md")}
+    assert ckd in wire, f"tel_chain.md: no wire of {ckd}"
+    for r in table(chain, ("corner", "temp C", "VDD V", "t_eval ps"), "tel_chain.md"):
+        out.append(("tel_chain.md", r["corner"], int(r["temp C"]), num(r["t_eval ps"], "tel_chain.md"), wire[ckd]))
+    for r in table(text("block.md"), ("corner", "temp C", "VDD V", "deck"), "block.md"):
+        if r["deck"] == "pre-route":
+            out.append(("block.md pre-route", r["corner"], int(r["temp C"]), num(r["t_eval ps"], "block.md"), wire[ckd]))
+    return out
+
+
+def teval_misses(rows, ref):
+    return [f"{src} {c} {t} C: t_eval {te} ps, Liberty cell_rise {ref[(c, t, w)]:.1f} ps"
+            for src, c, t, te, w in rows if abs(te - ref[(c, t, w)]) > TEVAL_REL * ref[(c, t, w)]]
+
+
+def test_teval_against_corner_liberty():
+    """Caught: a t_eval doubled, the rows of two temperatures exchanged (typ -40 and
+    150 C), slow's t_eval given for typ."""
+    rows = teval_rows()
+    assert {(s, c, t) for s, c, t, _, _ in rows} >= {("temperature.md", c, t) for c in ("typ", "slow")
+                                                      for t in (-40, 27, 125, 150)}
+    ref = {(c, t, w): liberty_rise(c, t, w) for _, c, t, _, w in rows}
+    miss = teval_misses(rows, ref)
+    assert not miss, "\n".join(miss)
+    worst = max(abs(te - ref[(c, t, w)]) / ref[(c, t, w)] for _, c, t, te, w in rows)
+    first = [i for i, r in enumerate(rows) if r[0] == "temperature.md"]
+    by = {(rows[i][1], rows[i][2]): i for i in first}
+    i, j = by[("typ", -40)], by[("typ", 150)]
+    swapped = list(rows)
+    swapped[i] = rows[i][:3] + (rows[j][3],) + rows[i][4:]
+    swapped[j] = rows[j][:3] + (rows[i][3],) + rows[j][4:]
+    k = by[("typ", 27)]
+    slow = list(rows)
+    slow[k] = rows[k][:3] + (rows[by[("slow", 27)]][3],) + rows[k][4:]
+    doubled = list(rows)
+    doubled[k] = rows[k][:3] + (2 * rows[k][3],) + rows[k][4:]
+    for what, r in (("doubled", doubled), ("temperatures exchanged", swapped), ("slow for typ", slow)):
+        assert teval_misses(r, ref), f"t_eval {what}: not caught"
+    print(f"{len(rows)} t_eval figures within {100 * worst:.2f} % of the Liberty's cell_rise "
+          f"(bound {100 * TEVAL_REL:.0f} %); caught: doubled, temperatures exchanged, slow for typ")
+
+
+# --- block: MF as routed, standard cell area --------------------------------------------
+def block_kit_masters():
+    md = (REPORTS / "block.md").read_text() if (REPORTS / "block.md").is_file() else ""
+    return [r[0] for h, rows in tables(md) if h[:3] == ["master", "count", "ours"] for r in rows if r[2] == "kit"]
+
+
+def rail_pins(lib_path):
+    """{chain net: input pin capacitance fF summed over its loads}, from chain/tel_chain.v
+    and the Liberty (pin `capacitance`)."""
+    lib = liberty.read(lib_path)
+    cu = liberty.cap_unit(lib)
+    ch = margin.parse_chain(ROOT / "chain" / "tel_chain.v")
+    out = {}
+    for c, _, pins in ch["insts"]:
+        for p, n in pins.items():
+            if p in cellspec.inputs(c):
+                out[n] = out.get(n, 0.0) + float(lib.group("cell", c).group("pin", p).attr("capacitance")) * cu * 1e15
+    return out
+
+
+def mf_misses(rows, largest, pins, manifest):
+    """Each rail's wire + pins less its wire against the Liberty pins' sum (typ and slow);
+    MF = larger / smaller; the largest MF line the max over the rows."""
+    miss, best = [], {}
+    for r in rows:
+        nets = [manifest[x.strip()] for x in r["rail nets"].split("/")]
+        wire = [num(x, "wire") for x in r["wire fF"].split("/")]
+        mfs = {"wire": (wire, num(r["MF wire"], "MF"))}
+        for corner in ("typ", "slow"):
+            tot = [num(x, "pins") for x in r[f"wire + pins {corner} fF"].split("/")]
+            for n, w, t in zip(nets, wire, tot):
+                want = pins[corner].get(n)
+                if want is None or abs((t - w) - want) > CAP_ABS:
+                    miss.append(f"{r['instance']} {n} {corner}: pins {t - w:.3f} fF, Liberty {want} fF")
+            mfs[corner] = (tot, num(r[f"MF {corner}"], "MF"))
+        for k, (v, mf) in mfs.items():
+            if abs(max(v) / min(v) - mf) > MF_ABS:
+                miss.append(f"{r['instance']} MF {k}: {mf}, larger / smaller {max(v) / min(v):.4f}")
+            if k not in best or mf > best[k][0]:
+                best[k] = (mf, r["instance"])
+    for k, (mf, inst) in best.items():
+        if largest.get(k) is None or abs(largest[k] - mf) > 1e-9:
+            miss.append(f"largest MF {k}: {largest.get(k)}, rows give {mf} ({inst})")
+    return miss
+
+
+def block_mf():
+    md = text("block.md")
+    rows = table(md, ("instance", "pair", "rail nets"), "block.md")
+    m = re.search(r"^Largest MF: typ ([0-9.]+) .*; slow ([0-9.]+) .*; wire alone ([0-9.]+) ", md, re.M)
+    assert m, "block.md: no 'Largest MF' line"
+    largest = {"typ": float(m.group(1)), "slow": float(m.group(2)), "wire": float(m.group(3))}
+    net_of = {r["block net (manifest)"]: r["chain net"] for r in table(md, ("chain net", "block net (manifest)"), "block.md")}
+    return rows, largest, net_of
+
+
+def test_block_mf_from_liberty():
+    """Caught: the typ and slow pin columns exchanged (swapped corner), the pins'
+    share doubled, the largest MF given the smallest (min for max)."""
+    rows, largest, net_of = block_mf()
+    pins = {c: rail_pins(ROOT / "lib" / LIBS[(c, t)]) for c, t in (("typ", 27), ("slow", 125))}
+    miss = mf_misses(rows, largest, pins, net_of)
+    assert not miss, "\n".join(miss)
+    r0 = rows[0]
+    swapped = [{**r0, "wire + pins typ fF": r0["wire + pins slow fF"], "wire + pins slow fF": r0["wire + pins typ fF"]}] + rows[1:]
+    w = [num(x, "") for x in r0["wire fF"].split("/")]
+    t = [num(x, "") for x in r0["wire + pins typ fF"].split("/")]
+    doubled = [{**r0, "wire + pins typ fF": " / ".join(f"{a + 2 * (b - a):.3f}" for a, b in zip(w, t))}] + rows[1:]
+    least = {**largest, "typ": min(num(r["MF typ"], "") for r in rows)}
+    for what, rs, lg in (("typ and slow exchanged", swapped, largest), ("pins doubled", doubled, largest),
+                         ("min for max", rows, least)):
+        assert mf_misses(rs, lg, pins, net_of), f"MF as routed, {what}: not caught"
+    print(f"{len(rows)} rail pairs: pins' share and MF agree with the Liberty; largest MF {largest}; "
+          "caught: typ and slow exchanged, pins doubled, min for max")
+
+
+def block_area_misses(masters, figures, sizes):
+    miss = []
+    area = sum(n * sizes[m][0] * sizes[m][1] for m, n in masters.items())
+    count = sum(masters.values())
+    got = num(figures.get("standard cell area (no fill)", ""), "block area")
+    if abs(got - area) > 0.005 + 1e-6 * area:
+        miss.append(f"standard cell area {got} um2, masters' GDS boundaries {area:.3f} um2")
+    if int(num(figures.get("standard cells (no fill)", ""), "block count")) != count:
+        miss.append(f"standard cells {figures.get('standard cells (no fill)')}, masters {count}")
+    core = num(figures.get("core area", ""), "core area")
+    util = num(figures.get("utilization (cell area / core area)", ""), "utilization")
+    if abs(util - 100 * area / core) > 0.006:
+        miss.append(f"utilization {util} %, masters' area / core area {100 * area / core:.3f} %")
+    return miss
+
+
+def test_block_cell_area_from_masters(sizes):
+    """The flow's standard cell area, count and utilization against the masters'
+    counts (from 6_final.v) times their GDS boundaries. Caught: the area doubled,
+    a master's count one more."""
+    md = text("block.md")
+    masters = {r["master"]: int(r["count"]) for r in table(md, ("master", "count", "ours"), "block.md")}
+    figs = {r["figure"]: r["value"] for r in table(md, ("figure", "value"), "block.md")}
+    miss = block_area_misses(masters, figs, sizes)
+    assert not miss, "\n".join(miss)
+    a = num(figs["standard cell area (no fill)"], "")
+    m0 = next(iter(masters))
+    for what, ms, fs in (("area doubled", masters, {**figs, "standard cell area (no fill)": f"{2 * a:.2f} um^2"}),
+                         ("a count more", {**masters, m0: masters[m0] + 1}, figs)):
+        assert block_area_misses(ms, fs, sizes), f"block {what}: not caught"
+    print(f"block: {sum(masters.values())} cells, {a} um2 from the masters; caught: area doubled, a count more")
+
+
+# --- LVS device counts from the hand schematic -----------------------------------------
+def schematic_devices(cell):
+    """Devices of cells/CELL/CELL.cdl, parallel devices of one model and size (same
+    gate, bulk and the same two diffusion nets) counted once."""
+    f = ROOT / "cells" / cell / f"{cell}.cdl"
+    assert f.is_file(), f"no {f.name}"
+    seen = set()
+    for ln in re.sub(r"\n\+", " ", f.read_text()).splitlines():
+        w = ln.split()
+        if not w or w[0][0].upper() != "M":
+            continue
+        d, g, s, b, model = w[1:6]
+        size = tuple(sorted(x.lower() for x in w[6:] if "=" in x))
+        seen.add((model, g, b, frozenset((d, s)), size))
+    return len(seen)
+
+
+def test_lvs_devices_from_schematic():
+    """The sign-off's LVS 'match, N devices' against the hand schematic's devices.
+    Caught: a count one more, a count doubled."""
+    rows = signoff_cells()
+    got = {}
+    for r in rows:
+        m = re.fullmatch(r"match, (\d+) devices", r["LVS"])
+        assert m, f"signoff {r['cell']}: LVS '{r['LVS']}' does not read"
+        got[r["cell"]] = int(m.group(1))
+    want = {c: schematic_devices(c) for c in ALL_CELLS}
+    assert got == want, f"sign-off {got}, schematics {want}"
+    c = ALL_CELLS[0]
+    for what, v in (("one more", got[c] + 1), ("doubled", 2 * got[c])):
+        assert v != want[c], what
+    print(f"LVS devices {got}: the schematics' own; caught: one more, doubled")

@@ -7,7 +7,8 @@ figures pass and, on copies of the same figures made here, the damages the
 check is there for fail: a factor 2, a swapped edge or sense (rise for fall,
 typ for slow, one datum or temperature for another) and min for max.
 
-- cell sizes (README, cell reports' area rows ours and kit, sign-off area):
+- cell sizes (README, cell reports' area rows ours and kit, sign-off area, the
+  unmet list's areas):
   the prBoundary box of the GDS (ours: build/views; kit cells: the kit's GDS)
   read by KLayout, the site from the kit's LEF; not the LEF writer;
 - sign-off delay (the slowest arc at typ): the cell report's bench
@@ -25,7 +26,10 @@ typ for slow, one datum or temperature for another) and min for max.
 - the routed block's standard cell area and count: its masters' counts times
   their GDS boundaries;
 - LVS device counts of the sign-off: the hand schematic's devices, parallel
-  ones of equal size taken as one (as netgen reduces them).
+  ones of equal size taken as one (as netgen reduces them);
+- rise/fall_capacitance_range of every Liberty file: min and max around the
+  pin's mean capacitance (the bench compares each end within 1 %, which a
+  narrow range's ends exchanged would pass).
 """
 import re
 import sys
@@ -167,7 +171,7 @@ def readme_sizes(md):
     return out
 
 
-def size_misses(readme, reports, signoff, sizes, site):
+def size_misses(readme, reports, signoff, sizes, site, unmet=None):
     """README sites and area, each cell report's area row (ours; a kit netlist's: the
     sum of its kit cells), the sign-off's area: against the GDS boundaries."""
     miss = []
@@ -196,6 +200,11 @@ def size_misses(readme, reports, signoff, sizes, site):
         w, h = sizes[c]
         if abs(a - w * h) > AREA_PRINT[4]:
             miss.append(f"signoff {c}: area {a} um2, GDS {w * h:.4f} um2")
+    for k, a in (unmet or {}).items():
+        c = k.split(".")[0]
+        w, h = sizes[c]
+        if abs(a - w * h) > AREA_PRINT[2]:
+            miss.append(f"unmet {k}: {a} um2, GDS {w * h:.4f} um2")
     return miss
 
 
@@ -208,15 +217,18 @@ def signoff_areas():
 
 
 def test_cell_sizes_from_gds(sizes):
-    """README size (sites, um2), the cell reports' area rows (ours, kit netlists) and
-    the sign-off's area against the prBoundary boxes. Caught: an area doubled,
+    """README size (sites, um2), the cell reports' area rows (ours, kit netlists), the
+    sign-off's area and the unmet list's areas against the prBoundary boxes. Caught: an area doubled,
     a site more, a kit netlist's area from one kit cell short."""
     site = site_width()
     readme = readme_sizes((ROOT / "README.md").read_text())
     reports = {c: cell_report(c) for c in ALL_CELLS}
     so = signoff_areas()
-    miss = size_misses(readme, reports, so, sizes, site)
+    un = {k: v for k, v in unmet_values().items() if k.endswith(".area_um2")}
+    miss = size_misses(readme, reports, so, sizes, site, un)
     assert not miss, "\n".join(miss)
+    for k, v in un.items():
+        assert size_misses(readme, reports, so, sizes, site, {k: 2 * v}), f"unmet {k} doubled: not caught"
     c0 = ALL_CELLS[0]
     n, a = readme[c0]
     for what, rd, rp, s in (
@@ -664,3 +676,44 @@ def test_lvs_devices_from_schematic():
     for what, v in (("one more", got[c] + 1), ("doubled", 2 * got[c])):
         assert v != want[c], what
     print(f"LVS devices {got}: the schematics' own; caught: one more, doubled")
+
+
+# --- capacitance ranges: min and max in their places ---------------------------------------
+def range_misses(path):
+    """Every input pin's rise/fall_capacitance_range (min, max) around its rise/fall_capacitance
+    (the mean over the same samples): min <= mean <= max."""
+    lib = liberty.read(path)
+    miss = []
+    for c in lib.groups("cell"):
+        for p in c.groups("pin"):
+            for e in ("rise", "fall"):
+                r, m = p.cattr(f"{e}_capacitance_range"), p.attr(f"{e}_capacitance")
+                if r is None and m is None:
+                    continue
+                if r is None or m is None:
+                    miss.append(f"{path.name} {c.args[0]} {p.args[0]}: {e}_capacitance or its range missing")
+                    continue
+                lo, hi = liberty.floats(r)
+                if not lo <= float(m) <= hi:
+                    miss.append(f"{path.name} {c.args[0]} {p.args[0]}: {e}_capacitance_range ({lo}, {hi}) "
+                                f"does not hold its mean {m}")
+    return miss
+
+
+def test_capacitance_ranges_ordered(rundir):
+    """Every Liberty file (every corner and temperature). Caught: the first range
+    given as (max, min) (min for max)."""
+    files = sorted((ROOT / "lib").glob("setro_*.lib"))
+    assert len(files) == len(LIBS), f"{len(files)} Liberty files, want {len(LIBS)}"
+    miss = [m for f in files for m in range_misses(f)]
+    assert not miss, "\n".join(miss)
+    f = ROOT / "lib" / LIBS[("typ", 27)]
+    tree = liberty.read(f)
+    p = next(q for c in tree.groups("cell") for q in c.groups("pin")
+             if q.cattr("rise_capacitance_range") is not None)
+    lo, hi = liberty.floats(p.cattr("rise_capacitance_range"))
+    p.set_cattr("rise_capacitance_range", [repr(hi), repr(lo)])
+    bad = rundir / f.name
+    liberty.write(tree, bad)
+    assert range_misses(bad), "a range given as (max, min): not caught"
+    print(f"{len(files)} Liberty files: every range holds its mean; caught: ({hi}, {lo}) for ({lo}, {hi})")

@@ -17,8 +17,8 @@ typ for slow, one datum or temperature for another) and min for max.
   output rail gap at MF 1 (tcl/leak.tcl, another deck: the same 1 fF on each rail);
 - energy per TEL cycle of the cell reports and the leak report's NED and NSD at
   MF 1: each other (two benches, each datum repeated);
-- t_eval of reports/temperature.md, reports/tel_chain.md and the pre-route rows
-  of reports/block.md: cell_rise of the delay cell in the committed Liberty of
+- t_eval of reports/temperature.md, reports/leak_*.md, reports/tel_chain.md and
+  the pre-route rows of reports/block.md: cell_rise of the delay cell in the committed Liberty of
   that corner and temperature (char's bench), at the load of its chain pins
   (and the chain's own wire estimate);
 - MF as routed (reports/block.md): the pins' share from the Liberty of each
@@ -491,6 +491,10 @@ def teval_rows():
     out = []
     for r in table(text("temperature.md"), ("corner", "temp C", "VDD V", "t_eval ps"), "temperature.md"):
         out.append(("temperature.md", r["corner"], int(r["temp C"]), num(r["t_eval ps"], "temperature.md"), 0.0))
+    for c in tel_gates():
+        m = re.search(r"^- Corner: (\w+) \(.*\), (-?\d+) C\.$", text(f"leak_{c}.md"), re.M)
+        assert m, f"leak_{c}.md: no corner line"
+        out.append((f"leak_{c}.md", m.group(1), int(m.group(2)), leak_gaps(c)[0], 0.0))
     chain = text("tel_chain.md")
     _, _, ckd = delay_loads()
     wire = {r["net"]: num(r["C_wire fF"], "tel_chain.md") for r in table(chain, ("net", "HPWL um"), "tel_chain.md")}

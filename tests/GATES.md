@@ -50,3 +50,67 @@ or sense, and min for max. A figure no independent simulation checks says
 
 | figure | where reported | made by | independent check | bound |
 |---|---|---|---|---|
+| cell size (sites, um2) | README.md cell table | `make views` (Magic LEF SIZE) | `test_figures.py::test_cell_sizes_from_gds`: prBoundary box of build/views/CELL/CELL.gds read by KLayout, site width from the kit's LEF | sites exact; area 0.005 um2 (its printed digit): catches x2, a site more |
+| report area | reports/setro_*.md row "area" (ours, each kit netlist) | scripts/report.py (LEF SIZEs) | `test_figures.py::test_cell_sizes_from_gds`: ours from our GDS boundary, a kit netlist's the sum of its kit cells' boundaries in the kit's GDS | 0.00005 um2: catches x2 and a kit netlist one cell short |
+| report delay ours | reports/setro_*.md rows "delay, IN edge to OUT edge", column ours, typ and slow | scripts/report.py (its own deck) | `test_report.py::test_report_agrees_with_liberty`: char's bench, our Liberty's first point (18.6 ps, 1 fF) | 2 % or 2 ps: catches x2, rise for fall (and2 A->Y 65 vs 128 ps), typ for slow |
+| report output slew ours | reports/setro_*.md rows "output slew", column ours | scripts/report.py | `test_report.py::test_report_agrees_with_liberty`: our Liberty's rise/fall_transition first point | 5 % or 2 ps: catches x2, rise for fall (and2 A->Y 24.9 vs 54.8 ps), typ for slow |
+| report delay and slew of kit netlists | reports/setro_*.md columns sc_ddpl, wddl, kit extracted (delay, output slew) | scripts/report.py on the kit cells extracted by `views -kit` | none: only scripts/report.py simulates the extracted kit netlists; the kit's Liberty is of the unextracted netlist, 15-20 % faster (reports/setro_dly2_1.md), too far from it to tell a swapped edge | - |
+| report kit Liberty column | reports/setro_dly2_1.md column "kit Liberty" | scripts/report.py (reads the kit's Liberty) | `test_report.py::test_kit_liberty_column_is_its_first_point`: the kit Liberty files read whole by checks/libcompare | 0.005 (as printed): not a simulation, a copy of the kit's first point |
+| report energy per edge | reports/setro_dly2_1.md rows "supply energy, A to Y, per A rise/fall", ours | scripts/report.py | `test_report.py::test_report_agrees_with_liberty`: our Liberty's internal power + C VDD^2 of a rising output + leakage over the phase | 10 %: catches x2; rise for fall barely (13.42 vs 15.09 fJ, 12 % apart) |
+| report leakage ours | reports/setro_*.md rows "leakage, STATE" and "leakage, mean", ours | scripts/report.py (DC operating points) | `test_report.py::test_report_agrees_with_liberty`: our Liberty's leakage_power per state and their mean (char's DC runs) | 10 %: catches x2 and two states swapped (dly2 A=0 182 vs A=1 159 pW) |
+| report leakage of kit netlists | reports/setro_*.md rows "leakage", kit netlist columns | scripts/report.py | none: only scripts/report.py simulates the extracted kit netlists at DC | - |
+| report TEL cycle energy | reports/setro_ddpl_*.md rows "supply energy per TEL cycle, A=a B=b" and mean, typ, ours and sc_ddpl | scripts/report.py (2 ns cycles, input gap 200 ps) | `test_figures.py::test_tel_energy_against_leak`: tcl/leak.tcl's own deck, the "d>d" rows at MF 1 (4 ns cycles, gap t_eval) | 1 % per datum, the data of largest and smallest energy the same: catches x2 and the largest and smallest datum exchanged |
+| report TEL cycle energy slow and wddl | reports/setro_ddpl_*.md rows "supply energy per TEL cycle" at slow, and column wddl | scripts/report.py | none: leak runs at typ 27 C only in CI and drives the WDDL netlist return-to-zero, not in TEL cycles | - |
+| report energy per TEL cycle of the decoder | reports/setro_tel2s_1.md rows "supply energy per TEL cycle, X before Y, after ..." | scripts/report.py | none: no other bench drives the decoder in TEL cycles | - |
+| report output rail gap per datum | reports/setro_ddpl_*.md rows "output rail gap Y/YN, A=a B=b" | scripts/report.py | none: the leak bench reports only the smallest gap over the data (checked as the t_eval loss); the others have no second bench | - |
+| report t_eval loss | reports/setro_ddpl_*.md row "t_eval loss, max over data", typ, ours and sc_ddpl | scripts/report.py | `test_figures.py::test_teval_loss_against_leak`: t_eval - the smallest output rail gap at MF 1 of tcl/leak.tcl (1 fF on each rail) | 1.0 ps (measured <= 0.48 ps): catches x2, the least loss over data for the largest, slow's for typ |
+| report t_eval loss slow | reports/setro_ddpl_*.md row "t_eval loss, max over data", slow; wddl column | scripts/report.py | none: leak's rail gaps at slow 125 C are at MF 4 (reports/temperature.md), not 1 fF on each rail; the wddl netlist is not run in TEL cycles by leak | - |
+| report arc delay ratio | reports/setro_*.md row "arc delay, ours / kit netlist, max over its arcs and edges" | scripts/report.py | none: its kit netlist delays have no second bench (see "report delay and slew of kit netlists"); its ours delays are checked | - |
+| report delay per area | reports/setro_dly2_1.md row "delay per area, ours / kit extracted" | scripts/report.py | none: the extracted kit cell's delays have no second bench | - |
+| report rail delay match | reports/setro_s2tel_1.md rows "rail delay match, ..." and its max | scripts/report.py (differences of its delay rows) | none: a difference of two delays under 1 ps; the Liberty check of each delay (2 % or 2 ps) is far looser than the figure | - |
+| report setup and hold | reports/setro_s2tel_1.md rows "setup, ..." and "hold, ..." (our Liberty, first point) | scripts/report.py (reads our Liberty) | `test_indep.py::test_committed_liberty_passes`: the bench's own bisection of each timing check point; the report's copy of the Liberty by `test_report.py::test_report_agrees_with_liberty` (as printed) | 5 % or 2 ps: catches x2 (19 vs 38 ps), rise for fall (-11 vs 19 ps), setup for hold |
+| leak E per cycle | reports/leak_*.md "Energy per cycle" rows, every netlist, MF 1-4 | tcl/leak.tcl (10 ps steps, trapezoids) | `test_leak.py::test_independent_bench`: tests/bench/leak_indep.py's own deck and Simpson integral, each datum repeated ("d>d" rows), MF 1 and 4, every netlist | 0.5 % of E: catches x2 and a swapped datum; other transitions and MF 2, 3 only recomputed from leak's raw file (`test_leak.py::test_recompute`) |
+| leak NED and NSD | reports/leak_*.md "NED and NSD against MF", every netlist | tcl/leak.tcl | `test_figures.py::test_tel_energy_against_leak`: scripts/report.py's 4 data at 1 fF each (MF 1, ours and sc_ddpl); `test_leak.py::test_independent_bench`: NED over the repeated data at MF 1 and 4 | MF 1: 10 % or 0.1 (abs %); MF 1, 4: 3 % or 0.1: catch x2, NED halved, min for max (a negative NED); wddl at MF 2, 3: only recomputed from the raw file |
+| leak rail skew and gap at MF 1 | reports/leak_*.md "Rail skew and gap", MF 1, ours and sc_ddpl | tcl/leak.tcl | `test_figures.py::test_teval_loss_against_leak`: scripts/report.py's output rail gaps at 1 fF each | 1.0 ps: catches x2 and min for max |
+| leak rail skew at unequal loads | reports/leak_*.md "Rail skew and gap", MF 2-4 | tcl/leak.tcl | none: no bench but leak drives the rails at unequal loads (scripts/report.py puts 1 fF on each) | - |
+| leak t_eval | reports/leak_*.md line "t_eval" | tcl/leak.tcl (the delay cell's rising delay) | `test_figures.py::test_teval_against_corner_liberty`: cell_rise of the delay cell in the Liberty of the report's corner and temperature at its chain pins' load | 3 %: catches x2, another temperature's or corner's |
+| chain t_eval | reports/tel_chain.md column "t_eval ps", 12 conditions | checks/margin.py (its chain deck) | `test_figures.py::test_teval_against_corner_liberty`: cell_rise of the delay cell in the Liberty of that corner and temperature at its chain pins + the report's CKD wire | 3 % (measured <= 1.5 %): catches x2, temperatures exchanged, slow for typ; rise for fall not (the delay cell's edges lie within 1 %) |
+| chain min rail gap and margin | reports/tel_chain.md columns "min rail gap at decoder ps", "margin ps"; block.md's rows | checks/margin.py, checks/block_spice.py (one deck code) | none: only margin.py's deck simulates the chain at transistor level; a second bench of the whole chain is a whole-chain simulation outside CI's budget | - |
+| chain resolution | reports/tel_chain.md column "resolution ps"; block.md | checks/margin.py (mismatch bisection) | none: no second bench of the decoder's mismatch samples | - |
+| chain Q right and rails settled | reports/tel_chain.md, reports/block.md columns "Q right", "rails settled" | checks/margin.py | none: counts of the deck's own cycles; the routed block's gate-level run (checks/block_gls.py) checks Q on SDF delays, not these cycles | - |
+| chain rail timing | reports/tel_chain.md "late rail at 90 %", "rails at 10 %", "latest first rail", "rail slew", "evaluation window"; block.md's timing table | checks/margin.py | none: no second bench of the chain's rail waveforms | - |
+| chain wire estimate | reports/tel_chain.md HPWL and C_wire per net, c_wire; block.md "estimate fF" | checks/margin.py (label centres, tech LEF) | none: an estimate by rule, not a measurement; the routed SPEF in reports/block.md stands beside it | - |
+| block t_eval | reports/block.md column "t_eval ps" | checks/block_spice.py | `test_figures.py::test_teval_against_corner_liberty`: pre-route rows against the Liberty's cell_rise | 3 %: catches x2, slow for typ; routed rows (clock tree buffers in the deck): none |
+| block cell area and count | reports/block.md "standard cell area (no fill)", "standard cells (no fill)", "utilization" | checks/block_report.py (the flow's 6_report.json) | `test_figures.py::test_block_cell_area_from_masters`: the masters' counts times their GDS boundaries (ours and the kit's) | 0.005 um2, count exact, utilization 0.006 %: catches x2 and a count more |
+| block floorplan figures | reports/block.md "die area", "core area", "fill cells", "rows"; cells by master | checks/block_report.py (the flow's metrics, 6_final.v) | none: the flow's own floorplan and netlist; no second placer in CI | - |
+| block wire and RC | reports/block.md "routed fF", "wire fF", resistor and cap counts, Q load | checks/block_spice.py (OpenRCX SPEF) | none: OpenRCX is the only extractor the flow has | - |
+| block MF as routed | reports/block.md "MF as routed" (wire + pins, MF typ, slow) and "Largest MF" | checks/block_spice.py | `test_figures.py::test_block_mf_from_liberty`: the pins' share from chain/tel_chain.v and our Liberty of each corner; MF and the largest recomputed | pins 0.002 fF, MF 0.0015: catch typ and slow exchanged, pins x2, the least MF for the largest; the wire part: see "block wire and RC" |
+| temperature t_eval | reports/temperature.md column "t_eval ps" (8 conditions) | checks/temperature.py (leak's delay cell run) | `test_figures.py::test_teval_against_corner_liberty`: every condition's Liberty cell_rise; `test_temperature.py::test_teval_against_liberty` (fresh run, typ 27 and slow 125) | 3 % (5 % in test_temperature): catches x2, temperatures exchanged, slow for typ |
+| temperature gate rail skew | reports/temperature.md "gate rail skew ps", per gate "rail skew", "min output rail gap" (MF 4) | checks/temperature.py (tcl/leak.tcl at MF 4) | none: no bench but leak drives the rails at MF 4 | - |
+| temperature chain skew and margin | reports/temperature.md "chain skew", "largest skew", "margin" | checks/temperature.py from reports/tel_chain.md | none: the chain's min gap has no second bench (see "chain min rail gap and margin") | - |
+| CI stage times | reports/ci_time.md "time" per stage, total | scripts/stages.py | none: one run's wall-clock times; no simulation, and a second clock would time another run | - |
+| CI core-seconds | reports/ci_time.md per cell, gate group and stage; unmet.tsv ci_core_s, ci_shared_stage1_core_s | checks/cicost.py from the tests' records | none: measured from the run's own records (their tally: test_cicost); nothing else measures a test's time | - |
+| sign-off DRC markers | reports/signoff.md "DRC alone", "DRC in rows with kit cells" (markers, instances) | checks/drc.py, checks/abut.py (the kit's run_drc.py) | none: the kit's deck is the only DRC of the kit's rules | - |
+| sign-off LVS devices | reports/signoff.md "LVS" (match, N devices) | checks/lvs.py (netgen) | `test_figures.py::test_lvs_devices_from_schematic`: the hand CDL's devices, parallel ones of one size counted once | exact: catches a device more or x2 |
+| sign-off bench statistics | reports/signoff.md "independent bench" (checks, worst fraction of limit) | tests/test_indep.py (the bench's own count) | none: the bench's own statistic of its comparisons; test_indep's coverage check recounts what it compared, not the fraction | - |
+| sign-off STA instances | reports/signoff.md "routed block, STA" | checks/block_sta.py (OpenSTA) | none: OpenSTA is the only timer in the flow | - |
+| sign-off area | reports/signoff.md "area" | scripts/signoff.py (our Liberty's area) | `test_figures.py::test_cell_sizes_from_gds`: the GDS boundary | 0.00005 um2: catches x2 |
+| sign-off delay | reports/signoff.md "delay" (slowest arc at typ, 18.6 ps, 1 fF) | scripts/signoff.py (our Liberty) | `test_figures.py::test_signoff_delay_against_report`: scripts/report.py's own deck, its slowest arc at typ | 1 % or 1 ps, same arc and edge: catches x2, the other output edge, the fastest arc for the slowest |
+| sign-off timing checks | reports/signoff.md "Timing checks" (rise, fall of each check) | scripts/signoff.py (our Liberty's first point) | `test_indep.py::test_committed_liberty_passes`: the bench's own bisection | 5 % or 2 ps: catches x2, rise for fall (-11 vs 19 ps), setup for hold |
+| sign-off item figures | reports/signoff.md "Items" figures (fault margins, files, NED, worst margin) | the tests each item names | none: each copies its gate's figure; their checks are the rows of those figures (leak NED, temperature, chain) | - |
+| unmet t_eval loss | unmet.tsv CELL.teval_loss_typ_ps | checks/unmet.py from reports/setro_*.md | `test_figures.py::test_teval_loss_against_leak`: leak's t_eval - MF 1 gap | 1.0 ps: catches x2 and min for max |
+| unmet arc delay vs kit | unmet.tsv CELL.arc_delay_vs_kit | checks/unmet.py from reports/setro_*.md | none: the kit netlist's delays have no second bench | - |
+| unmet leak NED and NSD | unmet.tsv CELL.leak_ned_pct, leak_nsd_pct (largest over MF 1-4) | checks/unmet.py from reports/leak_*.md | `test_figures.py::test_tel_energy_against_leak`: MF 1 (the largest here) against scripts/report.py | 10 % or 0.1 (abs %): catches x2 and min for max |
+| unmet area | unmet.tsv CELL.area_um2 | checks/unmet.py from our Liberty | `test_figures.py::test_cell_sizes_from_gds`: the GDS boundary | 0.005 um2: catches x2 |
+| Liberty cell_rise and cell_fall | lib/setro_typ_1p20V_27C.lib, lib/setro_slow_1p08V_125C.lib | tcl/char.tcl | `test_indep.py::test_committed_liberty_passes`: tests/bench/indep.py's own deck (every point at typ, both diagonals at slow); just past: `test_indep.py::test_limit_edges` | 0.2 % or 0.5 ps; rise and fall must lie 2 limits apart somewhere (swap check, `test_indep.py::test_swap_margin`): catches x2, rise for fall, typ values in the slow file |
+| Liberty transitions | lib/ typ 27 C and slow 125 C: rise_transition, fall_transition | tcl/char.tcl | `test_indep.py::test_committed_liberty_passes` | 0.5 % or 1 ps: catches x2, rise for fall |
+| Liberty internal power | lib/ typ 27 C and slow 125 C: rise_power, fall_power | tcl/char.tcl | `test_indep.py::test_committed_liberty_passes` | 0.5 % or 5e-4 C VDD^2: catches x2 and rise for fall |
+| Liberty timing checks | lib/ typ 27 C and slow 125 C: rise_constraint, fall_constraint of non_seq_setup_rising, non_seq_hold_falling | tcl/char.tcl (bisection) | `test_indep.py::test_committed_liberty_passes`: the bench's own bisection | 5 % or 2 ps: catches x2, rise for fall, setup for hold |
+| Liberty capacitance | lib/ typ 27 C and slow 125 C: capacitance, rise_capacitance, fall_capacitance | tcl/char.tcl | `test_indep.py::test_committed_liberty_passes`: the input charge of the bench's arcs, mean over its points | 1 %: catches x2 |
+| Liberty capacitance range | lib/ every file: rise_capacitance_range, fall_capacitance_range (min, max) | tcl/char.tcl | `test_indep.py::test_committed_liberty_passes` (typ 27, slow 125: min and max of the bench's samples); `test_figures.py::test_capacitance_ranges_ordered` (every file) | 1 % each end; min <= mean <= max: catches x2 and min for max |
+| Liberty leakage | lib/ typ 27 C and slow 125 C: cell_leakage_power, leakage_power per when | tcl/char.tcl (DC) | `test_indep.py::test_committed_liberty_passes`: the bench's own DC states | 0.5 %: catches x2 and two states swapped |
+| Liberty limits | lib/ every file: max_transition, max_capacitance, min_capacitance, default_max_transition, default_max_capacitance, table indices | tcl/char.tcl from lib/grid.tcl | `test_indep.py::test_exact_edges` (typ 27), `test_corners.py::test_corner_limits` (every file): against lib/grid.tcl read as data (not a simulation) | 1e-6 relative: catches x2 and the grid's least for its largest |
+| Liberty area | lib/ typ 27 C and slow 125 C: area | tcl/char.tcl (LEF SIZE) | `test_indep.py::test_exact_edges`: the GDS prBoundary box by KLayout | 1e-6 um2: catches x2 |
+| Liberty other corners | lib/ the 10 files other than typ 27 C and slow 125 C: cell_rise, cell_fall, transitions, rise_power, fall_power | tcl/char.tcl (`make corners`) | `test_corners.py::test_corner_spot`: one table point per file (the files together every cell and table kind), the bench's own deck at the file's corner and temperature | 1 % or 0.5 ps; power 0.5 % or its floor: catches x2 (`test_corners.py::test_corner_spot_damaged`) and a file of another temperature; rise for fall only where the two edges lie over 1 % apart |
+| Liberty other corners, other entries | lib/ the 10 files other than typ 27 C and slow 125 C: timing checks, capacitance, leakage, every table point but one | tcl/char.tcl | none: the bench simulates one point per file there (CI's budget); the timing checks' bisection is left to typ and slow; area, capacitance and leakage are not simulated there | - |
+| Verilog specify delays | cells/CELL/CELL.v specify blocks (typ, 18.6 ps, 1 fF) | tcl/char.tcl (written from the Liberty) | `test_char.py::test_verilog_specify`: each specify delay against the committed typ Liberty's first point of its arc, whose figures `test_indep.py::test_committed_liberty_passes` simulates | exact to the written digit: catches x2 and rise for fall |

@@ -154,22 +154,59 @@ proc setro::with_lock {path body {most 6000}} {
 # An output path must be writable before any work starts: an existing
 # regular file (or, with kind dir, folder) we may write, or a new one whose
 # nearest existing ancestor is a writable folder (no regular file on the way).
+# The permission bits do not tell everything (root passes them; a read-only or
+# special file system, a name too long, a link to nothing refuse the write
+# itself), so the folder is also tried: the missing folders made, a probe file
+# written in it, then both removed again. A step that fails here has written
+# nothing and run no tool.
 proc setro::writable {path what {kind file}} {
     set p [setro::relpath $path]
+    set noun [expr {$kind eq "dir" ? "folder" : "file"}]
     if {[file exists $path]} {
         set ok [expr {$kind eq "dir" ? [file isdirectory $path] : [file isfile $path]}]
         if {!$ok || ![file writable $path]} {
-            setro::die "$what '$p' is not a writable [expr {$kind eq "dir" ? "folder" : "file"}]"
+            setro::die "$what '$p' is not a writable $noun"
         }
-        return
+        if {$kind eq "file"} { return }
     }
-    set d [file dirname $path]
-    while {![file exists $d]} { set d [file dirname $d] }
+    # Missing folders, innermost first; something there that does not exist is a link to nothing.
+    set missing {}
+    set d [expr {$kind eq "dir" ? $path : [file dirname $path]}]
+    while {![file exists $d]} {
+        if {![catch {file lstat $d st}]} {
+            setro::die "$what '$p' cannot be written: [setro::relpath $d] is a link to nothing"
+        }
+        lappend missing $d
+        set up [file dirname $d]
+        if {$up eq $d} break
+        set d $up
+    }
     if {![file isdirectory $d]} {
         setro::die "$what '$p' cannot be written: [setro::relpath $d] is not a folder"
     }
     if {![file writable $d]} {
         setro::die "$what '$p' cannot be written: [setro::relpath $d] is not writable"
+    }
+    set made {}
+    set doing ""
+    set rc [catch {
+        foreach m [lreverse $missing] {
+            set doing "making [setro::relpath $m]"
+            file mkdir $m
+            lappend made $m
+        }
+        set dir [expr {$kind eq "dir" ? $path : [file dirname $path]}]
+        set probe [file join $dir .setro_probe[pid]]
+        set doing "writing a file in [setro::relpath $dir]"
+        close [open $probe {WRONLY CREAT EXCL}]
+        file delete $probe
+    } err]
+    # only the folders made here, and only while empty
+    foreach m [lreverse $made] { catch {file delete $m} }
+    if {$rc} {
+        # Tcl's message names the path, then the system's reason after the last colon
+        if {![regexp {:\s*([^:]+)$} $err -> why]} { set why $err }
+        setro::die "$what '$p' cannot be written: $doing: [string trim $why]"
     }
 }
 

@@ -161,6 +161,91 @@ def test_views_nokit(rundir, cell):
     assert not (rundir / "out").exists() and digest(lef_of(cell)) == before
 
 
+class refusing_folder:
+    """A folder that refuses to have anything made in it, also for root (whom the
+    permission bits do not stop): immutable (chattr +i) as root, mode 0555 otherwise."""
+
+    def __init__(self, path):
+        self.path = path
+
+    def __enter__(self):
+        self.path.mkdir()
+        if os.geteuid() == 0:
+            p = subprocess.run(["chattr", "+i", str(self.path)], capture_output=True, text=True)
+            assert p.returncode == 0, f"cannot make {self.path} refuse writes (chattr +i): {p.stderr}"
+        else:
+            self.path.chmod(0o555)
+        try:
+            (self.path / "probe").mkdir()
+        except OSError:
+            return self.path
+        self.__exit__()
+        raise AssertionError(f"{self.path} still takes a new folder: the case cannot be made here")
+
+    def __exit__(self, *exc):
+        if os.geteuid() == 0:
+            subprocess.run(["chattr", "-i", str(self.path)], capture_output=True)
+        self.path.chmod(0o755)
+
+
+def view_runs(cell):
+    """The run folders views has made for a cell (kept after a failed run)."""
+    return sorted((ROOT / "run" / "views").glob(f"{cell}_*"))
+
+
+@pytest.mark.parametrize("cell", FIRST)
+def test_views_outdir_cannot_be_made(rundir, cell):
+    """An output folder that cannot be made (a link to nothing, a folder name too long for
+    the file system, under a folder that refuses writes): refused at once with one line,
+    before Magic runs; nothing written, no run folder made, the committed LEF untouched."""
+    before, runs = digest(lef_of(cell)), view_runs(cell)
+    (rundir / "dangling").symlink_to(rundir / "nowhere")
+    cases = [(["views", cell, "-outdir", rundir / "dangling"], "dangling is a link to nothing"),
+             (["views", cell, "-outdir", rundir / "dangling" / "out"], "dangling is a link to nothing"),
+             (["views", "-kit", "sg13g2_inv_1", "-outdir", rundir / "dangling"], "dangling is a link to nothing"),
+             (["views", cell, "-outdir", rundir / ("x" * 300) / "out"], "name too long")]
+    with refusing_folder(rundir / "locked") as locked:
+        cases += [(["views", cell, "-outdir", locked / "a" / "out"], "locked is not writable"),
+                  (["views", "-kit", "sg13g2_inv_1", "-outdir", locked / "out"], "locked is not writable")]
+        for args, msg in cases:
+            p = setro(*args, check=False)
+            err = [ln for ln in p.stderr.splitlines() if ln.strip()]
+            assert p.returncode != 0 and len(err) == 1, (args, p.stdout, p.stderr)
+            assert err[0].startswith("setro: error: views") and "cannot be written" in err[0] and msg in err[0], err
+            assert "magic" not in p.stdout and not p.stdout.strip(), (args, p.stdout)
+            print(f"views {' '.join(str(a).replace(str(rundir), 'RUN')[:40] for a in args[1:])}: refused: "
+                  f"{err[0].split('cannot be written: ')[-1].replace(str(rundir), 'RUN')[-80:]}")
+        assert not any(locked.iterdir())
+    assert not (rundir / "nowhere").exists() and sorted(x.name for x in rundir.iterdir()) == ["dangling", "locked"]
+    assert view_runs(cell) == runs and digest(lef_of(cell)) == before
+
+
+def writable(rundir, path, kind):
+    """tcl/common.tcl's setro::writable on one path: (exit code, stderr)."""
+    f = rundir / "writable.tcl"
+    f.write_text(f"source {{{ROOT / 'tcl' / 'common.tcl'}}}\n"
+                 f"setro::writable {{{path}}} test {kind}\nputs ok\n")
+    p = subprocess.run(["tclsh", str(f)], capture_output=True, text=True)
+    return p.returncode, p.stderr.strip()
+
+
+def test_writable_tries_the_folder(rundir):
+    """The output check tries the write itself and leaves nothing: a new file or folder in a
+    folder that takes it passes; in one that refuses writes, or under a link to nothing, fails."""
+    (rundir / "dangling").symlink_to(rundir / "nowhere")
+    with refusing_folder(rundir / "locked") as locked:
+        for path, kind in ((locked / "f.txt", "file"), (locked / "d", "dir"), (locked / "a" / "b" / "f.txt", "file"),
+                           (rundir / "dangling" / "f.txt", "file"), (rundir / "dangling", "dir")):
+            rc, err = writable(rundir, path, kind)
+            assert rc == 1 and err.startswith("setro: error: test ") and "cannot be written" in err, (path, kind, err)
+    for path, kind in ((rundir / "new" / "deeper" / "f.txt", "file"), (rundir / "n2" / "d", "dir"),
+                       (rundir / "locked", "dir")):
+        rc, err = writable(rundir, path, kind)
+        assert rc == 0, (path, kind, err)
+    assert sorted(x.name for x in rundir.iterdir()) == ["dangling", "locked", "writable.tcl"]
+    assert not any((rundir / "locked").iterdir())
+
+
 def test_liberty_delay_halved_fails_view_check(rundir):
     """A Liberty with one cell_rise value halved is caught by the compare with
     the regenerated Liberty (the independent bench catches it too: test_indep)."""

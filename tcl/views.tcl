@@ -24,6 +24,7 @@ proc setro::step_views {args} {
     if {$outdir eq ""} { set outdir [file join $setro::root build views $cell] }
     setro::writable $outdir "views: output folder" dir
     set kit [setro::kit]
+    setro::need_magic "views $cell"
 
     set run [setro::rundir views ${cell}_[pid]]
     file copy $mag [file join $run $cell.mag]
@@ -73,6 +74,7 @@ proc setro::views_kit {peer rest} {
     set outdir [dict get $opt -outdir]
     if {$outdir eq ""} { set outdir [file join $setro::root build views kit $peer] }
     setro::writable $outdir "views -kit: output folder" dir
+    setro::need_magic "views -kit $peer"
 
     set run [setro::rundir views kit_${peer}_[pid]]
     setro::progress "views -kit $peer: magic (gds read, extract, ext2spice) in $run"
@@ -117,6 +119,12 @@ proc setro::mag_tech {cell mag} {
     if {$tech ne "ihp-sg13g2"} {
         setro::die "views $cell: layout $show is drawn for technology '$tech', not ihp-sg13g2; nothing written"
     }
+}
+
+# Magic must be there before a run folder is made: without it the run would
+# only show an empty log.
+proc setro::need_magic {what} {
+    if {[auto_execok magic] eq ""} { setro::die "$what: magic is not on PATH; nothing run, nothing written" }
 }
 
 # Magic in the run folder; returns dict ext -> file of the checked views.

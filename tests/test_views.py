@@ -246,6 +246,72 @@ def test_writable_tries_the_folder(rundir):
     assert not any((rundir / "locked").iterdir())
 
 
+def without_magic(rundir):
+    """An environment whose PATH is one folder of links to the tools views needs, but Magic."""
+    b = rundir / "bin"
+    b.mkdir()
+    for tool in ("tclsh", "sha256sum"):
+        real = shutil.which(tool)
+        assert real, f"{tool} is not on PATH"
+        (b / tool).symlink_to(real)
+    return dict(os.environ, PATH=str(b))
+
+
+def fake_magic(rundir, body):
+    """An environment with a `magic` first on PATH that does BODY (sh; $REAL is the real Magic)."""
+    b = rundir / "fakebin"
+    b.mkdir()
+    (b / "magic").write_text(f'#!/bin/sh\nREAL="{shutil.which("magic")}"\n{body}\n')
+    (b / "magic").chmod(0o755)
+    return dict(os.environ, PATH=f"{b}{os.pathsep}{os.environ.get('PATH', '')}")
+
+
+def failed_run(p):
+    """The run folder a failed views run names (kept for its log), removed; None if none was made."""
+    m = re.search(r" in (\S+/run/views/\S+)$", p.stdout, re.M)
+    if m:
+        shutil.rmtree(m.group(1), ignore_errors=True)
+    return m and m.group(1)
+
+
+@pytest.mark.parametrize("cell", FIRST)
+def test_views_without_magic_fails(rundir, cell):
+    """Magic not on PATH: refused at once with one line, before a run folder is made."""
+    env = without_magic(rundir)
+    for args in (["views", cell, "-outdir", rundir / "out"], ["views", "-kit", "sg13g2_inv_1", "-outdir", rundir / "out"]):
+        p = setro(*args, check=False, env=env)
+        err = [ln for ln in p.stderr.splitlines() if ln.strip()]
+        assert p.returncode != 0 and len(err) == 1 and "magic is not on PATH" in err[0], (p.stdout, p.stderr)
+        assert not failed_run(p) and not (rundir / "out").exists(), p.stdout
+        print(f"views {args[1]} without Magic: {err[0]}")
+
+
+# Magic that runs and then loses one view, or stops early: views must fail and install nothing.
+MAGIC_FAULTS = {
+    "gds missing": ('"$REAL" "$@"; rc=$?; rm -f "$SETRO_CELL.gds"; exit $rc', "magic wrote no {cell}.gds"),
+    "lef missing": ('"$REAL" "$@"; rc=$?; rm -f "$SETRO_CELL.lef"; exit $rc', "magic wrote no {cell}.lef"),
+    "spice missing": ('"$REAL" "$@"; rc=$?; rm -f "$SETRO_CELL.spice"; exit $rc', "magic wrote no {cell}.spice"),
+    "pex.spice empty": ('"$REAL" "$@"; rc=$?; truncate -s 0 "$SETRO_CELL.pex.spice"; exit $rc',
+                        "magic wrote no {cell}.pex.spice"),
+    "stops before its end": ('cat > /dev/null; echo "setro-views: tech ihp-sg13g2"; exit 1', "magic did not finish"),
+}
+
+
+@pytest.mark.parametrize("cell", FIRST)
+@pytest.mark.parametrize("fault", MAGIC_FAULTS)
+def test_views_magic_fault_fails(rundir, cell, fault):
+    """One view of the five lost while the others are written (or Magic stopping before its
+    end): views fails naming it, and installs none of them."""
+    body, msg = MAGIC_FAULTS[fault]
+    before = digest(lef_of(cell))
+    p = setro("views", cell, "-outdir", rundir / "out", check=False, env=fake_magic(rundir, body))
+    failed_run(p)
+    assert p.returncode != 0 and msg.format(cell=cell) in p.stderr and "while executing" not in p.stderr, \
+        f"Magic with its {fault}: not refused\n{p.stdout}\n{p.stderr}"
+    assert not (rundir / "out").exists() and digest(lef_of(cell)) == before
+    print(f"Magic with its {fault}: {p.stderr.strip().splitlines()[0]}")
+
+
 def test_liberty_delay_halved_fails_view_check(rundir):
     """A Liberty with one cell_rise value halved is caught by the compare with
     the regenerated Liberty (the independent bench catches it too: test_indep)."""

@@ -312,6 +312,38 @@ def test_views_magic_fault_fails(rundir, cell, fault):
     print(f"Magic with its {fault}: {p.stderr.strip().splitlines()[0]}")
 
 
+def stub_of(rundir, cell, pins=None):
+    """tcl/views.tcl's setro::verilog_stub for a cell, its spec's pins given (a made-up
+    spec) or the cell's own: [(direction, port)] in the stub's order."""
+    f = rundir / "stub.tcl"
+    spec = "" if pins is None else "proc setro::spec {name} { return {pins {%s}} }\n" % pins
+    f.write_text(f"source {{{ROOT / 'tcl' / 'common.tcl'}}}\nsource {{{ROOT / 'tcl' / 'views.tcl'}}}\n{spec}"
+                 f"puts -nonewline [setro::verilog_stub {cell}]\n")
+    p = subprocess.run(["tclsh", str(f)], capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    head = re.search(rf"\bmodule {cell} \((.*?)\);", p.stdout, re.S)
+    assert head, p.stdout
+    return [tuple(x.split()) for x in head.group(1).split(",")]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_stub_ports_in_spec_order(rundir, cell):
+    """The Verilog stub lists the pins as the spec writes them (order and direction): no Magic run."""
+    want = [({"input": "input", "output": "output"}.get(d["dir"], "inout"), p) for p, d in cellspec.pins(cell).items()]
+    assert stub_of(rundir, cell) == want, f"stub ports not in the spec's order: {stub_of(rundir, cell)} vs {want}"
+
+
+@pytest.mark.parametrize("order", ["Y A B", "A B Y", "B Y A"])
+def test_stub_ports_follow_any_spec_order(rundir, order):
+    """A made-up spec with its pins in unequal orders (sorted, reversed, neither): the stub follows
+    each, so an order the stub makes up itself (sorted, say) fails at least one."""
+    dirs = {"A": "input", "B": "input", "Y": "output"}
+    pins = " ".join(f"{p} {{dir {dirs[p]}}}" for p in order.split()) + " VDD {dir inout use power}"
+    got = stub_of(rundir, "cellx", pins)
+    want = [(dirs[p], p) for p in order.split()] + [("inout", "VDD")]
+    assert got == want, f"stub ports not in the spec's order: {got} vs {want}"
+
+
 def test_liberty_delay_halved_fails_view_check(rundir):
     """A Liberty with one cell_rise value halved is caught by the compare with
     the regenerated Liberty (the independent bench catches it too: test_indep)."""

@@ -22,7 +22,7 @@ checks/lvs.py holds the schematic's .SUBCKT line to the same order.
 --views DIR: the views of one run (default build/views/CELL); --cdl, --model,
 --lef: another file in place of the committed one.
 Exit 1 if any view is off the order (each named, with both lists), 2 on bad
-input (no cell, no spec, a view missing or without the cell).
+input (no cell, no spec, a view missing, without the cell or defining it twice).
 """
 import argparse
 import re
@@ -72,25 +72,27 @@ def spice_ports(text, cell):
 
 
 def verilog_ports(text, cell):
-    """Ports of `module cell (...)`, ANSI or not, in order; None if there is no such module."""
+    """Ports of `module cell (...)`, ANSI or not, in order, a list per definition; None if
+    there is no such module."""
     text = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
-    m = re.search(rf"\bmodule\s+{re.escape(cell)}\s*(?:#\s*\(.*?\)\s*)?\((.*?)\)\s*;", text, re.S)
-    if not m:
-        return None
-    ports = []
-    for item in m.group(1).split(","):
-        words = re.sub(r"\[[^\]]*\]", " ", item).split()
-        if words:
-            ports.append(words[-1])
-    return ports
+    found = []
+    for m in re.finditer(rf"\bmodule\s+{re.escape(cell)}\s*(?:#\s*\(.*?\)\s*)?\((.*?)\)\s*;", text, re.S):
+        ports = []
+        for item in m.group(1).split(","):
+            words = re.sub(r"\[[^\]]*\]", " ", item).split()
+            if words:
+                ports.append(words[-1])
+        found.append(ports)
+    return found or None
 
 
 def lef_pins(text, cell):
-    """PIN names of `MACRO cell`, in order; None if the LEF has no such macro."""
-    m = re.search(rf"^MACRO\s+{re.escape(cell)}\s*$(.*?)^END\s+{re.escape(cell)}\s*$", text, re.M | re.S)
-    if not m:
-        return None
-    return re.findall(r"^\s*PIN\s+(\S+)", m.group(1), re.M)
+    """PIN names of `MACRO cell`, in order, a list per definition; None if the LEF has no
+    such macro."""
+    found = [re.findall(r"^\s*PIN\s+(\S+)", m.group(1), re.M)
+             for m in re.finditer(rf"^MACRO\s+{re.escape(cell)}\s*$(.*?)^END\s+{re.escape(cell)}\s*$",
+                                  text, re.M | re.S)]
+    return found or None
 
 
 def views(cell, views_dir=None, cdl=None, model=None, lef=None):
@@ -123,10 +125,10 @@ def check(cell, **kw):
         got = read(f.read_text(errors="replace"), cell)
         if got is None:
             raise GateError(f"{cell}: {view}: {show(f)} does not define {cell}")
-        if read is spice_ports:
-            if len(got) > 1:
-                raise GateError(f"{cell}: {view}: {show(f)} defines {cell} {len(got)} times")
-            got = got[0]
+        # a second definition: which one a tool reads is its own choice, so no one order
+        if len(got) > 1:
+            raise GateError(f"{cell}: {view}: {show(f)} defines {cell} {len(got)} times")
+        got = got[0]
         if got == want:
             lines.append(f"{view} ({show(f)}): {' '.join(got)}")
         else:

@@ -114,7 +114,8 @@ def test_readers():
     assert po.spice_ports(".SUBCKT c A\n+ B C PARAMS: w=1\n", "c") == [["A", "B", "C"]]
     assert po.spice_ports(".subckt c A B / VDD\n", "c") == [["A", "B", "VDD"]]
     assert po.spice_ports(".subckt d A\n", "c") is None
-    assert po.verilog_ports("module c (A, B, Y);\n input A;\n", "c") == ["A", "B", "Y"]
-    assert po.verilog_ports("// module c (X);\nmodule c (input [1:0] A, output Y);", "c") == ["A", "Y"]
-    assert po.lef_pins("MACRO c\n  PIN B\n  END B\n  PIN A\n  END A\nEND c\n", "c") == ["B", "A"]
+    assert po.verilog_ports("module c (A, B, Y);\n input A;\n", "c") == [["A", "B", "Y"]]
+    assert po.verilog_ports("// module c (X);\nmodule c (input [1:0] A, output Y);", "c") == [["A", "Y"]]
+    assert po.verilog_ports("module c (A, B);\nendmodule\nmodule c (B, A);\n", "c") == [["A", "B"], ["B", "A"]]
+    assert po.lef_pins("MACRO c\n  PIN B\n  END B\n  PIN A\n  END A\nEND c\n", "c") == [["B", "A"]]
     assert po.lef_pins("MACRO d\nEND d\n", "c") is None

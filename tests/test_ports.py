@@ -119,3 +119,73 @@ def test_readers():
     assert po.verilog_ports("module c (A, B);\nendmodule\nmodule c (B, A);\n", "c") == [["A", "B"], ["B", "A"]]
     assert po.lef_pins("MACRO c\n  PIN B\n  END B\n  PIN A\n  END A\nEND c\n", "c") == [["B", "A"]]
     assert po.lef_pins("MACRO d\nEND d\n", "c") is None
+
+
+# Views that state the order with their own syntax: a second definition of the cell, and a
+# view cut short, each in one view while the others hold.
+SECOND = {
+    "Verilog stub": lambda text, cell, a, b: text + "\n" + exchange(text, "Verilog stub", cell, a, b),
+    "Verilog model (signal pins)": lambda text, cell, a, b: text + "\n" + exchange(text, "Verilog model", cell, a, b),
+    "LEF PIN order": lambda text, cell, a, b: text + "\n" + exchange(text, "LEF", cell, a, b),
+    "LEF PIN order of views": lambda text, cell, a, b: text + "\n" + exchange(text, "LEF", cell, a, b),
+    "schematic .SUBCKT": lambda text, cell, a, b: text + "\n" + exchange(text, "schematic", cell, a, b),
+}
+
+
+@pytest.mark.parametrize("cell", FIRST)
+@pytest.mark.parametrize("view", SECOND)
+def test_view_defined_twice_fails(views_of, rundir, cell, view):
+    """A view that defines the cell a second time, that one with two ports exchanged: which of the
+    two a tool reads is its own choice, so the view cannot say one order; never a pass."""
+    args, got = copy_views(cell, views_of, rundir)
+    a, b = (cellspec.inputs(cell) + cellspec.outputs(cell))[:2]
+    f = got[view]
+    f.write_text(SECOND[view](f.read_text(), cell, a, b))
+    p = ports(cell, *args)
+    assert p.returncode != 0 and "ports: PASS" not in p.out, f"{view} defining {cell} twice: not caught\n{p.out}"
+    assert p.returncode == 2 and "2 times" in p.out, p.out
+    print(f"{view} defining {cell} twice (the second with {a} and {b} exchanged): {p.out.strip().splitlines()[-1]}")
+
+
+CUT = {
+    "Verilog stub": lambda text, cell: text[:text.index(",") + 1],
+    "Verilog model (signal pins)": lambda text, cell: text[:text.index(",", text.index(f"module {cell}")) + 1],
+    "LEF PIN order": lambda text, cell: text[:text.index(f"END {cell}")],
+    "LEF PIN order of views": lambda text, cell: text[:text.rindex("  PIN ")],
+    "LVS netlist .subckt": lambda text, cell: text[:text.index(f".subckt {cell}")],
+}
+
+
+@pytest.mark.parametrize("cell", FIRST)
+@pytest.mark.parametrize("view", CUT)
+def test_view_cut_short_fails(views_of, rundir, cell, view):
+    """One view cut short (inside its port list, before its END, before its .subckt line): an
+    error naming the view, never a pass on the ports read so far."""
+    args, got = copy_views(cell, views_of, rundir)
+    f = got[view]
+    f.write_text(CUT[view](f.read_text(), cell))
+    p = ports(cell, *args)
+    assert p.returncode == 2 and "ports: PASS" not in p.out and view in p.out, \
+        f"{view} cut short: not refused\n{p.out}"
+    print(f"{view} cut short: {p.out.strip().splitlines()[-1]}")
+
+
+@pytest.mark.parametrize("cell", FIRST)
+@pytest.mark.parametrize("kind", ["missing", "extra", "twice"])
+def test_one_view_one_port_off_fails(views_of, rundir, cell, kind):
+    """The LEF of the views with one port missing, one extra, or one port listed twice, the
+    other views as they are: that view alone is named."""
+    args, got = copy_views(cell, views_of, rundir)
+    f = got["LEF PIN order of views"]
+    text = f.read_text()
+    last = list(cellspec.pins(cell))[-1]
+    block = re.search(rf"^  PIN {last}\n.*?^  END {last}\n", text, re.M | re.S).group(0)
+    new = {"missing": text.replace(block, ""),
+           "extra": text.replace(block, block + "  PIN EXTRA\n    DIRECTION INPUT ;\n  END EXTRA\n"),
+           "twice": text.replace(block, block + block)}[kind]
+    f.write_text(new)
+    p = ports(cell, *args)
+    fails = re.findall(r"^ports: FAIL: (.*)$", p.out, re.M)
+    assert p.returncode == 1 and len(fails) == 1 and fails[0].startswith(f"{cell}: LEF PIN order of views ("), \
+        f"LEF of views with a port {kind}: not caught\n{p.out}"
+    print(f"LEF of views with port {last} {kind}: {fails[0]}")

@@ -75,7 +75,8 @@ def test_one_view_off_fails(views_of, rundir, cell, view):
     f.write_text(exchange(f.read_text(), view, cell, a, b))
     p = ports(cell, *args)
     fails = re.findall(r"^ports: FAIL: (.*)$", p.out, re.M)
-    assert p.returncode == 1 and len(fails) == 1 and fails[0].startswith(f"{cell}: {view} ("), p.out
+    assert p.returncode == 1 and len(fails) == 1 and fails[0].startswith(f"{cell}: {view} ("), \
+        f"{view} with {a} and {b} exchanged: not caught\n{p.out}"
     print(f"{cell}: {view} with {a} and {b} exchanged -> caught: {fails[0]}")
 
 

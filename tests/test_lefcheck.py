@@ -77,7 +77,7 @@ def assert_fails(p, *words):
     out = p.stdout + p.stderr
     assert "Traceback" not in out, out
     fails = [ln for ln in p.stdout.splitlines() if ln.startswith("lefcheck: FAIL:")]
-    assert p.returncode == 1 and fails, out
+    assert p.returncode == 1 and fails, f"not caught (exit {p.returncode}, no FAIL line):\n{out}"
     assert any(all(w in ln for w in words) for ln in fails), f"no FAIL line naming {words}:\n{out}"
     return fails
 
@@ -466,3 +466,109 @@ GDS_EDITS = [
 def test_gds_edit_fails(one, rundir, why, fn, words):
     fails = assert_fails(lefcheck(one.lef, gds_edit(one, rundir, fn), one.cell), *words)
     print(f"{why}: {fails[0]}")
+
+
+# --- one pin of many; SIZE on each side; min and max of the frame ----------------
+
+def test_each_pin_alone_one_step_off_fails(one, rundir):
+    """Each pin of the LEF in turn, alone, its first RECT moved one grid step (0.005 um) to the
+    right, every other pin in place: FAIL lines name that pin and no other."""
+    text = one.text
+    names = list(pin_blocks(text))
+    assert len(names) > 2, names
+    for name in names:
+        r = first_rect(pin_blocks(text)[name].group(0))
+        new = edit_pin(text, name, lambda b: with_rect(b, (r[0] + 0.005, r[1], r[2] + 0.005, r[3])))
+        fails = assert_fails(lefcheck(damaged(rundir, new, f"one_{name}.lef"), one.gds, one.cell), f"pin {name}")
+        others = [ln for ln in fails if re.match(r"lefcheck: FAIL: pins? ", ln)
+                  and not ln.startswith(f"lefcheck: FAIL: pin {name}:")]
+        assert not others, f"pin {name} moved alone, yet other lines fail: {others}"
+        print(f"pin {name} alone one step right: {fails[0]}")
+
+
+def size_edit(text, dw, dh, fmt="%.3f"):
+    m = re.search(r"SIZE (\S+) BY (\S+) ;", text)
+    return text[:m.start()] + f"SIZE {fmt % (float(m.group(1)) + dw)} BY {fmt % (float(m.group(2)) + dh)} ;" + text[m.end():]
+
+
+SIZES = [("wider", 0.005, 0), ("narrower", -0.005, 0), ("taller", 0, 0.005), ("shorter", 0, -0.005)]
+
+
+@pytest.mark.parametrize("why,dw,dh", SIZES, ids=[s[0] for s in SIZES])
+def test_size_one_step_off_fails(one, rundir, why, dw, dh):
+    """SIZE one grid step off the prBoundary on each side of each of its two figures."""
+    fails = assert_fails(lefcheck(damaged(rundir, size_edit(one.text, dw, dh)), one.gds, one.cell), "SIZE")
+    print(f"SIZE one step {why}: {fails[0]}")
+
+
+def test_size_at_the_boundary_passes(one, rundir):
+    """SIZE written with more digits, the same figures: at the limit, passes."""
+    new = size_edit(one.text, 0, 0, "%.5f")
+    assert new != one.text
+    assert_passes(lefcheck(damaged(rundir, new), one.gds, one.cell))
+
+
+def test_size_figures_exchanged_fails(one, rundir):
+    """SIZE H BY W for W BY H (unequal figures in the other order): fails."""
+    m = re.search(r"SIZE (\S+) BY (\S+) ;", one.text)
+    assert float(m.group(1)) != float(m.group(2))
+    new = one.text.replace(m.group(0), f"SIZE {m.group(2)} BY {m.group(1)} ;")
+    fails = assert_fails(lefcheck(damaged(rundir, new), one.gds, one.cell), "SIZE")
+    print(f"SIZE figures exchanged: {fails[0]}")
+
+
+@pytest.mark.parametrize("moved", [0, 0.005], ids=["in_place", "one_step_off"])
+def test_rect_corners_in_either_order(one, rundir, moved):
+    """A pin RECT written with its corners in the other order (upper right first) is the same
+    rectangle: in place it passes, one grid step off it fails, as in the usual order."""
+    text = one.text
+    a = pin_of(text, "INPUT")
+    x1, y1, x2, y2 = first_rect(pin_blocks(text)[a].group(0))
+    new = edit_pin(text, a, lambda b: RECT.sub("RECT %.3f %.3f %.3f %.3f ;" % (x2 + moved, y2, x1 + moved, y1), b, count=1))
+    p = lefcheck(damaged(rundir, new), one.gds, one.cell)
+    if moved:
+        print(f"pin {a} corners reversed, one step right: {assert_fails(p, f'pin {a}')[0]}")
+    else:
+        assert_passes(p)
+
+
+def _second_boundary(ly, c, L, text):
+    # a second prBoundary rectangle one site to the right: the boundary's extent grows
+    b = c.bbox_per_layer(L("prBoundary"))
+    c.shapes(L("prBoundary")).insert(kdb.Box(b.right + 480, b.bottom, b.right + 960, b.top))
+
+
+def _boundary_grown(ly, c, L, text):
+    # the prBoundary one grid step wider at its right: min stays 0, max moves
+    b = c.bbox_per_layer(L("prBoundary"))
+    c.shapes(L("prBoundary")).clear()
+    c.shapes(L("prBoundary")).insert(kdb.Box(b.left, b.bottom, b.right + 5, b.top))
+
+
+@pytest.mark.parametrize("why,fn,words", [("second prBoundary rectangle", _second_boundary, ["prBoundary is not one"]),
+                                          ("prBoundary one step wider", _boundary_grown, ["SIZE"])],
+                         ids=["second_boundary", "boundary_wider"])
+def test_boundary_extent_fails(one, rundir, why, fn, words):
+    """The GDS side of SIZE: the prBoundary's extent (least and greatest x) moved by a second
+    rectangle or by one grid step: fails."""
+    fails = assert_fails(lefcheck(one.lef, gds_edit(one, rundir, fn), one.cell), *words)
+    print(f"{why}: {fails[0]}")
+
+
+def test_no_klayout_module_fails(one, rundir):
+    """The klayout Python module missing (the interpreter without its site packages): one error line."""
+    p = subprocess.run([PY, "-S", str(ROOT / "checks" / "lefcheck.py"), str(one.lef), str(one.gds), one.cell],
+                       capture_output=True, text=True)
+    lines = [ln for ln in p.stderr.splitlines() if ln.strip()]
+    assert p.returncode == 2 and len(lines) == 1 and "no klayout Python module" in lines[0], p.stdout + p.stderr
+    assert "lefcheck: PASS" not in p.stdout
+
+
+def test_truncated_gds_fails(one, rundir):
+    """The GDS cut in the middle: one error line, exit 2."""
+    data = one.gds.read_bytes()
+    bad = rundir / "half.gds"
+    bad.write_bytes(data[:len(data) // 2])
+    p = lefcheck(one.lef, bad, one.cell)
+    lines = [ln for ln in p.stderr.splitlines() if ln.strip()]
+    assert p.returncode == 2 and len(lines) == 1 and "cannot read layout" in lines[0], p.stdout + p.stderr

@@ -25,10 +25,12 @@ mismatch, so the verdict comes from the reports. Pass (exit 0) only if
     user who instantiates the cell by position gets them crossed.
 A non-zero exit of run_lvs.py (KLayout crashed or refused the input) is a
 failure too, even with reports that look clean.
-Exit 1 on any miss (each reason printed), 2 on bad input or no kit ("nokit").
+Exit 1 on any miss (each reason printed), 2 on bad input, no kit ("nokit") or no
+klayout on PATH.
 """
 import argparse
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -231,37 +233,14 @@ def judge_lvsdb(lvsdb, topcell, cdl):
     return reasons, nl, ns
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("layout", help="GDS layout")
-    ap.add_argument("netlist", help="CDL schematic (M devices), top subckt = top cell")
-    ap.add_argument("--topcell", help="cell to compare (default: the only top cell)")
-    ap.add_argument("--run-dir", help="fresh folder for the run (default run/lvs/<topcell>)")
-    a = ap.parse_args(argv)
-    try:
-        run_lvs = kit_file("libs.tech/klayout/tech/lvs/run_lvs.py")
-        layout = check_gds(a.layout)
-        topcell = pick_topcell(layout, a.topcell)
-        cdl = check_cdl(a.netlist, topcell)
-        order = order_reasons(cdl)
-        run_dir = fresh_run_dir(a.run_dir, "lvs", topcell)
-    except (GateError, cellspec.SpecError) as e:
-        die(TOOL, str(e))
-
-    cmd = [python_exe(), str(run_lvs), f"--layout={layout}", f"--netlist={cdl}", f"--topcell={topcell}",
-           "--run_mode=deep", f"--run_dir={run_dir}"]
-    t = Timer()
-    print(f"lvs: {topcell}: {layout.name} vs {cdl.name}: run_lvs.py --run_mode=deep", flush=True)
-    with open(run_dir / "run_lvs.out", "w") as out:
-        rc = subprocess.run(cmd, cwd=run_dir, stdout=out, stderr=subprocess.STDOUT).returncode
-    print(f"lvs: {topcell}: run_lvs.py done in {t} (exit {rc}); reports in {run_dir}")
-
-    # run_lvs.py names its files after the layout file up to its first dot.
-    base = layout.name.split(".")[0]
-    log, lvsdb = run_dir / f"{base}.log", run_dir / f"{base}.lvsdb"
-    reasons = list(order)
+def judge_run(log, lvsdb, rc, topcell, cdl, out="run_lvs.out"):
+    """(reasons, layout devices, schematic devices) of one run_lvs.py run from its exit code,
+    its log and its .lvsdb; no reasons: a clean match. A report missing, empty, cut short or
+    unreadable is a reason, never a pass."""
+    reasons = []
     if rc != 0:  # exit 0 proves nothing (it is 0 on a mismatch), but non-zero is a crash or refusal
-        reasons.append(f"run_lvs.py exit {rc}: KLayout failed or refused the input (see {run_dir / 'run_lvs.out'})")
+        reasons.append(f"run_lvs.py exit {rc}: KLayout failed or refused the input (see {out})")
+    log, lvsdb = Path(log), Path(lvsdb)
     text = log.read_text(errors="replace") if log.is_file() else ""
     if not text:
         reasons.append(f"no KLayout LVS log {log.name}")
@@ -281,6 +260,42 @@ def main(argv=None):
             reasons += r
         except Exception as e:
             reasons.append(f"cannot read {lvsdb.name}: {e}")
+    return reasons, nl, ns
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("layout", help="GDS layout")
+    ap.add_argument("netlist", help="CDL schematic (M devices), top subckt = top cell")
+    ap.add_argument("--topcell", help="cell to compare (default: the only top cell)")
+    ap.add_argument("--run-dir", help="fresh folder for the run (default run/lvs/<topcell>)")
+    a = ap.parse_args(argv)
+    try:
+        run_lvs = kit_file("libs.tech/klayout/tech/lvs/run_lvs.py")
+        # run_lvs.py asks `klayout -b -v` for its version first; without it there is no run
+        if shutil.which("klayout") is None:
+            raise GateError("klayout is not on PATH (the kit's run_lvs.py runs it); nothing run")
+        layout = check_gds(a.layout)
+        topcell = pick_topcell(layout, a.topcell)
+        cdl = check_cdl(a.netlist, topcell)
+        order = order_reasons(cdl)
+        run_dir = fresh_run_dir(a.run_dir, "lvs", topcell)
+    except (GateError, cellspec.SpecError) as e:
+        die(TOOL, str(e))
+
+    cmd = [python_exe(), str(run_lvs), f"--layout={layout}", f"--netlist={cdl}", f"--topcell={topcell}",
+           "--run_mode=deep", f"--run_dir={run_dir}"]
+    t = Timer()
+    print(f"lvs: {topcell}: {layout.name} vs {cdl.name}: run_lvs.py --run_mode=deep", flush=True)
+    with open(run_dir / "run_lvs.out", "w") as out:
+        rc = subprocess.run(cmd, cwd=run_dir, stdout=out, stderr=subprocess.STDOUT).returncode
+    print(f"lvs: {topcell}: run_lvs.py done in {t} (exit {rc}); reports in {run_dir}")
+
+    # run_lvs.py names its files after the layout file up to its first dot.
+    base = layout.name.split(".")[0]
+    reasons, nl, ns = judge_run(run_dir / f"{base}.log", run_dir / f"{base}.lvsdb", rc, topcell, cdl,
+                                run_dir / "run_lvs.out")
+    reasons = order + reasons
     if nl is not None:
         print(f"lvs: {topcell}: devices layout {nl}, schematic {ns}")
     if reasons:

@@ -189,11 +189,15 @@ def judge_lvsdb(lvsdb, topcell, cdl):
     def nm(x, f):
         return "-" if x is None else f(x)
 
+    paired = (set(), set())
     for cp in xref.each_circuit_pair():
         a, b = cp.first(), cp.second()
         if not ((a is not None and a.name in lset) or (b is not None and b.name in sset)):
             continue  # a library subckt the block does not use
         cname = a.name if a is not None else b.name
+        for side, c in zip(paired, (a, b)):
+            if c is not None:
+                side.add(c.name)
         if a is None or b is None:
             reasons.append(f"circuit {cname} only in the {'schematic' if a is None else 'layout'}")
             continue
@@ -222,9 +226,22 @@ def judge_lvsdb(lvsdb, topcell, cdl):
                 reasons.append(f"circuit {cname}: net layout {nm(np_.first(), lambda n: n.expanded_name())}"
                                f" / schematic {nm(np_.second(), lambda n: n.expanded_name())}: "
                                f"{status_name.get(np_.status(), np_.status())}")
+        # The pairs cover every device, pin and net of both sides: a cross-reference that
+        # leaves one out (cut short, or a section missing) has not judged it.
+        for what, pairs, each in (("device", xref.each_device_pair, "each_device"),
+                                  ("pin", xref.each_pin_pair, "each_pin"), ("net", xref.each_net_pair, "each_net")):
+            listed = list(pairs(cp))
+            for side, c, k in (("layout", a, 0), ("schematic", b, 1)):
+                n = sum(1 for _ in getattr(c, each)())
+                got = sum(1 for x in listed if (x.first(), x.second())[k] is not None)
+                if got < n:
+                    reasons.append(f"circuit {cname}: the cross-reference pairs {got} of the {n} {side} {what}s")
         la_n, sc_n = sum(1 for _ in a.each_device()), sum(1 for _ in b.each_device())
         if la_n != sc_n:
             reasons.append(f"circuit {cname}: {la_n} layout devices vs {sc_n} schematic devices")
+    for side, names, got in (("layout", lset, paired[0]), ("schematic", sset, paired[1])):
+        for name in sorted(set(names) - got):
+            reasons.append(f"circuit {name} of the {side} is in no pair of the cross-reference")
     nl, ns = flat_devices(ltop, {}), flat_devices(stop, {})
     if nl != ns:
         reasons.append(f"{topcell}: {nl} layout devices vs {ns} schematic devices (flattened)")

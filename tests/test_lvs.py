@@ -12,7 +12,7 @@ import klayout.db as kdb
 import pytest
 
 import cellspec
-from conftest import CELLS, FIRST
+from conftest import CELLS, FIRST, ROOT
 from gatelib import (fake_klayout, kit_cell_gds, kit_subckt, label_points, mini_block,
                      run_check, write_block_cdl)
 from signoff import record
@@ -349,3 +349,125 @@ def test_port_order_unreadable_spec_fails(root, views_of, rundir, monkeypatch):
         assert e.value.code == 2
     finally:
         cellspec.load.cache_clear()
+
+
+# --- recorded reports: the gate's reading of a run, no KLayout run ----------------
+# tests/lvs_reports/: a clean match of setro_dly2_1 as run_lvs.py wrote it (its .lvsdb,
+# the compare section of its log) and the CDL it was run against. The cases below are
+# made from it here: one item of the cross-reference off, or a report broken.
+
+REC = ROOT / "tests" / "lvs_reports"
+REC_CELL = "setro_dly2_1"
+
+
+def judge_recorded(rundir, log=None, lvsdb=None, rc=0):
+    """lvs.judge_run on the recorded reports, the log's and/or the .lvsdb's text replaced
+    (a str; None: the recorded one; False: the file removed)."""
+    import lvs as gate
+    files = {}
+    for name, text in ((f"{REC_CELL}.log", log), (f"{REC_CELL}.lvsdb", lvsdb)):
+        f = rundir / name
+        if text is None:
+            shutil.copy(REC / name, f)
+        elif text is not False:
+            f.write_text(text)
+        files[name] = f
+    return gate.judge_run(files[f"{REC_CELL}.log"], files[f"{REC_CELL}.lvsdb"], rc, REC_CELL,
+                          REC / f"{REC_CELL}.cdl")
+
+
+def xref_status(text, key, status):
+    """The recorded .lvsdb with the status of the first pair of KEY (D device, P pin, N net;
+    X the circuit) in the cross-reference set to STATUS (1 match, W match with warning, 0
+    mismatch, X no match)."""
+    i = text.index("\nZ(")
+    head, xref = text[:i], text[i:]
+    if key == "X":
+        new = re.sub(r"^( X\(\S+ \S+ )1$", rf"\g<1>{status}", xref, count=1, flags=re.M)
+    else:
+        new = re.sub(rf"^(   {key}\(\S+ \S+ )1\)$", rf"\g<1>{status})", xref, count=1, flags=re.M)
+    assert new != xref, f"no matching {key} pair in the recorded cross-reference"
+    return head + new
+
+
+def test_recorded_match_passes(rundir):
+    reasons, nl, ns = judge_recorded(rundir)
+    assert reasons == [] and nl == ns and nl > 1, (reasons, nl, ns)
+
+
+ONE_OFF = [("device_warning", "D", "W", "match with warning"), ("device_mismatch", "D", "0", ": mismatch"),
+           ("pin_mismatch", "P", "0", ": mismatch"), ("net_mismatch", "N", "0", ": mismatch"),
+           ("circuit_no_match", "X", "X", ": no match")]
+
+
+@pytest.mark.parametrize("why,key,status,words", ONE_OFF, ids=[o[0] for o in ONE_OFF])
+def test_recorded_one_item_off_fails(rundir, why, key, status, words):
+    """One device (of eight), one pin, one net or the circuit off in the cross-reference, all
+    else an exact match and the log saying match (as with a width one grid step off, which
+    KLayout may report as a device "match with warning" alone): one reason, naming it."""
+    reasons, _, _ = judge_recorded(rundir, lvsdb=xref_status((REC / f"{REC_CELL}.lvsdb").read_text(), key, status))
+    assert len(reasons) == 1 and words in reasons[0], f"{why}: not caught as one reason with '{words}': {reasons}"
+    print(f"{why}: {reasons[0]}")
+
+
+def cut_pairs(text, key):
+    """The recorded .lvsdb with the cross-reference's pairs of KEY removed (all, or the first with 'one')."""
+    i = text.index("\nZ(")
+    lines = text[i:].splitlines()
+    k, one = key[0], key.endswith("one")
+    drop = [j for j, ln in enumerate(lines) if ln.startswith(f"   {k}(")][:1 if one else None]
+    assert drop
+    return text[:i] + "\n".join(ln for j, ln in enumerate(lines) if j not in drop) + "\n"
+
+
+def broken(kind):
+    """(log, lvsdb) texts of a broken report (see judge_recorded)."""
+    log, db = (REC / f"{REC_CELL}.log").read_text(), (REC / f"{REC_CELL}.lvsdb").read_text()
+    return {
+        "log_missing": (False, None), "log_empty": ("", None),
+        "log_cut_before_its_end": (log[:log.index("LVS Total Run time")], None),
+        "log_without_the_compare": ("\n".join(log.splitlines()[:2]) + "\n", None),
+        "log_says_no_match": (log.replace("INFO : Congratulations! Netlists match.", "ERROR : Netlists don't match"), None),
+        "lvsdb_missing": (None, False), "lvsdb_empty": (None, ""), "lvsdb_cut_in_half": (None, db[:len(db) // 2]),
+        "lvsdb_garbled": (None, db.replace("J(", "J((", 1)),
+        "lvsdb_without_its_cross_reference": (None, db[:db.index("\nZ(") + 1]),
+        "lvsdb_cross_reference_empty": (None, db[:db.index("\nZ(") + 1] + "Z(\n)\n"),
+        "lvsdb_without_device_pairs": (None, cut_pairs(db, "D")),
+        "lvsdb_without_pin_pairs": (None, cut_pairs(db, "P")),
+        "lvsdb_without_net_pairs": (None, cut_pairs(db, "N")),
+        "lvsdb_one_device_pair_left_out": (None, cut_pairs(db, "D one")),
+    }[kind]
+
+
+BROKEN = ["log_missing", "log_empty", "log_cut_before_its_end", "log_without_the_compare", "log_says_no_match",
+          "lvsdb_missing", "lvsdb_empty", "lvsdb_cut_in_half", "lvsdb_garbled", "lvsdb_without_its_cross_reference",
+          "lvsdb_cross_reference_empty", "lvsdb_without_device_pairs", "lvsdb_without_pin_pairs",
+          "lvsdb_without_net_pairs", "lvsdb_one_device_pair_left_out"]
+
+
+@pytest.mark.parametrize("kind", BROKEN)
+def test_recorded_broken_report_fails(rundir, kind):
+    """A report removed, emptied, cut short, garbled or without the section the gate reads:
+    a reason that says so, never a pass."""
+    log, db = broken(kind)
+    reasons, _, _ = judge_recorded(rundir, log=log, lvsdb=db)
+    assert reasons, f"{kind}: passed"
+    print(f"{kind}: {'; '.join(reasons)[:200]}")
+
+
+def test_recorded_clean_reports_after_a_crash_fail(rundir):
+    """run_lvs.py exiting non-zero after writing reports that read as a match: a failure."""
+    reasons, _, _ = judge_recorded(rundir, rc=139)
+    assert len(reasons) == 1 and reasons[0].startswith("run_lvs.py exit 139"), reasons
+
+
+def test_no_klayout_on_path_fails(rundir):
+    """klayout missing from PATH (the kit's run_lvs.py runs it): refused before any run."""
+    gds = ROOT / "build" / "views" / REC_CELL / f"{REC_CELL}.gds"
+    assert gds.is_file(), "no build/views: run `make views`"
+    b = rundir / "bin"
+    b.mkdir()
+    env = dict(os.environ, PATH=str(b))
+    p = run_check("lvs", gds, REC / f"{REC_CELL}.cdl", "--run-dir", rundir / "r", env=env)
+    assert p.returncode == 2 and "klayout is not on PATH" in p.out and "lvs: PASS" not in p.out, p.out
+    assert not (rundir / "r").exists()

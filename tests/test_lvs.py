@@ -455,7 +455,7 @@ def test_recorded_broken_report_fails(rundir, kind):
     print(f"{kind}: {'; '.join(reasons)[:200]}")
 
 
-def test_recorded_clean_reports_after_a_crash_fail(rundir):
+def test_recorded_clean_reports_after_a_crash_fails(rundir):
     """run_lvs.py exiting non-zero after writing reports that read as a match: a failure."""
     reasons, _, _ = judge_recorded(rundir, rc=139)
     assert len(reasons) == 1 and reasons[0].startswith("run_lvs.py exit 139"), reasons

@@ -301,6 +301,9 @@ SPREAD = {("test_margin", "test_condition"): 1, ("test_margin", "test_resolution
 # bench's fresh run, the leak run) or are long as a whole (the damaged copies, the
 # function gate): a group per cell, with its minutes (CI's cost records).
 PER_CELL = {"test_leak": 3, "test_report": 1, "test_cell_cases": 1.2, "test_function": 0.6}
+# Each gate's own bug runs its catching tests in a pytest of its own on a repo copy:
+# one group each, spread over the workers (minutes each, for the order below).
+EACH = {"test_gate_bugs": 0.2}
 
 # The groups run longest first (make test passes --no-loadscope-reorder, and
 # pytest_configure sets it for every pytest-xdist run, so the workers take them
@@ -382,6 +385,9 @@ def pytest_collection_modifyitems(config, items):
         elif mod in PER_CELL and cell:
             group = f"{mod}::{cell}"
             cost.setdefault(group, PER_CELL[mod])
+        elif mod in EACH:
+            group = f"{mod}::{item.name}"
+            cost.setdefault(group, EACH[mod])
         elif mod in PER_TEST:
             group = f"{mod}::{item.name}"
             cost.setdefault(group, MODULE_MINUTES.get(mod, 0) / 2)

@@ -38,6 +38,10 @@ strict xfail in CI, a row of the unmet list) until the gate is mended.
 
 | gate | code | limits | past each limit | one item | min and max | broken input | gate bug |
 |---|---|---|---|---|---|---|---|
+| LVS | `checks/lvs.py` | MOS W and L of each device equal to the schematic's: the kit's KLayout LVS deck (sg13g2.lvs) sets no tolerance on MOS parameters, so KLayout compares them exactly; the smallest change is one 0.005 um drawing grid step<br>the log says "Congratulations! Netlists match." and reaches the deck's run time line<br>every circuit, device, pin and net of the top cell's hierarchy paired in the cross-reference and an exact match<br>each pin paired under its own name, case included (the CDL's .SUBCKT line)<br>equal non-zero device counts, per circuit and flattened<br>a library cell's .SUBCKT ports in the order of its spec.tcl pins | W one step wider: `test_lvs.py::test_width_changed_fails[wider]`, `test_cell_cases.py::test_case[setro_dly2_1-w_plus.cdl-lvs]`; narrower: `test_lvs.py::test_width_changed_fails[narrower]`, `test_cell_cases.py::test_case[setro_dly2_1-w_minus.cdl-lvs]`; W at (420n for 0.42u): `test_cell_cases.py::test_case[setro_dly2_1-w_at.cdl-lvs]`<br>L one step longer: `test_cell_cases.py::test_case[setro_dly2_1-l_plus.cdl-lvs]`; shorter: `test_cell_cases.py::test_case[setro_dly2_1-l_minus.cdl-lvs]`; L at (260n for 0.26u): `test_cell_cases.py::test_case[setro_dly2_1-l_at.cdl-lvs]`<br>match at every limit: `test_lvs.py::test_our_cell_matches`, `test_lvs.py::test_kit_cell_matches`, `test_lvs.py::test_block_with_kit_cdl_matches`<br>pin name in the other case, layout side: `test_lvs.py::test_kit_pin_label_case_fails`, `test_cell_cases.py::test_case[setro_dly2_1-pin_a_lower.mag-lvs]`; schematic side: `test_lvs.py::test_kit_pin_schematic_case_fails`<br>.SUBCKT ports exchanged: `test_cell_cases.py::test_case[setro_dly2_1-ports_swapped.cdl-lvs]`; a device fewer: `test_lvs.py::test_missing_device_fails`; one more: `test_lvs.py::test_extra_device_fails`<br>connectivity: `test_lvs.py::test_swapped_inputs_fail`, `test_lvs.py::test_pin_contact_deleted_fails`, `test_lvs.py::test_block_miswired_fails`, `test_cell_cases.py::test_case[setro_dly2_1-cut_n3.mag-lvs]` | one device of eight, W one step: `test_cell_cases.py::test_case[setro_dly2_1-w_plus.cdl-lvs]`<br>one device (of eight) "match with warning", one device, one pin, one net or the circuit off in the cross-reference, all else an exact match and the log saying match: `test_lvs.py::test_recorded_one_item_off_fails`<br>one pin's label case: `test_lvs.py::test_our_cell_pin_label_case_fails`; one port missing, extra or renamed on the .SUBCKT line: `test_lvs.py::test_port_order_each_kind`<br>one circuit of a block (our cell's ports exchanged, the block's nets matching): `test_lvs.py::test_our_cell_ports_exchanged_in_block_fails`; one top pin of a block: `test_lvs.py::test_block_top_pin_case_fails`, `test_lvs.py::test_block_multi_input_cell` | device counts in both orders: layout more `test_lvs.py::test_extra_device_fails`, schematic more `test_lvs.py::test_missing_device_fails`<br>none other: the gate judges each pair for an exact match and counts for equality; it takes no least or greatest value | log missing, empty, cut before its end, without the compare section, saying no match; .lvsdb missing, empty, cut in half, garbled, without its cross-reference, cross-reference empty, without its device, pin or net pairs, one device pair left out: `test_lvs.py::test_recorded_broken_report_fails`<br>KLayout dying after clean reports: `test_lvs.py::test_klayout_crash_fails`, `test_lvs.py::test_recorded_clean_reports_after_a_crash_fails`; no reports: `test_lvs.py::test_no_reports_fails`<br>klayout missing from PATH: `test_lvs.py::test_no_klayout_on_path_fails`; no kit, CDL missing, CDL without the cell: `test_lvs.py::test_bad_input`; a spec that does not read: `test_lvs.py::test_port_order_unreadable_spec_fails` | `gate_bugs/LVS.patch` |
+| ports | `checks/ports.py` | each view that carries an order lists the cell's spec.tcl pins in the order written (the Verilog model: its signal pins): the CDL's .SUBCKT, the LVS and parasitic netlists, the Verilog stub and model, the committed LEF and the LEF of views | two ports exchanged, in each view: `test_ports.py::test_one_view_off_fails`<br>a port renamed (other case): `test_ports.py::test_one_port_renamed_fails`; a port missing, extra or listed twice: `test_ports.py::test_one_view_one_port_off_fails`<br>at (every view in order): `test_ports.py::test_cell_ports_in_order` | one view of seven off, the other six in order: `test_ports.py::test_one_view_off_fails`<br>one port of one view: `test_ports.py::test_one_port_renamed_fails`, `test_ports.py::test_one_view_one_port_off_fails` | none: the gate compares whole lists for equality; it takes no least or greatest value | a view missing, not defining the cell, a .SUBCKT defined twice, an unknown cell: `test_ports.py::test_missing_or_garbled_view_fails`<br>a second definition in each view that states an order (the second with two ports exchanged): `test_ports.py::test_view_defined_twice_fails`<br>a view cut short (inside its port list, before its END or its .subckt): `test_ports.py::test_view_cut_short_fails`<br>the readers on continuation lines, parameters, comments, two definitions: `test_ports.py::test_readers`; a spec that does not read: `test_lvs.py::test_port_order_unreadable_spec_fails` | `gate_bugs/ports.patch` |
+| views | `tcl/views.tcl`, `tcl/magic/views.tcl` | five views (GDS, LEF, LVS and parasitic netlists, Verilog stub), each non-empty, from a .mag drawn for ihp-sg13g2 (its tech line and what Magic loaded)<br>the netlists' .subckt ports the spec.tcl pins; the stub's ports in the spec's order; -kit: ports equal the kit LEF's pins<br>the same .mag gives the same bytes; the netlists name their layout and its sha256<br>the output folder can be written, checked before Magic runs | tech nokit, ihp-sg13g2x (just past the name), no tech line: `test_views.py::test_views_refuses_other_technology`; inside Magic: `test_views.py::test_magic_script_refuses_other_technology`; at (ihp-sg13g2): `test_views.py::test_views_writes_every_view`<br>one byte of one view changed: `test_views.py::test_views_are_repeatable`; the layout's hash one digit off: `test_views.py::test_views_provenance`<br>stub order: `test_views.py::test_stub_ports_in_spec_order`, `test_views.py::test_stub_ports_follow_any_spec_order`; -kit pin renamed or extra: `test_views.py::test_views_kit_port_check` | one view of five lost or emptied while Magic writes the others: `test_views.py::test_views_magic_fault_fails`<br>one kit pin renamed, one extra: `test_views.py::test_views_kit_port_check` | none: views writes files and compares names; it takes no least or greatest value (the stub's order given in three unequal orders: `test_views.py::test_stub_ports_follow_any_spec_order`) | unknown cell or option, layout missing, no arguments, output under a file: `test_views.py::test_views_bad_input_loses_nothing`; output folder that cannot be made (a link to nothing, a name too long, under a folder refusing writes): `test_views.py::test_views_outdir_cannot_be_made`, `test_views.py::test_writable_tries_the_folder`<br>no kit: `test_views.py::test_views_nokit`; Magic missing from PATH: `test_views.py::test_views_without_magic_fails`; Magic stopping before its end: `test_views.py::test_views_magic_fault_fails`; -kit bad input: `test_views.py::test_views_kit_bad_input` | `gate_bugs/views.patch` |
+| LEF | `checks/lefcheck.py` | pin shapes on their net's Metal1 and covering its Metal1.pin shapes, exactly (database units); OBS the other Metal1, exactly<br>ANTENNAGATEAREA and ANTENNADIFFAREA equal to the GDS's within 10e-6 um2 (above Magic's 6-decimal rounding, below the 12.5e-6 um2 of the smallest change on the 0.005 um grid)<br>SIZE equal to the prBoundary (one rectangle from 0,0) on the template.tcl site (0.48 x 3.78 um); ORIGIN 0 0; FOREIGN CELL (0 0 N); CLASS CORE, SITE and SYMMETRY as template.tcl<br>every spec.tcl pin with its DIRECTION and USE, no other | input pin moved 0.01, grown and shrunk one 0.005 step, each side: `test_lefcheck.py::test_input_pin_rect_just_off_fails`; at: `test_lefcheck.py::test_committed_lef_passes`<br>antenna just over and under the tolerance: `test_lefcheck.py::test_antenna_area_off_fails`; just inside each side: `test_lefcheck.py::test_antenna_area_within_tolerance_passes`; where the GDS has none: `test_lefcheck.py::test_antenna_area_where_the_gds_has_none`<br>SIZE one step each side of each figure: `test_lefcheck.py::test_size_one_step_off_fails`; at: `test_lefcheck.py::test_size_at_the_boundary_passes`<br>ORIGIN one step on each axis: `test_lefcheck.py::test_origin_moved_fails`; FOREIGN offset one step: `test_lefcheck.py::test_foreign_damaged_fails`; OBS grown one step each side: `test_lefcheck.py::test_obs_grown_one_step_fails`; prBoundary moved one step: `test_lefcheck.py::test_gds_edit_fails` | each pin alone one step off, only it named: `test_lefcheck.py::test_each_pin_alone_one_step_off_fails`<br>one OBS rectangle removed: `test_lefcheck.py::test_each_obs_rect_removed_fails`; one supply pin without its rail: `test_lefcheck.py::test_rail_pin_without_rail_fails`; one pin removed, one extra: `test_lefcheck.py::test_lef_edit_fails` | SIZE's two figures exchanged: `test_lefcheck.py::test_size_figures_exchanged_fails`; the prBoundary's extent moved (a second rectangle, one step wider): `test_lefcheck.py::test_boundary_extent_fails`<br>a RECT's corners in either order, in place and one step off: `test_lefcheck.py::test_rect_corners_in_either_order`; antenna figure above and below the GDS area: `test_lefcheck.py::test_antenna_area_off_fails` | empty GDS, no such cell, another kit's layers, no Metal1, not a layout, LEF without MACRO, of another cell, empty, truncated, cut before END, a non-number, binary, spec missing, LEF missing: `test_lefcheck.py::test_bad_input_one_line_no_traceback`<br>klayout module missing: `test_lefcheck.py::test_no_klayout_module_fails`; GDS cut in half: `test_lefcheck.py::test_truncated_gds_fails` | `gate_bugs/LEF.patch` |
 
 ## Figures
 

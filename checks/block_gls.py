@@ -90,7 +90,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import ROOT, GateError, Timer, die, kit_root, read_netlist  # noqa: E402
 import margin  # noqa: E402  (the chain, its roles and expected Q)
-from block_spec import PLATFORM, VARIANT, load_spec, manifest  # noqa: E402
+from block_spec import PLATFORM, VARIANT, load_spec, manifest, tools_on_path  # noqa: E402
 from block_sta import liberty_quiet  # noqa: E402
 
 TOOL = "block_gls"
@@ -546,6 +546,7 @@ def main(argv=None):
         for f in ("sg13g2_stdcell.v", "sg13g2_udp.v"):
             if not (kit / KIT_V / f).is_file():
                 raise GateError(f"nokit: kit file missing: $PDK_ROOT/ihp-sg13g2/{KIT_V}/{f}")
+        tools_on_path("tclsh", "sta", "iverilog", "vvp")
         spec = load_spec(a.spec)
         corners = sorted(spec["corners"]) if isinstance(spec["corners"], dict) else []
         if not corners:
@@ -595,9 +596,6 @@ def main(argv=None):
                 {i: c for c, i, _ in chain["insts"]} != tel.get("instances"):
             raise GateError(f"chain {chain_path}: its instances are not the block's TEL path (manifest)")
         s = schedule(spec, m, chain, role)
-        for tool in ("sta", "iverilog", "vvp"):
-            if shutil.which(tool) is None:
-                raise GateError(f"{tool} is not on PATH")
     except GateError as e:
         die(TOOL, str(e))
 

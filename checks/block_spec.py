@@ -49,6 +49,13 @@ if {[catch {leaves "" [source [lindex $argv 0]]} msg]} { puts stderr $msg; exit 
 """
 
 
+def tools_on_path(*tools):
+    """GateError naming the first tool that is not on PATH (before anything is read or run)."""
+    for tool in tools:
+        if shutil.which(tool) is None:
+            raise GateError(f"{tool} is not on PATH")
+
+
 def load_spec(path):
     """The spec as a nested dict of strings."""
     p = Path(path)
@@ -188,14 +195,24 @@ def query(results, libs, cells, out):
         raise GateError(f"openroad query on the final odb failed (see {qdir / 'query.log'})")
     for ln in lines:
         key, _, rest = ln.partition(" ")
-        if key == "clock":
-            name, period, *src = rest.split()
-            facts["clocks"].append({"name": name, "period": float(period), "sources": src})
-        elif key in ("inputs", "outputs"):
-            facts[key] = rest.split()
-        elif key == "probe":
-            cell, pin, _ = rest.split()
-            facts["probe"][cell] = pin
+        try:
+            if key == "clock":
+                name, period, *src = rest.split()
+                facts["clocks"].append({"name": name, "period": float(period), "sources": src})
+            elif key in ("inputs", "outputs"):
+                facts[key] = rest.split()
+            elif key == "probe":
+                cell, pin, _ = rest.split()
+                facts["probe"][cell] = pin
+            elif key not in ("noinstance", "noarc", "done"):
+                raise ValueError("not a fact block/query.tcl writes")
+        except ValueError as e:
+            # a line read wrong would compare a wrong value: refuse it
+            raise GateError(f"openroad query: unparsed line 'fact: {ln}' ({e}; see {qdir / 'query.log'})")
+    for f in ["limits.rpt"] + [f"path_{s}_{c}_{d}_{cell}.rpt" for s in ("derated", "raw") for c in libs
+                               for d in ("max", "min") for cell in facts["probe"]]:
+        if not (qdir / f).is_file():
+            raise GateError(f"openroad query wrote no {f} (see {qdir / 'query.log'})")
     lim = (qdir / "limits.rpt").read_text()
     for key, label in (("max_transition", "max slew"), ("max_capacitance", "max capacitance")):
         m = re.search(rf"^{label}\s+(\d+\.\d+)", lim, re.M)
@@ -318,6 +335,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         kit_root()
+        tools_on_path("tclsh", "openroad")
         spec = load_spec(a.spec)
         work = Path(a.work).resolve()
         man = manifest(work)

@@ -58,7 +58,7 @@ import block_report  # noqa: E402
 import cellspec  # noqa: E402
 import libcompare  # noqa: E402
 import margin  # noqa: E402
-from block_spec import load_spec  # noqa: E402
+from block_spec import load_spec, tools_on_path  # noqa: E402
 from common import ROOT, GateError, fresh_run_dir, kit_root, read_netlist  # noqa: E402
 
 TOOL = "block_spice"
@@ -525,6 +525,7 @@ def parser():
 
 def setup(a):
     kit = kit_root()
+    tools_on_path("tclsh", "ngspice")
     for f in ("libs.tech/ngspice/models/cornerMOSlv.lib", "libs.tech/ngspice/osdi/psp103.osdi"):
         if not (kit / f).is_file():
             raise GateError(f"nokit: no $PDK_ROOT/ihp-sg13g2/{f}")

@@ -45,7 +45,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import ROOT, GateError, Timer, die, kit_root  # noqa: E402
 import cellspec  # noqa: E402
 import libcompare  # noqa: E402  (Liberty reader)
-from block_spec import PLATFORM, VARIANT, load_spec, manifest, parse_sdc  # noqa: E402
+from block_spec import PLATFORM, VARIANT, load_spec, manifest, parse_sdc, tools_on_path  # noqa: E402
 
 TOOL = "block_sta"
 KIT_LIB = "libs.ref/sg13g2_stdcell/lib"
@@ -266,6 +266,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         kit = kit_root()
+        tools_on_path("tclsh", "sta")
         spec = load_spec(a.spec)
         work = Path(a.work).resolve()
         cells = list(manifest(work)["cells"])
@@ -279,8 +280,6 @@ def main(argv=None):
             if not lib.is_file():
                 raise GateError(f"our Liberty {lib} for corner {corner} missing")
             our_libs.append(str(lib))
-        if shutil.which("sta") is None:
-            raise GateError("OpenSTA (sta) is not on PATH")
     except GateError as e:
         die(TOOL, str(e))
 

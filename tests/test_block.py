@@ -362,3 +362,15 @@ def test_block_lvs_cut_vdd_fails(block_run, rundir, cell):
                        capture_output=True, text=True)
     assert p.returncode == 1, out(p)
     print(f"lvs: {inst} ({cell}) VDD cut in the schematic: caught")
+
+
+@pytest.mark.parametrize("tool", ["tclsh", "sta"])
+def test_block_sta_tool_missing(rundir, tool):
+    """A tool the gate runs missing from PATH: exit 2 naming it, before anything is read."""
+    from test_block_spec import path_without
+    p = subprocess.run([sys.executable, str(ROOT / "checks" / "block_sta.py"), "--work", str(rundir / "no_flow"),
+                        "--out", str(rundir / "sta")], capture_output=True, text=True,
+                       env=path_without(rundir / "bin", tool, ["tclsh", "sta"]))
+    assert p.returncode == 2 and f"block_sta: error: {tool} is not on PATH" in p.stderr, out(p)
+    assert "Traceback" not in p.stderr and not (rundir / "sta").exists()
+    print(p.stderr.strip())

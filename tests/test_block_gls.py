@@ -223,3 +223,14 @@ def test_block_gls_nokit(tmp_path):
     p = gate("--out", tmp_path / "gls", env=env)
     assert p.returncode == 2 and "nokit" in p.stderr, out(p)
     assert not (tmp_path / "gls").exists()
+
+
+@pytest.mark.parametrize("tool", ["tclsh", "sta", "iverilog", "vvp"])
+def test_block_gls_tool_missing(rundir, tool):
+    """A tool the gate runs missing from PATH: exit 2 naming it, before anything is read."""
+    from test_block_spec import path_without
+    p = gate("--work", rundir / "no_flow", "--out", rundir / "gls",
+             env=path_without(rundir / "bin", tool, ["tclsh", "sta", "iverilog", "vvp"]))
+    assert p.returncode == 2 and f"block_gls: error: {tool} is not on PATH" in p.stderr, out(p)
+    assert "Traceback" not in p.stderr and not (rundir / "gls").exists()
+    print(p.stderr.strip())

@@ -7,6 +7,7 @@ the spec (one value just past the 0.1 % tolerance, or one name changed) and
 one damaged copy of the flow's results must fail; a change just inside the
 tolerance must pass.
 """
+import json
 import os
 import re
 import shutil
@@ -196,3 +197,210 @@ def test_flow_exceptions_damaged_fails(block_run, rundir, case):
     assert p.returncode == 1, p.stdout + p.stderr
     assert any(item in ln for ln in lines), p.stdout
     print(f"damaged flow SDC: {what}: caught ({next(ln for ln in lines if item in ln)})")
+
+
+# ------------------------------------------------------------------ the gate's own functions
+# On made-up facts (no flow): what the flow used, built to match block/spec.tcl, then one
+# item moved. compare() is the gate's verdict; its tolerance is the one block/spec.tcl
+# states (0.1 % relative), REL_TOL in the check.
+sys.path.insert(0, str(ROOT / "checks"))
+import block_spec  # noqa: E402
+from common import kit_root  # noqa: E402
+
+SPEC_D = block_spec.load_spec(SPEC)
+SPEC_CORNERS = sorted(SPEC_D["corners"])
+UNIT_CELLS = ["cell_a", "cell_b"]        # made-up cell types: compare() only names them
+STAGES = ["2_1_floorplan", "5_2_route", "6_report"]
+
+
+def good_facts():
+    """What a flow that follows the spec exactly would give compare()."""
+    s = SPEC_D
+    period, clk = float(s["clock"]["period"]), s["clock"]
+    early, late = float(s["derate"]["early"]), float(s["derate"]["late"])
+    kit_lib = kit_root() / block_spec.KIT_LIB
+    stage = {"liberty": {c: [str(kit_lib / s["corners"][c]["liberty"]["kit"]),
+                             str(ROOT / "lib" / s["corners"][c]["liberty"]["cell"])] for c in SPEC_CORNERS},
+             "rc": {c: [s["corners"][c]["rc"]] for c in SPEC_CORNERS},
+             "threads": [int(s["threads"])]}
+    rcx = {"model": s["corners"][SPEC_CORNERS[0]]["rcx"]["model"],
+           "rules": "/flow/platforms/x/" + s["corners"][SPEC_CORNERS[0]]["rcx"]["rules"]}
+    return {
+        "cells": list(UNIT_CELLS),
+        "sdc": {"clocks": [{"name": clk["name"], "period": period, "sources": [clk["port"]]}],
+                "input_delay": {"d[0]": float(s["input_delay"]), "rst_n": float(s["input_delay"])},
+                "output_delay": {"q[0]": float(s["output_delay"])},
+                "derate": {"early": early, "late": late},
+                "max_transition": float(s["max_transition"]), "max_capacitance": float(s["max_capacitance"]),
+                "exceptions": {"set_sense -stop_propagation": ["udly/Y"], "set_false_path": ["uenca/A"]}},
+        "query": {"clocks": [{"name": clk["name"], "period": period, "sources": [clk["port"]]}],
+                  "inputs": [clk["port"], "rst_n", "d[0]"], "outputs": ["q[0]"],
+                  "derate": {c: {k: {"early": early, "late": late} for k in SPEC_CORNERS} for c in UNIT_CELLS},
+                  "limits": {"max_transition": float(s["max_transition"]),
+                             "max_capacitance": float(s["max_capacitance"])}},
+        "tel": {"clock_stops": ["udly/Y"], "held": ["uenca/A"]},
+        "stages": {st: json.loads(json.dumps(stage)) for st in STAGES},
+        "rcx": rcx,
+    }
+
+
+def misses(facts, spec=None):
+    return [r for r in block_spec.compare(spec or SPEC_D, facts) if not r[0]]
+
+
+def test_compare_spec_facts_pass():
+    rows = block_spec.compare(SPEC_D, good_facts())
+    assert rows and all(r[0] for r in rows), [r for r in rows if not r[0]]
+    # every corner, cell and stage was looked at (an item left out is not a pass)
+    what = " ".join(r[1] for r in rows)
+    for c in SPEC_CORNERS:
+        for cell in UNIT_CELLS:
+            for side in ("early", "late"):
+                assert f"odb derate {side} measured at {c} on {cell}" in what
+        for st in STAGES:
+            assert f"{st} {c} liberty" in what and f"{st} {c} rc" in what
+    print(f"block spec: {len(rows)} items of made-up facts that follow the spec: all match")
+
+
+# Each number the gate compares: (id, where in the facts, spec key path)
+NUMBERS = [
+    ("sdc_period", lambda f: (f["sdc"]["clocks"][0], "period"), "clock period"),
+    ("odb_period", lambda f: (f["query"]["clocks"][0], "period"), "clock period"),
+    ("input_delay", lambda f: (f["sdc"]["input_delay"], "d[0]"), "input_delay"),
+    ("output_delay", lambda f: (f["sdc"]["output_delay"], "q[0]"), "output_delay"),
+    ("sdc_derate_early", lambda f: (f["sdc"]["derate"], "early"), "derate early"),
+    ("sdc_derate_late", lambda f: (f["sdc"]["derate"], "late"), "derate late"),
+    ("odb_derate_early", lambda f: (f["query"]["derate"]["cell_b"][SPEC_CORNERS[-1]], "early"), "derate early"),
+    ("odb_derate_late", lambda f: (f["query"]["derate"]["cell_b"][SPEC_CORNERS[-1]], "late"), "derate late"),
+    ("sdc_max_transition", lambda f: (f["sdc"], "max_transition"), "max_transition"),
+    ("odb_max_transition", lambda f: (f["query"]["limits"], "max_transition"), "max_transition"),
+    ("sdc_max_capacitance", lambda f: (f["sdc"], "max_capacitance"), "max_capacitance"),
+    ("odb_max_capacitance", lambda f: (f["query"]["limits"], "max_capacitance"), "max_capacitance"),
+]
+# (id, relative step, passes): just past the 0.1 % tolerance above and below, just inside
+# above and below, and at the spec value
+STEPS = [("above_past", 1.1, False), ("below_past", -1.1, False), ("above_inside", 0.9, True),
+         ("below_inside", -0.9, True), ("at", 0.0, True)]
+
+
+@pytest.mark.parametrize("step", STEPS, ids=[s[0] for s in STEPS])
+@pytest.mark.parametrize("number", NUMBERS, ids=[n[0] for n in NUMBERS])
+def test_compare_number_edges(number, step):
+    """One number of the flow 1.1 tolerances off (above, below) fails naming it; 0.9
+    tolerances off or at the spec passes. The flow's value moves, the spec stays."""
+    name, where, item = number
+    tag, k, passes = step
+    f = good_facts()
+    node, key = where(f)
+    node[key] *= 1 + k * block_spec.REL_TOL
+    bad = misses(f)
+    if passes:
+        assert not bad, f"{name} {k:+} x tolerance: {bad}"
+    else:
+        assert len(bad) == 1 and item in bad[0][1], f"{name} {k:+} x tolerance: want one mismatch on {item}: {bad}"
+    print(f"block spec: {name} {k:+.1f} x {block_spec.REL_TOL:.1%}: " + ("passes" if passes else f"caught: {bad[0]}"))
+
+
+@pytest.mark.parametrize("step", STEPS[:4], ids=[s[0] for s in STEPS[:4]])
+@pytest.mark.parametrize("key", ["period", "input_delay", "derate/late", "max_capacitance"])
+def test_compare_spec_value_edges(key, step):
+    """The spec's value moves, the flow stays: the same tolerance both ways."""
+    tag, k, passes = step
+    spec = json.loads(json.dumps(SPEC_D))
+    node, *path = [spec] + (["clock", "period"] if key == "period" else key.split("/"))
+    for p in path[:-1]:
+        node = node[p]
+    node[path[-1]] = repr(float(node[path[-1]]) * (1 + k * block_spec.REL_TOL))
+    bad = misses(good_facts(), spec)
+    assert (not bad) if passes else bad and all(key.split("/")[-1] in r[1] for r in bad), bad
+
+
+def one_off(f, case):
+    """Move one item of made-up facts: only one corner, stage or cell off."""
+    last, st = SPEC_CORNERS[-1], STAGES[1]
+    if case == "rc_one_stage_one_corner":
+        f["stages"][st]["rc"][last] = ["setRC_other.tcl"]
+    elif case == "liberty_one_stage_one_corner":
+        f["stages"][st]["liberty"][last][0] = f["stages"][st]["liberty"][SPEC_CORNERS[0]][0]
+    elif case == "liberty_one_corner_swapped_pair":
+        f["stages"][st]["liberty"][last].reverse()
+    elif case == "corner_missing_one_stage":
+        del f["stages"][st]["liberty"][last]
+    elif case == "derate_one_cell_one_corner":
+        f["query"]["derate"]["cell_b"][last]["late"] = None
+    elif case == "derate_first_corner_only_off":
+        f["query"]["derate"]["cell_a"][SPEC_CORNERS[0]]["early"] *= 1.01
+    elif case == "threads_one_stage":
+        f["stages"][st]["threads"] = [int(SPEC_D["threads"]) + 1]
+    elif case == "threads_one_stage_two_counts":
+        f["stages"][st]["threads"] = [int(SPEC_D["threads"]), int(SPEC_D["threads"]) + 1]
+    elif case == "one_input_delay_off":
+        f["sdc"]["input_delay"]["rst_n"] *= 1.01
+    elif case == "one_input_without_delay":
+        del f["sdc"]["input_delay"]["rst_n"]
+    return f, {"rc_one_stage_one_corner": f"{st} {last} rc", "liberty_one_stage_one_corner": f"{st} {last} liberty",
+               "liberty_one_corner_swapped_pair": f"{st} {last} liberty", "corner_missing_one_stage": f"{st} corners",
+               "derate_one_cell_one_corner": f"odb derate late measured at {last} on cell_b",
+               "derate_first_corner_only_off": f"odb derate early measured at {SPEC_CORNERS[0]} on cell_a",
+               "threads_one_stage": f"{st} threads", "threads_one_stage_two_counts": f"{st} threads",
+               "one_input_delay_off": "sdc input_delay rst_n", "one_input_without_delay": "sdc input_delay ports"}[case]
+
+
+ONE = ["rc_one_stage_one_corner", "liberty_one_stage_one_corner", "liberty_one_corner_swapped_pair",
+       "corner_missing_one_stage", "derate_one_cell_one_corner", "derate_first_corner_only_off", "threads_one_stage",
+       "threads_one_stage_two_counts", "one_input_delay_off", "one_input_without_delay"]
+
+
+@pytest.mark.parametrize("case", ONE)
+def test_compare_one_item_off(case):
+    """A single corner, stage, cell or port off while every other item matches: the gate
+    fails and names that item (and, for a corner missing from a stage, what follows)."""
+    f, item = one_off(good_facts(), case)
+    bad = misses(f)
+    assert bad and any(r[1].startswith(item) for r in bad), f"{case}: no mismatch on '{item}': {bad}"
+    # every other stage and corner still matches: the miss is that item's alone
+    others = [r for r in bad if not r[1].startswith(item)]
+    assert all(STAGES[1] in r[1] for r in others), f"{case}: other items off as well: {others}"
+    print(f"block spec: {case}: caught: {bad[0][1]}: spec {bad[0][2]}, flow {bad[0][3]}")
+
+
+@pytest.mark.parametrize("where", ["sdc", "odb", "spec"])
+def test_compare_derates_swapped(where):
+    """early is the smaller derate (min delay), late the larger (max delay): with the two
+    exchanged, in the flow's SDC, in the measured derates (every cell and corner) or in the
+    spec, the gate fails on both, whichever of the pair is given first."""
+    f, spec = good_facts(), json.loads(json.dumps(SPEC_D))
+    if where == "sdc":
+        d = f["sdc"]["derate"]
+        d["early"], d["late"] = d["late"], d["early"]
+    elif where == "odb":
+        for cell in f["query"]["derate"].values():
+            for d in cell.values():
+                d["early"], d["late"] = d["late"], d["early"]
+    else:
+        spec["derate"] = {"late": spec["derate"]["early"], "early": spec["derate"]["late"]}
+    bad = misses(f, spec)
+    for side in ("early", "late"):
+        assert any(f"derate {side}" in r[1] for r in bad), f"{where}: derates swapped, no mismatch on {side}: {bad}"
+    print(f"block spec: derates swapped in the {where}: {len(bad)} mismatch(es)")
+
+
+def path_without(folder, tool, tools):
+    """An environment whose PATH holds every one of tools but tool (links in folder)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for t in tools:
+        if t != tool:
+            w = shutil.which(t)
+            assert w, f"{t} is not on PATH here: the case cannot be set up"
+            (folder / t).symlink_to(w)
+    return dict(os.environ, PATH=str(folder))
+
+
+@pytest.mark.parametrize("tool", ["tclsh", "openroad"])
+def test_tool_missing(rundir, tool):
+    """A tool the gate runs missing from PATH: exit 2 naming it, before anything is read."""
+    p = gate("--work", rundir / "no_flow", "--out", rundir / "q",
+             env=path_without(rundir / "bin", tool, ["tclsh", "openroad"]))
+    assert p.returncode == 2 and f"block_spec: error: {tool} is not on PATH" in p.stderr, p.stdout + p.stderr
+    assert "Traceback" not in p.stderr and not (rundir / "q").exists()
+    print(p.stderr.strip())

@@ -306,3 +306,14 @@ def test_bad_input(work, rundir, case):
     assert p.returncode == 2 and want in p.stderr, p.out
     assert len(p.stderr.strip().splitlines()) == 1 and "Traceback" not in p.out, p.out
     print(f"{case}: {p.stderr.strip()}")
+
+
+@pytest.mark.parametrize("tool", ["tclsh", "ngspice"])
+def test_tool_missing(rundir, tool):
+    """A tool the gate runs missing from PATH: exit 2 naming it, before any run."""
+    from test_block_spec import path_without
+    p = run(["--work", rundir / "no_flow", "--rundir", rundir / "run"],
+            env=path_without(rundir / "bin", tool, ["tclsh", "ngspice"]))
+    assert p.returncode == 2 and f"block_spice: error: {tool} is not on PATH" in p.stderr, p.out
+    assert "Traceback" not in p.out and not (rundir / "run").exists()
+    print(p.stderr.strip())

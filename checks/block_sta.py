@@ -109,10 +109,15 @@ def judge(rpt, corner, cell, pin):
         hops = re.findall(rf"^\s.*\s(\S+)/{re.escape(pin)} \({re.escape(cell)}\)\s*$", b, re.M)
         if not hops:
             problems.append(f"{what}: {delay} path passes no {cell}/{pin}")
-        if not re.search(r"slack \(MET\)", b):
-            problems.append(f"{what}: {delay} path not met")
+        # OpenSTA's word and its number both: a report that says MET of a negative slack,
+        # or has no slack line (cut short), is not met
+        sl = re.findall(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)\s*$", b, re.M)
+        if len(sl) != 1:
+            problems.append(f"{what}: {delay} path not met ({len(sl)} slack lines, want 1)")
+        elif sl[0][1] != "MET" or float(sl[0][0]) < 0:
+            problems.append(f"{what}: {delay} path not met (slack {sl[0][0]} ns, {sl[0][1]})")
         else:
-            slack = re.search(r"(-?[0-9.]+)\s+slack", b)[1]
+            slack = sl[0][0]
             insts = sorted(set(re.findall(rf"^\s.*\s(\S+)/\S+ \({re.escape(cell)}\)\s*$", b, re.M)))
             print(f"{TOOL}: {corner} {delay} {cell}/{pin}: path through {len(insts)} {cell} instance(s) "
                   f"({', '.join(insts)}), slack {slack} ns (MET)")
@@ -122,9 +127,14 @@ def judge(rpt, corner, cell, pin):
 def windows(rpt):
     """{pin: {clock edge '^'|'v': {'r': (min, max) | None, 'f': ...}}} from a
     report_arrival file (ns, from time 0; '---' for a transition that edge
-    does not make)."""
+    does not make); {} without the file."""
+    return windows_text(rpt.read_text()) if rpt.is_file() else {}
+
+
+def windows_text(text):
+    """windows() of a report_arrival file's text."""
     out, pin = {}, None
-    for ln in rpt.read_text().splitlines() if rpt.is_file() else []:
+    for ln in text.splitlines():
         if ln.startswith("pin "):
             pin = ln.split()[1]
             out[pin] = {}
@@ -244,13 +254,13 @@ def judge_limits(rpt):
         if not sec:
             problems.append(f"{kind}: not reported")
             continue
-        slacks = re.findall(r"^Slack\s+(-?[0-9.]+) \((MET|VIOLATED)\)", sec[1], re.M)
+        slacks = re.findall(r"^Slack\s+(-?\d+\.\d+) \((MET|VIOLATED)\)", sec[1], re.M)
         pin = re.search(r"^Pin (\S+)", sec[1], re.M)
-        limit = re.search(rf"^{kind}\s+([0-9.]+)", sec[1], re.M)
-        value = re.search(rf"^{kind.split()[1]}\s+([0-9.]+)", sec[1], re.M)
+        limit = re.search(rf"^{kind}\s+(\d+\.\d+)\s*$", sec[1], re.M)
+        value = re.search(rf"^{kind.split()[1]}\s+(\d+\.\d+)\s*$", sec[1], re.M)
         if not slacks or not pin or not limit or not value:
             problems.append(f"{kind}: no worst pin in the report")
-        elif any(v != "MET" for _, v in slacks):
+        elif any(v != "MET" or float(s) < 0 for s, v in slacks) or float(value[1]) > float(limit[1]):
             problems.append(f"{kind}: {pin[1]} {value[1]} {unit} over the limit {limit[1]} {unit}")
         else:
             print(f"{TOOL}: {kind}: worst {pin[1]} {value[1]} {unit} of {limit[1]} {unit} (MET)")

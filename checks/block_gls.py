@@ -521,6 +521,46 @@ def spread_ps(top):
     return w
 
 
+# ------------------------------------------------------------------ verdict
+
+def judge_rtl(s, rtl_q, truth):
+    """Misses of the RTL's q bit against the chain's expected Q, datum by datum
+    (rtl_q: {cycle: q as %b prints it, the MSB first})."""
+    qo = s["nq"] - 1 - s["q_out"]
+    wrong = []
+    for j, v in enumerate(s["seq"]):
+        c = s["sample_of"][j]
+        want = truth[v]
+        have = rtl_q.get(c, "?")[qo:qo + 1] or "?"
+        if have != want:
+            wrong.append(f"datum {v:0{s['k']}b} (vector {j}, cycle {c}): RTL q[{s['q_out']}]={have}, "
+                         f"the chain's expected Q={want}")
+    return wrong
+
+
+def judge_samples(s, sim_q, rtl_q, compiled=True):
+    """(problems, cycles where q differs, ordered data pairs seen) of the routed
+    netlist's samples against the RTL's at one corner: q must equal the RTL's
+    in every cycle, and every ordered pair of data come out with it."""
+    problems = []
+    n_pairs = (2 ** s["k"]) ** 2
+    diff = [c for c in range(s["cycles"]) if sim_q.get(c) != rtl_q.get(c)]
+    datum = {c: f" (datum {s['seq'][j]:0{s['k']}b})" for j, c in enumerate(s["sample_of"])}
+    if sim_q and rtl_q:
+        for c in diff[:8]:
+            problems.append(f"cycle {c}{datum.get(c, '')}: routed q={sim_q.get(c, '?')}, RTL q={rtl_q.get(c, '?')}")
+        if len(diff) > 8:
+            problems.append(f"... q differs in {len(diff)} of {s['cycles']} cycles")
+    elif compiled:
+        problems.append("no q samples of the routed netlist")
+    # pairs of consecutive data whose Q both came out of the routed netlist as the RTL's
+    ok = {j for j, c in enumerate(s["sample_of"]) if c in sim_q and c not in diff}
+    seen = {(s["seq"][j - 1], s["seq"][j]) for j in ok if j and j - 1 in ok}
+    if len(seen) != n_pairs:
+        problems.append(f"{len(seen)} of {n_pairs} ordered pairs of data came out with the RTL's q")
+    return problems, diff, seen
+
+
 # ------------------------------------------------------------------ main
 
 def pairs_covered(seq):
@@ -648,15 +688,7 @@ def main(argv=None):
     problems += [f"RTL: {p}" for p in cp]
     rtl_q, other = run_sim(rtl_dir / "rtl.vvp", rtl_dir, s["cycles"]) if not cp else ({}, [])
     problems += [f"RTL: vvp: {x}" for x in other]
-    qo = s["nq"] - 1 - s["q_out"]   # %b prints the MSB first
-    wrong = []
-    for j, v in enumerate(s["seq"]):
-        c = s["sample_of"][j]
-        want = truth[v]
-        have = rtl_q.get(c, "?")[qo:qo + 1] or "?"
-        if have != want:
-            wrong.append(f"datum {v:0{s['k']}b} (vector {j}, cycle {c}): RTL q[{s['q_out']}]={have}, "
-                         f"the chain's expected Q={want}")
+    wrong = judge_rtl(s, rtl_q, truth)
     problems += [f"RTL: {w}" for w in wrong]
     cover = pairs_covered(s["seq"])
     n_pairs = (2 ** s["k"]) ** 2
@@ -708,20 +740,8 @@ def main(argv=None):
                     cprob += sp
                     for k, n in sorted(rest.items()):
                         print(f"{TOOL}: {corner}: {n} x {k}")
-        diff = [c for c in range(s["cycles"]) if sim_q.get(c) != rtl_q.get(c)]
-        datum = {c: f" (datum {s['seq'][j]:0{s['k']}b})" for j, c in enumerate(s["sample_of"])}
-        if sim_q and rtl_q:
-            for c in diff[:8]:
-                cprob.append(f"cycle {c}{datum.get(c, '')}: routed q={sim_q.get(c, '?')}, RTL q={rtl_q.get(c, '?')}")
-            if len(diff) > 8:
-                cprob.append(f"... q differs in {len(diff)} of {s['cycles']} cycles")
-        elif not cp:
-            cprob.append("no q samples of the routed netlist")
-        # pairs of consecutive data whose Q both came out of the routed netlist as the RTL's
-        ok = {j for j, c in enumerate(s["sample_of"]) if c in sim_q and c not in diff}
-        seen = {(s["seq"][j - 1], s["seq"][j]) for j in ok if j and j - 1 in ok}
-        if len(seen) != n_pairs:
-            cprob.append(f"{len(seen)} of {n_pairs} ordered pairs of data came out with the RTL's q")
+        sp, diff, seen = judge_samples(s, sim_q, rtl_q, compiled=not cp)
+        cprob += sp
         verdict = "PASS" if not cprob else "FAIL"
         print(f"{TOOL}: {corner}: {s['cycles']} cycles, {len(s['seq'])} data, {len(seen)}/{n_pairs} pairs, "
               f"SDF annotated {annotated}/{len(insts)} instances "

@@ -374,3 +374,359 @@ def test_block_sta_tool_missing(rundir, tool):
     assert p.returncode == 2 and f"block_sta: error: {tool} is not on PATH" in p.stderr, out(p)
     assert "Traceback" not in p.stderr and not (rundir / "sta").exists()
     print(p.stderr.strip())
+
+
+# ------------------------------------------------------------------ the STA gate's own functions
+# On reports OpenSTA wrote for this block (tests/fixtures/block/, saved from a run of
+# `make -C block flow sta`) and made-up edits of them, and on the whole gate with a
+# stand-in `sta` that hands it such reports: no flow, a second or so each.
+sys.path.insert(0, str(ROOT / "checks"))
+import block_sta  # noqa: E402
+import libcompare  # noqa: E402
+
+FIX = ROOT / "tests" / "fixtures" / "block"
+STA_RPT = (FIX / "sta_typ_setro_dly2_1_Y.rpt").read_text()
+SLACK = re.compile(r"^(\s*)(-?\d+\.\d+)(\s+slack \()(MET|VIOLATED)(\))$", re.M)
+
+
+def set_slack(text, delay, value, word):
+    """A report text with the slack line of its `delay` (max or min) path set."""
+    blocks = re.split(r"(?m)^(?=Startpoint:)", text)
+    for i, b in enumerate(blocks):
+        if re.search(rf"^Path Type: {delay}\s*$", b, re.M):
+            blocks[i], n = SLACK.subn(lambda m: f"{m[1]}{value}{m[3]}{word}{m[5]}", b)
+            assert n == 1, b
+    return "".join(blocks)
+
+
+def judged(rundir, text, corner="typ", cell="setro_dly2_1", pin="Y"):
+    f = rundir / f"sta_{corner}_{cell}_{pin}.rpt"
+    f.write_text(text)
+    return block_sta.judge(f, corner, cell, pin)
+
+
+def test_sta_judge_saved_report_passes(rundir, capsys):
+    assert judged(rundir, STA_RPT) == []
+    # the max path passes through uencb/Y (setro_s2tel_1), the min path through uenca/YN
+    assert judged(rundir, STA_RPT, cell="setro_s2tel_1", pin="Y") == ["typ setro_s2tel_1/Y: min path passes no "
+                                                                      "setro_s2tel_1/Y"]
+    said = capsys.readouterr().out
+    assert "typ max setro_dly2_1/Y: path through 1 setro_dly2_1 instance(s) (udly), slack 1.307 ns (MET)" in said
+
+
+# (id, delay, slack, word, passes): each path's slack just below 0 and at 0; a report
+# that says MET of a negative slack
+SLACK_EDGES = [(f"{d}_{k}", d, v, w, ok) for d in ("max", "min")
+               for k, v, w, ok in (("below_0", "-0.001", "VIOLATED", False), ("at_0", "0.000", "MET", True),
+                                   ("minus_0", "-0.000", "VIOLATED", False),
+                                   ("negative_said_met", "-0.001", "MET", False))]
+
+
+@pytest.mark.parametrize("case", SLACK_EDGES, ids=[c[0] for c in SLACK_EDGES])
+def test_sta_judge_slack_edges(rundir, case):
+    """Setup (max) and hold (min) slack of the saved report set just below 0 (fails), at 0
+    (passes), -0.000 VIOLATED (fails) and -0.001 said MET (fails: the number is read)."""
+    name, delay, value, word, passes = case
+    problems = judged(rundir, set_slack(STA_RPT, delay, value, word))
+    if passes:
+        assert problems == [], problems
+    else:
+        assert problems == [f"typ setro_dly2_1/Y: {delay} path not met (slack {value} ns, {word})"], problems
+
+
+# (id, damage of the saved report, what the gate must say)
+BROKEN_RPT = [
+    ("empty", lambda t: "", "0 max paths"),
+    ("truncated", lambda t: t[:len(t) * 3 // 4], "min path not met (0 slack lines"),
+    ("no_min_path", lambda t: t[:t.index("Startpoint:", 10)], "0 min paths"),
+    ("max_path_twice", lambda t: t + t[:t.index("Startpoint:", 10)], "2 max paths"),
+    ("no_path_found", lambda t: "No paths found.\n", "0 max paths"),
+    ("other_corner", lambda t: t.replace("Corner: typ", "Corner: slow", 1), "max path reported at corner slow"),
+    ("not_through_the_cell", lambda t: t.replace("udly/Y (setro_dly2_1)", "udly/Y (setro_dly3_1)"),
+     "path passes no setro_dly2_1/Y"),
+    ("slack_unreadable", lambda t: t.replace("1.307   slack (MET)", "1.3O7   slack (MET)"),
+     "max path not met (0 slack lines"),
+]
+
+
+@pytest.mark.parametrize("case", BROKEN_RPT, ids=[c[0] for c in BROKEN_RPT])
+def test_sta_judge_broken_report(rundir, case):
+    name, damage, said = case
+    bad = damage(STA_RPT)
+    assert bad != STA_RPT
+    problems = judged(rundir, bad)
+    assert any(said in p for p in problems), problems
+
+
+def test_sta_judge_no_report(rundir):
+    assert block_sta.judge(rundir / "none.rpt", "typ", "setro_dly2_1", "Y") == \
+        ["typ setro_dly2_1/Y: no report none.rpt"]
+
+
+LIMITS = (FIX / "sta_limits.rpt").read_text()
+
+
+def limits_with(kind, limit, value, slack, word):
+    """The saved limit report with one section's limit, value and slack set."""
+    sec = re.search(rf"^{kind}\n(.*?)(?=^max [a-z]+\n|\Z)", LIMITS, re.M | re.S)
+    body = re.sub(rf"^({kind}\s+)\S+", rf"\g<1>{limit}", sec[1], flags=re.M)
+    body = re.sub(rf"^({kind.split()[1]}\s+)\S+", rf"\g<1>{value}", body, flags=re.M)
+    body = re.sub(r"^(Slack\s+)\S+ \(\w+\)", rf"\g<1>{slack} ({word})", body, flags=re.M)
+    return LIMITS[:sec.start(1)] + body + LIMITS[sec.end(1):]
+
+
+# (id, kind, limit, value, slack, word, passes): just past each limit, at it, and a report
+# that says MET of a value over its limit
+LIMIT_EDGES = [(f"{k.split()[1]}_{tag}", k, lim, v, s, w, ok)
+               for k, lim in (("max slew", "1.0000"), ("max capacitance", "0.1800"))
+               for tag, v, s, w, ok in (("past", "+0.0001", "-0.0001", "VIOLATED", False),
+                                        ("at", "+0", "0.0000", "MET", True),
+                                        ("past_said_met", "+0.0001", "0.0000", "MET", False))]
+
+
+@pytest.mark.parametrize("case", LIMIT_EDGES, ids=[c[0] for c in LIMIT_EDGES])
+def test_sta_limits_edges(rundir, case):
+    """The worst pin's slew and capacitance just over the spec's max_transition and
+    max_capacitance (1.0 ns, 0.18 pF in block/spec.tcl) fail, at them pass; the other
+    section stays as saved (met), so the one off is the only item off."""
+    name, kind, limit, dv, slack, word, passes = case
+    value = f"{float(limit) + float(dv):.4f}"
+    f = rundir / "sta_limits.rpt"
+    f.write_text(limits_with(kind, limit, value, slack, word))
+    problems = block_sta.judge_limits(f)
+    if passes:
+        assert problems == [], problems
+    else:
+        assert len(problems) == 1 and problems[0].startswith(f"{kind}: ") and "over the limit" in problems[0], problems
+
+
+@pytest.mark.parametrize("order", ["violator_first", "violator_last"])
+def test_sta_limits_two_pins_either_order(rundir, order):
+    """A section with two pins, one over its limit: fails whichever comes first."""
+    sec = re.search(r"^max slew\n(.*?)(?=^max [a-z]+\n|\Z)", LIMITS, re.M | re.S)
+    over = sec[1].replace("0.3417", "1.0100").replace("0.6583 (MET)", "-0.0100 (VIOLATED)")
+    both = over + sec[1] if order == "violator_first" else sec[1].rstrip("\n") + "\n\n" + over
+    f = rundir / "sta_limits.rpt"
+    f.write_text(LIMITS[:sec.start(1)] + both + LIMITS[sec.end(1):])
+    problems = block_sta.judge_limits(f)
+    assert len(problems) == 1 and problems[0].startswith("max slew: "), problems
+
+
+@pytest.mark.parametrize("case", ["no_file", "no_capacitance_section", "garbled_slack", "empty"])
+def test_sta_limits_broken(rundir, case):
+    f = rundir / "sta_limits.rpt"
+    if case != "no_file":
+        f.write_text({"no_capacitance_section": LIMITS[:LIMITS.index("max capacitance")],
+                      "garbled_slack": LIMITS.replace("0.6583 (MET)", "O.6583 (MET)"), "empty": ""}[case])
+    problems = block_sta.judge_limits(f)
+    assert problems and all("MET" not in p for p in problems), problems
+    print(f"{case}: {problems}")
+
+
+# --- the encoders' non-sequential checks, timed from the arrival windows
+ARR_A = (FIX / "sta_arrival_typ_setro_s2tel_1_A.rpt").read_text()
+ARR_CK = (FIX / "sta_arrival_typ_setro_s2tel_1_CK.rpt").read_text()
+PERIOD = 5.0
+
+
+def check_lib(ttype, values):
+    """A made-up Liberty of setro_s2tel_1 with one check of A against CK."""
+    rows = ", ".join(f'"{r}"' for r in values)
+    return libcompare.parse(f'library (x) {{ cell (setro_s2tel_1) {{ pin (A) {{ timing () {{ related_pin : "CK"; '
+                            f'timing_type : {ttype}; rise_constraint (t) {{ values ({rows}); }} }} }} }} }}')
+
+
+def zero_slack_bound(ttype, a_text=ARR_A):
+    """The check value that leaves the worst instance no slack (as the gate computes it)."""
+    a, e = block_sta.windows_text(a_text), block_sta.windows_text(ARR_CK)
+    out = []
+    for (ip, aw), (rp, rw) in zip(sorted(a.items()), sorted(e.items())):
+        aw = aw["v"]
+        if "setup" in ttype:
+            out.append(PERIOD + rw["^"]["r"][0] - max(aw["r"][1], aw["f"][1]))
+        else:
+            out.append(min(aw["r"][0], aw["f"][0]) - rw["v"]["f"][1])
+    return min(out)
+
+
+def held(rundir, ttype, values, a_text=ARR_A, ck_text=ARR_CK):
+    (rundir / "sta_arrival_typ_setro_s2tel_1_A.rpt").write_text(a_text)
+    (rundir / "sta_arrival_typ_setro_s2tel_1_CK.rpt").write_text(ck_text)
+    return block_sta.judge_held(rundir, "typ", check_lib(ttype, values), "setro_s2tel_1", "A", "CK", ttype, PERIOD)
+
+
+CHECK_TYPES = ["non_seq_setup_rising", "non_seq_hold_falling"]
+
+
+@pytest.mark.parametrize("step", [("past", 0.001, False), ("at", 0.0, True), ("inside", -0.001, True)],
+                         ids=["past", "at", "inside"])
+@pytest.mark.parametrize("ttype", CHECK_TYPES)
+def test_sta_held_check_edges(rundir, ttype, step):
+    """The saved arrival windows with the check's largest table entry set to leave the
+    worst of the two encoders 1 ps short (fails, naming that instance alone), no slack
+    (passes) and 1 ps to spare (passes)."""
+    tag, d, passes = step
+    b = zero_slack_bound(ttype) + d
+    problems = held(rundir, ttype, ["0.0100, 0.0200", f"{b!r}, 0.0300"])
+    if passes:
+        assert problems == [], problems
+    else:
+        assert len(problems) == 1 and "VIOLATED" in problems[0], problems
+        print(problems[0])
+
+
+@pytest.mark.parametrize("order", ["largest_last", "largest_first"])
+@pytest.mark.parametrize("ttype", CHECK_TYPES)
+def test_sta_held_check_takes_the_largest_entry(rundir, ttype, order):
+    """The check is timed with the largest entry of its tables (unequal entries, the
+    largest first or last): 1 ps past with the largest, met with any other."""
+    b = zero_slack_bound(ttype)
+    vals = ["0.0010, 0.0020", f"0.0030, {b + 0.001!r}"]
+    if order == "largest_first":
+        vals = [f"{b + 0.001!r}, 0.0030", "0.0020, 0.0010"]
+    assert block_sta.check_bound(check_lib(ttype, vals), "setro_s2tel_1", "A", "CK", ttype) == b + 0.001
+    assert len(held(rundir, ttype, vals)) == 1
+
+
+@pytest.mark.parametrize("later", ["rise", "fall"])
+@pytest.mark.parametrize("ttype", CHECK_TYPES)
+def test_sta_held_window_ends_either_edge(rundir, ttype, later):
+    """A's window is its earliest to its latest change over rise and fall: with the
+    latest (setup) or earliest (hold) change made on one edge or the other, 1 ps past
+    still fails and the bound at no slack still passes."""
+    def widen(m):
+        r0, r1, f0, f1 = (float(x) for x in m.groups())
+        r0, f0 = (r0 - 0.05, f0) if later == "rise" else (r0, f0 - 0.05)
+        r1, f1 = (r1 + 0.05, f1) if later == "rise" else (r1, f1 + 0.05)
+        return f"(clk v) r {r0:.4f}:{r1:.4f} f {f0:.4f}:{f1:.4f}"
+    a = re.sub(r"\(clk v\) r (\S+):(\S+) f (\S+):(\S+)", widen, ARR_A)
+    b = zero_slack_bound(ttype, a)
+    assert len(held(rundir, ttype, [f"{b + 0.001!r}"], a_text=a)) == 1
+    assert held(rundir, ttype, [f"{b!r}"], a_text=a) == []
+
+
+@pytest.mark.parametrize("case", ["no_file", "empty", "garbled", "two_launches", "held_pin_on_rising_edge",
+                                  "no_timing_group"])
+def test_sta_held_broken(rundir, case):
+    a, ck, vals, tt = ARR_A, ARR_CK, ["0.0100"], "non_seq_setup_rising"
+    if case == "empty":
+        a = ""
+    elif case == "garbled":
+        a = ARR_A.replace("(clk v) r", "(clk v) rise")
+    elif case == "two_launches":
+        a = ARR_A.replace("\npin uencb/A", "\n(clk v) r 2.0:2.1 f 2.0:2.1\npin uencb/A")
+    elif case == "held_pin_on_rising_edge":
+        a = ARR_A.replace("(clk v)", "(clk ^)")
+    if case == "no_file":
+        problems = block_sta.judge_held(rundir, "typ", check_lib(tt, vals), "setro_s2tel_1", "A", "CK", tt, PERIOD)
+    elif case == "no_timing_group":
+        problems = held(rundir, "non_seq_hold_falling", vals)
+        problems = block_sta.judge_held(rundir, "typ", check_lib("non_seq_hold_falling", vals), "setro_s2tel_1",
+                                        "A", "CK", tt, PERIOD)
+    else:
+        problems = held(rundir, tt, vals, a_text=a, ck_text=ck)
+    assert problems and not any("(MET)" in p for p in problems), problems
+    print(f"{case}: {problems[0]}")
+
+
+# --- the whole STA gate with a stand-in sta (no flow): the corners, the log, the verdict
+FAKE_STA = '''#!/usr/bin/env python3
+# Stand-in for OpenSTA in a test: hands checks/block_sta.py the reports of FAKE_STA_SRC and
+# says what block/sta.tcl says (FAKE_STA_SAY: extra lines; FAKE_STA_DONE=0: no end).
+import os, shutil
+from pathlib import Path
+out = Path(os.environ["SETRO_STA_OUT"])
+for f in sorted(Path(os.environ["FAKE_STA_SRC"]).iterdir()):
+    shutil.copy(f, out / f.name)
+for lib in sorted(Path(os.environ["SETRO_CELL_LIB"]).glob("*.lib")):
+    print(f"setro-sta: read_liberty begin {lib}")
+    print(f"setro-sta: read_liberty end {lib}")
+for cell in os.environ["SETRO_CELLS"].split():
+    print(f"setro-sta: 1 {cell} cells")
+print(os.environ.get("FAKE_STA_SAY", ""))
+if os.environ.get("FAKE_STA_DONE", "1") == "1":
+    print("setro-sta: done")
+'''
+STA_CORNERS = sorted(__import__("block_spec").load_spec(ROOT / "block" / "spec.tcl")["corners"])
+
+
+def fake_sta_work(rundir, reports):
+    """A WORK_HOME holding setro_dly2_1 alone (manifest, stub results) and the reports the
+    stand-in sta hands over ({file name: text}); returns (work, environment)."""
+    import json
+    work = rundir / "work"
+    res = work / "results" / "ihp-sg13g2" / "setro_block" / "base"
+    res.mkdir(parents=True)
+    for f in ("6_final.v", "6_final.spef"):
+        (res / f).write_text("")
+    shutil.copy(FIX / "6_final.sdc", res / "6_final.sdc")
+    (work / "gen").mkdir()
+    (work / "gen" / "manifest.json").write_text(json.dumps(
+        {"design": "setro_block", "cells": {"setro_dly2_1": {"kind": "chain", "instances": ["udly"]}}}))
+    src = rundir / "reports"
+    src.mkdir()
+    for name, text in reports.items():
+        (src / name).write_text(text)
+    (rundir / "bin").mkdir()
+    (rundir / "bin" / "sta").write_text(FAKE_STA)
+    (rundir / "bin" / "sta").chmod(0o755)
+    env = dict(os.environ, PATH=f"{rundir / 'bin'}{os.pathsep}{os.environ['PATH']}", FAKE_STA_SRC=str(src))
+    return work, env
+
+
+def good_reports():
+    r = {f"sta_{c}_setro_dly2_1_Y.rpt": STA_RPT.replace("Corner: typ", f"Corner: {c}") for c in STA_CORNERS}
+    r["sta_limits.rpt"] = LIMITS
+    return r
+
+
+def fake_sta(rundir, reports, **env):
+    work, e = fake_sta_work(rundir, reports)
+    e.update(env)
+    p = subprocess.run([sys.executable, str(ROOT / "checks" / "block_sta.py"), "--work", str(work),
+                        "--out", str(rundir / "sta")], capture_output=True, text=True, env=e)
+    return p, [ln for ln in p.stdout.splitlines() if ln.startswith("block_sta: FAIL: ")]
+
+
+def test_sta_gate_saved_reports_pass(rundir):
+    p, fails = fake_sta(rundir, good_reports())
+    assert p.returncode == 0 and "block_sta: PASS" in p.stdout and not fails, out(p)
+    for c in STA_CORNERS:
+        for d in ("max", "min"):
+            assert f"block_sta: {c} {d} setro_dly2_1/Y: path through 1" in p.stdout, out(p)
+
+
+ONE_PATH = [(c, d) for c in STA_CORNERS for d in ("max", "min")]
+
+
+@pytest.mark.parametrize("corner,delay", ONE_PATH, ids=[f"{c}_{d}" for c, d in ONE_PATH])
+def test_sta_gate_one_corner_misses(rundir, corner, delay):
+    """Only one corner's setup (max) or hold (min) path 1 ps short, every other path met:
+    the gate fails, on that path alone."""
+    r = good_reports()
+    f = f"sta_{corner}_setro_dly2_1_Y.rpt"
+    r[f] = set_slack(r[f], delay, "-0.001", "VIOLATED")
+    p, fails = fake_sta(rundir, r)
+    assert p.returncode == 1 and fails == [f"block_sta: FAIL: {corner} setro_dly2_1/Y: {delay} path not met "
+                                           f"(slack -0.001 ns, VIOLATED)"], out(p)
+
+
+@pytest.mark.parametrize("case", ["no_end", "error_said", "one_corner_report_missing", "limits_missing",
+                                  "warning_on_our_cell"])
+def test_sta_gate_broken_run(rundir, case):
+    """sta ending before its end, saying an error or a warning on a cell of ours, a
+    corner's report or the limit report not written: the gate fails, never passes."""
+    r, env = good_reports(), {}
+    if case == "no_end":
+        env["FAKE_STA_DONE"] = "0"
+    elif case == "error_said":
+        env["FAKE_STA_SAY"] = "Error: 6_final.spef line 12, unknown pin."
+    elif case == "warning_on_our_cell":
+        env["FAKE_STA_SAY"] = "Warning: setro_dly2_1 pin A has no timing arc."
+    elif case == "one_corner_report_missing":
+        del r[f"sta_{STA_CORNERS[-1]}_setro_dly2_1_Y.rpt"]
+    else:
+        del r["sta_limits.rpt"]
+    p, fails = fake_sta(rundir, r, **env)
+    assert p.returncode == 1 and fails and "block_sta: PASS" not in p.stdout, out(p)
+    print(f"{case}: {fails[0]}")

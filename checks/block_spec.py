@@ -95,30 +95,61 @@ def num(x, what):
 # ---------------------------------------------------------------- the flow
 
 
+# SDC commands write_sdc puts in 6_final.sdc that the gate reads; any other line is
+# one it has not read, and a constraint it has not compared (a mismatch).
+SDC_READ = ("current_design", "create_clock", "set_propagated_clock", "set_input_delay", "set_output_delay",
+            "set_timing_derate", "set_max_transition", "set_max_capacitance")
+SDC_EXCEPTIONS = ("set_sense", "set_false_path", "set_multicycle_path", "set_max_delay", "set_min_delay",
+                  "set_disable_timing", "set_clock_sense", "set_case_analysis")
+
+
 def parse_sdc(path):
-    """What the flow's write_sdc put in 6_final.sdc."""
+    """What the flow's write_sdc put in 6_final.sdc. A line the gate does not read
+    (another command, or one of its commands in another form) goes to "unparsed"."""
     text = Path(path).read_text()
-    f = {"clocks": [], "input_delay": {}, "output_delay": {}, "derate": {}}
-    for m in re.finditer(r"^create_clock -name (\S+) -period (\S+) \[get_ports \{(.+?)\}\]", text, re.M):
-        f["clocks"].append({"name": m[1], "period": float(m[2]), "sources": m[3].split()})
-    for kind in ("input", "output"):
-        for m in re.finditer(rf"^set_{kind}_delay (\S+) .*\[get_ports \{{(.+?)\}}\]", text, re.M):
-            f[f"{kind}_delay"][m[2]] = float(m[1])
-    for m in re.finditer(r"^set_timing_derate -(early|late) (\S+)\s*$", text, re.M):
-        f["derate"][m[1]] = float(m[2])
-    for m in re.finditer(r"^set_timing_derate (.+)$", text, re.M):
-        if not re.fullmatch(r"-(early|late) \S+\s*", m[1]):
-            f.setdefault("derate_other", []).append(m[0])
-    for key in ("max_transition", "max_capacitance"):
-        m = re.search(rf"^set_{key} (\S+) \[current_design\]", text, re.M)
-        f[key] = float(m[1]) if m else None
-    # timing exceptions: the pins each names (write_sdc splits long ones over lines)
+    f = {"clocks": [], "input_delay": {}, "output_delay": {}, "derate": {}, "unparsed": [],
+         "max_transition": None, "max_capacitance": None, "exceptions": {}}
+    # write_sdc splits long commands over lines
     flat = re.sub(r"\\\n\s*", " ", text)
-    f["exceptions"] = {}
-    for m in re.finditer(r"^(set_sense|set_false_path|set_multicycle_path|set_max_delay|set_min_delay|"
-                         r"set_disable_timing|set_clock_sense|set_case_analysis)\b(.*)$", flat, re.M):
-        cmd = m[1] + (" -stop_propagation" if "-stop_propagation" in m[2] else "")
-        f["exceptions"].setdefault(cmd, []).extend(re.findall(r"\[get_pins \{([^}]*)\}\]", m[2]) or [m[2].strip()])
+    for line in flat.splitlines():
+        ln = line.strip()
+        if not ln or ln.startswith("#"):
+            continue
+        cmd = ln.split()[0]
+        m = None
+        if cmd == "current_design":
+            m = re.fullmatch(r"current_design (\S+)", ln)
+        elif cmd == "set_propagated_clock":
+            m = re.fullmatch(r"set_propagated_clock \[get_clocks \{\S+\}\]", ln)
+        elif cmd == "create_clock":
+            m = re.fullmatch(r"create_clock -name (\S+) -period (\d+\.?\d*) \[get_ports \{(.+?)\}\]", ln)
+            if m:
+                f["clocks"].append({"name": m[1], "period": float(m[2]), "sources": m[3].split()})
+        elif cmd in ("set_input_delay", "set_output_delay"):
+            m = re.fullmatch(rf"{cmd} (-?\d+\.?\d*) -clock \[get_clocks \{{\S+\}}\]( -add_delay)? "
+                             r"\[get_ports \{(.+?)\}\]", ln)
+            if m and m[3] in f[cmd[4:]]:
+                m = None                          # a second delay on one port: not one value
+            elif m:
+                f[cmd[4:]][m[3]] = float(m[1])
+        elif cmd == "set_timing_derate":
+            m = re.fullmatch(r"set_timing_derate -(early|late) (\d+\.?\d*)", ln)
+            if m:
+                f["derate"][m[1]] = float(m[2])
+            else:
+                f.setdefault("derate_other", []).append(ln)
+                continue
+        elif cmd in ("set_max_transition", "set_max_capacitance"):
+            m = re.fullmatch(rf"{cmd} (\d+\.?\d*) \[current_design\]", ln)
+            if m:
+                f[cmd[4:]] = float(m[1])
+        elif cmd in SDC_EXCEPTIONS:
+            # timing exceptions: the pins each names
+            key = cmd + (" -stop_propagation" if "-stop_propagation" in ln else "")
+            f["exceptions"].setdefault(key, []).extend(re.findall(r"\[get_pins \{([^}]*)\}\]", ln) or [ln])
+            continue
+        if not m:
+            f["unparsed"].append(ln)
     return f
 
 
@@ -288,6 +319,7 @@ def compare(spec, facts):
                 c.num(f"odb derate {side} measured at {corner} on {cell}", want,
                       q["derate"].get(cell, {}).get(corner, {}).get(side))
     c.same("sdc other set_timing_derate lines", [], sdc.get("derate_other", []))
+    c.same("sdc lines not read", [], sdc.get("unparsed", ["(no list)"]))
 
     for key in ("max_transition", "max_capacitance"):
         want = num(spec[key], f"spec {key}")
@@ -342,7 +374,7 @@ def main(argv=None):
         cells = list(man["cells"])
         results = work / "results" / PLATFORM / spec["design"] / VARIANT
         logs = work / "logs" / PLATFORM / spec["design"] / VARIANT
-        out = Path(a.out) if a.out else work / "checks" / "spec"
+        out = (Path(a.out) if a.out else work / "checks" / "spec").resolve()   # openroad runs in out/query
         facts = collect(results, logs, cells, out, man.get("tel"))
         (out / "facts.json").write_text(json.dumps(facts, indent=1))
         rows = compare(spec, facts)

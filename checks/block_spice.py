@@ -153,6 +153,9 @@ def parse_spef(path):
         nets[net] = d
     if not nets:
         raise BadInput(f"{path}: no *D_NET")
+    started = len(re.findall(r"^\*D_NET\s", text, re.M))
+    if started != len(nets):
+        raise BadInput(f"{path}: {started - len(nets)} of {started} *D_NET sections unread (no *END: cut short?)")
     owner = {}
     for net, d in nets.items():
         for n in d["nodes"]:
@@ -291,9 +294,7 @@ class Routed:
         clk = role["clock"]
         leaves = sorted({self.pin_net[(i, pin)] for c, i, ps in chain["insts"] for pin, n in ps.items() if n == clk})
         paths = {n: self.clock_path(n) for n in leaves}
-        common = next((n for n in paths[leaves[0]] if all(n in p for p in paths.values())), None)
-        if common is None:
-            raise BadInput(f"the clock nets {', '.join(leaves)} meet at no net within {CLOCK_WALK} buffers")
+        common = clock_meet(paths, leaves)
         self.clock_nets = sorted({n for p in paths.values() for n in p[:p.index(common) + 1]})
         self.clock_root = common
         self.buffers = []
@@ -482,10 +483,20 @@ class Routed:
                                  if n == net and (i, p) != self.driver_pin(net)]
                         tot.append(w + sum(self.pin_cap(self.v[i][0], p, kit_lib, our_lib) for i, p in loads))
                     r["loaded"][corner] = tot
-                r["mf_wire"] = max(r["wire"]) / min(r["wire"]) if min(r["wire"]) > 0 else None
-                r["mf"] = {c: max(v) / min(v) for c, v in r["loaded"].items()}
+                r["mf_wire"] = mf_of(r["wire"])
+                r["mf"] = {c: mf_of(v) for c, v in r["loaded"].items()}
+                if None in r["mf"].values():
+                    raise BadInput(f"{inst} {'/'.join(pair)}: a rail with no capacitance as routed")
                 rows.append(r)
         return rows
+
+
+def clock_meet(paths, leaves):
+    """The nearest net on every leaf's clock path (clock_path), or BadInput."""
+    common = next((n for n in paths[leaves[0]] if all(n in p for p in paths.values())), None)
+    if common is None:
+        raise BadInput(f"the clock nets {', '.join(leaves)} meet at no net within {CLOCK_WALK} buffers")
+    return common
 
 
 def kit_ports(spice, cell):
@@ -609,26 +620,14 @@ def main(argv=None):
         return 2
     order = {(c, t): i for i, (_, c, t, _, _) in enumerate(conds)}
     results.sort(key=lambda r: (order[(r["corner"], r["temp"])], r["mode"] != "pre-route"))
-    for r in results:
-        tag = f"{r['mode']} {r['corner']} {r['temp']} C"
-        for row in r["rows"]:
-            if not row["q_ok"]:
-                print(f"{TOOL}: FAIL: {tag} cycle {row['cycle']} datum {row['datum']}: the model gives Q "
-                      f"{row['want']}; Q {row['q_eval']} at the end of evaluation, {row['q_hold']} at the end of "
-                      "the next precharge" + (f", crossed 50 % away {row['away']:.0f} ps after the clock rose"
-                                              if row["away"] is not None else ""))
-            if not row["settled"]:
-                print(f"{TOOL}: FAIL: {tag} cycle {row['cycle']} datum {row['datum']}: decoder rails {row['pre']} "
-                      f"at the end of precharge, {row['post']} at the end of evaluation (want 00, 11)")
-        if r["margin"] is None or r["margin"] <= 0:
-            print(f"{TOOL}: FAIL: {tag}: margin {margin.fmt(r['margin'], 2)} ps (min gap "
-                  f"{margin.fmt(r['min_gap'], 2)} ps, resolution {margin.res_text(r)} ps)")
-    ok = all(r["ok"] for r in results)
+    fails, ok = judge_runs(results)
+    for line in fails:
+        print(f"{TOOL}: FAIL: {line}")
     for line in table(results):
         print(line)
     for line in mf_table(mf, [c[0] for c in conds]):
         print(line)
-    big = max(mf, key=lambda r: max(r["mf"].values()))
+    big = largest_mf(mf)
     print(f"{TOOL}: largest MF as routed: {big['inst']} {'/'.join(big['pair'])} "
           + ", ".join(f"{c} {v:.3f}" for c, v in big["mf"].items()))
     verdict = "PASS" if ok else "FAIL"
@@ -647,13 +646,55 @@ def main(argv=None):
         tmp = Path(a.json).with_suffix(".tmp")
         tmp.write_text(json.dumps(out, indent=1, default=str))
         tmp.replace(a.json)
-    w = [r for r in results if r["margin"] is not None]
-    worst = min(w, key=lambda r: r["margin"]) if w else None
+    worst = worst_run(results)
     print(f"{TOOL}: {verdict} ({len(results)} runs, {sum(r['right'] for r in results)} of "
           f"{sum(r['cycles'] for r in results)} cycles with Q right, worst margin "
           + (f"{worst['margin']:.1f} ps ({worst['mode']} {worst['corner']} {worst['temp']} C)" if worst else "-")
           + f" in {time.monotonic() - t_start:.0f} s)")
     return 0 if ok else 1
+
+
+# --- the verdict and the worst figures ---------------------------------------------------------
+def judge_runs(results):
+    """(FAIL lines, ok) of the runs: every run's Q right in every cycle, the decoder rails
+    settled in every cycle and margin > 0 (each read here, not only margin.py's own word);
+    no run at all is no pass."""
+    lines = []
+    for r in results:
+        tag = f"{r['mode']} {r['corner']} {r['temp']} C"
+        for row in r["rows"]:
+            if not row["q_ok"]:
+                lines.append(f"{tag} cycle {row['cycle']} datum {row['datum']}: the model gives Q "
+                             f"{row['want']}; Q {row['q_eval']} at the end of evaluation, {row['q_hold']} at the end "
+                             "of the next precharge" + (f", crossed 50 % away {row['away']:.0f} ps after the clock rose"
+                                                        if row["away"] is not None else ""))
+            if not row["settled"]:
+                lines.append(f"{tag} cycle {row['cycle']} datum {row['datum']}: decoder rails {row['pre']} "
+                             f"at the end of precharge, {row['post']} at the end of evaluation (want 00, 11)")
+        if r["margin"] is None or r["margin"] <= 0:
+            lines.append(f"{tag}: margin {margin.fmt(r['margin'], 2)} ps (min gap "
+                         f"{margin.fmt(r['min_gap'], 2)} ps, resolution {margin.res_text(r)} ps)")
+        if not r["rows"] or len(r["rows"]) != r["cycles"]:
+            lines.append(f"{tag}: {len(r['rows'])} cycles judged of {r['cycles']}")
+        elif not r["ok"] and not any(x.startswith(tag) for x in lines):
+            lines.append(f"{tag}: margin.py's verdict is FAIL")
+    return lines, bool(results) and not lines
+
+
+def worst_run(results):
+    """The run with the smallest margin (None without any margin)."""
+    w = [r for r in results if r["margin"] is not None]
+    return min(w, key=lambda r: r["margin"]) if w else None
+
+
+def mf_of(caps):
+    """MF of a rail pair: the larger capacitance over the smaller (None when one is not > 0)."""
+    return max(caps) / min(caps) if min(caps) > 0 else None
+
+
+def largest_mf(mf):
+    """The rail pair of the largest MF as routed (wire + pins) at any corner."""
+    return max(mf, key=lambda r: max(r["mf"].values()))
 
 
 # --- tables (the report's and the console's) --------------------------------------------------------

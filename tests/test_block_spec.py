@@ -232,7 +232,8 @@ def good_facts():
                 "output_delay": {"q[0]": float(s["output_delay"])},
                 "derate": {"early": early, "late": late},
                 "max_transition": float(s["max_transition"]), "max_capacitance": float(s["max_capacitance"]),
-                "exceptions": {"set_sense -stop_propagation": ["udly/Y"], "set_false_path": ["uenca/A"]}},
+                "exceptions": {"set_sense -stop_propagation": ["udly/Y"], "set_false_path": ["uenca/A"]},
+                "unparsed": []},
         "query": {"clocks": [{"name": clk["name"], "period": period, "sources": [clk["port"]]}],
                   "inputs": [clk["port"], "rst_n", "d[0]"], "outputs": ["q[0]"],
                   "derate": {c: {k: {"early": early, "late": late} for k in SPEC_CORNERS} for c in UNIT_CELLS},
@@ -404,3 +405,57 @@ def test_tool_missing(rundir, tool):
     assert p.returncode == 2 and f"block_spec: error: {tool} is not on PATH" in p.stderr, p.stdout + p.stderr
     assert "Traceback" not in p.stderr and not (rundir / "q").exists()
     print(p.stderr.strip())
+
+
+# --- the SDC the flow wrote (tests/fixtures/block/6_final.sdc, saved from a flow run)
+SAVED_SDC = (ROOT / "tests" / "fixtures" / "block" / "6_final.sdc").read_text()
+
+
+def facts_of_sdc(rundir, text):
+    """good_facts() with the SDC read by the gate from text, the block's ports and TEL path."""
+    f = rundir / "6_final.sdc"
+    f.write_text(text)
+    facts = good_facts()
+    facts["sdc"] = block_spec.parse_sdc(f)
+    facts["query"]["inputs"] = ["clk", "rst_n", "d[1]", "d[0]"]
+    facts["tel"] = {"clock_stops": ["udly/Y", "uenca/Y", "uenca/YN", "uencb/Y", "uencb/YN"],
+                    "held": ["uenca/A", "uencb/A"]}
+    return facts
+
+
+def test_saved_sdc_passes(rundir):
+    facts = facts_of_sdc(rundir, SAVED_SDC)
+    assert facts["sdc"]["unparsed"] == [] and not misses(facts), misses(facts)
+
+
+# (id, edit of the saved SDC, the item the gate must name)
+SDC_EDITS = [
+    ("clock_uncertainty", lambda t: t + "set_clock_uncertainty 0.5000 [get_clocks {clk}]\n", "sdc lines not read"),
+    ("clock_latency", lambda t: t + "set_clock_latency -source 0.3000 [get_clocks {clk}]\n", "sdc lines not read"),
+    ("load", lambda t: t + "set_load -pin_load 0.0500 [get_ports {q[0]}]\n", "sdc lines not read"),
+    ("second_input_delay", lambda t: t.replace(
+        "set_output_delay", "set_input_delay 0.2000 -clock [get_clocks {clk}] -add_delay [get_ports {d[0]}]\n"
+        "set_output_delay", 1), "sdc lines not read"),
+    ("min_input_delay", lambda t: t.replace(
+        "set_input_delay 1.0000 -clock [get_clocks {clk}] -add_delay [get_ports {d[1]}]",
+        "set_input_delay 1.0000 -clock [get_clocks {clk}] -min -add_delay [get_ports {d[1]}]"), "sdc lines not read"),
+    ("max_transition_on_a_pin", lambda t: t + "set_max_transition 0.2000 [get_pins {ulat/Q}]\n", "sdc lines not read"),
+    ("period_garbled", lambda t: t.replace("-period 5.0000", "-period 5.0O00"), "sdc clocks"),
+    ("derate_per_cell", lambda t: t + "set_timing_derate -late -cell_delay 1.1000\n",
+     "sdc other set_timing_derate lines"),
+    ("no_design_rules", lambda t: t[:t.index("set_max_transition")], "sdc max_transition"),
+    ("cut_before_derates", lambda t: t[:t.index("set_timing_derate")], "sdc derate early"),
+    ("empty", lambda t: "", "sdc clocks"),
+]
+
+
+@pytest.mark.parametrize("case", SDC_EDITS, ids=[c[0] for c in SDC_EDITS])
+def test_sdc_line_not_read_fails(rundir, case):
+    """A constraint the gate does not compare (another command, or one of its own in a form
+    it does not read), a garbled number, a section cut off: a mismatch, never a pass."""
+    name, edit, item = case
+    bad = edit(SAVED_SDC)
+    assert bad != SAVED_SDC
+    m = misses(facts_of_sdc(rundir, bad))
+    assert any(r[1].startswith(item) for r in m), f"{name}: no mismatch on '{item}': {m}"
+    print(f"{name}: {[r[1] for r in m]}")

@@ -317,3 +317,191 @@ def test_tool_missing(rundir, tool):
     assert p.returncode == 2 and f"block_spice: error: {tool} is not on PATH" in p.stderr, p.out
     assert "Traceback" not in p.out and not (rundir / "run").exists()
     print(p.stderr.strip())
+
+
+# --- the gate's own functions on made-up runs, rails and parasitics (no flow, no ngspice) ---------
+from block_spec import load_spec  # noqa: E402
+from common import GateError  # noqa: E402
+
+SPEC_CORNERS = sorted(load_spec(ROOT / "block" / "spec.tcl")["corners"])
+CYCLES = 17
+
+
+def made_run(mode, corner, margin_ps=20.0):
+    rows = [{"cycle": i, "datum": i % 4, "want": "1", "q_eval": "1", "q_hold": "1", "away": None,
+             "pre": "00", "post": "11", "q_ok": True, "settled": True} for i in range(CYCLES)]
+    return {"mode": mode, "corner": corner, "temp": 27, "min_gap": margin_ps + 3.0, "resolution": 3.0,
+            "margin": margin_ps, "rows": rows, "cycles": CYCLES, "right": CYCLES, "settled": CYCLES,
+            "ok": margin_ps is not None and margin_ps > 0}
+
+
+def made_runs(**margins):
+    return [made_run(m, c, margins.get(f"{m.replace('-', '_')}_{c}", 20.0))
+            for c in SPEC_CORNERS for m in ("pre-route", "routed")]
+
+
+def test_judge_runs_pass():
+    lines, ok = block_spice.judge_runs(made_runs())
+    assert ok and not lines, lines
+    assert block_spice.judge_runs([]) == ([], False)
+
+
+# margin > 0 (the gate's rule, block_spice.py's docstring): just below 0, at 0, just above
+@pytest.mark.parametrize("value,passes", [(-0.01, False), (0.0, False), (0.01, True)], ids=["below", "at", "above"])
+@pytest.mark.parametrize("which", [f"{m}_{c}" for c in SPEC_CORNERS for m in ("pre_route", "routed")])
+def test_judge_runs_one_margin(which, value, passes):
+    """One run's margin just below 0 or at 0 (fails, that run alone named), just above
+    (passes), every other run 20 ps."""
+    lines, ok = block_spice.judge_runs(made_runs(**{which: value}))
+    assert ok == passes, lines
+    if not passes:
+        mode, corner = which.rsplit("_", 1)
+        assert len(lines) == 1 and lines[0].startswith(f"{mode.replace('_', '-')} {corner} 27 C: margin"), lines
+
+
+@pytest.mark.parametrize("case", ["q_wrong_first_cycle", "q_wrong_last_cycle", "not_settled", "margin_none",
+                                  "margin_said_ok", "no_rows", "margin_py_says_fail"])
+def test_judge_runs_one_item(case):
+    """A single cycle of a single run (the last spec corner's routed run) off, or its margin
+    missing, or margin.py's word and the margin disagreeing: the gate fails."""
+    runs = made_runs()
+    r = next(x for x in runs if x["mode"] == "routed" and x["corner"] == SPEC_CORNERS[-1])
+    if case.startswith("q_wrong"):
+        r["rows"][0 if "first" in case else -1].update(q_ok=False, q_eval="0")
+    elif case == "not_settled":
+        r["rows"][5].update(settled=False, post="10")
+    elif case == "margin_none":
+        r["margin"] = None
+    elif case == "margin_said_ok":
+        r["margin"] = -0.5          # margin.py's "ok" left True
+    elif case == "no_rows":
+        r["rows"] = []
+    else:
+        r["ok"] = False
+    lines, ok = block_spice.judge_runs(runs)
+    assert not ok and lines and all(x.startswith(f"routed {SPEC_CORNERS[-1]} 27 C") for x in lines), lines
+
+
+@pytest.mark.parametrize("order", ["worst_first", "worst_last"])
+def test_worst_run_and_largest_mf(order):
+    """The worst margin is the smallest, the largest MF the largest, whichever comes first."""
+    runs = made_runs(routed_slow=4.5, pre_route_typ=7.5)
+    mf = [{"inst": "ud4", "pair": ["Y", "YN"], "mf": {c: 1.30 for c in SPEC_CORNERS}, "mf_wire": 1.2},
+          {"inst": "un1", "pair": ["Y", "YN"], "mf": {c: 1.05 for c in SPEC_CORNERS}, "mf_wire": 1.01}]
+    if order == "worst_last":
+        runs, mf = runs[::-1], mf[::-1]
+    w = block_spice.worst_run(runs)
+    assert (w["mode"], w["corner"], w["margin"]) == ("routed", "slow", 4.5)
+    assert block_spice.largest_mf(mf)["inst"] == "ud4"
+    text = block_report.summary(runs, mf, SPEC_CORNERS)
+    assert all(f"{c} 1.300" in text for c in SPEC_CORNERS), text
+
+
+@pytest.mark.parametrize("caps", [(2e-15, 3e-15), (3e-15, 2e-15)], ids=["larger_second", "larger_first"])
+def test_mf_of_either_order(caps):
+    assert block_spice.mf_of(list(caps)) == pytest.approx(1.5)
+    assert block_spice.mf_of([0.0, 1e-15]) is None
+
+
+SPEF = """*SPEF "IEEE 1481-1998"
+*DESIGN "t"
+*DIVIDER /
+*DELIMITER :
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 n1
+*2 n2
+
+*D_NET *1 0.002
+*CONN
+*I u1:Y O *D cell_a
+*I u2:A I *D cell_b
+*CAP
+1 *1:1 0.001
+2 u2:A 0.001
+*RES
+1 u1:Y *1:1 10.0
+2 *1:1 u2:A 12.5
+*END
+
+*D_NET *2 0.003
+*CONN
+*I u2:Y O *D cell_b
+*I u3:A I *D cell_a
+*CAP
+1 u3:A 0.003
+*RES
+1 u2:Y u3:A 5.0
+*END
+"""
+
+
+def test_spef_reads(rundir):
+    f = rundir / "t.spef"
+    f.write_text(SPEF)
+    s = block_spice.parse_spef(f)
+    assert sorted(s["nets"]) == ["n1", "n2"] and s["nets"]["n1"]["total"] == pytest.approx(2e-15)
+    assert s["nets"]["n1"]["res"][1] == ("n1:1", "u2:A", 12.5)
+
+
+@pytest.mark.parametrize("case", ["not_spef", "no_c_unit", "garbled_res", "no_d_net", "cut_short", "empty"])
+def test_spef_broken(rundir, case):
+    """A SPEF that is not one, without its units, with a line the reader cannot read, no net,
+    or cut short inside its last net: bad input (exit 2 in the gate), never a deck."""
+    text = {"not_spef": SPEF.replace("*SPEF", "*DEF", 1), "no_c_unit": SPEF.replace("*C_UNIT 1 PF\n", ""),
+            "garbled_res": SPEF.replace("2 *1:1 u2:A 12.5", "2 *1:1 u2:A 12,5"),
+            "no_d_net": SPEF[:SPEF.index("*D_NET")], "cut_short": SPEF[:SPEF.rindex("*END")],
+            "empty": ""}[case]
+    f = rundir / "t.spef"
+    f.write_text(text)
+    with pytest.raises(block_spice.BadInput) as e:
+        block_spice.parse_spef(f)
+    print(f"{case}: {e.value}")
+
+
+@pytest.mark.parametrize("period,passes", [("5.0", True), ("5.002", False), ("5.004", True), ("0", False)],
+                         ids=["spec", "not_4ps", "next_4ps", "zero"])
+def test_spec_period_edges(rundir, period, passes):
+    """The routed deck's clock: the spec's period a positive multiple of 4 ps."""
+    f = rundir / "spec.tcl"
+    f.write_text(re.sub(r"(\n\s*period\s+)\S+", rf"\g<1>{period}", (ROOT / "block" / "spec.tcl").read_text()))
+    if passes:
+        conds, p = block_spice.spec_corners(f, None)
+        assert p == round(float(period) * 1000) and sorted(c[0] for c in conds) == SPEC_CORNERS
+    else:
+        with pytest.raises(block_spice.BadInput) as e:
+            block_spice.spec_corners(f, None)
+        assert "clock period" in str(e.value)
+
+
+class Walk(block_spice.Routed):
+    """Only what clock_path reads: a chain of kit buffers b0 (driving n0) <- b1 <- ... ."""
+    def __init__(self, n):
+        self.s = {"delim": ":", "nets": {}, "owner": {}}
+        self.v, self.chain_insts, self.vpath, self.spath = {}, {}, "made-up.v", "made-up.spef"
+        self.kit_lib = block_spice.kit_root() / block_spice.KIT_LIB / "sg13g2_stdcell_typ_1p20V_25C.lib"
+        for k in range(n):
+            self.v[f"b{k}"] = ("sg13g2_buf_1", {"A": f"n{k + 1}", "X": f"n{k}"})
+            self.s["nets"][f"n{k}"] = {"conn": {f"b{k}:X": ("O", "sg13g2_buf_1", True)}}
+        self.s["nets"][f"n{n}"] = {"conn": {"clk": ("I", None, True)}}
+
+
+@pytest.mark.parametrize("n,ends", [(block_spice.CLOCK_WALK, "at the port"),
+                                    (block_spice.CLOCK_WALK + 1, "by its count")])
+def test_clock_walk_count(n, ends):
+    """The walk back through clock buffers stops at the port, or after CLOCK_WALK buffers
+    (a count, not a time); two leaves that meet only beyond it are bad input."""
+    w = Walk(n)
+    path = w.clock_path("n0")
+    assert len(path) == min(n, block_spice.CLOCK_WALK) + 1, path
+    other = ["m0"] + path[1:] if ends == "at the port" else ["m0", "m1"]
+    if ends == "at the port":
+        assert block_spice.clock_meet({"n0": path, "m0": other}, ["n0", "m0"]) == "n1"
+    else:
+        with pytest.raises(block_spice.BadInput) as e:
+            block_spice.clock_meet({"n0": path, "m0": other}, ["n0", "m0"])
+        assert f"within {block_spice.CLOCK_WALK} buffers" in str(e.value)

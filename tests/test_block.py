@@ -708,7 +708,8 @@ def test_sta_gate_one_corner_misses(rundir, corner, delay):
     r[f] = set_slack(r[f], delay, "-0.001", "VIOLATED")
     p, fails = fake_sta(rundir, r)
     assert p.returncode == 1 and fails == [f"block_sta: FAIL: {corner} setro_dly2_1/Y: {delay} path not met "
-                                           f"(slack -0.001 ns, VIOLATED)"], out(p)
+                                           f"(slack -0.001 ns, VIOLATED)"], \
+        f"only the {corner} {delay} path short: not caught as that path alone:\n" + out(p)
 
 
 @pytest.mark.parametrize("case", ["no_end", "error_said", "one_corner_report_missing", "limits_missing",

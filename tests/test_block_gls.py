@@ -325,7 +325,8 @@ def test_samples_one_cycle_wrong(plan, flip, which):
     sim = dict(rtl)
     sim[c] = {"0_to_1": "1", "1_to_0": "0", "x": "x"}[flip]
     problems, diff, seen = block_gls.judge_samples(s, sim, rtl)
-    assert diff == [c] and any(p.startswith(f"cycle {c} ") for p in problems), problems
+    assert diff == [c] and any(p.startswith(f"cycle {c} ") for p in problems), \
+        f"one cycle's sample off ({flip}, cycle {c}) not caught: {problems}"
     assert len(seen) < (2 ** s["k"]) ** 2
     print(f"one cycle off ({flip}): {problems[0]}")
 

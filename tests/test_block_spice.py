@@ -391,7 +391,8 @@ def test_worst_run_and_largest_mf(order):
     if order == "worst_last":
         runs, mf = runs[::-1], mf[::-1]
     w = block_spice.worst_run(runs)
-    assert (w["mode"], w["corner"], w["margin"]) == ("routed", "slow", 4.5)
+    assert (w["mode"], w["corner"], w["margin"]) == ("routed", "slow", 4.5), \
+        f"worst margin not the smallest: {w['mode']} {w['corner']} {w['margin']} ps"
     assert block_spice.largest_mf(mf)["inst"] == "ud4"
     text = block_report.summary(runs, mf, SPEC_CORNERS)
     assert all(f"{c} 1.300" in text for c in SPEC_CORNERS), text

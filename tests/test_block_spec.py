@@ -459,3 +459,118 @@ def test_sdc_line_not_read_fails(rundir, case):
     m = misses(facts_of_sdc(rundir, bad))
     assert any(r[1].startswith(item) for r in m), f"{name}: no mismatch on '{item}': {m}"
     print(f"{name}: {[r[1] for r in m]}")
+
+
+# --- the whole gate with a stand-in openroad (no flow): the query's facts and reports
+FAKE_OPENROAD = '''#!/usr/bin/env python3
+# Stand-in for openroad in a test: says the facts of FAKE_FACTS and writes block/query.tcl's
+# reports from FAKE_PATH_RPT, the probe arc's delay scaled by the derate a timer would apply
+# (FAKE_DERATE "max min": the derated max and min paths' factors); FAKE_SKIP: a report not written.
+import os
+from pathlib import Path
+out = Path(os.environ["SETRO_QUERY_OUT"])
+facts = Path(os.environ["FAKE_FACTS"]).read_text()
+print(facts, end="")
+(out / "limits.rpt").write_text(Path(os.environ["FAKE_LIMITS"]).read_text())
+text = Path(os.environ["FAKE_PATH_RPT"]).read_text()
+late, early = (float(x) for x in os.environ.get("FAKE_DERATE", "1.05 0.95").split())
+corners = os.environ["SETRO_LIBS"].split(" {")[0:1] + [c.split("} ")[-1] for c in os.environ["SETRO_LIBS"].split(" {")[1:-1]]
+for ln in facts.splitlines():
+    w = ln.split()
+    if w[:2] != ["fact:", "probe"]:
+        continue
+    cell, pin = w[2], w[3]
+    for corner in corners:
+        for state in ("derated", "raw"):
+            for delay in ("max", "min"):
+                k = 1.0 if state == "raw" else (late if delay == "max" else early)
+                body = text.replace("Corner: typ", f"Corner: {corner}").replace(
+                    "   0.291170    0.425293 ^ udly/Y", f"   {0.291170 * k:.6f}    0.425293 ^ udly/Y")
+                name = f"path_{state}_{corner}_{delay}_{cell}.rpt"
+                if name != os.environ.get("FAKE_SKIP"):
+                    (out / name).write_text(body)
+if not os.environ.get("FAKE_NO_DONE"):
+    print("fact: done")
+'''
+FIXB = ROOT / "tests" / "fixtures" / "block"
+
+
+def fake_flow(rundir, facts=None, **env):
+    """A WORK_HOME with setro_dly2_1 alone: the saved SDC, stub odb and SPEF, a final report
+    log that follows the spec; the gate run on it with the stand-in openroad first on PATH."""
+    import json
+    work = rundir / "work"
+    res = work / "results" / "ihp-sg13g2" / "setro_block" / "base"
+    logs = work / "logs" / "ihp-sg13g2" / "setro_block" / "base"
+    res.mkdir(parents=True)
+    logs.mkdir(parents=True)
+    shutil.copy(FIXB / "6_final.sdc", res / "6_final.sdc")
+    for f in ("6_final.odb", "6_final.spef"):
+        (res / f).write_text("")
+    lines = []
+    for c in SPEC_CORNERS:
+        lib = SPEC_D["corners"][c]["liberty"]
+        lines += [f"read_liberty -corner {c} {kit_root() / block_spec.KIT_LIB / lib['kit']}",
+                  f"read_liberty -corner {c} {ROOT / 'lib' / lib['cell']}",
+                  f"setro: rc corner {c} file {SPEC_D['corners'][c]['rc']}"]
+    rcx = SPEC_D["corners"][SPEC_CORNERS[0]]["rcx"]
+    lines += [f"[INFO ORD-0030] Using {SPEC_D['threads']} thread(s).",
+              f"Defined process_corner X with ext_model_index {rcx['model']}",
+              f"Reading extraction model file /flow/platforms/x/{rcx['rules']}"]
+    (logs / "6_report.log").write_text("\n".join(lines) + "\n")
+    (work / "gen").mkdir()
+    (work / "gen" / "manifest.json").write_text(json.dumps({
+        "design": "setro_block", "cells": {"setro_dly2_1": {"kind": "tel", "instances": ["udly"]}},
+        "tel": {"clock_stops": ["udly/Y", "uenca/Y", "uenca/YN", "uencb/Y", "uencb/YN"],
+                "held": ["uenca/A", "uencb/A"]}}))
+    saved = [ln for ln in (FIXB / "query_facts.txt").read_text().splitlines()
+             if ln != "fact: done" and (not ln.startswith("fact: probe") or " setro_dly2_1 " in ln)]
+    (rundir / "facts.txt").write_text("\n".join(facts(saved) if facts else saved) + "\n")
+    (rundir / "bin").mkdir()
+    (rundir / "bin" / "openroad").write_text(FAKE_OPENROAD)
+    (rundir / "bin" / "openroad").chmod(0o755)
+    e = dict(os.environ, PATH=f"{rundir / 'bin'}{os.pathsep}{os.environ['PATH']}", FAKE_FACTS=str(rundir / "facts.txt"),
+             FAKE_LIMITS=str(FIXB / "limits.rpt"), FAKE_PATH_RPT=str(FIXB / "path_derated_typ_max_setro_dly2_1.rpt"),
+             **env)
+    p = gate("--work", work, "--out", rundir / "q", env=e)
+    return p, [ln for ln in p.stdout.splitlines() if "MISMATCH" in ln]
+
+
+def test_gate_fake_openroad_passes(rundir):
+    p, bad = fake_flow(rundir)
+    assert p.returncode == 0 and "block_spec: PASS" in p.stdout and not bad, p.stdout + p.stderr
+    for c in SPEC_CORNERS:
+        assert f"odb derate late measured at {c}" not in p.stdout
+
+
+@pytest.mark.parametrize("derate", ["0.95 1.05", "1.05 1.0506", "0.9494 0.95"], ids=["swapped", "late_past", "early_past"])
+def test_gate_fake_openroad_derates(rundir, derate):
+    """The timer's derates as measured on the max and min paths: the max (late) path's and
+    the min (early) path's exchanged fails on both; a derate just past the tolerance (the
+    other equal to the spec's) fails on that one at every corner."""
+    p, bad = fake_flow(rundir, FAKE_DERATE=derate)
+    assert p.returncode == 1, p.stdout + p.stderr
+    want = {"0.95 1.05": ("late", "early"), "1.05 1.0506": ("early",), "0.9494 0.95": ("late",)}[derate]
+    for side in want:
+        for c in SPEC_CORNERS:
+            assert any(f"odb derate {side} measured at {c} on setro_dly2_1" in ln for ln in bad), bad
+    assert len(bad) == len(want) * len(SPEC_CORNERS), bad
+
+
+@pytest.mark.parametrize("case", ["unparsed_fact", "unknown_fact", "no_done", "report_missing"])
+def test_gate_fake_openroad_broken(rundir, case):
+    """The query says a line the gate cannot read, never ends, or leaves a report unwritten:
+    exit 2 with one clear line, never a pass."""
+    facts, env = None, {}
+    if case == "unparsed_fact":
+        facts = lambda fs: [f.replace("5.000000", "5.0OO000") for f in fs]  # noqa: E731
+    elif case == "unknown_fact":
+        facts = lambda fs: fs + ["fact: clocks clk"]  # noqa: E731
+    elif case == "no_done":
+        env["FAKE_NO_DONE"] = "1"
+    else:
+        env["FAKE_SKIP"] = f"path_raw_{SPEC_CORNERS[-1]}_min_setro_dly2_1.rpt"
+    p, bad = fake_flow(rundir, facts, **env)
+    assert p.returncode == 2 and p.stderr.startswith("block_spec: error: openroad query"), p.stdout + p.stderr
+    assert "Traceback" not in p.stderr and len(p.stderr.strip().splitlines()) == 1, p.stderr
+    print(f"{case}: {p.stderr.strip()}")

@@ -224,6 +224,11 @@ def leak_figure(cell, name, reports):
     return max(vals), f"reports/leak_{cell}.md (typ 1.20 V 27 C, the largest over MF 1 to 4; leak bench, t_eval from the delay cell)"
 
 
+def skew_pct(rise, fall):
+    """The rise/fall skew of an arc (%): the slower edge over the faster, less one."""
+    return (max(rise, fall) / min(rise, fall) - 1) * 100
+
+
 def measure(cell, names, lib, reports):
     """name -> (measured value, where), for the goals a spec names."""
     out = {}
@@ -237,7 +242,7 @@ def measure(cell, names, lib, reports):
                 fail(cell, f"goal {name}: {TYP_LIB.relative_to(ROOT)} has no {cell}: run `make lib`")
             r, f = libcompare.first_point(lib, cell, ins[0], outs[0])
             out[name] = ({"cell_rise_typ_ps": r * 1000, "cell_fall_typ_ps": f * 1000,
-                          "rise_fall_skew_pct": (max(r, f) / min(r, f) - 1) * 100}[name], LIB_WHERE)
+                          "rise_fall_skew_pct": skew_pct(r, f)}[name], LIB_WHERE)
         elif name == "area_um2":
             if group is not None:
                 out[name] = (float(group.attr("area")[0]), LIB_WHERE)
@@ -326,8 +331,23 @@ def ci_rows(reports, project=PROJECT):
             rows.append((c, "ci_core_s", goal, "not measured", False, f"{CI_TIME_WHERE} (no row; {label})"))
             continue
         v = cost[c][1]
-        rows.append((c, "ci_core_s", goal, v, v <= budget[k]["max"], where))
+        rows.append((c, "ci_core_s", goal, v, met(v, budget[k]), where))
     return rows
+
+
+def met(v, lim):
+    """Whether a measured value meets a goal ({"min": x} and/or {"max": y}): the
+    limits themselves are met."""
+    return v >= lim.get("min", float("-inf")) and v <= lim.get("max", float("inf"))
+
+
+TOLERANCE = 0.01   # a listed figure may differ from the measured one by 1 % of it
+
+
+def same_value(listed, measured):
+    """Whether a listed value is the measured one within TOLERANCE (1 % of the measured
+    value, the limit itself included)."""
+    return abs(listed - measured) <= TOLERANCE * abs(measured)
 
 
 def figures(reports=REPORTS):
@@ -342,7 +362,7 @@ def figures(reports=REPORTS):
         got = measure_project(list(goals), reports) if cell == "project" else measure(cell, list(goals), lib, reports)
         for name, lim in goals.items():
             v, where = got[name]
-            ok = v >= lim.get("min", float("-inf")) and v <= lim.get("max", float("inf"))
+            ok = met(v, lim)
             goal = " ".join(f"{'>=' if k == 'min' else '<='} {x:g}" for k, x in lim.items())
             rows.append((cell, name, goal, v, ok, where))
     if PROJECT.is_file():
@@ -481,7 +501,7 @@ def check(listed, rows, items=()):
             except ValueError:
                 miss.append(f"{key}: measured value '{listed[key][2]}' is not a number")
                 continue
-            if abs(lv - v) > 0.01 * abs(v):
+            if not same_value(lv, v):
                 miss.append(f"{key}: listed as {lv:.4g}, measured {v:.4g}")
     for name, _, got, built, _ in items:
         if built and name in listed:

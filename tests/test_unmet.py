@@ -742,3 +742,323 @@ def test_damaged_signoff_is_an_error(rundir, case):
     out = p.stdout + p.stderr
     assert p.returncode == 1 and f.name in out and "Traceback" not in out, out
     print(f"sign-off {case}: {out.strip().splitlines()[-1]}")
+
+
+# ------------------------------------------------------------ the gate matrix's cases of the list itself
+
+# A goal of each kind (a spec's {min x} and/or {max y}), the list's judge of one value.
+GOALS = {"min": {"min": 150.0}, "max": {"max": 250.0},
+         "min of both": {"min": 150.0, "max": 250.0}, "max of both": {"min": 150.0, "max": 250.0}}
+AT = {"min": 150.0, "max": 250.0, "min of both": 150.0, "max of both": 250.0}
+# just past each limit, on its own side: 0.001 below a min, 0.001 above a max
+PAST = {"min": 149.999, "max": 250.001, "min of both": 149.999, "max of both": 250.001}
+
+
+@pytest.mark.parametrize("side", list(GOALS))
+def test_goal_at_limit_met(side):
+    """A value at its goal's limit meets the goal (min and max goals, alone and both)."""
+    assert unmet.met(AT[side], GOALS[side]) is True, f"a value at its goal's limit is met: {side} {AT[side]}"
+
+
+@pytest.mark.parametrize("side", list(GOALS))
+def test_goal_just_past_unmet(side):
+    """0.001 past the limit, on either side, is not met."""
+    assert unmet.met(PAST[side], GOALS[side]) is False, f"a value just past its goal is unmet: {side} {PAST[side]}"
+
+
+def goal_rows(past=None):
+    """Rows (as figures() gives them) of four goals of made-up cells at their limits, the
+    one named by past just past it instead (the others met)."""
+    rows = []
+    for side, lim in GOALS.items():
+        v = PAST[side] if side == past else AT[side]
+        goal = " ".join(f"{'>=' if k == 'min' else '<='} {x:g}" for k, x in lim.items())
+        rows.append((f"c_{side.replace(' ', '_')}", "cell_rise_typ_ps", goal, v, unmet.met(v, lim), "lib"))
+    return rows
+
+
+@pytest.mark.parametrize("side", list(GOALS))
+def test_one_goal_past_among_met(side):
+    """Every goal at its limit but one just past it: that one alone is a row the list must
+    hold; the list holding it (at its value) passes, the empty list fails on it alone."""
+    rows = goal_rows(past=side)
+    key = f"c_{side.replace(' ', '_')}.cell_rise_typ_ps"
+    assert [f"{r[0]}.{r[1]}" for r in rows if not r[4]] == [key], rows
+    miss = unmet.check({}, rows)
+    assert len(miss) == 1 and miss[0].startswith(f"{key} is not met"), miss
+    assert not unmet.check({key: [key, "g", f"{PAST[side]:.4g}", "lib"]}, rows)
+    assert not unmet.check({}, goal_rows()), "every goal at its limit: nothing to list"
+
+
+# A list's value against the measured one: 1 % of the measured value either way.
+@pytest.mark.parametrize("listed", [202.0, 198.0], ids=["1 % over", "1 % under"])
+def test_list_at_tolerance_passes(listed):
+    assert unmet.same_value(listed, 200.0), f"listed {listed} against 200 is within 1 %"
+    row = ("acell", "cell_rise_typ_ps", "<= 150", 200.0, False, "lib")
+    assert not unmet.check({"acell.cell_rise_typ_ps": ["k", "<= 150", f"{listed:g}", "lib"]}, [row])
+
+
+@pytest.mark.parametrize("listed", [202.01, 197.99], ids=["past 1 % over", "past 1 % under"])
+def test_list_past_tolerance_fails(listed):
+    assert not unmet.same_value(listed, 200.0), f"listed {listed} against 200 is past 1 %"
+    row = ("acell", "cell_rise_typ_ps", "<= 150", 200.0, False, "lib")
+    miss = unmet.check({"acell.cell_rise_typ_ps": ["k", "<= 150", f"{listed:g}", "lib"]}, [row])
+    assert miss and "listed as" in miss[0], miss
+
+
+@pytest.mark.parametrize("listed,measured,same", [(99.0, 100.0, True), (100.0, 99.0, False)],
+                         ids=["99 against 100", "100 against 99"])
+def test_tolerance_is_of_the_measured_value(listed, measured, same):
+    """The 1 % is of the measured value, not the listed one: 99 listed against 100
+    measured is 1 % of it (passes), 100 against 99 is 1.01 % (fails); of the listed value
+    it would be the other way round."""
+    assert unmet.same_value(listed, measured) is same, f"listed {listed}, measured {measured}: 1 % of {measured}"
+
+
+@pytest.mark.parametrize("rise,fall", [(100.0, 120.0), (120.0, 100.0)], ids=["rise faster", "fall faster"])
+def test_rise_fall_skew_both_orders(rise, fall):
+    """The skew is the slower edge over the faster, less one: 20 % either way round (the
+    faster over the slower would be -16.7 %)."""
+    assert unmet.skew_pct(rise, fall) == pytest.approx(20.0), f"skew of {rise}/{fall} is 20 %"
+
+
+def leak_report(rundir, cell, ned, nsd, name="leak"):
+    """A reports folder holding a made-up leak report of cell with the ours row's NED and
+    NSD at MF 1 to 4 as given."""
+    d = rundir / name
+    d.mkdir()
+    head = "| netlist | " + " | ".join(f"{w} % MF {m}" for w in ("NED", "NSD") for m in (1, 2, 3, 4)) + " |"
+    (d / f"leak_{cell}.md").write_text(
+        f"# leak\n\nRun: `tclsh setro.tcl leak {cell} {unmet.LEAK_RUN}` on commit 0123456789ab.\n\n"
+        f"{head}\n|" + " --- |" * 9 + "\n| ours | " + " | ".join(f"{v:.3f}" for v in ned + nsd) + " |\n"
+        "| wddl | 9.0 | 9.0 | 9.0 | 9.0 | 9.0 | 9.0 | 9.0 | 9.0 |\n")
+    return d
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_leak_largest_over_mf_both_orders(rundir, order):
+    """NED and NSD are the largest over MF 1 to 4, whether it is at MF 1 or MF 4 (another
+    netlist's row larger still is not the cell's)."""
+    ned, nsd = [1.0, 2.0, 3.0, 4.0], [0.1, 0.2, 0.3, 0.4]
+    if order == "falling":
+        ned, nsd = ned[::-1], nsd[::-1]
+    d = leak_report(rundir, "acell", ned, nsd)
+    assert unmet.leak_figure("acell", "leak_ned_pct", d)[0] == 4.0, f"largest NED over MF ({order}) is 4"
+    assert unmet.leak_figure("acell", "leak_nsd_pct", d)[0] == 0.4, f"largest NSD over MF ({order}) is 0.4"
+
+
+@pytest.mark.parametrize("damage", ["no MF 4", "a value not a number", "no ours row", "empty"])
+def test_leak_report_broken_is_an_error(rundir, damage):
+    d = leak_report(rundir, "acell", [1.0, 2.0, 3.0, 4.0], [0.1, 0.2, 0.3, 0.4])
+    f = d / "leak_acell.md"
+    t = f.read_text()
+    f.write_text({"no MF 4": t.replace("NED % MF 4", "NED % MF 5"), "a value not a number": t.replace("| 3.000 |", "| n/a |"),
+                  "no ours row": t.replace("| ours |", "| mine |"), "empty": ""}[damage])
+    with pytest.raises(SystemExit, match="leak_acell.md"):
+        unmet.leak_figure("acell", "leak_ned_pct", d)
+
+
+# --- the listed misses (tests/misses.tsv) and the figures without an independent check
+
+def misses_file(rundir, rows, header=unmet.MISSES_HEADER):
+    """A misses.tsv in a tests/ folder of a made-up repo (the tests named are looked for
+    beside it): rows as given, tab-joined."""
+    t = rundir / "repo" / "tests"
+    t.mkdir(parents=True, exist_ok=True)
+    (t / "test_demo.py").write_text("def test_one():\n    assert False\n\n\ndef test_two():\n    assert False\n")
+    f = t / "misses.tsv"
+    f.write_text("\n".join([header] + ["\t".join(r) for r in rows]) + "\n")
+    return f
+
+
+ONE = ("tests/test_demo.py::test_one", "unmet list", "a made-up hole")
+TWO = ("tests/test_demo.py::test_two[x]", "sign-off", "another made-up hole")
+
+
+def test_misses_read():
+    """The committed misses.tsv reads; a header alone is no miss."""
+    assert isinstance(unmet.read_misses(), dict)
+
+
+def test_misses_rows(rundir):
+    f = misses_file(rundir, [ONE, TWO])
+    assert unmet.read_misses(f) == {ONE[0]: ONE[1:], TWO[0]: TWO[1:]}
+    rows = unmet.miss_rows(f)
+    assert [r[:4] for r in rows] == [(f"miss:{ONE[0]}", "passes", unmet.MISS_GOT, False),
+                                     (f"miss:{TWO[0]}", "passes", unmet.MISS_GOT, False)], rows
+    assert "gate unmet list: a made-up hole" in rows[0][4], rows[0]
+    assert unmet.read_misses(misses_file(rundir / "h", [])) == {}
+
+
+@pytest.mark.parametrize("case,rows,header,words", [
+    ("missing", None, None, "no "),
+    ("bad header", [ONE], "test\tgate", "header"),
+    ("empty", None, "", "header"),
+    ("no gate", [(ONE[0], "", ONE[2])], None, "want test, gate and hole"),
+    ("no hole", [(ONE[0], ONE[1], " ")], None, "want test, gate and hole"),
+    ("two columns", [ONE[:2]], None, "want test, gate and hole"),
+    ("not a test id", [("test_demo.py test_one",) + ONE[1:]], None, "is not tests/test_FILE.py::test_NAME"),
+    ("no such file", [("tests/test_nosuch.py::test_one",) + ONE[1:]], None, "has no test test_one"),
+    ("no such test", [("tests/test_demo.py::test_three",) + ONE[1:]], None, "has no test test_three"),
+    ("twice", [ONE, TWO, ONE], None, "listed twice")],
+    ids=lambda x: x if isinstance(x, str) and " " in x or x in ("missing", "empty", "twice") else None)
+def test_misses_broken_is_an_error(rundir, case, rows, header, words):
+    """A misses.tsv that does not read, or names a test that does not exist, is an error
+    naming the file (and its line), never no miss."""
+    f = misses_file(rundir, rows or [], unmet.MISSES_HEADER if header is None else header)
+    if case == "missing":
+        f.unlink()
+    elif case == "empty":
+        f.write_text("")
+    with pytest.raises(SystemExit) as e:
+        unmet.read_misses(f)
+    assert "misses.tsv" in str(e.value) and words in str(e.value), str(e.value)
+    print(f"misses.tsv {case}: {e.value}")
+
+
+def miss_listed(rows, drop=None, value=None):
+    """The list of the misses' rows, one left out (drop) or listed at another value."""
+    out = {}
+    for name, goal, got, _, where in rows:
+        if name == drop:
+            continue
+        out[name] = [name, goal, value if value and name == f"miss:{ONE[0]}" else got, where]
+    return out
+
+
+@pytest.mark.parametrize("which", [ONE[0], TWO[0]])
+def test_listed_miss_missing_from_list_fails(rundir, which):
+    """Two misses, one of them missing from the list (the other listed right): the list
+    fails on it alone; both listed, it passes."""
+    rows = unmet.miss_rows(misses_file(rundir, [ONE, TWO]))
+    miss = unmet.check(miss_listed(rows, drop=f"miss:{which}"), [], rows)
+    assert len(miss) == 1 and f"miss:{which}" in miss[0] and "missing from the list" in miss[0], miss
+    assert not unmet.check(miss_listed(rows), [], rows)
+
+
+def test_listed_miss_with_another_value_fails(rundir):
+    rows = unmet.miss_rows(misses_file(rundir, [ONE, TWO]))
+    miss = unmet.check(miss_listed(rows, value="passes"), [], rows)
+    assert len(miss) == 1 and f"miss:{ONE[0]}: listed as 'passes'" in miss[0], miss
+
+
+def test_list_row_of_no_miss_fails(rundir):
+    """A miss: row whose test is no longer a listed miss (its gate mended) fails the list."""
+    rows = unmet.miss_rows(misses_file(rundir, [TWO]))
+    listed = miss_listed(unmet.miss_rows(misses_file(rundir / "b", [ONE, TWO])))
+    miss = unmet.check(listed, [], rows)
+    assert len(miss) == 1 and f"miss:{ONE[0]}: listed but names no goal" in miss[0], miss
+
+
+def gates_md(rundir, figures, section="## Figures"):
+    """A copy of tests/GATES.md (a tests/ folder of its own) with the figures table's rows
+    as given."""
+    text = (ROOT / "tests" / "GATES.md").read_text()
+    head = "| figure | where reported | made by | independent check | bound |\n|---|---|---|---|---|\n"
+    assert head in text
+    text = text.replace(head, head + "".join(f"| {' | '.join(r)} |\n" for r in figures))
+    d = rundir / "gm" / "tests"
+    d.mkdir(parents=True)
+    (d / "test_demo.py").write_text("def test_bench():\n    pass\n")
+    f = d / "GATES.md"
+    f.write_text(text.replace("## Figures", section))
+    return f
+
+
+FIG_NONE = ("demo figure", "reports/x.md", "scripts/x.py", "none: no bench of its own yet", "-")
+FIG_CHECKED = ("checked figure", "reports/y.md", "scripts/y.py", "`test_demo.py::test_bench`", "within 5 %")
+
+
+def test_unchecked_figure_is_a_row(rundir):
+    """A figure whose check is "none: REASON" is a row check:FIGURE; one checked is none."""
+    rows = unmet.check_rows(gates_md(rundir, [FIG_CHECKED, FIG_NONE]))
+    assert [r[:4] for r in rows] == [("check:demo figure", unmet.CHECK_GOAL, "none", False)], rows
+    assert "reports/x.md" in rows[0][4] and "no bench of its own yet" in rows[0][4], rows
+    miss = unmet.check({}, [], rows)
+    assert len(miss) == 1 and "check:demo figure" in miss[0] and "missing from the list" in miss[0], miss
+    assert not unmet.check({r[0]: [r[0], r[1], r[2], r[4]] for r in rows}, [], rows)
+
+
+@pytest.mark.parametrize("case", ["missing", "no figures section", "row of four columns"])
+def test_gates_md_broken_is_an_error(rundir, case):
+    f = gates_md(rundir, [FIG_NONE] if case != "row of four columns" else [FIG_NONE[:4]],
+                 section="## Figure list" if case == "no figures section" else "## Figures")
+    if case == "missing":
+        f.unlink()
+    with pytest.raises(SystemExit, match="GATES.md"):
+        unmet.check_rows(f)
+
+
+def test_misses_and_checks_through_the_command(rundir):
+    """checks/unmet.py with a misses.tsv naming a test of the repo and a GATES.md with an
+    unchecked figure: the committed list lacks both rows and fails on each; --write adds
+    them and the list passes."""
+    t = rundir / "t"
+    t.mkdir()
+    m = t / "misses.tsv"
+    m.write_text(f"{unmet.MISSES_HEADER}\ntests/test_unmet.py::test_misses_read\tunmet list\ta made-up hole\n")
+    # beside the repo's tests: read_misses looks for the test in the misses file's ../tests
+    mt = rundir / "tests"
+    mt.mkdir()
+    shutil.copy2(ROOT / "tests" / "test_unmet.py", mt / "test_unmet.py")
+    shutil.move(m, mt / "misses.tsv")
+    g = gates_md(rundir, [FIG_NONE])
+    lst = rundir / "unmet.tsv"
+    lst.write_text((ROOT / "unmet.tsv").read_text())
+    p = run_unmet("--misses", mt / "misses.tsv", "--gates", g, "--list", lst)
+    assert p.returncode == 1, p.stdout + p.stderr
+    assert "miss:tests/test_unmet.py::test_misses_read is not built (fails: listed miss) and missing" in p.stdout
+    assert "check:demo figure is not built (none) and missing from the list" in p.stdout, p.stdout
+    p = run_unmet("--misses", mt / "misses.tsv", "--gates", g, "--list", lst, "--write")
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert "1 listed miss(es) of a gate, 1 figure(s) without an independent check" in p.stdout, p.stdout
+    listed = unmet.read_list(lst)
+    assert listed["miss:tests/test_unmet.py::test_misses_read"][2] == unmet.MISS_GOT
+    assert listed["check:demo figure"][1:3] == [unmet.CHECK_GOAL, "none"]
+
+
+# --- the list file itself (unmet.tsv)
+
+def test_list_row_twice_is_an_error(rundir):
+    """A row of unmet.tsv twice (at two values) is an error, not the last one taken."""
+    key = "setro_ddpl_and2_1.teval_loss_typ_ps"
+    rows = (ROOT / "unmet.tsv").read_text().splitlines()
+    row = next(r for r in rows if r.startswith(key + "\t"))
+    f = rundir / "unmet.tsv"
+    f.write_text("\n".join(rows[:1] + [row.replace("\t17.06\t", "\t99\t")] + rows[1:]) + "\n")
+    assert "\t17.06\t" in row
+    p = run_unmet("--list", f)
+    assert p.returncode == 1 and key in p.stdout + p.stderr and "twice" in p.stdout + p.stderr, \
+        f"a row twice in unmet.tsv is an error: {p.stdout[-2000:]} {p.stderr}"
+
+
+def test_list_missing_is_a_clear_error(rundir):
+    p = run_unmet("--list", rundir / "none.tsv")
+    out = p.stdout + p.stderr
+    assert p.returncode == 1 and "none.tsv" in out and "Traceback" not in out, f"no unmet.tsv: a clear error: {out}"
+
+
+@pytest.mark.parametrize("damage", ["three columns", "truncated"])
+def test_list_garbled_row_is_an_error(rundir, damage):
+    rows = (ROOT / "unmet.tsv").read_text().splitlines()
+    f = rundir / "unmet.tsv"
+    if damage == "three columns":
+        rows[1] = "\t".join(rows[1].split("\t")[:3])
+    else:
+        rows[-1] = rows[-1][:len(rows[-1].split("\t")[0]) + 5]
+    f.write_text("\n".join(rows) + "\n")
+    p = run_unmet("--list", f)
+    out = p.stdout + p.stderr
+    assert p.returncode == 1 and "bad row" in out and "Traceback" not in out, out
+
+
+def test_list_goal_other_than_the_spec_fails():
+    """A row listing the figure at its measured value but under another goal than the
+    spec's (a goal changed, the list not rewritten) fails the list."""
+    row = ("acell", "cell_rise_typ_ps", "<= 150", 200.0, False, "lib")
+    assert not unmet.check({"acell.cell_rise_typ_ps": ["k", "<= 150", "200", "lib"]}, [row])
+    miss = unmet.check({"acell.cell_rise_typ_ps": ["k", "<= 180", "200", "lib"]}, [row])
+    assert miss, "a listed goal other than the spec's is caught"
+    item = ("anitem", BUILT, "absent", False, "x")
+    assert unmet.check({"anitem": ["anitem", "passes", "absent", "x"]}, [], [item]), \
+        "an item listed with a goal other than its own is caught"

@@ -469,6 +469,10 @@ def check_rows(path=gatesmd.GATES_MD):
 
 
 def read_list(path):
+    """{name: [name, goal, measured, where]} of a list; a list missing, a row that does
+    not read or a row twice (which of its values would count?) is an error."""
+    if not Path(path).is_file():
+        raise SystemExit(f"unmet: no list {path} (python3 checks/unmet.py --write)")
     rows = {}
     for line in Path(path).read_text().splitlines():
         if not line.strip() or line.startswith("#") or line == HEADER:
@@ -476,6 +480,8 @@ def read_list(path):
         cols = line.split("\t")
         if len(cols) != 4:
             raise SystemExit(f"unmet: {path}: bad row '{line}' (want 4 tab-separated columns)")
+        if cols[0] in rows:
+            raise SystemExit(f"unmet: {path}: {cols[0]} twice ('{rows[cols[0]][2]}' and '{cols[2]}')")
         rows[cols[0]] = cols
     return rows
 

@@ -60,7 +60,8 @@ error, never "nothing built".
 
 A row for a figure that is met or an item that is built, a missing row for a
 figure not met or an item not built, a listed value other than the measured one
-(a figure's by more than 1 %, an item's state in other words), or a row naming
+(a figure's by more than 1 % of the measured value, an item's state in other
+words), a listed goal other than the spec's (or the item's), or a row naming
 no goal of a spec and no cell or item of the statement of work are each a
 failure.
 """
@@ -498,6 +499,8 @@ def check(listed, rows, items=()):
             if key not in listed:
                 miss.append(f"{key} is not met ({shown(v)}, goal {goal}) and missing from the list")
                 continue
+            if listed[key][1] != goal:
+                miss.append(f"{key}: listed with the goal '{listed[key][1]}', the spec's is '{goal}'")
             if isinstance(v, str):
                 if listed[key][2] != v:
                     miss.append(f"{key}: listed as '{listed[key][2]}', measured '{v}'")
@@ -509,13 +512,15 @@ def check(listed, rows, items=()):
                 continue
             if not same_value(lv, v):
                 miss.append(f"{key}: listed as {lv:.4g}, measured {v:.4g}")
-    for name, _, got, built, _ in items:
+    for name, goal, got, built, _ in items:
         if built and name in listed:
             miss.append(f"{name} is built ({got}) but listed as not built")
         elif not built and name not in listed:
             miss.append(f"{name} is not built ({got}) and missing from the list")
         elif not built and listed[name][2] != got:
             miss.append(f"{name}: listed as '{listed[name][2]}', measured '{got}'")
+        elif not built and listed[name][1] != goal:
+            miss.append(f"{name}: listed with the goal '{listed[name][1]}', its own is '{goal}'")
     known = {f"{r[0]}.{r[1]}" for r in rows} | {r[0] for r in items}
     for key in listed:
         if key not in known:

@@ -52,7 +52,7 @@ def test_wrong_lists_fail(rows, listed, why):
 def test_right_lists_pass():
     assert not unmet.check({}, [ROW])
     bad = ROW[:3] + (260.0, False, "lib")
-    assert not unmet.check({"acell.cell_rise_typ_ps": ["k", "g", "260.9", "lib"]}, [bad])
+    assert not unmet.check({"acell.cell_rise_typ_ps": ["k", ">= 150 <= 250", "260.9", "lib"]}, [bad])
 
 
 # --- only the figures a cell's goals name ----------------------------------------
@@ -786,7 +786,8 @@ def test_one_goal_past_among_met(side):
     assert [f"{r[0]}.{r[1]}" for r in rows if not r[4]] == [key], rows
     miss = unmet.check({}, rows)
     assert len(miss) == 1 and miss[0].startswith(f"{key} is not met"), miss
-    assert not unmet.check({key: [key, "g", f"{PAST[side]:.4g}", "lib"]}, rows)
+    goal = next(r[2] for r in rows if f"{r[0]}.{r[1]}" == key)
+    assert not unmet.check({key: [key, goal, f"{PAST[side]:.4g}", "lib"]}, rows)
     assert not unmet.check({}, goal_rows()), "every goal at its limit: nothing to list"
 
 

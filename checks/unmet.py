@@ -217,7 +217,11 @@ def leak_figure(cell, name, reports):
         if c[:1] == ["netlist"] and any(x.startswith(what + " %") for x in c):
             head = c
         elif head and c[:1] == ["ours"] and len(c) == len(head):
-            vals = [float(v) for h, v in zip(head, c) if h.startswith(what + " % MF ")]
+            try:
+                vals = [float(v) for h, v in zip(head, c) if h.startswith(what + " % MF ")]
+            except ValueError:
+                fail(cell, f"{report.show(md)}: the {what} row for ours holds a value that is not a number: "
+                           f"{line.strip()}: run `{run}`")
             break
     mfs = [h.split()[-1] for h in head or [] if h.startswith(what + " % MF ")]
     if not vals or mfs != ["1", "2", "3", "4"]:

@@ -748,10 +748,10 @@ def test_damaged_signoff_is_an_error(rundir, case):
 
 # A goal of each kind (a spec's {min x} and/or {max y}), the list's judge of one value.
 GOALS = {"min": {"min": 150.0}, "max": {"max": 250.0},
-         "min of both": {"min": 150.0, "max": 250.0}, "max of both": {"min": 150.0, "max": 250.0}}
-AT = {"min": 150.0, "max": 250.0, "min of both": 150.0, "max of both": 250.0}
+         "both-min": {"min": 150.0, "max": 250.0}, "both-max": {"min": 150.0, "max": 250.0}}
+AT = {"min": 150.0, "max": 250.0, "both-min": 150.0, "both-max": 250.0}
 # just past each limit, on its own side: 0.001 below a min, 0.001 above a max
-PAST = {"min": 149.999, "max": 250.001, "min of both": 149.999, "max of both": 250.001}
+PAST = {"min": 149.999, "max": 250.001, "both-min": 149.999, "both-max": 250.001}
 
 
 @pytest.mark.parametrize("side", list(GOALS))
@@ -891,7 +891,7 @@ def test_misses_rows(rundir):
     assert unmet.read_misses(misses_file(rundir / "h", [])) == {}
 
 
-@pytest.mark.parametrize("case,rows,header,words", [
+MISSES_BROKEN = [
     ("missing", None, None, "no "),
     ("bad header", [ONE], "test\tgate", "header"),
     ("empty", None, "", "header"),
@@ -901,8 +901,10 @@ def test_misses_rows(rundir):
     ("not a test id", [("test_demo.py test_one",) + ONE[1:]], None, "is not tests/test_FILE.py::test_NAME"),
     ("no such file", [("tests/test_nosuch.py::test_one",) + ONE[1:]], None, "has no test test_one"),
     ("no such test", [("tests/test_demo.py::test_three",) + ONE[1:]], None, "has no test test_three"),
-    ("twice", [ONE, TWO, ONE], None, "listed twice")],
-    ids=lambda x: x if isinstance(x, str) and " " in x or x in ("missing", "empty", "twice") else None)
+    ("twice", [ONE, TWO, ONE], None, "listed twice")]
+
+
+@pytest.mark.parametrize("case,rows,header,words", MISSES_BROKEN, ids=[c[0] for c in MISSES_BROKEN])
 def test_misses_broken_is_an_error(rundir, case, rows, header, words):
     """A misses.tsv that does not read, or names a test that does not exist, is an error
     naming the file (and its line), never no miss."""

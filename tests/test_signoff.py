@@ -300,3 +300,148 @@ def test_record_case_records_the_planted_fault(recorder, monkeypatch):
     r = json.loads((recorder / "items" / f"{name}.json").read_text())
     assert r["item"] == name and f"{cell}/{file}" in r["figure"] and signoff.gate_named(r["gate"], it["gate"])
     print(f"record_case: {name}: {r['figure']}")
+
+
+# --- the gate matrix's cases of the sign-off ----------------------------------------
+
+# The corners the per-corner gates record (test_char, test_indep: typ and slow, as CI
+# judges them), for their record names (liberty_{corner}, indep_{corner}).
+RECORD_CORNERS = ("typ", "slow")
+
+
+def recorded_gates():
+    """The gate names the tests record under (each call record(cell, GATE, ...) of tests/test_*.py),
+    read from their sources apart from scripts/signoff.py's columns."""
+    import re
+    out = []
+    for f in sorted(ROOT.glob("tests/test_*.py")):
+        for m in re.finditer(r"\brecord\(cell, f?\"([\w{}]+)\"", f.read_text()):
+            name = m.group(1)
+            out += [name.replace("{corner}", c) for c in RECORD_CORNERS] if "{corner}" in name else [name]
+    assert out, "no test records a gate"
+    return out
+
+
+def test_every_recorded_gate_is_a_column():
+    """Every gate a test records under is a column of the sign-off (a record under no
+    column would never be read), and every column is a gate some test records."""
+    got = recorded_gates()
+    cols = [g for g, _ in signoff.GATES]
+    assert len(set(got)) == len(got), f"a gate recorded by two tests: {got}"
+    assert sorted(got) == sorted(cols), f"every gate the tests record is a column of the sign-off: {got} / {cols}"
+
+
+def write_recorded(folder, gates, run=RUN_A):
+    folder.mkdir(parents=True, exist_ok=True)
+    for c in CELLS:
+        for g in gates:
+            (folder / f"{c}.{g}.json").write_text(json.dumps({"cell": c, "gate": g, "figure": f"{g} ok", "run": run}))
+    return folder
+
+
+@pytest.mark.parametrize("gate", recorded_gates())
+def test_one_gate_missing_fails(rundir, capsys, gate):
+    """Every record of a run but one cell's one gate: that cell's column alone shows
+    "missing", the table is written but the run fails, and --check fails on it."""
+    cell = CELLS[-1]
+    recs = write_recorded(rundir / "recs", recorded_gates())
+    out = rundir / "signoff.md"
+    assert run("--records", recs, "--out", out) == 0, capsys.readouterr().out
+    assert run("--check", "--records", recs, "--out", out) == 0
+    (recs / f"{cell}.{gate}.json").unlink()
+    assert run("--records", recs, "--out", rundir / "fresh.md") == 1, capsys.readouterr().out
+    so = signoff.parse((rundir / "fresh.md").read_text())
+    gaps = [(c, g) for c, row in so["cells"].items() for g, v in row.items() if v == "missing"]
+    assert gaps == [(cell, gate)], f"{cell} without a {gate} record shows missing in its column alone: {gaps}"
+    assert run("--check", "--records", recs, "--out", out) == 1
+    assert "1 gate result(s) missing" in capsys.readouterr().out
+    print(f"sign-off: {cell} without its {gate} record: missing, caught")
+
+
+@pytest.mark.parametrize("case", ["gate of no column", "cell not under cells"])
+def test_record_the_table_has_no_place_for_fails(rundir, capsys, case):
+    """A record of a gate that is no column, or of a cell not under cells/, is not
+    dropped: the run fails and names it (a renamed gate would otherwise leave a figure
+    no table shows)."""
+    recs = write_recorded(rundir / "recs", [g for g, _ in signoff.GATES])
+    cell, gate = (CELLS[0], "drc_rows") if case == "gate of no column" else ("acell_nosuch", "drc")
+    (recs / f"{cell}.{gate}.json").write_text(json.dumps({"cell": cell, "gate": gate, "figure": "0", "run": RUN_A}))
+    out = rundir / "signoff.md"
+    out.write_text("earlier\n")
+    try:
+        rc = run("--records", recs, "--out", out)
+    except SystemExit as e:
+        rc = str(e)
+    text = rc if isinstance(rc, str) else capsys.readouterr().out
+    assert rc not in (0, None) and (gate if case == "gate of no column" else cell) in text, \
+        f"a record of a {case} fails the sign-off: {rc} {text[-500:]}"
+    assert out.read_text() == "earlier\n"
+
+
+def arcs_lib(first, second):
+    """A Liberty of one cell with two arcs (A->Y and B->Y), each a rise and a fall table:
+    first and second give each arc's (rise, fall) first point in ns."""
+    def tab(kind, v):
+        return f'{kind} (T) {{ index_1 ("0.0186, 0.1"); index_2 ("0.001, 0.01"); values ("{v}, 1", "1, 1"); }}'
+    def arc(pin, rf):
+        return f'timing () {{ related_pin : "{pin}"; {tab("cell_rise", rf[0])} {tab("cell_fall", rf[1])} }}'
+    return f"""library (l) {{
+  cell ("acell") {{
+    area : 4.5;
+    pin (A) {{ direction : input; }}
+    pin (B) {{ direction : input; }}
+    pin (Y) {{ direction : output; {arc("A", first)} {arc("B", second)} }}
+  }}
+}}
+"""
+
+
+@pytest.mark.parametrize("first,second,want", [
+    ((0.10, 0.12), (0.09, 0.08), "120.0 ps (A->Y fall)"),
+    ((0.12, 0.10), (0.08, 0.09), "120.0 ps (A->Y rise)"),
+    ((0.09, 0.08), (0.10, 0.12), "120.0 ps (B->Y fall)"),
+    ((0.08, 0.09), (0.12, 0.10), "120.0 ps (B->Y rise)")],
+    ids=["first arc fall", "first arc rise", "second arc fall", "second arc rise"])
+def test_slowest_arc_both_orders(rundir, first, second, want):
+    """The delay column is the slowest arc and edge, wherever it stands (arcs and edges
+    in both orders): the fastest (80 ps) would be min for max."""
+    f = rundir / "l.lib"
+    f.write_text(arcs_lib(first, second))
+    got = signoff.liberty_figures(signoff.libcompare.read(f), "acell")
+    assert got == ("4.5000 um2", want), f"the slowest arc of the sign-off: {got}, want {want}"
+
+
+def test_empty_records_folder_fails(rundir, capsys):
+    (rundir / "recs").mkdir()
+    assert run("--check", "--records", rundir / "recs", "--out", rundir / "x.md") == 1
+    assert "no records" in capsys.readouterr().out
+
+
+def test_committed_signoff_missing_fails_check(rundir, capsys):
+    """--check against no committed table fails (nothing to equal), never a pass."""
+    recs = write_records(rundir / "recs")
+    assert run("--check", "--records", recs, "--out", rundir / "none.md") == 1
+    assert "differs from the committed" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("case", ["missing", "truncated"])
+def test_liberty_broken_is_a_clear_error(rundir, capsys, monkeypatch, case):
+    """No committed typical Liberty to read area and delay from, or one cut short: a clear
+    failure naming it, not a traceback and not a table of "missing"."""
+    lib = rundir / "typ.lib"
+    if case == "truncated":
+        text = signoff.TYP_LIB.read_text()
+        lib.write_text(text[:len(text) // 2])
+    monkeypatch.setattr(signoff, "TYP_LIB", lib)
+    recs = write_records(rundir / "recs")
+    out = rundir / "signoff.md"
+    try:
+        rc = run("--records", recs, "--out", out)
+    except SystemExit as e:
+        rc = str(e)
+    except Exception as e:   # noqa: BLE001 - a traceback is the hole this test shows
+        rc = f"crashed: {type(e).__name__}: {e}"
+    text = rc if isinstance(rc, str) else capsys.readouterr().out
+    assert rc not in (0, None) and not str(rc).startswith("crashed") and "typ.lib" in text, \
+        f"a Liberty {case}: a clear failure naming it: {text}"
+    assert not out.exists()

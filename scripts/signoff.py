@@ -9,7 +9,8 @@ line (checks/runline.py) of that run: its command and commit.
                                                              records, compare with reports/signoff.md
 
 A gate that left no record for a cell did not pass on it (or did not run): its
-cell shows "missing", and --check fails. An item is in its table only when a
+cell shows "missing", and --check fails; a record of a gate that is no column, or
+of a cell not under cells/, fails too. An item is in its table only when a
 test recorded it: the test project.tcl names as its gate, else the records fail.
 --check also fails on any cell, item or figure that differs from the committed
 tables (the commit of the run line aside: a fresh run is on another commit): a
@@ -84,6 +85,17 @@ def read_records(folder):
         items.setdefault(r["item"], []).append((r["part"], r["gate"], r["figure"]))
         runs.add(r["run"])
     return recs, items, runs
+
+
+def placeless(recs, cells):
+    """Problems: records of a gate that is no column, or of a cell not under cells/ (the
+    table has no place for them; dropped, a renamed gate's figure would go unseen)."""
+    cols = {g for g, _ in GATES}
+    gates = sorted({g for _, g in recs} - cols)
+    strays = sorted({c for c, _ in recs} - set(cells))
+    return ([f"records of gate(s) {', '.join(gates)}: no column of the sign-off ({', '.join(sorted(cols))})"]
+            if gates else []) + \
+        ([f"records of cell(s) {', '.join(strays)}: not under cells/"] if strays else [])
 
 
 def test_of(node):
@@ -250,11 +262,13 @@ def main(argv=None):
         f"records of {len(runs)} runs, want one: " + " / ".join(sorted(runs)) if runs else
         f"no records in {a.records}: run the tests first (make test)"]
     rows, bad_items = item_rows(items, cellspec.statement_of_work(PROJECT)[1])
+    cells = cellspec.cells()
+    bad += placeless(recs, cells)
     for m in bad + bad_items:
         print(f"signoff: FAIL: {m}")
     if bad or bad_items:
         return 1
-    text = table(recs, cellspec.cells(), rows, next(iter(runs)))
+    text = table(recs, cells, rows, next(iter(runs)))
     # what checks/unmet.py reads must read back
     missing = sum(v == "missing" for r in parse(text)["cells"].values() for v in r.values())
     if not a.check:

@@ -268,7 +268,11 @@ def main(argv=None):
         print(f"signoff: FAIL: {m}")
     if bad or bad_items:
         return 1
-    text = table(recs, cells, rows, next(iter(runs)))
+    try:
+        text = table(recs, cells, rows, next(iter(runs)))
+    except (OSError, ValueError, IndexError) as e:
+        print(f"signoff: FAIL: the typical Liberty {TYP_LIB} does not read ({type(e).__name__}: {e}): make lib")
+        return 1
     # what checks/unmet.py reads must read back
     missing = sum(v == "missing" for r in parse(text)["cells"].values() for v in r.values())
     if not a.check:

@@ -1065,3 +1065,20 @@ def test_list_goal_other_than_the_spec_fails():
     item = ("anitem", BUILT, "absent", False, "x")
     assert unmet.check({"anitem": ["anitem", "passes", "absent", "x"]}, [], [item]), \
         "an item listed with a goal other than its own is caught"
+
+
+def test_liberty_cut_short_is_a_clear_error(rundir, monkeypatch):
+    """A typical Liberty cut short (the list's cell_rise, skew and area goals read it) is
+    a clear error naming it, not a traceback."""
+    text = unmet.TYP_LIB.read_text()
+    lib = rundir / "typ.lib"
+    lib.write_text(text[:len(text) // 2])
+    monkeypatch.setattr(unmet, "TYP_LIB", lib)
+    try:
+        unmet.figures()
+        got = "no error"
+    except SystemExit as e:
+        got = str(e)
+    except Exception as e:   # noqa: BLE001 - a traceback is the hole this test shows
+        got = f"crashed: {type(e).__name__}: {e}"
+    assert "typ.lib" in got and not got.startswith("crashed"), f"a Liberty cut short: a clear error naming it: {got}"

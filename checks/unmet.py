@@ -358,7 +358,10 @@ def same_value(listed, measured):
 def figures(reports=REPORTS):
     """Rows (cell, figure, goal text, measured, met, where) over all cells, then
     the project's own goals (cell "project")."""
-    lib = libcompare.read(TYP_LIB) if TYP_LIB.is_file() else libcompare.parse("library (none) { }")
+    try:
+        lib = libcompare.read(TYP_LIB) if TYP_LIB.is_file() else libcompare.parse("library (none) { }")
+    except (OSError, ValueError, IndexError) as e:
+        fail("project", f"the typical Liberty {TYP_LIB} does not read ({type(e).__name__}: {e}): run `make lib`")
     rows = []
     specs = [(c, cellspec.goals(c)) for c in cellspec.cells()]
     if PROJECT.is_file():

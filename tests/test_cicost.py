@@ -131,3 +131,39 @@ def test_budget_of_an_unknown_kind_refused(rundir):
     f.write_text("return {items {} goals {} ci_budget {tel {min 1}}}\n")
     with pytest.raises(cellspec.SpecError, match="ci_budget tel"):
         cellspec.ci_budget(f)
+
+
+@pytest.mark.parametrize("seconds,cpu", [(5.0, 3.0), (3.0, 5.0)], ids=["wall larger", "cpu larger"])
+def test_core_seconds_the_larger_both_orders(rundir, seconds, cpu):
+    """A test's core-seconds are the larger of its wall and CPU seconds, whichever it is
+    (the smaller would be min for max), and so is its cell's tally."""
+    assert cicost.core_seconds(rec("t::a", "test_drc", ["c_tel"], seconds, cpu)) == 5.0, \
+        f"core-seconds of wall {seconds} and cpu {cpu} are 5"
+    write(rundir, 1, [rec("t::a[c_tel]", "test_drc", ["c_tel"], seconds, cpu), rec("t::s", "test_x", [], cpu, seconds)])
+    t = cicost.tally(cicost.read_run(rundir, [1]))
+    assert t == {"cells": {"c_tel": {"drc": 5.0}}, "shared": {1: 5.0}}, t
+
+
+@pytest.mark.parametrize("drc,lvs", [(9.0, 1.0), (1.0, 9.0)], ids=["drc costlier", "lvs costlier"])
+def test_costliest_group_first_both_orders(drc, lvs):
+    """The cell table's gate columns run from the costliest down, whichever it is."""
+    t = {"cells": {"c_tel": {"drc": drc, "lvs": lvs}, "c_one": {"drc": 0.5, "lvs": 0.5}}, "shared": {1: 1.0}}
+    head = next(ln for ln in cicost.render(t, KINDS, BUDGET, SHARED).splitlines() if ln.startswith("| cell |"))
+    want = ["drc", "lvs"] if drc > lvs else ["lvs", "drc"]
+    assert head.split(" | ")[4:] == [want[0], want[1] + " |"], f"costliest gate group first: {head}"
+    back = cicost.parse(cicost.render(t, KINDS, BUDGET, SHARED))
+    assert back["cells"]["c_tel"][1] == 10.0 and back["cells"]["c_one"][1] == 1.0, back
+
+
+@pytest.mark.parametrize("damage", ["truncated", "empty file"])
+def test_record_file_cut_short_fails(rundir, damage):
+    """A record file cut mid-line (a worker killed) or empty: never a smaller cost."""
+    line = json.dumps(rec("t::b", "test_drc", [], 2.0))
+    write(rundir, 1, [rec("t::ok", "test_drc", [], 1.0), line[:len(line) // 2]] if damage == "truncated" else [])
+    if damage == "empty file":
+        (rundir / "1" / "gw0-1.jsonl").write_text("")
+        with pytest.raises(cicost.CostError, match="stage 1 left no cost record"):
+            cicost.read_run(rundir, [1])
+        return
+    with pytest.raises(cicost.CostError, match="not a cost record"):
+        cicost.read_run(rundir, [1])

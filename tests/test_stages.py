@@ -253,3 +253,161 @@ def test_bad_input(rundir, args, env, msg):
     p = subprocess.run([sys.executable, str(ROOT / "scripts" / "stages.py"), *args], env=e,
                        capture_output=True, text=True)
     assert p.returncode != 0 and msg in p.stdout + p.stderr and "Traceback" not in p.stderr, p.stdout + p.stderr
+
+
+# --- the runner's verdict, stage by stage, on a made-up pytest (cheap: no test runs) ---
+
+# One made-up cell a stage; the runner reads the stages of a cellspec it loads by path.
+FAKE_CELLS = {"central": ["c_central"], "sequential": ["c_seq"], "other": ["c_other"]}
+
+
+class FakeSpecError(Exception):
+    pass
+
+
+def fake_cellspec(broken=None, empty=()):
+    """A cellspec of one made-up cell a stage; broken: the stage whose spec does not read;
+    empty: stages without cells."""
+    import types
+
+    def stage_cells(name):
+        if name == broken:
+            raise FakeSpecError(f"cells/c_{name}/spec.tcl: does not read")
+        return [] if name in empty else FAKE_CELLS[name]
+    return types.SimpleNamespace(cells=lambda: sum(FAKE_CELLS.values(), []), stage_cells=stage_cells,
+                                 ci_kind=lambda c: "tel", SpecError=FakeSpecError)
+
+
+@pytest.fixture
+def fake_run(rundir, monkeypatch):
+    """run(codes, *args): scripts/stages.py's main in this process, each stage's pytest
+    made up (exit code by stage name, default 0; each leaves a cost record unless told
+    not to), the sign-off check made up (exit code codes["signoff"], default 0). Returns
+    (exit code, output, the stage names pytest ran for, whether the sign-off ran)."""
+    import types
+    monkeypatch.setenv("SETRO_TEST_RUN", str(rundir / "inner"))
+    monkeypatch.setenv("TEST_JOBS", "1")
+    for k in ("SETRO_STAGE", "SETRO_COST_DIR", "SETRO_RUN_COMMAND"):
+        monkeypatch.delenv(k, raising=False)
+
+    def run(codes, *args, capsys, broken=None, no_cost=(), empty=()):
+        ran, signed = [], []
+        real_load = stages.load
+        monkeypatch.setattr(stages, "load", lambda path, name: fake_cellspec(broken, empty) if name == "cellspec"
+                            else real_load(path, name))
+
+        def pytest_run(args, env, cwd):
+            st = env["SETRO_STAGE"]
+            ran.append(st)
+            if st not in no_cost:
+                d = Path(env["SETRO_COST_DIR"])
+                d.mkdir(parents=True, exist_ok=True)
+                cells = [] if st == "block" else FAKE_CELLS[st]
+                (d / "main-1.jsonl").write_text(json.dumps({"test": f"t::{st}", "module": "test_drc", "cells": cells,
+                                                            "seconds": 1.0, "cpu": 0.5}) + "\n")
+            rc = codes.get(st, 0)
+            print(f"made-up pytest of stage {st}: exit {rc}")
+            return rc, [f"FAILED tests/test_x.py::test_{st}"] if rc == 1 else []
+        monkeypatch.setattr(stages, "run_pytest", pytest_run)
+
+        def sub_run(cmd, **kw):
+            assert "signoff.py" in " ".join(map(str, cmd)), cmd
+            signed.append(True)
+            return types.SimpleNamespace(returncode=codes.get("signoff", 0))
+        monkeypatch.setattr(stages, "subprocess", types.SimpleNamespace(run=sub_run))
+        rc = stages.main(list(args))
+        return rc, capsys.readouterr().out, ran, bool(signed)
+    return run
+
+
+from pathlib import Path  # noqa: E402
+
+ORDER = ["central", "block", "sequential", "other"]
+
+
+def test_every_stage_passing_runs_all_then_signoff(fake_run, capsys):
+    rc, out, ran, signed = fake_run({}, capsys=capsys)
+    assert rc == 0 and ran == ORDER and signed, (rc, ran, signed, out[-2000:])
+    t = rows(out)
+    assert all(t[n][0] == "passed" for n in (1, 2, 3, 4)), t
+    assert re.search(r"^sign-off check\s+passed", out, re.M) and "CI passed: every stage run passed" in out, out
+
+
+@pytest.mark.parametrize("failing", [1, 2, 3, 4])
+def test_one_stage_failing_stops_the_rest(fake_run, capsys, failing):
+    """One stage failing while every other would pass: the stages after it and the
+    sign-off check are not run, CI fails there; those before it ran and passed."""
+    rc, out, ran, signed = fake_run({ORDER[failing - 1]: 1}, capsys=capsys)
+    assert ran == ORDER[:failing], f"stage {failing} failed: no later stage runs: ran {ran}"
+    assert rc == 1 and not signed, (rc, signed)
+    t = rows(out)
+    assert t[failing][0] == "FAILED" and all(t[n][0] == "passed" for n in range(1, failing)), t
+    assert all(t[n][0] == "not run" for n in range(failing + 1, 5)), t
+    assert re.search(r"^sign-off check\s+not run", out, re.M), out[-2000:]
+    assert f"CI stopped at stage {failing} " in out and "1 test(s) failed" in out, out[-2000:]
+
+
+@pytest.mark.parametrize("code,why", [(5, "pytest ran no test"), (2, "pytest exit 2"), (3, "pytest exit 3"),
+                                      (4, "pytest exit 4")], ids=["no test", "interrupted", "crash", "usage"])
+@pytest.mark.parametrize("stage", [1, 3])
+def test_stage_exit_other_than_0_fails(fake_run, capsys, code, why, stage):
+    """pytest's exit 0 alone passes a stage: no test run (5), interrupted (2), an
+    internal error (3) or a usage error (4) each stop CI there with the reason."""
+    rc, out, ran, signed = fake_run({ORDER[stage - 1]: code}, capsys=capsys)
+    assert rc == 1 and ran == ORDER[:stage] and not signed, (rc, ran)
+    assert f"CI stopped at stage {stage} " in out and why in out, out[-2000:]
+
+
+def test_signoff_failing_fails_ci(fake_run, capsys):
+    rc, out, ran, signed = fake_run({"signoff": 1}, capsys=capsys)
+    assert rc == 1 and ran == ORDER and signed
+    assert re.search(r"^sign-off check\s+FAILED", out, re.M) and "CI stopped at the sign-off check" in out, out
+
+
+@pytest.mark.parametrize("broken", ["central", "sequential"])
+def test_spec_not_reading_stops_ci(fake_run, capsys, broken):
+    """A stage whose cells' spec does not read fails (never passes as "no cells"); the
+    later stages are not run."""
+    rc, out, ran, signed = fake_run({}, capsys=capsys, broken=broken)
+    n = ORDER.index(broken) + 1
+    assert rc == 1 and ran == [s for s in ORDER[:n] if s != broken] and not signed, (rc, ran)
+    assert rows(out)[n][0] == "FAILED" and "a spec does not read" in out and "does not read" in out, out[-2000:]
+
+
+def test_stage_without_cost_record_fails(fake_run, capsys):
+    """Every stage passing, but one left no cost record: CI fails (its cost does not tally)."""
+    rc, out, ran, signed = fake_run({}, capsys=capsys, no_cost=("sequential",))
+    assert rc == 1 and ran == ORDER, (rc, ran)
+    assert "CI failed: the cost per cell does not tally" in out and "stage 3 left no cost record" in out, out[-2000:]
+
+
+@pytest.mark.parametrize("case", ["all passed", "stage 4 failed", "sign-off failed", "pytest args"])
+def test_times_written_only_after_a_full_pass(fake_run, capsys, rundir, case):
+    """--times writes the CI time record only after every stage and the sign-off passed
+    on the whole selection; one item failing (the last stage, the sign-off) or a
+    selection (--pytest-args) leaves none."""
+    f = rundir / "ci_time.md"
+    codes = {"stage 4 failed": {"other": 1}, "sign-off failed": {"signoff": 1}}.get(case, {})
+    extra = ["--pytest-args", "-k drc"] if case == "pytest args" else []
+    rc, out, ran, signed = fake_run(codes, "--times", str(f), *extra, capsys=capsys)
+    if case == "all passed":
+        assert rc == 0 and f.is_file(), out[-2000:]
+        text = f.read_text()
+        assert "total: " in text and "on 1 pytest process with NUM_CORES=" in text and cicost.HEAD in text, text
+        assert cicost.parse(text)["cells"].keys() == {"c_central", "c_seq", "c_other"}
+    else:
+        assert not f.exists(), f"{case}: no CI time record: {out[-1500:]}"
+
+
+@pytest.mark.parametrize("empty,passes", [("central", False), ("sequential", True), ("other", True)])
+def test_stage_without_cells(fake_run, capsys, empty, passes):
+    """A cell stage without cells: stages 3 and 4 pass without pytest, the rest run; CI
+    without central cells fails at stage 1 and runs nothing."""
+    rc, out, ran, signed = fake_run({}, capsys=capsys, empty=(empty,))
+    n = ORDER.index(empty) + 1
+    assert rows(out)[n][0] == ("passed" if passes else "FAILED"), out[-2000:]
+    if passes:
+        assert rc == 0 and ran == [s for s in ORDER if s != empty] and signed, (rc, ran)
+        assert f"stage {n} of 4 ({stages.STAGES[n - 1][2]}): has no cells: passes" in out
+    else:
+        assert rc == 1 and ran == [] and not signed and "CI stopped at stage 1" in out, (rc, ran)

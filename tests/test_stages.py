@@ -10,6 +10,7 @@ import re
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -319,8 +320,6 @@ def fake_run(rundir, monkeypatch):
         return rc, capsys.readouterr().out, ran, bool(signed)
     return run
 
-
-from pathlib import Path  # noqa: E402
 
 ORDER = ["central", "block", "sequential", "other"]
 

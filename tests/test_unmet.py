@@ -853,7 +853,8 @@ def test_leak_report_broken_is_an_error(rundir, damage):
     d = leak_report(rundir, "acell", [1.0, 2.0, 3.0, 4.0], [0.1, 0.2, 0.3, 0.4])
     f = d / "leak_acell.md"
     t = f.read_text()
-    f.write_text({"no MF 4": t.replace("NED % MF 4", "NED % MF 5"), "a value not a number": t.replace("| 3.000 |", "| n/a |"),
+    f.write_text({"no MF 4": t.replace("NED % MF 4", "NED % MF 5"),
+                  "a value not a number": t.replace("| 3.000 |", "| n/a |"),
                   "no ours row": t.replace("| ours |", "| mine |"), "empty": ""}[damage])
     with pytest.raises(SystemExit, match="leak_acell.md"):
         unmet.leak_figure("acell", "leak_ned_pct", d)

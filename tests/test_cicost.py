@@ -167,3 +167,17 @@ def test_record_file_cut_short_fails(rundir, damage):
         return
     with pytest.raises(cicost.CostError, match="not a cost record"):
         cicost.read_run(rundir, [1])
+
+
+@pytest.mark.parametrize("ran,passes", [(2, True), (3, False), (1, False)],
+                         ids=["as many", "a record lost", "a record extra"])
+def test_records_counted_against_tests_run(rundir, ran, passes):
+    """A stage's records against the number of tests its pytest ran: one fewer (a
+    worker's records lost) or one more (left over) is a CostError, never a smaller or
+    larger cost."""
+    write(rundir, 1, [rec("t::a", "test_drc", [], 1.0), rec("t::b", "test_drc", [], 2.0)])
+    if passes:
+        assert len(cicost.read_run(rundir, [1], counts={1: ran})[1]) == 2
+    else:
+        with pytest.raises(cicost.CostError, match=f"stage 1: 2 cost record\\(s\\), pytest ran {ran} test"):
+            cicost.read_run(rundir, [1], counts={1: ran})

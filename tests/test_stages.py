@@ -282,40 +282,51 @@ def fake_cellspec(broken=None, empty=()):
 @pytest.fixture
 def fake_run(rundir, monkeypatch):
     """run(codes, *args): scripts/stages.py's main in this process, each stage's pytest
-    made up (exit code by stage name, default 0; each leaves a cost record unless told
-    not to), the sign-off check made up (exit code codes["signoff"], default 0). Returns
-    (exit code, output, the stage names pytest ran for, whether the sign-off ran)."""
+    made up (a process whose output and exit code are given by stage name: default 0,
+    one test passed, one cost record left unless no_cost names the stage; claims: the
+    number of tests its summary says it ran, records: the records it leaves), the sign-off check made up (exit code
+    codes["signoff"], default 0). Returns (exit code, output, the stage names pytest ran
+    for, whether the sign-off ran)."""
     import types
     monkeypatch.setenv("SETRO_TEST_RUN", str(rundir / "inner"))
     monkeypatch.setenv("TEST_JOBS", "1")
     for k in ("SETRO_STAGE", "SETRO_COST_DIR", "SETRO_RUN_COMMAND"):
         monkeypatch.delenv(k, raising=False)
 
-    def run(codes, *args, capsys, broken=None, no_cost=(), empty=()):
+    def run(codes, *args, capsys, broken=None, no_cost=(), empty=(), claims=None, records=None):
         ran, signed = [], []
         real_load = stages.load
         monkeypatch.setattr(stages, "load", lambda path, name: fake_cellspec(broken, empty) if name == "cellspec"
                             else real_load(path, name))
 
-        def pytest_run(args, env, cwd):
-            st = env["SETRO_STAGE"]
-            ran.append(st)
-            if st not in no_cost:
-                d = Path(env["SETRO_COST_DIR"])
-                d.mkdir(parents=True, exist_ok=True)
-                cells = [] if st == "block" else FAKE_CELLS[st]
-                (d / "main-1.jsonl").write_text(json.dumps({"test": f"t::{st}", "module": "test_drc", "cells": cells,
-                                                            "seconds": 1.0, "cpu": 0.5}) + "\n")
-            rc = codes.get(st, 0)
-            print(f"made-up pytest of stage {st}: exit {rc}")
-            return rc, [f"FAILED tests/test_x.py::test_{st}"] if rc == 1 else []
-        monkeypatch.setattr(stages, "run_pytest", pytest_run)
+        class Pytest:
+            """A made-up pytest run of one stage: its output lines and exit code."""
+            def __init__(self, args, cwd, env, **kw):
+                st = env["SETRO_STAGE"]
+                ran.append(st)
+                if st not in no_cost:
+                    d = Path(env["SETRO_COST_DIR"])
+                    d.mkdir(parents=True, exist_ok=True)
+                    cells = [] if st == "block" else FAKE_CELLS[st]
+                    (d / "main-1.jsonl").write_text("".join(
+                        json.dumps({"test": f"t::{st}{i}", "module": "test_drc", "cells": cells, "seconds": 1.0,
+                                    "cpu": 0.5}) + "\n" for i in range((records or {}).get(st, 1))))
+                self.rc = codes.get(st, 0)
+                n = (claims or {}).get(st, 1)
+                summary = {0: f"{n} passed, 2 deselected", 1: "1 failed", 5: "2 deselected"}.get(self.rc, "1 error")
+                self.stdout = iter([f"made-up pytest of stage {st}\n"]
+                                   + ([f"FAILED tests/test_x.py::test_{st} - AssertionError\n"] if self.rc == 1 else [])
+                                   + [f"======== {summary} in 0.10s ========\n"])
+
+            def wait(self):
+                return self.rc
 
         def sub_run(cmd, **kw):
             assert "signoff.py" in " ".join(map(str, cmd)), cmd
             signed.append(True)
             return types.SimpleNamespace(returncode=codes.get("signoff", 0))
-        monkeypatch.setattr(stages, "subprocess", types.SimpleNamespace(run=sub_run))
+        monkeypatch.setattr(stages, "subprocess", types.SimpleNamespace(run=sub_run, Popen=Pytest,
+                                                                        PIPE=None, STDOUT=None))
         rc = stages.main(list(args))
         return rc, capsys.readouterr().out, ran, bool(signed)
     return run
@@ -410,3 +421,14 @@ def test_stage_without_cells(fake_run, capsys, empty, passes):
         assert f"stage {n} of 4 ({stages.STAGES[n - 1][2]}): has no cells: passes" in out
     else:
         assert rc == 1 and ran == [] and not signed and "CI stopped at stage 1" in out, (rc, ran)
+
+
+@pytest.mark.parametrize("claims,records", [(2, 1), (1, 2)], ids=["a record lost", "a record extra"])
+def test_stage_records_other_than_its_tests_fail(fake_run, capsys, claims, records):
+    """Every stage passing, but one stage's pytest ran another number of tests than it
+    left cost records (a worker's records lost, or another run's left over): CI fails,
+    its cost does not tally."""
+    rc, out, ran, signed = fake_run({}, capsys=capsys, claims={"sequential": claims}, records={"sequential": records})
+    assert rc == 1 and ran == ORDER, (rc, ran, out[-1500:])
+    assert "CI failed: the cost per cell does not tally" in out and \
+        f"stage 3: {records} cost record(s), pytest ran {claims} test(s)" in out, out[-2000:]

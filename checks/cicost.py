@@ -57,15 +57,20 @@ def read_stage(folder):
     return out
 
 
-def read_run(folder, stages):
+def read_run(folder, stages, counts=None):
     """{stage number: records} for the stages that ran, from FOLDER/<n>/; a stage
-    that ran tests but left no record is a CostError."""
+    that ran tests but left no record is a CostError, and so is one whose records are
+    not as many as the tests its pytest ran (counts: {stage: tests run}, where known).
+    """
     out = {}
     for n in stages:
         d = Path(folder) / str(n)
         recs = read_stage(d) if d.is_dir() else []
         if not recs:
             raise CostError(f"stage {n} left no cost record in {d}")
+        ran = (counts or {}).get(n)
+        if ran is not None and ran != len(recs):
+            raise CostError(f"stage {n}: {len(recs)} cost record(s), pytest ran {ran} test(s) ({d})")
         out[n] = recs
     return out
 

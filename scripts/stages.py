@@ -16,7 +16,8 @@ stage (the stages add to them; scripts/signoff.py --check reads them all).
 Prints a table of every stage's result and wall time; exit 0 only if all passed.
 Each stage's tests record their seconds (SETRO_COST_DIR, run/tests/ci_cost/N); the run
 prints their tally per cell and stage in core-seconds (checks/cicost.py), and a
-run whose records do not tally fails. --times writes both, after a full run that
+run whose records do not tally (a record that does not read, a stage whose records are
+not as many as the tests its pytest's summary line says ran) fails. --times writes both, after a full run that
 passed, with the cores the run had (the budgets of project.tcl are for 2).
 """
 import argparse
@@ -65,17 +66,32 @@ def pick(text):
     return sorted(want)
 
 
+# pytest's last line: "==== 3 passed, 1 xfailed, 9 deselected in 2.10s (0:00:02) ===="
+SUMMARY = re.compile(r"^=+ (.+?) in [0-9.]+s\b.*=+$")
+# the outcomes of the tests that ran, each of which leaves a cost record
+RAN = re.compile(r"(\d+) (passed|failed|xfailed|xpassed|skipped|errors?)\b")
+
+
+def tests_run(summary):
+    """The number of tests pytest's summary line says ran (0 for "no tests ran")."""
+    return sum(int(n) for n, _ in RAN.findall(summary))
+
+
 def run_pytest(args, env, cwd):
-    """pytest with its output shown as it comes; returns (exit code, short summary lines)."""
+    """pytest with its output shown as it comes; returns (exit code, short summary lines,
+    the number of tests its summary line says ran, None without one)."""
     p = subprocess.Popen(args, cwd=cwd, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                          text=True, errors="replace", bufsize=1)
-    failed = []
+    failed, ran = [], None
     for line in p.stdout:
         sys.stdout.write(line)
         sys.stdout.flush()
         if re.match(r"(FAILED|ERROR) ", line):
             failed.append(line.strip())
-    return p.wait(), failed
+        m = SUMMARY.match(line.strip())
+        if m:
+            ran = tests_run(m[1])
+    return p.wait(), failed, ran
 
 
 def jobs_label(jobs):
@@ -143,6 +159,7 @@ def main(argv=None):
     cost_dir = Path(os.environ.get("SETRO_TEST_RUN") or root / "run" / "tests") / "ci_cost"
     shutil.rmtree(cost_dir, ignore_errors=True)
     ran = []         # the stages that ran pytest
+    counts = {}      # stage -> tests its pytest ran (its summary line): as many cost records
 
     total = len(STAGES)
     rows = []        # (label, result, seconds, note)
@@ -192,14 +209,18 @@ def main(argv=None):
         args = [sys.executable, "-m", "pytest", "-v", "-ra", "--durations=40", *jobs, *targets, *extra]
         print(f"stages: stage {n} of {total} ({title}): SETRO_STAGE={name} python3 {shlex.join(args[1:])}",
               flush=True)
-        rc, failed = run_pytest(args, dict(env, SETRO_STAGE=name, SETRO_COST_DIR=str(cost_dir / str(n))), root)
+        rc, failed, counts[n] = run_pytest(args, dict(env, SETRO_STAGE=name, SETRO_COST_DIR=str(cost_dir / str(n))),
+                                           root)
         ran.append(n)
         dt = time.monotonic() - t0
-        if rc == 0:
+        # a pass is known by its count too: the cost records are checked against it
+        if rc == 0 and counts[n] is not None:
             print(f"stages: stage {n} of {total} ({title}): passed in {seconds(dt)}", flush=True)
             rows.append((label, "passed", dt, ""))
             continue
-        if rc == 5:
+        if rc == 0:
+            why = "pytest printed no summary line (its count of tests run)"
+        elif rc == 5:
             why = "pytest ran no test"
         elif failed:
             why = f"{len(failed)} test(s) failed: " + "; ".join(failed[:3]) + (" ..." if len(failed) > 3 else "")
@@ -230,7 +251,7 @@ def main(argv=None):
     if ran:
         cicost = load(root / "checks" / "cicost.py", "cicost")
         try:
-            tl = cicost.tally(cicost.read_run(cost_dir, ran))
+            tl = cicost.tally(cicost.read_run(cost_dir, ran, counts))
             kb, sb = cicost.budgets(root / "project.tcl")
             cost_md = cicost.render(tl, {c: cellspec.ci_kind(c) for c in tl["cells"]}, kb, sb)
             print("\n== CI cost (core-seconds) ==\n" + cost_md, flush=True)

@@ -284,7 +284,8 @@ def fake_run(rundir, monkeypatch):
     """run(codes, *args): scripts/stages.py's main in this process, each stage's pytest
     made up (a process whose output and exit code are given by stage name: default 0,
     one test passed, one cost record left unless no_cost names the stage; claims: the
-    number of tests its summary says it ran, records: the records it leaves), the sign-off check made up (exit code
+    number of tests its summary says it ran, None for no summary line, records: the
+    records it leaves), the sign-off check made up (exit code
     codes["signoff"], default 0). Returns (exit code, output, the stage names pytest ran
     for, whether the sign-off ran)."""
     import types
@@ -316,7 +317,7 @@ def fake_run(rundir, monkeypatch):
                 summary = {0: f"{n} passed, 2 deselected", 1: "1 failed", 5: "2 deselected"}.get(self.rc, "1 error")
                 self.stdout = iter([f"made-up pytest of stage {st}\n"]
                                    + ([f"FAILED tests/test_x.py::test_{st} - AssertionError\n"] if self.rc == 1 else [])
-                                   + [f"======== {summary} in 0.10s ========\n"])
+                                   + ([] if n is None else [f"======== {summary} in 0.10s ========\n"]))
 
             def wait(self):
                 return self.rc
@@ -432,3 +433,22 @@ def test_stage_records_other_than_its_tests_fail(fake_run, capsys, claims, recor
     assert rc == 1 and ran == ORDER, (rc, ran, out[-1500:])
     assert "CI failed: the cost per cell does not tally" in out and \
         f"stage 3: {records} cost record(s), pytest ran {claims} test(s)" in out, out[-2000:]
+
+
+def test_tests_run_of_a_summary():
+    """The count of tests run from pytest's summary line: every outcome of a test that
+    ran, never the deselected ones or the warnings."""
+    for line, n in [("==== 3 passed, 1 xfailed, 9 deselected, 2 warnings in 2.10s (0:00:02) ====", 4),
+                    ("= 1 failed, 2 passed, 1 error in 0.5s =", 4), ("==== no tests ran in 0.01s ====", 0),
+                    ("==== 2 errors in 0.3s ====", 2)]:
+        m = stages.SUMMARY.match(line)
+        assert m and stages.tests_run(m[1]) == n, (line, m and m[1])
+    assert not stages.SUMMARY.match("tests/test_x.py::test_a PASSED [ 50%]")
+
+
+def test_stage_without_summary_line_fails(fake_run, capsys):
+    """A stage's pytest that exits 0 but prints no summary line (cut short) has not shown
+    what it ran: the stage fails, the later ones are not run."""
+    rc, out, ran, signed = fake_run({}, capsys=capsys, claims={"block": None})
+    assert rc == 1 and ran == ORDER[:2] and not signed, (rc, ran)
+    assert "CI stopped at stage 2 " in out and "pytest printed no summary line" in out, out[-2000:]

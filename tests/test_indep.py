@@ -623,8 +623,7 @@ def test_committed_liberty_passes(root, measured, cell, corner):
     assert not miss, "\n".join(miss)
     # every dependent (input, output) pair has its arc, and the arc was simulated
     assert len(meas["arcs"]) == len(view["arcs"])
-    worst = max(abs(float(m[1]) - float(m[2])) / float(m[3]) for m in
-                (re.search(r"lib ([-+0-9.eE]+) sim ([-+0-9.eE]+) \(limit ([-+0-9.eE]+)", x) for _, x in lines) if m and float(m[3]) > 0)
+    worst = worst_of_limit(lines)
     ns, nl = len(g["slews"]), len(g["loads"])
     how = f" ({indep.sample_name(corner)}: {len(indep.sample(corner, ns, nl))} of {ns * nl} points a table)" \
         if corner in indep.SAMPLE else ""
@@ -1406,3 +1405,532 @@ def test_cli_bad_input(root, rundir, pex_of):
         assert p.returncode == 2 and msg in p.stderr, f"{what}: {p.returncode} {p.stdout}{p.stderr}"
         assert "Traceback" not in p.stderr
         print(f"bad input '{what}' refused: {p.stderr.strip()}")
+
+
+# --- a made-up cell: the bench's checks on made-up numbers (no simulation) ----------
+# A two-input AND (Y = A&B; arcs A->Y when B, B->Y when A) on a made-up 4 x 4 grid,
+# its Liberty written here from one set of figures and its measurement made up
+# from the same figures: every check passes; one figure moved on the Liberty side
+# only must fail its own line and no other. Seconds, not a simulation; these are
+# the tests a damage of the bench's own code (tests/gate_bugs/) must fail.
+MK = "mk_and2"
+MK_VDD = 1.2
+MK_GRID = {"slews": [0.02e-9, 0.1e-9, 0.3e-9, 1.0e-9], "loads": [1e-15, 20e-15, 60e-15, 180e-15],
+           "energy_window": [0.6e-9, 40e-9 / 1e-12]}
+MK_LEAK = {"00": 100e-12, "01": 150e-12, "10": 120e-12, "11": 300e-12}   # W, by A B
+MK_CHECK = ("A", "B", "non_seq_setup_rising")       # the timing check of the constrained variant
+
+
+def mk_figures(check=False):
+    """The made-up cell's figures (SI): every table entry, pin charge and leakage; with
+    check, A is constrained against B (no A->Y arc, a setup check, A's own capacitance run)."""
+    ns, nl = len(MK_GRID["slews"]), len(MK_GRID["loads"])
+    base = {"A": 30e-12, "B": 40e-12}
+    f = {"arcs": {}, "leak": dict(MK_LEAK), "check": None, "pin_caps": {}}
+    for p in ("B",) if check else ("A", "B"):
+        t = {}
+        for i in range(ns):
+            for j in range(nl):
+                g = 1 + 0.5 * i + 2.0 * j
+                t[(i, j)] = {"rise": {"delay": base[p] * g, "transition": 30e-12 * (1 + 0.6 * i + 1.5 * j),
+                                      "energy": 2e-15 * (1 + 0.2 * i + 0.1 * j)},
+                             "fall": {"delay": 1.3 * base[p] * g, "transition": 36e-12 * (1 + 0.6 * i + 1.5 * j),
+                                      "energy": 1.6e-15 * (1 + 0.2 * i + 0.1 * j)},
+                             # input charge / VDD: unequal over the points, so min, mean and max differ
+                             "cin_rise": (1.0e-15 if p == "A" else 1.2e-15) * (1 + 0.02 * i + 0.05 * j),
+                             "cin_fall": (0.9e-15 if p == "A" else 1.1e-15) * (1 + 0.03 * i + 0.04 * j)}
+        f["arcs"][p] = t
+    if check:
+        f["check"] = {(e, ia, ic): (25e-12 if e == "rise" else 35e-12) * (1 + 0.8 * ia + 0.3 * ic)
+                      for e in ("rise", "fall") for ia in range(ns) for ic in range(ns)}
+        f["pin_caps"]["A"] = [{"cin_rise": 1.0e-15 * (1 + 0.02 * k), "cin_fall": 0.9e-15 * (1 + 0.03 * k)}
+                              for k in range(ns)]
+    return f
+
+
+def _mk_caps(f, p):
+    """(rise samples, fall samples) of pin p at a corner: what the bench takes a pin's
+    capacitance from (indep.cap_samples)."""
+    if p in f["pin_caps"]:
+        pts = f["pin_caps"][p]
+        return [x["cin_rise"] for x in pts], [x["cin_fall"] for x in pts]
+    pts = f["arcs"][p].values()
+    return [x["cin_rise"] for x in pts], [x["cin_fall"] for x in pts]
+
+
+def _mk_sampled(f, corner):
+    """The figures with each table reduced to the corner's sample (the capacitance the
+    bench sees is over the sampled points only)."""
+    ns, nl = len(MK_GRID["slews"]), len(MK_GRID["loads"])
+    keep = indep.sample(corner, ns, nl)
+    g = copy.deepcopy(f)
+    g["arcs"] = {p: {k: v for k, v in t.items() if k in keep} for p, t in f["arcs"].items()}
+    return g
+
+
+def mk_liberty(f, corner="typ", edit=None):
+    """The made-up cell's Liberty text from figures f; edit(name, value) -> value may
+    change any one figure on the way (names: 'cell_rise B [i,j]', 'capacitance A',
+    'rise_capacitance_range min A', 'leakage_power 01', 'rise_constraint A [ia,ic]', ...)."""
+    ed = edit or (lambda name, v: v)
+    ns, nl = len(MK_GRID["slews"]), len(MK_GRID["loads"])
+    s = ", ".join(repr(x / 1e-9) for x in MK_GRID["slews"])
+    c = ", ".join(repr(x / 1e-12) for x in MK_GRID["loads"])
+    vdd, temp = indep.CORNERS[corner]["vdd"], indep.CORNERS[corner]["temp"]
+    sampled = _mk_sampled(f, corner)
+    L = ["library (mk) {", '  time_unit : "1ns";', '  voltage_unit : "1V";', '  leakage_power_unit : "1pW";',
+         "  capacitive_load_unit (1, pf);", f"  nom_voltage : {vdd};", f"  nom_temperature : {temp};"]
+    L += [f"  {k}_threshold_pct_{e} : {v};" for k, v in (("input", 50), ("output", 50)) for e in ("rise", "fall")]
+    L += [f"  slew_{k}_threshold_pct_{e} : {v};" for k, v in (("lower", 20), ("upper", 80)) for e in ("rise", "fall")]
+    L += ["  slew_derate_from_library : 1;",
+          f"  default_max_capacitance : {ed('default_max_capacitance', MK_GRID['loads'][-1] / 1e-12)!r};",
+          f"  default_max_transition : {ed('default_max_transition', MK_GRID['slews'][-1] / 1e-9)!r};"]
+    for kind, name, v1, v2, i2 in (("lu_table_template", "tt", indep.S_VARS[0], indep.C_VARS[0], c),
+                                   ("power_lut_template", "pt", indep.S_VARS[0], indep.C_VARS[0], c),
+                                   ("lu_table_template", "ct", indep.CONS_VARS[0], indep.CONS_VARS[1], s)):
+        L += [f"  {kind} ({name}) {{", f"    variable_1 : {v1};", f"    variable_2 : {v2};",
+              f'    index_1 ("{s}");', f'    index_2 ("{i2}");', "  }"]
+    unit = {"cell": 1e-9, "transition": 1e-9, "power": 1e-12}
+
+    def table(kind, tmpl, vals, name, scale):
+        rows = [", ".join(repr(ed(f"{name} [{i},{j}]", vals[i][j] / scale)) for j in range(len(vals[i])))
+                for i in range(len(vals))]
+        return [f"      {kind} ({tmpl}) {{", "        values (" + ", ".join(f'"{r}"' for r in rows) + ");",
+                "      }"]
+    leak = f["leak"]
+    mean = sum(leak.values()) / len(leak)
+    L += [f"  cell ({MK}) {{", f"    area : {ed('area', 10.0)!r};",
+          f"    cell_leakage_power : {ed('cell_leakage_power', mean / 1e-12)!r};"]
+    for k, v in leak.items():
+        when = "&".join(("" if b == "1" else "!") + p for p, b in zip("AB", k))
+        L += ["    leakage_power () {", f'      when : "{when}";',
+              f"      value : {ed(f'leakage_power {k}', v / 1e-12)!r};", "    }"]
+    for p in ("A", "B"):
+        cr, cf = _mk_caps(sampled, p)
+        mr, mf = sum(cr) / len(cr), sum(cf) / len(cf)
+        L += [f"    pin ({p}) {{", "      direction : input;",
+              f"      capacitance : {ed(f'capacitance {p}', 0.5 * (mr + mf) / 1e-12)!r};",
+              f"      rise_capacitance : {ed(f'rise_capacitance {p}', mr / 1e-12)!r};",
+              f"      fall_capacitance : {ed(f'fall_capacitance {p}', mf / 1e-12)!r};",
+              f"      rise_capacitance_range ({ed(f'rise_capacitance_range min {p}', min(cr) / 1e-12)!r}, "
+              f"{ed(f'rise_capacitance_range max {p}', max(cr) / 1e-12)!r});",
+              f"      fall_capacitance_range ({ed(f'fall_capacitance_range min {p}', min(cf) / 1e-12)!r}, "
+              f"{ed(f'fall_capacitance_range max {p}', max(cf) / 1e-12)!r});",
+              f"      max_transition : {ed(f'max_transition {p}', MK_GRID['slews'][-1] / 1e-9)!r};"]
+        if f["check"] and p == MK_CHECK[0]:
+            L += ["      timing () {", f'        related_pin : "{MK_CHECK[1]}";', f"        timing_type : {MK_CHECK[2]};"]
+            for e in ("rise", "fall"):
+                vals = [[f["check"][(e, ia, ic)] for ic in range(ns)] for ia in range(ns)]
+                L += ["  " + x for x in table(f"{e}_constraint", "ct", vals, f"{e}_constraint {p}", 1e-9)]
+            L += ["      }"]
+        L += ["    }"]
+    L += ["    pin (Y) {", "      direction : output;", '      function : "A&B";',
+          f"      max_capacitance : {ed('max_capacitance Y', MK_GRID['loads'][-1] / 1e-12)!r};",
+          f"      min_capacitance : {ed('min_capacitance Y', MK_GRID['loads'][0] / 1e-12)!r};"]
+    for p, t in f["arcs"].items():
+        q = "B" if p == "A" else "A"
+        L += ["      timing () {", f'        related_pin : "{p}";', f'        when : "{q}";',
+              f'        sdf_cond : "{q} == 1\'b1";', f"        timing_sense : {ed(f'timing_sense {p}', 'positive_unate')};",
+              "        timing_type : combinational;"]
+        for kind, edge, key in (("cell_rise", "rise", "delay"), ("cell_fall", "fall", "delay"),
+                                ("rise_transition", "rise", "transition"), ("fall_transition", "fall", "transition")):
+            vals = [[t[(i, j)][edge][key] for j in range(nl)] for i in range(ns)]
+            L += ["  " + x for x in table(kind, "tt", vals, f"{kind} {p}", 1e-9)]
+        L += ["      }", "      internal_power () {", f'        related_pin : "{p}";', f'        when : "{q}";']
+        for kind, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+            vals = [[t[(i, j)][edge]["energy"] for j in range(nl)] for i in range(ns)]
+            L += ["  " + x for x in table(kind, "pt", vals, f"{kind} {p}", 1e-12)]
+        L += ["      }"]
+    L += ["    }", "  }", "}"]
+    return "\n".join(L) + "\n"
+
+
+def mk_measurement(f, corner="typ"):
+    """The bench's measurement of the made-up cell, as indep.measure() returns it, from
+    the same figures: every point of the corner's sample of every arc and timing check."""
+    ns, nl = len(MK_GRID["slews"]), len(MK_GRID["loads"])
+    vdd, temp = indep.CORNERS[corner]["vdd"], indep.CORNERS[corner]["temp"]
+    ins, outs = ["A", "B"], ["Y"]
+    rows = [{"in": {"A": a, "B": b}, "out": {"Y": str(a & b)}} for a in (0, 1) for b in (0, 1)]
+    dc = [{"in": {"A": a, "B": b}, "out": {"Y": a & b}, "volts": {"Y": vdd * (a & b)},
+           "power": f["leak"][f"{a}{b}"]} for a in (0, 1) for b in (0, 1)]
+    arcs_ = []
+    for p, t in f["arcs"].items():
+        q = "B" if p == "A" else "A"
+        pts = [{"i": i, "j": j, "s": MK_GRID["slews"][i], "c": MK_GRID["loads"][j], "quiet": {},
+                "moves": ["rise", "fall"], "sense": "positive_unate",
+                "rise": dict(t[(i, j)]["rise"]), "fall": dict(t[(i, j)]["fall"]),
+                "cin_rise": t[(i, j)]["cin_rise"], "cin_fall": t[(i, j)]["cin_fall"]}
+               for i, j in indep.sample(corner, ns, nl)]
+        arcs_.append({"in": p, "out": "Y", "side": {q: 1}, "points": pts})
+    defs = {f"{k}_threshold_pct_{e}": v for k, v in (("input", 0.5), ("output", 0.5)) for e in ("rise", "fall")}
+    defs.update({f"slew_{k}_threshold_pct_{e}": v for k, v in (("lower", 0.2), ("upper", 0.8)) for e in ("rise", "fall")})
+    defs["slew_derate"] = 1.0
+    spec = {"constraints": [list(MK_CHECK)] if f["check"] else [], "state": {}}
+    cons, caps = [], {}
+    if f["check"]:
+        pts = [{"edge": e, "ia": ia, "ic": ic, "sa": MK_GRID["slews"][ia], "sc": MK_GRID["slews"][ic],
+                "value": f["check"][(e, ia, ic)], "bracket": [f["check"][(e, ia, ic)] - 0.5e-12,
+                                                              f["check"][(e, ia, ic)] + 0.5e-12],
+                "tries": 12, "why": None}
+               for e in ("rise", "fall") for ia, ic in indep.sample(corner, ns, ns)]
+        cons = [{"pin": MK_CHECK[0], "rel": MK_CHECK[1], "type": MK_CHECK[2], "side": {}, "points": pts}]
+        caps = {p: {"side": {"B": 0}, "points": [{**x, "quiet": {"Y": 0.0}} for x in v]}
+                for p, v in f["pin_caps"].items()}
+    return {"cell": MK, "corner": corner, "vdd": vdd, "temp": temp, "netlist_sha": "0" * 16, "defs": defs,
+            "grid": MK_GRID, "sample": indep.SAMPLE.get(corner), "arcs": arcs_, "dc": dc, "dc_walks": None,
+            "truth": {"inputs": ins, "outputs": outs, "rows": rows},
+            "boundary": {"shapes": 1, "boxes": [[0, 0, 2.0, 5.0]], "w": 2.0, "h": 5.0}, "gds": f"{MK}.gds",
+            "spec": spec, "pin_caps": caps, "constraints": cons}
+
+
+def mk_check(tmp, f, corner, edit=None, meas=None):
+    """The bench's lines on the made-up cell's Liberty (one figure edited) against its
+    measurement (made up from f unless given)."""
+    path = tmp / f"{MK}_{corner}.lib"
+    path.write_text(mk_liberty(f, corner, edit))
+    return indep.compare(indep.lib_view(path, MK), meas or mk_measurement(f, corner))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("check", [False, True], ids=["arcs", "timing_check"])
+def test_madeup_cell_passes(tmp_path, corner, check):
+    """The made-up cell's Liberty against its own figures: every check passes, and the
+    bench judges every table entry of its sample, every pin's capacitance and range
+    and every leakage state (the cases below move one of them)."""
+    f = mk_figures(check)
+    lines = mk_check(tmp_path, f, corner)
+    assert not fails(lines), fails(lines)
+    got = compared(lines)
+    ns, nl = len(MK_GRID["slews"]), len(MK_GRID["loads"])
+    for p in f["arcs"]:
+        for k in indep.TABLES:
+            assert got.get((k, f"{p}->Y")) == indep.sample(corner, ns, nl), (k, p, got.get((k, f"{p}->Y")))
+    if check:
+        name = f"{MK_CHECK[0]}<-{MK_CHECK[1]} {MK_CHECK[2]}"
+        for k in indep.CONSTRAINT:
+            assert got.get((k, name)) == indep.sample(corner, ns, ns), (k, got.get((k, name)))
+    print(f"made-up {MK} ({'with a timing check' if check else 'two arcs'}) at {corner}: {len(lines)} checks pass")
+
+
+# The entries one moves, each of its own kind of limit: (label, figure name in
+# mk_liberty, get(f, corner) -> (sim, limit, Liberty unit, the term that governs the
+# limit), whether the cell is the constrained variant, the line that must fail).
+# Table entries of the second arc (B->Y) at [0,0] and [3,3], both on every corner's
+# sample: the absolute floor governs at one, the relative bound at the other (power:
+# relative at the 1 fF load, the power floor at the largest).
+def _governs(sim, rel, floor):
+    return "relative" if rel * abs(sim) >= floor else "floor"
+
+
+def _tab(kind, key, edge, i, j):
+    tol = {"delay": "delay", "transition": "transition", "energy": "power"}[key]
+
+    def get(f, corner):
+        sim = f["arcs"]["B"][(i, j)][edge][key]
+        floor = indep.power_floor(MK_GRID["loads"][j], indep.CORNERS[corner]["vdd"]) if key == "energy" \
+            else indep.TOL[tol][1]
+        return sim, indep.limit(tol, sim, floor if key == "energy" else 0.0), \
+            {"delay": 1e-9, "transition": 1e-9, "energy": 1e-12}[key], _governs(sim, indep.TOL[tol][0], floor)
+    return get
+
+
+def _cap(name, pin):
+    def get(f, corner):
+        cr, cf = _mk_caps(_mk_sampled(f, corner), pin)
+        mr, mf = sum(cr) / len(cr), sum(cf) / len(cf)
+        sim = {"capacitance": 0.5 * (mr + mf), "rise_capacitance": mr, "fall_capacitance": mf,
+               "rise_capacitance_range min": min(cr), "rise_capacitance_range max": max(cr),
+               "fall_capacitance_range min": min(cf), "fall_capacitance_range max": max(cf)}[name]
+        return sim, indep.limit("capacitance", sim), 1e-12, "relative"
+    return get
+
+
+def _leak(state):
+    def get(f, corner):
+        v = f["leak"]
+        sim = sum(v.values()) / len(v) if state is None else v[state]
+        return sim, indep.limit("leakage", sim), 1e-12, "relative"
+    return get
+
+
+def _cons(edge, ia, ic):
+    def get(f, corner):
+        sim = f["check"][(edge, ia, ic)]
+        return sim, indep.cons_limit(sim), 1e-9, _governs(sim, indep.CONS_TOL[0], indep.CONS_TOL[1])
+    return get
+
+
+ENTRY_KINDS = []
+for _k, _key, _e in (("cell_rise", "delay", "rise"), ("cell_fall", "delay", "fall"),
+                     ("rise_transition", "transition", "rise"), ("fall_transition", "transition", "fall"),
+                     ("rise_power", "energy", "rise"), ("fall_power", "energy", "fall")):
+    for _i, _j, _gov in ((0, 0, "relative" if _key == "energy" else "floor"),
+                         (3, 3, "floor" if _key == "energy" else "relative")):
+        ENTRY_KINDS.append((f"{_k} B->Y [{_i},{_j}] {_gov}", f"{_k} B [{_i},{_j}]", _tab(_k, _key, _e, _i, _j), False,
+                            rf"^{_k} B->Y \[{_i},{_j}\] "))
+for _n in ("capacitance", "rise_capacitance", "fall_capacitance", "rise_capacitance_range min",
+           "rise_capacitance_range max", "fall_capacitance_range min", "fall_capacitance_range max"):
+    ENTRY_KINDS.append((f"{_n} B relative", f"{_n} B", _cap(_n, "B"), False, rf"^{_n} B:"))
+ENTRY_KINDS += [("leakage_power 01 relative", "leakage_power 01", _leak("01"), False, r"^leakage_power when '!A&B':"),
+                ("cell_leakage_power relative", "cell_leakage_power", _leak(None), False, r"^cell_leakage_power:")]
+for _e in ("rise", "fall"):
+    for _ia, _ic, _gov in ((0, 0, "floor"), (3, 3, "relative")):
+        ENTRY_KINDS.append((f"{_e}_constraint A<-B [{_ia},{_ic}] {_gov}", f"{_e}_constraint A [{_ia},{_ic}]",
+                            _cons(_e, _ia, _ic), True,
+                            rf"^{_e}_constraint A<-B non_seq_setup_rising \[{_ia},{_ic}\] "))
+ENTRY_CASES = [(c, k, side, f) for c in CORNERS for k in ENTRY_KINDS for side in (+1, -1) for f in (1.03, 0.97)]
+
+
+@pytest.mark.parametrize("corner,entry,side,factor", ENTRY_CASES,
+                         ids=[f"{c}-{k[0].replace(' ', '_')}-{'plus' if s > 0 else 'minus'}-"
+                              f"{'past' if f > 1 else 'inside'}" for c, k, s, f in ENTRY_CASES])
+def test_one_entry_at_its_limit(tmp_path, corner, entry, side, factor):
+    """One Liberty entry of one arc (pin, timing check, leakage state) set to the
+    simulated value +- 1.03 x its limit fails its own line and no other (one item
+    off while every other is right); +- 0.97 x passes. Table entries at [0,0] (the
+    absolute floor governs: delay 0.5 ps, transition 1 ps, a timing check 2 ps) and at
+    [3,3] (the relative bound, or for energy the power floor at the largest load)."""
+    label, name, get, check, want = entry
+    f = mk_figures(check)
+    sim, lim, unit, gov = get(f, corner)
+    assert label.endswith(gov), f"{label}: the {gov} term governs its limit here, not the one named"
+    new = (sim + side * factor * lim) / unit
+    lines = mk_check(tmp_path, f, corner, lambda n, v: new if n == name else v)
+    bad = fails(lines)
+    judge_edge(bad, f"made-up {label} at {corner} set to sim {'+' if side > 0 else '-'} {factor:.2f} x limit",
+               factor < 1, want)
+    if factor > 1:
+        assert len(bad) == 1, f"{label}: one entry off, {len(bad)} lines fail: {bad}"
+
+
+# --- the worst values the bench judges, on unequal made-up inputs in both orders ------
+def _reversed_points(meas):
+    m = copy.deepcopy(meas)
+    for a in m["arcs"]:
+        a["points"] = a["points"][::-1]
+    return m
+
+
+@pytest.mark.parametrize("order", ["as_made", "reversed"])
+def test_capacitance_range_min_max(tmp_path, order):
+    """rise/fall_capacitance_range are the least and the greatest input charge over the
+    pin's sampled points (unequal here, the least first or last by order): the Liberty's
+    (min, max) passes either way, (max, min) fails both ends of both ranges."""
+    f = mk_figures()
+    meas = mk_measurement(f)
+    meas = meas if order == "as_made" else _reversed_points(meas)
+    ok = mk_check(tmp_path, f, "typ", meas=meas)
+    assert not fails(ok), f"(min, max) of the samples in {order} order: {fails(ok)}"
+    cr, cf = _mk_caps(f, "B")
+    assert min(cr) < max(cr) and min(cf) < max(cf)
+
+    def swapped(n, v):
+        for e, xs in (("rise", cr), ("fall", cf)):
+            if n == f"{e}_capacitance_range min B":
+                return max(xs) / 1e-12
+            if n == f"{e}_capacitance_range max B":
+                return min(xs) / 1e-12
+        return v
+    bad = fails(mk_check(tmp_path, f, "typ", swapped, meas))
+    for e in ("rise", "fall"):
+        for end in ("min", "max"):
+            assert [t for t in bad if t.startswith(f"{e}_capacitance_range {end} B:")], \
+                f"{e}_capacitance_range {end} with min and max changed places: not caught ({order}): {bad}"
+    print(f"capacitance ranges, samples {order}: (min, max) passes; (max, min) fails: {bad[0]}")
+
+
+@pytest.mark.parametrize("order", ["as_made", "reversed"])
+def test_swap_judged_where_rise_and_fall_differ_most(tmp_path, order):
+    """The rise/fall swap check is decided at the point where the simulated rise and
+    fall differ most: made up equal everywhere but one point (first or last by
+    order), the check passes (it found that point) and a Liberty with that point's
+    rise and fall tables exchanged fails it."""
+    f = mk_figures()
+    for p, t in f["arcs"].items():
+        for k, v in t.items():
+            if k != (2, 1):
+                v["fall"] = dict(v["rise"])
+    meas = mk_measurement(f)
+    meas = meas if order == "as_made" else _reversed_points(meas)
+    lines = mk_check(tmp_path, f, "typ", meas=meas)
+    assert not fails(lines), fails(lines)
+    swap = [t for ok, t in lines if t.startswith("swap B->Y:")]
+    assert swap and "[2,1]" in swap[0], f"swap judged elsewhere than the one point where rise and fall differ: {swap}"
+    rise, fall = f["arcs"]["B"][(2, 1)]["rise"], f["arcs"]["B"][(2, 1)]["fall"]
+    other = {"cell_rise": fall["delay"], "cell_fall": rise["delay"],
+             "rise_transition": fall["transition"], "fall_transition": rise["transition"]}
+
+    def exchange(n, v):
+        for k, x in other.items():
+            if n == f"{k} B [2,1]":
+                return x / 1e-9
+        return v
+    bad = fails(mk_check(tmp_path, f, "typ", exchange, meas))
+    assert [t for t in bad if t.startswith("swap B->Y:")], f"rise and fall exchanged at [2,1]: swap not caught: {bad}"
+    print(f"swap ({order}): {swap[0]}")
+
+
+def worst_of_limit(lines):
+    """The largest |lib - sim| / limit over the bench's lines (the figure the sign-off
+    records for the independent bench)."""
+    got = [abs(float(m[1]) - float(m[2])) / float(m[3]) for m in
+           (re.search(r"lib ([-+0-9.eE]+) sim ([-+0-9.eE]+) \(limit ([-+0-9.eE]+)", x) for _, x in lines)
+           if m and float(m[3]) > 0]
+    if not got:
+        raise AssertionError("no line of the bench gives lib, sim and limit: no worst to record")
+    return max(got)
+
+
+@pytest.mark.parametrize("order", ["as_made", "reversed"])
+def test_worst_of_limit(tmp_path, order):
+    """The recorded worst is the greatest error over every entry: entries 0.3, 0.9 and
+    0.6 of their limits (in both orders) give 0.9; lines without a figure give an error."""
+    f = mk_figures()
+    moved = {"cell_rise B [1,1]": 0.3, "rise_transition A [2,0]": 0.9, "leakage_power 10": 0.6}
+
+    def edit(n, v):
+        if n in moved:
+            key = n.split()[0]
+            if key == "leakage_power":
+                sim, lim, unit, _ = _leak("10")(f, "typ")
+            else:
+                i, j = map(int, n.split("[")[1].rstrip("]").split(","))
+                pin = n.split()[1]
+                kind, edge = {"cell_rise": ("delay", "rise"), "rise_transition": ("transition", "rise")}[key]
+                sim = f["arcs"][pin][(i, j)][edge][kind]
+                lim, unit = indep.limit(kind, sim), 1e-9
+            return (sim + moved[n] * lim) / unit
+        return v
+    lines = mk_check(tmp_path, f, "typ", edit)
+    assert not fails(lines), fails(lines)
+    lines = lines if order == "as_made" else lines[::-1]
+    w = worst_of_limit(lines)
+    assert abs(w - 0.9) < 0.01, f"worst of limit {w:.3f}, want 0.9 (the greatest of 0.3, 0.9, 0.6; {order})"
+    with pytest.raises(AssertionError, match="no line"):
+        worst_of_limit([(True, "area: lib 10 um2")])
+    print(f"worst of limit ({order}): {w:.3f}")
+
+
+# --- broken input: the bench refuses it with a clear message -------------------------
+def test_liberty_broken(tmp_path):
+    """A Liberty that is missing, empty, cut short, has a table of the wrong size or
+    lacks cell_leakage_power is refused (BenchError, exit 2 on the command line); one
+    without a section the bench compares (leakage_power groups, an arc's internal_power
+    or timing group) fails that check, never passes."""
+    good = mk_liberty(mk_figures())
+    cut = "\n".join(good.splitlines()[:len(good.splitlines()) // 2]) + "\n"       # at a line's end
+    torn = good[:len(good) // 2]                                                   # within a line
+    short = re.sub(r'values \("([^"]*)", ', r'values ("\1", ', good, count=1)
+    short = re.sub(r'(values \("[^"]*", "[^"]*", "[^"]*"), "[^"]*"\);', r"\1);", short, count=1)
+    nolk = re.sub(r"    cell_leakage_power : [^;]*;\n", "", good)
+    for what, text, msg in (("missing", None, "cannot read Liberty"), ("empty", "", "not a Liberty file"),
+                            ("cut short", cut, "unclosed group"), ("torn within a line", torn, "expected"),
+                            ("a table short of a row", short,
+                                                                   "values do not match index sizes"),
+                            ("without cell_leakage_power", nolk, "has no cell_leakage_power")):
+        path = tmp_path / f"{what.replace(' ', '_')}.lib"
+        if text is not None:
+            path.write_text(text)
+        with pytest.raises(indep.BenchError, match=msg):
+            indep.lib_view(path, MK)
+        print(f"Liberty {what}: refused")
+    meas = mk_measurement(mk_figures())
+    for what, cut_re, want in (
+            ("without leakage_power groups", r"    leakage_power \(\) \{.*?\n    \}\n", r"^leakage_power: no per-state"),
+            ("without B->Y internal_power", r'      internal_power \(\) \{\n        related_pin : "B";.*?\n      \}\n',
+             r"^internal_power B->Y when 'A': 0 group"),
+            ("without the B->Y timing group", r'      timing \(\) \{\n        related_pin : "B";.*?\n      \}\n',
+             r"^arcs B->Y: 0 timing group")):
+        path = tmp_path / "cut.lib"
+        text, n = re.subn(cut_re, "", good, flags=re.S)
+        assert n >= 1, what
+        path.write_text(text)
+        bad = fails(indep.compare(indep.lib_view(path, MK), meas))
+        assert [t for t in bad if re.search(want, t)], f"Liberty {what}: not caught: {bad}"
+        print(f"Liberty {what}: FAIL {next(t for t in bad if re.search(want, t))}")
+
+
+def test_measurement_broken(tmp_path):
+    """A saved measurement that is missing, garbled, cut short, without its arcs, or of
+    another corner is refused with a clear message (never compared)."""
+    net = tmp_path / "mk.spice"
+    net.write_text(f".subckt {MK} A B Y VDD VSS\n.ends\n")
+    meas = mk_measurement(mk_figures())
+    meas["netlist_sha"] = indep.hashlib.sha256(net.read_bytes()).hexdigest()[:16]
+    good = json.dumps(meas)
+    nospec = dict(meas)
+    nospec.pop("arcs")
+    cases = [("missing", None, "cannot read measurement"), ("garbled", "{arcs: [", "is not JSON"),
+             ("cut short", good[:len(good) // 2], "is not JSON"),
+             ("without arcs", json.dumps(nospec), "has no arcs"),
+             ("of another corner", good, "not of this corner")]
+    for what, text, msg in cases:
+        path = tmp_path / f"{what.replace(' ', '_')}.json"
+        if text is not None:
+            path.write_text(text)
+        corner = "slow" if what == "of another corner" else "typ"
+        with pytest.raises(indep.BenchError, match=msg):
+            indep.saved(path, net, MK, corner, MK_GRID, meas["spec"])
+        print(f"measurement {what}: refused")
+    path = tmp_path / "good.json"
+    path.write_text(good)
+    assert indep.saved(path, net, MK, "typ", MK_GRID, meas["spec"])["arcs"]
+
+
+def _ctx(tmp_path):
+    d = {f"{k}_threshold_pct_{e}": v for k, v in (("input", 0.5), ("output", 0.5)) for e in ("rise", "fall")}
+    d.update({f"slew_{k}_threshold_pct_{e}": v for k, v in (("lower", 0.2), ("upper", 0.8)) for e in ("rise", "fall")})
+    d["slew_derate"] = 1.0
+    return {"cell": MK, "corner": "typ", "rundir": tmp_path, "defs": d, "ewin": MK_GRID["energy_window"],
+            "models": "models.lib", "section": "mos_tt", "vdd": MK_VDD, "temp": 27.0, "netlist": tmp_path / "mk.spice",
+            "ports": ["A", "B", "Y", "VDD", "VSS"], "inputs": ["A", "B"], "outputs": ["Y"],
+            "slews": MK_GRID["slews"], "cons_load": MK_GRID["loads"][0], "jobs": 1,
+            "template": (BENCH / "indep_tran.sp").read_text(), "leak_template": (BENCH / "indep_leak.sp").read_text()}
+
+
+def test_ngspice_missing_from_path(tmp_path, monkeypatch):
+    """ngspice not on PATH: the bench stops with a clear message (BenchError: exit 2),
+    not a traceback."""
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    deck = tmp_path / "x.sp"
+    deck.write_text("* nothing\n.end\n")
+    with pytest.raises(indep.BenchError, match="ngspice not found on PATH"):
+        indep.run_ngspice(deck, tmp_path)
+    with pytest.raises(indep.BenchError, match="ngspice not found on PATH"):
+        indep.sim_dc(_ctx(tmp_path))
+    print("ngspice missing from PATH: refused")
+
+
+def test_dc_run_unparsed_line(tmp_path, monkeypatch):
+    """The DC run's log read back: a state line cut short (or missing) is not read as a
+    state, and fewer states than input vectors stop the bench."""
+    vdd = MK_VDD
+    lines = [f"STATE {a} {b} {vdd * (a & b)} -1e-10" for a in (0, 1) for b in (0, 1)]
+    monkeypatch.setattr(indep, "run_ngspice", lambda deck, rundir: "\n".join(lines) + "\n")
+    got = indep.sim_dc(_ctx(tmp_path))
+    assert [st["out"]["Y"] for st in got] == [0, 0, 0, 1]
+    lines[2] = "STATE 1 0 0.0"
+    with pytest.raises(indep.BenchError, match="DC run gave 3 states, want 4"):
+        indep.sim_dc(_ctx(tmp_path))
+    print("DC log with a state line cut short: refused")
+
+
+def test_run_ends_by_its_count(tmp_path, monkeypatch):
+    """An output that never settles: the window is doubled RETRIES times (RETRIES + 1
+    runs, counted), then the bench stops with a clear message, never a measurement."""
+    runs = []
+
+    def fake_ngspice(deck, rundir):
+        runs.append(deck.name)
+        (rundir / deck.name.replace(".sp", ".dat")).write_text("")
+        return ""
+    half = MK_VDD / 2
+    monkeypatch.setattr(indep, "run_ngspice", fake_ngspice)
+    monkeypatch.setattr(indep, "read_wrdata", lambda path: {"time": [0.0, 1e-6], "v(y0)": [half, half]})
+    ctx = _ctx(tmp_path)
+    arc = {"in": "A", "out": "Y", "side": {"B": 1}}
+    with pytest.raises(indep.BenchError, match=f"not settled after {indep.RETRIES} window doublings"):
+        indep.sim_group(ctx, arc, [(0, 0, MK_GRID["slews"][0], MK_GRID["loads"][0])], "arc0")
+    assert len(runs) == indep.RETRIES + 1, runs
+    print(f"never settled: {len(runs)} runs, then stopped")

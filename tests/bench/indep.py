@@ -711,8 +711,11 @@ def prepare_rundir(rundir, kit_dir):
 
 
 def run_ngspice(deck, rundir):
-    p = subprocess.run(["ngspice", "-b", deck.name], cwd=rundir,
-                       capture_output=True, text=True)
+    try:
+        p = subprocess.run(["ngspice", "-b", deck.name], cwd=rundir,
+                           capture_output=True, text=True)
+    except FileNotFoundError:
+        raise BenchError(f"ngspice not found on PATH (needed for {deck.name})")
     log = p.stdout + p.stderr
     deck.with_suffix(".out").write_text(log)
     if p.returncode != 0 or re.search(r"^\s*Error|fatal|singular matrix|timestep too small",

@@ -683,3 +683,282 @@ def test_report_unknown_cell(rundir):
     p = run_report("no_such_cell", rundir)
     assert refused(p, "unknown cell 'no_such_cell'"), p.stderr
     assert not (rundir / "r.md").exists()
+
+
+# --- the report's own checks on made-up and edited figures (seconds, no bench) ----------
+# The committed report of a cell of each kind: single-rail (delay per area, energy, a
+# kit Liberty column) and TEL gate (t_eval loss, output rail gaps).
+SINGLE = next(c for c in CELLS if cellspec.tel(c) is None)
+TELGATE = next(c for c in CELLS if (cellspec.tel(c) or {}).get("outputs") and not cellspec.tel(c).get("clocks")
+               and not cellspec.state(c))
+
+
+def edited(vals, key, col, value):
+    bad = {k: dict(v) for k, v in vals.items()}
+    bad[key][col] = value
+    return bad
+
+
+def _row_of(vals, prefix, corner, big=None):
+    """The first row of this prefix at a corner that has figures (big: the first whose
+    ours is above or below big ps: where the relative bound or the absolute floor governs)."""
+    for k, row in vals.items():
+        if k[0].startswith(prefix) and k[1] == corner and any(v is not None for v in row.values()):
+            if big is None or (row["ours"] > big[1] if big[0] == "above" else row["ours"] < big[1]):
+                return k
+    raise AssertionError(f"no row '{prefix}' at {corner} {big or ''}")
+
+
+# (label, cell, row prefix, corner, column, how the row is picked, kind of tolerance)
+STALE_KINDS = [("slew below 50 ps: 0.5 ps floor", TELGATE, "output slew, ", "typ", "ours", ("below", 50.0), "floor"),
+               ("delay above 50 ps: 1 %", TELGATE, "delay, ", "slow", "ours", ("above", 50.0), "relative"),
+               ("a kit column's slew", TELGATE, "output slew, ", "typ", None, None, "any"),
+               ("supply energy: 1 %", SINGLE, "supply energy, ", "typ", "ours", None, "relative"),
+               ("leakage mean: 1 %", TELGATE, "leakage, mean", "slow", "ours", None, "relative"),
+               ("arc delay ratio: 1 %", TELGATE, report.ARC_RATIO, "typ", None, None, "relative"),
+               ("area: exact", SINGLE, "area", "-", "ours", None, "exact"),
+               ("kit Liberty: exact", SINGLE, "delay, ", "slow", "kit Liberty", None, "exact")]
+STALE_CASES = [(k, side, f) for k in STALE_KINDS for side in (+1, -1) for f in (1.03, 0.97)]
+
+
+@pytest.mark.parametrize("kind,side,factor", STALE_CASES,
+                         ids=[f"{k[0].split(':')[0].replace(' ', '_')}-{'plus' if s > 0 else 'minus'}-"
+                              f"{'past' if f > 1 else 'inside'}" for k, s, f in STALE_CASES])
+def test_stale_at_its_tolerance(kind, side, factor):
+    """The currency check (the report against a fresh run of its bench, stale()): one
+    figure moved by 1.03 x its tolerance either way is the one miss among every row;
+    0.97 x is none. A figure that is read, not simulated (area, the kit Liberty column),
+    must equal the fresh one as printed: any change of its last digit is a miss."""
+    label, cell, prefix, corner, col, pick, how = kind
+    fresh = committed(cell)
+    key = _row_of(fresh, prefix, corner, pick)
+    row = fresh[key]
+    col = col or next(c for c in row if c.startswith("ours / ") or c not in ("ours", "kit Liberty")
+                      and row[c] is not None)
+    b = row[col]
+    tol = tolerance(key[0], col, b)
+    if how == "exact":
+        assert tol == 0.0
+        digits = 4 if key[0] == "area" else 2
+        new = round(b + side * 10 ** -digits, digits) if factor > 1 else b
+    else:
+        rel = 0.01 * abs(b)
+        assert how == "any" or (tol == rel) == (how == "relative"), f"{label}: the {how} bound does not govern"
+        new = b + side * factor * tol
+    miss = stale(edited(fresh, key, col, new), fresh)
+    what = f"{cell} {key} {col}: {b} -> {new}"
+    if factor < 1:
+        assert not miss, f"{what}: inside its tolerance, yet {miss}"
+    else:
+        assert len(miss) == 1 and str(key) in miss[0] and col in miss[0], \
+            f"{what}: past its tolerance: want the one miss of that row, got {miss}"
+    print(f"{label}: {what}: {'passes' if factor < 1 else 'caught: ' + miss[0]}")
+
+
+# (label, cell, what to move: a ratio column, or a derived row and its column, and its tolerance)
+def _ratio_tol(r):
+    return 0.0015 + 0.001 * abs(r)
+
+
+CONSISTENCY_KINDS = [("ours / kit ratio of a delay row", TELGATE, "ratio"),
+                     ("arc delay ratio", TELGATE, report.ARC_RATIO),
+                     ("t_eval loss", TELGATE, report.TEVAL_LOSS),
+                     ("delay per area", SINGLE, report.DPA)]
+CONSISTENCY_CASES = [(k, side, f) for k in CONSISTENCY_KINDS for side in (+1, -1) for f in (1.03, 0.97)]
+
+
+@pytest.mark.parametrize("kind,side,factor", CONSISTENCY_CASES,
+                         ids=[f"{k[0].replace(' ', '_').replace('/', '')}-{'plus' if s > 0 else 'minus'}-"
+                              f"{'past' if f > 1 else 'inside'}" for k, s, f in CONSISTENCY_CASES])
+def test_rows_agree_at_their_tolerance(kind, side, factor):
+    """The rows check (consistency()): a ratio or a derived figure (arc delay ratio,
+    t_eval loss, delay per area) moved by 1.03 x its tolerance either way is the one
+    miss; 0.97 x is none."""
+    label, cell, what = kind
+    vals = committed(cell)
+    assert not consistency(vals)
+    if what == "ratio":
+        key = _row_of(vals, "delay, ", "slow")
+        col = next(c for c in vals[key] if c.startswith("ours / ") and vals[key][c] is not None)
+        # the committed ratio is rounded to 3 digits: move from the rows' own ratio
+        o, kv = vals[key]["ours"], vals[key][col.replace("ours / ", "").replace("kit", "kit extracted")
+                                              if col == "ours / kit" else col[len("ours / "):]]
+        base, tol = o / kv, _ratio_tol(o / kv)
+    else:
+        key = (what, "typ")
+        col = "ours / kit" if what == report.DPA else "ours" if what == report.TEVAL_LOSS else \
+            next(c for c in vals[key] if c.startswith("ours / ") and vals[key][c] is not None)
+        if what == report.TEVAL_LOSS:
+            gaps = [row["ours"] for (n, c), row in vals.items() if c == "typ" and n.startswith("output rail gap")]
+            base, tol = max(abs(report.TEL_GAP * 1e12 - g) for g in gaps), 0.011
+        elif what == report.ARC_RATIO:
+            k = col[len("ours / "):]
+            kc = "kit extracted" if k == "kit" else k
+            base = max(row["ours"] / row[kc] for (n, c), row in vals.items()
+                       if c == "typ" and n.startswith("delay, ") and row.get(kc))
+            tol = _ratio_tol(base)
+        else:
+            delays = [row for (n, c), row in vals.items() if c == "typ" and n.startswith("delay, ")]
+            a = vals[("area", "-")]
+            base = (sum(r["ours"] for r in delays) / a["ours"]) / (sum(r["kit extracted"] for r in delays)
+                                                                   / a["kit extracted"])
+            tol = 0.002
+    new = base + side * factor * tol
+    miss = consistency(edited(vals, key, col, new))
+    txt = f"{cell} {key} {col}: {base:.5f} -> {new:.5f} (tolerance {tol:.4g})"
+    if factor < 1:
+        assert not miss, f"{txt}: inside, yet {miss}"
+    else:
+        assert len(miss) == 1, f"{txt}: past its tolerance, want one miss, got {miss}"
+    print(f"{label}: {txt}: {'passes' if factor < 1 else 'caught: ' + miss[0]}")
+
+
+LIBERTY_KINDS = [("delay, 2 ps floor", TELGATE, "delay, ", "typ", ("below", 100.0), 0.02, 2.0, "floor"),
+                 ("delay, 2 %", TELGATE, "delay, ", "slow", ("above", 100.0), 0.02, 2.0, "relative"),
+                 ("output slew, 5 %", TELGATE, "output slew, ", "slow", ("above", 40.0), 0.05, 2.0, "relative"),
+                 ("supply energy, 10 %", SINGLE, "supply energy, ", "slow", None, 0.10, 0.0, "relative"),
+                 ("leakage mean, 10 %", TELGATE, "leakage, mean", "typ", None, 0.10, 0.0, "relative")]
+LIBERTY_CASES = [(k, side, f) for k in LIBERTY_KINDS for side in (+1, -1) for f in (1.03, 0.97)]
+
+
+@pytest.mark.parametrize("kind,side,factor", LIBERTY_CASES,
+                         ids=[f"{k[0].split(',')[0].replace(' ', '_')}_{k[7]}-{'plus' if s > 0 else 'minus'}-"
+                              f"{'past' if f > 1 else 'inside'}" for k, s, f in LIBERTY_CASES])
+def test_liberty_check_at_its_tolerance(kind, side, factor):
+    """Ours against our Liberty (against_liberty()): one figure of ours set to the value
+    the check derives from the Liberty +- 1.03 x its tolerance is the one miss of every
+    row; +- 0.97 x is none. The Liberty's value is read back from the check's own
+    message at 10 x its tolerance past (so the test does not recompute it)."""
+    label, cell, prefix, corner, pick, rel, absol, how = kind
+    vals = committed(cell)
+    assert not against_liberty(cell, vals)
+    key = _row_of(vals, prefix, corner, pick)
+    far = against_liberty(cell, edited(vals, key, "ours", vals[key]["ours"] * 10))
+    assert len(far) == 1, far
+    want = float(re.search(r"Liberty ([-+0-9.eE]+)$", far[0]).group(1))
+    tol = max(rel * abs(want), absol)
+    assert (rel * abs(want) >= absol) == (how == "relative"), f"{label}: the {how} term does not govern at {want}"
+    # the message rounds the Liberty's value to 4 digits: keep 1 % of the tolerance clear of that
+    assert abs(want) * 1e-4 < 0.01 * tol
+    new = want + side * factor * tol
+    miss = against_liberty(cell, edited(vals, key, "ours", new))
+    txt = f"{cell} {key}: Liberty {want}, ours set to {new:.4f} (tolerance {tol:.3g})"
+    if factor < 1:
+        assert not miss, f"{txt}: inside, yet {miss}"
+    else:
+        assert len(miss) == 1 and (key[0] in miss[0] or key[0].startswith("leakage, mean") and "leakage mean" in miss[0]), \
+            f"{txt}: past its tolerance, want the one miss of that row, got {miss}"
+    print(f"{label}: {txt}: {'passes' if factor < 1 else 'caught: ' + miss[0]}")
+
+
+# --- the worst values the report gives, on unequal made-up inputs in both orders -------
+def _tel(gaps):
+    return {"tel": [{"datum": f"d{n}", "gap_ps": {"Y/YN": g}, "energy_fJ": 50.0 + n} for n, g in enumerate(gaps)]}
+
+
+def _arcs(pairs):
+    return {"arcs": [{"delay_rise_ps": r, "delay_fall_ps": f} for r, f in pairs]}
+
+
+@pytest.mark.parametrize("order", ["as_made", "reversed"])
+def test_worst_figures(order):
+    """t_eval loss is the largest |200 ps - gap| over the data (gaps on both sides of
+    200 ps), the arc delay ratio the largest ours / kit over arcs and edges (an edge the
+    kit netlist lacks left out), the rail delay match the largest |first - second|; each
+    on unequal inputs, given in both orders: taking the least, or the first or last,
+    gives another value."""
+    rev = (lambda x: x[::-1]) if order == "reversed" else (lambda x: list(x))
+    gaps = rev([199.0, 188.0, 207.0, 203.0])              # losses 1, 12, 7, 3
+    assert report.teval_loss(_tel(gaps)) == pytest.approx(12.0), \
+        f"t_eval loss {report.teval_loss(_tel(gaps))} of gaps {gaps}: want the largest loss, 12 ps"
+    ours = rev([(60.0, 130.0), (70.0, 90.0), (50.0, 100.0)])
+    kit_ = rev([(80.0, 100.0), (70.0, None), (40.0, 125.0)])   # ratios 0.75 1.3 | 1.0 - | 1.25 0.8
+    got = report.arc_ratio(_arcs(ours), _arcs(kit_))
+    assert got == pytest.approx(1.3), f"arc delay ratio {got}: want the largest of ours / kit over arcs and edges, 1.3"
+    m = {"rail_match": [{"first": 0, "second": 1}, {"first": 2, "second": 3}]}
+    r = _arcs(rev([(60.0, 0), (64.5, 0), (70.0, 0), (68.0, 0)]) if order == "as_made" else
+              [(70.0, 0), (68.0, 0), (60.0, 0), (64.5, 0)])
+    assert report.rail_match(m, r) == pytest.approx(4.5), f"rail delay match {report.rail_match(m, r)}: want 4.5"
+    print(f"{order}: t_eval loss {report.teval_loss(_tel(gaps))}, arc ratio {got}, rail match {report.rail_match(m, r)}")
+
+
+@pytest.mark.parametrize("row", [report.ARC_RATIO, report.TEVAL_LOSS])
+def test_rows_check_wants_the_worst(row):
+    """The rows check recomputes the worst: a report whose arc delay ratio (t_eval loss)
+    holds the best arc's (datum's) figure instead fails."""
+    vals = committed(TELGATE)
+    if row == report.ARC_RATIO:
+        col = next(c for c in vals[(row, "typ")] if c.startswith("ours / ") and vals[(row, "typ")][c])
+        k = col[len("ours / "):]
+        kc = "kit extracted" if k == "kit" else k
+        rs = [r["ours"] / r[kc] for (n, c), r in vals.items() if c == "typ" and n.startswith("delay, ") and r.get(kc)]
+    else:
+        col = "ours"
+        rs = [abs(report.TEL_GAP * 1e12 - r["ours"]) for (n, c), r in vals.items()
+              if c == "typ" and n.startswith("output rail gap")]
+    assert max(rs) - min(rs) > 0.05, f"{row}: the figures differ too little to tell the best from the worst"
+    miss = consistency(edited(vals, (row, "typ"), col, round(min(rs), 3)))
+    assert miss, f"{row} holding the best ({min(rs):.3f}) instead of the worst ({max(rs):.3f}): not caught"
+    print(f"{row}: best for worst caught: {miss[0]}")
+
+
+# --- broken input: the report's readers and its bench refuse it clearly ------------------
+def test_report_broken(rundir):
+    """A report without its table, cut within a row, with a number garbled or a cell
+    left out of a row is refused by its reader (report.parse: ReportError, a clear
+    message); a report cut after some whole rows, or empty of rows, fails the rows check."""
+    text = md(TELGATE)
+    lines = text.splitlines()
+    first = next(i for i, x in enumerate(lines) if x.startswith("| area"))
+    cases = [("without its table", "\n".join(x for x in lines if not x.startswith("|")), "no table"),
+             ("cut within a row", text[:text.index(lines[first + 3]) + 30], "cells"),
+             ("a number garbled", text.replace(lines[first + 2], lines[first + 2].replace(".", ",", 1)), "not a number"),
+             ("a cell left out", text.replace(lines[first + 2], lines[first + 2].replace(" |", "", 1)), "cells")]
+    for what, t, msg in cases:
+        with pytest.raises(report.ReportError, match=msg):
+            report.parse(t)
+        print(f"report {what}: refused")
+    last_typ = max(i for i, x in enumerate(lines) if x.startswith("| ") and "| typ |" in x)
+    cut = "\n".join(lines[:last_typ + 1]) + "\n"
+    miss = consistency(report.parse(cut))
+    assert miss, "a report cut after its typ rows passes the rows check"
+    print(f"report cut after its typ rows: {miss[0]}")
+    assert consistency({}), "a report of no rows passes the rows check"
+
+
+def _bench_run(cell, rundir, monkeypatch, ngspice=None):
+    """report.run at typ for our netlist alone, the decks replaced by a stub: its
+    reading of ngspice (missing from PATH, or a stand-in script printing `ngspice`)."""
+    c = report.Cell(cell)
+    arcs, _ = report.arcs_of(c)
+    monkeypatch.setattr(report, "deck", lambda *a, **k: "* stub\n.end\n")
+    path = rundir / "bin"
+    path.mkdir()
+    if ngspice is not None:
+        (path / "ngspice").write_text("#!/bin/sh\n" + ngspice)
+        (path / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", str(path))
+    return lambda: report.run(rundir / "kit", "typ", c, arcs, [("ours",)], rundir / "run", only=("arcs",))
+
+
+def test_report_bench_ngspice_missing(rundir, monkeypatch):
+    run = _bench_run(SINGLE, rundir, monkeypatch)
+    with pytest.raises(SystemExit, match="ngspice not found on PATH"):
+        run()
+    print("report bench without ngspice on PATH: refused")
+
+
+@pytest.mark.parametrize("how", ["timestep", "no_figures", "garbled"])
+def test_report_bench_run_broken(rundir, monkeypatch, how):
+    """A run that stops short (timestep too small, its steps ended), one that prints
+    none of our figures, or one whose figure lines are garbled stop the bench with a
+    clear message, never a report."""
+    out = {"timestep": "echo 'Timestep too small; time = 1e-12'; echo 'tran simulation(s) aborted'",
+           "no_figures": "echo 'Circuit: stub'",
+           "garbled": "echo 'd0_a0_0 = garbled'; echo 'd1_a0_0 = 1,2e-11'"}[how]
+    msg = {"timestep": "ngspice stopped", "no_figures": "gave no delay or slew",
+           "garbled": "gave no delay or slew"}[how]
+    run = _bench_run(SINGLE, rundir, monkeypatch, out + "\nexit 0\n")
+    with pytest.raises(SystemExit, match=msg):
+        run()
+    print(f"report bench run {how}: refused")

@@ -130,7 +130,10 @@ def report_figure(cell, name, reports):
     text = md.read_text()
     if "the SCHEMATIC" in text:
         fail(cell, f"{report.show(md)} is a report of the schematic, not the layout: run `make reports`")
-    vals = report.parse(text)
+    try:
+        vals = report.parse(text)
+    except report.ReportError as e:
+        fail(cell, f"{report.show(md)} does not read back: {e}: run `make reports`")
     kits = list(cellspec.kit_netlists(cell))
     if name == "delay_per_area_vs_kit":
         got, row = report.parse_dpa(text).get("typ"), report.DPA

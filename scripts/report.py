@@ -622,7 +622,10 @@ def run(k, corner, c, arcs, dut, rundir, only=None):
         (d / ".spiceinit").write_text(f"set num_threads=1\nosdi '{k}/libs.tech/ngspice/osdi/psp103.osdi'\n")
         (d / "bench.sp").write_text(deck(k, corner, c, arcs, dut, part))
         t = time.monotonic()
-        p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=d, capture_output=True, text=True)
+        try:
+            p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=d, capture_output=True, text=True)
+        except FileNotFoundError:
+            die(f"ngspice not found on PATH (the bench at {corner}, {part})")
         secs[part] = time.monotonic() - t
         text = p.stdout + p.stderr
         log[part] = d / "ngspice.out"
@@ -1122,20 +1125,36 @@ def delay_per_area(o, a, kv, ka):
     return ((o["delay_rise_ps"] + o["delay_fall_ps"]) / 2 / a) / ((kv["delay_rise_ps"] + kv["delay_fall_ps"]) / 2 / ka)
 
 
+class ReportError(ValueError):
+    """A report whose table does not read back: no table, a row of another width, a
+    figure that is not a number."""
+
+
 def parse(md):
-    """The report's table back: {(figure without unit, corner): {column: value or None}}."""
+    """The report's table back: {(figure without unit, corner): {column: value or None}}.
+    A report without the table, a row cut short or of other cells than the header's,
+    or a figure that is not a number is a ReportError (never a row left out)."""
     vals, head = {}, None
-    for line in md.splitlines():
+    for n, line in enumerate(md.splitlines(), 1):
         if not line.startswith("|"):
             continue
         c = [x.strip() for x in line.strip().strip("|").split("|")]
         if c[:3] == ["figure", "corner", "ours"]:
             head = c
             continue
-        if head is None or len(c) != len(head) or c[0].startswith("---"):
+        if head is None:
+            continue
+        if len(c) != len(head) or not line.rstrip().endswith("|"):
+            raise ReportError(f"line {n}: {len(c)} cells, the header has {len(head)}: '{line[:80]}'")
+        if set("".join(c)) <= set("-: "):
             continue
         name = re.sub(r" \((ps|fJ|pW|um2)\)$", "", c[0])
-        vals[(name, c[1])] = {h: (None if x in ("", "-") else float(x)) for h, x in zip(head[2:], c[2:])}
+        try:
+            vals[(name, c[1])] = {h: (None if x in ("", "-") else float(x)) for h, x in zip(head[2:], c[2:])}
+        except ValueError:
+            raise ReportError(f"line {n}: a figure is not a number: '{line[:80]}'")
+    if head is None:
+        raise ReportError("no table (no '| figure | corner | ours |' header)")
     return vals
 
 

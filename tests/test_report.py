@@ -106,6 +106,9 @@ def consistency(vals):
     """Derived entries against the rows they come from: each ours / X ratio, the arc
     delay ratio (largest over arcs and edges), delay per area, t_eval loss."""
     miss = []
+    # a report of no rows, or cut before the arc delay ratio rows, has nothing to agree: a miss
+    miss += [f"{report.ARC_RATIO} {corner}: no such row" for corner in report.CORNERS
+             if (report.ARC_RATIO, corner) not in vals]
     kits = [c[len("ours / "):] for row in vals.values() for c in row if c.startswith("ours / ")]
     kits = list(dict.fromkeys(kits))
     col = {k: ("kit extracted" if k == "kit" else k) for k in kits}

@@ -1619,6 +1619,20 @@ def test_madeup_cell_passes(tmp_path, corner, check):
 # Table entries of the second arc (B->Y) at [0,0] and [3,3], both on every corner's
 # sample: the absolute floor governs at one, the relative bound at the other (power:
 # relative at the 1 fF load, the power floor at the largest).
+# The bench's tolerances as its header states them (|lib - sim| <= max(rel x |sim|,
+# floor)): the cases below move entries by these, not by the module's constants, so
+# a tolerance loosened in the code is caught, not followed.
+STATED_TOL = {"delay": (0.002, 0.5e-12), "transition": (0.005, 1e-12), "power": (0.005, 0.0),
+              "capacitance": (0.01, 0.0), "leakage": (0.005, 0.0)}
+STATED_CONS_TOL = (0.05, 2e-12)
+STATED_POWER_FLOOR = 5e-4          # x C_load x VDD^2
+
+
+def stated_limit(kind, sim, floor=0.0):
+    rel, ab = STATED_TOL[kind]
+    return max(rel * abs(sim), ab, floor)
+
+
 def _governs(sim, rel, floor):
     return "relative" if rel * abs(sim) >= floor else "floor"
 
@@ -1628,10 +1642,10 @@ def _tab(kind, key, edge, i, j):
 
     def get(f, corner):
         sim = f["arcs"]["B"][(i, j)][edge][key]
-        floor = indep.power_floor(MK_GRID["loads"][j], indep.CORNERS[corner]["vdd"]) if key == "energy" \
-            else indep.TOL[tol][1]
-        return sim, indep.limit(tol, sim, floor if key == "energy" else 0.0), \
-            {"delay": 1e-9, "transition": 1e-9, "energy": 1e-12}[key], _governs(sim, indep.TOL[tol][0], floor)
+        c, vdd = MK_GRID["loads"][j], indep.CORNERS[corner]["vdd"]
+        floor = STATED_POWER_FLOOR * c * vdd * vdd if key == "energy" else STATED_TOL[tol][1]
+        return sim, stated_limit(tol, sim, floor if key == "energy" else 0.0), \
+            {"delay": 1e-9, "transition": 1e-9, "energy": 1e-12}[key], _governs(sim, STATED_TOL[tol][0], floor)
     return get
 
 
@@ -1642,7 +1656,7 @@ def _cap(name, pin):
         sim = {"capacitance": 0.5 * (mr + mf), "rise_capacitance": mr, "fall_capacitance": mf,
                "rise_capacitance_range min": min(cr), "rise_capacitance_range max": max(cr),
                "fall_capacitance_range min": min(cf), "fall_capacitance_range max": max(cf)}[name]
-        return sim, indep.limit("capacitance", sim), 1e-12, "relative"
+        return sim, stated_limit("capacitance", sim), 1e-12, "relative"
     return get
 
 
@@ -1650,14 +1664,15 @@ def _leak(state):
     def get(f, corner):
         v = f["leak"]
         sim = sum(v.values()) / len(v) if state is None else v[state]
-        return sim, indep.limit("leakage", sim), 1e-12, "relative"
+        return sim, stated_limit("leakage", sim), 1e-12, "relative"
     return get
 
 
 def _cons(edge, ia, ic):
     def get(f, corner):
         sim = f["check"][(edge, ia, ic)]
-        return sim, indep.cons_limit(sim), 1e-9, _governs(sim, indep.CONS_TOL[0], indep.CONS_TOL[1])
+        rel, ab = STATED_CONS_TOL
+        return sim, max(rel * abs(sim), ab), 1e-9, _governs(sim, rel, ab)
     return get
 
 

@@ -716,6 +716,7 @@ def _row_of(vals, prefix, corner, big=None):
 STALE_KINDS = [("slew below 50 ps: 0.5 ps floor", TELGATE, "output slew, ", "typ", "ours", ("below", 50.0), "floor"),
                ("delay above 50 ps: 1 %", TELGATE, "delay, ", "slow", "ours", ("above", 50.0), "relative"),
                ("a kit column's slew", TELGATE, "output slew, ", "typ", None, None, "any"),
+               ("ratio column of a delay row: 1 %", TELGATE, "delay, ", "typ", "ratio", None, "relative"),
                ("supply energy: 1 %", SINGLE, "supply energy, ", "typ", "ours", None, "relative"),
                ("leakage mean: 1 %", TELGATE, "leakage, mean", "slow", "ours", None, "relative"),
                ("arc delay ratio: 1 %", TELGATE, report.ARC_RATIO, "typ", None, None, "relative"),
@@ -736,12 +737,16 @@ def test_stale_at_its_tolerance(kind, side, factor):
     fresh = committed(cell)
     key = _row_of(fresh, prefix, corner, pick)
     row = fresh[key]
+    if col == "ratio":
+        col = next(c for c in row if c.startswith("ours / ") and row[c] is not None)
     col = col or next(c for c in row if c.startswith("ours / ") or c not in ("ours", "kit Liberty")
                       and row[c] is not None)
     b = row[col]
-    tol = tolerance(key[0], col, b)
+    # the currency check's tolerance as stated (tolerance()'s docstring), not read from it:
+    # 1 % of a simulated figure, at least 0.5 ps for a time; a figure read, not simulated: exact
+    tol = 0.0 if how == "exact" else max(0.01 * abs(b), 0.5 if unit_ps(key[0]) and not col.startswith("ours / ")
+                                         else 0.0)
     if how == "exact":
-        assert tol == 0.0
         digits = 4 if key[0] == "area" else 2
         new = round(b + side * 10 ** -digits, digits) if factor > 1 else b
     else:

@@ -69,11 +69,13 @@ def fresh(pex_of, kit_views):
 
 
 def tolerance(name, column, value):
-    """Simulated figures: 1 % (0.5 ps for times); area, the kit Liberty column and
-    the timing checks of our Liberty (read, not simulated): exact as printed."""
+    """Simulated figures: 1 % (0.5 ps for times; a ratio column is no time); area, the
+    kit Liberty column and the timing checks of our Liberty (read, not simulated):
+    exact as printed."""
     if name == "area" or column == "kit Liberty" or OUR_LIBERTY in name:
         return 0.0
-    return max(0.01 * abs(value), 0.5 if name not in RATIO_ROWS and unit_ps(name) else 0.0)
+    ps = name not in RATIO_ROWS and unit_ps(name) and not column.startswith("ours / ")
+    return max(0.01 * abs(value), 0.5 if ps else 0.0)
 
 
 OUR_LIBERTY = "(our Liberty, first point)"

@@ -1949,3 +1949,17 @@ def test_run_ends_by_its_count(tmp_path, monkeypatch):
         indep.sim_group(ctx, arc, [(0, 0, MK_GRID["slews"][0], MK_GRID["loads"][0])], "arc0")
     assert len(runs) == indep.RETRIES + 1, runs
     print(f"never settled: {len(runs)} runs, then stopped")
+
+
+def test_grid_limits_least_and_greatest(tmp_path):
+    """max_capacitance and default_max_capacitance are the grid's greatest load,
+    min_capacitance its least, max_transition and default_max_transition its greatest
+    slew: each given the other end of the grid fails its own line alone."""
+    f = mk_figures()
+    ends = {"max_capacitance Y": MK_GRID["loads"][0] / 1e-12, "default_max_capacitance": MK_GRID["loads"][0] / 1e-12,
+            "min_capacitance Y": MK_GRID["loads"][-1] / 1e-12, "max_transition B": MK_GRID["slews"][0] / 1e-9,
+            "default_max_transition": MK_GRID["slews"][0] / 1e-9}
+    for name, v in ends.items():
+        bad = fails(mk_check(tmp_path, f, "typ", lambda n, x: v if n == name else x))
+        assert len(bad) == 1 and bad[0].startswith(f"{name}:"), f"{name} at the other end of the grid: {bad}"
+        print(f"{name} at the other end of the grid: FAIL {bad[0]}")

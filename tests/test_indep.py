@@ -1518,7 +1518,8 @@ def mk_liberty(f, corner="typ", edit=None):
               f"{ed(f'fall_capacitance_range max {p}', max(cf) / 1e-12)!r});",
               f"      max_transition : {ed(f'max_transition {p}', MK_GRID['slews'][-1] / 1e-9)!r};"]
         if f["check"] and p == MK_CHECK[0]:
-            L += ["      timing () {", f'        related_pin : "{MK_CHECK[1]}";', f"        timing_type : {MK_CHECK[2]};"]
+            L += ["      timing () {", f'        related_pin : "{MK_CHECK[1]}";',
+                  f"        timing_type : {MK_CHECK[2]};"]
             for e in ("rise", "fall"):
                 vals = [[f["check"][(e, ia, ic)] for ic in range(ns)] for ia in range(ns)]
                 L += ["  " + x for x in table(f"{e}_constraint", "ct", vals, f"{e}_constraint {p}", 1e-9)]
@@ -1530,7 +1531,8 @@ def mk_liberty(f, corner="typ", edit=None):
     for p, t in f["arcs"].items():
         q = "B" if p == "A" else "A"
         L += ["      timing () {", f'        related_pin : "{p}";', f'        when : "{q}";',
-              f'        sdf_cond : "{q} == 1\'b1";', f"        timing_sense : {ed(f'timing_sense {p}', 'positive_unate')};",
+              f'        sdf_cond : "{q} == 1\'b1";',
+              f"        timing_sense : {ed(f'timing_sense {p}', 'positive_unate')};",
               "        timing_type : combinational;"]
         for kind, edge, key in (("cell_rise", "rise", "delay"), ("cell_fall", "fall", "delay"),
                                 ("rise_transition", "rise", "transition"), ("fall_transition", "fall", "transition")):
@@ -1564,7 +1566,8 @@ def mk_measurement(f, corner="typ"):
                for i, j in indep.sample(corner, ns, nl)]
         arcs_.append({"in": p, "out": "Y", "side": {q: 1}, "points": pts})
     defs = {f"{k}_threshold_pct_{e}": v for k, v in (("input", 0.5), ("output", 0.5)) for e in ("rise", "fall")}
-    defs.update({f"slew_{k}_threshold_pct_{e}": v for k, v in (("lower", 0.2), ("upper", 0.8)) for e in ("rise", "fall")})
+    defs.update({f"slew_{k}_threshold_pct_{e}": v for k, v in (("lower", 0.2), ("upper", 0.8))
+                 for e in ("rise", "fall")})
     defs["slew_derate"] = 1.0
     spec = {"constraints": [list(MK_CHECK)] if f["check"] else [], "state": {}}
     cons, caps = [], {}
@@ -1852,7 +1855,8 @@ def test_liberty_broken(tmp_path):
         print(f"Liberty {what}: refused")
     meas = mk_measurement(mk_figures())
     for what, cut_re, want in (
-            ("without leakage_power groups", r"    leakage_power \(\) \{.*?\n    \}\n", r"^leakage_power: no per-state"),
+            ("without leakage_power groups", r"    leakage_power \(\) \{.*?\n    \}\n",
+             r"^leakage_power: no per-state"),
             ("without B->Y internal_power", r'      internal_power \(\) \{\n        related_pin : "B";.*?\n      \}\n',
              r"^internal_power B->Y when 'A': 0 group"),
             ("without the B->Y timing group", r'      timing \(\) \{\n        related_pin : "B";.*?\n      \}\n',

@@ -856,7 +856,8 @@ def test_liberty_check_at_its_tolerance(kind, side, factor):
     if factor < 1:
         assert not miss, f"{txt}: inside, yet {miss}"
     else:
-        assert len(miss) == 1 and (key[0] in miss[0] or key[0].startswith("leakage, mean") and "leakage mean" in miss[0]), \
+        own = key[0] in miss[0] or key[0].startswith("leakage, mean") and "leakage mean" in miss[0] if miss else False
+        assert len(miss) == 1 and own, \
             f"{txt}: past its tolerance, want the one miss of that row, got {miss}"
     print(f"{label}: {txt}: {'passes' if factor < 1 else 'caught: ' + miss[0]}")
 
@@ -889,7 +890,8 @@ def test_worst_figures(order):
     r = _arcs(rev([(60.0, 0), (64.5, 0), (70.0, 0), (68.0, 0)]) if order == "as_made" else
               [(70.0, 0), (68.0, 0), (60.0, 0), (64.5, 0)])
     assert report.rail_match(m, r) == pytest.approx(4.5), f"rail delay match {report.rail_match(m, r)}: want 4.5"
-    print(f"{order}: t_eval loss {report.teval_loss(_tel(gaps))}, arc ratio {got}, rail match {report.rail_match(m, r)}")
+    print(f"{order}: t_eval loss {report.teval_loss(_tel(gaps))}, arc ratio {got}, "
+          f"rail match {report.rail_match(m, r)}")
 
 
 @pytest.mark.parametrize("row", [report.ARC_RATIO, report.TEVAL_LOSS])
@@ -922,7 +924,8 @@ def test_report_broken(rundir):
     first = next(i for i, x in enumerate(lines) if x.startswith("| area"))
     cases = [("without its table", "\n".join(x for x in lines if not x.startswith("|")), "no table"),
              ("cut within a row", text[:text.index(lines[first + 3]) + 30], "cells"),
-             ("a number garbled", text.replace(lines[first + 2], lines[first + 2].replace(".", ",", 1)), "not a number"),
+             ("a number garbled", text.replace(lines[first + 2], lines[first + 2].replace(".", ",", 1)),
+              "not a number"),
              ("a cell left out", text.replace(lines[first + 2], lines[first + 2].replace(" |", "", 1)), "cells")]
     for what, t, msg in cases:
         with pytest.raises(report.ReportError, match=msg):

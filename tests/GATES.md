@@ -42,6 +42,8 @@ strict xfail in CI, a row of the unmet list) until the gate is mended.
 | ports | `checks/ports.py` | each view that carries an order lists the cell's spec.tcl pins in the order written (the Verilog model: its signal pins): the CDL's .SUBCKT, the LVS and parasitic netlists, the Verilog stub and model, the committed LEF and the LEF of views | two ports exchanged, in each view: `test_ports.py::test_one_view_off_fails`<br>a port renamed (other case): `test_ports.py::test_one_port_renamed_fails`; a port missing, extra or listed twice: `test_ports.py::test_one_view_one_port_off_fails`<br>at (every view in order): `test_ports.py::test_cell_ports_in_order` | one view of seven off, the other six in order: `test_ports.py::test_one_view_off_fails`<br>one port of one view: `test_ports.py::test_one_port_renamed_fails`, `test_ports.py::test_one_view_one_port_off_fails` | none: the gate compares whole lists for equality; it takes no least or greatest value | a view missing, not defining the cell, a .SUBCKT defined twice, an unknown cell: `test_ports.py::test_missing_or_garbled_view_fails`<br>a second definition in each view that states an order (the second with two ports exchanged): `test_ports.py::test_view_defined_twice_fails`<br>a view cut short (inside its port list, before its END or its .subckt): `test_ports.py::test_view_cut_short_fails`<br>the readers on continuation lines, parameters, comments, two definitions: `test_ports.py::test_readers`; a spec that does not read: `test_lvs.py::test_port_order_unreadable_spec_fails` | `gate_bugs/ports.patch` |
 | views | `tcl/views.tcl`, `tcl/magic/views.tcl` | five views (GDS, LEF, LVS and parasitic netlists, Verilog stub), each non-empty, from a .mag drawn for ihp-sg13g2 (its tech line and what Magic loaded)<br>the netlists' .subckt ports the spec.tcl pins; the stub's ports in the spec's order; -kit: ports equal the kit LEF's pins<br>the same .mag gives the same bytes; the netlists name their layout and its sha256<br>the output folder can be written, checked before Magic runs | tech nokit, ihp-sg13g2x (just past the name), no tech line: `test_views.py::test_views_refuses_other_technology`; inside Magic: `test_views.py::test_magic_script_refuses_other_technology`; at (ihp-sg13g2): `test_views.py::test_views_writes_every_view`<br>one byte of one view changed: `test_views.py::test_views_are_repeatable`; the layout's hash one digit off: `test_views.py::test_views_provenance`<br>stub order: `test_views.py::test_stub_ports_in_spec_order`, `test_views.py::test_stub_ports_follow_any_spec_order`; -kit pin renamed or extra: `test_views.py::test_views_kit_port_check` | one view of five lost or emptied while Magic writes the others: `test_views.py::test_views_magic_fault_fails`<br>one kit pin renamed, one extra: `test_views.py::test_views_kit_port_check` | none: views writes files and compares names; it takes no least or greatest value (the stub's order given in three unequal orders: `test_views.py::test_stub_ports_follow_any_spec_order`) | unknown cell or option, layout missing, no arguments, output under a file: `test_views.py::test_views_bad_input_loses_nothing`; output folder that cannot be made (a link to nothing, a name too long, under a folder refusing writes): `test_views.py::test_views_outdir_cannot_be_made`, `test_views.py::test_writable_tries_the_folder`<br>no kit: `test_views.py::test_views_nokit`; Magic missing from PATH: `test_views.py::test_views_without_magic_fails`; Magic stopping before its end: `test_views.py::test_views_magic_fault_fails`; -kit bad input: `test_views.py::test_views_kit_bad_input` | `gate_bugs/views.patch` |
 | LEF | `checks/lefcheck.py` | pin shapes on their net's Metal1 and covering its Metal1.pin shapes, exactly (database units); OBS the other Metal1, exactly<br>ANTENNAGATEAREA and ANTENNADIFFAREA equal to the GDS's within 10e-6 um2 (above Magic's 6-decimal rounding, below the 12.5e-6 um2 of the smallest change on the 0.005 um grid)<br>SIZE equal to the prBoundary (one rectangle from 0,0) on the template.tcl site (0.48 x 3.78 um); ORIGIN 0 0; FOREIGN CELL (0 0 N); CLASS CORE, SITE and SYMMETRY as template.tcl<br>every spec.tcl pin with its DIRECTION and USE, no other | input pin moved 0.01, grown and shrunk one 0.005 step, each side: `test_lefcheck.py::test_input_pin_rect_just_off_fails`; at: `test_lefcheck.py::test_committed_lef_passes`<br>antenna just over and under the tolerance: `test_lefcheck.py::test_antenna_area_off_fails`; just inside each side: `test_lefcheck.py::test_antenna_area_within_tolerance_passes`; where the GDS has none: `test_lefcheck.py::test_antenna_area_where_the_gds_has_none`<br>SIZE one step each side of each figure: `test_lefcheck.py::test_size_one_step_off_fails`; at: `test_lefcheck.py::test_size_at_the_boundary_passes`<br>ORIGIN one step on each axis: `test_lefcheck.py::test_origin_moved_fails`; FOREIGN offset one step: `test_lefcheck.py::test_foreign_damaged_fails`; OBS grown one step each side: `test_lefcheck.py::test_obs_grown_one_step_fails`; prBoundary moved one step: `test_lefcheck.py::test_gds_edit_fails` | each pin alone one step off, only it named: `test_lefcheck.py::test_each_pin_alone_one_step_off_fails`<br>one OBS rectangle removed: `test_lefcheck.py::test_each_obs_rect_removed_fails`; one supply pin without its rail: `test_lefcheck.py::test_rail_pin_without_rail_fails`; one pin removed, one extra: `test_lefcheck.py::test_lef_edit_fails` | SIZE's two figures exchanged: `test_lefcheck.py::test_size_figures_exchanged_fails`; the prBoundary's extent moved (a second rectangle, one step wider): `test_lefcheck.py::test_boundary_extent_fails`<br>a RECT's corners in either order, in place and one step off: `test_lefcheck.py::test_rect_corners_in_either_order`; antenna figure above and below the GDS area: `test_lefcheck.py::test_antenna_area_off_fails` | empty GDS, no such cell, another kit's layers, no Metal1, not a layout, LEF without MACRO, of another cell, empty, truncated, cut before END, a non-number, binary, spec missing, LEF missing: `test_lefcheck.py::test_bad_input_one_line_no_traceback`<br>klayout module missing: `test_lefcheck.py::test_no_klayout_module_fails`; GDS cut in half: `test_lefcheck.py::test_truncated_gds_fails` | `gate_bugs/LEF.patch` |
+| independent bench | `tests/bench/indep.py` (`compare()`: check_tables, check_pin_caps, check_constraints, check_leakage, check_limits, check_arcs, check_function, check_state, check_area; its ngspice benches on the parasitic netlist), `tests/bench/liberty.py` | the bench's own tolerances (its header, "Tolerances"), each \|lib - sim\| <= max(rel x \|sim\|, floor) at every point of the corner's sample (typ every point, slow both diagonals): delay 0.2 % / 0.5 ps, transition 0.5 % / 1 ps, internal power 0.5 % / 5e-4 x C_load x VDD², capacitance, rise/fall_capacitance and the ranges' min and max 1 %, leakage (each state, the mean) 0.5 %, timing checks 5 % / 2 ps; rise and fall at least 2 limits apart somewhere (swap); other outputs within 10 % VDD of still; exact (1e-6) against lib/grid.tcl: template and table indices, max/min_capacitance, max_transition, default_max_*; area against the prBoundary within 1e-6 um²; arcs, when/sdf_cond, timing_sense, function, statetable exact against the model and spec.tcl (constraints, state) | made-up cell, each entry type at the floor and at the relative bound, typ and slow: sim +-1.03 x limit fails, +-0.97 x passes: `test_indep.py::test_one_entry_at_its_limit`; grid limits at the other end: `test_indep.py::test_grid_limits_least_and_greatest`; real cells (a fresh measurement): `test_indep.py::test_limit_edges`, `test_indep.py::test_exact_edges`; swap 1.9 limits past, 2.1 inside: `test_indep.py::test_swap_margin`; quiet outputs and a constrained pin's run 1.03 past, 0.97 inside: `test_indep.py::test_quiet_outputs`, `test_indep.py::test_constrained_pin_quiet`; a timing check's try: `test_indep.py::test_constraint_try_definition` | one entry of one arc (B->Y) or one pin, state or timing check off, every other right, just past: exactly its own line fails, per type (cell_rise, cell_fall, rise/fall_transition, rise/fall_power, rise/fall_constraint, capacitance, rise/fall_capacitance, both ends of both ranges, one leakage_power state, cell_leakage_power): `test_indep.py::test_one_entry_at_its_limit`; one grid limit: `test_indep.py::test_grid_limits_least_and_greatest`; real cells, one entry on or off the sample: `test_indep.py::test_damaged_liberty_fails`, `test_indep.py::test_off_sample_entry`; a hold check alone: none: the made-up AND has no output a hold_falling check moves, the real cells' holds are `test_indep.py::test_limit_edges` (largest and smallest \|value\| of all checks) | capacitance ranges (min, max) on unequal samples in both orders, (max, min) fails: `test_indep.py::test_capacitance_range_min_max[as_made]`, `test_indep.py::test_capacitance_range_min_max[reversed]`; swap decided at the largest rise/fall separation, both orders: `test_indep.py::test_swap_judged_where_rise_and_fall_differ_most`; the worst error of limit the sign-off records (0.3, 0.9, 0.6 in both orders gives 0.9): `test_indep.py::test_worst_of_limit`; max_capacitance, min_capacitance, max_transition the grid's greatest/least: `test_indep.py::test_grid_limits_least_and_greatest`; leakage mean and states: `test_indep.py::test_one_entry_at_its_limit` | Liberty missing, empty, cut, torn, a table short of a row, without cell_leakage_power (refused); without leakage_power groups, an arc's internal_power or timing group (a failing line): `test_indep.py::test_liberty_broken`; measurement missing, garbled, cut, without arcs, of another corner: `test_indep.py::test_measurement_broken`; a DC log line cut short: `test_indep.py::test_dc_run_unparsed_line`; an output never settling ends by RETRIES: `test_indep.py::test_run_ends_by_its_count`; ngspice missing from PATH: `test_indep.py::test_ngspice_missing_from_path`; command line (missing files, grid, model, GDS, spec, unknown corner or cell): `test_indep.py::test_cli_bad_input`, `test_indep.py::test_cli_nokit`; an arc or timing check not simulated: `test_indep.py::test_arc_not_simulated`, `test_indep.py::test_constraint_not_simulated`; GDS without prBoundary: `test_indep.py::test_gds_without_boundary` | `gate_bugs/indep_range_min_is_max.patch` |
+| report | `scripts/report.py` (its bench, render(), teval_loss(), arc_ratio(), rail_match(), delay_per_area(), parse()); its checks in `tests/test_report.py` (stale(), consistency(), against_liberty(), kit_liberty_misses()) | against a fresh run of its bench: a simulated figure 1 %, at least 0.5 ps for a time (not for a ratio column), a figure read (area, the kit Liberty column, our timing checks) exact as printed; derived rows against the rows they come from: ours / X 0.0015 + 0.1 %, the arc delay ratio (the largest ours / kit over arcs and edges) the same, delay per area 0.002, t_eval loss (the largest \|200 ps - gap\| over data) and the rail delay match 0.011 ps; ours against our Liberty's first point: delay 2 % / 2 ps, slew 5 % / 2 ps, single-rail energy and leakage 10 %; the kit Liberty column its first point within 0.005. The spec.tcl goals on these figures (teval_loss_typ_ps, arc_delay_vs_kit, delay_per_area_vs_kit, rail_delay_match_typ_ps) are judged by the unmet list | currency, each kind (0.5 ps floor, 1 %, ratio column 1 %, exact) +-1.03 x past fails, +-0.97 x passes: `test_report.py::test_stale_at_its_tolerance`; rows check (ratio column, arc delay ratio, t_eval loss, delay per area): `test_report.py::test_rows_agree_at_their_tolerance`; Liberty check (delay at its 2 ps floor and at 2 %, slew 5 %, energy 10 %, leakage mean 10 %): `test_report.py::test_liberty_check_at_its_tolerance`; against a fresh run, 0.5 % inside: `test_report.py::test_within_tolerance_passes`; past (+3 %, +1.5 %, x0.985, +0.1 %): `test_report.py::test_damaged_report_fails` | one row off, every other right: exactly one miss: `test_report.py::test_stale_at_its_tolerance`, `test_report.py::test_rows_agree_at_their_tolerance`, `test_report.py::test_liberty_check_at_its_tolerance`; one row or column damaged against a fresh run: `test_report.py::test_damaged_report_fails` | t_eval loss (gaps both sides of 200 ps), arc delay ratio (an edge the kit lacks left out), rail delay match, unequal inputs in both orders: `test_report.py::test_worst_figures[as_made]`, `test_report.py::test_worst_figures[reversed]`; the rows check refuses the best arc's ratio and the best datum's loss for the worst: `test_report.py::test_rows_check_wants_the_worst`; every committed report's maxima against its rows: `test_report.py::test_report_rows_agree` | a report without its table, cut within a row, a number garbled, a cell left out (ReportError), cut after its typ rows or of no rows (rows check fails): `test_report.py::test_report_broken`; ngspice missing from PATH: `test_report.py::test_report_bench_ngspice_missing`; a run stopped by its time step, printing none of our figures, or garbled: `test_report.py::test_report_bench_run_broken`; extracted kit cells missing, unextracted, of another layout, a hash one digit off, nokit, an unknown cell: `test_report.py::test_report_without_extracted_kit_cell`, `test_report.py::test_report_refuses_unextracted_kit_cell`, `test_report.py::test_report_refuses_other_layout`, `test_report.py::test_report_refuses_hash_one_digit_off`, `test_report.py::test_report_nokit`, `test_report.py::test_report_unknown_cell` | `gate_bugs/report_arc_ratio_best.patch` |
 | block spec | `checks/block_spec.py`, block/query.tcl | block/spec.tcl: clock name `clk`, port `clk`, period 5.0 ns; input_delay and output_delay 1.0 ns; derate early 0.95, late 1.05; max_transition 1.0 ns; max_capacitance 0.18 pF; threads 2; per corner (typ, slow) the kit's and our Liberty, RC file, OpenRCX rules and model; each number within 0.1 % relative (block/spec.tcl's header; REL_TOL), names exact; the SDC's exceptions exactly the TEL path's (block/gen_block.py tel_sdc) and no SDC line the gate does not read | the flow's number 1.1 tolerances above and below (fail), 0.9 above and below and at (pass): `test_block_spec.py::test_compare_number_edges`<br>the spec's number moved the same ways: `test_block_spec.py::test_compare_spec_value_edges`<br>derates measured 1.1 tolerances off through the whole gate (fail): `test_block_spec.py::test_gate_fake_openroad_derates[late_past]`, `test_block_spec.py::test_gate_fake_openroad_derates[early_past]`<br>on the flow's results, the spec +0.2 % and -0.2 % (fail): `test_block_spec.py::test_spec_damaged_fails`; +0.05 % (pass): `test_block_spec.py::test_spec_just_inside_tolerance_passes`; names, corner pairs, threads: `test_block_spec.py::test_spec_damaged_fails`; an exception more or less: `test_block_spec.py::test_flow_exceptions_damaged_fails` | one stage's RC file or Liberty at one corner, a corner missing from one stage, one cell's measured derate at one corner, one stage's threads, one port's input delay, all else matching: `test_block_spec.py::test_compare_one_item_off`<br>on the flow's logs, one stage's threads: `test_block_spec.py::test_flow_threads_damaged_fails` | early (the smaller) and late (the larger) derate exchanged in the SDC, the measured derates or the spec: `test_block_spec.py::test_compare_derates_swapped`<br>the max and min paths' measured derates exchanged through the whole gate: `test_block_spec.py::test_gate_fake_openroad_derates[swapped]` | SDC with a line not read, a garbled number, a section cut off, empty: `test_block_spec.py::test_sdc_line_not_read_fails`<br>openroad's query with an unreadable or unknown fact, without its end, a report not written: `test_block_spec.py::test_gate_fake_openroad_broken`<br>tclsh or openroad missing from PATH: `test_block_spec.py::test_tool_missing`<br>spec without a key, no kit: `test_block_spec.py::test_bad_spec_and_nokit`<br>none: the gate has no run that ends by a count; a query that does not say its end fails (no_done above) | `gate_bugs/block_spec_derate_tolerance.patch` |
 | block STA | `checks/block_sta.py`, block/sta.tcl | setup and hold slack >= 0 (OpenSTA's word and number) on the worst path through each output pin of each of our cells at each corner of block/spec.tcl (typ, slow), with its period 5.0 ns, input and output delay 1.0 ns and derates 0.95 and 1.05; worst pin's slew <= max_transition 1.0 ns and capacitance <= max_capacitance 0.18 pF (block/spec.tcl); the encoders' non-sequential setup and hold (their spec.tcl constraints) against our Liberty's largest table entry, the held pin launched on the falling edge; no error, no warning on our Liberty or cells | setup and hold slack -0.001 ns (fail), 0.000 (pass), -0.000 VIOLATED and -0.001 said MET (fail): `test_block.py::test_sta_judge_slack_edges`<br>on the flow's results, the period with the worst slack 20 ps short (fail) and 20 ps to spare (pass): `test_block.py::test_block_sta_period_edges`<br>slew and capacitance 0.0001 over the limit (fail), at it (pass), over it said MET (fail): `test_block.py::test_sta_limits_edges`; on the flow, 0.002 over and under: `test_block.py::test_block_sta_limit_edges`<br>the encoders' checks 1 ps past (fail), at no slack (pass), 1 ps inside (pass): `test_block.py::test_sta_held_check_edges`; on the flow, 2 ps each side: `test_block.py::test_block_sta_held_check_edges`; launched on the rising edge: `test_block.py::test_block_sta_held_pin_on_rising_edge_fails` | only one corner's setup or hold path 1 ps short, every other path met, through the whole gate (stand-in sta): `test_block.py::test_sta_gate_one_corner_misses`<br>only one of the two encoders past its check: `test_block.py::test_sta_held_check_edges[past-non_seq_setup_rising]`, `test_block.py::test_sta_held_check_edges[past-non_seq_hold_falling]`<br>only the slew or only the capacitance section over: `test_block.py::test_sta_limits_edges`<br>one cell's Liberty damaged: `test_block.py::test_block_sta_damaged_liberty` | the check's largest table entry, placed first or last: `test_block.py::test_sta_held_check_takes_the_largest_entry`<br>a held pin's window from its earliest to its latest change, the extreme on rise or on fall: `test_block.py::test_sta_held_window_ends_either_edge`<br>two pins in a limit section, the one over first or last: `test_block.py::test_sta_limits_two_pins_either_order` | path report empty, cut short, without its min path, a path twice, no paths, another corner, not through the cell, slack unreadable: `test_block.py::test_sta_judge_broken_report`; no report: `test_block.py::test_sta_judge_no_report`<br>limit report missing, without a section, garbled, empty: `test_block.py::test_sta_limits_broken`<br>arrival windows missing, empty, garbled, two launches, on the wrong edge, no timing group: `test_block.py::test_sta_held_broken`<br>sta without its end, an error or a warning on our cell said, a corner's or the limit report not written: `test_block.py::test_sta_gate_broken_run`<br>tclsh or sta missing from PATH: `test_block.py::test_block_sta_tool_missing`<br>none: the gate has no run that ends by a count; sta must say its end (no_end above) | `gate_bugs/block_sta_first_corner.patch` |
 | block gate-level | `checks/block_gls.py` | block/spec.tcl's clock period (a whole even count of ps), input_delay and output_delay (each inside the clock's high half) set the vectors; at each corner (typ, slow) the routed q equal to the RTL's in every sampled cycle; the RTL's q the chain's expected Q for every datum; every ordered pair of data applied and come out; every instance annotated, with an IOPATH for each path of its model; no SDF, vvp or compile message on our cells | period 5.001 ns (odd ps) and 0 (fail), 5.002 (pass); input and output delay 0 and half the period (fail), 1 ps and half the period less 1 ps (pass): `test_block_gls.py::test_schedule_limits`<br>one sample off (fail), none off (pass): `test_block_gls.py::test_samples_one_cycle_wrong`, `test_block_gls.py::test_samples_equal_pass`<br>on the flow's results: `test_block_gls.py::test_block_gls_passes`, rails swapped `test_block_gls.py::test_block_gls_swapped_rails_fail`, t_eval gone `test_block_gls.py::test_block_gls_no_t_eval_fails`, expected Q inverted `test_block_gls.py::test_block_gls_inverted_expectation_fails` | a single cycle's routed sample off (0 for 1, 1 for 0, x; the first and the last datum's): `test_block_gls.py::test_samples_one_cycle_wrong`<br>the RTL off for one datum (first, last): `test_block_gls.py::test_rtl_one_datum_wrong`<br>one of two instances without an IOPATH or its CELL, of another type, twice, unknown: `test_block_gls.py::test_annotation_one_item`; on the flow: `test_block_gls.py::test_block_gls_renamed_instance_fails`<br>one pin pair with two CONDs: `test_block_gls.py::test_cond_twice_on_one_pair_fails` | the widest min..max spread (printed), the wider CELL first or last: `test_block_gls.py::test_spread_is_the_widest`<br>q printed MSB first, the captured bit at either end of a two-bit word: `test_block_gls.py::test_rtl_q_bit_order` | SDF cut short, empty, an extra parenthesis, not a DELAYFILE: `test_block_gls.py::test_sdf_broken`<br>vvp short of its count of cycles, without its end, a line not read: `test_block_gls.py::test_run_sim_count`, `test_block_gls.py::test_samples_run_ended_early`<br>tclsh, sta, iverilog or vvp missing from PATH: `test_block_gls.py::test_block_gls_tool_missing`<br>no kit: `test_block_gls.py::test_block_gls_nokit` | `gate_bugs/block_gls_x_sample_equal.patch` |

@@ -721,3 +721,229 @@ def test_capacitance_ranges_ordered(rundir):
     liberty.write(tree, bad)
     assert range_misses(bad), "a range given as (max, min): not caught"
     print(f"{len(files)} Liberty files: every range holds its mean; caught: ({hi}, {lo}) for ({lo}, {hi})")
+
+
+# --- kit netlists: delay, slew, energy per edge, leakage against an own bench -------------
+# Bounds of the kit netlists' figures against tests/bench/kit_indep.py (measured room beside each)
+KIT_DELAY_REL, KIT_DELAY_ABS = 0.003, 0.2   # ps; measured <= 0.04 ps
+KIT_SLEW_REL, KIT_SLEW_ABS = 0.01, 0.2      # measured <= 0.07 ps (0.31 %)
+KIT_ENERGY_REL = 0.005                      # measured <= 0.08 %
+KIT_LEAK_REL = 0.005                        # measured <= 0.08 % (the decoder's held states)
+RATIO_PRINT = 0.0005                        # half the ratios' last printed digit
+EDGE_OF = {"rise": "fall", "fall": "rise"}
+
+
+def kit_bench(cell, rundir):
+    """{"arcs": {column: {(in, out, edge): {"delay", "slew"} or None, (in, "energy", edge): fJ}} at typ,
+    "leak": {corner: {column: {state label: pW}}}} of tests/bench/kit_indep.py."""
+    import kit_indep
+    cols = kit_indep.kit_netlists(cell)
+    tags = list(cols.values())
+    try:
+        arcs = kit_indep.transient(cell, "typ", tags, VIEWS, rundir / "typ", kit_root())
+        leak = {c: kit_indep.leakage(cell, c, tags, VIEWS, rundir / f"leak_{c}", kit_root()) for c in ("typ", "slow")}
+    except kit_indep.BenchError as e:
+        pytest.fail(f"{cell}: the kit netlists' own bench failed: {e}")
+    back = {t: c for c, t in cols.items()}
+    return {"arcs": {back[t]: v for t, v in arcs.items()},
+            "leak": {cn: {back[t]: v for t, v in d.items()} for cn, d in leak.items()},
+            "inputs": cellspec.inputs(cell), "ratio_col": {c: f"ours / {t}" for c, t in cols.items()}}
+
+
+def report_arc_rows(vals, corner="typ"):
+    """{(in, out, output edge): (input edge, delay row name, slew row name)} of the report."""
+    out = {}
+    for (n, cn), _ in vals.items():
+        m = DELAY_ROW.match(n)
+        if cn == corner and m:
+            a, ei, o, eo = m.groups()
+            out[(a, o, eo)] = (ei, n, f"output slew, {a} to {o}, {o} {eo} (20-80 %)")
+    return out
+
+
+def kit_misses(cell, vals, bench, unmet=None):
+    """Each kit column's typ delay and slew per arc and edge (a '-' where the bench's
+    output does not follow), a single-rail cell's energy per input edge, the leakage rows
+    (typ, slow; per state where the report has them, and the mean with its count of
+    states) against the own bench; the arc delay ratio (ours / kit, max over arcs and
+    edges) and delay per area recomputed from the report's ours column and the bench;
+    the unmet list's arc_delay_vs_kit (typ, the first kit netlist) the same."""
+    miss = []
+    rows = report_arc_rows(vals)
+    ins = bench["inputs"]
+    for col, got in bench["arcs"].items():
+        keys = {k for k in got if k[1] != "energy"}
+        if set(rows) != keys:
+            miss.append(f"{cell} {col}: report arcs {sorted(rows)}, bench arcs {sorted(keys)}")
+        for k in sorted(keys & set(rows)):
+            _, dn, sn = rows[k]
+            b = got[k]
+            for what, name, key, rel, ab in (("delay", dn, "delay", KIT_DELAY_REL, KIT_DELAY_ABS),
+                                             ("slew", sn, "slew", KIT_SLEW_REL, KIT_SLEW_ABS)):
+                r = vals.get((name, "typ"), {}).get(col)
+                if b is None:
+                    if r is not None:
+                        miss.append(f"{cell} {col} {name}: report {r} ps, the bench's output does not follow")
+                elif r is None or abs(r - b[key]) > max(rel * b[key], ab):
+                    miss.append(f"{cell} {col} {name}: report {r} ps, bench {b[key]:.2f} ps")
+        for k, e in got.items():
+            if k[1] == "energy":
+                a, _, ein = k
+                name = next((n for (n, cn) in vals if cn == "typ" and n.startswith(f"supply energy, {a} to ")
+                             and n.endswith(f"per {a} {ein}")), None)
+                r = vals.get((name, "typ"), {}).get(col) if name else None
+                if r is None or abs(r - e) > KIT_ENERGY_REL * abs(e):
+                    miss.append(f"{cell} {col} energy per {a} {ein}: report {r} fJ, bench {e:.3f} fJ")
+        # the arc delay ratio, max over the arcs and edges the kit netlist has
+        ratios = {k: vals[(rows[k][1], "typ")]["ours"] / b["delay"] for k, b in got.items()
+                  if k[1] != "energy" and b is not None and k in rows}
+        row = vals.get((ARC_RATIO_ROW, "typ"), {})
+        rcol = bench["ratio_col"][col]
+        if not ratios or row.get(rcol) is None or abs(row[rcol] - max(ratios.values())) > \
+                KIT_DELAY_REL * max(ratios.values()) + RATIO_PRINT:
+            miss.append(f"{cell} {col}: arc delay ratio {row.get(rcol)}, bench {max(ratios.values(), default=0):.3f}")
+        if unmet is not None and col == next(iter(bench["arcs"])) and ratios and \
+                abs(unmet - max(ratios.values())) > KIT_DELAY_REL * max(ratios.values()) + RATIO_PRINT:
+            miss.append(f"unmet {cell}.arc_delay_vs_kit {unmet}, bench {max(ratios.values()):.3f}")
+        dpa = vals.get((DPA_ROW, "typ"))
+        if dpa is not None and col == "kit extracted":
+            (a, o, _), = {k[:2] + ("",) for k in got if k[1] != "energy"}
+            mo = (vals[(rows[(a, o, "rise")][1], "typ")]["ours"] + vals[(rows[(a, o, "fall")][1], "typ")]["ours"]) / 2
+            mk = (got[(a, o, "rise")]["delay"] + got[(a, o, "fall")]["delay"]) / 2
+            area = vals[("area", "-")]
+            want = (mo / area["ours"]) / (mk / area[col])
+            if abs(dpa.get(rcol, 0) - want) > KIT_DELAY_REL * want + RATIO_PRINT:
+                miss.append(f"{cell}: delay per area {dpa.get(rcol)}, bench {want:.3f}")
+    for corner, d in bench["leak"].items():
+        for col, st in d.items():
+            mean = sum(st.values()) / len(st)
+            mrow = [(n, r) for (n, cn), r in vals.items() if cn == corner and n.startswith("leakage, mean over")]
+            m = re.fullmatch(r"leakage, mean over the (\d+) (?:input )?states", mrow[0][0]) if len(mrow) == 1 else None
+            if not m or int(m.group(1)) != len(st):
+                miss.append(f"{cell} {corner}: leakage mean row {[n for n, _ in mrow]}, bench {len(st)} states")
+            elif mrow[0][1].get(col) is None or abs(mrow[0][1][col] - mean) > KIT_LEAK_REL * mean:
+                miss.append(f"{cell} {corner} {col}: leakage mean {mrow[0][1].get(col)} pW, bench {mean:.2f} pW")
+            for label, v in st.items():
+                name = "leakage, " + ", ".join(f"{p}={b}" for p, b in zip(ins, label))
+                if "/" not in label and (name, corner) in vals:
+                    r = vals[(name, corner)].get(col)
+                    if r is None or abs(r - v) > KIT_LEAK_REL * v:
+                        miss.append(f"{cell} {corner} {col} {name}: report {r} pW, bench {v:.2f} pW")
+    return miss
+
+
+ARC_RATIO_ROW = "arc delay, ours / kit netlist, max over its arcs and edges"
+DPA_ROW = "delay per area, ours / kit extracted"
+
+
+def kit_cells():
+    return [c for c in ALL_CELLS if cellspec.kit_netlists(c)]
+
+
+def _copy(vals):
+    return {k: dict(v) for k, v in vals.items()}
+
+
+@pytest.mark.parametrize("cell", kit_cells())
+def test_kit_netlists_against_own_bench(cell, rundir):
+    """The kit netlists' columns of reports/CELL.md (typ delay, slew, energy per edge;
+    typ and slow leakage) and the ratios made of them against tests/bench/kit_indep.py.
+    Caught, on copies: a delay, a slew, a leakage, an energy doubled; rise and fall
+    exchanged (every arc whose edges lie apart by more than the bound); the least
+    arc ratio for the largest (the report's and the unmet list's); a '-' for a figure;
+    two leakage states exchanged."""
+    vals = cell_report(cell)
+    un = unmet_values().get(f"{cell}.arc_delay_vs_kit")
+    bench = kit_bench(cell, rundir)
+    miss = kit_misses(cell, vals, bench, un)
+    assert not miss, "\n".join(miss)
+    rows = report_arc_rows(vals)
+    col = next(iter(bench["arcs"]))
+    got = bench["arcs"][col]
+    live = sorted(k for k, b in got.items() if k[1] != "energy" and b is not None)
+    k0 = live[0]
+    caught = []
+
+    def damage(what, bad, unmet=un):
+        assert kit_misses(cell, bad, bench, unmet), f"{cell} {col}: {what} not caught"
+        caught.append(what)
+
+    for what, name in (("delay doubled", rows[k0][1]), ("slew doubled", rows[k0][2])):
+        bad = _copy(vals)
+        bad[(name, "typ")][col] *= 2
+        damage(what, bad)
+    for corner in ("typ", "slow"):
+        bad = _copy(vals)
+        n = next(n for (n, cn) in vals if cn == corner and n.startswith("leakage, mean over"))
+        bad[(n, corner)][col] *= 2
+        damage(f"{corner} leakage doubled", bad)
+    energy = [k for k in got if k[1] == "energy"]
+    if energy:
+        bad = _copy(vals)
+        n = next(n for (n, cn) in vals if cn == "typ" and n.startswith("supply energy,") and n.endswith(energy[0][2]))
+        bad[(n, "typ")][col] *= 2
+        damage("energy doubled", bad)
+        ek = sorted(energy)
+        bad = _copy(vals)
+        names = [next(n for (n, cn) in vals if cn == "typ" and n.startswith("supply energy,") and n.endswith(k[2]))
+                 for k in ek]
+        bad[(names[0], "typ")][col], bad[(names[1], "typ")][col] = vals[(names[1], "typ")][col], vals[(names[0], "typ")][col]
+        damage("energy per rise and per fall exchanged", bad)
+    # rise for fall: each arc's two edges (a state cell's one-edge arcs: the output's rise
+    # and fall rows of its two arcs)
+    swaps, apart = 0, 0
+    for c, g in bench["arcs"].items():
+        for (a, o, e), b in g.items():
+            if e != "rise" or o == "energy" or b is None:
+                continue
+            fk = (a, o, "fall") if (a, o, "fall") in g else next((k for k in g if k[1] == o and k[2] == "fall"), None)
+            if fk is None or g[fk] is None:
+                continue
+            for i, key, rel, ab in ((1, "delay", KIT_DELAY_REL, KIT_DELAY_ABS), (2, "slew", KIT_SLEW_REL, KIT_SLEW_ABS)):
+                r, f = rows[(a, o, "rise")][i], rows[fk][i]
+                far = abs(b[key] - g[fk][key]) > 2 * max(rel * b[key], ab)
+                bad = _copy(vals)
+                bad[(r, "typ")][c], bad[(f, "typ")][c] = vals[(f, "typ")][c], vals[(r, "typ")][c]
+                hit = bool(kit_misses(cell, bad, bench, un))
+                assert hit or not far, f"{cell} {c} {a}->{o} {key}: rise and fall exchanged not caught"
+                swaps += hit
+                apart += far
+    assert swaps, f"{cell}: no arc's rise and fall exchanged is caught"
+    caught.append(f"rise for fall in {swaps} delay or slew pairs")
+    # a '-' for a figure and a figure for a '-'
+    bad = _copy(vals)
+    bad[(rows[k0][1], "typ")][col] = None
+    damage("a delay given as '-'", bad)
+    dead = [(c, k) for c, g in bench["arcs"].items() for k, b in g.items() if k[1] != "energy" and b is None]
+    if dead:
+        c, k = dead[0]
+        bad = _copy(vals)
+        bad[(rows[k][1], "typ")][c] = 50.0
+        damage(f"{c} {k[0]}->{k[1]}: a figure where the output does not follow", bad)
+    # min for max: the arc ratio (and the unmet list's) the least over the arcs
+    for c, g in bench["arcs"].items():
+        ratios = [vals[(rows[k][1], "typ")]["ours"] / b["delay"] for k, b in g.items()
+                  if k[1] != "energy" and b is not None]
+        if max(ratios) - min(ratios) > KIT_DELAY_REL * max(ratios) + 2 * RATIO_PRINT:
+            bad = _copy(vals)
+            bad[(ARC_RATIO_ROW, "typ")][bench["ratio_col"][c]] = round(min(ratios), 3)
+            damage(f"{c} arc ratio min for max", bad)
+            bad = _copy(vals)
+            bad[(ARC_RATIO_ROW, "typ")][bench["ratio_col"][c]] *= 2
+            damage(f"{c} arc ratio doubled", bad)
+            if un is not None and c == col:
+                damage("unmet arc_delay_vs_kit min for max", vals, round(min(ratios), 3))
+    # two leakage states exchanged, where the report has them per state
+    for corner in ("typ", "slow"):
+        st = [(n, cn) for (n, cn) in vals if cn == corner and re.fullmatch(r"leakage, \w+=[01](, \w+=[01])*", n)]
+        if len(st) >= 2:
+            bad = _copy(vals)
+            bad[st[0]][col], bad[st[1]][col] = vals[st[1]][col], vals[st[0]][col]
+            damage(f"{corner} leakage states exchanged", bad)
+    if (DPA_ROW, "typ") in vals:
+        bad = _copy(vals)
+        bad[(DPA_ROW, "typ")][bench["ratio_col"][col]] *= 2
+        damage("delay per area doubled", bad)
+    print(f"{cell}: kit columns {list(bench['arcs'])} agree with the own bench "
+          f"({sum(len(g) for g in bench['arcs'].values())} typ figures, leakage typ and slow); "
+          f"caught: {'; '.join(caught)} ({apart} pairs lie apart by over two bounds)")

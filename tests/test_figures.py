@@ -947,3 +947,152 @@ def test_kit_netlists_against_own_bench(cell, rundir):
     print(f"{cell}: kit columns {list(bench['arcs'])} agree with the own bench "
           f"({sum(len(g) for g in bench['arcs'].values())} typ figures, leakage typ and slow); "
           f"caught: {'; '.join(caught)} ({apart} pairs lie apart by over two bounds)")
+
+
+# --- rail skew and gap at unequal loads: leak and temperature reports against an own bench ----
+RAIL_ABS = 1.0          # ps; measured <= 0.5 ps (leak: a 10 ps step, every pair of data)
+RAIL_MF = 4             # the load ratio the temperature proof reads; MF 1: test_teval_loss_against_leak
+RAIL_CONDS = (("typ", 27), ("slow", 125))   # CI's corners; the other temperatures: none (CI's budget)
+
+
+def leak_rails(cell):
+    """({(netlist, MF): (max skew, min gap)} of reports/leak_CELL.md, t_eval ps)."""
+    md = text(f"leak_{cell}.md")
+    m = re.search(r"^- t_eval: ([0-9.]+) ps", md, re.M)
+    assert m, f"leak_{cell}.md: no t_eval line"
+    out = {}
+    for r in table(md, ("netlist", "MF", "rail skew, max"), f"leak_{cell}.md"):
+        if r["rail skew, max"] != "-":
+            out[(r["netlist"], int(r["MF"]))] = (num(r["rail skew, max"], "leak skew"), num(r["output rail gap, min"], "leak gap"))
+    return out, float(m.group(1))
+
+
+def temperature_rails():
+    """({(corner, temp): {"t_eval", "skew", "gate", "datum"}}, {(corner, temp, cell): {"skew", "datum", "gap"}})."""
+    md = text("temperature.md")
+    top = {}
+    for r in table(md, ("corner", "temp C", "VDD V", "t_eval ps", "gate rail skew ps"), "temperature.md"):
+        g, d = [x.strip() for x in r["worst gate, datum"].split(",")]
+        top[(r["corner"], int(r["temp C"]))] = {"t_eval": num(r["t_eval ps"], "t_eval"),
+                                                "skew": num(r["gate rail skew ps"], "gate skew"), "gate": g, "datum": d}
+    per = {(r["corner"], int(r["temp C"]), r["cell"]): {"skew": num(r["rail skew ps"], "skew"), "datum": r["at datum"],
+                                                       "gap": num(r["min output rail gap ps"], "gap")}
+           for r in table(md, ("corner", "temp C", "cell", "rail skew ps"), "temperature.md")}
+    return top, per
+
+
+_RAIL_RUNS = {}
+
+
+def rail_runs(cell):
+    """{(corner, temp): {netlist: {datum: {early, late, skew, gap}}}} at MF RAIL_MF of
+    tests/bench/rail_indep.py: typ 27 C ours and every TEL kit netlist (t_eval of the leak
+    report), slow 125 C ours (t_eval of reports/temperature.md)."""
+    if cell not in _RAIL_RUNS:
+        import rail_indep
+        _, teval = leak_rails(cell)
+        top, _ = temperature_rails()
+        out = {}
+        for corner, temp in RAIL_CONDS:
+            nets = tel_netlists(cell) if (corner, temp) == ("typ", 27) else ["ours"]
+            te = teval if (corner, temp) == ("typ", 27) else top[(corner, temp)]["t_eval"]
+            try:
+                r = rail_indep.rails([(cell, n) for n in nets], corner, temp, te, [RAIL_MF], VIEWS,
+                                     rail_indep_dir() / f"{cell}_{corner}_{temp}", kit_root())
+            except rail_indep.BenchError as e:
+                pytest.fail(f"{cell} {corner} {temp} C: the rail bench failed: {e}")
+            out[(corner, temp)] = {n: r[(cell, n)][RAIL_MF] for n in nets}
+        _RAIL_RUNS[cell] = out
+    return _RAIL_RUNS[cell]
+
+
+def rail_indep_dir():
+    from conftest import RUN
+    return RUN / "rail_indep"
+
+
+def worst(data):
+    """(max skew, its datum, min gap) over a netlist's data."""
+    d = max(data, key=lambda k: data[k]["skew"])
+    return data[d]["skew"], d, min(v["gap"] for v in data.values())
+
+
+def rail_misses(cell, leak, per, runs):
+    """The leak report's MF 4 skew and gap of ours and each TEL kit netlist (typ 27 C) and
+    reports/temperature.md's per-gate skew, its datum and the min gap (typ 27, slow 125)
+    against the bench's max skew and min gap over the data, within RAIL_ABS; the datum
+    must be the bench's unless another's skew lies within 2 RAIL_ABS of it."""
+    miss = []
+    for net, data in runs[("typ", 27)].items():
+        s, _, g = worst(data)
+        got = leak.get((net, RAIL_MF))
+        if got is None or abs(got[0] - s) > RAIL_ABS or abs(got[1] - g) > RAIL_ABS:
+            miss.append(f"leak_{cell}.md {net} MF {RAIL_MF}: skew, gap {got}, bench {s:.2f}, {g:.2f} ps")
+    for cond, nets in runs.items():
+        s, d, g = worst(nets["ours"])
+        got = per.get(cond + (cell,))
+        near = {k for k, v in nets["ours"].items() if v["skew"] >= s - 2 * RAIL_ABS}
+        if got is None or abs(got["skew"] - s) > RAIL_ABS or abs(got["gap"] - g) > RAIL_ABS or got["datum"] not in near:
+            miss.append(f"temperature.md {cond} {cell}: {got}, bench skew {s:.2f} ps at {d}, gap {g:.2f} ps")
+    return miss
+
+
+@pytest.mark.parametrize("cell", tel_gates())
+def test_rail_skew_against_own_bench(cell):
+    """Caught, on copies: a skew or a gap doubled; the least skew over the data for the
+    largest (min for max); the MF 1 row's figures for MF 4's; another datum named."""
+    leak, _ = leak_rails(cell)
+    _, per = temperature_rails()
+    runs = rail_runs(cell)
+    miss = rail_misses(cell, leak, per, runs)
+    assert not miss, "\n".join(miss)
+    caught = []
+    for net, data in runs[("typ", 27)].items():
+        least = min(v["skew"] for v in data.values())
+        s, g = leak[(net, RAIL_MF)]
+        for what, v in (("skew doubled", (2 * s, g)), ("gap doubled", (s, 2 * g)), ("min for max", (least, g)),
+                        ("MF 1 for MF 4", leak[(net, 1)])):
+            assert rail_misses(cell, {**leak, (net, RAIL_MF): v}, per, runs), f"leak {net}: {what} not caught"
+            caught.append(f"leak {net} {what}")
+    for cond in runs:
+        k = cond + (cell,)
+        data = runs[cond]["ours"]
+        s, d, _ = worst(data)
+        far = [x for x in data if data[x]["skew"] < s - 2 * RAIL_ABS]
+        for what, v in (("skew doubled", {**per[k], "skew": 2 * per[k]["skew"]}),
+                        ("gap doubled", {**per[k], "gap": 2 * per[k]["gap"]}),
+                        ("min for max", {**per[k], "skew": min(x["skew"] for x in data.values())}),
+                        ("another datum", {**per[k], "datum": far[0]})):
+            assert rail_misses(cell, leak, {**per, k: v}, runs), f"temperature {k}: {what} not caught"
+            caught.append(f"temperature {cond[0]} {cond[1]} {what}")
+    print(f"{cell}: " + "; ".join(f"{c[0]} {c[1]} {n}: skew {worst(d)[0]:.2f} ps at {worst(d)[1]}, gap {worst(d)[2]:.2f} ps"
+                                  for c, nets in runs.items() for n, d in nets.items()) + f"; caught: {', '.join(caught)}")
+
+
+def test_temperature_gate_skew_against_own_bench():
+    """reports/temperature.md's gate rail skew (the largest over the gates) and its worst
+    gate at typ 27 and slow 125 against the bench's largest. Caught: the least over the
+    gates for the largest, the skew doubled."""
+    top, _ = temperature_rails()
+    gates = tel_gates()
+    runs = {c: rail_runs(c) for c in gates}
+
+    def misses(top):
+        miss = []
+        for cond in RAIL_CONDS:
+            by = {c: worst(runs[c][cond]["ours"])[0] for c in gates}
+            best = max(by.values())
+            t = top.get(cond)
+            near = {c for c, v in by.items() if v >= best - 2 * RAIL_ABS}
+            if t is None or abs(t["skew"] - best) > RAIL_ABS or t["gate"] not in near:
+                miss.append(f"temperature.md {cond}: gate rail skew {t}, bench {by}")
+        return miss
+
+    miss = misses(top)
+    assert not miss, "\n".join(miss)
+    for cond in RAIL_CONDS:
+        least = min(worst(runs[c][cond]["ours"])[0] for c in gates)
+        for what, v in (("doubled", 2 * top[cond]["skew"]), ("least over the gates", least)):
+            assert misses({**top, cond: {**top[cond], "skew": v}}), f"{cond} gate rail skew {what}: not caught"
+    print(f"gate rail skew at {RAIL_CONDS}: " + ", ".join(f"{c}: {top[c]['skew']} ps ({top[c]['gate']})" for c in RAIL_CONDS)
+          + "; caught: doubled, the least over the gates")

@@ -814,6 +814,24 @@ def kit_misses(cell, vals, bench, unmet=None):
             want = (mo / area["ours"]) / (mk / area[col])
             if abs(dpa.get(rcol, 0) - want) > KIT_DELAY_REL * want + RATIO_PRINT:
                 miss.append(f"{cell}: delay per area {dpa.get(rcol)}, bench {want:.3f}")
+    # an encoder's rail delay match (typ): per datum |the two rails' rise delays|, and the max
+    for col, got in bench["arcs"].items():
+        per = []
+        for (n, cn), r in vals.items():
+            m = RAIL_MATCH_ROW.fullmatch(n)
+            if cn != "typ" or not m:
+                continue
+            x, y = [got.get((a, o, "rise")) for a, o in ((m.group(1), m.group(2)), (m.group(3), m.group(4)))]
+            if x is None or y is None:
+                miss.append(f"{cell} {col} {n}: the bench has no rise of those arcs")
+                continue
+            want = abs(x["delay"] - y["delay"])
+            per.append(want)
+            if r.get(col) is None or abs(r[col] - want) > MATCH_ABS:
+                miss.append(f"{cell} {col} {n}: report {r.get(col)} ps, bench {want:.3f} ps")
+        top = vals.get((RAIL_MATCH_MAX, "typ"))
+        if per and (top is None or top.get(col) is None or abs(top[col] - max(per)) > MATCH_ABS):
+            miss.append(f"{cell} {col} {RAIL_MATCH_MAX}: report {top and top.get(col)} ps, bench {max(per):.3f} ps")
     for corner, d in bench["leak"].items():
         for col, st in d.items():
             mean = sum(st.values()) / len(st)
@@ -833,6 +851,9 @@ def kit_misses(cell, vals, bench, unmet=None):
 
 
 ARC_RATIO_ROW = "arc delay, ours / kit netlist, max over its arcs and edges"
+RAIL_MATCH_ROW = re.compile(r"rail delay match, \w+=[01]: (\w+) rise to (\w+) rise vs (\w+) rise to (\w+) rise")
+RAIL_MATCH_MAX = "rail delay match, max over data"
+MATCH_ABS = 0.1                             # ps, a difference of two rise delays: measured <= 0.02 ps
 DPA_ROW = "delay per area, ours / kit extracted"
 
 
@@ -940,6 +961,17 @@ def test_kit_netlists_against_own_bench(cell, rundir):
             bad = _copy(vals)
             bad[st[0]][col], bad[st[1]][col] = vals[st[1]][col], vals[st[0]][col]
             damage(f"{corner} leakage states exchanged", bad)
+    match = [(n, cn) for (n, cn) in vals if cn == "typ" and RAIL_MATCH_ROW.fullmatch(n)]
+    if match:
+        for c in bench["arcs"]:
+            ms = {k: vals[k][c] for k in match}
+            hi, lo = max(ms, key=ms.get), min(ms, key=ms.get)
+            for what, k, v in (("a rail delay match doubled", hi, 2 * ms[hi]),
+                               ("the max rail delay match doubled", (RAIL_MATCH_MAX, "typ"), 2 * vals[(RAIL_MATCH_MAX, "typ")][c]),
+                               ("the least rail delay match for the max", (RAIL_MATCH_MAX, "typ"), ms[lo])):
+                bad = _copy(vals)
+                bad[k][c] = v
+                damage(f"{c}: {what}", bad)
     if (DPA_ROW, "typ") in vals:
         bad = _copy(vals)
         bad[(DPA_ROW, "typ")][bench["ratio_col"][col]] *= 2

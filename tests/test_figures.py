@@ -1,6 +1,7 @@
 """Independent checks of reported figures (tests/GATES.md, Figures): each figure
 against a source that is not the code that made it, on committed reports and
-views, no fresh simulation of a cell.
+views; no fresh simulation of a whole cell's characterization (the two own benches
+below simulate a few copies each).
 
 Each check is a function giving its misses; each test shows the committed
 figures pass and, on copies of the same figures made here, the damages the
@@ -29,7 +30,15 @@ typ for slow, one datum or temperature for another) and min for max.
   ones of equal size taken as one (as netgen reduces them);
 - rise/fall_capacitance_range of every Liberty file: min and max around the
   pin's mean capacitance (the bench compares each end within 1 %, which a
-  narrow range's ends exchanged would pass).
+  narrow range's ends exchanged would pass);
+- the kit netlists' columns of the cell reports (typ delay and slew per arc and
+  edge, a single-rail cell's energy per edge, typ and slow leakage, the kit
+  netlist's rail delay match) and the ratios made of them (arc delay ratio, delay
+  per area, the unmet list's arc_delay_vs_kit): an own bench of the same extracted
+  kit netlists (tests/bench/kit_indep.py), a fresh simulation of seconds a cell;
+- the TEL gates' rail skew and min output rail gap at MF 4 (leak reports at typ
+  27 C, reports/temperature.md at typ 27 and slow 125 C): an own bench saving the
+  output rails (tests/bench/rail_indep.py), each datum repeated.
 """
 import re
 import sys

@@ -311,7 +311,7 @@ EACH = {"test_gate_bugs": 0.2}
 # per-corner group by what it has to simulate (timing checks by bisection cost
 # the most, then TEL gates' many arcs), the slow corner first; a module by the
 # minutes it took on 2 workers, rounded; the rest (seconds each) after them.
-MODULE_MINUTES = {"build": 1, "test_drc": 3, "test_lvs": 1.5, "test_views": 0.5, "test_stages": 0.8,
+MODULE_MINUTES = {"build": 1, "test_drc": 3, "test_figures": 1, "test_lvs": 1.5, "test_views": 0.5, "test_stages": 0.8,
                   "test_block_spice": 6, "test_block": 4, "test_block_spec": 2, "test_block_gls": 1}
 
 

@@ -67,25 +67,30 @@ or sense, and min for max. A figure no independent simulation checks says
 | report area | reports/setro_*.md row "area" (ours, each kit netlist) | scripts/report.py (LEF SIZEs) | `test_figures.py::test_cell_sizes_from_gds`: ours from our GDS boundary, a kit netlist's the sum of its kit cells' boundaries in the kit's GDS | 0.00005 um2: catches x2 and a kit netlist one cell short |
 | report delay ours | reports/setro_*.md rows "delay, IN edge to OUT edge", column ours, typ and slow | scripts/report.py (its own deck) | `test_report.py::test_report_agrees_with_liberty`: char's bench, our Liberty's first point (18.6 ps, 1 fF) | 2 % or 2 ps: catches x2, rise for fall (and2 A->Y 65 vs 128 ps), typ for slow |
 | report output slew ours | reports/setro_*.md rows "output slew", column ours | scripts/report.py | `test_report.py::test_report_agrees_with_liberty`: our Liberty's rise/fall_transition first point | 5 % or 2 ps: catches x2, rise for fall (and2 A->Y 24.9 vs 54.8 ps), typ for slow |
-| report delay and slew of kit netlists | reports/setro_*.md columns sc_ddpl, wddl, kit extracted (delay, output slew) | scripts/report.py on the kit cells extracted by `views -kit` | none: only scripts/report.py simulates the extracted kit netlists; the kit's Liberty is of the unextracted netlist, 15-20 % faster (reports/setro_dly2_1.md), too far from it to tell a swapped edge | - |
+| report delay and slew of kit netlists | reports/setro_*.md columns sc_ddpl, wddl, fig6, same, kit extracted: rows "delay, IN edge to OUT edge" and "output slew", typ; a '-' where the kit netlist's output does not follow | scripts/report.py on the kit cells extracted by `views -kit` | `test_figures.py::test_kit_netlists_against_own_bench`: tests/bench/kit_indep.py, an own deck of the same extracted kit netlists (arcs and side inputs from our typ Liberty's `when`, the input held 2 ns as the report's, trapezoidal at most 3 ps a step, crossings interpolated in Python; '-' from the kit cells' logic) | delay 0.3 % or 0.2 ps (measured <= 0.04 ps), slew 1 % or 0.2 ps (measured <= 0.07 ps): catch x2, rise for fall (all 60 delay and slew pairs of the five cells), a '-' for a figure and a figure for a '-' |
+| report energy per edge of the kit netlist | reports/setro_dly2_1.md rows "supply energy, A to Y, per A rise/fall", column kit extracted, typ | scripts/report.py | `test_figures.py::test_kit_netlists_against_own_bench`: the own bench's supply current integrated (trapezoids) over each edge's 5 ns phase | 0.5 % (measured <= 0.08 %): catches x2 and rise for fall (17.84 vs 19.52 fJ) |
+| report kit netlists at slow | reports/setro_*.md kit netlist columns at slow: delay, output slew, energy per edge; rows "arc delay ... max over its arcs and edges" and "delay per area" at slow; the kit column of "rail delay match" at slow | scripts/report.py | none: CI's budget: the own bench (tests/bench/kit_indep.py, the corner a parameter) takes about 32 s for the five cells' typ decks and would take as long again at slow; the slow leakage is checked ("report leakage of kit netlists") | - |
+| report rail delay match ours | reports/setro_s2tel_1.md "rail delay match" rows, column ours, typ and slow | scripts/report.py (differences of its delay rows) | none: a difference of two delays under 0.1 ps; the check of each delay (our Liberty, 2 % or 2 ps) is far looser, and the kit bench runs the kit netlists only | - |
+| leak rail skew at MF 2 and 3 | reports/leak_*.md "Rail skew and gap", MF 2 and 3 | tcl/leak.tcl | none: CI's budget (the own bench, tests/bench/rail_indep.py, about 10 s a MF for the two gates); MF 1 and MF 4 around them are checked | - |
+| temperature gate rail skew, other conditions | reports/temperature.md rows typ -40, 125, 150 C and slow -40, 27, 150 C: gate rail skew, worst gate, per gate skew, datum, min gap | checks/temperature.py (tcl/leak.tcl at MF 4) | none: CI's budget (the own bench about 5 s a gate a condition); typ 27 and slow 125 C, CI's corners, are checked | - |
 | report kit Liberty column | reports/setro_dly2_1.md column "kit Liberty" | scripts/report.py (reads the kit's Liberty) | `test_report.py::test_kit_liberty_column_is_its_first_point`: the kit Liberty files read whole by checks/libcompare | 0.005 (as printed): not a simulation, a copy of the kit's first point |
 | report energy per edge | reports/setro_dly2_1.md rows "supply energy, A to Y, per A rise/fall", ours | scripts/report.py | `test_report.py::test_report_agrees_with_liberty`: our Liberty's internal power + C VDD^2 of a rising output + leakage over the phase | 10 %: catches x2; rise for fall barely (13.42 vs 15.09 fJ, 12 % apart) |
 | report leakage ours | reports/setro_*.md rows "leakage, STATE" and "leakage, mean", ours | scripts/report.py (DC operating points) | `test_report.py::test_report_agrees_with_liberty`: our Liberty's leakage_power per state and their mean (char's DC runs) | 10 %: catches x2 and two states swapped (dly2 A=0 182 vs A=1 159 pW) |
-| report leakage of kit netlists | reports/setro_*.md rows "leakage", kit netlist columns | scripts/report.py | none: only scripts/report.py simulates the extracted kit netlists at DC | - |
+| report leakage of kit netlists | reports/setro_*.md rows "leakage, STATE" and "leakage, mean over the N states", kit netlist columns, typ and slow | scripts/report.py (operating points; a state-holding cell: DC sweeps) | `test_figures.py::test_kit_netlists_against_own_bench`: tests/bench/kit_indep.py's operating points (a held state from nodesets at the levels the kit cells' logic gives, its outputs checked), the count of states its own | 0.5 % (measured <= 0.08 %): catches x2 and two states exchanged (dly2 kit 198.19 vs 164.44 pW) |
 | report TEL cycle energy | reports/setro_ddpl_*.md rows "supply energy per TEL cycle, A=a B=b" and mean, typ, ours and sc_ddpl | scripts/report.py (2 ns cycles, input gap 200 ps) | `test_figures.py::test_tel_energy_against_leak`: tcl/leak.tcl's own deck, the "d>d" rows at MF 1 (4 ns cycles, gap t_eval) | 1 % per datum, the data of largest and smallest energy the same: catches x2 and the largest and smallest datum exchanged |
 | report TEL cycle energy slow and wddl | reports/setro_ddpl_*.md rows "supply energy per TEL cycle" at slow, and column wddl | scripts/report.py | none: leak runs at typ 27 C only in CI and drives the WDDL netlist return-to-zero, not in TEL cycles | - |
 | report energy per TEL cycle of the decoder | reports/setro_tel2s_1.md rows "supply energy per TEL cycle, X before Y, after ..." | scripts/report.py | none: no other bench drives the decoder in TEL cycles | - |
 | report output rail gap per datum | reports/setro_ddpl_*.md rows "output rail gap Y/YN, A=a B=b" | scripts/report.py | none: the leak bench reports only the smallest gap over the data (checked as the t_eval loss); the others have no second bench | - |
 | report t_eval loss | reports/setro_ddpl_*.md row "t_eval loss, max over data", typ, ours and sc_ddpl | scripts/report.py | `test_figures.py::test_teval_loss_against_leak`: t_eval - the smallest output rail gap at MF 1 of tcl/leak.tcl (1 fF on each rail) | 1.0 ps (measured <= 0.48 ps): catches x2, the least loss over data for the largest, slow's for typ |
 | report t_eval loss slow | reports/setro_ddpl_*.md row "t_eval loss, max over data", slow; wddl column | scripts/report.py | none: leak's rail gaps at slow 125 C are at MF 4 (reports/temperature.md), not 1 fF on each rail; the wddl netlist is not run in TEL cycles by leak | - |
-| report arc delay ratio | reports/setro_*.md row "arc delay, ours / kit netlist, max over its arcs and edges" | scripts/report.py | none: its kit netlist delays have no second bench (see "report delay and slew of kit netlists"); its ours delays are checked | - |
-| report delay per area | reports/setro_dly2_1.md row "delay per area, ours / kit extracted" | scripts/report.py | none: the extracted kit cell's delays have no second bench | - |
-| report rail delay match | reports/setro_s2tel_1.md rows "rail delay match, ..." and its max | scripts/report.py (differences of its delay rows) | none: a difference of two delays under 1 ps; the Liberty check of each delay (2 % or 2 ps) is far looser than the figure | - |
+| report arc delay ratio | reports/setro_*.md row "arc delay, ours / kit netlist, max over its arcs and edges", typ | scripts/report.py | `test_figures.py::test_kit_netlists_against_own_bench`: the report's ours delays (checked: "report delay ours") over the own bench's kit delays, the max over arcs and edges recomputed | 0.3 % + 0.0005: catches x2 and the least ratio over the arcs for the largest |
+| report delay per area | reports/setro_dly2_1.md row "delay per area, ours / kit extracted", typ | scripts/report.py | `test_figures.py::test_kit_netlists_against_own_bench`: mean of the report's ours rise and fall delays over our area, over the own bench's kit mean over the kit area (areas: "report area") | 0.3 % + 0.0005: catches x2 |
+| report rail delay match | reports/setro_s2tel_1.md rows "rail delay match, A=a: ..." and "max over data", kit netlist column (fig6), typ | scripts/report.py (differences of its delay rows) | `test_figures.py::test_kit_netlists_against_own_bench`: the difference of the own bench's two rise delays per datum, and their max | 0.1 ps (measured <= 0.02 ps): catches x2 (0.96 vs 1.92 ps) and the least for the max (0.55 for 0.96 ps) |
 | report setup and hold | reports/setro_s2tel_1.md rows "setup, ..." and "hold, ..." (our Liberty, first point) | scripts/report.py (reads our Liberty) | `test_indep.py::test_committed_liberty_passes`: the bench's own bisection of each timing check point; the report's copy of the Liberty by `test_report.py::test_report_agrees_with_liberty` (as printed) | 5 % or 2 ps: catches x2 (19 vs 38 ps), rise for fall (-11 vs 19 ps), setup for hold |
 | leak E per cycle | reports/leak_*.md "Energy per cycle" rows, every netlist, MF 1-4 | tcl/leak.tcl (10 ps steps, trapezoids) | `test_leak.py::test_independent_bench`: tests/bench/leak_indep.py's own deck and Simpson integral, each datum repeated ("d>d" rows), MF 1 and 4, every netlist | 0.5 % of E: catches x2 and a swapped datum; other transitions and MF 2, 3 only recomputed from leak's raw file (`test_leak.py::test_recompute`) |
 | leak NED and NSD | reports/leak_*.md "NED and NSD against MF", every netlist | tcl/leak.tcl | `test_figures.py::test_tel_energy_against_leak`: scripts/report.py's 4 data at 1 fF each (MF 1, ours and sc_ddpl); `test_leak.py::test_independent_bench`: NED over the repeated data at MF 1 and 4 | MF 1: 10 % or 0.1 (abs %); MF 1, 4: 3 % or 0.1: catch x2, NED halved, min for max (a negative NED); wddl at MF 2, 3: only recomputed from the raw file |
 | leak rail skew and gap at MF 1 | reports/leak_*.md "Rail skew and gap", MF 1, ours and sc_ddpl | tcl/leak.tcl | `test_figures.py::test_teval_loss_against_leak`: scripts/report.py's output rail gaps at 1 fF each | 1.0 ps: catches x2 and min for max |
-| leak rail skew at unequal loads | reports/leak_*.md "Rail skew and gap", MF 2-4 | tcl/leak.tcl | none: no bench but leak drives the rails at unequal loads (scripts/report.py puts 1 fF on each) | - |
+| leak rail skew at unequal loads | reports/leak_*.md "Rail skew and gap", MF 4, ours and sc_ddpl (typ 27 C) | tcl/leak.tcl | `test_figures.py::test_rail_skew_against_own_bench`: tests/bench/rail_indep.py, an own deck saving the output rails (CL1 1 fF, CL2 4 fF, each datum two cycles, at most 6 ps a step, crossings in Python): the max skew and min gap over the data | 1.0 ps (measured <= 0.45 ps): catches x2, the least skew over the data for the largest, the MF 1 row for MF 4's |
 | leak t_eval | reports/leak_*.md line "t_eval" | tcl/leak.tcl (the delay cell's rising delay) | `test_figures.py::test_teval_against_corner_liberty`: cell_rise of the delay cell in the Liberty of the report's corner and temperature at its chain pins' load | 3 %: catches x2, another temperature's or corner's |
 | chain t_eval | reports/tel_chain.md column "t_eval ps", 12 conditions | checks/margin.py (its chain deck) | `test_figures.py::test_teval_against_corner_liberty`: cell_rise of the delay cell in the Liberty of that corner and temperature at its chain pins + the report's CKD wire | 3 % (measured <= 1.5 %): catches x2, temperatures exchanged, slow for typ; rise for fall not (the delay cell's edges lie within 1 %) |
 | chain min rail gap and margin | reports/tel_chain.md columns "min rail gap at decoder ps", "margin ps"; block.md's rows | checks/margin.py, checks/block_spice.py (one deck code) | none: only margin.py's deck simulates the chain at transistor level; a second bench of the whole chain is a whole-chain simulation outside CI's budget | - |
@@ -99,7 +104,7 @@ or sense, and min for max. A figure no independent simulation checks says
 | block wire and RC | reports/block.md "routed fF", "wire fF", resistor and cap counts, Q load | checks/block_spice.py (OpenRCX SPEF) | none: OpenRCX is the only extractor the flow has | - |
 | block MF as routed | reports/block.md "MF as routed" (wire + pins, MF typ, slow) and "Largest MF" | checks/block_spice.py | `test_figures.py::test_block_mf_from_liberty`: the pins' share from chain/tel_chain.v and our Liberty of each corner; MF and the largest recomputed | pins 0.002 fF, MF 0.0015: catch typ and slow exchanged, pins x2, the least MF for the largest; the wire part: see "block wire and RC" |
 | temperature t_eval | reports/temperature.md column "t_eval ps" (8 conditions) | checks/temperature.py (leak's delay cell run) | `test_figures.py::test_teval_against_corner_liberty`: every condition's Liberty cell_rise; `test_temperature.py::test_teval_against_liberty` (fresh run, typ 27 and slow 125) | 3 % (5 % in test_temperature): catches x2, temperatures exchanged, slow for typ |
-| temperature gate rail skew | reports/temperature.md "gate rail skew ps", per gate "rail skew", "min output rail gap" (MF 4) | checks/temperature.py (tcl/leak.tcl at MF 4) | none: no bench but leak drives the rails at MF 4 | - |
+| temperature gate rail skew | reports/temperature.md, typ 27 C and slow 125 C: "gate rail skew ps", "worst gate, datum", per gate "rail skew", "at datum", "min output rail gap" (MF 4) | checks/temperature.py (tcl/leak.tcl at MF 4) | `test_figures.py::test_rail_skew_against_own_bench` (per gate), `test_figures.py::test_temperature_gate_skew_against_own_bench` (the largest over the gates): tests/bench/rail_indep.py at the row's t_eval | 1.0 ps; the datum (the gate) the bench's unless another's skew lies within 2 ps of it: catch x2, the least skew over the data (over the gates) for the largest, another datum |
 | temperature chain skew and margin | reports/temperature.md "chain skew", "largest skew", "margin" | checks/temperature.py from reports/tel_chain.md | none: the chain's min gap has no second bench (see "chain min rail gap and margin") | - |
 | CI stage times | reports/ci_time.md "time" per stage, total | scripts/stages.py | none: one run's wall-clock times; no simulation, and a second clock would time another run | - |
 | CI core-seconds | reports/ci_time.md per cell, gate group and stage; unmet.tsv ci_core_s, ci_shared_stage1_core_s | checks/cicost.py from the tests' records | none: measured from the run's own records (their tally: test_cicost); nothing else measures a test's time | - |
@@ -112,7 +117,7 @@ or sense, and min for max. A figure no independent simulation checks says
 | sign-off timing checks | reports/signoff.md "Timing checks" (rise, fall of each check) | scripts/signoff.py (our Liberty's first point) | `test_indep.py::test_committed_liberty_passes`: the bench's own bisection | 5 % or 2 ps: catches x2, rise for fall (-11 vs 19 ps), setup for hold |
 | sign-off item figures | reports/signoff.md "Items" figures (fault margins, files, NED, worst margin) | the tests each item names | none: each copies its gate's figure; their checks are the rows of those figures (leak NED, temperature, chain) | - |
 | unmet t_eval loss | unmet.tsv CELL.teval_loss_typ_ps | checks/unmet.py from reports/setro_*.md | `test_figures.py::test_teval_loss_against_leak`: leak's t_eval - MF 1 gap | 1.0 ps: catches x2 and min for max |
-| unmet arc delay vs kit | unmet.tsv CELL.arc_delay_vs_kit | checks/unmet.py from reports/setro_*.md | none: the kit netlist's delays have no second bench | - |
+| unmet arc delay vs kit | unmet.tsv CELL.arc_delay_vs_kit | checks/unmet.py from reports/setro_*.md | `test_figures.py::test_kit_netlists_against_own_bench`: the ratio recomputed from the report's ours delays and the own bench's delays of the first kit netlist | 0.3 % + 0.0005: catches the least ratio for the largest |
 | unmet leak NED and NSD | unmet.tsv CELL.leak_ned_pct, leak_nsd_pct (largest over MF 1-4) | checks/unmet.py from reports/leak_*.md | `test_figures.py::test_tel_energy_against_leak`: MF 1 (the largest here) against scripts/report.py | 10 % or 0.1 (abs %): catches x2 and min for max |
 | unmet area | unmet.tsv CELL.area_um2 | checks/unmet.py from our Liberty | `test_figures.py::test_cell_sizes_from_gds`: the GDS boundary | 0.005 um2: catches x2 |
 | Liberty cell_rise and cell_fall | lib/setro_typ_1p20V_27C.lib, lib/setro_slow_1p08V_125C.lib | tcl/char.tcl | `test_indep.py::test_committed_liberty_passes`: tests/bench/indep.py's own deck (every point at typ, both diagonals at slow); just past: `test_indep.py::test_limit_edges` | 0.2 % or 0.5 ps; rise and fall must lie 2 limits apart somewhere (swap check, `test_indep.py::test_swap_margin`): catches x2, rise for fall, typ values in the slow file |

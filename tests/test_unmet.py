@@ -956,11 +956,13 @@ def test_list_row_of_no_miss_fails(rundir):
 
 def gates_md(rundir, figures, section="## Figures"):
     """A copy of tests/GATES.md (a tests/ folder of its own) with the figures table's rows
-    as given."""
+    as given (in place of its own)."""
     text = (ROOT / "tests" / "GATES.md").read_text()
     head = "| figure | where reported | made by | independent check | bound |\n|---|---|---|---|---|\n"
     assert head in text
-    text = text.replace(head, head + "".join(f"| {' | '.join(r)} |\n" for r in figures))
+    before, after = text.split(head, 1)
+    after = "\n".join(ln for ln in after.split("\n") if not ln.startswith("| "))
+    text = before + head + "".join(f"| {' | '.join(r)} |\n" for r in figures) + after
     d = rundir / "gm" / "tests"
     d.mkdir(parents=True)
     (d / "test_demo.py").write_text("def test_bench():\n    pass\n")

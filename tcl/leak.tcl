@@ -75,8 +75,14 @@ proc setro::step_leak {args} {
     }
     # Views: DIR/CELL/CELL.pex.spice and DIR/kit/KITCELL/KITCELL.pex.spice (views, views -kit).
     set views [dict get $opt -views]
-    if {$views eq ""} { set views [file join $setro::root build views] }
-    if {![file isdirectory $views]} { setro::die "leak: -views '$views' is not a folder" }
+    if {$views eq ""} {
+        # a fresh clone has no views yet: name the command that makes them (as char does)
+        set views [file join $setro::root build views]
+        if {![file isdirectory $views]} {
+            setro::die "leak: no views yet ([setro::relpath $views] is not a folder): run `tclsh setro.tcl views $cell` first (`make views` makes the views of every cell and of the kit cells its references use)"
+        }
+    }
+    if {![file isdirectory $views]} { setro::die "leak: -views '[setro::relpath $views]' is not a folder" }
     set leak::views [file normalize $views]
     set json [dict get $opt -json]
     if {$json ne ""} { set json [file normalize $json]; setro::writable $json "leak: -json" }

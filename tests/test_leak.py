@@ -312,3 +312,23 @@ def test_nokit(pdk, rundir):
                         "-raw", str(rundir / "x.raw"), "-report", "-"], cwd=ROOT, capture_output=True, text=True, env=env)
     assert p.returncode != 0 and "nokit" in p.stderr, p.stderr
     assert not (rundir / "x.raw").exists()
+
+
+def test_fresh_clone_names_views_command(rundir):
+    """A clone without build/views: leak names the command that makes the views, like
+    char, and prints no machine path (only the repo-relative build/views); a given
+    -views that is no folder is named as given, repo-relative."""
+    from gatelib import repo_copy
+    repo = repo_copy(rundir / "repo")
+    assert not (repo / "build").exists()
+    cell = GATES[0]
+    p = subprocess.run(["tclsh", str(repo / "setro.tcl"), "leak", cell, "-mf", MFS], cwd=repo,
+                       capture_output=True, text=True)
+    assert p.returncode != 0, p.stdout
+    assert f"run `tclsh setro.tcl views {cell}` first" in p.stderr and "build/views is not a folder" in p.stderr, p.stderr
+    assert str(rundir) not in p.stderr and "Traceback" not in p.stderr and "while executing" not in p.stderr, p.stderr
+    p = subprocess.run(["tclsh", str(repo / "setro.tcl"), "leak", cell, "-mf", MFS, "-views", "run/none"], cwd=repo,
+                       capture_output=True, text=True)
+    assert p.returncode != 0 and "-views 'run/none' is not a folder" in p.stderr and str(rundir) not in p.stderr, p.stderr
+    assert (repo / "reports" / f"leak_{cell}.md").read_text() == (ROOT / "reports" / f"leak_{cell}.md").read_text()
+    print(p.stderr.strip())

@@ -429,12 +429,31 @@ def prepare(rundir, kit):
 
 
 def ngspice(deck, rundir):
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice not found on PATH")
     p = subprocess.run(["ngspice", "-b", deck.name], cwd=rundir, capture_output=True, text=True)
     log = p.stdout + p.stderr
     deck.with_suffix(".out").write_text(log)
     if p.returncode != 0 or re.search(r"^\s*Error|fatal|singular matrix|timestep too small", log, re.I | re.M):
         tail = " | ".join(log.strip().splitlines()[-3:])
         raise RuntimeError(f"ngspice failed on {deck}: {tail}")
+
+
+def read_wave(path, tend, cols):
+    """The wrdata file of a run that reached tend (s) with every column of cols; a missing,
+    partial (ngspice stopped early) or short-of-a-column file is an error, never a wave."""
+    try:
+        w = read_wrdata(path)
+    except (OSError, ValueError) as e:
+        raise RuntimeError(f"ngspice's {Path(path).name} does not read: {e}")
+    t = w.get("time") or []
+    if not t or t[-1] < tend * (1 - 1e-6):
+        raise RuntimeError(f"ngspice's {Path(path).name} ends at {(t[-1] if t else 0) * 1e9:.3f} ns, before the "
+                           f"run's end at {tend * 1e9:.3f} ns (a partial wave)")
+    missing = [c for c in cols if c not in w]
+    if missing:
+        raise RuntimeError(f"ngspice's {Path(path).name} has no {', '.join(missing)}")
+    return w
 
 
 def level(v, vdd):
@@ -502,7 +521,7 @@ def chain_deck(cfg, corner, temp, rundir):
         f"wrdata {out} " + " ".join(f"v({node[p]})" for p in probes),
         ".endc", ".end", ""]))
     ngspice(deck, rundir)
-    w = read_wrdata(rundir / out)
+    w = read_wave(rundir / out, tend * 1e-12, [f"v({node[p]})" for p in probes])
     t = w["time"]
     wv = {p: w[f"v({node[p]})"] for p in probes}
     ref = cfg["expected"]
@@ -613,7 +632,7 @@ def res_deck(cfg, corner, temp, rundir, gap, window, slew, n):
         f"wrdata {out} " + " ".join(f"v(q{k})" for k in range(n)),
         ".endc", ".end", ""]))
     ngspice(deck, rundir)
-    w = read_wrdata(rundir / out)
+    w = read_wave(rundir / out, tend * 1e-12, [f"v(q{k})" for k in range(n)])
     t = w["time"]
     bad = []
     for k in range(n):
@@ -665,14 +684,22 @@ def condition(cfg, corner, temp):
     margin = None if min_gap is None or res is None else min_gap - res
     right = sum(r["q_ok"] for r in rows)
     settled = sum(r["settled"] for r in rows)
-    return {"corner": corner, "temp": temp, "vdd": CORNERS[corner][1],
-            "t_eval": sum(teval) / len(teval) if teval else None,
-            "min_gap": min_gap, "resolution": res, "margin": margin, "right": right, "settled": settled,
-            "cycles": len(rows),
-            "arrival_max": max(arrivals) if arrivals else None, "slew": m["slew"], "window": window,
-            "settle_eval": m["settle_eval"], "settle_pre": m["settle_pre"],
-            "res_runs": runs, "rows": rows, "seconds": time.monotonic() - t0,
-            "ok": margin is not None and margin > 0 and all(r["ok"] for r in rows)}
+    out = {"corner": corner, "temp": temp, "vdd": CORNERS[corner][1],
+           "t_eval": sum(teval) / len(teval) if teval else None,
+           "min_gap": min_gap, "resolution": res, "margin": margin, "right": right, "settled": settled,
+           "cycles": len(rows),
+           "arrival_max": max(arrivals) if arrivals else None, "slew": m["slew"], "window": window,
+           "settle_eval": m["settle_eval"], "settle_pre": m["settle_pre"],
+           "res_runs": runs, "rows": rows, "seconds": time.monotonic() - t0}
+    out["ok"] = verdict(out)
+    return out
+
+
+def verdict(r):
+    """A condition passes when its margin is above 0, its t_eval was measured (the delayed
+    clock rose while the clock was high) and every cycle has Q right and rails settled."""
+    return (r["margin"] is not None and r["margin"] > 0 and r["t_eval"] is not None and bool(r["rows"])
+            and all(row["q_ok"] and row["settled"] for row in r["rows"]))
 
 
 # --- report ----------------------------------------------------------------------------
@@ -935,9 +962,15 @@ def well_formed(r, name, expected):
             or r["settled"] != sum(row["settled"] for row in rows) or r["min_gap"] != min_gap \
             or r["margin"] != margin:
         raise bad(f"{where}: its counts, min gap or margin are not its rows' own")
+    # each cycle's Q right and rails settled as chain_deck decides them from its levels
     for row in rows:
-        row["ok"] = row["q_ok"] and row["settled"]
-    r["ok"] = margin is not None and margin > 0 and all(row["ok"] for row in rows)
+        q_ok = row["q_eval"] == row["want"] and row["q_hold"] == expected["hold"][row["cycle"]] \
+            and row["away"] is None
+        settled = row["pre"] == "00" and row["post"] == "11" and row["gap"] is not None
+        if row["q_ok"] != q_ok or row["settled"] != settled:
+            raise bad(f"{where}: cycle {row['cycle']}: its Q right or rails settled is not its own levels'")
+        row["ok"] = q_ok and settled
+    r["ok"] = verdict(r)
     return (r["corner"], r["temp"]), r
 
 

@@ -137,8 +137,12 @@ def run_leak(cell, corner, temp, rundir, views=None):
            "-temp", str(temp), "-refs", "0", "-report", "-", "-raw", str(f["raw"]), "-json", str(f["json"])]
     if views:
         cmd += ["-views", str(views)]
-    with open(f["log"], "w") as log:
-        p = subprocess.run(cmd, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, text=True)
+    try:
+        with open(f["log"], "w") as log:
+            p = subprocess.run(cmd, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, text=True)
+    except OSError as e:
+        # tclsh not on PATH (or not runnable): the run's error, never a crash of the proof
+        return {"error": f"cannot run {cmd[0]}: {e.strerror or e}"}
     if p.returncode != 0 or not f["json"].is_file():
         err = [ln for ln in f["log"].read_text().splitlines() if "error" in ln.lower()]
         return {"error": (err[0] if err else f"exit {p.returncode}, no JSON") + f" (log {f['log']})"}

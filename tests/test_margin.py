@@ -408,3 +408,274 @@ def test_wire_model_loads_every_inner_net():
     inner = {n for _, _, p in chain["insts"] for n in p.values()} - set(role["data"]) - {role["out"]}
     assert all(wires[n][0] > 0 and wires[n][1] > 0 for n in inner), {n: wires[n] for n in inner}
     assert 0.05e-15 < c_um < 0.5e-15 and row > 0
+
+
+# --- the verdict on made-up figures, without a simulator ------------------------------------
+# Stub netlists (the cells' ports, no devices): the run's inputs for --from-json and a cfg for
+# condition() with chain_deck and res_deck replaced by made-up figures. Every made-up condition
+# passes with margin 100 - 10 = 90 ps unless a test changes one item.
+GAP0, RES0, TEVAL0 = 100.0, 10.0, 250.0
+
+
+@pytest.fixture(scope="module")
+def stub():
+    """(the CLI options naming stub netlists of the chain's cells, cfg of margin.setup on them)."""
+    d = RUN / "margin_stub"
+    shutil.rmtree(d, ignore_errors=True)
+    d.mkdir(parents=True)
+    args = []
+    for cell in chain_roles()["cells"]:
+        f = d / f"{cell}.spice"
+        f.write_text(f"* stub: ports only\n.subckt {cell} {' '.join(margin.cellspec.pins(cell))}\n.ends\n")
+        args += ["--netlist", f"{cell}={f}"]
+    cfg, _, _ = margin.setup(margin.parser().parse_args(args + ["--rundir", str(d / "setup")]))
+    return args, cfg
+
+
+def made_rows(cfg, gaps=None):
+    """One made-up row per cycle of the run's stimulus: Q right, rails settled, gap GAP0 + 3 ps x cycle."""
+    exp, k = cfg["expected"], len(cfg["role"]["data"])
+    rows = []
+    for i, d in enumerate(cfg["data"]):
+        rows.append({"cycle": i, "datum": format(d, f"0{k}b"), "want": exp["eval"][i], "q_eval": exp["eval"][i],
+                     "q_hold": exp["hold"][i], "pre": "00", "post": "11",
+                     "gap": GAP0 + 3 * i if gaps is None else gaps[i], "q_ok": True, "settled": True, "away": None})
+    return rows
+
+
+def made_condition(cfg, corner, temp, change=None):
+    """A condition as --json writes it; change(r) edits it before its counts and margin are made its own."""
+    r = {"corner": corner, "temp": temp, "vdd": margin.CORNERS[corner][1], "t_eval": TEVAL0, "resolution": RES0,
+         "arrival_max": 40.0, "slew": 20.0, "window": 1900, "settle_eval": 300.0, "settle_pre": 200.0,
+         "res_runs": margin.RES_STEPS, "rows": made_rows(cfg), "seconds": 1.0}
+    if change:
+        change(r)
+    rows = r["rows"]
+    gaps = [x["gap"] for x in rows]
+    r["min_gap"] = None if None in gaps else min(gaps)
+    r["margin"] = None if r["min_gap"] is None or r["resolution"] is None else r["min_gap"] - r["resolution"]
+    r["right"], r["settled"] = sum(x["q_ok"] for x in rows), sum(x["settled"] for x in rows)
+    r["cycles"] = len(rows)
+    return r
+
+
+def judge_made_up(stub, rundir, changes, capsys):
+    """margin.py on 12 made-up conditions (--from-json), changes {(corner, temp): change}: (exit, stdout)."""
+    args, cfg = stub
+    conds = [made_condition(cfg, c, t, changes.get((c, t))) for c, t in CONDITIONS]
+    f = rundir / "made_up.json"
+    f.write_text(json.dumps({"ok": True, "inputs": cfg["inputs"], "conditions": conds}))
+    capsys.readouterr()
+    rc = margin.main(args + ["--from-json", str(f), "--rundir", str(rundir / "run")])
+    out = capsys.readouterr()
+    print(out.out[-3000:], out.err)
+    return rc, out.out + out.err
+
+
+def shift_res(delta):
+    """The resolution set so the margin is min gap - resolution = -delta."""
+    def f(r):
+        r["resolution"] = min(x["gap"] for x in r["rows"]) + delta
+    return f
+
+
+@pytest.mark.parametrize("delta,passes", [(0.1, False), (0.0, False), (-0.1, True)],
+                         ids=["short_0.1ps", "at_0", "over_0.1ps"])
+def test_made_up_margin_limit(stub, rundir, capsys, delta, passes):
+    """Only slow 150 C near the limit, the other 11 conditions 90 ps clear: margin -0.1 ps and 0 fail
+    (naming slow 150 C alone), +0.1 ps passes."""
+    rc, out = judge_made_up(stub, rundir, {("slow", 150): shift_res(delta)}, capsys)
+    if passes:
+        assert rc == 0 and "margin: PASS (" in out and "FAIL" not in out, out
+    else:
+        fails = re.findall(r"^margin: FAIL: (\w+ -?\d+ C): margin", out, re.M)
+        assert rc == 1 and fails == ["slow 150 C"] and "margin: FAIL (" in out, out
+
+
+@pytest.mark.parametrize("corner,temp", CONDITIONS, ids=[unit_tag(c, t) for c, t in CONDITIONS])
+def test_made_up_one_condition_short(stub, rundir, capsys, corner, temp):
+    """Each condition alone 0.1 ps short fails the whole check, naming that condition (no condition
+    left out of the verdict)."""
+    rc, out = judge_made_up(stub, rundir, {(corner, temp): shift_res(0.1)}, capsys)
+    fails = re.findall(r"^margin: FAIL: (\w+ -?\d+ C): margin", out, re.M)
+    assert rc == 1 and fails == [f"{corner} {temp} C"], out
+
+
+def one_cycle(**kv):
+    """Change one cycle (the 5th) of the condition."""
+    def f(r):
+        r["rows"][4].update(kv)
+    return f
+
+
+TERMS = {
+    "q_wrong_at_eval": (lambda cfg: one_cycle(q_eval="1" if cfg["expected"]["eval"][4] == "0" else "0", q_ok=False),
+                        r"cycle 4 datum \d+: the model gives Q"),
+    "q_wrong_after_precharge": (lambda cfg: one_cycle(q_hold="x", q_ok=False), r"cycle 4 datum \d+: the model gives Q"),
+    "q_crossed_away": (lambda cfg: one_cycle(away=120.0, q_ok=False), r"Q crossed 50 % away from it 120 ps"),
+    "rails_not_low_in_precharge": (lambda cfg: one_cycle(pre="01", settled=False), r"decoder rails 01 at the end of precharge"),
+    "rails_not_high_in_evaluation": (lambda cfg: one_cycle(post="1x", settled=False), r"decoder rails 00 at the end of precharge, 1x"),
+    "rail_order_wrong": (lambda cfg: one_cycle(gap=-0.1), r"margin -10\.10 ps"),
+    "no_late_rail": (lambda cfg: one_cycle(gap=None, settled=False), r"margin - ps"),
+    "decoder_unresolved": (lambda cfg: (lambda r: r.update(resolution=None)), r"margin - ps .*resolution > 64"),
+    "no_t_eval": (lambda cfg: (lambda r: r.update(t_eval=None)), r"does not rise while the clock is high"),
+}
+
+
+@pytest.mark.parametrize("term", list(TERMS))
+def test_made_up_one_term(stub, rundir, capsys, term):
+    """Each term of the verdict failing at slow 150 C alone (one cycle of it, or its resolution or
+    t_eval), every other condition and cycle passing: the check fails and says why there."""
+    make, why = TERMS[term]
+    rc, out = judge_made_up(stub, rundir, {("slow", 150): make(stub[1])}, capsys)
+    assert rc == 1 and "margin: FAIL (" in out, out
+    lines = [ln for ln in out.splitlines() if ln.startswith("margin: FAIL: ")]
+    assert lines and all(ln.startswith("margin: FAIL: slow 150 C") for ln in lines), lines
+    assert any(re.search(why, ln) for ln in lines), lines
+
+
+def test_made_up_flags_not_the_levels(stub, rundir, capsys):
+    """A condition file whose cycle says Q right while its levels say Q wrong (or rails settled while
+    they were not) is bad input (exit 2), not a pass."""
+    for change in (one_cycle(q_eval="x"), one_cycle(pre="10")):
+        rc, out = judge_made_up(stub, rundir, {("typ", 27): change}, capsys)
+        assert rc == 2 and "typ 27 C: cycle 4: its Q right or rails settled is not its own levels'" in out, out
+        shutil.rmtree(rundir / "run")
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_made_up_min_gap(stub, rundir, capsys, order):
+    """The min rail gap is the smallest of unequal gaps wherever it lies (first or last cycle): a
+    file giving the largest as its min is refused, the smallest judged."""
+    args, cfg = stub
+    n = len(cfg["data"])
+    gaps = [GAP0 + 7 * i for i in range(n)]
+    gaps = gaps if order == "rising" else gaps[::-1]
+    r = made_condition(cfg, "typ", 27, lambda r: r.update(rows=made_rows(cfg, gaps)))
+    key, got = margin.well_formed(json.loads(json.dumps(r)), "made-up", cfg["expected"])
+    assert got["min_gap"] == GAP0 and got["margin"] == GAP0 - RES0 and got["ok"], got["min_gap"]
+    r["min_gap"], r["margin"] = max(gaps), max(gaps) - RES0
+    with pytest.raises(margin.BadInput, match="min gap or margin are not its rows' own"):
+        margin.well_formed(r, "made-up", cfg["expected"])
+
+
+@pytest.mark.parametrize("order", ["worst_first", "worst_last"])
+def test_worst_margin(order):
+    """The worst condition is the one of the smallest margin, in either order; one without a margin
+    is passed over."""
+    rs = [{"corner": "typ", "temp": 27, "min_gap": 100.0, "resolution": 2.0, "margin": 98.0},
+          {"corner": "slow", "temp": 150, "min_gap": 50.0, "resolution": 8.0, "margin": 42.0},
+          {"corner": "fast", "temp": -40, "min_gap": None, "resolution": 2.0, "margin": None}]
+    rs = [rs[1], rs[0], rs[2]] if order == "worst_first" else rs[::-1]
+    w = margin.worst(rs)
+    assert (w["corner"], w["temp"]) == ("slow", 150), f"worst margin {w['margin']} ps, want 42.0 ps"
+    assert margin.worst_line(rs).startswith("worst case: slow 150 C:") and "margin 42.0 ps" in margin.worst_line(rs)
+
+
+def made_up_chain(rows, t_eval=TEVAL0):
+    """chain_deck's stand-in: made-up rows (with the fields condition() reads)."""
+    def chain_deck(cfg, corner, temp, rundir):
+        return {"rows": [dict(r, ok=r["q_ok"] and r["settled"], t_eval=t_eval, arrival=40.0) for r in rows],
+                "slew": 20.0, "settle_eval": 300.0, "settle_pre": 200.0}
+    return chain_deck
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_condition_judges_its_rows(stub, monkeypatch, rundir, order):
+    """condition() (the simulated path) on made-up rows: the min gap is the smallest of unequal gaps in
+    either order; a resolution 0.1 ps below it passes, 0.1 ps above fails; a cycle not settled or
+    no t_eval fails."""
+    args, cfg = stub
+    n = len(cfg["data"])
+    gaps = [GAP0 + 7 * i for i in range(n)]
+    rows = made_rows(cfg, gaps if order == "rising" else gaps[::-1])
+    cfg = dict(cfg, rundir=str(rundir))
+    monkeypatch.setattr(margin, "chain_deck", made_up_chain(rows))
+    for res, ok in ((GAP0 - 0.1, True), (GAP0 + 0.1, False), (GAP0, False)):
+        r = margin.condition(dict(cfg, resolution_ps=res), "slow", 150)
+        assert r["min_gap"] == GAP0 and r["ok"] is ok, (res, r["min_gap"], r["margin"], r["ok"])
+    bad = [dict(x) for x in rows]
+    bad[3].update(settled=False, pre="01")
+    monkeypatch.setattr(margin, "chain_deck", made_up_chain(bad))
+    assert not margin.condition(dict(cfg, resolution_ps=RES0), "slow", 150)["ok"]
+    monkeypatch.setattr(margin, "chain_deck", made_up_chain(rows, t_eval=None))
+    r = margin.condition(dict(cfg, resolution_ps=RES0), "slow", 150)
+    assert r["t_eval"] is None and not r["ok"], "a condition whose delayed clock never rose passed"
+
+
+@pytest.mark.parametrize("threshold", [0.3, 10.3, 33.0, 63.9])
+def test_resolution_bisection(stub, monkeypatch, rundir, threshold):
+    """The decoder's resolution search on a made-up decoder that decodes right from a gap of
+    `threshold` ps: it reports the passing end (at or above the threshold, within one step of
+    RES_TOP / 2^RES_STEPS), in RES_STEPS runs (one more when no midpoint passed)."""
+    calls = []
+
+    def res_deck(cfg, corner, temp, rundir, gap, window, slew, n):
+        calls.append(gap)
+        return gap >= threshold, [] if gap >= threshold else [f"gap {gap}"]
+    monkeypatch.setattr(margin, "res_deck", res_deck)
+    res, runs = margin.resolution(stub[1], "typ", 27, rundir, 1900, 20.0)
+    step = margin.RES_TOP / 2 ** margin.RES_STEPS
+    assert res is not None and threshold <= res < threshold + step, f"resolution {res} ps for a threshold {threshold} ps"
+    assert runs == len(calls) == margin.RES_STEPS + (0 if any(g >= threshold for g in calls[:margin.RES_STEPS]) else 1)
+
+
+@pytest.mark.parametrize("threshold", [64.0, 80.0])
+def test_resolution_unresolved(stub, monkeypatch, rundir, threshold):
+    """A decoder that no midpoint resolves: RES_TOP itself is run once more, and when that fails too
+    the resolution is None (the verdict then fails), after RES_STEPS + 1 runs, no more."""
+    calls = []
+
+    def res_deck(cfg, corner, temp, rundir, gap, window, slew, n):
+        calls.append(gap)
+        return gap >= threshold, []
+    monkeypatch.setattr(margin, "res_deck", res_deck)
+    res, runs = margin.resolution(stub[1], "typ", 27, rundir, 1900, 20.0)
+    assert runs == len(calls) == margin.RES_STEPS + 1 and calls[-1] == margin.RES_TOP
+    assert res == (margin.RES_TOP if threshold <= margin.RES_TOP else None), res
+
+
+# --- a simulator that is missing, stops early or writes a partial wave ------------------------
+def fake_ngspice(folder, body):
+    """An `ngspice` first on PATH that runs BODY (sh)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    f = folder / "ngspice"
+    f.write_text(f"#!/bin/sh\n{body}\n")
+    f.chmod(0o755)
+    return f"{folder}{os.pathsep}{os.environ['PATH']}"
+
+
+@pytest.mark.parametrize("case", ["ngspice missing", "timestep too small", "partial wave", "empty wave",
+                                  "a probe missing"])
+def test_simulator_broken(stub, monkeypatch, rundir, case):
+    """A condition whose ngspice is not on PATH, says 'Timestep too small' (exit 0), or writes a wave
+    that stops before the run's end, holds no line or lacks a probe: an error naming it (exit 2 of
+    the check), never figures."""
+    args, cfg = stub
+    cfg = dict(cfg, rundir=str(rundir / "run"), resolution_ps=RES0)
+    role = cfg["role"]
+    probes = " ".join(f"v(n_{role[p].lower()})" for p in ("clock", "ckd", "d", "dn", "out"))
+    if case == "ngspice missing":
+        empty = rundir / "empty_path"
+        empty.mkdir()
+        monkeypatch.setenv("PATH", str(empty))
+        want = "ngspice not found on PATH"
+    elif case == "timestep too small":
+        monkeypatch.setenv("PATH", fake_ngspice(rundir / "bin", "echo 'doAnalyses: TRAN:  Timestep too small'"))
+        want = "ngspice failed on"
+    elif case == "partial wave":
+        body = f"printf 'time {probes}\\n0 0 0 0 0 0\\n1e-9 0 0 0 0 0\\n2e-9 0 0 0' > chain.dat"
+        monkeypatch.setenv("PATH", fake_ngspice(rundir / "bin", body))
+        want = "ends at 1.000 ns, before the run's end"
+    elif case == "empty wave":
+        monkeypatch.setenv("PATH", fake_ngspice(rundir / "bin", ": > chain.dat"))
+        want = "ends at 0.000 ns"
+    else:
+        _, _, _, tend = margin.schedule(role["data"])
+        cols = probes.rsplit(" ", 1)[0]
+        body = f"printf 'time {cols}\\n0 0 0 0 0\\n{tend * 1e-12:.6e} 0 0 0 0\\n' > chain.dat"
+        monkeypatch.setenv("PATH", fake_ngspice(rundir / "bin", body))
+        want = f"has no v(n_{role['out'].lower()})"
+    r = margin.run_condition((cfg, "typ", 27))
+    assert "error" in r and want in r["error"], r
+    print(f"{case}: {r['error']}")

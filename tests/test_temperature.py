@@ -378,3 +378,161 @@ def test_bad_input(rundir, case):
     assert p.returncode == 2 and want in p.stderr, p.out
     assert len(p.stderr.strip().splitlines()) == 1 and "Traceback" not in p.out, p.out
     print(f"{case}: {p.stderr.strip()}")
+
+
+# --- one condition, one term, min and max: the gate's functions on made-up figures ----------------
+COND_IDS = [f"{c}_{t}".replace("-", "m") for c, t in temperature.CONDITIONS]
+
+
+@pytest.mark.parametrize("cond", COND_IDS)
+@pytest.mark.parametrize("delta,passes", [(0.1, False), (-0.1, True)], ids=["short_0.1ps", "over_0.1ps"])
+def test_one_condition_near_the_limit(cond, delta, passes):
+    """Each condition alone 0.1 ps short (its largest skew t_eval + 0.1 ps) fails, naming it and no
+    other; 0.1 ps clear passes; the other conditions 200 ps clear (none left out)."""
+    rows, cells = table(**{cond: {"chain_skew": 300.0 + delta}})
+    miss = temperature.gate(rows, cells=cells)
+    c, t = temperature.CONDITIONS[COND_IDS.index(cond)]
+    if passes:
+        assert not miss, miss
+    else:
+        assert len(miss) == 1 and miss[0].startswith(f"{c} {t} C: margin -0.10 ps"), \
+            f"{c} {t} C alone 0.1 ps short, the gate's misses: {miss}"
+
+
+def two_gates(cells, a, b):
+    """Per-cell figures of the TEL gates: the first two get skews a and b, the rest 30 ps."""
+    g = {x: {"skew": 30.0, "where": "10", "gap": 200.0, "vdd": 1.2} for x in cells}
+    g[cells[0]]["skew"], g[cells[1]]["skew"] = a, b
+    return g
+
+
+@pytest.mark.parametrize("term", ["t_eval", "gate skew", "one cell's skew", "chain skew", "two rows",
+                                  "not a condition", "t_eval zero"])
+def test_one_term_one_condition(term):
+    """Each term of the verdict failing at slow 150 C alone fails there: t_eval missing, the gates'
+    skew missing, one TEL gate's skew missing, the chain's skew missing, the condition twice, a row of
+    no condition of the proof, t_eval 0."""
+    rows, cells = table()
+    r = next(x for x in rows if (x["corner"], x["temp"]) == ("slow", 150))
+    if term == "t_eval":
+        r["t_eval"], want = None, "slow 150 C: no t_eval"
+    elif term == "t_eval zero":
+        r["t_eval"], want = 0.0, "slow 150 C: no t_eval"
+    elif term == "gate skew":
+        r["gate_skew"], want = None, "slow 150 C: no rail skew of the TEL gates"
+    elif term == "one cell's skew":
+        r["gates"][cells[-1]]["skew"], want = None, f"slow 150 C: no rail skew of {cells[-1]}"
+    elif term == "chain skew":
+        r["chain_skew"], want = None, "slow 150 C: the chain report has no t_eval"
+    elif term == "two rows":
+        rows.append(dict(r))
+        want = "slow 150 C: two rows"
+    else:
+        rows.append(dict(r, corner="fast"))
+        want = "fast 150 C: not a condition of the proof"
+    miss = temperature.gate(rows, cells=cells)
+    assert miss and all(m.startswith(("slow 150 C", "fast 150 C")) for m in miss), miss
+    assert any(m.startswith(want) for m in miss), miss
+
+
+@pytest.mark.parametrize("order", ["gate_larger", "chain_larger"])
+def test_largest_skew(order):
+    """The largest skew is the larger of the gates' and the chain's, either way round: 299.9 ps against
+    30 ps leaves a margin of 0.1 ps of a 300 ps t_eval (passes); 300.1 ps fails."""
+    for big, ok in ((299.9, True), (300.1, False)):
+        g, c = (big, 30.0) if order == "gate_larger" else (30.0, big)
+        j = temperature.judge({"t_eval": 300.0, "gate_skew": g, "chain_skew": c})
+        assert j["skew"] == big and (j["margin"] > 0) is ok, f"largest skew {j['skew']} ps, want {big} ps"
+
+
+@pytest.mark.parametrize("order", ["first_larger", "second_larger"])
+def test_worst_gate_and_t_eval(order):
+    """build_table takes the TEL gate of the largest rail skew (and names it), collect the smallest
+    t_eval of the gates' runs, each in either order of unequal figures."""
+    cells = temperature.tel_gates()
+    assert len(cells) >= 2, "want two TEL gates for unequal figures"
+    a, b = (50.0, 40.0) if order == "first_larger" else (40.0, 50.0)
+    gates = {k: two_gates(cells, a, b) for k in temperature.CONDITIONS}
+    chain = {k: {"t_eval": 300.0, "min_gap": 250.0} for k in temperature.CONDITIONS}
+    rows = temperature.build_table({k: 300.0 for k in temperature.CONDITIONS}, gates, chain)
+    big = cells[0] if a > b else cells[1]
+    for r in rows:
+        assert r["gate_skew"] == 50.0 and r["gate_where"].startswith(big), (r["gate_skew"], r["gate_where"])
+        assert r["skew"] == 50.0 and r["margin"] == 250.0, r
+    leaks = {}
+    for i, cell in enumerate(cells[:2]):
+        te = (260.0, 255.0)[i if order == "first_larger" else 1 - i]
+        leaks[(cell, "typ", 27)] = fake_leak(te)(cell, "typ", 27, None)
+    teval, _ = temperature.collect(leaks)
+    assert teval[("typ", 27)] == 255.0, f"t_eval {teval[('typ', 27)]} ps of the runs 255 and 260 ps"
+
+
+@pytest.mark.parametrize("order", ["first_larger", "last_larger"])
+def test_gate_figures_datum_of_largest(order):
+    """The datum of a gate's largest skew is the one with the largest |late - early| of its
+    transitions, wherever it lies among the rows."""
+    lk = fake_leak(300.0)("c", "typ", 27, None)
+    rows = {"00>01": {"early": 50.0, "late": 62.0}, "01>10": {"early": 50.0, "late": 51.0},
+            "10>11": {"early": 50.0, "late": 55.0}, "11>01": {"early": 50.0, "late": 50.5}}
+    if order == "last_larger":
+        rows = dict(reversed(list(rows.items())))
+    lk["copies"]["ours_mf4"]["rows"] = rows
+    te, skew, where, gap = temperature.gate_figures(lk)
+    assert where == "01", f"datum {where}, want 01 (|62 - 50| = 12 ps)"
+
+
+@pytest.mark.parametrize("order", ["worst_first", "worst_last"])
+def test_worst_condition(order):
+    rows = [{"corner": "typ", "temp": 27, "margin": 120.0}, {"corner": "slow", "temp": 150, "margin": 3.5},
+            {"corner": "typ", "temp": 150, "margin": None}]
+    rows = rows[::-1] if order == "worst_last" else [rows[1], rows[0], rows[2]]
+    w = temperature.worst(rows)
+    assert (w["corner"], w["temp"]) == ("slow", 150), f"worst margin {w['margin']} ps, want 3.5 ps"
+
+
+# --- broken input: the chain report, the committed report, tclsh -----------------------------------
+@pytest.mark.parametrize("case", ["truncated row", "no table", "garbled figure", "empty"])
+def test_chain_report_broken(case):
+    """A chain report cut in a row, without margin.py's table, with a figure that is no number, or
+    empty: bad input naming what does not read, never a table of fewer conditions."""
+    text = (ROOT / "reports" / "tel_chain.md").read_text()
+    lines = text.splitlines()
+    i = next(k for k, ln in enumerate(lines) if ln.startswith("| slow | 125 |"))
+    if case == "truncated row":
+        text, want = "\n".join(lines[:i] + [lines[i][:14]]) + "\n", "cannot read the row"
+    elif case == "no table":
+        text, want = "\n".join(ln for ln in lines if not ln.startswith("|")) + "\n", "no table with margin.py's header"
+    elif case == "garbled figure":
+        v = lines[i].split("|")
+        v[4] = " 4l9.1 "
+        text, want = "\n".join(lines[:i] + ["|".join(v)] + lines[i + 1:]) + "\n", "cannot read the row"
+    else:
+        text, want = "", "no table"
+    with pytest.raises(temperature.BadInput, match=want):
+        temperature.parse_chain_report(text)
+
+
+@pytest.mark.parametrize("case", ["truncated", "no gate table"])
+def test_committed_report_broken(monkeypatch, rundir, capsys, case):
+    """--check against a committed report cut short or without its per-gate table: not current
+    (exit 1, saying it cannot read it), never a pass."""
+    monkeypatch.setattr(temperature, "run_leak", fake_leak(1000.0))
+    text = REPORT.read_text()
+    bad = rundir / "committed.md"
+    if case == "truncated":
+        bad.write_text(text[:text.index("| typ | 125 |")])
+    else:
+        bad.write_text(text[:text.index("## Per gate")])
+    rc = temperature.main(["--rundir", str(rundir / "run"), "--jobs", "1", "--check", str(bad)])
+    out = capsys.readouterr().out
+    assert rc == 1 and "not current: cannot read" in out and "NOT current" in out, out
+
+
+def test_tclsh_missing(monkeypatch, rundir):
+    """A leak run with no tclsh on PATH is that run's error (the proof then fails), not a crash."""
+    cell = temperature.tel_gates()[0]
+    empty = rundir / "empty_path"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    r = temperature.run_leak(cell, "typ", 27, rundir)
+    assert "error" in r and "cannot run tclsh" in r["error"], r

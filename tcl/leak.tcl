@@ -525,6 +525,11 @@ proc setro::leak::measure {wave copies seq pairs opair spec vdd teval} {
     lassign $opair ot of
     set rails [concat {*}$pairs]
     set code [setro::bool_compile [dict get $spec pins $ot function] $rails "function of $ot"]
+    # a raw file that stops before the last cycle's end (ngspice ended early) gives no figures
+    set tend [expr {[llength $seq] * $period}]
+    if {[llength $t] < 2 || [lindex $t end] < $tend * (1 - 1e-9)} {
+        setro::die "leak: the raw file ends at [format %.3f [expr {([llength $t] ? [lindex $t end] : 0) * 1e9}]] ns, before the last cycle's end at [format %.3f [expr {$tend * 1e9}]] ns"
+    }
     set res {}
     dict for {c info} $copies {
         set i [vec $wave vdd_$c#branch]

@@ -114,9 +114,16 @@ def energies(cell, tag, corner, temp, teval, mfs, views, rundir, kit):
 def raw(path):
     """An ascii ngspice raw file -> {vector name (lower case): numpy array}."""
     text = Path(path).read_text()
-    nv = int(re.search(r"No\. Variables:\s*(\d+)", text).group(1))
-    npts = int(re.search(r"No\. Points:\s*(\d+)", text).group(1))
+    mv = re.search(r"No\. Variables:\s*(\d+)", text)
+    mp = re.search(r"No\. Points:\s*(\d+)", text)
+    if not mv or not mp or "Values:\n" not in text or "Variables:\n" not in text:
+        raise SystemExit(f"leak_indep: {path} is not an ascii raw file")
+    nv, npts = int(mv.group(1)), int(mp.group(1))
     head, vals = text.split("Values:\n", 1)
     names = [l.split()[1].lower() for l in head.split("Variables:\n", 1)[1].splitlines()[:nv]]
-    a = np.array(vals.split(), dtype=float).reshape(npts, nv + 1)[:, 1:]
+    vals = vals.split()
+    if len(vals) != npts * (nv + 1):
+        raise SystemExit(f"leak_indep: {path} holds {len(vals)} numbers, not {npts} points of {nv} variables "
+                         "(a raw file cut short)")
+    a = np.array(vals, dtype=float).reshape(npts, nv + 1)[:, 1:]
     return {n: a[:, k] for k, n in enumerate(names)}

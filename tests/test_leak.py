@@ -332,3 +332,213 @@ def test_fresh_clone_names_views_command(rundir):
     assert p.returncode != 0 and "-views 'run/none' is not a folder" in p.stderr and str(rundir) not in p.stderr, p.stderr
     assert (repo / "reports" / f"leak_{cell}.md").read_text() == (ROOT / "reports" / f"leak_{cell}.md").read_text()
     print(p.stderr.strip())
+
+
+# --- leak's own measurement (tcl/leak.tcl measure) on a made-up wave, no simulator ---------------
+# One copy of the AND2 gate's bench: per cycle a constant supply current giving the cycle's E, and
+# output rails crossing 50 % at chosen delays (the early rail de ps after the datum rails' edge, the
+# late one dl ps after the partner rails' edge, t_eval later).
+MADE_CELL, MADE_TEVAL, MADE_VDD = "setro_ddpl_and2_1", 200.0, 1.2
+TCL_HEAD = """source [file join {root} tcl common.tcl]
+source [file join {root} tcl leak.tcl]
+"""
+
+
+def tcl(rundir, body, name="drive.tcl", env=None):
+    f = rundir / name
+    f.write_text(TCL_HEAD.format(root=ROOT) + body)
+    p = subprocess.run(["tclsh", str(f)], cwd=rundir, capture_output=True, text=True, env=env)
+    p.out = p.stdout + p.stderr
+    return p
+
+
+@functools.cache
+def made_seq():
+    p = subprocess.run(["tclsh", "/dev/stdin"], input=TCL_HEAD.format(root=ROOT) + "puts [setro::leak::sequence 4]",
+                       capture_output=True, text=True)
+    return [int(x) for x in p.stdout.split()]
+
+
+def made_wave(cycles, end=None, wrong=None):
+    """{vector: values} of a made-up raw: cycles[k-1] = (E fJ, de ps, dl ps) for cycle k >= 1 (cycle 0 as
+    cycle 1); wrong = (k, ps): in cycle k the late rail crosses ps after the early one's crossing instead
+    (negative: it rises first); end: the raw stops there (s)."""
+    P, tclk, ramp, h = 4e-9, 0.5e-9, 18.6e-12 / 0.6, 5e-12
+    seq = made_seq()
+    cyc = [cycles[0]] + list(cycles)
+    ti, ii, tt, yt, tf, yf = [], [], [], [], [], []
+    for k, d in enumerate(seq):
+        e, de, dl = cyc[k]
+        a = k * P
+        cur = -e * 1e-15 / (MADE_VDD * P)
+        ti += [a, a + P - 1e-15]
+        ii += [cur, cur]
+        tin = a + tclk + ramp / 2
+        te = tin + de * 1e-12
+        tl = tin + (MADE_TEVAL + dl) * 1e-12
+        if wrong and wrong[0] == k:
+            tl = te + wrong[1] * 1e-12
+        true_first = d == 3                      # Y = A & B: the true output rises first for 11
+        up_t, up_f = (te, tl) if true_first else (tl, te)
+        fall = a + tclk + P / 2 + 0.1e-9
+        for ts, ys, up in ((tt, yt, up_t), (tf, yf, up_f)):
+            ts += [a, up - h, up + h, fall, fall + 2 * h]
+            ys += [0.0, 0.0, MADE_VDD, MADE_VDD, 0.0]
+    tend = len(seq) * P
+    grid = np.unique(np.concatenate([ti, tt, tf, [tend]]))
+    if end is not None:
+        grid = grid[grid <= end]
+    return {"time": grid, "vdd_ours_mf1#branch": np.interp(grid, ti, ii), "v(ours_mf1_t)": np.interp(grid, tt, yt),
+            "v(ours_mf1_f)": np.interp(grid, tf, yf)}
+
+
+def tcl_measure(rundir, wave):
+    """setro::leak::measure on the made-up wave: (process, {key: value} of copy ours_mf1)."""
+    w = " ".join(f"{{{k}}} {{{' '.join(f'{x:.12e}' for x in v)}}}" for k, v in wave.items())
+    body = f"""set spec [setro::spec {MADE_CELL}]
+set wave [dict create {w}]
+set copies [dict create ours_mf1 [dict create netlist ours mf 1 protocol tel]]
+set seq [setro::leak::sequence 4]
+set res [setro::leak::measure $wave $copies $seq {{{{A AN}} {{B BN}}}} {{Y YN}} $spec {MADE_VDD} {MADE_TEVAL * 1e-12}]
+foreach k {{emin emax emean ned nsd skew gap}} {{ puts "$k [dict get $res ours_mf1 $k]" }}
+"""
+    p = tcl(rundir, body)
+    got = dict((ln.split()[0], float(ln.split()[1])) for ln in p.stdout.splitlines() if len(ln.split()) == 2)
+    return p, got
+
+
+def cycles_of(es, des=None, dls=None):
+    n = len(made_seq()) - 1
+    return [(es[k], (des or [10.0] * n)[k], (dls or [12.0] * n)[k]) for k in range(n)]
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_measure_ned_nsd(rundir, order):
+    """E per cycle, its max and min, NED = (max - min) / max and NSD = sigma / mean (sigma over N) from
+    a made-up raw of unequal energies, in either order of the cycles: min and max in their places."""
+    n = len(made_seq()) - 1
+    es = [50.0 + 0.5 * k for k in range(n)]
+    es = es if order == "rising" else es[::-1]
+    p, got = tcl_measure(rundir, made_wave(cycles_of(es)))
+    assert p.returncode == 0, p.out
+    v = np.array(es)
+    want = {"emin": v.min(), "emax": v.max(), "emean": v.mean(), "ned": 100 * (v.max() - v.min()) / v.max(),
+            "nsd": 100 * v.std() / v.mean()}
+    bad = [f"{k} {got[k]:.5f}, want {x:.5f}" for k, x in want.items() if abs(got[k] - x) > 1e-4 * max(1.0, abs(x))]
+    assert not bad, "leak's E figures off the made-up energies: " + "; ".join(bad)
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_measure_skew_gap(rundir, order):
+    """The rail skew is the largest |late - early| over the cycles, the output rail gap the smallest
+    late - early output, whichever cycle holds them."""
+    n = len(made_seq()) - 1
+    dls = [12.0 + 0.75 * k for k in range(n)]          # skew 2 .. 13.25 ps, gap t_eval + 2 .. + 13.25 ps
+    dls = dls if order == "rising" else dls[::-1]
+    p, got = tcl_measure(rundir, made_wave(cycles_of([50.0] * n, dls=dls)))
+    assert p.returncode == 0, p.out
+    assert abs(got["skew"] - (max(dls) - 10.0)) < 0.01 and abs(got["gap"] - (MADE_TEVAL + min(dls) - 10.0)) < 0.01, \
+        f"rail skew {got['skew']:.2f} ps, gap {got['gap']:.2f} ps; want {max(dls) - 10:.2f} and {MADE_TEVAL + min(dls) - 10:.2f}"
+
+
+@pytest.mark.parametrize("k", [1, 9, 16])
+@pytest.mark.parametrize("ps,passes", [(-0.1, False), (0.1, True)], ids=["late_first_0.1ps", "late_after_0.1ps"])
+def test_measure_rail_order(rundir, k, ps, passes):
+    """One cycle of 16 whose late output rail rises 0.1 ps before the function's rail fails, naming
+    that cycle; 0.1 ps after passes (every other cycle in order)."""
+    n = len(made_seq()) - 1
+    p, got = tcl_measure(rundir, made_wave(cycles_of([50.0] * n), wrong=(k, ps)))
+    if passes:
+        assert p.returncode == 0 and abs(got["gap"] - 0.1) < 0.01, p.out
+    else:
+        assert p.returncode == 1 and f"cycle {k} (datum" in p.stderr and "rail did not rise first" in p.stderr, p.out
+
+
+@pytest.mark.parametrize("case", ["ends early", "a vector missing", "no late rail"])
+def test_measure_broken_raw(rundir, case):
+    """A raw file that stops before the last cycle's end, lacks a vector, or whose late rail never rises
+    in one cycle: leak fails naming it, never figures."""
+    n = len(made_seq()) - 1
+    w = made_wave(cycles_of([50.0] * n), end=(len(made_seq()) - 0.5) * 4e-9 if case == "ends early" else None)
+    if case == "a vector missing":
+        del w["v(ours_mf1_f)"]
+        want = "the raw file has no vector v(ours_mf1_f)"
+    elif case == "no late rail":
+        w = made_wave(cycles_of([50.0] * n), wrong=(5, 5000.0))
+        want = "cycle 5 (datum"
+    else:
+        want = "ns, before the last cycle's end at 68.000 ns"
+    p, got = tcl_measure(rundir, w)
+    assert p.returncode == 1 and want in p.stderr and not got, p.out
+
+
+@pytest.mark.parametrize("case", ["truncated", "not a raw file", "empty"])
+def test_readraw_broken(rundir, case):
+    """leak's raw reader on a raw cut short, a file that is no raw, an empty file: a clear error."""
+    raw = rundir / "leak.raw"
+    text = ("Title: made up\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 3\n"
+            "Variables:\n\t0\ttime\ttime\n\t1\tv(x)\tvoltage\nValues:\n 0\t0\n\t1\n 1\t1e-9\n\t1\n 2\t2e-9\n\t1\n")
+    raw.write_text({"truncated": text[:-8], "not a raw file": "nothing here\n", "empty": ""}[case])
+    p = tcl(rundir, f"setro::leak::readraw {{{raw}}}\nputs read\n")
+    want = "not 3 points of 2 variables" if case == "truncated" else "is not an ascii raw file"
+    assert p.returncode == 1 and want in p.stderr and "read" not in p.stdout, p.out
+    # the recomputation's own reader (the independent bench's) likewise
+    with pytest.raises(SystemExit, match=want):
+        read_raw(raw)
+
+
+@pytest.mark.parametrize("case", ["ngspice missing", "timestep too small", "aborted"])
+def test_ngspice_broken(rundir, case):
+    """leak's ngspice step with no ngspice on PATH, or one that says 'Timestep too small' or that the
+    simulation was aborted (and exits 0): leak fails naming it."""
+    bin_ = rundir / "bin"
+    bin_.mkdir()
+    tclsh = shutil.which("tclsh")
+    if case != "ngspice missing":
+        say = {"timestep too small": "doAnalyses: TRAN:  Timestep too small", "aborted": "simulation(s) aborted"}[case]
+        (bin_ / "ngspice").write_text(f"#!/bin/sh\necho '{say}'\n")
+        (bin_ / "ngspice").chmod(0o755)
+    env = dict(os.environ, PATH=str(bin_))
+    (rundir / "run").mkdir()
+    body = f"setro::leak::ngspice {{{rundir / 'run'}}} made-up\nputs ran\n"
+    f = rundir / "drive.tcl"
+    f.write_text(TCL_HEAD.format(root=ROOT) + body)
+    p = subprocess.run([tclsh, str(f)], cwd=rundir, capture_output=True, text=True, env=env)
+    want = {"ngspice missing": "ngspice failed", "timestep too small": "reported an error (Timestep too small)",
+            "aborted": "reported an error (simulation(s) aborted)"}[case]
+    assert p.returncode == 1 and want in p.stderr and "ran" not in p.stdout, p.stdout + p.stderr
+
+
+# --- the NED and NSD goals (the cell's spec) on the unmet list: one MF of four past -------------------
+def goal_rows(rundir, cell, ned, nsd):
+    """checks/unmet.py's figure rows of a copy of reports/ whose leak report gives `ours` these NED
+    and NSD at MF 1 to 4: {figure: (measured, met)}."""
+    import unmet
+    reps = rundir / "reports"
+    shutil.copytree(ROOT / "reports", reps)
+    md = reps / f"leak_{cell}.md"
+    lines = md.read_text().splitlines()
+    i = next(k for k, ln in enumerate(lines) if ln.startswith("| ours |"))
+    lines[i] = "| ours | " + " | ".join(f"{x:.3f}" for x in list(ned) + list(nsd)) + " |"
+    md.write_text("\n".join(lines) + "\n")
+    return {f: (v, ok) for c, f, _, v, ok, _ in unmet.figures(reps) if c == cell and f.startswith("leak_")}
+
+
+@pytest.mark.parametrize("mf", [1, 2, 3, 4])
+@pytest.mark.parametrize("side", ["just_past", "at"])
+def test_goal_one_mf(rundir, mf, side):
+    """The cell's goals leak_ned_pct and leak_nsd_pct (spec max) judged on its largest NED and NSD over
+    MF 1 to 4: one MF alone 0.001 % past the goal (the other three well inside) is not met, at the
+    goal is met, whichever MF it is."""
+    cell = GATES[0]
+    goals = cellspec.goals(cell)
+    gn, gs = goals["leak_ned_pct"]["max"], goals["leak_nsd_pct"]["max"]
+    d = 0.001 if side == "just_past" else 0.0
+    ned = [gn / 2 + 0.01 * k for k in range(4)]
+    nsd = [gs / 2 + 0.01 * k for k in range(4)]
+    ned[mf - 1], nsd[mf - 1] = gn + d, gs + d
+    got = goal_rows(rundir, cell, ned, nsd)
+    for f, g in (("leak_ned_pct", gn), ("leak_nsd_pct", gs)):
+        v, ok = got[f]
+        assert abs(v - (g + d)) < 1e-9 and ok is (side == "at"), \
+            f"{f}: MF {mf} at {g + d:.3f} %, the others below: measured {v}, met {ok}"

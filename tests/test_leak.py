@@ -286,7 +286,10 @@ def bad_inputs():
              ("temp_text", [g, "-mf", "1", "-temp", "hot"], "unknown temperature"),
              ("unknown_netlist", [f"{g}:no_such", "-mf", "1"], "no kit netlist"),
              ("empty_netlist", [f"{g}:", "-mf", "1"], "names no netlist"),
+             ("mf_over_100", [g, "-mf", "1,100.01"], "MF '100.01'"),
              ("teval_negative", [g, "-mf", "1", "-teval", "-5"], "-teval"),
+             ("teval_zero", [g, "-mf", "1", "-teval", "0"], "-teval"),
+             ("teval_1000", [g, "-mf", "1", "-teval", "1000"], "-teval"),
              ("unknown_option", [g, "-mf", "1", "-fast", "1"], "unknown option")]
     cases += [(f"no_tel_pairs_{c}", [c, "-mf", "1"], "no TEL input and output pairs") for c in OTHERS]
     return cases

@@ -679,3 +679,34 @@ def test_simulator_broken(stub, monkeypatch, rundir, case):
     r = margin.run_condition((cfg, "typ", 27))
     assert "error" in r and want in r["error"], r
     print(f"{case}: {r['error']}")
+
+
+# --- the decoder's resolution goal (its spec) on the unmet list -------------------------------------
+@pytest.mark.parametrize("res,met", [("20.01", False), ("20.00", True), ("> 64", False)],
+                         ids=["just_past", "at", "unresolved"])
+def test_resolution_goal(rundir, res, met):
+    """The decoder's goal resolution_CORNER_TEMPC_ps (spec max) read from the report's row of that
+    condition alone: every other row 30 ps (past the goal) and that one just past, at, or not resolved
+    within the bracket; the goal met only at it."""
+    import unmet
+    dec = chain_roles()["decoder_cell"]
+    goals = {k: v for k, v in margin.cellspec.goals(dec).items() if unmet.FROM_CHAIN.fullmatch(k)}
+    assert goals, f"{dec} has no resolution goal"
+    name, lim = next(iter(goals.items()))
+    corner, temp = unmet.FROM_CHAIN.fullmatch(name).groups()
+    assert lim["max"] == 20, lim
+    reps = rundir / "reports"
+    shutil.copytree(ROOT / "reports", reps)
+    lines = (reps / "tel_chain.md").read_text().splitlines()
+    head = next(i for i, ln in enumerate(lines) if ln.startswith("| corner | temp C |"))
+    col = COLS.index("resolution ps")
+    for i in range(head + 2, len(lines)):
+        if not lines[i].startswith("|"):
+            break
+        v = [x.strip() for x in lines[i].strip().strip("|").split("|")]
+        v[col] = res if (v[0], v[1]) == (corner, temp) else "30.00"
+        lines[i] = "| " + " | ".join(v) + " |"
+    (reps / "tel_chain.md").write_text("\n".join(lines) + "\n")
+    got = {f: (v, ok) for c, f, _, v, ok, _ in unmet.figures(reps) if c == dec and f == name}
+    v, ok = got[name]
+    assert ok is met and v == float(res.strip("> ")), f"{name}: report {res} ps at {corner} {temp} C: measured {v}, met {ok}"

@@ -44,6 +44,9 @@ strict xfail in CI, a row of the unmet list) until the gate is mended.
 | LEF | `checks/lefcheck.py` | pin shapes on their net's Metal1 and covering its Metal1.pin shapes, exactly (database units); OBS the other Metal1, exactly<br>ANTENNAGATEAREA and ANTENNADIFFAREA equal to the GDS's within 10e-6 um2 (above Magic's 6-decimal rounding, below the 12.5e-6 um2 of the smallest change on the 0.005 um grid)<br>SIZE equal to the prBoundary (one rectangle from 0,0) on the template.tcl site (0.48 x 3.78 um); ORIGIN 0 0; FOREIGN CELL (0 0 N); CLASS CORE, SITE and SYMMETRY as template.tcl<br>every spec.tcl pin with its DIRECTION and USE, no other | input pin moved 0.01, grown and shrunk one 0.005 step, each side: `test_lefcheck.py::test_input_pin_rect_just_off_fails`; at: `test_lefcheck.py::test_committed_lef_passes`<br>antenna just over and under the tolerance: `test_lefcheck.py::test_antenna_area_off_fails`; just inside each side: `test_lefcheck.py::test_antenna_area_within_tolerance_passes`; where the GDS has none: `test_lefcheck.py::test_antenna_area_where_the_gds_has_none`<br>SIZE one step each side of each figure: `test_lefcheck.py::test_size_one_step_off_fails`; at: `test_lefcheck.py::test_size_at_the_boundary_passes`<br>ORIGIN one step on each axis: `test_lefcheck.py::test_origin_moved_fails`; FOREIGN offset one step: `test_lefcheck.py::test_foreign_damaged_fails`; OBS grown one step each side: `test_lefcheck.py::test_obs_grown_one_step_fails`; prBoundary moved one step: `test_lefcheck.py::test_gds_edit_fails` | each pin alone one step off, only it named: `test_lefcheck.py::test_each_pin_alone_one_step_off_fails`<br>one OBS rectangle removed: `test_lefcheck.py::test_each_obs_rect_removed_fails`; one supply pin without its rail: `test_lefcheck.py::test_rail_pin_without_rail_fails`; one pin removed, one extra: `test_lefcheck.py::test_lef_edit_fails` | SIZE's two figures exchanged: `test_lefcheck.py::test_size_figures_exchanged_fails`; the prBoundary's extent moved (a second rectangle, one step wider): `test_lefcheck.py::test_boundary_extent_fails`<br>a RECT's corners in either order, in place and one step off: `test_lefcheck.py::test_rect_corners_in_either_order`; antenna figure above and below the GDS area: `test_lefcheck.py::test_antenna_area_off_fails` | empty GDS, no such cell, another kit's layers, no Metal1, not a layout, LEF without MACRO, of another cell, empty, truncated, cut before END, a non-number, binary, spec missing, LEF missing: `test_lefcheck.py::test_bad_input_one_line_no_traceback`<br>klayout module missing: `test_lefcheck.py::test_no_klayout_module_fails`; GDS cut in half: `test_lefcheck.py::test_truncated_gds_fails` | `gate_bugs/LEF.patch` |
 | independent bench | `tests/bench/indep.py` (`compare()`: check_tables, check_pin_caps, check_constraints, check_leakage, check_limits, check_arcs, check_function, check_state, check_area; its ngspice benches on the parasitic netlist), `tests/bench/liberty.py` | the bench's own tolerances (its header, "Tolerances"), each \|lib - sim\| <= max(rel x \|sim\|, floor) at every point of the corner's sample (typ every point, slow both diagonals): delay 0.2 % / 0.5 ps, transition 0.5 % / 1 ps, internal power 0.5 % / 5e-4 x C_load x VDD², capacitance, rise/fall_capacitance and the ranges' min and max 1 %, leakage (each state, the mean) 0.5 %, timing checks 5 % / 2 ps; rise and fall at least 2 limits apart somewhere (swap); other outputs within 10 % VDD of still; exact (1e-6) against lib/grid.tcl: template and table indices, max/min_capacitance, max_transition, default_max_*; area against the prBoundary within 1e-6 um²; arcs, when/sdf_cond, timing_sense, function, statetable exact against the model and spec.tcl (constraints, state) | made-up cell, each entry type at the floor and at the relative bound, typ and slow: sim +-1.03 x limit fails, +-0.97 x passes: `test_indep.py::test_one_entry_at_its_limit`; grid limits at the other end: `test_indep.py::test_grid_limits_least_and_greatest`; real cells (a fresh measurement): `test_indep.py::test_limit_edges`, `test_indep.py::test_exact_edges`; swap 1.9 limits past, 2.1 inside: `test_indep.py::test_swap_margin`; quiet outputs and a constrained pin's run 1.03 past, 0.97 inside: `test_indep.py::test_quiet_outputs`, `test_indep.py::test_constrained_pin_quiet`; a timing check's try: `test_indep.py::test_constraint_try_definition` | one entry of one arc (B->Y) or one pin, state or timing check off, every other right, just past: exactly its own line fails, per type (cell_rise, cell_fall, rise/fall_transition, rise/fall_power, rise/fall_constraint, capacitance, rise/fall_capacitance, both ends of both ranges, one leakage_power state, cell_leakage_power): `test_indep.py::test_one_entry_at_its_limit`; one grid limit: `test_indep.py::test_grid_limits_least_and_greatest`; real cells, one entry on or off the sample: `test_indep.py::test_damaged_liberty_fails`, `test_indep.py::test_off_sample_entry`; a hold check alone: none: the made-up AND has no output a hold_falling check moves, the real cells' holds are `test_indep.py::test_limit_edges` (largest and smallest \|value\| of all checks) | capacitance ranges (min, max) on unequal samples in both orders, (max, min) fails: `test_indep.py::test_capacitance_range_min_max[as_made]`, `test_indep.py::test_capacitance_range_min_max[reversed]`; swap decided at the largest rise/fall separation, both orders: `test_indep.py::test_swap_judged_where_rise_and_fall_differ_most`; the worst error of limit the sign-off records (0.3, 0.9, 0.6 in both orders gives 0.9): `test_indep.py::test_worst_of_limit`; max_capacitance, min_capacitance, max_transition the grid's greatest/least: `test_indep.py::test_grid_limits_least_and_greatest`; leakage mean and states: `test_indep.py::test_one_entry_at_its_limit` | Liberty missing, empty, cut, torn, a table short of a row, without cell_leakage_power (refused); without leakage_power groups, an arc's internal_power or timing group (a failing line): `test_indep.py::test_liberty_broken`; measurement missing, garbled, cut, without arcs, of another corner: `test_indep.py::test_measurement_broken`; a DC log line cut short: `test_indep.py::test_dc_run_unparsed_line`; an output never settling ends by RETRIES: `test_indep.py::test_run_ends_by_its_count`; ngspice missing from PATH: `test_indep.py::test_ngspice_missing_from_path`; command line (missing files, grid, model, GDS, spec, unknown corner or cell): `test_indep.py::test_cli_bad_input`, `test_indep.py::test_cli_nokit`; an arc or timing check not simulated: `test_indep.py::test_arc_not_simulated`, `test_indep.py::test_constraint_not_simulated`; GDS without prBoundary: `test_indep.py::test_gds_without_boundary` | `gate_bugs/indep_range_min_is_max.patch` |
 | report | `scripts/report.py` (its bench, render(), teval_loss(), arc_ratio(), rail_match(), delay_per_area(), parse()); its checks in `tests/test_report.py` (stale(), consistency(), against_liberty(), kit_liberty_misses()) | against a fresh run of its bench: a simulated figure 1 %, at least 0.5 ps for a time (not for a ratio column), a figure read (area, the kit Liberty column, our timing checks) exact as printed; derived rows against the rows they come from: ours / X 0.0015 + 0.1 %, the arc delay ratio (the largest ours / kit over arcs and edges) the same, delay per area 0.002, t_eval loss (the largest \|200 ps - gap\| over data) and the rail delay match 0.011 ps; ours against our Liberty's first point: delay 2 % / 2 ps, slew 5 % / 2 ps, single-rail energy and leakage 10 %; the kit Liberty column its first point within 0.005. The spec.tcl goals on these figures (teval_loss_typ_ps, arc_delay_vs_kit, delay_per_area_vs_kit, rail_delay_match_typ_ps) are judged by the unmet list | currency, each kind (0.5 ps floor, 1 %, ratio column 1 %, exact) +-1.03 x past fails, +-0.97 x passes: `test_report.py::test_stale_at_its_tolerance`; rows check (ratio column, arc delay ratio, t_eval loss, delay per area): `test_report.py::test_rows_agree_at_their_tolerance`; Liberty check (delay at its 2 ps floor and at 2 %, slew 5 %, energy 10 %, leakage mean 10 %): `test_report.py::test_liberty_check_at_its_tolerance`; against a fresh run, 0.5 % inside: `test_report.py::test_within_tolerance_passes`; past (+3 %, +1.5 %, x0.985, +0.1 %): `test_report.py::test_damaged_report_fails` | one row off, every other right: exactly one miss: `test_report.py::test_stale_at_its_tolerance`, `test_report.py::test_rows_agree_at_their_tolerance`, `test_report.py::test_liberty_check_at_its_tolerance`; one row or column damaged against a fresh run: `test_report.py::test_damaged_report_fails` | t_eval loss (gaps both sides of 200 ps), arc delay ratio (an edge the kit lacks left out), rail delay match, unequal inputs in both orders: `test_report.py::test_worst_figures[as_made]`, `test_report.py::test_worst_figures[reversed]`; the rows check refuses the best arc's ratio and the best datum's loss for the worst: `test_report.py::test_rows_check_wants_the_worst`; every committed report's maxima against its rows: `test_report.py::test_report_rows_agree` | a report without its table, cut within a row, a number garbled, a cell left out (ReportError), cut after its typ rows or of no rows (rows check fails): `test_report.py::test_report_broken`; ngspice missing from PATH: `test_report.py::test_report_bench_ngspice_missing`; a run stopped by its time step, printing none of our figures, or garbled: `test_report.py::test_report_bench_run_broken`; extracted kit cells missing, unextracted, of another layout, a hash one digit off, nokit, an unknown cell: `test_report.py::test_report_without_extracted_kit_cell`, `test_report.py::test_report_refuses_unextracted_kit_cell`, `test_report.py::test_report_refuses_other_layout`, `test_report.py::test_report_refuses_hash_one_digit_off`, `test_report.py::test_report_nokit`, `test_report.py::test_report_unknown_cell` | `gate_bugs/report_arc_ratio_best.patch` |
+| leak | `tcl/leak.tcl` (measure, readraw, ngspice, argument checks), `tests/bench/leak_indep.py`; the goals judged by `checks/unmet.py` leak_figure | leak_ned_pct max 1.0 and leak_nsd_pct max 0.4 (the TEL gates' spec.tcl goals, on the largest NED and NSD over MF 1 to 4, the unmet list); the function's output rail rises first in every cycle and both rails before precharge (the TEL protocol: MISSION, The TEL scheme; tcl/leak.tcl measure); MF each above 0 and at most 100, t_eval above 0 and below 1000 ps (tcl/leak.tcl arguments); printed figures equal the raw file's to their rounding (E 0.0002 fJ, NED and NSD 0.002 %), E within 0.5 % of the independent bench (tests/test_leak.py) | NED and NSD 0.001 % past their goals: `test_leak.py::test_goal_one_mf[just_past-1]`; at them: `test_leak.py::test_goal_one_mf[at-1]`<br>late rail 0.1 ps before the function's rail: `test_leak.py::test_measure_rail_order[late_first_0.1ps-9]`; 0.1 ps after: `test_leak.py::test_measure_rail_order[late_after_0.1ps-9]`<br>MF 0, below 0, above 100, t_eval 0, below 0, 1000 ps: `test_leak.py::test_bad_input[mf_zero]`, `test_leak.py::test_bad_input[mf_negative]`, `test_leak.py::test_bad_input[mf_over_100]`, `test_leak.py::test_bad_input[teval_zero]`, `test_leak.py::test_bad_input[teval_negative]`, `test_leak.py::test_bad_input[teval_1000]`; inside (MF 1 to 4): `test_leak.py::test_recompute`<br>one cycle's current doubled in the raw: `test_leak.py::test_doubled_current_fails`; as simulated: `test_leak.py::test_recompute`; against the independent bench: `test_leak.py::test_independent_bench` | one MF of four past NED and NSD, each MF in turn: `test_leak.py::test_goal_one_mf[just_past-1]`, `test_leak.py::test_goal_one_mf[just_past-2]`, `test_leak.py::test_goal_one_mf[just_past-3]`, `test_leak.py::test_goal_one_mf[just_past-4]`; at: `test_leak.py::test_goal_one_mf[at-3]`<br>one cycle of 16 out of rail order (first, middle, last): `test_leak.py::test_measure_rail_order[late_first_0.1ps-1]`, `test_leak.py::test_measure_rail_order[late_first_0.1ps-9]`, `test_leak.py::test_measure_rail_order[late_first_0.1ps-16]`; one cycle's late rail never rising: `test_leak.py::test_measure_broken_raw[no late rail]`<br>one cycle's current of one copy doubled: `test_leak.py::test_doubled_current_fails` | E max and min, NED, NSD on rising and falling energies: `test_leak.py::test_measure_ned_nsd[rising]`, `test_leak.py::test_measure_ned_nsd[falling]`<br>rail skew (max) and output rail gap (min): `test_leak.py::test_measure_skew_gap[rising]`, `test_leak.py::test_measure_skew_gap[falling]`<br>the largest NED and NSD over MF wherever it lies: `test_leak.py::test_goal_one_mf[just_past-1]`, `test_leak.py::test_goal_one_mf[just_past-4]` | raw cut short, no raw, empty (leak's reader and the recomputation's): `test_leak.py::test_readraw_broken[truncated]`, `test_leak.py::test_readraw_broken[not a raw file]`, `test_leak.py::test_readraw_broken[empty]`<br>raw ending before the last cycle, a vector missing: `test_leak.py::test_measure_broken_raw[ends early]`, `test_leak.py::test_measure_broken_raw[a vector missing]`<br>ngspice missing from PATH, Timestep too small, aborted: `test_leak.py::test_ngspice_broken[ngspice missing]`, `test_leak.py::test_ngspice_broken[timestep too small]`, `test_leak.py::test_ngspice_broken[aborted]`<br>no views (fresh clone), -views no folder: `test_leak.py::test_fresh_clone_names_views_command`; bad arguments, no TEL pairs: `test_leak.py::test_bad_input[unknown_cell]`; no kit: `test_leak.py::test_nokit` | `gate_bugs/leak.patch` |
+| margin | `checks/margin.py` (verdict, well_formed, from_json, worst, resolution, chain_deck, read_wave, ngspice) | margin = min rail gap at the decoder - its resolution above 0, Q right and rails settled in every cycle, t_eval measured, at each of 12 corner x temperature conditions (MISSION, Planted faults: the margin check; checks/margin.py); Q and rails within 10 % of VDD (margin.py SETTLED); resolution by 7 halvings of [0, 64] ps (margin.py RES_STEPS, RES_TOP); resolution_slow_125C_ps max 20 (cells/setro_tel2s_1/spec.tcl, the unmet list) | margin -0.1 ps at slow 150 C: `test_margin.py::test_made_up_margin_limit[short_0.1ps]`; 0: `test_margin.py::test_made_up_margin_limit[at_0]`; +0.1 ps: `test_margin.py::test_made_up_margin_limit[over_0.1ps]`<br>the simulated path, resolution 0.1 ps above, at and below the min gap: `test_margin.py::test_condition_judges_its_rows[rising]`; on the simulated chain: `test_margin.py::test_resolution_at_the_worst_gap[just_above]`, `test_margin.py::test_resolution_at_the_worst_gap[equal]`, `test_margin.py::test_resolution_at_the_worst_gap[just_below]`<br>decoder rails crossed (Q wrong): `test_margin.py::test_decoder_rails_crossed_fails`<br>resolution goal 20.01 ps: `test_margin.py::test_resolution_goal[just_past]`; 20.00 ps: `test_margin.py::test_resolution_goal[at]` | each of the 12 conditions alone 0.1 ps short: `test_margin.py::test_made_up_one_condition_short[slow_150]`, `test_margin.py::test_made_up_one_condition_short[fast_m40]` (and the other 10)<br>each term at slow 150 C alone (one cycle): Q wrong at evaluation, after precharge, crossed away, rails not low, not high, rail order, no late rail, decoder unresolved, no t_eval: `test_margin.py::test_made_up_one_term[q_wrong_at_eval]`, `test_margin.py::test_made_up_one_term[q_wrong_after_precharge]`, `test_margin.py::test_made_up_one_term[q_crossed_away]`, `test_margin.py::test_made_up_one_term[rails_not_low_in_precharge]`, `test_margin.py::test_made_up_one_term[rails_not_high_in_evaluation]`, `test_margin.py::test_made_up_one_term[rail_order_wrong]`, `test_margin.py::test_made_up_one_term[no_late_rail]`, `test_margin.py::test_made_up_one_term[decoder_unresolved]`, `test_margin.py::test_made_up_one_term[no_t_eval]`<br>resolution goal read from its own condition's row, the others past it: `test_margin.py::test_resolution_goal[at]` | worst margin, worst first and last: `test_margin.py::test_worst_margin[worst_first]`, `test_margin.py::test_worst_margin[worst_last]`<br>min rail gap of unequal gaps, rising and falling (--from-json and simulated path): `test_margin.py::test_made_up_min_gap[rising]`, `test_margin.py::test_made_up_min_gap[falling]`, `test_margin.py::test_condition_judges_its_rows[falling]`<br>resolution the passing end of the bracket: `test_margin.py::test_resolution_bisection[10.3]`, `test_margin.py::test_resolution_bisection[63.9]` | ngspice missing from PATH, Timestep too small, a partial or empty wave, a probe missing: `test_margin.py::test_simulator_broken[ngspice missing]`, `test_margin.py::test_simulator_broken[timestep too small]`, `test_margin.py::test_simulator_broken[partial wave]`, `test_margin.py::test_simulator_broken[empty wave]`, `test_margin.py::test_simulator_broken[a probe missing]`<br>resolution search ending by its count unresolved: `test_margin.py::test_resolution_unresolved[80.0]`<br>--from-json missing, twice, garbled, not its rows', a cycle left out, another netlist, not asked: `test_margin.py::test_from_json_bad_input[a garbled file]`; flags not its levels': `test_margin.py::test_made_up_flags_not_the_levels`<br>bad options, no kit, a chain without a dependence: `test_margin.py::test_bad_input[nokit]`; a stale report: `test_margin.py::test_damaged_report_fails[a row left out]` | `gate_bugs/margin.patch` |
+| temperature | `checks/temperature.py` (gate, judge, build_table, collect, gate_figures, parse_chain_report, stale, run_leak) | margin = t_eval - max(the TEL gates' rail skew at MF 4, the chain's skew) above 0 at typ and slow, -40, 27, 125 and 150 C (MISSION, Temperature proof; project.tcl item temperature_proof); t_eval within 5 % of the committed Liberty's cell_rise (tests/test_temperature.py); the committed report within 0.5 ps of a fresh run (temperature.py TOL) | margin 0, -0.1 ps, +0.1 ps by the chain's skew: `test_temperature.py::test_margin_gate[margin_0]`, `test_temperature.py::test_margin_gate[margin_m0.1]`, `test_temperature.py::test_margin_gate[margin_p0.1]`; by a gate's skew: `test_temperature.py::test_margin_gate[gate_margin_0]`, `test_temperature.py::test_margin_gate[gate_margin_m0.1]`, `test_temperature.py::test_margin_gate[gate_margin_p0.1]`<br>Liberty agreement 5.1 % and 4.9 %: `test_temperature.py::test_liberty_agreement_limit[1.051-False]`, `test_temperature.py::test_liberty_agreement_limit[1.049-True]`<br>report 0.6 ps stale, 0.4 ps current: `test_temperature.py::test_stale_limit[0.6-False]`, `test_temperature.py::test_stale_limit[0.4-True]` | each of 8 conditions alone 0.1 ps short and 0.1 ps clear: `test_temperature.py::test_one_condition_near_the_limit[short_0.1ps-slow_150]`, `test_temperature.py::test_one_condition_near_the_limit[over_0.1ps-slow_150]` (and the other 7 each)<br>each term at slow 150 C alone: t_eval missing or 0, the gates' skew, one gate's skew, the chain's skew missing, two rows, a row of no condition: `test_temperature.py::test_one_term_one_condition[t_eval]`, `test_temperature.py::test_one_term_one_condition[t_eval zero]`, `test_temperature.py::test_one_term_one_condition[gate skew]`, `test_temperature.py::test_one_term_one_condition[one cell's skew]`, `test_temperature.py::test_one_term_one_condition[chain skew]`, `test_temperature.py::test_one_term_one_condition[two rows]`, `test_temperature.py::test_one_term_one_condition[not a condition]`<br>one chain report row damaged or removed: `test_temperature.py::test_damaged_chain_report[skew above t_eval]`, `test_temperature.py::test_damaged_chain_report[row removed]`; one of 16 leak runs failing: `test_temperature.py::test_main_verdicts[leak fails]` | largest skew, the gates' or the chain's larger: `test_temperature.py::test_largest_skew[gate_larger]`, `test_temperature.py::test_largest_skew[chain_larger]`<br>worst gate (max skew) and t_eval (min over the gates' runs): `test_temperature.py::test_worst_gate_and_t_eval[first_larger]`, `test_temperature.py::test_worst_gate_and_t_eval[second_larger]`<br>datum of a gate's largest skew: `test_temperature.py::test_gate_figures_datum_of_largest[first_larger]`, `test_temperature.py::test_gate_figures_datum_of_largest[last_larger]`<br>worst margin: `test_temperature.py::test_worst_condition[worst_first]`, `test_temperature.py::test_worst_condition[worst_last]` | chain report cut in a row, without its table, a garbled figure, empty: `test_temperature.py::test_chain_report_broken[truncated row]`, `test_temperature.py::test_chain_report_broken[no table]`, `test_temperature.py::test_chain_report_broken[garbled figure]`, `test_temperature.py::test_chain_report_broken[empty]`; no chain report: `test_temperature.py::test_bad_input[no chain report]`<br>committed report cut or without its gate table: `test_temperature.py::test_committed_report_broken[truncated]`, `test_temperature.py::test_committed_report_broken[no gate table]`<br>tclsh missing from PATH: `test_temperature.py::test_tclsh_missing`; a leak run failing: `test_temperature.py::test_main_verdicts[leak fails]`<br>leak JSON missing, twice, garbled, not a gate, not a condition, with a reference, no skew: `test_temperature.py::test_leak_json[a garbled file]`, `test_temperature.py::test_leak_json[no skew]`; no kit, bad options: `test_temperature.py::test_bad_input[nokit]` | `gate_bugs/temperature.patch` |
 | block spec | `checks/block_spec.py`, block/query.tcl | block/spec.tcl: clock name `clk`, port `clk`, period 5.0 ns; input_delay and output_delay 1.0 ns; derate early 0.95, late 1.05; max_transition 1.0 ns; max_capacitance 0.18 pF; threads 2; per corner (typ, slow) the kit's and our Liberty, RC file, OpenRCX rules and model; each number within 0.1 % relative (block/spec.tcl's header; REL_TOL), names exact; the SDC's exceptions exactly the TEL path's (block/gen_block.py tel_sdc) and no SDC line the gate does not read | the flow's number 1.1 tolerances above and below (fail), 0.9 above and below and at (pass): `test_block_spec.py::test_compare_number_edges`<br>the spec's number moved the same ways: `test_block_spec.py::test_compare_spec_value_edges`<br>derates measured 1.1 tolerances off through the whole gate (fail): `test_block_spec.py::test_gate_fake_openroad_derates[late_past]`, `test_block_spec.py::test_gate_fake_openroad_derates[early_past]`<br>on the flow's results, the spec +0.2 % and -0.2 % (fail): `test_block_spec.py::test_spec_damaged_fails`; +0.05 % (pass): `test_block_spec.py::test_spec_just_inside_tolerance_passes`; names, corner pairs, threads: `test_block_spec.py::test_spec_damaged_fails`; an exception more or less: `test_block_spec.py::test_flow_exceptions_damaged_fails` | one stage's RC file or Liberty at one corner, a corner missing from one stage, one cell's measured derate at one corner, one stage's threads, one port's input delay, all else matching: `test_block_spec.py::test_compare_one_item_off`<br>on the flow's logs, one stage's threads: `test_block_spec.py::test_flow_threads_damaged_fails` | early (the smaller) and late (the larger) derate exchanged in the SDC, the measured derates or the spec: `test_block_spec.py::test_compare_derates_swapped`<br>the max and min paths' measured derates exchanged through the whole gate: `test_block_spec.py::test_gate_fake_openroad_derates[swapped]` | SDC with a line not read, a garbled number, a section cut off, empty: `test_block_spec.py::test_sdc_line_not_read_fails`<br>openroad's query with an unreadable or unknown fact, without its end, a report not written: `test_block_spec.py::test_gate_fake_openroad_broken`<br>tclsh or openroad missing from PATH: `test_block_spec.py::test_tool_missing`<br>spec without a key, no kit: `test_block_spec.py::test_bad_spec_and_nokit`<br>none: the gate has no run that ends by a count; a query that does not say its end fails (no_done above) | `gate_bugs/block_spec_derate_tolerance.patch` |
 | block STA | `checks/block_sta.py`, block/sta.tcl | setup and hold slack >= 0 (OpenSTA's word and number) on the worst path through each output pin of each of our cells at each corner of block/spec.tcl (typ, slow), with its period 5.0 ns, input and output delay 1.0 ns and derates 0.95 and 1.05; worst pin's slew <= max_transition 1.0 ns and capacitance <= max_capacitance 0.18 pF (block/spec.tcl); the encoders' non-sequential setup and hold (their spec.tcl constraints) against our Liberty's largest table entry, the held pin launched on the falling edge; no error, no warning on our Liberty or cells | setup and hold slack -0.001 ns (fail), 0.000 (pass), -0.000 VIOLATED and -0.001 said MET (fail): `test_block.py::test_sta_judge_slack_edges`<br>on the flow's results, the period with the worst slack 20 ps short (fail) and 20 ps to spare (pass): `test_block.py::test_block_sta_period_edges`<br>slew and capacitance 0.0001 over the limit (fail), at it (pass), over it said MET (fail): `test_block.py::test_sta_limits_edges`; on the flow, 0.002 over and under: `test_block.py::test_block_sta_limit_edges`<br>the encoders' checks 1 ps past (fail), at no slack (pass), 1 ps inside (pass): `test_block.py::test_sta_held_check_edges`; on the flow, 2 ps each side: `test_block.py::test_block_sta_held_check_edges`; launched on the rising edge: `test_block.py::test_block_sta_held_pin_on_rising_edge_fails` | only one corner's setup or hold path 1 ps short, every other path met, through the whole gate (stand-in sta): `test_block.py::test_sta_gate_one_corner_misses`<br>only one of the two encoders past its check: `test_block.py::test_sta_held_check_edges[past-non_seq_setup_rising]`, `test_block.py::test_sta_held_check_edges[past-non_seq_hold_falling]`<br>only the slew or only the capacitance section over: `test_block.py::test_sta_limits_edges`<br>one cell's Liberty damaged: `test_block.py::test_block_sta_damaged_liberty` | the check's largest table entry, placed first or last: `test_block.py::test_sta_held_check_takes_the_largest_entry`<br>a held pin's window from its earliest to its latest change, the extreme on rise or on fall: `test_block.py::test_sta_held_window_ends_either_edge`<br>two pins in a limit section, the one over first or last: `test_block.py::test_sta_limits_two_pins_either_order` | path report empty, cut short, without its min path, a path twice, no paths, another corner, not through the cell, slack unreadable: `test_block.py::test_sta_judge_broken_report`; no report: `test_block.py::test_sta_judge_no_report`<br>limit report missing, without a section, garbled, empty: `test_block.py::test_sta_limits_broken`<br>arrival windows missing, empty, garbled, two launches, on the wrong edge, no timing group: `test_block.py::test_sta_held_broken`<br>sta without its end, an error or a warning on our cell said, a corner's or the limit report not written: `test_block.py::test_sta_gate_broken_run`<br>tclsh or sta missing from PATH: `test_block.py::test_block_sta_tool_missing`<br>none: the gate has no run that ends by a count; sta must say its end (no_end above) | `gate_bugs/block_sta_first_corner.patch` |
 | block gate-level | `checks/block_gls.py` | block/spec.tcl's clock period (a whole even count of ps), input_delay and output_delay (each inside the clock's high half) set the vectors; at each corner (typ, slow) the routed q equal to the RTL's in every sampled cycle; the RTL's q the chain's expected Q for every datum; every ordered pair of data applied and come out; every instance annotated, with an IOPATH for each path of its model; no SDF, vvp or compile message on our cells | period 5.001 ns (odd ps) and 0 (fail), 5.002 (pass); input and output delay 0 and half the period (fail), 1 ps and half the period less 1 ps (pass): `test_block_gls.py::test_schedule_limits`<br>one sample off (fail), none off (pass): `test_block_gls.py::test_samples_one_cycle_wrong`, `test_block_gls.py::test_samples_equal_pass`<br>on the flow's results: `test_block_gls.py::test_block_gls_passes`, rails swapped `test_block_gls.py::test_block_gls_swapped_rails_fail`, t_eval gone `test_block_gls.py::test_block_gls_no_t_eval_fails`, expected Q inverted `test_block_gls.py::test_block_gls_inverted_expectation_fails` | a single cycle's routed sample off (0 for 1, 1 for 0, x; the first and the last datum's): `test_block_gls.py::test_samples_one_cycle_wrong`<br>the RTL off for one datum (first, last): `test_block_gls.py::test_rtl_one_datum_wrong`<br>one of two instances without an IOPATH or its CELL, of another type, twice, unknown: `test_block_gls.py::test_annotation_one_item`; on the flow: `test_block_gls.py::test_block_gls_renamed_instance_fails`<br>one pin pair with two CONDs: `test_block_gls.py::test_cond_twice_on_one_pair_fails` | the widest min..max spread (printed), the wider CELL first or last: `test_block_gls.py::test_spread_is_the_widest`<br>q printed MSB first, the captured bit at either end of a two-bit word: `test_block_gls.py::test_rtl_q_bit_order` | SDF cut short, empty, an extra parenthesis, not a DELAYFILE: `test_block_gls.py::test_sdf_broken`<br>vvp short of its count of cycles, without its end, a line not read: `test_block_gls.py::test_run_sim_count`, `test_block_gls.py::test_samples_run_ended_early`<br>tclsh, sta, iverilog or vvp missing from PATH: `test_block_gls.py::test_block_gls_tool_missing`<br>no kit: `test_block_gls.py::test_block_gls_nokit` | `gate_bugs/block_gls_x_sample_equal.patch` |

@@ -36,6 +36,9 @@ DECK_DIR = "libs.tech/klayout/tech/drc"
 MUST_DRAW = ("Activ", "GatPoly", "Metal1")
 # Each KLayout deck logs this as its last line; a deck that died midway lacks it.
 DONE = re.compile(r"KLayout DRC run .* completed in")
+# run_drc.py's log lines at level ERROR; it also logs its verdict on markers at that level.
+RUN_ERROR = re.compile(r"^\S+ \S+ \| ERROR +\| (.*)$", re.M)
+VIOLATION_NOTE = re.compile(r"^=+$|Violations were detected|Violated rules are")
 
 
 def deck_parts(deck_dir, mp):
@@ -71,7 +74,10 @@ def read_lyrdb(path):
         raise ValueError(f"{path.name} is not a KLayout report database")
     counts = defaultdict(Counter)
     items = root.find("items")
-    for item in (items if items is not None else []):
+    if items is None:
+        # KLayout writes <items> (empty when clean): without it the markers are not there to count
+        raise ValueError(f"{path.name} has no <items> section")
+    for item in items:
         rule = (item.findtext("category") or "?").strip().replace("'", "")
         counts[rule][marker_kind(item)] += 1
     return counts
@@ -94,6 +100,10 @@ def evaluate(run_dir, layout, topcell, parts):
         for pat in ("Traceback", "generated an exception", "did not generate any result"):
             if pat in text:
                 problems.append(f"run_drc.py output has '{pat}' (see {out})")
+        # its own errors (KLayout not found, no top cell ...); markers are judged from the reports
+        for m in RUN_ERROR.finditer(text):
+            if not VIOLATION_NOTE.search(m.group(1)):
+                problems.append(f"run_drc.py: {m.group(1).strip()}")
     counts = defaultdict(Counter)
     reports = sorted(run_dir.glob("*.lyrdb"))
     if not reports:

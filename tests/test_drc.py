@@ -329,3 +329,153 @@ def test_gate_on_bad_layout(root, kit, rundir, gate, kind):
     assert not any(re.match(rf"{gate}: (PASS|pass)\b", ln) for ln in lines), p.out
     assert gate != "abut" or not out.exists(), "abut wrote an array of a bad input"
     print(f"{gate} on {kind}: exit {p.returncode}: {lines[-1]}")
+
+
+# --- drc.py's verdict on a finished run folder (evaluate), on made-up reports ------
+# The deck's output as KLayout writes it: a log per deck part ending in its
+# "completed" line, run_drc.out, and report databases (.lyrdb) of items, each item a
+# category (the rule) and one value whose first word is the marker's kind. Seconds,
+# no deck run: every term of the verdict is tried alone.
+import drc as drc_gate  # noqa: E402
+
+STEM, TOP = "dmg", "dmg_cell_1"
+PARTS = ["main", "sg13g2_maximal"]
+# The rules of the made-up reports: markers of one of them, the others clean.
+RULES = ["M1.a", "M1.b", "M1.d", "V1.c", "metal1_drw_Angle45"]
+VALUE = {"edge-pair": "edge-pair: (0.1,6.8;0.1,7.8)|(0.255,7.8;0.255,6.8)",
+         "edge": "edge: (1,9;0.7,8.8)",
+         "polygon": "polygon: (0.1,5.9;0.1,6.19;0.39,6.19;0.39,5.9)",
+         "box": "box: (0.1,5.9;0.39,6.19)",
+         "text": "text: ('A',r0 0.48,1.68)",
+         "unparsed": "(0.1,5.9) no kind word"}
+
+
+def lyrdb(items, rules=RULES, with_items=True):
+    """A report database as KLayout writes it: items [(rule, value text)]."""
+    cats = "".join(f"  <category>\n   <name>{r}</name>\n   <description>{r}</description>\n"
+                   f"   <categories>\n   </categories>\n  </category>\n" for r in rules)
+    body = "".join(f"  <item>\n   <tags />\n   <category>'{r}'</category>\n   <cell>{TOP}</cell>\n"
+                   f"   <visited>false</visited>\n   <multiplicity>1</multiplicity>\n   <comment />\n"
+                   f"   <image />\n   <values>\n    <value>{v}</value>\n   </values>\n  </item>\n"
+                   for r, v in items)
+    return ("<?xml version='1.0' encoding='utf-8'?>\n<report-database>\n <description>DRC</description>\n"
+            f" <top-cell>{TOP}</top-cell>\n <categories>\n{cats} </categories>\n <cells>\n  <cell>\n"
+            f"   <name>{TOP}</name>\n  </cell>\n </cells>\n"
+            + (f" <items>\n{body} </items>\n" if with_items else "") + "</report-database>\n")
+
+
+def run_folder(d, reports, parts=PARTS, done=None, out="INFO | Completed\n"):
+    """A finished run folder: reports {file name: text}; done: the parts whose log
+    has its 'completed' line (default every part)."""
+    d.mkdir(parents=True, exist_ok=True)
+    for part in parts:
+        ok = done is None or part in done
+        (d / f"{STEM}_{TOP}_{part}.log").write_text(
+            "2026-12-20 07:14:20 +0000: Memory Usage (408992K) : Executing rule M1.a\n"
+            + (f"2026-12-20 07:14:28 +0000: Memory Usage (408992K) : KLayout DRC run for tables "
+               f"'{part}' completed in 10.55 seconds\n" if ok else ""))
+    (d / "run_drc.out").write_text(out)
+    for name, text in reports.items():
+        (d / name).write_text(text)
+    return d
+
+
+def judge(d, parts=PARTS):
+    return drc_gate.evaluate(d, f"{STEM}.gds", TOP, parts)
+
+
+def test_report_clean_passes(rundir):
+    """The inside of the verdict: every part completed, reports with items empty: pass."""
+    d = run_folder(rundir / "r", {f"{STEM}_{TOP}_full.lyrdb": lyrdb([]), "second.lyrdb": lyrdb([])})
+    ok, counts, problems = judge(d)
+    assert ok and not counts and not problems, (counts, problems)
+
+
+@pytest.mark.parametrize("kind", sorted(VALUE))
+def test_report_one_marker_fails(rundir, kind):
+    """One marker of one rule, of one kind, in the second of two reports, every other
+    rule clean: the verdict fails and counts exactly that marker."""
+    reports = {f"{STEM}_{TOP}_full.lyrdb": lyrdb([]), "second.lyrdb": lyrdb([("V1.c", VALUE[kind])])}
+    ok, counts, problems = judge(run_folder(rundir / "r", reports))
+    want = "other" if kind == "unparsed" else kind
+    assert not ok, f"one {kind} marker of V1.c passed"
+    assert {r: dict(c) for r, c in counts.items()} == {"V1.c": {want: 1}} and not problems, (counts, problems)
+    print(f"one {kind} marker of V1.c, the rest clean: FAIL, counted as {want}")
+
+
+@pytest.mark.parametrize("part", PARTS + ["mp_last_table"])
+def test_report_one_part_incomplete(kit, rundir, part):
+    """One deck part's log lacks its 'completed' line (it died midway), every other part
+    completed, the reports clean: the verdict fails naming that part. mp_last_table: the
+    deck split over processes (--mp), its last table died."""
+    parts = drc_gate.deck_parts(kit / drc_gate.DECK_DIR, 3) if part == "mp_last_table" else PARTS
+    dead = parts[-2] if part == "mp_last_table" else part   # the last table before sg13g2_maximal
+    d = run_folder(rundir / "r", {"full.lyrdb": lyrdb([])}, parts=parts, done=set(parts) - {dead})
+    ok, counts, problems = judge(d, parts)
+    assert len(parts) > 2 or part != "mp_last_table", parts
+    assert not ok and problems == [f"deck part '{dead}' did not complete (no 'completed in' line in "
+                                   f"{STEM}_{TOP}_{dead}.log)"], problems
+    print(f"{dead} of {len(parts)} parts incomplete: {problems[0]}")
+
+
+@pytest.mark.parametrize("order", ["few_first", "many_first"])
+def test_marker_counts_by_rule(rundir, capsys, order):
+    """Unequal marker counts (M1.a 1, M1.b 3), their items in both orders: the table
+    gives each rule its own count and the total their sum."""
+    items = [("M1.a", VALUE["edge-pair"])] + [("M1.b", VALUE["edge-pair"])] * 2 + [("M1.b", VALUE["edge"])]
+    items = items if order == "few_first" else items[::-1]
+    ok, counts, problems = judge(run_folder(rundir / "r", {"full.lyrdb": lyrdb(items)}))
+    capsys.readouterr()
+    total = drc_gate.print_table(counts)
+    out = capsys.readouterr().out
+    print(out)
+    rules, printed = markers(out)
+    assert not ok and rules == {"M1.a": 1, "M1.b": 3} and total == printed == 4, out
+    assert kinds(out) == {"edge": 1, "edge-pair": 3}, out
+
+
+def cut(text):
+    return text[:len(text) // 2]
+
+
+BROKEN = {
+    # (the run folder's reports, its run_drc.out, its deck parts completed), the failure it must give
+    "truncated_report": (lambda: {"full.lyrdb": cut(lyrdb([]))}, None, None, "unreadable"),
+    "report_without_items": (lambda: {"full.lyrdb": lyrdb([], with_items=False)}, None, None,
+                             "has no <items> section"),
+    "not_a_report": (lambda: {"full.lyrdb": "<?xml version='1.0'?>\n<layout/>\n"}, None, None,
+                     "not a KLayout report database"),
+    "empty_report": (lambda: {"full.lyrdb": ""}, None, None, "unreadable"),
+    "no_report": (lambda: {}, None, None, "no .lyrdb report was written"),
+    "traceback_in_output": (lambda: {"full.lyrdb": lyrdb([])}, "Traceback (most recent call last):\n", None,
+                            "run_drc.py output has 'Traceback'"),
+    "error_in_output": (lambda: {"full.lyrdb": lyrdb([])},
+                        "20-Dec-2026 07:17:28 | ERROR   | No topcell found in layout.\n", None,
+                        "run_drc.py: No topcell found in layout."),
+    "no_part_completed": (lambda: {"full.lyrdb": lyrdb([])}, None, set(), "did not complete"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BROKEN))
+def test_report_broken(rundir, case):
+    """A report cut short, without its items, of another kind, empty or missing; the
+    deck's output with a traceback or an error of its own; no part completed: each a
+    failure naming what is wrong, never a pass with 0 markers."""
+    reports, out, done, msg = BROKEN[case]
+    d = run_folder(rundir / "r", reports(), done=done, **({"out": out} if out else {}))
+    ok, counts, problems = judge(d)
+    assert not ok and any(msg in p for p in problems), problems
+    print(f"{case}: {problems}")
+
+
+def test_klayout_not_on_path(kit, rundir):
+    """No klayout on PATH (run_drc.py then starts no deck): the gate fails, saying so."""
+    import os
+    from gatelib import python_exe
+    gds = rundir / "inv.gds"
+    kit_cell_gds(kit, "sg13g2_inv_1", gds)
+    (rundir / "bin").mkdir()
+    env = dict(os.environ, PATH=str(rundir / "bin"), PYTHON_EXE=python_exe())
+    p = drc(gds, rundir, env=env)
+    assert p.returncode == 1 and "drc: PASS" not in p.out, p.out
+    assert "KLayout is not found" in p.out and "deck part 'main' left no log" in p.out, p.out

@@ -50,8 +50,13 @@ def test_kit_abutment_clean(kit, rundir):
 
 def limit_layout(kit, out, bad):
     """sg13g2_inv_1 with Metal1 test shapes above its VDD rail, each at a rule's
-    limit (bad=False) or one grid step past it (bad=True). Returns the cases."""
+    limit (bad=False) or one grid step past it (bad=True); bad=RULE: that rule's
+    shapes past it, every other at its limit. Returns the cases past their limit
+    (with bad=False, every case, each at its limit)."""
     m1b, m1a = deck_rule(kit, "M1_b"), deck_rule(kit, "M1_a")
+    v1a, v1c, v1c1 = deck_rule(kit, "V1_a"), deck_rule(kit, "V1_c"), deck_rule(kit, "V1_c1")
+    m2c1 = maximal_rule(kit, "M2.c1")
+    every = bad
     m1d = maximal_rule(kit, "M1.d")
     grid = offgrid_grid_nm(kit) / 1000.0
     ly = kdb.Layout()
@@ -62,38 +67,62 @@ def limit_layout(kit, out, bad):
     x0 = um(ly, 0.1)
     cases = []
 
+    def add(past, case):
+        if past or every is False:
+            cases.append(case)
+
     def box(x, y, w, h):
         m1.insert(kdb.Box(x, y, x + w, y + h))
 
     # M1.b: a 0.32 um box above the VDD rail, 0.17 (one 0.01 cut) and one
     # grid step below the min space; at exactly the min space when bad=False.
+    bad = every is True or every == "M1.b"
     for i, cut in enumerate((0.01, grid)):
         gap = m1b - cut if bad else m1b
         box(x0 + um(ly, 0.8) * i, rail_top + um(ly, gap), um(ly, 0.32), um(ly, 0.32))
-        cases.append(("M1.b", "edge-pair", f"Metal1 box {gap:.3f} um from the VDD rail (min space {m1b:g})"))
+        add(bad, ("M1.b", "edge-pair", f"Metal1 box {gap:.3f} um from the VDD rail (min space {m1b:g})"))
     # M1.d: a square one grid step smaller than the smallest on-grid square
     # that has the min area.
+    bad = every is True or every == "M1.d"
     side = math.ceil(round(math.sqrt(m1d) / grid, 6)) * grid
     side = side - grid if bad else side
     box(x0, rail_top + um(ly, 1.5), um(ly, side), um(ly, side))
-    cases.append(("M1.d", "polygon", f"Metal1 square {side:.3f} um, area {side * side:.4f} um2 (min {m1d:g})"))
+    add(bad, ("M1.d", "polygon", f"Metal1 square {side:.3f} um, area {side * side:.4f} um2 (min {m1d:g})"))
     # M1.a: a line one grid step narrower than the min width.
+    bad = every is True or every == "M1.a"
     w = m1a - grid if bad else m1a
     box(x0, rail_top + um(ly, 2.8), um(ly, w), um(ly, 1.0))
-    cases.append(("M1.a", "edge-pair", f"Metal1 line {w:.3f} um wide (min width {m1a:g})"))
+    add(bad, ("M1.a", "edge-pair", f"Metal1 line {w:.3f} um wide (min width {m1a:g})"))
     # Metal1 angle: two edges at 33.7 degrees (bad) or 45 degrees (good);
     # every corner obtuse, so only the angle rule can fire.
+    bad = every is True or every == "metal1_drw_Angle45"
     pts = ([(0, 0), (600, 0), (900, 200), (900, 600), (600, 800), (0, 800)] if bad
            else [(0, 0), (600, 0), (800, 200), (800, 600), (600, 800), (0, 800)])
     y = rail_top + um(ly, 4.8)
     m1.insert(kdb.Polygon([kdb.Point(x0 + um(ly, p / 1000), y + um(ly, q / 1000)) for p, q in pts]))
-    cases.append(("metal1_drw_Angle45", "edge", "Metal1 polygon with two 33.7 degree edges" if bad
+    add(bad, ("metal1_drw_Angle45", "edge", "Metal1 polygon with two 33.7 degree edges" if bad
                   else "Metal1 polygon with 45 degree edges"))
     # Off grid: a box corner 1 dbu off the drawing grid.
+    bad = every is True or every == "metal1_drw_Offgrid"
     box(x0, rail_top + um(ly, 6.6), um(ly, 0.32) + (1 if bad else 0), um(ly, 0.32))
-    cases.append(("metal1_drw_Offgrid", "edge-pair",
+    add(bad, ("metal1_drw_Offgrid", "edge-pair",
                   f"Metal1 box with two vertices {ly.dbu * 1000:g} nm off the {grid * 1000:g} nm grid" if bad
                   else f"Metal1 box on the {grid * 1000:g} nm grid"))
+    # V1.c (enclosure): a Via1 whose Metal1 reaches past it by the min enclosure above and
+    # below (one grid step less when bad) and by the endcap (V1.c1) and more along x; a
+    # Metal2 over it by the Metal2 endcap (M2.c1) or more on every side.
+    bad = every is True or every == "V1.c"
+    enc = v1c - grid if bad else v1c
+    vx, vy = x0 + um(ly, v1c1), rail_top + um(ly, 8.0 + enc)
+    via = um(ly, v1a)
+    top.shapes(ly.layer(19, 0)).insert(kdb.Box(vx, vy, vx + via, vy + via))
+    box(x0, vy - um(ly, enc), um(ly, v1c1 + v1a + 0.3), via + 2 * um(ly, enc))
+    top.shapes(ly.layer(10, 0)).insert(kdb.Box(vx - um(ly, m2c1), vy - um(ly, 0.2), vx + via + um(ly, m2c1),
+                                               vy + via + um(ly, 0.2)))
+    add(bad, ("V1.c", "edge-pair", f"Via1 {v1a:g} um in Metal1 reaching {enc:.3f} um past it above and "
+                  f"below (min enclosure {v1c:g})"))
+    # the maximal deck's V1.c1 also holds V1.c's 0.01 (its any-side term): a polygon on the via
+    add(bad, ("V1.c1", "polygon", f"the same Via1 (V1.c1 of the maximal deck repeats the {v1c:g} enclosure)"))
     ly.write(str(out))
     return cases
 
@@ -121,6 +150,20 @@ def test_limits_at_limit_pass(kit, rundir):
     assert_clean(p, "shapes exactly at the limits")
     for rule, _, what in cases:
         print(f"at limit: {what} -> 0 markers ({rule})")
+
+
+def test_one_rule_past_rest_at_limit(kit, rundir):
+    """Every limit case at its limit but one, M1.d (the min area: a polygon marker, from
+    the second deck part, sg13g2_maximal), one grid step past: the gate fails on that
+    one marker alone."""
+    gds = rundir / "inv_1_one_past.gds"
+    cases = limit_layout(kit, gds, bad="M1.d")
+    p = drc(gds, rundir)
+    rules, total = markers(p.out)
+    assert [c[0] for c in cases] == ["M1.d"], cases
+    assert p.returncode == 1 and "drc: FAIL" in p.out and "drc: PASS" not in p.out, p.out
+    assert rules == {"M1.d": 1} and total == 1 and kinds(p.out) == {"polygon": 1}, p.out
+    print(f"only {cases[0][2]} past its limit, the rest at theirs: 1 marker, M1.d")
 
 
 def test_abutment_catches_overlap(kit, rundir):

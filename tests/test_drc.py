@@ -522,3 +522,187 @@ def test_klayout_not_on_path(kit, rundir):
     p = drc(gds, rundir, env=env)
     assert p.returncode == 1 and "drc: PASS" not in p.out, p.out
     assert "KLayout is not found" in p.out and "deck part 'main' left no log" in p.out, p.out
+
+
+# --- DRC in rows: abut.py's array and the frame it takes from template.tcl --------
+import abut as abut_gate  # noqa: E402
+
+SITE_W, ROW_H = 0.48, 3.78   # only to make the made-up cells; the gate reads template.tcl
+
+
+def frame_cell(w_dbu, h_dbu, boundary=True):
+    """A layout with one cell dmg_cell_1: a prBoundary w x h (dbu) from (0,0) and a Metal1 box."""
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell(DMG)
+    if boundary:
+        c.shapes(ly.layer(189, 4)).insert(kdb.Box(0, 0, w_dbu, h_dbu))
+    c.shapes(ly.layer(8, 0)).insert(kdb.Box(200, 1000, 400, 2000))
+    return ly, c
+
+
+# the row frame abut.py takes cells on: height the row's, width a whole number of sites,
+# each side of each limit by one database unit
+BOUNDARY = {
+    "height_at": (960, 3780, None),
+    "height_below": (960, 3779, "not the row height"),
+    "height_above": (960, 3781, "not the row height"),
+    "width_at_two_sites": (960, 3780, None),
+    "width_below": (959, 3780, "not a multiple of the site width"),
+    "width_above": (961, 3780, "not a multiple of the site width"),
+    "no_boundary": (960, 3780, "has no prBoundary"),
+}
+
+
+@pytest.mark.parametrize("case", BOUNDARY)
+def test_abut_boundary_limits(case):
+    w, h, msg = BOUNDARY[case]
+    ly, c = frame_cell(w, h, boundary=case != "no_boundary")
+    if msg is None:
+        box = abut_gate.boundary(ly, c, SITE_W, ROW_H)
+        assert (box.width(), box.height()) == (w, h), box
+        return
+    with pytest.raises(abut_gate.GateError, match=msg):
+        abut_gate.boundary(ly, c, SITE_W, ROW_H)
+    print(f"{case}: {w} x {h} dbu refused")
+
+
+@pytest.mark.parametrize("case", ["same", "site_wider", "site_narrower", "row_higher", "row_lower", "no_entry"])
+def test_abut_site_against_kit_lef(kit, rundir, monkeypatch, case):
+    """template.tcl's site and row against the kit LEF's SITE CoreSite: equal passes, one
+    drawing grid step (0.005 um) off either way, or no entry, is an error (the array
+    would be built on a grid of its own)."""
+    t = (abut_gate.ROOT / "template.tcl").read_text()
+    key, d = {"same": ("site_width", 0), "site_wider": ("site_width", 0.005),
+              "site_narrower": ("site_width", -0.005), "row_higher": ("row_height", 0.005),
+              "row_lower": ("row_height", -0.005), "no_entry": ("row_height", None)}[case]
+    m = re.search(rf"^set template\({key}\) ([\d.]+)", t, re.M)
+    line = "" if d is None else f"set template({key}) {float(m.group(1)) + d:g}"
+    (rundir / "template.tcl").write_text(t.replace(m.group(0), line))
+    monkeypatch.setattr(abut_gate, "ROOT", rundir)
+    if case == "same":
+        assert abut_gate.kit_site() == (SITE_W, ROW_H)
+        return
+    with pytest.raises(abut_gate.GateError, match="differs from the kit LEF" if d else "has no template"):
+        abut_gate.kit_site()
+
+
+def rows_of(gds, top):
+    """[[(cell, orientation)] left to right] of row 0 and row 1 of an abut.py array."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    li = ly.layer(189, 4)
+    rows = {}
+    for inst in ly.cell(top).each_inst():
+        b = inst.cell.bbox_per_layer(li).transformed(inst.trans)
+        t = inst.trans
+        orient = {(False, 0): "N", (True, 2): "FN", (True, 0): "FS", (False, 2): "S"}[(t.is_mirror(), t.angle)]
+        rows.setdefault(b.bottom, []).append((b.left, b.right, inst.cell.name, orient))
+    out = []
+    for y in sorted(rows):
+        r = sorted(rows[y])
+        assert all(a[1] == b[0] for a, b in zip(r, r[1:])), f"gap or overlap in row {y}: {r}"
+        out.append([(n, o) for _, _, n, o in r])
+    return out
+
+
+# kit neighbours of unequal width (inv_1 1.44, nand2_1 1.44, dlygate4sd2_1 3.84, a21oi_1 2.4),
+# given in both orders
+NEIGHBOURS = ["sg13g2_inv_1", "sg13g2_a21oi_1", "sg13g2_dlygate4sd2_1"]
+
+
+@pytest.mark.parametrize("order", ["narrow_first", "wide_first"])
+def test_abutment_neighbours_placed(kit, rundir, order):
+    """Each kit neighbour named is placed on both sides of our cell in both rows, our cell
+    in every orientation (N, FN in row 0; FS, S in row 1) meeting a kit cell on each
+    side, no gap or overlap, whatever the order and widths of the neighbours."""
+    ks = NEIGHBOURS if order == "narrow_first" else NEIGHBOURS[::-1]
+    out = rundir / "abut.gds"
+    p = run_check("abut", kit / KIT_GDS, "sg13g2_nand2_1", "--out", out, "--top", "abut_top",
+                  "--kit-cells", ",".join(ks))
+    assert p.returncode == 0, p.out
+    r0, r1 = rows_of(out, "abut_top")
+    ours = "sg13g2_nand2_1"
+    for row, flip in ((r0, False), (r1, True)):
+        names = [n for n, _ in row]
+        i = names.index(ours)
+        left, mid, right = names[:i], row[i:i + 4], names[i + 4:]
+        # as abut.py's doc draws them: row 1 turned by one, so other pairs meet
+        want_l, want_r = ([ks[-1]] + ks[:-1], ks[1:] + ks[:1]) if flip else (ks, ks)
+        assert (left, right) == (want_l, want_r), f"kit neighbours: {row}, want {want_l} | {want_r}"
+        assert [n for n, _ in mid] == [ours] * 4, row
+        want = ["FS", "FS", "S", "FS"] if flip else ["N", "N", "FN", "N"]
+        assert [o for _, o in mid] == want, f"our cell's orientations {mid}, want {want}"
+        assert all(o == ("FS" if flip else "N") for n, o in row if n != ours), row
+    print(f"{order}: row 0 {r0}\nrow 1 {r1}")
+
+
+def edge_metal_cell(kit, rundir, gap):
+    """sg13g2_fill_2 as dmg_cell_1 with a Metal1 box (0.16 x 0.6, min width and more than
+    the min area) gap um inside its right edge, away from every other shape."""
+    src = kit_cell_gds(kit, "sg13g2_fill_2", rundir / "fill_2.gds", rename=DMG)
+    ly = kdb.Layout()
+    ly.read(str(src))
+    c = ly.cell(DMG)
+    w = c.bbox_per_layer(ly.layer(189, 4)).width()
+    x1 = w - um(ly, gap)
+    c.shapes(ly.layer(8, 0)).insert(kdb.Box(x1 - um(ly, 0.16), um(ly, 1.3), x1, um(ly, 1.9)))
+    out = rundir / f"{DMG}.gds"
+    ly.write(str(out))
+    return out
+
+
+@pytest.mark.parametrize("side", ["past", "at"])
+def test_rows_right_edge_metal(kit, rundir, side):
+    """A Metal1 box inside the cell's right edge by half the Metal1 spacing (M1.b, the
+    kit deck's) less one grid step (past: 0.085 um) or exactly half (at: 0.09 um).
+    In the rows it meets its mirror image only where the cell's right edge meets the
+    mirrored copy's (one of the eight junctions of each row): past gives M1.b there
+    alone, 0.17 um, in each row; at, 0.18 um, the array is clean."""
+    m1b, grid = deck_rule(kit, "M1_b"), offgrid_grid_nm(kit) / 1000.0
+    gap = m1b / 2 - (grid if side == "past" else 0)
+    cell = edge_metal_cell(kit, rundir, gap)
+    gds = run_check("abut", cell, DMG, "--out", rundir / "rows.gds", "--top", "rows_top",
+                    "--kit-cells", "sg13g2_inv_1,sg13g2_nand2_1")
+    assert gds.returncode == 0, gds.out
+    p = drc(rundir / "rows.gds", rundir, "--topcell", "rows_top")
+    if side == "at":
+        assert_clean(p, f"box {gap:.3f} um inside the right edge, abutted")
+        return
+    rules, total = markers(p.out)
+    assert p.returncode == 1 and "drc: PASS" not in p.out, p.out
+    assert set(rules) == {"M1.b"}, f"want M1.b alone\n{p.out}"
+    # where: the deck (deep mode) gives each place once in the top cell and may repeat it
+    # in our cell's mirrored variant; the top cell's markers lie on the right-to-right
+    # junction of each row and nowhere else
+    rows = rows_of(rundir / "rows.gds", "rows_top")
+    i = [n for n, _ in rows[0]].index(DMG)
+    ws = {DMG: um_w(kit, rundir), **{k: um_w(kit, rundir, k) for k in ("sg13g2_inv_1", "sg13g2_nand2_1")}}
+    x_rr = sum(ws[n] for n, _ in rows[0][:i + 2])
+    at = sorted({(round(x, 3), round(y, 2)) for rule, cell, x, y in lyrdb_items(rundir / "drc") if cell == "rows_top"})
+    others = {cell for _, cell, _, _ in lyrdb_items(rundir / "drc") if cell != "rows_top"}
+    assert [x for x, _ in at] == [round(x_rr, 3)] * 2 and len({y for _, y in at}) == 2, (at, x_rr)
+    assert all(c.split(":")[0] == DMG for c in others), others
+    print(f"box {gap:.3f} um inside the right edge: M1.b at x {x_rr:g} in each row (the right-to-right "
+          f"junction), {total} markers with the repeats in {sorted(others)}")
+
+
+def um_w(kit, rundir, cell=DMG):
+    """A cell's prBoundary width in um: our made-up cell (rundir) or a kit cell."""
+    ly = kdb.Layout()
+    ly.read(str(rundir / f"{DMG}.gds") if cell == DMG else str(kit / KIT_GDS))
+    return ly.cell(cell).bbox_per_layer(ly.layer(189, 4)).width() * ly.dbu
+
+
+def lyrdb_items(run_dir):
+    """[(rule, cell, x, y)] of every marker in the reports of a run folder, (x, y) the
+    middle of the numbers of its value."""
+    import xml.etree.ElementTree as ET
+    out = []
+    for rep in sorted(run_dir.glob("*.lyrdb")):
+        for item in ET.parse(rep).getroot().find("items"):
+            nums = [float(v) for v in re.findall(r"-?\d+(?:\.\d+)?", item.find("values")[0].text.split(":", 1)[1])]
+            xs, ys = nums[0::2], nums[1::2]
+            out.append((item.findtext("category").strip("'"), item.findtext("cell"),
+                        (min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2))
+    return out

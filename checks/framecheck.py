@@ -72,11 +72,13 @@ def check(gds, cell):
     for rail in ("vss_rail_y", "vdd_rail_y"):
         covers("layer_Metal1", t[rail], f"{rail[:3].upper()} rail")
         covers("layer_Metal1_pin", t[rail], f"{rail[:3].upper()} rail pin")
-        # A rail wider than the template covers the inner edge band too.
+        # A rail wider than the template covers the band just past one of its edges
+        # (inside the row, or outside it, where the next row's rail lies).
         y0, y1 = um(t[rail][0]), um(t[rail][1])
-        edge = db.Box(0, y1, w, y1 + 1) if rail == "vss_rail_y" else db.Box(0, y0 - 1, w, y0)
-        if (db.Region(edge) - region("layer_Metal1")).is_empty():
-            errors.append(f"{rail[:3].upper()} rail wider than {t['rail_width']}")
+        for edge in (db.Box(0, y1, w, y1 + 1), db.Box(0, y0 - 1, w, y0)):
+            if (db.Region(edge) - region("layer_Metal1")).is_empty():
+                errors.append(f"{rail[:3].upper()} rail wider than {t['rail_width']}")
+                break
     covers("layer_Activ", t["ptap_activ_y"], "ptap strip")
     covers("layer_Activ", t["ntap_activ_y"], "ntap strip")
     ov = um(t["nwell_overhang"])

@@ -14,7 +14,9 @@ from pathlib import Path
 try:
     import klayout.db as db
 except ImportError:
-    sys.exit("xor_kit: error: no klayout.db module (set PYTHON_EXE)")
+    # exit 2 (cannot judge), not 1, which says a kit cell is equal
+    print("xor_kit: error: no klayout.db module (set PYTHON_EXE)", file=sys.stderr)
+    sys.exit(2)
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_GDS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"

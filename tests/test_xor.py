@@ -58,9 +58,9 @@ def xor_kit(gds, top, env=None):
                           cwd=ROOT, capture_output=True, text=True, env=env)
 
 
-def build(kit, rundir, orient="R0", dx=0, dy=0, layer="-", sdx=0, sdy=0, extra="-"):
+def build(kit, rundir, orient="R0", dx=0, dy=0, layer="-", sdx=0, sdy=0, extra="-", cell=KIT_CELL):
     gds = rundir / f"{COPY}.gds"
-    subprocess.run([PY, "-c", BUILD, str(kit.parent / KIT_GDS), KIT_CELL, str(gds), COPY,
+    subprocess.run([PY, "-c", BUILD, str(kit.parent / KIT_GDS), cell, str(gds), COPY,
                     orient, str(dx), str(dy), layer, str(sdx), str(sdy),
                     template("layer_Metal1_text"), extra], check=True)
     return gds
@@ -125,3 +125,68 @@ def test_bad_input(kit, rundir):
     p = xor_kit(gds, COPY, env=env)
     assert p.returncode != 0 and "nokit" in p.stderr and "Traceback" not in p.stderr
     print("missing GDS, unknown top cell, no kit: each refused with a clear error")
+
+
+def kit_names(kit):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(kit.parent / KIT_GDS))
+    return sorted(c.name for c in ly.top_cells())
+
+
+@pytest.mark.parametrize("end", ["first", "last"])
+def test_kit_copy_fails_ends(kit, rundir, end):
+    """A copy of the first or the last kit cell in the order the gate takes them (by
+    name), mirrored in X: that one kit cell equal, every other not: it fails naming it
+    (a compare that stops early or leaves an end out is caught)."""
+    names = kit_names(kit)
+    cell = names[0] if end == "first" else names[-1]
+    p = xor_kit(build(kit, rundir, orient="M0", cell=cell), COPY)
+    assert p.returncode == 1, p.stdout + p.stderr
+    hits = re.findall(r"equals kit cell (\S+) \((\w+)\)", p.stdout)
+    assert {h[0] for h in hits} == {cell} and f"against {len(names)} kit cells" in p.stdout, p.stdout
+    print(f"copy of {cell} ({end} of {len(names)}): caught, {hits}")
+
+
+def drawing(rundir, layers, boundary=True, dbu=0.001):
+    """A cell COPY with a prBoundary (0,0)-(1.44,3.78) and a box on each of layers."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.dbu = dbu
+    c = ly.create_cell(COPY)
+    s = round(0.001 / dbu)
+    if boundary:
+        c.shapes(ly.layer(189, 4)).insert(db.Box(0, 0, 1440 * s, 3780 * s))
+    for ld in layers:
+        c.shapes(ly.layer(*map(int, ld.split("/")))).insert(db.Box(300 * s, 600 * s, 900 * s, 1200 * s))
+    out = rundir / f"{COPY}.gds"
+    ly.write(str(out))
+    return out
+
+
+@pytest.mark.parametrize("case", ["no_compared_shape", "no_boundary", "other_dbu", "no_klayout_module",
+                                  "template_without_layers", "usage"])
+def test_bad_input_more(kit, rundir, case):
+    """Nothing on the compared layers (only Metal2), no prBoundary, another database
+    unit, a Python without klayout, a template.tcl without the layers, wrong arguments:
+    an error (exit 2) that says so, never 'none equal'."""
+    import shutil
+    root, py = ROOT, [PY]
+    if case == "template_without_layers":
+        root = rundir / "repo"
+        (root / "checks").mkdir(parents=True)
+        shutil.copy(ROOT / "checks" / "xor_kit.py", root / "checks")
+        t = (ROOT / "template.tcl").read_text()
+        (root / "template.tcl").write_text(re.sub(r"^set template\(layer_GatPoly\).*\n", "", t, flags=re.M))
+    gds = {"no_compared_shape": lambda: drawing(rundir, ["10/0"]),
+           "no_boundary": lambda: drawing(rundir, ["1/0", "5/0", "8/0"], boundary=False),
+           "other_dbu": lambda: drawing(rundir, ["1/0", "5/0", "8/0"], dbu=0.0005)}.get(
+               case, lambda: build(kit, rundir))()
+    args = [str(gds)] if case == "usage" else [str(gds), COPY]
+    p = subprocess.run(py + (["-S"] if case == "no_klayout_module" else []) +
+                       [str(root / "checks" / "xor_kit.py"), *args], capture_output=True, text=True)
+    msg = {"no_compared_shape": "has no shapes on Activ, GatPoly, Metal1", "no_boundary": "has no prBoundary",
+           "other_dbu": "database unit", "no_klayout_module": "no klayout.db module",
+           "template_without_layers": "template.tcl lacks layer_", "usage": "usage"}[case]
+    assert p.returncode == 2 and msg in p.stderr and "none equal" not in p.stdout, p.stdout + p.stderr
+    print(f"{case}: {p.stderr.strip()}")

@@ -142,7 +142,7 @@ def test_kit_copy_fails_ends(kit, rundir, end):
     names = kit_names(kit)
     cell = names[0] if end == "first" else names[-1]
     p = xor_kit(build(kit, rundir, orient="M0", cell=cell), COPY)
-    assert p.returncode == 1, p.stdout + p.stderr
+    assert p.returncode == 1, f"copy of the {end} kit cell {cell} not caught: {p.stdout}{p.stderr}"
     hits = re.findall(r"equals kit cell (\S+) \((\w+)\)", p.stdout)
     assert {h[0] for h in hits} == {cell} and f"against {len(names)} kit cells" in p.stdout, p.stdout
     print(f"copy of {cell} ({end} of {len(names)}): caught, {hits}")

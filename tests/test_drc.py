@@ -706,3 +706,23 @@ def lyrdb_items(run_dir):
             out.append((item.findtext("category").strip("'"), item.findtext("cell"),
                         (min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2))
     return out
+
+
+@pytest.mark.parametrize("case", ["neighbour_not_in_kit", "no_neighbour", "other_dbu", "cell_not_in_layout"])
+def test_abut_bad_input(kit, rundir, case):
+    """A kit neighbour the kit does not have, none at all, our layout in another database
+    unit, our cell not in the layout: an error (exit 2) naming it, and no array written."""
+    src = kit_cell_gds(kit, "sg13g2_inv_1", rundir / "ours.gds", rename=DMG)
+    if case == "other_dbu":
+        ly = kdb.Layout()
+        ly.read(str(src))
+        ly.dbu = 0.0005
+        ly.write(str(src))
+    ks = {"neighbour_not_in_kit": "sg13g2_inv_1,sg13g2_nosuch_1", "no_neighbour": ","}.get(case, "sg13g2_inv_1")
+    cell = "dmg_other_1" if case == "cell_not_in_layout" else DMG
+    out = rundir / "rows.gds"
+    p = run_check("abut", src, cell, "--out", out, "--top", "rows_top", "--kit-cells", ks)
+    msg = {"neighbour_not_in_kit": "kit cell sg13g2_nosuch_1 not in the kit GDS", "no_neighbour": "--kit-cells is empty",
+           "other_dbu": "has dbu", "cell_not_in_layout": "cell dmg_other_1 not in"}[case]
+    assert p.returncode == 2 and "abut: error: " in p.out and msg in p.out and not out.exists(), p.out
+    print(f"{case}: {p.out.strip()}")

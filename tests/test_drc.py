@@ -11,6 +11,8 @@ import re
 import klayout.db as kdb
 import pytest
 
+import abut as abut_gate
+import drc as drc_gate
 from conftest import CELLS
 from gatelib import (deck_rule, fake_klayout, kinds, kit_cell_gds, kit_subckt, markers, maximal_rule,
                      offgrid_grid_nm, run_check, um)
@@ -379,7 +381,6 @@ def test_gate_on_bad_layout(root, kit, rundir, gate, kind):
 # "completed" line, run_drc.out, and report databases (.lyrdb) of items, each item a
 # category (the rule) and one value whose first word is the marker's kind. Seconds,
 # no deck run: every term of the verdict is tried alone.
-import drc as drc_gate  # noqa: E402
 
 STEM, TOP = "dmg", "dmg_cell_1"
 PARTS = ["main", "sg13g2_maximal"]
@@ -525,7 +526,6 @@ def test_klayout_not_on_path(kit, rundir):
 
 
 # --- DRC in rows: abut.py's array and the frame it takes from template.tcl --------
-import abut as abut_gate  # noqa: E402
 
 SITE_W, ROW_H = 0.48, 3.78   # only to make the made-up cells; the gate reads template.tcl
 

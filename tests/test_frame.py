@@ -5,6 +5,7 @@ import subprocess
 
 import pytest
 
+import framecheck as frame_gate
 from conftest import CELLS, ROOT
 from signoff import record
 
@@ -66,7 +67,6 @@ def test_damaged_frame_fails(views_of, rundir, case, cell):
 # sg13g2_inv_1 (1.44 um, its frame the template's) with one edit at a time: a band of one
 # drawing grid step (0.005 um) added (+) or cut (-) at one edge of one frame shape. Judged
 # by framecheck.check in this process (milliseconds a case); the limits are template.tcl's.
-import framecheck as frame_gate  # noqa: E402
 
 BASE = "sg13g2_inv_1"
 G = 0.005   # the kit's drawing grid

@@ -149,6 +149,10 @@ FRAME = {
     "psd_pmos_right_short": ([("14/0", (W(0.07 - G), 1.76, W(0.07), 3.6), "-")], "pSD (PMOS)"),
     "psd_pmos_bottom_high": ([("14/0", (-0.07, 1.76, W(0.07), 1.76 + G), "-")], "pSD (PMOS)"),
     "psd_pmos_top_low": ([("14/0", (-0.07, 3.6 - G, W(0.07), 3.6), "-")], "pSD (PMOS)"),
+    # nothing drawn past the prBoundary's sides (the neighbour's place), rails included
+    "metal1_outside_left": ([("8/0", (-0.2, 1.40, -0.05, 1.50), "+")], "Metal1 beyond a side edge"),
+    "gatpoly_outside_right": ([("5/0", (W(0.05), 1.40, W(0.2), 1.50), "+")], "GatPoly beyond a side edge"),
+    "vss_rail_past_right": ([("8/0", (W(), -0.22, W(G), 0.22), "+")], "Metal1 beyond a side edge"),
 }
 # Shapes off the side edges by half their spacing rule (Act.b, Gat.b, M1.b of the kit deck):
 # a box one grid step closer fails, one exactly there passes, at each side.

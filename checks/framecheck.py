@@ -6,11 +6,12 @@
 Passes (exit 0) when the prBoundary is (0,0)-(W,row height) with W on the
 site, both Metal1 rails and their Metal1.pin shapes span the width at the
 template's y, the tap Activ strips span the width, NWell and pSD cover the
-template's bands with the template's overhang, and nothing of Activ, GatPoly
-or Metal1 (rails aside) comes closer to the side edges than half its spacing
-rule would allow a kit neighbour. Exit 1 on a miss (a cell without a
-prBoundary, e.g. one of another process, is a miss), 2 on bad input
-(no such file or cell, not a layout, no template.tcl).
+template's bands with the template's overhang, nothing of Activ, GatPoly or
+Metal1 lies past the side edges, and none of them (rails aside) comes closer
+to the side edges than half its spacing rule would allow a kit neighbour.
+Exit 1 on a miss (a cell without a prBoundary, e.g. one of another process,
+is a miss), 2 on bad input (no such file or cell, not a layout, no
+template.tcl).
 """
 import sys
 from pathlib import Path
@@ -86,6 +87,12 @@ def check(gds, cell):
     ps = um(t["psd_overhang"])
     covers("layer_pSD", t["psd_ptap_y"], "pSD (ptap)", -ps, w + ps)
     covers("layer_pSD", t["psd_pmos_y"], "pSD (PMOS)", -ps, w + ps)
+
+    # Nothing is drawn past the sides: that is the neighbour's place (rails and taps end there).
+    for key in HALF_SPACE:
+        past = region(key) - db.Region(db.Box(0, -10 * h, w, 11 * h))
+        if not past.is_empty():
+            errors.append(f"{key[6:]} beyond a side edge at {past.bbox()}")
 
     # Inside the row, away from the rails and taps, shapes keep off the sides.
     inner = db.Region(db.Box(0, um(t["vss_rail_y"][1]), w, um(t["vdd_rail_y"][0])))

@@ -116,7 +116,9 @@ FRAME = {
     # (every frame shape is measured to the boundary's width: all miss the wider one)
     "boundary_wider": ([("189/4", (W(), 0, W(G), 3.78), "+")], ("prBoundary", "VSS rail:", "VSS rail pin",
                        "VDD rail:", "VDD rail pin", "ptap", "ntap", "NWell", "pSD (ptap)", "pSD (PMOS)")),
-    "boundary_narrower": ([("189/4", (W(-G), 0, W(), 3.78), "-")], "prBoundary"),
+    # (the rails and tap strips, drawn to the old width, then reach past it)
+    "boundary_narrower": ([("189/4", (W(-G), 0, W(), 3.78), "-")], ("prBoundary", "Activ beyond a side edge",
+                                                                    "Metal1 beyond a side edge")),
     "boundary_off_origin": ([("189/4", (0, 0, G, 3.78), "-"), ("189/4", (W(), 0, W(G), 3.78), "+")], "prBoundary"),
     # rails: VSS -0.22..0.22, VDD 3.56..4.00, Metal1 and Metal1.pin, x 0..W
     "vss_rail_outer_in": ([("8/0", (0, -0.22, W(), -0.22 + G), "-")], "VSS rail:"),

@@ -47,7 +47,7 @@ def read(path, what):
     try:
         ly.read(str(path))
     except Exception as e:
-        die(f"{what}cannot read layout {path}: {e}", 1 if what else 2)
+        die(f"{what}cannot read layout {path}: {e}")
     return ly
 
 
@@ -74,7 +74,7 @@ def main():
         die("usage: xor_kit.py GDS TOPCELL")
     gds, top = sys.argv[1], sys.argv[2]
     if not KIT_GDS.is_file():
-        die(f"nokit: no {KIT_GDS}", 1)
+        die(f"nokit: no {KIT_GDS}")
     if not Path(gds).is_file():
         die(f"no such GDS file '{gds}'")
     lay = template_layers()
@@ -104,7 +104,7 @@ def main():
     for i, kc in enumerate(kits, 1):
         k = shapes(kit, kc, lay)
         if k is None:
-            die(f"nokit: kit cell {kc.name} has no prBoundary", 1)
+            die(f"nokit: kit cell {kc.name} has no prBoundary")
         hits += [(kc.name, o) for o, v in variants.items() if equal(v, k[0])]
     what = f"{top} against {len(kits)} kit cells x {len(ORIENT)} orientations " \
            f"on {', '.join(f'{n} %d/%d' % lay[n] for n in LAYERS)}"

@@ -123,7 +123,8 @@ def test_bad_input(kit, rundir):
         assert p.returncode not in (0, 1) and msg in p.stderr, p.stdout + p.stderr
     env = dict(os.environ, PDK_ROOT=str(rundir / "nope"))
     p = xor_kit(gds, COPY, env=env)
-    assert p.returncode != 0 and "nokit" in p.stderr and "Traceback" not in p.stderr
+    # exit 2 (cannot judge), never 1, the exit of an equal kit cell
+    assert p.returncode == 2 and "nokit" in p.stderr and "Traceback" not in p.stderr
     print("missing GDS, unknown top cell, no kit: each refused with a clear error")
 
 

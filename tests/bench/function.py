@@ -123,13 +123,33 @@ def spice_samples(netlist, cell, corner, rundir, pattern=PATTERN, pins=None):
         section=cc["section"], netlist=Path(netlist).resolve(), temp=cc["temp"], vdd=vdd,
         pwl=" ".join(pwl), ports=" ".join(names[p] for p in ports), cload=LOAD,
         step=STEP, tstop=tstop, out=out))
-    indep.run_ngspice(deck, rundir)
-    w = indep.read_wrdata(rundir / out)
+    w = run_spice(deck, rundir, out, tstop, ["v(y)"])
     bits = []
     for i in range(len(pattern)):
         v = indep.value_at(w["time"], w["v(y)"], (i + 1) * PERIOD - 1e-12)
         bits.append("1" if v > 0.8 * vdd else "0" if v < 0.2 * vdd else "x")
     return "".join(bits)
+
+
+def run_spice(deck, rundir, out, tstop, vectors):
+    """ngspice on the deck; its waveform (wrdata file out) read back. A waveform
+    that stops before tstop (s: a run ended by its step count, a truncated or
+    empty file) or lacks a vector is an error, never a sample."""
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice not found on PATH")
+    indep.run_ngspice(deck, rundir)
+    try:
+        w = indep.read_wrdata(Path(rundir) / out)
+    except (OSError, ValueError) as e:
+        raise BenchError(f"ngspice waveform {out} unreadable: {e}")
+    t = w.get("time") or []
+    miss = [v for v in vectors if len(w.get(v) or []) != len(t) or not t]
+    if not t or miss:
+        raise BenchError(f"ngspice waveform {out}: {'no samples' if not t else 'no vector ' + ', '.join(miss)}")
+    if t[-1] < tstop * (1 - 1e-6):       # 1e-6: the file's digits; a step is 2 ps of 10s of ns
+        raise BenchError(f"ngspice waveform {out} ends at {t[-1] * 1e9:.4g} ns, before the stimulus "
+                         f"ends ({tstop * 1e9:.4g} ns): the run stopped short")
+    return w
 
 
 def verilog_samples(model, cell, rundir, pattern=PATTERN, pins=None):
@@ -376,8 +396,7 @@ def spice_traces(netlist, cell, corner, rundir, ins, init, events, outs, supplie
         sources=sources, loads=loads, ports=" ".join(nodes[p] for p in ports),
         step=TEL_STEP, tstop=tstop * 1e-12, out=out,
         vectors=" ".join(f"v({nodes[r]})" for r in ins + outs)))
-    indep.run_ngspice(deck, rundir)
-    w = indep.read_wrdata(rundir / out)
+    w = run_spice(deck, rundir, out, tstop * 1e-12, [f"v({nodes[r]})" for r in outs])
     return {r: Analog(w["time"], w[f"v({nodes[r]})"], vdd) for r in outs}
 
 

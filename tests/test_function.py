@@ -11,6 +11,7 @@ path's skew and past the turn-over). Broken netlists, models and
 stimuli are made here; damaged layouts are tests/cases/CELL/*.mag."""
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -488,3 +489,224 @@ def test_cli_exit_codes(pex_of, rundir, cell):
                        capture_output=True, text=True, cwd=ROOT, env=env)
     assert p.returncode == 2 and "nokit" in p.stderr, p.stdout + p.stderr
     print("caught missing kit:", p.stderr.strip())
+
+
+# --- the verdict's terms one item at a time, without a simulator ---------------------
+# ngspice is replaced by the model's own traces (iverilog) with one output rail of one
+# cycle damaged at one corner; the rest of the gate (stimulus, sampling, decoding,
+# comparison, verdict) is the gate's own code. Each term of the verdict (a level at
+# pre, mid or post, the decoded datum, the output changes of a cycle) and each corner
+# must fail alone, in exactly the damaged cycle.
+ONE_CYCLE = 2          # a cycle of the de Bruijn data (no decoder precharge-order cycle)
+
+
+def _inverted(tr, a, b):
+    """A Digital copy of tr with its level inverted over [a, b) ps (no event of its own there)."""
+    assert not [t for t, _ in tr.ev if a <= t <= b], f"an event of the trace lies in [{a}, {b}]"
+    x = tr.level(a)
+    return function.Digital(tr.ev + [(a, "0" if x == "1" else "1"), (b, x)])
+
+
+def term_windows(m):
+    """term -> (start, end) ps in a cycle where the damaged rail is inverted: across the
+    pre, mid or post sample (its level), between samples (only the cycle's output
+    changes), or a pulse on a rail early in the evaluation window that is back low
+    by mid (only the decoded datum: a rail first by the datum's rule)."""
+    s = function.end_samples(m) if m in ("encoder", "decoder") else function.TEL_SAMPLES
+    w = {k: (s[k] - 9, s[k] + 6) for k in ("pre", "mid", "post")}
+    if m in ("encoder", "decoder"):
+        w["changes"] = (s["mid"] + 121, s["mid"] + 131) if m == "encoder" else (s["mid"] + 221, s["mid"] + 231)
+    if m in ("tel", "encoder"):
+        w["datum"] = (function.TEL_WINDOW[0] + 5, function.TEL_WINDOW[0] + 15)
+    return w
+
+
+def fake_gate(monkeypatch, cell, rundir, damage=None, late=False, hit=None):
+    """function.gate at typ and slow with ngspice's traces replaced by the model's;
+    damage: (corner, rail, (start, end) ps in ONE_CYCLE) inverted there, or None;
+    late: in the first cycle from ONE_CYCLE on where that rail rises late (low at
+    mid) instead. The damaged cycle is appended to hit."""
+    model = model_of(cell)
+    real = function.verilog_traces
+    calls, hit = [], [] if hit is None else hit
+
+    def traces(netlist, cell_, corner, rd, ins, init, events, outs, supplies, tstop, template=None, series=None):
+        tr = real(model, cell_, Path(rd) / "fake", ins, init, events, outs, tstop)
+        calls.append(corner)
+        if damage and damage[0] == corner:
+            a, b = damage[2]
+            c = ONE_CYCLE
+            if late:        # the datum's pulse goes on a rail that rises late in its cycle
+                mid = function.TEL_SAMPLES["mid"]
+                c = next(k for k in range(ONE_CYCLE, ONE_CYCLE + 8)
+                         if tr[damage[1]].level(k * function.TEL_PERIOD + mid) == "0")
+            hit.append(c)
+            tr[damage[1]] = _inverted(tr[damage[1]], c * function.TEL_PERIOD + a, c * function.TEL_PERIOD + b)
+        return tr
+
+    def samples(netlist, cell_, corner, rd, pattern=function.PATTERN, pins=None):
+        bits = function.verilog_samples(model, cell_, Path(rd) / "fake", pattern, pins)
+        calls.append(corner)
+        if damage and damage[0] == corner:
+            bits = bits[:ONE_CYCLE] + ("0" if bits[ONE_CYCLE] == "1" else "1") + bits[ONE_CYCLE + 1:]
+        return bits
+    monkeypatch.setattr(function, "spice_traces", traces)
+    monkeypatch.setattr(function, "spice_samples", samples)
+    ok, lines = function.gate(rundir / "no_netlist.spice", model, cell, ["typ", "slow"], rundir)
+    assert calls == ["typ", "slow"], f"the gate simulated {calls}, want typ and slow"
+    return ok, lines
+
+
+def verdicts(lines, corner):
+    """(summary word, cycles named DIFFERENT) of one corner's section of the gate's lines."""
+    single = [l for l in lines if re.match(rf"^{corner}\s+[01x]+\s+(equal|DIFFERENT)$", l)]
+    if single:                      # single-rail: the samples, then a line marking each bit unlike
+        i = lines.index(single[0])
+        marks = lines[i + 1] if i + 1 < len(lines) and "^" in lines[i + 1] else ""
+        bits = single[0].split()[1]
+        return single[0].split()[2], [k for k in range(len(bits)) if marks[9:][k:k + 1] == "^"]
+    summary = [l for l in lines if re.match(rf"^{corner}\s+(equal|DIFFERENT)", l)]
+    assert len(summary) == 1, f"{corner}: summary lines {summary}"
+    word = summary[0].split()[1].rstrip(";")
+    start = next(i for i, l in enumerate(lines) if l.startswith(f"{corner}: levels"))
+    end = lines.index(summary[0])
+    return word, [int(l.split()[0]) for l in lines[start:end] if "DIFFERENT" in l and l.split()[0].isdigit()]
+
+
+def _one_item_cases():
+    out = []
+    for cell in [c for c in CELLS if MODES[c] != "single"]:
+        m = MODES[cell]
+        rails = (function.tel_pins(cell)[1][0] if m == "tel" else function.end_pins(cell)["outs"][:2])
+        for i, rail in enumerate(rails):
+            for term, win in term_windows(m).items():
+                corner = ("slow", "typ")[i % 2]            # the second rail at slow, the first at typ
+                out.append(pytest.param(cell, rail, term, win, corner, id=f"{cell}-{rail}-{term}-{corner}"))
+    for cell in SINGLE:
+        for corner in ("typ", "slow"):
+            out.append(pytest.param(cell, None, "bit", None, corner, id=f"{cell}-bit-{corner}"))
+    return out
+
+
+@pytest.mark.parametrize("cell", [c for m in ("single", "tel", "encoder", "decoder")
+                                  for c in CELLS if MODES[c] == m][:4] or ["none"])
+def test_fake_gate_undamaged_passes(monkeypatch, rundir, cell):
+    """The harness of the one-item cases: the model's traces as ngspice's pass at both corners."""
+    ok, lines = fake_gate(monkeypatch, cell, rundir)
+    assert ok and all(verdicts(lines, c) == ("equal", []) for c in ("typ", "slow")), "\n".join(lines)
+    print(f"{cell}: the model against itself: equal at typ and slow")
+
+
+@pytest.mark.parametrize("cell,rail,term,win,corner", _one_item_cases())
+def test_one_item_fails(monkeypatch, rundir, cell, rail, term, win, corner):
+    """One output rail of one cycle off in one term of the verdict at one corner, every
+    other rail, cycle and the other corner right: the gate fails, naming that cycle
+    at that corner only."""
+    hit = []
+    ok, lines = fake_gate(monkeypatch, cell, rundir, (corner, rail, win), late=term == "datum", hit=hit)
+    cyc = hit[0] if hit else ONE_CYCLE
+    other = {"typ": "slow", "slow": "typ"}[corner]
+    got, clean = verdicts(lines, corner), verdicts(lines, other)
+    print("\n".join(l for l in lines if "DIFFERENT" in l))
+    assert not ok and got == ("DIFFERENT", [cyc]) and clean == ("equal", []), \
+        f"one output off ({rail or 'the output'} {term} in cycle {cyc} at {corner}): passed the function " \
+        f"gate or named other cycles ({corner}: {got}, {other}: {clean})"
+    print(f"caught {cell}: {rail or 'output'} {term} off in cycle {cyc} at {corner} only")
+
+
+def _gap_rows(gaps):
+    return [{"cycle": i, "datum": "1", "levels": {s: "10" for s in function.TEL_SAMPLES}, "out": "1",
+             "gaps": [g], "changes": "1 1", "precharge": ""} for i, g in enumerate(gaps)]
+
+
+@pytest.mark.parametrize("gaps", [[120.0, 300.0, 210.0], [300.0, -210.0, 120.0]], ids=["small_first", "large_first"])
+def test_gap_min_max_order(gaps):
+    """The least and greatest output rail gap the gate reports, on unequal gaps given
+    in both orders (and a negative one: its size counts)."""
+    pins = {"mode": "encoder", "pairs": [["Y", "YN"]], "outs": ["Y", "YN"]}
+    rows = _gap_rows(gaps)
+    compared = {(r["cycle"], s) for r in rows for s in function.TEL_SAMPLES}
+    bad, lines = function.end_compare(rows, rows, pins, compared, "typ")
+    m = re.search(r"output gap min ([\d.]+) ps max ([\d.]+) ps", lines[-1])
+    assert bad == 0 and m and (float(m[1]), float(m[2])) == (120.0, 300.0), \
+        f"output gap min/max of {gaps}: {lines[-1]}"
+    print(f"gaps {gaps}: {lines[-1]}")
+
+
+# --- broken input: a tool missing, a run stopped short, a garbled model --------------------
+def _path_with(tmp, tools):
+    """A PATH folder holding only links to the given tools."""
+    tmp.mkdir(parents=True, exist_ok=True)
+    for t in tools:
+        (tmp / t).symlink_to(shutil.which(t))
+    return str(tmp)
+
+
+@pytest.mark.parametrize("cell", FIRST)
+@pytest.mark.parametrize("missing", ["ngspice", "iverilog"])
+def test_tool_missing_fails(pex_of, rundir, cell, missing, monkeypatch):
+    """ngspice or iverilog not on PATH: the gate stops with a clear error (exit 2), no verdict."""
+    keep = [t for t in ("tclsh", "ngspice", "iverilog", "vvp") if t != missing and not (missing == "iverilog" and t == "vvp")]
+    env = dict(os.environ, PATH=_path_with(rundir / "bin", keep))
+    p = subprocess.run([sys.executable, str(BENCH / "function.py"), "--netlist", pex_of(cell), "--model",
+                        model_of(cell), "--corner", "typ", "--rundir", rundir / "gate"],
+                       capture_output=True, text=True, cwd=ROOT, env=env)
+    assert p.returncode == 2 and f"{missing}" in p.stderr and "not found" in p.stderr \
+        and "PASS" not in p.stdout and "Traceback" not in p.stderr, \
+        f"{missing} missing from PATH: exit {p.returncode}, not a clear error:\n{p.stdout[-800:]}{p.stderr[-800:]}"
+    print(f"{missing} missing from PATH: exit 2, {p.stderr.strip()}")
+
+
+def _short_ngspice(frac, drop=None):
+    """A stand-in for indep.run_ngspice writing the deck's wrdata file as if the run had
+    stopped at frac of its tstop (or without the vector drop): every vector 0."""
+    def run(deck, rd):
+        text = deck.read_text()
+        tstop = float(re.search(r"^tran \S+ (\S+)", text, re.M)[1])
+        out, *vecs = re.search(r"^wrdata (.*)$", text, re.M)[1].split()
+        vecs = [v for v in vecs if v != drop]
+        n = max(int(tstop * frac / 10e-12), 0)
+        rows = "".join(f"{k * 10e-12:.12e} " + " ".join("0" for _ in vecs) + "\n" for k in range(n + 1 if frac else 0))
+        (Path(rd) / out).write_text("time " + " ".join(vecs) + "\n" + rows)
+        return ""
+    return run
+
+
+@pytest.mark.parametrize("how", ["stopped_at_half", "stopped_one_step_short", "empty", "vector_missing"])
+@pytest.mark.parametrize("cell", [c for m in ("single", "tel") for c in CELLS if MODES[c] == m][:2] or ["none"])
+def test_short_waveform_fails(pex_of, rundir, cell, how, monkeypatch):
+    """ngspice's waveform ending before the stimulus does (a run ended by its count, a
+    truncated file), empty, or without an output's vector: a clear error, never samples
+    read off an extrapolated line."""
+    frac = {"stopped_at_half": 0.5, "stopped_one_step_short": None, "empty": 0, "vector_missing": 1.0}[how]
+    drop = None
+    if how == "vector_missing":
+        drop = "v(y)"
+    if how == "stopped_one_step_short":
+        def run(deck, rd):
+            _short_ngspice(1.0)(deck, rd)
+            f = Path(rd) / re.search(r"^wrdata (\S+)", deck.read_text(), re.M)[1]
+            f.write_text("\n".join(f.read_text().splitlines()[:-1]) + "\n")
+    else:
+        run = _short_ngspice(frac, drop)
+    monkeypatch.setattr(function.indep, "run_ngspice", run)
+    with pytest.raises(BenchError) as e:
+        function.gate(pex_of(cell), model_of(cell), cell, ["typ"], rundir)
+    want = {"stopped_at_half": "the run stopped short", "stopped_one_step_short": "the run stopped short",
+            "empty": "no samples", "vector_missing": "no vector"}[how]
+    assert want in str(e.value), f"{how}: {e.value}"
+    print(f"waveform {how}: {e.value}")
+
+
+@pytest.mark.parametrize("cell", FIRST)
+def test_garbled_model_fails(pex_of, rundir, cell):
+    """A model iverilog cannot read (cut off before its endmodule): exit 2, the compiler's words."""
+    bad = rundir / f"{cell}.v"
+    src = model_of(cell).read_text()
+    assert "endmodule" in src
+    bad.write_text(src[:src.rindex("endmodule")])
+    p = subprocess.run([sys.executable, str(BENCH / "function.py"), "--cell", cell, "--netlist", pex_of(cell),
+                        "--model", bad, "--corner", "typ", "--rundir", rundir / "gate"],
+                       capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode == 2 and "iverilog failed" in p.stderr and "PASS" not in p.stdout, p.stdout + p.stderr
+    print("model without its last line: exit 2,", p.stderr.strip().splitlines()[0])

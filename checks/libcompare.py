@@ -3,10 +3,12 @@
 
   python3 checks/libcompare.py REF.lib NEW.lib [--cell CELL]     exit 1 on any miss
   python3 checks/libcompare.py --specify CELL.v TYP.lib [--cell CELL]
+  exit 2: a file missing, empty, garbled or cut off, no cell to compare
 
 Tolerance: 1 % of the reference for delay, transition, power, capacitance and
 leakage values; time values (delays, transitions, max_transition) also pass
-within 0.5 ps (0.0005 ns). Every other number (indices, area, voltages,
+within 0.5 ps (0.0005 ns), timing checks (rise/fall_constraint) within 1 ps
+(their bisection's step). Every other number (indices, area, voltages,
 temperatures) and every non-numeric attribute must be equal. A value or group
 present on one side only is a miss.
 
@@ -69,8 +71,18 @@ class Group:
 
 
 def parse(text):
-    """Parse Liberty text; returns the top group (library)."""
+    """Parse Liberty text; returns the top group (library). Text that is empty,
+    garbled or cut off is a ValueError, never a partial library."""
     toks = list(_tokens(text))
+    if not toks:
+        raise ValueError("Liberty syntax: empty file")
+    try:
+        return _parse(toks)
+    except IndexError:
+        raise ValueError("Liberty syntax: the file ends inside a statement (cut off?)") from None
+
+
+def _parse(toks):
     pos = 0
 
     def expect(t):
@@ -126,6 +138,8 @@ def parse(text):
     a = args()
     expect("{")
     lib = body(Group(name, a))
+    if pos != len(toks):
+        raise ValueError(f"Liberty syntax: '{toks[pos]}' after the library group closed (token {pos})")
     return lib
 
 
@@ -199,6 +213,10 @@ def compare(ref, new, cell=None):
                 return flatten(g, f"cell({cell})")
         raise ValueError(f"no cell {cell}")
 
+    if cell is None:
+        for what, lib in (("reference", ref), ("new", new)):
+            if not any(g.kind == "cell" for g in lib.groups):
+                raise ValueError(f"no cell group in the {what} Liberty: nothing to compare")
     a, b = pick(ref), pick(new)
     miss = []
     for key in sorted(set(a) | set(b)):
@@ -307,12 +325,23 @@ def main(argv=None):
     ap.add_argument("--specify", action="store_true",
                     help="ref is a Verilog model, new the typ Liberty")
     a = ap.parse_args(argv)
-    if a.specify:
-        lib = read(a.new)
-        cell = a.cell or re.search(r"module\s+(\w+)", open(a.ref).read()).group(1)
-        miss = check_specify(open(a.ref).read(), lib, cell)
-    else:
-        miss = compare(read(a.ref), read(a.new), a.cell)
+    try:
+        if a.specify:
+            lib = read(a.new)
+            m = re.search(r"module\s+(\w+)", open(a.ref).read())
+            if not a.cell and not m:
+                raise ValueError(f"{a.ref}: no module")
+            cell = a.cell or m.group(1)
+            miss = check_specify(open(a.ref).read(), lib, cell)
+        else:
+            ref = read(a.ref)
+            miss = compare(ref, read(a.new), a.cell)
+    except OSError as e:
+        print(f"libcompare: error: cannot read {e.filename}: {e.strerror}", file=sys.stderr)
+        return 2
+    except ValueError as e:
+        print(f"libcompare: error: {e}", file=sys.stderr)
+        return 2
     for m in miss:
         print(f"libcompare: MISS {m}")
     print(f"libcompare: {'FAIL' if miss else 'PASS'} ({len(miss)} misses)")

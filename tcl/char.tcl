@@ -18,6 +18,18 @@ namespace eval setro::char {
     # The grid (input slew ns, output load pF) is data in lib/grid.tcl, which
     # the independent bench reads too.
     source [file join $setro::root lib grid.tcl]
+    # max_transition and max_capacitance are the last entries, min_capacitance the
+    # first: a grid out of order would write a least value as a limit.
+    foreach k {slews loads} {
+        set prev 0
+        foreach v $grid($k) {
+            if {![string is double -strict $v] || $v <= $prev} {
+                setro::die "char: lib/grid.tcl grid($k) must be positive and increasing: $grid($k)"
+            }
+            set prev $v
+        }
+        if {![llength $grid($k)]} { setro::die "char: lib/grid.tcl grid($k) is empty" }
+    }
     variable slews $grid(slews)
     variable loads $grid(loads)
     variable ewin  $grid(energy_window)

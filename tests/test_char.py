@@ -785,3 +785,338 @@ def test_views_of_other_layout_then_char_refused(cell, rundir):
         refused(here("char", cell, "-corner", corner, "-temp", temp), f"after views -mag {case.name} ({corner})",
                 OTHER_MAG)
     assert snapshot(repo) == before, "views -mag or the refused char changed lib/ or cells/"
+
+
+# --- the comparison gate's limits on made-up Liberty text, kind by kind -------------------
+# Two cells, every kind of value libcompare judges; each value moved alone just past its
+# limit either way must be the one miss, and just inside it must pass. The limit is the
+# module's documented rule, written out here: 1 % of the reference, or 0.5 ps for time
+# values and 1 ps for timing checks where that is looser; other numbers equal (1e-9).
+MADE_UP = """library (made_up) {
+  time_unit : "1ns";
+  nom_voltage : 1.2;
+  cell ("c_one") {
+    area : 7.2576;
+    cell_leakage_power : 150.0;
+    leakage_power () {
+      value : 100.0;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 200.0;
+      when : "A";
+    }
+    pin (A) {
+      direction : "input";
+      max_transition : 1.263;
+      capacitance : 0.0021;
+      rise_capacitance : 0.0022;
+      rise_capacitance_range (0.0019, 0.0025);
+      fall_capacitance : 0.002;
+      fall_capacitance_range (0.0018, 0.0023);
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_2x2) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \\
+            "0.031, 0.25", \\
+            "0.012, 0.18" \\
+          );
+        }
+      }
+    }
+    pin (Y) {
+      direction : "output";
+      function : "A";
+      min_capacitance : 0.001;
+      max_capacitance : 0.18;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_2x2) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.001, 0.18");
+          values ( \\
+            "0.021, 0.41", \\
+            "0.055, 0.62" \\
+          );
+        }
+        rise_transition (TIMING_2x2) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.001, 0.18");
+          values ( \\
+            "0.012, 0.73", \\
+            "0.19, 0.81" \\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (POWER_2x2) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.001, 0.18");
+          values ( \\
+            "0.0031, 0.0042", \\
+            "0.0035, 0.0047" \\
+          );
+        }
+      }
+    }
+  }
+  cell ("c_two") {
+    area : 3.6288;
+    cell_leakage_power : 80.0;
+    pin (A) {
+      direction : "input";
+      capacitance : 0.0011;
+    }
+  }
+}
+"""
+# (what, regex with the number as group 1 (its first match after the anchor), kind, floor ns)
+LIMITS = [
+    ("delay above its floor", r"cell_rise .*?\"0\.021, (0\.41)", "delay", 0.0005),
+    ("delay under its floor", r"cell_rise .*?\"(0\.021)", "delay", 0.0005),
+    ("transition under its floor", r"rise_transition .*?\"(0\.012)", "transition", 0.0005),
+    ("transition above its floor", r"rise_transition .*?\"0\.19, (0\.81)", "transition", 0.0005),
+    ("timing check under its floor", r"rise_constraint .*?\"(0\.031)", "constraint", 0.001),
+    ("timing check above its floor", r"rise_constraint .*?\"0\.031, (0\.25)", "constraint", 0.001),
+    ("internal power", r"rise_power .*?\"0\.0031, (0\.0042)", "power", 0.0),
+    ("cell_leakage_power", r"cell_leakage_power : (150\.0)", "leakage", 0.0),
+    ("leakage_power value", r"value : (200\.0)", "leakage", 0.0),
+    ("capacitance", r"capacitance : (0\.0021)", "capacitance", 0.0),
+    ("rise_capacitance", r"rise_capacitance : (0\.0022)", "capacitance", 0.0),
+    ("rise_capacitance_range min", r"rise_capacitance_range \((0\.0019)", "capacitance", 0.0),
+    ("rise_capacitance_range max", r"rise_capacitance_range \(0\.0019, (0\.0025)", "capacitance", 0.0),
+    ("fall_capacitance_range min", r"fall_capacitance_range \((0\.0018)", "capacitance", 0.0),
+    ("fall_capacitance_range max", r"fall_capacitance_range \(0\.0018, (0\.0023)", "capacitance", 0.0),
+    ("max_transition", r"max_transition : (1\.263)", "transition", 0.0005),
+    ("max_capacitance", r"max_capacitance : (0\.18)", "capacitance", 0.0),
+    ("min_capacitance", r"min_capacitance : (0\.001)", "capacitance", 0.0),
+    ("area (exact)", r"area : (7\.2576)", "exact", 0.0),
+    ("a table index (exact)", r"cell_rise .*?index_2 \(\"0\.001, (0\.18)", "exact", 0.0),
+    ("second cell's capacitance", r"c_two.*?capacitance : (0\.0011)", "capacitance", 0.0),
+]
+
+
+def _limit(kind, ref, floor):
+    if kind == "exact":
+        return 1e-9 * max(1.0, abs(ref))
+    return max(0.01 * abs(ref), floor)
+
+
+def _moved(text, rx, value):
+    m = re.search(rx, text, re.S)
+    assert m, rx
+    return text[:m.start(1)] + repr(value) + text[m.end(1):], float(m.group(1))
+
+
+@pytest.mark.parametrize("what,rx,kind,floor", LIMITS, ids=[x[0].replace(" ", "_") for x in LIMITS])
+def test_compare_limits_each_kind(what, rx, kind, floor):
+    """One value moved alone to 1.05 of its limit up and down fails as the only miss,
+    naming that value; to 0.95 of it up and down passes."""
+    ref = libcompare.parse(MADE_UP)
+    assert not libcompare.compare(ref, libcompare.parse(MADE_UP))
+    old = float(re.search(rx, MADE_UP, re.S).group(1))
+    lim = _limit(kind, old, floor)
+    for fac, passes in ((1.05, False), (-1.05, False), (0.95, True), (-0.95, True)):
+        text, _ = _moved(MADE_UP, rx, old + fac * lim)
+        miss = libcompare.compare(ref, libcompare.parse(text))
+        side = f"{'+' if fac > 0 else '-'}{abs(fac):.2f} x limit ({lim:.3g})"
+        if passes:
+            assert not miss, f"{what} {old} {side}: just inside the limit, yet {miss}"
+        else:
+            assert len(miss) == 1 and f"({kind})" in miss[0], \
+                f"{what} {old} {side}: just past the limit, want one miss of kind {kind}: {miss}"
+        print(f"{what} {old} {side}: {'passes' if passes else 'caught: ' + miss[0]}")
+
+
+@pytest.mark.parametrize("order", ["ref_ascending", "ref_descending"])
+def test_compare_range_min_max_places(order):
+    """A capacitance range with its min and max changed places fails, whichever order
+    the reference holds; the same pair in the same order passes."""
+    lo, hi = (0.0019, 0.0025) if order == "ref_ascending" else (0.0025, 0.0019)
+    ref_text = MADE_UP.replace("rise_capacitance_range (0.0019, 0.0025)", f"rise_capacitance_range ({lo}, {hi})")
+    new_text = MADE_UP.replace("rise_capacitance_range (0.0019, 0.0025)", f"rise_capacitance_range ({hi}, {lo})")
+    ref = libcompare.parse(ref_text)
+    assert not libcompare.compare(ref, libcompare.parse(ref_text))
+    miss = libcompare.compare(ref, libcompare.parse(new_text))
+    assert len(miss) == 2 and all("rise_capacitance_range" in m for m in miss), \
+        f"range ({lo}, {hi}) against ({hi}, {lo}): {miss}"
+    print(f"range ({lo}, {hi}) against ({hi}, {lo}): caught ({miss[0]})")
+
+
+# --- the comparison gate on broken input: a clear error (exit 2), never a pass ---
+def _cut(text, frac):
+    return text[:int(len(text) * frac)]
+
+
+BROKEN_LIBS = {
+    "missing file": None,
+    "empty file": "",
+    "cut off in a table": _cut(MADE_UP, 0.5),
+    "cut off before the last brace": MADE_UP.rstrip()[:-1],
+    "an unparsed line": MADE_UP.replace("    area : 7.2576;\n", "    area 7.2576;\n"),
+    "text after the library": MADE_UP + "cell (stray) { }\n",
+    "a library without a cell": "library (made_up) {\n  time_unit : \"1ns\";\n}\n",
+}
+
+
+@pytest.mark.parametrize("side", ["new", "reference"])
+@pytest.mark.parametrize("what", list(BROKEN_LIBS), ids=[w.replace(" ", "_") for w in BROKEN_LIBS])
+def test_compare_broken_input(what, side, rundir):
+    good = rundir / "good.lib"
+    good.write_text(MADE_UP)
+    bad = rundir / "bad.lib"
+    if BROKEN_LIBS[what] is not None:
+        bad.write_text(BROKEN_LIBS[what])
+    args = [good, bad] if side == "new" else [bad, good]
+    p = subprocess.run([sys.executable, str(ROOT / "checks" / "libcompare.py"), *map(str, args)],
+                       capture_output=True, text=True)
+    assert p.returncode == 2 and p.stderr.startswith("libcompare: error: ") and "Traceback" not in p.stderr \
+        and "PASS" not in p.stdout, f"{what} as the {side} Liberty: exit {p.returncode}\n{p.stdout}{p.stderr}"
+    print(f"{what} as the {side} Liberty: exit 2, {p.stderr.strip()}")
+
+
+@pytest.mark.parametrize("what", ["no such cell (--cell)", "a table missing", "a pin missing"])
+def test_compare_missing_part(what, rundir):
+    """--cell of a cell the files lack is an error (exit 2); a table or a pin group missing in
+    the new file is a miss (exit 1)."""
+    good = rundir / "good.lib"
+    good.write_text(MADE_UP)
+    bad = rundir / "bad.lib"
+    extra = []
+    if what.startswith("no such cell"):
+        bad.write_text(MADE_UP)
+        extra, want = ["--cell", "c_three"], 2
+    elif what == "a table missing":
+        bad.write_text(re.sub(r"        rise_transition \(TIMING_2x2\) \{.*?\n        \}\n", "", MADE_UP, count=1, flags=re.S))
+        want = 1
+    else:
+        bad.write_text(re.sub(r'  cell \("c_two"\) \{.*?\n    pin \(A\) \{.*?\n    \}\n', '  cell ("c_two") {\n'
+                              '    area : 3.6288;\n    cell_leakage_power : 80.0;\n', MADE_UP, count=1, flags=re.S))
+        want = 1
+    assert bad.read_text() != MADE_UP or extra
+    p = subprocess.run([sys.executable, str(ROOT / "checks" / "libcompare.py"), str(good), str(bad), *extra],
+                       capture_output=True, text=True)
+    assert p.returncode == want and "PASS" not in p.stdout and "Traceback" not in p.stderr, \
+        f"{what}: exit {p.returncode}\n{p.stdout}{p.stderr}"
+    print(f"{what}: exit {want}: {(p.stderr.strip() or p.stdout.strip().splitlines()[0])}")
+
+
+# --- what char writes as least and greatest: the capacitance ranges, the pin limits ---
+PLAIN = [c for c in CELLS if not cellspec.state(c) and not cellspec.constraints(c)][:1]
+
+
+def written_group(cell, rundir, crise, cfall, grid=None):
+    """The Liberty cell group tcl/char.tcl's writer (setro::char::cellgroup) makes from
+    made-up measurements: every arc and capacitance side of each input measured at the
+    input capacitances crise and cfall (pF, in the order given), leakage 1 pW a state."""
+    root = ROOT
+    if grid is not None:
+        root = rundir / "root"
+        (root / "lib").mkdir(parents=True, exist_ok=True)
+        (root / "lib" / "grid.tcl").write_text(grid)
+    net = rundir / "made_up.spice"
+    net.write_text(f".subckt {cell}\nC1 a b 1f\n.ends\n")
+    script = rundir / "group.tcl"
+    script.write_text(f"""source {{{ROOT / 'tcl' / 'common.tcl'}}}
+set setro::root {{{root}}}
+source {{{ROOT / 'tcl' / 'char.tcl'}}}
+set cell {cell}
+set spec [setro::spec $cell]
+set pins [setro::char::pins $cell $spec]
+set arcs [setro::char::arcs $cell $pins]
+set m [dict create leak [lmap d [setro::char::dcstates $pins] {{expr 1.0}}] arcs {{}} caps {{}}]
+foreach a $arcs {{ dict lappend m arcs [dict create crise {{{' '.join(map(str, crise))}}} cfall {{{' '.join(map(str, cfall))}}}] }}
+foreach c [setro::char::capsides $cell $pins] {{
+    dict lappend m caps [dict create in [dict get $c in] crise {{{' '.join(map(str, crise))}}} cfall {{{' '.join(map(str, cfall))}}}]
+}}
+puts [setro::char::cellgroup $cell $m $pins $arcs {{}} $spec {{1.0 3.78}} {{{net}}} {{models mos_tt vdd 1.20}} 27 {{}}]
+""")
+    return subprocess.run(["tclsh", str(script)], capture_output=True, text=True, cwd=ROOT)
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+@pytest.mark.parametrize("cell", PLAIN)
+def test_char_writes_ranges_min_max(cell, order, rundir):
+    """Unequal input capacitances given in both orders: every rise/fall_capacitance_range
+    is (least, greatest); max_transition and max_capacitance are the grid's largest slew
+    and load, min_capacitance its smallest."""
+    cr, cf = [0.0019, 0.0021, 0.0023], [0.0017, 0.0018, 0.0022]
+    if order == "falling":
+        cr, cf = cr[::-1], cf[::-1]
+    p = written_group(cell, rundir, cr, cf)
+    assert p.returncode == 0, p.stdout + p.stderr
+    lib = libcompare.parse("library (x) {\n" + p.stdout + "\n}\n")
+    grid = (ROOT / "lib" / "grid.tcl").read_text()
+    slews, loads = ([float(x) for x in re.search(r"set grid\(%s\)\s+\{([^}]*)\}" % k, grid)[1].split()]
+                    for k in ("slews", "loads"))
+    n = 0
+    for pin in libcompare._cell(lib, cell).groups:
+        if pin.kind != "pin":
+            continue
+        if _one(pin, "direction") == "input":
+            for k, vals in (("rise_capacitance_range", cr), ("fall_capacitance_range", cf)):
+                got = [float(x) for x in pin.attr(k)]
+                assert got == [min(vals), max(vals)], f"{pin.args[0]} {k} {got} from {vals}: want (min, max)"
+                n += 1
+            assert float(_one(pin, "max_transition")) == max(slews), f"max_transition {_one(pin, 'max_transition')}"
+        else:
+            assert float(_one(pin, "max_capacitance")) == max(loads), f"max_capacitance {_one(pin, 'max_capacitance')}"
+            assert float(_one(pin, "min_capacitance")) == min(loads), f"min_capacitance {_one(pin, 'min_capacitance')}"
+    assert n, f"{cell}: no input pin written"
+    print(f"{cell}: capacitances {cr} / {cf}: ranges ({min(cr)}, {max(cr)}) / ({min(cf)}, {max(cf)}); "
+          f"max_transition {max(slews)}, max/min_capacitance {max(loads)}/{min(loads)}")
+
+
+@pytest.mark.parametrize("key", ["slews", "loads"])
+@pytest.mark.parametrize("cell", PLAIN)
+def test_char_refuses_grid_out_of_order(cell, key, rundir):
+    """A grid listed largest first would make char write its least entry as the pin
+    limit: char refuses it with a clear message before writing anything."""
+    grid = (ROOT / "lib" / "grid.tcl").read_text()
+    m = re.search(r"(set grid\(%s\)\s+\{)([^}]*)\}" % key, grid)
+    bad = grid[:m.start(2)] + " ".join(m[2].split()[::-1]) + grid[m.end(2):]
+    p = written_group(cell, rundir, [0.002], [0.002], grid=bad)
+    assert p.returncode != 0 and f"grid({key}) must be positive and increasing" in p.stderr \
+        and "cell (" not in p.stdout, p.stdout[-500:] + p.stderr
+    print(f"grid({key}) largest first: {p.stderr.strip()}")
+
+
+# --- char on a broken simulator: a clear error, nothing written ---
+FAKE_NGSPICE = {
+    "ngspice missing from PATH": (None, "char: ngspice failed"),
+    "a run that prints no measurement": ("exit 0", "char: measurement"),
+    "a run ended by its step count": ('echo "doAnalyses: TRAN:  Timestep too small; time = 1e-10"; exit 0',
+                                      "char: ngspice reported an error (Timestep too small)"),
+    "a run aborted": ('echo "ngspice-45 done"; echo "simulation(s) aborted"; exit 1', "char: ngspice"),
+}
+
+
+@pytest.mark.parametrize("what", list(FAKE_NGSPICE), ids=[w.replace(" ", "_") for w in FAKE_NGSPICE])
+@pytest.mark.parametrize("cell", PLAIN)
+def test_char_broken_simulator(cell, what, pex_of, rundir):
+    body, msg = FAKE_NGSPICE[what]
+    bindir = rundir / "bin"
+    bindir.mkdir()
+    for t in ("tclsh",):
+        (bindir / t).symlink_to(shutil.which(t))
+    if body is not None:
+        f = bindir / "ngspice"
+        f.write_text(f"#!/bin/sh\n{body}\n")
+        f.chmod(0o755)
+    env = dict(os.environ, PATH=f"{bindir}{os.pathsep}/usr/bin{os.pathsep}/bin")
+    if body is None:
+        assert shutil.which("ngspice", path=env["PATH"]) is None, "ngspice still on the PATH of the test"
+    out = rundir / "out.lib"
+    before = snapshot()
+    p = setro("char", cell, "-corner", "typ", "-temp", "27", "-netlist", pex_of(cell), "-out", out,
+              check=False, env=env)
+    assert p.returncode != 0 and msg in p.stderr and "Traceback" not in p.stderr, \
+        f"{what}: exit {p.returncode}\n{p.stdout[-600:]}\n{p.stderr}"
+    assert not out.exists() and snapshot() == before, f"{what}: char wrote Liberty"
+    print(f"char with {what}: exit {p.returncode}, {p.stderr.strip().splitlines()[-1]}, nothing written")

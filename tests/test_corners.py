@@ -715,3 +715,184 @@ def test_corner_power_leakage_twice(f, spot, rundir):
     low = power_lib(old, s["pp"], s["power"])[0] < s["power"]["energy"]
     print(f"{LEAK_TWICE['commit']}: {'passes' if ok else 'caught'}: {msg}")
     assert not ok and low, f"the Liberty with the leakage subtracted twice was not caught low: {msg}"
+
+
+# --- one file of the twelve off, each term of the verdict, each side ---------------------
+# The per-file checks the parametrized tests run (header, grid limits, the timing point and
+# the power point), over every file the gate's parametrization names, on copies of lib/
+# where a single file is moved just past a limit (or just inside it): exactly that file
+# must fail. The timing and power points are judged against the committed file's own
+# entry as the bench's value (no simulation): what is shown is the judging and its reach
+# over the files. The limits are written out here from the gate's documented rules.
+def gate_files():
+    """The files the per-file tests (header, limits, spot) judge: their parametrization."""
+    return [prm.values[0] for prm in PARAMS]
+
+
+def _ref_points(f):
+    """The committed file's timing pick and entry, its power pick and energy (as the
+    bench would count it) and the timing_sense of the power pick's arc."""
+    path = need(f)
+    p = pick(path, f["n"])
+    pp = power_pick(path, f["n"], p)
+    view = indep.lib_view(path, pp["cell"])
+    sense = next(a["timing_sense"] for a in view["arcs"] if _is_arc(a, pp))
+    b = {"energy": 0.0, "sense": sense, "vdd": parse_stem(f["stem"])[1]}
+    b["energy"] = power_lib(path, pp, b)[0]
+    return {"p": p, "sim": lib_entry(path, p)["value"], "pp": pp, "power": b}
+
+
+def _header_tol(want):
+    return EXACT * max(1.0, abs(want))
+
+
+def term_verdict(term, path, f, ref, grid):
+    """(ok, message) of one per-file check on one file."""
+    if term == "header":
+        bad = header_problems(path, f)
+    elif term == "limits":
+        bad = [f"{c}: {t}" for c in CELLS for ok, t in indep.check_limits(indep.lib_view(path, c), grid) if not ok]
+    elif term == "timing":
+        ok, msg = judge(path, ref["p"], ref["sim"])
+        bad = [] if ok else [msg]
+    else:
+        ok, msg = judge_power(path, ref["pp"], ref["power"])
+        bad = [] if ok else [msg]
+    return not bad, "; ".join(bad)
+
+
+def term_damage(term, f, ref, text, path, fac):
+    """The file's text (at path) moved fac limits off on the term's quantity; returns
+    (what, its value before, after)."""
+    path.write_text(text)
+    if term == "header":
+        want = f["temp"]
+        v = want + fac * _header_tol(want)
+        path.write_text(_top("nom_temperature", repr(v))(text))
+        return "nom_temperature", want, v
+    if term == "limits":
+        cu = 1e-12      # the grid's loads are pF, as the Liberty's capacitance unit
+        want = indep.read_grid(GRID)["loads"][-1] / cu
+        v = want * (1 + fac * indep.EXACT)
+        path.write_text(_top("default_max_capacitance", repr(v))(text))
+        return "default_max_capacitance", want, v
+    if term == "timing":
+        sim = ref["sim"]
+        lim = max(0.01 * abs(sim), 0.5e-12)       # 1 % or 0.5 ps, whichever is looser
+        _set_entry(path, ref["p"], sim + fac * lim, path)
+        return f"{ref['p']['cell']} {ref['p']['kind']}", sim, sim + fac * lim
+    b, pp = ref["power"], ref["pp"]
+    e = lib_entry(path, pp)
+    rel, ab = indep.TOL["power"]
+    lim = max(rel * abs(b["energy"]), ab, indep.POWER_FLOOR * e["load"] * b["vdd"] ** 2)
+    extra = b["energy"] - e["value"]      # the input pin's share, if any
+    _set_entry(path, pp, b["energy"] + fac * lim - extra, path)
+    return f"{pp['cell']} {pp['kind']}", b["energy"], b["energy"] + fac * lim
+
+
+ONE_FILE = [(t, side) for t in ("header", "limits", "timing", "power") for side in ("up", "down")]
+
+
+@pytest.mark.parametrize("term,side", ONE_FILE, ids=[f"{t}-{s}" for t, s in ONE_FILE])
+def test_one_file_of_twelve_off(term, side, rundir):
+    """One file (the last for up, the middle one for down) just past its limit, the other
+    eleven as committed: only that file fails its check; just inside, all pass."""
+    files = expected_files()
+    assert [g["stem"] for g in gate_files()] == [g["stem"] for g in files], \
+        f"the per-file tests judge {[g['stem'] for g in gate_files()]}, not every file of tcl/common.tcl"
+    d = rundir / "lib"
+    d.mkdir()
+    for g in files:
+        shutil.copyfile(need(g), path_of(g, d))
+    grid = indep.read_grid(GRID)
+    f = files[-1] if side == "up" else files[len(files) // 2]
+    ref = {g["stem"]: _ref_points(g) for g in files} if term in ("timing", "power") else {}
+    text = need(f).read_text()
+    sign = 1 if side == "up" else -1
+    for fac, passes in ((1.05, False), (0.95, True)):
+        what, old, new = term_damage(term, f, ref.get(f["stem"]), text, path_of(f, d), sign * fac)
+        out = {g["stem"]: term_verdict(term, path_of(g, d), g, ref.get(g["stem"]), grid) for g in gate_files()}
+        failed = sorted(s for s, (ok, _) in out.items() if not ok)
+        want = [] if passes else [f["stem"]]
+        assert failed == want, (f"{f['stem']} {what} {old:.9g} -> {new:.9g} ({sign * fac:+.2f} limits): "
+                                f"files failing {failed}, want {want}: " + " | ".join(m for _, m in out.values() if m))
+        print(f"{term} {f['stem']} {what} {old:.9g} -> {new:.9g} ({sign * fac:+.2f} limits): "
+              + (f"all {len(out)} files pass" if passes else f"only this file of {len(out)} fails: {out[f['stem']][1][:160]}"))
+
+
+@pytest.mark.parametrize("term,attr", [("limits", "max_capacitance"), ("limits", "min_capacitance"),
+                                       ("limits", "max_transition")])
+def test_corner_limits_min_max_places(term, attr, rundir):
+    """max_capacitance and max_transition must be the grid's greatest entries and
+    min_capacitance its least: each set to the other end of its grid fails; the grid
+    itself is read in increasing order only (its ends given the other way round: refused)."""
+    f = FILES[0]
+    text = need(f).read_text()
+    grid = indep.read_grid(GRID)
+    lo_hi = {"max_capacitance": (grid["loads"][0], 1e-12), "min_capacitance": (grid["loads"][-1], 1e-12),
+             "max_transition": (grid["slews"][0], 1e-9)}
+    v, unit = lo_hi[attr]
+    q = rundir / path_of(f).name
+    q.write_text(_sub(rf"(\n\s*{attr}\s*:\s*)[^;]+", rf"\g<1>{v / unit:g}", text))
+    bad = [t for c in CELLS for ok, t in indep.check_limits(indep.lib_view(q, c), grid) if not ok]
+    assert any(attr in t for t in bad), f"{attr} set to the other end of the grid ({v / unit:g}): not caught"
+    print(f"{attr} set to {v / unit:g}: caught ({next(t for t in bad if attr in t)})")
+    for key in ("slews", "loads"):
+        g = GRID.read_text()
+        m = re.search(rf"(set grid\({key}\)\s+\{{)([^}}]*)\}}", g)
+        rev = rundir / f"grid_{key}.tcl"
+        rev.write_text(g[:m.start(2)] + " ".join(m[2].split()[::-1]) + g[m.end(2):])
+        with pytest.raises(indep.BenchError, match="increasing"):
+            indep.read_grid(rev)
+
+
+# --- broken input: a file garbled, cut off, emptied or without what a check reads ---------
+def _no_section(term):
+    """The damage that takes away the part of a file the check of term reads."""
+    if term == "set":
+        return lambda t: t[:t.index("\n  cell (")] + "\n}\n"
+    if term == "header":
+        return lambda t: _sub(r"\n\s*operating_conditions\s*\([^)]*\)\s*\{[^}]*\}", "", t)
+    if term == "limits":
+        return lambda t: _sub(r"\n\s*default_max_capacitance\s*:[^;]*;", "", t)
+    # timing: the table the file's pick reads, taken out of every arc
+    return lambda t: re.sub(r"\n\s*%s \([^)]*\) \{[^}]*\}" % pick(need(FILES[-1]), FILES[-1]["n"])["kind"], "", t)
+
+
+BROKEN = {
+    "cut off": lambda term: lambda t: t[:len(t) // 2],
+    "empty": lambda term: lambda t: "",
+    "an unparsed line": lambda term: lambda t: t.replace("  nom_voltage :", "  nom_voltage ", 1),
+    "without the part the check reads": _no_section,
+}
+
+
+@pytest.mark.parametrize("term", ["set", "header", "limits", "timing"])
+@pytest.mark.parametrize("what", list(BROKEN), ids=[w.replace(" ", "_") for w in BROKEN])
+def test_corner_broken_file(what, term, rundir):
+    """Each per-file check on a broken copy of one file fails with a message naming what
+    is wrong (a problem line or an error), never an empty list of problems."""
+    f = FILES[-1]
+    d = rundir / "lib"
+    d.mkdir()
+    for g in FILES:
+        shutil.copyfile(need(g), path_of(g, d))
+    q = path_of(f, d)
+    q.write_text(BROKEN[what](term)(need(f).read_text()))
+    assert q.read_text() != need(f).read_text()
+    grid = indep.read_grid(GRID)
+    try:
+        if term == "set":
+            bad = file_set_problems(d, FILES, CELLS)
+        elif term == "header":
+            bad = header_problems(q, f)
+        elif term == "limits":
+            bad = [f"{c}: {t}" for c in CELLS for ok, t in indep.check_limits(indep.lib_view(q, c), grid) if not ok]
+        else:
+            p = pick(need(f), f["n"])
+            ok, msg = judge(q, p, lib_entry(need(f), p)["value"])
+            bad = [] if ok else [msg]
+    except (indep.BenchError, liberty.LibertyError, AssertionError, pytest.fail.Exception) as e:
+        bad = [f"{type(e).__name__}: {e}"]
+    assert bad and all(str(b).strip() for b in bad), f"{what}: the {term} check passed a broken file"
+    print(f"{what}: {term} check: {str(bad[0]).splitlines()[0][:200]}")

@@ -710,3 +710,52 @@ def test_garbled_model_fails(pex_of, rundir, cell):
                        capture_output=True, text=True, cwd=ROOT)
     assert p.returncode == 2 and "iverilog failed" in p.stderr and "PASS" not in p.stdout, p.stdout + p.stderr
     print("model without its last line: exit 2,", p.stderr.strip().splitlines()[0])
+
+
+@pytest.mark.parametrize("vdd", [1.08, 1.32])
+def test_level_bands(vdd):
+    """An ngspice sample is 1 just above 80 % of VDD and 0 just below 20 %; just inside
+    either band edge it is 'x', which matches nothing (not even 'x')."""
+    e = 1e-4 * vdd
+    cases = [(0.8 * vdd + e, "1"), (0.8 * vdd - e, "x"), (0.2 * vdd - e, "0"), (0.2 * vdd + e, "x")]
+    for v, want in cases:
+        a = function.Analog([0.0, 1e-9], [v, v], vdd)
+        assert a.level(500) == want, f"{v / vdd:.4%} of VDD sampled as {a.level(500)}, want {want}"
+        print(f"{v / vdd:.4%} of {vdd} V: '{want}'")
+    assert not function._same("x", "x") and not function._same("?", "?") and function._same("10", "10")
+
+
+@pytest.mark.parametrize("first,ok", [((0, "pre"), True), ((1, "post"), True), ((2, "pre"), False)],
+                         ids=["cycle0_pre", "cycle1_post", "cycle2_pre"])
+def test_model_defined_by_first_cycle(first, ok):
+    """A state model's outputs must be defined by the first cycle (cycle 0 sets the
+    state): its first defined sample in cycle 1 still compares from there; in cycle 2
+    the gate has no comparison (a failure, 'not defined within the first cycle')."""
+    order = list(function.TEL_SAMPLES)
+    rows = []
+    for c in range(4):
+        lv = {s: ("x" if (c, order.index(s)) < (first[0], order.index(first[1])) else "1") for s in order}
+        rows.append({"cycle": c, "levels": lv})
+    got = function.compared_samples(rows)
+    if ok:
+        assert got is not None and min(got, key=lambda x: (x[0], order.index(x[1]))) == first, got
+    else:
+        assert got is None, f"first defined sample {first}: compared {sorted(got)}"
+    print(f"model first defined at cycle {first[0]} {first[1]}: {'compared from there' if ok else 'no comparison'}")
+
+
+@pytest.mark.parametrize("term", ["mid", "datum"])
+@pytest.mark.parametrize("cell", TEL[:1] or ["none"])
+def test_tel_gap_min_max_order(monkeypatch, rundir, cell, term):
+    """A TEL cell's summary line: the least and greatest output gap over its cycles, with
+    one cycle's gap made unequal to the rest (smaller, in an early cycle for mid, in a
+    later one for datum, so the extreme comes in either place of the list)."""
+    rail = function.tel_pins(cell)[1][0][0]
+    ok, lines = fake_gate(monkeypatch, cell, rundir, ("typ", rail, term_windows("tel")[term]), late=term == "datum")
+    sec = lines[next(i for i, l in enumerate(lines) if l.startswith("typ: levels")):]
+    summary = next(l for l in sec if re.match(r"^typ\s+(equal|DIFFERENT)", l))
+    gaps = [abs(float(l.split()[4])) for l in sec[2:sec.index(summary)] if l.split()[0].isdigit() and l.split()[4] != "-"]
+    m = re.search(r"output gap min ([\d.]+) ps max ([\d.]+) ps", summary)
+    assert len(set(gaps)) > 1 and m and (float(m[1]), float(m[2])) == (min(gaps), max(gaps)), \
+        f"gaps {gaps}: summary '{summary}'"
+    print(f"{term}: gaps {sorted(set(gaps))}: {summary}")

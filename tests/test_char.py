@@ -1014,7 +1014,8 @@ PLAIN = [c for c in CELLS if not cellspec.state(c) and not cellspec.constraints(
 def written_group(cell, rundir, crise, cfall, grid=None):
     """The Liberty cell group tcl/char.tcl's writer (setro::char::cellgroup) makes from
     made-up measurements: every arc and capacitance side of each input measured at the
-    input capacitances crise and cfall (pF, in the order given), leakage 1 pW a state."""
+    input capacitances crise and cfall (pF, in the order given); the leakage of state k
+    (from 1) 10 k pW for odd k, k pW for even k (unequal, neither rising nor falling)."""
     root = ROOT
     if grid is not None:
         root = rundir / "root"
@@ -1030,7 +1031,8 @@ set cell {cell}
 set spec [setro::spec $cell]
 set pins [setro::char::pins $cell $spec]
 set arcs [setro::char::arcs $cell $pins]
-set m [dict create leak [lmap d [setro::char::dcstates $pins] {{expr 1.0}}] arcs {{}} caps {{}}]
+set k 0
+set m [dict create leak [lmap d [setro::char::dcstates $pins] {{expr {{[incr k] % 2 ? 10.0 * $k : 1.0 * $k}}}}] arcs {{}} caps {{}}]
 foreach a $arcs {{ dict lappend m arcs [dict create crise {{{' '.join(map(str, crise))}}} cfall {{{' '.join(map(str, cfall))}}}] }}
 foreach c [setro::char::capsides $cell $pins] {{
     dict lappend m caps [dict create in [dict get $c in] crise {{{' '.join(map(str, crise))}}} cfall {{{' '.join(map(str, cfall))}}}]
@@ -1069,6 +1071,12 @@ def test_char_writes_ranges_min_max(cell, order, rundir):
             assert float(_one(pin, "max_capacitance")) == max(loads), f"max_capacitance {_one(pin, 'max_capacitance')}"
             assert float(_one(pin, "min_capacitance")) == min(loads), f"min_capacitance {_one(pin, 'min_capacitance')}"
     assert n, f"{cell}: no input pin written"
+    c = libcompare._cell(lib, cell)
+    leak = [float(_one(g, "value")) for g in c.groups if g.kind == "leakage_power"]
+    want = [10.0 * k if k % 2 else 1.0 * k for k in range(1, len(leak) + 1)]
+    assert leak == want and abs(float(_one(c, "cell_leakage_power")) - sum(want) / len(want)) < 1e-9 * max(want), \
+        f"leakage_power values {leak} (want {want} in state order), cell_leakage_power " \
+        f"{_one(c, 'cell_leakage_power')} (want their mean {sum(want) / len(want):g}, not a least or greatest)"
     print(f"{cell}: capacitances {cr} / {cf}: ranges ({min(cr)}, {max(cr)}) / ({min(cf)}, {max(cf)}); "
           f"max_transition {max(slews)}, max/min_capacitance {max(loads)}/{min(loads)}")
 

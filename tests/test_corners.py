@@ -748,7 +748,7 @@ def _header_tol(want):
 
 def term_verdict(term, path, f, ref, grid):
     """(ok, message) of one per-file check on one file."""
-    if term == "header":
+    if term in ("header", "voltage"):
         bad = header_problems(path, f)
     elif term == "limits":
         bad = [f"{c}: {t}" for c in CELLS for ok, t in indep.check_limits(indep.lib_view(path, c), grid) if not ok]
@@ -770,6 +770,11 @@ def term_damage(term, f, ref, text, path, fac):
         v = want + fac * _header_tol(want)
         path.write_text(_top("nom_temperature", repr(v))(text))
         return "nom_temperature", want, v
+    if term == "voltage":
+        want = f["vdd"]
+        v = want + fac * _header_tol(want)
+        path.write_text(_oc("voltage", repr(v))(text))
+        return "operating_conditions voltage", want, v
     if term == "limits":
         cu = 1e-12      # the grid's loads are pF, as the Liberty's capacitance unit
         want = indep.read_grid(GRID)["loads"][-1] / cu
@@ -790,7 +795,7 @@ def term_damage(term, f, ref, text, path, fac):
     return f"{pp['cell']} {pp['kind']}", b["energy"], b["energy"] + fac * lim
 
 
-ONE_FILE = [(t, side) for t in ("header", "limits", "timing", "power") for side in ("up", "down")]
+ONE_FILE = [(t, side) for t in ("header", "voltage", "limits", "timing", "power") for side in ("up", "down")]
 
 
 @pytest.mark.parametrize("term,side", ONE_FILE, ids=[f"{t}-{s}" for t, s in ONE_FILE])

@@ -898,7 +898,7 @@ LIMITS = [
     ("min_capacitance", r"min_capacitance : (0\.001)", "capacitance", 0.0),
     ("area (exact)", r"area : (7\.2576)", "exact", 0.0),
     ("a table index (exact)", r"cell_rise .*?index_2 \(\"0\.001, (0\.18)", "exact", 0.0),
-    ("second cell's capacitance", r"c_two.*?capacitance : (0\.0011)", "capacitance", 0.0),
+    ("capacitance of the second cell", r"c_two.*?capacitance : (0\.0011)", "capacitance", 0.0),
 ]
 
 

@@ -901,3 +901,22 @@ def test_corner_broken_file(what, term, rundir):
         bad = [f"{type(e).__name__}: {e}"]
     assert bad and all(str(b).strip() for b in bad), f"{what}: the {term} check passed a broken file"
     print(f"{what}: {term} check: {str(bad[0]).splitlines()[0][:200]}")
+
+
+@pytest.mark.parametrize("regime", ["floor", "relative"])
+def test_spot_limit_looser_of_two(regime, rundir):
+    """The timing point's limit is 1 % or 0.5 ps, whichever is looser: at a 20 ps bench
+    value the 0.5 ps floor rules (0.45 ps off passes, 0.55 ps fails), at 200 ps the 1 %
+    (1.9 ps off passes, 2.1 ps fails), each side."""
+    f = FILES[0]
+    path = need(f)
+    p = pick(path, f["n"])
+    sim = 20e-12 if regime == "floor" else 200e-12
+    steps = (0.45e-12, 0.55e-12) if regime == "floor" else (1.9e-12, 2.1e-12)
+    for side in (1, -1):
+        for d, passes in zip(steps, (True, False)):
+            q = _set_entry(path, p, sim + side * d, rundir / path.name)
+            ok, msg = judge(q, p, sim)
+            assert ok == passes, f"bench {sim * 1e12:g} ps, entry {side * d * 1e12:+.2f} ps off: " \
+                                 f"{'should pass' if passes else 'NOT caught'}: {msg}"
+            print(f"bench {sim * 1e12:g} ps, entry {side * d * 1e12:+.2f} ps off: {'passes' if ok else 'caught'}")

@@ -46,7 +46,10 @@ strict xfail in CI, a row of the unmet list) until the gate is mended.
 | XOR | `checks/xor_kit.py` | no cell of the kit's sg13g2_stdcell (all 84) equal to ours as drawn or mirrored in X, Y or both: equal is an empty XOR, exact, of Activ, GatPoly and Metal1 with both moved to their prBoundary origin (layers from template.tcl) | a kit cell copied (XOR empty) as drawn, mirrored, turned, moved, with an extra Metal2 shape: `test_xor.py::test_kit_copy_fails`<br>one shape of one compared layer moved by one grid step (0.005 um), each layer, both directions: `test_xor.py::test_near_copy_not_equal`; our cells: `test_xor.py::test_our_cell_passes` | one kit cell of 84 equal, the first and the last in the gate's order: `test_xor.py::test_kit_copy_fails_ends[first]`, `test_xor.py::test_kit_copy_fails_ends[last]`; one in the middle: `test_xor.py::test_kit_copy_fails[as_is]`<br>one layer of three differing: `test_xor.py::test_near_copy_not_equal[activ_x+]`, `test_xor.py::test_near_copy_not_equal[gatpoly_y-]`; one orientation of four equal: `test_xor.py::test_kit_copy_fails[mirror_y]` | none: the verdict is equal or not for each kit cell and orientation; no value is judged, reported or written | no GDS, unknown cell, no kit: `test_xor.py::test_bad_input`; nothing on the compared layers, no prBoundary, another dbu, no klayout module, a template without the layers, wrong arguments: `test_xor.py::test_bad_input_more`<br>empty, no cell, foreign layers, not GDS, truncated GDS: `test_drc.py::test_gate_on_bad_layout[xor_kit-truncated_gds]` and the other xor_kit cases | `gate_bugs/xor.patch` |
 | views | `tcl/views.tcl`, `tcl/magic/views.tcl` | five views (GDS, LEF, LVS and parasitic netlists, Verilog stub), each non-empty, from a .mag drawn for ihp-sg13g2 (its tech line and what Magic loaded)<br>the netlists' .subckt ports the spec.tcl pins; the stub's ports in the spec's order; -kit: ports equal the kit LEF's pins<br>the same .mag gives the same bytes; the netlists name their layout and its sha256<br>the output folder can be written, checked before Magic runs | tech nokit, ihp-sg13g2x (just past the name), no tech line: `test_views.py::test_views_refuses_other_technology`; inside Magic: `test_views.py::test_magic_script_refuses_other_technology`; at (ihp-sg13g2): `test_views.py::test_views_writes_every_view`<br>one byte of one view changed: `test_views.py::test_views_are_repeatable`; the layout's hash one digit off: `test_views.py::test_views_provenance`<br>stub order: `test_views.py::test_stub_ports_in_spec_order`, `test_views.py::test_stub_ports_follow_any_spec_order`; -kit pin renamed or extra: `test_views.py::test_views_kit_port_check` | one view of five lost or emptied while Magic writes the others: `test_views.py::test_views_magic_fault_fails`<br>one kit pin renamed, one extra: `test_views.py::test_views_kit_port_check` | none: views writes files and compares names; it takes no least or greatest value (the stub's order given in three unequal orders: `test_views.py::test_stub_ports_follow_any_spec_order`) | unknown cell or option, layout missing, no arguments, output under a file: `test_views.py::test_views_bad_input_loses_nothing`; output folder that cannot be made (a link to nothing, a name too long, under a folder refusing writes): `test_views.py::test_views_outdir_cannot_be_made`, `test_views.py::test_writable_tries_the_folder`<br>no kit: `test_views.py::test_views_nokit`; Magic missing from PATH: `test_views.py::test_views_without_magic_fails`; Magic stopping before its end: `test_views.py::test_views_magic_fault_fails`; -kit bad input: `test_views.py::test_views_kit_bad_input` | `gate_bugs/views.patch` |
 | LEF | `checks/lefcheck.py` | pin shapes on their net's Metal1 and covering its Metal1.pin shapes, exactly (database units); OBS the other Metal1, exactly<br>ANTENNAGATEAREA and ANTENNADIFFAREA equal to the GDS's within 10e-6 um2 (above Magic's 6-decimal rounding, below the 12.5e-6 um2 of the smallest change on the 0.005 um grid)<br>SIZE equal to the prBoundary (one rectangle from 0,0) on the template.tcl site (0.48 x 3.78 um); ORIGIN 0 0; FOREIGN CELL (0 0 N); CLASS CORE, SITE and SYMMETRY as template.tcl<br>every spec.tcl pin with its DIRECTION and USE, no other | input pin moved 0.01, grown and shrunk one 0.005 step, each side: `test_lefcheck.py::test_input_pin_rect_just_off_fails`; at: `test_lefcheck.py::test_committed_lef_passes`<br>antenna just over and under the tolerance: `test_lefcheck.py::test_antenna_area_off_fails`; just inside each side: `test_lefcheck.py::test_antenna_area_within_tolerance_passes`; where the GDS has none: `test_lefcheck.py::test_antenna_area_where_the_gds_has_none`<br>SIZE one step each side of each figure: `test_lefcheck.py::test_size_one_step_off_fails`; at: `test_lefcheck.py::test_size_at_the_boundary_passes`<br>ORIGIN one step on each axis: `test_lefcheck.py::test_origin_moved_fails`; FOREIGN offset one step: `test_lefcheck.py::test_foreign_damaged_fails`; OBS grown one step each side: `test_lefcheck.py::test_obs_grown_one_step_fails`; prBoundary moved one step: `test_lefcheck.py::test_gds_edit_fails` | each pin alone one step off, only it named: `test_lefcheck.py::test_each_pin_alone_one_step_off_fails`<br>one OBS rectangle removed: `test_lefcheck.py::test_each_obs_rect_removed_fails`; one supply pin without its rail: `test_lefcheck.py::test_rail_pin_without_rail_fails`; one pin removed, one extra: `test_lefcheck.py::test_lef_edit_fails` | SIZE's two figures exchanged: `test_lefcheck.py::test_size_figures_exchanged_fails`; the prBoundary's extent moved (a second rectangle, one step wider): `test_lefcheck.py::test_boundary_extent_fails`<br>a RECT's corners in either order, in place and one step off: `test_lefcheck.py::test_rect_corners_in_either_order`; antenna figure above and below the GDS area: `test_lefcheck.py::test_antenna_area_off_fails` | empty GDS, no such cell, another kit's layers, no Metal1, not a layout, LEF without MACRO, of another cell, empty, truncated, cut before END, a non-number, binary, spec missing, LEF missing: `test_lefcheck.py::test_bad_input_one_line_no_traceback`<br>klayout module missing: `test_lefcheck.py::test_no_klayout_module_fails`; GDS cut in half: `test_lefcheck.py::test_truncated_gds_fails` | `gate_bugs/LEF.patch` |
+| function | `tests/bench/function.py` (gate, tel_decode, end_compare, run_spice; ngspice on the parasitic netlist against the Verilog model in iverilog) | outputs as the cell's spec.tcl gives them (function, tel pairs, state), at typ and slow of tcl/common.tcl; stated in tests/bench/function.py: a sample is 1 above 80 % and 0 below 20 % of VDD, else x (never equal); a TEL datum needs its output rails TEL_MIN_GAP = 50 ps apart; a state model defined by cycle 1; decoder precharge skews TEL_DEC_SKEWS 85 and 450 ps; project.tcl fault.xor2_outputs_swapped | rails 50 ps apart decode, 49 ps undecided, each sign: `test_function.py::test_decode_min_gap`; smallest passing clock gap, 1 ps less fails: `test_function.py::test_encoder_min_gap_edges`; decoder at TEL_MIN_GAP + 1: `test_function.py::test_decoder_narrow_gap_passes`; 80 % and 20 % bands just past and inside: `test_function.py::test_level_bands`; model defined at cycle 0 or 1 passes, at cycle 2 fails: `test_function.py::test_model_defined_by_first_cycle`; skew 0 and past the cycle refused: `test_function.py::test_decoder_precharge_cycles`; precharge order at 85 ps (holds) and 450 ps (turns): `test_function.py::test_decoder_precharge_order_model_fails` | one output rail (either of the pair) of one cycle at one corner (typ or slow), each term (pre, mid, post level, decoded datum, output changes), the rest right: fails naming only that cycle: `test_function.py::test_one_item_fails`; single-rail: one bit of 20 at typ only and at slow only: `test_function.py::test_one_item_fails`; the harness undamaged passes: `test_function.py::test_fake_gate_undamaged_passes`; simulated: one output pair swapped, one rail inverted: `test_function.py::test_tel_broken_model_fails`, `test_function.py::test_end_broken_model_fails` | output gap min and max on unequal gaps in both orders (and a negative one): `test_function.py::test_gap_min_max_order`; a TEL cell's summary with the unequal gap early or late: `test_function.py::test_tel_gap_min_max_order` | ngspice or iverilog missing from PATH: exit 2, "not found": `test_function.py::test_tool_missing_fails`; waveform stopped at half, one step short, empty, without an output's vector: `test_function.py::test_short_waveform_fails`; model cut before endmodule: `test_function.py::test_garbled_model_fails`; no model, unknown cell, unknown corner, nokit: `test_function.py::test_cli_exit_codes` | `gate_bugs/function.patch` |
+| char regeneration | `tcl/char.tcl` (`tclsh setro.tcl char CELL -corner C -temp T`), `checks/libcompare.py` | every Liberty value within 1 % of the committed file's, time values also within 0.5 ps, timing checks within 1 ps, other numbers equal to 1e-9, words equal (checks/libcompare.py; 1 % (0.5 ps) in project.tcl make_corners); table indices, max_transition, max_capacitance and min_capacitance the grid's (lib/grid.tcl); arcs and whens by the rule from each spec.tcl | each kind (delay and transition each side of the 0.5 ps floor, timing check each side of 1 ps, power, leakage, capacitance, each end of both ranges, pin limits, exact numbers) moved alone to +-1.05 limits fails, +-0.95 passes: `test_char.py::test_compare_limits_each_kind`; committed typ at +-1.1 % fails, +-0.9 % passes: `test_char.py::test_compare_cases`; 0.5 ps floor +-0.6 fails, +-0.4 passes: `test_char.py::test_compare_time_floor`; fresh char inside the limits: `test_char.py::test_regenerate` | one value of one table of one cell (the second cell of two too) moved: the only miss, naming it: `test_char.py::test_compare_limits_each_kind`; one value in the whole typ library: `test_char.py::test_compare_cases`; one arc, one when, one leakage state of one cell: `test_char.py::test_compare_arc_structure`; one cell regenerated into a library of others, the others kept: `test_char.py::test_regenerate` | a range with min and max changed places fails, the reference in either order: `test_char.py::test_compare_range_min_max_places`; char writes (least, greatest) from unequal capacitances given rising and falling, max_transition and max_capacitance the grid's greatest, min_capacitance its least, cell_leakage_power the mean of unequal state leakages: `test_char.py::test_char_writes_ranges_min_max`; a grid listed largest first refused: `test_char.py::test_char_refuses_grid_out_of_order`; libcompare's worst difference: none: libcompare judges and prints every value, it reports no worst | missing, empty, cut off, an unparsed line, text after the library, a library without a cell, as new and as reference: exit 2: `test_char.py::test_compare_broken_input`; --cell the files lack: exit 2; a table or a pin missing: a miss: `test_char.py::test_compare_missing_part`; ngspice missing from PATH, a run with no measurement, ended by "Timestep too small", aborted: error, nothing written: `test_char.py::test_char_broken_simulator`; bad arguments, unreadable or CDL netlist, -hints missing: `test_char.py::test_bad_arguments`; nokit: `test_char.py::test_nokit`; netlist of another layout: `test_char.py::test_char_refuses_foreign_netlist_for_committed_liberty` | `gate_bugs/char_regeneration.patch` |
 | independent bench | `tests/bench/indep.py` (`compare()`: check_tables, check_pin_caps, check_constraints, check_leakage, check_limits, check_arcs, check_function, check_state, check_area; its ngspice benches on the parasitic netlist), `tests/bench/liberty.py` | the bench's own tolerances (its header, "Tolerances"), each \|lib - sim\| <= max(rel x \|sim\|, floor) at every point of the corner's sample (typ every point, slow both diagonals): delay 0.2 % / 0.5 ps, transition 0.5 % / 1 ps, internal power 0.5 % / 5e-4 x C_load x VDD², capacitance, rise/fall_capacitance and the ranges' min and max 1 %, leakage (each state, the mean) 0.5 %, timing checks 5 % / 2 ps; rise and fall at least 2 limits apart somewhere (swap); other outputs within 10 % VDD of still; exact (1e-6) against lib/grid.tcl: template and table indices, max/min_capacitance, max_transition, default_max_*; area against the prBoundary within 1e-6 um²; arcs, when/sdf_cond, timing_sense, function, statetable exact against the model and spec.tcl (constraints, state) | made-up cell, each entry type at the floor and at the relative bound, typ and slow: sim +-1.03 x limit fails, +-0.97 x passes: `test_indep.py::test_one_entry_at_its_limit`; grid limits at the other end: `test_indep.py::test_grid_limits_least_and_greatest`; real cells (a fresh measurement): `test_indep.py::test_limit_edges`, `test_indep.py::test_exact_edges`; swap 1.9 limits past, 2.1 inside: `test_indep.py::test_swap_margin`; quiet outputs and a constrained pin's run 1.03 past, 0.97 inside: `test_indep.py::test_quiet_outputs`, `test_indep.py::test_constrained_pin_quiet`; a timing check's try: `test_indep.py::test_constraint_try_definition` | one entry of one arc (B->Y) or one pin, state or timing check off, every other right, just past: exactly its own line fails, per type (cell_rise, cell_fall, rise/fall_transition, rise/fall_power, rise/fall_constraint, capacitance, rise/fall_capacitance, both ends of both ranges, one leakage_power state, cell_leakage_power): `test_indep.py::test_one_entry_at_its_limit`; one grid limit: `test_indep.py::test_grid_limits_least_and_greatest`; real cells, one entry on or off the sample: `test_indep.py::test_damaged_liberty_fails`, `test_indep.py::test_off_sample_entry`; a hold check alone: none: the made-up AND has no output a hold_falling check moves, the real cells' holds are `test_indep.py::test_limit_edges` (largest and smallest \|value\| of all checks) | capacitance ranges (min, max) on unequal samples in both orders, (max, min) fails: `test_indep.py::test_capacitance_range_min_max[as_made]`, `test_indep.py::test_capacitance_range_min_max[reversed]`; swap decided at the largest rise/fall separation, both orders: `test_indep.py::test_swap_judged_where_rise_and_fall_differ_most`; the worst error of limit the sign-off records (0.3, 0.9, 0.6 in both orders gives 0.9): `test_indep.py::test_worst_of_limit`; max_capacitance, min_capacitance, max_transition the grid's greatest/least: `test_indep.py::test_grid_limits_least_and_greatest`; leakage mean and states: `test_indep.py::test_one_entry_at_its_limit` | Liberty missing, empty, cut, torn, a table short of a row, without cell_leakage_power (refused); without leakage_power groups, an arc's internal_power or timing group (a failing line): `test_indep.py::test_liberty_broken`; measurement missing, garbled, cut, without arcs, of another corner: `test_indep.py::test_measurement_broken`; a DC log line cut short: `test_indep.py::test_dc_run_unparsed_line`; an output never settling ends by RETRIES: `test_indep.py::test_run_ends_by_its_count`; ngspice missing from PATH: `test_indep.py::test_ngspice_missing_from_path`; command line (missing files, grid, model, GDS, spec, unknown corner or cell): `test_indep.py::test_cli_bad_input`, `test_indep.py::test_cli_nokit`; an arc or timing check not simulated: `test_indep.py::test_arc_not_simulated`, `test_indep.py::test_constraint_not_simulated`; GDS without prBoundary: `test_indep.py::test_gds_without_boundary` | `gate_bugs/indep_range_min_is_max.patch` |
+| corners | `tests/test_corners.py` (file_set_problems, header_problems, indep.check_limits, judge, judge_power) on the files of `make corners` | one file per corner x temperature of tcl/common.tcl (typ 1.20 V, slow 1.08 V, fast 1.32 V; -40, 27, 125, 150 C), each with every cell under cells/; library and operating_conditions voltage and temperature and each cell's note those of the name (to 1e-6); templates, indices and pin limits lib/grid.tcl's (to 1e-6); one timing point per file within 1 % or 0.5 ps, whichever is looser, of the independent bench (project.tcl make_corners); one internal energy within the bench's 0.5 % or its power floor (tests/bench/indep.py TOL, POWER_FLOOR) | nom_temperature, operating_conditions voltage, default_max_capacitance, the timing entry and the power entry each at +-1.05 limits fails, +-0.95 passes: `test_corners.py::test_one_file_of_twelve_off`; the 0.5 ps floor (20 ps) and the 1 % (200 ps) each side: `test_corners.py::test_spot_limit_looser_of_two`; header far off, same numbers in other digits pass: `test_corners.py::test_corner_header_damaged`; grid index 2 % off, max_capacitance halved: `test_corners.py::test_corner_limits_damaged`; simulated point halved, +-1.03 fails, +-0.97 passes: `test_corners.py::test_corner_spot_damaged`, `test_corners.py::test_corner_power_damaged`; the old fast 150 C file: `test_corners.py::test_corner_power_leakage_twice` | one file of 12 (the last up, a middle one down) just past in header temperature, voltage, grid limits, timing point or power point, the other 11 as committed: only it fails; just inside all 12 pass; over every file the per-file tests are parametrized on: `test_corners.py::test_one_file_of_twelve_off`; one file missing, one extra, one cell missing from one file: `test_corners.py::test_corner_files_damaged` | max_capacitance and max_transition set to the grid's least entry, min_capacitance to its greatest: caught; a grid listed largest first refused: `test_corners.py::test_corner_limits_min_max_places`; the spot limit the greater of 1 % and 0.5 ps: `test_corners.py::test_spot_limit_looser_of_two` | one file cut off, emptied, with an unparsed line, or without the part each check reads (every cell, operating_conditions, default_max_capacitance, the pick's table): each check fails with a message: `test_corners.py::test_corner_broken_file`; a file missing: `test_corners.py::test_corner_files_damaged`; the old file absent from git history fails: `test_corners.py::test_corner_power_leakage_twice` | `gate_bugs/corners.patch` |
 | report | `scripts/report.py` (its bench, render(), teval_loss(), arc_ratio(), rail_match(), delay_per_area(), parse()); its checks in `tests/test_report.py` (stale(), consistency(), against_liberty(), kit_liberty_misses()) | against a fresh run of its bench: a simulated figure 1 %, at least 0.5 ps for a time (not for a ratio column), a figure read (area, the kit Liberty column, our timing checks) exact as printed; derived rows against the rows they come from: ours / X 0.0015 + 0.1 %, the arc delay ratio (the largest ours / kit over arcs and edges) the same, delay per area 0.002, t_eval loss (the largest \|200 ps - gap\| over data) and the rail delay match 0.011 ps; ours against our Liberty's first point: delay 2 % / 2 ps, slew 5 % / 2 ps, single-rail energy and leakage 10 %; the kit Liberty column its first point within 0.005. The spec.tcl goals on these figures (teval_loss_typ_ps, arc_delay_vs_kit, delay_per_area_vs_kit, rail_delay_match_typ_ps) are judged by the unmet list | currency, each kind (0.5 ps floor, 1 %, ratio column 1 %, exact) +-1.03 x past fails, +-0.97 x passes: `test_report.py::test_stale_at_its_tolerance`; rows check (ratio column, arc delay ratio, t_eval loss, delay per area): `test_report.py::test_rows_agree_at_their_tolerance`; Liberty check (delay at its 2 ps floor and at 2 %, slew 5 %, energy 10 %, leakage mean 10 %): `test_report.py::test_liberty_check_at_its_tolerance`; against a fresh run, 0.5 % inside: `test_report.py::test_within_tolerance_passes`; past (+3 %, +1.5 %, x0.985, +0.1 %): `test_report.py::test_damaged_report_fails` | one row off, every other right: exactly one miss: `test_report.py::test_stale_at_its_tolerance`, `test_report.py::test_rows_agree_at_their_tolerance`, `test_report.py::test_liberty_check_at_its_tolerance`; one row or column damaged against a fresh run: `test_report.py::test_damaged_report_fails` | t_eval loss (gaps both sides of 200 ps), arc delay ratio (an edge the kit lacks left out), rail delay match, unequal inputs in both orders: `test_report.py::test_worst_figures[as_made]`, `test_report.py::test_worst_figures[reversed]`; the rows check refuses the best arc's ratio and the best datum's loss for the worst: `test_report.py::test_rows_check_wants_the_worst`; every committed report's maxima against its rows: `test_report.py::test_report_rows_agree` | a report without its table, cut within a row, a number garbled, a cell left out (ReportError), cut after its typ rows or of no rows (rows check fails): `test_report.py::test_report_broken`; ngspice missing from PATH: `test_report.py::test_report_bench_ngspice_missing`; a run stopped by its time step, printing none of our figures, or garbled: `test_report.py::test_report_bench_run_broken`; extracted kit cells missing, unextracted, of another layout, a hash one digit off, nokit, an unknown cell: `test_report.py::test_report_without_extracted_kit_cell`, `test_report.py::test_report_refuses_unextracted_kit_cell`, `test_report.py::test_report_refuses_other_layout`, `test_report.py::test_report_refuses_hash_one_digit_off`, `test_report.py::test_report_nokit`, `test_report.py::test_report_unknown_cell` | `gate_bugs/report_arc_ratio_best.patch` |
 | leak | `tcl/leak.tcl` (measure, readraw, ngspice, argument checks), `tests/bench/leak_indep.py`; the goals judged by `checks/unmet.py` leak_figure | leak_ned_pct max 1.0 and leak_nsd_pct max 0.4 (the TEL gates' spec.tcl goals, on the largest NED and NSD over MF 1 to 4, the unmet list); the function's output rail rises first in every cycle and both rails before precharge (the TEL protocol: MISSION, The TEL scheme; tcl/leak.tcl measure); MF each above 0 and at most 100, t_eval above 0 and below 1000 ps (tcl/leak.tcl arguments); printed figures equal the raw file's to their rounding (E 0.0002 fJ, NED and NSD 0.002 %), E within 0.5 % of the independent bench (tests/test_leak.py) | NED and NSD 0.001 % past their goals: `test_leak.py::test_goal_one_mf[just_past-1]`; at them: `test_leak.py::test_goal_one_mf[at-1]`<br>late rail 0.1 ps before the function's rail: `test_leak.py::test_measure_rail_order[late_first_0.1ps-9]`; 0.1 ps after: `test_leak.py::test_measure_rail_order[late_after_0.1ps-9]`<br>MF 0, below 0, above 100, t_eval 0, below 0, 1000 ps: `test_leak.py::test_bad_input[mf_zero]`, `test_leak.py::test_bad_input[mf_negative]`, `test_leak.py::test_bad_input[mf_over_100]`, `test_leak.py::test_bad_input[teval_zero]`, `test_leak.py::test_bad_input[teval_negative]`, `test_leak.py::test_bad_input[teval_1000]`; inside (MF 1 to 4): `test_leak.py::test_recompute`<br>one cycle's current doubled in the raw: `test_leak.py::test_doubled_current_fails`; as simulated: `test_leak.py::test_recompute`; against the independent bench: `test_leak.py::test_independent_bench` | one MF of four past NED and NSD, each MF in turn: `test_leak.py::test_goal_one_mf[just_past-1]`, `test_leak.py::test_goal_one_mf[just_past-2]`, `test_leak.py::test_goal_one_mf[just_past-3]`, `test_leak.py::test_goal_one_mf[just_past-4]`; at: `test_leak.py::test_goal_one_mf[at-3]`<br>one cycle of 16 out of rail order (first, middle, last): `test_leak.py::test_measure_rail_order[late_first_0.1ps-1]`, `test_leak.py::test_measure_rail_order[late_first_0.1ps-9]`, `test_leak.py::test_measure_rail_order[late_first_0.1ps-16]`; one cycle's late rail never rising: `test_leak.py::test_measure_broken_raw[no late rail]`<br>one cycle's current of one copy doubled: `test_leak.py::test_doubled_current_fails` | E max and min, NED, NSD on rising and falling energies: `test_leak.py::test_measure_ned_nsd[rising]`, `test_leak.py::test_measure_ned_nsd[falling]`<br>rail skew (max) and output rail gap (min): `test_leak.py::test_measure_skew_gap[rising]`, `test_leak.py::test_measure_skew_gap[falling]`<br>the largest NED and NSD over MF wherever it lies: `test_leak.py::test_goal_one_mf[just_past-1]`, `test_leak.py::test_goal_one_mf[just_past-4]` | raw cut short, no raw, empty (leak's reader and the recomputation's): `test_leak.py::test_readraw_broken[truncated]`, `test_leak.py::test_readraw_broken[not a raw file]`, `test_leak.py::test_readraw_broken[empty]`<br>raw ending before the last cycle, a vector missing: `test_leak.py::test_measure_broken_raw[ends early]`, `test_leak.py::test_measure_broken_raw[a vector missing]`<br>ngspice missing from PATH, Timestep too small, aborted: `test_leak.py::test_ngspice_broken[ngspice missing]`, `test_leak.py::test_ngspice_broken[timestep too small]`, `test_leak.py::test_ngspice_broken[aborted]`<br>no views (fresh clone), -views no folder: `test_leak.py::test_fresh_clone_names_views_command`; bad arguments, no TEL pairs: `test_leak.py::test_bad_input[unknown_cell]`; no kit: `test_leak.py::test_nokit` | `gate_bugs/leak.patch` |
 | margin | `checks/margin.py` (verdict, well_formed, from_json, worst, resolution, chain_deck, read_wave, ngspice) | margin = min rail gap at the decoder - its resolution above 0, Q right and rails settled in every cycle, t_eval measured, at each of 12 corner x temperature conditions (MISSION, Planted faults: the margin check; checks/margin.py); Q and rails within 10 % of VDD (margin.py SETTLED); resolution by 7 halvings of [0, 64] ps (margin.py RES_STEPS, RES_TOP); resolution_slow_125C_ps max 20 (cells/setro_tel2s_1/spec.tcl, the unmet list) | margin -0.1 ps at slow 150 C: `test_margin.py::test_made_up_margin_limit[short_0.1ps]`; 0: `test_margin.py::test_made_up_margin_limit[at_0]`; +0.1 ps: `test_margin.py::test_made_up_margin_limit[over_0.1ps]`<br>the simulated path, resolution 0.1 ps above, at and below the min gap: `test_margin.py::test_condition_judges_its_rows[rising]`; on the simulated chain: `test_margin.py::test_resolution_at_the_worst_gap[just_above]`, `test_margin.py::test_resolution_at_the_worst_gap[equal]`, `test_margin.py::test_resolution_at_the_worst_gap[just_below]`<br>decoder rails crossed (Q wrong): `test_margin.py::test_decoder_rails_crossed_fails`<br>resolution goal 20.01 ps: `test_margin.py::test_resolution_goal[just_past]`; 20.00 ps: `test_margin.py::test_resolution_goal[at]` | each of the 12 conditions alone 0.1 ps short: `test_margin.py::test_made_up_one_condition_short[slow_150]`, `test_margin.py::test_made_up_one_condition_short[fast_m40]` (and the other 10)<br>each term at slow 150 C alone (one cycle): Q wrong at evaluation, after precharge, crossed away, rails not low, not high, rail order, no late rail, decoder unresolved, no t_eval: `test_margin.py::test_made_up_one_term[q_wrong_at_eval]`, `test_margin.py::test_made_up_one_term[q_wrong_after_precharge]`, `test_margin.py::test_made_up_one_term[q_crossed_away]`, `test_margin.py::test_made_up_one_term[rails_not_low_in_precharge]`, `test_margin.py::test_made_up_one_term[rails_not_high_in_evaluation]`, `test_margin.py::test_made_up_one_term[rail_order_wrong]`, `test_margin.py::test_made_up_one_term[no_late_rail]`, `test_margin.py::test_made_up_one_term[decoder_unresolved]`, `test_margin.py::test_made_up_one_term[no_t_eval]`<br>resolution goal read from its own condition's row, the others past it: `test_margin.py::test_resolution_goal[at]` | worst margin, worst first and last: `test_margin.py::test_worst_margin[worst_first]`, `test_margin.py::test_worst_margin[worst_last]`<br>min rail gap of unequal gaps, rising and falling (--from-json and simulated path): `test_margin.py::test_made_up_min_gap[rising]`, `test_margin.py::test_made_up_min_gap[falling]`, `test_margin.py::test_condition_judges_its_rows[falling]`<br>resolution the passing end of the bracket: `test_margin.py::test_resolution_bisection[10.3]`, `test_margin.py::test_resolution_bisection[63.9]` | ngspice missing from PATH, Timestep too small, a partial or empty wave, a probe missing: `test_margin.py::test_simulator_broken[ngspice missing]`, `test_margin.py::test_simulator_broken[timestep too small]`, `test_margin.py::test_simulator_broken[partial wave]`, `test_margin.py::test_simulator_broken[empty wave]`, `test_margin.py::test_simulator_broken[a probe missing]`<br>resolution search ending by its count unresolved: `test_margin.py::test_resolution_unresolved[80.0]`<br>--from-json missing, twice, garbled, not its rows', a cycle left out, another netlist, not asked: `test_margin.py::test_from_json_bad_input[a garbled file]`; flags not its levels': `test_margin.py::test_made_up_flags_not_the_levels`<br>bad options, no kit, a chain without a dependence: `test_margin.py::test_bad_input[nokit]`; a stale report: `test_margin.py::test_damaged_report_fails[a row left out]` | `gate_bugs/margin.patch` |

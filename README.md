@@ -254,7 +254,23 @@ in the schematic it is given (a cell alone or a block's CDL) to the same order.
 | run lines (`tests/test_runline.py`) | a report (`reports/*.md`, README.md) without a run line naming its command and a commit of this history, one run with uncommitted changes, or a report written by another command than the one that makes it |
 
 Each gate has damaged copies (in `tests/cases/` or made at test time) that
-must fail it.
+must fail it. `tests/GATES.md` is the gate matrix: a row per gate (its limits
+and where each is stated, the case just past each limit on each side and the
+one just inside, a single item past while the rest pass, worst and least
+values given in both orders, broken input) naming the test of each, and a
+table of every figure the project reports with the independent simulation
+that checks it and its bound; `checks/gatesmd.py` reads it back
+(`tests/test_gates_md.py`). Each gate also has a bug of its own,
+`tests/gate_bugs/GATE.patch` (a diff of the gate's code, its first lines
+saying it is a deliberate test bug and which tests must catch it):
+`tests/test_gate_bugs.py` applies each to a copy of the repo and runs those
+tests there, which must fail.
+
+The unmet list also holds every figure of that table no independent simulation
+checks (rows `check:FIGURE`) and every listed miss (`tests/misses.tsv`, rows
+`miss:TEST`): a test that fails because its gate has a hole stays in, run by CI
+as a strict xfail (it must keep failing on its assertion; once the gate is
+mended it passes, which fails CI until its row goes).
 
 The unmet list, `unmet.tsv`, holds each figure not yet met (with its goal
 and measured value) and each cell or item of the statement of work not yet

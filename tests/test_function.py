@@ -673,11 +673,14 @@ def _short_ngspice(frac, drop=None):
 
 
 @pytest.mark.parametrize("how", ["stopped_at_half", "stopped_one_step_short", "empty", "vector_missing"])
-@pytest.mark.parametrize("cell", [c for m in ("single", "tel") for c in CELLS if MODES[c] == m][:2] or ["none"])
-def test_short_waveform_fails(pex_of, rundir, cell, how, monkeypatch):
+@pytest.mark.parametrize("mode", ["single", "tel"])
+def test_short_waveform_fails(pex_of, rundir, mode, how, monkeypatch):
     """ngspice's waveform ending before the stimulus does (a run ended by its count, a
     truncated file), empty, or without an output's vector: a clear error, never samples
-    read off an extrapolated line."""
+    read off an extrapolated line. The gate's mechanics, shown on the first cell of
+    each mode (single-rail, TEL)."""
+    cell = next((c for c in CELLS if MODES[c] == mode), None)
+    assert cell, f"no {mode} cell under cells/ to show the gate's mechanics on"
     frac = {"stopped_at_half": 0.5, "stopped_one_step_short": None, "empty": 0, "vector_missing": 1.0}[how]
     drop = None
     if how == "vector_missing":

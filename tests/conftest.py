@@ -374,6 +374,10 @@ def pytest_collection_modifyitems(config, items):
         group = SHARED.get(mod, mod)
         params = item.callspec.params if hasattr(item, "callspec") else {}
         cell = params.get("cell") if isinstance(params.get("cell"), str) else None
+        if cell is None:
+            # a cell named inside a parameter (a manifest row of the damaged cases)
+            named = param_cells(params, ALL_CELLS)
+            cell = next(iter(named)) if len(named) == 1 else None
         # a test without a corner uses the cell's typ measurement
         corner = params.get("corner") if isinstance(params.get("corner"), str) else "typ"
         if mod in SPLIT and cell and SPLIT[mod](item, f"{cell}_{corner}"):

@@ -1,5 +1,6 @@
 """The gate matrix (tests/GATES.md, checks/gatesmd.py): every gate a row, every column a
 test that exists or a reason, every gate bug named once; a damaged matrix fails."""
+import os
 import re
 import shutil
 import subprocess
@@ -89,3 +90,37 @@ def test_matrix_bad_input(rundir, damage):
     with pytest.raises(gatesmd.MatrixError) as e:
         gatesmd.holes(md)
     print(f"{damage}: {e.value}")
+
+
+HOLE_TESTS = '''def test_hole_assertion():
+    assert False, "the gate lets this through"
+
+
+def test_hole_crash():
+    raise RuntimeError("not an assertion")
+
+
+def test_mended():
+    assert True
+'''
+
+
+@pytest.mark.parametrize("test,outcome", [("test_hole_assertion", "1 xfailed"),
+                                          ("test_hole_crash", "1 failed"),
+                                          ("test_mended", "1 failed")])
+def test_listed_miss_is_a_strict_xfail(rundir, test, outcome):
+    """A test listed in tests/misses.tsv runs in CI as a strict xfail on an assertion: failing
+    on its assertion it does not fail the run; failing any other way, or passing (its gate
+    mended, its row still listed), it does."""
+    from gatelib import repo_copy
+    copy = repo_copy(rundir / "repo", others=True)
+    (copy / "tests" / "test_zz_hole.py").write_text(HOLE_TESTS)
+    with open(copy / "tests" / "misses.tsv", "a") as f:
+        f.write(f"tests/test_zz_hole.py::{test}\tunmet list\ta made-up hole\n")
+    env = {k: v for k, v in os.environ.items() if not k.startswith(("PYTEST_", "SETRO_COST", "SETRO_STAGE"))}
+    env["SETRO_TEST_RUN"] = str(rundir / "run")
+    p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "no:xdist",
+                        f"tests/test_zz_hole.py::{test}"], cwd=copy, capture_output=True, text=True, env=env)
+    tail = (p.stdout + p.stderr).strip().splitlines()[-1]
+    assert outcome in tail and p.returncode == (0 if outcome == "1 xfailed" else 1), p.stdout + p.stderr
+    print(f"{test} listed as a miss: {tail} (exit {p.returncode})")

@@ -58,7 +58,7 @@ strict xfail in CI, a row of the unmet list) until the gate is mended.
 | block STA | `checks/block_sta.py`, block/sta.tcl | setup and hold slack >= 0 (OpenSTA's word and number) on the worst path through each output pin of each of our cells at each corner of block/spec.tcl (typ, slow), with its period 5.0 ns, input and output delay 1.0 ns and derates 0.95 and 1.05; worst pin's slew <= max_transition 1.0 ns and capacitance <= max_capacitance 0.18 pF (block/spec.tcl); the encoders' non-sequential setup and hold (their spec.tcl constraints) against our Liberty's largest table entry, the held pin launched on the falling edge; no error, no warning on our Liberty or cells | setup and hold slack -0.001 ns (fail), 0.000 (pass), -0.000 VIOLATED and -0.001 said MET (fail): `test_block.py::test_sta_judge_slack_edges`<br>on the flow's results, the period with the worst slack 20 ps short (fail) and 20 ps to spare (pass): `test_block.py::test_block_sta_period_edges`<br>slew and capacitance 0.0001 over the limit (fail), at it (pass), over it said MET (fail): `test_block.py::test_sta_limits_edges`; on the flow, 0.002 over and under: `test_block.py::test_block_sta_limit_edges`<br>the encoders' checks 1 ps past (fail), at no slack (pass), 1 ps inside (pass): `test_block.py::test_sta_held_check_edges`; on the flow, 2 ps each side: `test_block.py::test_block_sta_held_check_edges`; launched on the rising edge: `test_block.py::test_block_sta_held_pin_on_rising_edge_fails` | only one corner's setup or hold path 1 ps short, every other path met, through the whole gate (stand-in sta): `test_block.py::test_sta_gate_one_corner_misses`<br>only one of the two encoders past its check: `test_block.py::test_sta_held_check_edges[past-non_seq_setup_rising]`, `test_block.py::test_sta_held_check_edges[past-non_seq_hold_falling]`<br>only the slew or only the capacitance section over: `test_block.py::test_sta_limits_edges`<br>one cell's Liberty damaged: `test_block.py::test_block_sta_damaged_liberty` | the check's largest table entry, placed first or last: `test_block.py::test_sta_held_check_takes_the_largest_entry`<br>a held pin's window from its earliest to its latest change, the extreme on rise or on fall: `test_block.py::test_sta_held_window_ends_either_edge`<br>two pins in a limit section, the one over first or last: `test_block.py::test_sta_limits_two_pins_either_order` | path report empty, cut short, without its min path, a path twice, no paths, another corner, not through the cell, slack unreadable: `test_block.py::test_sta_judge_broken_report`; no report: `test_block.py::test_sta_judge_no_report`<br>limit report missing, without a section, garbled, empty: `test_block.py::test_sta_limits_broken`<br>arrival windows missing, empty, garbled, two launches, on the wrong edge, no timing group: `test_block.py::test_sta_held_broken`<br>sta without its end, an error or a warning on our cell said, a corner's or the limit report not written: `test_block.py::test_sta_gate_broken_run`<br>tclsh or sta missing from PATH: `test_block.py::test_block_sta_tool_missing`<br>none: the gate has no run that ends by a count; sta must say its end (no_end above) | `gate_bugs/block_sta_first_corner.patch` |
 | block gate-level | `checks/block_gls.py` | block/spec.tcl's clock period (a whole even count of ps), input_delay and output_delay (each inside the clock's high half) set the vectors; at each corner (typ, slow) the routed q equal to the RTL's in every sampled cycle; the RTL's q the chain's expected Q for every datum; every ordered pair of data applied and come out; every instance annotated, with an IOPATH for each path of its model; no SDF, vvp or compile message on our cells | period 5.001 ns (odd ps) and 0 (fail), 5.002 (pass); input and output delay 0 and half the period (fail), 1 ps and half the period less 1 ps (pass): `test_block_gls.py::test_schedule_limits`<br>one sample off (fail), none off (pass): `test_block_gls.py::test_samples_one_cycle_wrong`, `test_block_gls.py::test_samples_equal_pass`<br>on the flow's results: `test_block_gls.py::test_block_gls_passes`, rails swapped `test_block_gls.py::test_block_gls_swapped_rails_fail`, t_eval gone `test_block_gls.py::test_block_gls_no_t_eval_fails`, expected Q inverted `test_block_gls.py::test_block_gls_inverted_expectation_fails` | a single cycle's routed sample off (0 for 1, 1 for 0, x; the first and the last datum's): `test_block_gls.py::test_samples_one_cycle_wrong`<br>the RTL off for one datum (first, last): `test_block_gls.py::test_rtl_one_datum_wrong`<br>one of two instances without an IOPATH or its CELL, of another type, twice, unknown: `test_block_gls.py::test_annotation_one_item`; on the flow: `test_block_gls.py::test_block_gls_renamed_instance_fails`<br>one pin pair with two CONDs: `test_block_gls.py::test_cond_twice_on_one_pair_fails` | the widest min..max spread (printed), the wider CELL first or last: `test_block_gls.py::test_spread_is_the_widest`<br>q printed MSB first, the captured bit at either end of a two-bit word: `test_block_gls.py::test_rtl_q_bit_order` | SDF cut short, empty, an extra parenthesis, not a DELAYFILE: `test_block_gls.py::test_sdf_broken`<br>vvp short of its count of cycles, without its end, a line not read: `test_block_gls.py::test_run_sim_count`, `test_block_gls.py::test_samples_run_ended_early`<br>tclsh, sta, iverilog or vvp missing from PATH: `test_block_gls.py::test_block_gls_tool_missing`<br>no kit: `test_block_gls.py::test_block_gls_nokit` | `gate_bugs/block_gls_x_sample_equal.patch` |
 | block SPICE | `checks/block_spice.py` | every run (pre-route and routed deck at each spec corner's condition: typ 27 C, slow 125 C, from our Liberty) Q right in every cycle, decoder rails settled, margin > 0 (the rail gap at the decoder less its resolution, margin.py's rule); the block's clock period a positive multiple of 4 ps (block/spec.tcl, 5.0 ns); clock buffers walked back at most CLOCK_WALK (8) | one run's margin -0.01 ps and 0 (fail), +0.01 ps (pass): `test_block_spice.py::test_judge_runs_one_margin`<br>on the flow: resolution just above the worst routed gap (fail), just below (pass): `test_block_spice.py::test_resolution_at_the_worst_routed_gap`; a rail's cap closing the gap: `test_block_spice.py::test_rail_cap_closes_the_gap`; decoder rails swapped: `test_block_spice.py::test_decoder_rails_swapped_fails`<br>period 5.002 ns and 0 (fail), 5.0 and 5.004 (pass): `test_block_spice.py::test_spec_period_edges` | each run alone (pre-route, routed; typ, slow) at margin 0 or -0.01 ps, the others 20 ps: `test_block_spice.py::test_judge_runs_one_margin`<br>one cycle of one run with Q wrong (first, last), not settled; its margin missing; margin.py's word against its margin; no rows: `test_block_spice.py::test_judge_runs_one_item` | worst margin the smallest run, largest MF the largest pair (the gate's line and the report's summary), in either order: `test_block_spice.py::test_worst_run_and_largest_mf`<br>MF of a pair with the larger rail first or second: `test_block_spice.py::test_mf_of_either_order` | SPEF not one, without C_UNIT, a line not read, no net, cut short, empty: `test_block_spice.py::test_spef_broken`<br>on the flow: no SPEF, a path net missing, netlist and SPEF disagreeing, unknown corner, no kit: `test_block_spice.py::test_bad_input`<br>the clock walk ending by its count of buffers: `test_block_spice.py::test_clock_walk_count`<br>tclsh or ngspice missing from PATH: `test_block_spice.py::test_tool_missing`<br>a damaged report: `test_block_spice.py::test_damaged_report_fails` | `gate_bugs/block_spice_worst_is_max.patch` |
-| unmet list | `checks/unmet.py` (figures, met, same_value, check, read_list, read_misses, miss_rows, check_rows, sow_rows); `checks/cicost.py` parse (the CI budget rows of reports/ci_time.md) | every goal of each cell's spec.tcl (`min`, `max`; the limit itself met); project.tcl goals make_ci_minutes <= 30, ci_shared_stage1_core_s <= 600, ci_block_stage_core_s <= 600; project.tcl ci_budget single_input <= 150, tel <= 360, sequential <= 480 core-s; the statement of work (cells/plan.tcl, project.tcl items) built only with its sign-off row; a listed value within 1 % of the measured one (checks/unmet.py), its goal the spec's | min goal at / 0.001 below: `test_unmet.py::test_goal_at_limit_met[min]`, `test_unmet.py::test_goal_just_past_unmet[min]`<br>max goal at / 0.001 above: `test_unmet.py::test_goal_at_limit_met[max]`, `test_unmet.py::test_goal_just_past_unmet[max]`<br>two-sided goal, each side: `test_unmet.py::test_goal_at_limit_met[both-min]`, `test_unmet.py::test_goal_at_limit_met[both-max]`, `test_unmet.py::test_goal_just_past_unmet[both-min]`, `test_unmet.py::test_goal_just_past_unmet[both-max]`<br>each committed report goal 0.01 past its limit either way, fails the list: `test_unmet.py::test_damaged_report_fails_the_list`<br>make_ci_minutes 0.1 min over (must be listed) / under (must not): `test_unmet.py::test_ci_time_edges`<br>shared core-s 0.1 over / at: `test_unmet.py::test_ci_shared_goals`<br>ci_budget 0.1 over / at: `test_unmet.py::test_ci_budget_one_cell`<br>tolerance at 1 % over and under: `test_unmet.py::test_list_at_tolerance_passes`; just past each: `test_unmet.py::test_list_past_tolerance_fails`; 1.5 % off each way / 0.5 % off on the committed reports: `test_unmet.py::test_damaged_list_fails`, `test_unmet.py::test_list_within_tolerance_passes` | four goals at their limits, one 0.001 past, each side: `test_unmet.py::test_one_goal_past_among_met`<br>one cell just over its kind's budget, the others under; at it: `test_unmet.py::test_ci_budget_one_cell`<br>one shared part over, the other under: `test_unmet.py::test_ci_shared_goals`<br>one of two listed misses missing from the list: `test_unmet.py::test_listed_miss_missing_from_list_fails`; one listed at another value: `test_unmet.py::test_listed_miss_with_another_value_fails`<br>one built cell's folder removed: `test_unmet.py::test_removed_cell_folder_goes_on_the_list`; one planned cell with two gates missing: `test_unmet.py::test_planned_cell_appears`; one item's sign-off row removed: `test_unmet.py::test_item_row_removed_goes_on_the_list` | rise/fall skew, the slower edge over the faster, rise and fall each the faster: `test_unmet.py::test_rise_fall_skew_both_orders`<br>largest NED and NSD over MF 1 to 4, rising and falling with MF: `test_unmet.py::test_leak_largest_over_mf_both_orders`<br>the 1 % of the measured value, not the listed one (99 against 100 passes, 100 against 99 fails): `test_unmet.py::test_tolerance_is_of_the_measured_value` | misses.tsv missing, empty, bad header, no gate, no hole, two columns, not a test id, no such file or test, a row twice: `test_unmet.py::test_misses_broken_is_an_error`<br>GATES.md missing, without its figures section, a short row: `test_unmet.py::test_gates_md_broken_is_an_error`<br>unmet.tsv missing: `test_unmet.py::test_list_missing_is_a_clear_error`; a row twice: `test_unmet.py::test_list_row_twice_is_an_error`; a row of 3 columns or cut short: `test_unmet.py::test_list_garbled_row_is_an_error`; a goal other than the spec's: `test_unmet.py::test_list_goal_other_than_the_spec_fails`<br>sign-off missing, empty, no run line, tables removed or garbled, unknown item, another gate: `test_unmet.py::test_damaged_signoff_is_an_error`<br>reports missing or of the schematic: `test_unmet.py::test_no_report_is_a_clear_error`; chain report missing, not measured, another decoder, no condition: `test_unmet.py::test_chain_report_missing_or_not_measured_fails`; leak report without MF 4, a value not a number, no ours row, empty: `test_unmet.py::test_leak_report_broken_is_an_error`; of another run: `test_unmet.py::test_goal_read_from_leak`<br>ci_time.md without total or missing: `test_unmet.py::test_ci_time_missing_is_a_clear_error`; of other cores, without its cost section or row: `test_unmet.py::test_ci_record_of_another_run_is_an_error`; cost table damaged: `test_cicost.py::test_damaged_table_fails`<br>typical Liberty cut short: `test_unmet.py::test_liberty_cut_short_is_a_clear_error` | `gate_bugs/unmet_min_strict.patch` |
+| unmet list | `checks/unmet.py` (figures, met, same_value, check, read_list, read_misses, miss_rows, check_rows, sow_rows); `checks/cicost.py` parse (the CI budget rows of reports/ci_time.md) | every goal of each cell's spec.tcl (`min`, `max`; the limit itself met); project.tcl goals make_ci_minutes <= 30, ci_shared_stage1_core_s <= 600, ci_block_stage_core_s <= 600; project.tcl ci_budget single_input <= 150, tel <= 360, sequential <= 480 core-s; the statement of work (cells/plan.tcl, project.tcl items) built only with its sign-off row; a listed value within 1 % of the measured one (checks/unmet.py), its goal the spec's | min goal at / 0.001 below: `test_unmet.py::test_goal_at_limit_met[min]`, `test_unmet.py::test_goal_just_past_unmet[min]`<br>max goal at / 0.001 above: `test_unmet.py::test_goal_at_limit_met[max]`, `test_unmet.py::test_goal_just_past_unmet[max]`<br>two-sided goal, each side: `test_unmet.py::test_goal_at_limit_met[both-min]`, `test_unmet.py::test_goal_at_limit_met[both-max]`, `test_unmet.py::test_goal_just_past_unmet[both-min]`, `test_unmet.py::test_goal_just_past_unmet[both-max]`<br>each committed report goal 0.01 past its limit either way, fails the list: `test_unmet.py::test_damaged_report_fails_the_list`<br>make_ci_minutes 0.1 min over (must be listed) / under (must not): `test_unmet.py::test_ci_time_edges`<br>shared core-s 0.1 over / at: `test_unmet.py::test_ci_shared_goals`<br>ci_budget 0.1 over / at: `test_unmet.py::test_ci_budget_one_cell`<br>a listed miss failing on its assertion keeps CI green, one crashing or passing (its gate mended, its row still listed) fails it: `test_gates_md.py::test_listed_miss_is_a_strict_xfail`<br>tolerance at 1 % over and under: `test_unmet.py::test_list_at_tolerance_passes`; just past each: `test_unmet.py::test_list_past_tolerance_fails`; 1.5 % off each way / 0.5 % off on the committed reports: `test_unmet.py::test_damaged_list_fails`, `test_unmet.py::test_list_within_tolerance_passes` | four goals at their limits, one 0.001 past, each side: `test_unmet.py::test_one_goal_past_among_met`<br>one cell just over its kind's budget, the others under; at it: `test_unmet.py::test_ci_budget_one_cell`<br>one shared part over, the other under: `test_unmet.py::test_ci_shared_goals`<br>one of two listed misses missing from the list: `test_unmet.py::test_listed_miss_missing_from_list_fails`; one listed at another value: `test_unmet.py::test_listed_miss_with_another_value_fails`<br>one built cell's folder removed: `test_unmet.py::test_removed_cell_folder_goes_on_the_list`; one planned cell with two gates missing: `test_unmet.py::test_planned_cell_appears`; one item's sign-off row removed: `test_unmet.py::test_item_row_removed_goes_on_the_list` | rise/fall skew, the slower edge over the faster, rise and fall each the faster: `test_unmet.py::test_rise_fall_skew_both_orders`<br>largest NED and NSD over MF 1 to 4, rising and falling with MF: `test_unmet.py::test_leak_largest_over_mf_both_orders`<br>the 1 % of the measured value, not the listed one (99 against 100 passes, 100 against 99 fails): `test_unmet.py::test_tolerance_is_of_the_measured_value` | misses.tsv missing, empty, bad header, no gate, no hole, two columns, not a test id, no such file or test, a row twice: `test_unmet.py::test_misses_broken_is_an_error`<br>GATES.md missing, without its figures section, a short row: `test_unmet.py::test_gates_md_broken_is_an_error`<br>unmet.tsv missing: `test_unmet.py::test_list_missing_is_a_clear_error`; a row twice: `test_unmet.py::test_list_row_twice_is_an_error`; a row of 3 columns or cut short: `test_unmet.py::test_list_garbled_row_is_an_error`; a goal other than the spec's: `test_unmet.py::test_list_goal_other_than_the_spec_fails`<br>sign-off missing, empty, no run line, tables removed or garbled, unknown item, another gate: `test_unmet.py::test_damaged_signoff_is_an_error`<br>reports missing or of the schematic: `test_unmet.py::test_no_report_is_a_clear_error`; chain report missing, not measured, another decoder, no condition: `test_unmet.py::test_chain_report_missing_or_not_measured_fails`; leak report without MF 4, a value not a number, no ours row, empty: `test_unmet.py::test_leak_report_broken_is_an_error`; of another run: `test_unmet.py::test_goal_read_from_leak`<br>ci_time.md without total or missing: `test_unmet.py::test_ci_time_missing_is_a_clear_error`; of other cores, without its cost section or row: `test_unmet.py::test_ci_record_of_another_run_is_an_error`; cost table damaged: `test_cicost.py::test_damaged_table_fails`<br>typical Liberty cut short: `test_unmet.py::test_liberty_cut_short_is_a_clear_error` | `gate_bugs/unmet_min_strict.patch` |
 | sign-off | `scripts/signoff.py` (read_records, placeless, item_rows, liberty_figures, table, parse, main --check); `tests/signoff.py` (record, record_item, record_case) | every gate column (scripts/signoff.py GATES) recorded for every cell under cells/, none "missing"; each gate a test records is a column; a fresh `make test`'s table equal to the committed reports/signoff.md but for the commit; records of one run; an item's row only from the test project.tcl names as its gate (project.tcl items) | every record: `test_signoff.py::test_complete_and_equal_passes`; one short: `test_signoff.py::test_missing_gate_fails`<br>a figure moved by a word: `test_signoff.py::test_moved_figure_fails`; a setup time by 0.1 ps: `test_signoff.py::test_moved_timing_check_fails`<br>another commit equal / another command differs: `test_signoff.py::test_fresh_run_on_another_commit_equals`<br>an item gone, moved, a part gone: `test_signoff.py::test_item_changes_fail_check` | each gate's record missing for one cell, every other record there: `test_signoff.py::test_one_gate_missing_fails` (a parameter per recorded gate)<br>one cell's figure moved: `test_signoff.py::test_moved_figure_fails`<br>one item record of another run: `test_signoff.py::test_bad_records_fail[two runs]` | slowest arc and edge, standing first or second, rise or fall: `test_signoff.py::test_slowest_arc_both_orders`; a setup check larger than every delay is no arc: `test_signoff.py::test_liberty_figures_delay_arcs_only`<br>worst fraction of limit (independent bench columns): none: made and judged by the independent bench's own test, which records it as text (its row); the sign-off compares it as written | records folder missing: `test_signoff.py::test_no_records_fails`; empty: `test_signoff.py::test_empty_records_folder_fails`<br>unknown item, another gate, no test, two runs, no run line, run not a run line, a figure with a bar, not JSON: `test_signoff.py::test_bad_records_fail`<br>a record of a gate of no column, of a cell not under cells/: `test_signoff.py::test_record_the_table_has_no_place_for_fails`; a gate recorded but no column: `test_signoff.py::test_every_recorded_gate_is_a_column`<br>sign-off text without or with two run lines, tables removed, headers or rows garbled, a row twice: `test_signoff.py::test_damaged_text_does_not_parse`<br>no committed table for --check: `test_signoff.py::test_committed_signoff_missing_fails_check`<br>typical Liberty missing or cut short: `test_signoff.py::test_liberty_broken_is_a_clear_error` | `gate_bugs/signoff_column_dropped.patch` |
 | stages | `scripts/stages.py`; `checks/cicost.py` (read_stage, read_run, core_seconds, tally, render, parse); conftest's cost records | the order of SETRO: what we build, CI: central cells and the routed block first, then sequential cells, then the rest, each only after those before it pass, the sign-off check last; a stage passes on pytest exit 0 alone; stages 1 and 2 need cells and tests; every stage run leaves cost records that read, as many as the tests its pytest ran (checks/cicost.py); CI time: make_ci_minutes <= 30 (project.tcl; judged on the unmet list) | every stage exit 0: `test_stages.py::test_every_stage_passing_runs_all_then_signoff`; exit 1: `test_stages.py::test_one_stage_failing_stops_the_rest`<br>exit 5, 2, 3, 4 at stages 1 and 3: `test_stages.py::test_stage_exit_other_than_0_fails`; no test collected in stage 1 or 2 (real pytest): `test_stages.py::test_stage_without_tests_fails`<br>no cells: stage 1 fails, stages 3 and 4 pass: `test_stages.py::test_stage_without_cells`<br>a damaged central cell stops CI at stage 1 / the clean copy passes: `test_stages.py::test_damaged_central_cell_stops_ci_at_stage_1`, `test_stages.py::test_clean_copy_passes_stage_1` | each of the four stages failing alone, the others passing: `test_stages.py::test_one_stage_failing_stops_the_rest[1]`, `test_stages.py::test_one_stage_failing_stops_the_rest[2]`, `test_stages.py::test_one_stage_failing_stops_the_rest[3]`, `test_stages.py::test_one_stage_failing_stops_the_rest[4]`<br>the sign-off check alone failing: `test_stages.py::test_signoff_failing_fails_ci`<br>one stage without cost records: `test_stages.py::test_stage_without_cost_record_fails`<br>one stage's spec not reading: `test_stages.py::test_spec_not_reading_stops_ci`<br>--times with the last stage or the sign-off failing: `test_stages.py::test_times_written_only_after_a_full_pass`<br>every test in one stage: `test_stages.py::test_every_test_in_one_stage`; every cell: `test_stages.py::test_every_cell_in_one_stage` | core-seconds the larger of wall and CPU, each the larger: `test_cicost.py::test_core_seconds_the_larger_both_orders`<br>the costliest gate group first, each the costlier: `test_cicost.py::test_costliest_group_first_both_orders` | cost records garbled: `test_cicost.py::test_garbled_record_fails`; cut short or empty: `test_cicost.py::test_record_file_cut_short_fails`; a stage without: `test_cicost.py::test_stage_without_records_fails`, `test_stages.py::test_stage_without_cost_record_fails`; garbled in a real run: `test_stages.py::test_cost_records_garbled_fail`; records fewer or more than the tests run: `test_cicost.py::test_records_counted_against_tests_run`, `test_stages.py::test_stage_records_other_than_its_tests_fail`; exit 0 without pytest's summary line: `test_stages.py::test_stage_without_summary_line_fails`, its count read: `test_stages.py::test_tests_run_of_a_summary`<br>cost table damaged: `test_cicost.py::test_damaged_table_fails`<br>--stages 5 or a word, not a repo, TEST_JOBS=0, no kit: `test_stages.py::test_bad_input`<br>a stage crashing (pytest exit 3) or interrupted (2): `test_stages.py::test_stage_exit_other_than_0_fails`; a spec not reading: `test_stages.py::test_spec_not_reading_stops_ci` | `gate_bugs/stages_run_after_failure.patch` |
 

@@ -696,10 +696,11 @@ def condition(cfg, corner, temp):
 
 
 def verdict(r):
-    """A condition passes when its margin is above 0, its t_eval was measured (the delayed
-    clock rose while the clock was high) and every cycle has Q right and rails settled."""
+    """A condition passes when its margin is above 0, its t_eval was measured in every cycle
+    (the delayed clock rose while the clock was high: the report's t_eval is their mean, so
+    one cycle without it must fail here) and every cycle has Q right and rails settled."""
     return (r["margin"] is not None and r["margin"] > 0 and r["t_eval"] is not None and bool(r["rows"])
-            and all(row["q_ok"] and row["settled"] for row in r["rows"]))
+            and all(row["q_ok"] and row["settled"] and row["t_eval"] is not None for row in r["rows"]))
 
 
 # --- report ----------------------------------------------------------------------------
@@ -928,7 +929,7 @@ FIGURES = [("corner", str), ("temp", int), ("vdd", (int, float)), ("t_eval", (in
            ("res_runs", int), ("rows", list), ("seconds", (int, float))]
 ROW_FIGURES = [("cycle", int), ("datum", str), ("want", str), ("q_eval", str), ("q_hold", str), ("pre", str),
                ("post", str), ("gap", (int, float, type(None))), ("q_ok", bool), ("settled", bool),
-               ("away", (int, float, type(None)))]
+               ("away", (int, float, type(None))), ("t_eval", (int, float, type(None)))]
 
 
 def well_formed(r, name, expected):
@@ -1081,6 +1082,9 @@ def main(argv=None):
             if not row["settled"]:
                 print(f"{TOOL}: FAIL: {where}: decoder rails {row['pre']} at the end of precharge, {row['post']} "
                       f"at the end of evaluation (want 00, 11), gap {fmt(row['gap'])} ps")
+            if row["t_eval"] is None:
+                print(f"{TOOL}: FAIL: {where}: the delayed clock {role['ckd']} does not rise while the clock "
+                      "is high (no t_eval in this cycle)")
         if r["t_eval"] is None:
             print(f"{TOOL}: FAIL: {r['corner']} {r['temp']} C: the delayed clock {role['ckd']} does not rise "
                   "while the clock is high")

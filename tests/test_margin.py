@@ -439,7 +439,7 @@ def made_rows(cfg, gaps=None):
     for i, d in enumerate(cfg["data"]):
         rows.append({"cycle": i, "datum": format(d, f"0{k}b"), "want": exp["eval"][i], "q_eval": exp["eval"][i],
                      "q_hold": exp["hold"][i], "pre": "00", "post": "11",
-                     "gap": GAP0 + 3 * i if gaps is None else gaps[i], "q_ok": True, "settled": True, "away": None})
+                     "gap": GAP0 + 3 * i if gaps is None else gaps[i], "q_ok": True, "settled": True, "away": None, "t_eval": TEVAL0})
     return rows
 
 
@@ -519,6 +519,7 @@ TERMS = {
     "no_late_rail": (lambda cfg: one_cycle(gap=None, settled=False), r"margin - ps"),
     "decoder_unresolved": (lambda cfg: (lambda r: r.update(resolution=None)), r"margin - ps .*resolution > 64"),
     "no_t_eval": (lambda cfg: (lambda r: r.update(t_eval=None)), r"does not rise while the clock is high"),
+    "no_t_eval_one_cycle": (lambda cfg: one_cycle(t_eval=None), r"cycle 4 datum \d+: the delayed clock .*no t_eval in this cycle"),
 }
 
 

@@ -52,7 +52,7 @@ strict xfail in CI, a row of the unmet list) until the gate is mended.
 | corners | `tests/test_corners.py` (file_set_problems, header_problems, indep.check_limits, judge, judge_power) on the files of `make corners` | one file per corner x temperature of tcl/common.tcl (typ 1.20 V, slow 1.08 V, fast 1.32 V; -40, 27, 125, 150 C), each with every cell under cells/; library and operating_conditions voltage and temperature and each cell's note those of the name (to 1e-6); templates, indices and pin limits lib/grid.tcl's (to 1e-6); one timing point per file within 1 % or 0.5 ps, whichever is looser, of the independent bench (project.tcl make_corners); one internal energy within the bench's 0.5 % or its power floor (tests/bench/indep.py TOL, POWER_FLOOR) | nom_temperature, operating_conditions voltage, default_max_capacitance, the timing entry and the power entry each at +-1.05 limits fails, +-0.95 passes: `test_corners.py::test_one_file_of_twelve_off`; the 0.5 ps floor (20 ps) and the 1 % (200 ps) each side: `test_corners.py::test_spot_limit_looser_of_two`; header far off, same numbers in other digits pass: `test_corners.py::test_corner_header_damaged`; grid index 2 % off, max_capacitance halved: `test_corners.py::test_corner_limits_damaged`; simulated point halved, +-1.03 fails, +-0.97 passes: `test_corners.py::test_corner_spot_damaged`, `test_corners.py::test_corner_power_damaged`; the old fast 150 C file: `test_corners.py::test_corner_power_leakage_twice` | one file of 12 (the last up, a middle one down) just past in header temperature, voltage, grid limits, timing point or power point, the other 11 as committed: only it fails; just inside all 12 pass; over every file the per-file tests are parametrized on: `test_corners.py::test_one_file_of_twelve_off`; one file missing, one extra, one cell missing from one file: `test_corners.py::test_corner_files_damaged` | max_capacitance and max_transition set to the grid's least entry, min_capacitance to its greatest: caught; a grid listed largest first refused: `test_corners.py::test_corner_limits_min_max_places`; the spot limit the greater of 1 % and 0.5 ps: `test_corners.py::test_spot_limit_looser_of_two` | one file cut off, emptied, with an unparsed line, or without the part each check reads (every cell, operating_conditions, default_max_capacitance, the pick's table): each check fails with a message: `test_corners.py::test_corner_broken_file`; a file missing: `test_corners.py::test_corner_files_damaged`; the old file absent from git history fails: `test_corners.py::test_corner_power_leakage_twice` | `gate_bugs/corners.patch` |
 | report | `scripts/report.py` (its bench, render(), teval_loss(), arc_ratio(), rail_match(), delay_per_area(), parse()); its checks in `tests/test_report.py` (stale(), consistency(), against_liberty(), kit_liberty_misses()) | against a fresh run of its bench: a simulated figure 1 %, at least 0.5 ps for a time (not for a ratio column), a figure read (area, the kit Liberty column, our timing checks) exact as printed; derived rows against the rows they come from: ours / X 0.0015 + 0.1 %, the arc delay ratio (the largest ours / kit over arcs and edges) the same, delay per area 0.002, t_eval loss (the largest \|200 ps - gap\| over data) and the rail delay match 0.011 ps; ours against our Liberty's first point: delay 2 % / 2 ps, slew 5 % / 2 ps, single-rail energy and leakage 10 %; the kit Liberty column its first point within 0.005. The spec.tcl goals on these figures (teval_loss_typ_ps, arc_delay_vs_kit, delay_per_area_vs_kit, rail_delay_match_typ_ps) are judged by the unmet list | currency, each kind (0.5 ps floor, 1 %, ratio column 1 %, exact) +-1.03 x past fails, +-0.97 x passes: `test_report.py::test_stale_at_its_tolerance`; rows check (ratio column, arc delay ratio, t_eval loss, delay per area): `test_report.py::test_rows_agree_at_their_tolerance`; Liberty check (delay at its 2 ps floor and at 2 %, slew 5 %, energy 10 %, leakage mean 10 %): `test_report.py::test_liberty_check_at_its_tolerance`; against a fresh run, 0.5 % inside: `test_report.py::test_within_tolerance_passes`; past (+3 %, +1.5 %, x0.985, +0.1 %): `test_report.py::test_damaged_report_fails` | one row off, every other right: exactly one miss: `test_report.py::test_stale_at_its_tolerance`, `test_report.py::test_rows_agree_at_their_tolerance`, `test_report.py::test_liberty_check_at_its_tolerance`; one row or column damaged against a fresh run: `test_report.py::test_damaged_report_fails` | t_eval loss (gaps both sides of 200 ps), arc delay ratio (an edge the kit lacks left out), rail delay match, unequal inputs in both orders: `test_report.py::test_worst_figures[as_made]`, `test_report.py::test_worst_figures[reversed]`; the rows check refuses the best arc's ratio and the best datum's loss for the worst: `test_report.py::test_rows_check_wants_the_worst`; every committed report's maxima against its rows: `test_report.py::test_report_rows_agree` | a report without its table, cut within a row, a number garbled, a cell left out (ReportError), cut after its typ rows or of no rows (rows check fails): `test_report.py::test_report_broken`; ngspice missing from PATH: `test_report.py::test_report_bench_ngspice_missing`; a run stopped by its time step, printing none of our figures, or garbled: `test_report.py::test_report_bench_run_broken`; extracted kit cells missing, unextracted, of another layout, a hash one digit off, nokit, an unknown cell: `test_report.py::test_report_without_extracted_kit_cell`, `test_report.py::test_report_refuses_unextracted_kit_cell`, `test_report.py::test_report_refuses_other_layout`, `test_report.py::test_report_refuses_hash_one_digit_off`, `test_report.py::test_report_nokit`, `test_report.py::test_report_unknown_cell` | `gate_bugs/report_arc_ratio_best.patch` |
 | leak | `tcl/leak.tcl` (measure, readraw, ngspice, argument checks), `tests/bench/leak_indep.py`; the goals judged by `checks/unmet.py` leak_figure | leak_ned_pct max 1.0 and leak_nsd_pct max 0.4 (the TEL gates' spec.tcl goals, on the largest NED and NSD over MF 1 to 4, the unmet list); the function's output rail rises first in every cycle and both rails before precharge (the TEL protocol: MISSION, The TEL scheme; tcl/leak.tcl measure); MF each above 0 and at most 100, t_eval above 0 and below 1000 ps (tcl/leak.tcl arguments); printed figures equal the raw file's to their rounding (E 0.0002 fJ, NED and NSD 0.002 %), E within 0.5 % of the independent bench (tests/test_leak.py) | NED and NSD 0.001 % past their goals: `test_leak.py::test_goal_one_mf[just_past-1]`; at them: `test_leak.py::test_goal_one_mf[at-1]`<br>late rail 0.1 ps before the function's rail: `test_leak.py::test_measure_rail_order[late_first_0.1ps-9]`; 0.1 ps after: `test_leak.py::test_measure_rail_order[late_after_0.1ps-9]`<br>MF 0, below 0, above 100, t_eval 0, below 0, 1000 ps: `test_leak.py::test_bad_input[mf_zero]`, `test_leak.py::test_bad_input[mf_negative]`, `test_leak.py::test_bad_input[mf_over_100]`, `test_leak.py::test_bad_input[teval_zero]`, `test_leak.py::test_bad_input[teval_negative]`, `test_leak.py::test_bad_input[teval_1000]`; inside (MF 1 to 4): `test_leak.py::test_recompute`<br>one cycle's current doubled in the raw: `test_leak.py::test_doubled_current_fails`; as simulated: `test_leak.py::test_recompute`; against the independent bench: `test_leak.py::test_independent_bench` | one MF of four past NED and NSD, each MF in turn: `test_leak.py::test_goal_one_mf[just_past-1]`, `test_leak.py::test_goal_one_mf[just_past-2]`, `test_leak.py::test_goal_one_mf[just_past-3]`, `test_leak.py::test_goal_one_mf[just_past-4]`; at: `test_leak.py::test_goal_one_mf[at-3]`<br>one cycle of 16 out of rail order (first, middle, last): `test_leak.py::test_measure_rail_order[late_first_0.1ps-1]`, `test_leak.py::test_measure_rail_order[late_first_0.1ps-9]`, `test_leak.py::test_measure_rail_order[late_first_0.1ps-16]`; one cycle's late rail never rising: `test_leak.py::test_measure_broken_raw[no late rail]`<br>one cycle's current of one copy doubled: `test_leak.py::test_doubled_current_fails` | E max and min, NED, NSD on rising and falling energies: `test_leak.py::test_measure_ned_nsd[rising]`, `test_leak.py::test_measure_ned_nsd[falling]`<br>rail skew (max) and output rail gap (min): `test_leak.py::test_measure_skew_gap[rising]`, `test_leak.py::test_measure_skew_gap[falling]`<br>the largest NED and NSD over MF wherever it lies: `test_leak.py::test_goal_one_mf[just_past-1]`, `test_leak.py::test_goal_one_mf[just_past-4]` | raw cut short, no raw, empty (leak's reader and the recomputation's): `test_leak.py::test_readraw_broken[truncated]`, `test_leak.py::test_readraw_broken[not a raw file]`, `test_leak.py::test_readraw_broken[empty]`<br>raw ending before the last cycle, a vector missing: `test_leak.py::test_measure_broken_raw[ends early]`, `test_leak.py::test_measure_broken_raw[a vector missing]`<br>ngspice missing from PATH, Timestep too small, aborted: `test_leak.py::test_ngspice_broken[ngspice missing]`, `test_leak.py::test_ngspice_broken[timestep too small]`, `test_leak.py::test_ngspice_broken[aborted]`<br>no views (fresh clone), -views no folder: `test_leak.py::test_fresh_clone_names_views_command`; bad arguments, no TEL pairs: `test_leak.py::test_bad_input[unknown_cell]`; no kit: `test_leak.py::test_nokit` | `gate_bugs/leak.patch` |
-| margin | `checks/margin.py` (verdict, well_formed, from_json, worst, resolution, chain_deck, read_wave, ngspice) | margin = min rail gap at the decoder - its resolution above 0, Q right and rails settled in every cycle, t_eval measured, at each of 12 corner x temperature conditions (MISSION, Planted faults: the margin check; checks/margin.py); Q and rails within 10 % of VDD (margin.py SETTLED); resolution by 7 halvings of [0, 64] ps (margin.py RES_STEPS, RES_TOP); resolution_slow_125C_ps max 20 (cells/setro_tel2s_1/spec.tcl, the unmet list) | margin -0.1 ps at slow 150 C: `test_margin.py::test_made_up_margin_limit[short_0.1ps]`; 0: `test_margin.py::test_made_up_margin_limit[at_0]`; +0.1 ps: `test_margin.py::test_made_up_margin_limit[over_0.1ps]`<br>the simulated path, resolution 0.1 ps above, at and below the min gap: `test_margin.py::test_condition_judges_its_rows[rising]`; on the simulated chain: `test_margin.py::test_resolution_at_the_worst_gap[just_above]`, `test_margin.py::test_resolution_at_the_worst_gap[equal]`, `test_margin.py::test_resolution_at_the_worst_gap[just_below]`<br>decoder rails crossed (Q wrong): `test_margin.py::test_decoder_rails_crossed_fails`<br>resolution goal 20.01 ps: `test_margin.py::test_resolution_goal[just_past]`; 20.00 ps: `test_margin.py::test_resolution_goal[at]` | each of the 12 conditions alone 0.1 ps short: `test_margin.py::test_made_up_one_condition_short[slow_150]`, `test_margin.py::test_made_up_one_condition_short[fast_m40]` (and the other 10)<br>each term at slow 150 C alone (one cycle): Q wrong at evaluation, after precharge, crossed away, rails not low, not high, rail order, no late rail, decoder unresolved, no t_eval: `test_margin.py::test_made_up_one_term[q_wrong_at_eval]`, `test_margin.py::test_made_up_one_term[q_wrong_after_precharge]`, `test_margin.py::test_made_up_one_term[q_crossed_away]`, `test_margin.py::test_made_up_one_term[rails_not_low_in_precharge]`, `test_margin.py::test_made_up_one_term[rails_not_high_in_evaluation]`, `test_margin.py::test_made_up_one_term[rail_order_wrong]`, `test_margin.py::test_made_up_one_term[no_late_rail]`, `test_margin.py::test_made_up_one_term[decoder_unresolved]`, `test_margin.py::test_made_up_one_term[no_t_eval]`<br>resolution goal read from its own condition's row, the others past it: `test_margin.py::test_resolution_goal[at]` | worst margin, worst first and last: `test_margin.py::test_worst_margin[worst_first]`, `test_margin.py::test_worst_margin[worst_last]`<br>min rail gap of unequal gaps, rising and falling (--from-json and simulated path): `test_margin.py::test_made_up_min_gap[rising]`, `test_margin.py::test_made_up_min_gap[falling]`, `test_margin.py::test_condition_judges_its_rows[falling]`<br>resolution the passing end of the bracket: `test_margin.py::test_resolution_bisection[10.3]`, `test_margin.py::test_resolution_bisection[63.9]` | ngspice missing from PATH, Timestep too small, a partial or empty wave, a probe missing: `test_margin.py::test_simulator_broken[ngspice missing]`, `test_margin.py::test_simulator_broken[timestep too small]`, `test_margin.py::test_simulator_broken[partial wave]`, `test_margin.py::test_simulator_broken[empty wave]`, `test_margin.py::test_simulator_broken[a probe missing]`<br>resolution search ending by its count unresolved: `test_margin.py::test_resolution_unresolved[80.0]`<br>--from-json missing, twice, garbled, not its rows', a cycle left out, another netlist, not asked: `test_margin.py::test_from_json_bad_input[a garbled file]`; flags not its levels': `test_margin.py::test_made_up_flags_not_the_levels`<br>bad options, no kit, a chain without a dependence: `test_margin.py::test_bad_input[nokit]`; a stale report: `test_margin.py::test_damaged_report_fails[a row left out]` | `gate_bugs/margin.patch` |
+| margin | `checks/margin.py` (verdict, well_formed, from_json, worst, resolution, chain_deck, read_wave, ngspice) | margin = min rail gap at the decoder - its resolution above 0, Q right and rails settled in every cycle, t_eval measured, at each of 12 corner x temperature conditions (MISSION, Planted faults: the margin check; checks/margin.py); Q and rails within 10 % of VDD (margin.py SETTLED); resolution by 7 halvings of [0, 64] ps (margin.py RES_STEPS, RES_TOP); resolution_slow_125C_ps max 20 (cells/setro_tel2s_1/spec.tcl, the unmet list) | margin -0.1 ps at slow 150 C: `test_margin.py::test_made_up_margin_limit[short_0.1ps]`; 0: `test_margin.py::test_made_up_margin_limit[at_0]`; +0.1 ps: `test_margin.py::test_made_up_margin_limit[over_0.1ps]`<br>the simulated path, resolution 0.1 ps above, at and below the min gap: `test_margin.py::test_condition_judges_its_rows[rising]`; on the simulated chain: `test_margin.py::test_resolution_at_the_worst_gap[just_above]`, `test_margin.py::test_resolution_at_the_worst_gap[equal]`, `test_margin.py::test_resolution_at_the_worst_gap[just_below]`<br>decoder rails crossed (Q wrong): `test_margin.py::test_decoder_rails_crossed_fails`<br>resolution goal 20.01 ps: `test_margin.py::test_resolution_goal[just_past]`; 20.00 ps: `test_margin.py::test_resolution_goal[at]` | each of the 12 conditions alone 0.1 ps short: `test_margin.py::test_made_up_one_condition_short[slow_150]`, `test_margin.py::test_made_up_one_condition_short[fast_m40]` (and the other 10)<br>each term at slow 150 C alone (one cycle): Q wrong at evaluation, after precharge, crossed away, rails not low, not high, rail order, no late rail, decoder unresolved, no t_eval: `test_margin.py::test_made_up_one_term[q_wrong_at_eval]`, `test_margin.py::test_made_up_one_term[q_wrong_after_precharge]`, `test_margin.py::test_made_up_one_term[q_crossed_away]`, `test_margin.py::test_made_up_one_term[rails_not_low_in_precharge]`, `test_margin.py::test_made_up_one_term[rails_not_high_in_evaluation]`, `test_margin.py::test_made_up_one_term[rail_order_wrong]`, `test_margin.py::test_made_up_one_term[no_late_rail]`, `test_margin.py::test_made_up_one_term[decoder_unresolved]`, `test_margin.py::test_made_up_one_term[no_t_eval]`, one cycle without t_eval (the others measured): `test_margin.py::test_made_up_one_term[no_t_eval_one_cycle]`<br>resolution goal read from its own condition's row, the others past it: `test_margin.py::test_resolution_goal[at]` | worst margin, worst first and last: `test_margin.py::test_worst_margin[worst_first]`, `test_margin.py::test_worst_margin[worst_last]`<br>min rail gap of unequal gaps, rising and falling (--from-json and simulated path): `test_margin.py::test_made_up_min_gap[rising]`, `test_margin.py::test_made_up_min_gap[falling]`, `test_margin.py::test_condition_judges_its_rows[falling]`<br>resolution the passing end of the bracket: `test_margin.py::test_resolution_bisection[10.3]`, `test_margin.py::test_resolution_bisection[63.9]` | ngspice missing from PATH, Timestep too small, a partial or empty wave, a probe missing: `test_margin.py::test_simulator_broken[ngspice missing]`, `test_margin.py::test_simulator_broken[timestep too small]`, `test_margin.py::test_simulator_broken[partial wave]`, `test_margin.py::test_simulator_broken[empty wave]`, `test_margin.py::test_simulator_broken[a probe missing]`<br>resolution search ending by its count unresolved: `test_margin.py::test_resolution_unresolved[80.0]`<br>--from-json missing, twice, garbled, not its rows', a cycle left out, another netlist, not asked: `test_margin.py::test_from_json_bad_input[a garbled file]`; flags not its levels': `test_margin.py::test_made_up_flags_not_the_levels`<br>bad options, no kit, a chain without a dependence: `test_margin.py::test_bad_input[nokit]`; a stale report: `test_margin.py::test_damaged_report_fails[a row left out]` | `gate_bugs/margin.patch` |
 | temperature | `checks/temperature.py` (gate, judge, build_table, collect, gate_figures, parse_chain_report, stale, run_leak) | margin = t_eval - max(the TEL gates' rail skew at MF 4, the chain's skew) above 0 at typ and slow, -40, 27, 125 and 150 C (MISSION, Temperature proof; project.tcl item temperature_proof); t_eval within 5 % of the committed Liberty's cell_rise (tests/test_temperature.py); the committed report within 0.5 ps of a fresh run (temperature.py TOL) | margin 0, -0.1 ps, +0.1 ps by the chain's skew: `test_temperature.py::test_margin_gate[margin_0]`, `test_temperature.py::test_margin_gate[margin_m0.1]`, `test_temperature.py::test_margin_gate[margin_p0.1]`; by a gate's skew: `test_temperature.py::test_margin_gate[gate_margin_0]`, `test_temperature.py::test_margin_gate[gate_margin_m0.1]`, `test_temperature.py::test_margin_gate[gate_margin_p0.1]`<br>Liberty agreement 5.1 % and 4.9 %: `test_temperature.py::test_liberty_agreement_limit[1.051-False]`, `test_temperature.py::test_liberty_agreement_limit[1.049-True]`<br>report 0.6 ps stale, 0.4 ps current: `test_temperature.py::test_stale_limit[0.6-False]`, `test_temperature.py::test_stale_limit[0.4-True]` | each of 8 conditions alone 0.1 ps short and 0.1 ps clear: `test_temperature.py::test_one_condition_near_the_limit[short_0.1ps-slow_150]`, `test_temperature.py::test_one_condition_near_the_limit[over_0.1ps-slow_150]` (and the other 7 each)<br>each term at slow 150 C alone: t_eval missing or 0, the gates' skew, one gate's skew, the chain's skew missing, two rows, a row of no condition: `test_temperature.py::test_one_term_one_condition[t_eval]`, `test_temperature.py::test_one_term_one_condition[t_eval zero]`, `test_temperature.py::test_one_term_one_condition[gate skew]`, `test_temperature.py::test_one_term_one_condition[one cell's skew]`, `test_temperature.py::test_one_term_one_condition[chain skew]`, `test_temperature.py::test_one_term_one_condition[two rows]`, `test_temperature.py::test_one_term_one_condition[not a condition]`<br>one chain report row damaged or removed: `test_temperature.py::test_damaged_chain_report[skew above t_eval]`, `test_temperature.py::test_damaged_chain_report[row removed]`; one of 16 leak runs failing: `test_temperature.py::test_main_verdicts[leak fails]` | largest skew, the gates' or the chain's larger: `test_temperature.py::test_largest_skew[gate_larger]`, `test_temperature.py::test_largest_skew[chain_larger]`<br>worst gate (max skew) and t_eval (min over the gates' runs): `test_temperature.py::test_worst_gate_and_t_eval[first_larger]`, `test_temperature.py::test_worst_gate_and_t_eval[second_larger]`<br>datum of a gate's largest skew: `test_temperature.py::test_gate_figures_datum_of_largest[first_larger]`, `test_temperature.py::test_gate_figures_datum_of_largest[last_larger]`<br>worst margin: `test_temperature.py::test_worst_condition[worst_first]`, `test_temperature.py::test_worst_condition[worst_last]` | chain report cut in a row, without its table, a garbled figure, empty: `test_temperature.py::test_chain_report_broken[truncated row]`, `test_temperature.py::test_chain_report_broken[no table]`, `test_temperature.py::test_chain_report_broken[garbled figure]`, `test_temperature.py::test_chain_report_broken[empty]`; no chain report: `test_temperature.py::test_bad_input[no chain report]`<br>committed report cut or without its gate table: `test_temperature.py::test_committed_report_broken[truncated]`, `test_temperature.py::test_committed_report_broken[no gate table]`<br>tclsh missing from PATH: `test_temperature.py::test_tclsh_missing`; a leak run failing: `test_temperature.py::test_main_verdicts[leak fails]`<br>leak JSON missing, twice, garbled, not a gate, not a condition, with a reference, no skew: `test_temperature.py::test_leak_json[a garbled file]`, `test_temperature.py::test_leak_json[no skew]`; no kit, bad options: `test_temperature.py::test_bad_input[nokit]` | `gate_bugs/temperature.patch` |
 | block spec | `checks/block_spec.py`, block/query.tcl | block/spec.tcl: clock name `clk`, port `clk`, period 5.0 ns; input_delay and output_delay 1.0 ns; derate early 0.95, late 1.05; max_transition 1.0 ns; max_capacitance 0.18 pF; threads 2; per corner (typ, slow) the kit's and our Liberty, RC file, OpenRCX rules and model; each number within 0.1 % relative (block/spec.tcl's header; REL_TOL), names exact; the SDC's exceptions exactly the TEL path's (block/gen_block.py tel_sdc) and no SDC line the gate does not read | the flow's number 1.1 tolerances above and below (fail), 0.9 above and below and at (pass): `test_block_spec.py::test_compare_number_edges`<br>the spec's number moved the same ways: `test_block_spec.py::test_compare_spec_value_edges`<br>derates measured 1.1 tolerances off through the whole gate (fail): `test_block_spec.py::test_gate_fake_openroad_derates[late_past]`, `test_block_spec.py::test_gate_fake_openroad_derates[early_past]`<br>on the flow's results, the spec +0.2 % and -0.2 % (fail): `test_block_spec.py::test_spec_damaged_fails`; +0.05 % (pass): `test_block_spec.py::test_spec_just_inside_tolerance_passes`; names, corner pairs, threads: `test_block_spec.py::test_spec_damaged_fails`; an exception more or less: `test_block_spec.py::test_flow_exceptions_damaged_fails` | one stage's RC file or Liberty at one corner, a corner missing from one stage, one cell's measured derate at one corner, one stage's threads, one port's input delay, all else matching: `test_block_spec.py::test_compare_one_item_off`<br>on the flow's logs, one stage's threads: `test_block_spec.py::test_flow_threads_damaged_fails` | early (the smaller) and late (the larger) derate exchanged in the SDC, the measured derates or the spec: `test_block_spec.py::test_compare_derates_swapped`<br>the max and min paths' measured derates exchanged through the whole gate: `test_block_spec.py::test_gate_fake_openroad_derates[swapped]` | SDC with a line not read, a garbled number, a section cut off, empty: `test_block_spec.py::test_sdc_line_not_read_fails`<br>openroad's query with an unreadable or unknown fact, without its end, a report not written: `test_block_spec.py::test_gate_fake_openroad_broken`<br>tclsh or openroad missing from PATH: `test_block_spec.py::test_tool_missing`<br>spec without a key, no kit: `test_block_spec.py::test_bad_spec_and_nokit`<br>none: the gate has no run that ends by a count; a query that does not say its end fails (no_done above) | `gate_bugs/block_spec_derate_tolerance.patch` |
 | block STA | `checks/block_sta.py`, block/sta.tcl | setup and hold slack >= 0 (OpenSTA's word and number) on the worst path through each output pin of each of our cells at each corner of block/spec.tcl (typ, slow), with its period 5.0 ns, input and output delay 1.0 ns and derates 0.95 and 1.05; worst pin's slew <= max_transition 1.0 ns and capacitance <= max_capacitance 0.18 pF (block/spec.tcl); the encoders' non-sequential setup and hold (their spec.tcl constraints) against our Liberty's largest table entry, the held pin launched on the falling edge; no error, no warning on our Liberty or cells | setup and hold slack -0.001 ns (fail), 0.000 (pass), -0.000 VIOLATED and -0.001 said MET (fail): `test_block.py::test_sta_judge_slack_edges`<br>on the flow's results, the period with the worst slack 20 ps short (fail) and 20 ps to spare (pass): `test_block.py::test_block_sta_period_edges`<br>slew and capacitance 0.0001 over the limit (fail), at it (pass), over it said MET (fail): `test_block.py::test_sta_limits_edges`; on the flow, 0.002 over and under: `test_block.py::test_block_sta_limit_edges`<br>the encoders' checks 1 ps past (fail), at no slack (pass), 1 ps inside (pass): `test_block.py::test_sta_held_check_edges`; on the flow, 2 ps each side: `test_block.py::test_block_sta_held_check_edges`; launched on the rising edge: `test_block.py::test_block_sta_held_pin_on_rising_edge_fails` | only one corner's setup or hold path 1 ps short, every other path met, through the whole gate (stand-in sta): `test_block.py::test_sta_gate_one_corner_misses`<br>only one of the two encoders past its check: `test_block.py::test_sta_held_check_edges[past-non_seq_setup_rising]`, `test_block.py::test_sta_held_check_edges[past-non_seq_hold_falling]`<br>only the slew or only the capacitance section over: `test_block.py::test_sta_limits_edges`<br>one cell's Liberty damaged: `test_block.py::test_block_sta_damaged_liberty` | the check's largest table entry, placed first or last: `test_block.py::test_sta_held_check_takes_the_largest_entry`<br>a held pin's window from its earliest to its latest change, the extreme on rise or on fall: `test_block.py::test_sta_held_window_ends_either_edge`<br>two pins in a limit section, the one over first or last: `test_block.py::test_sta_limits_two_pins_either_order` | path report empty, cut short, without its min path, a path twice, no paths, another corner, not through the cell, slack unreadable: `test_block.py::test_sta_judge_broken_report`; no report: `test_block.py::test_sta_judge_no_report`<br>limit report missing, without a section, garbled, empty: `test_block.py::test_sta_limits_broken`<br>arrival windows missing, empty, garbled, two launches, on the wrong edge, no timing group: `test_block.py::test_sta_held_broken`<br>sta without its end, an error or a warning on our cell said, a corner's or the limit report not written: `test_block.py::test_sta_gate_broken_run`<br>tclsh or sta missing from PATH: `test_block.py::test_block_sta_tool_missing`<br>none: the gate has no run that ends by a count; sta must say its end (no_end above) | `gate_bugs/block_sta_first_corner.patch` |

@@ -20,6 +20,26 @@ def test_matrix_whole():
     assert p.returncode == 0, p.stdout + p.stderr
 
 
+def collected_ids():
+    """Every test id pytest collects in tests/ (no stage: every cell), from a pytest of its own."""
+    env = {k: v for k, v in os.environ.items() if not k.startswith(("PYTEST_", "SETRO_COST", "SETRO_STAGE"))}
+    p = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider", "tests"],
+                       cwd=ROOT, capture_output=True, text=True, env=env)
+    assert p.returncode == 0, f"pytest --collect-only: exit {p.returncode}\n{(p.stdout + p.stderr)[-2000:]}"
+    return {ln.strip() for ln in p.stdout.splitlines() if ln.startswith("tests/") and "::" in ln}
+
+
+def test_named_parameters_are_collected():
+    """A test named with its parameters (`test_FILE.py::test_NAME[PARAMS]`) is one pytest
+    collects: checks/gatesmd.py sees the function, not the parameter ids."""
+    ids = collected_ids()
+    text = (ROOT / "tests" / "GATES.md").read_text()
+    refs = [f"tests/{f}::{n}{p}" for f, n, p in gatesmd.TEST_REF.findall(text) if p]
+    missing = sorted({r for r in refs if r not in ids})
+    assert refs and not missing, f"named in tests/GATES.md but not collected: {missing}"
+    print(f"{len(set(refs))} tests named with parameters, each collected (of {len(ids)})")
+
+
 def damaged_copy(rundir, edit):
     """tests/GATES.md, tests/gate_bugs/ and the test files into rundir/tests, GATES.md edited."""
     d = rundir / "tests"

@@ -55,7 +55,7 @@ strict xfail in CI, a row of the unmet list) until the gate is mended.
 | margin | `checks/margin.py` (verdict, well_formed, from_json, worst, resolution, chain_deck, read_wave, ngspice) | margin = min rail gap at the decoder - its resolution above 0, Q right and rails settled in every cycle, t_eval measured, at each of 12 corner x temperature conditions (MISSION, Planted faults: the margin check; checks/margin.py); Q and rails within 10 % of VDD (margin.py SETTLED); resolution by 7 halvings of [0, 64] ps (margin.py RES_STEPS, RES_TOP); resolution_slow_125C_ps max 20 (cells/setro_tel2s_1/spec.tcl, the unmet list) | margin -0.1 ps at slow 150 C: `test_margin.py::test_made_up_margin_limit[short_0.1ps]`; 0: `test_margin.py::test_made_up_margin_limit[at_0]`; +0.1 ps: `test_margin.py::test_made_up_margin_limit[over_0.1ps]`<br>the simulated path, resolution 0.1 ps above, at and below the min gap: `test_margin.py::test_condition_judges_its_rows[rising]`; on the simulated chain: `test_margin.py::test_resolution_at_the_worst_gap[just_above]`, `test_margin.py::test_resolution_at_the_worst_gap[equal]`, `test_margin.py::test_resolution_at_the_worst_gap[just_below]`<br>decoder rails crossed (Q wrong): `test_margin.py::test_decoder_rails_crossed_fails`<br>resolution goal 20.01 ps: `test_margin.py::test_resolution_goal[just_past]`; 20.00 ps: `test_margin.py::test_resolution_goal[at]` | each of the 12 conditions alone 0.1 ps short: `test_margin.py::test_made_up_one_condition_short[slow_150]`, `test_margin.py::test_made_up_one_condition_short[fast_m40]` (and the other 10)<br>each term at slow 150 C alone (one cycle): Q wrong at evaluation, after precharge, crossed away, rails not low, not high, rail order, no late rail, decoder unresolved, no t_eval: `test_margin.py::test_made_up_one_term[q_wrong_at_eval]`, `test_margin.py::test_made_up_one_term[q_wrong_after_precharge]`, `test_margin.py::test_made_up_one_term[q_crossed_away]`, `test_margin.py::test_made_up_one_term[rails_not_low_in_precharge]`, `test_margin.py::test_made_up_one_term[rails_not_high_in_evaluation]`, `test_margin.py::test_made_up_one_term[rail_order_wrong]`, `test_margin.py::test_made_up_one_term[no_late_rail]`, `test_margin.py::test_made_up_one_term[decoder_unresolved]`, `test_margin.py::test_made_up_one_term[no_t_eval]`, one cycle without t_eval (the others measured): `test_margin.py::test_made_up_one_term[no_t_eval_one_cycle]`<br>resolution goal read from its own condition's row, the others past it: `test_margin.py::test_resolution_goal[at]` | worst margin, worst first and last: `test_margin.py::test_worst_margin[worst_first]`, `test_margin.py::test_worst_margin[worst_last]`<br>min rail gap of unequal gaps, rising and falling (--from-json and simulated path): `test_margin.py::test_made_up_min_gap[rising]`, `test_margin.py::test_made_up_min_gap[falling]`, `test_margin.py::test_condition_judges_its_rows[falling]`<br>resolution the passing end of the bracket: `test_margin.py::test_resolution_bisection[10.3]`, `test_margin.py::test_resolution_bisection[63.9]` | ngspice missing from PATH, Timestep too small, a partial or empty wave, a probe missing: `test_margin.py::test_simulator_broken[ngspice missing]`, `test_margin.py::test_simulator_broken[timestep too small]`, `test_margin.py::test_simulator_broken[partial wave]`, `test_margin.py::test_simulator_broken[empty wave]`, `test_margin.py::test_simulator_broken[a probe missing]`<br>resolution search ending by its count unresolved: `test_margin.py::test_resolution_unresolved[80.0]`<br>--from-json missing, twice, garbled, not its rows', a cycle left out, another netlist, not asked: `test_margin.py::test_from_json_bad_input[a garbled file]`; flags not its levels': `test_margin.py::test_made_up_flags_not_the_levels`<br>bad options, no kit, a chain without a dependence: `test_margin.py::test_bad_input[nokit]`; a stale report: `test_margin.py::test_damaged_report_fails[a row left out]` | `gate_bugs/margin.patch` |
 | temperature | `checks/temperature.py` (gate, judge, build_table, collect, gate_figures, parse_chain_report, stale, run_leak) | margin = t_eval - max(the TEL gates' rail skew at MF 4, the chain's skew) above 0 at typ and slow, -40, 27, 125 and 150 C (MISSION, Temperature proof; project.tcl item temperature_proof); t_eval within 5 % of the committed Liberty's cell_rise (tests/test_temperature.py); the committed report within 0.5 ps of a fresh run (temperature.py TOL) | margin 0, -0.1 ps, +0.1 ps by the chain's skew: `test_temperature.py::test_margin_gate[margin_0]`, `test_temperature.py::test_margin_gate[margin_m0.1]`, `test_temperature.py::test_margin_gate[margin_p0.1]`; by a gate's skew: `test_temperature.py::test_margin_gate[gate_margin_0]`, `test_temperature.py::test_margin_gate[gate_margin_m0.1]`, `test_temperature.py::test_margin_gate[gate_margin_p0.1]`<br>Liberty agreement 5.1 % and 4.9 %: `test_temperature.py::test_liberty_agreement_limit[1.051-False]`, `test_temperature.py::test_liberty_agreement_limit[1.049-True]`<br>report 0.6 ps stale, 0.4 ps current: `test_temperature.py::test_stale_limit[0.6-False]`, `test_temperature.py::test_stale_limit[0.4-True]` | each of 8 conditions alone 0.1 ps short and 0.1 ps clear: `test_temperature.py::test_one_condition_near_the_limit[short_0.1ps-slow_150]`, `test_temperature.py::test_one_condition_near_the_limit[over_0.1ps-slow_150]` (and the other 7 each)<br>each term at slow 150 C alone: t_eval missing or 0, the gates' skew, one gate's skew, the chain's skew missing, two rows, a row of no condition: `test_temperature.py::test_one_term_one_condition[t_eval]`, `test_temperature.py::test_one_term_one_condition[t_eval zero]`, `test_temperature.py::test_one_term_one_condition[gate skew]`, `test_temperature.py::test_one_term_one_condition[one cell's skew]`, `test_temperature.py::test_one_term_one_condition[chain skew]`, `test_temperature.py::test_one_term_one_condition[two rows]`, `test_temperature.py::test_one_term_one_condition[not a condition]`<br>one chain report row damaged or removed: `test_temperature.py::test_damaged_chain_report[skew above t_eval]`, `test_temperature.py::test_damaged_chain_report[row removed]`; one of 16 leak runs failing: `test_temperature.py::test_main_verdicts[leak fails]` | largest skew, the gates' or the chain's larger: `test_temperature.py::test_largest_skew[gate_larger]`, `test_temperature.py::test_largest_skew[chain_larger]`<br>worst gate (max skew) and t_eval (min over the gates' runs): `test_temperature.py::test_worst_gate_and_t_eval[first_larger]`, `test_temperature.py::test_worst_gate_and_t_eval[second_larger]`<br>datum of a gate's largest skew: `test_temperature.py::test_gate_figures_datum_of_largest[first_larger]`, `test_temperature.py::test_gate_figures_datum_of_largest[last_larger]`<br>worst margin: `test_temperature.py::test_worst_condition[worst_first]`, `test_temperature.py::test_worst_condition[worst_last]` | chain report cut in a row, without its table, a garbled figure, empty: `test_temperature.py::test_chain_report_broken[truncated row]`, `test_temperature.py::test_chain_report_broken[no table]`, `test_temperature.py::test_chain_report_broken[garbled figure]`, `test_temperature.py::test_chain_report_broken[empty]`; no chain report: `test_temperature.py::test_bad_input[no chain report]`<br>committed report cut or without its gate table: `test_temperature.py::test_committed_report_broken[truncated]`, `test_temperature.py::test_committed_report_broken[no gate table]`<br>tclsh missing from PATH: `test_temperature.py::test_tclsh_missing`; a leak run failing: `test_temperature.py::test_main_verdicts[leak fails]`<br>leak JSON missing, twice, garbled, not a gate, not a condition, with a reference, no skew: `test_temperature.py::test_leak_json[a garbled file]`, `test_temperature.py::test_leak_json[no skew]`; no kit, bad options: `test_temperature.py::test_bad_input[nokit]` | `gate_bugs/temperature.patch` |
 | block spec | `checks/block_spec.py`, block/query.tcl | block/spec.tcl: clock name `clk`, port `clk`, period 5.0 ns; input_delay and output_delay 1.0 ns; derate early 0.95, late 1.05; max_transition 1.0 ns; max_capacitance 0.18 pF; threads 2; per corner (typ, slow) the kit's and our Liberty, RC file, OpenRCX rules and model; each number within 0.1 % relative (block/spec.tcl's header; REL_TOL), names exact; the SDC's exceptions exactly the TEL path's (block/gen_block.py tel_sdc) and no SDC line the gate does not read | the flow's number 1.1 tolerances above and below (fail), 0.9 above and below and at (pass): `test_block_spec.py::test_compare_number_edges`<br>the spec's number moved the same ways: `test_block_spec.py::test_compare_spec_value_edges`<br>derates measured 1.1 tolerances off through the whole gate (fail): `test_block_spec.py::test_gate_fake_openroad_derates[late_past]`, `test_block_spec.py::test_gate_fake_openroad_derates[early_past]`<br>on the flow's results, the spec +0.2 % and -0.2 % (fail): `test_block_spec.py::test_spec_damaged_fails`; +0.05 % (pass): `test_block_spec.py::test_spec_just_inside_tolerance_passes`; names, corner pairs, threads: `test_block_spec.py::test_spec_damaged_fails`; an exception more or less: `test_block_spec.py::test_flow_exceptions_damaged_fails` | one stage's RC file or Liberty at one corner, a corner missing from one stage, one cell's measured derate at one corner, one stage's threads, one port's input delay, all else matching: `test_block_spec.py::test_compare_one_item_off`<br>on the flow's logs, one stage's threads: `test_block_spec.py::test_flow_threads_damaged_fails` | early (the smaller) and late (the larger) derate exchanged in the SDC, the measured derates or the spec: `test_block_spec.py::test_compare_derates_swapped`<br>the max and min paths' measured derates exchanged through the whole gate: `test_block_spec.py::test_gate_fake_openroad_derates[swapped]` | SDC with a line not read, a garbled number, a section cut off, empty: `test_block_spec.py::test_sdc_line_not_read_fails`<br>openroad's query with an unreadable or unknown fact, without its end, a report not written: `test_block_spec.py::test_gate_fake_openroad_broken`<br>tclsh or openroad missing from PATH: `test_block_spec.py::test_tool_missing`<br>spec without a key, no kit: `test_block_spec.py::test_bad_spec_and_nokit`<br>none: the gate has no run that ends by a count; a query that does not say its end fails (no_done above) | `gate_bugs/block_spec_derate_tolerance.patch` |
-| block STA | `checks/block_sta.py`, block/sta.tcl | setup and hold slack >= 0 (OpenSTA's word and number) on the worst path through each output pin of each of our cells at each corner of block/spec.tcl (typ, slow), with its period 5.0 ns, input and output delay 1.0 ns and derates 0.95 and 1.05; worst pin's slew <= max_transition 1.0 ns and capacitance <= max_capacitance 0.18 pF (block/spec.tcl); the encoders' non-sequential setup and hold (their spec.tcl constraints) against our Liberty's largest table entry, the held pin launched on the falling edge; no error, no warning on our Liberty or cells | setup and hold slack -0.001 ns (fail), 0.000 (pass), -0.000 VIOLATED and -0.001 said MET (fail): `test_block.py::test_sta_judge_slack_edges`<br>on the flow's results, the period with the worst slack 20 ps short (fail) and 20 ps to spare (pass): `test_block.py::test_block_sta_period_edges`<br>slew and capacitance 0.0001 over the limit (fail), at it (pass), over it said MET (fail): `test_block.py::test_sta_limits_edges`; on the flow, 0.002 over and under: `test_block.py::test_block_sta_limit_edges`<br>the encoders' checks 1 ps past (fail), at no slack (pass), 1 ps inside (pass): `test_block.py::test_sta_held_check_edges`; on the flow, 2 ps each side: `test_block.py::test_block_sta_held_check_edges`; launched on the rising edge: `test_block.py::test_block_sta_held_pin_on_rising_edge_fails` | only one corner's setup or hold path 1 ps short, every other path met, through the whole gate (stand-in sta): `test_block.py::test_sta_gate_one_corner_misses`<br>only one of the two encoders past its check: `test_block.py::test_sta_held_check_edges[past-non_seq_setup_rising]`, `test_block.py::test_sta_held_check_edges[past-non_seq_hold_falling]`<br>only the slew or only the capacitance section over: `test_block.py::test_sta_limits_edges`<br>one cell's Liberty damaged: `test_block.py::test_block_sta_damaged_liberty` | the check's largest table entry, placed first or last: `test_block.py::test_sta_held_check_takes_the_largest_entry`<br>a held pin's window from its earliest to its latest change, the extreme on rise or on fall: `test_block.py::test_sta_held_window_ends_either_edge`<br>two pins in a limit section, the one over first or last: `test_block.py::test_sta_limits_two_pins_either_order` | path report empty, cut short, without its min path, a path twice, no paths, another corner, not through the cell, slack unreadable: `test_block.py::test_sta_judge_broken_report`; no report: `test_block.py::test_sta_judge_no_report`<br>limit report missing, without a section, garbled, empty: `test_block.py::test_sta_limits_broken`<br>arrival windows missing, empty, garbled, two launches, on the wrong edge, no timing group: `test_block.py::test_sta_held_broken`<br>sta without its end, an error or a warning on our cell said, a corner's or the limit report not written: `test_block.py::test_sta_gate_broken_run`<br>tclsh or sta missing from PATH: `test_block.py::test_block_sta_tool_missing`<br>none: the gate has no run that ends by a count; sta must say its end (no_end above) | `gate_bugs/block_sta_first_corner.patch` |
+| block STA | `checks/block_sta.py`, block/sta.tcl | setup and hold slack >= 0 (OpenSTA's word and number) on the worst path through each output pin of each of our cells at each corner of block/spec.tcl (typ, slow), with its period 5.0 ns, input and output delay 1.0 ns and derates 0.95 and 1.05; worst pin's slew <= max_transition 1.0 ns and capacitance <= max_capacitance 0.18 pF (block/spec.tcl); the encoders' non-sequential setup and hold (their spec.tcl constraints) against our Liberty's largest table entry, the held pin launched on the falling edge; no error, no warning on our Liberty or cells | setup and hold slack -0.001 ns (fail), 0.000 (pass), -0.000 VIOLATED and -0.001 said MET (fail): `test_block.py::test_sta_judge_slack_edges`<br>on the flow's results, the period with the worst slack 20 ps short (fail) and 20 ps to spare (pass): `test_block.py::test_block_sta_period_edges`<br>slew and capacitance 0.0001 over the limit (fail), at it (pass), over it said MET (fail): `test_block.py::test_sta_limits_edges`; on the flow, 0.002 over and under: `test_block.py::test_block_sta_limit_edges`<br>the encoders' checks 1 ps past (fail), at no slack (pass), 1 ps inside (pass): `test_block.py::test_sta_held_check_edges`; on the flow, 2 ps each side: `test_block.py::test_block_sta_held_check_edges`; launched on the rising edge: `test_block.py::test_block_sta_held_pin_on_rising_edge_fails` | only one corner's setup or hold path 1 ps short, every other path met, through the whole gate (stand-in sta): `test_block.py::test_sta_gate_one_corner_misses`<br>only one of the two encoders past its check: `test_block.py::test_sta_held_check_edges[non_seq_setup_rising-past]`, `test_block.py::test_sta_held_check_edges[non_seq_hold_falling-past]`<br>only the slew or only the capacitance section over: `test_block.py::test_sta_limits_edges`<br>one cell's Liberty damaged: `test_block.py::test_block_sta_damaged_liberty` | the check's largest table entry, placed first or last: `test_block.py::test_sta_held_check_takes_the_largest_entry`<br>a held pin's window from its earliest to its latest change, the extreme on rise or on fall: `test_block.py::test_sta_held_window_ends_either_edge`<br>two pins in a limit section, the one over first or last: `test_block.py::test_sta_limits_two_pins_either_order` | path report empty, cut short, without its min path, a path twice, no paths, another corner, not through the cell, slack unreadable: `test_block.py::test_sta_judge_broken_report`; no report: `test_block.py::test_sta_judge_no_report`<br>limit report missing, without a section, garbled, empty: `test_block.py::test_sta_limits_broken`<br>arrival windows missing, empty, garbled, two launches, on the wrong edge, no timing group: `test_block.py::test_sta_held_broken`<br>sta without its end, an error or a warning on our cell said, a corner's or the limit report not written: `test_block.py::test_sta_gate_broken_run`<br>tclsh or sta missing from PATH: `test_block.py::test_block_sta_tool_missing`<br>none: the gate has no run that ends by a count; sta must say its end (no_end above) | `gate_bugs/block_sta_first_corner.patch` |
 | block gate-level | `checks/block_gls.py` | block/spec.tcl's clock period (a whole even count of ps), input_delay and output_delay (each inside the clock's high half) set the vectors; at each corner (typ, slow) the routed q equal to the RTL's in every sampled cycle; the RTL's q the chain's expected Q for every datum; every ordered pair of data applied and come out; every instance annotated, with an IOPATH for each path of its model; no SDF, vvp or compile message on our cells | period 5.001 ns (odd ps) and 0 (fail), 5.002 (pass); input and output delay 0 and half the period (fail), 1 ps and half the period less 1 ps (pass): `test_block_gls.py::test_schedule_limits`<br>one sample off (fail), none off (pass): `test_block_gls.py::test_samples_one_cycle_wrong`, `test_block_gls.py::test_samples_equal_pass`<br>on the flow's results: `test_block_gls.py::test_block_gls_passes`, rails swapped `test_block_gls.py::test_block_gls_swapped_rails_fail`, t_eval gone `test_block_gls.py::test_block_gls_no_t_eval_fails`, expected Q inverted `test_block_gls.py::test_block_gls_inverted_expectation_fails` | a single cycle's routed sample off (0 for 1, 1 for 0, x; the first and the last datum's): `test_block_gls.py::test_samples_one_cycle_wrong`<br>the RTL off for one datum (first, last): `test_block_gls.py::test_rtl_one_datum_wrong`<br>one of two instances without an IOPATH or its CELL, of another type, twice, unknown: `test_block_gls.py::test_annotation_one_item`; on the flow: `test_block_gls.py::test_block_gls_renamed_instance_fails`<br>one pin pair with two CONDs: `test_block_gls.py::test_cond_twice_on_one_pair_fails` | the widest min..max spread (printed), the wider CELL first or last: `test_block_gls.py::test_spread_is_the_widest`<br>q printed MSB first, the captured bit at either end of a two-bit word: `test_block_gls.py::test_rtl_q_bit_order` | SDF cut short, empty, an extra parenthesis, not a DELAYFILE: `test_block_gls.py::test_sdf_broken`<br>vvp short of its count of cycles, without its end, a line not read: `test_block_gls.py::test_run_sim_count`, `test_block_gls.py::test_samples_run_ended_early`<br>tclsh, sta, iverilog or vvp missing from PATH: `test_block_gls.py::test_block_gls_tool_missing`<br>no kit: `test_block_gls.py::test_block_gls_nokit` | `gate_bugs/block_gls_x_sample_equal.patch` |
 | block SPICE | `checks/block_spice.py` | every run (pre-route and routed deck at each spec corner's condition: typ 27 C, slow 125 C, from our Liberty) Q right in every cycle, decoder rails settled, margin > 0 (the rail gap at the decoder less its resolution, margin.py's rule); the block's clock period a positive multiple of 4 ps (block/spec.tcl, 5.0 ns); clock buffers walked back at most CLOCK_WALK (8) | one run's margin -0.01 ps and 0 (fail), +0.01 ps (pass): `test_block_spice.py::test_judge_runs_one_margin`<br>on the flow: resolution just above the worst routed gap (fail), just below (pass): `test_block_spice.py::test_resolution_at_the_worst_routed_gap`; a rail's cap closing the gap: `test_block_spice.py::test_rail_cap_closes_the_gap`; decoder rails swapped: `test_block_spice.py::test_decoder_rails_swapped_fails`<br>period 5.002 ns and 0 (fail), 5.0 and 5.004 (pass): `test_block_spice.py::test_spec_period_edges` | each run alone (pre-route, routed; typ, slow) at margin 0 or -0.01 ps, the others 20 ps: `test_block_spice.py::test_judge_runs_one_margin`<br>one cycle of one run with Q wrong (first, last), not settled; its margin missing; margin.py's word against its margin; no rows: `test_block_spice.py::test_judge_runs_one_item` | worst margin the smallest run, largest MF the largest pair (the gate's line and the report's summary), in either order: `test_block_spice.py::test_worst_run_and_largest_mf`<br>MF of a pair with the larger rail first or second: `test_block_spice.py::test_mf_of_either_order` | SPEF not one, without C_UNIT, a line not read, no net, cut short, empty: `test_block_spice.py::test_spef_broken`<br>on the flow: no SPEF, a path net missing, netlist and SPEF disagreeing, unknown corner, no kit: `test_block_spice.py::test_bad_input`<br>the clock walk ending by its count of buffers: `test_block_spice.py::test_clock_walk_count`<br>tclsh or ngspice missing from PATH: `test_block_spice.py::test_tool_missing`<br>a damaged report: `test_block_spice.py::test_damaged_report_fails` | `gate_bugs/block_spice_worst_is_max.patch` |
 | unmet list | `checks/unmet.py` (figures, met, same_value, check, read_list, read_misses, miss_rows, check_rows, sow_rows); `checks/cicost.py` parse (the CI budget rows of reports/ci_time.md) | every goal of each cell's spec.tcl (`min`, `max`; the limit itself met); project.tcl goals make_ci_minutes <= 30, ci_shared_stage1_core_s <= 600, ci_block_stage_core_s <= 600; project.tcl ci_budget single_input <= 150, tel <= 360, sequential <= 480 core-s; the statement of work (cells/plan.tcl, project.tcl items) built only with its sign-off row; a listed value within 1 % of the measured one (checks/unmet.py), its goal the spec's | min goal at / 0.001 below: `test_unmet.py::test_goal_at_limit_met[min]`, `test_unmet.py::test_goal_just_past_unmet[min]`<br>max goal at / 0.001 above: `test_unmet.py::test_goal_at_limit_met[max]`, `test_unmet.py::test_goal_just_past_unmet[max]`<br>two-sided goal, each side: `test_unmet.py::test_goal_at_limit_met[both-min]`, `test_unmet.py::test_goal_at_limit_met[both-max]`, `test_unmet.py::test_goal_just_past_unmet[both-min]`, `test_unmet.py::test_goal_just_past_unmet[both-max]`<br>each committed report goal 0.01 past its limit either way, fails the list: `test_unmet.py::test_damaged_report_fails_the_list`<br>make_ci_minutes 0.1 min over (must be listed) / under (must not): `test_unmet.py::test_ci_time_edges`<br>shared core-s 0.1 over / at: `test_unmet.py::test_ci_shared_goals`<br>ci_budget 0.1 over / at: `test_unmet.py::test_ci_budget_one_cell`<br>a listed miss failing on its assertion keeps CI green, one crashing or passing (its gate mended, its row still listed) fails it: `test_gates_md.py::test_listed_miss_is_a_strict_xfail`<br>tolerance at 1 % over and under: `test_unmet.py::test_list_at_tolerance_passes`; just past each: `test_unmet.py::test_list_past_tolerance_fails`; 1.5 % off each way / 0.5 % off on the committed reports: `test_unmet.py::test_damaged_list_fails`, `test_unmet.py::test_list_within_tolerance_passes` | four goals at their limits, one 0.001 past, each side: `test_unmet.py::test_one_goal_past_among_met`<br>one cell just over its kind's budget, the others under; at it: `test_unmet.py::test_ci_budget_one_cell`<br>one shared part over, the other under: `test_unmet.py::test_ci_shared_goals`<br>one of two listed misses missing from the list: `test_unmet.py::test_listed_miss_missing_from_list_fails`; one listed at another value: `test_unmet.py::test_listed_miss_with_another_value_fails`<br>one built cell's folder removed: `test_unmet.py::test_removed_cell_folder_goes_on_the_list`; one planned cell with two gates missing: `test_unmet.py::test_planned_cell_appears`; one item's sign-off row removed: `test_unmet.py::test_item_row_removed_goes_on_the_list` | rise/fall skew, the slower edge over the faster, rise and fall each the faster: `test_unmet.py::test_rise_fall_skew_both_orders`<br>largest NED and NSD over MF 1 to 4, rising and falling with MF: `test_unmet.py::test_leak_largest_over_mf_both_orders`<br>the 1 % of the measured value, not the listed one (99 against 100 passes, 100 against 99 fails): `test_unmet.py::test_tolerance_is_of_the_measured_value` | misses.tsv missing, empty, bad header, no gate, no hole, two columns, not a test id, no such file or test, a row twice: `test_unmet.py::test_misses_broken_is_an_error`<br>GATES.md missing, without its figures section, a short row: `test_unmet.py::test_gates_md_broken_is_an_error`<br>unmet.tsv missing: `test_unmet.py::test_list_missing_is_a_clear_error`; a row twice: `test_unmet.py::test_list_row_twice_is_an_error`; a row of 3 columns or cut short: `test_unmet.py::test_list_garbled_row_is_an_error`; a goal other than the spec's: `test_unmet.py::test_list_goal_other_than_the_spec_fails`<br>sign-off missing, empty, no run line, tables removed or garbled, unknown item, another gate: `test_unmet.py::test_damaged_signoff_is_an_error`<br>reports missing or of the schematic: `test_unmet.py::test_no_report_is_a_clear_error`; chain report missing, not measured, another decoder, no condition: `test_unmet.py::test_chain_report_missing_or_not_measured_fails`; leak report without MF 4, a value not a number, no ours row, empty: `test_unmet.py::test_leak_report_broken_is_an_error`; of another run: `test_unmet.py::test_goal_read_from_leak`<br>ci_time.md without total or missing: `test_unmet.py::test_ci_time_missing_is_a_clear_error`; of other cores, without its cost section or row: `test_unmet.py::test_ci_record_of_another_run_is_an_error`; cost table damaged: `test_cicost.py::test_damaged_table_fails`<br>typical Liberty cut short: `test_unmet.py::test_liberty_cut_short_is_a_clear_error` | `gate_bugs/unmet_min_strict.patch` |

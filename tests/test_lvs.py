@@ -352,11 +352,11 @@ def test_port_order_unreadable_spec_fails(root, views_of, rundir, monkeypatch):
 
 
 # --- recorded reports: the gate's reading of a run, no KLayout run ----------------
-# tests/lvs_reports/: a clean match of setro_dly2_1 as run_lvs.py wrote it (its .lvsdb,
+# tests/fixtures/lvs/: a clean match of setro_dly2_1 as run_lvs.py wrote it (its .lvsdb,
 # the compare section of its log) and the CDL it was run against. The cases below are
 # made from it here: one item of the cross-reference off, or a report broken.
 
-REC = ROOT / "tests" / "lvs_reports"
+REC = ROOT / "tests" / "fixtures" / "lvs"
 REC_CELL = "setro_dly2_1"
 
 

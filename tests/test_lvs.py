@@ -351,29 +351,40 @@ def test_port_order_unreadable_spec_fails(root, views_of, rundir, monkeypatch):
         cellspec.load.cache_clear()
 
 
-# --- recorded reports: the gate's reading of a run, no KLayout run ----------------
-# tests/fixtures/lvs/: a clean match of setro_dly2_1 as run_lvs.py wrote it (its .lvsdb,
-# the compare section of its log) and the CDL it was run against. The cases below are
-# made from it here: one item of the cross-reference off, or a report broken.
-
-REC = ROOT / "tests" / "fixtures" / "lvs"
-REC_CELL = "setro_dly2_1"
+# --- recorded reports: the gate's reading of a run, one KLayout run ----------------
+# A clean match of the first cell (its views against its schematic), run once per session
+# by checks/lvs.py; the cases below are made from its .lvsdb and log here: one item of the
+# cross-reference off, or a report broken.
 
 
-def judge_recorded(rundir, log=None, lvsdb=None, rc=0):
+@pytest.fixture(scope="session")
+def recorded(tmp_path_factory):
+    """{cell, log, lvsdb, cdl} of one clean LVS run of the first cell, its reports kept."""
+    assert CELLS, "no cell under cells/"
+    cell = CELLS[0]
+    gds = ROOT / "build" / "views" / cell / f"{cell}.gds"
+    assert gds.is_file(), "no build/views: run `make views`"
+    cdl = ROOT / "cells" / cell / f"{cell}.cdl"
+    d = tmp_path_factory.mktemp("lvs_recorded") / "run"
+    p = run_check("lvs", gds, cdl, "--topcell", cell, "--run-dir", d)
+    assert p.returncode == 0 and "lvs: PASS" in p.out, f"the recorded run is no clean match:\n{p.out}"
+    base = gds.name.split(".")[0]
+    return {"cell": cell, "log": d / f"{base}.log", "lvsdb": d / f"{base}.lvsdb", "cdl": cdl}
+
+
+def judge_recorded(rundir, rec, log=None, lvsdb=None, rc=0):
     """lvs.judge_run on the recorded reports, the log's and/or the .lvsdb's text replaced
     (a str; None: the recorded one; False: the file removed)."""
     import lvs as gate
     files = {}
-    for name, text in ((f"{REC_CELL}.log", log), (f"{REC_CELL}.lvsdb", lvsdb)):
-        f = rundir / name
+    for key, text in (("log", log), ("lvsdb", lvsdb)):
+        f = rundir / rec[key].name
         if text is None:
-            shutil.copy(REC / name, f)
+            shutil.copy(rec[key], f)
         elif text is not False:
             f.write_text(text)
-        files[name] = f
-    return gate.judge_run(files[f"{REC_CELL}.log"], files[f"{REC_CELL}.lvsdb"], rc, REC_CELL,
-                          REC / f"{REC_CELL}.cdl")
+        files[key] = f
+    return gate.judge_run(files["log"], files["lvsdb"], rc, rec["cell"], rec["cdl"])
 
 
 def xref_status(text, key, status):
@@ -390,8 +401,8 @@ def xref_status(text, key, status):
     return head + new
 
 
-def test_recorded_match_passes(rundir):
-    reasons, nl, ns = judge_recorded(rundir)
+def test_recorded_match_passes(rundir, recorded):
+    reasons, nl, ns = judge_recorded(rundir, recorded)
     assert reasons == [] and nl == ns and nl > 1, (reasons, nl, ns)
 
 
@@ -401,11 +412,11 @@ ONE_OFF = [("device_warning", "D", "W", "match with warning"), ("device_mismatch
 
 
 @pytest.mark.parametrize("why,key,status,words", ONE_OFF, ids=[o[0] for o in ONE_OFF])
-def test_recorded_one_item_off_fails(rundir, why, key, status, words):
-    """One device (of eight), one pin, one net or the circuit off in the cross-reference, all
+def test_recorded_one_item_off_fails(rundir, recorded, why, key, status, words):
+    """One device (of the cell's), one pin, one net or the circuit off in the cross-reference, all
     else an exact match and the log saying match (as with a width one grid step off, which
     KLayout may report as a device "match with warning" alone): one reason, naming it."""
-    reasons, _, _ = judge_recorded(rundir, lvsdb=xref_status((REC / f"{REC_CELL}.lvsdb").read_text(), key, status))
+    reasons, _, _ = judge_recorded(rundir, recorded, lvsdb=xref_status(recorded["lvsdb"].read_text(), key, status))
     assert len(reasons) == 1 and words in reasons[0], f"{why}: not caught as one reason with '{words}': {reasons}"
     print(f"{why}: {reasons[0]}")
 
@@ -420,9 +431,9 @@ def cut_pairs(text, key):
     return text[:i] + "\n".join(ln for j, ln in enumerate(lines) if j not in drop) + "\n"
 
 
-def broken(kind):
+def broken(kind, rec):
     """(log, lvsdb) texts of a broken report (see judge_recorded)."""
-    log, db = (REC / f"{REC_CELL}.log").read_text(), (REC / f"{REC_CELL}.lvsdb").read_text()
+    log, db = rec["log"].read_text(), rec["lvsdb"].read_text()
     return {
         "log_missing": (False, None), "log_empty": ("", None),
         "log_cut_before_its_end": (log[:log.index("LVS Total Run time")], None),
@@ -446,28 +457,30 @@ BROKEN = ["log_missing", "log_empty", "log_cut_before_its_end", "log_without_the
 
 
 @pytest.mark.parametrize("kind", BROKEN)
-def test_recorded_broken_report_fails(rundir, kind):
+def test_recorded_broken_report_fails(rundir, recorded, kind):
     """A report removed, emptied, cut short, garbled or without the section the gate reads:
     a reason that says so, never a pass."""
-    log, db = broken(kind)
-    reasons, _, _ = judge_recorded(rundir, log=log, lvsdb=db)
+    log, db = broken(kind, recorded)
+    reasons, _, _ = judge_recorded(rundir, recorded, log=log, lvsdb=db)
     assert reasons, f"{kind}: passed"
     print(f"{kind}: {'; '.join(reasons)[:200]}")
 
 
-def test_recorded_clean_reports_after_a_crash_fails(rundir):
+def test_recorded_clean_reports_after_a_crash_fails(rundir, recorded):
     """run_lvs.py exiting non-zero after writing reports that read as a match: a failure."""
-    reasons, _, _ = judge_recorded(rundir, rc=139)
+    reasons, _, _ = judge_recorded(rundir, recorded, rc=139)
     assert len(reasons) == 1 and reasons[0].startswith("run_lvs.py exit 139"), reasons
 
 
 def test_no_klayout_on_path_fails(rundir):
     """klayout missing from PATH (the kit's run_lvs.py runs it): refused before any run."""
-    gds = ROOT / "build" / "views" / REC_CELL / f"{REC_CELL}.gds"
+    assert CELLS, "no cell under cells/"
+    cell = CELLS[0]
+    gds = ROOT / "build" / "views" / cell / f"{cell}.gds"
     assert gds.is_file(), "no build/views: run `make views`"
     b = rundir / "bin"
     b.mkdir()
     env = dict(os.environ, PATH=str(b))
-    p = run_check("lvs", gds, REC / f"{REC_CELL}.cdl", "--run-dir", rundir / "r", env=env)
+    p = run_check("lvs", gds, ROOT / "cells" / cell / f"{cell}.cdl", "--run-dir", rundir / "r", env=env)
     assert p.returncode == 2 and "klayout is not on PATH" in p.out and "lvs: PASS" not in p.out, p.out
     assert not (rundir / "r").exists()

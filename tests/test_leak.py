@@ -338,10 +338,12 @@ def test_fresh_clone_names_views_command(rundir):
 
 
 # --- leak's own measurement (tcl/leak.tcl measure) on a made-up wave, no simulator ---------------
-# One copy of the AND2 gate's bench: per cycle a constant supply current giving the cycle's E, and
-# output rails crossing 50 % at chosen delays (the early rail de ps after the datum rails' edge, the
-# late one dl ps after the partner rails' edge, t_eval later).
-MADE_CELL, MADE_TEVAL, MADE_VDD = "setro_ddpl_and2_1", 200.0, 1.2
+# One copy of the first TEL gate's bench: per cycle a constant supply current giving the cycle's E,
+# and output rails crossing 50 % at chosen delays (the early rail de ps after the datum rails' edge,
+# the late one dl ps after the partner rails' edge, t_eval later). The gate is found under cells/
+# (every cell, not a stage's: the made-up wave needs a TEL gate whichever stage runs it).
+MADE_CELL = next((c for c in cellspec.cells() if is_gate(c)), None)
+MADE_TEVAL, MADE_VDD = 200.0, 1.2
 TCL_HEAD = """source [file join {root} tcl common.tcl]
 source [file join {root} tcl leak.tcl]
 """
@@ -397,6 +399,7 @@ def made_wave(cycles, end=None, wrong=None):
 
 def tcl_measure(rundir, wave):
     """setro::leak::measure on the made-up wave: (process, {key: value} of copy ours_mf1)."""
+    assert MADE_CELL, "no TEL gate under cells/ to make the wave of"
     w = " ".join(f"{{{k}}} {{{' '.join(f'{x:.12e}' for x in v)}}}" for k, v in wave.items())
     body = f"""set spec [setro::spec {MADE_CELL}]
 set wave [dict create {w}]

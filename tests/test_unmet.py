@@ -1027,12 +1027,13 @@ def test_misses_and_checks_through_the_command(rundir):
 
 def test_list_row_twice_is_an_error(rundir):
     """A row of unmet.tsv twice (at two values) is an error, not the last one taken."""
-    key = "setro_ddpl_and2_1.teval_loss_typ_ps"
     rows = (ROOT / "unmet.tsv").read_text().splitlines()
-    row = next(r for r in rows if r.startswith(key + "\t"))
+    # the first row of a figure (a number measured), whichever it is
+    row = next((r for r in rows[1:] if re.fullmatch(r"-?[\d.]+", r.split("\t")[2])), None)
+    assert row, "unmet.tsv lists no figure to repeat"
+    key, value = row.split("\t")[0], row.split("\t")[2]
     f = rundir / "unmet.tsv"
-    f.write_text("\n".join(rows[:1] + [row.replace("\t17.06\t", "\t99\t")] + rows[1:]) + "\n")
-    assert "\t17.06\t" in row
+    f.write_text("\n".join(rows[:1] + [row.replace(f"\t{value}\t", "\t99999\t")] + rows[1:]) + "\n")
     p = run_unmet("--list", f)
     assert p.returncode == 1 and key in p.stdout + p.stderr and "twice" in p.stdout + p.stderr, \
         f"a row twice in unmet.tsv is an error: {p.stdout[-2000:]} {p.stderr}"

@@ -311,3 +311,53 @@ def bug_outcome(patch, work, root=ROOT):
     p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "no:xdist",
                         "--rootdir", str(copy), *bug["caught"]], cwd=copy, capture_output=True, text=True, env=env)
     return True, p.returncode, p.stdout + p.stderr
+
+
+# A damaged case of tests/cases/CELL/ is a patch of the cell's own file (its first line
+# "# Deliberate test bug: WHAT", the diff from a/cells/CELL/CELL.EXT), or (older cases) a
+# whole damaged copy; case_file gives the damaged file either way.
+CASES = ROOT / "tests" / "cases"
+CASE_FIRST = "# Deliberate test bug:"
+
+
+def case_patch_target(text, name="patch"):
+    """(cell, ext) of the cell file a case patch damages; a patch without its first line or
+    of another file is an AssertionError."""
+    first = text.splitlines()[0] if text.strip() else ""
+    assert first.startswith(CASE_FIRST) and first[len(CASE_FIRST):].strip(), \
+        f"{name}: first line must be '{CASE_FIRST} WHAT IT DAMAGES'"
+    m = re.search(r"^--- a/cells/([\w]+)/([\w]+)\.(mag|cdl)$", text, re.M)
+    assert m and m.group(1) == m.group(2), f"{name}: not a diff of a cell's own .mag or .cdl (a/cells/CELL/CELL.EXT)"
+    return m.group(1), m.group(3)
+
+
+def case_file(cell, name, out_dir, cases=CASES, root=ROOT):
+    """The damaged file of case NAME of tests/cases/CELL: a whole copy as it is, a NAME.patch
+    applied to a copy of the cell's own file, written as out_dir/STEM.EXT (made once)."""
+    src = Path(cases) / cell / name
+    if not name.endswith(".patch"):
+        return src
+    text = src.read_text()
+    pcell, ext = case_patch_target(text, f"{cell}/{name}")
+    assert pcell == cell, f"{cell}/{name} damages cells/{pcell}, not its own cell"
+    out = Path(out_dir) / f"{Path(name).stem}.{ext}"
+    if out.is_file():
+        return out
+    work = Path(out_dir) / f".apply_{Path(name).stem}"
+    shutil.rmtree(work, ignore_errors=True)
+    (work / "cells" / cell).mkdir(parents=True)
+    shutil.copy2(Path(root) / "cells" / cell / f"{cell}.{ext}", work / "cells" / cell / f"{cell}.{ext}")
+    p = subprocess.run(["git", "apply", "-p1", str(src)], cwd=work, capture_output=True, text=True)
+    assert p.returncode == 0, f"{cell}/{name} does not apply to cells/{cell}/{cell}.{ext}: {p.stderr.strip()}"
+    tmp = out.with_suffix(out.suffix + ".tmp")
+    shutil.copy2(work / "cells" / cell / f"{cell}.{ext}", tmp)
+    tmp.replace(out)
+    shutil.rmtree(work)
+    return out
+
+
+def case_ext(cell, name, cases=CASES):
+    """The kind of file a case is: 'mag' or 'cdl' (a patch: the file it damages)."""
+    if name.endswith(".patch"):
+        return case_patch_target((Path(cases) / cell / name).read_text(), f"{cell}/{name}")[1]
+    return name.rsplit(".", 1)[-1]

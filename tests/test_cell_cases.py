@@ -1,16 +1,19 @@
-"""Each cell's own damaged copies, tests/cases/CELL/*.mag and *.cdl, each run
-through the gate its manifest names and judged as the manifest says.
+"""Each cell's own damaged copies, tests/cases/CELL/*.patch (a patch of the cell's
+own .mag or .cdl, its first line saying it is a deliberate test bug and what it
+damages; gatelib.case_file applies it to a copy) or, in older case folders, whole
+damaged copies *.mag and *.cdl, each run through the gate its manifest names and
+judged as the manifest says.
 
 tests/cases/CELL/cases.tsv, tab-separated, a header line then one row a case:
     file    gate    expect    why
-file: a .mag in that folder (a damaged layout: its views are made and judged
-against the cell's own schematic), or a .cdl (a damaged schematic, for the lvs
-gate alone: judged against the committed cell's views); gate: drc, lvs,
+file: a .patch (or a .mag or .cdl) in that folder: a damaged layout (its views
+are made and judged against the cell's own schematic) or a damaged schematic (for
+the lvs gate alone: judged against the committed cell's views); gate: drc, lvs,
 function or margin; expect: `fail` or `pass`, and for a failing case optionally
 what must fail, after a colon: for drc a rule that must have markers
 (`fail:M1.b`), for lvs a text an `lvs: FAIL:` line must hold (`fail:layout pin a
-paired with schematic pin A`). Every .mag and .cdl of the folder is a row,
-except tech_*.mag (test_views: another technology refused). A .cdl differs from
+paired with schematic pin A`). Every .patch, .mag and .cdl of the folder is a
+row, except tech_* (test_views: another technology refused). A .cdl differs from
 the cell's .cdl in one line, as test_schematic_copies checks: the .SUBCKT line
 with two ports exchanged, or one device's W or L by one drawing grid step (the
 kit's KLayout deck compares MOS W and L exactly, so one step is just past its
@@ -26,7 +29,7 @@ import sys
 import pytest
 
 from conftest import ROOT, RUN, setro
-from gatelib import markers
+from gatelib import case_ext, case_file, case_patch_target, markers
 from signoff import record_case
 
 PY = os.environ.get("PYTHON_EXE", "python3")
@@ -59,10 +62,12 @@ def manifest(folder):
         assert row["gate"] not in ("function", "margin") or not detail, \
             f"{f} row {n}: the {row['gate']} gate takes no detail"
         assert (folder / row["file"]).is_file(), f"{f} row {n}: no file {row['file']}"
-        assert row["file"].endswith((".mag", ".cdl")), f"{f} row {n}: {row['file']} is neither a .mag nor a .cdl"
-        assert not row["file"].endswith(".cdl") or row["gate"] == "lvs", \
+        assert row["file"].endswith((".patch", ".mag", ".cdl")), \
+            f"{f} row {n}: {row['file']} is neither a .patch, a .mag nor a .cdl"
+        ext = case_ext(folder.name, row["file"], folder.parent)
+        assert ext == "mag" or row["gate"] == "lvs", \
             f"{f} row {n}: a damaged schematic ({row['file']}) is for the lvs gate alone"
-        rows.append(dict(row, cell=folder.name, expect=expect, detail=detail))
+        rows.append(dict(row, cell=folder.name, expect=expect, detail=detail, ext=ext))
     return rows
 
 
@@ -85,13 +90,22 @@ def test_manifests():
         assert (ROOT / "cells" / d.name / "spec.tcl").is_file(), f"tests/cases/{d.name}: no cell folder cells/{d.name}"
         rows = manifest(d)
         listed = {r["file"] for r in rows}
-        unlisted = [m.name for m in sorted([*d.glob("*.mag"), *d.glob("*.cdl")])
+        unlisted = [m.name for m in sorted([*d.glob("*.patch"), *d.glob("*.mag"), *d.glob("*.cdl")])
                     if m.name not in listed and not m.name.startswith("tech_")]
         assert not unlisted, f"tests/cases/{d.name}: {', '.join(unlisted)} not in cases.tsv"
+        for m in sorted(d.glob("*.patch")):
+            # its first line says what it damages, it damages the cell's own file and applies
+            assert case_patch_target(m.read_text(), f"{d.name}/{m.name}")[0] == d.name, m
+            case_file(d.name, m.name, RUN / "cases" / d.name / "files")
         print(f"{d.name}: {len(rows)} cases")
 
 
 _views = {}
+
+
+def damaged(cell, name):
+    """The damaged file of a case (a patch applied to a copy of the cell's file)."""
+    return case_file(cell, name, RUN / "cases" / cell / "files")
 
 
 def case_views(cell, mag):
@@ -130,7 +144,7 @@ def judge_drc(row, views, rundir):
 
 def judge_lvs(row, views, rundir):
     cell = row["cell"]
-    cdl = CASES / cell / row["file"] if row["file"].endswith(".cdl") else ROOT / "cells" / cell / f"{cell}.cdl"
+    cdl = damaged(cell, row["file"]) if row["ext"] == "cdl" else ROOT / "cells" / cell / f"{cell}.cdl"
     p = run([PY, str(ROOT / "checks" / "lvs.py"), str(views / f"{cell}.gds"),
              str(cdl), "--topcell", cell, "--run-dir", str(rundir / "lvs")])
     if row["expect"] == "pass":
@@ -177,8 +191,8 @@ def judge_margin(row, views, rundir):
 @pytest.mark.parametrize("row", ROWS, ids=[f"{r['cell']}-{r['file']}-{r['gate']}" for r in ROWS])
 def test_case(row, rundir, views_of):
     # a damaged schematic is judged against the committed cell's own views
-    views = (views_of(row["cell"]) if row["file"].endswith(".cdl")
-             else case_views(row["cell"], CASES / row["cell"] / row["file"]))
+    views = (views_of(row["cell"]) if row["ext"] == "cdl"
+             else case_views(row["cell"], damaged(row["cell"], row["file"])))
     got = {"drc": judge_drc, "lvs": judge_lvs, "function": judge_function,
            "margin": judge_margin}[row["gate"]](row, views, rundir)
     verdict = "caught" if row["expect"] == "fail" else "passes"
@@ -188,7 +202,7 @@ def test_case(row, rundir, views_of):
 
 # --- the damaged schematics are what their rows say ----------------------------
 
-SCH_ROWS = [r for r in ROWS if r["file"].endswith(".cdl")]
+SCH_ROWS = [r for r in ROWS if r["ext"] == "cdl"]
 
 
 def um(v):
@@ -230,7 +244,7 @@ def test_schematic_copies(row):
     that change must give: two ports exchanged or a W or L one grid step off fail, the same
     value written another way passes."""
     good = (ROOT / "cells" / row["cell"] / f"{row['cell']}.cdl").read_text()
-    kind = one_change(good, (CASES / row["cell"] / row["file"]).read_text())
+    kind = one_change(good, damaged(row["cell"], row["file"]).read_text())
     assert row["expect"] == ("pass" if kind[0] == "same" else "fail"), (row, kind)
     print(f"{row['cell']}/{row['file']}: {kind}")
 

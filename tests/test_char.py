@@ -20,7 +20,7 @@ import pytest
 from signoff import record  # noqa: E402
 import cellspec  # noqa: E402
 from conftest import ALL_CELLS, CELLS, ROOT, setro
-from gatelib import repo_copy  # noqa: E402
+from gatelib import case_file, repo_copy  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "checks"))
 import cellspec  # noqa: E402
@@ -29,9 +29,18 @@ import libcompare  # noqa: E402
 LIBS = {"typ": ("27", "setro_typ_1p20V_27C"), "slow": ("125", "setro_slow_1p08V_125C")}
 TYP = ROOT / "lib" / "setro_typ_1p20V_27C.lib"
 ANY = CELLS[0]           # bad arguments: any cell will do
-# Cells with the benign damaged layout the provenance tests extract.
+# Cells with the benign damaged layout the provenance tests extract (a patch of the
+# cell's .mag, or an older whole copy).
+OTHER_CASES = ("m1space_018.patch", "m1space_018.mag")
 OTHER_MAG = "m1space_018.mag"
-CASED = [c for c in CELLS if (ROOT / "tests" / "cases" / c / OTHER_MAG).is_file()]
+CASED = [c for c in CELLS if any((ROOT / "tests" / "cases" / c / o).is_file() for o in OTHER_CASES)]
+
+
+def other_layout(cell, rundir, cases=None):
+    """The benign damaged layout of a cell, as a file (a patch applied in rundir)."""
+    cases = cases or ROOT / "tests" / "cases"
+    name = next(o for o in OTHER_CASES if (cases / cell / o).is_file())
+    return case_file(cell, name, rundir / "other_layout", cases=cases, root=cases.parent.parent)
 
 
 def grid_points():
@@ -739,7 +748,7 @@ def refused(p, what, msg):
 def test_char_refuses_foreign_netlist_for_committed_liberty(cell, views_of, rundir):
     """A netlist of another layout, of an older one, or of unknown origin never
     writes lib/ or the Verilog model; with -out elsewhere it may, and says so."""
-    case = ROOT / "tests" / "cases" / cell / OTHER_MAG
+    case = other_layout(cell, rundir)
     setro("views", cell, "-mag", case, "-outdir", rundir / "other")
     other = rundir / "other" / f"{cell}.pex.spice"
     pex = (views_of(cell) / f"{cell}.pex.spice").read_text()
@@ -762,7 +771,7 @@ def test_char_refuses_foreign_netlist_for_committed_liberty(cell, views_of, rund
     assert snapshot() == before
     out = rundir / "other.lib"
     setro("char", cell, "-corner", "typ", "-temp", "27", "-netlist", other, "-out", out)
-    assert recorded_layouts(out.read_text())[cell][0].endswith(f"tests/cases/{cell}/{OTHER_MAG}")
+    assert recorded_layouts(out.read_text())[cell][0].endswith(f"{case.parent.name}/{OTHER_MAG}")
     assert snapshot() == before
     print("char -out elsewhere from another layout: written, and it records that layout")
 
@@ -773,7 +782,7 @@ def test_views_of_other_layout_then_char_refused(cell, rundir):
     default output must then refuse. In a copy of the repo: views without
     -outdir writes build/views, which the other tests read while this runs."""
     repo = repo_copy(rundir / "repo")
-    case = repo / "tests" / "cases" / cell / OTHER_MAG
+    case = other_layout(cell, rundir, cases=repo / "tests" / "cases")
 
     def here(*args):
         return subprocess.run(["tclsh", str(repo / "setro.tcl"), *map(str, args)], cwd=repo,

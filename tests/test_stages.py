@@ -18,7 +18,7 @@ import cellspec
 import cicost
 import conftest
 from conftest import ROOT
-from gatelib import repo_copy
+from gatelib import case_file, repo_copy
 
 _spec = importlib.util.spec_from_file_location("stages_runner", ROOT / "scripts" / "stages.py")
 stages = importlib.util.module_from_spec(_spec)
@@ -141,16 +141,16 @@ def runner(root, rundir, *args, jobs="1"):
     return p
 
 
-def drc_case():
+def drc_case(rundir):
     """(cell, its damaged .mag, the rule it breaks): the first central cell whose
-    tests/cases/CELL/cases.tsv has a DRC case that must fail."""
+    tests/cases/CELL/cases.tsv has a DRC case that must fail (a patch applied in rundir)."""
     for cell in cellspec.stage_cells("central"):
         f = ROOT / "tests" / "cases" / cell / "cases.tsv"
         if f.is_file():
             with f.open(newline="") as fh:
                 for row in csv.DictReader((ln for ln in fh if not ln.startswith("#")), delimiter="\t"):
                     if row["gate"] == "drc" and row["expect"].startswith("fail"):
-                        return cell, f.parent / row["file"], row["expect"].partition(":")[2]
+                        return cell, case_file(cell, row["file"], rundir / "case"), row["expect"].partition(":")[2]
     pytest.fail("no central cell has a failing DRC case in tests/cases/CELL/cases.tsv")
 
 
@@ -170,7 +170,7 @@ def quick(cells):
 
 
 def test_damaged_central_cell_stops_ci_at_stage_1(rundir):
-    cell, mag, rule = drc_case()
+    cell, mag, rule = drc_case(rundir)
     copy = repo_copy(rundir / "copy")
     shutil.copy2(mag, copy / "cells" / cell / f"{cell}.mag")
     p = runner(copy, rundir, "--pytest-args", quick([cell]))
@@ -189,7 +189,7 @@ def test_damaged_central_cell_stops_ci_at_stage_1(rundir):
 def test_clean_copy_passes_stage_1(rundir):
     """The same selection on the clean copy passes; stages 3 and 4 run their first
     cell's DRC gate, or pass having no cell."""
-    cell, _, _ = drc_case()
+    cell, _, _ = drc_case(rundir)
     copy = repo_copy(rundir / "copy")
     firsts = [cell] + [c for s in cellspec.STAGES[1:] for c in cellspec.stage_cells(s)[:1]]
     p = runner(copy, rundir, "--stages", "1,3,4", "--no-signoff", "--pytest-args", quick(firsts))
@@ -221,7 +221,7 @@ def test_clean_copy_passes_stage_1(rundir):
 def test_cost_records_garbled_fail(rundir):
     """A run whose tests leave cost records that do not read fails, though every test
     passed: the cost per cell is part of its record."""
-    cell, _, _ = drc_case()
+    cell, _, _ = drc_case(rundir)
     copy = repo_copy(rundir / "copy")
     conf = copy / "tests" / "conftest.py"
     text = conf.read_text()

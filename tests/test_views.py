@@ -18,6 +18,7 @@ import pytest
 
 import cellspec
 from conftest import CELLS, FIRST, ROOT, setro
+from gatelib import case_file
 from signoff import record
 
 PY = os.environ.get("PYTHON_EXE", "python3")
@@ -369,8 +370,8 @@ def build_digests(cell):
 def tech_variants(rundir, cell):
     """Copies of the cell's layout made here with the tech line changed to
     nokit (a made-up kit), to a name just past ours, and removed; and the cell's own committed
-    cases of this kind (tests/cases/CELL/tech_*.mag), each only its tech line
-    changed."""
+    cases of this kind (tests/cases/CELL/tech_*: a patch of the cell's .mag, or an older
+    whole copy), each only its tech line changed."""
     text = mag_of(cell).read_text()
     assert text.splitlines()[1] == "tech ihp-sg13g2"
     out = {}
@@ -379,11 +380,13 @@ def tech_variants(rundir, cell):
         p = rundir / f"{name.replace(' ', '_')}.mag"
         p.write_text(text.replace("tech ihp-sg13g2\n", new, 1))
         out[name] = p
-    for case in sorted((ROOT / "tests" / "cases" / cell).glob("tech_*.mag")):
+    cases = ROOT / "tests" / "cases" / cell
+    for name in sorted(f.name for f in [*cases.glob("tech_*.mag"), *cases.glob("tech_*.patch")]):
+        case = case_file(cell, name, rundir / "cases")
         tech = case.stem[len("tech_"):]
         assert case.read_text() == text.replace("tech ihp-sg13g2\n", f"tech {tech}\n", 1), \
-            f"{case.name} is not {cell}.mag with only its tech line changed"
-        out[f"tech {tech} (committed case {case.name})"] = case
+            f"{name} is not {cell}.mag with only its tech line changed"
+        out[f"tech {tech} (committed case {name})"] = case
     return out
 
 

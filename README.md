@@ -212,8 +212,10 @@ CKD}`, its clock and the t_eval-delayed copy), a latch's `state`, timing
 checks in place of a pin's arcs (`constraints`), the kit netlists the cell
 is measured beside (`kit_netlists`, or one `kit_peer`) and the goals. Its
 damaged copies live in `tests/cases/CELL/` with a manifest `cases.tsv`
-(file, gate, expect, why): damaged layouts (`.mag`) and, for LVS alone,
-damaged schematics (`.cdl`: two ports exchanged on the `.SUBCKT` line; one
+(file, gate, expect, why), each a patch of the cell's own file (`.patch`, its
+first line saying it is a deliberate test bug and what it damages; older case
+folders still hold whole damaged copies, `.mag` and `.cdl`): damaged layouts
+and, for LVS alone, damaged schematics (two ports exchanged on the `.SUBCKT` line; one
 device's W or L one drawing grid step, 0.005 um, off, on each side, since the
 kit's KLayout deck compares MOS W and L exactly; the same W written another
 way, which must pass). Adding a cell touches no other file: every gate
@@ -245,7 +247,7 @@ in the schematic it is given (a cell alone or a block's CDL) to the same order.
 | block gate-level simulation (`checks/block_gls.py`) | the routed netlist with the SDF OpenSTA writes for it (each spec corner; iverilog with the kit's and our Verilog models) giving another q than the RTL in any cycle of a de Bruijn sequence over the TEL data (every ordered pair of values), the RTL's q unlike the chain's expected Q, an instance of the netlist without its SDF entry or an IOPATH its model has, an SDF error or a warning naming one of our instances; damaged: a TEL gate's rails swapped, the delay cell's delay at 0 in the SDF, an instance renamed, an inverted expectation |
 | block TEL path in ngspice (`checks/block_spice.py`) | the TEL path of the routed block (the chain's instances on their parasitic netlists, every net with its RC from the flow's SPEF, the clock tree's buffers on the kit's netlist) at typ 27 C and slow 125 C: Q unlike the chain's model in any of 17 de Bruijn cycles, rails not settled, or the margin (smallest rail gap at the decoder minus its resolution) not above 0; `reports/block.md` (gap and margin before and after routing, the MF the router made on each rail pair, area, utilization, picture) unlike a fresh run; damaged: the decoder's rails swapped, a rail loaded until the gap closes, the resolution just above the gap |
 | TEL chain margin (`checks/margin.py`, `chain/tel_chain.v`) | the post-extraction TEL path (ideal CK; CKD from the delay cell; two encoders; four levels of TEL gates; the decoder; each net with its wire capacitance from a one-row placement) at typ, slow and fast and -40, 27, 125 and 150 C: Q unlike the Verilog model of the chain (the same `.v` in Icarus) in any cycle, the decoder's rails not settled in a half-period, or a margin (the smallest rail gap at the decoder minus the decoder's resolution: the smallest gap that 16 mismatch samples, kit `_mismatch` sections, fixed seed, all decode right in both orders) not above 0; `reports/tel_chain.md` unlike a fresh run (CI runs each condition as a test of its own, `margin.py --corner C --temp T --json F`, spread over the workers, and judges and reports them together with `--from-json F ...`, which refuses a condition missing, twice, of another run's inputs or whose verdict is not its own rows') |
-| cases (`tests/test_cell_cases.py`) | a damaged copy of `tests/cases/CELL/cases.tsv` not failing the gate its row names (drc, lvs, function or margin; or an at-limit copy failing); the planted fault of the statement of work, the delay cell one stage short (`tests/cases/setro_dly2_1/one_stage_short.mag`), fails the margin check |
+| cases (`tests/test_cell_cases.py`) | a damaged copy of `tests/cases/CELL/cases.tsv` not failing the gate its row names (drc, lvs, function or margin; or an at-limit copy failing); the planted fault of the statement of work, the delay cell one stage short (`tests/cases/setro_dly2_1/one_stage_short.patch`), fails the margin check |
 | leak (`tests/test_leak.py`) | `leak CELL -mf 1,2,3,4` on each TEL gate with its references at typ 27 C: a printed E, NED or NSD unlike our own numpy recomputation from its raw file (a copy with one cycle's current doubled must fail it); not every pair of consecutive data measured; E of a repeated datum off the independent bench (`tests/bench/leak_indep.py`: its own deck, 1 ps steps, its own integral) by more than 0.5 %, or NED over those data by more than max(0.1 % abs, 3 %); a reference alone giving other figures than beside the cell; `reports/leak_CELL.md` unlike the run; bad input (MF not a number above 0, unknown cell, corner, temperature or netlist, a cell without TEL pairs) not refused with a message, or overwriting a file; no kit not "nokit" |
 | temperature proof (`checks/temperature.py`) | at typ and slow, -40, 27, 125 and 150 C: a margin (t_eval, the delay cell's rising delay from `leak`, minus the largest rail skew: the TEL gates' at MF 4 over every datum, from `leak -mf 4`, or the TEL chain's, t_eval minus its smallest rail gap in `reports/tel_chain.md`, if larger) not above 0, a condition or figure missing, a leak run failing; `reports/temperature.md` unlike a fresh run (0.5 ps); t_eval at typ 27 C and slow 125 C off the Liberty's delay cell `cell_rise` at its load by more than 5 % (CI runs each gate's leak at each condition as a test of its own and builds the proof from their `leak -json` files, `temperature.py --leak-json F ...`, which refuses a run missing or twice) |
 | corner Liberty (`tests/test_corners.py`) | a file of `make corners` missing, extra or without every cell; operating conditions (nom_*, operating_conditions, each cell's note) unlike the file's name; a template, table index or pin limit off `lib/grid.tcl`; one table point per file (its place in the list picks the cell, table and point, so the files together cover every cell and delay or transition table) off the independent bench by more than 1 % (0.5 ps); one internal energy per file (`rise_power` on even places, `fall_power` on odd, at the same arc and point, so the files cover every cell and both kinds) off the bench's own energy (less the static power of its DC run of the state after the edge over the energy window) by more than the bench's power limit (0.5 % or its power floor at the point's load); damaged: each point's entry halved or just past its limit either way, and the fast 150 C file of commit 1c0ff35 (leakage subtracted twice from the internal energy), read from git history, must fail |

@@ -31,7 +31,7 @@ the test (the gate project.tcl names) and the key figure it recorded.
 | item | gate | figure |
 | --- | --- | --- |
 | fault.xor2_outputs_swapped | tests/test_cell_cases.py::test_case | setro_ddpl_xor2_1/outputs_swapped.mag: function caught: unlike the model |
-| fault.dly2_one_stage_short | tests/test_cell_cases.py::test_case | setro_dly2_1/one_stage_short.mag: margin caught: typ 27 C: the model gives Q 1; Q crossed 50 % away from it 656 ps after the clock rose; typ 27 C: margin -67.74 ps (min gap -65.2 ps, resolution 2.50 ps) |
+| fault.dly2_one_stage_short | tests/test_cell_cases.py::test_case | setro_dly2_1/one_stage_short.patch: margin caught: typ 27 C: the model gives Q 1; Q crossed 50 % away from it 656 ps after the clock rose; typ 27 C: margin -67.74 ps (min gap -65.2 ps, resolution 2.50 ps) |
 | make_corners | tests/test_corners.py::test_corner_files | 12 files (corner x temperature), 5 cells each |
 | leak_bench | tests/test_leak.py::test_report_current | setro_ddpl_and2_1: NED 2.571 %, NSD 1.001 %; setro_ddpl_xor2_1: NED 1.63 %, NSD 0.625 % |
 | temperature_proof | tests/test_temperature.py::test_margins_positive | worst margin 120 ps (typ -40 C) |

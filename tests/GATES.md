@@ -40,7 +40,7 @@ strict xfail in CI, a row of the unmet list) until the gate is mended.
 |---|---|---|---|---|---|---|---|
 | DRC alone | `checks/drc.py` | 0 markers of every rule of the kit's KLayout DRC decks (run_drc.py: main deck, then sg13g2_maximal; values from their JSON and deck text, e.g. M1.a width 0.16, M1.b space 0.18, M1.d area 0.09 um², V1.c Via1 enclosure 0.01, Metal1 45° angles, the 5 nm grid), every marker kind counted, every deck part's "completed" line; the cell draws on Activ, GatPoly, Metal1 (template.tcl); density not judged (--no_density) | width, space (0.01 and one grid step), area, enclosure, angle, grid each one step past: `test_drc.py::test_limits_just_past_fail`; each at its limit: `test_drc.py::test_limits_at_limit_pass`<br>a cell's own copy, Metal1 0.17 from a drop: `test_cell_cases.py::test_case[setro_ddpl_and2_1-m1space_below.mag-drc]`; at 0.18: `test_cell_cases.py::test_case[setro_ddpl_and2_1-m1space_at.mag-drc]`<br>a layer of the three not drawn: `test_drc.py::test_needs_ihp_layers[no_gatpoly]`; all drawn: `test_drc.py::test_kit_cell_clean`<br>density: none: the deck runs with --no_density, a lone cell's density is not the chip's (chip.drc runs it) | one rule past (M1.d, a polygon of the second part, sg13g2_maximal), every other at its limit: `test_drc.py::test_one_rule_past_rest_at_limit`<br>one marker of one rule alone in the second of two reports, each kind (edge-pair, edge, polygon, box, text, unparsed): `test_drc.py::test_report_one_marker_fails`; none: `test_drc.py::test_report_clean_passes`<br>one deck part of several not completed (main, sg13g2_maximal, the last table under --mp): `test_drc.py::test_report_one_part_incomplete` | marker counts per rule unequal (M1.a 1, M1.b 3), items in both orders: `test_drc.py::test_marker_counts_by_rule[few_first]`, `test_drc.py::test_marker_counts_by_rule[many_first]` | report cut short, without its items, not a report, empty, missing; deck output with a traceback or an error of run_drc.py; no part completed: `test_drc.py::test_report_broken`<br>the maximal deck's KLayout crashing: `test_drc.py::test_crashed_deck_is_fail`; KLayout writing nothing: `test_drc.py::test_no_report_is_fail`; klayout not on PATH: `test_drc.py::test_klayout_not_on_path`<br>no kit, no layout, unknown top cell, a used run folder: `test_drc.py::test_bad_input`; empty, no cell, foreign layers, not GDS, truncated GDS: `test_drc.py::test_gate_on_bad_layout` | `gate_bugs/drc_alone.patch` |
 | DRC in rows | `checks/abut.py` (two rows sharing VDD), `checks/drc.py` on it; the routed block's DRC (block/Makefile drc, the same decks) | 0 markers of the kit's DRC decks on our cell as drawn (N, FS) and mirrored (FN, S), beside itself and kit cells on both sides; every cell on the site grid edge to edge: prBoundary height the row's 3.78, width a multiple of the site 0.48 (template.tcl, equal to the kit LEF's SITE CoreSite); the routed block: 0 markers | Metal1 0.085 inside the right edge, 0.17 from its mirror (M1.b 0.18): `test_drc.py::test_rows_right_edge_metal[past]`; 0.09 inside: `test_drc.py::test_rows_right_edge_metal[at]`<br>prBoundary one site narrower than the drawing: `test_drc.py::test_abutment_catches_overlap`; kit cells and ours abutted: `test_drc.py::test_kit_abutment_clean`, `test_drc.py::test_our_cell_abutment_clean`<br>prBoundary height and width one dbu above and below, and at: `test_drc.py::test_abut_boundary_limits`<br>template.tcl's site or row one grid step off the kit LEF's either way, and equal: `test_drc.py::test_abut_site_against_kit_lef`<br>the routed block clean: `test_block.py::test_block_drc` | only the right-to-right junction of each row's eight fails M1.b, nowhere else: `test_drc.py::test_rows_right_edge_metal[past]`<br>each kit neighbour and orientation where abut.py's doc puts it (one dropped fails): `test_drc.py::test_abutment_neighbours_placed` | kit neighbours of unequal width (1.44 to 3.84 um) in both orders, no gap or overlap, each in its place: `test_drc.py::test_abutment_neighbours_placed[narrow_first]`, `test_drc.py::test_abutment_neighbours_placed[wide_first]`; site grid and shared VDD: `test_drc.py::test_abutment_array_geometry`; marker counts as DRC alone's | no layout, top name taken: `test_drc.py::test_bad_input`; a neighbour the kit lacks, none, another dbu, our cell missing: `test_drc.py::test_abut_bad_input`<br>no prBoundary: `test_drc.py::test_abut_boundary_limits[no_boundary]`; template.tcl without the row height: `test_drc.py::test_abut_site_against_kit_lef[no_entry]`<br>empty, no cell, foreign layers, not GDS, truncated GDS: `test_drc.py::test_gate_on_bad_layout[abut-truncated_gds]` and the other abut cases | `gate_bugs/drc_in_rows.patch` |
-| LVS | `checks/lvs.py` | MOS W and L of each device equal to the schematic's: the kit's KLayout LVS deck (sg13g2.lvs) sets no tolerance on MOS parameters, so KLayout compares them exactly; the smallest change is one 0.005 um drawing grid step<br>the log says "Congratulations! Netlists match." and reaches the deck's run time line<br>every circuit, device, pin and net of the top cell's hierarchy paired in the cross-reference and an exact match<br>each pin paired under its own name, case included (the CDL's .SUBCKT line)<br>equal non-zero device counts, per circuit and flattened<br>a library cell's .SUBCKT ports in the order of its spec.tcl pins | W one step wider: `test_lvs.py::test_width_changed_fails[wider]`, `test_cell_cases.py::test_case[setro_dly2_1-w_plus.cdl-lvs]`; narrower: `test_lvs.py::test_width_changed_fails[narrower]`, `test_cell_cases.py::test_case[setro_dly2_1-w_minus.cdl-lvs]`; W at (420n for 0.42u): `test_cell_cases.py::test_case[setro_dly2_1-w_at.cdl-lvs]`<br>L one step longer: `test_cell_cases.py::test_case[setro_dly2_1-l_plus.cdl-lvs]`; shorter: `test_cell_cases.py::test_case[setro_dly2_1-l_minus.cdl-lvs]`; L at (260n for 0.26u): `test_cell_cases.py::test_case[setro_dly2_1-l_at.cdl-lvs]`<br>match at every limit: `test_lvs.py::test_our_cell_matches`, `test_lvs.py::test_kit_cell_matches`, `test_lvs.py::test_block_with_kit_cdl_matches`<br>pin name in the other case, layout side: `test_lvs.py::test_kit_pin_label_case_fails`, `test_cell_cases.py::test_case[setro_dly2_1-pin_a_lower.mag-lvs]`; schematic side: `test_lvs.py::test_kit_pin_schematic_case_fails`<br>.SUBCKT ports exchanged: `test_cell_cases.py::test_case[setro_dly2_1-ports_swapped.cdl-lvs]`; a device fewer: `test_lvs.py::test_missing_device_fails`; one more: `test_lvs.py::test_extra_device_fails`<br>the routed block: `test_block.py::test_block_lvs`; its VDD cut: `test_block.py::test_block_lvs_cut_vdd_fails`<br>connectivity: `test_lvs.py::test_swapped_inputs_fail`, `test_lvs.py::test_pin_contact_deleted_fails`, `test_lvs.py::test_block_miswired_fails`, `test_cell_cases.py::test_case[setro_dly2_1-cut_n3.mag-lvs]` | one device of eight, W one step: `test_cell_cases.py::test_case[setro_dly2_1-w_plus.cdl-lvs]`<br>one device (of eight) "match with warning", one device, one pin, one net or the circuit off in the cross-reference, all else an exact match and the log saying match: `test_lvs.py::test_recorded_one_item_off_fails`<br>one pin's label case: `test_lvs.py::test_our_cell_pin_label_case_fails`; one port missing, extra or renamed on the .SUBCKT line: `test_lvs.py::test_port_order_each_kind`<br>one circuit of a block (our cell's ports exchanged, the block's nets matching): `test_lvs.py::test_our_cell_ports_exchanged_in_block_fails`; one top pin of a block: `test_lvs.py::test_block_top_pin_case_fails`, `test_lvs.py::test_block_multi_input_cell` | device counts in both orders: layout more `test_lvs.py::test_extra_device_fails`, schematic more `test_lvs.py::test_missing_device_fails`<br>none other: the gate judges each pair for an exact match and counts for equality; it takes no least or greatest value | log missing, empty, cut before its end, without the compare section, saying no match; .lvsdb missing, empty, cut in half, garbled, without its cross-reference, cross-reference empty, without its device, pin or net pairs, one device pair left out: `test_lvs.py::test_recorded_broken_report_fails`<br>KLayout dying after clean reports: `test_lvs.py::test_klayout_crash_fails`, `test_lvs.py::test_recorded_clean_reports_after_a_crash_fails`; no reports: `test_lvs.py::test_no_reports_fails`<br>klayout missing from PATH: `test_lvs.py::test_no_klayout_on_path_fails`; no kit, CDL missing, CDL without the cell: `test_lvs.py::test_bad_input`; a spec that does not read: `test_lvs.py::test_port_order_unreadable_spec_fails` | `gate_bugs/LVS.patch` |
+| LVS | `checks/lvs.py` | MOS W and L of each device equal to the schematic's: the kit's KLayout LVS deck (sg13g2.lvs) sets no tolerance on MOS parameters, so KLayout compares them exactly; the smallest change is one 0.005 um drawing grid step<br>the log says "Congratulations! Netlists match." and reaches the deck's run time line<br>every circuit, device, pin and net of the top cell's hierarchy paired in the cross-reference and an exact match<br>each pin paired under its own name, case included (the CDL's .SUBCKT line)<br>equal non-zero device counts, per circuit and flattened<br>a library cell's .SUBCKT ports in the order of its spec.tcl pins | W one step wider: `test_lvs.py::test_width_changed_fails[wider]`, `test_cell_cases.py::test_case[setro_dly2_1-w_plus.patch-lvs]`; narrower: `test_lvs.py::test_width_changed_fails[narrower]`, `test_cell_cases.py::test_case[setro_dly2_1-w_minus.patch-lvs]`; W at (420n for 0.42u): `test_cell_cases.py::test_case[setro_dly2_1-w_at.patch-lvs]`<br>L one step longer: `test_cell_cases.py::test_case[setro_dly2_1-l_plus.patch-lvs]`; shorter: `test_cell_cases.py::test_case[setro_dly2_1-l_minus.patch-lvs]`; L at (260n for 0.26u): `test_cell_cases.py::test_case[setro_dly2_1-l_at.patch-lvs]`<br>match at every limit: `test_lvs.py::test_our_cell_matches`, `test_lvs.py::test_kit_cell_matches`, `test_lvs.py::test_block_with_kit_cdl_matches`<br>pin name in the other case, layout side: `test_lvs.py::test_kit_pin_label_case_fails`, `test_cell_cases.py::test_case[setro_dly2_1-pin_a_lower.patch-lvs]`; schematic side: `test_lvs.py::test_kit_pin_schematic_case_fails`<br>.SUBCKT ports exchanged: `test_cell_cases.py::test_case[setro_dly2_1-ports_swapped.patch-lvs]`; a device fewer: `test_lvs.py::test_missing_device_fails`; one more: `test_lvs.py::test_extra_device_fails`<br>the routed block: `test_block.py::test_block_lvs`; its VDD cut: `test_block.py::test_block_lvs_cut_vdd_fails`<br>connectivity: `test_lvs.py::test_swapped_inputs_fail`, `test_lvs.py::test_pin_contact_deleted_fails`, `test_lvs.py::test_block_miswired_fails`, `test_cell_cases.py::test_case[setro_dly2_1-cut_n3.patch-lvs]` | one device of eight, W one step: `test_cell_cases.py::test_case[setro_dly2_1-w_plus.patch-lvs]`<br>one device (of eight) "match with warning", one device, one pin, one net or the circuit off in the cross-reference, all else an exact match and the log saying match: `test_lvs.py::test_recorded_one_item_off_fails`<br>one pin's label case: `test_lvs.py::test_our_cell_pin_label_case_fails`; one port missing, extra or renamed on the .SUBCKT line: `test_lvs.py::test_port_order_each_kind`<br>one circuit of a block (our cell's ports exchanged, the block's nets matching): `test_lvs.py::test_our_cell_ports_exchanged_in_block_fails`; one top pin of a block: `test_lvs.py::test_block_top_pin_case_fails`, `test_lvs.py::test_block_multi_input_cell` | device counts in both orders: layout more `test_lvs.py::test_extra_device_fails`, schematic more `test_lvs.py::test_missing_device_fails`<br>none other: the gate judges each pair for an exact match and counts for equality; it takes no least or greatest value | log missing, empty, cut before its end, without the compare section, saying no match; .lvsdb missing, empty, cut in half, garbled, without its cross-reference, cross-reference empty, without its device, pin or net pairs, one device pair left out: `test_lvs.py::test_recorded_broken_report_fails`<br>KLayout dying after clean reports: `test_lvs.py::test_klayout_crash_fails`, `test_lvs.py::test_recorded_clean_reports_after_a_crash_fails`; no reports: `test_lvs.py::test_no_reports_fails`<br>klayout missing from PATH: `test_lvs.py::test_no_klayout_on_path_fails`; no kit, CDL missing, CDL without the cell: `test_lvs.py::test_bad_input`; a spec that does not read: `test_lvs.py::test_port_order_unreadable_spec_fails` | `gate_bugs/LVS.patch` |
 | ports | `checks/ports.py` | each view that carries an order lists the cell's spec.tcl pins in the order written (the Verilog model: its signal pins): the CDL's .SUBCKT, the LVS and parasitic netlists, the Verilog stub and model, the committed LEF and the LEF of views | two ports exchanged, in each view: `test_ports.py::test_one_view_off_fails`<br>a port renamed (other case): `test_ports.py::test_one_port_renamed_fails`; a port missing, extra or listed twice: `test_ports.py::test_one_view_one_port_off_fails`<br>at (every view in order): `test_ports.py::test_cell_ports_in_order` | one view of seven off, the other six in order: `test_ports.py::test_one_view_off_fails`<br>one port of one view: `test_ports.py::test_one_port_renamed_fails`, `test_ports.py::test_one_view_one_port_off_fails` | none: the gate compares whole lists for equality; it takes no least or greatest value | a view missing, not defining the cell, a .SUBCKT defined twice, an unknown cell: `test_ports.py::test_missing_or_garbled_view_fails`<br>a second definition in each view that states an order (the second with two ports exchanged): `test_ports.py::test_view_defined_twice_fails`<br>a view cut short (inside its port list, before its END or its .subckt): `test_ports.py::test_view_cut_short_fails`<br>the readers on continuation lines, parameters, comments, two definitions: `test_ports.py::test_readers`; a spec that does not read: `test_lvs.py::test_port_order_unreadable_spec_fails` | `gate_bugs/ports.patch` |
 | frame | `checks/framecheck.py` | template.tcl (measured from the kit's 84 cells): prBoundary (0,0)-(n × 0.48, 3.78); Metal1 rails 0.44 at VSS y -0.22..0.22 and VDD y 3.56..4.00 over the width, also on Metal1.pin; tap Activ ptap y -0.15..0.15, ntap y 3.63..3.93 edge to edge; NWell y 1.75..4.17, 0.24 past each side; pSD y -0.18..0.18 and 1.76..3.60, 0.07 past each side; Activ, GatPoly, Metal1 nowhere past the sides, and inside the row 0.105, 0.09, 0.09 off them (half the kit deck's Act.b, Gat.b, M1.b) | each edge of each frame shape one grid step (0.005 um) short, or a rail one step wider on either edge, and each at its edge, on sg13g2_inv_1: `test_frame.py::test_frame_limit` (e.g. `test_frame.py::test_frame_limit[vss_rail_outer_out]`; at: `test_frame.py::test_frame_limit[as_drawn]`, `test_frame.py::test_frame_limit[nwell_larger]`)<br>side keep-off, each layer and side, one step closer and at: `test_frame.py::test_frame_limit[activ_left_past]`, `test_frame.py::test_frame_limit[activ_left_at]`; drawn past a side, a rail one step past it: `test_frame.py::test_frame_limit[metal1_outside_left]`, `test_frame.py::test_frame_limit[vss_rail_past_right]`<br>each of our cells damaged: `test_frame.py::test_damaged_frame_fails`; as built: `test_frame.py::test_frame_matches_template` | one edit to one item (one rail or rail pin of two, one tap strip, one NWell or pSD edge, one side, one layer of three), every other item clean: that one error alone, `test_frame.py::test_frame_limit` | the boundary's sides 3.84 and 3.78 in both orders (turned, 3.78 × 3.84, fails): `test_frame.py::test_frame_width_and_height[as_drawn]`, `test_frame.py::test_frame_width_and_height[turned]`<br>least and greatest x (left and right side): `test_frame.py::test_frame_limit[metal1_left_past]`, `test_frame.py::test_frame_limit[metal1_right_past]`; VSS and VDD bands exchanged: `test_frame.py::test_frame_upside_down` | no template.tcl, one without a key, no klayout module, wrong arguments: `test_frame.py::test_frame_broken_input`<br>empty, no cell, unknown cell, foreign layers (no prBoundary), not GDS, truncated GDS: `test_drc.py::test_gate_on_bad_layout[framecheck-truncated_gds]` and the other framecheck cases | `gate_bugs/frame.patch` |
 | XOR | `checks/xor_kit.py` | no cell of the kit's sg13g2_stdcell (all 84) equal to ours as drawn or mirrored in X, Y or both: equal is an empty XOR, exact, of Activ, GatPoly and Metal1 with both moved to their prBoundary origin (layers from template.tcl) | a kit cell copied (XOR empty) as drawn, mirrored, turned, moved, with an extra Metal2 shape: `test_xor.py::test_kit_copy_fails`<br>one shape of one compared layer moved by one grid step (0.005 um), each layer, both directions: `test_xor.py::test_near_copy_not_equal`; our cells: `test_xor.py::test_our_cell_passes` | one kit cell of 84 equal, the first and the last in the gate's order: `test_xor.py::test_kit_copy_fails_ends[first]`, `test_xor.py::test_kit_copy_fails_ends[last]`; one in the middle: `test_xor.py::test_kit_copy_fails[as_is]`<br>one layer of three differing: `test_xor.py::test_near_copy_not_equal[activ_x+]`, `test_xor.py::test_near_copy_not_equal[gatpoly_y-]`; one orientation of four equal: `test_xor.py::test_kit_copy_fails[mirror_y]` | none: the verdict is equal or not for each kit cell and orientation; no value is judged, reported or written | no GDS, unknown cell, no kit: `test_xor.py::test_bad_input`; nothing on the compared layers, no prBoundary, another dbu, no klayout module, a template without the layers, wrong arguments: `test_xor.py::test_bad_input_more`<br>empty, no cell, foreign layers, not GDS, truncated GDS: `test_drc.py::test_gate_on_bad_layout[xor_kit-truncated_gds]` and the other xor_kit cases | `gate_bugs/xor.patch` |

@@ -35,7 +35,6 @@ solved outputs must be those levels.
 """
 import itertools
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -130,19 +129,7 @@ def head(k, corner, files, texts, title):
 
 
 def run(deck, rundir, k):
-    rundir = Path(rundir)
-    rundir.mkdir(parents=True, exist_ok=True)
-    (rundir / ".spiceinit").write_text(f"set num_threads=1\nosdi '{k}/libs.tech/ngspice/osdi/psp103.osdi'\n")
-    (rundir / "bench.sp").write_text("\n".join(deck) + "\n")
-    try:
-        p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=rundir, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH")
-    out = p.stdout + p.stderr
-    (rundir / "bench.log").write_text(out)
-    if p.returncode or "aborted" in out or "Timestep too small" in out:
-        raise BenchError(f"ngspice stopped early; see {rundir / 'bench.log'}")
-    return out
+    return leak_indep.run_deck(deck, rundir, k, error=BenchError)
 
 
 def pwl(pts):

@@ -88,14 +88,7 @@ def energies(cell, tag, corner, temp, teval, mfs, views, rundir, kit):
     deck += [".control", "set num_threads=1", "set filetype=ascii", f"save {' '.join(f'vs_{c}#branch' for c, _, _ in meas)}",
              f"tran 1p {2 * PERIOD} 0 1p", "write bench.raw", "quit", ".endc", ".end"]
     rundir = Path(rundir)
-    rundir.mkdir(parents=True, exist_ok=True)
-    (rundir / ".spiceinit").write_text(f"set num_threads=1\nosdi '{kit}/libs.tech/ngspice/osdi/psp103.osdi'\n")
-    (rundir / "bench.sp").write_text("\n".join(deck) + "\n")
-    p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=rundir, capture_output=True, text=True)
-    out = p.stdout + p.stderr
-    (rundir / "bench.log").write_text(out)
-    if p.returncode or "aborted" in out or "Timestep too small" in out or not (rundir / "bench.raw").is_file():
-        raise SystemExit(f"leak_indep: ngspice stopped early; see {rundir / 'bench.log'}")
+    run_deck(deck, rundir, kit, "bench.raw", lambda m: SystemExit(f"leak_indep: {m}"))
     wave = raw(rundir / "bench.raw")
     grid = np.arange(PERIOD, 2 * PERIOD + 1e-16, 0.25e-12)
     res = {}
@@ -109,6 +102,27 @@ def energies(cell, tag, corner, temp, teval, mfs, views, rundir, kit):
         simpson = h / 3 * (y[0] + y[n] + 4 * y[1:n:2].sum() + 2 * y[2:n - 1:2].sum())
         res.setdefault(mf, {})[key] = float(-simpson * vdd * 1e15)
     return res
+
+
+def run_deck(deck, rundir, kit, raw_file=None, error=RuntimeError):
+    """The deck's lines as rundir/bench.sp beside a .spiceinit (one thread, the kit's PSP
+    model), run by ngspice in batch; its output (also bench.log). ngspice missing from PATH,
+    a run that stops early or leaves no raw_file: error(message) raised. The own benches
+    (this one, kit_indep, rail_indep) share it."""
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    (rundir / ".spiceinit").write_text(f"set num_threads=1\nosdi '{kit}/libs.tech/ngspice/osdi/psp103.osdi'\n")
+    (rundir / "bench.sp").write_text("\n".join(deck) + "\n")
+    try:
+        p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=rundir, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise error("ngspice is not on PATH")
+    out = p.stdout + p.stderr
+    (rundir / "bench.log").write_text(out)
+    if p.returncode or "aborted" in out or "Timestep too small" in out or \
+            (raw_file and not (rundir / raw_file).is_file()):
+        raise error(f"ngspice stopped early; see {rundir / 'bench.log'}")
+    return out
 
 
 def raw(path):

@@ -18,7 +18,6 @@ crossings interpolated here:
 The early rail must rise first and both before the rails fall.
 """
 import itertools
-import subprocess
 import sys
 from pathlib import Path
 
@@ -97,17 +96,7 @@ def rails(duts, corner, temp, teval_ps, mfs, views, rundir, kit):
     deck += [".control", "set num_threads=1", "set filetype=ascii", f"save {' '.join(save)}",
              f"tran {STEP:.3g} {t_end:.6g} 0 {STEP:.3g}", "write bench.raw", "quit", ".endc", ".end"]
     rundir = Path(rundir)
-    rundir.mkdir(parents=True, exist_ok=True)
-    (rundir / ".spiceinit").write_text(f"set num_threads=1\nosdi '{kit}/libs.tech/ngspice/osdi/psp103.osdi'\n")
-    (rundir / "bench.sp").write_text("\n".join(deck) + "\n")
-    try:
-        p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=rundir, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH")
-    out = p.stdout + p.stderr
-    (rundir / "bench.log").write_text(out)
-    if p.returncode or "aborted" in out or "Timestep too small" in out or not (rundir / "bench.raw").is_file():
-        raise BenchError(f"ngspice stopped early; see {rundir / 'bench.log'}")
+    leak_indep.run_deck(deck, rundir, kit, "bench.raw", BenchError)
     w = leak_indep.raw(rundir / "bench.raw")
     t = w["time"]
     if t[-1] < t_end * (1 - 1e-9):

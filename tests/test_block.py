@@ -383,9 +383,12 @@ def test_block_sta_tool_missing(rundir, tool):
 sys.path.insert(0, str(ROOT / "checks"))
 import block_sta  # noqa: E402
 import libcompare  # noqa: E402
+import blockfix  # noqa: E402
+from blockfix import FIX  # noqa: E402
 
-FIX = ROOT / "tests" / "fixtures" / "block"
-STA_RPT = (FIX / "sta_typ_setro_dly2_1_Y.rpt").read_text()
+# The saved path report; the cell, instance and pin it is judged on are read from it
+# (blockfix.sta_subject(): the first of our cells on the path out of the clock tree).
+STA_RPT = blockfix.read("sta_path_typ.rpt")
 SLACK = re.compile(r"^(\s*)(-?\d+\.\d+)(\s+slack \()(MET|VIOLATED)(\))$", re.M)
 
 
@@ -399,19 +402,22 @@ def set_slack(text, delay, value, word):
     return "".join(blocks)
 
 
-def judged(rundir, text, corner="typ", cell="setro_dly2_1", pin="Y"):
+def judged(rundir, text, corner="typ", cell=None, pin=None):
+    _, p, c = blockfix.sta_subject()
+    cell, pin = cell or c, pin or p
     f = rundir / f"sta_{corner}_{cell}_{pin}.rpt"
     f.write_text(text)
     return block_sta.judge(f, corner, cell, pin)
 
 
 def test_sta_judge_saved_report_passes(rundir, capsys):
+    inst, pin, cell = blockfix.sta_subject()
     assert judged(rundir, STA_RPT) == []
-    # the max path passes through uencb/Y (setro_s2tel_1), the min path through uenca/YN
-    assert judged(rundir, STA_RPT, cell="setro_s2tel_1", pin="Y") == ["typ setro_s2tel_1/Y: min path passes no "
-                                                                      "setro_s2tel_1/Y"]
+    # a cell and pin the max path passes and the min path does not (it leaves that cell by another pin)
+    _, opin, other = blockfix.sta_max_only()
+    assert judged(rundir, STA_RPT, cell=other, pin=opin) == [f"typ {other}/{opin}: min path passes no {other}/{opin}"]
     said = capsys.readouterr().out
-    assert "typ max setro_dly2_1/Y: path through 1 setro_dly2_1 instance(s) (udly), slack 1.307 ns (MET)" in said
+    assert f"typ max {cell}/{pin}: path through 1 {cell} instance(s) ({inst}), slack 1.307 ns (MET)" in said
 
 
 # (id, delay, slack, word, passes): each path's slack just below 0 and at 0; a report
@@ -431,7 +437,14 @@ def test_sta_judge_slack_edges(rundir, case):
     if passes:
         assert problems == [], problems
     else:
-        assert problems == [f"typ setro_dly2_1/Y: {delay} path not met (slack {value} ns, {word})"], problems
+        _, pin, cell = blockfix.sta_subject()
+        assert problems == [f"typ {cell}/{pin}: {delay} path not met (slack {value} ns, {word})"], problems
+
+
+def not_through(t):
+    """The saved report with the judged pin's cell made a cell that is not one of ours."""
+    inst, pin, cell = blockfix.sta_subject()
+    return t.replace(f"{inst}/{pin} ({cell})", f"{inst}/{pin} ({blockfix.not_a_cell(cell)})")
 
 
 # (id, damage of the saved report, what the gate must say)
@@ -442,8 +455,7 @@ BROKEN_RPT = [
     ("max_path_twice", lambda t: t + t[:t.index("Startpoint:", 10)], "2 max paths"),
     ("no_path_found", lambda t: "No paths found.\n", "0 max paths"),
     ("other_corner", lambda t: t.replace("Corner: typ", "Corner: slow", 1), "max path reported at corner slow"),
-    ("not_through_the_cell", lambda t: t.replace("udly/Y (setro_dly2_1)", "udly/Y (setro_dly3_1)"),
-     "path passes no setro_dly2_1/Y"),
+    ("not_through_the_cell", not_through, "path passes no {cell}/{pin}"),
     ("slack_unreadable", lambda t: t.replace("1.307   slack (MET)", "1.3O7   slack (MET)"),
      "max path not met (0 slack lines"),
 ]
@@ -455,15 +467,17 @@ def test_sta_judge_broken_report(rundir, case):
     bad = damage(STA_RPT)
     assert bad != STA_RPT
     problems = judged(rundir, bad)
+    _, pin, cell = blockfix.sta_subject()
+    said = said.format(cell=cell, pin=pin)
     assert any(said in p for p in problems), problems
 
 
 def test_sta_judge_no_report(rundir):
-    assert block_sta.judge(rundir / "none.rpt", "typ", "setro_dly2_1", "Y") == \
-        ["typ setro_dly2_1/Y: no report none.rpt"]
+    _, pin, cell = blockfix.sta_subject()
+    assert block_sta.judge(rundir / "none.rpt", "typ", cell, pin) == [f"typ {cell}/{pin}: no report none.rpt"]
 
 
-LIMITS = (FIX / "sta_limits.rpt").read_text()
+LIMITS = blockfix.read("sta_limits.rpt")
 
 
 def limits_with(kind, limit, value, slack, word):
@@ -523,16 +537,18 @@ def test_sta_limits_broken(rundir, case):
     print(f"{case}: {problems}")
 
 
-# --- the encoders' non-sequential checks, timed from the arrival windows
-ARR_A = (FIX / "sta_arrival_typ_setro_s2tel_1_A.rpt").read_text()
-ARR_CK = (FIX / "sta_arrival_typ_setro_s2tel_1_CK.rpt").read_text()
+# --- the encoders' non-sequential checks, timed from the arrival windows: the cell, its
+# held and related pin and the instances read from the saved reports (blockfix.arrival())
+ARR_A = blockfix.read("sta_arrival_typ_A.rpt")
+ARR_CK = blockfix.read("sta_arrival_typ_CK.rpt")
 PERIOD = 5.0
 
 
 def check_lib(ttype, values):
-    """A made-up Liberty of setro_s2tel_1 with one check of A against CK."""
+    """A made-up Liberty of the encoder cell with one check of its held pin against the related pin."""
+    cell, pin, rel, _ = blockfix.arrival()
     rows = ", ".join(f'"{r}"' for r in values)
-    return libcompare.parse(f'library (x) {{ cell (setro_s2tel_1) {{ pin (A) {{ timing () {{ related_pin : "CK"; '
+    return libcompare.parse(f'library (x) {{ cell ({cell}) {{ pin ({pin}) {{ timing () {{ related_pin : "{rel}"; '
                             f'timing_type : {ttype}; rise_constraint (t) {{ values ({rows}); }} }} }} }} }}')
 
 
@@ -550,9 +566,10 @@ def zero_slack_bound(ttype, a_text=ARR_A):
 
 
 def held(rundir, ttype, values, a_text=ARR_A, ck_text=ARR_CK):
-    (rundir / "sta_arrival_typ_setro_s2tel_1_A.rpt").write_text(a_text)
-    (rundir / "sta_arrival_typ_setro_s2tel_1_CK.rpt").write_text(ck_text)
-    return block_sta.judge_held(rundir, "typ", check_lib(ttype, values), "setro_s2tel_1", "A", "CK", ttype, PERIOD)
+    cell, pin, rel, _ = blockfix.arrival()
+    (rundir / f"sta_arrival_typ_{cell}_{pin}.rpt").write_text(a_text)
+    (rundir / f"sta_arrival_typ_{cell}_{rel}.rpt").write_text(ck_text)
+    return block_sta.judge_held(rundir, "typ", check_lib(ttype, values), cell, pin, rel, ttype, PERIOD)
 
 
 CHECK_TYPES = ["non_seq_setup_rising", "non_seq_hold_falling"]
@@ -584,7 +601,8 @@ def test_sta_held_check_takes_the_largest_entry(rundir, ttype, order):
     vals = ["0.0010, 0.0020", f"0.0030, {b + 0.001!r}"]
     if order == "largest_first":
         vals = [f"{b + 0.001!r}, 0.0030", "0.0020, 0.0010"]
-    assert block_sta.check_bound(check_lib(ttype, vals), "setro_s2tel_1", "A", "CK", ttype) == b + 0.001
+    cell, pin, rel, _ = blockfix.arrival()
+    assert block_sta.check_bound(check_lib(ttype, vals), cell, pin, rel, ttype) == b + 0.001
     assert len(held(rundir, ttype, vals)) == 1
 
 
@@ -609,20 +627,22 @@ def test_sta_held_window_ends_either_edge(rundir, ttype, later):
                                   "no_timing_group"])
 def test_sta_held_broken(rundir, case):
     a, ck, vals, tt = ARR_A, ARR_CK, ["0.0100"], "non_seq_setup_rising"
+    cell, pin, rel, insts = blockfix.arrival()
     if case == "empty":
         a = ""
     elif case == "garbled":
         a = ARR_A.replace("(clk v) r", "(clk v) rise")
     elif case == "two_launches":
-        a = ARR_A.replace("\npin uencb/A", "\n(clk v) r 2.0:2.1 f 2.0:2.1\npin uencb/A")
+        second = f"\npin {insts[1]}/{pin}"
+        a = ARR_A.replace(second, "\n(clk v) r 2.0:2.1 f 2.0:2.1" + second)
     elif case == "held_pin_on_rising_edge":
         a = ARR_A.replace("(clk v)", "(clk ^)")
     if case == "no_file":
-        problems = block_sta.judge_held(rundir, "typ", check_lib(tt, vals), "setro_s2tel_1", "A", "CK", tt, PERIOD)
+        problems = block_sta.judge_held(rundir, "typ", check_lib(tt, vals), cell, pin, rel, tt, PERIOD)
     elif case == "no_timing_group":
         problems = held(rundir, "non_seq_hold_falling", vals)
-        problems = block_sta.judge_held(rundir, "typ", check_lib("non_seq_hold_falling", vals), "setro_s2tel_1",
-                                        "A", "CK", tt, PERIOD)
+        problems = block_sta.judge_held(rundir, "typ", check_lib("non_seq_hold_falling", vals), cell, pin, rel,
+                                        tt, PERIOD)
     else:
         problems = held(rundir, tt, vals, a_text=a, ck_text=ck)
     assert problems and not any("(MET)" in p for p in problems), problems
@@ -651,9 +671,10 @@ STA_CORNERS = sorted(__import__("block_spec").load_spec(ROOT / "block" / "spec.t
 
 
 def fake_sta_work(rundir, reports):
-    """A WORK_HOME holding setro_dly2_1 alone (manifest, stub results) and the reports the
-    stand-in sta hands over ({file name: text}); returns (work, environment)."""
+    """A WORK_HOME holding the saved path report's cell alone (manifest, stub results) and
+    the reports the stand-in sta hands over ({file name: text}); returns (work, environment)."""
     import json
+    inst, _, cell = blockfix.sta_subject()
     work = rundir / "work"
     res = work / "results" / "ihp-sg13g2" / "setro_block" / "base"
     res.mkdir(parents=True)
@@ -662,7 +683,7 @@ def fake_sta_work(rundir, reports):
     shutil.copy(FIX / "6_final.sdc", res / "6_final.sdc")
     (work / "gen").mkdir()
     (work / "gen" / "manifest.json").write_text(json.dumps(
-        {"design": "setro_block", "cells": {"setro_dly2_1": {"kind": "chain", "instances": ["udly"]}}}))
+        {"design": "setro_block", "cells": {cell: {"kind": "chain", "instances": [inst]}}}))
     src = rundir / "reports"
     src.mkdir()
     for name, text in reports.items():
@@ -674,8 +695,19 @@ def fake_sta_work(rundir, reports):
     return work, env
 
 
+def subject_rpt(corner):
+    """The gate's report name of the saved path report's cell and pin at corner."""
+    _, pin, cell = blockfix.sta_subject()
+    # the gate asks for a report per output pin and times the spec's held pins: the one saved
+    # report stands for the cell only when that is its sole output and it holds no pin
+    assert blockfix.outputs(cell) == (pin,) and not cellspec.constraints(cell), \
+        f"{cell}: outputs {blockfix.outputs(cell)}, held pins {cellspec.constraints(cell)}: " \
+        f"the saved report is of {pin} alone"
+    return f"sta_{corner}_{cell}_{pin}.rpt"
+
+
 def good_reports():
-    r = {f"sta_{c}_setro_dly2_1_Y.rpt": STA_RPT.replace("Corner: typ", f"Corner: {c}") for c in STA_CORNERS}
+    r = {subject_rpt(c): STA_RPT.replace("Corner: typ", f"Corner: {c}") for c in STA_CORNERS}
     r["sta_limits.rpt"] = LIMITS
     return r
 
@@ -691,9 +723,10 @@ def fake_sta(rundir, reports, **env):
 def test_sta_gate_saved_reports_pass(rundir):
     p, fails = fake_sta(rundir, good_reports())
     assert p.returncode == 0 and "block_sta: PASS" in p.stdout and not fails, out(p)
+    _, pin, cell = blockfix.sta_subject()
     for c in STA_CORNERS:
         for d in ("max", "min"):
-            assert f"block_sta: {c} {d} setro_dly2_1/Y: path through 1" in p.stdout, out(p)
+            assert f"block_sta: {c} {d} {cell}/{pin}: path through 1" in p.stdout, out(p)
 
 
 ONE_PATH = [(c, d) for c in STA_CORNERS for d in ("max", "min")]
@@ -704,10 +737,11 @@ def test_sta_gate_one_corner_misses(rundir, corner, delay):
     """Only one corner's setup (max) or hold (min) path 1 ps short, every other path met:
     the gate fails, on that path alone."""
     r = good_reports()
-    f = f"sta_{corner}_setro_dly2_1_Y.rpt"
+    f = subject_rpt(corner)
     r[f] = set_slack(r[f], delay, "-0.001", "VIOLATED")
     p, fails = fake_sta(rundir, r)
-    assert p.returncode == 1 and fails == [f"block_sta: FAIL: {corner} setro_dly2_1/Y: {delay} path not met "
+    _, pin, cell = blockfix.sta_subject()
+    assert p.returncode == 1 and fails == [f"block_sta: FAIL: {corner} {cell}/{pin}: {delay} path not met "
                                            f"(slack -0.001 ns, VIOLATED)"], \
         f"only the {corner} {delay} path short: not caught as that path alone:\n" + out(p)
 
@@ -723,9 +757,10 @@ def test_sta_gate_broken_run(rundir, case):
     elif case == "error_said":
         env["FAKE_STA_SAY"] = "Error: 6_final.spef line 12, unknown pin."
     elif case == "warning_on_our_cell":
-        env["FAKE_STA_SAY"] = "Warning: setro_dly2_1 pin A has no timing arc."
+        _, _, cell = blockfix.sta_subject()
+        env["FAKE_STA_SAY"] = f"Warning: {cell} pin {cellspec.inputs(cell)[0]} has no timing arc."
     elif case == "one_corner_report_missing":
-        del r[f"sta_{STA_CORNERS[-1]}_setro_dly2_1_Y.rpt"]
+        del r[subject_rpt(STA_CORNERS[-1])]
     else:
         del r["sta_limits.rpt"]
     p, fails = fake_sta(rundir, r, **env)

@@ -232,14 +232,14 @@ def good_facts():
                 "output_delay": {"q[0]": float(s["output_delay"])},
                 "derate": {"early": early, "late": late},
                 "max_transition": float(s["max_transition"]), "max_capacitance": float(s["max_capacitance"]),
-                "exceptions": {"set_sense -stop_propagation": ["udly/Y"], "set_false_path": ["uenca/A"]},
+                "exceptions": {"set_sense -stop_propagation": ["u_a/Y"], "set_false_path": ["u_b/A"]},
                 "unparsed": []},
         "query": {"clocks": [{"name": clk["name"], "period": period, "sources": [clk["port"]]}],
                   "inputs": [clk["port"], "rst_n", "d[0]"], "outputs": ["q[0]"],
                   "derate": {c: {k: {"early": early, "late": late} for k in SPEC_CORNERS} for c in UNIT_CELLS},
                   "limits": {"max_transition": float(s["max_transition"]),
                              "max_capacitance": float(s["max_capacitance"])}},
-        "tel": {"clock_stops": ["udly/Y"], "held": ["uenca/A"]},
+        "tel": {"clock_stops": ["u_a/Y"], "held": ["u_b/A"]},
         "stages": {st: json.loads(json.dumps(stage)) for st in STAGES},
         "rcx": rcx,
     }
@@ -408,7 +408,19 @@ def test_tool_missing(rundir, tool):
 
 
 # --- the SDC the flow wrote (tests/fixtures/block/6_final.sdc, saved from a flow run)
-SAVED_SDC = (ROOT / "tests" / "fixtures" / "block" / "6_final.sdc").read_text()
+import blockfix  # noqa: E402
+
+SAVED_SDC = blockfix.read("6_final.sdc")
+
+
+def sdc_tel(text):
+    """The block's TEL path as its manifest gives it, read here from the saved SDC's own
+    lines (not by the gate's parser): the pins a clock stops at, the pins held (false path)."""
+    stops = re.findall(r"^set_sense -type clock -stop_propagation \[get_pins \{(\S+)\}\]$", text, re.M)
+    fp = re.search(r"^set_false_path\\\n((?:.*\\\n)*.*)$", text, re.M)
+    held = re.findall(r"get_pins \{(\S+)\}", fp[1]) if fp else []
+    assert stops and held, f"6_final.sdc: clock stops {stops}, held pins {held}: the saved SDC lacks them"
+    return {"clock_stops": stops, "held": held}
 
 
 def facts_of_sdc(rundir, text):
@@ -418,8 +430,7 @@ def facts_of_sdc(rundir, text):
     facts = good_facts()
     facts["sdc"] = block_spec.parse_sdc(f)
     facts["query"]["inputs"] = ["clk", "rst_n", "d[1]", "d[0]"]
-    facts["tel"] = {"clock_stops": ["udly/Y", "uenca/Y", "uenca/YN", "uencb/Y", "uencb/YN"],
-                    "held": ["uenca/A", "uencb/A"]}
+    facts["tel"] = sdc_tel(SAVED_SDC)
     return facts
 
 
@@ -462,11 +473,12 @@ def test_sdc_line_not_read_fails(rundir, case):
 
 
 # --- the whole gate with a stand-in openroad (no flow): the query's facts and reports
-FAKE_OPENROAD = '''#!/usr/bin/env python3
+FAKE_OPENROAD = r'''#!/usr/bin/env python3
 # Stand-in for openroad in a test: says the facts of FAKE_FACTS and writes block/query.tcl's
 # reports from FAKE_PATH_RPT, the probe arc's delay scaled by the derate a timer would apply
 # (FAKE_DERATE "max min": the derated max and min paths' factors); FAKE_SKIP: a report not written.
 import os
+import re
 from pathlib import Path
 out = Path(os.environ["SETRO_QUERY_OUT"])
 facts = Path(os.environ["FAKE_FACTS"]).read_text()
@@ -480,25 +492,30 @@ for ln in facts.splitlines():
     if w[:2] != ["fact:", "probe"]:
         continue
     cell, pin = w[2], w[3]
+    # the probe arc's line: `   INCR    TIME ^ inst/pin (cell)`, its INCR scaled
+    arc = re.compile(rf"^(\s*)(\d+\.\d+)(\s+\d+\.\d+ [\^v] {re.escape(pin)} \({re.escape(cell)}\)\s*)$", re.M)
     for corner in corners:
         for state in ("derated", "raw"):
             for delay in ("max", "min"):
                 k = 1.0 if state == "raw" else (late if delay == "max" else early)
-                body = text.replace("Corner: typ", f"Corner: {corner}").replace(
-                    "   0.291170    0.425293 ^ udly/Y", f"   {0.291170 * k:.6f}    0.425293 ^ udly/Y")
+                body, n = arc.subn(lambda m: f"{m[1]}{float(m[2]) * k:.6f}{m[3]}",
+                                   text.replace("Corner: typ", f"Corner: {corner}"))
+                assert n == 1, f"stand-in openroad: {n} lines of the probe arc {pin} ({cell}) in the path"
                 name = f"path_{state}_{corner}_{delay}_{cell}.rpt"
                 if name != os.environ.get("FAKE_SKIP"):
                     (out / name).write_text(body)
 if not os.environ.get("FAKE_NO_DONE"):
     print("fact: done")
 '''
-FIXB = ROOT / "tests" / "fixtures" / "block"
+FIXB = blockfix.FIX
 
 
 def fake_flow(rundir, facts=None, **env):
-    """A WORK_HOME with setro_dly2_1 alone: the saved SDC, stub odb and SPEF, a final report
-    log that follows the spec; the gate run on it with the stand-in openroad first on PATH."""
+    """A WORK_HOME with one cell alone (the first of our cells on the saved derated path whose
+    probe the saved facts name): the saved SDC, stub odb and SPEF, a final report log that
+    follows the spec; the gate run on it with the stand-in openroad first on PATH."""
     import json
+    inst, _, cell = blockfix.probe_hop()
     work = rundir / "work"
     res = work / "results" / "ihp-sg13g2" / "setro_block" / "base"
     logs = work / "logs" / "ihp-sg13g2" / "setro_block" / "base"
@@ -520,17 +537,16 @@ def fake_flow(rundir, facts=None, **env):
     (logs / "6_report.log").write_text("\n".join(lines) + "\n")
     (work / "gen").mkdir()
     (work / "gen" / "manifest.json").write_text(json.dumps({
-        "design": "setro_block", "cells": {"setro_dly2_1": {"kind": "tel", "instances": ["udly"]}},
-        "tel": {"clock_stops": ["udly/Y", "uenca/Y", "uenca/YN", "uencb/Y", "uencb/YN"],
-                "held": ["uenca/A", "uencb/A"]}}))
-    saved = [ln for ln in (FIXB / "query_facts.txt").read_text().splitlines()
-             if ln != "fact: done" and (not ln.startswith("fact: probe") or " setro_dly2_1 " in ln)]
+        "design": "setro_block", "cells": {cell: {"kind": "tel", "instances": [inst]}},
+        "tel": sdc_tel(SAVED_SDC)}))
+    saved = [ln for ln in blockfix.read("query_facts.txt").splitlines()
+             if ln != "fact: done" and (not ln.startswith("fact: probe") or ln.split()[2] == cell)]
     (rundir / "facts.txt").write_text("\n".join(facts(saved) if facts else saved) + "\n")
     (rundir / "bin").mkdir()
     (rundir / "bin" / "openroad").write_text(FAKE_OPENROAD)
     (rundir / "bin" / "openroad").chmod(0o755)
     e = dict(os.environ, PATH=f"{rundir / 'bin'}{os.pathsep}{os.environ['PATH']}", FAKE_FACTS=str(rundir / "facts.txt"),
-             FAKE_LIMITS=str(FIXB / "limits.rpt"), FAKE_PATH_RPT=str(FIXB / "path_derated_typ_max_setro_dly2_1.rpt"),
+             FAKE_LIMITS=str(FIXB / "limits.rpt"), FAKE_PATH_RPT=str(FIXB / "path_derated_typ_max.rpt"),
              **env)
     p = gate("--work", work, "--out", rundir / "q", env=e)
     return p, [ln for ln in p.stdout.splitlines() if "MISMATCH" in ln]
@@ -551,9 +567,10 @@ def test_gate_fake_openroad_derates(rundir, derate):
     p, bad = fake_flow(rundir, FAKE_DERATE=derate)
     assert p.returncode == 1, p.stdout + p.stderr
     want = {"0.95 1.05": ("late", "early"), "1.05 1.0506": ("early",), "0.9494 0.95": ("late",)}[derate]
+    _, _, cell = blockfix.probe_hop()
     for side in want:
         for c in SPEC_CORNERS:
-            assert any(f"odb derate {side} measured at {c} on setro_dly2_1" in ln for ln in bad), bad
+            assert any(f"odb derate {side} measured at {c} on {cell}" in ln for ln in bad), bad
     assert len(bad) == len(want) * len(SPEC_CORNERS), bad
 
 
@@ -569,7 +586,7 @@ def test_gate_fake_openroad_broken(rundir, case):
     elif case == "no_done":
         env["FAKE_NO_DONE"] = "1"
     else:
-        env["FAKE_SKIP"] = f"path_raw_{SPEC_CORNERS[-1]}_min_setro_dly2_1.rpt"
+        env["FAKE_SKIP"] = f"path_raw_{SPEC_CORNERS[-1]}_min_{blockfix.probe_hop()[2]}.rpt"
     p, bad = fake_flow(rundir, facts, **env)
     assert p.returncode == 2 and p.stderr.startswith("block_spec: error: openroad query"), p.stdout + p.stderr
     assert "Traceback" not in p.stderr and len(p.stderr.strip().splitlines()) == 1, p.stderr

@@ -361,3 +361,17 @@ def case_ext(cell, name, cases=CASES):
     if name.endswith(".patch"):
         return case_patch_target((Path(cases) / cell / name).read_text(), f"{cell}/{name}")[1]
     return name.rsplit(".", 1)[-1]
+
+
+def chain_delay_loads():
+    """(delay cell, [(cell, pin)] on its output, the output net) of chain/tel_chain.v, read by
+    margin.py's own parsing: the load the chain puts on the t_eval delay."""
+    sys.path.insert(0, str(ROOT / "checks"))
+    import cellspec
+    import margin
+    ch = margin.parse_chain(ROOT / "chain" / "tel_chain.v")
+    r = margin.roles(ch)
+    dly = next(c for c, i, _ in ch["insts"] if i == r["dly"])
+    loads = [(c, p) for c, i, pins in ch["insts"] if i != r["dly"]
+             for p, n in pins.items() if n == r["ckd"] and p in cellspec.inputs(c)]
+    return dly, loads, r["ckd"]

@@ -47,6 +47,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ALL_CELLS, ROOT, kit_root
+from gatelib import chain_delay_loads
 
 sys.path.insert(0, str(ROOT / "tests" / "bench"))
 sys.path.insert(0, str(ROOT / "checks"))
@@ -468,14 +469,6 @@ def test_tel_energy_against_leak(cell):
 
 
 # --- t_eval against the corner Liberty -----------------------------------------------------
-def delay_loads():
-    """(delay cell, [(cell, pin)] on its output) of chain/tel_chain.v."""
-    ch = margin.parse_chain(ROOT / "chain" / "tel_chain.v")
-    r = margin.roles(ch)
-    dly = next(c for c, i, _ in ch["insts"] if i == r["dly"])
-    loads = [(c, p) for c, i, pins in ch["insts"] if i != r["dly"]
-             for p, n in pins.items() if n == r["ckd"] and p in cellspec.inputs(c)]
-    return dly, loads, r["ckd"]
 
 
 def liberty_rise(corner, temp, wire_ff=0.0):
@@ -485,7 +478,7 @@ def liberty_rise(corner, temp, wire_ff=0.0):
     lib = liberty.read(path)
     tm = liberty.templates(lib)
     tu, cu = liberty.unit(lib.attr("time_unit"), "s"), liberty.cap_unit(lib)
-    dly, loads, _ = delay_loads()
+    dly, loads, _ = chain_delay_loads()
     load = sum(float(lib.group("cell", c).group("pin", p).attr("capacitance")) for c, p in loads) + wire_ff * 1e-15 / cu
     (a,), (y,) = cellspec.inputs(dly), cellspec.outputs(dly)
     t = next(t for t in lib.group("cell", dly).group("pin", y).groups("timing") if t.attr("related_pin") == a)
@@ -505,7 +498,7 @@ def teval_rows():
         assert m, f"leak_{c}.md: no corner line"
         out.append((f"leak_{c}.md", m.group(1), int(m.group(2)), leak_gaps(c)[0], 0.0))
     chain = text("tel_chain.md")
-    _, _, ckd = delay_loads()
+    _, _, ckd = chain_delay_loads()
     wire = {r["net"]: num(r["C_wire fF"], "tel_chain.md") for r in table(chain, ("net", "HPWL um"), "tel_chain.md")}
     assert ckd in wire, f"tel_chain.md: no wire of {ckd}"
     for r in table(chain, ("corner", "temp C", "VDD V", "t_eval ps"), "tel_chain.md"):

@@ -188,6 +188,18 @@ def test_item_changes_fail_check(rundir, capsys, case):
     print(f"sign-off: {case}: caught")
 
 
+def run_over_earlier(rundir, recs):
+    """scripts/signoff.py on recs writing over an earlier signoff.md: (its exit or SystemExit
+    text, the output path), so a test can say the earlier text is still there."""
+    out = rundir / "signoff.md"
+    out.write_text("earlier\n")
+    try:
+        rc = run("--records", recs, "--out", out)
+    except SystemExit as e:
+        rc = str(e)
+    return rc, out
+
+
 @pytest.mark.parametrize("case", ["unknown item", "another gate", "no test", "two runs", "no run line",
                                   "run not a run line", "figure with a bar", "not json"])
 def test_bad_records_fail(rundir, capsys, case):
@@ -210,12 +222,7 @@ def test_bad_records_fail(rundir, capsys, case):
         write_item(recs, CORNERS[0], CORNERS[1], "12 | 13 files")
     else:
         (recs / "items" / f"{CORNERS[0]}.json").write_text("{not json")
-    out = rundir / "signoff.md"
-    out.write_text("earlier\n")
-    try:
-        rc = run("--records", recs, "--out", out)
-    except SystemExit as e:
-        rc = str(e)
+    rc, out = run_over_earlier(rundir, recs)
     assert rc not in (0, None) and out.read_text() == "earlier\n", rc
     print(f"sign-off: {case}: {rc if isinstance(rc, str) else capsys.readouterr().out.strip().splitlines()[-1]}")
 
@@ -366,12 +373,7 @@ def test_record_the_table_has_no_place_for_fails(rundir, capsys, case):
     recs = write_recorded(rundir / "recs", [g for g, _ in signoff.GATES])
     cell, gate = (CELLS[0], "drc_rows") if case == "gate of no column" else ("acell_nosuch", "drc")
     (recs / f"{cell}.{gate}.json").write_text(json.dumps({"cell": cell, "gate": gate, "figure": "0", "run": RUN_A}))
-    out = rundir / "signoff.md"
-    out.write_text("earlier\n")
-    try:
-        rc = run("--records", recs, "--out", out)
-    except SystemExit as e:
-        rc = str(e)
+    rc, out = run_over_earlier(rundir, recs)
     text = rc if isinstance(rc, str) else capsys.readouterr().out
     assert rc not in (0, None) and (gate if case == "gate of no column" else cell) in text, \
         f"a record of a {case} fails the sign-off: {rc} {text[-500:]}"

@@ -19,6 +19,7 @@ import xml.etree.ElementTree as ET
 import pytest
 
 from conftest import ROOT, RUN, shared_units, unit_tag
+from gatelib import chain_delay_loads
 from signoff import record_item
 
 sys.path.insert(0, str(ROOT / "checks"))
@@ -123,14 +124,6 @@ def test_report_is_current(full):
 
 
 # --- t_eval against the committed Liberty --------------------------------------------------------
-def delay_cell_and_load():
-    """(delay cell, [(cell, pin)] on its output) from chain/tel_chain.v, by margin.py's parsing."""
-    chain = margin.parse_chain(ROOT / "chain" / "tel_chain.v")
-    role = margin.roles(chain)
-    dly = next(c for c, i, _ in chain["insts"] if i == role["dly"])
-    loads = [(c, p) for c, i, pins in chain["insts"] if i != role["dly"]
-             for p, n in pins.items() if n == role["ckd"] and p in cellspec.inputs(c)]
-    return dly, loads
 
 
 def liberty_delays(path):
@@ -140,7 +133,7 @@ def liberty_delays(path):
     tmpl = liberty.templates(lib)
     tu = liberty.unit(lib.attr("time_unit"), "s")
     cu = liberty.cap_unit(lib)
-    dly, loads = delay_cell_and_load()
+    dly, loads, _ = chain_delay_loads()
     load = 0.0
     for c, p in loads:
         load += float(lib.group("cell", c).group("pin", p).attr("capacitance"))   # library units
